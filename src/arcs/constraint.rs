@@ -1,0 +1,143 @@
+use anyhow::{bail, Result};
+use serde_json::json;
+
+use super::{establish, take, value, Bench, SideState, GAP, PUSH_OUT_LIMIT, GLITCH_LIMIT};
+use crate::cell::Asynchronous;
+use crate::deck;
+use crate::search::{bisect, Probe, SearchOptions, SearchResult};
+use crate::stimulus::ramp;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Recovery,
+    Removal,
+}
+
+impl Kind {
+    pub fn timing_type(&self) -> &'static str {
+        match self {
+            Kind::Recovery => "recovery_rising",
+            Kind::Removal => "removal_rising",
+        }
+    }
+}
+
+// One simulated separation, in seconds: for recovery the release edge leads the clock edge
+// by it, for removal the clock edge leads the release by it (the Liberty sign convention).
+pub struct Outcome {
+    pub probe: Probe,
+    pub delay: Option<f64>,
+}
+
+// The data pin is driven opposite to the value the pin forces, so a taken clock edge shows on Q.
+fn capture_level(pin: &Asynchronous) -> bool {
+    pin.action == "clear"
+}
+
+pub fn simulate(
+    bench: &mut Bench,
+    kind: Kind,
+    pin: &Asynchronous,
+    constrained_slew: f64,
+    related_slew: f64,
+    separation: f64,
+    reference: Option<f64>,
+) -> Result<Outcome> {
+    let cell = bench.cell.clone();
+    let forced = !capture_level(pin);
+    let (mut waves, ready) = establish(&cell, SideState { stored: forced, clock: false, data: capture_level(pin) })?;
+
+    // The pin under test is asserted again and held through the event.
+    let release = take(&mut waves, &pin.pin)?;
+    let assert_at = ready + ramp(constrained_slew);
+    let constrained_ramp = ramp(constrained_slew);
+    let related_ramp = ramp(related_slew);
+    let base = assert_at + GAP + constrained_ramp.max(related_ramp);
+    let (t_release, t_clock) = match kind {
+        Kind::Recovery => {
+            let t_release = base + (-separation).max(0.0);
+            (t_release, t_release + separation)
+        }
+        Kind::Removal => {
+            let t_clock = base + (-separation).max(0.0);
+            (t_clock + separation, t_clock)
+        }
+    };
+    let pin_wave = release.to(false, assert_at, super::PREAMBLE_SLEW).to(true, t_release, constrained_slew);
+    let clock = take(&mut waves, &cell.clock)?.to(true, t_clock, related_slew);
+    waves.push(pin_wave);
+    waves.push(clock);
+
+    let q = cell.primary_output().pin.clone();
+    let last = (t_release + constrained_ramp / 2.0).max(t_clock + related_ramp / 2.0);
+    let stop = last + super::SETTLE;
+    let watch = (t_clock - related_ramp / 2.0).min(t_release - constrained_ramp / 2.0);
+    let context = json!({
+        "q": q,
+        "at_end": deck::num(stop - 10e-12),
+        "watch": deck::num(watch),
+        "stop": deck::num(stop),
+        "mid": deck::num(bench.vdd / 2.0),
+    });
+    let values = bench.run(&waves, &[], stop, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
+
+    let qend = value(&values, "qend")?;
+    let tq = values.get("tq").copied().flatten();
+    match kind {
+        Kind::Recovery => {
+            let captured = bench.settled(qend, !forced);
+            if captured && tq.is_none() {
+                bail!("{}: Q switched but its crossing is missing", cell.cell);
+            }
+            let delay = tq.map(|t| t - t_clock);
+            let pushed_out = match (reference, delay) {
+                (Some(r), Some(d)) => d <= (1.0 + PUSH_OUT_LIMIT) * r,
+                (None, Some(_)) => true,
+                _ => false,
+            };
+            Ok(Outcome { probe: Probe { pass_fail: captured, second: captured && pushed_out }, delay })
+        }
+        Kind::Removal => {
+            let kept = bench.settled(qend, forced);
+            let excursion = if forced {
+                bench.vdd - value(&values, "qmin")?
+            } else {
+                value(&values, "qmax")?
+            };
+            let quiet = excursion < GLITCH_LIMIT * bench.vdd;
+            Ok(Outcome { probe: Probe { pass_fail: kept, second: kept && quiet }, delay: None })
+        }
+    }
+}
+
+// A wide margin for the push-out reference: far from the race on either side.
+pub fn wide_separation(constrained_slew: f64, related_slew: f64) -> f64 {
+    1.0e-9 + ramp(constrained_slew) + ramp(related_slew)
+}
+
+pub fn search(
+    bench: &mut Bench,
+    kind: Kind,
+    pin: &Asynchronous,
+    constrained_slew: f64,
+    related_slew: f64,
+    start_ps: f64,
+) -> Result<SearchResult> {
+    let reference = match kind {
+        Kind::Recovery => {
+            let wide = wide_separation(constrained_slew, related_slew);
+            let outcome = simulate(bench, kind, pin, constrained_slew, related_slew, wide, None)?;
+            match outcome.delay {
+                Some(d) if outcome.probe.pass_fail => Some(d),
+                _ => bail!("{}: no capture at the wide separation {:.3e} s", pin.pin, wide),
+            }
+        }
+        Kind::Removal => None,
+    };
+    let options = SearchOptions { resolution_ps: super::RESOLUTION_PS, ..SearchOptions::default() };
+    bisect(
+        |ps| Ok(simulate(bench, kind, pin, constrained_slew, related_slew, ps * 1e-12, reference)?.probe),
+        start_ps,
+        &options,
+    )
+}

@@ -1,0 +1,263 @@
+use std::collections::BTreeMap;
+
+use anyhow::{anyhow, bail, Result};
+use serde_json::json;
+
+use crate::cell::CellDesc;
+use crate::deck;
+use crate::spice::{Measure, Session, Step};
+use crate::stimulus::{ramp, Wave};
+
+pub mod constraint;
+pub mod delay;
+pub mod pulse;
+pub mod pulse_reduce;
+pub mod rest;
+
+// CRITERIA
+// The specification's limits, recorded in every written library's header.
+pub const PUSH_OUT_LIMIT: f64 = 0.10;
+pub const GLITCH_LIMIT: f64 = 0.10;
+pub const SETTLE_LIMIT: f64 = 0.10;
+pub const RESOLUTION_PS: f64 = 1.0;
+
+// TIMELINE
+// Every stimulus starts with the asynchronous pins asserted, so the DC operating point has
+// one solution, and moves the cell into its side state with sharp preamble edges.
+pub const START: f64 = 0.5e-9;
+pub const PREAMBLE_SLEW: f64 = 0.02e-9;
+pub const GAP: f64 = 1.5e-9;
+pub const SETTLE: f64 = 2.0e-9;
+pub const SETTLE_PER_FARAD: f64 = 40.0e-9 / 1e-12;
+
+// A 50% crossing read back within this of the request is the edge that was asked for.
+const EDGE_TOLERANCE: f64 = 0.2e-12;
+
+pub struct Bench {
+    pub session: Session,
+    pub cell: CellDesc,
+    pub vdd: f64,
+    pub step: f64,
+    // Outputs that a step does not load get this, so no step inherits an earlier step's load.
+    pub default_load: f64,
+}
+
+pub type Values = BTreeMap<String, Option<f64>>;
+
+impl Bench {
+    // One framed step: the stimulus, the loads, a transient and the template's measures,
+    // with every applied edge read back.
+    pub fn run(
+        &mut self,
+        waves: &[Wave],
+        loads: &[(String, f64)],
+        stop: f64,
+        template: &str,
+        context: serde_json::Value,
+        measures: &[(&str, bool)],
+    ) -> Result<Values> {
+        self.run_stepped(waves, loads, stop, None, template, context, measures)
+    }
+
+    // The same, with a largest time step for long quiet windows.
+    #[allow(clippy::too_many_arguments)]
+    pub fn run_stepped(
+        &mut self,
+        waves: &[Wave],
+        loads: &[(String, f64)],
+        stop: f64,
+        max_step: Option<f64>,
+        template: &str,
+        context: serde_json::Value,
+        measures: &[(&str, bool)],
+    ) -> Result<Values> {
+        let mut commands = Vec::new();
+        for pin in self.cell.inputs() {
+            let wave = waves
+                .iter()
+                .find(|w| w.pin == pin)
+                .ok_or_else(|| anyhow!("stimulus has no wave for input {pin}"))?;
+            commands.push(wave.alter(self.vdd)?);
+        }
+        for output in &self.cell.outputs {
+            let farad = loads.iter().find(|(pin, _)| pin == &output.pin).map(|(_, c)| *c).unwrap_or(self.default_load);
+            commands.push(format!("alter cload_{} = {}", output.pin.to_ascii_lowercase(), deck::num(farad)));
+        }
+        if let Some((pin, _)) = loads.iter().find(|(pin, _)| !self.cell.outputs.iter().any(|o| &o.pin == pin)) {
+            bail!("load on {pin}, which is not an output");
+        }
+        // Long quiet windows take gear integration, because trapezoidal steps of microseconds
+        // ring and leave supply currents far above the leakage; the default comes back after.
+        match max_step {
+            Some(largest) => {
+                commands.push("option method=gear".into());
+                commands.push(format!("tran {} {} 0 {}", deck::num(self.step), deck::num(stop), deck::num(largest)));
+            }
+            None => commands.push(format!("tran {} {}", deck::num(self.step), deck::num(stop))),
+        }
+
+        let mut edges = Vec::new();
+        for wave in waves {
+            for (k, edge) in wave.edges.iter().enumerate() {
+                if edge.t50 + ramp(edge.slew) / 2.0 > stop {
+                    bail!("{}: edge at {:.4e} s ends after the window", wave.pin, edge.t50);
+                }
+                edges.push((format!("edge_{}_{}", wave.pin.to_ascii_lowercase(), k), wave.pin.clone(), k + 1, edge.t50));
+            }
+        }
+        let edge_context: Vec<_> = edges
+            .iter()
+            .map(|(name, pin, count, _)| json!({"name": name, "node": pin, "volts": deck::num(self.vdd / 2.0), "count": count}))
+            .collect();
+        commands.extend(deck::commands("edges.sp", json!({ "edges": edge_context }))?);
+        commands.extend(deck::commands(template, context)?);
+        if max_step.is_some() {
+            commands.push("option method=trap".into());
+        }
+
+        let mut wanted: Vec<Measure> = edges
+            .iter()
+            .map(|(name, ..)| Measure { name: name.clone(), optional: false })
+            .collect();
+        wanted.extend(measures.iter().map(|(name, optional)| Measure { name: name.to_string(), optional: *optional }));
+        let result = self.session.run(&Step { commands, measures: wanted })?;
+
+        for (name, pin, _, t50) in &edges {
+            let seen = result.values.get(name).copied().flatten().ok_or_else(|| anyhow!("{name} missing"))?;
+            if (seen - t50).abs() > EDGE_TOLERANCE {
+                bail!("{pin}: edge asked at {:.6e} s crossed 50% at {:.6e} s", t50, seen);
+            }
+        }
+        Ok(result.values)
+    }
+
+    pub fn rail(&self, high: bool) -> f64 {
+        if high {
+            self.vdd
+        } else {
+            0.0
+        }
+    }
+
+    pub fn settled(&self, volts: f64, high: bool) -> bool {
+        (volts - self.rail(high)).abs() <= SETTLE_LIMIT * self.vdd
+    }
+}
+
+pub fn value(values: &Values, name: &str) -> Result<f64> {
+    values.get(name).copied().flatten().ok_or_else(|| anyhow!("measure {name} missing"))
+}
+
+pub fn settle_time(load: f64) -> f64 {
+    SETTLE + SETTLE_PER_FARAD * load
+}
+
+// SIDE STATES
+// The cell's stored value, clock level and data level before the event under test.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct SideState {
+    pub stored: bool,
+    pub clock: bool,
+    pub data: bool,
+}
+
+impl SideState {
+    pub fn when(&self, cell: &CellDesc) -> String {
+        let term = |pin: &str, high: bool| if high { pin.to_string() } else { format!("!{pin}") };
+        [term(&cell.clock, self.clock), term(&cell.data, self.data)].join("&")
+    }
+}
+
+// Waves that leave the cell in the side state at the returned time, with every
+// asynchronous pin inactive. Only clear pins are built so far.
+pub fn establish(cell: &CellDesc, state: SideState) -> Result<(Vec<Wave>, f64)> {
+    establish_loaded(cell, state, 0.0)
+}
+
+// The same, with the preamble spaced for an output load in farads.
+pub fn establish_loaded(cell: &CellDesc, state: SideState, load: f64) -> Result<(Vec<Wave>, f64)> {
+    let gap = GAP + SETTLE_PER_FARAD * load;
+    if cell.asynchronous.iter().any(|a| a.action != "clear") {
+        bail!("{}: preamble for preset pins is not built yet", cell.cell);
+    }
+    let mut t = START;
+    let mut waves: Vec<Wave> = cell
+        .asynchronous
+        .iter()
+        .map(|a| Wave::new(&a.pin, false).to(true, t, PREAMBLE_SLEW))
+        .collect();
+
+    let mut clock = Wave::new(&cell.clock, false);
+    let mut data = Wave::new(&cell.data, state.stored);
+    t += gap;
+    if state.stored || state.clock {
+        clock = clock.to(true, t, PREAMBLE_SLEW);
+        t += gap;
+    }
+    if clock.level_at_end() != state.clock {
+        clock = clock.to(state.clock, t, PREAMBLE_SLEW);
+        t += gap;
+    }
+    if data.level_at_end() != state.data {
+        data = data.to(state.data, t, PREAMBLE_SLEW);
+        t += gap;
+    }
+    waves.push(clock);
+    waves.push(data);
+    Ok((waves, t))
+}
+
+pub fn take(waves: &mut Vec<Wave>, pin: &str) -> Result<Wave> {
+    let at = waves.iter().position(|w| w.pin == pin).ok_or_else(|| anyhow!("no wave for {pin}"))?;
+    Ok(waves.remove(at))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::corner::KitName;
+    use std::path::PathBuf;
+
+    fn cell() -> CellDesc {
+        crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap()
+    }
+
+    fn level(waves: &[Wave], pin: &str) -> bool {
+        waves.iter().find(|w| w.pin == pin).unwrap().level_at_end()
+    }
+
+    #[test]
+    fn every_side_state_is_reached() {
+        let cell = cell();
+        for stored in [false, true] {
+            for clock in [false, true] {
+                for data in [false, true] {
+                    let (waves, ready) = establish(&cell, SideState { stored, clock, data }).unwrap();
+                    assert_eq!(level(&waves, "CLK"), clock);
+                    assert_eq!(level(&waves, "D"), data);
+                    assert!(level(&waves, "RESET_B"));
+                    for w in &waves {
+                        assert!(w.last_time() < ready);
+                        w.pwl(1.8).unwrap();
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn stored_one_needs_a_clock_edge_with_data_high() {
+        let (waves, _) = establish(&cell(), SideState { stored: true, clock: false, data: false }).unwrap();
+        let clock = waves.iter().find(|w| w.pin == "CLK").unwrap();
+        let data = waves.iter().find(|w| w.pin == "D").unwrap();
+        assert!(data.start_high);
+        assert!(clock.edges[0].high);
+        assert!(clock.edges[0].t50 < data.edges[0].t50);
+    }
+
+    #[test]
+    fn when_names_clock_and_data() {
+        let state = SideState { stored: false, clock: true, data: false };
+        assert_eq!(state.when(&cell()), "CLK&!D");
+    }
+}

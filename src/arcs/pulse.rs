@@ -1,0 +1,119 @@
+use anyhow::{bail, Result};
+use serde_json::json;
+
+use super::{establish, take, value, Bench, SideState, PUSH_OUT_LIMIT};
+use crate::deck;
+use crate::search::{bisect, Probe, SearchOptions, SearchResult};
+use crate::stimulus::ramp;
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Pulse {
+    ClockHigh,
+    ClockLow,
+    // An active-low clear pin, by name.
+    ClearLow(String),
+}
+
+impl Pulse {
+    // Side states searched for this pulse. A clear pulse is searched at both clock levels,
+    // because with the clock high the master drives the slave and must be cleared too.
+    pub fn side_states(&self) -> Vec<SideState> {
+        let mut states = Vec::new();
+        for data in [false, true] {
+            match self {
+                Pulse::ClockHigh => states.push(SideState { stored: !data, clock: false, data }),
+                Pulse::ClockLow => states.push(SideState { stored: !data, clock: true, data }),
+                Pulse::ClearLow(_) => {
+                    for clock in [false, true] {
+                        states.push(SideState { stored: true, clock, data });
+                    }
+                }
+            }
+        }
+        states
+    }
+
+    pub fn pin<'a>(&'a self, clock: &'a str) -> &'a str {
+        match self {
+            Pulse::ClockHigh | Pulse::ClockLow => clock,
+            Pulse::ClearLow(pin) => pin,
+        }
+    }
+}
+
+// The narrowest pulse that reaches the rail: its two edges meet at the peak.
+pub fn floor(slew: f64) -> f64 {
+    ramp(slew)
+}
+
+pub struct Outcome {
+    pub probe: Probe,
+    pub delay: Option<f64>,
+}
+
+pub fn simulate(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, width: f64, reference: Option<f64>) -> Result<Outcome> {
+    if width < floor(slew) * (1.0 - 1e-9) {
+        bail!("pulse of {:.4e} s is narrower than its own ramp", width);
+    }
+    let cell = bench.cell.clone();
+    let (mut waves, ready) = establish(&cell, state)?;
+    let edge_ramp = ramp(slew);
+    let t_first = ready + edge_ramp;
+    let t_second = t_first + width;
+    let pin = pulse.pin(&cell.clock).to_string();
+    let wave = take(&mut waves, &pin)?;
+    let (expected, t_working) = match pulse {
+        Pulse::ClockHigh => (state.data, t_first),
+        Pulse::ClockLow => (state.data, t_second),
+        Pulse::ClearLow(_) => (false, t_first),
+    };
+    let first_level = !wave.level_at_end();
+    waves.push(wave.to(first_level, t_first, slew).to(!first_level, t_second, slew));
+
+    let q = cell.primary_output().pin.clone();
+    let stop = t_second + edge_ramp / 2.0 + super::SETTLE;
+    let watch = t_working - edge_ramp / 2.0;
+    let context = json!({
+        "q": q,
+        "at_end": deck::num(stop - 10e-12),
+        "watch": deck::num(watch),
+        "stop": deck::num(stop),
+        "mid": deck::num(bench.vdd / 2.0),
+    });
+    let values = bench.run(&waves, &[], stop, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
+    let qend = value(&values, "qend")?;
+    let tq = values.get("tq").copied().flatten();
+    let worked = bench.settled(qend, expected);
+    if worked && tq.is_none() {
+        bail!("{}: Q switched but its crossing is missing", cell.cell);
+    }
+    let delay = tq.map(|t| t - t_working);
+    let pushed_out = match (reference, delay) {
+        (Some(r), Some(d)) => d <= (1.0 + PUSH_OUT_LIMIT) * r,
+        (None, Some(_)) => true,
+        _ => false,
+    };
+    Ok(Outcome { probe: Probe { pass_fail: worked, second: worked && pushed_out }, delay })
+}
+
+pub fn wide_width(slew: f64) -> f64 {
+    floor(slew) + 2.0e-9
+}
+
+pub fn search(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, start_ps: f64) -> Result<SearchResult> {
+    let wide = simulate(bench, pulse, state, slew, wide_width(slew), None)?;
+    let reference = match wide.delay {
+        Some(d) if wide.probe.pass_fail => d,
+        _ => bail!("{:?} pulse: the wide pulse does not work in state {:?}", pulse, state),
+    };
+    let options = SearchOptions {
+        resolution_ps: super::RESOLUTION_PS,
+        floor_ps: Some(floor(slew) * 1e12),
+        ..SearchOptions::default()
+    };
+    bisect(
+        |ps| Ok(simulate(bench, pulse, state, slew, ps * 1e-12, Some(reference))?.probe),
+        start_ps.max(floor(slew) * 1e12),
+        &options,
+    )
+}

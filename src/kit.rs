@@ -1,0 +1,165 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
+
+use crate::corner::{Corner, KitName};
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct KitConfig {
+    pub kit: String,
+    pub library: String,
+    pub models: String,
+    pub netlist: String,
+    pub liberty_dir: String,
+    pub liberty_pattern: String,
+    pub reference_corner: String,
+    #[serde(default)]
+    pub spiceinit: Option<String>,
+    #[serde(default)]
+    pub spice_env: BTreeMap<String, String>,
+    pub step_ps: f64,
+    pub sections: BTreeMap<String, String>,
+    #[serde(default)]
+    pub mismatch: BTreeMap<String, String>,
+    pub shipped: CornerList,
+    pub new: CornerList,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CornerList {
+    pub corners: Vec<String>,
+}
+
+pub fn load(root: &Path, kit: KitName) -> Result<KitConfig> {
+    let path = root.join("corners").join(format!("{}.toml", kit.as_str()));
+    let text = std::fs::read_to_string(&path)
+        .with_context(|| format!("reading kit file {}", path.display()))?;
+    let config: KitConfig =
+        toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    if config.kit != kit.as_str() {
+        bail!("{} names kit {}, expected {}", path.display(), config.kit, kit.as_str());
+    }
+    if !(config.step_ps > 0.0) {
+        bail!("{}: step_ps must be positive", path.display());
+    }
+    Ok(config)
+}
+
+// PATHS
+
+pub fn expand(text: &str) -> Result<PathBuf> {
+    let mut out = String::new();
+    let mut rest = text;
+    while let Some(at) = rest.find('$') {
+        out.push_str(&rest[..at]);
+        let tail = &rest[at + 1..];
+        let end = tail
+            .find(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+            .unwrap_or(tail.len());
+        let name = &tail[..end];
+        let value = std::env::var(name)
+            .map_err(|_| anyhow!("{} names ${} but it is not set", text, name))?;
+        out.push_str(&value);
+        rest = &tail[end..];
+    }
+    out.push_str(rest);
+    Ok(PathBuf::from(out))
+}
+
+fn existing(text: &str) -> Result<PathBuf> {
+    let path = expand(text)?;
+    if !path.is_file() {
+        bail!("kit file {} is missing", path.display());
+    }
+    Ok(path)
+}
+
+impl KitConfig {
+    pub fn models_path(&self) -> Result<PathBuf> {
+        existing(&self.models)
+    }
+
+    pub fn netlist_path(&self) -> Result<PathBuf> {
+        existing(&self.netlist)
+    }
+
+    pub fn liberty_path(&self, corner: &str) -> Result<PathBuf> {
+        let dir = expand(&self.liberty_dir)?;
+        existing(
+            dir.join(self.liberty_pattern.replace("{corner}", corner))
+                .to_str()
+                .ok_or_else(|| anyhow!("kit Liberty path is not text"))?,
+        )
+    }
+
+    // Header facts and base grids come from the reference corner, which every kit ships;
+    // units, thresholds and index vectors do not change between the kit's corners.
+    pub fn reference_liberty(&self) -> Result<PathBuf> {
+        self.liberty_path(&self.reference_corner)
+    }
+
+    pub fn section(&self, corner: &Corner) -> Result<&str> {
+        self.sections
+            .get(&corner.process)
+            .map(|s| s.as_str())
+            .ok_or_else(|| anyhow!("kit {} has no model section for process {}", self.kit, corner.process))
+    }
+
+    pub fn mismatch_section(&self, corner: &Corner) -> Result<&str> {
+        self.mismatch
+            .get(&corner.process)
+            .map(|s| s.as_str())
+            .ok_or_else(|| anyhow!("kit {} has no mismatch section for process {}", self.kit, corner.process))
+    }
+
+    pub fn is_shipped(&self, corner: &str) -> bool {
+        self.shipped.corners.iter().any(|c| c == corner)
+    }
+
+    pub fn spiceinit_path(&self) -> Result<Option<PathBuf>> {
+        self.spiceinit.as_deref().map(existing).transpose()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn both_kit_files_load() {
+        let sky = load(&root(), KitName::Sky130).unwrap();
+        assert_eq!(sky.sections["ss"], "ss");
+        let ihp = load(&root(), KitName::Sg13g2).unwrap();
+        assert_eq!(ihp.sections["typ"], "mos_tt");
+        assert!(ihp.is_shipped("typ_1p20V_25C"));
+        assert!(!ihp.is_shipped("slow_1p08V_m40C"));
+    }
+
+    #[test]
+    fn unset_variable_is_an_error() {
+        let err = expand("$GARACE_SURELY_UNSET_ROOT/x").unwrap_err();
+        assert!(err.to_string().contains("GARACE_SURELY_UNSET_ROOT"));
+    }
+
+    #[test]
+    fn missing_kit_file_is_an_error() {
+        let mut sky = load(&root(), KitName::Sky130).unwrap();
+        sky.netlist = "/nonexistent/nokit.spice".into();
+        assert!(sky.netlist_path().is_err());
+    }
+
+    #[test]
+    fn unknown_process_has_no_section() {
+        let sky = load(&root(), KitName::Sky130).unwrap();
+        let corner = Corner { kit: KitName::Sky130, name: "xx_025C_1v80".into(), process: "xx".into(), vdd: 1.8, temp: 25.0 };
+        assert!(sky.section(&corner).is_err());
+    }
+}

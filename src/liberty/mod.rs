@@ -1,0 +1,3 @@
+pub mod kit;
+pub mod parse;
+pub mod write;

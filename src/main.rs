@@ -1,0 +1,273 @@
+use std::path::PathBuf;
+
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+
+mod arcs;
+mod cell;
+mod characterise;
+mod corner;
+mod deck;
+mod kit;
+mod liberty;
+mod map;
+mod merge;
+mod model;
+mod netlist;
+mod paths;
+mod pending;
+mod refine;
+mod replay;
+mod search;
+mod spice;
+mod stimulus;
+mod table;
+
+#[derive(Parser)]
+#[command(name = "garace", about = "Characterises recovery, removal and pulse width of flops into Liberty")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// One cell at one corner into build/cell/<kit>/<netlist>/<corner>/<cell>.lib
+    Characterise {
+        #[arg(long)]
+        kit: String,
+        /// A corner in the kit's own style, such as ss_125C_1v62 or slow_1p08V_m40C
+        #[arg(long, conflicts_with_all = ["process", "vdd", "temp"])]
+        corner: Option<String>,
+        #[arg(long, requires_all = ["vdd", "temp"])]
+        process: Option<String>,
+        #[arg(long)]
+        vdd: Option<f64>,
+        #[arg(long, allow_hyphen_values = true)]
+        temp: Option<f64>,
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "plain")]
+        netlist: String,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Per-axis grid refinement of the constraint and pulse tables into cells/<kit>/grids/
+    Refine {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "plain")]
+        netlist: String,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Fresh ngspice runs at points the search never saw, against the interpolated tables
+    Replay {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "plain")]
+        netlist: String,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Yosys maps synth/counter.v with a written library; every flop must land on a library cell
+    Map {
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// OpenSTA arrivals on a three-flop chain of the cell against ngspice, 10% per path
+    Paths {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "plain")]
+        netlist: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Prints signoff/pending and fails on an accuracy gate in it or an unlisted cell left out
+    Pending {
+        #[arg(long, default_value = "signoff/pending")]
+        file: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// The per-cell Liberty again from the characterised tables in build/char/
+    Liberty {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "plain")]
+        netlist: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// The per-cell files of one corner into build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib
+    Merge {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "plain")]
+        netlist: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+}
+
+fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+fn root() -> Result<PathBuf> {
+    let here = std::env::current_dir()?;
+    if !here.join("corners").is_dir() || !here.join("cells").is_dir() {
+        bail!("run garace from the project's root, where corners/ and cells/ lie");
+    }
+    Ok(here)
+}
+
+// The run that made a file: the command, the commit and the simulator.
+fn run_name(args: &[String]) -> String {
+    let commit = std::process::Command::new("git")
+        .args(["describe", "--always", "--dirty"])
+        .output()
+        .ok()
+        .filter(|o| o.status.success())
+        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+        .unwrap_or_else(|| "no commit".into());
+    let version = std::process::Command::new("ngspice")
+        .arg("--version")
+        .output()
+        .ok()
+        .and_then(|o| {
+            String::from_utf8_lossy(&o.stdout)
+                .lines()
+                .find(|l| l.contains("ngspice-"))
+                .and_then(|l| l.split_whitespace().find(|w| w.starts_with("ngspice-")).map(String::from))
+        })
+        .unwrap_or_else(|| "ngspice".into());
+    format!("garace {} at {} with {}", args[1..].join(" "), commit, version)
+}
+
+fn main() -> Result<()> {
+    let args: Vec<String> = std::env::args().collect();
+    match Cli::parse().command {
+        Command::Characterise { kit, corner, process, vdd, temp, cell, netlist, jobs, build } => {
+            let kit_name: corner::KitName = kit.parse()?;
+            let corner = match (corner, process, vdd, temp) {
+                (Some(name), None, None, None) => corner::parse(kit_name, &name)?,
+                (None, Some(p), Some(v), Some(t)) => corner::explicit(kit_name, &p, v, t)?,
+                _ => bail!("name a corner, or give --process, --vdd and --temp"),
+            };
+            let request = characterise::Request {
+                root: root()?,
+                build,
+                kit: kit_name,
+                corner,
+                cell,
+                netlist,
+                jobs,
+                run: run_name(&args),
+            };
+            let path = characterise::characterise(&request)?;
+            println!("{}", path.display());
+        }
+        Command::Refine { kit, corner, cell, netlist, jobs, build } => {
+            let kit_name: corner::KitName = kit.parse()?;
+            let request = characterise::Request {
+                root: root()?,
+                build,
+                kit: kit_name,
+                corner: corner::parse(kit_name, &corner)?,
+                cell,
+                netlist,
+                jobs,
+                run: run_name(&args),
+            };
+            let misses = refine::run(&request)?;
+            for miss in &misses {
+                eprintln!("miss: {miss}");
+            }
+        }
+        Command::Replay { kit, corner, cell, netlist, jobs, build } => {
+            let kit_name: corner::KitName = kit.parse()?;
+            let request = characterise::Request {
+                root: root()?,
+                build,
+                kit: kit_name,
+                corner: corner::parse(kit_name, &corner)?,
+                cell,
+                netlist,
+                jobs,
+                run: run_name(&args),
+            };
+            let verdict = replay::replay(&request)?;
+            if !verdict.passed {
+                bail!("{} at {} misses the replay gate", verdict.cell, verdict.corner);
+            }
+        }
+        Command::Pending { file, build } => pending::run(&file, &build)?,
+        Command::Map { lib, build } => {
+            let report = map::run(&root()?, &lib, &build)?;
+            println!("{}", report.summary());
+        }
+        Command::Paths { kit, corner, cell, netlist, build } => {
+            let kit_name: corner::KitName = kit.parse()?;
+            let corner = corner::parse(kit_name, &corner)?;
+            let report = paths::run(&root()?, &build, kit_name, &corner, &cell, &netlist)?;
+            print!("{}", report.render());
+            println!("{}", report.text.display());
+            if !report.passed() {
+                bail!("timed-path gate missed: {}", report.verdict());
+            }
+        }
+        Command::Liberty { kit, corner, cell, netlist, build } => {
+            let kit_name: corner::KitName = kit.parse()?;
+            let request = characterise::Request {
+                root: root()?,
+                build,
+                kit: kit_name,
+                corner: corner::parse(kit_name, &corner)?,
+                cell,
+                netlist,
+                jobs: 1,
+                run: run_name(&args),
+            };
+            let path = characterise::rewrite_liberty(&request)?;
+            println!("{}", path.display());
+        }
+        Command::Merge { kit, corner, netlist, build } => {
+            let kit_name: corner::KitName = kit.parse()?;
+            let corner = corner::parse(kit_name, &corner)?;
+            let (output, cells, left_out) = merge::merge_corner(&build, kit_name.as_str(), &netlist, &corner.name)?;
+            println!("{}: {}", output.display(), cells.join(" "));
+            for row in &left_out {
+                println!("left out: {row}");
+            }
+        }
+    }
+    Ok(())
+}

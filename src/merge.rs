@@ -1,0 +1,366 @@
+use std::collections::BTreeMap;
+use std::ops::Range;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::liberty::parse::parse_library;
+
+// A per-cell file cut into its library-level header and its cell groups.
+struct Piece {
+    prefix: String,
+    suffix: String,
+    cells: Vec<(String, String)>,
+}
+
+// MERGE BY VERDICT
+// A per-cell file joins its corner's library only with a passing replay verdict beside it.
+// A missing verdict stops the merge; a failing one leaves the cell out, and its pending row,
+// with the measured error, is written beside the library.
+pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Result<(PathBuf, Vec<String>, Vec<String>)> {
+    let dir = build.join("cell").join(kit).join(netlist).join(corner);
+    let mut files: Vec<PathBuf> = std::fs::read_dir(&dir)
+        .with_context(|| format!("no per-cell files in {}", dir.display()))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.extension().map(|x| x == "lib").unwrap_or(false))
+        .collect();
+    files.sort();
+    let mut inputs = Vec::new();
+    let mut left_out = Vec::new();
+    for file in files {
+        let verdict_path = crate::replay::verdict_path(&file);
+        let text = std::fs::read_to_string(&verdict_path)
+            .with_context(|| format!("{} has no replay verdict; run garace replay first", file.display()))?;
+        let verdict: crate::replay::Verdict = serde_json::from_str(&text).with_context(|| format!("garbled verdict {}", verdict_path.display()))?;
+        if verdict.passed {
+            inputs.push(file);
+        } else {
+            let worst: Vec<String> = verdict
+                .worst
+                .iter()
+                .filter(|(_, m)| !(m.error_ps <= m.limit_ps))
+                .map(|(kind, m)| format!("{kind} {:.1} ps against {:.1} ps at {} {:?}", m.error_ps, m.limit_ps, m.arc, m.point))
+                .collect();
+            left_out.push(format!("garace:cell:{}/{}  left out: replay misses, {}", verdict.cell, verdict.corner, worst.join("; ")));
+        }
+    }
+    let output = build.join("lib").join(kit).join(netlist).join(corner).join(format!("garace_{kit}_{corner}.lib"));
+    let rows = output.with_file_name("left_out.rows");
+    std::fs::create_dir_all(rows.parent().ok_or_else(|| anyhow::anyhow!("no folder"))?)?;
+    std::fs::write(&rows, left_out.iter().map(|r| format!("{r}\n")).collect::<String>())?;
+    if inputs.is_empty() {
+        if output.exists() {
+            std::fs::remove_file(&output)?;
+        }
+        return Ok((output, Vec::new(), left_out));
+    }
+    let cells = merge(&inputs, &output)?;
+    Ok((output, cells, left_out))
+}
+
+// Per-cell Liberty files whose library-level headers are equal, into one library.
+pub fn merge(inputs: &[PathBuf], output: &Path) -> Result<Vec<String>> {
+    if inputs.is_empty() {
+        bail!("no Liberty files to merge into {}", output.display());
+    }
+
+    let mut pieces = Vec::new();
+    for path in inputs {
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        pieces.push(split(&text).with_context(|| format!("reading {}", path.display()))?);
+    }
+
+    // Headers
+    let first = &pieces[0];
+    for (path, piece) in inputs.iter().zip(&pieces).skip(1) {
+        let header = format!("{}{}", piece.prefix, piece.suffix);
+        let expected = format!("{}{}", first.prefix, first.suffix);
+        if header != expected {
+            bail!(
+                "the library header of {} differs from that of {}: {}",
+                path.display(),
+                inputs[0].display(),
+                first_difference(&expected, &header)
+            );
+        }
+    }
+
+    // Cells
+    let mut cells: BTreeMap<String, (String, &Path)> = BTreeMap::new();
+    for (path, piece) in inputs.iter().zip(&pieces) {
+        for (name, text) in &piece.cells {
+            if let Some((_, earlier)) = cells.get(name) {
+                bail!(
+                    "cell {} is in both {} and {}",
+                    name,
+                    earlier.display(),
+                    path.display()
+                );
+            }
+            cells.insert(name.clone(), (text.clone(), path.as_path()));
+        }
+    }
+
+    let mut merged = first.prefix.clone();
+    for (text, _) in cells.values() {
+        merged.push_str(text);
+    }
+    merged.push_str(&first.suffix);
+
+    let library = parse_library(&merged).context("reading back the merged library")?;
+    if library.children("cell").count() != cells.len() {
+        bail!(
+            "the merged library does not hold the {} cells it was given",
+            cells.len()
+        );
+    }
+
+    if let Some(folder) = output
+        .parent()
+        .filter(|folder| !folder.as_os_str().is_empty())
+    {
+        std::fs::create_dir_all(folder)
+            .with_context(|| format!("creating {}", folder.display()))?;
+    }
+    std::fs::write(output, merged).with_context(|| format!("writing {}", output.display()))?;
+    Ok(cells.into_keys().collect())
+}
+
+fn split(text: &str) -> Result<Piece> {
+    let library = parse_library(text)?;
+    let mut cells = Vec::new();
+    let mut spans: Vec<Range<usize>> = Vec::new();
+    for cell in library.children("cell") {
+        let name = cell
+            .name()
+            .ok_or_else(|| anyhow!("line {}: cell without a name", cell.line))?;
+        let span = whole_lines(text, cell.span.clone());
+        cells.push((name.to_string(), text[span.clone()].to_string()));
+        spans.push(span);
+    }
+    let (Some(first), Some(last)) = (spans.first(), spans.last()) else {
+        bail!("no cell group");
+    };
+
+    // Anything between cell groups would belong to neither the header nor a cell.
+    for pair in spans.windows(2) {
+        if !text[pair[0].end..pair[1].start].trim().is_empty() {
+            bail!("text between the cell groups");
+        }
+    }
+
+    Ok(Piece {
+        prefix: text[..first.start].to_string(),
+        suffix: text[last.end..].to_string(),
+        cells,
+    })
+}
+
+// Widens a group's span to its indentation and its line end.
+fn whole_lines(text: &str, span: Range<usize>) -> Range<usize> {
+    let line_start = text[..span.start]
+        .rfind('\n')
+        .map_or(0, |position| position + 1);
+    let start = if text[line_start..span.start].trim().is_empty() {
+        line_start
+    } else {
+        span.start
+    };
+    let rest = &text[span.end..];
+    let end = match rest.find('\n') {
+        Some(position) if rest[..position].trim().is_empty() => span.end + position + 1,
+        _ => span.end,
+    };
+    start..end
+}
+
+fn first_difference(expected: &str, found: &str) -> String {
+    let mut expected_lines = expected.lines();
+    let mut found_lines = found.lines();
+    let mut number = 1;
+    loop {
+        match (expected_lines.next(), found_lines.next()) {
+            (Some(a), Some(b)) if a == b => number += 1,
+            (a, b) => {
+                return format!(
+                    "header line {}: {:?} against {:?}",
+                    number,
+                    a.unwrap_or("end of header"),
+                    b.unwrap_or("end of header")
+                )
+            }
+        }
+    }
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::write::tests::{flop, header};
+    use crate::liberty::write::write_library;
+
+    fn write(dir: &Path, file: &str, text: &str) -> PathBuf {
+        let path = dir.join(file);
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    fn cell_file(dir: &Path, file: &str, cell: &str, run: &str) -> PathBuf {
+        write(
+            dir,
+            file,
+            &write_library(&header(), &[flop(cell, run)]).unwrap(),
+        )
+    }
+
+    #[test]
+    fn two_files_merge() {
+        let dir = tempfile::tempdir().unwrap();
+        let inputs = [
+            cell_file(dir.path(), "b.lib", "sky130_fd_sc_hd__dfrtp_2", "run 2"),
+            cell_file(dir.path(), "a.lib", "sky130_fd_sc_hd__dfrtp_1", "run 1"),
+        ];
+        let output = dir.path().join("merged/corner/garace.lib");
+        let names = merge(&inputs, &output).unwrap();
+        assert_eq!(
+            names,
+            ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrtp_2"]
+        );
+
+        let text = std::fs::read_to_string(&output).unwrap();
+        let library = parse_library(&text).unwrap();
+        let cells: Vec<&str> = library
+            .children("cell")
+            .filter_map(|cell| cell.name())
+            .collect();
+        assert_eq!(cells, names);
+        assert_eq!(library.children("lu_table_template").count(), 3);
+        assert!(text.contains("/* run: run 1 */") && text.contains("/* run: run 2 */"));
+        assert!(text.find("/* run: run 1 */").unwrap() < text.find("/* run: run 2 */").unwrap());
+
+        let single = std::fs::read_to_string(&inputs[1]).unwrap();
+        let alone = dir.path().join("alone.lib");
+        merge(&inputs[1..], &alone).unwrap();
+        assert_eq!(std::fs::read_to_string(&alone).unwrap(), single);
+    }
+
+    #[test]
+    fn unequal_headers_fail() {
+        let dir = tempfile::tempdir().unwrap();
+        let first = cell_file(dir.path(), "a.lib", "a", "r1");
+        let mut other = header();
+        other.records[0].1 = "20 %".to_string();
+        let second = write(
+            dir.path(),
+            "b.lib",
+            &write_library(&other, &[flop("b", "r1")]).unwrap(),
+        );
+        let output = dir.path().join("out.lib");
+        for inputs in [[first.clone(), second.clone()], [second, first]] {
+            let error = merge(&inputs, &output).unwrap_err();
+            assert!(
+                format!("{:#}", error).contains("push-out limit"),
+                "{:#}",
+                error
+            );
+        }
+        assert!(!output.exists());
+    }
+
+    #[test]
+    fn duplicate_cell_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let inputs = [
+            cell_file(dir.path(), "a.lib", "a", "r1"),
+            cell_file(dir.path(), "b.lib", "a", "r2"),
+        ];
+        let error = merge(&inputs, &dir.path().join("out.lib")).unwrap_err();
+        assert!(
+            format!("{:#}", error).contains("cell a is in both"),
+            "{:#}",
+            error
+        );
+    }
+
+    #[test]
+    fn empty_and_unreadable_inputs_fail() {
+        let dir = tempfile::tempdir().unwrap();
+        let output = dir.path().join("out.lib");
+        assert!(merge(&[], &output).is_err());
+
+        let good = cell_file(dir.path(), "a.lib", "a", "r1");
+        let missing = dir.path().join("missing.lib");
+        assert!(merge(&[good.clone(), missing], &output).is_err());
+
+        let text = std::fs::read_to_string(&good).unwrap();
+        let start = text.find("  cell (").unwrap();
+        let no_cell = write(dir.path(), "none.lib", &format!("{}}}\n", &text[..start]));
+        let error = merge(&[no_cell], &output).unwrap_err();
+        assert!(
+            format!("{:#}", error).contains("no cell group"),
+            "{:#}",
+            error
+        );
+
+        let garbled = write(dir.path(), "garbled.lib", &text[..text.len() - 3]);
+        assert!(merge(&[good, garbled], &output).is_err());
+        assert!(!output.exists());
+    }
+}
+
+#[cfg(test)]
+mod verdict_tests {
+    use super::*;
+    use crate::replay::{Miss, Verdict};
+
+    fn verdict(cell: &str, passed: bool) -> String {
+        let mut worst = BTreeMap::new();
+        worst.insert(
+            "constraint".to_string(),
+            Miss { arc: "RESET_B recovery_rising".into(), point: vec![0.17, 0.5], table_ns: 0.1, replayed_ns: 0.106, error_ps: if passed { 1.0 } else { 6.0 }, limit_ps: 5.0 },
+        );
+        serde_json::to_string(&Verdict { cell: cell.into(), kit: "sky130".into(), corner: "tt_025C_1v80".into(), netlist: "plain".into(), run: "test".into(), points: 1, passed, worst }).unwrap()
+    }
+
+    fn corner_dir(build: &Path) -> PathBuf {
+        let dir = build.join("cell/sky130/plain/tt_025C_1v80");
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    #[test]
+    fn failing_verdict_leaves_the_cell_out_with_its_row() {
+        let build = tempfile::tempdir().unwrap();
+        let dir = corner_dir(build.path());
+        std::fs::write(dir.join("cell_a.lib"), "library (x) { }").unwrap();
+        std::fs::write(dir.join("cell_a.verdict.json"), verdict("cell_a", false)).unwrap();
+        let (output, cells, rows) = merge_corner(build.path(), "sky130", "plain", "tt_025C_1v80").unwrap();
+        assert!(cells.is_empty());
+        assert!(!output.exists());
+        assert_eq!(rows.len(), 1);
+        assert!(rows[0].starts_with("garace:cell:cell_a/tt_025C_1v80"));
+        assert!(rows[0].contains("6.0 ps"));
+        let written = std::fs::read_to_string(output.with_file_name("left_out.rows")).unwrap();
+        assert!(written.contains("cell_a"));
+    }
+
+    #[test]
+    fn missing_verdict_stops_the_merge() {
+        let build = tempfile::tempdir().unwrap();
+        let dir = corner_dir(build.path());
+        std::fs::write(dir.join("cell_a.lib"), "library (x) { }").unwrap();
+        assert!(merge_corner(build.path(), "sky130", "plain", "tt_025C_1v80").is_err());
+    }
+
+    #[test]
+    fn garbled_verdict_stops_the_merge() {
+        let build = tempfile::tempdir().unwrap();
+        let dir = corner_dir(build.path());
+        std::fs::write(dir.join("cell_a.lib"), "library (x) { }").unwrap();
+        std::fs::write(dir.join("cell_a.verdict.json"), "{ passed: maybe").unwrap();
+        assert!(merge_corner(build.path(), "sky130", "plain", "tt_025C_1v80").is_err());
+    }
+}

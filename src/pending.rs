@@ -1,0 +1,126 @@
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+
+// A pending row is its key, then the reason.
+pub fn rows(text: &str) -> Vec<(String, String)> {
+    text.lines()
+        .map(str::trim)
+        .filter(|l| !l.is_empty() && !l.starts_with('#'))
+        .map(|l| {
+            let mut parts = l.splitn(2, char::is_whitespace);
+            let key = parts.next().unwrap_or_default().to_string();
+            let reason = parts.next().unwrap_or_default().trim().to_string();
+            (key, reason)
+        })
+        .collect()
+}
+
+// An accuracy gate never stands pending: signoff's kit median (reference), a delay or slew
+// of its arcs check, or the project's replay, path and mapping gates.
+pub fn is_accuracy_gate(key: &str) -> bool {
+    let fields: Vec<&str> = key.split(':').collect();
+    if fields.len() >= 2 && fields[0] != "garace" {
+        if fields[1] == "reference" {
+            return true;
+        }
+        if fields[1] == "arcs" {
+            let item = fields.get(2).copied().unwrap_or("*");
+            return item == "*" || !["recovery", "removal", "pulse", "capacitance", "leakage", "energy"].iter().any(|k| item.contains(k));
+        }
+    }
+    fields[0] == "garace" && matches!(fields.get(1).copied(), Some("replay") | Some("paths") | Some("map") | Some("median"))
+}
+
+// Rows the merge generated for cells it left out must stand in the list by key.
+pub fn check(pending: &str, generated: &[String]) -> Result<Vec<String>> {
+    let listed = rows(pending);
+    let mut problems = Vec::new();
+    for (key, reason) in &listed {
+        if reason.is_empty() {
+            problems.push(format!("{key} has no reason"));
+        }
+        if is_accuracy_gate(key) {
+            problems.push(format!("{key} is an accuracy gate, which may never be pending"));
+        }
+    }
+    for row in generated {
+        let Some((key, _)) = rows(row).into_iter().next() else { continue };
+        if !listed.iter().any(|(k, _)| k == &key) {
+            problems.push(format!("{key} was left out of its library and is not listed: {row}"));
+        }
+    }
+    Ok(problems)
+}
+
+pub fn run(pending: &Path, build: &Path) -> Result<()> {
+    let text = std::fs::read_to_string(pending).with_context(|| format!("no pending list {}", pending.display()))?;
+    println!("{}: {} rows", pending.display(), rows(&text).len());
+    print!("{text}");
+    let mut generated = Vec::new();
+    let lib = build.join("lib");
+    if lib.is_dir() {
+        for kit in std::fs::read_dir(&lib)? {
+            for netlist in std::fs::read_dir(kit?.path())? {
+                for corner in std::fs::read_dir(netlist?.path())? {
+                    let rows_file = corner?.path().join("left_out.rows");
+                    if rows_file.is_file() {
+                        generated.extend(std::fs::read_to_string(&rows_file)?.lines().map(String::from));
+                    }
+                }
+            }
+        }
+    }
+    let problems = check(&text, &generated)?;
+    if !problems.is_empty() {
+        bail!("signoff/pending: {}", problems.join("\n"));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rows_skip_comments_and_blanks() {
+        let r = rows("# head\n\ngarace:study:race   not built yet\n");
+        assert_eq!(r, vec![("garace:study:race".to_string(), "not built yet".to_string())]);
+    }
+
+    #[test]
+    fn accuracy_gates_are_recognised() {
+        assert!(is_accuracy_gate("sky130-ci:reference"));
+        assert!(is_accuracy_gate("sky130-ci:reference:ss_125C_1v62"));
+        assert!(is_accuracy_gate("sg13g2-ci:arcs:sg13g2_dfrbp_2/typ_1p20V_25C/delay/CLK/Q"));
+        assert!(is_accuracy_gate("sg13g2-ci:arcs"));
+        assert!(is_accuracy_gate("garace:replay"));
+        assert!(is_accuracy_gate("garace:paths:sky130"));
+        assert!(!is_accuracy_gate("sg13g2-ci:arcs:sg13g2_dfrbp_2/typ_1p20V_25C/leakage/CLK&D"));
+        assert!(!is_accuracy_gate("garace:cell:sky130_fd_sc_hd__dlrtp_1"));
+        assert!(!is_accuracy_gate("sg13g2-ci:liberty:sg13g2_dfrbp_2/typ_1p20V_25C/present"));
+    }
+
+    #[test]
+    fn gate_in_the_list_fails() {
+        let problems = check("sky130-ci:reference   12% median\n", &[]).unwrap();
+        assert_eq!(problems.len(), 1);
+    }
+
+    #[test]
+    fn row_without_reason_fails() {
+        assert_eq!(check("garace:study:race\n", &[]).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn generated_row_must_be_listed() {
+        let generated = vec!["garace:cell:x/tt_025C_1v80  left out: replay misses".to_string()];
+        assert_eq!(check("garace:study:race  not built yet\n", &generated).unwrap().len(), 1);
+        assert!(check("garace:cell:x/tt_025C_1v80  left out: replay misses by 6 ps\n", &generated).unwrap().is_empty());
+    }
+
+    #[test]
+    fn missing_list_fails() {
+        assert!(run(Path::new("/nonexistent/pending"), Path::new("/nonexistent")).is_err());
+    }
+}

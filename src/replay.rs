@@ -1,0 +1,371 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::arcs::constraint::Kind;
+use crate::arcs::delay::Transitions;
+use crate::arcs::pulse::Pulse;
+use crate::arcs::pulse_reduce;
+use crate::characterise::{self, clear_states, pulses, run_pool, Job, Output, Request, Task};
+use crate::model::CellModel;
+use crate::netlist;
+use crate::table::Table;
+
+// GATES
+// Constraints against their 1 ps bisection, delays and slews against the larger of 5% and 2 ps.
+pub const CONSTRAINT_LIMIT_PS: f64 = 5.0;
+pub const DELAY_LIMIT_PCT: f64 = 5.0;
+pub const DELAY_LIMIT_PS: f64 = 2.0;
+
+// UNSEEN POINTS
+// On each axis the point one third into every interval, and two thirds into the first and
+// the last, with the other axis at its middle grid value; then the centre of the last cell.
+// Refinement simulates midpoints, so none of these is a point the search saw.
+pub fn unseen(index: &[f64]) -> Vec<f64> {
+    let mut points = Vec::new();
+    let last = index.len().saturating_sub(2);
+    for (i, pair) in index.windows(2).enumerate() {
+        points.push(pair[0] + (pair[1] - pair[0]) / 3.0);
+        if i == 0 || i == last {
+            points.push(pair[0] + 2.0 * (pair[1] - pair[0]) / 3.0);
+        }
+    }
+    points
+}
+
+pub fn points(table: &Table) -> Vec<Vec<f64>> {
+    let axes = &table.axes;
+    if axes.len() == 1 {
+        return unseen(&axes[0].index).into_iter().map(|x| vec![x]).collect();
+    }
+    let middle = |k: usize| axes[k].index[axes[k].index.len() / 2];
+    let centre = |k: usize| {
+        let n = axes[k].index.len();
+        (axes[k].index[n - 2] + axes[k].index[n - 1]) / 2.0
+    };
+    let mut list: Vec<Vec<f64>> = unseen(&axes[0].index).into_iter().map(|x| vec![x, middle(1)]).collect();
+    list.extend(unseen(&axes[1].index).into_iter().map(|y| vec![middle(0), y]));
+    list.push(vec![centre(0), centre(1)]);
+    list
+}
+
+// ERRORS
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Miss {
+    pub arc: String,
+    pub point: Vec<f64>,
+    pub table_ns: f64,
+    pub replayed_ns: f64,
+    pub error_ps: f64,
+    pub limit_ps: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Verdict {
+    pub cell: String,
+    pub kit: String,
+    pub corner: String,
+    pub netlist: String,
+    pub run: String,
+    pub points: usize,
+    pub passed: bool,
+    pub worst: BTreeMap<String, Miss>,
+}
+
+pub fn limit_ps(kind: &str, replayed_ns: f64) -> f64 {
+    if kind == "constraint" {
+        CONSTRAINT_LIMIT_PS
+    } else {
+        (replayed_ns.abs() * 1000.0 * DELAY_LIMIT_PCT / 100.0).max(DELAY_LIMIT_PS)
+    }
+}
+
+// Keeps the worst error per arc kind, measured against its own limit.
+pub fn judge(compared: &[(String, Miss)]) -> (bool, BTreeMap<String, Miss>) {
+    let mut worst: BTreeMap<String, Miss> = BTreeMap::new();
+    let mut passed = !compared.is_empty();
+    for (kind, miss) in compared {
+        if !(miss.error_ps <= miss.limit_ps) {
+            passed = false;
+        }
+        let keep = match worst.get(kind) {
+            Some(w) => miss.error_ps / miss.limit_ps > w.error_ps / w.limit_ps,
+            None => true,
+        };
+        if keep {
+            worst.insert(kind.clone(), miss.clone());
+        }
+    }
+    (passed, worst)
+}
+
+fn compare(kind: &str, arc: String, table: &Table, point: &[f64], replayed_ns: f64) -> Result<(String, Miss)> {
+    let table_ns = table.lookup(point)?;
+    let error_ps = (table_ns - replayed_ns).abs() * 1000.0;
+    Ok((
+        kind.to_string(),
+        Miss { arc, point: point.to_vec(), table_ns, replayed_ns, error_ps, limit_ps: limit_ps(kind, replayed_ns) },
+    ))
+}
+
+// REPLAY
+
+struct Planned {
+    label: String,
+    table: Table,
+    point: Vec<f64>,
+    kind: &'static str,
+}
+
+fn slews_of(table: &Table, point: &[f64]) -> (f64, f64) {
+    let at = |name: &str| table.axis(name).map(|k| point[k] * 1e-9).unwrap_or(0.0);
+    (at("constrained_pin_transition"), at("related_pin_transition"))
+}
+
+pub fn replay(request: &Request) -> Result<Verdict> {
+    let (model_path, lib_path) = characterise::paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell);
+    let text = std::fs::read_to_string(&model_path).with_context(|| format!("no characterised model {}", model_path.display()))?;
+    let model: CellModel = serde_json::from_str(&text).with_context(|| format!("garbled model {}", model_path.display()))?;
+    if !lib_path.is_file() {
+        bail!("no Liberty {} to replay", lib_path.display());
+    }
+
+    // The reference netlist is cut afresh from the kit's files, so a damaged
+    // characterisation copy shows as a miss here.
+    let mut job: Job = characterise::resolve(request)?;
+    let reference_build = request.build.join("replay");
+    let (reference, _) = match request.netlist.as_str() {
+        "plain" => netlist::write_plain(&job.kit.netlist_path()?, &request.cell, &reference_build, &job.kit.kit)?,
+        other => bail!("replay on the {other} netlist is not built yet"),
+    };
+    job.netlist = reference;
+    job.run_dir = request.build.join("run").join(format!("replay-{}-{}-{}-{}", job.kit.kit, request.netlist, job.corner.name, request.cell));
+    let deck = characterise::write_deck(&job, &request.netlist)?;
+
+    let cell = job.cell.clone();
+    let mut plan: Vec<Planned> = Vec::new();
+    let mut tasks = Vec::new();
+
+    // constraints
+    for (k, pin) in cell.asynchronous.iter().enumerate() {
+        let input = model.inputs.iter().find(|i| i.name == pin.pin).ok_or_else(|| anyhow!("{} missing from the model", pin.pin))?;
+        for kind in [Kind::Recovery, Kind::Removal] {
+            let table = input
+                .constraints
+                .iter()
+                .find(|c| c.timing_type == kind.timing_type())
+                .and_then(|c| c.rise_constraint.clone())
+                .ok_or_else(|| anyhow!("{} {} missing", pin.pin, kind.timing_type()))?;
+            for point in points(&table) {
+                let start_ps = table.lookup(&point)? * 1000.0;
+                tasks.push(Task::Constraint { kind, pin: k, row: plan.len(), slews: vec![slews_of(&table, &point)], start_ps });
+                plan.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint" });
+            }
+        }
+    }
+
+    // pulse widths, each the largest over its side states
+    for p in pulses(&cell) {
+        let pin = p.pin(&cell.clock).to_string();
+        let input = model.inputs.iter().find(|i| i.name == pin).ok_or_else(|| anyhow!("{pin} missing from the model"))?;
+        let group = input.constraints.iter().find(|c| c.timing_type == "min_pulse_width").ok_or_else(|| anyhow!("{pin} min_pulse_width missing"))?;
+        let table = match p {
+            Pulse::ClockHigh => group.rise_constraint.clone(),
+            _ => group.fall_constraint.clone(),
+        }
+        .ok_or_else(|| anyhow!("{pin} pulse table missing"))?;
+        let list = points(&table);
+        for point in &list {
+            plan.push(Planned { label: format!("{pin} {:?} pulse", p), table: table.clone(), point: point.clone(), kind: "constraint" });
+        }
+        for state in p.side_states() {
+            let slews = list.iter().map(|x| x[0] * 1e-9).collect();
+            tasks.push(Task::Pulse { pulse: p.clone(), state, slews, start_ps: table.lookup(&list[0])? * 1000.0 * 0.8 });
+        }
+    }
+
+    // delays
+    let mut delay_points: Vec<(String, usize, Vec<f64>)> = Vec::new();
+    for output in &model.outputs {
+        for arc in &output.arcs {
+            let table = arc.cell_rise.as_ref().or(arc.cell_fall.as_ref()).ok_or_else(|| anyhow!("{} arc has no delay table", output.name))?;
+            for point in points(table) {
+                delay_points.push((arc.related_pin.clone(), 0, point));
+            }
+        }
+    }
+    delay_points.sort_by(|a, b| a.0.cmp(&b.0).then(a.2.partial_cmp(&b.2).unwrap_or(std::cmp::Ordering::Equal)));
+    delay_points.dedup_by(|a, b| a.0 == b.0 && a.2 == b.2);
+    for (k, (related, _, point)) in delay_points.iter().enumerate() {
+        let (slew, load) = (point[0] * 1e-9, point[1] * 1e-12);
+        if related == &cell.clock {
+            tasks.push(Task::ClockDelay { row: k, slew, loads: vec![load] });
+        } else {
+            let pin = cell.asynchronous.iter().position(|a| &a.pin == related).ok_or_else(|| anyhow!("no pin {related}"))?;
+            for state in clear_states() {
+                tasks.push(Task::AsyncDelay { pin, state, row: k, slew, loads: vec![load] });
+            }
+        }
+    }
+
+    let default_load = model.outputs[0].arcs[0].cell_rise.as_ref().map(|t| t.axes[1].index[0] * 1e-12).ok_or_else(|| anyhow!("no load axis"))?;
+    let results = run_pool(&job, &deck, default_load, tasks, request.jobs)?;
+
+    // COMPARE
+    let mut compared = Vec::new();
+    let mut pulse_widths: BTreeMap<String, Vec<Vec<f64>>> = BTreeMap::new();
+    let mut delays: BTreeMap<usize, Vec<Transitions>> = BTreeMap::new();
+    for (task, out) in results {
+        match (task, out) {
+            (Task::Constraint { row, .. }, Output::Constraint(values)) => {
+                let planned = &plan[row];
+                compared.push(compare(planned.kind, planned.label.clone(), &planned.table, &planned.point, values[0] / 1000.0)?);
+            }
+            (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
+                pulse_widths.entry(format!("{:?}", pulse)).or_default().push(values.iter().map(|v| v.0).collect());
+            }
+            (Task::ClockDelay { row, .. }, Output::Delay(mut t)) | (Task::AsyncDelay { row, .. }, Output::Delay(mut t)) => {
+                delays.entry(row).or_default().push(t.remove(0));
+            }
+            (task, _) => bail!("result does not match its task {:?}", task),
+        }
+    }
+    for planned in plan.iter().filter(|p| p.label.ends_with("pulse")) {
+        let key = planned.label.split_whitespace().nth(1).unwrap_or_default().to_string();
+        let states = pulse_widths.get(&key).ok_or_else(|| anyhow!("{key} replay missing"))?;
+        let index = points(&planned.table).iter().position(|p| p == &planned.point).ok_or_else(|| anyhow!("pulse point lost"))?;
+        let widths: Vec<f64> = states.iter().map(|s| s[index]).collect();
+        compared.push(compare("constraint", planned.label.clone(), &planned.table, &planned.point, pulse_reduce::required(&widths)? / 1000.0)?);
+    }
+    for (k, (related, _, point)) in delay_points.iter().enumerate() {
+        let states = delays.get(&k).ok_or_else(|| anyhow!("delay replay {k} missing"))?;
+        for output in &model.outputs {
+            for arc in output.arcs.iter().filter(|a| &a.related_pin == related) {
+                for (rising, delay_table, slew_table) in [(true, &arc.cell_rise, &arc.rise_transition), (false, &arc.cell_fall, &arc.fall_transition)] {
+                    let (Some(delay_table), Some(slew_table)) = (delay_table, slew_table) else { continue };
+                    let key = (output.name.clone(), rising);
+                    let mut delays_ns = Vec::new();
+                    let mut slews_ns = Vec::new();
+                    for s in states {
+                        let t = s.get(&key).ok_or_else(|| anyhow!("{} edge missing in replay", output.name))?;
+                        delays_ns.push(t.delay * 1e9);
+                        slews_ns.push(t.slew * 1e9);
+                    }
+                    let edge = if rising { "rise" } else { "fall" };
+                    compared.push(compare("delay", format!("{} {} cell_{edge}", output.name, related), delay_table, point, pulse_reduce::slowest(&delays_ns)?)?);
+                    compared.push(compare("slew", format!("{} {} {edge}_transition", output.name, related), slew_table, point, pulse_reduce::slowest(&slews_ns)?)?);
+                }
+            }
+        }
+    }
+
+    let (passed, worst) = judge(&compared);
+    let verdict = Verdict {
+        cell: request.cell.clone(),
+        kit: request.kit.as_str().into(),
+        corner: request.corner.name.clone(),
+        netlist: request.netlist.clone(),
+        run: request.run.clone(),
+        points: compared.len(),
+        passed,
+        worst,
+    };
+    let path = verdict_path(&lib_path);
+    std::fs::write(&path, serde_json::to_string_pretty(&verdict)?)?;
+    let report = report(&verdict, &compared);
+    std::fs::write(lib_path.with_extension("replay.txt"), &report)?;
+    print!("{report}");
+    Ok(verdict)
+}
+
+pub fn verdict_path(lib: &Path) -> PathBuf {
+    lib.with_extension("verdict.json")
+}
+
+// A short text table: every compared point, then the worst per kind.
+pub fn report(verdict: &Verdict, compared: &[(String, Miss)]) -> String {
+    let mut out = format!(
+        "replay {} {} {} netlist, {} points: {}\n",
+        verdict.cell,
+        verdict.corner,
+        verdict.netlist,
+        verdict.points,
+        if verdict.passed { "PASS" } else { "FAIL" }
+    );
+    out.push_str(&format!("{:<44} {:<22} {:>10} {:>10} {:>8} {:>6}\n", "arc", "point", "table ns", "ngspice ns", "err ps", "limit"));
+    for (_, m) in compared {
+        let point: Vec<String> = m.point.iter().map(|x| format!("{:.4}", x)).collect();
+        out.push_str(&format!("{:<44} {:<22} {:>10.4} {:>10.4} {:>8.2} {:>6.1}\n", m.arc, point.join(","), m.table_ns, m.replayed_ns, m.error_ps, m.limit_ps));
+    }
+    for (kind, m) in &verdict.worst {
+        out.push_str(&format!("worst {kind}: {:.2} ps against {:.1} ps at {} {:?}\n", m.error_ps, m.limit_ps, m.arc, m.point));
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::table::Axis;
+
+    fn miss(error_ps: f64, limit_ps: f64) -> Miss {
+        Miss { arc: "a".into(), point: vec![0.1], table_ns: 0.0, replayed_ns: 0.0, error_ps, limit_ps }
+    }
+
+    #[test]
+    fn unseen_points_fall_in_every_interval() {
+        let points = unseen(&[0.0, 3.0, 6.0, 9.0]);
+        assert_eq!(points, vec![1.0, 2.0, 4.0, 7.0, 8.0]);
+        for pair in [0.0, 3.0, 6.0, 9.0].windows(2) {
+            assert!(points.iter().any(|p| *p > pair[0] && *p < pair[1]));
+        }
+    }
+
+    #[test]
+    fn two_axis_points_include_the_last_cell_centre() {
+        let table = Table::new(
+            vec![Axis { variable: "x".into(), index: vec![0.0, 3.0, 9.0] }, Axis { variable: "y".into(), index: vec![1.0, 2.0, 4.0] }],
+            vec![0.0; 9],
+        )
+        .unwrap();
+        let list = points(&table);
+        assert!(list.contains(&vec![6.0, 3.0]));
+        assert!(list.contains(&vec![1.0, 2.0]));
+        assert!(list.contains(&vec![3.0, 1.0 + 1.0 / 3.0]));
+        assert_eq!(list.len(), 9);
+    }
+
+    #[test]
+    fn constraint_gate_just_past_the_limit() {
+        assert!(judge(&[("constraint".into(), miss(4.9, CONSTRAINT_LIMIT_PS))]).0);
+        assert!(!judge(&[("constraint".into(), miss(5.1, CONSTRAINT_LIMIT_PS))]).0);
+    }
+
+    #[test]
+    fn delay_limit_is_the_larger_of_five_percent_and_two_ps() {
+        assert_eq!(limit_ps("delay", 0.010), 2.0);
+        assert!((limit_ps("delay", 0.100) - 5.0).abs() < 1e-12);
+        assert!((limit_ps("slew", -0.100) - 5.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn worst_is_kept_in_either_order() {
+        let a = ("delay".to_string(), miss(1.0, 2.0));
+        let b = ("delay".to_string(), miss(3.0, 4.0));
+        assert_eq!(judge(&[a.clone(), b.clone()]).1["delay"].error_ps, 3.0);
+        assert_eq!(judge(&[b, a]).1["delay"].error_ps, 3.0);
+    }
+
+    #[test]
+    fn nothing_compared_is_no_pass() {
+        assert!(!judge(&[]).0);
+    }
+
+    #[test]
+    fn not_a_number_fails() {
+        assert!(!judge(&[("delay".into(), miss(f64::NAN, 2.0))]).0);
+    }
+}

@@ -1,0 +1,1016 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fs::{File, OpenOptions};
+use std::io::{BufRead, BufReader, Read, Write};
+use std::path::PathBuf;
+use std::process::{Child, ChildStdin, Command, Stdio};
+use std::sync::mpsc::{self, Receiver, RecvTimeoutError, Sender};
+use std::thread;
+use std::time::Duration;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+// LIMITS
+
+const POLL: Duration = Duration::from_secs(1);
+const DEFAULT_WAIT_POLLS: usize = 30 * 60;
+const DEFAULT_RESTART_AFTER: usize = 500;
+const LINE_LIMIT: usize = 50_000_000;
+const QUIT_POLLS: usize = 100;
+const QUIT_POLL: Duration = Duration::from_millis(20);
+const REPORT_LINES: usize = 40;
+
+const LOAD_TAG: &str = "GARACE_LOAD";
+
+// CONFIGURATION
+
+pub struct SessionConfig {
+    pub ngspice: String,
+    pub deck: PathBuf,
+    pub workdir: PathBuf,
+    pub env: Vec<(String, String)>,
+    pub restart_after: usize,
+    /// One-second polls a load or a step may wait for its end tags. This guards against a
+    /// process that stopped answering; it does not decide a result.
+    pub wait_polls: usize,
+}
+
+impl SessionConfig {
+    pub fn new(deck: PathBuf, workdir: PathBuf) -> SessionConfig {
+        SessionConfig {
+            ngspice: "ngspice".to_string(),
+            deck,
+            workdir,
+            env: Vec::new(),
+            restart_after: DEFAULT_RESTART_AFTER,
+            wait_polls: DEFAULT_WAIT_POLLS,
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Measure {
+    pub name: String,
+    pub optional: bool,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Step {
+    pub commands: Vec<String>,
+    pub measures: Vec<Measure>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StepResult {
+    pub values: BTreeMap<String, Option<f64>>,
+    pub step: u64,
+}
+
+// PROCESS
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Stream {
+    Out,
+    Err,
+}
+
+enum Event {
+    Line(Stream, String),
+    Closed(Stream),
+}
+
+struct Process {
+    child: Child,
+    stdin: Option<ChildStdin>,
+    events: Receiver<Event>,
+}
+
+impl Process {
+    fn spawn(config: &SessionConfig) -> Result<Process> {
+        let mut child = Command::new(&config.ngspice)
+            .arg("-p")
+            .current_dir(&config.workdir)
+            .envs(config.env.iter().map(|(key, value)| (key, value)))
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(Stdio::piped())
+            .spawn()
+            .with_context(|| {
+                format!(
+                    "cannot start {} -p in {}",
+                    config.ngspice,
+                    config.workdir.display()
+                )
+            })?;
+        let (sender, events) = mpsc::channel();
+        let stdout = child
+            .stdout
+            .take()
+            .context("ngspice stdout is not a pipe")?;
+        let stderr = child
+            .stderr
+            .take()
+            .context("ngspice stderr is not a pipe")?;
+        spawn_reader(stdout, Stream::Out, sender.clone());
+        spawn_reader(stderr, Stream::Err, sender);
+        let stdin = child.stdin.take();
+        Ok(Process {
+            child,
+            stdin,
+            events,
+        })
+    }
+
+    fn send(&mut self, text: &str) -> Result<()> {
+        let stdin = self.stdin.as_mut().context("ngspice stdin is closed")?;
+        stdin
+            .write_all(text.as_bytes())
+            .and_then(|()| stdin.flush())
+            .context("cannot write to ngspice stdin")
+    }
+
+    fn kill(mut self) {
+        self.stdin = None;
+        let _ = self.child.kill();
+        let _ = self.child.wait();
+    }
+
+    fn quit(mut self) {
+        let _ = self.send("quit\n");
+        self.stdin = None;
+        for _ in 0..QUIT_POLLS {
+            if let Ok(Some(_)) = self.child.try_wait() {
+                return;
+            }
+            thread::sleep(QUIT_POLL);
+        }
+        self.kill();
+    }
+}
+
+// Lines are read as bytes, so a stray non-UTF-8 byte in a model warning does not end the
+// stream early and pass for a closed process.
+fn spawn_reader<R: Read + Send + 'static>(pipe: R, stream: Stream, sender: Sender<Event>) {
+    thread::spawn(move || {
+        for line in BufReader::new(pipe).split(b'\n') {
+            let Ok(bytes) = line else { break };
+            let text = String::from_utf8_lossy(&bytes)
+                .trim_end_matches('\r')
+                .to_string();
+            if sender.send(Event::Line(stream, text)).is_err() {
+                return;
+            }
+        }
+        let _ = sender.send(Event::Closed(stream));
+    });
+}
+
+// FRAME READING
+
+#[derive(Default)]
+struct Frame {
+    out: Vec<String>,
+    err: Vec<String>,
+}
+
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum Position {
+    Before,
+    Inside,
+    After,
+}
+
+// The prompt `ngspice N -> ` is printed without a newline, so it heads the echo of the
+// next command on the same line.
+fn strip_prompt(line: &str) -> &str {
+    let trimmed = line.trim();
+    if let Some(rest) = trimmed.strip_prefix("ngspice ") {
+        if let Some((number, command)) = rest.split_once(" -> ") {
+            if number.chars().all(|c| c.is_ascii_digit()) {
+                return command.trim();
+            }
+        }
+    }
+    if let Some(rest) = trimmed.strip_prefix("ngspice ") {
+        if let Some(number) = rest.strip_suffix(" ->") {
+            if number.chars().all(|c| c.is_ascii_digit()) {
+                return "";
+            }
+        }
+    }
+    trimmed
+}
+
+fn tail(lines: &[String]) -> String {
+    let start = lines.len().saturating_sub(REPORT_LINES);
+    lines[start..].join("\n")
+}
+
+fn log_line(log: &mut Option<File>, label: &str, text: &str) -> Result<()> {
+    if let Some(file) = log.as_mut() {
+        for line in text.lines() {
+            writeln!(file, "{label} {line}").context("cannot write the ngspice log")?;
+        }
+    }
+    Ok(())
+}
+
+/// Reads both streams until each shows `end`. With `begin` given, only lines after it are
+/// kept; without it, every line from the start of the process is.
+fn read_frame(
+    events: &Receiver<Event>,
+    log: &mut Option<File>,
+    begin: Option<&str>,
+    end: &str,
+    wait_polls: usize,
+) -> Result<Frame> {
+    let start = if begin.is_some() {
+        Position::Before
+    } else {
+        Position::Inside
+    };
+    let mut out_position = start;
+    let mut err_position = start;
+    let mut frame = Frame::default();
+    let mut idle_polls = 0;
+    let mut seen = Vec::new();
+
+    for _ in 0..LINE_LIMIT {
+        if out_position == Position::After && err_position == Position::After {
+            return Ok(frame);
+        }
+        match events.recv_timeout(POLL) {
+            Ok(Event::Line(stream, line)) => {
+                let label = match stream {
+                    Stream::Out => "out",
+                    Stream::Err => "err",
+                };
+                log_line(log, label, &line)?;
+                let (position, kept) = match stream {
+                    Stream::Out => (&mut out_position, &mut frame.out),
+                    Stream::Err => (&mut err_position, &mut frame.err),
+                };
+                let text = strip_prompt(&line);
+                match *position {
+                    Position::Before if Some(text) == begin => *position = Position::Inside,
+                    Position::Inside if text == end => *position = Position::After,
+                    Position::Inside => kept.push(line.clone()),
+                    _ => {}
+                }
+                if stream == Stream::Err {
+                    seen.push(line);
+                }
+            }
+            Ok(Event::Closed(stream)) => {
+                let position = match stream {
+                    Stream::Out => out_position,
+                    Stream::Err => err_position,
+                };
+                if position != Position::After {
+                    bail!(
+                        "ngspice {} closed before `{end}` (process exited)\n{}",
+                        match stream {
+                            Stream::Out => "stdout",
+                            Stream::Err => "stderr",
+                        },
+                        tail(&seen)
+                    );
+                }
+            }
+            Err(RecvTimeoutError::Timeout) => {
+                idle_polls += 1;
+                if idle_polls >= wait_polls {
+                    bail!(
+                        "no `{end}` from ngspice after {wait_polls} polls of {} s\n{}",
+                        POLL.as_secs(),
+                        tail(&seen)
+                    );
+                }
+            }
+            Err(RecvTimeoutError::Disconnected) => {
+                bail!(
+                    "ngspice streams closed before `{end}` (process exited)\n{}",
+                    tail(&seen)
+                );
+            }
+        }
+    }
+    bail!("ngspice printed more than {LINE_LIMIT} lines without `{end}`")
+}
+
+// STEP CHECKS
+
+fn starts_with_error(line: &str) -> bool {
+    let text = line.trim_start();
+    text.len() >= 5 && text[..5].eq_ignore_ascii_case("error")
+}
+
+// ngspice reports a missing crossing twice: once from `meas` and once from the `$&NAME`
+// expansion in the values line. Both are expected for an optional measure.
+fn missing_crossing(line: &str, optional: &BTreeSet<String>) -> bool {
+    let text = line.trim().to_ascii_lowercase();
+    if let Some(rest) = text.strip_prefix("error: measure ") {
+        if let Some(name) = rest.split_whitespace().next() {
+            return optional.contains(name);
+        }
+    }
+    if let Some(rest) = text.strip_prefix("error: &") {
+        if let Some(name) = rest.strip_suffix(": no such variable.") {
+            return optional.contains(name);
+        }
+    }
+    false
+}
+
+fn valid_name(name: &str) -> bool {
+    !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+fn check_step(step: &Step) -> Result<()> {
+    for command in &step.commands {
+        if command.contains('\n') || command.contains('\r') {
+            bail!("ngspice command spans lines: {command:?}");
+        }
+    }
+    let mut names = BTreeSet::new();
+    for measure in &step.measures {
+        if !valid_name(&measure.name) {
+            bail!("measure name {:?} is not a plain identifier", measure.name);
+        }
+        if !names.insert(measure.name.to_ascii_lowercase()) {
+            bail!("measure {} is listed twice", measure.name);
+        }
+    }
+    Ok(())
+}
+
+// echo prints `$&NAME` with six significant digits whatever numdgt says (seen here:
+// 2.74356E-09), so an absolute time of 10 ns or more comes back in 0.1 ps steps. Measure
+// delays with trig/targ rather than absolute crossing times where that matters.
+fn frame_text(number: u64, step: &Step) -> String {
+    let mut text = format!("shell sh -c \"echo GARACE_BEGIN {number} >&2\"\n");
+    text += &format!("echo GARACE_BEGIN {number}\n");
+    for command in &step.commands {
+        text += command;
+        text += "\n";
+    }
+    text += &format!("echo GARACE_VALUES {number}");
+    for measure in &step.measures {
+        text += &format!(" {0}=$&{0}", measure.name);
+    }
+    text += "\n";
+    text += &format!("echo GARACE_END {number}\n");
+    text += &format!("shell sh -c \"echo GARACE_END {number} >&2\"\n");
+    text += "destroy all\n";
+    text
+}
+
+fn parse_value(name: &str, text: &str, optional: bool) -> Result<Option<f64>, String> {
+    if text.is_empty() {
+        return if optional {
+            Ok(None)
+        } else {
+            Err(format!("required measure {name} has no value"))
+        };
+    }
+    match text.parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(Some(value)),
+        _ => Err(format!(
+            "measure {name} has the value {text:?}, not a number"
+        )),
+    }
+}
+
+fn step_values(number: u64, step: &Step, frame: &Frame) -> Result<BTreeMap<String, Option<f64>>> {
+    let optional: BTreeSet<String> = step
+        .measures
+        .iter()
+        .filter(|measure| measure.optional)
+        .map(|measure| measure.name.to_ascii_lowercase())
+        .collect();
+    let mut problems = Vec::new();
+
+    // Error lines
+    for line in frame.err.iter().chain(frame.out.iter()) {
+        if starts_with_error(line) && !missing_crossing(line, &optional) {
+            problems.push(line.trim().to_string());
+        }
+    }
+
+    // Values line
+    let tag = format!("GARACE_VALUES {number}");
+    let lines: Vec<&str> = frame
+        .out
+        .iter()
+        .map(|line| strip_prompt(line))
+        .filter(|text| *text == tag || text.starts_with(&format!("{tag} ")))
+        .collect();
+    let mut values = BTreeMap::new();
+    let [line] = lines.as_slice() else {
+        problems.push(format!("{} values lines for step {number}", lines.len()));
+        bail!("{}", problems.join("\n"));
+    };
+    let mut texts: BTreeMap<&str, &str> = BTreeMap::new();
+    for token in line[tag.len()..].split_whitespace() {
+        match token.split_once('=') {
+            Some((name, value)) if !texts.contains_key(name) => {
+                texts.insert(name, value);
+            }
+            _ => problems.push(format!("garbled values line: {line}")),
+        }
+    }
+    for measure in &step.measures {
+        match texts.remove(measure.name.as_str()) {
+            Some(text) => match parse_value(&measure.name, text, measure.optional) {
+                Ok(value) => {
+                    values.insert(measure.name.clone(), value);
+                }
+                Err(problem) => problems.push(problem),
+            },
+            None => problems.push(format!(
+                "measure {} is not in the values line",
+                measure.name
+            )),
+        }
+    }
+    for name in texts.keys() {
+        problems.push(format!(
+            "values line holds {name}, which the step did not ask for"
+        ));
+    }
+
+    if !problems.is_empty() {
+        bail!("{}", problems.join("\n"));
+    }
+    Ok(values)
+}
+
+// SESSION
+
+pub struct Session {
+    config: SessionConfig,
+    process: Option<Process>,
+    steps: u64,
+    steps_in_process: usize,
+    log: Option<File>,
+}
+
+impl Session {
+    pub fn start(config: SessionConfig) -> Result<Session> {
+        if config.restart_after == 0 {
+            bail!("restart_after must be at least 1");
+        }
+        if config.wait_polls == 0 {
+            bail!("wait_polls must be at least 1");
+        }
+        let deck = config.deck.to_string_lossy();
+        if deck.chars().any(|c| c.is_whitespace() || c == '"') {
+            bail!("deck path {deck:?} holds a space or quote, which `source` cannot take");
+        }
+        let mut session = Session {
+            config,
+            process: None,
+            steps: 0,
+            steps_in_process: 0,
+            log: None,
+        };
+        session.load()?;
+        Ok(session)
+    }
+
+    /// Appends every line sent to and read from ngspice to `path`, from now on and across
+    /// restarts.
+    pub fn keep_log(&mut self, path: PathBuf) -> Result<()> {
+        let file = OpenOptions::new()
+            .create(true)
+            .append(true)
+            .open(&path)
+            .with_context(|| format!("cannot open the ngspice log {}", path.display()))?;
+        self.log = Some(file);
+        Ok(())
+    }
+
+    pub fn steps_done(&self) -> u64 {
+        self.steps
+    }
+
+    /// Process id of the running ngspice, or 0 when a restart failed and none runs.
+    pub fn pid(&self) -> u32 {
+        self.process
+            .as_ref()
+            .map_or(0, |process| process.child.id())
+    }
+
+    pub fn run(&mut self, step: &Step) -> Result<StepResult> {
+        check_step(step)?;
+        if self.process.is_none() || self.steps_in_process >= self.config.restart_after {
+            self.restart()?;
+        }
+        self.steps += 1;
+        self.steps_in_process += 1;
+        let number = self.steps;
+
+        match self.run_frame(number, step) {
+            Ok(values) => Ok(StepResult {
+                values,
+                step: number,
+            }),
+            Err(error) => {
+                let error = anyhow!("ngspice step {number} failed: {error:#}");
+                match self.restart() {
+                    Ok(()) => Err(error),
+                    Err(restart) => Err(anyhow!("{error:#}\nrestart failed: {restart:#}")),
+                }
+            }
+        }
+    }
+
+    fn run_frame(&mut self, number: u64, step: &Step) -> Result<BTreeMap<String, Option<f64>>> {
+        let text = frame_text(number, step);
+        let process = self.process.as_mut().context("no ngspice process")?;
+        log_line(&mut self.log, ">", &text)?;
+        process.send(&text)?;
+        let begin = format!("GARACE_BEGIN {number}");
+        let end = format!("GARACE_END {number}");
+        let frame = read_frame(
+            &process.events,
+            &mut self.log,
+            Some(&begin),
+            &end,
+            self.config.wait_polls,
+        )?;
+        step_values(number, step, &frame)
+    }
+
+    fn restart(&mut self) -> Result<()> {
+        if let Some(process) = self.process.take() {
+            process.kill();
+        }
+        self.load()
+    }
+
+    // Thread count goes before `source`: ngspice takes it when the circuit is built.
+    fn load(&mut self) -> Result<()> {
+        self.steps_in_process = 0;
+        let mut process = Process::spawn(&self.config)?;
+        let text = format!(
+            "set noaskquit\nset num_threads=1\nsource {}\nshell sh -c \"echo {LOAD_TAG} >&2\"\necho {LOAD_TAG}\n",
+            self.config.deck.display()
+        );
+        let result = log_line(&mut self.log, ">", &text)
+            .and_then(|()| process.send(&text))
+            .and_then(|()| {
+                read_frame(
+                    &process.events,
+                    &mut self.log,
+                    None,
+                    LOAD_TAG,
+                    self.config.wait_polls,
+                )
+            });
+        let frame = match result {
+            Ok(frame) => frame,
+            Err(error) => {
+                process.kill();
+                return Err(error.context(format!(
+                    "loading {} in ngspice failed",
+                    self.config.deck.display()
+                )));
+            }
+        };
+        let problems: Vec<&str> = frame
+            .err
+            .iter()
+            .chain(frame.out.iter())
+            .map(|line| line.trim())
+            .filter(|line| {
+                starts_with_error(line) || line.to_ascii_lowercase().contains("could not find")
+            })
+            .collect();
+        if !problems.is_empty() {
+            let message = format!(
+                "loading {} in ngspice failed:\n{}",
+                self.config.deck.display(),
+                problems.join("\n")
+            );
+            process.kill();
+            bail!(message);
+        }
+        self.process = Some(process);
+        Ok(())
+    }
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        if let Some(process) = self.process.take() {
+            process.quit();
+        }
+    }
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn cases() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spice")
+    }
+
+    fn fake(dir: &Path, mode: &str, values: &str, missing: &str) -> SessionConfig {
+        let mut config = SessionConfig::new(cases().join("rc.sp"), dir.to_path_buf());
+        config.ngspice = cases().join("fake_ngspice.sh").display().to_string();
+        config.env = vec![
+            ("FAKE_MODE".to_string(), mode.to_string()),
+            ("FAKE_VALUES".to_string(), values.to_string()),
+            ("FAKE_MISSING".to_string(), missing.to_string()),
+        ];
+        config
+    }
+
+    fn measure(name: &str, optional: bool) -> Measure {
+        Measure {
+            name: name.to_string(),
+            optional,
+        }
+    }
+
+    fn step(commands: &[&str], measures: Vec<Measure>) -> Step {
+        Step {
+            commands: commands.iter().map(|command| command.to_string()).collect(),
+            measures,
+        }
+    }
+
+    fn fake_step() -> Step {
+        step(
+            &[
+                "alter @v1[pwl] = [ 0 0 1n 0 1.1n 1 ]",
+                "tran 1p 5n",
+                "meas tran tq when v(out)=0.5 rise=1",
+                "meas tran tz when v(out)=2 rise=1",
+            ],
+            vec![measure("tq", false), measure("tz", true)],
+        )
+    }
+
+    // FAKE PROCESS
+
+    #[test]
+    fn clean_step_returns_values() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "clean", "tq=1.557856e-09 tz=2.5E-09", "");
+        let mut session = Session::start(config).unwrap();
+        let result = session.run(&fake_step()).unwrap();
+        assert_eq!(result.step, 1);
+        assert_eq!(result.values["tq"], Some(1.557856e-09));
+        assert_eq!(result.values["tz"], Some(2.5e-09));
+        assert_eq!(session.steps_done(), 1);
+    }
+
+    #[test]
+    fn warnings_are_not_errors() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "warn", "tq=1.557856e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let result = session.run(&fake_step()).unwrap();
+        assert_eq!(result.values["tq"], Some(1.557856e-09));
+    }
+
+    #[test]
+    fn optional_missing_is_none() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "clean", "tq=1.557856e-09", "tz");
+        let mut session = Session::start(config).unwrap();
+        let result = session.run(&fake_step()).unwrap();
+        assert_eq!(result.values["tq"], Some(1.557856e-09));
+        assert_eq!(result.values["tz"], None);
+    }
+
+    #[test]
+    fn required_missing_is_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "clean", "tz=2e-09", "tq");
+        let mut session = Session::start(config).unwrap();
+        let first = session.pid();
+        let error = session.run(&fake_step()).unwrap_err().to_string();
+        assert!(error.contains("Error: measure  tq  when(WHEN)"), "{error}");
+        assert!(error.contains("Error: &tq: no such variable."), "{error}");
+        assert!(
+            error.contains("required measure tq has no value"),
+            "{error}"
+        );
+        assert_ne!(session.pid(), first);
+    }
+
+    #[test]
+    fn required_empty_without_stderr_is_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "clean", "tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let error = session.run(&fake_step()).unwrap_err().to_string();
+        assert!(
+            error.contains("required measure tq has no value"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn misnamed_source_is_error_and_restarts() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "clean", "tq=1e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let first = session.pid();
+        let mut bad = fake_step();
+        bad.commands[0] = "alter @vbogus[pwl] = [ 0 0 1 1 ]".to_string();
+        let error = session.run(&bad).unwrap_err().to_string();
+        assert!(
+            error.contains("Error: no such device or model name vbogus"),
+            "{error}"
+        );
+        assert_ne!(session.pid(), first);
+        let result = session.run(&fake_step()).unwrap();
+        assert_eq!(result.step, 2);
+        assert_eq!(result.values["tq"], Some(1e-09));
+    }
+
+    #[test]
+    fn garbled_value_is_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "garbled", "tq=1e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let error = session.run(&fake_step()).unwrap_err().to_string();
+        assert!(error.contains("\"1.2.3e\""), "{error}");
+    }
+
+    #[test]
+    fn exit_mid_step_is_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "exit_mid", "tq=1e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let error = session.run(&fake_step()).unwrap_err().to_string();
+        assert!(error.contains("closed before `GARACE_END 1`"), "{error}");
+        assert_ne!(session.pid(), 0);
+    }
+
+    #[test]
+    fn silent_process_is_error_after_wait_polls() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut config = fake(dir.path(), "hang", "tq=1e-09 tz=2e-09", "");
+        config.wait_polls = 2;
+        let mut session = Session::start(config).unwrap();
+        let error = session.run(&fake_step()).unwrap_err().to_string();
+        assert!(error.contains("after 2 polls"), "{error}");
+    }
+
+    #[test]
+    fn stale_lines_are_ignored() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "stale", "tq=1.25e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let first = session.pid();
+        for number in 1..=2 {
+            let result = session.run(&fake_step()).unwrap();
+            assert_eq!(result.step, number);
+            assert_eq!(result.values["tq"], Some(1.25e-09));
+        }
+        assert_eq!(session.pid(), first);
+    }
+
+    #[test]
+    fn restarts_after_count() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut config = fake(dir.path(), "clean", "tq=1e-09 tz=2e-09", "");
+        config.restart_after = 2;
+        let mut session = Session::start(config).unwrap();
+        let first = session.pid();
+        session.run(&fake_step()).unwrap();
+        assert_eq!(session.pid(), first);
+        session.run(&fake_step()).unwrap();
+        assert_eq!(session.pid(), first);
+        let result = session.run(&fake_step()).unwrap();
+        assert_eq!(result.step, 3);
+        let second = session.pid();
+        assert_ne!(second, first);
+        session.run(&fake_step()).unwrap();
+        assert_eq!(session.pid(), second);
+        session.run(&fake_step()).unwrap();
+        assert_ne!(session.pid(), second);
+    }
+
+    #[test]
+    fn load_errors_fail_start() {
+        let dir = tempfile::tempdir().unwrap();
+        for mode in ["load_error", "load_missing", "load_exit"] {
+            let config = fake(dir.path(), mode, "", "");
+            let error = format!("{:#}", Session::start(config).err().unwrap());
+            assert!(error.contains("loading"), "{mode}: {error}");
+        }
+    }
+
+    #[test]
+    fn missing_program_fails_start() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut config = fake(dir.path(), "clean", "", "");
+        config.ngspice = cases().join("nokit_ngspice").display().to_string();
+        assert!(Session::start(config).is_err());
+    }
+
+    #[test]
+    fn bad_steps_are_refused() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "clean", "tq=1e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let twice = step(
+            &["tran 1p 5n"],
+            vec![measure("tq", false), measure("TQ", true)],
+        );
+        assert!(session.run(&twice).is_err());
+        let spaced = step(&["tran 1p 5n"], vec![measure("t q", false)]);
+        assert!(session.run(&spaced).is_err());
+        let split = step(&["tran 1p 5n\nquit"], vec![measure("tq", false)]);
+        assert!(session.run(&split).is_err());
+        assert_eq!(session.steps_done(), 0);
+    }
+
+    #[test]
+    fn zero_limits_are_refused() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut config = fake(dir.path(), "clean", "", "");
+        config.restart_after = 0;
+        assert!(Session::start(config).is_err());
+        let mut config = fake(dir.path(), "clean", "", "");
+        config.wait_polls = 0;
+        assert!(Session::start(config).is_err());
+    }
+
+    #[test]
+    fn log_holds_sent_and_read_lines() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "clean", "tq=1e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let path = dir.path().join("spice.log");
+        session.keep_log(path.clone()).unwrap();
+        session.run(&fake_step()).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("> echo GARACE_BEGIN 1"), "{text}");
+        assert!(
+            text.contains("out GARACE_VALUES 1 tq=1e-09 tz=2e-09"),
+            "{text}"
+        );
+        assert!(text.contains("err GARACE_END 1"), "{text}");
+    }
+
+    // LINE RULES
+
+    #[test]
+    fn error_lines_and_exceptions() {
+        let optional: BTreeSet<String> = ["tz".to_string()].into();
+        assert!(starts_with_error(
+            "Error: no such device or model name vbogus"
+        ));
+        assert!(starts_with_error("ERROR: x"));
+        assert!(starts_with_error("  error x"));
+        assert!(!starts_with_error("Warning: Error follows"));
+        assert!(!starts_with_error("Erro"));
+        assert!(missing_crossing(
+            "Error: measure  tz  when(WHEN) : out of interval",
+            &optional
+        ));
+        assert!(missing_crossing("Error: &tz: no such variable.", &optional));
+        assert!(!missing_crossing(
+            "Error: measure  tq  when(WHEN) : out of interval",
+            &optional
+        ));
+        assert!(!missing_crossing(
+            "Error: &tq: no such variable.",
+            &optional
+        ));
+        assert!(!missing_crossing(
+            "Error: measure  tzz  when(WHEN) : out of interval",
+            &optional
+        ));
+        assert!(!missing_crossing(
+            "Error: no such device or model name tz",
+            &optional
+        ));
+    }
+
+    #[test]
+    fn prompt_is_stripped() {
+        assert_eq!(
+            strip_prompt("ngspice 62 -> echo GARACE_END 3"),
+            "echo GARACE_END 3"
+        );
+        assert_eq!(strip_prompt("ngspice 62 -> GARACE_END 3"), "GARACE_END 3");
+        assert_eq!(strip_prompt("GARACE_END 3 "), "GARACE_END 3");
+        assert_eq!(strip_prompt("ngspice 62 ->"), "");
+    }
+
+    #[test]
+    fn values_parse() {
+        assert_eq!(
+            parse_value("t", "1.557856e-09", false),
+            Ok(Some(1.557856e-09))
+        );
+        assert_eq!(
+            parse_value("t", "2.74356E-09", false),
+            Ok(Some(2.74356e-09))
+        );
+        assert_eq!(parse_value("t", "", true), Ok(None));
+        assert!(parse_value("t", "", false).is_err());
+        assert!(parse_value("t", "1.2.3e", true).is_err());
+        assert!(parse_value("t", "inf", false).is_err());
+        assert!(parse_value("t", "nan", true).is_err());
+    }
+
+    // REAL NGSPICE
+
+    fn rc(dir: &Path) -> Session {
+        let config = SessionConfig::new(cases().join("rc.sp"), dir.to_path_buf());
+        Session::start(config).unwrap()
+    }
+
+    fn rc_step(edge: f64) -> Step {
+        let alter = format!(
+            "alter @v1[pwl] = [ 0 0 {:e} 0 {:e} 1 ]",
+            edge,
+            edge + 100e-12
+        );
+        step(
+            &[
+                &alter,
+                "tran 1p 6n 0 1p",
+                "meas tran tq when v(out)=0.5 rise=1",
+                "meas tran tz when v(out)=2 rise=1",
+            ],
+            vec![measure("tq", false), measure("tz", true)],
+        )
+    }
+
+    #[test]
+    fn ngspice_crossing_follows_shift() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut session = rc(dir.path());
+        let early = session.run(&rc_step(1e-9)).unwrap();
+        let late = session.run(&rc_step(1.5e-9)).unwrap();
+        let early_time = early.values["tq"].unwrap();
+        let late_time = late.values["tq"].unwrap();
+        assert!(early_time > 1e-9 && early_time < 3e-9, "{early_time}");
+        assert_eq!(early.values["tz"], None);
+        let shift = late_time - early_time;
+        assert!((shift - 0.5e-9).abs() < 0.1e-12, "shift {shift}");
+
+        let mut bogus = rc_step(1e-9);
+        bogus.commands[0] = "alter @vbogus[pwl] = [ 0 0 1 1 ]".to_string();
+        let error = session.run(&bogus).unwrap_err().to_string();
+        assert!(
+            error.contains("Error: no such device or model name vbogus"),
+            "{error}"
+        );
+        let again = session.run(&rc_step(1e-9)).unwrap();
+        assert!((again.values["tq"].unwrap() - early_time).abs() < 0.1e-12);
+    }
+
+    #[test]
+    fn ngspice_required_missing_is_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut session = rc(dir.path());
+        let mut required = rc_step(1e-9);
+        required.measures[1].optional = false;
+        let error = session.run(&required).unwrap_err().to_string();
+        assert!(error.contains("Error: measure  tz"), "{error}");
+    }
+
+    fn resident_kb(pid: u32) -> u64 {
+        let status = std::fs::read_to_string(format!("/proc/{pid}/status")).unwrap();
+        let line = status
+            .lines()
+            .find(|line| line.starts_with("VmRSS:"))
+            .expect("VmRSS in /proc status");
+        line.split_whitespace().nth(1).unwrap().parse().unwrap()
+    }
+
+    #[test]
+    fn ngspice_memory_stays_flat() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut session = rc(dir.path());
+        let pid = session.pid();
+        let mut at_ten = 0;
+        for number in 1..=200u64 {
+            let edge = 1e-9 + (number % 7) as f64 * 10e-12;
+            session.run(&rc_step(edge)).unwrap();
+            if number == 10 {
+                at_ten = resident_kb(pid);
+            }
+        }
+        assert_eq!(session.pid(), pid);
+        let at_end = resident_kb(pid);
+        assert!(
+            at_end < 2 * at_ten,
+            "VmRSS {at_ten} kB at step 10, {at_end} kB at 200"
+        );
+    }
+}

@@ -1,0 +1,20 @@
+yosys -import
+
+if {[llength $argv] != 3} {
+    error "usage: yosys -c synth/map.tcl -- LIBERTY DESIGN OUTPUT_FOLDER"
+}
+lassign $argv liberty design output
+
+# SYNTHESIS
+read_verilog $design
+synth -top counter
+tee -q -o [file join $output before.json] stat -json
+
+# FLOP MAPPING
+# Combinational logic stays generic: the written libraries hold flops only.
+dfflibmap -liberty $liberty
+opt_clean
+tee -q -o [file join $output after.json] stat -json
+
+# NO GENERIC STORAGE LEFT
+select -assert-none t:\$_DFF_* t:\$_DFFE_* t:\$_SDFF* t:\$_DFFSR* t:\$_ALDFF* t:\$_DLATCH* t:\$_SR_* t:\$_FF_ t:\$dff t:\$dffe t:\$adff t:\$adffe t:\$sdff* t:\$dffsr* t:\$aldff* t:\$dlatch* t:\$adlatch t:\$sr t:\$ff

@@ -1,0 +1,4 @@
+library (colon_lib) {
+  time_unit : "1ns";
+  voltage_unit "1V";
+}

@@ -1,0 +1,3 @@
+library (open_lib) {
+  cell (open_cell) {
+    area : 1;

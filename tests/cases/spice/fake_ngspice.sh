@@ -1,0 +1,100 @@
+#!/bin/sh
+# Stand-in for `ngspice -p` in the session tests. FAKE_MODE picks a behaviour,
+# FAKE_VALUES holds name=value pairs for the values line, FAKE_MISSING names
+# measures whose crossing is absent.
+
+set -f
+mode=${FAKE_MODE:-clean}
+missing=" ${FAKE_MISSING:-} "
+prompt=1
+
+while IFS= read -r line; do
+    printf 'ngspice %s -> %s\n' "$prompt" "$line"
+    prompt=$((prompt + 1))
+
+    case $line in
+    'shell sh -c "echo '*' >&2"')
+        text=${line#'shell sh -c "echo '}
+        text=${text%' >&2"'}
+        case $mode/$text in
+        stale/GARACE_BEGIN*)
+            echo 'Error: no such device or model name vlate' >&2
+            ;;
+        esac
+        printf '%s\n' "$text" >&2
+        ;;
+
+    'source '*)
+        case $mode in
+        load_error) echo 'Error: could not find include file /nokit/models.lib' >&2 ;;
+        load_missing) echo 'Could not find the library file sky130.lib.spice' >&2 ;;
+        load_exit) exit 2 ;;
+        esac
+        echo 'Warning: Model parameter ld is out of range' >&2
+        echo 'Checking parameters for BSIM 4.5 model sky130_fd_pr__nfet_01v8__model.0' >&2
+        ;;
+
+    'echo GARACE_VALUES '*)
+        set -- ${line#echo GARACE_VALUES }
+        out="GARACE_VALUES $1"
+        shift
+        for token in "$@"; do
+            name=${token%%=*}
+            case $missing in
+            *" $name "*)
+                echo "Error: &$name: no such variable." >&2
+                value=
+                ;;
+            *)
+                value=
+                for pair in ${FAKE_VALUES:-}; do
+                    case $pair in "$name="*) value=${pair#*=} ;; esac
+                done
+                if [ "$mode" = garbled ]; then value=1.2.3e; fi
+                ;;
+            esac
+            out="$out $name=$value"
+        done
+        printf '%s\n' "$out"
+        ;;
+
+    'echo '*)
+        printf '%s\n' "${line#echo }"
+        ;;
+
+    'alter @vbogus'*)
+        echo 'Error: no such device or model name vbogus' >&2
+        ;;
+
+    'meas '*)
+        set -- $line
+        case $missing in
+        *" $3 "*)
+            echo " $line failed!"
+            echo "Error: measure  $3  when(WHEN) : out of interval" >&2
+            ;;
+        *) echo "$3 = 1.0e-09" ;;
+        esac
+        ;;
+
+    'tran '*)
+        case $mode in
+        exit_mid) exit 3 ;;
+        hang) sleep 6 ;;
+        warn)
+            echo 'Warning: singular matrix:  check node out' >&2
+            echo 'warning: breakpoint reached early' >&2
+            ;;
+        stale)
+            echo 'GARACE_VALUES 0 tq=9.9e-09'
+            echo 'GARACE_END 0'
+            echo 'GARACE_END 0' >&2
+            ;;
+        esac
+        ;;
+
+    quit)
+        exit 0
+        ;;
+    esac
+done

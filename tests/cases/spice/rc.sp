@@ -1,0 +1,5 @@
+* RC low-pass driven by a PWL ramp
+v1 in 0 pwl(0 0 1n 0 1.1n 1 )
+r1 in out 1k
+c1 out 0 1p
+.end
