@@ -63,6 +63,7 @@ pub struct StorageDesc {
 #[serde(deny_unknown_fields)]
 pub struct Race {
     pub node: String,
+    pub hold_node: String,
 }
 
 pub fn load(root: &Path, kit: KitName, cell: &str) -> Result<CellDesc> {
@@ -140,7 +141,9 @@ mod tests {
     fn both_cells_load() {
         let sky = load(&root(), KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
         assert_eq!(sky.inputs(), ["CLK", "D", "RESET_B"]);
-        assert_eq!(sky.race.unwrap().node, "a_1283_21#");
+        let race = sky.race.unwrap();
+        assert_eq!(race.node, "a_1283_21#");
+        assert_eq!(race.hold_node, "a_1108_47#");
         let ihp = load(&root(), KitName::Sg13g2, "sg13g2_dfrbp_2").unwrap();
         assert!(!ihp.output_level(&ihp.outputs[1], true));
         assert!(ihp.output_level(&ihp.outputs[0], true));

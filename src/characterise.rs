@@ -70,7 +70,7 @@ pub fn resolve(request: &Request) -> Result<Job> {
         .build
         .join("run")
         .join(format!("{}-{}-{}-{}", kit.kit, request.netlist, request.corner.name, request.cell));
-    let grid_file = grid_path(&request.root, &kit.kit, &request.cell, &request.corner.name);
+    let grid_file = chosen_grid(&request.root, &request.build, &kit.kit, &request.cell, &request.corner.name);
     let refined = load_grids(&grid_file)?;
     Ok(Job { kit, corner: request.corner.clone(), cell, kit_cell, kit_header, netlist, ports: subckt.ports, run_dir, refined, grid_file })
 }
@@ -168,6 +168,20 @@ pub struct GridFile {
 
 pub fn grid_path(root: &Path, kit: &str, cell: &str, corner: &str) -> PathBuf {
     root.join("cells").join(kit).join("grids").join(format!("{cell}.{corner}.toml"))
+}
+
+// A user-named corner has no committed grid; its refinement goes under build/.
+pub fn build_grid_path(build: &Path, kit: &str, cell: &str, corner: &str) -> PathBuf {
+    build.join("grids").join(kit).join(format!("{cell}.{corner}.toml"))
+}
+
+pub fn chosen_grid(root: &Path, build: &Path, kit: &str, cell: &str, corner: &str) -> PathBuf {
+    let committed = grid_path(root, kit, cell, corner);
+    if committed.exists() {
+        committed
+    } else {
+        build_grid_path(build, kit, cell, corner)
+    }
 }
 
 pub fn load_grids(path: &Path) -> Result<GridFile> {
@@ -386,53 +400,74 @@ pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
 // One ngspice session per worker, each in its own run folder. The first error stops the
 // other workers after their current task, and the cell is not written.
 pub fn run_pool(job: &Job, deck: &Path, default_load: f64, list: Vec<Task>, jobs: usize) -> Result<Vec<(Task, Output)>> {
-    let queue = Mutex::new(list.into_iter().collect::<VecDeque<Task>>());
-    let total = queue.lock().map_err(|_| anyhow!("queue poisoned"))?.len();
-    let results = Mutex::new(Vec::new());
-    let errors = Mutex::new(Vec::new());
-    let stop = AtomicBool::new(false);
-    let workers = jobs.max(1).min(total.max(1));
-    std::thread::scope(|scope| {
-        for worker in 0..workers {
-            let queue = &queue;
-            let results = &results;
-            let errors = &errors;
-            let stop = &stop;
-            scope.spawn(move || {
-                let outcome = (|| -> Result<()> {
-                    let mut bench: Option<Bench> = None;
-                    loop {
-                        if stop.load(Ordering::SeqCst) {
-                            return Ok(());
-                        }
-                        let task = match queue.lock().map_err(|_| anyhow!("queue poisoned"))?.pop_front() {
-                            Some(t) => t,
-                            None => return Ok(()),
-                        };
-                        if bench.is_none() {
-                            bench = Some(start_bench(job, deck, default_load, worker)?);
-                        }
-                        let b = bench.as_mut().ok_or_else(|| anyhow!("no bench"))?;
-                        let out = run_task(b, &task).with_context(|| format!("{:?}", task))?;
-                        let mut done = results.lock().map_err(|_| anyhow!("results poisoned"))?;
-                        done.push((task, out));
-                        eprintln!("{} {}: {}/{} tasks", job.cell.cell, job.corner.name, done.len(), total);
-                    }
-                })();
-                if let Err(e) = outcome {
-                    stop.store(true, Ordering::SeqCst);
-                    if let Ok(mut list) = errors.lock() {
-                        list.push(format!("worker {worker}: {e:#}"));
-                    }
-                }
-            });
-        }
-    });
-    let errors = errors.into_inner().map_err(|_| anyhow!("errors poisoned"))?;
-    if !errors.is_empty() {
-        bail!("{} at {}: {}", job.cell.cell, job.corner.name, errors.join("\n"));
+    Pool::new(job, deck, default_load, jobs).run(list)
+}
+
+// Workers keep their sessions between batches, so a refinement round does not pay the model
+// load again.
+pub struct Pool<'a> {
+    job: &'a Job,
+    deck: PathBuf,
+    default_load: f64,
+    benches: Vec<Mutex<Option<Bench>>>,
+}
+
+impl<'a> Pool<'a> {
+    pub fn new(job: &'a Job, deck: &Path, default_load: f64, jobs: usize) -> Pool<'a> {
+        Pool { job, deck: deck.to_path_buf(), default_load, benches: (0..jobs.max(1)).map(|_| Mutex::new(None)).collect() }
     }
-    results.into_inner().map_err(|_| anyhow!("results poisoned"))
+
+    pub fn run(&self, list: Vec<Task>) -> Result<Vec<(Task, Output)>> {
+        let job = self.job;
+        let queue = Mutex::new(list.into_iter().collect::<VecDeque<Task>>());
+        let total = queue.lock().map_err(|_| anyhow!("queue poisoned"))?.len();
+        let results = Mutex::new(Vec::new());
+        let errors = Mutex::new(Vec::new());
+        let stop = AtomicBool::new(false);
+        let workers = self.benches.len().min(total.max(1));
+        std::thread::scope(|scope| {
+            for worker in 0..workers {
+                let queue = &queue;
+                let results = &results;
+                let errors = &errors;
+                let stop = &stop;
+                let slot = &self.benches[worker];
+                scope.spawn(move || {
+                    let outcome = (|| -> Result<()> {
+                        let mut bench = slot.lock().map_err(|_| anyhow!("bench poisoned"))?;
+                        loop {
+                            if stop.load(Ordering::SeqCst) {
+                                return Ok(());
+                            }
+                            let task = match queue.lock().map_err(|_| anyhow!("queue poisoned"))?.pop_front() {
+                                Some(t) => t,
+                                None => return Ok(()),
+                            };
+                            if bench.is_none() {
+                                *bench = Some(start_bench(job, &self.deck, self.default_load, worker)?);
+                            }
+                            let b = bench.as_mut().ok_or_else(|| anyhow!("no bench"))?;
+                            let out = run_task(b, &task).with_context(|| format!("{:?}", task))?;
+                            let mut done = results.lock().map_err(|_| anyhow!("results poisoned"))?;
+                            done.push((task, out));
+                            eprintln!("{} {}: {}/{} tasks", job.cell.cell, job.corner.name, done.len(), total);
+                        }
+                    })();
+                    if let Err(e) = outcome {
+                        stop.store(true, Ordering::SeqCst);
+                        if let Ok(mut list) = errors.lock() {
+                            list.push(format!("worker {worker}: {e:#}"));
+                        }
+                    }
+                });
+            }
+        });
+        let errors = errors.into_inner().map_err(|_| anyhow!("errors poisoned"))?;
+        if !errors.is_empty() {
+            bail!("{} at {}: {}", job.cell.cell, job.corner.name, errors.join("\n"));
+        }
+        results.into_inner().map_err(|_| anyhow!("results poisoned"))
+    }
 }
 
 fn start_bench(job: &Job, deck: &Path, default_load: f64, worker: usize) -> Result<Bench> {
@@ -691,7 +726,26 @@ pub fn paths(build: &Path, kit: &str, netlist: &str, corner: &str, cell: &str) -
     (model, lib)
 }
 
+// A characterisation that fails leaves a failing verdict with its error in place of the
+// per-cell file, so merge lists the cell as left out and keeps the others of the corner.
 pub fn characterise(request: &Request) -> Result<PathBuf> {
+    let (_, lib_path) = paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell);
+    let verdict = crate::replay::verdict_path(&lib_path);
+    for stale in [&lib_path, &verdict] {
+        if stale.exists() {
+            std::fs::remove_file(stale)?;
+        }
+    }
+    let outcome = characterise_cell(request);
+    if let Err(error) = &outcome {
+        let failed = crate::replay::Verdict::failed(request, &format!("characterisation failed: {error:#}"));
+        std::fs::create_dir_all(verdict.parent().ok_or_else(|| anyhow!("no folder"))?)?;
+        std::fs::write(&verdict, serde_json::to_string_pretty(&failed)?)?;
+    }
+    outcome
+}
+
+fn characterise_cell(request: &Request) -> Result<PathBuf> {
     let job = resolve(request)?;
     let deck = write_deck(&job, &request.netlist)?;
     let grids = grids(&job)?;
@@ -723,9 +777,60 @@ pub fn rewrite_liberty(request: &Request) -> Result<PathBuf> {
     Ok(lib_path)
 }
 
+// STEP STUDY
+// Recovery at the corners of the kit's recovery grid, searched with each print step in turn,
+// so the kit file can record the largest step whose boundary stays within 0.25 ps of 1 ps's.
+pub fn step_study(request: &Request, steps_ps: &[f64]) -> Result<Vec<(f64, Vec<f64>)>> {
+    let job = resolve(request)?;
+    let deck = write_deck(&job, &request.netlist)?;
+    let grids = grids(&job)?;
+    let default_load = grids.clock_delay.1.first().copied().ok_or_else(|| anyhow!("delay grid has no loads"))?;
+    let mut bench = start_bench(&job, &deck, default_load, 0)?;
+    let axes = &grids.constraint_axes[0][0];
+    let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
+    let corners = [
+        vec![axes[0].index[0], axes[1].index[0]],
+        vec![*axes[0].index.last().unwrap_or(&0.0), *axes[1].index.last().unwrap_or(&0.0)],
+        vec![(axes[0].index[0] + axes[0].index[1]) / 2.0, (axes[1].index[0] + axes[1].index[1]) / 2.0],
+    ];
+    let pin = job.cell.asynchronous.first().ok_or_else(|| anyhow!("{} has no asynchronous pin", job.cell.cell))?.clone();
+    let mut rows = Vec::new();
+    for step in steps_ps {
+        bench.step = step * 1e-12;
+        let mut values = Vec::new();
+        for point in &corners {
+            let (constrained, related) = constraint_slews_at(&variables, point);
+            values.push(constraint::search(&mut bench, Kind::Recovery, &pin, constrained, related, 0.0)?.value_ps);
+        }
+        eprintln!("step {step} ps: recovery {values:?} ps at {corners:?}");
+        rows.push((*step, values));
+    }
+    Ok(rows)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn committed_grid_comes_first() {
+        let root = tempfile::tempdir().unwrap();
+        let build = root.path().join("build");
+        let chosen = chosen_grid(root.path(), &build, "sky130", "cell_a", "tt_025C_1v80");
+        assert!(chosen.starts_with(&build));
+        let committed = grid_path(root.path(), "sky130", "cell_a", "tt_025C_1v80");
+        std::fs::create_dir_all(committed.parent().unwrap()).unwrap();
+        std::fs::write(&committed, "grid = []\n").unwrap();
+        assert_eq!(chosen_grid(root.path(), &build, "sky130", "cell_a", "tt_025C_1v80"), committed);
+    }
+
+    #[test]
+    fn garbled_grid_file_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("g.toml");
+        std::fs::write(&path, "[[grid]]\npin = 3\n").unwrap();
+        assert!(load_grids(&path).is_err());
+    }
 
     #[test]
     fn leakage_units_of_both_kits() {

@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
 
 mod arcs;
@@ -104,6 +104,19 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Recovery searched with several transient print steps, for the kit file's step_ps
+    Step {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long, value_delimiter = ',', default_value = "1,2,5,10")]
+        steps: Vec<f64>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// Prints signoff/pending and fails on an accuracy gate in it or an unlisted cell left out
     Pending {
         #[arg(long, default_value = "signoff/pending")]
@@ -192,7 +205,22 @@ fn main() -> Result<()> {
                 jobs,
                 run: run_name(&args),
             };
+            // A corner with no committed grid is refined and replayed before the user gets a
+            // file, because the kit's base grid alone can miss the replay gate between points.
+            let committed = characterise::grid_path(&request.root, kit_name.as_str(), &request.cell, &request.corner.name);
+            let own = characterise::build_grid_path(&request.build, kit_name.as_str(), &request.cell, &request.corner.name);
+            if !committed.exists() && !own.exists() {
+                eprintln!("no committed grid for {} at {}: refining into {}", request.cell, request.corner.name, own.display());
+                refine::run(&request, &own)?;
+            }
             let path = characterise::characterise(&request)?;
+            if !committed.exists() {
+                let verdict = replay::replay(&request)?;
+                if !verdict.passed {
+                    std::fs::remove_file(&path)?;
+                    bail!("{} at {} misses the replay gate; its Liberty was removed", request.cell, request.corner.name);
+                }
+            }
             println!("{}", path.display());
         }
         Command::Refine { kit, corner, cell, netlist, jobs, build } => {
@@ -207,7 +235,8 @@ fn main() -> Result<()> {
                 jobs,
                 run: run_name(&args),
             };
-            let misses = refine::run(&request)?;
+            let target = characterise::grid_path(&request.root, request.kit.as_str(), &request.cell, &request.corner.name);
+            let misses = refine::run(&request, &target)?;
             for miss in &misses {
                 eprintln!("miss: {miss}");
             }
@@ -230,6 +259,23 @@ fn main() -> Result<()> {
             }
         }
         Command::Pending { file, build } => pending::run(&file, &build)?,
+        Command::Step { kit, corner, cell, steps, build } => {
+            let kit_name: corner::KitName = kit.parse()?;
+            let request = characterise::Request {
+                root: root()?,
+                build,
+                kit: kit_name,
+                corner: corner::parse(kit_name, &corner)?,
+                cell,
+                netlist: "plain".into(),
+                jobs: 1,
+                run: run_name(&args),
+            };
+            for (step, values) in characterise::step_study(&request, &steps)? {
+                let shown: Vec<String> = values.iter().map(|v| format!("{v:.1}")).collect();
+                println!("step {step} ps: recovery {} ps", shown.join(" "));
+            }
+        }
         Command::Map { lib, build } => {
             let report = map::run(&root()?, &lib, &build)?;
             println!("{}", report.summary());

@@ -19,12 +19,21 @@ struct Piece {
 // with the measured error, is written beside the library.
 pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Result<(PathBuf, Vec<String>, Vec<String>)> {
     let dir = build.join("cell").join(kit).join(netlist).join(corner);
-    let mut files: Vec<PathBuf> = std::fs::read_dir(&dir)
+    let entries: Vec<PathBuf> = std::fs::read_dir(&dir)
         .with_context(|| format!("no per-cell files in {}", dir.display()))?
         .filter_map(|e| e.ok().map(|e| e.path()))
-        .filter(|p| p.extension().map(|x| x == "lib").unwrap_or(false))
         .collect();
+    let mut files: Vec<PathBuf> = Vec::new();
+    for path in &entries {
+        let name = path.file_name().and_then(|n| n.to_str()).unwrap_or_default();
+        if let Some(cell) = name.strip_suffix(".verdict.json") {
+            files.push(dir.join(format!("{cell}.lib")));
+        } else if name.ends_with(".lib") {
+            files.push(path.clone());
+        }
+    }
     files.sort();
+    files.dedup();
     let mut inputs = Vec::new();
     let mut left_out = Vec::new();
     for file in files {
@@ -32,8 +41,12 @@ pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Res
         let text = std::fs::read_to_string(&verdict_path)
             .with_context(|| format!("{} has no replay verdict; run garace replay first", file.display()))?;
         let verdict: crate::replay::Verdict = serde_json::from_str(&text).with_context(|| format!("garbled verdict {}", verdict_path.display()))?;
-        if verdict.passed {
+        if verdict.passed && file.is_file() {
             inputs.push(file);
+        } else if let Some(error) = &verdict.error {
+            left_out.push(format!("garace:cell:{}/{}  left out: {}", verdict.cell, verdict.corner, error));
+        } else if verdict.passed {
+            bail!("{} passed replay but its Liberty is missing", verdict.cell);
         } else {
             let worst: Vec<String> = verdict
                 .worst
@@ -322,7 +335,7 @@ mod verdict_tests {
             "constraint".to_string(),
             Miss { arc: "RESET_B recovery_rising".into(), point: vec![0.17, 0.5], table_ns: 0.1, replayed_ns: 0.106, error_ps: if passed { 1.0 } else { 6.0 }, limit_ps: 5.0 },
         );
-        serde_json::to_string(&Verdict { cell: cell.into(), kit: "sky130".into(), corner: "tt_025C_1v80".into(), netlist: "plain".into(), run: "test".into(), points: 1, passed, worst }).unwrap()
+        serde_json::to_string(&Verdict { cell: cell.into(), kit: "sky130".into(), corner: "tt_025C_1v80".into(), netlist: "plain".into(), run: "test".into(), points: 1, passed, worst, error: None }).unwrap()
     }
 
     fn corner_dir(build: &Path) -> PathBuf {
@@ -345,6 +358,19 @@ mod verdict_tests {
         assert!(rows[0].contains("6.0 ps"));
         let written = std::fs::read_to_string(output.with_file_name("left_out.rows")).unwrap();
         assert!(written.contains("cell_a"));
+    }
+
+    #[test]
+    fn failed_characterisation_is_listed_and_the_rest_merges() {
+        let build = tempfile::tempdir().unwrap();
+        let dir = corner_dir(build.path());
+        let mut failed: Verdict = serde_json::from_str(&verdict("cell_b", false)).unwrap();
+        failed.error = Some("characterisation failed: no bracket for RESET_B recovery_rising".into());
+        std::fs::write(dir.join("cell_b.verdict.json"), serde_json::to_string(&failed).unwrap()).unwrap();
+        let (_, cells, rows) = merge_corner(build.path(), "sky130", "plain", "tt_025C_1v80").unwrap();
+        assert!(cells.is_empty());
+        assert_eq!(rows.len(), 1);
+        assert!(rows[0].contains("no bracket"));
     }
 
     #[test]

@@ -3,10 +3,9 @@ use std::collections::BTreeMap;
 use anyhow::{anyhow, bail, Result};
 
 use crate::arcs::constraint::Kind;
-use crate::arcs::pulse::Pulse;
 use crate::arcs::pulse_reduce;
 use crate::characterise::{
-    self, clear_states, constraint_slews_at, grids, kind_index, pulse_group, pulse_key, pulses, run_pool, GridEntry, GridFile, Output, Request, Task,
+    self, clear_states, constraint_slews_at, grids, kind_index, pulse_group, pulse_key, pulses, GridEntry, GridFile, Output, Pool, Request, Task,
 };
 use crate::table::Axis;
 
@@ -31,9 +30,9 @@ pub struct Refined {
 // so the kink where the floor takes over can be added as a grid point of its own.
 pub fn refine<E>(start: Vec<Vec<f64>>, mut eval: E, floor: Option<&dyn Fn(f64) -> f64>) -> Result<Refined>
 where
-    E: FnMut(&[Vec<f64>]) -> Result<Vec<f64>>,
+    E: FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<f64>>,
 {
-    refine_many(start, |points| Ok(eval(points)?.into_iter().map(|v| vec![v]).collect()), &|_| SPLIT_PS, floor)
+    refine_many(start, |points, guesses| Ok(eval(points, guesses)?.into_iter().map(|v| vec![v]).collect()), &|_| SPLIT_PS, floor)
 }
 
 // The same for several tables on one grid, such as the delays and slews of one transient:
@@ -45,7 +44,7 @@ pub fn refine_many<E>(
     floor: Option<&dyn Fn(f64) -> f64>,
 ) -> Result<Refined>
 where
-    E: FnMut(&[Vec<f64>]) -> Result<Vec<Vec<f64>>>,
+    E: FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>>,
 {
     if start.is_empty() || start.len() > 2 {
         bail!("refinement takes one or two axes");
@@ -63,7 +62,21 @@ where
         if missing.is_empty() {
             return Ok(());
         }
-        let values = eval(&missing)?;
+        // Each point starts from the nearest value known, so a search starts warm.
+        let guesses: Vec<Option<Vec<f64>>> = missing
+            .iter()
+            .map(|p| {
+                cache
+                    .iter()
+                    .map(|(k, v)| {
+                        let d: f64 = k.iter().zip(p).map(|(a, b)| (f64::from_bits(*a) - b).powi(2)).sum();
+                        (d, v)
+                    })
+                    .min_by(|a, b| a.0.partial_cmp(&b.0).unwrap_or(std::cmp::Ordering::Equal))
+                    .map(|(_, v)| v.clone())
+            })
+            .collect();
+        let values = eval(&missing, &guesses)?;
         if values.len() != missing.len() {
             bail!("refinement asked {} points and got {} values", missing.len(), values.len());
         }
@@ -169,8 +182,9 @@ fn grid_points(axes: &[Vec<f64>]) -> Vec<Vec<f64>> {
 
 // COMMAND
 
-pub fn run(request: &Request) -> Result<Vec<String>> {
+pub fn run(request: &Request, target: &std::path::Path) -> Result<Vec<String>> {
     let mut job = characterise::resolve(request)?;
+    job.grid_file = target.to_path_buf();
     job.refined = GridFile::default();
     let base = grids(&job)?;
     let deck = characterise::write_deck(&job, &request.netlist)?;
@@ -183,18 +197,26 @@ pub fn run(request: &Request) -> Result<Vec<String>> {
     let cell = job.cell.clone();
     let mut entries = Vec::new();
     let mut misses = Vec::new();
+    let pool = Pool::new(&job, &deck, default_load, request.jobs);
 
     for (k, pin) in cell.asynchronous.iter().enumerate() {
         for kind in [Kind::Recovery, Kind::Removal] {
             let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
             let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
-            let eval = |points: &[Vec<f64>]| -> Result<Vec<f64>> {
+            let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
                 let tasks = points
                     .iter()
+                    .zip(guesses)
                     .enumerate()
-                    .map(|(row, p)| Task::Constraint { kind, pin: k, row, slews: vec![constraint_slews_at(&variables, p)], start_ps: 0.0 })
+                    .map(|(row, (p, g))| Task::Constraint {
+                        kind,
+                        pin: k,
+                        row,
+                        slews: vec![constraint_slews_at(&variables, p)],
+                        start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
+                    })
                     .collect();
-                let mut results = run_pool(&job, &deck, default_load, tasks, request.jobs)?;
+                let mut results = pool.run(tasks)?;
                 results.sort_by_key(|(t, _)| match t {
                     Task::Constraint { row, .. } => *row,
                     _ => usize::MAX,
@@ -235,7 +257,7 @@ pub fn run(request: &Request) -> Result<Vec<String>> {
         if axes[0].variable != "input_net_transition" || axes[1].variable != "total_output_net_capacitance" {
             bail!("{q} {timing_type} grid is not slew by load");
         }
-        let eval = |points: &[Vec<f64>]| -> Result<Vec<Vec<f64>>> {
+        let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
             let mut tasks = Vec::new();
             for (row, p) in points.iter().enumerate() {
                 let (slew, loads) = (p[0] * 1e-9, vec![p[1] * 1e-12]);
@@ -248,7 +270,7 @@ pub fn run(request: &Request) -> Result<Vec<String>> {
                     }
                 }
             }
-            let results = run_pool(&job, &deck, default_load, tasks, request.jobs)?;
+            let results = pool.run(tasks)?;
             let mut values: Vec<Vec<Vec<f64>>> = vec![Vec::new(); points.len()];
             for (task, out) in results {
                 let row = match task {
@@ -293,10 +315,10 @@ pub fn run(request: &Request) -> Result<Vec<String>> {
         let (pin, table) = pulse_group(&cell, &p);
         let axis = base.pulse_axes.get(&pulse_key(&p)).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
         let states = p.side_states();
-        let eval = |points: &[Vec<f64>]| -> Result<Vec<f64>> {
+        let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
             let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
             let tasks = states.iter().map(|state| Task::Pulse { pulse: p.clone(), state: *state, slews: slews.clone(), start_ps: 0.0 }).collect();
-            let results = run_pool(&job, &deck, default_load, tasks, request.jobs)?;
+            let results = pool.run(tasks)?;
             let mut widths: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
             for (_, out) in results {
                 match out {
@@ -346,8 +368,8 @@ pub fn run(request: &Request) -> Result<Vec<String>> {
 mod tests {
     use super::*;
 
-    fn batch(f: impl Fn(&[f64]) -> f64) -> impl FnMut(&[Vec<f64>]) -> Result<Vec<f64>> {
-        move |points: &[Vec<f64>]| Ok(points.iter().map(|p| f(p)).collect())
+    fn batch(f: impl Fn(&[f64]) -> f64) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<f64>> {
+        move |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| Ok(points.iter().map(|p| f(p)).collect())
     }
 
     #[test]
@@ -391,9 +413,9 @@ mod tests {
 
     #[test]
     fn failing_evaluation_is_an_error() {
-        let eval = |_: &[Vec<f64>]| -> Result<Vec<f64>> { bail!("ngspice failed") };
+        let eval = |_: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> { bail!("ngspice failed") };
         assert!(refine(vec![vec![0.0, 1.0]], eval, None).is_err());
-        let short = |_: &[Vec<f64>]| -> Result<Vec<f64>> { Ok(vec![]) };
+        let short = |_: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> { Ok(vec![]) };
         assert!(refine(vec![vec![0.0, 1.0]], short, None).is_err());
     }
 }

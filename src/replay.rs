@@ -73,6 +73,24 @@ pub struct Verdict {
     pub points: usize,
     pub passed: bool,
     pub worst: BTreeMap<String, Miss>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub error: Option<String>,
+}
+
+impl Verdict {
+    pub fn failed(request: &Request, error: &str) -> Verdict {
+        Verdict {
+            cell: request.cell.clone(),
+            kit: request.kit.as_str().into(),
+            corner: request.corner.name.clone(),
+            netlist: request.netlist.clone(),
+            run: request.run.clone(),
+            points: 0,
+            passed: false,
+            worst: BTreeMap::new(),
+            error: Some(error.lines().next().unwrap_or(error).to_string()),
+        }
+    }
 }
 
 pub fn limit_ps(kind: &str, replayed_ns: f64) -> f64 {
@@ -272,6 +290,7 @@ pub fn replay(request: &Request) -> Result<Verdict> {
         points: compared.len(),
         passed,
         worst,
+        error: None,
     };
     let path = verdict_path(&lib_path);
     std::fs::write(&path, serde_json::to_string_pretty(&verdict)?)?;

@@ -1,7 +1,7 @@
 use anyhow::{bail, Result};
 use serde_json::json;
 
-use super::{establish, take, value, Bench, SideState, GAP, PUSH_OUT_LIMIT, GLITCH_LIMIT};
+use super::{establish, take, value, Bench, SideState, GAP};
 use crate::cell::Asynchronous;
 use crate::deck;
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
@@ -90,12 +90,8 @@ pub fn simulate(
                 bail!("{}: Q switched but its crossing is missing", cell.cell);
             }
             let delay = tq.map(|t| t - t_clock);
-            let pushed_out = match (reference, delay) {
-                (Some(r), Some(d)) => d <= (1.0 + PUSH_OUT_LIMIT) * r,
-                (None, Some(_)) => true,
-                _ => false,
-            };
-            Ok(Outcome { probe: Probe { pass_fail: captured, second: captured && pushed_out }, delay })
+            let in_time = super::within_push_out(reference, delay);
+            Ok(Outcome { probe: Probe { pass_fail: captured, second: captured && in_time }, delay })
         }
         Kind::Removal => {
             let kept = bench.settled(qend, forced);
@@ -104,7 +100,7 @@ pub fn simulate(
             } else {
                 value(&values, "qmax")?
             };
-            let quiet = excursion < GLITCH_LIMIT * bench.vdd;
+            let quiet = super::within_glitch(excursion, bench.vdd);
             Ok(Outcome { probe: Probe { pass_fail: kept, second: kept && quiet }, delay: None })
         }
     }

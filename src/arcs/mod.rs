@@ -120,7 +120,25 @@ impl Bench {
             .map(|(name, ..)| Measure { name: name.clone(), optional: false })
             .collect();
         wanted.extend(measures.iter().map(|(name, optional)| Measure { name: name.to_string(), optional: *optional }));
-        let result = self.session.run(&Step { commands, measures: wanted })?;
+        // ngspice can abort a transient with "Timestep too small" (seen on the sg13g2 PSP
+        // models at a 2 ps print step); the same step is simulated again at half, then a
+        // quarter, of the print step. A third abort is an error.
+        let tran = commands.iter().position(|c| c.starts_with("tran ")).ok_or_else(|| anyhow!("no tran line"))?;
+        let mut attempt = 0;
+        let result = loop {
+            match self.session.run(&Step { commands: commands.clone(), measures: wanted.clone() }) {
+                Ok(result) => break result,
+                Err(error) if attempt < 2 && format!("{error:#}").contains("Timestep too small") => {
+                    attempt += 1;
+                    let step = self.step / f64::from(1 << attempt);
+                    commands[tran] = match max_step {
+                        Some(largest) => format!("tran {} {} 0 {}", deck::num(step), deck::num(stop), deck::num(largest)),
+                        None => format!("tran {} {}", deck::num(step), deck::num(stop)),
+                    };
+                }
+                Err(error) => return Err(error),
+            }
+        };
 
         for (name, pin, _, t50) in &edges {
             let seen = result.values.get(name).copied().flatten().ok_or_else(|| anyhow!("{name} missing"))?;
@@ -142,6 +160,21 @@ impl Bench {
     pub fn settled(&self, volts: f64, high: bool) -> bool {
         (volts - self.rail(high)).abs() <= SETTLE_LIMIT * self.vdd
     }
+}
+
+// CRITERIA CHECKS
+// A delay passes the push-out criterion within 10% of its wide-margin reference; with no
+// reference yet (the reference step itself) any delay passes, and no delay never does.
+pub fn within_push_out(reference: Option<f64>, delay: Option<f64>) -> bool {
+    match (reference, delay) {
+        (Some(r), Some(d)) => d <= (1.0 + PUSH_OUT_LIMIT) * r,
+        (None, Some(_)) => true,
+        _ => false,
+    }
+}
+
+pub fn within_glitch(excursion: f64, vdd: f64) -> bool {
+    excursion < GLITCH_LIMIT * vdd
 }
 
 pub fn value(values: &Values, name: &str) -> Result<f64> {
@@ -253,6 +286,28 @@ mod tests {
         assert!(data.start_high);
         assert!(clock.edges[0].high);
         assert!(clock.edges[0].t50 < data.edges[0].t50);
+    }
+
+    #[test]
+    fn push_out_just_past_ten_percent() {
+        assert!(within_push_out(Some(100e-12), Some(109.9e-12)));
+        assert!(!within_push_out(Some(100e-12), Some(110.1e-12)));
+        assert!(!within_push_out(Some(100e-12), None));
+        assert!(within_push_out(None, Some(1e-9)));
+    }
+
+    #[test]
+    fn glitch_just_past_ten_percent_of_the_swing() {
+        assert!(within_glitch(0.161, 1.62));
+        assert!(!within_glitch(0.163, 1.62));
+    }
+
+    #[test]
+    fn settled_within_ten_percent_of_the_rail() {
+        let bench_vdd = 1.2;
+        let near = |v: f64, high: bool| (v - if high { bench_vdd } else { 0.0 }).abs() <= SETTLE_LIMIT * bench_vdd;
+        assert!(near(1.081, true) && !near(1.079, true));
+        assert!(near(0.119, false) && !near(0.121, false));
     }
 
     #[test]

@@ -1,7 +1,7 @@
 use anyhow::{bail, Result};
 use serde_json::json;
 
-use super::{establish, take, value, Bench, SideState, PUSH_OUT_LIMIT};
+use super::{establish, take, value, Bench, SideState};
 use crate::deck;
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
 use crate::stimulus::ramp;
@@ -88,12 +88,8 @@ pub fn simulate(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, w
         bail!("{}: Q switched but its crossing is missing", cell.cell);
     }
     let delay = tq.map(|t| t - t_working);
-    let pushed_out = match (reference, delay) {
-        (Some(r), Some(d)) => d <= (1.0 + PUSH_OUT_LIMIT) * r,
-        (None, Some(_)) => true,
-        _ => false,
-    };
-    Ok(Outcome { probe: Probe { pass_fail: worked, second: worked && pushed_out }, delay })
+    let in_time = super::within_push_out(reference, delay);
+    Ok(Outcome { probe: Probe { pass_fail: worked, second: worked && in_time }, delay })
 }
 
 pub fn wide_width(slew: f64) -> f64 {
@@ -116,4 +112,35 @@ pub fn search(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, sta
         start_ps.max(floor(slew) * 1e12),
         &options,
     )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn clear_pulse_is_searched_at_both_clock_levels() {
+        let states = Pulse::ClearLow("RESET_B".into()).side_states();
+        assert_eq!(states.len(), 4);
+        for clock in [false, true] {
+            for data in [false, true] {
+                assert!(states.contains(&SideState { stored: true, clock, data }));
+            }
+        }
+    }
+
+    #[test]
+    fn clock_pulses_capture_the_opposite_of_the_stored_value() {
+        for pulse in [Pulse::ClockHigh, Pulse::ClockLow] {
+            let states = pulse.side_states();
+            assert_eq!(states.len(), 2);
+            assert!(states.iter().all(|s| s.stored != s.data));
+            assert!(states.iter().all(|s| s.clock == (pulse == Pulse::ClockLow)));
+        }
+    }
+
+    #[test]
+    fn floor_is_the_full_ramp() {
+        assert!((floor(0.3e-9) - 0.5e-9).abs() < 1e-18);
+    }
 }

@@ -9,10 +9,6 @@ pub fn slowest(delays: &[f64]) -> Result<f64> {
     largest(delays, "delay")
 }
 
-pub fn largest_constraint(values: &[f64]) -> Result<f64> {
-    largest(values, "constraint")
-}
-
 fn largest(values: &[f64], what: &str) -> Result<f64> {
     let Some(&first) = values.first() else {
         bail!("{} has no side states to reduce", what);
@@ -62,21 +58,5 @@ mod tests {
         assert!(slowest(&[]).is_err());
         assert!(slowest(&[310.0, f64::NAN]).is_err());
         assert!(slowest(&[f64::NAN, 310.0]).is_err());
-    }
-
-    #[test]
-    fn pulse_reduce_largest_constraint_in_both_orders() {
-        assert_eq!(largest_constraint(&[-30.0, 45.0]).unwrap(), 45.0);
-        assert_eq!(largest_constraint(&[45.0, -30.0]).unwrap(), 45.0);
-        assert_eq!(largest_constraint(&[-30.0, -12.0]).unwrap(), -12.0);
-        assert_eq!(largest_constraint(&[-12.0, -30.0]).unwrap(), -12.0);
-        assert_eq!(largest_constraint(&[-12.0, 45.0, -30.0]).unwrap(), 45.0);
-    }
-
-    #[test]
-    fn pulse_reduce_largest_constraint_refuses_empty_and_nan() {
-        assert!(largest_constraint(&[]).is_err());
-        assert!(largest_constraint(&[45.0, f64::NAN]).is_err());
-        assert!(largest_constraint(&[f64::NAN, 45.0]).is_err());
     }
 }

@@ -39,12 +39,18 @@ pub fn capacitance(bench: &mut Bench, pin: &str) -> Result<(f64, f64)> {
         "fall_to": deck::num(t_fall + edge_ramp / 2.0 + CHARGE_WINDOW * 0.9),
     });
     let values = bench.run(&waves, &[], stop, "capacitance.sp", context, &[("qrise", false), ("qfall", false)])?;
-    let rise = value(&values, "qrise")?.abs() / bench.vdd;
-    let fall = value(&values, "qfall")?.abs() / bench.vdd;
+    let rise = charge_to_capacitance(value(&values, "qrise")?, bench.vdd);
+    let fall = charge_to_capacitance(value(&values, "qfall")?, bench.vdd);
     if !(rise > 0.0 && fall > 0.0) {
         bail!("{pin}: no input charge measured");
     }
     Ok((rise, fall))
+}
+
+// The source delivers the charge on the rising edge and takes it back on the falling one,
+// so the sign is dropped.
+pub fn charge_to_capacitance(charge: f64, vdd: f64) -> f64 {
+    charge.abs() / vdd
 }
 
 // States for leakage: the asynchronous pins asserted, then each stored value with both clock
@@ -117,4 +123,27 @@ pub fn leakage(bench: &mut Bench, asserted: bool, state: SideState) -> Result<(S
     }
     when.sort();
     Ok((when.join("&"), power))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn capacitance_by_hand() {
+        // 3.6 fC over a 1.8 V swing is 2 fF, either sign of charge.
+        assert!((charge_to_capacitance(3.6e-15, 1.8) - 2e-15).abs() < 1e-24);
+        assert!((charge_to_capacitance(-3.6e-15, 1.8) - 2e-15).abs() < 1e-24);
+    }
+
+    #[test]
+    fn leakage_states_are_distinct_and_include_the_asserted_one() {
+        let states = leakage_states();
+        assert!(states.iter().any(|(asserted, _)| *asserted));
+        for (i, a) in states.iter().enumerate() {
+            for b in &states[i + 1..] {
+                assert_ne!(a, b);
+            }
+        }
+    }
 }

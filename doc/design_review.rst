@@ -1,0 +1,159 @@
+Design review table
+===================
+
+This table is our answer to the design review of the first plan and to the five cases of the second review. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them) and one for each case of the second review (S1 to S5). The second review does not grade its cases, and we treat each of them as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 22 30 20 14
+
+   * - Case
+     - Severity
+     - Failing case (short)
+     - Fix or reason for none
+     - Covered by
+     - Pending row
+   * - R1
+     - Serious
+     - The latch sky130_fd_sc_hd__dlrtp_1 was modelled with flop rules on the wrong edge.
+     - Not built yet. The latch rules stand in the specification, Arcs and their definitions.
+     - Nothing yet. The plan is the cell through ``signoff run`` and a unit test of the latch stimulus order.
+     - ``garace:cell:sky130_fd_sc_hd__dlrtp_1``
+   * - R2
+     - Serious
+     - The stimulus of sg13g2_sdfbbp_1 with SCE at 1 could not show a capture.
+     - Not built yet. The stimulus rule stands in the specification, Arcs and their definitions.
+     - Nothing yet. The plan is recovery and removal with SCE at 0 and 1, and a unit test of the stimulus rule.
+     - ``garace:cell:sg13g2_sdfbbp_1``
+   * - R3
+     - Serious
+     - The race paths had no node to measure and did not meet.
+     - Not built yet. The cell description of sky130_fd_sc_hd__dfrtp_1 names the meeting node a_1283_21# and the slave storage node a_1108_47#.
+     - Nothing yet. The plan is the path model's one-point check and hand-calculation unit tests.
+     - ``garace:study:race``
+   * - R4
+     - Serious
+     - The CI budget left out refinement and slow transients.
+     - Refinement runs in ``garace refine``, and its grids are committed per cell and corner. CI characterises on the committed grids, and on the kit's base grid where none is committed.
+     - The CI time in the performance report.
+     - none
+   * - R5
+     - Serious
+     - The sky130 CI sample sat on the plain-netlist median bound.
+     - Not built yet. The sky130 CI sample is at ss_125C_1v62, a corner the kit does not ship, so no kit median runs on it.
+     - Signoff's kit median on sg13g2_dfrbp_2 at typ_1p20V_25C. Nothing yet on sky130.
+     - ``garace:netlist:sky130/extracted``
+   * - R6
+     - Serious
+     - A failing search step was treated as an error.
+     - The capture measures of Q at the end and its extremes always return. The Q crossing is optional and is missing only when Q did not move. A switched Q without a crossing is an error.
+     - Session unit tests on a fake ngspice, where a missing optional measure gives no value and no error and a missing required one is an error.
+     - none
+   * - R7
+     - Serious
+     - The pipe session could return stale values, grow without bound and hang.
+     - Framed steps with numbered tags on stdout and stderr, with stderr read inside the frame. Applied 50% edge times are read back against the request within 0.2 ps. Each step ends with ``destroy all``, and the session restarts after 500 steps. Each ngspice run has one thread and each worker its own run folder.
+     - Unit tests with a misnamed source and garbled output, and a 200-step memory test on the real ngspice.
+     - none
+   * - R8
+     - Serious
+     - A pulse narrower than its edges was silently made full-rail.
+     - PWL is written with strictly increasing times and an overlap is refused. The search floor is the full ramp time, and the written floor is noted in the cell group.
+     - Unit tests of the PWL writer at half, one and two ramp times.
+     - none
+   * - R9
+     - Serious
+     - A cell that missed the replay gate could not leave the library.
+     - Replay writes a verdict beside each per-cell file. Merge takes only passing cells, stops on a missing verdict, and leaves a failing cell out with a row giving its measured error. ``garace pending`` fails CI when that row is not in the pending list.
+     - Merge unit tests with a planted failing, missing and garbled verdict.
+     - none
+   * - R10
+     - Serious
+     - The split rule left no room for the bisection resolution.
+     - Refinement splits at 30% of the bound (1.5 ps for constraints), for three rounds, then takes one more look that only judges and records a miss.
+     - Unit tests at 1.49 and 1.51 ps, and the replay gate.
+     - none
+   * - M1
+     - Minor
+     - The doubled-length fault must damage a transistor that moves the arc judged.
+     - Not built yet. Replay must rebuild its reference netlist from the kit.
+     - Nothing yet. The plan is the fault's own run.
+     - ``garace:fault:doubled_length``
+   * - M2
+     - Minor
+     - Merged headers differ when cells come from different runs.
+     - The run that made a cell is a comment inside its cell group.
+     - Liberty writer and merge unit tests.
+     - none
+   * - M3
+     - Minor
+     - The sg13g2 Liberty has no power pins to read.
+     - The ``pg_pin`` groups come from the supply ports of the cell's SPICE subcircuit.
+     - Liberty writer unit tests.
+     - none
+   * - M4
+     - Minor
+     - A signoff glob could load a cell twice.
+     - Each merged library has its own folder.
+     - ``signoff run`` on both CI configurations.
+     - none
+   * - M5
+     - Minor
+     - The race study always took the typical mismatch section.
+     - Not built yet. The sky130 corner description maps tt, ss and ff to tt_mm, ss_mm and ff_mm.
+     - Nothing yet.
+     - ``garace:study:race``
+   * - M6
+     - Minor
+     - A study past the library temperature range needs an explicit option and a note.
+     - The range rule is a function that refuses -41 and 126 C unless forced, and adds the extrapolation note. No study calls it yet.
+     - Corner unit tests.
+     - none
+   * - M7
+     - Minor
+     - The release configurations name cells that CI does not build.
+     - CI runs its own configurations, which name only what CI builds.
+     - ``make test``.
+     - none
+   * - M8
+     - Minor
+     - At the default yield, 100 samples expect almost no failures.
+     - Not built yet. The specification, Race study on sky130, adds the comparison where PV lies between 0.3 and 0.5.
+     - Nothing yet.
+     - ``garace:study:race``
+   * - M9
+     - Minor
+     - The budget left out the push-out reference and the slow sg13g2 transients.
+     - The push-out reference is one more transient per point at a wide margin.
+     - The search unit test of the conservative criterion, and the CI time in the performance report.
+     - none
+   * - S1
+     - Serious
+     - Replay never tests the middle intervals.
+     - Fixed. Replay simulates the point one third into every interval of each axis, two thirds into the first and last, and the centre of the last cell. Refinement takes one more judging look at every final interval after round three and records a miss.
+     - Unit tests of the unseen points and of a table that still misses after three rounds.
+     - none
+   * - S2
+     - Serious
+     - Reset and set pulse widths must be searched at both clock levels.
+     - Fixed. The clear pulse is searched with CLK low and high and with both D levels, and the largest is written. The clear delay takes the slowest of the same four states, and replay uses them too.
+     - A unit test of the side states, and the replay gate.
+     - none
+   * - S3
+     - Serious
+     - Path A cannot be produced by driving the cell's pins.
+     - Not built yet. The rule holds the slave storage node a_1108_47# at its loaded value through a switch that is open at all other times. It stands in the cell description.
+     - Nothing yet.
+     - ``garace:study:race``
+   * - S4
+     - Serious
+     - A user-named corner gets an unrefined Liberty file that no gate has checked.
+     - Partly handled. A per-cell file without a passing verdict never reaches a merged library. ``garace characterise`` still writes the per-cell file on the kit's base grid where no refined grid is committed.
+     - Merge unit tests with a missing and a failing verdict.
+     - ``garace:corner:user-named``
+   * - S5
+     - Serious
+     - Merge acts only on replay verdicts.
+     - Partly handled. A characterisation that fails writes a failing verdict with its error, so merge leaves that cell out with a row and keeps the others. The path gate and signoff do not write verdicts yet.
+     - The merge unit test of a failed characterisation.
+     - ``garace:merge:verdicts``

@@ -1,0 +1,91 @@
+# garace
+
+garace characterises the asynchronous constraints of flip-flops. For each reset and set pin it finds recovery, removal and minimum pulse width, and it adds the clock-to-Q and clear delays that a usable timing view needs. It writes one Liberty file per cell and corner, and every number in that file comes from our own ngspice runs on the kit's own device models and netlists. OpenSTA and Yosys read the result.
+
+We cover the sky130 kit (sky130_fd_sc_hd) and the ihp-sg13g2 kit (sg13g2_stdcell). The specification lists the cells, corners and arcs, and the architecture gives the design.
+
+## Design
+
+garace is one Rust binary. It resolves a corner, a cell description and a kit into a job, renders a SPICE deck, and runs the searches in long-lived ngspice sessions on a small pool of workers. The tables it fills are written as per-cell Liberty under `build/cell/<kit>/<netlist>/<corner>/`. Each per-cell file is then replayed at points the search never saw, and the replay writes a verdict beside it. The merge joins the passing cells of one corner into one library under `build/lib/<kit>/<netlist>/<corner>/`.
+
+Cell descriptions live in `cells/<kit>/`, one TOML file per cell with pin roles, active levels, function and the legal side states. The named corners and model sections of each kit live in `corners/`. Refined index vectors are committed per cell and corner in `cells/<kit>/grids/`.
+
+## Setting up and running
+
+The machine needs ngspice, Yosys, OpenSTA (as `sta`), the Rust toolchain, the kits under `$PDK_ROOT` and the `signoff` command. Two commands cover normal work.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds garace and runs the main job on the built sample. It characterises sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 and sg13g2_dfrbp_2 at typ_1p20V_25C on the kits' plain netlists, replays both, and merges the libraries into `build/lib/<kit>/plain/<corner>/`. |
+| `make test` | Runs the unit tests, the sample, `signoff run` on both CI configurations, the Yosys mapping check, the timed-path gate and the print of `signoff/pending`. |
+
+CI calls `.ci/run`, which installs what it uses, checks that every tool above is on the path and then calls `make test`. The CI time is recorded in `reports/performance.md`, and the measured errors are in `reports/accuracy.md`.
+
+## Signoff
+
+We need the `signoff` tool to judge the libraries. It checks that OpenSTA and Yosys read them, that the logic agrees with the transistors, and that the arcs agree with fresh ngspice runs. It also compares against the kit medians and runs the planted faults. The CI configurations are `signoff/sky130-ci.toml` and `signoff/sg13g2-ci.toml`, and they name only what CI builds.
+
+Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it reports stands in `signoff/pending` by key, with its reason.
+
+## Subcommands
+
+| Subcommand | What it does |
+|---|---|
+| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. |
+| `refine` | Per-axis refinement of the constraint and pulse tables, written into `cells/<kit>/grids/`. |
+| `replay` | Fresh ngspice runs at points the search never saw, compared with the interpolated tables, and a verdict beside the per-cell file. |
+| `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
+| `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict. |
+| `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
+| `paths` | OpenSTA arrival times on a three-flop chain of the cell, compared with ngspice. |
+| `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
+
+## Flow
+
+1. We resolve the corner, the cell and the kit into a job with its model section, supply, temperature, pins and grid.
+2. We cut the cell's subcircuit from the kit netlist.
+3. We render the deck from `decks/cell.sp`.
+4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
+5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
+6. Tables are filled on the committed refined grids in `cells/<kit>/grids/`, or on the kit's own base grid where no refined grid is committed.
+7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file.
+8. Merge takes only cells with a passing verdict. It stops on a missing verdict, and it leaves a failing cell out and prints its pending row with the measured error.
+
+## User-named corners
+
+Users name the corners they need.
+
+```
+garace characterise --kit sky130 --corner ss_125C_1v62 --cell sky130_fd_sc_hd__dfrtp_1
+garace characterise --kit sg13g2 --process slow --vdd 1.08 --temp -40 --cell sg13g2_dfrbp_2
+```
+
+A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the tables use the kit's base grid. A per-cell file reaches a merged library only after it passes replay.
+
+## What we write ourselves, and why
+
+| Part | Why we write it |
+|---|---|
+| ngspice pipe session | No crate frames ngspice's pipe mode with numbered tags on both stdout and stderr, which is what keeps a stale or failed step from returning a value. |
+| Liberty parser and writer | We read only header facts and index vectors from the kit, and we write a small typed tree. We need exact control of names such as `recovery_rising` and of the order of the table axes. |
+| Bisection and bilinear lookup | Both are small, and both must match the specification and OpenSTA's interpolation exactly. |
+| Grid refinement and replay | They carry the project's own rules for splitting intervals and for choosing unseen points. |
+
+The crates we use are clap, serde, serde_json, toml, minijinja for the deck templates, and anyhow, with tempfile in the tests. We did not take indicatif, because progress goes to the CI logs as plain lines.
+
+## Limits in force
+
+These limits come from the specification, in the sections Arcs and their definitions and Accuracy.
+
+| Limit | Value |
+|---|---|
+| Push-out limit on a delay against its wide-margin value | 10% |
+| Glitch limit on Q for removal | 10% of the swing |
+| Bisection resolution | 1 ps |
+| Replay gate for recovery, removal and pulse width | 5 ps at the worst point |
+| Replay gate for delays and slews | the larger of 5% and 2 ps |
+| Timed-path gate, OpenSTA against ngspice | 10% on the worst path |
+
+## Not built yet
+
+The cells, corners, arcs, studies and faults of the specification that we have not built yet are listed in `signoff/pending`, one row each with its reason. That file is the one list, and `make test` prints it at the end of every run.
