@@ -148,9 +148,9 @@ This table is our answer to the design review of the first plan and to the five 
    * - S4
      - Serious
      - A user-named corner gets an unrefined Liberty file that no gate has checked.
-     - Partly handled. A per-cell file without a passing verdict never reaches a merged library. ``garace characterise`` still writes the per-cell file on the kit's base grid where no refined grid is committed.
-     - Merge unit tests with a missing and a failing verdict.
-     - ``garace:corner:user-named``
+     - Fixed. Where no refined grid is committed for the cell and corner, ``garace characterise`` refines first into the build folder, characterises on that grid and replays. A file that misses the replay gate is removed and the command fails. A per-cell file without a passing verdict never reaches a merged library either.
+     - Unit tests of the grid choice and of merge with a missing and a failing verdict. The refine and replay runs of the CI sample use the same code.
+     - none
    * - S5
      - Serious
      - Merge acts only on replay verdicts.

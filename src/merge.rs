@@ -6,9 +6,12 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::liberty::parse::parse_library;
 
-// A per-cell file cut into its library-level header and its cell groups.
+// A per-cell file cut into its library-level header, its table templates and its cell groups.
+// Templates are named after their content, so the merged header takes their union.
 struct Piece {
     prefix: String,
+    template_at: usize,
+    templates: BTreeMap<String, String>,
     suffix: String,
     cells: Vec<(String, String)>,
 }
@@ -115,7 +118,22 @@ pub fn merge(inputs: &[PathBuf], output: &Path) -> Result<Vec<String>> {
         }
     }
 
-    let mut merged = first.prefix.clone();
+    let mut templates: BTreeMap<String, String> = BTreeMap::new();
+    for (path, piece) in inputs.iter().zip(&pieces) {
+        for (name, text) in &piece.templates {
+            match templates.get(name) {
+                Some(known) if known != text => bail!("template {} differs in {}", name, path.display()),
+                _ => {
+                    templates.insert(name.clone(), text.clone());
+                }
+            }
+        }
+    }
+    let mut merged = first.prefix[..first.template_at].to_string();
+    for text in templates.values() {
+        merged.push_str(text);
+    }
+    merged.push_str(&first.prefix[first.template_at..]);
     for (text, _) in cells.values() {
         merged.push_str(text);
     }
@@ -163,8 +181,29 @@ fn split(text: &str) -> Result<Piece> {
         }
     }
 
+    let header = &text[..first.start];
+    let mut templates = BTreeMap::new();
+    let mut prefix = String::new();
+    let mut template_at = None;
+    let mut cursor = 0;
+    for template in library.children("lu_table_template") {
+        let name = template.name().ok_or_else(|| anyhow!("line {}: template without a name", template.line))?;
+        let span = whole_lines(text, template.span.clone());
+        if span.end > header.len() {
+            bail!("line {}: template after the first cell", template.line);
+        }
+        prefix.push_str(&header[cursor..span.start]);
+        template_at.get_or_insert(prefix.len());
+        templates.insert(name.to_string(), header[span.clone()].to_string());
+        cursor = span.end;
+    }
+    prefix.push_str(&header[cursor..]);
+    let template_at = template_at.unwrap_or(prefix.len());
+
     Ok(Piece {
-        prefix: text[..first.start].to_string(),
+        prefix,
+        template_at,
+        templates,
         suffix: text[last.end..].to_string(),
         cells,
     })
@@ -258,6 +297,24 @@ mod tests {
         let alone = dir.path().join("alone.lib");
         merge(&inputs[1..], &alone).unwrap();
         assert_eq!(std::fs::read_to_string(&alone).unwrap(), single);
+    }
+
+    #[test]
+    fn cells_on_their_own_refined_grids_merge() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut refined = flop("sky130_fd_sc_hd__dfrtp_2", "run 2");
+        let table = refined.inputs[2].constraints[0].rise_constraint.as_mut().unwrap();
+        table.axes[0].index[1] = 0.25;
+        let inputs = [
+            cell_file(dir.path(), "a.lib", "sky130_fd_sc_hd__dfrtp_1", "run 1"),
+            write(dir.path(), "b.lib", &write_library(&header(), &[refined]).unwrap()),
+        ];
+        let output = dir.path().join("merged.lib");
+        merge(&inputs, &output).unwrap();
+        let library = parse_library(&std::fs::read_to_string(&output).unwrap()).unwrap();
+        assert_eq!(library.children("lu_table_template").count(), 4);
+        assert_eq!(library.children("cell").count(), 2);
+        crate::liberty::write::tests::sta_reads_cells(&output, 2);
     }
 
     #[test]

@@ -1,11 +1,11 @@
 use anyhow::{bail, Result};
 use serde_json::json;
 
-use super::{establish, take, value, Bench, SideState, GAP};
+use super::{value, Bench};
 use crate::cell::Asynchronous;
 use crate::deck;
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
-use crate::stimulus::ramp;
+use crate::stimulus::{ramp, Wave};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
@@ -45,14 +45,12 @@ pub fn simulate(
 ) -> Result<Outcome> {
     let cell = bench.cell.clone();
     let forced = !capture_level(pin);
-    let (mut waves, ready) = establish(&cell, SideState { stored: forced, clock: false, data: capture_level(pin) })?;
 
-    // The pin under test is asserted again and held through the event.
-    let release = take(&mut waves, &pin.pin)?;
-    let assert_at = ready + ramp(constrained_slew);
+    // No preamble: the pin under test is asserted from time zero, so the operating point
+    // already holds the forced value in master and slave, and the window is only the event.
     let constrained_ramp = ramp(constrained_slew);
     let related_ramp = ramp(related_slew);
-    let base = assert_at + GAP + constrained_ramp.max(related_ramp);
+    let base = super::START + constrained_ramp.max(related_ramp);
     let (t_release, t_clock) = match kind {
         Kind::Recovery => {
             let t_release = base + (-separation).max(0.0);
@@ -63,10 +61,14 @@ pub fn simulate(
             (t_clock + separation, t_clock)
         }
     };
-    let pin_wave = release.to(false, assert_at, super::PREAMBLE_SLEW).to(true, t_release, constrained_slew);
-    let clock = take(&mut waves, &cell.clock)?.to(true, t_clock, related_slew);
-    waves.push(pin_wave);
-    waves.push(clock);
+    let mut waves = vec![
+        Wave::new(&pin.pin, false).to(true, t_release, constrained_slew),
+        Wave::new(&cell.clock, false).to(true, t_clock, related_slew),
+        Wave::steady(&cell.data, capture_level(pin)),
+    ];
+    for other in cell.asynchronous.iter().filter(|a| a.pin != pin.pin) {
+        waves.push(Wave::steady(&other.pin, true));
+    }
 
     let q = cell.primary_output().pin.clone();
     let last = (t_release + constrained_ramp / 2.0).max(t_clock + related_ramp / 2.0);

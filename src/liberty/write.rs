@@ -241,13 +241,22 @@ fn templates(cells: &[CellModel]) -> Result<BTreeMap<TemplateKey, String>> {
             keys.insert(key, String::new());
         }
     }
-    let mut counts: BTreeMap<(String, String), usize> = BTreeMap::new();
     for (key, name) in keys.iter_mut() {
-        let count = counts.entry((key.0.clone(), key.1.clone())).or_insert(0);
-        *count += 1;
-        *name = format!("garace_{}_{}_{}", key.0, key.1, count);
+        *name = template_name(key);
     }
     Ok(keys)
+}
+
+// A template is named after its content, so per-cell files with refined grids of their own
+// never give one name to two templates, and merge can take the union of their templates.
+fn template_name(key: &TemplateKey) -> String {
+    let text = format!("{:?}", key);
+    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    for byte in text.bytes() {
+        hash ^= u64::from(byte);
+        hash = hash.wrapping_mul(0x0100_0000_01b3);
+    }
+    format!("garace_{}_{}_{:08x}", key.0, key.1, hash & 0xffff_ffff)
 }
 
 fn template_node(key: &TemplateKey, name: &str) -> Node {
@@ -945,14 +954,10 @@ pub(crate) mod tests {
             .children("lu_table_template")
             .filter_map(Group::name)
             .collect();
-        assert_eq!(
-            templates,
-            [
-                "garace_constraint_3_1",
-                "garace_constraint_3x3_1",
-                "garace_delay_3x4_1"
-            ]
-        );
+        assert_eq!(templates.len(), 3);
+        for (name, prefix) in templates.iter().zip(["garace_constraint_3_", "garace_constraint_3x3_", "garace_delay_3x4_"]) {
+            assert!(name.starts_with(prefix), "{name}");
+        }
 
         let cell = library.child("cell", "sky130_fd_sc_hd__dfrtp_1").unwrap();
         assert_eq!(cell.number("area").unwrap(), 25.024);
@@ -974,7 +979,7 @@ pub(crate) mod tests {
         assert_eq!(
             values(
                 pulse
-                    .child("rise_constraint", "garace_constraint_3_1")
+                    .children("rise_constraint").next()
                     .unwrap()
             ),
             [[0.2, 0.201, 0.202]]
@@ -982,7 +987,7 @@ pub(crate) mod tests {
         assert_eq!(
             values(
                 pulse
-                    .child("fall_constraint", "garace_constraint_3_1")
+                    .children("fall_constraint").next()
                     .unwrap()
             ),
             [[0.3, 0.301, 0.302]]
@@ -991,7 +996,7 @@ pub(crate) mod tests {
         let reset = cell.child("pin", "RESET_B").unwrap();
         let recovery = timing(reset, "CLK", "recovery_rising");
         let rise = recovery
-            .child("rise_constraint", "garace_constraint_3x3_1")
+            .children("rise_constraint").next()
             .unwrap();
         assert_eq!(
             values(rise),
@@ -1002,7 +1007,7 @@ pub(crate) mod tests {
             ]
         );
         assert!(recovery
-            .child("fall_constraint", "garace_constraint_3x3_1")
+            .children("fall_constraint").next()
             .is_none());
         timing(reset, "CLK", "removal_rising");
         let reset_pulse = timing(reset, "RESET_B", "min_pulse_width");
@@ -1016,7 +1021,7 @@ pub(crate) mod tests {
         assert_eq!(edge.simple("timing_sense"), Some("non_unate"));
         assert_eq!(edge.groups.len(), 4);
         assert_eq!(
-            values(edge.child("cell_rise", "garace_delay_3x4_1").unwrap()).len(),
+            values(edge.children("cell_rise").next().unwrap()).len(),
             3
         );
         let clear = timing(output, "RESET_B", "clear");
@@ -1099,7 +1104,9 @@ pub(crate) mod tests {
             .filter_map(Group::name)
             .filter(|name| name.starts_with("garace_delay"))
             .collect();
-        assert_eq!(delays, ["garace_delay_3x4_1", "garace_delay_3x4_2"]);
+        assert_eq!(delays.len(), 2);
+        assert_ne!(delays[0], delays[1]);
+        assert!(delays.iter().all(|name| name.starts_with("garace_delay_3x4_")));
         let q = library
             .child("cell", "a")
             .unwrap()
@@ -1231,6 +1238,10 @@ pub(crate) mod tests {
     }
 
     fn sta_reads(path: &std::path::Path) {
+        sta_reads_cells(path, 1);
+    }
+
+    pub fn sta_reads_cells(path: &std::path::Path, cells: usize) {
         let script = path.with_extension("tcl");
         std::fs::write(
             &script,
@@ -1252,7 +1263,7 @@ pub(crate) mod tests {
             String::from_utf8_lossy(&output.stderr)
         );
         assert!(output.status.success(), "{}", text);
-        assert!(text.contains("cells 1"), "{}", text);
+        assert!(text.contains(&format!("cells {cells}")), "{}", text);
         assert!(
             !text
                 .lines()
@@ -1305,7 +1316,8 @@ pub(crate) mod tests {
         let text = write_library(&library, &[cell]).unwrap();
         let parsed = parse_library(&text).unwrap();
         let template = parsed
-            .child("lu_table_template", "garace_constraint_3x3_1")
+            .children("lu_table_template")
+            .find(|t| t.name().is_some_and(|n| n.starts_with("garace_constraint_3x3_")))
             .unwrap();
         assert_eq!(
             template.simple("variable_1"),

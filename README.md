@@ -60,7 +60,7 @@ garace characterise --kit sky130 --corner ss_125C_1v62 --cell sky130_fd_sc_hd__d
 garace characterise --kit sg13g2 --process slow --vdd 1.08 --temp -40 --cell sg13g2_dfrbp_2
 ```
 
-A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the tables use the kit's base grid. A per-cell file reaches a merged library only after it passes replay.
+A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the command first refines the kit's base grid into `build/grids/<kit>/`, then characterises on it and replays. A file that misses the replay gate is removed and the command fails, so the user never gets a file that no gate has checked. A per-cell file reaches a merged library only after it passes replay.
 
 ## What we write ourselves, and why
 
