@@ -480,7 +480,7 @@ fn start_bench(job: &Job, deck: &Path, default_load: f64, worker: usize) -> Resu
     config.env = job.kit.spice_env.iter().map(|(k, v)| (k.clone(), v.clone())).collect();
     let mut session = Session::start(config)?;
     session.keep_log(dir.join("session.log"))?;
-    Ok(Bench { session, cell: job.cell.clone(), vdd: job.corner.vdd, step: job.kit.step_ps * 1e-12, default_load })
+    Ok(Bench { session, cell: job.cell.clone(), vdd: job.corner.vdd, step: job.kit.step_ps * 1e-12, default_load, references: BTreeMap::new() })
 }
 
 // ASSEMBLY

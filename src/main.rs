@@ -56,6 +56,9 @@ enum Command {
     },
     /// Per-axis grid refinement of the constraint and pulse tables into cells/<kit>/grids/
     Refine {
+        /// Refine only these table groups (recovery, removal, delay, pulse), keeping the rest
+        #[arg(long, value_delimiter = ',')]
+        only: Vec<String>,
         #[arg(long)]
         kit: String,
         #[arg(long)]
@@ -211,7 +214,7 @@ fn main() -> Result<()> {
             let own = characterise::build_grid_path(&request.build, kit_name.as_str(), &request.cell, &request.corner.name);
             if !committed.exists() && !own.exists() {
                 eprintln!("no committed grid for {} at {}: refining into {}", request.cell, request.corner.name, own.display());
-                refine::run(&request, &own)?;
+                refine::run(&request, &own, &[])?;
             }
             let path = characterise::characterise(&request)?;
             if !committed.exists() {
@@ -223,7 +226,7 @@ fn main() -> Result<()> {
             }
             println!("{}", path.display());
         }
-        Command::Refine { kit, corner, cell, netlist, jobs, build } => {
+        Command::Refine { only, kit, corner, cell, netlist, jobs, build } => {
             let kit_name: corner::KitName = kit.parse()?;
             let request = characterise::Request {
                 root: root()?,
@@ -236,7 +239,7 @@ fn main() -> Result<()> {
                 run: run_name(&args),
             };
             let target = characterise::grid_path(&request.root, request.kit.as_str(), &request.cell, &request.corner.name);
-            let misses = refine::run(&request, &target)?;
+            let misses = refine::run(&request, &target, &only)?;
             for miss in &misses {
                 eprintln!("miss: {miss}");
             }

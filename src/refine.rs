@@ -92,24 +92,8 @@ where
 
     // pulse floor kink
     if let (Some(floor), 1) = (floor, axes.len()) {
-        let index = axes[0].clone();
-        let mut kinks = Vec::new();
-        for pair in index.windows(2) {
-            let left = cache[&key(&[pair[0]])][0];
-            let right = cache[&key(&[pair[1]])][0];
-            let left_on_floor = (left - floor(pair[0])).abs() < 1e-4;
-            let right_on_floor = (right - floor(pair[1])).abs() < 1e-4;
-            if !left_on_floor && right_on_floor {
-                // The floor rises at 1/0.6 per ns of slew; it meets the cell's own width near
-                // the slew whose floor equals the left value.
-                let guess = pair[0] + (left - floor(pair[0])) / (floor(pair[1]) - floor(pair[0])) * (pair[1] - pair[0]);
-                let margin = 0.02 * (pair[1] - pair[0]);
-                if guess > pair[0] + margin && guess < pair[1] - margin {
-                    kinks.push(guess);
-                }
-            }
-        }
-        axes[0].extend(kinks);
+        let found = kinks(&axes[0], &cache, floor);
+        axes[0].extend(found);
         axes[0].sort_by(|a, b| a.partial_cmp(b).unwrap_or(std::cmp::Ordering::Equal));
         fill(&axes, Vec::new(), &mut cache)?;
     }
@@ -117,6 +101,24 @@ where
     let mut open: Vec<Vec<(f64, f64)>> = axes.iter().map(|a| a.windows(2).map(|w| (w[0], w[1])).collect()).collect();
     let mut missed = Vec::new();
     for round in 0..=ROUNDS {
+        if let (Some(floor), 1, true) = (floor, axes.len(), round < ROUNDS) {
+            let found: Vec<f64> = kinks(&axes[0], &cache, floor)
+                .into_iter()
+                .filter(|s| open[0].iter().any(|(a, b)| s > a && s < b))
+                .collect();
+            if !found.is_empty() {
+                for s in &found {
+                    if let Some(at) = open[0].iter().position(|(a, b)| s > a && s < b) {
+                        let (a, b) = open[0].remove(at);
+                        open[0].push((a, *s));
+                        open[0].push((*s, b));
+                    }
+                }
+                axes[0].extend(found);
+                axes[0].sort_by(|a, b| a.partial_cmp(b).unwrap_or(std::cmp::Ordering::Equal));
+                fill(&axes, Vec::new(), &mut cache)?;
+            }
+        }
         let mut checks = Vec::new();
         for (k, intervals) in open.iter().enumerate() {
             for (a, b) in intervals {
@@ -167,6 +169,101 @@ where
     Ok(Refined { axes, missed, evaluated: cache.len() })
 }
 
+// Where the floor takes over between two grid points, the kink is where the cell's own width,
+// carried on with the slope of the interval to the left, meets the floor.
+fn kinks(axis: &[f64], cache: &BTreeMap<Vec<u64>, Vec<f64>>, floor: &dyn Fn(f64) -> f64) -> Vec<f64> {
+    let value = |s: f64| cache.get(&key(&[s])).map(|v| v[0]);
+    let mut found = Vec::new();
+    for (i, pair) in axis.windows(2).enumerate() {
+        let (Some(left), Some(right)) = (value(pair[0]), value(pair[1])) else { continue };
+        let on_floor = |v: f64, s: f64| (v - floor(s)).abs() < 1e-4;
+        if on_floor(left, pair[0]) || !on_floor(right, pair[1]) {
+            continue;
+        }
+        let slope = match i.checked_sub(1).map(|j| axis[j]) {
+            Some(before) => match value(before) {
+                Some(v) if !on_floor(v, before) => (left - v) / (pair[0] - before),
+                _ => 0.0,
+            },
+            None => 0.0,
+        };
+        let gap = |s: f64| left + slope * (s - pair[0]) - floor(s);
+        if gap(pair[1]) >= 0.0 {
+            continue;
+        }
+        let (mut low, mut high) = (pair[0], pair[1]);
+        for _ in 0..40 {
+            let middle = (low + high) / 2.0;
+            if gap(middle) > 0.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        let margin = 0.02 * (pair[1] - pair[0]);
+        if high > pair[0] + margin && high < pair[1] - margin {
+            found.push(high);
+        }
+    }
+    found
+}
+
+#[allow(clippy::too_many_arguments)]
+fn write_grid_file(
+    target: &std::path::Path,
+    run: &str,
+    only: &str,
+    earlier: &str,
+    kept: &GridFile,
+    entries: &[GridEntry],
+    misses: &[String],
+    wanted: &dyn Fn(&str) -> bool,
+) -> Result<()> {
+    let mut all = entries.to_vec();
+    for entry in &kept.grid {
+        if !all.iter().any(|e| e.pin == entry.pin && e.related_pin == entry.related_pin && e.timing_type == entry.timing_type && e.table == entry.table) {
+            all.push(entry.clone());
+        }
+    }
+    let group_of = |line: &str| -> &'static str {
+        if line.contains("recovery_rising") {
+            "recovery"
+        } else if line.contains("removal_rising") {
+            "removal"
+        } else if line.contains(" pulse") {
+            "pulse"
+        } else {
+            "delay"
+        }
+    };
+    let mut text = String::new();
+    for line in earlier.lines().filter(|l| l.starts_with("# Generated by") || l.starts_with("# and by")) {
+        text.push_str(line);
+        text.push('\n');
+    }
+    if text.is_empty() {
+        text.push_str(&format!("# Generated by `{run}`.\n"));
+    } else {
+        text.push_str(&format!("# and by `{run}` for {only}.\n"));
+    }
+    text.push_str("# Refined index vectors in ns; tables not listed keep the kit's base grid.\n");
+    for line in earlier.lines().filter_map(|l| l.strip_prefix("# miss: ")) {
+        if !wanted(group_of(line)) {
+            text.push_str(&format!("# miss: {line}\n"));
+        }
+    }
+    for miss in misses {
+        text.push_str(&format!("# miss: {miss}\n"));
+    }
+    text.push('\n');
+    text.push_str(&toml::to_string(&GridFile { grid: all })?);
+    if let Some(dir) = target.parent() {
+        std::fs::create_dir_all(dir)?;
+    }
+    std::fs::write(target, text)?;
+    Ok(())
+}
+
 fn grid_points(axes: &[Vec<f64>]) -> Vec<Vec<f64>> {
     if axes.len() == 1 {
         return axes[0].iter().map(|x| vec![*x]).collect();
@@ -182,7 +279,17 @@ fn grid_points(axes: &[Vec<f64>]) -> Vec<Vec<f64>> {
 
 // COMMAND
 
-pub fn run(request: &Request, target: &std::path::Path) -> Result<Vec<String>> {
+// Table groups that `--only` can name; the others keep their entries from the grid file.
+pub const GROUPS: [&str; 4] = ["recovery", "removal", "delay", "pulse"];
+
+pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Result<Vec<String>> {
+    for group in only {
+        if !GROUPS.contains(&group.as_str()) {
+            bail!("--only takes {}, not {group}", GROUPS.join(", "));
+        }
+    }
+    let wanted = |group: &str| only.is_empty() || only.iter().any(|g| g == group);
+    let kept = if only.is_empty() { GridFile::default() } else { characterise::load_grids(target)? };
     let mut job = characterise::resolve(request)?;
     job.grid_file = target.to_path_buf();
     job.refined = GridFile::default();
@@ -198,9 +305,19 @@ pub fn run(request: &Request, target: &std::path::Path) -> Result<Vec<String>> {
     let mut entries = Vec::new();
     let mut misses = Vec::new();
     let pool = Pool::new(&job, &deck, default_load, request.jobs);
+    let only_text = only.join(", ");
+    let earlier = if only.is_empty() { String::new() } else { std::fs::read_to_string(target).unwrap_or_default() };
+    // The file is written again after every table, so a run that stops keeps what it found.
+    let save = |entries: &Vec<GridEntry>, misses: &Vec<String>| -> Result<()> {
+        write_grid_file(target, &request.run, &only_text, &earlier, &kept, entries, misses, &wanted)
+    };
 
     for (k, pin) in cell.asynchronous.iter().enumerate() {
         for kind in [Kind::Recovery, Kind::Removal] {
+            let group = if kind == Kind::Recovery { "recovery" } else { "removal" };
+            if !wanted(group) {
+                continue;
+            }
             let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
             let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
             let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
@@ -242,6 +359,7 @@ pub fn run(request: &Request, target: &std::path::Path) -> Result<Vec<String>> {
                 index_1: refined.axes[0].clone(),
                 index_2: refined.axes[1].clone(),
             });
+            save(&entries, &misses)?;
         }
     }
 
@@ -253,6 +371,9 @@ pub fn run(request: &Request, target: &std::path::Path) -> Result<Vec<String>> {
         arcs.push((pin.pin.clone(), timing_type, table, Some(k)));
     }
     for (related, timing_type, table, asynchronous) in arcs {
+        if !wanted("delay") {
+            break;
+        }
         let axes = job.kit_cell.grid(&q, &related, timing_type, table)?.axes.clone();
         if axes[0].variable != "input_net_transition" || axes[1].variable != "total_output_net_capacitance" {
             bail!("{q} {timing_type} grid is not slew by load");
@@ -309,9 +430,13 @@ pub fn run(request: &Request, target: &std::path::Path) -> Result<Vec<String>> {
             index_1: refined.axes[0].clone(),
             index_2: refined.axes[1].clone(),
         });
+        save(&entries, &misses)?;
     }
 
     for p in pulses(&cell) {
+        if !wanted("pulse") {
+            break;
+        }
         let (pin, table) = pulse_group(&cell, &p);
         let axis = base.pulse_axes.get(&pulse_key(&p)).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
         let states = p.side_states();
@@ -346,21 +471,10 @@ pub fn run(request: &Request, target: &std::path::Path) -> Result<Vec<String>> {
             index_1: refined.axes[0].clone(),
             index_2: Vec::new(),
         });
+        save(&entries, &misses)?;
     }
 
-    let mut text = format!(
-        "# Generated by `{}`.\n# Refined index vectors in ns; tables not listed keep the kit's base grid.\n",
-        request.run
-    );
-    for miss in &misses {
-        text.push_str(&format!("# miss: {miss}\n"));
-    }
-    text.push('\n');
-    text.push_str(&toml::to_string(&GridFile { grid: entries })?);
-    if let Some(dir) = job.grid_file.parent() {
-        std::fs::create_dir_all(dir)?;
-    }
-    std::fs::write(&job.grid_file, text)?;
+    save(&entries, &misses)?;
     Ok(misses)
 }
 
@@ -408,6 +522,17 @@ mod tests {
         let width = |p: &[f64]| (0.28f64).max(floor(p[0]));
         let refined = refine(vec![vec![0.01, 0.5, 1.5]], batch(width), Some(&floor)).unwrap();
         assert!(refined.axes[0].iter().any(|s| (s - 0.168).abs() < 0.01));
+        assert!(refined.missed.is_empty());
+    }
+
+    #[test]
+    fn sloped_pulse_kink_is_placed_on_the_crossing() {
+        // The cell's own width falls with slew; the floor meets it at s = 0.1995 ns.
+        let floor = |s: f64| s / 0.6;
+        let width = |p: &[f64]| (0.36 - 0.14 * p[0]).max(floor(p[0]));
+        let refined = refine(vec![vec![0.01, 0.05, 0.5, 1.5]], batch(width), Some(&floor)).unwrap();
+        let kink = 0.36 / (1.0 / 0.6 + 0.14);
+        assert!(refined.axes[0].iter().any(|s| (s - kink).abs() < 1e-4), "{:?}", refined.axes[0]);
         assert!(refined.missed.is_empty());
     }
 

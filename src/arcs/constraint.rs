@@ -123,11 +123,20 @@ pub fn search(
 ) -> Result<SearchResult> {
     let reference = match kind {
         Kind::Recovery => {
-            let wide = wide_separation(constrained_slew, related_slew);
-            let outcome = simulate(bench, kind, pin, constrained_slew, related_slew, wide, None)?;
-            match outcome.delay {
-                Some(d) if outcome.probe.pass_fail => Some(d),
-                _ => bail!("{}: no capture at the wide separation {:.3e} s", pin.pin, wide),
+            let key = (pin.pin.clone(), related_slew.to_bits());
+            match bench.references.get(&key) {
+                Some(d) => Some(*d),
+                None => {
+                    let wide = wide_separation(constrained_slew, related_slew);
+                    let outcome = simulate(bench, kind, pin, constrained_slew, related_slew, wide, None)?;
+                    match outcome.delay {
+                        Some(d) if outcome.probe.pass_fail => {
+                            bench.references.insert(key, d);
+                            Some(d)
+                        }
+                        _ => bail!("{}: no capture at the wide separation {:.3e} s", pin.pin, wide),
+                    }
+                }
             }
         }
         Kind::Removal => None,

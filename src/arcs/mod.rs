@@ -28,10 +28,12 @@ pub const START: f64 = 0.5e-9;
 pub const PREAMBLE_SLEW: f64 = 0.02e-9;
 pub const GAP: f64 = 1.5e-9;
 pub const SETTLE: f64 = 2.0e-9;
-pub const SETTLE_PER_FARAD: f64 = 40.0e-9 / 1e-12;
+pub const SETTLE_PER_FARAD: f64 = 20.0e-9 / 1e-12;
 
 // A 50% crossing read back within this of the request is the edge that was asked for.
+// ngspice echoes six significant digits, so late edges get a share of their own time.
 const EDGE_TOLERANCE: f64 = 0.2e-12;
+const EDGE_TOLERANCE_SHARE: f64 = 1e-5;
 
 pub struct Bench {
     pub session: Session,
@@ -40,6 +42,9 @@ pub struct Bench {
     pub step: f64,
     // Outputs that a step does not load get this, so no step inherits an earlier step's load.
     pub default_load: f64,
+    // Recovery's wide-margin clock-to-Q by pin and clock slew; the release lies far before
+    // the clock there, so its own slew does not enter.
+    pub references: BTreeMap<(String, u64), f64>,
 }
 
 pub type Values = BTreeMap<String, Option<f64>>;
@@ -142,7 +147,7 @@ impl Bench {
 
         for (name, pin, _, t50) in &edges {
             let seen = result.values.get(name).copied().flatten().ok_or_else(|| anyhow!("{name} missing"))?;
-            if (seen - t50).abs() > EDGE_TOLERANCE {
+            if (seen - t50).abs() > EDGE_TOLERANCE.max(EDGE_TOLERANCE_SHARE * t50.abs()) {
                 bail!("{pin}: edge asked at {:.6e} s crossed 50% at {:.6e} s", t50, seen);
             }
         }
