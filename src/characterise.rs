@@ -64,6 +64,13 @@ pub fn resolve(request: &Request) -> Result<Job> {
             bail!("{}: pin {} is not a port of the subcircuit", request.cell, pin);
         }
     }
+    if let Some(race) = &cell.race {
+        for node in [&race.node, &race.hold_node] {
+            if !subckt.text.split_whitespace().any(|w| w == node) {
+                bail!("{}: race node {} is not a net of the subcircuit", request.cell, node);
+            }
+        }
+    }
     let (kit_header, mut cells) = read_kit(&kit.reference_liberty()?, &[request.cell.as_str()])?;
     let (_, kit_cell) = cells.pop().ok_or_else(|| anyhow!("{} missing from the kit Liberty", request.cell))?;
     let run_dir = request
@@ -747,6 +754,7 @@ pub fn characterise(request: &Request) -> Result<PathBuf> {
 
 fn characterise_cell(request: &Request) -> Result<PathBuf> {
     let job = resolve(request)?;
+    eprintln!("{} at {}, {} of the {} library", job.cell.cell, job.corner.name, job.kit.corner_kind(&job.corner.name), job.kit.library);
     let deck = write_deck(&job, &request.netlist)?;
     let grids = grids(&job)?;
     let list = tasks(&job, &grids);

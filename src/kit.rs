@@ -43,6 +43,9 @@ pub fn load(root: &Path, kit: KitName) -> Result<KitConfig> {
     if config.kit != kit.as_str() {
         bail!("{} names kit {}, expected {}", path.display(), config.kit, kit.as_str());
     }
+    if let Some(process) = config.mismatch.keys().find(|p| !config.sections.contains_key(*p)) {
+        bail!("{}: mismatch section for process {} that has no model section", path.display(), process);
+    }
     if !(config.step_ps > 0.0) {
         bail!("{}: step_ps must be positive", path.display());
     }
@@ -109,15 +112,19 @@ impl KitConfig {
             .ok_or_else(|| anyhow!("kit {} has no model section for process {}", self.kit, corner.process))
     }
 
-    pub fn mismatch_section(&self, corner: &Corner) -> Result<&str> {
-        self.mismatch
-            .get(&corner.process)
-            .map(|s| s.as_str())
-            .ok_or_else(|| anyhow!("kit {} has no mismatch section for process {}", self.kit, corner.process))
-    }
-
     pub fn is_shipped(&self, corner: &str) -> bool {
         self.shipped.corners.iter().any(|c| c == corner)
+    }
+
+    // How the kit's own corner lists name a corner, for the run's log.
+    pub fn corner_kind(&self, corner: &str) -> &'static str {
+        if self.is_shipped(corner) {
+            "a corner the kit ships"
+        } else if self.new.corners.iter().any(|c| c == corner) {
+            "a new corner of the specification"
+        } else {
+            "a user-named corner"
+        }
     }
 
     pub fn spiceinit_path(&self) -> Result<Option<PathBuf>> {

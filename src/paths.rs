@@ -915,15 +915,15 @@ mod tests {
 
     #[test]
     fn ngspice_values_are_read() {
-        let values = spice_values(&case("ngspice_good.log"), "", &names()).unwrap();
+        let values = spice_values(&case("ngspice_good.out"), "", &names()).unwrap();
         assert_eq!(values["ff1_d_rise"], 2.82146e-10);
     }
 
     #[test]
     fn garbled_ngspice_output_fails() {
-        assert!(spice_values(&case("ngspice_garbled.log"), "", &names()).is_err());
+        assert!(spice_values(&case("ngspice_garbled.out"), "", &names()).is_err());
         assert!(
-            spice_values(&case("ngspice_good.log"), "Error: measure  ff1_d_rise  : out of interval", &names()).is_err()
+            spice_values(&case("ngspice_good.out"), "Error: measure  ff1_d_rise  : out of interval", &names()).is_err()
         );
         assert!(spice_values("garace_value clock_1 5e-9\n", "", &names()).is_err());
         assert!(spice_values(

@@ -489,11 +489,13 @@ impl Session {
         Ok(())
     }
 
+    #[cfg(test)]
     pub fn steps_done(&self) -> u64 {
         self.steps
     }
 
     /// Process id of the running ngspice, or 0 when a restart failed and none runs.
+    #[cfg(test)]
     pub fn pid(&self) -> u32 {
         self.process
             .as_ref()

@@ -94,6 +94,7 @@ impl Wave {
         Ok(format!("alter @{}[pwl] = [ {} ]", self.source(), body.join(" ")))
     }
 
+    #[cfg(test)]
     pub fn last_time(&self) -> f64 {
         self.edges.last().map(|e| e.t50 + ramp(e.slew) / 2.0).unwrap_or(0.0)
     }

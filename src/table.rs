@@ -1,4 +1,4 @@
-use anyhow::{anyhow, bail, Result};
+use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -16,6 +16,7 @@ pub struct Table {
 }
 
 impl Axis {
+    #[cfg(test)]
     pub fn new(variable: &str, index: Vec<f64>) -> Axis {
         Axis {
             variable: variable.to_string(),
@@ -74,6 +75,7 @@ impl Table {
         Ok(table)
     }
 
+    #[cfg(test)]
     pub fn from_fn(axes: Vec<Axis>, mut f: impl FnMut(&[f64]) -> Result<f64>) -> Result<Table> {
         check_axes(&axes)?;
 
@@ -151,6 +153,7 @@ impl Table {
         }
     }
 
+    #[cfg(test)]
     pub fn lookup_named(&self, coords: &[(&str, f64)]) -> Result<f64> {
         if coords.len() != self.axes.len() {
             bail!(
@@ -164,7 +167,7 @@ impl Table {
         for axis in &self.axes {
             let mut matching = coords.iter().filter(|(name, _)| *name == axis.variable);
             let (_, value) = matching.next().ok_or_else(|| {
-                anyhow!(
+                anyhow::anyhow!(
                     "table lookup has no coordinate for axis {} (axes {})",
                     axis.variable,
                     self.axis_names()
@@ -178,6 +181,7 @@ impl Table {
         self.lookup(&x)
     }
 
+    #[cfg(test)]
     fn axis_names(&self) -> String {
         self.axes
             .iter()
