@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 
 use anyhow::{bail, Result};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 mod arcs;
 mod cell;
@@ -30,6 +30,24 @@ struct Cli {
     command: Command,
 }
 
+// One cell at one named corner, as most subcommands take it.
+#[derive(Args)]
+struct Target {
+    #[arg(long)]
+    kit: String,
+    /// A corner in the kit's own style, such as ss_125C_1v62 or slow_1p08V_m40C
+    #[arg(long)]
+    corner: String,
+    #[arg(long)]
+    cell: String,
+    #[arg(long, default_value = "plain")]
+    netlist: String,
+    #[arg(long, default_value_t = default_jobs())]
+    jobs: usize,
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+}
+
 #[derive(Subcommand)]
 enum Command {
     /// One cell at one corner into build/cell/<kit>/<netlist>/<corner>/<cell>.lib
@@ -54,36 +72,32 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
-    /// Per-axis grid refinement of the constraint and pulse tables into cells/<kit>/grids/
+    /// Per-axis grid refinement of the constraint, pulse and delay tables into cells/<kit>/grids/
     Refine {
         /// Refine only these table groups (recovery, removal, delay, pulse), keeping the rest
         #[arg(long, value_delimiter = ',')]
         only: Vec<String>,
-        #[arg(long)]
-        kit: String,
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        cell: String,
-        #[arg(long, default_value = "plain")]
-        netlist: String,
-        #[arg(long, default_value_t = default_jobs())]
-        jobs: usize,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        target: Target,
     },
     /// Fresh ngspice runs at points the search never saw, against the interpolated tables
     Replay {
+        #[command(flatten)]
+        target: Target,
+    },
+    /// The per-cell Liberty again from the characterised tables in build/char/
+    Liberty {
+        #[command(flatten)]
+        target: Target,
+    },
+    /// The per-cell files of one corner into build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib
+    Merge {
         #[arg(long)]
         kit: String,
         #[arg(long)]
         corner: String,
-        #[arg(long)]
-        cell: String,
         #[arg(long, default_value = "plain")]
         netlist: String,
-        #[arg(long, default_value_t = default_jobs())]
-        jobs: usize,
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
@@ -96,58 +110,20 @@ enum Command {
     },
     /// OpenSTA arrivals on a three-flop chain of the cell against ngspice, 10% per path
     Paths {
-        #[arg(long)]
-        kit: String,
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        cell: String,
-        #[arg(long, default_value = "plain")]
-        netlist: String,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        target: Target,
     },
     /// Recovery searched with several transient print steps, for the kit file's step_ps
     Step {
-        #[arg(long)]
-        kit: String,
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        cell: String,
         #[arg(long, value_delimiter = ',', default_value = "1,2,5,10")]
         steps: Vec<f64>,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        target: Target,
     },
     /// Prints signoff/pending and fails on an accuracy gate in it or an unlisted cell left out
     Pending {
         #[arg(long, default_value = "signoff/pending")]
         file: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-    },
-    /// The per-cell Liberty again from the characterised tables in build/char/
-    Liberty {
-        #[arg(long)]
-        kit: String,
-        #[arg(long)]
-        corner: String,
-        #[arg(long)]
-        cell: String,
-        #[arg(long, default_value = "plain")]
-        netlist: String,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-    },
-    /// The per-cell files of one corner into build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib
-    Merge {
-        #[arg(long)]
-        kit: String,
-        #[arg(long)]
-        corner: String,
-        #[arg(long, default_value = "plain")]
-        netlist: String,
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
@@ -188,6 +164,20 @@ fn run_name(args: &[String]) -> String {
     format!("garace {} at {} with {}", args[1..].join(" "), commit, version)
 }
 
+fn request(target: Target, args: &[String]) -> Result<characterise::Request> {
+    let kit_name: corner::KitName = target.kit.parse()?;
+    Ok(characterise::Request {
+        root: root()?,
+        build: target.build,
+        kit: kit_name,
+        corner: corner::parse(kit_name, &target.corner)?,
+        cell: target.cell,
+        netlist: target.netlist,
+        jobs: target.jobs,
+        run: run_name(args),
+    })
+}
+
 fn main() -> Result<()> {
     let args: Vec<String> = std::env::args().collect();
     match Cli::parse().command {
@@ -226,54 +216,24 @@ fn main() -> Result<()> {
             }
             println!("{}", path.display());
         }
-        Command::Refine { only, kit, corner, cell, netlist, jobs, build } => {
-            let kit_name: corner::KitName = kit.parse()?;
-            let request = characterise::Request {
-                root: root()?,
-                build,
-                kit: kit_name,
-                corner: corner::parse(kit_name, &corner)?,
-                cell,
-                netlist,
-                jobs,
-                run: run_name(&args),
-            };
+        Command::Refine { only, target } => {
+            let request = request(target, &args)?;
             let target = characterise::grid_path(&request.root, request.kit.as_str(), &request.cell, &request.corner.name);
             let misses = refine::run(&request, &target, &only)?;
             for miss in &misses {
                 eprintln!("miss: {miss}");
             }
         }
-        Command::Replay { kit, corner, cell, netlist, jobs, build } => {
-            let kit_name: corner::KitName = kit.parse()?;
-            let request = characterise::Request {
-                root: root()?,
-                build,
-                kit: kit_name,
-                corner: corner::parse(kit_name, &corner)?,
-                cell,
-                netlist,
-                jobs,
-                run: run_name(&args),
-            };
+        Command::Replay { target } => {
+            let request = request(target, &args)?;
             let verdict = replay::replay(&request)?;
             if !verdict.passed {
                 bail!("{} at {} misses the replay gate", verdict.cell, verdict.corner);
             }
         }
         Command::Pending { file, build } => pending::run(&file, &build)?,
-        Command::Step { kit, corner, cell, steps, build } => {
-            let kit_name: corner::KitName = kit.parse()?;
-            let request = characterise::Request {
-                root: root()?,
-                build,
-                kit: kit_name,
-                corner: corner::parse(kit_name, &corner)?,
-                cell,
-                netlist: "plain".into(),
-                jobs: 1,
-                run: run_name(&args),
-            };
+        Command::Step { steps, target } => {
+            let request = request(target, &args)?;
             for (step, values) in characterise::step_study(&request, &steps)? {
                 let shown: Vec<String> = values.iter().map(|v| format!("{v:.1}")).collect();
                 println!("step {step} ps: recovery {} ps", shown.join(" "));
@@ -283,28 +243,17 @@ fn main() -> Result<()> {
             let report = map::run(&root()?, &lib, &build)?;
             println!("{}", report.summary());
         }
-        Command::Paths { kit, corner, cell, netlist, build } => {
-            let kit_name: corner::KitName = kit.parse()?;
-            let corner = corner::parse(kit_name, &corner)?;
-            let report = paths::run(&root()?, &build, kit_name, &corner, &cell, &netlist)?;
+        Command::Paths { target } => {
+            let request = request(target, &args)?;
+            let report = paths::run(&request.root, &request.build, request.kit, &request.corner, &request.cell, &request.netlist)?;
             print!("{}", report.render());
             println!("{}", report.text.display());
             if !report.passed() {
                 bail!("timed-path gate missed: {}", report.verdict());
             }
         }
-        Command::Liberty { kit, corner, cell, netlist, build } => {
-            let kit_name: corner::KitName = kit.parse()?;
-            let request = characterise::Request {
-                root: root()?,
-                build,
-                kit: kit_name,
-                corner: corner::parse(kit_name, &corner)?,
-                cell,
-                netlist,
-                jobs: 1,
-                run: run_name(&args),
-            };
+        Command::Liberty { target } => {
+            let request = request(target, &args)?;
             let path = characterise::rewrite_liberty(&request)?;
             println!("{}", path.display());
         }

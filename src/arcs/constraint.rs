@@ -1,9 +1,7 @@
 use anyhow::{bail, Result};
-use serde_json::json;
 
-use super::{value, Bench};
+use super::Bench;
 use crate::cell::Asynchronous;
-use crate::deck;
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
 use crate::stimulus::{ramp, Wave};
 
@@ -70,38 +68,21 @@ pub fn simulate(
         waves.push(Wave::steady(&other.pin, true));
     }
 
-    let q = cell.primary_output().pin.clone();
     let last = (t_release + constrained_ramp / 2.0).max(t_clock + related_ramp / 2.0);
     let stop = last + super::SETTLE;
     let watch = (t_clock - related_ramp / 2.0).min(t_release - constrained_ramp / 2.0);
-    let context = json!({
-        "q": q,
-        "at_end": deck::num(stop - 10e-12),
-        "watch": deck::num(watch),
-        "stop": deck::num(stop),
-        "mid": deck::num(bench.vdd / 2.0),
-    });
-    let values = bench.run(&waves, &[], stop, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
+    let capture = bench.capture(&waves, watch, stop)?;
 
-    let qend = value(&values, "qend")?;
-    let tq = values.get("tq").copied().flatten();
     match kind {
         Kind::Recovery => {
-            let captured = bench.settled(qend, !forced);
-            if captured && tq.is_none() {
-                bail!("{}: Q switched but its crossing is missing", cell.cell);
-            }
-            let delay = tq.map(|t| t - t_clock);
+            let captured = bench.switched(&capture, !forced)?;
+            let delay = capture.crossing.map(|t| t - t_clock);
             let in_time = super::within_push_out(reference, delay);
             Ok(Outcome { probe: Probe { pass_fail: captured, second: captured && in_time }, delay })
         }
         Kind::Removal => {
-            let kept = bench.settled(qend, forced);
-            let excursion = if forced {
-                bench.vdd - value(&values, "qmin")?
-            } else {
-                value(&values, "qmax")?
-            };
+            let kept = bench.settled(capture.end, forced);
+            let excursion = if forced { bench.vdd - capture.lowest } else { capture.highest };
             let quiet = super::within_glitch(excursion, bench.vdd);
             Ok(Outcome { probe: Probe { pass_fail: kept, second: kept && quiet }, delay: None })
         }

@@ -182,6 +182,44 @@ pub fn within_glitch(excursion: f64, vdd: f64) -> bool {
     excursion < GLITCH_LIMIT * vdd
 }
 
+// CAPTURE
+// Q at the end of the window, its extremes after `watch`, and its first crossing after it.
+pub struct Capture {
+    pub end: f64,
+    pub highest: f64,
+    pub lowest: f64,
+    pub crossing: Option<f64>,
+}
+
+impl Bench {
+    pub fn capture(&mut self, waves: &[Wave], watch: f64, stop: f64) -> Result<Capture> {
+        let context = json!({
+            "q": self.cell.primary_output().pin,
+            "at_end": deck::num(stop - 10e-12),
+            "watch": deck::num(watch),
+            "stop": deck::num(stop),
+            "mid": deck::num(self.vdd / 2.0),
+        });
+        let values = self.run(waves, &[], stop, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
+        Ok(Capture {
+            end: value(&values, "qend")?,
+            highest: value(&values, "qmax")?,
+            lowest: value(&values, "qmin")?,
+            crossing: values.get("tq").copied().flatten(),
+        })
+    }
+
+    // Whether Q, which starts on the other rail, switched to the level wanted. A switch
+    // without a crossing is an error, never a result.
+    pub fn switched(&self, capture: &Capture, high: bool) -> Result<bool> {
+        let switched = self.settled(capture.end, high);
+        if switched && capture.crossing.is_none() {
+            bail!("{}: Q switched but its crossing is missing", self.cell.cell);
+        }
+        Ok(switched)
+    }
+}
+
 pub fn value(values: &Values, name: &str) -> Result<f64> {
     values.get(name).copied().flatten().ok_or_else(|| anyhow!("measure {name} missing"))
 }

@@ -1,8 +1,6 @@
 use anyhow::{bail, Result};
-use serde_json::json;
 
-use super::{establish, take, value, Bench, SideState};
-use crate::deck;
+use super::{establish, take, Bench, SideState};
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
 use crate::stimulus::ramp;
 
@@ -70,24 +68,11 @@ pub fn simulate(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, w
     let first_level = !wave.level_at_end();
     waves.push(wave.to(first_level, t_first, slew).to(!first_level, t_second, slew));
 
-    let q = cell.primary_output().pin.clone();
     let stop = t_second + edge_ramp / 2.0 + super::SETTLE;
     let watch = t_working - edge_ramp / 2.0;
-    let context = json!({
-        "q": q,
-        "at_end": deck::num(stop - 10e-12),
-        "watch": deck::num(watch),
-        "stop": deck::num(stop),
-        "mid": deck::num(bench.vdd / 2.0),
-    });
-    let values = bench.run(&waves, &[], stop, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
-    let qend = value(&values, "qend")?;
-    let tq = values.get("tq").copied().flatten();
-    let worked = bench.settled(qend, expected);
-    if worked && tq.is_none() {
-        bail!("{}: Q switched but its crossing is missing", cell.cell);
-    }
-    let delay = tq.map(|t| t - t_working);
+    let capture = bench.capture(&waves, watch, stop)?;
+    let worked = bench.switched(&capture, expected)?;
+    let delay = capture.crossing.map(|t| t - t_working);
     let in_time = super::within_push_out(reference, delay);
     Ok(Outcome { probe: Probe { pass_fail: worked, second: worked && in_time }, delay })
 }

@@ -32,13 +32,14 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | Subcommand | What it does |
 |---|---|
 | `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. |
-| `refine` | Per-axis refinement of the constraint and pulse tables, written into `cells/<kit>/grids/`. |
+| `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/`; `--only` names table groups to refine again. |
 | `replay` | Fresh ngspice runs at points the search never saw, compared with the interpolated tables, and a verdict beside the per-cell file. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict. |
 | `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
 | `paths` | OpenSTA arrival times on a three-flop chain of the cell, compared with ngspice. |
 | `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
+| `step` | Searches the recovery at three grid points with several transient print steps, for the step each kit file records. |
 
 ## Flow
 
@@ -47,7 +48,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 3. We render the deck from `decks/cell.sp`.
 4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
 5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
-6. Tables are filled on the committed refined grids in `cells/<kit>/grids/`, or on the kit's own base grid where no refined grid is committed.
+6. Tables are filled on the committed refined grids in `cells/<kit>/grids/`. A corner without one is refined first, as the section on user-named corners says.
 7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file.
 8. Merge takes only cells with a passing verdict. It stops on a missing verdict, and it leaves a failing cell out and prints its pending row with the measured error.
 
