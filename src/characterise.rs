@@ -805,6 +805,7 @@ pub fn step_study(request: &Request, steps_ps: &[f64]) -> Result<Vec<(f64, Vec<f
     let mut rows = Vec::new();
     for step in steps_ps {
         bench.step = step * 1e-12;
+        bench.references.clear();
         let mut values = Vec::new();
         for point in &corners {
             let (constrained, related) = constraint_slews_at(&variables, point);
