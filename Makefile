@@ -43,7 +43,13 @@ paths: build
 pending: build
 	$(GARACE) pending
 
-test: unit sample signoff map paths pending
+# Each stage prints its own time, for the performance report.
+test:
+	@for stage in unit sample signoff map paths pending; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage JOBS=$(JOBS) || exit 1; \
+	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
 
 # FAULTS
 # A planted Liberty-writer fault rewrites one cell's file from its characterised tables and

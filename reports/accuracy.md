@@ -1,0 +1,44 @@
+# Accuracy
+
+We give here the measured error of every gate and recorded figure of the CI sample. Each figure names the run that made it. All of them come from one run, `.ci/run` in a fresh clone of commit 10c9e8c on two cores, unless a row says otherwise.
+
+## Replay at unseen points
+
+Replay simulates, in fresh ngspice sessions on a netlist cut afresh from the kit, the point one third into every interval of each axis, the point two thirds into the first and last interval, and the centre of the last cell. It compares each with the table as OpenSTA interpolates it. A pulse width is the largest over its side states, and a delay or slew that of the slowest side state, as in the tables.
+
+| Cell, corner | Points | Kind | Worst error | Limit | Where |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | 212 | constraint | 3.00 ps | 5 ps | RESET_B removal_rising at RESET_B 0.5 ns, CLK 0.0304 ns |
+| | | delay | 6.87 ps | 28.9 ps | Q from CLK, cell_fall, at 0.934 ns and 0.0094 pF |
+| | | slew | 0.72 ps | 2.0 ps | Q from CLK, rise_transition, at 0.0531 ns and 0.00078 pF |
+| sg13g2_dfrbp_2, typ_1p20V_25C | 421 | constraint | 2.00 ps | 5 ps | RESET_B removal_rising at RESET_B 0.703 ns, CLK 0.0393 ns |
+| | | delay | 8.13 ps | 36.9 ps | Q_N from RESET_B, cell_rise, at 1.678 ns and 0.078 pF |
+| | | slew | 0.72 ps | 2.0 ps | Q from CLK, fall_transition, at 0.446 ns and 0.0029 pF |
+
+The limit of a delay or slew is the larger of 5% and 2 ps of the value replayed. Every point with its error stands in `build/cell/<kit>/plain/<corner>/<cell>.replay.txt` after a run.
+
+On the kits' base grids, before refinement, the same replay missed. sky130_fd_sc_hd__dfrtp_1 missed by 130 ps on the CLK low pulse width and by up to 22 ps on recovery, and sg13g2_dfrbp_2 by 79 ps on the CLK low pulse and 6.8 ps on a Q_N slew against 3.2 ps (runs `garace replay` on this machine before the grids were committed). Refinement is what brings both under the gates.
+
+## Kit tables
+
+signoff compares our delays and slews with the kit's tables at corners the kit ships. Of the CI sample only sg13g2_dfrbp_2 at typ_1p20V_25C is such a corner.
+
+| Figure | Value | Bound | Kind |
+|---|---|---|---|
+| median error of delays and slews, sg13g2_dfrbp_2, typ_1p20V_25C, plain netlist, 1904 entries | 3.39% | 25% | gate |
+| median error of constraints against the kit's tables, same cell and corner | 4.34% | none | recorded figure |
+
+sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 is a corner the kit does not ship, so signoff judged no median there.
+
+## Timed paths
+
+`garace paths` times a three-flop chain of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points.
+
+| Library | Paths | Worst error | Limit |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | 8 | 1.17% (clock 0.0268 ns to ff2/D rise) | 10% |
+| sg13g2_dfrbp_2, typ_1p20V_25C | 8 | 0.54% (clock 0.1353 ns to ff1/D fall) | 10% |
+
+## signoff
+
+Both CI configurations ended in SIGNOFF PASS in the same run. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs, capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. Its faults check caught all three planted faults: the swapped recovery and removal and the pulse-width reduction on sky130, and the flipped clock sense on sg13g2.
