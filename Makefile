@@ -9,7 +9,7 @@ JOBS   ?= $(shell nproc)
 GARACE := target/release/garace
 export TMPDIR ?= /tmp
 
-.PHONY: all build sample unit signoff map paths pending test fault-liberty clean
+.PHONY: all build sample unit signoff map paths pending test fault-liberty fault-netlist clean
 
 all: sample
 
@@ -57,6 +57,13 @@ test:
 fault-liberty: build
 	$(GARACE) liberty --kit $(KIT) --corner $(CORNER) --cell $(CELL)
 	$(GARACE) merge --kit $(KIT) --corner $(CORNER)
+
+# A damaged netlist copy: one transistor of the reset-release path at twice its length,
+# recovery characterised again from it, and nothing else. Replay, which cuts its netlist
+# from the kit afresh, must then miss on recovery.
+fault-netlist: build
+	sh tests/faults/double_length.sh X22
+	$(GARACE) characterise --kit sky130 --corner $(SKY130_CORNER) --cell $(SKY130_CELL) --jobs $(JOBS) --spice build/fault/sky130_fd_sc_hd.spice --only recovery
 
 clean:
 	rm -rf build

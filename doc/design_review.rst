@@ -76,9 +76,9 @@ This table is our answer to the design review of the first plan and to the five 
    * - M1
      - Minor
      - The doubled-length fault must damage a transistor that moves the arc judged.
-     - Not built yet. Replay must rebuild its reference netlist from the kit.
-     - Nothing yet. The plan is the fault's own run.
-     - ``garace:fault:doubled_length``
+     - Built. Measured recovery shifts chose X22, the RESET_B device of the slave NAND, which moved recovery by 17 ps at the slow corner of the grid. The fault damages only a copy under the build folder, characterises recovery again from it, and replay cuts its netlist from the kit afresh.
+     - The fault's own run in signoff's faults check, which expects replay to name RESET_B recovery_rising.
+     - none
    * - M2
      - Minor
      - Merged headers differ when cells come from different runs.

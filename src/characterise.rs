@@ -29,6 +29,10 @@ pub struct Request {
     pub netlist: String,
     pub jobs: usize,
     pub run: String,
+    // A netlist file to cut the cell from in place of the kit's, such as a damaged copy.
+    pub spice: Option<PathBuf>,
+    // Constraint kinds to characterise again into an existing model; empty for all.
+    pub only: Vec<Kind>,
 }
 
 // JOB
@@ -51,7 +55,13 @@ pub fn resolve(request: &Request) -> Result<Job> {
     let kit = kit::load(&request.root, request.kit)?;
     let cell = cell::load(&request.root, request.kit, &request.cell)?;
     let (netlist, subckt) = match request.netlist.as_str() {
-        "plain" => netlist::write_plain(&kit.netlist_path()?, &request.cell, &request.build, kit.kit.as_str())?,
+        "plain" => {
+            let source = match &request.spice {
+                Some(file) => file.clone(),
+                None => kit.netlist_path()?,
+            };
+            netlist::write_plain(&source, &request.cell, &request.build, kit.kit.as_str())?
+        }
         "extracted" => {
             let path = request.build.join("netlist").join(&kit.kit).join("extracted").join(format!("{}.spice", request.cell));
             let subckt = netlist::read(&path, &request.cell).context("the extracted netlist is made by extract/ first")?;
@@ -688,6 +698,42 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
     })
 }
 
+// Constraint tables characterised again replace their groups in a model of a whole run; the
+// cell's run comment names both runs.
+fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str) -> Result<()> {
+    let mut rows: BTreeMap<(usize, String, usize), Vec<f64>> = BTreeMap::new();
+    let mut kinds = Vec::new();
+    for (task, out) in results {
+        match (task, out) {
+            (Task::Constraint { kind, pin, row, .. }, Output::Constraint(values)) => {
+                rows.insert((pin, kind.timing_type().to_string(), row), values);
+                if !kinds.contains(&(pin, kind)) {
+                    kinds.push((pin, kind));
+                }
+            }
+            (task, _) => bail!("only constraints are characterised again, not {:?}", task),
+        }
+    }
+    for (k, kind) in kinds {
+        let pin = &job.cell.asynchronous[k].pin;
+        let axes = grids.constraint_axes[k][kind_index(kind)].clone();
+        let mut values = Vec::new();
+        for row in 0..axes[0].index.len() {
+            let r = rows.remove(&(k, kind.timing_type().to_string(), row)).ok_or_else(|| anyhow!("{pin} {} row {row} missing", kind.timing_type()))?;
+            values.extend(r.iter().map(|ps| ps / 1000.0));
+        }
+        let input = model.inputs.iter_mut().find(|i| &i.name == pin).ok_or_else(|| anyhow!("{pin} missing from the model"))?;
+        let group = input
+            .constraints
+            .iter_mut()
+            .find(|c| c.timing_type == kind.timing_type())
+            .ok_or_else(|| anyhow!("{pin} {} missing from the model", kind.timing_type()))?;
+        group.rise_constraint = Some(table(axes, values)?);
+    }
+    model.run = format!("{}; then {}", model.run, run);
+    Ok(())
+}
+
 // "1nW" gives 1e-9.
 pub fn leakage_unit(text: &str) -> Result<f64> {
     let t = text.trim().trim_matches('"');
@@ -757,11 +803,21 @@ fn characterise_cell(request: &Request) -> Result<PathBuf> {
     eprintln!("{} at {}, {} of the {} library", job.cell.cell, job.corner.name, job.kit.corner_kind(&job.corner.name), job.kit.library);
     let deck = write_deck(&job, &request.netlist)?;
     let grids = grids(&job)?;
-    let list = tasks(&job, &grids);
+    let mut list = tasks(&job, &grids);
+    if !request.only.is_empty() {
+        list.retain(|t| matches!(t, Task::Constraint { kind, .. } if request.only.contains(kind)));
+    }
     let default_load = grids.clock_delay.1.first().copied().ok_or_else(|| anyhow!("delay grid has no loads"))?;
     let results = run_pool(&job, &deck, default_load, list, request.jobs)?;
-    let model = assemble(&job, &grids, results, &request.run, &request.netlist)?;
     let (model_path, lib_path) = paths(&request.build, &job.kit.kit, &request.netlist, &job.corner.name, &job.cell.cell);
+    let model = if request.only.is_empty() {
+        assemble(&job, &grids, results, &request.run, &request.netlist)?
+    } else {
+        let text = std::fs::read_to_string(&model_path).with_context(|| format!("--only needs the model {} of a whole run", model_path.display()))?;
+        let mut model: CellModel = serde_json::from_str(&text).with_context(|| format!("garbled model {}", model_path.display()))?;
+        replace_constraints(&mut model, &job, &grids, results, &request.run)?;
+        model
+    };
     std::fs::create_dir_all(model_path.parent().ok_or_else(|| anyhow!("no folder"))?)?;
     std::fs::write(&model_path, serde_json::to_string_pretty(&model)?)?;
     write_liberty(&job, &request.netlist, &model, &lib_path)?;

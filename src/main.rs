@@ -71,6 +71,12 @@ enum Command {
         jobs: usize,
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// Cut the cell from this netlist file instead of the kit's
+        #[arg(long)]
+        spice: Option<PathBuf>,
+        /// Characterise only these constraints again (recovery, removal) into the existing model
+        #[arg(long, value_delimiter = ',')]
+        only: Vec<String>,
     },
     /// Per-axis grid refinement of the constraint, pulse and delay tables into cells/<kit>/grids/
     Refine {
@@ -117,6 +123,9 @@ enum Command {
     Step {
         #[arg(long, value_delimiter = ',', default_value = "1,2,5,10")]
         steps: Vec<f64>,
+        /// Cut the cell from this netlist file instead of the kit's
+        #[arg(long)]
+        spice: Option<PathBuf>,
         #[command(flatten)]
         target: Target,
     },
@@ -175,13 +184,23 @@ fn request(target: Target, args: &[String]) -> Result<characterise::Request> {
         netlist: target.netlist,
         jobs: target.jobs,
         run: run_name(args),
+        spice: None,
+        only: Vec::new(),
     })
 }
 
 fn main() -> Result<()> {
     let args: Vec<String> = std::env::args().collect();
     match Cli::parse().command {
-        Command::Characterise { kit, corner, process, vdd, temp, cell, netlist, jobs, build } => {
+        Command::Characterise { kit, corner, process, vdd, temp, cell, netlist, jobs, build, spice, only } => {
+            let only = only
+                .iter()
+                .map(|k| match k.as_str() {
+                    "recovery" => Ok(arcs::constraint::Kind::Recovery),
+                    "removal" => Ok(arcs::constraint::Kind::Removal),
+                    other => Err(anyhow::anyhow!("--only takes recovery or removal, not {other}")),
+                })
+                .collect::<Result<Vec<_>>>()?;
             let kit_name: corner::KitName = kit.parse()?;
             let corner = match (corner, process, vdd, temp) {
                 (Some(name), None, None, None) => corner::parse(kit_name, &name)?,
@@ -197,6 +216,8 @@ fn main() -> Result<()> {
                 netlist,
                 jobs,
                 run: run_name(&args),
+                spice,
+                only,
             };
             // A corner with no committed grid is refined and replayed before the user gets a
             // file, because the kit's base grid alone can miss the replay gate between points.
@@ -232,8 +253,9 @@ fn main() -> Result<()> {
             }
         }
         Command::Pending { file, build } => pending::run(&file, &build)?,
-        Command::Step { steps, target } => {
-            let request = request(target, &args)?;
+        Command::Step { steps, spice, target } => {
+            let mut request = request(target, &args)?;
+            request.spice = spice;
             for (step, values) in characterise::step_study(&request, &steps)? {
                 let shown: Vec<String> = values.iter().map(|v| format!("{v:.1}")).collect();
                 println!("step {step} ps: recovery {} ps", shown.join(" "));

@@ -39,6 +39,22 @@ sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 is a corner the kit does not ship, so s
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | 8 | 1.17% (clock 0.0268 ns to ff2/D rise) | 10% |
 | sg13g2_dfrbp_2, typ_1p20V_25C | 8 | 0.54% (clock 0.1353 ns to ff1/D fall) | 10% |
 
+## Doubled-length fault
+
+We chose the transistor by measurement. `garace step --steps 10 --spice COPY` searched the recovery of sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 at three grid points, each time from a copy of the kit netlist with one device at twice its length.
+
+| Device doubled | Role | 0.01, 0.01 ns | 1.5, 1.5 ns | 0.0406, 0.0406 ns |
+|---|---|---|---|---|
+| none | | -154 | -2 | -155 |
+| X22 | RESET_B NMOS of the slave NAND, in series with X11 | -148 | -19 | -149 |
+| X26 | RESET_B PMOS of the slave NAND | -146 | 0 | -148 |
+| X13 | RESET_B NMOS of the master | -154 | -2 | -155 |
+| X15 | RESET_B PMOS of the master | -156 | -1 | -157 |
+| X27 | master feedback NMOS above X13 | -156 | -1 | -157 |
+| X11 | slave NAND input NMOS, on the clock side | -161 | -57 | -162 |
+
+Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. The fault writes the damaged copy under `build/fault/`, characterises recovery again from it, and runs replay, which cuts its netlist from the kit afresh. In a copy of the project on this machine that replay failed with 11.00 ps against 5 ps at RESET_B recovery_rising (1.375 ns, 1.25 ns), while delays and slews stayed as in the clean run.
+
 ## signoff
 
-Both CI configurations ended in SIGNOFF PASS in the same run. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs, capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. Its faults check caught all three planted faults: the swapped recovery and removal and the pulse-width reduction on sky130, and the flipped clock sense on sg13g2.
+Both CI configurations ended in SIGNOFF PASS in the same run. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs, capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. Its faults check caught the three planted faults of that commit: the swapped recovery and removal and the pulse-width reduction on sky130, and the flipped clock sense on sg13g2. The doubled-length fault came after that run.
