@@ -31,7 +31,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 
 | Subcommand | What it does |
 |---|---|
-| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. |
+| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--spice` cuts the cell from another netlist file, and `--only` characterises recovery or removal again into the existing tables. |
 | `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/`; `--only` names table groups to refine again. |
 | `replay` | Fresh ngspice runs at points the search never saw, compared with the interpolated tables, and a verdict beside the per-cell file. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
