@@ -8,6 +8,7 @@ mod cell;
 mod characterise;
 mod corner;
 mod deck;
+mod histogram;
 mod kit;
 mod liberty;
 mod map;
@@ -88,6 +89,9 @@ enum Command {
     },
     /// Fresh ngspice runs at points the search never saw, against the interpolated tables
     Replay {
+        /// Draw random points with this seed instead: a score for review, never a verdict
+        #[arg(long)]
+        seed: Option<u64>,
         #[command(flatten)]
         target: Target,
     },
@@ -229,7 +233,7 @@ fn main() -> Result<()> {
             }
             let path = characterise::characterise(&request)?;
             if !committed.exists() {
-                let verdict = replay::replay(&request)?;
+                let verdict = replay::replay(&request, None)?;
                 if !verdict.passed {
                     std::fs::remove_file(&path)?;
                     bail!("{} at {} misses the replay gate; its Liberty was removed", request.cell, request.corner.name);
@@ -245,10 +249,10 @@ fn main() -> Result<()> {
                 eprintln!("miss: {miss}");
             }
         }
-        Command::Replay { target } => {
+        Command::Replay { seed, target } => {
             let request = request(target, &args)?;
-            let verdict = replay::replay(&request)?;
-            if !verdict.passed {
+            let verdict = replay::replay(&request, seed)?;
+            if seed.is_none() && !verdict.passed {
                 bail!("{} at {} misses the replay gate", verdict.cell, verdict.corner);
             }
         }

@@ -51,6 +51,49 @@ pub fn points(table: &Table) -> Vec<Vec<f64>> {
     list
 }
 
+// RANDOM DRAW
+// With a seed, replay draws its points at random inside each table's grid, as many as the
+// fixed set has. The result is a score for review and never a verdict.
+pub struct Draw {
+    state: u64,
+}
+
+impl Draw {
+    pub fn new(seed: u64) -> Draw {
+        Draw { state: seed.wrapping_mul(0x9e37_79b9_7f4a_7c15) | 1 }
+    }
+
+    // xorshift64*, uniform in [0, 1)
+    fn next(&mut self) -> f64 {
+        self.state ^= self.state >> 12;
+        self.state ^= self.state << 25;
+        self.state ^= self.state >> 27;
+        (self.state.wrapping_mul(0x2545_f491_4f6c_dd1d) >> 11) as f64 / (1u64 << 53) as f64
+    }
+
+    pub fn points(&mut self, table: &Table) -> Vec<Vec<f64>> {
+        (0..points(table).len())
+            .map(|_| {
+                table
+                    .axes
+                    .iter()
+                    .map(|a| {
+                        let (low, high) = (a.index[0], a.index[a.index.len() - 1]);
+                        low + (high - low) * self.next()
+                    })
+                    .collect()
+            })
+            .collect()
+    }
+}
+
+fn pick(table: &Table, draw: &mut Option<Draw>) -> Vec<Vec<f64>> {
+    match draw {
+        Some(d) => d.points(table),
+        None => points(table),
+    }
+}
+
 // ERRORS
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -143,7 +186,8 @@ fn slews_of(table: &Table, point: &[f64]) -> (f64, f64) {
     (at("constrained_pin_transition"), at("related_pin_transition"))
 }
 
-pub fn replay(request: &Request) -> Result<Verdict> {
+pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
+    let mut draw = seed.map(Draw::new);
     let (model_path, lib_path) = characterise::paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell);
     let text = std::fs::read_to_string(&model_path).with_context(|| format!("no characterised model {}", model_path.display()))?;
     let model: CellModel = serde_json::from_str(&text).with_context(|| format!("garbled model {}", model_path.display()))?;
@@ -177,7 +221,7 @@ pub fn replay(request: &Request) -> Result<Verdict> {
                 .find(|c| c.timing_type == kind.timing_type())
                 .and_then(|c| c.rise_constraint.clone())
                 .ok_or_else(|| anyhow!("{} {} missing", pin.pin, kind.timing_type()))?;
-            for point in points(&table) {
+            for point in pick(&table, &mut draw) {
                 let start_ps = table.lookup(&point)? * 1000.0;
                 tasks.push(Task::Constraint { kind, pin: k, row: plan.len(), slews: vec![slews_of(&table, &point)], start_ps });
                 plan.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint" });
@@ -186,6 +230,7 @@ pub fn replay(request: &Request) -> Result<Verdict> {
     }
 
     // pulse widths, each the largest over its side states
+    let mut pulse_lists: BTreeMap<String, Vec<Vec<f64>>> = BTreeMap::new();
     for p in pulses(&cell) {
         let pin = p.pin(&cell.clock).to_string();
         let input = model.inputs.iter().find(|i| i.name == pin).ok_or_else(|| anyhow!("{pin} missing from the model"))?;
@@ -195,7 +240,8 @@ pub fn replay(request: &Request) -> Result<Verdict> {
             _ => group.fall_constraint.clone(),
         }
         .ok_or_else(|| anyhow!("{pin} pulse table missing"))?;
-        let list = points(&table);
+        let list = pick(&table, &mut draw);
+        pulse_lists.insert(format!("{:?}", p), list.clone());
         for point in &list {
             plan.push(Planned { label: format!("{pin} {:?} pulse", p), table: table.clone(), point: point.clone(), kind: "constraint" });
         }
@@ -210,7 +256,7 @@ pub fn replay(request: &Request) -> Result<Verdict> {
     for output in &model.outputs {
         for arc in &output.arcs {
             let table = arc.cell_rise.as_ref().or(arc.cell_fall.as_ref()).ok_or_else(|| anyhow!("{} arc has no delay table", output.name))?;
-            for point in points(table) {
+            for point in pick(table, &mut draw) {
                 delay_points.push((arc.related_pin.clone(), 0, point));
             }
         }
@@ -254,7 +300,8 @@ pub fn replay(request: &Request) -> Result<Verdict> {
     for planned in plan.iter().filter(|p| p.label.ends_with("pulse")) {
         let key = planned.label.split_whitespace().nth(1).unwrap_or_default().to_string();
         let states = pulse_widths.get(&key).ok_or_else(|| anyhow!("{key} replay missing"))?;
-        let index = points(&planned.table).iter().position(|p| p == &planned.point).ok_or_else(|| anyhow!("pulse point lost"))?;
+        let list = pulse_lists.get(&key).ok_or_else(|| anyhow!("{key} points lost"))?;
+        let index = list.iter().position(|p| p == &planned.point).ok_or_else(|| anyhow!("pulse point lost"))?;
         let widths: Vec<f64> = states.iter().map(|s| s[index]).collect();
         compared.push(compare("constraint", planned.label.clone(), &planned.table, &planned.point, pulse_reduce::required(&widths)? / 1000.0)?);
     }
@@ -292,10 +339,29 @@ pub fn replay(request: &Request) -> Result<Verdict> {
         worst,
         error: None,
     };
-    let path = verdict_path(&lib_path);
-    std::fs::write(&path, serde_json::to_string_pretty(&verdict)?)?;
-    let report = report(&verdict, &compared);
-    std::fs::write(lib_path.with_extension("replay.txt"), &report)?;
+    let mut report = report(&verdict, &compared);
+
+    // histograms of error over limit, per kind
+    let mut kinds: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
+    for (kind, m) in &compared {
+        kinds.entry(kind.as_str()).or_default().push(m.error_ps / m.limit_ps);
+    }
+    for (kind, shares) in &kinds {
+        let counts = crate::histogram::bins(shares);
+        report.push_str(&format!("histogram of error over limit, {}\n", crate::histogram::text(kind, &counts)));
+        let suffix = match seed {
+            Some(seed) => format!("score.{seed}.{kind}.png"),
+            None => format!("replay.{kind}.png"),
+        };
+        std::fs::write(lib_path.with_extension(suffix), crate::histogram::png(&counts))?;
+    }
+    match seed {
+        Some(seed) => std::fs::write(lib_path.with_extension(format!("score.{seed}.txt")), &report)?,
+        None => {
+            std::fs::write(verdict_path(&lib_path), serde_json::to_string_pretty(&verdict)?)?;
+            std::fs::write(lib_path.with_extension("replay.txt"), &report)?;
+        }
+    }
     print!("{report}");
     Ok(verdict)
 }
@@ -355,6 +421,120 @@ mod tests {
         assert!(list.contains(&vec![1.0, 2.0]));
         assert!(list.contains(&vec![3.0, 1.0 + 1.0 / 3.0]));
         assert_eq!(list.len(), 9);
+    }
+
+    #[test]
+    fn random_draw_stays_inside_the_grid_and_repeats_with_its_seed() {
+        let table = Table::new(
+            vec![Axis { variable: "x".into(), index: vec![0.01, 0.5, 1.5] }, Axis { variable: "y".into(), index: vec![0.02, 0.4] }],
+            vec![0.0; 6],
+        )
+        .unwrap();
+        let first = Draw::new(7).points(&table);
+        assert_eq!(first, Draw::new(7).points(&table));
+        assert_ne!(first, Draw::new(8).points(&table));
+        assert_eq!(first.len(), points(&table).len());
+        for p in &first {
+            assert!(p[0] >= 0.01 && p[0] <= 1.5 && p[1] >= 0.02 && p[1] <= 0.4);
+        }
+    }
+
+    #[test]
+    fn missing_and_garbled_models_fail_before_any_simulation() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let build = tempfile::tempdir().unwrap();
+        let kit = crate::corner::KitName::Sky130;
+        let request = Request {
+            root,
+            build: build.path().to_path_buf(),
+            kit,
+            corner: crate::corner::parse(kit, "ss_125C_1v62").unwrap(),
+            cell: "sky130_fd_sc_hd__dfrtp_1".into(),
+            netlist: "plain".into(),
+            jobs: 1,
+            run: "test".into(),
+            spice: None,
+            only: Vec::new(),
+        };
+        let error = replay(&request, None).unwrap_err().to_string();
+        assert!(error.contains("no characterised model"), "{error}");
+        let (model, _) = characterise::paths(build.path(), "sky130", "plain", "ss_125C_1v62", "sky130_fd_sc_hd__dfrtp_1");
+        std::fs::create_dir_all(model.parent().unwrap()).unwrap();
+        std::fs::write(&model, "{ \"cell\": 3").unwrap();
+        let error = replay(&request, None).unwrap_err().to_string();
+        assert!(error.contains("garbled model"), "{error}");
+    }
+
+    // SECOND SIMULATION
+    // One point of the committed sg13g2 recovery table against decks written here, with
+    // their own stimulus and no part of the bench or the search. The point lies between grid
+    // points on both axes, and with the axes swapped the table gives a value 400 ps away.
+    fn recovery_table(library: &str) -> Table {
+        let text = std::fs::read_to_string(library).unwrap();
+        let lib = crate::liberty::parse::parse_library(&text).unwrap();
+        let cell = lib.children("cell").next().unwrap();
+        let pin = cell.child("pin", "RESET_B").unwrap();
+        let timing = pin.children("timing").find(|t| t.simple("timing_type") == Some("recovery_rising")).unwrap();
+        let group = timing.children("rise_constraint").next().unwrap();
+        let template = lib.child("lu_table_template", group.name().unwrap()).unwrap();
+        let axes = ["1", "2"]
+            .iter()
+            .map(|n| Axis {
+                variable: template.simple(&format!("variable_{n}")).unwrap().to_string(),
+                index: crate::liberty::parse::numbers(&group.complex(&format!("index_{n}")).unwrap().join(",")).unwrap(),
+            })
+            .collect();
+        let values = crate::liberty::parse::numbers(&group.complex("values").unwrap().join(",")).unwrap();
+        Table::new(axes, values).unwrap()
+    }
+
+    fn captures(separation_ns: f64, constrained_ns: f64, related_ns: f64) -> bool {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the second simulation");
+        let dir = tempfile::tempdir().unwrap();
+        let kit = std::path::Path::new(&root).join("ihp-sg13g2");
+        let cell = crate::netlist::read(&kit.join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"), "sg13g2_dfrbp_2").unwrap();
+        std::fs::write(dir.path().join("cell.spice"), &cell.text).unwrap();
+        std::fs::copy(kit.join("libs.tech/ngspice/.spiceinit"), dir.path().join(".spiceinit")).unwrap();
+        let (release, clock) = (5.0, 5.0 + separation_ns);
+        let (rc, rr) = (constrained_ns / 0.6, related_ns / 0.6);
+        let stop = clock + rr / 2.0 + 2.0;
+        let deck = format!(
+            "* second simulation of one recovery point\n.lib \"{models}\" mos_tt\n.include \"cell.spice\"\n.temp 25\n\
+             vdd VDD 0 1.2\nvss VSS 0 0\nvd D 0 1.2\n\
+             vr RESET_B 0 pwl(0 0 {r0}n 0 {r1}n 1.2)\nvc CLK 0 pwl(0 0 {c0}n 0 {c1}n 1.2)\n\
+             cq Q 0 1f\ncqn Q_N 0 1f\nx1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_2\n\
+             .tran 5p {stop}n\n.meas tran qend find v(q) at={end}n\n.end\n",
+            models = kit.join("libs.tech/ngspice/models/cornerMOSlv.lib").display(),
+            r0 = release - rc / 2.0,
+            r1 = release + rc / 2.0,
+            c0 = clock - rr / 2.0,
+            c1 = clock + rr / 2.0,
+            stop = stop,
+            end = stop - 0.01,
+        );
+        std::fs::write(dir.path().join("deck.sp"), deck).unwrap();
+        let output = std::process::Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(dir.path())
+            .env("PDK", "ihp-sg13g2")
+            .output()
+            .expect("ngspice is not runnable");
+        let text = String::from_utf8_lossy(&output.stdout).to_string();
+        let line = text.lines().find(|l| l.trim_start().starts_with("qend")).unwrap_or_else(|| panic!("no qend in:\n{text}"));
+        let volts: f64 = line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap();
+        volts > 1.08
+    }
+
+    #[test]
+    fn one_recovery_point_agrees_with_a_second_simulation() {
+        let library = concat!(env!("CARGO_MANIFEST_DIR"), "/liberty/sg13g2/sg13g2_dfrbp_2.typ_1p20V_25C.lib");
+        let table = recovery_table(library);
+        let (constrained, related) = (0.1, 1.5);
+        let value = table.lookup(&[constrained, related]).unwrap();
+        let swapped = table.lookup(&[related, constrained]).unwrap();
+        assert!((swapped - value).abs() > 0.2, "a swapped axis would not show: {value} against {swapped}");
+        assert!(captures(value + 0.002, constrained, related), "no capture 2 ps past the table's {value} ns");
+        assert!(!captures(value - 0.1, constrained, related), "capture 100 ps short of the table's {value} ns");
     }
 
     #[test]
