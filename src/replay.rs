@@ -327,6 +327,13 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
         }
     }
 
+    // Results come back in the order the workers finish; a fixed order keeps the report
+    // and the worst of equal errors the same from run to run.
+    compared.sort_by(|a, b| {
+        (a.0.as_str(), a.1.arc.as_str())
+            .cmp(&(b.0.as_str(), b.1.arc.as_str()))
+            .then(a.1.point.partial_cmp(&b.1.point).unwrap_or(std::cmp::Ordering::Equal))
+    });
     let (passed, worst) = judge(&compared);
     let verdict = Verdict {
         cell: request.cell.clone(),

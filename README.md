@@ -33,7 +33,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 |---|---|
 | `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--spice` cuts the cell from another netlist file, and `--only` characterises recovery or removal again into the existing tables. |
 | `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/`; `--only` names table groups to refine again. |
-| `replay` | Fresh ngspice runs at points the search never saw, compared with the interpolated tables, and a verdict beside the per-cell file. |
+| `replay` | Fresh ngspice runs at points the search never saw, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict. |
 | `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |

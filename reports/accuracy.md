@@ -17,6 +17,31 @@ Replay simulates, in fresh ngspice sessions on a netlist cut afresh from the kit
 
 The limit of a delay or slew is the larger of 5% and 2 ps of the value replayed. Every point with its error stands in `build/cell/<kit>/plain/<corner>/<cell>.replay.txt` after a run.
 
+### Histograms
+
+Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. These counts come from `garace replay` at commit 133ec14 on this machine; the worst errors equal the CI run's above.
+
+| Cell | Kind | <0.1 | <0.2 | <0.3 | <0.4 | <0.5 | <0.6 | <0.7 | 0.7 to 1 | past the limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | constraint | 44 | 9 | 21 | 0 | 3 | 0 | 1 | 0 | 0 |
+| | delay | 57 | 8 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| | slew | 57 | 7 | 1 | 2 | 0 | 0 | 0 | 0 | 0 |
+| sg13g2_dfrbp_2 | constraint | 59 | 2 | 18 | 1 | 1 | 0 | 0 | 0 | 0 |
+| | delay | 155 | 13 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| | slew | 155 | 9 | 3 | 3 | 0 | 0 | 0 | 0 | 0 |
+
+Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, which is why they gather in the first and third bins.
+
+### Random draw
+
+`garace replay --seed 1` on sg13g2_dfrbp_2 drew 761 points at random inside the grids, a score and no gate. The worst errors were 1.00 ps for constraints, 4.39 ps against 19.2 ps for delays and 0.93 ps against 2.0 ps for slews.
+
+### Second simulation
+
+A unit test reads the committed sg13g2_dfrbp_2 sample's recovery at RESET_B 0.1 ns and CLK 1.5 ns, between grid points on both axes, and simulates that point in decks of its own with no part of the bench or the search. The cell captures 2 ps past the table's value and does not capture 100 ps short of it. With the axes swapped the table gives a value more than 200 ps away, so a swapped axis fails the test.
+
+### Base grids
+
 On the kits' base grids, before refinement, the same replay missed. sky130_fd_sc_hd__dfrtp_1 missed by 130 ps on the CLK low pulse width and by up to 22 ps on recovery, and sg13g2_dfrbp_2 by 79 ps on the CLK low pulse and 6.8 ps on a Q_N slew against 3.2 ps (runs `garace replay` on this machine before the grids were committed). Refinement is what brings both under the gates.
 
 ## Kit tables
