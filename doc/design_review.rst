@@ -106,9 +106,9 @@ This table is our answer to the design review of the first plan and to the five 
    * - M6
      - Minor
      - A study past the library temperature range needs an explicit option and a note.
-     - For a library the range is in force: a corner at -40.1 or 125.1 C is refused and -40 and 125 C are taken. The forcing option and its note come with the studies, which are not built yet.
-     - Corner unit tests at -41, -40.1, -40, 125, 125.1 and 126 C.
-     - ``garace:study:temperature``
+     - For a library the range is in force: a corner at -40.1 or 125.1 C is refused and -40 and 125 C are taken. A study goes past it only with ``--force-range``, and every figure it prints then says the device models are extrapolated there; ``garace step`` is the study built so far.
+     - Corner unit tests at -41, -40.1, -40, 125, 125.1 and 126 C, and a forced ``garace step`` at typ_1p20V_126C on this machine.
+     - none
    * - M7
      - Minor
      - The release configurations name cells that CI does not build.

@@ -33,6 +33,8 @@ pub struct Request {
     pub spice: Option<PathBuf>,
     // Constraint kinds to characterise again into an existing model; empty for all.
     pub only: Vec<Kind>,
+    // A study, not a library, may be forced past the library's temperature range.
+    pub force_range: bool,
 }
 
 // JOB
@@ -51,7 +53,9 @@ pub struct Job {
 }
 
 pub fn resolve(request: &Request) -> Result<Job> {
-    corner::check_library_range(&request.corner)?;
+    if !request.force_range {
+        corner::check_library_range(&request.corner)?;
+    }
     let kit = kit::load(&request.root, request.kit)?;
     let cell = cell::load(&request.root, request.kit, &request.cell)?;
     let (netlist, subckt) = match request.netlist.as_str() {

@@ -153,6 +153,26 @@ pub fn check_library_range(c: &Corner) -> Result<()> {
     Ok(())
 }
 
+// A study may go past the library range only when forced, and then every figure it reports
+// carries this note.
+pub fn study_note(c: &Corner, force: bool) -> Result<Option<String>> {
+    if !c.temp.is_finite() {
+        bail!("corner {} has no usable temperature ({})", c.name, c.temp);
+    }
+    if check_library_range(c).is_ok() {
+        return Ok(None);
+    }
+    if !force {
+        bail!(
+            "corner {} is at {} C, outside -40 to 125 C where the device models are fitted; \
+             a study there must be forced",
+            c.name,
+            c.temp
+        );
+    }
+    Ok(Some(format!("device models are extrapolated at {} C", c.temp)))
+}
+
 // FIELDS
 
 fn style_error(kit: KitName, name: &str) -> String {
@@ -400,4 +420,18 @@ mod tests {
         assert!(check_library_range(&cold).is_err());
     }
 
+
+    #[test]
+    fn study_past_range_only_with_force() {
+        for temp in [-40.0, 125.0, 25.0] {
+            assert_eq!(study_note(&at(temp), false).unwrap(), None);
+            assert_eq!(study_note(&at(temp), true).unwrap(), None);
+        }
+        for temp in [-41.0, 126.0, -40.1, 125.1] {
+            assert!(study_note(&at(temp), false).is_err(), "{temp}");
+        }
+        assert_eq!(study_note(&at(-41.0), true).unwrap().as_deref(), Some("device models are extrapolated at -41 C"));
+        assert_eq!(study_note(&at(126.0), true).unwrap().as_deref(), Some("device models are extrapolated at 126 C"));
+        assert!(study_note(&at(f64::NAN), true).is_err());
+    }
 }

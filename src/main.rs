@@ -130,6 +130,10 @@ enum Command {
         /// Cut the cell from this netlist file instead of the kit's
         #[arg(long)]
         spice: Option<PathBuf>,
+        /// Run this study at a temperature outside -40 to 125 C; every figure then says the
+        /// device models are extrapolated there
+        #[arg(long)]
+        force_range: bool,
         #[command(flatten)]
         target: Target,
     },
@@ -190,6 +194,7 @@ fn request(target: Target, args: &[String]) -> Result<characterise::Request> {
         run: run_name(args),
         spice: None,
         only: Vec::new(),
+        force_range: false,
     })
 }
 
@@ -222,6 +227,7 @@ fn main() -> Result<()> {
                 run: run_name(&args),
                 spice,
                 only,
+                force_range: false,
             };
             // A corner with no committed grid is refined and replayed before the user gets a
             // file, because the kit's base grid alone can miss the replay gate between points.
@@ -257,12 +263,19 @@ fn main() -> Result<()> {
             }
         }
         Command::Pending { file, build } => pending::run(&file, &build)?,
-        Command::Step { steps, spice, target } => {
+        Command::Step { steps, spice, force_range, target } => {
+            let kit_name: corner::KitName = target.kit.parse()?;
+            let corner = corner::parse(kit_name, &target.corner)?;
+            let note = corner::study_note(&corner, force_range)?;
             let mut request = request(target, &args)?;
             request.spice = spice;
+            request.force_range = force_range;
             for (step, values) in characterise::step_study(&request, &steps)? {
                 let shown: Vec<String> = values.iter().map(|v| format!("{v:.1}")).collect();
-                println!("step {step} ps: recovery {} ps", shown.join(" "));
+                match &note {
+                    Some(note) => println!("step {step} ps: recovery {} ps ({note})", shown.join(" ")),
+                    None => println!("step {step} ps: recovery {} ps", shown.join(" ")),
+                }
             }
         }
         Command::Map { lib, build } => {

@@ -462,6 +462,7 @@ mod tests {
             run: "test".into(),
             spice: None,
             only: Vec::new(),
+            force_range: false,
         };
         let error = replay(&request, None).unwrap_err().to_string();
         assert!(error.contains("no characterised model"), "{error}");
