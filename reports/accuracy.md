@@ -1,6 +1,6 @@
 # Accuracy
 
-We give here the measured error of every gate and recorded figure of the CI sample. Each figure names the run that made it. All of them come from one run, `.ci/run` in a fresh clone of commit 10c9e8c on two cores, unless a row says otherwise.
+We give here the measured error of every gate and recorded figure of the CI sample. Each figure names the run that made it. The replay, kit, path and signoff figures come from `.ci/run` in a fresh clone of commit 530ffca on two cores; the run at commit 10c9e8c gave the same figures. Other sections name their own runs.
 
 ## Replay at unseen points
 
@@ -78,8 +78,15 @@ We chose the transistor by measurement. `garace step --steps 10 --spice COPY` se
 | X27 | master feedback NMOS above X13 | -156 | -1 | -157 |
 | X11 | slave NAND input NMOS, on the clock side | -161 | -57 | -162 |
 
-Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. The fault writes the damaged copy under `build/fault/`, characterises recovery again from it, and runs replay, which cuts its netlist from the kit afresh. In a copy of the project on this machine that replay failed with 11.00 ps against 5 ps at RESET_B recovery_rising (1.375 ns, 1.25 ns), while delays and slews stayed as in the clean run.
+Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. The fault writes the damaged copy under `build/fault/`, characterises recovery again from it, and runs replay, which cuts its netlist from the kit afresh. In a copy of the project on this machine that replay failed with 11.00 ps against 5 ps at RESET_B recovery_rising (1.375 ns, 1.25 ns), while delays and slews stayed as in the clean run, and signoff's faults check in the CI run caught it the same way.
 
 ## signoff
 
-Both CI configurations ended in SIGNOFF PASS in the same run. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs, capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. Its faults check caught the three planted faults of that commit: the swapped recovery and removal and the pulse-width reduction on sky130, and the flipped clock sense on sg13g2. The doubled-length fault came after that run.
+Both CI configurations ended in SIGNOFF PASS in the same run. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs, capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. Its faults check caught all four planted faults.
+
+| Fault | Caught by |
+|---|---|
+| recovery and removal swapped, sky130_fd_sc_hd__dfrtp_1 | signoff's arcs check on removal: the table gave -234 ps, where the cell still fails at -222 ps |
+| pulse-width reduction taking the smallest value | `cargo test --release --locked pulse_reduce`, which printed `test result: FAILED` |
+| X22 at twice its length, sky130_fd_sc_hd__dfrtp_1 | `garace replay`, which failed and named RESET_B recovery_rising |
+| clock sense flipped, sg13g2_dfrbp_2 | signoff's liberty check, the arcs' edge against the function |

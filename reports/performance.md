@@ -4,26 +4,26 @@ We record what the CI sample costs, so that each landing sees its budget against
 
 ## CI time
 
-The run below is `.ci/run` in a fresh clone of commit 10c9e8c, with an empty HOME and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). It ended green.
+The run below is `.ci/run` in a fresh clone of commit 530ffca, with an empty HOME and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Other work ran on the machine's remaining cores at the same time. It ended green.
 
 | Figure | Value |
 |---|---|
-| Whole `.ci/run`, installs and crate downloads included | 32.6 min |
-| `make test` alone | 1954 s (32.6 min) |
-| CPU time of the whole run | 62 min |
+| Whole `.ci/run`, installs and crate downloads included | 37.7 min |
+| `make test` alone | 2256 s (37.6 min) |
+| CPU time of the whole run | 70.5 min |
 
-The stages were read off the progress lines of that run, to the nearest minute.
+`make test` timed its own stages.
 
-| Stage | Minutes |
+| Stage | Seconds |
 |---|---|
-| release build and unit tests, crates fetched afresh | 2 |
-| sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62, characterised on its committed grid | 8 |
-| sg13g2_dfrbp_2 at typ_1p20V_25C, characterised on its committed grid | 14 |
-| replay of both | 6 |
-| `signoff run` on both configurations, with their three faults | 2 |
-| mapping, timed paths and the pending check | 1 |
+| unit: release build and unit tests, crates fetched afresh | 133 |
+| sample: both cells characterised on their committed grids, replayed and merged | 1726 |
+| signoff: both configurations, with the four faults (325 s of them on sky130, 34 s on sg13g2) | 382 |
+| map | 1 |
+| paths | 14 |
+| pending | 0 |
 
-We stay under the architecture's 50-minute mark, so no arc of the second cell moves to the release build. Later landings print each stage's time, because `make test` now times its stages.
+An earlier run of the same kind, at commit 10c9e8c before the doubled-length fault existed, took 32.6 min. We stay under the architecture's 50-minute mark, so no arc of the second cell moves to the release build.
 
 ## Transient step
 
