@@ -302,13 +302,25 @@ pub fn constraint_slews_at(variables: &[String], point: &[f64]) -> (f64, f64) {
 
 // (constrained, related) slews in seconds at a point of a two-axis constraint grid.
 pub fn constraint_slews(axes: &[Axis], first: usize, second: usize) -> (f64, f64) {
-    let a = axes[0].index[first] * 1e-9;
-    let b = axes[1].index[second] * 1e-9;
-    if axes[0].variable == "constrained_pin_transition" {
-        (a, b)
-    } else {
-        (b, a)
+    let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
+    constraint_slews_at(&variables, &[axes[0].index[first], axes[1].index[second]])
+}
+
+// CONSTRAINT TABLES
+// Rows of one recovery or removal table, in ps by (pin, timing type, row), into a table in ns.
+type ConstraintRows = BTreeMap<(usize, String, usize), Vec<f64>>;
+
+fn constraint_table(rows: &mut ConstraintRows, grids: &Grids, cell: &CellDesc, k: usize, kind: Kind) -> Result<Table> {
+    let axes = grids.constraint_axes[k][kind_index(kind)].clone();
+    let pin = &cell.asynchronous[k].pin;
+    let mut values = Vec::new();
+    for row in 0..axes[0].index.len() {
+        let r = rows
+            .remove(&(k, kind.timing_type().to_string(), row))
+            .ok_or_else(|| anyhow!("{pin} {} row {row} missing", kind.timing_type()))?;
+        values.extend(r.iter().map(|ps| ps / 1000.0));
     }
+    table(axes, values)
 }
 
 pub fn clear_states() -> Vec<SideState> {
@@ -537,7 +549,7 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
     // delays
     let mut clock_rows: BTreeMap<usize, Vec<Transitions>> = BTreeMap::new();
     let mut async_rows: BTreeMap<(usize, usize), Vec<Vec<Transitions>>> = BTreeMap::new();
-    let mut constraint_rows: BTreeMap<(usize, String, usize), Vec<f64>> = BTreeMap::new();
+    let mut constraint_rows = ConstraintRows::new();
     let mut pulse_rows: BTreeMap<String, Vec<Vec<(f64, bool)>>> = BTreeMap::new();
     let mut caps: BTreeMap<String, (f64, f64)> = BTreeMap::new();
     let mut leakage = Vec::new();
@@ -648,13 +660,8 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
         }
         if let Some(k) = cell.asynchronous.iter().position(|a| a.pin == pin) {
             for kind in [Kind::Recovery, Kind::Removal] {
-                let axes = grids.constraint_axes[k][kind_index(kind)].clone();
-                let mut values = Vec::new();
-                for row in 0..axes[0].index.len() {
-                    let r = constraint_rows.remove(&(k, kind.timing_type().to_string(), row)).ok_or_else(|| anyhow!("{pin} {} row {row} missing", kind.timing_type()))?;
-                    values.extend(r.iter().map(|ps| ps / 1000.0));
-                }
-                constraints.push(Constraint { related_pin: cell.clock.clone(), timing_type: kind.timing_type().into(), rise_constraint: Some(table(axes.clone(), values)?), fall_constraint: None });
+                let values = constraint_table(&mut constraint_rows, grids, cell, k, kind)?;
+                constraints.push(Constraint { related_pin: cell.clock.clone(), timing_type: kind.timing_type().into(), rise_constraint: Some(values), fall_constraint: None });
             }
             let grid = grids.pulse_axes.get(&pulse_key(&Pulse::ClearLow(pin.clone()))).ok_or_else(|| anyhow!("no {pin} pulse grid"))?.clone();
             let width = pulse_table(&Pulse::ClearLow(pin.clone()), &grid, &format!("{pin} low"))?;
@@ -705,7 +712,7 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
 // Constraint tables characterised again replace their groups in a model of a whole run; the
 // cell's run comment names both runs.
 fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str) -> Result<()> {
-    let mut rows: BTreeMap<(usize, String, usize), Vec<f64>> = BTreeMap::new();
+    let mut rows = ConstraintRows::new();
     let mut kinds = Vec::new();
     for (task, out) in results {
         match (task, out) {
@@ -720,19 +727,14 @@ fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results:
     }
     for (k, kind) in kinds {
         let pin = &job.cell.asynchronous[k].pin;
-        let axes = grids.constraint_axes[k][kind_index(kind)].clone();
-        let mut values = Vec::new();
-        for row in 0..axes[0].index.len() {
-            let r = rows.remove(&(k, kind.timing_type().to_string(), row)).ok_or_else(|| anyhow!("{pin} {} row {row} missing", kind.timing_type()))?;
-            values.extend(r.iter().map(|ps| ps / 1000.0));
-        }
+        let values = constraint_table(&mut rows, grids, &job.cell, k, kind)?;
         let input = model.inputs.iter_mut().find(|i| &i.name == pin).ok_or_else(|| anyhow!("{pin} missing from the model"))?;
         let group = input
             .constraints
             .iter_mut()
             .find(|c| c.timing_type == kind.timing_type())
             .ok_or_else(|| anyhow!("{pin} {} missing from the model", kind.timing_type()))?;
-        group.rise_constraint = Some(table(axes, values)?);
+        group.rise_constraint = Some(values);
     }
     model.run = format!("{}; then {}", model.run, run);
     Ok(())

@@ -31,14 +31,11 @@ struct Cli {
     command: Command,
 }
 
-// One cell at one named corner, as most subcommands take it.
+// One cell of one kit, as every characterising subcommand takes it.
 #[derive(Args)]
-struct Target {
+struct Place {
     #[arg(long)]
     kit: String,
-    /// A corner in the kit's own style, such as ss_125C_1v62 or slow_1p08V_m40C
-    #[arg(long)]
-    corner: String,
     #[arg(long)]
     cell: String,
     #[arg(long, default_value = "plain")]
@@ -49,12 +46,20 @@ struct Target {
     build: PathBuf,
 }
 
+// The same at one named corner.
+#[derive(Args)]
+struct Target {
+    /// A corner in the kit's own style, such as ss_125C_1v62 or slow_1p08V_m40C
+    #[arg(long)]
+    corner: String,
+    #[command(flatten)]
+    place: Place,
+}
+
 #[derive(Subcommand)]
 enum Command {
     /// One cell at one corner into build/cell/<kit>/<netlist>/<corner>/<cell>.lib
     Characterise {
-        #[arg(long)]
-        kit: String,
         /// A corner in the kit's own style, such as ss_125C_1v62 or slow_1p08V_m40C
         #[arg(long, conflicts_with_all = ["process", "vdd", "temp"])]
         corner: Option<String>,
@@ -64,14 +69,8 @@ enum Command {
         vdd: Option<f64>,
         #[arg(long, allow_hyphen_values = true)]
         temp: Option<f64>,
-        #[arg(long)]
-        cell: String,
-        #[arg(long, default_value = "plain")]
-        netlist: String,
-        #[arg(long, default_value_t = default_jobs())]
-        jobs: usize,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        place: Place,
         /// Cut the cell from this netlist file instead of the kit's
         #[arg(long)]
         spice: Option<PathBuf>,
@@ -182,15 +181,20 @@ fn run_name(args: &[String]) -> String {
 }
 
 fn request(target: Target, args: &[String]) -> Result<characterise::Request> {
-    let kit_name: corner::KitName = target.kit.parse()?;
+    let kit_name: corner::KitName = target.place.kit.parse()?;
+    let corner = corner::parse(kit_name, &target.corner)?;
+    place_request(target.place, corner, args)
+}
+
+fn place_request(place: Place, corner: corner::Corner, args: &[String]) -> Result<characterise::Request> {
     Ok(characterise::Request {
         root: root()?,
-        build: target.build,
-        kit: kit_name,
-        corner: corner::parse(kit_name, &target.corner)?,
-        cell: target.cell,
-        netlist: target.netlist,
-        jobs: target.jobs,
+        build: place.build,
+        kit: corner.kit,
+        corner,
+        cell: place.cell,
+        netlist: place.netlist,
+        jobs: place.jobs,
         run: run_name(args),
         spice: None,
         only: Vec::new(),
@@ -201,7 +205,7 @@ fn request(target: Target, args: &[String]) -> Result<characterise::Request> {
 fn main() -> Result<()> {
     let args: Vec<String> = std::env::args().collect();
     match Cli::parse().command {
-        Command::Characterise { kit, corner, process, vdd, temp, cell, netlist, jobs, build, spice, only } => {
+        Command::Characterise { corner, process, vdd, temp, place, spice, only } => {
             let only = only
                 .iter()
                 .map(|k| match k.as_str() {
@@ -210,25 +214,15 @@ fn main() -> Result<()> {
                     other => Err(anyhow::anyhow!("--only takes recovery or removal, not {other}")),
                 })
                 .collect::<Result<Vec<_>>>()?;
-            let kit_name: corner::KitName = kit.parse()?;
+            let kit_name: corner::KitName = place.kit.parse()?;
             let corner = match (corner, process, vdd, temp) {
                 (Some(name), None, None, None) => corner::parse(kit_name, &name)?,
                 (None, Some(p), Some(v), Some(t)) => corner::explicit(kit_name, &p, v, t)?,
                 _ => bail!("name a corner, or give --process, --vdd and --temp"),
             };
-            let request = characterise::Request {
-                root: root()?,
-                build,
-                kit: kit_name,
-                corner,
-                cell,
-                netlist,
-                jobs,
-                run: run_name(&args),
-                spice,
-                only,
-                force_range: false,
-            };
+            let mut request = place_request(place, corner, &args)?;
+            request.spice = spice;
+            request.only = only;
             // A corner with no committed grid is refined and replayed before the user gets a
             // file, because the kit's base grid alone can miss the replay gate between points.
             let committed = characterise::grid_path(&request.root, kit_name.as_str(), &request.cell, &request.corner.name);
@@ -264,7 +258,7 @@ fn main() -> Result<()> {
         }
         Command::Pending { file, build } => pending::run(&file, &build)?,
         Command::Step { steps, spice, force_range, target } => {
-            let kit_name: corner::KitName = target.kit.parse()?;
+            let kit_name: corner::KitName = target.place.kit.parse()?;
             let corner = corner::parse(kit_name, &target.corner)?;
             let note = corner::study_note(&corner, force_range)?;
             let mut request = request(target, &args)?;
