@@ -66,11 +66,10 @@ pub fn resolve(request: &Request) -> Result<Job> {
             };
             netlist::write_plain(&source, &request.cell, &request.build, kit.kit.as_str())?
         }
-        "extracted" => {
-            let path = request.build.join("netlist").join(&kit.kit).join("extracted").join(format!("{}.spice", request.cell));
-            let subckt = netlist::read(&path, &request.cell).context("the extracted netlist is made by extract/ first")?;
-            (path, subckt)
-        }
+        "extracted" => match &request.spice {
+            Some(file) => netlist::write_copy(file, &request.cell, &request.build, kit.kit.as_str(), "extracted")?,
+            None => extract_layout(&request.root, &kit, &request.cell, &request.build)?,
+        },
         other => bail!("netlist kind {other} is neither plain nor extracted"),
     };
     for pin in cell.inputs().iter().chain(cell.outputs.iter().map(|o| &o.pin)).chain(cell.supplies.keys()) {
@@ -91,9 +90,21 @@ pub fn resolve(request: &Request) -> Result<Job> {
         .build
         .join("run")
         .join(format!("{}-{}-{}-{}", kit.kit, request.netlist, request.corner.name, request.cell));
-    let grid_file = chosen_grid(&request.root, &request.build, &kit.kit, &request.cell, &request.corner.name);
+    let grid_file = chosen_grid(&request.root, &request.build, &kit.kit, &request.netlist, &request.cell, &request.corner.name);
     let refined = load_grids(&grid_file)?;
     Ok(Job { kit, corner: request.corner.clone(), cell, kit_cell, kit_header, netlist, ports: subckt.ports, run_dir, refined, grid_file })
+}
+
+// The cell extracted afresh from the kit's layout by extract/extract.tcl.
+pub fn extract_layout(root: &Path, kit: &KitConfig, cell: &str, build: &Path) -> Result<(PathBuf, netlist::Subcircuit)> {
+    let (mag_dir, magicrc) = kit.layout_paths()?;
+    let extraction = netlist::Extraction {
+        script: &root.join("extract").join("extract.tcl"),
+        mag_dir: &mag_dir,
+        magicrc: &magicrc,
+        kit_netlist: &kit.netlist_path()?,
+    };
+    netlist::write_extracted(&extraction, cell, build, kit.kit.as_str())
 }
 
 pub fn write_deck(job: &Job, netlist_kind: &str) -> Result<PathBuf> {
@@ -187,21 +198,22 @@ pub struct GridFile {
     pub grid: Vec<GridEntry>,
 }
 
-pub fn grid_path(root: &Path, kit: &str, cell: &str, corner: &str) -> PathBuf {
-    root.join("cells").join(kit).join("grids").join(format!("{cell}.{corner}.toml"))
+// Plain and extracted netlists keep their own grids, since their curvature differs.
+pub fn grid_path(root: &Path, kit: &str, netlist: &str, cell: &str, corner: &str) -> PathBuf {
+    root.join("cells").join(kit).join("grids").join(netlist).join(format!("{cell}.{corner}.toml"))
 }
 
 // A user-named corner has no committed grid; its refinement goes under build/.
-pub fn build_grid_path(build: &Path, kit: &str, cell: &str, corner: &str) -> PathBuf {
-    build.join("grids").join(kit).join(format!("{cell}.{corner}.toml"))
+pub fn build_grid_path(build: &Path, kit: &str, netlist: &str, cell: &str, corner: &str) -> PathBuf {
+    build.join("grids").join(kit).join(netlist).join(format!("{cell}.{corner}.toml"))
 }
 
-pub fn chosen_grid(root: &Path, build: &Path, kit: &str, cell: &str, corner: &str) -> PathBuf {
-    let committed = grid_path(root, kit, cell, corner);
+pub fn chosen_grid(root: &Path, build: &Path, kit: &str, netlist: &str, cell: &str, corner: &str) -> PathBuf {
+    let committed = grid_path(root, kit, netlist, cell, corner);
     if committed.exists() {
         committed
     } else {
-        build_grid_path(build, kit, cell, corner)
+        build_grid_path(build, kit, netlist, cell, corner)
     }
 }
 
@@ -887,12 +899,15 @@ mod tests {
     fn committed_grid_comes_first() {
         let root = tempfile::tempdir().unwrap();
         let build = root.path().join("build");
-        let chosen = chosen_grid(root.path(), &build, "sky130", "cell_a", "tt_025C_1v80");
-        assert!(chosen.starts_with(&build));
-        let committed = grid_path(root.path(), "sky130", "cell_a", "tt_025C_1v80");
+        let chosen = chosen_grid(root.path(), &build, "sky130", "extracted", "cell_a", "tt_025C_1v80");
+        assert_eq!(chosen, build.join("grids/sky130/extracted/cell_a.tt_025C_1v80.toml"));
+        let committed = grid_path(root.path(), "sky130", "extracted", "cell_a", "tt_025C_1v80");
+        assert_eq!(committed, root.path().join("cells/sky130/grids/extracted/cell_a.tt_025C_1v80.toml"));
         std::fs::create_dir_all(committed.parent().unwrap()).unwrap();
         std::fs::write(&committed, "grid = []\n").unwrap();
-        assert_eq!(chosen_grid(root.path(), &build, "sky130", "cell_a", "tt_025C_1v80"), committed);
+        assert_eq!(chosen_grid(root.path(), &build, "sky130", "extracted", "cell_a", "tt_025C_1v80"), committed);
+        // the plain grid of the same cell and corner is another file
+        assert!(chosen_grid(root.path(), &build, "sky130", "plain", "cell_a", "tt_025C_1v80").starts_with(&build));
     }
 
     #[test]

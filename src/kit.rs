@@ -21,11 +21,21 @@ pub struct KitConfig {
     #[serde(default)]
     pub spice_env: BTreeMap<String, String>,
     pub step_ps: f64,
+    // Magic's folder of .mag layouts and its start-up file, for the extracted netlist
+    #[serde(default)]
+    pub layout: Option<Layout>,
     pub sections: BTreeMap<String, String>,
     #[serde(default)]
     pub mismatch: BTreeMap<String, String>,
     pub shipped: CornerList,
     pub new: CornerList,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Layout {
+    pub mag_dir: String,
+    pub magicrc: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -130,6 +140,19 @@ impl KitConfig {
     pub fn spiceinit_path(&self) -> Result<Option<PathBuf>> {
         self.spiceinit.as_deref().map(existing).transpose()
     }
+
+    // The layout folder and Magic's start-up file; a kit without them has no extracted netlist.
+    pub fn layout_paths(&self) -> Result<(PathBuf, PathBuf)> {
+        let layout = self
+            .layout
+            .as_ref()
+            .ok_or_else(|| anyhow!("kit {} has no layouts to extract in this release", self.kit))?;
+        let dir = expand(&layout.mag_dir)?;
+        if !dir.is_dir() {
+            bail!("layout folder {} is missing", dir.display());
+        }
+        Ok((dir, existing(&layout.magicrc)?))
+    }
 }
 
 #[cfg(test)]
@@ -148,6 +171,8 @@ mod tests {
         assert_eq!(ihp.sections["typ"], "mos_tt");
         assert!(ihp.is_shipped("typ_1p20V_25C"));
         assert!(!ihp.is_shipped("slow_1p08V_m40C"));
+        assert!(sky.layout_paths().is_ok());
+        assert!(ihp.layout_paths().is_err());
     }
 
     #[test]

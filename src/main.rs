@@ -78,7 +78,7 @@ enum Command {
         #[arg(long, value_delimiter = ',')]
         only: Vec<String>,
     },
-    /// Per-axis grid refinement of the constraint, pulse and delay tables into cells/<kit>/grids/
+    /// Per-axis grid refinement of the constraint, pulse and delay tables into cells/<kit>/grids/<netlist>/
     Refine {
         /// Refine only these table groups (recovery, removal, delay, pulse), keeping the rest
         #[arg(long, value_delimiter = ',')]
@@ -225,8 +225,8 @@ fn main() -> Result<()> {
             request.only = only;
             // A corner with no committed grid is refined and replayed before the user gets a
             // file, because the kit's base grid alone can miss the replay gate between points.
-            let committed = characterise::grid_path(&request.root, kit_name.as_str(), &request.cell, &request.corner.name);
-            let own = characterise::build_grid_path(&request.build, kit_name.as_str(), &request.cell, &request.corner.name);
+            let committed = characterise::grid_path(&request.root, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
+            let own = characterise::build_grid_path(&request.build, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
             if !committed.exists() && !own.exists() {
                 eprintln!("no committed grid for {} at {}: refining into {}", request.cell, request.corner.name, own.display());
                 refine::run(&request, &own, &[])?;
@@ -243,7 +243,7 @@ fn main() -> Result<()> {
         }
         Command::Refine { only, target } => {
             let request = request(target, &args)?;
-            let target = characterise::grid_path(&request.root, request.kit.as_str(), &request.cell, &request.corner.name);
+            let target = characterise::grid_path(&request.root, request.kit.as_str(), &request.netlist, &request.cell, &request.corner.name);
             let misses = refine::run(&request, &target, &only)?;
             for miss in &misses {
                 eprintln!("miss: {miss}");

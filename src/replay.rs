@@ -195,13 +195,14 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
         bail!("no Liberty {} to replay", lib_path.display());
     }
 
-    // The reference netlist is cut afresh from the kit's files, so a damaged
+    // The reference netlist is cut or extracted afresh from the kit's files, so a damaged
     // characterisation copy shows as a miss here.
     let mut job: Job = characterise::resolve(request)?;
     let reference_build = request.build.join("replay");
     let (reference, _) = match request.netlist.as_str() {
         "plain" => netlist::write_plain(&job.kit.netlist_path()?, &request.cell, &reference_build, &job.kit.kit)?,
-        other => bail!("replay on the {other} netlist is not built yet"),
+        "extracted" => characterise::extract_layout(&request.root, &job.kit, &request.cell, &reference_build)?,
+        other => bail!("netlist kind {other} is neither plain nor extracted"),
     };
     job.netlist = reference;
     job.run_dir = request.build.join("run").join(format!("replay-{}-{}-{}-{}", job.kit.kit, request.netlist, job.corner.name, request.cell));

@@ -1,0 +1,8 @@
+* Magic form: ports in another order, drain and source swapped on X1, sizes in um
+.subckt case_inv_1 Y A VPWR VPB VNB VGND
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.42 l=0.15
+C0 Y VNB 0.21f
+C1 A VNB 0.35f
+.ends
