@@ -1,15 +1,25 @@
 # CI SAMPLE
 # The two cell-corners every landing characterises afresh on the committed grids.
-SKY130_CELL   := sky130_fd_sc_hd__dfrtp_1
-SKY130_CORNER := ss_125C_1v62
-SG13G2_CELL   := sg13g2_dfrbp_2
-SG13G2_CORNER := typ_1p20V_25C
+SKY130_CELL    := sky130_fd_sc_hd__dfrtp_1
+SKY130_CORNER  := tt_025C_1v80
+SKY130_NETLIST := extracted
+SG13G2_CELL    := sg13g2_dfrbp_2
+SG13G2_CORNER  := typ_1p20V_25C
+SG13G2_NETLIST := plain
+
+# RELEASE
+SKY130_CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ss_125C_1v62 ss_n40C_1v62 tt_085C_1v80 ff_125C_1v98
+SKY130_NETLISTS  := extracted plain
+SKY130_CELLS     := sky130_fd_sc_hd__dfrtp_1
+SG13G2_CORNERS   := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C slow_1p08V_m40C typ_1p20V_85C fast_1p32V_125C
+SG13G2_NETLISTS  := plain
+SG13G2_CELLS     := sg13g2_dfrbp_2
 
 JOBS   ?= $(shell nproc)
 GARACE := target/release/garace
 export TMPDIR ?= /tmp
 
-.PHONY: all build sample unit signoff map paths pending test fault-liberty fault-netlist clean
+.PHONY: all build sample unit signoff map paths pending test release part fault-liberty fault-netlist clean
 
 all: sample
 
@@ -18,27 +28,29 @@ build:
 
 # CHARACTERISE, REPLAY, MERGE
 sample: build
-	$(GARACE) characterise --kit sky130 --corner $(SKY130_CORNER) --cell $(SKY130_CELL) --jobs $(JOBS)
-	$(GARACE) characterise --kit sg13g2 --corner $(SG13G2_CORNER) --cell $(SG13G2_CELL) --jobs $(JOBS)
-	$(GARACE) replay --kit sky130 --corner $(SKY130_CORNER) --cell $(SKY130_CELL) --jobs $(JOBS)
-	$(GARACE) replay --kit sg13g2 --corner $(SG13G2_CORNER) --cell $(SG13G2_CELL) --jobs $(JOBS)
-	$(GARACE) merge --kit sky130 --corner $(SKY130_CORNER)
-	$(GARACE) merge --kit sg13g2 --corner $(SG13G2_CORNER)
+	$(GARACE) characterise --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
+	$(GARACE) characterise --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL) --jobs $(JOBS)
+	$(GARACE) replay --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
+	$(GARACE) replay --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL) --jobs $(JOBS)
+	$(GARACE) merge --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST)
+	$(GARACE) merge --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST)
 
 unit:
 	cargo test --release --locked
 
+# The samples configuration judges the committed per-cell files that CI does not build afresh.
 signoff:
 	signoff run signoff/sky130-ci.toml
 	signoff run signoff/sg13g2-ci.toml
+	signoff run signoff/sky130-samples.toml
 
 map: build
-	$(GARACE) map --lib build/lib/sky130/plain/$(SKY130_CORNER)/garace_sky130_$(SKY130_CORNER).lib
-	$(GARACE) map --lib build/lib/sg13g2/plain/$(SG13G2_CORNER)/garace_sg13g2_$(SG13G2_CORNER).lib
+	$(GARACE) map --lib build/lib/sky130/$(SKY130_NETLIST)/$(SKY130_CORNER)/garace_sky130_$(SKY130_CORNER).lib
+	$(GARACE) map --lib build/lib/sg13g2/$(SG13G2_NETLIST)/$(SG13G2_CORNER)/garace_sg13g2_$(SG13G2_CORNER).lib
 
 paths: build
-	$(GARACE) paths --kit sky130 --corner $(SKY130_CORNER) --cell $(SKY130_CELL)
-	$(GARACE) paths --kit sg13g2 --corner $(SG13G2_CORNER) --cell $(SG13G2_CELL)
+	$(GARACE) paths --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL)
+	$(GARACE) paths --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL)
 
 pending: build
 	$(GARACE) pending
@@ -51,19 +63,55 @@ test:
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
 
+# RELEASE PARTS
+# One part is one kit, netlist and corner: every cell refined where no grid is committed,
+# characterised, replayed, merged and judged by the part's own configuration. A part whose
+# library is built is not run again; remove build/lib/<kit>/<netlist>/<corner> to redo it.
+KIT_UPPER = $(shell echo $(KIT) | tr a-z A-Z)
+PART_LIB  = build/lib/$(KIT)/$(NETLIST)/$(CORNER)/garace_$(KIT)_$(CORNER).lib
+
+part: build
+	@test -n "$(KIT)" -a -n "$(NETLIST)" -a -n "$(CORNER)" || { echo "part needs KIT, NETLIST and CORNER"; exit 1; }
+	@if [ -f $(PART_LIB) ]; then echo "$(PART_LIB) is built"; else \
+	  for cell in $($(KIT_UPPER)_CELLS); do \
+	    if [ ! -f cells/$(KIT)/grids/$(NETLIST)/$$cell.$(CORNER).toml ]; then \
+	      $(GARACE) refine --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) || exit 1; \
+	    fi; \
+	    $(GARACE) characterise --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) || exit 1; \
+	    $(GARACE) replay --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); \
+	  done; \
+	  $(GARACE) merge --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) || exit 1; \
+	fi
+	signoff run signoff/$(KIT)-$(NETLIST)-$(CORNER).toml
+
+# Every part of one kit, then the whole-release configurations. CORNER and NETLIST narrow it
+# to one part.
+release:
+	@test -n "$(KIT)" || { echo "release needs KIT=sky130 or KIT=sg13g2"; exit 1; }
+	@set -e; for netlist in $(if $(NETLIST),$(NETLIST),$($(KIT_UPPER)_NETLISTS)); do \
+	  for corner in $(if $(CORNER),$(CORNER),$($(KIT_UPPER)_CORNERS)); do \
+	    $(MAKE) --no-print-directory part KIT=$(KIT) NETLIST=$$netlist CORNER=$$corner JOBS=$(JOBS); \
+	  done; \
+	done
+	@if [ -z "$(CORNER)$(NETLIST)" ]; then \
+	  for config in $(if $(filter sky130,$(KIT)),signoff/sky130.toml signoff/sky130-plain.toml,signoff/$(KIT).toml); do \
+	    signoff run $$config || exit 1; \
+	  done; \
+	fi
+
 # FAULTS
 # A planted Liberty-writer fault rewrites one cell's file from its characterised tables and
 # merges again; nothing is simulated.
 fault-liberty: build
-	$(GARACE) liberty --kit $(KIT) --corner $(CORNER) --cell $(CELL)
-	$(GARACE) merge --kit $(KIT) --corner $(CORNER)
+	$(GARACE) liberty --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $(CELL)
+	$(GARACE) merge --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST)
 
-# A damaged netlist copy: one transistor of the reset-release path at twice its length,
-# recovery characterised again from it, and nothing else. Replay, which cuts its netlist
-# from the kit afresh, must then miss on recovery.
+# A damaged netlist copy: the RESET_B device of the slave NAND at twice its length, recovery
+# characterised again from it, and nothing else. Replay, which extracts its netlist from the
+# kit's layout afresh, must then miss on recovery.
 fault-netlist: build
-	sh tests/faults/double_length.sh X22
-	$(GARACE) characterise --kit sky130 --corner $(SKY130_CORNER) --cell $(SKY130_CELL) --jobs $(JOBS) --spice build/fault/sky130_fd_sc_hd.spice --only recovery
+	sh tests/faults/double_length.sh build/netlist/sky130/$(SKY130_NETLIST)/$(SKY130_CELL).spice RESET_B 'a_1462_47#' build/fault/$(SKY130_CELL).spice
+	$(GARACE) characterise --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS) --spice build/fault/$(SKY130_CELL).spice --only recovery
 
 clean:
 	rm -rf build

@@ -180,6 +180,12 @@ fn run_name(args: &[String]) -> String {
     format!("garace {} at {} with {}", args[1..].join(" "), commit, version)
 }
 
+// The simulator's cost of this run, for the performance report.
+fn print_cost(cell: &str, corner: &str) -> Result<()> {
+    eprintln!("ngspice cost of {cell} at {corner}: {} transients, {:.0} s CPU", spice::transients(), spice::child_cpu_seconds()?);
+    Ok(())
+}
+
 fn request(target: Target, args: &[String]) -> Result<characterise::Request> {
     let kit_name: corner::KitName = target.place.kit.parse()?;
     let corner = corner::parse(kit_name, &target.corner)?;
@@ -239,6 +245,7 @@ fn main() -> Result<()> {
                     bail!("{} at {} misses the replay gate; its Liberty was removed", request.cell, request.corner.name);
                 }
             }
+            print_cost(&request.cell, &request.corner.name)?;
             println!("{}", path.display());
         }
         Command::Refine { only, target } => {
@@ -248,10 +255,12 @@ fn main() -> Result<()> {
             for miss in &misses {
                 eprintln!("miss: {miss}");
             }
+            print_cost(&request.cell, &request.corner.name)?;
         }
         Command::Replay { seed, target } => {
             let request = request(target, &args)?;
             let verdict = replay::replay(&request, seed)?;
+            print_cost(&request.cell, &request.corner.name)?;
             if seed.is_none() && !verdict.passed {
                 bail!("{} at {} misses the replay gate", verdict.cell, verdict.corner);
             }

@@ -536,7 +536,7 @@ mod tests {
 
     #[test]
     fn one_recovery_point_agrees_with_a_second_simulation() {
-        let library = concat!(env!("CARGO_MANIFEST_DIR"), "/liberty/sg13g2/sg13g2_dfrbp_2.typ_1p20V_25C.lib");
+        let library = concat!(env!("CARGO_MANIFEST_DIR"), "/liberty/sg13g2/plain/sg13g2_dfrbp_2.typ_1p20V_25C.lib");
         let table = recovery_table(library);
         let (constrained, related) = (0.1, 1.5);
         let value = table.lookup(&[constrained, related]).unwrap();

@@ -3,6 +3,7 @@ use std::fs::{File, OpenOptions};
 use std::io::{BufRead, BufReader, Read, Write};
 use std::path::PathBuf;
 use std::process::{Child, ChildStdin, Command, Stdio};
+use std::sync::atomic::{AtomicU64, Ordering};
 use std::sync::mpsc::{self, Receiver, RecvTimeoutError, Sender};
 use std::thread;
 use std::time::Duration;
@@ -444,6 +445,40 @@ fn step_values(number: u64, step: &Step, frame: &Frame) -> Result<BTreeMap<Strin
     Ok(values)
 }
 
+// COST
+
+static TRANSIENTS: AtomicU64 = AtomicU64::new(0);
+
+// Transients run by every session of this process.
+pub fn transients() -> u64 {
+    TRANSIENTS.load(Ordering::Relaxed)
+}
+
+fn transient_count(step: &Step) -> u64 {
+    step.commands.iter().flat_map(|c| c.lines()).filter(|l| l.trim_start().starts_with("tran ")).count() as u64
+}
+
+// CPU seconds of the ngspice processes this process has reaped, from /proc/self/stat.
+pub fn child_cpu_seconds() -> Result<f64> {
+    let stat = std::fs::read_to_string("/proc/self/stat").context("no /proc/self/stat")?;
+    parse_child_cpu(&stat)
+}
+
+// cutime and cstime are fields 16 and 17, counted in USER_HZ ticks, which Linux fixes at 100
+// a second for user space. The name in field 2 may hold spaces, so fields count from its ')'.
+fn parse_child_cpu(stat: &str) -> Result<f64> {
+    let close = stat.rfind(')').ok_or_else(|| anyhow!("garbled process status: {stat}"))?;
+    let fields: Vec<&str> = stat[close + 1..].split_whitespace().collect();
+    let tick = |index: usize| -> Result<f64> {
+        fields
+            .get(index)
+            .and_then(|f| f.parse::<u64>().ok())
+            .map(|t| t as f64 / 100.0)
+            .ok_or_else(|| anyhow!("garbled process status: {stat}"))
+    };
+    Ok(tick(13)? + tick(14)?)
+}
+
 // SESSION
 
 pub struct Session {
@@ -509,6 +544,7 @@ impl Session {
         }
         self.steps += 1;
         self.steps_in_process += 1;
+        TRANSIENTS.fetch_add(transient_count(step), Ordering::Relaxed);
         let number = self.steps;
 
         match self.run_frame(number, step) {
@@ -779,6 +815,23 @@ mod tests {
             assert_eq!(result.values["tq"], Some(1.25e-09));
         }
         assert_eq!(session.pid(), first);
+    }
+
+    #[test]
+    fn child_cpu_reads_cutime_and_cstime() {
+        let stat = std::fs::read_to_string(cases().join("proc_stat.txt")).unwrap();
+        // utime 7, stime 3, cutime 250, cstime 50 ticks: 3.0 s of reaped children
+        assert!((parse_child_cpu(&stat).unwrap() - 3.0).abs() < 1e-9);
+        assert!(parse_child_cpu("23411 garace R 1 2").is_err());
+        assert!(parse_child_cpu("23411 (garace) R 1 2 3").is_err());
+        assert!(child_cpu_seconds().is_ok());
+    }
+
+    #[test]
+    fn transients_are_counted_per_tran_command() {
+        assert_eq!(transient_count(&step(&["alter v1 1", "tran 1p 5n"], vec![])), 1);
+        assert_eq!(transient_count(&step(&["tran 1p 5n\nquit", "tran 1p 6n 0 1p"], vec![])), 2);
+        assert_eq!(transient_count(&step(&["op", "transient_note"], vec![])), 0);
     }
 
     #[test]

@@ -1,6 +1,6 @@
 # garace
 
-garace characterises the asynchronous constraints of flip-flops. For each reset and set pin it finds recovery, removal and minimum pulse width, and it adds the clock-to-Q and clear delays that a usable timing view needs. It writes one Liberty file per cell and corner, and every number in that file comes from our own ngspice runs on the kit's own device models and netlists. OpenSTA and Yosys read the result.
+garace characterises the asynchronous constraints of flip-flops. For each reset and set pin it finds recovery, removal and minimum pulse width, and it adds the clock-to-Q and clear delays that a usable timing view needs. It writes one Liberty file per cell and corner. Every table and value in that file comes from our own ngspice runs on the kit's own device models and netlists. From the kit's Liberty we read only header facts (units, thresholds, slew derating), pin names, cell area and the base index vectors. OpenSTA and Yosys read the result.
 
 We cover the sky130 kit (sky130_fd_sc_hd) and the ihp-sg13g2 kit (sg13g2_stdcell). The specification lists the cells, corners and arcs, and the architecture gives the design.
 
@@ -8,22 +8,31 @@ We cover the sky130 kit (sky130_fd_sc_hd) and the ihp-sg13g2 kit (sg13g2_stdcell
 
 garace is one Rust binary. It resolves a corner, a cell description and a kit into a job, renders a SPICE deck, and runs the searches in long-lived ngspice sessions on a small pool of workers. The tables it fills are written as per-cell Liberty under `build/cell/<kit>/<netlist>/<corner>/`. Each per-cell file is then replayed at points the search never saw, and the replay writes a verdict beside it. The merge joins the passing cells of one corner into one library under `build/lib/<kit>/<netlist>/<corner>/`.
 
-Cell descriptions live in `cells/<kit>/`, one TOML file per cell with pin roles, active levels, function and the legal side states. The named corners and model sections of each kit live in `corners/`. Refined index vectors are committed per cell and corner in `cells/<kit>/grids/`.
+A cell is characterised on one of two netlists.
+
+| Netlist | Source | Kits |
+|---|---|---|
+| plain | the cell's subcircuit cut from the kit's SPICE | sky130, sg13g2 |
+| extracted | the kit's `.mag` layout extracted afresh by Magic with `extract/extract.tcl`, each net's capacitance lumped to the substrate node | sky130 |
+
+The extracted netlist keeps the kit subcircuit's port order. garace checks that its ports and transistors (model, nets, width and length) are those of the kit's SPICE and that it carries capacitance, and it stops otherwise. The kit's own sky130 tables were made from extracted layouts, so the sky130 library we ship and the sky130 CI sample use the extracted netlist.
+
+Cell descriptions live in `cells/<kit>/`, one TOML file per cell with pin roles, active levels, function and the legal side states. The named corners, model sections and layout folders of each kit live in `corners/`. Refined index vectors are committed per netlist, cell and corner in `cells/<kit>/grids/<netlist>/`, since the two netlists bend their tables differently.
 
 ## Setting up and running
 
-The machine needs ngspice, Yosys, OpenSTA (as `sta`), the Rust toolchain, the kits under `$PDK_ROOT` and the `signoff` command. Two commands cover normal work.
+The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain, the kits under `$PDK_ROOT` and the `signoff` command. Two commands cover normal work.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds garace and runs the main job on the built sample. It characterises sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 and sg13g2_dfrbp_2 at typ_1p20V_25C on the kits' plain netlists, replays both, and merges the libraries into `build/lib/<kit>/plain/<corner>/`. |
-| `make test` | Runs the unit tests, the sample, `signoff run` on both CI configurations, the Yosys mapping check, the timed-path gate and the print of `signoff/pending`. |
+| `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
+| `make test` | Runs the unit tests, the sample, `signoff run` on both CI configurations and on the samples configuration, the Yosys mapping check, the timed-path gate and the print of `signoff/pending`. |
 
 CI calls `.ci/run`, which installs what it uses, checks that every tool above is on the path and then calls `make test`. The CI time is recorded in `reports/performance.md`, and the measured errors are in `reports/accuracy.md`.
 
 ## Signoff
 
-We need the `signoff` tool to judge the libraries. It checks that OpenSTA and Yosys read them, that the logic agrees with the transistors, and that the arcs agree with fresh ngspice runs. It also compares against the kit medians and runs the planted faults. The CI configurations are `signoff/sky130-ci.toml` and `signoff/sg13g2-ci.toml`, and they name only what CI builds.
+We need the `signoff` tool to judge the libraries. It checks that OpenSTA and Yosys read them, that the logic agrees with the transistors, and that the arcs agree with fresh ngspice runs. It also compares against the kit medians and runs the planted faults. The CI configurations are `signoff/sky130-ci.toml` and `signoff/sg13g2-ci.toml`, and they name only what CI builds. `signoff/sky130-samples.toml` judges the committed sky130 sample that CI does not build afresh. On the extracted netlist the configuration names the very file we characterised (the `extracted` key), and signoff then holds the kit median to the extracted bound.
 
 Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it reports stands in `signoff/pending` by key, with its reason.
 
@@ -31,9 +40,9 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 
 | Subcommand | What it does |
 |---|---|
-| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--spice` cuts the cell from another netlist file, and `--only` characterises recovery or removal again into the existing tables. |
-| `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/`; `--only` names table groups to refine again. |
-| `replay` | Fresh ngspice runs at points the search never saw, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict. |
+| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--netlist` takes plain (the default) or extracted. `--spice` cuts the cell from another netlist file, and `--only` characterises recovery or removal again into the existing tables. |
+| `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/<netlist>/`; `--only` names table groups to refine again. |
+| `replay` | Fresh ngspice runs at points the search never saw, on a netlist cut or extracted afresh from the kit, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict. |
 | `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
@@ -44,11 +53,11 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 ## Flow
 
 1. We resolve the corner, the cell and the kit into a job with its model section, supply, temperature, pins and grid.
-2. We cut the cell's subcircuit from the kit netlist.
+2. We cut the cell's subcircuit from the kit netlist, or extract it from the kit's layout with Magic.
 3. We render the deck from `decks/cell.sp`.
 4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
 5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
-6. Tables are filled on the committed refined grids in `cells/<kit>/grids/`. A corner without one is refined first, as the section on user-named corners says.
+6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
 7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file.
 8. Merge takes only cells with a passing verdict. It stops on a missing verdict, and it leaves a failing cell out and prints its pending row with the measured error.
 
@@ -61,7 +70,7 @@ garace characterise --kit sky130 --corner ss_125C_1v62 --cell sky130_fd_sc_hd__d
 garace characterise --kit sg13g2 --process slow --vdd 1.08 --temp -40 --cell sg13g2_dfrbp_2
 ```
 
-A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the command first refines the kit's base grid into `build/grids/<kit>/`, then characterises on it and replays. A file that misses the replay gate is removed and the command fails, so the user never gets a file that no gate has checked. A per-cell file reaches a merged library only after it passes replay.
+A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the command first refines the kit's base grid into `build/grids/<kit>/<netlist>/`, then characterises on it and replays. A file that misses the replay gate is removed and the command fails, so the user never gets a file that no gate has checked. A per-cell file reaches a merged library only after it passes replay.
 
 ## What we write ourselves, and why
 
@@ -86,6 +95,17 @@ These limits come from the specification, in the sections Arcs and their definit
 | Replay gate for recovery, removal and pulse width | 5 ps at the worst point |
 | Replay gate for delays and slews | the larger of 5% and 2 ps |
 | Timed-path gate, OpenSTA against ngspice | 10% on the worst path |
+
+## Release build
+
+The release build characterises every cell at every corner of the specification, in parts. A part is one kit, netlist and corner.
+
+```
+make release KIT=sky130                                     # every part, then the whole-release configurations
+make release KIT=sky130 NETLIST=extracted CORNER=ss_100C_1v60   # one part
+```
+
+A part refines each cell whose grid is not committed, characterises, replays and merges it, and runs its own configuration `signoff/<kit>-<netlist>-<corner>.toml`. A part whose merged library exists is not run again. After every part of a kit is built, `signoff/sky130.toml` (extracted) and `signoff/sky130-plain.toml` (plain) judge all sky130 corners at once. A refined grid is committed with the part that made it, and the release figures stand in `reports/accuracy.md` with their runs.
 
 ## Not built yet
 
