@@ -6,6 +6,7 @@ use clap::{Args, Parser, Subcommand};
 mod arcs;
 mod cell;
 mod characterise;
+mod compare;
 mod corner;
 mod deck;
 mod histogram;
@@ -133,6 +134,11 @@ enum Command {
         /// device models are extrapolated there
         #[arg(long)]
         force_range: bool,
+        #[command(flatten)]
+        target: Target,
+    },
+    /// Our recovery and removal tables against the kit's at the grid points both share, as Markdown
+    Compare {
         #[command(flatten)]
         target: Target,
     },
@@ -293,6 +299,12 @@ fn main() -> Result<()> {
             if !report.passed() {
                 bail!("timed-path gate missed: {}", report.verdict());
             }
+        }
+        Command::Compare { target } => {
+            let kit_name: corner::KitName = target.place.kit.parse()?;
+            let corner = corner::parse(kit_name, &target.corner)?;
+            let place = target.place;
+            print!("{}", compare::run(&root()?, &place.build, kit_name, &corner.name, &place.cell, &place.netlist)?);
         }
         Command::Liberty { target } => {
             let request = request(target, &args)?;
