@@ -73,7 +73,7 @@ pub fn write_copy(source: &Path, cell: &str, build: &Path, kit: &str, kind: &str
     let dir = build.join("netlist").join(kit).join(kind);
     std::fs::create_dir_all(&dir)?;
     let path = dir.join(format!("{cell}.spice"));
-    std::fs::write(&path, &subckt.text)?;
+    write_whole(&path, &subckt.text)?;
     Ok((path, subckt))
 }
 
@@ -95,7 +95,8 @@ pub struct Extraction<'a> {
 // build/netlist/<kit>/extracted/. The kit's own SPICE is the schematic it must match.
 pub fn write_extracted(extraction: &Extraction, cell: &str, build: &Path, kit: &str) -> Result<(PathBuf, Subcircuit)> {
     let dir = build.join("netlist").join(kit).join("extracted");
-    let scratch = dir.join("magic").join(cell);
+    // Release parts run side by side in one build folder, so each run has its own scratch.
+    let scratch = dir.join("magic").join(format!("{cell}.{}", std::process::id()));
     if scratch.exists() {
         std::fs::remove_dir_all(&scratch)?;
     }
@@ -121,8 +122,17 @@ pub fn write_extracted(extraction: &Extraction, cell: &str, build: &Path, kit: &
     let schematic = read(extraction.kit_netlist, cell)?;
     let subckt = matched(&schematic, &extract(&text, cell)?)?;
     let path = dir.join(format!("{cell}.spice"));
-    std::fs::write(&path, &subckt.text)?;
+    write_whole(&path, &subckt.text)?;
+    std::fs::remove_dir_all(&scratch)?;
     Ok((path, subckt))
+}
+
+// Written beside its place and renamed, so an ngspice of another run that loads the same
+// netlist never reads it half written.
+fn write_whole(path: &Path, text: &str) -> Result<()> {
+    let part = path.with_extension(format!("spice.{}", std::process::id()));
+    std::fs::write(&part, text)?;
+    std::fs::rename(&part, path).with_context(|| format!("writing {}", path.display()))
 }
 
 // The extracted subcircuit with the schematic's port order, once its ports and transistors
