@@ -163,9 +163,15 @@ pub fn judge(compared: &[(String, Miss)]) -> (bool, BTreeMap<String, Miss>) {
     (passed, worst)
 }
 
+// The error is kept to 1e-6 ps. Both values sit on the bisection's 0.5 ps steps, and their
+// difference in binary floating point can land a few 1e-15 ps past a limit it equals.
+pub fn error_ps(table_ns: f64, replayed_ns: f64) -> f64 {
+    ((table_ns - replayed_ns).abs() * 1e9).round() / 1e6
+}
+
 fn compare(kind: &str, arc: String, table: &Table, point: &[f64], replayed_ns: f64) -> Result<(String, Miss)> {
     let table_ns = table.lookup(point)?;
-    let error_ps = (table_ns - replayed_ns).abs() * 1000.0;
+    let error_ps = error_ps(table_ns, replayed_ns);
     Ok((
         kind.to_string(),
         Miss { arc, point: point.to_vec(), table_ns, replayed_ns, error_ps, limit_ps: limit_ps(kind, replayed_ns) },
@@ -550,6 +556,17 @@ mod tests {
     fn constraint_gate_just_past_the_limit() {
         assert!(judge(&[("constraint".into(), miss(4.9, CONSTRAINT_LIMIT_PS))]).0);
         assert!(!judge(&[("constraint".into(), miss(5.1, CONSTRAINT_LIMIT_PS))]).0);
+    }
+
+    #[test]
+    fn error_of_exactly_the_limit_passes() {
+        // 0.2025 - 0.1975 ns is 5.000000000000004 ps in binary floating point
+        assert!((0.2025f64 - 0.1975) * 1000.0 > 5.0);
+        assert_eq!(error_ps(0.2025, 0.1975), 5.0);
+        assert_eq!(error_ps(0.1975, 0.2025), 5.0);
+        assert!(judge(&[("constraint".into(), miss(error_ps(0.2025, 0.1975), CONSTRAINT_LIMIT_PS))]).0);
+        assert!(!judge(&[("constraint".into(), miss(error_ps(0.20251, 0.1975), CONSTRAINT_LIMIT_PS))]).0);
+        assert_eq!(error_ps(0.2025, 0.19749), 5.01);
     }
 
     #[test]
