@@ -84,20 +84,22 @@ part: build
 	fi
 	signoff run signoff/$(KIT)-$(NETLIST)-$(CORNER).toml
 
-# Every part of one kit, then the whole-release configurations. CORNER and NETLIST narrow it
-# to one part.
+# Every part of one kit, then the whole-release configurations; CORNER and NETLIST narrow it
+# to one part. A part that fails does not stop the others, and the run fails at the end.
 release:
 	@test -n "$(KIT)" || { echo "release needs KIT=sky130 or KIT=sg13g2"; exit 1; }
-	@set -e; for netlist in $(if $(NETLIST),$(NETLIST),$($(KIT_UPPER)_NETLISTS)); do \
+	@failed=""; \
+	for netlist in $(if $(NETLIST),$(NETLIST),$($(KIT_UPPER)_NETLISTS)); do \
 	  for corner in $(if $(CORNER),$(CORNER),$($(KIT_UPPER)_CORNERS)); do \
-	    $(MAKE) --no-print-directory part KIT=$(KIT) NETLIST=$$netlist CORNER=$$corner JOBS=$(JOBS); \
+	    $(MAKE) --no-print-directory part KIT=$(KIT) NETLIST=$$netlist CORNER=$$corner JOBS=$(JOBS) || failed="$$failed $$netlist/$$corner"; \
 	  done; \
-	done
-	@if [ -z "$(CORNER)$(NETLIST)" ]; then \
+	done; \
+	if [ -z "$(CORNER)$(NETLIST)" ]; then \
 	  for config in $(if $(filter sky130,$(KIT)),signoff/sky130.toml signoff/sky130-plain.toml,signoff/$(KIT).toml); do \
-	    signoff run $$config || exit 1; \
+	    signoff run $$config || failed="$$failed $$config"; \
 	  done; \
-	fi
+	fi; \
+	if [ -n "$$failed" ]; then echo "not signed off:$$failed"; exit 1; fi
 
 # FAULTS
 # A planted Liberty-writer fault rewrites one cell's file from its characterised tables and

@@ -40,9 +40,9 @@ This table is our answer to the design review of the first plan and to the five 
    * - R5
      - Serious
      - The sky130 CI sample sat on the plain-netlist median bound.
-     - Not built yet. The sky130 CI sample is at ss_125C_1v62, a corner the kit does not ship, so no kit median runs on it.
-     - Signoff's kit median on sg13g2_dfrbp_2 at typ_1p20V_25C. Nothing yet on sky130.
-     - ``garace:netlist:sky130/extracted``
+     - Built. ``extract/extract.tcl`` re-extracts the kit's layout with Magic, capacitance to the substrate node, and garace checks the ports, transistors and capacitance against the kit's SPICE. The sky130 CI sample is sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on that netlist, and its signoff configuration names the netlist with the ``extracted`` key, so signoff holds the kit median to the extracted bound.
+     - signoff's reference item on the CI sample in every landing, and the release parts at the three shipped corners on both netlists. The accuracy report gives each median with its run.
+     - ``sky130-plain*:liberty:ss_100C_1v60/present`` holds the plain corner that misses its bound
    * - R6
      - Serious
      - A failing search step was treated as an error.
@@ -76,7 +76,7 @@ This table is our answer to the design review of the first plan and to the five 
    * - M1
      - Minor
      - The doubled-length fault must damage a transistor that moves the arc judged.
-     - Built. Measured recovery shifts chose X22, the RESET_B device of the slave NAND, which moved recovery by 17 ps at the slow corner of the grid. The fault damages only a copy under the build folder, characterises recovery again from it, and replay cuts its netlist from the kit afresh.
+     - Built. Measured recovery shifts at ss_125C_1v62 chose the RESET_B NMOS of the slave NAND, the transistor with gate RESET_B on net a_1462_47#. The fault finds it by its nets, because the kit's SPICE and Magic number the devices differently, damages only a copy of the CI sample's extracted netlist, characterises recovery again from it, and replay extracts its netlist from the kit's layout afresh.
      - The fault's own run in signoff's faults check, which expects replay to name RESET_B recovery_rising.
      - none
    * - M2

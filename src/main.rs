@@ -248,7 +248,7 @@ fn main() -> Result<()> {
                 let verdict = replay::replay(&request, None)?;
                 if !verdict.passed {
                     std::fs::remove_file(&path)?;
-                    bail!("{} at {} misses the replay gate; its Liberty was removed", request.cell, request.corner.name);
+                    bail!("{} at {} misses the replay gate {}; its Liberty was removed", request.cell, request.corner.name, verdict.misses().join("; "));
                 }
             }
             print_cost(&request.cell, &request.corner.name)?;
@@ -268,7 +268,7 @@ fn main() -> Result<()> {
             let verdict = replay::replay(&request, seed)?;
             print_cost(&request.cell, &request.corner.name)?;
             if seed.is_none() && !verdict.passed {
-                bail!("{} at {} misses the replay gate", verdict.cell, verdict.corner);
+                bail!("{} at {} misses the replay gate {}", verdict.cell, verdict.corner, verdict.misses().join("; "));
             }
         }
         Command::Pending { file, build } => pending::run(&file, &build)?,

@@ -51,13 +51,7 @@ pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Res
         } else if verdict.passed {
             bail!("{} passed replay but its Liberty is missing", verdict.cell);
         } else {
-            let worst: Vec<String> = verdict
-                .worst
-                .iter()
-                .filter(|(_, m)| !(m.error_ps <= m.limit_ps))
-                .map(|(kind, m)| format!("{kind} {:.1} ps against {:.1} ps at {} {:?}", m.error_ps, m.limit_ps, m.arc, m.point))
-                .collect();
-            left_out.push(format!("garace:cell:{}/{}  left out: replay misses, {}", verdict.cell, verdict.corner, worst.join("; ")));
+            left_out.push(format!("garace:cell:{}/{}  left out: replay misses {}", verdict.cell, verdict.corner, verdict.misses().join("; ")));
         }
     }
     let output = build.join("lib").join(kit).join(netlist).join(corner).join(format!("garace_{kit}_{corner}.lib"));
@@ -412,7 +406,7 @@ mod verdict_tests {
         assert!(!output.exists());
         assert_eq!(rows.len(), 1);
         assert!(rows[0].starts_with("garace:cell:cell_a/tt_025C_1v80"));
-        assert!(rows[0].contains("6.0 ps"));
+        assert!(rows[0].contains("6.00 ps against 5.0 ps"));
         let written = std::fs::read_to_string(output.with_file_name("left_out.rows")).unwrap();
         assert!(written.contains("cell_a"));
     }

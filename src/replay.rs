@@ -121,6 +121,15 @@ pub struct Verdict {
 }
 
 impl Verdict {
+    // The worst point of each arc kind that is past its limit.
+    pub fn misses(&self) -> Vec<String> {
+        self.worst
+            .iter()
+            .filter(|(_, m)| !(m.error_ps <= m.limit_ps))
+            .map(|(kind, m)| format!("at {} {:?}, {kind} {:.2} ps against {:.1} ps", m.arc, m.point, m.error_ps, m.limit_ps))
+            .collect()
+    }
+
     pub fn failed(request: &Request, error: &str) -> Verdict {
         Verdict {
             cell: request.cell.clone(),
@@ -556,6 +565,26 @@ mod tests {
     fn constraint_gate_just_past_the_limit() {
         assert!(judge(&[("constraint".into(), miss(4.9, CONSTRAINT_LIMIT_PS))]).0);
         assert!(!judge(&[("constraint".into(), miss(5.1, CONSTRAINT_LIMIT_PS))]).0);
+    }
+
+    #[test]
+    fn misses_name_only_the_kinds_past_their_limit() {
+        let (passed, worst) = judge(&[
+            ("delay".into(), Miss { arc: "Q CLK cell_rise".into(), ..miss(1.0, 2.0) }),
+            ("constraint".into(), Miss { arc: "RESET_B recovery_rising".into(), ..miss(48.0, CONSTRAINT_LIMIT_PS) }),
+        ]);
+        let verdict = Verdict {
+            cell: "c".into(),
+            kit: "sky130".into(),
+            corner: "tt_025C_1v80".into(),
+            netlist: "extracted".into(),
+            run: "r".into(),
+            points: 2,
+            passed,
+            worst,
+            error: None,
+        };
+        assert_eq!(verdict.misses(), ["at RESET_B recovery_rising [0.1], constraint 48.00 ps against 5.0 ps"]);
     }
 
     #[test]
