@@ -72,7 +72,7 @@ This table is our answer to the design review of the first plan and to the five 
      - The split rule left no room for the bisection resolution.
      - Refinement splits at 30% of the bound (1.5 ps for constraints), for three rounds, then takes one more look that only judges and records a miss.
      - Unit tests at 1.49 and 1.51 ps, and the replay gate.
-     - ``garace:grid:sky130_fd_sc_hd__dfrtp_1/ss_125C_1v62`` and ``garace:grid:sg13g2_dfrbp_2/typ_1p20V_25C`` hold the midpoints that still miss
+     - The ``garace:grid:*`` rows hold the midpoints that still miss, one row per grid
    * - M1
      - Minor
      - The doubled-length fault must damage a transistor that moves the arc judged.

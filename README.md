@@ -45,6 +45,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `replay` | Fresh ngspice runs at points the search never saw, on a netlist cut or extracted afresh from the kit, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict. |
+| `compare` | Our recovery and removal tables against the kit's at the grid points both share, as a Markdown table with the median difference per arc. It is a recorded figure, not a gate. |
 | `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
 | `paths` | OpenSTA arrival times on a three-flop chain of the cell, compared with ngspice. |
 | `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
@@ -66,7 +67,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 Users name the corners they need.
 
 ```
-garace characterise --kit sky130 --corner ss_125C_1v62 --cell sky130_fd_sc_hd__dfrtp_1
+garace characterise --kit sky130 --corner ss_125C_1v62 --netlist extracted --cell sky130_fd_sc_hd__dfrtp_1
 garace characterise --kit sg13g2 --process slow --vdd 1.08 --temp -40 --cell sg13g2_dfrbp_2
 ```
 
@@ -79,6 +80,7 @@ A corner is named in the kit's own style, or given by `--process`, `--vdd` and `
 | ngspice pipe session | No crate frames ngspice's pipe mode with numbered tags on both stdout and stderr, which is what keeps a stale or failed step from returning a value. |
 | Liberty parser and writer | We read only header facts and index vectors from the kit, and we write a small typed tree. We need exact control of names such as `recovery_rising` and of the order of the table axes. |
 | Bisection and bilinear lookup | Both are small, and both must match the specification and OpenSTA's interpolation exactly. |
+| Extraction check | Magic extracts the layout. We write the Tcl that drives it and the comparison of ports and transistors with the kit's SPICE, because a layout that Magic cannot read still gives it an empty cell and no error. |
 | Grid refinement and replay | They carry the project's own rules for splitting intervals and for choosing unseen points. |
 
 The crates we use are clap, serde, serde_json, toml, minijinja for the deck templates, and anyhow, with tempfile in the tests. We did not take indicatif, because progress goes to the CI logs as plain lines.
