@@ -47,11 +47,11 @@ pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Res
         if verdict.passed && file.is_file() {
             inputs.push(file);
         } else if let Some(error) = &verdict.error {
-            left_out.push(format!("garace:cell:{}/{}  left out: {}", verdict.cell, verdict.corner, error));
+            left_out.push(format!("garace:cell:{}/{}/{}  left out: {}", verdict.cell, verdict.netlist, verdict.corner, error));
         } else if verdict.passed {
             bail!("{} passed replay but its Liberty is missing", verdict.cell);
         } else {
-            left_out.push(format!("garace:cell:{}/{}  left out: replay misses {}", verdict.cell, verdict.corner, verdict.misses().join("; ")));
+            left_out.push(format!("garace:cell:{}/{}/{}  left out: replay misses {}", verdict.cell, verdict.netlist, verdict.corner, verdict.misses().join("; ")));
         }
     }
     let output = build.join("lib").join(kit).join(netlist).join(corner).join(format!("garace_{kit}_{corner}.lib"));
@@ -405,7 +405,7 @@ mod verdict_tests {
         assert!(cells.is_empty());
         assert!(!output.exists());
         assert_eq!(rows.len(), 1);
-        assert!(rows[0].starts_with("garace:cell:cell_a/tt_025C_1v80"));
+        assert!(rows[0].starts_with("garace:cell:cell_a/plain/tt_025C_1v80"));
         assert!(rows[0].contains("6.00 ps against 5.0 ps"));
         let written = std::fs::read_to_string(output.with_file_name("left_out.rows")).unwrap();
         assert!(written.contains("cell_a"));

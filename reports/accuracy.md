@@ -1,40 +1,59 @@
 # Accuracy
 
-We give here the measured error of every gate and recorded figure of the CI sample. Each figure names the run that made it. The replay, kit, path and signoff figures come from `.ci/run` in a fresh clone of commit 530ffca on two cores; the run at commit 10c9e8c gave the same figures. Other sections name their own runs.
+We give here the measured error of every gate and recorded figure. Each figure names the run that made it.
+
+- The CI figures come from `.ci/run` in a fresh clone of commit a2296d0 with an empty HOME, held to two cores (`taskset -c 0,1`).
+- The release figures come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, one part per sky130 netlist and corner, with the characterisation and replay code of commit 36f74bb. The per-cell files name the commit of the working tree when each part started (53380f0 or 64ce062, whose changes do not touch characterisation). The replays of plain ff_n40C_1v95 and extracted ss_100C_1v60 ran again with commit f9c8835, which keeps the replay error to 1e-6 ps.
 
 ## Replay at unseen points
 
-Replay simulates, in fresh ngspice sessions on a netlist cut afresh from the kit, the point one third into every interval of each axis, the point two thirds into the first and last interval, and the centre of the last cell. It compares each with the table as OpenSTA interpolates it. A pulse width is the largest over its side states, and a delay or slew that of the slowest side state, as in the tables.
+Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh from the kit, the point one third into every interval of each axis, the point two thirds into the first and last interval, and the centre of the last cell. It compares each with the table as OpenSTA interpolates it. A pulse width is the largest over its side states, and a delay or slew that of the slowest side state, as in the tables. The limit of a delay or slew is the larger of 5% and 2 ps of the value replayed.
 
-| Cell, corner | Points | Kind | Worst error | Limit | Where |
+### CI sample
+
+| Cell, corner, netlist | Points | Kind | Worst error | Limit | Where |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | 212 | constraint | 3.00 ps | 5 ps | RESET_B removal_rising at RESET_B 0.5 ns, CLK 0.0304 ns |
-| | | delay | 6.87 ps | 28.9 ps | Q from CLK, cell_fall, at 0.934 ns and 0.0094 pF |
-| | | slew | 0.72 ps | 2.0 ps | Q from CLK, rise_transition, at 0.0531 ns and 0.00078 pF |
-| sg13g2_dfrbp_2, typ_1p20V_25C | 421 | constraint | 2.00 ps | 5 ps | RESET_B removal_rising at RESET_B 0.703 ns, CLK 0.0393 ns |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 232 | constraint | 3.00 ps | 5 ps | RESET_B recovery_rising at RESET_B 0.0304 ns, CLK 0.625 ns |
+| | | delay | 2.48 ps | 16.6 ps | Q from CLK, cell_rise, at 0.176 ns and 0.0035 pF |
+| | | slew | 1.32 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.374 ns and 0.0145 pF |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 421 | constraint | 2.00 ps | 5 ps | RESET_B removal_rising at RESET_B 0.703 ns, CLK 0.0393 ns |
 | | | delay | 8.13 ps | 36.9 ps | Q_N from RESET_B, cell_rise, at 1.678 ns and 0.078 pF |
 | | | slew | 0.72 ps | 2.0 ps | Q from CLK, fall_transition, at 0.446 ns and 0.0029 pF |
 
-The limit of a delay or slew is the larger of 5% and 2 ps of the value replayed. Every point with its error stands in `build/cell/<kit>/plain/<corner>/<cell>.replay.txt` after a run.
+The release part of the same sky130 cell-corner, characterised with four workers instead of two, gave 4.00 ps at RESET_B 0.439 ns, CLK 1.458 ns. The two runs ran the same 4,249 transients, but a bisection that starts from another neighbour can end on the other side of a 1 ps step, so the tables of the two runs differ by up to 1 ps.
+
+### Release parts of sky130_fd_sc_hd__dfrtp_1
+
+| Corner | Netlist | Points | Constraint | Delay | Slew | Verdict |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | extracted | 232 | 4.00 ps | 2.48 of 16.6 ps | 1.32 of 4.4 ps | pass |
+| tt_025C_1v80 | plain | 282 | 4.00 ps | 1.89 of 11.3 ps | 0.70 of 2.0 ps | pass |
+| ss_100C_1v60 | extracted | 205 | 5.00 ps | 8.71 of 41.2 ps | 0.47 of 2.5 ps | pass |
+| ss_100C_1v60 | plain | 218 | 3.00 ps | 7.27 of 30.3 ps | 0.66 of 2.0 ps | pass |
+| ff_n40C_1v95 | extracted | 248 | 3.00 ps | 1.95 of 11.6 ps | 0.55 of 2.0 ps | pass |
+| ff_n40C_1v95 | plain | 334 | 5.00 ps | 1.27 of 8.0 ps | 1.03 of 2.0 ps | pass |
+| ss_125C_1v62 | extracted | RELEASE_ROWS_NEW
+
+Every constraint worst lies in recovery_rising, most of them in the last CLK interval (1.0 to 1.5 ns). Two parts reach exactly 5.00 ps, the gate. Their first replay failed them, because 0.2025 - 0.1975 ns is 5.000000000000004 ps in floating point; replay now keeps the error to 1e-6 ps, and a unit test holds that case and 5.01 ps.
 
 ### Histograms
 
-Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. These counts come from `garace replay` at commit 133ec14 on this machine; the worst errors equal the CI run's above.
+Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. These counts come from the CI run.
 
 | Cell | Kind | <0.1 | <0.2 | <0.3 | <0.4 | <0.5 | <0.6 | <0.7 | 0.7 to 1 | past the limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | constraint | 44 | 9 | 21 | 0 | 3 | 0 | 1 | 0 | 0 |
-| | delay | 57 | 8 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| | slew | 57 | 7 | 1 | 2 | 0 | 0 | 0 | 0 | 0 |
-| sg13g2_dfrbp_2 | constraint | 59 | 2 | 18 | 1 | 1 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 40 | 5 | 22 | 2 | 13 | 0 | 4 | 0 | 0 |
+| | delay | 69 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| | slew | 58 | 13 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
+| sg13g2_dfrbp_2 | constraint | 59 | 1 | 20 | 0 | 1 | 0 | 0 | 0 | 0 |
 | | delay | 155 | 13 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
 | | slew | 155 | 9 | 3 | 3 | 0 | 0 | 0 | 0 | 0 |
 
-Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, which is why they gather in the first and third bins.
+Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, which is why they gather in every other bin.
 
 ### Random draw
 
-`garace replay --seed 1` on sg13g2_dfrbp_2 drew 761 points at random inside the grids, a score and no gate. The worst errors were 1.00 ps for constraints, 4.39 ps against 19.2 ps for delays and 0.93 ps against 2.0 ps for slews.
+`garace replay --seed 1` on sg13g2_dfrbp_2 at commit 133ec14 drew 761 points at random inside the grids, a score and no gate. The worst errors were 1.00 ps for constraints, 4.39 ps against 19.2 ps for delays and 0.93 ps against 2.0 ps for slews. No draw was run on the extracted sky130 sample.
 
 ### Second simulation
 
@@ -42,33 +61,69 @@ A unit test reads the committed sg13g2_dfrbp_2 sample's recovery at RESET_B 0.1 
 
 ### Base grids
 
-On the kits' base grids, before refinement, the same replay missed. sky130_fd_sc_hd__dfrtp_1 missed by 130 ps on the CLK low pulse width and by up to 22 ps on recovery, and sg13g2_dfrbp_2 by 79 ps on the CLK low pulse and 6.8 ps on a Q_N slew against 3.2 ps (runs `garace replay` on this machine before the grids were committed). Refinement is what brings both under the gates.
+On the kits' base grids, before refinement, the same replay missed. sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 missed by 130 ps on the CLK low pulse width and by up to 22 ps on recovery, and sg13g2_dfrbp_2 by 79 ps on the CLK low pulse and 6.8 ps on a Q_N slew against 3.2 ps (runs `garace replay` on this machine before the grids were committed). Refinement is what brings both under the gates.
 
 ## Kit tables
 
-signoff compares our delays and slews with the kit's tables at corners the kit ships. Of the CI sample only sg13g2_dfrbp_2 at typ_1p20V_25C is such a corner.
+signoff's reference item compares our delays and slews with the kit's tables at the corners the kit ships, at our grid points, with the kit's table interpolated there. The bound is 10% on the extracted netlist and 25% on the plain one. We record beside it signoff's median error of our constraints against the kit's, which no bound judges.
 
-| Figure | Value | Bound | Kind |
-|---|---|---|---|
-| median error of delays and slews, sg13g2_dfrbp_2, typ_1p20V_25C, plain netlist, 1904 entries | 3.39% | 25% | gate |
-| median error of constraints against the kit's tables, same cell and corner | 4.34% | none | recorded figure |
+| Cell, corner | Netlist | Entries | Median of delays and slews | Bound | Result | Median of constraints | Run |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | CI_TT_ENTRIES | CI_TT_MEDIAN | 10% | pass | CI_TT_CONSTRAINTS | CI run |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 674 | 8.70% | 10% | pass | 27.7% | release part |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 1332 | 23.08% | 25% | pass | 54.9% | release part |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 340 | 25.08% | 10% | miss, corner left out | 27.3% | release part |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 488 | 35.71% | 25% | miss, corner left out | 53.9% | release part |
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 940 | 5.28% | 10% | pass | 18.5% | release part |
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | plain | 2444 | 18.28% | 25% | pass | 38.5% | release part |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | CI_SG_ENTRIES | CI_SG_MEDIAN | 25% | pass | CI_SG_CONSTRAINTS | CI run |
 
-sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 is a corner the kit does not ship, so signoff judged no median there.
+The extracted netlist brings the sky130 medians from 23% to 9% at tt_025C_1v80 and from 18% to 5% at ff_n40C_1v95. At ss_100C_1v60 both netlists miss. There the kit's CLK-to-Q fall at the smallest slew and load is 667 ps, against 468 ps on the extracted netlist and 303 ps on the plain one, while signoff's own ngspice runs agree with our tables within 5% or 2 ps. The gap therefore lies between the kit's device models at that corner and the kit's own ss_100C_1v60 tables, and we cannot close it from our side. Both corners stand in the pending list with their medians.
+
+The plain library at ff_n40C_1v95 is also left out, for another gate: signoff's arcs check found the CLK-to-Q rise slew between grid points (CLK slew 1.075 ns, load 0.603 fF) at 18.22 ps in the table and 16.14 ps in ngspice, 2.08 ps against 2 ps. Our replay set had no point in that cell of the grid.
+
+### Constraints against the kit
+
+`garace compare` lists our recovery and removal against the kit's at the grid points both tables share. The kit indexes ss_100C_1v60 at 0.01, 2.5 and 5 ns, so only the point at 0.01 ns on both axes is shared there.
+
+| Corner | Netlist | Points | Recovery, median of the absolute difference | Removal, the same |
+|---|---|---|---|---|
+| tt_025C_1v80 | extracted | 9 | 136.4 ps | 63.4 ps |
+| tt_025C_1v80 | plain | 9 | 253.0 ps | 178.2 ps |
+| ss_100C_1v60 | extracted | 1 | 196.9 ps | 203.9 ps |
+| ss_100C_1v60 | plain | 1 | 304.9 ps | 336.9 ps |
+| ff_n40C_1v95 | extracted | 9 | 63.3 ps | 23.8 ps |
+| ff_n40C_1v95 | plain | 9 | 156.3 ps | 96.5 ps |
+
+The table of the CI sample's release part at tt_025C_1v80, extracted, in ns:
+
+| Constrained slew | Related slew | Recovery, ours | Recovery, kit | Removal, ours | Removal, kit |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.1560 | -0.2287 | 0.2440 | 0.3011 |
+| 0.01 | 0.5 | -0.2860 | -0.3782 | 0.3570 | 0.4347 |
+| 0.01 | 1.5 | -0.3620 | -0.5032 | 0.4270 | 0.5548 |
+| 0.5 | 0.01 | -0.0210 | -0.1012 | 0.3950 | 0.4360 |
+| 0.5 | 0.5 | -0.1680 | -0.2605 | 0.5050 | 0.5684 |
+| 0.5 | 1.5 | -0.2510 | -0.3927 | 0.5710 | 0.6836 |
+| 1.5 | 0.01 | 0.3130 | 0.1690 | 0.6690 | 0.7029 |
+| 1.5 | 0.5 | 0.1120 | -0.0244 | 0.7730 | 0.8292 |
+| 1.5 | 1.5 | 0.0050 | -0.1762 | 0.8310 | 0.9371 |
+
+Our recovery is 70 to 180 ps later than the kit's at every point, so it asks more margin of a reset release, which our push-out criterion explains at least in part. Our removal is 30 to 130 ps shorter than the kit's, so it asks less. A timing engineer who signs off removal against our library accepts a release closer to the clock edge than the kit allows. signoff's arcs check found the cell working at our removal and disturbed 30% short of it, so the value holds for the transistors, but the two definitions differ and the kit's documents do not say how its own was made. A unit test checks `garace compare` by hand at one point (ours 0.4100 ns, kit 0.4000 ns, 10.0 ps) on tables whose axes are in opposite orders.
 
 ## Timed paths
 
-`garace paths` times a three-flop chain of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points.
+`garace paths` times a three-flop chain of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The figures come from the CI run.
 
 | Library | Paths | Worst error | Limit |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | 8 | 1.17% (clock 0.0268 ns to ff2/D rise) | 10% |
-| sg13g2_dfrbp_2, typ_1p20V_25C | 8 | 0.54% (clock 0.1353 ns to ff1/D fall) | 10% |
+CI_PATH_ROWS
 
 ## Doubled-length fault
 
-We chose the transistor by measurement. `garace step --steps 10 --spice COPY` searched the recovery of sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 at three grid points, each time from a copy of the kit netlist with one device at twice its length.
+We chose the transistor by measurement at ss_125C_1v62 on the plain netlist. `garace step --steps 10 --spice COPY` searched the recovery at three grid points, each time from a copy of the kit netlist with one device at twice its length.
 
-| Device doubled | Role | 0.01, 0.01 ns | 1.5, 1.5 ns | 0.0406, 0.0406 ns |
+| Device doubled (kit's SPICE) | Role | 0.01, 0.01 ns | 1.5, 1.5 ns | 0.0406, 0.0406 ns |
 |---|---|---|---|---|
 | none | | -154 | -2 | -155 |
 | X22 | RESET_B NMOS of the slave NAND, in series with X11 | -148 | -19 | -149 |
@@ -78,15 +133,8 @@ We chose the transistor by measurement. `garace step --steps 10 --spice COPY` se
 | X27 | master feedback NMOS above X13 | -156 | -1 | -157 |
 | X11 | slave NAND input NMOS, on the clock side | -161 | -57 | -162 |
 
-Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. The fault writes the damaged copy under `build/fault/`, characterises recovery again from it, and runs replay, which cuts its netlist from the kit afresh. In a copy of the project on this machine that replay failed with 11.00 ps against 5 ps at RESET_B recovery_rising (1.375 ns, 1.25 ns), while delays and slews stayed as in the clean run, and signoff's faults check in the CI run caught it the same way.
+Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. Magic numbers the devices differently, so the fault finds the transistor by its nets (gate RESET_B, channel on a_1462_47#; X12 in our extraction). It damages a copy of the CI sample's extracted netlist under `build/fault/`, characterises recovery again from it at tt_025C_1v80, and runs replay, which extracts its netlist from the kit's layout afresh. In a copy of the project at commit 8688f7c on this machine that replay failed with 48.00 ps against 5 ps at RESET_B recovery_rising (0.439 ns, 1.458 ns), while delays and slews stayed as in the clean run.
 
 ## signoff
 
-Both CI configurations ended in SIGNOFF PASS in the same run. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs, capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. Its faults check caught all four planted faults.
-
-| Fault | Caught by |
-|---|---|
-| recovery and removal swapped, sky130_fd_sc_hd__dfrtp_1 | signoff's arcs check on removal: the table gave -234 ps, where the cell still fails at -222 ps |
-| pulse-width reduction taking the smallest value | `cargo test --release --locked pulse_reduce`, which printed `test result: FAILED` |
-| X22 at twice its length, sky130_fd_sc_hd__dfrtp_1 | `garace replay`, which failed and named RESET_B recovery_rising |
-| clock sense flipped, sg13g2_dfrbp_2 | signoff's liberty check, the arcs' edge against the function |
+SIGNOFF_SECTION

@@ -1,29 +1,36 @@
 # Performance
 
-We record what the CI sample costs, so that each landing sees its budget against the specification's 60 minutes on two cores.
+We record what the CI sample costs against the specification's 60 minutes on two cores, and what each cell-corner costs in ngspice, so that the release build can be planned.
 
 ## CI time
 
-The run below is `.ci/run` in a fresh clone of commit 530ffca, with an empty HOME and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Other work ran on the machine's remaining cores at the same time. It ended green.
+CI_TIME_SECTION
 
-| Figure | Value |
-|---|---|
-| Whole `.ci/run`, installs and crate downloads included | 37.7 min |
-| `make test` alone | 2256 s (37.6 min) |
-| CPU time of the whole run | 70.5 min |
+## Cost per cell-corner
 
-`make test` timed its own stages.
+garace prints the transients its ngspice sessions ran and the CPU time of the ngspice processes it reaped, once per command. The figures below are those lines. Every characterisation ran on the committed refined grid with `--jobs 2`, except the CI sample's release part, which ran with `--jobs 4`. The machine had eight cores and ran 10 to 14 ngspice processes at once, so the CPU times carry some contention.
 
-| Stage | Seconds |
-|---|---|
-| unit: release build and unit tests, crates fetched afresh | 133 |
-| sample: both cells characterised on their committed grids, replayed and merged | 1726 |
-| signoff: both configurations, with the four faults (325 s of them on sky130, 34 s on sg13g2) | 382 |
-| map | 1 |
-| paths | 14 |
-| pending | 0 |
+| Cell-corner | Netlist | Characterise | Replay | Refine | Run |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 4,249 transients, 822 s | 880, 197 s | 1,801 s, not counted | release part |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 4,249 transients, 792 s | 878, 192 s | | CI run, two cores |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 4,596, 880 s | 883, 180 s | 1,974 s, not counted | release part |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 4,679, 801 s | 1,021, 245 s | 11,533, 2,007 s | release part |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 4,308, 750 s | 933, 201 s | 1,826 s, not counted | release part |
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 3,792, 725 s | 779, 164 s | 8,113, 1,600 s | release part |
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | plain | 4,317, 960 s | 746, 146 s | 2,194 s, not counted | release part |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | extracted | 4,212, 781 s | 941, 217 s | 10,366, 1,860 s | release part |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | plain | 3,402, 626 s | 843, 198 s | committed grid | release part |
+| sky130_fd_sc_hd__dfrtp_1, ss_n40C_1v62 | extracted | 4,395, 840 s | 1,040, 251 s | 10,803, 2,008 s | release part |
+| sky130_fd_sc_hd__dfrtp_1, tt_085C_1v80 | extracted | 3,618, 678 s | 875, 195 s | 7,958, 1,529 s | release part |
+| sky130_fd_sc_hd__dfrtp_1, tt_085C_1v80 | plain | 3,434, 700 s | 795, 178 s | 7,003, 1,497 s | release part |
+| sky130_fd_sc_hd__dfrtp_1, ff_125C_1v98 | extracted | 3,638, 685 s | 726, 162 s | 7,869, 1,480 s | release part |
+| sky130_fd_sc_hd__dfrtp_1, ff_125C_1v98 | plain | 3,582, 823 s | 717, 150 s | 7,771, 1,815 s | release part |
+PLAIN_NEW_ROWS| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3,292, 1,791 s | CI_SG13G2_REPLAY | committed grid | CI run, two cores |
 
-An earlier run of the same kind, at commit 10c9e8c before the doubled-length fault existed, took 32.6 min. We stay under the architecture's 50-minute mark, so no arc of the second cell moves to the release build.
+The four refinements marked "not counted" ran before garace counted transients. Their figure is the CPU time of the whole `garace refine` process from `/usr/bin/time`, ngspice included.
+
+A release part of one sky130 cell on one netlist at one corner costs 0.7 to 0.9 CPU-hours of ngspice, of which refinement is about two thirds, and signoff's own runs come on top. The sky130 parts took 25 to 40 minutes of wall time each, four to six at a time on eight cores.
 
 ## Transient step
 
@@ -38,11 +45,11 @@ The print step of every transient caps ngspice's own time step. `garace step` se
 | | 2.5074, 2.5074 | 394 | | | 393 | 393 | 392 |
 | | 0.0497, 0.0497 | 125 | | | 125 | 126 | 123 |
 
-Values are recovery in ps. Both kits keep a 10 ps step, which stays within the 1 ps resolution of the 1 ps step. The architecture asks for less than 0.25 ps of movement; a 1 ps bisection cannot resolve that, so that figure is not measured.
+Values are recovery in ps on the plain netlist. Both kits keep a 10 ps step, which stays within the 1 ps resolution of the 1 ps step. The architecture asks for less than 0.25 ps of movement, which a 1 ps bisection cannot resolve, so that figure is not measured. The step was not studied on the extracted netlist.
 
 ## Refinement
 
-Refinement is the release build's cost and does not run in CI. The grids in `cells/<kit>/grids/` came from these runs on this machine, with other jobs sharing its eight cores.
+Refinement is the release build's cost and does not run in CI. The sky130 grids at ss_125C_1v62 (plain) and the sg13g2 grid came from the runs below, with other jobs sharing the machine's eight cores. The grids of the other sky130 corners came from the release parts in the table above.
 
 | Run | Jobs | Wall | CPU |
 |---|---|---|---|
@@ -50,4 +57,4 @@ Refinement is the release build's cost and does not run in CI. The grids in `cel
 | the same with `--only pulse` | 3 | 2.3 min | 4.3 min |
 | `garace refine --kit sg13g2 --corner typ_1p20V_25C --cell sg13g2_dfrbp_2` | 6 | 15.1 min | 77.4 min |
 
-The sky130 grids of recovery, removal and the delays were refined while recovery and removal still began with a preamble that released and asserted RESET_B again. The CI replay of the tables characterised on them passes, as the accuracy report shows.
+The plain sky130 grids at ss_125C_1v62 were refined while recovery and removal still began with a preamble that released and asserted RESET_B again. The grids of every other sky130 corner were refined with today's bench.
