@@ -42,7 +42,7 @@ This table is our answer to the design review of the first plan and to the five 
      - The sky130 CI sample sat on the plain-netlist median bound.
      - Built. ``extract/extract.tcl`` re-extracts the kit's layout with Magic, capacitance to the substrate node, and garace checks the ports, transistors and capacitance against the kit's SPICE. The sky130 CI sample is sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on that netlist, and its signoff configuration names the netlist with the ``extracted`` key, so signoff holds the kit median to the extracted bound.
      - signoff's reference item on the CI sample in every landing, and the release parts at the three shipped corners on both netlists. The accuracy report gives each median with its run.
-     - ``sky130-plain*:liberty:ss_100C_1v60/present`` holds the plain corner that misses its bound
+     - ``sky130:liberty:ss_100C_1v60/present`` and ``sky130-plain:liberty:ss_100C_1v60/present`` hold the shipped corner that misses its bound on both netlists
    * - R6
      - Serious
      - A failing search step was treated as an error.

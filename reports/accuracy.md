@@ -32,9 +32,16 @@ The release part of the same sky130 cell-corner, characterised with four workers
 | ss_100C_1v60 | plain | 218 | 3.00 ps | 7.27 of 30.3 ps | 0.66 of 2.0 ps | pass |
 | ff_n40C_1v95 | extracted | 248 | 3.00 ps | 1.95 of 11.6 ps | 0.55 of 2.0 ps | pass |
 | ff_n40C_1v95 | plain | 334 | 5.00 ps | 1.27 of 8.0 ps | 1.03 of 2.0 ps | pass |
-| ss_125C_1v62 | extracted | RELEASE_ROWS_NEW
+| ss_125C_1v62 | extracted | 197 | 4.00 ps | 8.51 of 39.3 ps | 0.46 of 2.5 ps | pass |
+| ss_125C_1v62 | plain | 212 | 3.00 ps | 6.87 of 28.9 ps | 0.72 of 2.0 ps | pass |
+| ss_n40C_1v62 | extracted | 199 | 9.00 ps | 7.52 of 44.4 ps | 0.40 of 2.0 ps | miss, cell left out |
+| ss_n40C_1v62 | plain | 222 | 4.00 ps | 3.49 of 23.3 ps | 0.59 of 2.0 ps | pass |
+| tt_085C_1v80 | extracted | 226 | 3.00 ps | 3.93 of 21.1 ps | 1.35 of 4.7 ps | pass |
+| tt_085C_1v80 | plain | 277 | 2.00 ps | 3.09 of 13.4 ps | 0.67 of 2.0 ps | pass |
+| ff_125C_1v98 | extracted | 221 | 4.00 ps | 1.09 of 10.1 ps | 0.86 of 2.0 ps | pass |
+| ff_125C_1v98 | plain | 342 | 3.00 ps | 1.03 of 10.9 ps | 1.34 of 2.0 ps | pass |
 
-Every constraint worst lies in recovery_rising, most of them in the last CLK interval (1.0 to 1.5 ns). Two parts reach exactly 5.00 ps, the gate. Their first replay failed them, because 0.2025 - 0.1975 ns is 5.000000000000004 ps in floating point; replay now keeps the error to 1e-6 ps, and a unit test holds that case and 5.01 ps.
+Most constraint worsts lie in recovery_rising, many of them in the last CLK interval (1.0 to 1.5 ns). The extracted part at ss_n40C_1v62 misses there by 9.00 ps (RESET_B 1.4375 ns, CLK 1.4375 ns), so its cell leaves the extracted library at that corner. Two parts reach exactly 5.00 ps, the gate. Their first replay failed them, because 0.2025 - 0.1975 ns is 5.000000000000004 ps in floating point; replay now keeps the error to 1e-6 ps, and a unit test holds that case and 5.01 ps.
 
 ### Histograms
 
@@ -69,14 +76,13 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 
 | Cell, corner | Netlist | Entries | Median of delays and slews | Bound | Result | Median of constraints | Run |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | CI_TT_ENTRIES | CI_TT_MEDIAN | 10% | pass | CI_TT_CONSTRAINTS | CI run |
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 674 | 8.70% | 10% | pass | 27.7% | release part |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 674 | 8.70% | 10% | pass | 27.7% | CI run and release part, the same figures |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 1332 | 23.08% | 25% | pass | 54.9% | release part |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 340 | 25.08% | 10% | miss, corner left out | 27.3% | release part |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 488 | 35.71% | 25% | miss, corner left out | 53.9% | release part |
 | sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 940 | 5.28% | 10% | pass | 18.5% | release part |
 | sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | plain | 2444 | 18.28% | 25% | pass | 38.5% | release part |
-| sg13g2_dfrbp_2, typ_1p20V_25C | plain | CI_SG_ENTRIES | CI_SG_MEDIAN | 25% | pass | CI_SG_CONSTRAINTS | CI run |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 1904 | 3.39% | 25% | pass | 4.34% | CI run |
 
 The extracted netlist brings the sky130 medians from 23% to 9% at tt_025C_1v80 and from 18% to 5% at ff_n40C_1v95. At ss_100C_1v60 both netlists miss. There the kit's CLK-to-Q fall at the smallest slew and load is 667 ps, against 468 ps on the extracted netlist and 303 ps on the plain one, while signoff's own ngspice runs agree with our tables within 5% or 2 ps. The gap therefore lies between the kit's device models at that corner and the kit's own ss_100C_1v60 tables, and we cannot close it from our side. Both corners stand in the pending list with their medians.
 
@@ -117,7 +123,10 @@ Our recovery is 70 to 180 ps later than the kit's at every point, so it asks mor
 
 | Library | Paths | Worst error | Limit |
 |---|---|---|---|
-CI_PATH_ROWS
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 | 0.56% (clock 0.0531 ns to ff1/D rise) | 10% |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 | 0.54% (clock 0.1353 ns to ff1/D fall) | 10% |
+
+The chains time clock-to-Q paths only, with Q_N unloaded. No path through RESET_B is timed yet, and the timed-path errors have no histogram yet; both stand in the pending list.
 
 ## Doubled-length fault
 
@@ -137,4 +146,13 @@ Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_
 
 ## signoff
 
-SIGNOFF_SECTION
+All three CI configurations ended in SIGNOFF PASS in the CI run. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs, capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. The samples configuration judged the committed plain sample at ss_125C_1v62, which CI no longer builds. The faults check caught all four planted faults.
+
+| Fault | Caught by |
+|---|---|
+| recovery and removal swapped, sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80, extracted | signoff's arcs check on removal: the table gave -241 ps at CLK 255 ps and RESET_B 10 ps, where the cell still fails at -228.9 ps |
+| pulse-width reduction taking the smallest value | `cargo test --release --locked pulse_reduce`, which printed `test result: FAILED` |
+| the RESET_B NMOS of the slave NAND at twice its length, same cell-corner | `garace replay`, which printed `misses the replay gate at RESET_B recovery_rising` |
+| clock sense flipped, sg13g2_dfrbp_2 | signoff's liberty check, the arcs' edge against the function |
+
+The release parts ran their own configurations. Those of the parts that kept their cell ended in SIGNOFF PASS. The parts that lost it failed as the tables above say, and their corners are dropped from the whole-release configurations and listed in the pending list.

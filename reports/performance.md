@@ -4,7 +4,26 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 ## CI time
 
-CI_TIME_SECTION
+The run below is `.ci/run` in a fresh clone of commit a2296d0, with an empty HOME and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Release parts ran on the other six cores at the same time. It ended green.
+
+| Figure | Value |
+|---|---|
+| Whole `.ci/run`, installs and crate downloads included | 38.8 min |
+| `make test` alone | 2321 s (38.7 min) |
+| CPU time of the whole run | 74.7 min |
+
+`make test` timed its own stages.
+
+| Stage | Seconds |
+|---|---|
+| unit: release build and unit tests, crates fetched afresh | 124 |
+| sample: both cells characterised on their committed grids, replayed and merged | 1686 |
+| signoff: the two CI configurations with the four faults, and the samples configuration | 495 |
+| map | 0 |
+| paths | 16 |
+| pending | 0 |
+
+The sky130 sample moved from ss_125C_1v62 on the plain netlist to tt_025C_1v80 on the extracted one. Its characterisation costs about the same (4,249 transients and 792 s of ngspice CPU against 3,402 and 626 s), and the whole run stays under the architecture's 50-minute mark, so no arc of the second cell moves to the release build.
 
 ## Cost per cell-corner
 
@@ -26,7 +45,8 @@ garace prints the transients its ngspice sessions ran and the CPU time of the ng
 | sky130_fd_sc_hd__dfrtp_1, tt_085C_1v80 | plain | 3,434, 700 s | 795, 178 s | 7,003, 1,497 s | release part |
 | sky130_fd_sc_hd__dfrtp_1, ff_125C_1v98 | extracted | 3,638, 685 s | 726, 162 s | 7,869, 1,480 s | release part |
 | sky130_fd_sc_hd__dfrtp_1, ff_125C_1v98 | plain | 3,582, 823 s | 717, 150 s | 7,771, 1,815 s | release part |
-PLAIN_NEW_ROWS| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3,292, 1,791 s | CI_SG13G2_REPLAY | committed grid | CI run, two cores |
+| sky130_fd_sc_hd__dfrtp_1, ss_n40C_1v62 | plain | 4,535, 855 s | 1,000, 235 s | 10,609, 1,923 s | release part |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3,292, 1,791 s | 737, 449 s | committed grid | CI run, two cores |
 
 The four refinements marked "not counted" ran before garace counted transients. Their figure is the CPU time of the whole `garace refine` process from `/usr/bin/time`, ngspice included.
 
