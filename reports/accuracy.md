@@ -115,7 +115,7 @@ The table of the CI sample's release part at tt_025C_1v80, extracted, in ns:
 | 1.5 | 0.5 | 0.1120 | -0.0244 | 0.7730 | 0.8292 |
 | 1.5 | 1.5 | 0.0050 | -0.1762 | 0.8310 | 0.9371 |
 
-Our recovery is 70 to 180 ps later than the kit's at every point, so it asks more margin of a reset release, which our push-out criterion explains at least in part. Our removal is 30 to 130 ps shorter than the kit's, so it asks less. A timing engineer who signs off removal against our library accepts a release closer to the clock edge than the kit allows. signoff's arcs check found the cell working at our removal and disturbed 30% short of it, so the value holds for the transistors, but the two definitions differ and the kit's documents do not say how its own was made. A unit test checks `garace compare` by hand at one point (ours 0.4100 ns, kit 0.4000 ns, 10.0 ps) on tables whose axes are in opposite orders.
+Our recovery is 70 to 180 ps later than the kit's at every point, so it asks more margin of a reset release. Our push-out criterion may account for part of that; we did not measure the pass-fail boundary alone. Our removal is 30 to 130 ps shorter than the kit's, so it asks less, and a timing engineer who signs off removal against our library accepts a release closer to the clock edge than the kit allows. signoff's arcs check found the cell working at our removal and disturbed 30% short of it at one grid point, so the value holds for the transistors there. We do not know the criterion the kit's own characterisation used. A unit test checks `garace compare` against a hand calculation at one point (ours 0.4100 ns, kit 0.4000 ns, 10.0 ps) on tables whose axes are in opposite orders.
 
 ## Timed paths
 
