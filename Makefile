@@ -65,14 +65,15 @@ test:
 
 # RELEASE PARTS
 # One part is one kit, netlist and corner: every cell refined where no grid is committed,
-# characterised, replayed, merged and judged by the part's own configuration. A part whose
-# library is built is not run again; remove build/lib/<kit>/<netlist>/<corner> to redo it.
-KIT_UPPER = $(shell echo $(KIT) | tr a-z A-Z)
-PART_LIB  = build/lib/$(KIT)/$(NETLIST)/$(CORNER)/garace_$(KIT)_$(CORNER).lib
+# characterised, replayed, merged and judged by the part's own configuration. A part that
+# was merged is not run again; remove build/lib/<kit>/<netlist>/<corner> to redo it. The
+# rows file marks the merge, because a corner whose every cell is left out has no library.
+KIT_UPPER   = $(shell echo $(KIT) | tr a-z A-Z)
+PART_MERGED = build/lib/$(KIT)/$(NETLIST)/$(CORNER)/left_out.rows
 
 part: build
 	@test -n "$(KIT)" -a -n "$(NETLIST)" -a -n "$(CORNER)" || { echo "part needs KIT, NETLIST and CORNER"; exit 1; }
-	@if [ -f $(PART_LIB) ]; then echo "$(PART_LIB) is built"; else \
+	@if [ -f $(PART_MERGED) ]; then echo "$(KIT) $(NETLIST) $(CORNER) is merged"; else \
 	  for cell in $($(KIT_UPPER)_CELLS); do \
 	    if [ ! -f cells/$(KIT)/grids/$(NETLIST)/$$cell.$(CORNER).toml ]; then \
 	      $(GARACE) refine --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) || exit 1; \
