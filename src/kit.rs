@@ -109,8 +109,9 @@ impl KitConfig {
         )
     }
 
-    // Header facts and base grids come from the reference corner, which every kit ships;
-    // units, thresholds and index vectors do not change between the kit's corners.
+    // Header facts and base grids come from the reference corner, which every kit ships.
+    // Units and thresholds are the same at every corner of both kits, but index vectors are
+    // not: sky130's ss_100C_1v60 runs its slews to 5 ns where tt_025C_1v80 stops at 1.5 ns.
     pub fn reference_liberty(&self) -> Result<PathBuf> {
         self.liberty_path(&self.reference_corner)
     }
