@@ -155,4 +155,15 @@ All three CI configurations ended in SIGNOFF PASS in the CI run. signoff's arcs 
 | the RESET_B NMOS of the slave NAND at twice its length, same cell-corner | `garace replay`, which printed `misses the replay gate at RESET_B recovery_rising` |
 | clock sense flipped, sg13g2_dfrbp_2 | signoff's liberty check, the arcs' edge against the function |
 
-The release parts ran their own configurations. Those of the parts that kept their cell ended in SIGNOFF PASS. The parts that lost it failed as the tables above say, and their corners are dropped from the whole-release configurations and listed in the pending list.
+`make release KIT=sky130` at commit c5460a1, with every part already built, ran each part's own configuration and then the two whole-release configurations.
+
+| Configuration | Verdict |
+|---|---|
+| the nine parts that keep their cell | SIGNOFF PASS |
+| sky130-extracted-ss_100C_1v60, sky130-plain-ss_100C_1v60 | SIGNOFF FAIL on the kit median |
+| sky130-plain-ff_n40C_1v95, sky130-plain-ff_125C_1v98 | SIGNOFF FAIL on a CLK-to-Q slew of the arcs check |
+| sky130-extracted-ss_n40C_1v62 | SIGNOFF FAIL, with no library, since replay took its one cell out |
+| sky130 (extracted, seven corners) | SIGNOFF OPEN, with ss_100C_1v60 and ss_n40C_1v62 dropped and listed |
+| sky130-plain (plain, seven corners) | SIGNOFF OPEN, with ss_100C_1v60, ff_n40C_1v95 and ff_125C_1v98 dropped and listed |
+
+The command ended with exit status 1 and named the five failing parts, as it should while the pending list holds their rows.
