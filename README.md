@@ -107,7 +107,7 @@ make release KIT=sky130                                     # every part, then t
 make release KIT=sky130 NETLIST=extracted CORNER=ss_100C_1v60   # one part
 ```
 
-A part refines each cell whose grid is not committed, characterises, replays and merges it, and runs its own configuration `signoff/<kit>-<netlist>-<corner>.toml`. A part whose merged library exists is not run again. After every part of a kit is built, `signoff/sky130.toml` (extracted) and `signoff/sky130-plain.toml` (plain) judge all sky130 corners at once. A refined grid is committed with the part that made it, and the release figures stand in `reports/accuracy.md` with their runs.
+A part refines each cell whose grid is not committed, characterises, replays and merges it, and runs its own configuration `signoff/<kit>-<netlist>-<corner>.toml`. A part that was merged is not run again, even where every cell was left out. After every part of a kit is built, `signoff/sky130.toml` (extracted) and `signoff/sky130-plain.toml` (plain) judge all sky130 corners at once. A refined grid is committed with the part that made it, and the release figures stand in `reports/accuracy.md` with their runs.
 
 ## Not built yet
 
