@@ -8,12 +8,9 @@ SG13G2_CORNER  := typ_1p20V_25C
 SG13G2_NETLIST := plain
 
 # RELEASE
-SKY130_CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ss_125C_1v62 ss_n40C_1v62 tt_085C_1v80 ff_125C_1v98
-SKY130_NETLISTS  := extracted plain
-SKY130_CELLS     := sky130_fd_sc_hd__dfrtp_1
-SG13G2_CORNERS   := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C slow_1p08V_m40C typ_1p20V_85C fast_1p32V_125C
-SG13G2_NETLISTS  := plain
-SG13G2_CELLS     := sg13g2_dfrbp_2
+# The corners come from corners/<kit>.toml and the cells from cells/<kit>/.
+SKY130_NETLISTS := extracted plain
+SG13G2_NETLISTS := plain
 
 JOBS   ?= $(shell nproc)
 GARACE := target/release/garace
@@ -69,12 +66,13 @@ test:
 # was merged is not run again; remove build/lib/<kit>/<netlist>/<corner> to redo it. The
 # rows file marks the merge, because a corner whose every cell is left out has no library.
 KIT_UPPER   = $(shell echo $(KIT) | tr a-z A-Z)
+KIT_CELLS   = $(patsubst cells/$(KIT)/%.toml,%,$(wildcard cells/$(KIT)/*.toml))
 PART_MERGED = build/lib/$(KIT)/$(NETLIST)/$(CORNER)/left_out.rows
 
 part: build
 	@test -n "$(KIT)" -a -n "$(NETLIST)" -a -n "$(CORNER)" || { echo "part needs KIT, NETLIST and CORNER"; exit 1; }
 	@if [ -f $(PART_MERGED) ]; then echo "$(KIT) $(NETLIST) $(CORNER) is merged"; else \
-	  for cell in $($(KIT_UPPER)_CELLS); do \
+	  for cell in $(KIT_CELLS); do \
 	    if [ ! -f cells/$(KIT)/grids/$(NETLIST)/$$cell.$(CORNER).toml ]; then \
 	      $(GARACE) refine --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) || exit 1; \
 	    fi; \
@@ -87,11 +85,12 @@ part: build
 
 # Every part of one kit, then the whole-release configurations; CORNER and NETLIST narrow it
 # to one part. A part that fails does not stop the others, and the run fails at the end.
-release:
+release: build
 	@test -n "$(KIT)" || { echo "release needs KIT=sky130 or KIT=sg13g2"; exit 1; }
-	@failed=""; \
+	@corners="$(if $(CORNER),$(CORNER),$$($(GARACE) corners --kit $(KIT)))" || exit 1; \
+	failed=""; \
 	for netlist in $(if $(NETLIST),$(NETLIST),$($(KIT_UPPER)_NETLISTS)); do \
-	  for corner in $(if $(CORNER),$(CORNER),$($(KIT_UPPER)_CORNERS)); do \
+	  for corner in $$corners; do \
 	    $(MAKE) --no-print-directory part KIT=$(KIT) NETLIST=$$netlist CORNER=$$corner JOBS=$(JOBS) || failed="$$failed $$netlist/$$corner"; \
 	  done; \
 	done; \

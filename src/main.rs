@@ -142,6 +142,11 @@ enum Command {
         #[command(flatten)]
         target: Target,
     },
+    /// The kit's corners of the specification, shipped then new, for the release build
+    Corners {
+        #[arg(long)]
+        kit: String,
+    },
     /// Prints signoff/pending and fails on an accuracy gate in it or an unlisted cell left out
     Pending {
         #[arg(long, default_value = "signoff/pending")]
@@ -301,10 +306,12 @@ fn main() -> Result<()> {
             }
         }
         Command::Compare { target } => {
-            let kit_name: corner::KitName = target.place.kit.parse()?;
-            let corner = corner::parse(kit_name, &target.corner)?;
-            let place = target.place;
-            print!("{}", compare::run(&root()?, &place.build, kit_name, &corner.name, &place.cell, &place.netlist)?);
+            let request = request(target, &args)?;
+            print!("{}", compare::run(&request.root, &request.build, request.kit, &request.corner.name, &request.cell, &request.netlist)?);
+        }
+        Command::Corners { kit } => {
+            let config = kit::load(&root()?, kit.parse()?)?;
+            println!("{}", config.shipped.corners.iter().chain(&config.new.corners).cloned().collect::<Vec<_>>().join(" "));
         }
         Command::Liberty { target } => {
             let request = request(target, &args)?;
