@@ -166,4 +166,4 @@ All three CI configurations ended in SIGNOFF PASS in the CI run. signoff's arcs 
 | sky130 (extracted, seven corners) | SIGNOFF OPEN, with ss_100C_1v60 and ss_n40C_1v62 dropped and listed |
 | sky130-plain (plain, seven corners) | SIGNOFF OPEN, with ss_100C_1v60, ff_n40C_1v95 and ff_125C_1v98 dropped and listed |
 
-The command ended with exit status 1 and named the five failing parts, as it should while the pending list holds their rows.
+The command ended with exit status 1 and named the five failing parts, as it should while the pending list holds their rows. It ran again at commit 5a09e36, where the release corners come from the kit file through `garace corners`, with the same verdicts.
