@@ -807,13 +807,33 @@ pub fn characterise(request: &Request) -> Result<PathBuf> {
             std::fs::remove_file(stale)?;
         }
     }
-    let outcome = characterise_cell(request);
+    let outcome = refinement_findings(request, &lib_path).and_then(|_| characterise_cell(request));
     if let Err(error) = &outcome {
         let failed = crate::replay::Verdict::failed(request, &format!("characterisation failed: {error:#}"));
         std::fs::create_dir_all(verdict.parent().ok_or_else(|| anyhow!("no folder"))?)?;
         std::fs::write(&verdict, serde_json::to_string_pretty(&failed)?)?;
     }
     outcome
+}
+
+// REFINEMENT FINDINGS
+// The grid's judging round is copied beside the per-cell file. A point past the gate takes
+// the cell out at this corner, so no Liberty is written until a refinement meets it.
+fn refinement_findings(request: &Request, lib_path: &Path) -> Result<()> {
+    let grid = chosen_grid(&request.root, &request.build, request.kit.as_str(), &request.netlist, &request.cell, &request.corner.name);
+    let text = if grid.exists() { std::fs::read_to_string(&grid).with_context(|| format!("reading {}", grid.display()))? } else { String::new() };
+    let findings = crate::refine::Findings::read(&text);
+    let record = lib_path.with_extension("refinement.txt");
+    std::fs::create_dir_all(record.parent().ok_or_else(|| anyhow!("no folder"))?)?;
+    let mut lines = vec![format!("grid {}", grid.display())];
+    lines.extend(findings.misses.iter().map(|l| format!("miss: {l}")));
+    lines.extend(findings.unmet.iter().map(|l| format!("unmet: {l}")));
+    std::fs::write(&record, lines.join("\n") + "\n")?;
+    eprintln!("{}: {} points past the gate, {} over the split", grid.display(), findings.misses.len(), findings.unmet.len());
+    if let Some((line, error)) = crate::refine::worst(&findings.misses) {
+        bail!("refinement leaves {} points past the gate, the worst {error:.2} ps ({line}); see {}", findings.misses.len(), record.display());
+    }
+    Ok(())
 }
 
 fn characterise_cell(request: &Request) -> Result<PathBuf> {

@@ -192,6 +192,16 @@ fn run_name(args: &[String]) -> String {
 }
 
 // The simulator's cost of this run, for the performance report.
+fn print_findings(findings: &refine::Findings) {
+    println!("refinement: {} points past the gate, {} over the split", findings.misses.len(), findings.unmet.len());
+    for line in &findings.misses {
+        println!("miss: {line}");
+    }
+    for line in &findings.unmet {
+        println!("unmet: {line}");
+    }
+}
+
 fn print_cost(cell: &str, corner: &str) -> Result<()> {
     eprintln!("ngspice cost of {cell} at {corner}: {} transients, {:.0} s CPU", spice::transients(), spice::child_cpu_seconds()?);
     Ok(())
@@ -246,7 +256,8 @@ fn main() -> Result<()> {
             let own = characterise::build_grid_path(&request.build, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
             if !committed.exists() && !own.exists() {
                 eprintln!("no committed grid for {} at {}: refining into {}", request.cell, request.corner.name, own.display());
-                refine::run(&request, &own, &[])?;
+                let findings = refine::run(&request, &own, &[])?;
+                print_findings(&findings);
             }
             let path = characterise::characterise(&request)?;
             if !committed.exists() {
@@ -262,10 +273,8 @@ fn main() -> Result<()> {
         Command::Refine { only, target } => {
             let request = request(target, &args)?;
             let target = characterise::grid_path(&request.root, request.kit.as_str(), &request.netlist, &request.cell, &request.corner.name);
-            let misses = refine::run(&request, &target, &only)?;
-            for miss in &misses {
-                eprintln!("miss: {miss}");
-            }
+            let findings = refine::run(&request, &target, &only)?;
+            print_findings(&findings);
             print_cost(&request.cell, &request.corner.name)?;
         }
         Command::Replay { seed, target } => {

@@ -7,22 +7,119 @@ use crate::arcs::pulse_reduce;
 use crate::characterise::{
     self, clear_states, constraint_slews_at, grids, kind_index, pulse_group, pulse_key, pulses, GridEntry, GridFile, Output, Pool, Request, Task,
 };
+use crate::replay::{CONSTRAINT_LIMIT_PS, DELAY_LIMIT_PCT, DELAY_LIMIT_PS};
 use crate::table::Axis;
 
 // LIMITS
-// A midpoint that misses the interpolated value by more than 30% of the 5 ps constraint
-// bound splits its interval; three rounds at most, then one more look that only judges.
-pub const SPLIT_PS: f64 = 1.5;
-pub const ROUNDS: usize = 3;
+// A point that misses the interpolated value by more than 30% of its gate splits its interval,
+// for six rounds at most. The judging round after them holds every final midpoint and cell
+// centre to the gate itself.
+pub const SPLIT_SHARE: f64 = 0.3;
+pub const ROUNDS: usize = 6;
+
+// New grid values are rounded to the six decimals that Liberty prints, so the point simulated
+// is the point the table holds.
+pub fn rounded(x: f64) -> f64 {
+    (x * 1e6).round() / 1e6 + 0.0
+}
+
+pub fn constraint_gate(_: f64) -> f64 {
+    CONSTRAINT_LIMIT_PS
+}
+
+pub fn delay_gate(value_ns: f64) -> f64 {
+    (value_ns.abs() * 1000.0 * DELAY_LIMIT_PCT / 100.0).max(DELAY_LIMIT_PS)
+}
 
 fn key(point: &[f64]) -> Vec<u64> {
     point.iter().map(|x| x.to_bits()).collect()
 }
 
+// One judged point of the last round: a midpoint of a final interval, or a cell centre.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Judged {
+    pub point: Vec<f64>,
+    pub centre: bool,
+    pub error_ps: f64,
+    pub gate_ps: f64,
+}
+
+impl Judged {
+    pub fn describe(&self, arc: &str) -> String {
+        let at: Vec<String> = self.point.iter().map(|x| format!("{x:.6}")).collect();
+        let what = if self.centre { "cell centre" } else { "midpoint" };
+        format!("{arc} {what} at [{}] off by {:.2} ps against a {:.2} ps gate", at.join(", "), self.error_ps, self.gate_ps)
+    }
+}
+
 pub struct Refined {
     pub axes: Vec<Vec<f64>>,
-    pub missed: Vec<(Vec<f64>, f64)>,
+    pub missed: Vec<Judged>,
+    pub unmet: Vec<Judged>,
+    pub rounds: usize,
     pub evaluated: usize,
+}
+
+// A point against the table's interpolation, as the largest share of its gate over the
+// components, with that component's error and gate in ps.
+fn judge(value: &[f64], interpolated: &[f64], gate_ps: &dyn Fn(f64) -> f64) -> (f64, f64, f64) {
+    let mut worst = (0.0, 0.0, gate_ps(value.first().copied().unwrap_or(0.0)));
+    for (v, i) in value.iter().zip(interpolated) {
+        let error = ((v - i).abs() * 1000.0 * 1e6).round() / 1e6;
+        let gate = gate_ps(*v);
+        let share = error / gate;
+        if !(share <= worst.0) {
+            worst = (share, error, gate);
+        }
+    }
+    worst
+}
+
+// Every interval's midpoint with the other axis at each of its grid values.
+struct Check {
+    axis: usize,
+    interval: (f64, f64),
+    point: Vec<f64>,
+    corners: Vec<(Vec<f64>, f64)>,
+    centre: bool,
+}
+
+fn midpoints(axes: &[Vec<f64>]) -> Vec<Check> {
+    let mut list = Vec::new();
+    for (k, index) in axes.iter().enumerate() {
+        for pair in index.windows(2) {
+            let (a, b) = (pair[0], pair[1]);
+            let mid = rounded((a + b) / 2.0);
+            let t = (mid - a) / (b - a);
+            let others: Vec<f64> = if axes.len() == 2 { axes[1 - k].clone() } else { vec![0.0] };
+            for other in others {
+                let point = |x: f64| if axes.len() == 1 { vec![x] } else if k == 0 { vec![x, other] } else { vec![other, x] };
+                list.push(Check { axis: k, interval: (a, b), point: point(mid), corners: vec![(point(a), 1.0 - t), (point(b), t)], centre: false });
+            }
+        }
+    }
+    list
+}
+
+fn centres(axes: &[Vec<f64>]) -> Vec<Check> {
+    let mut list = Vec::new();
+    if axes.len() != 2 {
+        return list;
+    }
+    for x in axes[0].windows(2) {
+        for y in axes[1].windows(2) {
+            let (cx, cy) = (rounded((x[0] + x[1]) / 2.0), rounded((y[0] + y[1]) / 2.0));
+            let (tx, ty) = ((cx - x[0]) / (x[1] - x[0]), (cy - y[0]) / (y[1] - y[0]));
+            let corners = vec![
+                (vec![x[0], y[0]], (1.0 - tx) * (1.0 - ty)),
+                (vec![x[1], y[0]], tx * (1.0 - ty)),
+                (vec![x[0], y[1]], (1.0 - tx) * ty),
+                (vec![x[1], y[1]], tx * ty),
+            ];
+            list.push(Check { axis: 0, interval: (x[0], x[1]), point: vec![cx, cy], corners, centre: true });
+        }
+    }
+    list
 }
 
 // Per-axis refinement of a table of one or two axes, in ns. `eval` simulates a batch of
@@ -32,15 +129,15 @@ pub fn refine<E>(start: Vec<Vec<f64>>, mut eval: E, floor: Option<&dyn Fn(f64) -
 where
     E: FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<f64>>,
 {
-    refine_many(start, |points, guesses| Ok(eval(points, guesses)?.into_iter().map(|v| vec![v]).collect()), &|_| SPLIT_PS, floor)
+    refine_many(start, |points, guesses| Ok(eval(points, guesses)?.into_iter().map(|v| vec![v]).collect()), &constraint_gate, floor)
 }
 
 // The same for several tables on one grid, such as the delays and slews of one transient:
-// each value has its own split threshold in ps.
+// each value has its own gate in ps.
 pub fn refine_many<E>(
     start: Vec<Vec<f64>>,
     mut eval: E,
-    threshold_ps: &dyn Fn(f64) -> f64,
+    gate_ps: &dyn Fn(f64) -> f64,
     floor: Option<&dyn Fn(f64) -> f64>,
 ) -> Result<Refined>
 where
@@ -88,85 +185,67 @@ where
         }
         Ok(())
     };
+    let interpolated = |check: &Check, cache: &BTreeMap<Vec<u64>, Vec<f64>>| -> Vec<f64> {
+        let mut sum = vec![0.0; cache[&key(&check.corners[0].0)].len()];
+        for (corner, weight) in &check.corners {
+            for (s, v) in sum.iter_mut().zip(&cache[&key(corner)]) {
+                *s += weight * v;
+            }
+        }
+        sum
+    };
     fill(&axes, Vec::new(), &mut cache)?;
 
-    // pulse floor kink
-    if let (Some(floor), 1) = (floor, axes.len()) {
-        let found = kinks(&axes[0], &cache, floor);
-        axes[0].extend(found);
-        axes[0].sort_by(|a, b| a.partial_cmp(b).unwrap_or(std::cmp::Ordering::Equal));
-        fill(&axes, Vec::new(), &mut cache)?;
-    }
-
-    let mut open: Vec<Vec<(f64, f64)>> = axes.iter().map(|a| a.windows(2).map(|w| (w[0], w[1])).collect()).collect();
-    let mut missed = Vec::new();
-    for round in 0..=ROUNDS {
-        if let (Some(floor), 1, true) = (floor, axes.len(), round < ROUNDS) {
-            let found: Vec<f64> = kinks(&axes[0], &cache, floor)
-                .into_iter()
-                .filter(|s| open[0].iter().any(|(a, b)| s > a && s < b))
-                .collect();
+    // SPLITTING ROUNDS
+    let mut rounds = 0;
+    for _ in 0..ROUNDS {
+        if let (Some(floor), 1) = (floor, axes.len()) {
+            let found = kinks(&axes[0], &cache, floor);
             if !found.is_empty() {
-                for s in &found {
-                    if let Some(at) = open[0].iter().position(|(a, b)| s > a && s < b) {
-                        let (a, b) = open[0].remove(at);
-                        open[0].push((a, *s));
-                        open[0].push((*s, b));
-                    }
-                }
                 axes[0].extend(found);
                 axes[0].sort_by(|a, b| a.partial_cmp(b).unwrap_or(std::cmp::Ordering::Equal));
                 fill(&axes, Vec::new(), &mut cache)?;
             }
         }
-        let mut checks = Vec::new();
-        for (k, intervals) in open.iter().enumerate() {
-            for (a, b) in intervals {
-                let mid = (a + b) / 2.0;
-                let others: Vec<f64> = if axes.len() == 2 { axes[1 - k].clone() } else { vec![0.0] };
-                for other in others {
-                    let point = |x: f64| if axes.len() == 1 { vec![x] } else if k == 0 { vec![x, other] } else { vec![other, x] };
-                    checks.push((k, (*a, *b), point(mid), point(*a), point(*b)));
-                }
-            }
-        }
-        if checks.is_empty() {
-            break;
-        }
-        fill(&axes, checks.iter().map(|c| c.2.clone()).collect(), &mut cache)?;
-
+        let checks = midpoints(&axes);
+        fill(&axes, checks.iter().map(|c| c.point.clone()).collect(), &mut cache)?;
         let mut splits: Vec<Vec<f64>> = vec![Vec::new(); axes.len()];
-        let mut next: Vec<Vec<(f64, f64)>> = vec![Vec::new(); axes.len()];
-        for (k, (a, b), mid, left, right) in &checks {
-            let (l, r, m) = (&cache[&key(left)], &cache[&key(right)], &cache[&key(mid)]);
-            let mut error_ps: f64 = 0.0;
-            let mut over = false;
-            for c in 0..m.len() {
-                let e = (m[c] - (l[c] + r[c]) / 2.0).abs() * 1000.0;
-                over |= e > threshold_ps(m[c]);
-                error_ps = error_ps.max(e);
-            }
-            if over {
-                if round == ROUNDS {
-                    missed.push((mid.clone(), error_ps));
-                } else if !splits[*k].contains(&((a + b) / 2.0)) {
-                    splits[*k].push((a + b) / 2.0);
-                    next[*k].push((*a, (a + b) / 2.0));
-                    next[*k].push(((a + b) / 2.0, *b));
-                }
+        for check in &checks {
+            let (share, _, _) = judge(&cache[&key(&check.point)], &interpolated(check, &cache), gate_ps);
+            let mid = rounded((check.interval.0 + check.interval.1) / 2.0);
+            if share > SPLIT_SHARE && !splits[check.axis].contains(&mid) {
+                splits[check.axis].push(mid);
             }
         }
-        if round == ROUNDS {
+        if splits.iter().all(|s| s.is_empty()) {
             break;
         }
+        rounds += 1;
         for (k, points) in splits.into_iter().enumerate() {
             axes[k].extend(points);
             axes[k].sort_by(|a, b| a.partial_cmp(b).unwrap_or(std::cmp::Ordering::Equal));
+            axes[k].dedup();
         }
         fill(&axes, Vec::new(), &mut cache)?;
-        open = next;
     }
-    Ok(Refined { axes, missed, evaluated: cache.len() })
+
+    // JUDGING ROUND
+    // A midpoint already simulated in a splitting round is not simulated again: its interval
+    // and its interpolation are the same, so the search would be too.
+    let mut checks = midpoints(&axes);
+    checks.extend(centres(&axes));
+    fill(&axes, checks.iter().map(|c| c.point.clone()).collect(), &mut cache)?;
+    let (mut missed, mut unmet) = (Vec::new(), Vec::new());
+    for check in &checks {
+        let (share, error_ps, gate) = judge(&cache[&key(&check.point)], &interpolated(check, &cache), gate_ps);
+        let judged = Judged { point: check.point.clone(), centre: check.centre, error_ps, gate_ps: gate };
+        if !(share <= 1.0) {
+            missed.push(judged);
+        } else if share > SPLIT_SHARE {
+            unmet.push(judged);
+        }
+    }
+    Ok(Refined { axes, missed, unmet, rounds, evaluated: cache.len() })
 }
 
 // Where the floor takes over between two grid points, the kink is where the cell's own width,
@@ -202,11 +281,49 @@ fn kinks(axis: &[f64], cache: &BTreeMap<Vec<u64>, Vec<f64>>, floor: &dyn Fn(f64)
         }
         let margin = 0.02 * (pair[1] - pair[0]);
         if high > pair[0] + margin && high < pair[1] - margin {
-            found.push(high);
+            found.push(rounded(high));
         }
     }
     found
 }
+
+// What the judging round found: misses past the gate, and points over the split but within it.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Findings {
+    pub misses: Vec<String>,
+    pub unmet: Vec<String>,
+}
+
+impl Findings {
+    fn add(&mut self, arc: &str, refined: &Refined) {
+        self.misses.extend(refined.missed.iter().map(|j| j.describe(arc)));
+        self.unmet.extend(refined.unmet.iter().map(|j| j.describe(arc)));
+    }
+
+    // The findings a grid file records, from its comment lines.
+    pub fn read(text: &str) -> Findings {
+        let lines = |prefix: &str| text.lines().filter_map(|l| l.strip_prefix(prefix)).map(String::from).collect();
+        Findings { misses: lines(MISS), unmet: lines(UNMET) }
+    }
+}
+
+// The finding with the largest error, read from its words.
+pub fn worst(lines: &[String]) -> Option<(String, f64)> {
+    let error = |line: &str| -> f64 {
+        line.split(" off by ").nth(1).and_then(|rest| rest.split_whitespace().next()).and_then(|x| x.parse().ok()).unwrap_or(f64::INFINITY)
+    };
+    let mut found: Option<(String, f64)> = None;
+    for line in lines {
+        let e = error(line);
+        if found.as_ref().is_none_or(|(_, w)| !(e <= *w)) {
+            found = Some((line.clone(), e));
+        }
+    }
+    found
+}
+
+const MISS: &str = "# miss: ";
+const UNMET: &str = "# unmet: ";
 
 #[allow(clippy::too_many_arguments)]
 fn write_grid_file(
@@ -216,7 +333,7 @@ fn write_grid_file(
     earlier: &str,
     kept: &GridFile,
     entries: &[GridEntry],
-    misses: &[String],
+    findings: &Findings,
     wanted: &dyn Fn(&str) -> bool,
 ) -> Result<()> {
     let mut all = entries.to_vec();
@@ -247,13 +364,15 @@ fn write_grid_file(
         text.push_str(&format!("# and by `{run}` for {only}.\n"));
     }
     text.push_str("# Refined index vectors in ns; tables not listed keep the kit's base grid.\n");
-    for line in earlier.lines().filter_map(|l| l.strip_prefix("# miss: ")) {
-        if !wanted(group_of(line)) {
-            text.push_str(&format!("# miss: {line}\n"));
+    text.push_str("# A miss is past the accuracy gate and takes the cell out; an unmet point is over the split.\n");
+    let earlier_findings = Findings::read(earlier);
+    for (prefix, old, new) in [(MISS, &earlier_findings.misses, &findings.misses), (UNMET, &earlier_findings.unmet, &findings.unmet)] {
+        for line in old.iter().filter(|l| !wanted(group_of(l))) {
+            text.push_str(&format!("{prefix}{line}\n"));
         }
-    }
-    for miss in misses {
-        text.push_str(&format!("# miss: {miss}\n"));
+        for line in new {
+            text.push_str(&format!("{prefix}{line}\n"));
+        }
     }
     text.push('\n');
     text.push_str(&toml::to_string(&GridFile { grid: all })?);
@@ -282,7 +401,7 @@ fn grid_points(axes: &[Vec<f64>]) -> Vec<Vec<f64>> {
 // Table groups that `--only` can name; the others keep their entries from the grid file.
 pub const GROUPS: [&str; 4] = ["recovery", "removal", "delay", "pulse"];
 
-pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Result<Vec<String>> {
+pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Result<Findings> {
     for group in only {
         if !GROUPS.contains(&group.as_str()) {
             bail!("--only takes {}, not {group}", GROUPS.join(", "));
@@ -303,13 +422,13 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
         .ok_or_else(|| anyhow!("no load axis"))?;
     let cell = job.cell.clone();
     let mut entries = Vec::new();
-    let mut misses = Vec::new();
+    let mut findings = Findings::default();
     let pool = Pool::new(&job, &deck, default_load, request.jobs);
     let only_text = only.join(", ");
     let earlier = if only.is_empty() { String::new() } else { std::fs::read_to_string(target).unwrap_or_default() };
     // The file is written again after every table, so a run that stops keeps what it found.
-    let save = |entries: &Vec<GridEntry>, misses: &Vec<String>| -> Result<()> {
-        write_grid_file(target, &request.run, &only_text, &earlier, &kept, entries, misses, &wanted)
+    let save = |entries: &Vec<GridEntry>, findings: &Findings| -> Result<()> {
+        write_grid_file(target, &request.run, &only_text, &earlier, &kept, entries, findings, &wanted)
     };
 
     for (k, pin) in cell.asynchronous.iter().enumerate() {
@@ -347,10 +466,8 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
                     .collect()
             };
             let refined = refine(axes.iter().map(|a| a.index.clone()).collect(), eval, None)?;
-            eprintln!("{} {}: {:?} after {} points", pin.pin, kind.timing_type(), refined.axes, refined.evaluated);
-            for (point, error) in &refined.missed {
-                misses.push(format!("{} {} at {:?} still misses by {:.2} ps", pin.pin, kind.timing_type(), point, error));
-            }
+            eprintln!("{} {}: {:?} after {} rounds and {} points", pin.pin, kind.timing_type(), refined.axes, refined.rounds, refined.evaluated);
+            findings.add(&format!("{} {}", pin.pin, kind.timing_type()), &refined);
             entries.push(GridEntry {
                 pin: pin.pin.clone(),
                 related_pin: cell.clock.clone(),
@@ -359,7 +476,7 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
                 index_1: refined.axes[0].clone(),
                 index_2: refined.axes[1].clone(),
             });
-            save(&entries, &misses)?;
+            save(&entries, &findings)?;
         }
     }
 
@@ -416,12 +533,9 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
                 })
                 .collect()
         };
-        let threshold = |v: f64| 0.3 * (v.abs() * 1000.0 * 0.05).max(2.0);
-        let refined = refine_many(axes.iter().map(|a| a.index.clone()).collect(), eval, &threshold, None)?;
-        eprintln!("{q} {related} {timing_type}: {:?} after {} points", refined.axes, refined.evaluated);
-        for (point, error) in &refined.missed {
-            misses.push(format!("{q} {related} {timing_type} at {:?} still misses by {:.2} ps", point, error));
-        }
+        let refined = refine_many(axes.iter().map(|a| a.index.clone()).collect(), eval, &delay_gate, None)?;
+        eprintln!("{q} {related} {timing_type}: {:?} after {} rounds and {} points", refined.axes, refined.rounds, refined.evaluated);
+        findings.add(&format!("{q} {related} {timing_type}"), &refined);
         entries.push(GridEntry {
             pin: q.clone(),
             related_pin: related.clone(),
@@ -430,7 +544,7 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
             index_1: refined.axes[0].clone(),
             index_2: refined.axes[1].clone(),
         });
-        save(&entries, &misses)?;
+        save(&entries, &findings)?;
     }
 
     for p in pulses(&cell) {
@@ -459,10 +573,8 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
         };
         let floor = |slew_ns: f64| slew_ns / 0.6;
         let refined = refine(vec![axis.index.clone()], eval, Some(&floor))?;
-        eprintln!("{pin} {:?} pulse: {:?} after {} points", p, refined.axes, refined.evaluated);
-        for (point, error) in &refined.missed {
-            misses.push(format!("{pin} {:?} pulse at {:?} still misses by {:.2} ps", p, point, error));
-        }
+        eprintln!("{pin} {:?} pulse: {:?} after {} rounds and {} points", p, refined.axes, refined.rounds, refined.evaluated);
+        findings.add(&format!("{pin} {:?} pulse", p), &refined);
         entries.push(GridEntry {
             pin: pin.clone(),
             related_pin: pin.clone(),
@@ -471,11 +583,11 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
             index_1: refined.axes[0].clone(),
             index_2: Vec::new(),
         });
-        save(&entries, &misses)?;
+        save(&entries, &findings)?;
     }
 
-    save(&entries, &misses)?;
-    Ok(misses)
+    save(&entries, &findings)?;
+    Ok(findings)
 }
 
 #[cfg(test)]
@@ -510,10 +622,81 @@ mod tests {
     }
 
     #[test]
-    fn table_that_still_misses_after_three_rounds_is_a_miss() {
+    fn kink_that_six_rounds_cannot_meet_is_a_miss() {
         let refined = refine(vec![vec![0.0, 1.0]], batch(|p| (p[0] - 0.37).abs()), None).unwrap();
+        assert_eq!(refined.rounds, ROUNDS);
         assert!(!refined.missed.is_empty());
-        assert!(refined.axes[0].len() <= 2 + 1 + 2 + 4);
+        assert!(refined.axes[0].len() <= 2 + 2 * ROUNDS);
+    }
+
+    #[test]
+    fn gentle_kink_ends_over_the_split_within_the_gate() {
+        let refined = refine(vec![vec![0.0, 1.0]], batch(|p| 0.4 * (p[0] - 0.37).abs()), None).unwrap();
+        assert!(refined.missed.is_empty(), "{:?}", refined.missed);
+        assert!(!refined.unmet.is_empty());
+        assert!(refined.unmet.iter().all(|j| j.error_ps > 1.5 && j.error_ps <= 5.0));
+    }
+
+    // Zero on every grid line, so no midpoint sees it; the centre is off by c/16.
+    fn bump(c: f64) -> impl Fn(&[f64]) -> f64 {
+        move |p: &[f64]| c * p[0] * (1.0 - p[0]) * p[1] * (1.0 - p[1])
+    }
+
+    #[test]
+    fn cell_centre_at_the_gate_is_unmet_and_just_past_it_a_miss() {
+        let at = refine(vec![vec![0.0, 1.0], vec![0.0, 1.0]], batch(bump(16.0 * 0.005)), None).unwrap();
+        assert_eq!(at.axes, vec![vec![0.0, 1.0], vec![0.0, 1.0]]);
+        assert!(at.missed.is_empty());
+        assert_eq!(at.unmet.len(), 1);
+        assert!(at.unmet[0].centre && (at.unmet[0].error_ps - 5.0).abs() < 1e-9);
+        let past = refine(vec![vec![0.0, 1.0], vec![0.0, 1.0]], batch(bump(16.0 * 0.00501)), None).unwrap();
+        assert_eq!(past.missed.len(), 1);
+        assert!(past.missed[0].centre);
+        let under = refine(vec![vec![0.0, 1.0], vec![0.0, 1.0]], batch(bump(16.0 * 0.0015)), None).unwrap();
+        assert!(under.missed.is_empty() && under.unmet.is_empty());
+    }
+
+    #[test]
+    fn delay_gate_is_the_larger_of_five_percent_and_two_ps() {
+        assert_eq!(delay_gate(0.02), 2.0);
+        assert!((delay_gate(-0.1) - 5.0).abs() < 1e-12);
+        assert!((delay_gate(0.041) - 2.05).abs() < 1e-12);
+    }
+
+    #[test]
+    fn judge_keeps_the_worst_share_in_either_order() {
+        let gate = |v: f64| delay_gate(v);
+        let (share, error, _) = judge(&[0.1, 1.0], &[0.103, 1.004], &gate);
+        assert!((share - 0.6).abs() < 1e-9 && (error - 3.0).abs() < 1e-9);
+        let (share, error, _) = judge(&[1.0, 0.1], &[1.004, 0.103], &gate);
+        assert!((share - 0.6).abs() < 1e-9 && (error - 3.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn new_grid_values_print_as_liberty_does() {
+        assert_eq!(rounded(0.07125000000000001), 0.07125);
+        assert_eq!(format!("{}", rounded(0.28950000000019827)), "0.2895");
+        let refined = refine(vec![vec![0.01, 1.5]], batch(|p| 0.02 * p[0] * p[0]), None).unwrap();
+        assert!(refined.axes[0].iter().all(|x| *x == rounded(*x)), "{:?}", refined.axes[0]);
+    }
+
+    #[test]
+    fn worst_finding_in_either_order() {
+        let a = "X midpoint at [0.1] off by 6.50 ps against a 5.00 ps gate".to_string();
+        let b = "Y cell centre at [0.1, 0.2] off by 7.25 ps against a 5.00 ps gate".to_string();
+        assert_eq!(worst(&[a.clone(), b.clone()]).unwrap().1, 7.25);
+        assert_eq!(worst(&[b.clone(), a.clone()]).unwrap().1, 7.25);
+        assert!(worst(&[]).is_none());
+        assert_eq!(worst(&[a, "Z garbled".to_string()]).unwrap().1, f64::INFINITY);
+    }
+
+    #[test]
+    fn grid_file_findings_read_back() {
+        let text = "# Generated by `x`.\n# miss: RESET_B recovery_rising midpoint at [0.1, 0.2] off by 6.00 ps against a 5.00 ps gate\n# unmet: CLK pulse at [0.3] off by 2.00 ps\n";
+        let findings = Findings::read(text);
+        assert_eq!(findings.misses.len(), 1);
+        assert_eq!(findings.unmet, vec!["CLK pulse at [0.3] off by 2.00 ps".to_string()]);
+        assert_eq!(Findings::read("[[grid]]\n"), Findings::default());
     }
 
     #[test]

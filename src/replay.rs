@@ -21,8 +21,8 @@ pub const DELAY_LIMIT_PS: f64 = 2.0;
 
 // UNSEEN POINTS
 // On each axis the point one third into every interval, and two thirds into the first and
-// the last, with the other axis at its middle grid value; then the centre of the last cell.
-// Refinement simulates midpoints, so none of these is a point the search saw.
+// the last. Refinement simulates midpoints and cell centres, so none of these is a point the
+// search saw.
 pub fn unseen(index: &[f64]) -> Vec<f64> {
     let mut points = Vec::new();
     let last = index.len().saturating_sub(2);
@@ -35,18 +35,30 @@ pub fn unseen(index: &[f64]) -> Vec<f64> {
     points
 }
 
+// Every two-axis point lies off the grid in both axes, because a point on a grid line never
+// sees the bilinear cross term inside a cell. Each unseen value of one axis is paired with a
+// point one third or two thirds into an interval of the other, walking that axis so that
+// every interval is used; the centre of the last cell closes the set.
 pub fn points(table: &Table) -> Vec<Vec<f64>> {
     let axes = &table.axes;
     if axes.len() == 1 {
         return unseen(&axes[0].index).into_iter().map(|x| vec![x]).collect();
     }
-    let middle = |k: usize| axes[k].index[axes[k].index.len() / 2];
+    let mut list = Vec::new();
+    for k in 0..2 {
+        let other = &axes[1 - k].index;
+        let intervals = other.len() - 1;
+        for (j, x) in unseen(&axes[k].index).into_iter().enumerate() {
+            let i = j % intervals;
+            let share = if j % 2 == 0 { 1.0 / 3.0 } else { 2.0 / 3.0 };
+            let y = other[i] + share * (other[i + 1] - other[i]);
+            list.push(if k == 0 { vec![x, y] } else { vec![y, x] });
+        }
+    }
     let centre = |k: usize| {
         let n = axes[k].index.len();
         (axes[k].index[n - 2] + axes[k].index[n - 1]) / 2.0
     };
-    let mut list: Vec<Vec<f64>> = unseen(&axes[0].index).into_iter().map(|x| vec![x, middle(1)]).collect();
-    list.extend(unseen(&axes[1].index).into_iter().map(|y| vec![middle(0), y]));
     list.push(vec![centre(0), centre(1)]);
     list
 }
@@ -433,17 +445,20 @@ mod tests {
     }
 
     #[test]
-    fn two_axis_points_include_the_last_cell_centre() {
-        let table = Table::new(
-            vec![Axis { variable: "x".into(), index: vec![0.0, 3.0, 9.0] }, Axis { variable: "y".into(), index: vec![1.0, 2.0, 4.0] }],
-            vec![0.0; 9],
-        )
-        .unwrap();
+    fn two_axis_points_lie_off_the_grid_and_use_every_interval() {
+        let (x, y) = (vec![0.0, 3.0, 9.0, 12.0], vec![1.0, 2.0, 4.0]);
+        let table = Table::new(vec![Axis { variable: "x".into(), index: x.clone() }, Axis { variable: "y".into(), index: y.clone() }], vec![0.0; 12]).unwrap();
         let list = points(&table);
-        assert!(list.contains(&vec![6.0, 3.0]));
-        assert!(list.contains(&vec![1.0, 2.0]));
-        assert!(list.contains(&vec![3.0, 1.0 + 1.0 / 3.0]));
-        assert_eq!(list.len(), 9);
+        assert_eq!(list.len(), (3 + 2) + (2 + 2) + 1);
+        assert!(list.contains(&vec![10.5, 3.0]), "no centre of the last cell in {list:?}");
+        let off = |v: f64, index: &[f64]| index.iter().all(|g| (v - g).abs() > 1e-9);
+        assert!(list.iter().all(|p| off(p[0], &x) && off(p[1], &y)), "{list:?}");
+        for (k, index) in [&x, &y].into_iter().enumerate() {
+            for pair in index.windows(2) {
+                let inside = list.iter().filter(|p| p[k] > pair[0] && p[k] < pair[1]).count();
+                assert!(inside >= 2, "interval {pair:?} of axis {k} has {inside} points");
+            }
+        }
     }
 
     #[test]
