@@ -35,11 +35,13 @@ sample: build
 unit:
 	cargo test --release --locked
 
-# The samples configuration judges the committed per-cell files that CI does not build afresh.
+# The CI configurations judge what was just built and compare it with its committed copy; the
+# samples configurations judge the committed per-cell files as written.
 signoff:
 	signoff run signoff/sky130-ci.toml
 	signoff run signoff/sg13g2-ci.toml
 	signoff run signoff/sky130-samples.toml
+	signoff run signoff/sg13g2-samples.toml
 
 map: build
 	$(GARACE) map --lib build/lib/sky130/$(SKY130_NETLIST)/$(SKY130_CORNER)/garace_sky130_$(SKY130_CORNER).lib

@@ -462,17 +462,25 @@ impl<'a> Pool<'a> {
         Pool { job, deck: deck.to_path_buf(), default_load, benches: (0..jobs.max(1)).map(|_| Mutex::new(None)).collect() }
     }
 
+    // Tasks are dealt to the workers in turn, not taken from a shared queue, so each ngspice
+    // session sees the same steps in the same order on every run with the same --jobs. A
+    // session's history can move a bisection step that lies within its tolerance of the
+    // boundary, and the committed samples must come out equal when CI builds them again.
     pub fn run(&self, list: Vec<Task>) -> Result<Vec<(Task, Output)>> {
         let job = self.job;
-        let queue = Mutex::new(list.into_iter().collect::<VecDeque<Task>>());
-        let total = queue.lock().map_err(|_| anyhow!("queue poisoned"))?.len();
+        let total = list.len();
+        let workers = self.benches.len().min(total.max(1));
+        let mut dealt: Vec<VecDeque<Task>> = (0..workers).map(|_| VecDeque::new()).collect();
+        for (k, task) in list.into_iter().enumerate() {
+            dealt[k % workers].push_back(task);
+        }
+        let queues: Vec<Mutex<VecDeque<Task>>> = dealt.into_iter().map(Mutex::new).collect();
         let results = Mutex::new(Vec::new());
         let errors = Mutex::new(Vec::new());
         let stop = AtomicBool::new(false);
-        let workers = self.benches.len().min(total.max(1));
         std::thread::scope(|scope| {
             for worker in 0..workers {
-                let queue = &queue;
+                let queue = &queues[worker];
                 let results = &results;
                 let errors = &errors;
                 let stop = &stop;

@@ -106,6 +106,55 @@ fn pick(table: &Table, draw: &mut Option<Draw>) -> Vec<Vec<f64>> {
     }
 }
 
+// SURVIVORS OF A DRAW
+// A point that a review draw found past the gate stands in the pending list under
+// `garace:draw:CELL/NETLIST/CORNER`, as `PIN TIMING_TYPE at PIN X ns, PIN Y ns: ...`, and every
+// later draw of that cell and corner replays it, so the row can leave only once it passes.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Survivor {
+    pub pin: String,
+    pub timing_type: String,
+    pub at: Vec<(String, f64)>,
+}
+
+impl Survivor {
+    // The point in the table's axis order: the constrained pin's slew and the related pin's.
+    pub fn point(&self, table: &Table, pin: &str, related: &str) -> Result<Vec<f64>> {
+        table
+            .axes
+            .iter()
+            .map(|axis| {
+                let name = match axis.variable.as_str() {
+                    "constrained_pin_transition" => pin,
+                    "related_pin_transition" => related,
+                    other => bail!("draw survivor on an axis {other}"),
+                };
+                self.at.iter().find(|(n, _)| n == name).map(|(_, v)| *v).ok_or_else(|| anyhow!("draw survivor names no {name} slew"))
+            })
+            .collect()
+    }
+}
+
+pub fn survivors(pending: &str, cell: &str, netlist: &str, corner: &str) -> Result<Vec<Survivor>> {
+    let key = format!("garace:draw:{cell}/{netlist}/{corner}");
+    let mut list = Vec::new();
+    for line in pending.lines() {
+        let Some(reason) = line.strip_prefix(&key) else { continue };
+        let garbled = || anyhow!("garbled draw row: {line}");
+        let head = reason.trim().split(": ").next().ok_or_else(garbled)?;
+        let (arc, at) = head.split_once(" at ").ok_or_else(garbled)?;
+        let (pin, timing_type) = arc.split_once(' ').ok_or_else(garbled)?;
+        let mut values = Vec::new();
+        for part in at.split(", ") {
+            let words: Vec<&str> = part.split_whitespace().collect();
+            let [name, value, "ns"] = words.as_slice() else { return Err(garbled()) };
+            values.push((name.to_string(), value.parse::<f64>().map_err(|_| garbled())?));
+        }
+        list.push(Survivor { pin: pin.into(), timing_type: timing_type.into(), at: values });
+    }
+    Ok(list)
+}
+
 // ERRORS
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -236,6 +285,14 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
     let deck = characterise::write_deck(&job, &request.netlist)?;
 
     let cell = job.cell.clone();
+    let pending = request.root.join("signoff").join("pending");
+    let survivors = match seed {
+        Some(_) => {
+            let text = std::fs::read_to_string(&pending).with_context(|| format!("reading {}", pending.display()))?;
+            survivors(&text, &request.cell, &request.netlist, &request.corner.name)?
+        }
+        None => Vec::new(),
+    };
     let mut plan: Vec<Planned> = Vec::new();
     let mut tasks = Vec::new();
 
@@ -249,7 +306,15 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
                 .find(|c| c.timing_type == kind.timing_type())
                 .and_then(|c| c.rise_constraint.clone())
                 .ok_or_else(|| anyhow!("{} {} missing", pin.pin, kind.timing_type()))?;
-            for point in pick(&table, &mut draw) {
+            let mut list = pick(&table, &mut draw);
+            if draw.is_some() {
+                for survivor in survivors.iter().filter(|s| s.pin == pin.pin && s.timing_type == kind.timing_type()) {
+                    let point = survivor.point(&table, &pin.pin, &cell.clock)?;
+                    eprintln!("replaying the draw survivor {} {} at {:?}", survivor.pin, survivor.timing_type, point);
+                    list.push(point);
+                }
+            }
+            for point in list {
                 let start_ps = table.lookup(&point)? * 1000.0;
                 tasks.push(Task::Constraint { kind, pin: k, row: plan.len(), slews: vec![slews_of(&table, &point)], start_ps });
                 plan.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint" });
@@ -442,6 +507,26 @@ mod tests {
         for pair in [0.0, 3.0, 6.0, 9.0].windows(2) {
             assert!(points.iter().any(|p| *p > pair[0] && *p < pair[1]));
         }
+    }
+
+    #[test]
+    fn draw_survivors_are_read_for_their_own_cell_and_corner() {
+        let pending = "garace:draw:cell_a/plain/ss_125C_1v62  RESET_B recovery_rising at RESET_B 1.339 ns, CLK 0.0995 ns: 5.00 ps\n\
+                       garace:draw:cell_a/extracted/ss_125C_1v62  RESET_B recovery_rising at RESET_B 1.0 ns, CLK 0.5 ns: 6 ps\n";
+        let list = survivors(pending, "cell_a", "plain", "ss_125C_1v62").unwrap();
+        assert_eq!(list.len(), 1);
+        let table = Table::new(
+            vec![
+                Axis { variable: "related_pin_transition".into(), index: vec![0.01, 1.5] },
+                Axis { variable: "constrained_pin_transition".into(), index: vec![0.01, 1.5] },
+            ],
+            vec![0.1, 0.2, 0.3, 0.4],
+        )
+        .unwrap();
+        assert_eq!(list[0].point(&table, "RESET_B", "CLK").unwrap(), vec![0.0995, 1.339]);
+        assert!(survivors(pending, "cell_b", "plain", "ss_125C_1v62").unwrap().is_empty());
+        assert!(survivors("garace:draw:cell_a/plain/ss_125C_1v62  RESET_B recovery_rising at RESET_B 1.339, CLK 0.0995 ns: x\n", "cell_a", "plain", "ss_125C_1v62").is_err());
+        assert!(survivors("garace:draw:cell_a/plain/ss_125C_1v62  found one\n", "cell_a", "plain", "ss_125C_1v62").is_err());
     }
 
     #[test]
