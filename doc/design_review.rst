@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table is our answer to the design review of the first plan and to the five cases of the second review. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them) and one for each case of the second review (S1 to S5). The second review does not grade its cases, and we treat each of them as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
+This table is our answer to the design review of the first plan and to the five cases of the second review. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them), one for each case of the second review (S1 to S5) and one for each case of the review of the plan's second revision (D1 to D5). The second review does not grade its cases, and we treat each of them as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -70,9 +70,9 @@ This table is our answer to the design review of the first plan and to the five 
    * - R10
      - Serious
      - The split rule left no room for the bisection resolution.
-     - Refinement splits at 30% of the bound (1.5 ps for constraints), for three rounds, then takes one more look that only judges and records a miss.
-     - Unit tests at 1.49 and 1.51 ps, and the replay gate.
-     - The ``garace:grid:*`` rows hold the midpoints that still miss, one row per grid
+     - Refinement splits at 30% of the gate (1.5 ps for constraints) for up to six rounds. A judging round then holds every final midpoint and cell centre to the gate itself, and a point past it takes the cell out at that corner.
+     - Unit tests at 1.49 and 1.51 ps, a cell centre at exactly 5.00 and at 5.01 ps, and the replay gate.
+     - The ``garace:grid:*`` rows hold the points over the split but within the gate, one row per grid
    * - M1
      - Minor
      - The doubled-length fault must damage a transistor that moves the arc judged.
@@ -130,9 +130,9 @@ This table is our answer to the design review of the first plan and to the five 
    * - S1
      - Serious
      - Replay never tests the middle intervals.
-     - Fixed. Replay simulates the point one third into every interval of each axis, two thirds into the first and last, and the centre of the last cell. Refinement takes one more judging look at every final interval after round three and records a miss.
-     - Unit tests of the unseen points and of a table that still misses after three rounds.
-     - none
+     - Fixed. Replay crosses every interval of each axis one third in, the first and last also two thirds in, each paired with a point one or two thirds into an interval of the other axis, so no point lies on a grid line, and it adds the centre of the last cell. Refinement's judging round simulates the centre of every cell. A point that a review draw found past the gate stays in the pending list, and every later draw of that cell and corner replays it.
+     - Unit tests of the unseen points, of a kink that six rounds cannot meet and of the draw rows.
+     - ``garace:draw:sky130_fd_sc_hd__dfrtp_1/plain/ss_125C_1v62``
    * - S2
      - Serious
      - Reset and set pulse widths must be searched at both clock levels.
@@ -148,8 +148,8 @@ This table is our answer to the design review of the first plan and to the five 
    * - S4
      - Serious
      - A user-named corner gets an unrefined Liberty file that no gate has checked.
-     - Fixed. Where no refined grid is committed for the cell and corner, ``garace characterise`` refines first into the build folder, characterises on that grid and replays. A file that misses the replay gate is removed and the command fails. A per-cell file without a passing verdict never reaches a merged library either.
-     - Unit tests of the grid choice and of merge with a missing and a failing verdict. The refine and replay runs of the CI sample use the same code.
+     - Fixed. Where no refined grid is committed for the cell and corner, ``garace characterise`` refines first into the build folder, prints the refinement's findings and copies them beside the per-cell file, characterises on that grid and replays. A grid with a point past the gate gives a failing verdict and no Liberty, and so does a file that misses the replay gate. A per-cell file without a passing verdict never reaches a merged library either.
+     - Unit tests of the grid choice, of the findings read from a grid file and of merge with a missing and a failing verdict. CI runs replay on every landing but not refinement; refinement runs in the release parts.
      - none
    * - S5
      - Serious
@@ -157,3 +157,15 @@ This table is our answer to the design review of the first plan and to the five 
      - Partly handled. A characterisation that fails writes a failing verdict with its error, so merge leaves that cell out with a row and keeps the others. The path gate and signoff do not write verdicts yet.
      - The merge unit test of a failed characterisation.
      - ``garace:merge:verdicts``
+   * - D3
+     - Serious
+     - Release parts were judged by configurations that name every corner.
+     - Fixed. Each kit, netlist and corner has its own committed configuration, ``signoff/<kit>-<netlist>-<corner>.toml``, which includes the kit's locked limits, and ``make part`` runs it. The whole-release configurations run once after every part.
+     - The 14 sky130 release parts of sky130_fd_sc_hd__dfrtp_1, each judged by its own configuration.
+     - none
+   * - D5
+     - Serious
+     - Plain and extracted grids shared one file.
+     - Fixed. Grids live in ``cells/<kit>/grids/<netlist>/<cell>.<corner>.toml``, and the per-cell samples in ``liberty/<kit>/<netlist>/``. The CI sample was made again on its new grid, and CI compares each freshly built per-cell file with its committed copy.
+     - A unit test of the grid path, and ``[[rebuilt]]`` in both CI configurations.
+     - none

@@ -923,6 +923,54 @@ pub fn step_study(request: &Request, steps_ps: &[f64]) -> Result<Vec<(f64, Vec<f
 mod tests {
     use super::*;
 
+    fn user_request(root: &Path, build: &Path) -> Request {
+        let kit = KitName::Sky130;
+        Request {
+            root: root.to_path_buf(),
+            build: build.to_path_buf(),
+            kit,
+            corner: crate::corner::parse(kit, "tt_025C_1v80").unwrap(),
+            cell: "sky130_fd_sc_hd__dfrtp_1".into(),
+            netlist: "plain".into(),
+            jobs: 1,
+            run: "test".into(),
+            spice: None,
+            only: Vec::new(),
+            force_range: false,
+        }
+    }
+
+    const GRID: &str = "[[grid]]\npin = \"CLK\"\nrelated_pin = \"CLK\"\ntiming_type = \"min_pulse_width\"\ntable = \"rise_constraint\"\nindex_1 = [0.01, 1.5]\nindex_2 = []\n";
+
+    #[test]
+    fn grid_with_a_point_past_the_gate_gives_no_liberty() {
+        let (root, build) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
+        let request = user_request(root.path(), build.path());
+        let grid = build_grid_path(build.path(), "sky130", "plain", &request.cell, "tt_025C_1v80");
+        std::fs::create_dir_all(grid.parent().unwrap()).unwrap();
+        std::fs::write(&grid, format!("# miss: CLK ClockHigh pulse midpoint at [0.755000] off by 5.50 ps against a 5.00 ps gate\n# unmet: CLK ClockHigh pulse midpoint at [0.3] off by 2.00 ps against a 5.00 ps gate\n{GRID}")).unwrap();
+        let error = format!("{:#}", characterise(&request).unwrap_err());
+        assert!(error.contains("1 points past the gate, the worst 5.50 ps"), "{error}");
+        let (_, lib) = paths(build.path(), "sky130", "plain", "tt_025C_1v80", &request.cell);
+        assert!(!lib.exists());
+        let verdict: crate::replay::Verdict = serde_json::from_str(&std::fs::read_to_string(crate::replay::verdict_path(&lib)).unwrap()).unwrap();
+        assert!(!verdict.passed && verdict.error.unwrap().contains("5.50 ps"));
+        let record = std::fs::read_to_string(lib.with_extension("refinement.txt")).unwrap();
+        assert!(record.contains("miss: CLK ClockHigh") && record.contains("unmet: CLK ClockHigh"), "{record}");
+    }
+
+    #[test]
+    fn unmet_points_alone_are_recorded_and_pass() {
+        let (root, build) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
+        let request = user_request(root.path(), build.path());
+        let grid = build_grid_path(build.path(), "sky130", "plain", &request.cell, "tt_025C_1v80");
+        std::fs::create_dir_all(grid.parent().unwrap()).unwrap();
+        std::fs::write(&grid, format!("# unmet: CLK ClockHigh pulse midpoint at [0.3] off by 5.00 ps against a 5.00 ps gate\n{GRID}")).unwrap();
+        let (_, lib) = paths(build.path(), "sky130", "plain", "tt_025C_1v80", &request.cell);
+        refinement_findings(&request, &lib).unwrap();
+        assert!(std::fs::read_to_string(lib.with_extension("refinement.txt")).unwrap().contains("unmet: CLK"));
+    }
+
     #[test]
     fn committed_grid_comes_first() {
         let root = tempfile::tempdir().unwrap();
