@@ -1,11 +1,13 @@
-// Replay errors as a share of their limit, in tenths up to the limit and one bin past it.
+// Errors as a share of their limit, in tenths up to the limit and one bin past it. Each bin
+// holds the shares up to and including its upper edge, because the gates pass an error equal
+// to the limit: such an error lands in the last bin under the limit, never past it.
 pub const EDGES: [f64; 11] = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0];
 
 pub fn bins(shares: &[f64]) -> Vec<usize> {
     let mut counts = vec![0; EDGES.len()];
     for share in shares {
         // A share that is not a number lands in the last bin, past the limit.
-        let bin = EDGES[1..].iter().position(|edge| *share < *edge).unwrap_or(EDGES.len() - 1);
+        let bin = EDGES[1..].iter().position(|edge| *share <= *edge).unwrap_or(EDGES.len() - 1);
         counts[bin] += 1;
     }
     counts
@@ -14,7 +16,7 @@ pub fn bins(shares: &[f64]) -> Vec<usize> {
 pub fn text(kind: &str, counts: &[usize]) -> String {
     let mut out = format!("{kind}:");
     for (k, count) in counts.iter().enumerate() {
-        let label = if k + 1 < EDGES.len() { format!("<{:.1}", EDGES[k + 1]) } else { ">=1.0".to_string() };
+        let label = if k + 1 < EDGES.len() { format!("<={:.1}", EDGES[k + 1]) } else { ">1.0".to_string() };
         out.push_str(&format!(" {label} {count}"));
     }
     out
@@ -95,12 +97,21 @@ mod tests {
 
     #[test]
     fn shares_fall_in_their_tenths_and_past_the_limit() {
-        let counts = bins(&[0.0, 0.05, 0.1, 0.99, 1.0, 1.7, f64::NAN]);
-        assert_eq!(counts[0], 2);
+        let counts = bins(&[0.0, 0.05, 0.1, 0.1001, 0.99, 1.0, 1.0001, 1.7, f64::NAN]);
+        assert_eq!(counts[0], 3);
         assert_eq!(counts[1], 1);
-        assert_eq!(counts[9], 1);
+        assert_eq!(counts[9], 2);
         assert_eq!(counts[10], 3);
-        assert_eq!(counts.iter().sum::<usize>(), 7);
+        assert_eq!(counts.iter().sum::<usize>(), 9);
+    }
+
+    // The gates pass an error equal to the limit, so its bin is the last one under the limit.
+    #[test]
+    fn an_error_at_the_limit_is_not_past_it() {
+        let counts = bins(&[1.0]);
+        assert_eq!(counts[EDGES.len() - 2], 1);
+        assert_eq!(counts[EDGES.len() - 1], 0);
+        assert_eq!(bins(&[1.0 + f64::EPSILON])[EDGES.len() - 1], 1);
     }
 
     #[test]
@@ -122,7 +133,7 @@ mod tests {
     #[test]
     fn text_names_every_bin() {
         let line = text("delay", &bins(&[0.25]));
-        assert!(line.starts_with("delay: <0.1 0 <0.2 0 <0.3 1"));
-        assert!(line.ends_with(">=1.0 0"));
+        assert!(line.starts_with("delay: <=0.1 0 <=0.2 0 <=0.3 1"));
+        assert!(line.ends_with(">1.0 0"));
     }
 }

@@ -14,6 +14,11 @@ use crate::map::{fresh_folder, run_tool};
 use crate::netlist::{self, Subcircuit};
 use crate::stimulus::{ramp, Wave};
 
+mod reset;
+
+pub use reset::RecoveryCheck;
+use reset::{ResetBench, ResetChain, ResetDeck, ResetSta, StaSide};
+
 pub const LIMIT_PERCENT: f64 = 10.0;
 
 const STAGES: usize = 3;
@@ -61,24 +66,60 @@ pub struct PathsReport {
     pub cell: String,
     pub corner: String,
     pub library: PathBuf,
+    // The clock-to-Q chain.
     pub paths: Vec<TimedPath>,
+    // The reset chain: the launching clock to the capturing flop's clear pin and, through the
+    // clear arc, to its Q.
+    pub reset_paths: Vec<TimedPath>,
+    // The recovery check on that clear pin, one per clock slew.
+    pub recoveries: Vec<RecoveryCheck>,
     pub text: PathBuf,
 }
 
+// One gated figure of a report: its name and its error in percent.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figure {
+    pub name: String,
+    pub percent: f64,
+}
+
+// The error populations of a report, each with its own histogram.
+pub const POPULATIONS: [&str; 3] = ["clock_chain", "reset_chain", "recovery"];
+
 impl PathsReport {
-    // The first path with the largest error; a report without paths has none.
-    pub fn worst(&self) -> Option<&TimedPath> {
-        let mut worst: Option<&TimedPath> = None;
-        for path in &self.paths {
-            if worst.is_none_or(|w| path.error_percent() > w.error_percent()) {
-                worst = Some(path);
+    // Every gated error, by population.
+    pub fn populations(&self) -> Vec<(&'static str, Vec<Figure>)> {
+        let timed = |paths: &[TimedPath]| -> Vec<Figure> {
+            paths.iter().map(|p| Figure { name: p.name(), percent: p.error_percent() }).collect()
+        };
+        vec![
+            (POPULATIONS[0], timed(&self.paths)),
+            (POPULATIONS[1], timed(&self.reset_paths)),
+            (
+                POPULATIONS[2],
+                self.recoveries.iter().map(|r| Figure { name: r.name(), percent: r.error_percent() }).collect(),
+            ),
+        ]
+    }
+
+    // The first figure with the largest error over every population; a report that lacks a
+    // population has none, since its gate was never run.
+    pub fn worst(&self) -> Option<Figure> {
+        let populations = self.populations();
+        if populations.iter().any(|(_, figures)| figures.is_empty()) {
+            return None;
+        }
+        let mut worst: Option<Figure> = None;
+        for figure in populations.into_iter().flat_map(|(_, figures)| figures) {
+            if worst.as_ref().is_none_or(|w| figure.percent > w.percent) {
+                worst = Some(figure);
             }
         }
         worst
     }
 
     pub fn worst_percent(&self) -> f64 {
-        self.worst().map_or(f64::INFINITY, TimedPath::error_percent)
+        self.worst().map_or(f64::INFINITY, |w| w.percent)
     }
 
     pub fn passed(&self) -> bool {
@@ -86,11 +127,14 @@ impl PathsReport {
     }
 
     pub fn verdict(&self) -> String {
+        if let Some((population, _)) = self.populations().iter().find(|(_, figures)| figures.is_empty()) {
+            return format!("no {} figure was compared: miss", population.replace('_', " "));
+        }
         match self.worst() {
             Some(w) => format!(
                 "worst {:.2}% on {} (limit {}%): {}",
-                w.error_percent(),
-                w.name(),
+                w.percent,
+                w.name,
                 LIMIT_PERCENT,
                 if self.passed() { "pass" } else { "miss" }
             ),
@@ -98,23 +142,100 @@ impl PathsReport {
         }
     }
 
+    // Bin counts of each population's errors as shares of the limit.
+    pub fn histograms(&self) -> Vec<(&'static str, Vec<usize>)> {
+        self.populations()
+            .into_iter()
+            .map(|(population, figures)| {
+                let shares: Vec<f64> = figures.iter().map(|f| f.percent / LIMIT_PERCENT).collect();
+                (population, crate::histogram::bins(&shares))
+            })
+            .collect()
+    }
+
+    pub fn histogram_text(&self) -> String {
+        let mut text = String::new();
+        for (population, counts) in self.histograms() {
+            let _ = writeln!(text, "histogram of error over limit, {}", crate::histogram::text(population, &counts));
+        }
+        text
+    }
+
+    // The histograms as text and PNG beside the report.
+    pub fn write_histograms(&self) -> Result<()> {
+        let folder = self.text.parent().ok_or_else(|| anyhow!("{} has no folder", self.text.display()))?;
+        std::fs::write(folder.join("histograms.txt"), self.histogram_text())?;
+        for (population, counts) in self.histograms() {
+            std::fs::write(folder.join(format!("paths.{population}.png")), crate::histogram::png(&counts))?;
+        }
+        Ok(())
+    }
+
     pub fn render(&self) -> String {
         let mut text = String::new();
         let _ = writeln!(text, "timed paths of {} at {}", self.cell, self.corner);
         let _ = writeln!(text, "library {}", self.library.display());
-        let _ = writeln!(text, "sta/paths.tcl in OpenSTA against the same three-flop chain in ngspice");
+        let _ = writeln!(text, "sta/paths.tcl and sta/reset_path.tcl in OpenSTA against the same netlists in ngspice");
+        let table = |text: &mut String, paths: &[TimedPath]| {
+            let _ = writeln!(text, "{:<44} {:>10} {:>10} {:>9}", "path", "sta ns", "spice ns", "error %");
+            for path in paths {
+                let _ = writeln!(
+                    text,
+                    "{:<44} {:>10.5} {:>10.5} {:>9.2}",
+                    path.name(),
+                    path.sta * 1e9,
+                    path.spice * 1e9,
+                    path.error_percent()
+                );
+            }
+        };
         let _ = writeln!(text);
-        let _ = writeln!(text, "{:<36} {:>10} {:>10} {:>9}", "path", "sta ns", "spice ns", "error %");
-        for path in &self.paths {
+        let _ = writeln!(text, "clock-to-Q chain: {STAGES} flops on one clock, Q of each into D of the next");
+        table(&mut text, &self.paths);
+        let _ = writeln!(text);
+        let _ = writeln!(
+            text,
+            "reset chain: Q of {} into the clear pin of {}, each flop on its own clock",
+            reset::LAUNCH,
+            reset::CAPTURE
+        );
+        table(&mut text, &self.reset_paths);
+        let _ = writeln!(text);
+        let _ = writeln!(
+            text,
+            "recovery on the clear pin of {}: offsets of its clock after the launching clock, in ns. \
+             sta: zero recovery slack; spice: the least capture under both criteria of the \
+             characterisation, Q settled and its crossing within {}% of the wide-offset clock-to-Q, \
+             the more conservative as the library writes; pass-fail: Q settled alone (a figure, \
+             <= where it still settles at the search's floor). Errors over the launching clock to \
+             the clear pin's release (arrival).",
+            reset::CAPTURE,
+            crate::arcs::PUSH_OUT_LIMIT * 100.0
+        );
+        let _ = writeln!(
+            text,
+            "{:>8} {:>8} {:>9} {:>8} {:>9} {:>9} {:>9} {:>10} {:>8} {:>12}",
+            "clock", "period", "high min", "low min", "arrival", "sta", "spice", "pass-fail", "error %", "pass-fail %"
+        );
+        for r in &self.recoveries {
+            let bound = if r.pass_fail_at_floor { "<=" } else { "" };
             let _ = writeln!(
                 text,
-                "{:<36} {:>10.5} {:>10.5} {:>9.2}",
-                path.name(),
-                path.sta * 1e9,
-                path.spice * 1e9,
-                path.error_percent()
+                "{:>8.4} {:>8.4} {:>9.4} {:>8.4} {:>9.5} {:>9.5} {:>9.5} {:>10} {:>8.2} {:>12}",
+                r.clock_slew * 1e9,
+                r.period * 1e9,
+                r.pulse_high * 1e9,
+                r.pulse_low * 1e9,
+                r.arrival * 1e9,
+                r.sta * 1e9,
+                r.spice * 1e9,
+                format!("{bound}{:.5}", r.pass_fail * 1e9),
+                r.error_percent(),
+                format!("{}{:.2}", if r.pass_fail_at_floor { ">=" } else { "" }, r.pass_fail_percent())
             );
         }
+        let _ = writeln!(text);
+        text.push_str(&self.histogram_text());
         let _ = writeln!(text);
         let _ = writeln!(text, "{}", self.verdict());
         text
@@ -155,24 +276,50 @@ pub fn run(
     let text = std::fs::read_to_string(&library).with_context(|| format!("reading {}", library.display()))?;
     let facts = LibraryFacts::read(&text, &chain)?;
 
+    let reset = ResetChain::new(&chain, &desc)?;
+
     let folder =
         fresh_folder(&build.join("paths").join(kit.as_str()).join(netlist_kind).join(&corner.name).join(cell))?;
     let folder = absolute(&folder)?;
     let verilog = folder.join("chain.v");
     std::fs::write(&verilog, chain.verilog())?;
+    let reset_verilog = folder.join("reset_chain.v");
+    std::fs::write(&reset_verilog, reset.verilog())?;
 
+    // OPENSTA
     let script = absolute(&root.join("sta").join("paths.tcl"))?;
+    let reset_script = absolute(&root.join("sta").join("reset_path.tcl"))?;
     let mut arrivals = Vec::new();
-    for (k, &slew) in facts.clock_slews.iter().enumerate() {
+    let mut sides = Vec::new();
+    for (k, (&slew, &(pulse_high, pulse_low))) in facts.clock_slews.iter().zip(&facts.clock_pulses).enumerate() {
         let bench = Bench::new(slew);
         let sta_folder = fresh_folder(&folder.join(format!("sta_{k}")))?;
         let sta = Sta { script: &script, library: &library, verilog: &verilog, time_unit: facts.time_unit };
         arrivals.push(sta.arrivals(&chain, slew, 2.0 * bench.half, &sta_folder)?);
+
+        let period = reset::legal_period(slew, pulse_high, pulse_low)?;
+        let sta = ResetSta {
+            script: &reset_script,
+            library: &library,
+            verilog: &reset_verilog,
+            time_unit: facts.time_unit,
+            capacitance_unit: facts.capacitance_unit,
+        };
+        let (sta, offset) =
+            reset::sta_zero_slack(&sta, &reset, slew, period, facts.least_load, &folder.join(format!("reset_sta_{k}")))
+            .with_context(|| format!("OpenSTA on the reset chain at clock slew {:.4} ns", slew * 1e9))?;
+        sides.push(StaSide { slew, period, pulse_high, pulse_low, sta, offset });
     }
 
+    // NGSPICE
+    // The clock-to-Q chains run in one batch deck each; each reset chain holds one session
+    // for its timing run and its recovery search.
     let deck = Deck { config: &config, corner, chain: &chain, netlist: &netlist_path };
-    let measured: Vec<Result<Vec<(String, bool, f64)>>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = facts
+    let reset_deck =
+        ResetDeck { config: &config, corner, reset: &reset, netlist: &netlist_path, load: facts.least_load };
+    type Searched = Result<(reset::ResetTiming, reset::OffsetSearch)>;
+    let (measured, searched): (Vec<Result<Vec<(String, bool, f64)>>>, Vec<Searched>) = std::thread::scope(|scope| {
+        let chains: Vec<_> = facts
             .clock_slews
             .iter()
             .enumerate()
@@ -182,7 +329,23 @@ pub fn run(
                 scope.spawn(move || deck.simulate(&Bench::new(slew), &folder))
             })
             .collect();
-        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(anyhow!("an ngspice thread panicked")))).collect()
+        let resets: Vec<_> = sides
+            .iter()
+            .enumerate()
+            .map(|(k, side)| {
+                let deck = &reset_deck;
+                let folder = folder.join(format!("reset_spice_{k}"));
+                scope.spawn(move || {
+                    deck.simulate(&ResetBench::new(side.slew, side.period), side.wide_offset(), side.offset, &folder)
+                        .with_context(|| format!("ngspice on the reset chain at clock slew {:.4} ns", side.slew * 1e9))
+                })
+            })
+            .collect();
+        let panicked = || anyhow!("an ngspice thread panicked");
+        (
+            chains.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(panicked()))).collect(),
+            resets.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(panicked()))).collect(),
+        )
     });
 
     let mut paths = Vec::new();
@@ -200,15 +363,26 @@ pub fn run(
     if paths.len() != facts.clock_slews.len() * 2 * (STAGES - 1) {
         bail!("{} paths compared, expected {}", paths.len(), facts.clock_slews.len() * 2 * (STAGES - 1));
     }
+    let mut reset_paths = Vec::new();
+    let mut recoveries = Vec::new();
+    for (side, searched) in sides.iter().zip(searched) {
+        let (timing, search) = searched?;
+        let result = side.result(&timing, &search, &reset);
+        reset_paths.extend(result.paths);
+        recoveries.push(result.recovery);
+    }
 
     let report = PathsReport {
         cell: cell.to_string(),
         corner: corner.name.clone(),
         library,
         paths,
+        reset_paths,
+        recoveries,
         text: folder.join("paths.txt"),
     };
     std::fs::write(&report.text, report.render())?;
+    report.write_histograms()?;
     Ok(report)
 }
 
@@ -452,10 +626,16 @@ fn watch_name(chain: &Chain, watch: &Watch) -> String {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct LibraryFacts {
-    // Seconds per library time unit.
+    // Seconds per library time unit and farads per capacitance unit.
     pub time_unit: f64,
+    pub capacitance_unit: f64,
     // In seconds: a grid point of the clock-to-Q slew axis and the middle of the next interval.
     pub clock_slews: [f64; 2],
+    // In seconds, at each clock slew: the clock pin's min_pulse_width, high then low.
+    pub clock_pulses: [(f64, f64); 2],
+    // In farads: the least load of the clock-to-Q tables, the load on Q under which the
+    // characterisation searched recovery and measured its push-out reference.
+    pub least_load: f64,
 }
 
 impl LibraryFacts {
@@ -511,18 +691,88 @@ impl LibraryFacts {
             );
         }
         let clock_slews = [index[2] * time_unit, 0.5 * (index[2] + index[3]) * time_unit];
-        Ok(LibraryFacts { time_unit, clock_slews })
+        let loads = table_index(&library, table, "total_output_net_capacitance")?;
+        let capacitance_unit = capacitance_unit(&library)?;
+        let least_load = loads.first().ok_or_else(|| anyhow!("the clock-to-Q table has no load"))? * capacitance_unit;
+
+        // The reset chain runs its clocks at a period that meets both pulse widths.
+        let clock =
+            cell.child("pin", &chain.clock).ok_or_else(|| anyhow!("{} has no pin {}", chain.cell, chain.clock))?;
+        let pulse = clock
+            .children("timing")
+            .find(|t| t.simple("timing_type") == Some("min_pulse_width"))
+            .ok_or_else(|| anyhow!("{}/{} has no min_pulse_width", chain.cell, chain.clock))?;
+        let level = |name: &str| -> Result<Vec<f64>> {
+            let table = pulse
+                .children(name)
+                .next()
+                .ok_or_else(|| anyhow!("{}/{} min_pulse_width has no {name}", chain.cell, chain.clock))?;
+            let (index, values) = pulse_table(&library, table)?;
+            clock_slews.iter().map(|slew| interpolate(&index, &values, slew / time_unit).map(|v| v * time_unit)).collect()
+        };
+        let (high, low) = (level("rise_constraint")?, level("fall_constraint")?);
+        let clock_pulses = [(high[0], low[0]), (high[1], low[1])];
+        Ok(LibraryFacts { time_unit, capacitance_unit, clock_slews, clock_pulses, least_load })
+    }
+}
+
+// A one-axis pulse-width table: its index, from the table or else its template, and its
+// values. The pin is both the constrained and the related one, and the kits name the axis
+// either way.
+fn pulse_table(library: &Group, table: &Group) -> Result<(Vec<f64>, Vec<f64>)> {
+    let template_name = table.name().ok_or_else(|| anyhow!("line {}: table has no template", table.line))?;
+    let template = library
+        .child("lu_table_template", template_name)
+        .ok_or_else(|| anyhow!("no lu_table_template {template_name}"))?;
+    let slew_axis = matches!(
+        template.simple("variable_1"),
+        Some("related_pin_transition") | Some("constrained_pin_transition")
+    );
+    if !slew_axis || template.simple("variable_2").is_some() {
+        bail!("template {template_name} is not one axis of the pin's transition");
+    }
+    let index = table
+        .complex("index_1")
+        .or_else(|| template.complex("index_1"))
+        .ok_or_else(|| anyhow!("line {}: table has no index_1", table.line))?;
+    let index = liberty::numbers(&index.join(","))?;
+    let values = table.complex("values").ok_or_else(|| anyhow!("line {}: table has no values", table.line))?;
+    let values = liberty::numbers(&values.join(","))?;
+    if index.is_empty() || index.len() != values.len() {
+        bail!("line {}: {} index points and {} values", table.line, index.len(), values.len());
+    }
+    if index.windows(2).any(|w| !(w[1] > w[0])) {
+        bail!("line {}: index is not increasing", table.line);
+    }
+    Ok((index, values))
+}
+
+// Linear in the index, extrapolated past either end, as OpenSTA looks up a table.
+fn interpolate(index: &[f64], values: &[f64], x: f64) -> Result<f64> {
+    match index.len() {
+        0 => bail!("empty table"),
+        1 => Ok(values[0]),
+        n => {
+            let k = index[1..n - 1].iter().take_while(|&&i| i <= x).count();
+            let (x0, x1, y0, y1) = (index[k], index[k + 1], values[k], values[k + 1]);
+            Ok(y0 + (x - x0) * (y1 - y0) / (x1 - x0))
+        }
     }
 }
 
 // The input_net_transition index of a table, from the table or else its template.
 fn slew_index(library: &Group, table: &Group) -> Result<Vec<f64>> {
+    table_index(library, table, "input_net_transition")
+}
+
+// The index of one variable of a table, from the table or else its template.
+fn table_index(library: &Group, table: &Group, variable: &str) -> Result<Vec<f64>> {
     let template_name = table.name().ok_or_else(|| anyhow!("line {}: table has no template", table.line))?;
     let template = library
         .child("lu_table_template", template_name)
         .ok_or_else(|| anyhow!("no lu_table_template {template_name}"))?;
     for axis in ["1", "2"] {
-        if template.simple(&format!("variable_{axis}")) == Some("input_net_transition") {
+        if template.simple(&format!("variable_{axis}")) == Some(variable) {
             let name = format!("index_{axis}");
             let values = table
                 .complex(&name)
@@ -531,7 +781,22 @@ fn slew_index(library: &Group, table: &Group) -> Result<Vec<f64>> {
             return liberty::numbers(&values.join(","));
         }
     }
-    bail!("template {template_name} has no input_net_transition axis")
+    bail!("template {template_name} has no {variable} axis")
+}
+
+// Farads per library capacitance unit.
+fn capacitance_unit(library: &Group) -> Result<f64> {
+    let unit = library.complex("capacitive_load_unit").ok_or_else(|| anyhow!("library has no capacitive_load_unit"))?;
+    let [count, name] = unit else {
+        bail!("capacitive_load_unit {unit:?} is not a number and a unit");
+    };
+    let count: f64 = count.trim().parse().map_err(|_| anyhow!("capacitive_load_unit count {count:?} is not a number"))?;
+    let scale = match name.trim().to_ascii_lowercase().as_str() {
+        "pf" => 1e-12,
+        "ff" => 1e-15,
+        other => bail!("capacitive_load_unit has unit {other:?}"),
+    };
+    Ok(count * scale)
 }
 
 fn time_unit(text: &str) -> Result<f64> {
@@ -827,17 +1092,42 @@ mod tests {
         TimedPath { clock_slew: 0.1e-9, endpoint: endpoint.to_string(), rising: true, sta, spice }
     }
 
-    fn report(paths: Vec<TimedPath>) -> PathsReport {
+    fn recovery(sta: f64, spice: f64, arrival: f64) -> RecoveryCheck {
+        RecoveryCheck {
+            clock_slew: 0.1e-9,
+            period: 2.2e-9,
+            pulse_high: 0.2e-9,
+            pulse_low: 0.3e-9,
+            arrival,
+            sta,
+            spice,
+            pass_fail: spice,
+            pass_fail_at_floor: false,
+        }
+    }
+
+    fn full_report(paths: Vec<TimedPath>, reset_paths: Vec<TimedPath>, recoveries: Vec<RecoveryCheck>) -> PathsReport {
         PathsReport {
             cell: "case_dfr".into(),
             corner: "case".into(),
             library: "x.lib".into(),
             paths,
+            reset_paths,
+            recoveries,
             text: "x.txt".into(),
         }
     }
 
-    fn case_chain() -> Chain {
+    // Clock-chain paths with a reset chain whose figures pass well inside the limit.
+    fn report(paths: Vec<TimedPath>) -> PathsReport {
+        full_report(
+            paths,
+            vec![path("capture/RESET_B", 1.0e-9, 1.0e-9)],
+            vec![recovery(0.120e-9, 0.121e-9, 0.3e-9)],
+        )
+    }
+
+    pub(super) fn case_chain() -> Chain {
         Chain {
             cell: "case_dfr".into(),
             clock: "CLK".into(),
@@ -859,10 +1149,35 @@ mod tests {
         let large = path("ff2/D", 0.92e-9, 1.0e-9);
         for paths in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
             let report = report(paths);
-            assert_eq!(report.worst().unwrap().endpoint, "ff2/D");
+            assert_eq!(report.worst().unwrap().name, "clock 0.1000 ns to ff2/D rise");
             assert!((report.worst_percent() - 8.0).abs() < 1e-9);
             assert!(report.passed());
         }
+    }
+
+    // The worst of every population, whichever comes first and whichever population holds it.
+    #[test]
+    fn worst_figure_over_populations_in_both_orders() {
+        let chain = vec![path("ff1/D", 1.02e-9, 1.0e-9)];
+        let small = path("capture/RESET_B", 1.05e-9, 1.0e-9);
+        let large = path("capture/Q", 0.93e-9, 1.0e-9);
+        for resets in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let report = full_report(chain.clone(), resets, vec![recovery(0.120e-9, 0.138e-9, 0.3e-9)]);
+            assert_eq!(report.worst().unwrap().name, "clock 0.1000 ns to capture/Q rise");
+            assert!((report.worst_percent() - 7.0).abs() < 1e-9);
+            assert!(report.passed());
+        }
+        // A recovery at 8% over a reset path at 7%, and the other way round.
+        let eight = recovery(0.120e-9, 0.144e-9, 0.3e-9);
+        let six = recovery(0.120e-9, 0.138e-9, 0.3e-9);
+        for recoveries in [vec![eight.clone(), six.clone()], vec![six.clone(), eight.clone()]] {
+            let report = full_report(chain.clone(), vec![large.clone()], recoveries);
+            assert!((report.worst_percent() - 8.0).abs() < 1e-9, "{}", report.worst_percent());
+            assert_eq!(report.worst().unwrap().name, eight.name());
+        }
+        let report = full_report(chain.clone(), vec![path("capture/Q", 0.91e-9, 1.0e-9)], vec![eight.clone()]);
+        assert!((report.worst_percent() - 9.0).abs() < 1e-9);
+        assert!(report.verdict().starts_with("worst 9.00% on clock 0.1000 ns to capture/Q rise"), "{}", report.verdict());
     }
 
     #[test]
@@ -873,12 +1188,68 @@ mod tests {
         assert!(report(vec![path("ff1/D", 0.9001e-9, 1.0e-9)]).passed());
     }
 
+    // 11 against 10 is exactly 10% in floating point: it passes, and a hair more does not.
+    #[test]
+    fn an_error_of_exactly_the_limit_passes() {
+        let exact = path("ff1/D", 11.0, 10.0);
+        assert_eq!(exact.error_percent(), LIMIT_PERCENT);
+        assert!(report(vec![exact.clone()]).passed());
+        assert!(!report(vec![path("ff1/D", 11.0 + 1e-12, 10.0)]).passed());
+        let report = full_report(vec![exact], vec![path("capture/Q", 10.0, 10.0)], vec![recovery(1.0, 1.0, 1.0)]);
+        assert_eq!(report.worst_percent(), LIMIT_PERCENT);
+        assert!(report.verdict().ends_with(": pass"), "{}", report.verdict());
+    }
+
     #[test]
     fn one_missing_path_fails_the_whole_report() {
         assert!(!report(vec![]).passed());
         assert!(!report(vec![path("ff1/D", 1.0e-9, 1.0e-9), path("ff2/D", 1.0e-9, 0.0)]).passed());
         assert!(!report(vec![path("ff1/D", f64::NAN, 1.0e-9), path("ff2/D", 1.0e-9, 1.0e-9)]).passed());
         assert!(!report(vec![path("ff1/D", 1.0e-9, f64::NAN)]).passed());
+    }
+
+    #[test]
+    fn a_report_without_its_reset_chain_fails() {
+        let chain = vec![path("ff1/D", 1.0e-9, 1.0e-9)];
+        let no_recovery = full_report(chain.clone(), vec![path("capture/Q", 1.0e-9, 1.0e-9)], vec![]);
+        assert!(!no_recovery.passed());
+        assert_eq!(no_recovery.verdict(), "no recovery figure was compared: miss");
+        let no_reset = full_report(chain.clone(), vec![], vec![recovery(1.0e-10, 1.0e-10, 3e-10)]);
+        assert!(!no_reset.passed());
+        assert_eq!(no_reset.verdict(), "no reset chain figure was compared: miss");
+        let bad = full_report(chain, vec![path("capture/Q", 1.0e-9, 1.0e-9)], vec![recovery(1.0e-10, f64::NAN, 3e-10)]);
+        assert!(!bad.passed());
+    }
+
+    // HISTOGRAMS
+
+    #[test]
+    fn histograms_bin_each_population_and_keep_the_limit_under_it() {
+        let folder = tempfile::tempdir().unwrap();
+        let mut report = full_report(
+            vec![path("ff1/D", 11.0, 10.0), path("ff2/D", 10.05, 10.0)],
+            vec![path("capture/Q", 11.5, 10.0)],
+            vec![recovery(0.120e-9, 0.121e-9, 0.3e-9)],
+        );
+        report.text = folder.path().join("paths.txt");
+        let histograms = report.histograms();
+        assert_eq!(histograms.iter().map(|(name, _)| *name).collect::<Vec<_>>(), POPULATIONS);
+        let last = crate::histogram::EDGES.len() - 1;
+        // 10% exactly is in the last bin under the limit, 0.5% in the first.
+        assert_eq!(histograms[0].1[last - 1], 1);
+        assert_eq!(histograms[0].1[0], 1);
+        assert_eq!(histograms[0].1[last], 0);
+        assert_eq!(histograms[1].1[last], 1);
+        assert_eq!(histograms[2].1[0], 1);
+        report.write_histograms().unwrap();
+        let text = std::fs::read_to_string(folder.path().join("histograms.txt")).unwrap();
+        assert!(text.contains("clock_chain: <=0.1 1 "), "{text}");
+        assert!(text.contains("<=1.0 1 >1.0 0\n"), "{text}");
+        for population in POPULATIONS {
+            let png = std::fs::read(folder.path().join(format!("paths.{population}.png"))).unwrap();
+            assert_eq!(&png[1..4], b"PNG");
+        }
+        assert!(report.render().contains("histogram of error over limit, recovery: <=0.1 1 "));
     }
 
     // STA OUTPUT
@@ -1033,6 +1404,26 @@ mod tests {
         assert!(chain
             .verilog()
             .contains("  sky130_fd_sc_hd__dfrtp_1 ff2 (.CLK(CLK), .D(q1), .RESET_B(RESET_B), .Q(Q));\n"));
+
+        // The reset chain: Q of the launching flop on the capturing flop's RESET_B.
+        let reset = ResetChain::new(&chain, &desc).unwrap();
+        let instances = reset.instances().unwrap();
+        assert!(instances.contains("xlaunch clk d reset_b vgnd vnb vpb vpwr reset_link sky130_fd_sc_hd__dfrtp_1\n"));
+        assert!(instances
+            .contains("xcapture clk_capture d_capture reset_link vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfrtp_1\n"));
+        let verilog = reset.verilog();
+        assert!(verilog.contains("module garace_reset_chain (CLK, CLK_CAPTURE, D, D_CAPTURE, RESET_B, Q);\n"));
+        assert!(verilog.contains(
+            "  sky130_fd_sc_hd__dfrtp_1 capture (.CLK(CLK_CAPTURE), .D(D_CAPTURE), .RESET_B(reset_link), .Q(Q));\n"
+        ));
+
+        let desc = cell::load(&root(), KitName::Sg13g2, "sg13g2_dfrbp_2").unwrap();
+        let chain = Chain::new(&desc, &ihp, 1.2).unwrap();
+        let reset = ResetChain::new(&chain, &desc).unwrap();
+        assert!(reset
+            .instances()
+            .unwrap()
+            .contains("xcapture q q_n_capture clk_capture d_capture reset_link vdd vss sg13g2_dfrbp_2\n"));
     }
 
     #[test]
@@ -1048,8 +1439,43 @@ mod tests {
     fn library_gives_clock_slews() {
         let facts = LibraryFacts::read(&case("chain_cell.lib"), &case_chain()).unwrap();
         assert_eq!(facts.time_unit, 1e-9);
+        assert_eq!(facts.capacitance_unit, 1e-12);
         assert!((facts.clock_slews[0] - 0.4e-9).abs() < 1e-18);
         assert!((facts.clock_slews[1] - 0.6e-9).abs() < 1e-18);
+        assert!((facts.least_load - 1e-15).abs() < 1e-24);
+    }
+
+    // min_pulse_width of CLK in tests/cases/paths/chain_cell.lib: high 0.30, 0.34, 0.38 ns and
+    // low 0.40, 0.44, 0.52 ns at 0.02, 0.4 and 0.8 ns. At the grid point 0.4 ns they are 0.34
+    // and 0.44; at 0.6 ns, halfway to 0.8, 0.36 and 0.48.
+    #[test]
+    fn library_gives_clock_pulse_widths() {
+        let facts = LibraryFacts::read(&case("chain_cell.lib"), &case_chain()).unwrap();
+        let expected = [(0.34e-9, 0.44e-9), (0.36e-9, 0.48e-9)];
+        for ((high, low), (want_high, want_low)) in facts.clock_pulses.iter().zip(expected) {
+            assert!((high - want_high).abs() < 1e-18, "{high:e}");
+            assert!((low - want_low).abs() < 1e-18, "{low:e}");
+        }
+    }
+
+    #[test]
+    fn library_without_clock_pulse_widths_fails() {
+        let text = case("chain_cell.lib").replace("timing_type : min_pulse_width;", "timing_type : setup_rising;");
+        let error = LibraryFacts::read(&text, &case_chain()).unwrap_err();
+        assert!(error.to_string().contains("min_pulse_width"), "{error}");
+        let text = case("chain_cell.lib").replace("variable_1 : related_pin_transition;", "variable_1 : nokit;");
+        assert!(LibraryFacts::read(&text, &case_chain()).is_err());
+    }
+
+    #[test]
+    fn one_axis_tables_interpolate_and_extrapolate() {
+        let index = [0.02, 0.4, 0.8];
+        let values = [0.30, 0.34, 0.38];
+        assert!((interpolate(&index, &values, 0.21).unwrap() - 0.32).abs() < 1e-12);
+        assert!((interpolate(&index, &values, 1.2).unwrap() - 0.42).abs() < 1e-12);
+        assert!((interpolate(&index, &values, 0.0).unwrap() - (0.30 - 0.02 * 0.04 / 0.38)).abs() < 1e-12);
+        assert_eq!(interpolate(&[0.1], &[0.5], 3.0).unwrap(), 0.5);
+        assert!(interpolate(&[], &[], 3.0).is_err());
     }
 
     #[test]
@@ -1117,6 +1543,38 @@ mod tests {
                 "{endpoint} {rising}: {arrival:e} against {want_ns} ns"
             );
         }
+    }
+
+    // The reset chain in OpenSTA on tests/cases/paths/chain_cell.lib at a clock slew of 0.25 ns.
+    // launch/Q drives capture/RESET_B alone, 0.002 pF, a quarter of the way from 0.001 to 0.005:
+    //   cell_rise       0.1 ns row 0.220 + 0.25 * 0.030 = 0.2275, 0.4 ns row 0.2875: 0.2575 ns
+    //   rise_transition 0.1 ns row 0.030 + 0.25 * 0.030 = 0.0375, 0.4 ns row 0.0575: 0.0475 ns
+    //   cell_fall       0.1 ns row 0.200 + 0.25 * 0.020 = 0.205,  0.4 ns row 0.255:  0.230 ns
+    //   fall_transition 0.1 ns row 0.030 + 0.25 * 0.020 = 0.035,  0.4 ns row 0.055:  0.045 ns
+    // recovery_rising at RESET_B 0.0475 and CLK 0.25 ns on 0.02 and 0.4 ns both ways:
+    //   0.10 + (0.0275 / 0.38) * 0.04 + (0.23 / 0.38) * 0.02 = 0.115 ns
+    // so the zero-slack offset is 0.2575 + 0.115 = 0.3725 ns. The clear arc at a RESET_B fall of
+    // 0.045 ns and no load: 0.150 + (0.025 / 0.08) * 0.010 = 0.153125 ns, after 0.230 ns.
+    #[test]
+    fn reset_chain_sta_matches_hand_interpolation() {
+        let folder = tempfile::tempdir().unwrap();
+        let folder = absolute(folder.path()).unwrap();
+        let chain = case_chain();
+        let desc = cell::load(&root(), KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let reset = ResetChain::new(&chain, &desc).unwrap();
+        let verilog = folder.join("reset_chain.v");
+        std::fs::write(&verilog, reset.verilog()).unwrap();
+        let library = absolute(&root().join("tests/cases/paths/chain_cell.lib")).unwrap();
+        let script = absolute(&root().join("sta/reset_path.tcl")).unwrap();
+        let sta =
+            ResetSta { script: &script, library: &library, verilog: &verilog, time_unit: 1e-9, capacitance_unit: 1e-12 };
+        let period = 2.0e-9;
+        let (side, offset) = reset::sta_zero_slack(&sta, &reset, 0.25e-9, period, 0.0, &folder).unwrap();
+        assert!((offset - 0.3725e-9).abs() < 0.05e-12, "{offset:e}");
+        assert!((side.recoveries[0].arrival - 0.2575e-9).abs() < 0.05e-12);
+        assert!((side.recoveries[0].recovery - 0.115e-9).abs() < 0.05e-12);
+        assert!((side.assert - 0.230e-9).abs() < 0.05e-12);
+        assert!((side.clear - (0.230 + 0.153125) * 1e-9).abs() < 0.05e-12, "{:e}", side.clear);
     }
 
     #[test]

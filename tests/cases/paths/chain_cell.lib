@@ -1,4 +1,5 @@
-/* Project-written test input: a reset flop with made-up tables for the timed-path arithmetic. */
+/* Project-written test input: a reset flop with made-up tables for the timed-path arithmetic,
+   the clock-to-Q chain's and the reset chain's. */
 library (case_chain) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -29,6 +30,16 @@ library (case_chain) {
     index_1 ("0.02, 0.4");
     index_2 ("0.02, 0.4");
   }
+  lu_table_template (case_pulse) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.02, 0.4, 0.8");
+  }
+  lu_table_template (case_clear) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1");
+    index_2 ("0.0, 0.01");
+  }
   cell (case_dfr) {
     area : 10;
     ff (IQ, IQ_N) {
@@ -40,6 +51,16 @@ library (case_chain) {
       direction : input;
       clock : true;
       capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (case_pulse) {
+          values ("0.30, 0.34, 0.38");
+        }
+        fall_constraint (case_pulse) {
+          values ("0.40, 0.44, 0.52");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -60,6 +81,13 @@ library (case_chain) {
     pin (RESET_B) {
       direction : input;
       capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (case_constraint) {
+          values ("0.10, 0.12", "0.14, 0.16");
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -91,6 +119,19 @@ library (case_chain) {
                   "0.030, 0.050, 0.130", \
                   "0.050, 0.070, 0.150", \
                   "0.070, 0.090, 0.170");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (case_clear) {
+          values ("0.150, 0.170", \
+                  "0.160, 0.180");
+        }
+        fall_transition (case_clear) {
+          values ("0.020, 0.030", \
+                  "0.030, 0.040");
         }
       }
     }

@@ -1,0 +1,1222 @@
+// THE RESET CHAIN
+// Q of a launching flop drives the clear pin of a capturing flop, so the clear arc is timed
+// (the launching clock to the capturing flop's clear pin and on to its Q) and the recovery
+// check on that pin is judged. The capturing flop has its own clock at a legal period, offset
+// from the launching clock by a latency; the offset at which OpenSTA reports zero recovery
+// slack is compared with the offset at which ngspice just captures after the release.
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+use std::process::Command;
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde_json::json;
+
+use super::{plain_path, sta_arrival, Chain, TimedPath, RESET_HOLD, STA_LIMIT, STA_SLEW_TOLERANCE};
+use crate::arcs::{self, constraint::wide_separation, within_push_out};
+use crate::cell::CellDesc;
+use crate::corner::Corner;
+use crate::deck;
+use crate::kit::KitConfig;
+use crate::map::{fresh_folder, run_tool};
+use crate::search::{bisect, Probe, SearchOptions};
+use crate::spice::{Measure, Session, SessionConfig, Step};
+use crate::stimulus::{ramp, Wave};
+
+pub const MODULE: &str = "garace_reset_chain";
+pub const LAUNCH: &str = "launch";
+pub const CAPTURE: &str = "capture";
+const LINK: &str = "reset_link";
+
+// Each clock pulse, high and low, is at least this many times the library's min_pulse_width.
+pub const PULSE_MARGIN: f64 = 1.5;
+// Periods are rounded up to this.
+const PERIOD_GRAIN: f64 = 10e-12;
+// OpenSTA's slack grows one for one with the offset while the same capturing edge closes the
+// check; the JSON report's four significant digits leave this much of the slope unknown.
+const SLOPE_TOLERANCE: f64 = 0.01;
+// The slack at the solved offset, checked in a second OpenSTA run.
+const SOLVED_SLACK_TOLERANCE: f64 = 0.5e-12;
+// Applied 50% edges read back against the request, as the characterisation bench does.
+const EDGE_TOLERANCE: f64 = 0.2e-12;
+const EDGE_TOLERANCE_SHARE: f64 = 1e-5;
+// The pass-fail search goes no lower: the capturing edge just after the launching one.
+const OFFSET_FLOOR: f64 = arcs::RESOLUTION_PS * 1e-12;
+// Offsets of the first OpenSTA run, as shares of the period; both leave the capturing clock's
+// falling edge inside the period.
+const STA_OFFSETS: [f64; 2] = [0.125, 0.25];
+
+// CHAIN
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Stage {
+    Launch,
+    Capture,
+}
+
+impl Stage {
+    fn name(self) -> &'static str {
+        match self {
+            Stage::Launch => LAUNCH,
+            Stage::Capture => CAPTURE,
+        }
+    }
+}
+
+// The clock chain's pins, two flops and the clear pin that the launching Q drives. The
+// launching flop's asynchronous pins and the capturing flop's other ones come from the
+// module's ports, which release the chain from reset at the start and then rest.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ResetChain {
+    pub chain: Chain,
+    pub clear: String,
+}
+
+impl ResetChain {
+    pub fn new(chain: &Chain, desc: &CellDesc) -> Result<ResetChain> {
+        let clear = chain.clears.first().ok_or_else(|| anyhow!("{}: the reset chain needs a clear pin", chain.cell))?;
+        // A low Q of the launching flop asserts the clear and its rising Q releases it.
+        for pin in &desc.asynchronous {
+            if pin.active != "low" {
+                bail!("{}: the reset chain drives active-low pins, {} is active {}", chain.cell, pin.pin, pin.active);
+            }
+        }
+        let reset = ResetChain { chain: chain.clone(), clear: clear.clone() };
+        for port in &chain.ports {
+            reset.node(port, Stage::Launch)?;
+            reset.node(port, Stage::Capture)?;
+        }
+        Ok(reset)
+    }
+
+    pub fn capture_clock(&self) -> String {
+        format!("{}_CAPTURE", self.chain.clock)
+    }
+
+    pub fn capture_data(&self) -> String {
+        format!("{}_CAPTURE", self.chain.data)
+    }
+
+    // The capturing flop's clear pin, where the release is checked.
+    pub fn capture_pin(&self) -> String {
+        format!("{CAPTURE}/{}", self.clear)
+    }
+
+    pub fn output_pin(&self) -> String {
+        format!("{CAPTURE}/{}", self.chain.output)
+    }
+
+    fn resting(&self) -> impl Iterator<Item = &String> {
+        self.chain.clears.iter().chain(&self.chain.presets)
+    }
+
+    pub fn verilog(&self) -> String {
+        let chain = &self.chain;
+        let mut inputs = vec![chain.clock.clone(), self.capture_clock(), chain.data.clone(), self.capture_data()];
+        inputs.extend(self.resting().cloned());
+        let mut text = String::new();
+        let _ = writeln!(text, "module {MODULE} ({}, {});", inputs.join(", "), chain.output);
+        for port in &inputs {
+            let _ = writeln!(text, "  input {port};");
+        }
+        let _ = writeln!(text, "  output {};", chain.output);
+        let _ = writeln!(text, "  wire {LINK};");
+        let _ = writeln!(text);
+        for stage in [Stage::Launch, Stage::Capture] {
+            let (clock, data, output) = match stage {
+                Stage::Launch => (chain.clock.clone(), chain.data.clone(), LINK.to_string()),
+                Stage::Capture => (self.capture_clock(), self.capture_data(), chain.output.clone()),
+            };
+            let mut pins = vec![format!(".{}({clock})", chain.clock), format!(".{}({data})", chain.data)];
+            for pin in self.resting() {
+                let net = if stage == Stage::Capture && *pin == self.clear { LINK } else { pin.as_str() };
+                pins.push(format!(".{pin}({net})"));
+            }
+            pins.push(format!(".{}({output})", chain.output));
+            let _ = writeln!(text, "  {} {} ({});", chain.cell, stage.name(), pins.join(", "));
+        }
+        let _ = writeln!(text, "endmodule");
+        text
+    }
+
+    // SPICE node on a port of one flop.
+    fn node(&self, port: &str, stage: Stage) -> Result<String> {
+        let chain = &self.chain;
+        let node = if port == chain.clock {
+            match stage {
+                Stage::Launch => chain.clock.clone(),
+                Stage::Capture => self.capture_clock(),
+            }
+        } else if port == chain.data {
+            match stage {
+                Stage::Launch => chain.data.clone(),
+                Stage::Capture => self.capture_data(),
+            }
+        } else if stage == Stage::Capture && port == self.clear {
+            LINK.to_string()
+        } else if self.resting().any(|p| p == port) {
+            port.to_string()
+        } else if port == chain.output {
+            match stage {
+                Stage::Launch => LINK.to_string(),
+                Stage::Capture => chain.output.clone(),
+            }
+        } else if chain.open.iter().any(|o| o == port) {
+            format!("{port}_{}", stage.name())
+        } else if chain.supplies.iter().any(|(s, _)| s == port) {
+            port.to_string()
+        } else {
+            bail!("{}: the reset chain has no net for port {}", chain.cell, port);
+        };
+        Ok(node.to_ascii_lowercase())
+    }
+
+    pub fn instances(&self) -> Result<String> {
+        let mut text = String::new();
+        for stage in [Stage::Launch, Stage::Capture] {
+            let nodes: Vec<String> = self.chain.ports.iter().map(|p| self.node(p, stage)).collect::<Result<_>>()?;
+            let _ = writeln!(text, "x{} {} {}", stage.name(), nodes.join(" "), self.chain.cell);
+        }
+        Ok(text)
+    }
+}
+
+// CLOCK PERIOD
+
+// Both clocks run at one period with a 50% duty cycle. Each pulse is at least PULSE_MARGIN
+// times the library's min_pulse_width of its level at this slew, and the period also holds
+// the library's capture window (arcs::SETTLE after the capturing edge) before the next
+// capturing edge, so ngspice judges a capture as the characterisation did.
+pub fn legal_period(slew: f64, high: f64, low: f64) -> Result<f64> {
+    if !(high > 0.0 && low > 0.0 && high.is_finite() && low.is_finite()) {
+        bail!("clock min_pulse_width high {high:e} s and low {low:e} s must be positive");
+    }
+    let pulses = 2.0 * PULSE_MARGIN * high.max(low);
+    let window = arcs::SETTLE + 2.0 * ramp(slew);
+    Ok((pulses.max(window) / PERIOD_GRAIN - 1e-9).ceil() * PERIOD_GRAIN)
+}
+
+// BENCH
+
+// The global reset is held from time zero, which clears the launching flop and, through its
+// low Q, the capturing one. Both clocks then run at the period, the capturing one `offset`
+// later. D of the launching flop rises between its first and second edges, so its Q rises
+// after the second edge and releases the capturing flop, whose D is high; the capturing
+// clock's second edge, `offset` after the launching one, is the edge the recovery check
+// closes on. The timing run uses a wide offset and lets D fall again before the fourth
+// launching edge, whose falling Q clears the capturing flop.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ResetBench {
+    pub slew: f64,
+    pub period: f64,
+    pub release: f64,
+    pub first: f64,
+}
+
+// What the timing run measured, in seconds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ResetTiming {
+    // Launching clock to the capturing clear pin rising (the recovery path's arrival) and falling.
+    pub release: f64,
+    pub assert: f64,
+    // Launching clock to the capturing Q falling, through the clear arc.
+    pub clear: f64,
+    // The capturing clock to Q at the wide offset: the push-out reference.
+    pub reference: f64,
+}
+
+impl ResetBench {
+    pub fn new(slew: f64, period: f64) -> ResetBench {
+        let full = ramp(slew);
+        let release = RESET_HOLD + full;
+        let first = release + RESET_HOLD + full;
+        ResetBench { slew, period, release, first }
+    }
+
+    pub fn launch_edge(&self, k: usize) -> f64 {
+        self.first + k as f64 * self.period
+    }
+
+    // The capturing edge the recovery check closes on.
+    pub fn capture_edge(&self, offset: f64) -> f64 {
+        self.launch_edge(1) + offset
+    }
+
+    pub fn probe_stop(&self, offset: f64) -> f64 {
+        self.capture_edge(offset) + ramp(self.slew) / 2.0 + arcs::SETTLE
+    }
+
+    pub fn timing_stop(&self) -> f64 {
+        self.launch_edge(3) + self.period / 2.0
+    }
+
+    // An offset the bench can apply: after the launching edge and within the period, with a
+    // period that ends the probe's window before the next capturing edge starts.
+    pub fn check_offset(&self, offset: f64) -> Result<()> {
+        let half_ramp = ramp(self.slew) / 2.0;
+        if !(offset > 0.0 && offset < self.period - half_ramp) {
+            bail!("capturing clock offset {:.4} ns lies outside the period {:.4} ns", offset * 1e9, self.period * 1e9);
+        }
+        let next = self.capture_edge(offset) + self.period - half_ramp;
+        if !(next > self.probe_stop(offset)) {
+            bail!("the period {:.4} ns leaves no capture window before the next capturing edge", self.period * 1e9);
+        }
+        Ok(())
+    }
+
+    fn clock(&self, pin: &str, offset: f64, stop: f64) -> Wave {
+        let half_ramp = ramp(self.slew) / 2.0;
+        let mut wave = Wave::new(pin, false);
+        for k in 0.. {
+            let rise = self.launch_edge(k) + offset;
+            if rise + half_ramp >= stop {
+                break;
+            }
+            wave = wave.to(true, rise, self.slew);
+            let fall = rise + self.period / 2.0;
+            if fall + half_ramp >= stop {
+                break;
+            }
+            wave = wave.to(false, fall, self.slew);
+        }
+        wave
+    }
+
+    pub fn waves(&self, reset: &ResetChain, offset: f64, clear: bool, stop: f64) -> Vec<Wave> {
+        let chain = &reset.chain;
+        let mut data = Wave::new(&chain.data, false).to(true, self.launch_edge(0) + self.period / 2.0, self.slew);
+        if clear {
+            data = data.to(false, self.launch_edge(2) + self.period / 2.0, self.slew);
+        }
+        let mut waves = vec![
+            self.clock(&chain.clock, 0.0, stop),
+            self.clock(&reset.capture_clock(), offset, stop),
+            data,
+            Wave::steady(&reset.capture_data(), true),
+        ];
+        waves.extend(chain.clears.iter().map(|p| Wave::new(p, false).to(true, self.release, self.slew)));
+        waves.extend(chain.presets.iter().map(|p| Wave::steady(p, true)));
+        waves
+    }
+
+    // Times at which the timing run reads the levels of the link and of Q, with the levels
+    // they must have: in reset, just before the capturing edge, before the clear and at the end.
+    pub fn timing_levels(&self, offset: f64) -> Vec<(f64, bool, bool)> {
+        let half_ramp = ramp(self.slew) / 2.0;
+        vec![
+            (self.launch_edge(0), false, false),
+            (self.capture_edge(offset) - half_ramp, true, false),
+            (self.launch_edge(3), true, true),
+            (self.timing_stop() - 0.1 * self.period / 2.0, false, false),
+        ]
+    }
+}
+
+fn measure_edges(waves: &[Wave], vdd: f64) -> Result<(Vec<String>, Vec<(String, f64)>)> {
+    let mut edges = Vec::new();
+    for wave in waves {
+        for (k, edge) in wave.edges.iter().enumerate() {
+            edges.push((format!("edge_{}_{}", wave.pin.to_ascii_lowercase(), k), wave.pin.to_ascii_lowercase(), k + 1, edge.t50));
+        }
+    }
+    let context: Vec<_> = edges
+        .iter()
+        .map(|(name, node, count, _)| json!({"name": name, "node": node, "volts": deck::num(vdd / 2.0), "count": count}))
+        .collect();
+    let commands = deck::commands("edges.sp", json!({ "edges": context }))?;
+    Ok((commands, edges.into_iter().map(|(name, _, _, t)| (name, t)).collect()))
+}
+
+pub type Values = BTreeMap<String, Option<f64>>;
+
+fn value(values: &Values, name: &str) -> Result<f64> {
+    values.get(name).copied().flatten().ok_or_else(|| anyhow!("ngspice gave no {name}"))
+}
+
+// Every applied edge crossed 50% where it was asked to.
+pub fn check_edges(values: &Values, edges: &[(String, f64)]) -> Result<()> {
+    for (name, t50) in edges {
+        let seen = value(values, name)?;
+        if !((seen - t50).abs() <= EDGE_TOLERANCE.max(EDGE_TOLERANCE_SHARE * t50.abs())) {
+            bail!("{name}: edge asked at {t50:.6e} s crossed 50% at {seen:.6e} s");
+        }
+    }
+    Ok(())
+}
+
+fn level_ok(volts: f64, high: bool, vdd: f64) -> bool {
+    let rail = if high { vdd } else { 0.0 };
+    (volts - rail).abs() <= arcs::SETTLE_LIMIT * vdd
+}
+
+// The timing run's measures, read back and judged.
+pub fn timing_values(bench: &ResetBench, offset: f64, vdd: f64, values: &Values) -> Result<ResetTiming> {
+    for (k, (_, link, q)) in bench.timing_levels(offset).iter().enumerate() {
+        for (name, high) in [(format!("level_link_{k}"), *link), (format!("level_q_{k}"), *q)] {
+            let volts = value(values, &name)?;
+            if !level_ok(volts, high, vdd) {
+                bail!("{name} is {volts:.3} V, expected {} V", if high { vdd } else { 0.0 });
+            }
+        }
+    }
+    let delay = |name: &str| -> Result<f64> {
+        let delay = value(values, name)?;
+        if !(delay > 0.0 && delay < bench.period / 2.0) {
+            bail!("{name}: delay {delay:.4e} s lies outside half a period");
+        }
+        Ok(delay)
+    };
+    Ok(ResetTiming {
+        release: delay("release_arrival")?,
+        assert: delay("assert_arrival")?,
+        clear: delay("clear_arrival")?,
+        reference: delay("capture_delay")?,
+    })
+}
+
+// One probe of the recovery search: whether Q settled to the captured level by the end of
+// the window (pass-fail) and whether its crossing came within the push-out limit of the wide
+// offset's (push-out), as the characterisation judges recovery.
+pub fn probe_values(bench: &ResetBench, offset: f64, vdd: f64, reference: f64, values: &Values) -> Result<Probe> {
+    let link = value(values, "link_end")?;
+    if !level_ok(link, true, vdd) {
+        bail!("the capturing clear pin is at {link:.3} V at the end, the release never came");
+    }
+    let before = value(values, "q_before")?;
+    if !level_ok(before, false, vdd) {
+        bail!("Q of the capturing flop is at {before:.3} V before its capturing edge");
+    }
+    let end = value(values, "qend")?;
+    value(values, "qmax")?;
+    value(values, "qmin")?;
+    let captured = level_ok(end, true, vdd);
+    let crossing = values.get("tq").copied().flatten();
+    if captured && crossing.is_none() {
+        bail!("Q of the capturing flop settled high without crossing 50%");
+    }
+    let delay = crossing.map(|t| t - bench.capture_edge(offset));
+    Ok(Probe { pass_fail: captured, second: captured && within_push_out(Some(reference), delay) })
+}
+
+// SEARCH
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct OffsetSearch {
+    // The least offset, to the bisection's resolution, at which the capture meets both of the
+    // characterisation's criteria: the more conservative of the two, as the library writes.
+    pub captured: f64,
+    // The least at which Q settles to the captured level (pass-fail alone), or the floor of
+    // the search where it still settles there.
+    pub pass_fail: f64,
+    pub pass_fail_at_floor: bool,
+    pub steps: usize,
+}
+
+// Bisections on the offset in seconds with the characterisation's resolution, starting from
+// OpenSTA's zero-slack offset. The search brackets the crossing of both criteria, so the
+// pass-fail boundary alone is searched again, no lower than `floor`.
+pub fn find_offset<F: FnMut(f64) -> Result<Probe>>(mut probe: F, start: f64, floor: f64) -> Result<OffsetSearch> {
+    let options = SearchOptions {
+        resolution_ps: arcs::RESOLUTION_PS,
+        bracket_ps: 16.0,
+        max_widenings: 6,
+        ..SearchOptions::default()
+    };
+    let both = bisect(|ps| probe(ps * 1e-12), start * 1e12, &options).context("searching the capturing offset")?;
+    let floored = SearchOptions { floor_ps: Some(floor * 1e12), ..options };
+    let settled = bisect(
+        |ps| {
+            let outcome = probe(ps * 1e-12)?;
+            Ok(Probe { pass_fail: outcome.pass_fail, second: outcome.pass_fail })
+        },
+        (both.value_ps - 8.0).max(floor * 1e12),
+        &floored,
+    )
+    .context("searching the offset at which Q settles")?;
+    Ok(OffsetSearch {
+        captured: both.value_ps * 1e-12,
+        pass_fail: settled.value_ps * 1e-12,
+        pass_fail_at_floor: settled.at_floor,
+        steps: both.steps + settled.steps,
+    })
+}
+
+// RESULT
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct RecoveryCheck {
+    pub clock_slew: f64,
+    pub period: f64,
+    // The library's CLK min_pulse_width, high and low, at this slew.
+    pub pulse_high: f64,
+    pub pulse_low: f64,
+    // ngspice: the launching clock to the capturing clear pin's release.
+    pub arrival: f64,
+    // Offsets of the capturing clock: OpenSTA's zero recovery slack, and ngspice's least
+    // capture under both of the characterisation's criteria (the library's own rule).
+    pub sta: f64,
+    pub spice: f64,
+    // Recorded beside them: ngspice's least offset at which Q settles (pass-fail alone), or
+    // the search's floor where Q still settles there.
+    pub pass_fail: f64,
+    pub pass_fail_at_floor: bool,
+}
+
+pub fn offset_error_percent(sta: f64, spice: f64, arrival: f64) -> f64 {
+    if !(arrival > 0.0 && arrival.is_finite() && sta.is_finite() && spice.is_finite()) {
+        return f64::INFINITY;
+    }
+    100.0 * (sta - spice).abs() / arrival
+}
+
+impl RecoveryCheck {
+    // The gated error: |sta - spice| as a share of the path's arrival at the clear pin.
+    pub fn error_percent(&self) -> f64 {
+        offset_error_percent(self.sta, self.spice, self.arrival)
+    }
+
+    // The same against the pass-fail offset, a figure and no gate; past the floor it is a
+    // least value.
+    pub fn pass_fail_percent(&self) -> f64 {
+        offset_error_percent(self.sta, self.pass_fail, self.arrival)
+    }
+
+    pub fn name(&self) -> String {
+        format!("clock {:.4} ns recovery on {CAPTURE}", self.clock_slew * 1e9)
+    }
+}
+
+// STA
+
+pub struct ResetSta<'a> {
+    pub script: &'a Path,
+    pub library: &'a Path,
+    pub verilog: &'a Path,
+    pub time_unit: f64,
+    pub capacitance_unit: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StaRecovery {
+    pub arrival: f64,
+    pub slack: f64,
+    pub recovery: f64,
+    pub capture_edge: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StaReset {
+    // The launching clock to the capturing clear pin falling, and to Q through the clear arc.
+    pub assert: f64,
+    pub clear: f64,
+    // One per offset asked for.
+    pub recoveries: Vec<StaRecovery>,
+}
+
+impl ResetSta<'_> {
+    // `load` is in farads on the capturing Q.
+    #[allow(clippy::too_many_arguments)]
+    pub fn run(
+        &self,
+        reset: &ResetChain,
+        slew: f64,
+        period: f64,
+        load: f64,
+        offsets: &[f64],
+        folder: &Path,
+    ) -> Result<StaReset> {
+        let unit = |t: f64| format!("{:.9}", t / self.time_unit);
+        let driver = format!(
+            "set liberty {{{}}}\nset verilog {{{}}}\nset top {MODULE}\nset launch_port {}\nset capture_port {}\n\
+             set reset_ports {{{}}}\nset clock_slew {}\nset period {}\nset offsets {{{}}}\nset capture_pin {}\n\
+             set output_port {}\nset load {}\nset out {{{}}}\nsource {{{}}}\n",
+            plain_path(self.library)?,
+            plain_path(self.verilog)?,
+            reset.chain.clock,
+            reset.capture_clock(),
+            reset.resting().cloned().collect::<Vec<_>>().join(" "),
+            unit(slew),
+            unit(period),
+            offsets.iter().map(|o| unit(*o)).collect::<Vec<_>>().join(" "),
+            reset.capture_pin(),
+            reset.chain.output,
+            load / self.capacitance_unit,
+            plain_path(folder)?,
+            plain_path(self.script)?,
+        );
+        std::fs::write(folder.join("run.tcl"), driver)?;
+        let mut command = Command::new("sta");
+        command.args(["-no_init", "-no_splash", "-threads", "1", "-exit", "run.tcl"]);
+        run_tool(&mut command, "sta", folder, STA_LIMIT)?;
+
+        let read = |name: &str| -> Result<String> {
+            let file = folder.join(name);
+            std::fs::read_to_string(&file).with_context(|| format!("STA wrote no {}", file.display()))
+        };
+        let capture_pin = reset.capture_pin();
+        let assert = sta_arrival(&read("assert.json")?, &capture_pin, slew).context("reading assert.json")?;
+        let clear = sta_arrival_through(&read("clear.json")?, &reset.chain.output, &capture_pin, slew)
+            .context("reading clear.json")?;
+        let mut recoveries = Vec::new();
+        for (k, offset) in offsets.iter().enumerate() {
+            let name = format!("recovery_{k}.json");
+            let recovery = sta_recovery(&read(&name)?, &capture_pin, slew).with_context(|| format!("reading {name}"))?;
+            if !((recovery.capture_edge - offset).abs() <= 1e-3 * self.time_unit) {
+                bail!(
+                    "{name}: the recovery check closes on a capturing edge at {:.4e} s, the offset is {offset:.4e} s",
+                    recovery.capture_edge
+                );
+            }
+            recoveries.push(recovery);
+        }
+        Ok(StaReset { assert, clear, recoveries })
+    }
+}
+
+// The unconstrained arrival at `endpoint` on a path that passes `through`.
+pub fn sta_arrival_through(text: &str, endpoint: &str, through: &str, clock_slew: f64) -> Result<f64> {
+    let arrival = sta_arrival(text, endpoint, clock_slew)?;
+    let report: serde_json::Value = serde_json::from_str(text)?;
+    let check = &report["checks"][0];
+    if check.get("source_clock").and_then(|c| c.as_str()) != Some(LAUNCH) {
+        bail!("STA path to {endpoint} does not start on the {LAUNCH} clock");
+    }
+    let points = check.get("source_path").and_then(|p| p.as_array()).ok_or_else(|| anyhow!("STA path has no source_path"))?;
+    if !points.iter().any(|p| p.get("pin").and_then(|p| p.as_str()) == Some(through)) {
+        bail!("STA path to {endpoint} does not pass {through}");
+    }
+    Ok(arrival)
+}
+
+// One recovery check from `report_checks -format json`: the release's arrival, the slack and
+// the library's recovery time (OpenSTA's margin), in seconds.
+pub fn sta_recovery(text: &str, endpoint: &str, clock_slew: f64) -> Result<StaRecovery> {
+    let report: serde_json::Value = serde_json::from_str(text).context("STA report is not JSON")?;
+    let checks = report.get("checks").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("STA report has no checks"))?;
+    let [check] = checks.as_slice() else {
+        bail!("STA report holds {} checks at {endpoint}, expected one", checks.len());
+    };
+    let field = |name: &str| check.get(name).and_then(|v| v.as_str()).ok_or_else(|| anyhow!("STA check has no {name}"));
+    if field("endpoint")? != endpoint {
+        bail!("STA check is at {}, expected {endpoint}", field("endpoint")?);
+    }
+    for (name, want) in [("source_clock", LAUNCH), ("target_clock", CAPTURE), ("source_clock_edge", "rise"), ("target_clock_edge", "rise")] {
+        if field(name)? != want {
+            bail!("STA check at {endpoint} has {name} {}, expected {want}", field(name)?);
+        }
+    }
+    let number = |value: &serde_json::Value, name: &str| -> Result<f64> {
+        let number = value.get(name).and_then(|v| v.as_f64()).ok_or_else(|| anyhow!("STA check at {endpoint} has no {name}"))?;
+        if !number.is_finite() {
+            bail!("STA check at {endpoint} has {name} {number}");
+        }
+        Ok(number)
+    };
+    let path = |name: &str| {
+        check
+            .get(name)
+            .and_then(|p| p.as_array())
+            .filter(|p| !p.is_empty())
+            .ok_or_else(|| anyhow!("STA check at {endpoint} has no {name}"))
+    };
+    for name in ["source_clock_path", "target_clock_path"] {
+        let seen = number(path(name)?.last().unwrap_or(&serde_json::Value::Null), "slew")?;
+        if !((seen - clock_slew).abs() <= STA_SLEW_TOLERANCE * clock_slew) {
+            bail!("STA sees clock slew {seen:.4e} s on {name}, the bench drives {clock_slew:.4e} s");
+        }
+    }
+    let end = path("source_path")?.last().unwrap_or(&serde_json::Value::Null);
+    if end.get("pin").and_then(|p| p.as_str()) != Some(endpoint) {
+        bail!("STA path to {endpoint} does not end on that pin");
+    }
+    let arrival = number(check, "data_arrival_time")?;
+    if !(arrival > 0.0) {
+        bail!("STA arrival at {endpoint} is {arrival}");
+    }
+    let capture_edge = number(&path("target_clock_path")?[0], "arrival")?;
+    Ok(StaRecovery { arrival, slack: number(check, "slack")?, recovery: number(check, "margin")?, capture_edge })
+}
+
+// The offset at which the slack is zero, from the slack at one offset (OpenSTA's slack grows
+// one for one with the offset) or by the line through two.
+pub fn zero_slack_offset(points: &[(f64, f64)]) -> Result<f64> {
+    for (offset, slack) in points {
+        if !offset.is_finite() || !slack.is_finite() {
+            bail!("STA slack {slack:e} s at offset {offset:e} s is not a number");
+        }
+    }
+    match points {
+        [(offset, slack)] => Ok(offset - slack),
+        [(o1, s1), (o2, s2)] => {
+            if o1 == o2 {
+                bail!("two STA runs at one offset {o1:e} s give no line");
+            }
+            let slope = (s2 - s1) / (o2 - o1);
+            if !((slope - 1.0).abs() <= SLOPE_TOLERANCE) {
+                bail!("STA slack moves {slope:.4} s per second of offset, not one for one: the check closes on another edge");
+            }
+            Ok(o1 - s1 / slope)
+        }
+        _ => bail!("the zero-slack offset takes one or two STA runs, not {}", points.len()),
+    }
+}
+
+// The zero-slack offset from two offsets inside the period, checked in a second run at it.
+// The second run's slack corrects the line's last rounding.
+pub fn sta_zero_slack(
+    sta: &ResetSta,
+    reset: &ResetChain,
+    slew: f64,
+    period: f64,
+    load: f64,
+    folder: &Path,
+) -> Result<(StaReset, f64)> {
+    let offsets: Vec<f64> = STA_OFFSETS.iter().map(|share| share * period).collect();
+    let first = sta.run(reset, slew, period, load, &offsets, &fresh_folder(&folder.join("line"))?)?;
+    let points: Vec<(f64, f64)> = offsets.iter().zip(&first.recoveries).map(|(o, r)| (*o, r.slack)).collect();
+    let solved = zero_slack_offset(&points)?;
+    if !(solved > 0.0 && solved < period / 2.0) {
+        bail!(
+            "OpenSTA's zero recovery slack lies at an offset of {:.4} ns, outside the first half of the {:.4} ns period",
+            solved * 1e9,
+            period * 1e9
+        );
+    }
+    let check = sta.run(reset, slew, period, load, &[solved], &fresh_folder(&folder.join("solved"))?)?;
+    let slack = check.recoveries[0].slack;
+    if !(slack.abs() <= SOLVED_SLACK_TOLERANCE) {
+        bail!("OpenSTA's slack at the solved offset {:.4} ns is {:.3} ps, not zero", solved * 1e9, slack * 1e12);
+    }
+    Ok((check, solved - slack))
+}
+
+// SPICE
+
+pub struct ResetDeck<'a> {
+    pub config: &'a KitConfig,
+    pub corner: &'a Corner,
+    pub reset: &'a ResetChain,
+    pub netlist: &'a Path,
+    // Farads on the capturing Q, as in the characterisation's recovery search.
+    pub load: f64,
+}
+
+impl ResetDeck<'_> {
+    // The circuit alone; every run alters all sources.
+    pub fn render(&self, bench: &ResetBench) -> Result<String> {
+        let chain = &self.reset.chain;
+        let vdd = self.corner.vdd;
+        let mut text = String::new();
+        let _ = writeln!(
+            text,
+            "* garace reset chain: two {} at {}, clock slew {:.4} ns, period {:.4} ns",
+            chain.cell,
+            self.corner.name,
+            bench.slew * 1e9,
+            bench.period * 1e9
+        );
+        let _ = writeln!(text, ".lib \"{}\" {}", plain_path(&self.config.models_path()?)?, self.config.section(self.corner)?);
+        let _ = writeln!(text, ".include \"{}\"", plain_path(self.netlist)?);
+        let _ = writeln!(text, ".temp {}", self.corner.temp);
+        let _ = writeln!(text, "\n* SUPPLIES");
+        for (name, volts) in &chain.supplies {
+            let _ = writeln!(text, "vsupply_{0} {0} 0 {1:.6e}", name.to_ascii_lowercase(), volts);
+        }
+        let _ = writeln!(text, "\n* STIMULUS\n* Each run rewrites these sources with alter.");
+        for wave in bench.waves(self.reset, 0.25 * bench.period, false, bench.probe_stop(0.25 * bench.period)) {
+            let _ = writeln!(text, "{} {} 0 pwl(0 0 1e-9 {vdd:.6})", wave.source(), wave.pin.to_ascii_lowercase());
+        }
+        let _ = writeln!(text, "\n* CHAIN");
+        text.push_str(&self.reset.instances()?);
+        let _ = writeln!(text, "cload_{0} {0} 0 {1:.6e}", chain.output.to_ascii_lowercase(), self.load);
+        let _ = writeln!(text, ".end");
+        Ok(text)
+    }
+
+    // The timing run at a wide offset, then the bisection from OpenSTA's offset.
+    pub fn simulate(&self, bench: &ResetBench, wide: f64, start: f64, folder: &Path) -> Result<(ResetTiming, OffsetSearch)> {
+        fresh_folder(folder)?;
+        let deck = folder.join("deck.sp");
+        std::fs::write(&deck, self.render(bench)?)?;
+        if let Some(init) = self.config.spiceinit_path()? {
+            std::fs::copy(&init, folder.join(".spiceinit"))?;
+        }
+        let mut session_config = SessionConfig::new(deck, folder.to_path_buf());
+        session_config.env = self.config.spice_env.iter().map(|(k, v)| (k.clone(), v.clone())).collect();
+        let mut session = Session::start(session_config)?;
+        session.keep_log(folder.join("session.log"))?;
+        let mut runner = Runner { session, vdd: self.corner.vdd, step: self.config.step_ps * 1e-12 };
+
+        bench.check_offset(wide)?;
+        let timing = runner.timing(self.reset, bench, wide).context("the reset chain's timing run")?;
+        let search = find_offset(
+            |offset| {
+                bench.check_offset(offset)?;
+                runner.probe(self.reset, bench, offset, timing.reference)
+            },
+            start,
+            OFFSET_FLOOR,
+        )?;
+        Ok((timing, search))
+    }
+}
+
+struct Runner {
+    session: Session,
+    vdd: f64,
+    step: f64,
+}
+
+impl Runner {
+    fn run(&mut self, waves: &[Wave], stop: f64, measures: &[String], names: &[(&str, bool)]) -> Result<Values> {
+        let mut commands = Vec::new();
+        for wave in waves {
+            commands.push(wave.alter(self.vdd)?);
+        }
+        let tran = commands.len();
+        commands.push(format!("tran {} {}", deck::num(self.step), deck::num(stop)));
+        let (edge_commands, edges) = measure_edges(waves, self.vdd)?;
+        commands.extend(edge_commands);
+        commands.extend(measures.iter().cloned());
+        let mut wanted: Vec<Measure> = edges.iter().map(|(name, _)| Measure { name: name.clone(), optional: false }).collect();
+        wanted.extend(names.iter().map(|(name, optional)| Measure { name: name.to_string(), optional: *optional }));
+        // As in the characterisation: a transient that ngspice aborts with "Timestep too
+        // small" runs again at half, then a quarter, of the print step.
+        let mut attempt = 0;
+        let result = loop {
+            match self.session.run(&Step { commands: commands.clone(), measures: wanted.clone() }) {
+                Ok(result) => break result,
+                Err(error) if attempt < 2 && format!("{error:#}").contains("Timestep too small") => {
+                    attempt += 1;
+                    commands[tran] = format!("tran {} {}", deck::num(self.step / f64::from(1 << attempt)), deck::num(stop));
+                }
+                Err(error) => return Err(error),
+            }
+        };
+        check_edges(&result.values, &edges)?;
+        Ok(result.values)
+    }
+
+    fn timing(&mut self, reset: &ResetChain, bench: &ResetBench, offset: f64) -> Result<ResetTiming> {
+        let stop = bench.timing_stop();
+        let waves = bench.waves(reset, offset, true, stop);
+        let mid = deck::num(self.vdd / 2.0);
+        let clock = reset.chain.clock.to_ascii_lowercase();
+        let capture = reset.capture_clock().to_ascii_lowercase();
+        let q = reset.chain.output.to_ascii_lowercase();
+        let mut measures = vec![
+            format!("meas tran release_arrival trig v({clock}) val={mid} rise=2 targ v({LINK}) val={mid} rise=1"),
+            format!("meas tran capture_delay trig v({capture}) val={mid} rise=2 targ v({q}) val={mid} rise=1"),
+            format!("meas tran assert_arrival trig v({clock}) val={mid} rise=4 targ v({LINK}) val={mid} fall=1"),
+            format!("meas tran clear_arrival trig v({clock}) val={mid} rise=4 targ v({q}) val={mid} fall=1"),
+        ];
+        let mut names = vec![("release_arrival", false), ("capture_delay", false), ("assert_arrival", false), ("clear_arrival", false)];
+        let levels: Vec<String> = (0..bench.timing_levels(offset).len()).flat_map(|k| [format!("level_link_{k}"), format!("level_q_{k}")]).collect();
+        for (k, (time, _, _)) in bench.timing_levels(offset).iter().enumerate() {
+            measures.push(format!("meas tran level_link_{k} find v({LINK}) at={}", deck::num(*time)));
+            measures.push(format!("meas tran level_q_{k} find v({q}) at={}", deck::num(*time)));
+        }
+        names.extend(levels.iter().map(|n| (n.as_str(), false)));
+        let values = self.run(&waves, stop, &measures, &names)?;
+        timing_values(bench, offset, self.vdd, &values)
+    }
+
+    fn probe(&mut self, reset: &ResetChain, bench: &ResetBench, offset: f64, reference: f64) -> Result<Probe> {
+        let stop = bench.probe_stop(offset);
+        let waves = bench.waves(reset, offset, false, stop);
+        let q = reset.chain.output.to_ascii_lowercase();
+        let watch = bench.capture_edge(offset) - ramp(bench.slew) / 2.0;
+        let at_end = deck::num(stop - 10e-12);
+        let mut measures = deck::commands(
+            "capture.sp",
+            json!({"q": q, "at_end": at_end, "watch": deck::num(watch), "stop": deck::num(stop), "mid": deck::num(self.vdd / 2.0)}),
+        )?;
+        measures.push(format!("meas tran link_end find v({LINK}) at={at_end}"));
+        measures.push(format!("meas tran q_before find v({q}) at={}", deck::num(watch)));
+        let names = [("qend", false), ("qmax", false), ("qmin", false), ("tq", true), ("link_end", false), ("q_before", false)];
+        let values = self.run(&waves, stop, &measures, &names)?;
+        probe_values(bench, offset, self.vdd, reference, &values)
+    }
+}
+
+// ONE CLOCK SLEW
+
+pub struct ResetResult {
+    pub paths: Vec<TimedPath>,
+    pub recovery: RecoveryCheck,
+}
+
+// OpenSTA's side of one clock slew: its arrivals and its zero-slack offset.
+pub struct StaSide {
+    pub slew: f64,
+    pub period: f64,
+    pub pulse_high: f64,
+    pub pulse_low: f64,
+    pub sta: StaReset,
+    pub offset: f64,
+}
+
+impl StaSide {
+    // The wide offset of the timing run: the release leads the capturing edge by the
+    // characterisation's wide separation.
+    pub fn wide_offset(&self) -> f64 {
+        let release = &self.sta.recoveries[0];
+        release.arrival + wide_separation(self.slew, self.slew)
+    }
+
+    pub fn result(&self, timing: &ResetTiming, search: &OffsetSearch, reset: &ResetChain) -> ResetResult {
+        let release = self.sta.recoveries[0].arrival;
+        let capture_pin = reset.capture_pin();
+        let path = |endpoint: String, rising: bool, sta: f64, spice: f64| TimedPath { clock_slew: self.slew, endpoint, rising, sta, spice };
+        ResetResult {
+            paths: vec![
+                path(capture_pin.clone(), true, release, timing.release),
+                path(capture_pin, false, self.sta.assert, timing.assert),
+                path(reset.output_pin(), false, self.sta.clear, timing.clear),
+            ],
+            recovery: RecoveryCheck {
+                clock_slew: self.slew,
+                period: self.period,
+                pulse_high: self.pulse_high,
+                pulse_low: self.pulse_low,
+                arrival: timing.release,
+                sta: self.offset,
+                spice: search.captured,
+                pass_fail: search.pass_fail,
+                pass_fail_at_floor: search.pass_fail_at_floor,
+            },
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn case(name: &str) -> String {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        std::fs::read_to_string(root.join("tests/cases/paths").join(name)).unwrap()
+    }
+
+    fn case_reset() -> ResetChain {
+        ResetChain { chain: super::super::tests::case_chain(), clear: "RESET_B".into() }
+    }
+
+    const SLEW: f64 = 0.053133e-9;
+    const PIN: &str = "capture/RESET_B";
+
+    // ZERO SLACK
+
+    // Recorded at offsets of 0.2725 and 0.545 ns (tests/cases/paths/sta_recovery.note), with
+    // slacks of 0.1497 and 0.4222 ns: the line has slope one and crosses zero at
+    // 0.2725 - 0.1497 = 0.1228 ns, which is the arrival 0.2871 ns plus the recovery -0.1643 ns.
+    // OpenSTA's own run at 0.1228 ns gives a slack of -0.03 ps.
+    #[test]
+    fn zero_slack_offset_from_recorded_sta_runs() {
+        let first = sta_recovery(&case("sta_recovery_line_0.json"), PIN, SLEW).unwrap();
+        let second = sta_recovery(&case("sta_recovery_line_1.json"), PIN, SLEW).unwrap();
+        assert!((first.capture_edge - 0.2725e-9).abs() < 1e-15);
+        assert!((second.capture_edge - 0.545e-9).abs() < 1e-15);
+        assert!((first.slack - 0.1497e-9).abs() < 1e-16);
+        let offset = zero_slack_offset(&[(0.2725e-9, first.slack), (0.545e-9, second.slack)]).unwrap();
+        assert!((offset - 0.1228e-9).abs() < 0.01e-12, "{offset:e}");
+        assert!((offset - (first.arrival + first.recovery)).abs() < 0.01e-12);
+        assert_eq!(zero_slack_offset(&[(0.2725e-9, first.slack)]).unwrap(), 0.2725e-9 - first.slack);
+
+        let solved = sta_recovery(&case("sta_recovery_solved.json"), PIN, SLEW).unwrap();
+        assert!((solved.capture_edge - 0.1228e-9).abs() < 1e-15);
+        assert!(solved.slack.abs() < 0.05e-12, "{:e}", solved.slack);
+        assert_eq!(solved.arrival, first.arrival);
+    }
+
+    #[test]
+    fn zero_slack_offset_needs_a_line_of_slope_one() {
+        // A capturing edge one period later moves the slack by the period, not the offset.
+        assert!(zero_slack_offset(&[(0.2e-9, 0.1e-9), (0.4e-9, 2.5e-9)]).is_err());
+        assert!(zero_slack_offset(&[(0.2e-9, 0.1e-9), (0.2e-9, 0.1e-9)]).is_err());
+        assert!(zero_slack_offset(&[]).is_err());
+        assert!(zero_slack_offset(&[(0.1e-9, 0.0), (0.2e-9, 0.1e-9), (0.3e-9, 0.2e-9)]).is_err());
+        assert!(zero_slack_offset(&[(0.1e-9, f64::NAN)]).is_err());
+        let offset = zero_slack_offset(&[(0.2e-9, 0.05e-9), (0.4e-9, 0.2505e-9)]).unwrap();
+        assert!((offset - (0.2e-9 - 0.05e-9 / 1.0025)).abs() < 1e-18);
+    }
+
+    #[test]
+    fn garbled_or_missing_sta_reports_fail() {
+        let good = case("sta_recovery_line_0.json");
+        assert!(sta_recovery("", PIN, SLEW).is_err());
+        assert!(sta_recovery(&case("sta_garbled.json"), PIN, SLEW).is_err());
+        assert!(sta_recovery("{\"checks\": [\n]\n}", PIN, SLEW).is_err());
+        assert!(sta_recovery(&good[..good.len() / 2], PIN, SLEW).is_err());
+        assert!(sta_recovery(&good, "launch/RESET_B", SLEW).is_err());
+        assert!(sta_recovery(&good, PIN, 0.1e-9).unwrap_err().to_string().contains("clock slew"));
+        for (from, to) in [
+            ("\"slack\"", "\"slick\""),
+            ("\"margin\"", "\"margen\""),
+            ("\"target_clock\": \"capture\"", "\"target_clock\": \"launch\""),
+            ("\"source_clock_edge\": \"rise\"", "\"source_clock_edge\": \"fall\""),
+            ("\"data_arrival_time\": 2.871e-10", "\"data_arrival_time\": -2.871e-10"),
+        ] {
+            assert!(good.contains(from), "{from}");
+            assert!(sta_recovery(&good.replacen(from, to, 1), PIN, SLEW).is_err(), "{to}");
+        }
+        // An unconstrained clock-to-Q report is no recovery check.
+        assert!(sta_recovery(&case("sta_ff1_D_rise.json"), "ff1/D", 0.25e-9).is_err());
+    }
+
+    #[test]
+    fn clear_path_passes_the_capturing_clear_pin() {
+        let clear = case("sta_clear.json");
+        let arrival = sta_arrival_through(&clear, "Q", PIN, SLEW).unwrap();
+        assert!(arrival > 0.4e-9 && arrival < 0.5e-9, "{arrival:e}");
+        assert!(sta_arrival_through(&clear, "Q", "capture/CLK", SLEW).is_err());
+        assert!(sta_arrival_through(&clear.replace("\"launch\"", "\"capture\""), "Q", PIN, SLEW).is_err());
+        assert!(sta_arrival_through("", "Q", PIN, SLEW).is_err());
+    }
+
+    // OFFSET SEARCH
+
+    // A capture that settles from 37.3 ps on and crosses in time from 52.6 ps on.
+    fn synthetic(settles: f64, in_time: f64) -> impl FnMut(f64) -> Result<Probe> {
+        move |offset| {
+            let captured = offset >= settles * 1e-12;
+            Ok(Probe { pass_fail: captured, second: captured && offset >= in_time * 1e-12 })
+        }
+    }
+
+    #[test]
+    fn offset_search_lands_just_past_the_capture() {
+        let mut probe = synthetic(37.3, 52.6);
+        let search = find_offset(&mut probe, 45.0e-12, 1e-12).unwrap();
+        // Just past each boundary the capture holds; 1 ps earlier, just inside, it does not.
+        for (found, boundary) in [(search.captured, 52.6), (search.pass_fail, 37.3)] {
+            assert!(found >= boundary * 1e-12 && found < (boundary + 1.0) * 1e-12, "{found:e} against {boundary} ps");
+        }
+        assert!(probe(search.captured).unwrap().second);
+        assert!(!probe(search.captured - 1e-12).unwrap().second);
+        assert!(probe(search.pass_fail).unwrap().pass_fail);
+        assert!(!probe(search.pass_fail - 1e-12).unwrap().pass_fail);
+        assert!(!search.pass_fail_at_floor);
+        assert!(search.steps > 4);
+    }
+
+    #[test]
+    fn offset_search_stops_at_its_floor() {
+        let search = find_offset(synthetic(-500.0, 30.2), 40.0e-12, 1e-12).unwrap();
+        assert!(search.pass_fail_at_floor);
+        assert_eq!(search.pass_fail, 1e-12);
+        assert!(search.captured >= 30.2e-12 && search.captured < 31.2e-12);
+    }
+
+    #[test]
+    fn offset_search_that_never_captures_fails() {
+        assert!(find_offset(synthetic(1e9, 1e9), 40.0e-12, 1e-12).is_err());
+        assert!(find_offset(|_| Err(anyhow!("ngspice died")), 40.0e-12, 1e-12).is_err());
+    }
+
+    // ERROR SHARE
+
+    // Offsets in units of 2^-40 s, so every step is exact: 32 over an arrival of 320 is 10%.
+    #[test]
+    fn offset_error_at_and_just_past_ten_percent() {
+        let unit = 2f64.powi(-40);
+        let check = |sta: f64| RecoveryCheck {
+            clock_slew: SLEW,
+            period: 2.2e-9,
+            pulse_high: 0.13e-9,
+            pulse_low: 0.19e-9,
+            arrival: 320.0 * unit,
+            sta,
+            spice: 100.0 * unit,
+            pass_fail: 90.0 * unit,
+            pass_fail_at_floor: false,
+        };
+        assert_eq!(check(132.0 * unit).error_percent(), 10.0);
+        assert_eq!(check(68.0 * unit).error_percent(), 10.0);
+        assert!(check(132.0 * unit).error_percent() <= super::super::LIMIT_PERCENT);
+        assert!(check(132.001 * unit).error_percent() > super::super::LIMIT_PERCENT);
+        assert!(check(67.999 * unit).error_percent() > super::super::LIMIT_PERCENT);
+        assert_eq!(check(132.0 * unit).pass_fail_percent(), 100.0 * 42.0 / 320.0);
+        assert!(offset_error_percent(1.0, 1.0, 0.0).is_infinite());
+        assert!(offset_error_percent(f64::NAN, 1.0, 1.0).is_infinite());
+        assert!(offset_error_percent(1.0, f64::INFINITY, 1.0).is_infinite());
+    }
+
+    // PERIOD AND BENCH
+
+    #[test]
+    fn legal_period_meets_both_pulse_widths_and_the_capture_window() {
+        // Pulses of 0.9 and 1.2 ns ask 2 * 1.5 * 1.2 = 3.6 ns.
+        let period = legal_period(0.1e-9, 0.9e-9, 1.2e-9).unwrap();
+        assert!((period - 3.6e-9).abs() < 1e-18, "{period:e}");
+        assert!(period / 2.0 >= PULSE_MARGIN * 1.2e-9 * (1.0 - 1e-12));
+        // Narrow pulses leave the capture window: 2 ns and two ramps of 0.15 / 0.6 ns, 2.5 ns.
+        let period = legal_period(0.15e-9, 0.1e-9, 0.2e-9).unwrap();
+        assert!((period - 2.5e-9).abs() < 1e-18, "{period:e}");
+        // Rounded up to 10 ps.
+        let period = legal_period(0.1e-9, 0.9e-9, 1.2001e-9).unwrap();
+        assert!((period - 3.61e-9).abs() < 1e-18, "{period:e}");
+        assert!(legal_period(0.1e-9, 0.0, 0.2e-9).is_err());
+        assert!(legal_period(0.1e-9, f64::NAN, 0.2e-9).is_err());
+    }
+
+    #[test]
+    fn bench_clocks_run_at_the_period_and_release_before_the_capturing_edge() {
+        let bench = ResetBench::new(0.1e-9, 2.5e-9);
+        let reset = case_reset();
+        let offset = 0.3e-9;
+        let stop = bench.probe_stop(offset);
+        let waves = bench.waves(&reset, offset, false, stop);
+        let clock = &waves[0];
+        let capture = &waves[1];
+        assert_eq!(capture.pin, "CLK_CAPTURE");
+        // Every high and low pulse is half the period.
+        for pair in clock.edges.windows(2).chain(capture.edges.windows(2)) {
+            assert!((pair[1].t50 - pair[0].t50 - 1.25e-9).abs() < 1e-18);
+        }
+        assert!((capture.edges[2].t50 - bench.capture_edge(offset)).abs() < 1e-18);
+        assert!(capture.edges.iter().all(|e| e.t50 + ramp(e.slew) / 2.0 < stop));
+        // D rises between the first and second launching edges and, outside the timing run, stays.
+        let data = &waves[2];
+        assert_eq!(data.edges.len(), 1);
+        assert!(data.edges[0].t50 > bench.launch_edge(0) && data.edges[0].t50 < bench.launch_edge(1));
+        assert_eq!(waves[3], Wave::steady("D_CAPTURE", true));
+        assert!(waves[4].edges[0].t50 < bench.launch_edge(0));
+        for wave in &waves {
+            wave.pwl(1.8).unwrap();
+        }
+        let timing = bench.waves(&reset, 1.4e-9, true, bench.timing_stop());
+        assert_eq!(timing[2].edges.len(), 2);
+        assert!(timing[2].edges[1].t50 > bench.launch_edge(2) && timing[2].edges[1].t50 < bench.launch_edge(3));
+
+        assert!(bench.check_offset(offset).is_ok());
+        assert!(bench.check_offset(0.0).is_err());
+        assert!(bench.check_offset(2.5e-9).is_err());
+        // A period without room for the capture window after the capturing edge.
+        assert!(ResetBench::new(0.1e-9, 1.0e-9).check_offset(0.3e-9).is_err());
+    }
+
+    // NGSPICE OUTPUT
+
+    fn timing_case(bench: &ResetBench, offset: f64) -> Values {
+        let mut values = Values::new();
+        for (k, (_, link, q)) in bench.timing_levels(offset).iter().enumerate() {
+            values.insert(format!("level_link_{k}"), Some(if *link { 1.8 } else { 0.0 }));
+            values.insert(format!("level_q_{k}"), Some(if *q { 1.8 } else { 0.0 }));
+        }
+        for (name, delay) in
+            [("release_arrival", 0.29e-9), ("assert_arrival", 0.31e-9), ("clear_arrival", 0.46e-9), ("capture_delay", 0.26e-9)]
+        {
+            values.insert(name.into(), Some(delay));
+        }
+        values
+    }
+
+    #[test]
+    fn timing_run_is_read_and_judged() {
+        let bench = ResetBench::new(0.1e-9, 2.5e-9);
+        let values = timing_case(&bench, 1.4e-9);
+        let timing = timing_values(&bench, 1.4e-9, 1.8, &values).unwrap();
+        assert_eq!(timing, ResetTiming { release: 0.29e-9, assert: 0.31e-9, clear: 0.46e-9, reference: 0.26e-9 });
+
+        let mut missing = values.clone();
+        missing.remove("clear_arrival");
+        assert!(timing_values(&bench, 1.4e-9, 1.8, &missing).is_err());
+        let mut empty = values.clone();
+        empty.insert("capture_delay".into(), None);
+        assert!(timing_values(&bench, 1.4e-9, 1.8, &empty).is_err());
+        let mut never_captured = values.clone();
+        never_captured.insert("level_q_2".into(), Some(0.01));
+        assert!(timing_values(&bench, 1.4e-9, 1.8, &never_captured).is_err());
+        let mut never_cleared = values.clone();
+        never_cleared.insert("level_q_3".into(), Some(1.7));
+        assert!(timing_values(&bench, 1.4e-9, 1.8, &never_cleared).is_err());
+        let mut negative = values.clone();
+        negative.insert("release_arrival".into(), Some(-0.1e-9));
+        assert!(timing_values(&bench, 1.4e-9, 1.8, &negative).is_err());
+    }
+
+    fn probe_case(tq: Option<f64>, qend: f64) -> Values {
+        let mut values = Values::new();
+        values.insert("link_end".into(), Some(1.8));
+        values.insert("q_before".into(), Some(0.0));
+        values.insert("qend".into(), Some(qend));
+        values.insert("qmax".into(), Some(qend.max(0.0)));
+        values.insert("qmin".into(), Some(0.0));
+        values.insert("tq".into(), tq);
+        values
+    }
+
+    #[test]
+    fn probe_reads_both_criteria() {
+        let bench = ResetBench::new(0.1e-9, 2.5e-9);
+        let offset = 0.3e-9;
+        let edge = bench.capture_edge(offset);
+        let reference = 0.26e-9;
+        // Settled and within 10% of 0.26 ns, settled and late, and not settled.
+        let early = probe_values(&bench, offset, 1.8, reference, &probe_case(Some(edge + 0.28e-9), 1.79)).unwrap();
+        assert_eq!(early, Probe { pass_fail: true, second: true });
+        let late = probe_values(&bench, offset, 1.8, reference, &probe_case(Some(edge + 0.29e-9), 1.79)).unwrap();
+        assert_eq!(late, Probe { pass_fail: true, second: false });
+        let missed = probe_values(&bench, offset, 1.8, reference, &probe_case(None, 0.02)).unwrap();
+        assert_eq!(missed, Probe { pass_fail: false, second: false });
+        // Settled without a crossing, a missing value, a release that never came, Q high early.
+        assert!(probe_values(&bench, offset, 1.8, reference, &probe_case(None, 1.79)).is_err());
+        let mut missing = probe_case(Some(edge + 0.28e-9), 1.79);
+        missing.remove("qend");
+        assert!(probe_values(&bench, offset, 1.8, reference, &missing).is_err());
+        let mut held = probe_case(Some(edge + 0.28e-9), 1.79);
+        held.insert("link_end".into(), Some(0.1));
+        assert!(probe_values(&bench, offset, 1.8, reference, &held).is_err());
+        let mut early_q = probe_case(Some(edge + 0.28e-9), 1.79);
+        early_q.insert("q_before".into(), Some(1.8));
+        assert!(probe_values(&bench, offset, 1.8, reference, &early_q).is_err());
+    }
+
+    #[test]
+    fn applied_edges_are_read_back() {
+        let bench = ResetBench::new(0.1e-9, 2.5e-9);
+        let waves = bench.waves(&case_reset(), 0.3e-9, false, bench.probe_stop(0.3e-9));
+        let (commands, edges) = measure_edges(&waves, 1.8).unwrap();
+        assert_eq!(commands.len(), edges.len());
+        assert!(commands[0].starts_with("meas tran edge_clk_0 when v(clk)=9.000000e-1 cross=1"));
+        let mut values: Values = edges.iter().map(|(name, t)| (name.clone(), Some(*t))).collect();
+        check_edges(&values, &edges).unwrap();
+        let (name, t) = &edges[3];
+        values.insert(name.clone(), Some(t + 1e-12));
+        assert!(check_edges(&values, &edges).is_err());
+        values.remove(name);
+        assert!(check_edges(&values, &edges).is_err());
+    }
+
+    #[test]
+    fn deck_holds_the_two_flops_and_every_source() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let config = crate::kit::load(&root, crate::corner::KitName::Sg13g2).unwrap();
+        let corner = crate::corner::parse(crate::corner::KitName::Sg13g2, "typ_1p20V_25C").unwrap();
+        let reset = case_reset();
+        let deck = ResetDeck { config: &config, corner: &corner, reset: &reset, netlist: Path::new("/tmp/case.spice"), load: 1e-15 };
+        let text = deck.render(&ResetBench::new(0.1e-9, 2.5e-9)).unwrap();
+        assert!(text.contains("xlaunch clk d reset_b reset_link vdd vss case_dfr\n"));
+        assert!(text.contains("xcapture clk_capture d_capture reset_link q vdd vss case_dfr\n"));
+        for source in ["vpin_clk clk ", "vpin_clk_capture clk_capture ", "vpin_d d ", "vpin_d_capture d_capture ", "vpin_reset_b reset_b "] {
+            assert!(text.contains(source), "{source}");
+        }
+        assert!(text.contains("cload_q q 0 1.000000e-15\n"));
+        assert!(!text.contains(".control"));
+    }
+
+    #[test]
+    fn active_high_clear_is_refused() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let mut desc = crate::cell::load(&root, crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        desc.asynchronous[0].active = "high".into();
+        assert!(ResetChain::new(&super::super::tests::case_chain(), &desc).is_err());
+        let mut chain = super::super::tests::case_chain();
+        chain.ports.push("SCE".into());
+        desc.asynchronous[0].active = "low".into();
+        assert!(ResetChain::new(&chain, &desc).is_err());
+    }
+}

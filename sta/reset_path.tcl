@@ -1,0 +1,55 @@
+# The reset chain: Q of the launching flop drives the clear pin of the capturing flop, and
+# each flop has its own clock at the same legal period.
+# INPUTS
+foreach name {liberty verilog top launch_port capture_port reset_ports clock_slew period
+              offsets capture_pin output_port load out} {
+    if {![info exists $name]} {
+        error "reset_path.tcl: variable $name is not set"
+    }
+}
+
+# DESIGN
+read_liberty $liberty
+read_verilog $verilog
+link_design $top
+set pin [get_pins $capture_pin]
+if {[llength $pin] != 1} {
+    error "reset_path.tcl: no pin $capture_pin in $top"
+}
+# Paths through clear and preset arcs are off by default in OpenSTA.
+set sta_preset_clear_arcs_enabled 1
+set sta_recovery_removal_checks_enabled 1
+
+# CLOCKS
+# Ideal clocks take their slew from set_clock_transition only. The global reset ports only
+# bring the chain out of reset at the start and time nothing. Q of the capturing flop carries
+# the load under which the characterisation searched recovery.
+create_clock -name launch -period $period [get_ports $launch_port]
+set_clock_transition $clock_slew [get_clocks launch]
+set_input_transition $clock_slew [get_ports [list $launch_port $capture_port]]
+set_load $load [get_ports $output_port]
+set_false_path -from [get_ports $reset_ports]
+
+# CLEAR
+# The launching Q falls and clears the capturing flop: its clear pin and its Q. OpenSTA
+# finds no unconstrained path to the output port when -from names the clock as well as
+# -through the pin, so the clear path is named by the pin alone; the global reset ports are
+# false paths and the capturing clock is not defined yet.
+report_checks -unconstrained -path_delay max -from [get_clocks launch] -fall_to $pin \
+    -format json > [file join $out assert.json]
+report_checks -unconstrained -path_delay max -through $pin -fall_to [get_ports $output_port] \
+    -format json > [file join $out clear.json]
+
+# RECOVERY
+# The capturing clock is the launching one offset by a latency in its waveform, so the
+# recovery check on the release of the clear pin closes on the capturing edge that follows
+# the launching edge by the offset. One report per offset.
+set k 0
+foreach offset $offsets {
+    create_clock -name capture -period $period -waveform [list $offset [expr {$offset + $period / 2.0}]] \
+        [get_ports $capture_port]
+    set_clock_transition $clock_slew [get_clocks capture]
+    report_checks -path_delay max -from [get_clocks launch] -rise_to $pin \
+        -format json > [file join $out recovery_$k.json]
+    incr k
+}

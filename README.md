@@ -47,7 +47,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict. |
 | `compare` | Our recovery and removal tables against the kit's at the grid points both share, as a Markdown table with the median difference per arc. It is a recorded figure, not a gate. |
 | `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
-| `paths` | OpenSTA arrival times on a three-flop chain of the cell, compared with ngspice. |
+| `paths` | OpenSTA arrival times on a three-flop chain of the cell and on a reset chain, in which one flop's Q drives the next one's RESET_B, compared with ngspice; and the recovery check on that pin, the capturing clock's offset at zero recovery slack in OpenSTA against the offset at which ngspice just captures, at a legal clock period. Every error, a share of the 10% limit, goes into a histogram per population in PNG and text beside `paths.txt`. |
 | `corners` | The kit's corners of the specification, shipped then new, from `corners/<kit>.toml`; `make release` walks them. |
 | `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
 | `step` | Searches the recovery at three grid points with several transient print steps, for the step each kit file records. It is a study, so `--force-range` takes it past -40 to 125 C, and each figure then says the device models are extrapolated there. |
