@@ -119,14 +119,34 @@ Our recovery is 70 to 180 ps later than the kit's at every point, so it asks mor
 
 ## Timed paths
 
-`garace paths` times a three-flop chain of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The figures come from the CI run.
+`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The figures come from `make paths` at commit ee69d3a, held to two cores (`taskset -c 0,1`), on the committed samples merged by `garace merge`.
 
-| Library | Paths | Worst error | Limit |
-|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 | 0.56% (clock 0.0531 ns to ff1/D rise) | 10% |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 | 0.54% (clock 0.1353 ns to ff1/D fall) | 10% |
+| Library | Clock chain | Reset chain | Recovery | Limit |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.56% | 6 paths, worst 0.17% (clock 0.0878 ns to capture/RESET_B rise) | 2 checks, worst 9.05% (clock 0.0531 ns) | 10% |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.54% | 6 paths, worst 4.24% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.54% (clock 0.1353 ns) | 10% |
 
-The chains time clock-to-Q paths only, with Q_N unloaded. No path through RESET_B is timed yet, and the timed-path errors have no histogram yet; both stand in the pending list.
+The recovery checks, in ns:
+
+| Library | Clock slew | Period | CLK high, low min | Release arrival | OpenSTA offset | ngspice offset | Error | Pass-fail offset | Its error |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28727 | 0.12283 | 0.14883 | 9.05% | 0.09283 | 10.44% |
+| | 0.0878 | 2.30 | 0.149, 0.204 | 0.29991 | 0.12096 | 0.14696 | 8.67% | 0.09296 | 9.34% |
+| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26139 | 0.36040 | 0.36640 | 2.30% | 0.34940 | 4.21% |
+| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27571 | 0.36644 | 0.37344 | 2.54% | 0.35844 | 2.90% |
+
+Every population's errors, as shares of the 10% limit, go into `histograms.txt` and `paths.<population>.png` beside `paths.txt`. A bin holds the shares up to and including its upper edge, so an error of exactly 10%, which passes, counts under the limit. Replay's histograms take the same bins from this commit on; the replay counts above were binned with the upper edge left out.
+
+| Library | Population | <=0.1 | <=0.2 | <=0.3 | <=0.4 | <=0.5 | 0.5 to 0.9 | <=1.0 | past the limit |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, extracted | clock chain | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| | reset chain | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| | recovery | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 |
+| sg13g2_dfrbp_2 | clock chain | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| | reset chain | 0 | 4 | 0 | 0 | 2 | 0 | 0 | 0 |
+| | recovery | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 |
+
+The sky130 recovery lies near the gate because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the characterisation starts from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns we gave a third flop the same D and the same released RESET_B, as an ideal ramp at the chain's 50% time, and clocked it once with CLK low from time zero: its push-out boundary lies at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns. One CLK pulse while that flop was in reset, 3.2 ns before the capturing edge, moved the boundary to the chain's 0.149 ns, and near the boundary the ideal ramp and the launching flop's real Q gave the same delays within 1.3 ps. So our sky130 recovery is about 25 ps short for a flop whose clock toggled during reset; the recovery search does not take the clock's history as a side state. The review's case D4, the committed sky130_fd_sc_hd__dfrtp_1 sample at ss_125C_1v62 on the plain netlist, gives OpenSTA 0.1441 ns against ngspice 0.1731 ns at clock slew 0.0231 ns over a release arrival of 0.2914 ns, 9.95%, and 9.90% at 0.0268 ns, at periods of 2.08 and 2.09 ns (CLK min_pulse_width 0.132 ns high and 0.211 ns low). The pass-fail boundary alone lies 54 to 86 ps before the ngspice offset on sky130 and 15 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
 
 ## Doubled-length fault
 

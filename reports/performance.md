@@ -23,6 +23,8 @@ The run below is `.ci/run` in a fresh clone of commit a2296d0, with an empty HOM
 | paths | 16 |
 | pending | 0 |
 
+The reset chain and its recovery search (commit ee69d3a) take the paths stage from 16 s to 72 s for both cells, measured alone as `make paths` held to two cores: per cell two ngspice sessions of 13 to 19 transients beside the two clock-to-Q decks, and six OpenSTA runs.
+
 The sky130 sample moved from ss_125C_1v62 on the plain netlist to tt_025C_1v80 on the extracted one. Its characterisation costs about the same (4,249 transients and 792 s of ngspice CPU against 3,402 and 626 s), and the whole run stays under the architecture's 50-minute mark, so no arc of the second cell moves to the release build.
 
 ## Cost per cell-corner
