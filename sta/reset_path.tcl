@@ -1,5 +1,3 @@
-# The reset chain: Q of the launching flop drives the clear pin of the capturing flop, and
-# each flop has its own clock at the same legal period.
 # INPUTS
 foreach name {liberty verilog top launch_port capture_port reset_ports clock_slew period
               offsets capture_pin output_port load out} {

@@ -1,10 +1,3 @@
-// THE RESET CHAIN
-// Q of a launching flop drives the clear pin of a capturing flop, so the clear arc is timed
-// (the launching clock to the capturing flop's clear pin and on to its Q) and the recovery
-// check on that pin is judged. The capturing flop has its own clock at a legal period, offset
-// from the launching clock by a latency; the offset at which OpenSTA reports zero recovery
-// slack is compared with the offset at which ngspice just captures after the release.
-
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
