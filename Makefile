@@ -35,6 +35,13 @@ sample: build
 unit:
 	cargo test --release --locked
 
+# One recovery point of the sg13g2 sample just built, against decks of the test's own. The
+# list fails when the test is gone or no longer ignored, which would otherwise run nothing.
+SECOND := second::built_recovery_point_is_bracketed_by_a_second_simulation
+second:
+	cargo test --release --locked -- --ignored --exact --list $(SECOND) | grep -x "$(SECOND): test" > /dev/null
+	cargo test --release --locked -- --ignored --exact --nocapture $(SECOND)
+
 # The samples configuration judges the committed per-cell files that CI does not build afresh.
 signoff:
 	signoff run signoff/sky130-ci.toml
@@ -54,7 +61,7 @@ pending: build
 
 # Each stage prints its own time, for the performance report.
 test:
-	@for stage in unit sample signoff map paths pending; do \
+	@for stage in unit sample second signoff map paths pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage JOBS=$(JOBS) || exit 1; \
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s"; \

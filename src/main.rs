@@ -21,6 +21,8 @@ mod pending;
 mod refine;
 mod replay;
 mod search;
+#[cfg(test)]
+mod second;
 mod spice;
 mod stimulus;
 mod table;
