@@ -64,7 +64,15 @@ Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, 
 
 ### Second simulation
 
-A unit test reads the committed sg13g2_dfrbp_2 sample's recovery at RESET_B 0.1 ns and CLK 1.5 ns, between grid points on both axes, and simulates that point in decks of its own with no part of the bench or the search. The cell captures 2 ps past the table's value and does not capture 100 ps short of it. With the axes swapped the table gives a value more than 200 ps away, so a swapped axis fails the test.
+`make second` runs after the sample and reads the recovery_rising table of the sg13g2_dfrbp_2 file just built at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. It simulates that point in ngspice decks of its own, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from the file that `garace characterise --kit sg13g2 --corner typ_1p20V_25C --netlist plain --cell sg13g2_dfrbp_2 --jobs 2` wrote at commit 09a8131, tested by `make second` at commit 87100b4. The table gave 309.7 ps there, and 70.7 ps with the axes swapped.
+
+| Separation | Q at the end | CLK-to-Q | Result |
+|---|---|---|---|
+| 3517 ps (wide) | 1.200 V | 258.9 ps | reference, limit 284.8 ps |
+| 315.7 ps (value plus 6 ps) | 1.200 V | 278.6 ps | passes both |
+| 303.7 ps (value minus 6 ps) | 1.200 V | 291.0 ps | fails push-out |
+
+We also ran the test on three damaged copies of the committed sample, one with the recovery values doubled, one with them halved and one with the template's axes swapped. It failed on each. With the doubled table the cell still passed both criteria 6 ps below its 619.4 ps, and with the other two it did not capture 6 ps above their 154.9 ps and 70.7 ps.
 
 ### Base grids
 
