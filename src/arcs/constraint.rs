@@ -104,7 +104,7 @@ pub fn search(
 ) -> Result<SearchResult> {
     let reference = match kind {
         Kind::Recovery => {
-            let key = (pin.pin.clone(), related_slew.to_bits());
+            let key = (pin.pin.clone(), constrained_slew.to_bits(), related_slew.to_bits());
             match bench.references.get(&key) {
                 Some(d) => Some(*d),
                 None => {

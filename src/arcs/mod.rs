@@ -42,9 +42,10 @@ pub struct Bench {
     pub step: f64,
     // Outputs that a step does not load get this, so no step inherits an earlier step's load.
     pub default_load: f64,
-    // Recovery's wide-margin clock-to-Q by pin and clock slew; the release lies far before
-    // the clock there, so its own slew does not enter.
-    pub references: BTreeMap<(String, u64), f64>,
+    // Recovery's wide-margin clock-to-Q by pin and both slews. A reference shared across
+    // release slews moved the push-out boundary by about 4 ps with the point that first
+    // measured it, since near that boundary the delay changes slowly with the separation.
+    pub references: BTreeMap<(String, u64, u64), f64>,
 }
 
 pub type Values = BTreeMap<String, Option<f64>>;
