@@ -42,9 +42,10 @@ pub struct Bench {
     pub step: f64,
     // Outputs that a step does not load get this, so no step inherits an earlier step's load.
     pub default_load: f64,
-    // Recovery's wide-margin clock-to-Q by pin and both slews. A reference shared across
-    // release slews moved the push-out boundary by about 4 ps with the point that first
-    // measured it, since near that boundary the delay changes slowly with the separation.
+    // Recovery's wide-margin clock-to-Q by pin and both slews. Shared across release slews, a
+    // value depended on which point first measured the reference, and refinement, which takes
+    // points in any order, kept splitting: one round of the CI sample's recovery table asked
+    // 1,371 points, where a reference per point met the split with 275 in all.
     pub references: BTreeMap<(String, u64, u64), f64>,
 }
 
