@@ -21,9 +21,11 @@ mod pending;
 mod refine;
 mod replay;
 mod search;
+mod signoff;
 mod spice;
 mod stimulus;
 mod table;
+mod verdict;
 
 #[derive(Parser)]
 #[command(name = "garace", about = "Characterises recovery, removal and pulse width of flops into Liberty")]
@@ -146,6 +148,18 @@ enum Command {
     Corners {
         #[arg(long)]
         kit: String,
+    },
+    /// A verdict per cell and corner from signoff's report.json, for the next merge
+    Verdicts {
+        /// build/signoff/<NAME>/report.json
+        #[arg(long)]
+        report: PathBuf,
+        #[arg(long)]
+        kit: String,
+        #[arg(long, default_value = "plain")]
+        netlist: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
     },
     /// Prints signoff/pending and fails on an accuracy gate in it or an unlisted cell left out
     Pending {
@@ -277,6 +291,12 @@ fn main() -> Result<()> {
             }
         }
         Command::Pending { file, build } => pending::run(&file, &build)?,
+        Command::Verdicts { report, kit, netlist, build } => {
+            let kit_name: corner::KitName = kit.parse()?;
+            for path in signoff::run(&report, &build, kit_name.as_str(), &netlist)? {
+                println!("{}", path.display());
+            }
+        }
         Command::Step { steps, spice, force_range, target } => {
             let kit_name: corner::KitName = target.place.kit.parse()?;
             let corner = corner::parse(kit_name, &target.corner)?;
@@ -301,6 +321,8 @@ fn main() -> Result<()> {
             let report = paths::run(&request.root, &request.build, request.kit, &request.corner, &request.cell, &request.netlist)?;
             print!("{}", report.render());
             println!("{}", report.text.display());
+            let written = verdict::write_paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell, report.passed(), report.verdict())?;
+            println!("{}", written.display());
             if !report.passed() {
                 bail!("timed-path gate missed: {}", report.verdict());
             }

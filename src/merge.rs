@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::liberty::parse::parse_library;
+use crate::verdict;
 
 // A per-cell file cut into its library-level header, its table templates and its cell groups.
 // Templates are named after their content, so the merged header takes their union.
@@ -18,8 +19,10 @@ struct Piece {
 
 // MERGE BY VERDICT
 // A per-cell file joins its corner's library only with a passing replay verdict beside it.
-// A missing verdict stops the merge; a failing one leaves the cell out, and its pending row,
-// with the measured error, is written beside the library.
+// A missing replay verdict stops the merge; a failing one leaves the cell out, and its pending
+// row, with the measured error, is written beside the library. From the second merge on, the
+// path and signoff verdicts that still stand for the file leave it out the same way, and a
+// failing signoff verdict on the whole library drops the library.
 pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Result<(PathBuf, Vec<String>, Vec<String>)> {
     let dir = build.join("cell").join(kit).join(netlist).join(corner);
     let entries: Vec<PathBuf> = std::fs::read_dir(&dir)
@@ -37,15 +40,24 @@ pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Res
     }
     files.sort();
     files.dedup();
+    let gates = verdict::read_gates(build, kit, netlist, corner)?;
     let mut inputs = Vec::new();
+    let mut judged = BTreeMap::new();
     let mut left_out = Vec::new();
     for file in files {
-        let verdict_path = crate::replay::verdict_path(&file);
+        let verdict_path = verdict::verdict_path(&file);
         let text = std::fs::read_to_string(&verdict_path)
             .with_context(|| format!("{} has no replay verdict; run garace replay first", file.display()))?;
-        let verdict: crate::replay::Verdict = serde_json::from_str(&text).with_context(|| format!("garbled verdict {}", verdict_path.display()))?;
+        let verdict: verdict::Verdict = serde_json::from_str(&text).with_context(|| format!("garbled verdict {}", verdict_path.display()))?;
         if verdict.passed && file.is_file() {
-            inputs.push(file);
+            let sha256 = verdict::sha256_file(&file)?;
+            let failing = verdict::standing_failures(&gates, Some(&verdict.cell), &sha256);
+            if failing.is_empty() {
+                judged.insert(verdict.cell.clone(), verdict::Judged { file: file.clone(), sha256 });
+                inputs.push(file);
+            } else {
+                left_out.extend(failing.iter().map(|v| v.row()));
+            }
         } else if let Some(error) = &verdict.error {
             left_out.push(format!("garace:cell:{}/{}/{}  left out: {}", verdict.cell, verdict.netlist, verdict.corner, error));
         } else if verdict.passed {
@@ -57,21 +69,52 @@ pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Res
     let output = build.join("lib").join(kit).join(netlist).join(corner).join(format!("garace_{kit}_{corner}.lib"));
     let rows = output.with_file_name("left_out.rows");
     std::fs::create_dir_all(rows.parent().ok_or_else(|| anyhow::anyhow!("no folder"))?)?;
-    std::fs::write(&rows, left_out.iter().map(|r| format!("{r}\n")).collect::<String>())?;
-    if inputs.is_empty() {
-        if output.exists() {
-            std::fs::remove_file(&output)?;
+    let mut manifest = verdict::Manifest::default();
+    let mut cells = Vec::new();
+    if !inputs.is_empty() {
+        let (text, names) = assemble(&inputs)?;
+        let sha256 = verdict::sha256_bytes(text.as_bytes());
+        let failing = verdict::standing_failures(&gates, None, &sha256);
+        if failing.is_empty() {
+            write(&output, &text)?;
+            manifest = verdict::Manifest { library: Some(output.clone()), sha256: Some(sha256), cells: judged };
+            cells = names;
+        } else {
+            left_out.extend(failing.iter().map(|v| v.row()));
         }
-        return Ok((output, Vec::new(), left_out));
     }
-    let cells = merge(&inputs, &output)?;
+    if manifest.library.is_none() && output.exists() {
+        std::fs::remove_file(&output)?;
+    }
+    manifest.write(&verdict::manifest_path(build, kit, netlist, corner))?;
+    std::fs::write(&rows, left_out.iter().map(|r| format!("{r}\n")).collect::<String>())?;
     Ok((output, cells, left_out))
 }
 
 // Per-cell Liberty files whose library-level headers are equal, into one library.
+#[cfg(test)]
 pub fn merge(inputs: &[PathBuf], output: &Path) -> Result<Vec<String>> {
+    let (merged, cells) = assemble(inputs)?;
+    write(output, &merged)?;
+    Ok(cells)
+}
+
+fn write(output: &Path, merged: &str) -> Result<()> {
+    if let Some(folder) = output
+        .parent()
+        .filter(|folder| !folder.as_os_str().is_empty())
+    {
+        std::fs::create_dir_all(folder)
+            .with_context(|| format!("creating {}", folder.display()))?;
+    }
+    std::fs::write(output, merged).with_context(|| format!("writing {}", output.display()))
+}
+
+// The merged text and its cell names, written nowhere yet. A corner verdict judges the
+// library by its hash, so merge knows the text before it decides to write it.
+fn assemble(inputs: &[PathBuf]) -> Result<(String, Vec<String>)> {
     if inputs.is_empty() {
-        bail!("no Liberty files to merge into {}", output.display());
+        bail!("no Liberty files to merge");
     }
 
     let mut pieces = Vec::new();
@@ -140,16 +183,7 @@ pub fn merge(inputs: &[PathBuf], output: &Path) -> Result<Vec<String>> {
             cells.len()
         );
     }
-
-    if let Some(folder) = output
-        .parent()
-        .filter(|folder| !folder.as_os_str().is_empty())
-    {
-        std::fs::create_dir_all(folder)
-            .with_context(|| format!("creating {}", folder.display()))?;
-    }
-    std::fs::write(output, merged).with_context(|| format!("writing {}", output.display()))?;
-    Ok(cells.into_keys().collect())
+    Ok((merged, cells.into_keys().collect()))
 }
 
 fn split(text: &str) -> Result<Piece> {
@@ -378,7 +412,7 @@ mod tests {
 #[cfg(test)]
 mod verdict_tests {
     use super::*;
-    use crate::replay::{Miss, Verdict};
+    use crate::verdict::{Miss, Verdict};
 
     fn verdict(cell: &str, passed: bool) -> String {
         let mut worst = BTreeMap::new();
@@ -439,5 +473,137 @@ mod verdict_tests {
         std::fs::write(dir.join("cell_a.lib"), "library (x) { }").unwrap();
         std::fs::write(dir.join("cell_a.verdict.json"), "{ passed: maybe").unwrap();
         assert!(merge_corner(build.path(), "sky130", "plain", "tt_025C_1v80").is_err());
+    }
+}
+
+#[cfg(test)]
+mod gate_tests {
+    use super::*;
+    use crate::verdict::tests::{gate, place, KIT, NETLIST};
+    use crate::verdict::{manifest_path, write_paths, Gate, Manifest};
+
+    const CORNER: &str = "tt_025C_1v80";
+
+    fn merge(build: &Path) -> (Vec<String>, Vec<String>) {
+        let (_, cells, rows) = merge_corner(build, KIT, NETLIST, CORNER).unwrap();
+        (cells, rows)
+    }
+
+    #[test]
+    fn first_merge_reads_replay_verdicts_alone() {
+        let build = tempfile::tempdir().unwrap();
+        place(build.path(), CORNER, "cell_a", "r1");
+        place(build.path(), CORNER, "cell_b", "r1");
+        let (cells, rows) = merge(build.path());
+        assert_eq!(cells, ["cell_a", "cell_b"]);
+        assert!(rows.is_empty());
+        let manifest = Manifest::read(&manifest_path(build.path(), KIT, NETLIST, CORNER)).unwrap();
+        assert_eq!(manifest.cells.len(), 2);
+        manifest.check_library().unwrap();
+    }
+
+    #[test]
+    fn void_verdict_is_ignored() {
+        let build = tempfile::tempdir().unwrap();
+        let file = place(build.path(), CORNER, "cell_a", "r1");
+        place(build.path(), CORNER, "cell_b", "r1");
+        gate(Gate::Signoff, "sky130-plain", CORNER, Some("cell_a"), false, "arcs item cell_a/tt_025C_1v80/slew/CLK-Q/rise", &file).write(build.path()).unwrap();
+        let (cells, rows) = merge(build.path());
+        assert_eq!(cells, ["cell_b"]);
+        assert_eq!(rows.len(), 1);
+        assert!(rows[0].starts_with("sky130-plain:liberty:cell_a/tt_025C_1v80/present  left out: signoff sky130-plain fails arcs item"));
+
+        // The file changes after the verdict: the verdict is void and the cell merges.
+        place(build.path(), CORNER, "cell_a", "r2");
+        let (cells, rows) = merge(build.path());
+        assert_eq!(cells, ["cell_a", "cell_b"]);
+        assert!(rows.is_empty());
+    }
+
+    #[test]
+    fn cell_fails_the_path_check_once_and_comes_back_after_its_file_changes() {
+        let build = tempfile::tempdir().unwrap();
+        place(build.path(), CORNER, "cell_a", "r1");
+        place(build.path(), CORNER, "cell_b", "r1");
+        merge(build.path());
+        let figure = "worst 12.40% on clock 0.1000 ns to q2 rise (limit 10%): miss".to_string();
+        write_paths(build.path(), KIT, NETLIST, CORNER, "cell_a", false, figure).unwrap();
+        write_paths(build.path(), KIT, NETLIST, CORNER, "cell_b", true, "worst 1.20% on clock 0.1000 ns to q2 rise (limit 10%): pass".into()).unwrap();
+
+        let (cells, rows) = merge(build.path());
+        assert_eq!(cells, ["cell_b"]);
+        assert_eq!(rows, ["garace:cell:cell_a/plain/tt_025C_1v80  left out: the timed-path check misses, worst 12.40% on clock 0.1000 ns to q2 rise (limit 10%): miss"]);
+        let written = std::fs::read_to_string(build.path().join("lib/sky130/plain/tt_025C_1v80/left_out.rows")).unwrap();
+        assert_eq!(written, format!("{}\n", rows[0]));
+
+        // The path check cannot judge a cell that is not in the library.
+        assert!(write_paths(build.path(), KIT, NETLIST, CORNER, "cell_a", true, "pass".into()).is_err());
+
+        place(build.path(), CORNER, "cell_a", "r2");
+        let (cells, rows) = merge(build.path());
+        assert_eq!(cells, ["cell_a", "cell_b"]);
+        assert!(rows.is_empty());
+        write_paths(build.path(), KIT, NETLIST, CORNER, "cell_a", true, "worst 3.10% on clock 0.1000 ns to q2 rise (limit 10%): pass".into()).unwrap();
+        assert_eq!(merge(build.path()).0, ["cell_a", "cell_b"]);
+    }
+
+    #[test]
+    fn failing_gates_in_either_order_leave_the_cell_out_with_every_row() {
+        for order in [[0, 1, 2], [2, 1, 0]] {
+            let build = tempfile::tempdir().unwrap();
+            let file = place(build.path(), CORNER, "cell_a", "r1");
+            place(build.path(), CORNER, "cell_b", "r1");
+            let verdicts = [
+                gate(Gate::Signoff, "sky130-plain-tt_025C_1v80", CORNER, Some("cell_a"), true, "no item against it", &file),
+                gate(Gate::Signoff, "sky130-plain", CORNER, Some("cell_a"), false, "slew 2.26 ps against 2 ps", &file),
+                gate(Gate::Paths, "paths", CORNER, Some("cell_a"), false, "worst 10.40%", &file),
+            ];
+            for k in order {
+                verdicts[k].write(build.path()).unwrap();
+            }
+            let (cells, rows) = merge(build.path());
+            assert_eq!(cells, ["cell_b"]);
+            assert_eq!(rows.len(), 2);
+            assert!(rows[0].starts_with("garace:cell:cell_a/plain/tt_025C_1v80  left out: the timed-path check misses, worst 10.40%"));
+            assert!(rows[1].starts_with("sky130-plain:liberty:cell_a/tt_025C_1v80/present  left out: signoff sky130-plain fails slew 2.26 ps"));
+        }
+    }
+
+    #[test]
+    fn standing_corner_verdict_drops_the_library_until_the_library_changes() {
+        let build = tempfile::tempdir().unwrap();
+        place(build.path(), CORNER, "cell_a", "r1");
+        let (_, cells, _) = merge_corner(build.path(), KIT, NETLIST, CORNER).unwrap();
+        assert_eq!(cells, ["cell_a"]);
+        let manifest = Manifest::read(&manifest_path(build.path(), KIT, NETLIST, CORNER)).unwrap();
+        let library = manifest.check_library().unwrap().to_path_buf();
+        gate(Gate::Signoff, "sky130-plain", CORNER, None, false, "reference item tt_025C_1v80/plain: 27 % (at most 25)", &library).write(build.path()).unwrap();
+
+        let (output, cells, rows) = merge_corner(build.path(), KIT, NETLIST, CORNER).unwrap();
+        assert!(cells.is_empty() && !output.exists());
+        assert_eq!(rows, ["sky130-plain:liberty:tt_025C_1v80/present  left out of the plain library: signoff sky130-plain fails reference item tt_025C_1v80/plain: 27 % (at most 25)"]);
+        let manifest = Manifest::read(&manifest_path(build.path(), KIT, NETLIST, CORNER)).unwrap();
+        assert!(manifest.library.is_none() && manifest.cells.is_empty());
+
+        place(build.path(), CORNER, "cell_a", "r2");
+        let (output, cells, rows) = merge_corner(build.path(), KIT, NETLIST, CORNER).unwrap();
+        assert_eq!(cells, ["cell_a"]);
+        assert!(output.exists() && rows.is_empty());
+    }
+
+    #[test]
+    fn garbled_or_misplaced_gate_verdict_stops_the_merge() {
+        let build = tempfile::tempdir().unwrap();
+        let file = place(build.path(), CORNER, "cell_a", "r1");
+        let verdict = gate(Gate::Paths, "paths", CORNER, Some("cell_a"), true, "pass", &file);
+        let path = verdict.write(build.path()).unwrap();
+        std::fs::write(&path, "{\"gate\": \"paths\", \"passed\": tru").unwrap();
+        assert!(merge_corner(build.path(), KIT, NETLIST, CORNER).is_err());
+
+        std::fs::remove_file(&path).unwrap();
+        let mut elsewhere = verdict.clone();
+        elsewhere.corner = "ss_100C_1v60".into();
+        std::fs::write(&path, serde_json::to_string(&elsewhere).unwrap()).unwrap();
+        assert!(merge_corner(build.path(), KIT, NETLIST, CORNER).is_err());
     }
 }

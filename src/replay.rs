@@ -1,8 +1,6 @@
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
-use serde::{Deserialize, Serialize};
 
 use crate::arcs::constraint::Kind;
 use crate::arcs::delay::Transitions;
@@ -12,6 +10,8 @@ use crate::characterise::{self, clear_states, pulses, run_pool, Job, Output, Req
 use crate::model::CellModel;
 use crate::netlist;
 use crate::table::Table;
+
+pub use crate::verdict::{verdict_path, Miss, Verdict};
 
 // GATES
 // Constraints against their 1 ps bisection, delays and slews against the larger of 5% and 2 ps.
@@ -95,55 +95,6 @@ fn pick(table: &Table, draw: &mut Option<Draw>) -> Vec<Vec<f64>> {
 }
 
 // ERRORS
-
-#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
-pub struct Miss {
-    pub arc: String,
-    pub point: Vec<f64>,
-    pub table_ns: f64,
-    pub replayed_ns: f64,
-    pub error_ps: f64,
-    pub limit_ps: f64,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
-pub struct Verdict {
-    pub cell: String,
-    pub kit: String,
-    pub corner: String,
-    pub netlist: String,
-    pub run: String,
-    pub points: usize,
-    pub passed: bool,
-    pub worst: BTreeMap<String, Miss>,
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub error: Option<String>,
-}
-
-impl Verdict {
-    // The worst point of each arc kind that is past its limit.
-    pub fn misses(&self) -> Vec<String> {
-        self.worst
-            .iter()
-            .filter(|(_, m)| !(m.error_ps <= m.limit_ps))
-            .map(|(kind, m)| format!("at {} {:?}, {kind} {:.2} ps against {:.1} ps", m.arc, m.point, m.error_ps, m.limit_ps))
-            .collect()
-    }
-
-    pub fn failed(request: &Request, error: &str) -> Verdict {
-        Verdict {
-            cell: request.cell.clone(),
-            kit: request.kit.as_str().into(),
-            corner: request.corner.name.clone(),
-            netlist: request.netlist.clone(),
-            run: request.run.clone(),
-            points: 0,
-            passed: false,
-            worst: BTreeMap::new(),
-            error: Some(error.lines().next().unwrap_or(error).to_string()),
-        }
-    }
-}
 
 pub fn limit_ps(kind: &str, replayed_ns: f64) -> f64 {
     if kind == "constraint" {
@@ -387,10 +338,6 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
     }
     print!("{report}");
     Ok(verdict)
-}
-
-pub fn verdict_path(lib: &Path) -> PathBuf {
-    lib.with_extension("verdict.json")
 }
 
 // A short text table: every compared point, then the worst per kind.

@@ -1,0 +1,147 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+use crate::verdict::{manifest_path, Gate, GateVerdict, Manifest};
+
+// REPORT
+// The parts of signoff's report.json that a verdict needs; the rest is not read. A field
+// missing from these, an unknown status or an unknown verdict line fails the step.
+#[derive(Debug, Deserialize)]
+pub struct Report {
+    pub name: String,
+    pub verdict: String,
+    pub checks: BTreeMap<String, Check>,
+    pub inputs: BTreeMap<String, String>,
+}
+
+#[derive(Debug, Deserialize)]
+pub struct Check {
+    pub status: String,
+    pub items: Vec<Item>,
+}
+
+#[derive(Debug, Deserialize)]
+pub struct Item {
+    pub name: String,
+    pub status: String,
+    pub text: String,
+}
+
+const VERDICTS: [&str; 3] = ["PASS", "OPEN", "FAIL"];
+const STATUSES: [&str; 4] = ["pass", "n/a", "fail", "error"];
+
+pub fn read(path: &Path) -> Result<Report> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("no signoff report {}", path.display()))?;
+    let report: Report = serde_json::from_str(&text).with_context(|| format!("garbled signoff report {}", path.display()))?;
+    if !VERDICTS.contains(&report.verdict.as_str()) {
+        bail!("{}: verdict {} is not one a whole run gives", path.display(), report.verdict);
+    }
+    for (name, check) in &report.checks {
+        for status in std::iter::once(&check.status).chain(check.items.iter().map(|i| &i.status)) {
+            if !STATUSES.contains(&status.as_str()) {
+                bail!("{}: check {name} holds the unknown status {status}", path.display());
+            }
+        }
+    }
+    Ok(report)
+}
+
+// LIBRARIES JUDGED
+// The report names each library it read with its hash. It must be the library that the last
+// merge of that corner wrote and that lies there now, or the verdicts would judge another file.
+struct Judged {
+    library: PathBuf,
+    sha256: String,
+    manifest: Manifest,
+}
+
+fn libraries(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<BTreeMap<String, Judged>> {
+    let folder = build.join("lib").join(kit).join(netlist);
+    let mut judged = BTreeMap::new();
+    for (input, sha256) in &report.inputs {
+        let Ok(rest) = Path::new(input).strip_prefix(&folder) else { continue };
+        let parts: Vec<&str> = rest.iter().filter_map(|p| p.to_str()).collect();
+        let [corner, file] = parts[..] else { continue };
+        if !file.ends_with(".lib") {
+            continue;
+        }
+        let manifest = Manifest::read(&manifest_path(build, kit, netlist, corner))?;
+        let library = manifest.check_library()?.to_path_buf();
+        if library != Path::new(input) || manifest.sha256.as_deref() != Some(sha256.as_str()) {
+            bail!("signoff {} judged {input}, which is not the library that lies there now; run signoff again", report.name);
+        }
+        judged.insert(corner.to_string(), Judged { library, sha256: sha256.clone(), manifest });
+    }
+    Ok(judged)
+}
+
+// VERDICTS
+// One verdict per corner judged and per cell of its library. A failed item names a cell as
+// CELL/CORNER/... or the whole corner as CORNER/...; `present` items are effects of a cell
+// or library left out, not causes, and give no verdict. An item that names neither cannot be
+// met by leaving anything out, so it fails the step.
+pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<Vec<GateVerdict>> {
+    let judged = libraries(report, build, kit, netlist)?;
+    let mut failures: BTreeMap<(String, Option<String>), Vec<String>> = BTreeMap::new();
+    for (check, body) in &report.checks {
+        for item in &body.items {
+            if matches!(item.status.as_str(), "pass" | "n/a") || item.name.ends_with("/present") {
+                continue;
+            }
+            let parts: Vec<&str> = item.name.split('/').collect();
+            let subject = if judged.contains_key(parts[0]) {
+                (parts[0].to_string(), None)
+            } else if parts.len() > 2 && judged.get(parts[1]).is_some_and(|j| j.manifest.cells.contains_key(parts[0])) {
+                (parts[1].to_string(), Some(parts[0].to_string()))
+            } else {
+                bail!(
+                    "signoff {} {check} item {} names no cell or corner of a {kit} {netlist} library it judged, so no verdict can leave it out: {}",
+                    report.name,
+                    item.name,
+                    item.text
+                );
+            };
+            failures.entry(subject).or_default().push(format!("{check} item {}: {}", item.name, item.text));
+        }
+    }
+
+    let mut verdicts = Vec::new();
+    for (corner, one) in &judged {
+        let mut add = |cell: Option<&String>, file: &Path, sha256: &str| {
+            let failed = failures.remove(&(corner.clone(), cell.cloned()));
+            verdicts.push(GateVerdict {
+                gate: Gate::Signoff,
+                name: report.name.clone(),
+                cell: cell.cloned(),
+                kit: kit.into(),
+                netlist: netlist.into(),
+                corner: corner.clone(),
+                passed: failed.is_none(),
+                figure: failed.map_or_else(|| "no item against it".to_string(), |f| f.join("; ")),
+                file: file.to_path_buf(),
+                sha256: sha256.into(),
+            });
+        };
+        add(None, &one.library, &one.sha256);
+        for (cell, file) in &one.manifest.cells {
+            add(Some(cell), &file.file, &file.sha256);
+        }
+    }
+    Ok(verdicts)
+}
+
+pub fn run(report: &Path, build: &Path, kit: &str, netlist: &str) -> Result<Vec<PathBuf>> {
+    let report = read(report)?;
+    let verdicts = judge(&report, build, kit, netlist)?;
+    let mut written = Vec::new();
+    for verdict in &verdicts {
+        written.push(verdict.write(build)?);
+        if !verdict.passed {
+            println!("{}", verdict.row());
+        }
+    }
+    Ok(written)
+}
