@@ -65,9 +65,12 @@ test:
 # characterised, replayed, merged and judged by the part's own configuration. A part that
 # was merged is not run again; remove build/lib/<kit>/<netlist>/<corner> to redo it. The
 # rows file marks the merge, because a corner whose every cell is left out has no library.
+# When signoff fails, its report gives verdicts, the corner is merged again without what
+# they leave out, and signoff runs once more. CI does not do this.
 KIT_UPPER   = $(shell echo $(KIT) | tr a-z A-Z)
 KIT_CELLS   = $(patsubst cells/$(KIT)/%.toml,%,$(wildcard cells/$(KIT)/*.toml))
 PART_MERGED = build/lib/$(KIT)/$(NETLIST)/$(CORNER)/left_out.rows
+PART_NAME   = $(KIT)-$(NETLIST)-$(CORNER)
 
 part: build
 	@test -n "$(KIT)" -a -n "$(NETLIST)" -a -n "$(CORNER)" || { echo "part needs KIT, NETLIST and CORNER"; exit 1; }
@@ -81,10 +84,15 @@ part: build
 	  done; \
 	  $(GARACE) merge --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) || exit 1; \
 	fi
-	signoff run signoff/$(KIT)-$(NETLIST)-$(CORNER).toml
+	signoff run signoff/$(PART_NAME).toml || { \
+	  $(GARACE) verdicts --report build/signoff/$(PART_NAME)/report.json --kit $(KIT) --netlist $(NETLIST) && \
+	  $(GARACE) merge --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) && \
+	  signoff run signoff/$(PART_NAME).toml; }
 
 # Every part of one kit, then the whole-release configurations; CORNER and NETLIST narrow it
-# to one part. A part that fails does not stop the others, and the run fails at the end.
+# to one part. A part that fails does not stop the others, and the run fails at the end. A
+# whole-release configuration that fails gives verdicts, every corner of its netlist is merged
+# again, and it runs once more.
 release: build
 	@test -n "$(KIT)" || { echo "release needs KIT=sky130 or KIT=sg13g2"; exit 1; }
 	@corners="$(if $(CORNER),$(CORNER),$$($(GARACE) corners --kit $(KIT)))" || exit 1; \
@@ -96,6 +104,11 @@ release: build
 	done; \
 	if [ -z "$(CORNER)$(NETLIST)" ]; then \
 	  for config in $(if $(filter sky130,$(KIT)),signoff/sky130.toml signoff/sky130-plain.toml,signoff/$(KIT).toml); do \
+	    signoff run $$config && continue; \
+	    name=$$(basename $$config .toml); \
+	    case $$name in sky130) netlist=extracted ;; *) netlist=plain ;; esac; \
+	    $(GARACE) verdicts --report build/signoff/$$name/report.json --kit $(KIT) --netlist $$netlist && \
+	    ( for corner in $$corners; do $(GARACE) merge --kit $(KIT) --corner $$corner --netlist $$netlist || exit 1; done ) && \
 	    signoff run $$config || failed="$$failed $$config"; \
 	  done; \
 	fi; \

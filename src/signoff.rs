@@ -82,7 +82,8 @@ fn libraries(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
 // One verdict per corner judged and per cell of its library. A failed item names a cell as
 // CELL/CORNER/... or the whole corner as CORNER/...; `present` items are effects of a cell
 // or library left out, not causes, and give no verdict. An item that names neither cannot be
-// met by leaving anything out, so it fails the step.
+// met by leaving anything out, so it fails the step. So does an item whose check could not
+// run: it measured nothing, and leaving its cell out would hide it.
 pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<Vec<GateVerdict>> {
     let judged = libraries(report, build, kit, netlist)?;
     let mut failures: BTreeMap<(String, Option<String>), Vec<String>> = BTreeMap::new();
@@ -90,6 +91,9 @@ pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
         for item in &body.items {
             if matches!(item.status.as_str(), "pass" | "n/a") || item.name.ends_with("/present") {
                 continue;
+            }
+            if item.status == "error" {
+                bail!("signoff {} {check} item {} could not run, so no verdict can be drawn from it: {}", report.name, item.name, item.text);
             }
             let parts: Vec<&str> = item.name.split('/').collect();
             let subject = if judged.contains_key(parts[0]) {
@@ -144,4 +148,83 @@ pub fn run(report: &Path, build: &Path, kit: &str, netlist: &str) -> Result<Vec<
         }
     }
     Ok(written)
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::merge::merge_corner;
+    use crate::verdict::tests::{place, KIT, NETLIST};
+
+    fn recorded(name: &str) -> serde_json::Value {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/verdicts").join(name);
+        serde_json::from_str(&std::fs::read_to_string(path).unwrap()).unwrap()
+    }
+
+    fn save(dir: &Path, report: &serde_json::Value) -> PathBuf {
+        let path = dir.join("report.json");
+        std::fs::write(&path, serde_json::to_string(report).unwrap()).unwrap();
+        path
+    }
+
+    fn error_of(result: Result<Vec<PathBuf>>) -> String {
+        format!("{:#}", result.unwrap_err())
+    }
+
+    #[test]
+    fn fault_item_names_no_cell_and_fails() {
+        let build = tempfile::tempdir().unwrap();
+        let mut report = recorded("sg13g2-ci.fault_build.json");
+        let error = error_of(run(&save(build.path(), &report), build.path(), "sg13g2", "plain"));
+        assert!(error.contains("faults item clock_sense_flipped could not run"), "{error}");
+
+        report["checks"]["faults"]["items"][0]["status"] = "fail".into();
+        let error = error_of(run(&save(build.path(), &report), build.path(), "sg13g2", "plain"));
+        assert!(error.contains("faults item clock_sense_flipped names no cell or corner"), "{error}");
+        assert!(!build.path().join("cell").exists());
+    }
+
+    #[test]
+    fn missing_garbled_and_unknown_reports_fail() {
+        let build = tempfile::tempdir().unwrap();
+        assert!(error_of(run(&build.path().join("none.json"), build.path(), KIT, NETLIST)).contains("no signoff report"));
+
+        let good = serde_json::to_string(&recorded("sg13g2-ci.fault_build.json")).unwrap();
+        let path = build.path().join("report.json");
+        std::fs::write(&path, &good[..good.len() / 2]).unwrap();
+        assert!(error_of(run(&path, build.path(), KIT, NETLIST)).contains("garbled signoff report"));
+
+        let mut status = recorded("sg13g2-ci.fault_build.json");
+        status["checks"]["liberty"]["items"][0]["status"] = "waived".into();
+        assert!(error_of(run(&save(build.path(), &status), build.path(), KIT, NETLIST)).contains("unknown status waived"));
+
+        let mut verdict = recorded("sg13g2-ci.fault_build.json");
+        verdict["verdict"] = "PARTIAL".into();
+        assert!(error_of(run(&save(build.path(), &verdict), build.path(), KIT, NETLIST)).contains("verdict PARTIAL"));
+
+        let mut no_items = recorded("sg13g2-ci.fault_build.json");
+        no_items["checks"]["arcs"].as_object_mut().unwrap().remove("items");
+        assert!(error_of(run(&save(build.path(), &no_items), build.path(), KIT, NETLIST)).contains("garbled signoff report"));
+    }
+
+    #[test]
+    fn report_on_another_library_fails() {
+        let build = tempfile::tempdir().unwrap();
+        place(build.path(), "tt_025C_1v80", "cell_a", "r1");
+        let (library, _, _) = merge_corner(build.path(), KIT, NETLIST, "tt_025C_1v80").unwrap();
+        let report = serde_json::json!({
+            "name": "sky130-plain",
+            "verdict": "FAIL",
+            "checks": {},
+            "inputs": { library.to_str().unwrap(): crate::verdict::sha256_bytes(b"an earlier library") },
+        });
+        let error = error_of(run(&save(build.path(), &report), build.path(), KIT, NETLIST));
+        assert!(error.contains("not the library that lies there now"), "{error}");
+
+        // Without a merge record no library can be named.
+        std::fs::remove_file(manifest_path(build.path(), KIT, NETLIST, "tt_025C_1v80")).unwrap();
+        assert!(error_of(run(&save(build.path(), &report), build.path(), KIT, NETLIST)).contains("no merge record"));
+    }
 }

@@ -44,10 +44,11 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/<netlist>/`; `--only` names table groups to refine again. |
 | `replay` | Fresh ngspice runs at points the search never saw, on a netlist cut or extracted afresh from the kit, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
-| `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict. |
+| `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict, with the pending rows of what it left out in `left_out.rows` and the hash of each merged file in `merged.json`. |
 | `compare` | Our recovery and removal tables against the kit's at the grid points both share, as a Markdown table with the median difference per arc. It is a recorded figure, not a gate. |
 | `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
-| `paths` | OpenSTA arrival times on a three-flop chain of the cell, compared with ngspice. |
+| `paths` | OpenSTA arrival times on a three-flop chain of the cell, compared with ngspice, and a verdict for the cell under `build/cell/<kit>/<netlist>/<corner>/gates/`. |
+| `verdicts` | Reads signoff's `report.json` and writes a verdict for each corner it judged and each cell of its library, for the next merge. |
 | `corners` | The kit's corners of the specification, shipped then new, from `corners/<kit>.toml`; `make release` walks them. |
 | `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
 | `step` | Searches the recovery at three grid points with several transient print steps, for the step each kit file records. It is a study, so `--force-range` takes it past -40 to 125 C, and each figure then says the device models are extrapolated there. |
@@ -61,7 +62,8 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
 6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
 7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file.
-8. Merge takes only cells with a passing verdict. It stops on a missing verdict, and it leaves a failing cell out and prints its pending row with the measured error.
+8. Merge takes only cells with a passing verdict. It stops on a missing replay verdict, and it leaves a failing cell out and prints its pending row with the measured error.
+9. The path check and signoff judge the merged library. Their verdicts name the per-cell file or library they judged by its SHA-256 hash, and the next merge leaves out a cell, or drops the library, against which a failing verdict stands. A verdict is void once its file changes, so a mended cell comes back.
 
 ## User-named corners
 
@@ -108,7 +110,7 @@ make release KIT=sky130                                     # every part, then t
 make release KIT=sky130 NETLIST=extracted CORNER=ss_100C_1v60   # one part
 ```
 
-A part refines each cell whose grid is not committed, characterises, replays and merges it, and runs its own configuration `signoff/<kit>-<netlist>-<corner>.toml`. A part that was merged is not run again, even where every cell was left out. After every part of a kit is built, `signoff/sky130.toml` (extracted) and `signoff/sky130-plain.toml` (plain) judge all sky130 corners at once. A refined grid is committed with the part that made it, and the release figures stand in `reports/accuracy.md` with their runs.
+A part refines each cell whose grid is not committed, characterises, replays and merges it, and runs its own configuration `signoff/<kit>-<netlist>-<corner>.toml`. When signoff fails, `garace verdicts` reads its report, the corner is merged again without the cells or library that the report failed, and signoff runs once more. A part that was merged is not run again, even where every cell was left out. After every part of a kit is built, `signoff/sky130.toml` (extracted) and `signoff/sky130-plain.toml` (plain) judge all sky130 corners at once. One that fails gives verdicts the same way, every corner of its netlist is merged again, and it runs once more. A refined grid is committed with the part that made it, and the release figures stand in `reports/accuracy.md` with their runs.
 
 ## Not built yet
 
