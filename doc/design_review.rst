@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table is our answer to the design review of the first plan and to the five cases of the second review. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them) and one for each case of the second review (S1 to S5). The second review does not grade its cases, and we treat each of them as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
+This table is our answer to the design review of the first plan and to the five cases of the second review. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them) and one for each case of the second review (S1 to S5). Rows D1 and D2 answer two cases of the review of the plan's second revision. Neither the second review nor the review of the second revision grades its cases, and we treat each case as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,18 @@ This table is our answer to the design review of the first plan and to the five 
    * - S5
      - Serious
      - Merge acts only on replay verdicts.
-     - Partly handled. A characterisation that fails writes a failing verdict with its error, so merge leaves that cell out with a row and keeps the others. The path gate and signoff do not write verdicts yet.
-     - The merge unit test of a failed characterisation.
-     - ``garace:merge:verdicts``
+     - Built. A characterisation that fails writes a failing verdict with its error, so merge leaves that cell out with a row and keeps the others. The path check and signoff write verdicts too, as D1 and D2 describe.
+     - The merge unit test of a failed characterisation, and the tests named under D1 and D2.
+     - none
+   * - D1
+     - Serious
+     - Verdicts and merge fed each other, so a cell could never come back.
+     - Built. The first merge of a corner reads replay verdicts alone, and a missing replay verdict still stops it. Merge records the SHA-256 hash of each per-cell file it merged in ``merged.json`` beside the library. ``garace paths`` and ``garace verdicts`` (signoff's report.json) write each verdict with the hash of the per-cell file behind the cell they judged, and a verdict whose file has changed since is void and ignored. ``present`` items write no verdict. A report on a library other than the one that lies there now, an item whose check could not run, an item that names no cell or corner, and a garbled or missing report or verdict all fail.
+     - Merge unit tests ``void_verdict_is_ignored``, ``cell_fails_the_path_check_once_and_comes_back_after_its_file_changes`` and ``failing_gates_in_either_order_leave_the_cell_out_with_every_row``. Verdicts-step unit tests on recorded report.json files: ``present_items_write_no_verdict``, ``failed_items_leave_their_cell_out_until_its_file_changes`` (four unequal arcs misses, in both orders), ``missing_garbled_and_unknown_reports_fail``, ``report_on_another_library_fails``, ``report_whose_checks_could_not_run_fails`` and ``fault_item_names_no_cell_and_fails``.
+     - none
+   * - D2
+     - Serious
+     - Corner-level signoff items named no cell.
+     - Built. An item that names a corner and no cell gives a corner verdict with the hash of the library it judged. A failing one drops the library at the next merge, for as long as the merge would write the same library, and writes signoff's row ``NAME:liberty:CORNER/present`` with the measured figure. The cells of that library get their own verdicts, which the corner's items never fail, so no cell is left out to pass a pooled median. A one-corner part whose library is dropped cannot pass its own configuration, because signoff then finds no library to judge. A whole-release configuration needs the corner's ``lib`` taken out by hand, as the configurations already do for ss_100C_1v60.
+     - The verdicts-step unit test ``failed_median_gives_a_corner_verdict_that_drops_the_library`` on the recorded report of sky130_fd_sc_hd__dfrtp_1 at ss_100C_1v60 on the plain netlist (median 35.705% against 25%), and the merge unit test ``standing_corner_verdict_drops_the_library_until_the_library_changes``.
+     - none

@@ -86,7 +86,7 @@ fn libraries(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
 // run: it measured nothing, and leaving its cell out would hide it.
 pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<Vec<GateVerdict>> {
     let judged = libraries(report, build, kit, netlist)?;
-    let mut failures: BTreeMap<(String, Option<String>), Vec<String>> = BTreeMap::new();
+    let mut failures: BTreeMap<(String, Option<String>), Vec<(&str, &str, String)>> = BTreeMap::new();
     for (check, body) in &report.checks {
         for item in &body.items {
             if matches!(item.status.as_str(), "pass" | "n/a") || item.name.ends_with("/present") {
@@ -96,10 +96,10 @@ pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
                 bail!("signoff {} {check} item {} could not run, so no verdict can be drawn from it: {}", report.name, item.name, item.text);
             }
             let parts: Vec<&str> = item.name.split('/').collect();
-            let subject = if judged.contains_key(parts[0]) {
-                (parts[0].to_string(), None)
+            let (subject, what) = if judged.contains_key(parts[0]) {
+                ((parts[0].to_string(), None), parts[1..].join("/"))
             } else if parts.len() > 2 && judged.get(parts[1]).is_some_and(|j| j.manifest.cells.contains_key(parts[0])) {
-                (parts[1].to_string(), Some(parts[0].to_string()))
+                ((parts[1].to_string(), Some(parts[0].to_string())), parts[2..].join("/"))
             } else {
                 bail!(
                     "signoff {} {check} item {} names no cell or corner of a {kit} {netlist} library it judged, so no verdict can leave it out: {}",
@@ -108,8 +108,11 @@ pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
                     item.text
                 );
             };
-            failures.entry(subject).or_default().push(format!("{check} item {}: {}", item.name, item.text));
+            failures.entry(subject).or_default().push((check, &item.name, format!("{check} {what}: {}", item.text)));
         }
+    }
+    for list in failures.values_mut() {
+        list.sort_by(|a, b| (a.0, a.1).cmp(&(b.0, b.1)));
     }
 
     let mut verdicts = Vec::new();
@@ -124,7 +127,7 @@ pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
                 netlist: netlist.into(),
                 corner: corner.clone(),
                 passed: failed.is_none(),
-                figure: failed.map_or_else(|| "no item against it".to_string(), |f| f.join("; ")),
+                figure: failed.map_or_else(|| "no item against it".to_string(), |f| f.into_iter().map(|(_, _, text)| text).collect::<Vec<_>>().join("; ")),
                 file: file.to_path_buf(),
                 sha256: sha256.into(),
             });
@@ -171,6 +174,116 @@ mod tests {
 
     fn error_of(result: Result<Vec<PathBuf>>) -> String {
         format!("{:#}", result.unwrap_err())
+    }
+
+    // A recorded report names the library that signoff read by its hash; the test builds its
+    // own library at the same place and puts that library's hash in its stead.
+    fn judging(report: &str, build: &Path, corner: &str) -> PathBuf {
+        let (library, _, _) = merge_corner(build, KIT, NETLIST, corner).unwrap();
+        let mut report = recorded(report);
+        report["inputs"] = serde_json::json!({ library.to_str().unwrap(): crate::verdict::sha256_file(&library).unwrap() });
+        save(build, &report)
+    }
+
+    fn verdict_of(build: &Path, corner: &str, file: &str) -> GateVerdict {
+        let path = crate::verdict::gates_dir(build, KIT, NETLIST, corner).join(file);
+        serde_json::from_str(&std::fs::read_to_string(path).unwrap()).unwrap()
+    }
+
+    const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
+    const PART: &str = "sky130-plain-ss_100C_1v60";
+
+    #[test]
+    fn failed_median_gives_a_corner_verdict_that_drops_the_library() {
+        let build = tempfile::tempdir().unwrap();
+        place(build.path(), "ss_100C_1v60", CELL, "r1");
+        let report = judging("sky130-plain-ss_100C_1v60.median.json", build.path(), "ss_100C_1v60");
+        assert_eq!(run(&report, build.path(), KIT, NETLIST).unwrap().len(), 2);
+
+        let corner = verdict_of(build.path(), "ss_100C_1v60", &format!("ss_100C_1v60.signoff.{PART}.json"));
+        assert!(!corner.passed && corner.cell.is_none());
+        assert!(corner.figure.starts_with("reference plain: 35.705 % (at most 25)"), "{}", corner.figure);
+        // The median names the furthest cell, which is not left out for it.
+        assert!(verdict_of(build.path(), "ss_100C_1v60", &format!("{CELL}.signoff.{PART}.json")).passed);
+
+        let (output, cells, rows) = merge_corner(build.path(), KIT, NETLIST, "ss_100C_1v60").unwrap();
+        assert!(cells.is_empty() && !output.exists());
+        assert_eq!(rows.len(), 1);
+        assert!(rows[0].starts_with(&format!("{PART}:liberty:ss_100C_1v60/present  left out of the plain library: signoff {PART} fails reference plain: 35.705 % (at most 25)")), "{}", rows[0]);
+
+        // A mended cell changes the library, and the corner verdict is void.
+        place(build.path(), "ss_100C_1v60", CELL, "r2");
+        let (output, cells, rows) = merge_corner(build.path(), KIT, NETLIST, "ss_100C_1v60").unwrap();
+        assert_eq!(cells, [CELL]);
+        assert!(output.exists() && rows.is_empty());
+    }
+
+    #[test]
+    fn present_items_write_no_verdict() {
+        let build = tempfile::tempdir().unwrap();
+        place(build.path(), "ss_125C_1v62", CELL, "r1");
+        let report = judging("present.json", build.path(), "ss_125C_1v62");
+        let written = run(&report, build.path(), KIT, NETLIST).unwrap();
+        let names: Vec<&str> = written.iter().filter_map(|p| p.file_name()?.to_str()).collect();
+        assert_eq!(names, ["ss_125C_1v62.signoff.present.json", "sky130_fd_sc_hd__dfrtp_1.signoff.present.json"]);
+        for path in &written {
+            let verdict: GateVerdict = serde_json::from_str(&std::fs::read_to_string(path).unwrap()).unwrap();
+            assert!(verdict.passed, "{}", verdict.figure);
+        }
+        // Neither the cell that was never built nor the corner without a library has one.
+        let gates = crate::verdict::gates_dir(build.path(), KIT, NETLIST, "ss_125C_1v62");
+        assert_eq!(std::fs::read_dir(gates).unwrap().count(), 2);
+        assert!(!crate::verdict::gates_dir(build.path(), KIT, NETLIST, "ss_100C_1v60").exists());
+        let (_, cells, rows) = merge_corner(build.path(), KIT, NETLIST, "ss_125C_1v62").unwrap();
+        assert_eq!(cells, [CELL]);
+        assert!(rows.is_empty());
+    }
+
+    // Four failing arcs items of one cell, with unequal errors, in the report's order and reversed.
+    #[test]
+    fn failed_items_leave_their_cell_out_until_its_file_changes() {
+        let mut figures = Vec::new();
+        for reversed in [false, true] {
+            let build = tempfile::tempdir().unwrap();
+            place(build.path(), "ss_125C_1v62", CELL, "r1");
+            let mut report = recorded("sky130-plain-ss_125C_1v62.arcs.json");
+            if reversed {
+                report["checks"]["arcs"]["items"].as_array_mut().unwrap().reverse();
+            }
+            let (library, _, _) = merge_corner(build.path(), KIT, NETLIST, "ss_125C_1v62").unwrap();
+            report["inputs"] = serde_json::json!({ library.to_str().unwrap(): crate::verdict::sha256_file(&library).unwrap() });
+            run(&save(build.path(), &report), build.path(), KIT, NETLIST).unwrap();
+
+            let part = "sky130-plain-ss_125C_1v62";
+            let cell = verdict_of(build.path(), "ss_125C_1v62", &format!("{CELL}.signoff.{part}.json"));
+            assert!(!cell.passed);
+            assert_eq!(cell.figure.matches("arcs ").count(), 4);
+            assert!(cell.figure.starts_with("arcs delay/CLK-Q/rise: the table gives 408.7 ps"), "{}", cell.figure);
+            assert!(cell.figure.contains("arcs slew/CLK-Q/rise: the table gives 177.7 ps"));
+            assert!(verdict_of(build.path(), "ss_125C_1v62", &format!("ss_125C_1v62.signoff.{part}.json")).passed);
+            figures.push(cell.figure);
+
+            let (output, cells, rows) = merge_corner(build.path(), KIT, NETLIST, "ss_125C_1v62").unwrap();
+            assert!(cells.is_empty() && !output.exists());
+            assert_eq!(rows.len(), 1);
+            assert!(rows[0].starts_with(&format!("{part}:liberty:{CELL}/ss_125C_1v62/present  left out: signoff {part} fails arcs delay/CLK-Q/rise")), "{}", rows[0]);
+
+            place(build.path(), "ss_125C_1v62", CELL, "r2");
+            let (output, cells, rows) = merge_corner(build.path(), KIT, NETLIST, "ss_125C_1v62").unwrap();
+            assert_eq!(cells, [CELL]);
+            assert!(output.exists() && rows.is_empty());
+        }
+        assert_eq!(figures[0], figures[1]);
+    }
+
+    // After the corner verdict dropped the part's one library, signoff cannot run at all.
+    #[test]
+    fn report_whose_checks_could_not_run_fails() {
+        let build = tempfile::tempdir().unwrap();
+        let report = save(build.path(), &recorded("sky130-plain-ss_100C_1v60.dropped.json"));
+        let error = error_of(run(&report, build.path(), KIT, NETLIST));
+        assert!(error.contains("could not run"), "{error}");
+        assert!(!build.path().join("cell").exists());
     }
 
     #[test]
