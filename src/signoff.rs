@@ -84,9 +84,17 @@ fn libraries(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
 // or library left out, not causes, and give no verdict. An item that names neither cannot be
 // met by leaving anything out, so it fails the step. So does an item whose check could not
 // run: it measured nothing, and leaving its cell out would hide it.
+type Subject = (String, Option<String>);
+
+struct Failure<'a> {
+    check: &'a str,
+    item: &'a str,
+    figure: String,
+}
+
 pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<Vec<GateVerdict>> {
     let judged = libraries(report, build, kit, netlist)?;
-    let mut failures: BTreeMap<(String, Option<String>), Vec<(&str, &str, String)>> = BTreeMap::new();
+    let mut failures: BTreeMap<Subject, Vec<Failure>> = BTreeMap::new();
     for (check, body) in &report.checks {
         for item in &body.items {
             if matches!(item.status.as_str(), "pass" | "n/a") || item.name.ends_with("/present") {
@@ -108,11 +116,11 @@ pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
                     item.text
                 );
             };
-            failures.entry(subject).or_default().push((check, &item.name, format!("{check} {what}: {}", item.text)));
+            failures.entry(subject).or_default().push(Failure { check, item: &item.name, figure: format!("{check} {what}: {}", item.text) });
         }
     }
     for list in failures.values_mut() {
-        list.sort_by(|a, b| (a.0, a.1).cmp(&(b.0, b.1)));
+        list.sort_by_key(|f| (f.check, f.item));
     }
 
     let mut verdicts = Vec::new();
@@ -127,7 +135,7 @@ pub fn judge(report: &Report, build: &Path, kit: &str, netlist: &str) -> Result<
                 netlist: netlist.into(),
                 corner: corner.clone(),
                 passed: failed.is_none(),
-                figure: failed.map_or_else(|| "no item against it".to_string(), |f| f.into_iter().map(|(_, _, text)| text).collect::<Vec<_>>().join("; ")),
+                figure: failed.map_or_else(|| "no item against it".to_string(), |f| f.into_iter().map(|f| f.figure).collect::<Vec<_>>().join("; ")),
                 file: file.to_path_buf(),
                 sha256: sha256.into(),
             });

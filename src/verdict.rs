@@ -58,7 +58,6 @@ impl Verdict {
     }
 }
 
-
 pub fn verdict_path(lib: &Path) -> PathBuf {
     lib.with_extension("verdict.json")
 }
