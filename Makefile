@@ -71,7 +71,9 @@ test:
 
 # RELEASE PARTS
 # One part is one kit, netlist and corner: every cell refined where no grid is committed,
-# characterised, replayed, merged and judged by the part's own configuration. A part that
+# characterised, replayed, merged and judged by the part's own configuration. A cell whose
+# characterisation fails, or whose grid holds a point past the gate, leaves a failing verdict
+# and the others go on. A part that
 # was merged is not run again; remove build/lib/<kit>/<netlist>/<corner> to redo it. The
 # rows file marks the merge, because a corner whose every cell is left out has no library.
 # When signoff fails, its report gives verdicts, the corner is merged again without what
@@ -88,8 +90,9 @@ part: build
 	    if [ ! -f cells/$(KIT)/grids/$(NETLIST)/$$cell.$(CORNER).toml ]; then \
 	      $(GARACE) refine --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) || exit 1; \
 	    fi; \
-	    $(GARACE) characterise --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) || exit 1; \
-	    $(GARACE) replay --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); \
+	    if $(GARACE) characterise --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); then \
+	      $(GARACE) replay --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); \
+	    fi; \
 	  done; \
 	  $(GARACE) merge --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) || exit 1; \
 	fi
