@@ -32,6 +32,27 @@ pub fn is_accuracy_gate(key: &str) -> bool {
     fields[0] == "garace" && matches!(fields.get(1).copied(), Some("replay") | Some("paths") | Some("map") | Some("median"))
 }
 
+// A listed key matches as signoff matches it: `*` stands for any run of characters, so
+// `sky130-plain*` covers the whole-release configuration and each of its parts.
+pub fn matches(pattern: &str, key: &str) -> bool {
+    let parts: Vec<&str> = pattern.split('*').collect();
+    if parts.len() == 1 {
+        return pattern == key;
+    }
+    let (first, last) = (parts[0], parts[parts.len() - 1]);
+    if !key.starts_with(first) || key.len() < first.len() + last.len() || !key.ends_with(last) {
+        return false;
+    }
+    let mut rest = &key[first.len()..key.len() - last.len()];
+    for middle in &parts[1..parts.len() - 1] {
+        match rest.find(middle) {
+            Some(at) => rest = &rest[at + middle.len()..],
+            None => return false,
+        }
+    }
+    true
+}
+
 // Rows the merge generated for cells it left out must stand in the list by key.
 pub fn check(pending: &str, generated: &[String]) -> Result<Vec<String>> {
     let listed = rows(pending);
@@ -46,7 +67,7 @@ pub fn check(pending: &str, generated: &[String]) -> Result<Vec<String>> {
     }
     for row in generated {
         let Some((key, _)) = rows(row).into_iter().next() else { continue };
-        if !listed.iter().any(|(k, _)| k == &key) {
+        if !listed.iter().any(|(k, _)| matches(k, &key)) {
             problems.push(format!("{key} was left out of its library and is not listed: {row}"));
         }
     }
@@ -81,6 +102,19 @@ pub fn run(pending: &Path, build: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn star_covers_the_parts_of_a_configuration() {
+        let key = "sky130-plain*:liberty:ss_100C_1v60/present";
+        assert!(matches(key, "sky130-plain:liberty:ss_100C_1v60/present"));
+        assert!(matches(key, "sky130-plain-ss_100C_1v60:liberty:ss_100C_1v60/present"));
+        assert!(!matches(key, "sky130:liberty:ss_100C_1v60/present"));
+        assert!(!matches(key, "sky130-plain:liberty:ss_125C_1v62/present"));
+        assert!(matches("a*b*c", "abc") && matches("a*b*c", "axxbyyc") && !matches("a*b*c", "acb"));
+        assert!(!matches("ab*ba", "aba"));
+        let problems = check(&format!("{key}  median 35.7%\n"), &["sky130-plain-ss_100C_1v60:liberty:ss_100C_1v60/present  dropped".to_string()]).unwrap();
+        assert!(problems.is_empty(), "{problems:?}");
+    }
 
     #[test]
     fn rows_skip_comments_and_blanks() {
