@@ -76,12 +76,15 @@ test:
 # and the others go on. A part that
 # was merged is not run again; remove build/lib/<kit>/<netlist>/<corner> to redo it. The
 # rows file marks the merge, because a corner whose every cell is left out has no library.
-# When signoff fails, its report gives verdicts, the corner is merged again without what
-# they leave out, and signoff runs once more. CI does not do this.
+# The path check judges each merged cell and the corner is merged again without the cells it
+# fails; a path run that ends with no verdict stops the part. When signoff fails, its report
+# gives verdicts, the corner is merged again without what they leave out, and signoff runs
+# once more. CI does not do this.
 KIT_UPPER   = $(shell echo $(KIT) | tr a-z A-Z)
 KIT_CELLS   = $(patsubst cells/$(KIT)/%.toml,%,$(wildcard cells/$(KIT)/*.toml))
 PART_MERGED = build/lib/$(KIT)/$(NETLIST)/$(CORNER)/left_out.rows
 PART_NAME   = $(KIT)-$(NETLIST)-$(CORNER)
+PART_GATES  = build/cell/$(KIT)/$(NETLIST)/$(CORNER)/gates
 
 part: build
 	@test -n "$(KIT)" -a -n "$(NETLIST)" -a -n "$(CORNER)" || { echo "part needs KIT, NETLIST and CORNER"; exit 1; }
@@ -93,6 +96,11 @@ part: build
 	    if $(GARACE) characterise --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); then \
 	      $(GARACE) replay --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); \
 	    fi; \
+	  done; \
+	  $(GARACE) merge --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) || exit 1; \
+	  for cell in $$(sed -n 's/^    "\(.*\)": {$$/\1/p' build/lib/$(KIT)/$(NETLIST)/$(CORNER)/merged.json); do \
+	    rm -f $(PART_GATES)/$$cell.paths.json; \
+	    $(GARACE) paths --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell || test -f $(PART_GATES)/$$cell.paths.json || exit 1; \
 	  done; \
 	  $(GARACE) merge --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) || exit 1; \
 	fi
