@@ -175,6 +175,12 @@ This table is our answer to the design review of the first plan and to the cases
      - Fixed. Each kit, netlist and corner has its own committed configuration, ``signoff/<kit>-<netlist>-<corner>.toml``, which includes the kit's locked limits, and ``make part`` runs it. The whole-release configurations run once after every part.
      - The 14 sky130 release parts of sky130_fd_sc_hd__dfrtp_1, each judged by its own configuration.
      - none
+   * - D4
+     - Serious
+     - The recovery path check asked for a clock period no flop can run at.
+     - Fixed. ``make paths`` times a reset chain in which the launching flop's Q drives the capturing flop's RESET_B, so the clear arc is timed. The capturing flop has its own clock at a period that gives each CLK pulse at least 1.5 times its min_pulse_width, offset by a latency, and the offset at which OpenSTA reports zero recovery slack is compared with the offset at which ngspice just captures, as a share of the path's arrival time.
+     - The reset chain of ``make paths`` on both CI cells in every landing, and unit tests of the zero-slack solve on recorded OpenSTA reports and of the offset bisection.
+     - ``garace:arc:recovery_clock_history``
    * - D5
      - Serious
      - Plain and extracted grids shared one file.
