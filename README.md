@@ -74,7 +74,7 @@ garace characterise --kit sky130 --corner ss_125C_1v62 --netlist extracted --cel
 garace characterise --kit sg13g2 --process slow --vdd 1.08 --temp -40 --cell sg13g2_dfrbp_2
 ```
 
-A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the command first refines the kit's base grid into `build/grids/<kit>/<netlist>/`, then characterises on it and replays. A file that misses the replay gate is removed and the command fails, so the user never gets a file that no gate has checked. A per-cell file reaches a merged library only after it passes replay.
+A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the command first refines the kit's base grid into `build/grids/<kit>/<netlist>/`, prints the refinement's findings, then characterises on it and replays. Refinement splits for up to six rounds and then judges every final midpoint and cell centre against the replay gate. A grid with a point past the gate gives no Liberty, and its findings stand beside the per-cell file in `<cell>.refinement.txt`. A file that misses the replay gate is removed and the command fails, so the user never gets a file that no gate has checked. A per-cell file reaches a merged library only after it passes replay.
 
 ## What we write ourselves, and why
 
@@ -86,7 +86,7 @@ A corner is named in the kit's own style, or given by `--process`, `--vdd` and `
 | Extraction check | Magic extracts the layout. We write the Tcl that drives it and the comparison of ports and transistors with the kit's SPICE, because a layout that Magic cannot read still gives it an empty cell and no error. |
 | Grid refinement and replay | They carry the project's own rules for splitting intervals and for choosing unseen points. |
 
-The crates we use are clap, serde, serde_json, toml, minijinja for the deck templates, and anyhow, with tempfile in the tests. We did not take indicatif, because progress goes to the CI logs as plain lines.
+The crates we use are clap, serde, serde_json, toml, minijinja for the deck templates, sha2 for the hashes that verdicts carry, and anyhow, with tempfile in the tests. We did not take indicatif, because progress goes to the CI logs as plain lines.
 
 ## Limits in force
 
@@ -110,7 +110,7 @@ make release KIT=sky130                                     # every part, then t
 make release KIT=sky130 NETLIST=extracted CORNER=ss_100C_1v60   # one part
 ```
 
-A part refines each cell whose grid is not committed, characterises, replays and merges it, and runs its own configuration `signoff/<kit>-<netlist>-<corner>.toml`. When signoff fails, `garace verdicts` reads its report, the corner is merged again without the cells or library that the report failed, and signoff runs once more. A part that was merged is not run again, even where every cell was left out. After every part of a kit is built, `signoff/sky130.toml` (extracted) and `signoff/sky130-plain.toml` (plain) judge all sky130 corners at once. One that fails gives verdicts the same way, every corner of its netlist is merged again, and it runs once more. A refined grid is committed with the part that made it, and the release figures stand in `reports/accuracy.md` with their runs.
+A part refines each cell whose grid is not committed, characterises, replays and merges it, runs the path check on every merged cell and merges again, and runs its own configuration `signoff/<kit>-<netlist>-<corner>.toml`. When signoff fails, `garace verdicts` reads its report, the corner is merged again without the cells or library that the report failed, and signoff runs once more. A part that was merged is not run again, even where every cell was left out. After every part of a kit is built, `signoff/sky130.toml` (extracted) and `signoff/sky130-plain.toml` (plain) judge all sky130 corners at once. One that fails gives verdicts the same way, every corner of its netlist is merged again, and it runs once more. A refined grid is committed with the part that made it, and the release figures stand in `reports/accuracy.md` with their runs.
 
 ## Not built yet
 
