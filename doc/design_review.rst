@@ -130,9 +130,9 @@ This table is our answer to the design review of the first plan and to the cases
    * - S1
      - Serious
      - Replay never tests the middle intervals.
-     - Fixed. Replay crosses every interval of each axis one third in, the first and last also two thirds in, each paired with a point one or two thirds into an interval of the other axis, so no point lies on a grid line, and it adds the centre of the last cell. Refinement's judging round simulates the centre of every cell. A point that a review draw found past the gate stays in the pending list, and every later draw of that cell and corner replays it.
-     - Unit tests of the unseen points, of a kink that six rounds cannot meet and of the draw rows.
-     - ``garace:draw:sky130_fd_sc_hd__dfrtp_1/plain/ss_125C_1v62``
+     - Fixed. Replay crosses every interval of each axis one third in, the first and last also two thirds in, each paired with a point one or two thirds into an interval of the other axis, so no point lies on a grid line, and it adds the centre of the last cell. Refinement's judging round simulates the centre of every cell. A point that a review draw found past the gate stands in the pending list, and every later draw of that cell and corner replays it. The draw's point of sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 (RESET_B 1.339 ns, CLK 0.0995 ns) replays within 1.00 ps on the grid derived again, so its row has left the list.
+     - Unit tests of the unseen points, of a kink that six rounds cannot meet and of the draw rows, and ``garace replay --seed 1220`` on the plain release part at ss_125C_1v62.
+     - none
    * - S2
      - Serious
      - Reset and set pulse widths must be searched at both clock levels.
