@@ -60,7 +60,13 @@ Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, 
 
 ### Random draw
 
-`garace replay --seed 1` on sg13g2_dfrbp_2 at commit 133ec14 drew 761 points at random inside the grids, a score and no gate. The worst errors were 1.00 ps for constraints, 4.39 ps against 19.2 ps for delays and 0.93 ps against 2.0 ps for slews. No draw was run on the extracted sky130 sample.
+A draw with a seed replays as many points as the fixed set, at random inside each table's grid. It is a score and no gate.
+
+- `garace replay --seed 1` on sg13g2_dfrbp_2 at commit 133ec14 drew 761 points. The worst errors were 1.00 ps for constraints, 4.39 ps against 19.2 ps for delays and 0.93 ps against 2.0 ps for slews.
+- A draw at review with seed 1220 on the committed sky130_fd_sc_hd__dfrtp_1 sample at ss_125C_1v62, plain, found RESET_B recovery_rising 5.00 ps off at RESET_B 1.339 ns and CLK 0.0995 ns, on the unsafe side. That point lay inside a cell in the last RESET_B interval, where the fixed set had no point. It stood in the pending list, and every draw of that cell and corner now replays it.
+- `garace replay --seed 1220` on the release part at ss_125C_1v62, plain, on the grid derived again (characterised at commit 83c172d, replayed with the same binary) replayed 214 points, the draw and the survivor, and passed. The survivor's point gave 0.3252 ns in the table and 0.3242 ns in ngspice, 1.00 ps. The worst errors were 2.00 ps for constraints, 7.18 ps against 29.9 ps for delays and 2.44 ps against 16.6 ps for slews. Its row has left the pending list.
+
+No draw was run on the extracted sky130 sample.
 
 ### Second simulation
 
