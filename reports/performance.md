@@ -29,7 +29,27 @@ The sky130 sample moved from ss_125C_1v62 on the plain netlist to tt_025C_1v80 o
 
 ## Cost per cell-corner
 
-garace prints the transients its ngspice sessions ran and the CPU time of the ngspice processes it reaped, once per command. The figures below are those lines. Every characterisation ran on the committed refined grid with `--jobs 2`, except the CI sample's release part, which ran with `--jobs 4`. The machine had eight cores and ran 10 to 14 ngspice processes at once, so the CPU times carry some contention.
+garace prints the transients its ngspice sessions ran and the CPU time of the ngspice processes it reaped, once per command. The figures below are those lines. The machine had eight cores and ran 8 to 16 ngspice processes at once, so the CPU times carry some contention.
+
+### On the grids of the six-round rule
+
+These runs use the push-out reference per point (commit 6c2517d on) and refine to the specification's six rounds with the judging round. Each refinement starts from the kit's base grid.
+
+| Cell-corner | Netlist | Refine | Characterise | Replay | Run |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9,007 transients, 2,651 s, `--jobs 3` | 3,172, 910 s | 818, 276 s | grid at 6c2517d, sample at b0bbc70 with `--jobs 2`, run twice with equal files |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | plain | 11,196, 2,886 s, `--jobs 3` | 3,740, 922 s | 859, 273 s | grid at 6c2517d, release part at 83c172d with `--jobs 3` |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 16,444, 5,573 s, `--jobs 2` | | | grid at 6c2517d |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 7,849, 2,310 s, `--jobs 2` | | | grid at 6c2517d |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | delays and pulses 3,504, 6,473 s, `--jobs 5` | | | grid at 6c2517d |
+
+The sg13g2 refinement ran in two commands. The first refined recovery and removal with `--jobs 2` and was stopped in the delay tables, so its cost line was never printed. The second refined the delay and pulse tables with `--only delay --only pulse` and five jobs. The plain grid at tt_025C_1v80 is the largest, 45 CLK slews on its CLK-to-Q table, because its delay midpoints kept passing the 0.6 ps split that 30% of the 2 ps floor gives.
+
+A first refinement of the CI sample's grid, with the reference shared by every release slew of one clock slew, asked 1,371 points in one round of the recovery table alone and was stopped. With a reference per point the same table met the split after three rounds and 275 points.
+
+### With the shared push-out reference
+
+These runs came before commit 6c2517d, with three rounds of refinement, and their grids are withdrawn. Every characterisation ran on the committed refined grid with `--jobs 2`, except the CI sample's release part, which ran with `--jobs 4`. The machine had eight cores and ran 10 to 14 ngspice processes at once, so the CPU times carry some contention.
 
 | Cell-corner | Netlist | Characterise | Replay | Refine | Run |
 |---|---|---|---|---|---|
@@ -73,12 +93,4 @@ On the extracted netlist we characterised sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v
 
 ## Refinement
 
-Refinement is the release build's cost and does not run in CI. The sky130 grids at ss_125C_1v62 (plain) and the sg13g2 grid came from the runs below, with other jobs sharing the machine's eight cores. The grids of the other sky130 corners came from the release parts in the table above.
-
-| Run | Jobs | Wall | CPU |
-|---|---|---|---|
-| `garace refine --kit sky130 --corner ss_125C_1v62 --cell sky130_fd_sc_hd__dfrtp_1` | 3 | 19.6 min | 48.6 min |
-| the same with `--only pulse` | 3 | 2.3 min | 4.3 min |
-| `garace refine --kit sg13g2 --corner typ_1p20V_25C --cell sg13g2_dfrbp_2` | 6 | 15.1 min | 77.4 min |
-
-The plain sky130 grids at ss_125C_1v62 were refined while recovery and removal still began with a preamble that released and asserted RESET_B again. The grids of every other sky130 corner were refined with today's bench.
+Refinement is the release build's cost and does not run in CI. Its figures stand in the table of cost per cell-corner above. On the grids of the six-round rule it cost 2,300 to 5,600 s of ngspice CPU per sky130 cell-corner, two to six times a characterisation, and the judging round found no point past the gate on any of the five grids derived.
