@@ -89,7 +89,7 @@ The print step of every transient caps ngspice's own time step. `garace step` se
 
 Values are recovery in ps on the plain netlist. Both kits keep a 10 ps step, which stays within the 1 ps resolution of the 1 ps step. The architecture asks for less than 0.25 ps of movement, which a 1 ps bisection cannot resolve, so that figure is not measured.
 
-On the extracted netlist we characterised sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on a small grid of its own, RESET_B 0.19375 to 0.255 ns in five steps by CLK 0.875, 1.0 and 1.125 ns, once with the 10 ps step and once with 1 ps (`garace characterise ... --jobs 2` with the code of commit 5113398 and the kit file's step edited, in scratch copies). With the 1 ps step 14 of the 15 recovery values came out 1 ps larger and one 2 ps larger, so the 10 ps step sits on the optimistic side by about one resolution step there. The 1 ps run cost 769 s of ngspice CPU against 132 s for the same 339 transients. Both tables were smooth, within 0.5 ps of a straight line along each axis.
+On the extracted netlist we characterised sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on a small grid of its own, CLK 0.19375 to 0.255 ns in five steps by RESET_B 0.875, 1.0 and 1.125 ns, once with the 10 ps step and once with 1 ps (`garace characterise ... --jobs 2` with the code of commit 5113398 and the kit file's step edited, in scratch copies). With the 1 ps step 14 of the 15 recovery values came out 1 ps larger and one 2 ps larger, so the 10 ps step sits on the optimistic side by about one resolution step there. The 1 ps run cost 769 s of ngspice CPU against 132 s for the same 339 transients. Both tables were smooth, within 0.5 ps of a straight line along each axis.
 
 ## Refinement
 
