@@ -26,7 +26,7 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 | Command | What it does |
 |---|---|
 | `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
-| `make test` | Runs the unit tests, the sample, `signoff run` on both CI configurations and on the samples configuration, the Yosys mapping check, the timed-path gate and the print of `signoff/pending`. |
+| `make test` | Runs the unit tests, the sample, the second simulation of one recovery point of the sample just built, `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate and the print of `signoff/pending`. |
 
 CI calls `.ci/run`, which installs what it uses, checks that every tool above is on the path and then calls `make test`. The CI time is recorded in `reports/performance.md`, and the measured errors are in `reports/accuracy.md`.
 
