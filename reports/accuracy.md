@@ -2,27 +2,34 @@
 
 We give here the measured error of every gate and recorded figure. Each figure names the run that made it.
 
-- The CI figures come from `.ci/run` in a fresh clone of commit a2296d0 with an empty HOME, held to two cores (`taskset -c 0,1`).
-- The release figures come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, one part per sky130 netlist and corner, with the characterisation and replay code of commit 36f74bb. The per-cell files name the commit of the working tree when each part started (53380f0 or 64ce062, whose changes do not touch characterisation). The replays of plain ff_n40C_1v95 and extracted ss_100C_1v60 ran again with commit f9c8835, which keeps the replay error to 1e-6 ps.
+- The CI figures come from `.ci/run` in a fresh clone of commit CI_COMMIT with an empty HOME, held to two cores (`taskset -c 0,1`).
+- The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point.
+- The figures of the earlier release parts, made before the reference was taken per point and with three rounds of refinement, are kept in their own tables. Their grids are withdrawn, and those parts have not run again.
 
 ## Replay at unseen points
 
-Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh from the kit, the point one third into every interval of each axis, the point two thirds into the first and last interval, and the centre of the last cell. It compares each with the table as OpenSTA interpolates it. A pulse width is the largest over its side states, and a delay or slew that of the slowest side state, as in the tables. The limit of a delay or slew is the larger of 5% and 2 ps of the value replayed.
+Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh from the kit, points that no search saw, and compares each with the table as OpenSTA interpolates it. On a one-axis table it takes the point one third into every interval and two thirds into the first and last. On a two-axis table each of those values on one axis is paired with a point one or two thirds into an interval of the other axis, walking that axis so every interval is used, so no point lies on a grid line, and the centre of the last cell closes the set. A pulse width is the largest over its side states, and a delay or slew that of the slowest side state, as in the tables. The limit of a delay or slew is the larger of 5% and 2 ps of the value replayed.
 
 ### CI sample
 
 | Cell, corner, netlist | Points | Kind | Worst error | Limit | Where |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 232 | constraint | 3.00 ps | 5 ps | RESET_B recovery_rising at RESET_B 0.0304 ns, CLK 0.625 ns |
-| | | delay | 2.48 ps | 16.6 ps | Q from CLK, cell_rise, at 0.176 ns and 0.0035 pF |
-| | | slew | 1.32 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.374 ns and 0.0145 pF |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 421 | constraint | 2.00 ps | 5 ps | RESET_B removal_rising at RESET_B 0.703 ns, CLK 0.0393 ns |
-| | | delay | 8.13 ps | 36.9 ps | Q_N from RESET_B, cell_rise, at 1.678 ns and 0.078 pF |
-| | | slew | 0.72 ps | 2.0 ps | Q from CLK, fall_transition, at 0.446 ns and 0.0029 pF |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 235 | constraint | 2.00 ps | 5 ps | CLK high pulse at CLK 0.218 ns |
+| | | delay | 3.91 ps | 21.1 ps | Q from CLK, cell_fall, at 0.176 ns and 0.0197 pF |
+| | | slew | 1.42 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
+SG13G2_ROWS
 
-The release part of the same sky130 cell-corner, characterised with four workers instead of two, gave 4.00 ps at RESET_B 0.439 ns, CLK 1.458 ns. The two runs ran the same 4,249 transients, but a bisection that starts from another neighbour can end on the other side of a 1 ps step, so the tables of the two runs differ by up to 1 ps.
+The CI runs characterise with two workers, and garace deals the tasks to the workers in turn, so each ngspice session sees the same steps in the same order on every run. The sky130 sample built twice side by side at commit b0bbc70, and once more in the CI run, gave equal files, and signoff's rebuilt check compares every fresh per-cell file with its committed copy. Before the tasks were dealt in turn, a run with four workers differed from one with two by up to 1 ps in a few entries.
 
 ### Release parts of sky130_fd_sc_hd__dfrtp_1
+
+| Corner | Netlist | Points | Constraint | Delay | Slew | Verdict | Run |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.91 of 21.1 ps | 1.42 of 4.4 ps | pass | the CI sample, commit b0bbc70 |
+| ss_125C_1v62 | plain | 211 | 2.00 ps | 8.38 of 31.8 ps | 0.81 of 3.5 ps | pass | release part, commit 83c172d |
+PART_ROWS
+
+The earlier release parts, with the shared reference and three rounds of refinement (characterisation and replay code of commit 36f74bb):
 
 | Corner | Netlist | Points | Constraint | Delay | Slew | Verdict |
 |---|---|---|---|---|---|---|
@@ -41,20 +48,18 @@ The release part of the same sky130 cell-corner, characterised with four workers
 | ff_125C_1v98 | extracted | 221 | 4.00 ps | 1.09 of 10.1 ps | 0.86 of 2.0 ps | pass |
 | ff_125C_1v98 | plain | 342 | 3.00 ps | 1.03 of 10.9 ps | 1.34 of 2.0 ps | pass |
 
-Most constraint worsts lie in recovery_rising, many of them in the last CLK interval (1.0 to 1.5 ns). The extracted part at ss_n40C_1v62 misses there by 9.00 ps (RESET_B 1.4375 ns, CLK 1.4375 ns), so its cell leaves the extracted library at that corner. Two parts reach exactly 5.00 ps, the gate. Their first replay failed them, because 0.2025 - 0.1975 ns is 5.000000000000004 ps in floating point; replay now keeps the error to 1e-6 ps, and a unit test holds that case and 5.01 ps.
+In those parts most constraint worsts lay in recovery_rising, many of them in the last CLK interval (1.0 to 1.5 ns). The extracted part at ss_n40C_1v62 missed there by 9.00 ps (RESET_B 1.4375 ns, CLK 1.4375 ns), so its cell left the extracted library at that corner. Two parts reached exactly 5.00 ps, the gate, which replay keeps to 1e-6 ps so that 0.2025 - 0.1975 ns passes.
 
 ### Histograms
 
-Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. These counts come from the CI run.
+Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. A bin holds the shares up to and including its upper edge, so an error of exactly the limit, which passes, counts under it. These counts come from the CI run.
 
-| Cell | Kind | <0.1 | <0.2 | <0.3 | <0.4 | <0.5 | <0.6 | <0.7 | 0.7 to 1 | past the limit |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 40 | 5 | 22 | 2 | 13 | 0 | 4 | 0 | 0 |
-| | delay | 69 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| | slew | 58 | 13 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
-| sg13g2_dfrbp_2 | constraint | 59 | 1 | 20 | 0 | 1 | 0 | 0 | 0 | 0 |
-| | delay | 155 | 13 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| | slew | 155 | 9 | 3 | 3 | 0 | 0 | 0 | 0 | 0 |
+| Cell | Kind | <=0.1 | <=0.2 | <=0.3 | <=0.4 | <=0.5 | 0.5 to 1.0 | past the limit |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 35 | 30 | 2 | 8 | 0 | 0 | 0 |
+| | delay | 69 | 11 | 0 | 0 | 0 | 0 | 0 |
+| | slew | 50 | 22 | 7 | 1 | 0 | 0 | 0 |
+SG13G2_HIST
 
 Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, which is why they gather in every other bin.
 
@@ -88,17 +93,26 @@ On the kits' base grids, before refinement, the same replay missed. sky130_fd_sc
 
 signoff's reference item compares our delays and slews with the kit's tables at the corners the kit ships, at our grid points, with the kit's table interpolated there. The bound is 10% on the extracted netlist and 25% on the plain one. We record beside it signoff's median error of our constraints against the kit's, which no bound judges.
 
-| Cell, corner | Netlist | Entries | Median of delays and slews | Bound | Result | Median of constraints | Run |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 674 | 8.70% | 10% | pass | 27.7% | CI run and release part, the same figures |
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 1332 | 23.08% | 25% | pass | 54.9% | release part |
-| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 340 | 25.08% | 10% | miss, corner left out | 27.3% | release part |
-| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 488 | 35.71% | 25% | miss, corner left out | 53.9% | release part |
-| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 940 | 5.28% | 10% | pass | 18.5% | release part |
-| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | plain | 2444 | 18.28% | 25% | pass | 38.5% | release part |
-| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 1904 | 3.39% | 25% | pass | 4.34% | CI run |
+| Cell, corner | Netlist | Median of delays and slews | Bound | Result | Median of constraints | Run |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run |
+SG13G2_MEDIAN
+PART_MEDIANS
 
-The extracted netlist brings the sky130 medians from 23% to 9% at tt_025C_1v80 and from 18% to 5% at ff_n40C_1v95. At ss_100C_1v60 both netlists miss. There the kit's CLK-to-Q fall at the smallest slew and load is 667 ps, against 468 ps on the extracted netlist and 303 ps on the plain one, while signoff's own ngspice runs agree with our tables within 5% or 2 ps. The gap therefore lies between the kit's device models at that corner and the kit's own ss_100C_1v60 tables, and we cannot close it from our side. Both corners stand in the pending list with their medians.
+The earlier release parts gave these medians, with the shared reference and three rounds of refinement:
+
+| Cell, corner | Netlist | Entries | Median of delays and slews | Bound | Result | Median of constraints |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 674 | 8.70% | 10% | pass | 27.7% |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 1332 | 23.08% | 25% | pass | 54.9% |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 340 | 25.08% | 10% | miss, corner left out | 27.3% |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 488 | 35.71% | 25% | miss, corner left out | 53.9% |
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 940 | 5.28% | 10% | pass | 18.5% |
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | plain | 2444 | 18.28% | 25% | pass | 38.5% |
+
+On its new grid the CI sample's median of delays and slews moved from 8.70% to 9.23% and its median of constraints from 27.7% to 18.8%. The new grid holds other points, so the medians are taken over other sets, and we have not split the change between the grid and the reference per point.
+
+In the earlier parts the extracted netlist brought the sky130 medians from 23% to 9% at tt_025C_1v80 and from 18% to 5% at ff_n40C_1v95, and at ss_100C_1v60 both netlists missed. There the kit's CLK-to-Q fall at the smallest slew and load is 667 ps, against 468 ps on the extracted netlist and 303 ps on the plain one, while signoff's own ngspice runs agree with our tables within 5% or 2 ps. The gap therefore lies between the kit's device models at that corner and the kit's own ss_100C_1v60 tables, and we cannot close it from our side. Both corners stand in the pending list with their medians.
 
 The plain library at ff_n40C_1v95 is also left out, for another gate: signoff's arcs check found the CLK-to-Q rise slew between grid points (CLK slew 1.075 ns, load 0.603 fF) at 18.22 ps in the table and 16.14 ps in ngspice, 2.08 ps against 2 ps. Our replay set had no point in that cell of the grid.
 
@@ -106,30 +120,31 @@ The plain library at ff_n40C_1v95 is also left out, for another gate: signoff's 
 
 `garace compare` lists our recovery and removal against the kit's at the grid points both tables share. The kit indexes ss_100C_1v60 at 0.01, 2.5 and 5 ns, so only the point at 0.01 ns on both axes is shared there.
 
-| Corner | Netlist | Points | Recovery, median of the absolute difference | Removal, the same |
-|---|---|---|---|---|
-| tt_025C_1v80 | extracted | 9 | 136.4 ps | 63.4 ps |
-| tt_025C_1v80 | plain | 9 | 253.0 ps | 178.2 ps |
-| ss_100C_1v60 | extracted | 1 | 196.9 ps | 203.9 ps |
-| ss_100C_1v60 | plain | 1 | 304.9 ps | 336.9 ps |
-| ff_n40C_1v95 | extracted | 9 | 63.3 ps | 23.8 ps |
-| ff_n40C_1v95 | plain | 9 | 156.3 ps | 96.5 ps |
+| Corner | Netlist | Points | Recovery, median of the absolute difference | Removal, the same | Run |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | extracted | 9 | 141.2 ps | 63.4 ps | the CI sample at commit b0bbc70 |
+| tt_025C_1v80 | extracted | 9 | 136.4 ps | 63.4 ps | earlier release part |
+| tt_025C_1v80 | plain | 9 | 253.0 ps | 178.2 ps | earlier release part |
+| ss_100C_1v60 | extracted | 1 | 196.9 ps | 203.9 ps | earlier release part |
+| ss_100C_1v60 | plain | 1 | 304.9 ps | 336.9 ps | earlier release part |
+| ff_n40C_1v95 | extracted | 9 | 63.3 ps | 23.8 ps | earlier release part |
+| ff_n40C_1v95 | plain | 9 | 156.3 ps | 96.5 ps | earlier release part |
 
-The table of the CI sample's release part at tt_025C_1v80, extracted, in ns:
+The CI sample's table at tt_025C_1v80, extracted, in ns (commit b0bbc70):
 
 | Constrained slew | Related slew | Recovery, ours | Recovery, kit | Removal, ours | Removal, kit |
 |---|---|---|---|---|---|
 | 0.01 | 0.01 | -0.1560 | -0.2287 | 0.2440 | 0.3011 |
 | 0.01 | 0.5 | -0.2860 | -0.3782 | 0.3570 | 0.4347 |
 | 0.01 | 1.5 | -0.3620 | -0.5032 | 0.4270 | 0.5548 |
-| 0.5 | 0.01 | -0.0210 | -0.1012 | 0.3950 | 0.4360 |
-| 0.5 | 0.5 | -0.1680 | -0.2605 | 0.5050 | 0.5684 |
-| 0.5 | 1.5 | -0.2510 | -0.3927 | 0.5710 | 0.6836 |
-| 1.5 | 0.01 | 0.3130 | 0.1690 | 0.6690 | 0.7029 |
-| 1.5 | 0.5 | 0.1120 | -0.0244 | 0.7730 | 0.8292 |
-| 1.5 | 1.5 | 0.0050 | -0.1762 | 0.8310 | 0.9371 |
+| 0.5 | 0.01 | -0.0180 | -0.1012 | 0.3950 | 0.4360 |
+| 0.5 | 0.5 | -0.1660 | -0.2605 | 0.5050 | 0.5684 |
+| 0.5 | 1.5 | -0.2500 | -0.3927 | 0.5710 | 0.6836 |
+| 1.5 | 0.01 | 0.3220 | 0.1690 | 0.6690 | 0.7029 |
+| 1.5 | 0.5 | 0.1170 | -0.0244 | 0.7730 | 0.8292 |
+| 1.5 | 1.5 | 0.0070 | -0.1762 | 0.8310 | 0.9371 |
 
-Our recovery is 70 to 180 ps later than the kit's at every point, so it asks more margin of a reset release. Our push-out criterion may account for part of that; we did not measure the pass-fail boundary alone. Our removal is 30 to 130 ps shorter than the kit's, so it asks less, and a timing engineer who signs off removal against our library accepts a release closer to the clock edge than the kit allows. signoff's arcs check found the cell working at our removal and disturbed 30% short of it at one grid point, so the value holds for the transistors there. We do not know the criterion the kit's own characterisation used. A unit test checks `garace compare` against a hand calculation at one point (ours 0.4100 ns, kit 0.4000 ns, 10.0 ps) on tables whose axes are in opposite orders.
+Our recovery is 70 to 190 ps later than the kit's at every point, so it asks more margin of a reset release. Our push-out criterion may account for part of that; we did not measure the pass-fail boundary alone. Our removal is 30 to 130 ps shorter than the kit's, so it asks less, and a timing engineer who signs off removal against our library accepts a release closer to the clock edge than the kit allows. signoff's arcs check found the cell working at our removal and disturbed 30% short of it at one grid point, so the value holds for the transistors there. We do not know the criterion the kit's own characterisation used. A unit test checks `garace compare` against a hand calculation at one point (ours 0.4100 ns, kit 0.4000 ns, 10.0 ps) on tables whose axes are in opposite orders.
 
 ## Timed paths
 
