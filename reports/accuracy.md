@@ -191,7 +191,7 @@ We chose the transistor by measurement at ss_125C_1v62 on the plain netlist. `ga
 | X27 | master feedback NMOS above X13 | -156 | -1 | -157 |
 | X11 | slave NAND input NMOS, on the clock side | -161 | -57 | -162 |
 
-Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. Magic numbers the devices differently, so the fault finds the transistor by its nets (gate RESET_B, channel on a_1462_47#; X12 in our extraction). It damages a copy of the CI sample's extracted netlist under `build/fault/`, characterises recovery again from it at tt_025C_1v80, and runs replay, which extracts its netlist from the kit's layout afresh. In a copy of the project at commit 8688f7c on this machine that replay failed with 48.00 ps against 5 ps at RESET_B recovery_rising (0.439 ns, 1.458 ns), while delays and slews stayed as in the clean run.
+Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. Magic numbers the devices differently, so the fault finds the transistor by its nets (gate RESET_B, channel on a_1462_47#; X12 in our extraction). It damages a copy of the CI sample's extracted netlist under `build/fault/`, characterises recovery again from it at tt_025C_1v80, and runs replay, which extracts its netlist from the kit's layout afresh. On the new grid, in a copy of the project at commit b0bbc70 on this machine (`make fault-netlist` and then `garace replay`), that replay failed with 40.00 ps against 5 ps at RESET_B recovery_rising (CLK 0.542 ns, RESET_B 1.167 ns), while delays and slews stayed as in the clean run. On the earlier grid it had failed with 48.00 ps.
 
 ## signoff
 
