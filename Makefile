@@ -73,9 +73,9 @@ test:
 # One part is one kit, netlist and corner: every cell refined where no grid is committed,
 # characterised, replayed, merged and judged by the part's own configuration. A cell whose
 # characterisation fails, or whose grid holds a point past the gate, leaves a failing verdict
-# and the others go on. A part that
-# was merged is not run again; remove build/lib/<kit>/<netlist>/<corner> to redo it. The
-# rows file marks the merge, because a corner whose every cell is left out has no library.
+# and the others go on. A part that was merged is not run again; remove
+# build/lib/<kit>/<netlist>/<corner> to redo it. The rows file marks the merge, because a
+# corner whose every cell is left out has no library.
 # The path check judges each merged cell and the corner is merged again without the cells it
 # fails; a path run that ends with no verdict stops the part. When signoff fails, its report
 # gives verdicts, the corner is merged again without what they leave out, and signoff runs

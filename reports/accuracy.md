@@ -27,6 +27,7 @@ The CI runs characterise with two workers, and garace deals the tasks to the wor
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.91 of 21.1 ps | 1.42 of 4.4 ps | pass | the CI sample, commit b0bbc70 |
 | ss_125C_1v62 | plain | 211 | 2.00 ps | 8.38 of 31.8 ps | 0.81 of 3.5 ps | pass | release part, commit 83c172d |
+| ss_100C_1v60 | extracted | 182 | 3.00 ps | 8.96 of 36.0 ps | 1.02 of 5.6 ps | pass, corner left out on the kit median | release part, commit 3c0f462 |
 PART_ROWS
 
 The earlier release parts, with the shared reference and three rounds of refinement (characterisation and replay code of commit 36f74bb):
@@ -97,6 +98,7 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run |
 SG13G2_MEDIAN
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 25.08% | 10% | miss, corner left out | 25% | release part, commit 3c0f462 |
 PART_MEDIANS
 
 The earlier release parts gave these medians, with the shared reference and three rounds of refinement:
