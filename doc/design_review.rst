@@ -173,7 +173,7 @@ This table is our answer to the design review of the first plan and to the cases
      - Serious
      - Release parts were judged by configurations that name every corner.
      - Fixed. Each kit, netlist and corner has its own committed configuration, ``signoff/<kit>-<netlist>-<corner>.toml``, which includes the kit's locked limits, and ``make part`` runs it. The whole-release configurations run once after every part.
-     - The 14 sky130 release parts of sky130_fd_sc_hd__dfrtp_1, each judged by its own configuration.
+     - The sky130 release parts of sky130_fd_sc_hd__dfrtp_1, each judged by its own configuration: all 14 on the earlier grids, and those run again on the grids of the six-round rule.
      - none
    * - D4
      - Serious
