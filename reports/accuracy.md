@@ -2,7 +2,7 @@
 
 We give here the measured error of every gate and recorded figure. Each figure names the run that made it.
 
-- The CI figures come from `.ci/run` in a fresh clone of commit CI_COMMIT with an empty HOME, held to two cores (`taskset -c 0,1`).
+- The CI figures come from the CI trial run of this landing, `.ci/run` in a fresh clone of commit 19985d6 with an empty HOME, held to two cores (`taskset -c 0,1`). Its sg13g2 per-cell file became the committed sample, so that run's rebuilt check of sg13g2 compared against the sample before it and failed, and make stopped there. We ran its mapping and path stages afterwards in the same clone. The sky130 sample built there equals the committed one, as its rebuilt check passed.
 - The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point.
 - The figures of the earlier release parts, made before the reference was taken per point and with three rounds of refinement, are kept in their own tables. Their grids are withdrawn, and those parts have not run again.
 
@@ -17,7 +17,9 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 235 | constraint | 2.00 ps | 5 ps | CLK high pulse at CLK 0.218 ns |
 | | | delay | 3.91 ps | 21.1 ps | Q from CLK, cell_fall, at 0.176 ns and 0.0197 pF |
 | | | slew | 1.42 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
-SG13G2_ROWS
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 511 | constraint | 2.00 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
+| | | delay | 7.57 ps | 33.1 ps | Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF |
+| | | slew | 0.97 ps | 2.0 ps | Q from CLK, fall_transition, at 0.965 ns and 0.00148 pF |
 
 The CI runs characterise with two workers, and garace deals the tasks to the workers in turn, so each ngspice session sees the same steps in the same order on every run. The sky130 sample built twice side by side at commit b0bbc70, and once more in the CI run, gave equal files, and signoff's rebuilt check compares every fresh per-cell file with its committed copy. Before the tasks were dealt in turn, a run with four workers differed from one with two by up to 1 ps in a few entries.
 
@@ -28,7 +30,9 @@ The CI runs characterise with two workers, and garace deals the tasks to the wor
 | tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.91 of 21.1 ps | 1.42 of 4.4 ps | pass | the CI sample, commit b0bbc70 |
 | ss_125C_1v62 | plain | 211 | 2.00 ps | 8.38 of 31.8 ps | 0.81 of 3.5 ps | pass | release part, commit 83c172d |
 | ss_100C_1v60 | extracted | 182 | 3.00 ps | 8.96 of 36.0 ps | 1.02 of 5.6 ps | pass, corner left out on the kit median | release part, commit 3c0f462 |
-PART_ROWS
+| tt_025C_1v80 | plain | 420 | 2.00 ps | 3.22 of 22.9 ps | 1.24 of 2.0 ps | pass, cell left out on the timed-path gate | release part, commit 3c0f462 |
+| ss_100C_1v60 | plain | 204 | 2.00 ps | 8.07 of 37.9 ps | 0.63 of 2.0 ps | pass, cell left out on the timed-path gate | release part, commit 5ba6840 |
+| ff_n40C_1v95 | extracted | 341 | 2.00 ps | 2.06 of 12.2 ps | 0.94 of 2.0 ps | pass | release part, commit 5ba6840 |
 
 The earlier release parts, with the shared reference and three rounds of refinement (characterisation and replay code of commit 36f74bb):
 
@@ -60,7 +64,9 @@ Replay writes each arc kind's errors as a share of their limit, in tenths, as a 
 | sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 35 | 30 | 2 | 8 | 0 | 0 | 0 |
 | | delay | 69 | 11 | 0 | 0 | 0 | 0 | 0 |
 | | slew | 50 | 22 | 7 | 1 | 0 | 0 | 0 |
-SG13G2_HIST
+| sg13g2_dfrbp_2 | constraint | 53 | 16 | 1 | 1 | 0 | 0 | 0 |
+| | delay | 203 | 15 | 2 | 0 | 0 | 0 | 0 |
+| | slew | 166 | 34 | 18 | 1 | 1 | 0 | 0 |
 
 Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, which is why they gather in every other bin.
 
@@ -97,9 +103,9 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 | Cell, corner | Netlist | Median of delays and slews | Bound | Result | Median of constraints | Run |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run |
-SG13G2_MEDIAN
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI run |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 25.08% | 10% | miss, corner left out | 25% | release part, commit 3c0f462 |
-PART_MEDIANS
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 5.67% | 10% | pass | 12.0% | release part, commit 5ba6840 |
 
 The earlier release parts gave these medians, with the shared reference and three rounds of refinement:
 
@@ -150,23 +156,33 @@ Our recovery is 70 to 190 ps later than the kit's at every point, so it asks mor
 
 ## Timed paths
 
-`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The figures come from `make paths` at commit ee69d3a, held to two cores (`taskset -c 0,1`), on the committed samples merged by `garace merge`.
+`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI figures come from `make map paths` in the clone of the CI trial run at commit 19985d6, held to two cores, on the libraries that run had just built and merged. The release parts run the same check on their merged library.
 
 | Library | Clock chain | Reset chain | Recovery | Limit |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.56% | 6 paths, worst 0.17% (clock 0.0878 ns to capture/RESET_B rise) | 2 checks, worst 9.05% (clock 0.0531 ns) | 10% |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.54% | 6 paths, worst 4.24% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.54% (clock 0.1353 ns) | 10% |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.56% | 6 paths, worst 0.13% (clock 0.0705 ns to capture/Q fall) | 2 checks, worst 9.05% (clock 0.0531 ns) | 10% |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.41% | 6 paths, worst 4.38% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.18% (clock 0.1353 ns) | 10% |
 
-The recovery checks, in ns:
+The recovery checks of the CI cells, in ns:
 
 | Library | Clock slew | Period | CLK high, low min | Release arrival | OpenSTA offset | ngspice offset | Error | Pass-fail offset | Its error |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28727 | 0.12283 | 0.14883 | 9.05% | 0.09283 | 10.44% |
-| | 0.0878 | 2.30 | 0.149, 0.204 | 0.29991 | 0.12096 | 0.14696 | 8.67% | 0.09296 | 9.34% |
-| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26139 | 0.36040 | 0.36640 | 2.30% | 0.34940 | 4.21% |
-| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27571 | 0.36644 | 0.37344 | 2.54% | 0.35844 | 2.90% |
+| | 0.0705 | 2.24 | 0.129, 0.197 | 0.29361 | 0.12177 | 0.14777 | 8.86% | 0.09277 | 9.88% |
+| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26139 | 0.36143 | 0.36643 | 1.91% | 0.34943 | 4.59% |
+| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27571 | 0.36733 | 0.37333 | 2.18% | 0.35833 | 3.26% |
 
-Every population's errors, as shares of the 10% limit, go into `histograms.txt` and `paths.<population>.png` beside `paths.txt`. A bin holds the shares up to and including its upper edge, so an error of exactly 10%, which passes, counts under the limit. Replay's histograms take the same bins from this commit on; the replay counts above were binned with the upper edge left out.
+The worst recovery check of each release part on the new grids:
+
+| Corner | Netlist | Worst recovery error | Verdict | Run |
+|---|---|---|---|---|
+| ss_125C_1v62 | plain | 9.27% (clock 0.0231 ns) | pass | release part, commit 83c172d |
+| ss_100C_1v60 | extracted | 9.81% (clock 0.0531 ns) | pass | release part, commit 3c0f462 |
+| ff_n40C_1v95 | extracted | 8.27% (clock 0.0231 ns) | pass | release part, commit 5ba6840 |
+| tt_025C_1v80 | plain | 10.42% (clock 0.0231 ns; OpenSTA 0.0885 ns, ngspice 0.1075 ns, release arrival 0.1824 ns) | miss, cell left out | release part, commit 3c0f462 |
+| ss_100C_1v60 | plain | 10.77% (clock 0.0381 ns) | miss, cell left out | release part, commit 5ba6840 |
+
+Every population's errors, as shares of the 10% limit, go into `histograms.txt` and `paths.<population>.png` beside `paths.txt`. A bin holds the shares up to and including its upper edge, so an error of exactly 10%, which passes, counts under the limit.
 
 | Library | Population | <=0.1 | <=0.2 | <=0.3 | <=0.4 | <=0.5 | 0.5 to 0.9 | <=1.0 | past the limit |
 |---|---|---|---|---|---|---|---|---|---|
@@ -175,9 +191,9 @@ Every population's errors, as shares of the 10% limit, go into `histograms.txt` 
 | | recovery | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 |
 | sg13g2_dfrbp_2 | clock chain | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | | reset chain | 0 | 4 | 0 | 0 | 2 | 0 | 0 | 0 |
-| | recovery | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 |
+| | recovery | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
 
-The sky130 recovery lies near the gate because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the characterisation starts from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns we gave a third flop the same D and the same released RESET_B, as an ideal ramp at the chain's 50% time, and clocked it once with CLK low from time zero: its push-out boundary lies at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns. One CLK pulse while that flop was in reset, 3.2 ns before the capturing edge, moved the boundary to the chain's 0.149 ns, and near the boundary the ideal ramp and the launching flop's real Q gave the same delays within 1.3 ps. So our sky130 recovery is about 25 ps short for a flop whose clock toggled during reset; the recovery search does not take the clock's history as a side state. The review's case D4, the committed sky130_fd_sc_hd__dfrtp_1 sample at ss_125C_1v62 on the plain netlist, gives OpenSTA 0.1441 ns against ngspice 0.1731 ns at clock slew 0.0231 ns over a release arrival of 0.2914 ns, 9.95%, and 9.90% at 0.0268 ns, at periods of 2.08 and 2.09 ns (CLK min_pulse_width 0.132 ns high and 0.211 ns low). The pass-fail boundary alone lies 54 to 86 ps before the ngspice offset on sky130 and 15 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
+The sky130 recovery lies near the gate because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the characterisation starts from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns we gave a third flop the same D and the same released RESET_B, as an ideal ramp at the chain's 50% time, and clocked it once with CLK low from time zero: its push-out boundary lies at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns. One CLK pulse while that flop was in reset, 3.2 ns before the capturing edge, moved the boundary to the chain's 0.149 ns, and near the boundary the ideal ramp and the launching flop's real Q gave the same delays within 1.3 ps. So our sky130 recovery is about 25 ps short for a flop whose clock toggled during reset, because the recovery search does not take the clock's history as a side state. This weakness stands in the pending list, and it is what takes the plain cell out at tt_025C_1v80 and ss_100C_1v60. The review's case D4, sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 on the plain netlist, gave 9.95% on the earlier sample (commit ee69d3a) and gives 9.27% in its release part on the new grid, OpenSTA 0.1460 ns against ngspice 0.1730 ns at clock slew 0.0231 ns over a release arrival of 0.2914 ns, at a period of 2.08 ns (CLK min_pulse_width 0.132 ns high and 0.211 ns low). The pass-fail boundary alone lies 54 to 86 ps before the ngspice offset on sky130 and 15 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
 
 ## Doubled-length fault
 

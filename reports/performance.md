@@ -4,28 +4,19 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 ## CI time
 
-The run below is `.ci/run` in a fresh clone of commit a2296d0, with an empty HOME and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Release parts ran on the other six cores at the same time. It ended green.
-
-| Figure | Value |
-|---|---|
-| Whole `.ci/run`, installs and crate downloads included | 38.8 min |
-| `make test` alone | 2321 s (38.7 min) |
-| CPU time of the whole run | 74.7 min |
-
-`make test` timed its own stages.
+The CI trial run of this landing is `.ci/run` in a fresh clone of commit 19985d6, with an empty HOME and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Release parts and refinements ran on the other six cores at the same time. It stopped at the sg13g2 CI configuration, whose rebuilt check compared the fresh file with the sample before it; that file is the committed sample now.
 
 | Stage | Seconds |
 |---|---|
-| unit: release build and unit tests, crates fetched afresh | 124 |
-| sample: both cells characterised on their committed grids, replayed and merged | 1686 |
-| signoff: the two CI configurations with the four faults, and the samples configuration | 495 |
-| map | 0 |
-| paths | 16 |
-| pending | 0 |
+| unit: release build and unit tests, crates fetched afresh | 227 |
+| sample: both cells characterised on their new grids, replayed and merged | 2,395 |
+| second: one recovery point of the sg13g2 file just built in decks of its own | 4 |
+| signoff: both CI configurations, faults included | about 460 |
+| whole run up to the stop | 3,147 |
 
-The reset chain and its recovery search (commit ee69d3a) take the paths stage from 16 s to 72 s for both cells, measured alone as `make paths` held to two cores: per cell two ngspice sessions of 13 to 19 transients beside the two clock-to-Q decks, and six OpenSTA runs.
+The samples configurations, the mapping, the paths and the pending stages did not run in that trial. Run alone afterwards in the same clone on two cores, `make map paths` took about 90 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
 
-The sky130 sample moved from ss_125C_1v62 on the plain netlist to tt_025C_1v80 on the extracted one. Its characterisation costs about the same (4,249 transients and 792 s of ngspice CPU against 3,402 and 626 s), and the whole run stays under the architecture's 50-minute mark, so no arc of the second cell moves to the release build.
+The sample stage grew from 1,686 s to 2,395 s. The sg13g2 characterisation took 2,944 transients and 2,734 s of ngspice CPU against 3,292 and 1,791 s on the earlier grid, and the sky130 one 3,172 and 1,016 s against 4,249 and 792 s. Fewer transients cost more, because the new grids hold more points at large slews, where windows are longer, and each constraint point now has its own wide-margin reference transient. We have not separated those two causes, nor the contention of the six other busy cores.
 
 ## Cost per cell-corner
 
@@ -39,9 +30,13 @@ These runs use the push-out reference per point (commit 6c2517d on) and refine t
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9,007 transients, 2,651 s, `--jobs 3` | 3,172, 910 s | 818, 276 s | grid at 6c2517d, sample at b0bbc70 with `--jobs 2`, run twice with equal files |
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | plain | 11,196, 2,886 s, `--jobs 3` | 3,740, 922 s | 859, 273 s | grid at 6c2517d, release part at 83c172d with `--jobs 3` |
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 16,444, 5,573 s, `--jobs 2` | | | grid at 6c2517d |
-| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 7,849, 2,310 s, `--jobs 2` | | | grid at 6c2517d |
-| sg13g2_dfrbp_2, typ_1p20V_25C | plain | delays and pulses 3,504, 6,473 s, `--jobs 5` | | | grid at 6c2517d |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | | 3,172, 1,016 s | 818, 206 s | CI trial run at 19985d6 |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 16,444, 5,573 s, `--jobs 2` | 5,151, 1,586 s | 861, 251 s | grid at 6c2517d, release part at 3c0f462 |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 7,849, 2,310 s, `--jobs 2` | 2,761, 844 s | 863, 331 s | grid at 6c2517d, release part at 3c0f462 |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 8,406, 2,526 s, `--jobs 2` | 2,968, 783 s | 843, 249 s | grid at 6c2517d, release part at 5ba6840 |
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 8,596, 3,231 s, `--jobs 2` | 2,882, 972 s | 714, 233 s | grid at 6c2517d, release part at 5ba6840 |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | extracted | 7,522, 1,936 s, `--jobs 2` | | | grid at 6c2517d |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | delays and pulses 3,504, 6,473 s, `--jobs 5` | 2,944, 2,734 s | 698, 549 s | grid at 6c2517d, CI trial run at 19985d6 |
 
 The sg13g2 refinement ran in two commands. The first refined recovery and removal with `--jobs 2` and was stopped in the delay tables, so its cost line was never printed. The second refined the delay and pulse tables with `--only delay --only pulse` and five jobs. The plain grid at tt_025C_1v80 is the largest, 45 CLK slews on its CLK-to-Q table, because its delay midpoints kept passing the 0.6 ps split that 30% of the 2 ps floor gives.
 
@@ -93,4 +88,4 @@ On the extracted netlist we characterised sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v
 
 ## Refinement
 
-Refinement is the release build's cost and does not run in CI. Its figures stand in the table of cost per cell-corner above. On the grids of the six-round rule it cost 2,300 to 5,600 s of ngspice CPU per sky130 cell-corner, two to six times a characterisation, and the judging round found no point past the gate on any of the five grids derived.
+Refinement is the release build's cost and does not run in CI. Its figures stand in the table of cost per cell-corner above. On the grids of the six-round rule it cost 1,900 to 5,600 s of ngspice CPU per sky130 cell-corner, two to four times a characterisation, and the judging round found no point past the gate on any of the eight grids derived.
