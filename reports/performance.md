@@ -11,7 +11,7 @@ The CI trial run of this landing is `.ci/run` in a fresh clone of commit 19985d6
 | unit: release build and unit tests, crates fetched afresh | 227 |
 | sample: both cells characterised on their new grids, replayed and merged | 2,395 |
 | second: one recovery point of the sg13g2 file just built in decks of its own | 4 |
-| signoff: both CI configurations, faults included | about 460 |
+| installs before the stages, and signoff on both CI configurations with the faults | 521 |
 | whole run up to the stop | 3,147 |
 
 The samples configurations, the mapping, the paths and the pending stages did not run in that trial. Run alone afterwards in the same clone on two cores, `make map paths` took about 90 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
