@@ -14,7 +14,7 @@ The CI trial run of this landing is `.ci/run` in a fresh clone of commit 19985d6
 | installs before the stages, and signoff on both CI configurations with the faults | 521 |
 | whole run up to the stop | 3,147 |
 
-The samples configurations, the mapping, the paths and the pending stages did not run in that trial. Run alone afterwards in the same clone on two cores, `make map paths` took about 90 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
+The samples configurations, the mapping, the paths and the pending stages did not run in that trial. Run alone afterwards in the same clone on two cores, `make map paths` took under 90 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
 
 The sample stage grew from 1,686 s to 2,395 s. The sg13g2 characterisation took 2,944 transients and 2,734 s of ngspice CPU against 3,292 and 1,791 s on the earlier grid, and the sky130 one 3,172 and 1,016 s against 4,249 and 792 s. Fewer transients cost more, because the new grids hold more points at large slews, where windows are longer, and each constraint point now has its own wide-margin reference transient. We have not separated those two causes, nor the contention of the six other busy cores.
 
