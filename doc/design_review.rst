@@ -166,7 +166,7 @@ This table is our answer to the design review of the first plan and to the cases
    * - D2
      - Serious
      - Corner-level signoff items named no cell.
-     - Built. An item that names a corner and no cell gives a corner verdict with the hash of the library it judged. A failing one drops the library at the next merge, for as long as the merge would write the same library, and writes signoff's row ``NAME:liberty:CORNER/present`` with the measured figure. The cells of that library get their own verdicts, which the corner's items never fail, so no cell is left out to pass a pooled median. A one-corner part whose library is dropped cannot pass its own configuration, because signoff then finds no library to judge. A whole-release configuration needs the corner's ``lib`` taken out by hand, as the configurations already do for ss_100C_1v60.
+     - Built. An item that names a corner and no cell gives a corner verdict with the hash of the library it judged. A failing one drops the library at the next merge, for as long as the merge would write the same library, and writes signoff's row ``NAME:liberty:CORNER/present`` with the measured figure. The cells of that library get their own verdicts, which the corner's items never fail, so no cell is left out to pass a pooled median. A one-corner part whose library is dropped cannot pass its own configuration, because signoff then finds no library to judge. make does not rewrite committed configurations, so the corner's ``lib`` entry leaves a whole-release configuration in a commit, as it has for ss_100C_1v60.
      - The verdicts-step unit test ``failed_median_gives_a_corner_verdict_that_drops_the_library`` on the recorded report of sky130_fd_sc_hd__dfrtp_1 at ss_100C_1v60 on the plain netlist (median 35.705% against 25%), and the merge unit test ``standing_corner_verdict_drops_the_library_until_the_library_changes``.
      - ``garace:release:dropped_corner``
    * - D3
