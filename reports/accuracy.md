@@ -213,7 +213,7 @@ Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_
 
 ## signoff
 
-All three CI configurations ended in SIGNOFF PASS in the CI run. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs, capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. The samples configuration judged the committed plain sample at ss_125C_1v62, which CI no longer builds. The faults check caught all four planted faults.
+In the CI trial run sky130-ci ended in SIGNOFF PASS, rebuilt included, and sg13g2-ci passed every check but rebuilt, which compared the fresh file with the sample before it; that fresh file is the committed sample now. The samples configurations did not run in the trial. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs (23 items on sky130, 36 on sg13g2), capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. The faults check caught all four planted faults.
 
 | Fault | Caught by |
 |---|---|
@@ -222,7 +222,7 @@ All three CI configurations ended in SIGNOFF PASS in the CI run. signoff's arcs 
 | the RESET_B NMOS of the slave NAND at twice its length, same cell-corner | `garace replay`, which printed `misses the replay gate at RESET_B recovery_rising` |
 | clock sense flipped, sg13g2_dfrbp_2 | signoff's liberty check, the arcs' edge against the function |
 
-`make release KIT=sky130` at commit c5460a1, with every part already built, ran each part's own configuration and then the two whole-release configurations.
+On the earlier grids, `make release KIT=sky130` at commit c5460a1, with every part already built, ran each part's own configuration and then the two whole-release configurations.
 
 | Configuration | Verdict |
 |---|---|
