@@ -305,17 +305,11 @@ fn starts_with_error(line: &str) -> bool {
     text.len() >= 5 && text[..5].eq_ignore_ascii_case("error")
 }
 
-// ngspice reports a missing crossing twice: once from `meas` and once from the `$&NAME`
-// expansion in the values line. Both are expected for an optional measure.
+// A missing crossing is reported by `meas`; for an optional measure it is a result.
 fn missing_crossing(line: &str, optional: &BTreeSet<String>) -> bool {
     let text = line.trim().to_ascii_lowercase();
     if let Some(rest) = text.strip_prefix("error: measure ") {
         if let Some(name) = rest.split_whitespace().next() {
-            return optional.contains(name);
-        }
-    }
-    if let Some(rest) = text.strip_prefix("error: &") {
-        if let Some(name) = rest.strip_suffix(": no such variable.") {
             return optional.contains(name);
         }
     }
@@ -344,9 +338,10 @@ fn check_step(step: &Step) -> Result<()> {
     Ok(())
 }
 
-// echo prints `$&NAME` with six significant digits whatever numdgt says (seen here:
-// 2.74356E-09), so an absolute time of 10 ns or more comes back in 0.1 ps steps. Measure
-// delays with trig/targ rather than absolute crossing times where that matters.
+// Values come from `print`, one measure a line, because echo prints `$&NAME` with six
+// significant digits whatever numdgt says (seen here: 2.00061E-08 where print gave
+// 2.000612000000000e-08), and an edge at 20 ns then comes back in 0.1 ps steps. A measure
+// that failed has no vector, and its print writes only a warning.
 fn frame_text(number: u64, step: &Step) -> String {
     let mut text = format!("shell sh -c \"echo GARACE_BEGIN {number} >&2\"\n");
     text += &format!("echo GARACE_BEGIN {number}\n");
@@ -354,11 +349,10 @@ fn frame_text(number: u64, step: &Step) -> String {
         text += command;
         text += "\n";
     }
-    text += &format!("echo GARACE_VALUES {number}");
+    text += &format!("echo GARACE_VALUES {number}\n");
     for measure in &step.measures {
-        text += &format!(" {0}=$&{0}", measure.name);
+        text += &format!("print {}\n", measure.name);
     }
-    text += "\n";
     text += &format!("echo GARACE_END {number}\n");
     text += &format!("shell sh -c \"echo GARACE_END {number} >&2\"\n");
     text += "destroy all\n";
@@ -397,46 +391,41 @@ fn step_values(number: u64, step: &Step, frame: &Frame) -> Result<BTreeMap<Strin
         }
     }
 
-    // Values line
+    // Values
+    // The lines between the values tag and the end tag are the echoed print commands and one
+    // `name = value` line for each measure that has a vector.
     let tag = format!("GARACE_VALUES {number}");
-    let lines: Vec<&str> = frame
-        .out
-        .iter()
-        .map(|line| strip_prompt(line))
-        .filter(|text| *text == tag || text.starts_with(&format!("{tag} ")))
-        .collect();
-    let mut values = BTreeMap::new();
-    let [line] = lines.as_slice() else {
-        problems.push(format!("{} values lines for step {number}", lines.len()));
+    let texts: Vec<&str> = frame.out.iter().map(|line| strip_prompt(line)).collect();
+    let tags = texts.iter().filter(|text| **text == tag).count();
+    if tags != 1 {
+        problems.push(format!("{tags} values tags for step {number}"));
         bail!("{}", problems.join("\n"));
-    };
-    let mut texts: BTreeMap<&str, &str> = BTreeMap::new();
-    for token in line[tag.len()..].split_whitespace() {
-        match token.split_once('=') {
-            Some((name, value)) if !texts.contains_key(name) => {
-                texts.insert(name, value);
-            }
-            _ => problems.push(format!("garbled values line: {line}")),
-        }
     }
-    for measure in &step.measures {
-        match texts.remove(measure.name.as_str()) {
-            Some(text) => match parse_value(&measure.name, text, measure.optional) {
-                Ok(value) => {
-                    values.insert(measure.name.clone(), value);
+    let after = texts.iter().position(|text| *text == tag).map_or(texts.len(), |k| k + 1);
+    let wanted: BTreeMap<String, &Measure> = step.measures.iter().map(|m| (m.name.to_ascii_lowercase(), m)).collect();
+    let mut printed: BTreeMap<String, &str> = BTreeMap::new();
+    for text in &texts[after..] {
+        if text.is_empty() || text.starts_with("print ") || text.starts_with("echo ") || text.starts_with("shell ") {
+            continue;
+        }
+        match text.split_once(" = ") {
+            Some((name, value)) if wanted.contains_key(&name.trim().to_ascii_lowercase()) => {
+                if printed.insert(name.trim().to_ascii_lowercase(), value.trim()).is_some() {
+                    problems.push(format!("measure {} printed twice", name.trim()));
                 }
-                Err(problem) => problems.push(problem),
-            },
-            None => problems.push(format!(
-                "measure {} is not in the values line",
-                measure.name
-            )),
+            }
+            _ => problems.push(format!("garbled values line: {text}")),
         }
     }
-    for name in texts.keys() {
-        problems.push(format!(
-            "values line holds {name}, which the step did not ask for"
-        ));
+    let mut values = BTreeMap::new();
+    for measure in &step.measures {
+        let text = printed.get(&measure.name.to_ascii_lowercase()).copied().unwrap_or("");
+        match parse_value(&measure.name, text, measure.optional) {
+            Ok(value) => {
+                values.insert(measure.name.clone(), value);
+            }
+            Err(problem) => problems.push(problem),
+        }
     }
 
     if !problems.is_empty() {
@@ -591,7 +580,7 @@ impl Session {
         self.steps_in_process = 0;
         let mut process = Process::spawn(&self.config)?;
         let text = format!(
-            "set noaskquit\nset num_threads=1\nsource {}\nshell sh -c \"echo {LOAD_TAG} >&2\"\necho {LOAD_TAG}\n",
+            "set noaskquit\nset num_threads=1\nset numdgt=15\nsource {}\nshell sh -c \"echo {LOAD_TAG} >&2\"\necho {LOAD_TAG}\n",
             self.config.deck.display()
         );
         let result = log_line(&mut self.log, ">", &text)
@@ -735,7 +724,6 @@ mod tests {
         let first = session.pid();
         let error = session.run(&fake_step()).unwrap_err().to_string();
         assert!(error.contains("Error: measure  tq  when(WHEN)"), "{error}");
-        assert!(error.contains("Error: &tq: no such variable."), "{error}");
         assert!(
             error.contains("required measure tq has no value"),
             "{error}"
@@ -781,6 +769,24 @@ mod tests {
         let mut session = Session::start(config).unwrap();
         let error = session.run(&fake_step()).unwrap_err().to_string();
         assert!(error.contains("\"1.2.3e\""), "{error}");
+    }
+
+    #[test]
+    fn value_printed_twice_is_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "twice", "tq=1e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let error = session.run(&fake_step()).unwrap_err().to_string();
+        assert!(error.contains("measure tq printed twice"), "{error}");
+    }
+
+    #[test]
+    fn stray_line_among_values_is_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "stray", "tq=1e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let error = session.run(&fake_step()).unwrap_err().to_string();
+        assert!(error.contains("garbled values line: stray line"), "{error}");
     }
 
     #[test]
@@ -912,7 +918,7 @@ mod tests {
         let text = std::fs::read_to_string(&path).unwrap();
         assert!(text.contains("> echo GARACE_BEGIN 1"), "{text}");
         assert!(
-            text.contains("out GARACE_VALUES 1 tq=1e-09 tz=2e-09"),
+            text.contains("out tq = 1e-09") && text.contains("> print tz"),
             "{text}"
         );
         assert!(text.contains("err GARACE_END 1"), "{text}");
@@ -934,13 +940,8 @@ mod tests {
             "Error: measure  tz  when(WHEN) : out of interval",
             &optional
         ));
-        assert!(missing_crossing("Error: &tz: no such variable.", &optional));
         assert!(!missing_crossing(
             "Error: measure  tq  when(WHEN) : out of interval",
-            &optional
-        ));
-        assert!(!missing_crossing(
-            "Error: &tq: no such variable.",
             &optional
         ));
         assert!(!missing_crossing(
@@ -1027,6 +1028,24 @@ mod tests {
         );
         let again = session.run(&rc_step(1e-9)).unwrap();
         assert!((again.values["tq"].unwrap() - early_time).abs() < 0.1e-12);
+    }
+
+    // At 20 ns echo's six digits would round both crossings to 0.1 ps, so a 0.25 ps shift
+    // would read as 0.2 or 0.3 ps.
+    #[test]
+    fn ngspice_late_crossing_keeps_its_digits() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut session = rc(dir.path());
+        let late = |edge: f64| {
+            let mut step = rc_step(edge);
+            step.commands[1] = "tran 1p 24n 0 1p".to_string();
+            step
+        };
+        let first = session.run(&late(20e-9)).unwrap().values["tq"].unwrap();
+        let second = session.run(&late(20e-9 + 0.25e-12)).unwrap().values["tq"].unwrap();
+        assert!(first > 20e-9, "{first}");
+        let shift = second - first;
+        assert!((shift - 0.25e-12).abs() < 0.01e-12, "shift {shift}");
     }
 
     #[test]

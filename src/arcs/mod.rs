@@ -31,9 +31,7 @@ pub const SETTLE: f64 = 2.0e-9;
 pub const SETTLE_PER_FARAD: f64 = 20.0e-9 / 1e-12;
 
 // A 50% crossing read back within this of the request is the edge that was asked for.
-// ngspice echoes six significant digits, so late edges get a share of their own time.
 const EDGE_TOLERANCE: f64 = 0.2e-12;
-const EDGE_TOLERANCE_SHARE: f64 = 1e-5;
 
 pub struct Bench {
     pub session: Session,
@@ -149,7 +147,7 @@ impl Bench {
 
         for (name, pin, _, t50) in &edges {
             let seen = result.values.get(name).copied().flatten().ok_or_else(|| anyhow!("{name} missing"))?;
-            if (seen - t50).abs() > EDGE_TOLERANCE.max(EDGE_TOLERANCE_SHARE * t50.abs()) {
+            if !edge_as_asked(seen, *t50) {
                 bail!("{pin}: edge asked at {:.6e} s crossed 50% at {:.6e} s", t50, seen);
             }
         }
@@ -167,6 +165,10 @@ impl Bench {
     pub fn settled(&self, volts: f64, high: bool) -> bool {
         (volts - self.rail(high)).abs() <= SETTLE_LIMIT * self.vdd
     }
+}
+
+pub fn edge_as_asked(seen: f64, asked: f64) -> bool {
+    (seen - asked).abs() <= EDGE_TOLERANCE
 }
 
 // CRITERIA CHECKS
@@ -347,12 +349,37 @@ mod tests {
         assert!(!within_glitch(0.163, 1.62));
     }
 
+    fn bench(vdd: f64) -> (Bench, tempfile::TempDir) {
+        let dir = tempfile::tempdir().unwrap();
+        let deck = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spice/rc.sp");
+        let session = Session::start(crate::spice::SessionConfig::new(deck, dir.path().to_path_buf())).unwrap();
+        (Bench { session, cell: cell(), vdd, step: 10e-12, default_load: 1e-15, references: BTreeMap::new() }, dir)
+    }
+
     #[test]
     fn settled_within_ten_percent_of_the_rail() {
-        let bench_vdd = 1.2;
-        let near = |v: f64, high: bool| (v - if high { bench_vdd } else { 0.0 }).abs() <= SETTLE_LIMIT * bench_vdd;
-        assert!(near(1.081, true) && !near(1.079, true));
-        assert!(near(0.119, false) && !near(0.121, false));
+        let (bench, _dir) = bench(1.2);
+        assert!(bench.settled(1.081, true) && !bench.settled(1.079, true));
+        assert!(bench.settled(0.119, false) && !bench.settled(0.121, false));
+    }
+
+    #[test]
+    fn switch_without_a_crossing_is_an_error() {
+        let (bench, _dir) = bench(1.8);
+        let capture = |end: f64, crossing: Option<f64>| Capture { end, highest: end, lowest: 0.0, crossing };
+        assert!(bench.switched(&capture(1.75, Some(2e-9)), true).unwrap());
+        assert!(bench.switched(&capture(1.75, None), true).is_err());
+        assert!(!bench.switched(&capture(0.9, None), true).unwrap());
+        assert!(!bench.switched(&capture(0.05, None), true).unwrap());
+    }
+
+    #[test]
+    fn edge_read_back_at_twenty_nanoseconds() {
+        let asked = 20e-9;
+        assert!(edge_as_asked(asked + 0.19e-12, asked));
+        assert!(edge_as_asked(asked - 0.19e-12, asked));
+        assert!(!edge_as_asked(asked + 0.21e-12, asked));
+        assert!(!edge_as_asked(asked - 0.21e-12, asked));
     }
 
     #[test]

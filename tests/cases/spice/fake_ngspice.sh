@@ -1,9 +1,9 @@
 #!/bin/sh
-# Stand-in for `ngspice -p` in the session tests. FAKE_MODE picks a behaviour,
-# FAKE_VALUES holds name=value pairs for the values line, FAKE_MISSING names
-# measures whose crossing is absent.
-
 set -f
+
+# SETTINGS FROM THE SESSION TESTS
+# FAKE_VALUES holds the name=value pairs that print shows, FAKE_MISSING the measures
+# whose crossing is absent.
 mode=${FAKE_MODE:-clean}
 missing=" ${FAKE_MISSING:-} "
 prompt=1
@@ -34,28 +34,26 @@ while IFS= read -r line; do
         echo 'Checking parameters for BSIM 4.5 model sky130_fd_pr__nfet_01v8__model.0' >&2
         ;;
 
-    'echo GARACE_VALUES '*)
-        set -- ${line#echo GARACE_VALUES }
-        out="GARACE_VALUES $1"
-        shift
-        for token in "$@"; do
-            name=${token%%=*}
-            case $missing in
-            *" $name "*)
-                echo "Error: &$name: no such variable." >&2
-                value=
-                ;;
-            *)
-                value=
-                for pair in ${FAKE_VALUES:-}; do
-                    case $pair in "$name="*) value=${pair#*=} ;; esac
-                done
-                if [ "$mode" = garbled ]; then value=1.2.3e; fi
-                ;;
-            esac
-            out="$out $name=$value"
-        done
-        printf '%s\n' "$out"
+    'print '*)
+        name=${line#print }
+        case $missing in
+        *" $name "*)
+            echo "Warning from checkvalid: vector $name is not available or has zero length." >&2
+            ;;
+        *)
+            for pair in ${FAKE_VALUES:-}; do
+                case $pair in
+                "$name="*)
+                    value=${pair#*=}
+                    if [ "$mode" = garbled ]; then value=1.2.3e; fi
+                    printf '%s = %s\n' "$name" "$value"
+                    if [ "$mode" = twice ]; then printf '%s = %s\n' "$name" "$value"; fi
+                    ;;
+                esac
+            done
+            if [ "$mode" = stray ]; then echo 'stray line'; fi
+            ;;
+        esac
         ;;
 
     'echo '*)
@@ -86,7 +84,8 @@ while IFS= read -r line; do
             echo 'warning: breakpoint reached early' >&2
             ;;
         stale)
-            echo 'GARACE_VALUES 0 tq=9.9e-09'
+            echo 'GARACE_VALUES 0'
+            echo 'tq = 9.9e-09'
             echo 'GARACE_END 0'
             echo 'GARACE_END 0' >&2
             ;;
