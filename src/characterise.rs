@@ -170,6 +170,14 @@ pub struct Grids {
     pub pulse_axes: BTreeMap<String, Axis>,
 }
 
+impl Grids {
+    // Constraints and pulse widths are searched with every output at the first load of the
+    // clock-to-Q table.
+    pub fn constraint_load(&self) -> Result<f64> {
+        self.clock_delay.1.first().copied().ok_or_else(|| anyhow!("delay grid has no loads"))
+    }
+}
+
 fn seconds(values: &[f64]) -> Vec<f64> {
     values.iter().map(|v| v * 1e-9).collect()
 }
@@ -523,7 +531,7 @@ impl<'a> Pool<'a> {
     }
 }
 
-fn start_bench(job: &Job, deck: &Path, default_load: f64, worker: usize) -> Result<Bench> {
+pub fn start_bench(job: &Job, deck: &Path, default_load: f64, worker: usize) -> Result<Bench> {
     let dir = job.run_dir.join(format!("w{worker}"));
     std::fs::create_dir_all(&dir)?;
     if let Some(init) = job.kit.spiceinit_path()? {
@@ -533,7 +541,7 @@ fn start_bench(job: &Job, deck: &Path, default_load: f64, worker: usize) -> Resu
     config.env = job.kit.spice_env.iter().map(|(k, v)| (k.clone(), v.clone())).collect();
     let mut session = Session::start(config)?;
     session.keep_log(dir.join("session.log"))?;
-    Ok(Bench { session, cell: job.cell.clone(), vdd: job.corner.vdd, step: job.kit.step_ps * 1e-12, default_load, references: BTreeMap::new() })
+    Ok(Bench { session, cell: job.cell.clone(), vdd: job.corner.vdd, step: job.kit.step_ps * 1e-12, largest_step: job.kit.largest_step_ps * 1e-12, default_load, references: BTreeMap::new() })
 }
 
 // ASSEMBLY
@@ -853,8 +861,7 @@ fn characterise_cell(request: &Request) -> Result<PathBuf> {
     if !request.only.is_empty() {
         list.retain(|t| matches!(t, Task::Constraint { kind, .. } if request.only.contains(kind)));
     }
-    let default_load = grids.clock_delay.1.first().copied().ok_or_else(|| anyhow!("delay grid has no loads"))?;
-    let results = run_pool(&job, &deck, default_load, list, request.jobs)?;
+    let results = run_pool(&job, &deck, grids.constraint_load()?, list, request.jobs)?;
     let (model_path, lib_path) = paths(&request.build, &job.kit.kit, &request.netlist, &job.corner.name, &job.cell.cell);
     let model = if request.only.is_empty() {
         assemble(&job, &grids, results, &request.run, &request.netlist)?
@@ -885,38 +892,6 @@ pub fn rewrite_liberty(request: &Request) -> Result<PathBuf> {
     let model: CellModel = serde_json::from_str(&text).with_context(|| format!("garbled model {}", model_path.display()))?;
     write_liberty(&job, &request.netlist, &model, &lib_path)?;
     Ok(lib_path)
-}
-
-// STEP STUDY
-// Recovery at the corners of the kit's recovery grid, searched with each print step in turn,
-// so the kit file can record the largest step whose boundary stays within 0.25 ps of 1 ps's.
-pub fn step_study(request: &Request, steps_ps: &[f64]) -> Result<Vec<(f64, Vec<f64>)>> {
-    let job = resolve(request)?;
-    let deck = write_deck(&job, &request.netlist)?;
-    let grids = grids(&job)?;
-    let default_load = grids.clock_delay.1.first().copied().ok_or_else(|| anyhow!("delay grid has no loads"))?;
-    let mut bench = start_bench(&job, &deck, default_load, 0)?;
-    let axes = &grids.constraint_axes[0][0];
-    let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
-    let corners = [
-        vec![axes[0].index[0], axes[1].index[0]],
-        vec![*axes[0].index.last().unwrap_or(&0.0), *axes[1].index.last().unwrap_or(&0.0)],
-        vec![(axes[0].index[0] + axes[0].index[1]) / 2.0, (axes[1].index[0] + axes[1].index[1]) / 2.0],
-    ];
-    let pin = job.cell.asynchronous.first().ok_or_else(|| anyhow!("{} has no asynchronous pin", job.cell.cell))?.clone();
-    let mut rows = Vec::new();
-    for step in steps_ps {
-        bench.step = step * 1e-12;
-        bench.references.clear();
-        let mut values = Vec::new();
-        for point in &corners {
-            let (constrained, related) = constraint_slews_at(&variables, point);
-            values.push(constraint::search(&mut bench, Kind::Recovery, &pin, constrained, related, 0.0)?.value_ps);
-        }
-        eprintln!("step {step} ps: recovery {values:?} ps at {corners:?}");
-        rows.push((*step, values));
-    }
-    Ok(rows)
 }
 
 #[cfg(test)]

@@ -21,6 +21,9 @@ pub struct KitConfig {
     #[serde(default)]
     pub spice_env: BTreeMap<String, String>,
     pub step_ps: f64,
+    pub largest_step_ps: f64,
+    // The Q crossing's largest shift at these steps against a 1 ps step, from `garace step`
+    pub step_shift_ps: f64,
     // Magic's folder of .mag layouts and its start-up file, for the extracted netlist
     #[serde(default)]
     pub layout: Option<Layout>,
@@ -58,6 +61,17 @@ pub fn load(root: &Path, kit: KitName) -> Result<KitConfig> {
     }
     if !(config.step_ps > 0.0) {
         bail!("{}: step_ps must be positive", path.display());
+    }
+    if !(config.largest_step_ps >= config.step_ps) {
+        bail!("{}: largest_step_ps must be at least step_ps", path.display());
+    }
+    if !(config.step_shift_ps >= 0.0 && config.step_shift_ps < crate::step::CRITERION_PS) {
+        bail!(
+            "{}: step_shift_ps {} does not meet the step criterion of {} ps",
+            path.display(),
+            config.step_shift_ps,
+            crate::step::CRITERION_PS
+        );
     }
     Ok(config)
 }

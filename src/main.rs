@@ -25,6 +25,7 @@ mod search;
 mod second;
 mod signoff;
 mod spice;
+mod step;
 mod stimulus;
 mod table;
 mod verdict;
@@ -127,10 +128,13 @@ enum Command {
         #[command(flatten)]
         target: Target,
     },
-    /// Recovery searched with several transient print steps, for the kit file's step_ps
+    /// The Q crossing just inside the recovery boundary at several print and internal steps
+    /// against a 1 ps step, for the kit file's step_ps and largest_step_ps
     Step {
-        #[arg(long, value_delimiter = ',', default_value = "1,2,5,10")]
+        #[arg(long, value_delimiter = ',', default_value = "1,2,5,10,20")]
         steps: Vec<f64>,
+        #[arg(long, value_delimiter = ',', default_value = "20,50,100,200")]
+        largest: Vec<f64>,
         /// Cut the cell from this netlist file instead of the kit's
         #[arg(long)]
         spice: Option<PathBuf>,
@@ -308,20 +312,19 @@ fn main() -> Result<()> {
                 println!("{}", path.display());
             }
         }
-        Command::Step { steps, spice, force_range, target } => {
+        Command::Step { steps, largest, spice, force_range, target } => {
             let kit_name: corner::KitName = target.place.kit.parse()?;
             let corner = corner::parse(kit_name, &target.corner)?;
             let note = corner::study_note(&corner, force_range)?;
             let mut request = request(target, &args)?;
             request.spice = spice;
             request.force_range = force_range;
-            for (step, values) in characterise::step_study(&request, &steps)? {
-                let shown: Vec<String> = values.iter().map(|v| format!("{v:.1}")).collect();
-                match &note {
-                    Some(note) => println!("step {step} ps: recovery {} ps ({note})", shown.join(" ")),
-                    None => println!("step {step} ps: recovery {} ps", shown.join(" ")),
-                }
+            let (points, rows) = step::study(&request, &step::settings(&steps, &largest))?;
+            print!("{}", step::report(&points, &rows));
+            if let Some(note) = note {
+                println!("{note}");
             }
+            eprintln!("ngspice cost: {} transients", spice::transients());
         }
         Command::Map { lib, build } => {
             let report = map::run(&root()?, &lib, &build)?;

@@ -954,7 +954,14 @@ impl Deck<'_> {
 
         let _ = writeln!(text, "\n.control");
         let _ = writeln!(text, "set num_threads=1");
-        let _ = writeln!(text, "tran {:.6e} {:.6e}", self.config.step_ps * 1e-12, bench.stop);
+        let _ = writeln!(text, "set numdgt=15");
+        let _ = writeln!(
+            text,
+            "tran {:.6e} {:.6e} 0 {:.6e}",
+            self.config.step_ps * 1e-12,
+            bench.stop,
+            self.config.largest_step_ps * 1e-12
+        );
         let clock = chain.clock.to_ascii_lowercase();
         for k in 1..=STAGES {
             let name = format!("clock_{k}");
@@ -981,7 +988,7 @@ impl Deck<'_> {
             names.push(name);
         }
         for name in &names {
-            let _ = writeln!(text, "echo garace_value {name} $&{name}");
+            let _ = writeln!(text, "echo garace_value {name}\nprint {name}");
         }
         let _ = writeln!(text, ".endc\n.end");
         Ok((text, names))
@@ -1040,7 +1047,8 @@ pub fn check_bench(
     Ok(delays)
 }
 
-// Values from the `echo garace_value NAME VALUE` lines. Any error line, a missing or
+// Values from a `garace_value NAME` line and the `NAME = VALUE` line that print writes after
+// it, since echo would give only six significant digits. Any error line, a missing or
 // repeated value or one that is not a number fails the run.
 pub fn spice_values(stdout: &str, stderr: &str, names: &[String]) -> Result<BTreeMap<String, f64>> {
     for line in stdout.lines().chain(stderr.lines()) {
@@ -1050,16 +1058,21 @@ pub fn spice_values(stdout: &str, stderr: &str, names: &[String]) -> Result<BTre
         }
     }
     let mut values = BTreeMap::new();
-    for line in stdout.lines() {
+    let mut lines = stdout.lines();
+    while let Some(line) = lines.next() {
         let mut words = line.split_whitespace();
         if words.next() != Some("garace_value") {
             continue;
         }
         let name = words.next().ok_or_else(|| anyhow!("value line without a name: {line:?}"))?;
-        let text = words.next().ok_or_else(|| anyhow!("ngspice gave no value for {name}"))?;
         if words.next().is_some() {
             bail!("value line with extra words: {line:?}");
         }
+        let printed = lines.next().unwrap_or_default();
+        let text = match printed.split_once(" = ") {
+            Some((left, right)) if left.trim() == name => right.trim(),
+            _ => bail!("ngspice gave no value for {name}: {printed:?}"),
+        };
         let number: f64 = text.parse().map_err(|_| anyhow!("{name} is not a number: {text:?}"))?;
         if !number.is_finite() {
             bail!("{name} is {text}");
@@ -1287,7 +1300,8 @@ mod tests {
     #[test]
     fn ngspice_values_are_read() {
         let values = spice_values(&case("ngspice_good.out"), "", &names()).unwrap();
-        assert_eq!(values["ff1_d_rise"], 2.82146e-10);
+        assert_eq!(values["ff1_d_rise"], 2.821460000000001e-10);
+        assert_eq!(values["clock_1"], 5.000001e-09);
     }
 
     #[test]
@@ -1296,14 +1310,13 @@ mod tests {
         assert!(
             spice_values(&case("ngspice_good.out"), "Error: measure  ff1_d_rise  : out of interval", &names()).is_err()
         );
-        assert!(spice_values("garace_value clock_1 5e-9\n", "", &names()).is_err());
-        assert!(spice_values(
-            "garace_value clock_1 5e-9\ngarace_value ff1_d_rise 2e-10\ngarace_value ff1_d_rise 2e-10\n",
-            "",
-            &names()
-        )
-        .is_err());
-        assert!(spice_values("garace_value clock_1 5e-9\ngarace_value ff1_d_rise nan\n", "", &names()).is_err());
+        let clock = "garace_value clock_1\nclock_1 = 5e-9\n";
+        assert!(spice_values(clock, "", &names()).is_err());
+        let twice = format!("{clock}garace_value ff1_d_rise\nff1_d_rise = 2e-10\ngarace_value ff1_d_rise\nff1_d_rise = 2e-10\n");
+        assert!(spice_values(&twice, "", &names()).is_err());
+        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\nff1_d_rise = nan\n"), "", &names()).is_err());
+        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\nclock_1 = 2e-10\n"), "", &names()).is_err());
+        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\n"), "", &names()).is_err());
     }
 
     // BENCH
@@ -1370,7 +1383,7 @@ mod tests {
         assert_eq!(names.len(), STAGES + (STAGES + 1) * STAGES + 4);
         for name in &names {
             assert!(text.contains(&format!("meas tran {name} ")), "{name}");
-            assert!(text.contains(&format!("echo garace_value {name} $&{name}\n")), "{name}");
+            assert!(text.contains(&format!("echo garace_value {name}\nprint {name}\n")), "{name}");
         }
         assert!(text.contains("xff1 clk q0 reset_b q1 vdd vss case_dfr\n"));
         assert!(text.contains("set num_threads=1\n"));

@@ -340,8 +340,9 @@ fn check_step(step: &Step) -> Result<()> {
 
 // Values come from `print`, one measure a line, because echo prints `$&NAME` with six
 // significant digits whatever numdgt says (seen here: 2.00061E-08 where print gave
-// 2.000612000000000e-08), and an edge at 20 ns then comes back in 0.1 ps steps. A measure
-// that failed has no vector, and its print writes only a warning.
+// 2.000612000000000e-08), and an edge at 20 ns then comes back in 0.1 ps steps. meas itself
+// keeps seven (an edge at 20.00512345 ns is stored as 2.000512e-08), so a value at 20 ns is
+// good to 5 fs. A measure that failed has no vector, and its print writes only a warning.
 fn frame_text(number: u64, step: &Step) -> String {
     let mut text = format!("shell sh -c \"echo GARACE_BEGIN {number} >&2\"\n");
     text += &format!("echo GARACE_BEGIN {number}\n");
@@ -453,9 +454,10 @@ pub fn child_cpu_seconds() -> Result<f64> {
     parse_child_cpu(&stat)
 }
 
-// cutime and cstime are fields 16 and 17, counted in USER_HZ ticks, which Linux fixes at 100
-// a second for user space. The name in field 2 may hold spaces, so fields count from its ')'.
-fn parse_child_cpu(stat: &str) -> Result<f64> {
+// utime and stime are fields 14 and 15 of /proc/PID/stat, cutime and cstime 16 and 17, all in
+// USER_HZ ticks, which Linux fixes at 100 a second for user space. The name in field 2 may
+// hold spaces, so fields count from its ')'.
+fn parse_cpu(stat: &str, first_field: usize) -> Result<f64> {
     let close = stat.rfind(')').ok_or_else(|| anyhow!("garbled process status: {stat}"))?;
     let fields: Vec<&str> = stat[close + 1..].split_whitespace().collect();
     let tick = |index: usize| -> Result<f64> {
@@ -465,7 +467,11 @@ fn parse_child_cpu(stat: &str) -> Result<f64> {
             .map(|t| t as f64 / 100.0)
             .ok_or_else(|| anyhow!("garbled process status: {stat}"))
     };
-    Ok(tick(13)? + tick(14)?)
+    Ok(tick(first_field - 3)? + tick(first_field - 2)?)
+}
+
+fn parse_child_cpu(stat: &str) -> Result<f64> {
+    parse_cpu(stat, 16)
 }
 
 // SESSION
@@ -518,12 +524,21 @@ impl Session {
         self.steps
     }
 
-    /// Process id of the running ngspice, or 0 when a restart failed and none runs.
-    #[cfg(test)]
+    // Process id of the running ngspice, or 0 when a restart failed and none runs.
     pub fn pid(&self) -> u32 {
         self.process
             .as_ref()
             .map_or(0, |process| process.child.id())
+    }
+
+    // CPU seconds of the live ngspice process; a restart starts the count again.
+    pub fn cpu_seconds(&self) -> Result<f64> {
+        let pid = self.pid();
+        if pid == 0 {
+            bail!("no ngspice process");
+        }
+        let stat = std::fs::read_to_string(format!("/proc/{pid}/stat")).with_context(|| format!("no status of process {pid}"))?;
+        parse_cpu(&stat, 14)
     }
 
     pub fn run(&mut self, step: &Step) -> Result<StepResult> {
@@ -828,6 +843,7 @@ mod tests {
         let stat = std::fs::read_to_string(cases().join("proc_stat.txt")).unwrap();
         // utime 7, stime 3, cutime 250, cstime 50 ticks: 3.0 s of reaped children
         assert!((parse_child_cpu(&stat).unwrap() - 3.0).abs() < 1e-9);
+        assert!((parse_cpu(&stat, 14).unwrap() - 0.1).abs() < 1e-9);
         assert!(parse_child_cpu("23411 garace R 1 2").is_err());
         assert!(parse_child_cpu("23411 (garace) R 1 2 3").is_err());
         assert!(child_cpu_seconds().is_ok());
@@ -1031,7 +1047,7 @@ mod tests {
     }
 
     // At 20 ns echo's six digits would round both crossings to 0.1 ps, so a 0.25 ps shift
-    // would read as 0.2 or 0.3 ps.
+    // would read as 0.2 or 0.3 ps; meas's own seven digits leave 10 fs.
     #[test]
     fn ngspice_late_crossing_keeps_its_digits() {
         let dir = tempfile::tempdir().unwrap();
@@ -1045,7 +1061,7 @@ mod tests {
         let second = session.run(&late(20e-9 + 0.25e-12)).unwrap().values["tq"].unwrap();
         assert!(first > 20e-9, "{first}");
         let shift = second - first;
-        assert!((shift - 0.25e-12).abs() < 0.01e-12, "shift {shift}");
+        assert!((shift - 0.25e-12).abs() < 0.02e-12, "shift {shift}");
     }
 
     #[test]

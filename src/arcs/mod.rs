@@ -5,7 +5,7 @@ use serde_json::json;
 
 use crate::cell::CellDesc;
 use crate::deck;
-use crate::spice::{Measure, Session, Step};
+use crate::spice::{Measure, Session, Step, StepResult};
 use crate::stimulus::{ramp, Wave};
 
 pub mod constraint;
@@ -37,7 +37,9 @@ pub struct Bench {
     pub session: Session,
     pub cell: CellDesc,
     pub vdd: f64,
+    // The print step and ngspice's largest internal step, tran's first and fourth arguments.
     pub step: f64,
+    pub largest_step: f64,
     // Outputs that a step does not load get this, so no step inherits an earlier step's load.
     pub default_load: f64,
     // Recovery's wide-margin clock-to-Q by pin and both slews. Shared across release slews, a
@@ -93,13 +95,11 @@ impl Bench {
         }
         // Long quiet windows take gear integration, because trapezoidal steps of microseconds
         // ring and leave supply currents far above the leakage; the default comes back after.
-        match max_step {
-            Some(largest) => {
-                commands.push("option method=gear".into());
-                commands.push(format!("tran {} {} 0 {}", deck::num(self.step), deck::num(stop), deck::num(largest)));
-            }
-            None => commands.push(format!("tran {} {}", deck::num(self.step), deck::num(stop))),
+        if max_step.is_some() {
+            commands.push("option method=gear".into());
         }
+        let largest = max_step.unwrap_or(self.largest_step);
+        commands.push(transient(self.step, stop, largest));
 
         let mut edges = Vec::new();
         for wave in waves {
@@ -125,25 +125,7 @@ impl Bench {
             .map(|(name, ..)| Measure { name: name.clone(), optional: false })
             .collect();
         wanted.extend(measures.iter().map(|(name, optional)| Measure { name: name.to_string(), optional: *optional }));
-        // ngspice can abort a transient with "Timestep too small" (seen on the sg13g2 PSP
-        // models at a 2 ps print step); the same step is simulated again at half, then a
-        // quarter, of the print step. A third abort is an error.
-        let tran = commands.iter().position(|c| c.starts_with("tran ")).ok_or_else(|| anyhow!("no tran line"))?;
-        let mut attempt = 0;
-        let result = loop {
-            match self.session.run(&Step { commands: commands.clone(), measures: wanted.clone() }) {
-                Ok(result) => break result,
-                Err(error) if attempt < 2 && format!("{error:#}").contains("Timestep too small") => {
-                    attempt += 1;
-                    let step = self.step / f64::from(1 << attempt);
-                    commands[tran] = match max_step {
-                        Some(largest) => format!("tran {} {} 0 {}", deck::num(step), deck::num(stop), deck::num(largest)),
-                        None => format!("tran {} {}", deck::num(step), deck::num(stop)),
-                    };
-                }
-                Err(error) => return Err(error),
-            }
-        };
+        let result = retried(&mut self.session, commands, wanted, self.step, stop, largest)?;
 
         for (name, pin, _, t50) in &edges {
             let seen = result.values.get(name).copied().flatten().ok_or_else(|| anyhow!("{name} missing"))?;
@@ -164,6 +146,29 @@ impl Bench {
 
     pub fn settled(&self, volts: f64, high: bool) -> bool {
         (volts - self.rail(high)).abs() <= SETTLE_LIMIT * self.vdd
+    }
+}
+
+pub fn transient(step: f64, stop: f64, largest: f64) -> String {
+    format!("tran {} {} 0 {}", deck::num(step), deck::num(stop), deck::num(largest))
+}
+
+// ngspice can abort a transient with "Timestep too small" (seen on the sg13g2 PSP models at a
+// 2 ps print step); the same step is simulated again with both steps halved, then quartered.
+// A third abort is an error.
+pub fn retried(session: &mut Session, mut commands: Vec<String>, measures: Vec<Measure>, step: f64, stop: f64, largest: f64) -> Result<StepResult> {
+    let tran = commands.iter().position(|c| c.starts_with("tran ")).ok_or_else(|| anyhow!("no tran line"))?;
+    let mut attempt = 0;
+    loop {
+        match session.run(&Step { commands: commands.clone(), measures: measures.clone() }) {
+            Ok(result) => return Ok(result),
+            Err(error) if attempt < 2 && format!("{error:#}").contains("Timestep too small") => {
+                attempt += 1;
+                let share = f64::from(1 << attempt);
+                commands[tran] = transient(step / share, stop, largest / share);
+            }
+            Err(error) => return Err(error),
+        }
     }
 }
 
@@ -353,7 +358,7 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let deck = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spice/rc.sp");
         let session = Session::start(crate::spice::SessionConfig::new(deck, dir.path().to_path_buf())).unwrap();
-        (Bench { session, cell: cell(), vdd, step: 10e-12, default_load: 1e-15, references: BTreeMap::new() }, dir)
+        (Bench { session, cell: cell(), vdd, step: 10e-12, largest_step: 10e-12, default_load: 1e-15, references: BTreeMap::new() }, dir)
     }
 
     #[test]

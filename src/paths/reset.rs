@@ -14,7 +14,7 @@ use crate::deck;
 use crate::kit::KitConfig;
 use crate::map::{fresh_folder, run_tool};
 use crate::search::{bisect, Probe, SearchOptions};
-use crate::spice::{Measure, Session, SessionConfig, Step};
+use crate::spice::{Measure, Session, SessionConfig};
 use crate::stimulus::{ramp, Wave};
 
 pub const MODULE: &str = "garace_reset_chain";
@@ -31,9 +31,6 @@ const PERIOD_GRAIN: f64 = 10e-12;
 const SLOPE_TOLERANCE: f64 = 0.01;
 // The slack at the solved offset, checked in a second OpenSTA run.
 const SOLVED_SLACK_TOLERANCE: f64 = 0.5e-12;
-// Applied 50% edges read back against the request, as the characterisation bench does.
-const EDGE_TOLERANCE: f64 = 0.2e-12;
-const EDGE_TOLERANCE_SHARE: f64 = 1e-5;
 // The pass-fail search goes no lower: the capturing edge just after the launching one.
 const OFFSET_FLOOR: f64 = arcs::RESOLUTION_PS * 1e-12;
 // Offsets of the first OpenSTA run, as shares of the period; both leave the capturing clock's
@@ -331,7 +328,7 @@ fn value(values: &Values, name: &str) -> Result<f64> {
 pub fn check_edges(values: &Values, edges: &[(String, f64)]) -> Result<()> {
     for (name, t50) in edges {
         let seen = value(values, name)?;
-        if !((seen - t50).abs() <= EDGE_TOLERANCE.max(EDGE_TOLERANCE_SHARE * t50.abs())) {
+        if !arcs::edge_as_asked(seen, *t50) {
             bail!("{name}: edge asked at {t50:.6e} s crossed 50% at {seen:.6e} s");
         }
     }
@@ -739,7 +736,7 @@ impl ResetDeck<'_> {
         session_config.env = self.config.spice_env.iter().map(|(k, v)| (k.clone(), v.clone())).collect();
         let mut session = Session::start(session_config)?;
         session.keep_log(folder.join("session.log"))?;
-        let mut runner = Runner { session, vdd: self.corner.vdd, step: self.config.step_ps * 1e-12 };
+        let mut runner = Runner { session, vdd: self.corner.vdd, step: self.config.step_ps * 1e-12, largest_step: self.config.largest_step_ps * 1e-12 };
 
         bench.check_offset(wide)?;
         let timing = runner.timing(self.reset, bench, wide).context("the reset chain's timing run")?;
@@ -759,6 +756,7 @@ struct Runner {
     session: Session,
     vdd: f64,
     step: f64,
+    largest_step: f64,
 }
 
 impl Runner {
@@ -767,26 +765,13 @@ impl Runner {
         for wave in waves {
             commands.push(wave.alter(self.vdd)?);
         }
-        let tran = commands.len();
-        commands.push(format!("tran {} {}", deck::num(self.step), deck::num(stop)));
+        commands.push(arcs::transient(self.step, stop, self.largest_step));
         let (edge_commands, edges) = measure_edges(waves, self.vdd)?;
         commands.extend(edge_commands);
         commands.extend(measures.iter().cloned());
         let mut wanted: Vec<Measure> = edges.iter().map(|(name, _)| Measure { name: name.clone(), optional: false }).collect();
         wanted.extend(names.iter().map(|(name, optional)| Measure { name: name.to_string(), optional: *optional }));
-        // As in the characterisation: a transient that ngspice aborts with "Timestep too
-        // small" runs again at half, then a quarter, of the print step.
-        let mut attempt = 0;
-        let result = loop {
-            match self.session.run(&Step { commands: commands.clone(), measures: wanted.clone() }) {
-                Ok(result) => break result,
-                Err(error) if attempt < 2 && format!("{error:#}").contains("Timestep too small") => {
-                    attempt += 1;
-                    commands[tran] = format!("tran {} {}", deck::num(self.step / f64::from(1 << attempt)), deck::num(stop));
-                }
-                Err(error) => return Err(error),
-            }
-        };
+        let result = arcs::retried(&mut self.session, commands, wanted, self.step, stop, self.largest_step)?;
         check_edges(&result.values, &edges)?;
         Ok(result.values)
     }
