@@ -1,4 +1,4 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
@@ -66,7 +66,10 @@ pub fn check(pending: &str, generated: &[String]) -> Result<Vec<String>> {
         }
     }
     for row in generated {
-        let Some((key, _)) = rows(row).into_iter().next() else { continue };
+        let Some((key, reason)) = rows(row).into_iter().next() else { continue };
+        if reason.is_empty() {
+            problems.push(format!("{key} stands in left_out.rows without a reason"));
+        }
         if !listed.iter().any(|(k, _)| matches(k, &key)) {
             problems.push(format!("{key} was left out of its library and is not listed: {row}"));
         }
@@ -78,25 +81,52 @@ pub fn run(pending: &Path, build: &Path) -> Result<()> {
     let text = std::fs::read_to_string(pending).with_context(|| format!("no pending list {}", pending.display()))?;
     println!("{}: {} rows", pending.display(), rows(&text).len());
     print!("{text}");
-    let mut generated = Vec::new();
-    let lib = build.join("lib");
-    if lib.is_dir() {
-        for kit in std::fs::read_dir(&lib)? {
-            for netlist in std::fs::read_dir(kit?.path())? {
-                for corner in std::fs::read_dir(netlist?.path())? {
-                    let rows_file = corner?.path().join("left_out.rows");
-                    if rows_file.is_file() {
-                        generated.extend(std::fs::read_to_string(&rows_file)?.lines().map(String::from));
-                    }
-                }
-            }
-        }
-    }
+    let generated = left_out(build)?;
     let problems = check(&text, &generated)?;
     if !problems.is_empty() {
         bail!("signoff/pending: {}", problems.join("\n"));
     }
     Ok(())
+}
+
+// ROWS OF EVERY MERGED CORNER
+// Merge writes left_out.rows last, also when it leaves nothing out. A corner folder without
+// it is a merge that stopped part way, so its left-out cells are unknown and the check fails.
+fn left_out(build: &Path) -> Result<Vec<String>> {
+    let lib = build.join("lib");
+    if !lib.is_dir() {
+        bail!("no merged library: {} is missing; run garace merge first", lib.display());
+    }
+    let mut generated = Vec::new();
+    let mut corners = 0;
+    for kit in folders(&lib)? {
+        for netlist in folders(&kit)? {
+            for corner in folders(&netlist)? {
+                let rows_file = corner.join("left_out.rows");
+                let text = std::fs::read_to_string(&rows_file)
+                    .with_context(|| format!("{} holds no finished merge: reading {}", corner.display(), rows_file.display()))?;
+                generated.extend(text.lines().map(String::from));
+                corners += 1;
+            }
+        }
+    }
+    if corners == 0 {
+        bail!("no merged corner in {}; run garace merge first", lib.display());
+    }
+    Ok(generated)
+}
+
+fn folders(parent: &Path) -> Result<Vec<PathBuf>> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(parent).with_context(|| format!("reading {}", parent.display()))? {
+        let path = entry.with_context(|| format!("reading {}", parent.display()))?.path();
+        if !path.is_dir() {
+            bail!("{} is not a folder; build/lib holds only <kit>/<netlist>/<corner> folders", path.display());
+        }
+        found.push(path);
+    }
+    found.sort();
+    Ok(found)
 }
 
 #[cfg(test)]
@@ -154,7 +184,95 @@ mod tests {
     }
 
     #[test]
+    fn generated_row_without_reason_fails() {
+        let generated = vec!["garace:cell:x/plain/tt_025C_1v80".to_string()];
+        let problems = check("garace:cell:x/plain/tt_025C_1v80  left out: replay misses\n", &generated).unwrap();
+        assert_eq!(problems.len(), 1, "{problems:?}");
+    }
+
+    #[test]
     fn missing_list_fails() {
         assert!(run(Path::new("/nonexistent/pending"), Path::new("/nonexistent")).is_err());
+    }
+
+    // RUN ON A BUILD FOLDER
+
+    const ROW: &str = "garace:cell:cell_a/plain/tt_025C_1v80  left out: replay misses 6.00 ps against 5.0 ps";
+
+    fn list(folder: &Path, text: &[u8]) -> PathBuf {
+        let path = folder.join("pending");
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    fn merged(build: &Path, corner: &str, rows: &str) -> PathBuf {
+        let folder = build.join("lib/sky130/plain").join(corner);
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("merged.json"), "{}").unwrap();
+        std::fs::write(folder.join("left_out.rows"), rows).unwrap();
+        folder
+    }
+
+    #[test]
+    fn merged_corners_pass_when_their_rows_are_listed() {
+        let build = tempfile::tempdir().unwrap();
+        let pending = list(build.path(), format!("{ROW}\n").as_bytes());
+        merged(build.path(), "tt_025C_1v80", &format!("{ROW}\n"));
+        merged(build.path(), "ss_100C_1v60", "");
+        run(&pending, build.path()).unwrap();
+
+        let other = list(build.path(), b"garace:study:race  not built yet\n");
+        let error = run(&other, build.path()).unwrap_err();
+        assert!(format!("{error:#}").contains("cell_a/plain/tt_025C_1v80 was left out"), "{error:#}");
+    }
+
+    #[test]
+    fn missing_build_lib_fails() {
+        let build = tempfile::tempdir().unwrap();
+        let pending = list(build.path(), b"garace:study:race  not built yet\n");
+        let error = run(&pending, build.path()).unwrap_err();
+        assert!(format!("{error:#}").contains("garace merge"), "{error:#}");
+    }
+
+    #[test]
+    fn build_lib_without_a_merged_corner_fails() {
+        let build = tempfile::tempdir().unwrap();
+        let pending = list(build.path(), b"garace:study:race  not built yet\n");
+        std::fs::create_dir_all(build.path().join("lib")).unwrap();
+        assert!(run(&pending, build.path()).is_err());
+        std::fs::create_dir_all(build.path().join("lib/sky130/plain")).unwrap();
+        assert!(run(&pending, build.path()).is_err());
+    }
+
+    // A corner folder without its rows file is a merge that stopped before its end, and the
+    // corner's left-out cells are unknown.
+    #[test]
+    fn corner_without_left_out_rows_fails() {
+        let build = tempfile::tempdir().unwrap();
+        let pending = list(build.path(), format!("{ROW}\n").as_bytes());
+        merged(build.path(), "tt_025C_1v80", &format!("{ROW}\n"));
+        let stopped = merged(build.path(), "ss_100C_1v60", "");
+        std::fs::remove_file(stopped.join("left_out.rows")).unwrap();
+        let error = run(&pending, build.path()).unwrap_err();
+        assert!(format!("{error:#}").contains("ss_100C_1v60"), "{error:#}");
+    }
+
+    #[test]
+    fn garbled_build_lib_or_list_fails() {
+        let build = tempfile::tempdir().unwrap();
+        let pending = list(build.path(), format!("{ROW}\n").as_bytes());
+        merged(build.path(), "tt_025C_1v80", &format!("{ROW}\n"));
+        run(&pending, build.path()).unwrap();
+
+        std::fs::write(build.path().join("lib/sky130/stray"), "").unwrap();
+        assert!(run(&pending, build.path()).is_err());
+        std::fs::remove_file(build.path().join("lib/sky130/stray")).unwrap();
+
+        std::fs::write(build.path().join("lib/sky130/plain/tt_025C_1v80/left_out.rows"), b"\xff\xfe row\n").unwrap();
+        assert!(run(&pending, build.path()).is_err());
+        merged(build.path(), "tt_025C_1v80", &format!("{ROW}\n"));
+
+        let garbled = list(build.path(), b"garace:study:race  \xff\xfe\n");
+        assert!(run(&garbled, build.path()).is_err());
     }
 }
