@@ -19,10 +19,11 @@ struct Piece {
 
 // MERGE BY VERDICT
 // A per-cell file joins its corner's library only with a passing replay verdict beside it.
-// A missing replay verdict stops the merge; a failing one leaves the cell out, and its pending
-// row, with the measured error, is written beside the library. From the second merge on, the
-// path and signoff verdicts that still stand for the file leave it out the same way, and a
-// failing signoff verdict on the whole library drops the library.
+// A corner without any per-cell file or a missing replay verdict stops the merge. A failing
+// replay verdict leaves the cell out, and its pending row, with the measured error, is written
+// beside the library. From the second merge on, the path and signoff verdicts that still stand
+// for the file leave it out the same way, and a failing signoff verdict on the whole library
+// drops the library.
 pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Result<(PathBuf, Vec<String>, Vec<String>)> {
     let dir = build.join("cell").join(kit).join(netlist).join(corner);
     let entries: Vec<PathBuf> = std::fs::read_dir(&dir)
@@ -40,6 +41,9 @@ pub fn merge_corner(build: &Path, kit: &str, netlist: &str, corner: &str) -> Res
     }
     files.sort();
     files.dedup();
+    if files.is_empty() {
+        bail!("no per-cell file or replay verdict in {}; run garace characterise and garace replay first", dir.display());
+    }
     let gates = verdict::read_gates(build, kit, netlist, corner)?;
     let mut inputs = Vec::new();
     let mut judged = BTreeMap::new();
@@ -464,6 +468,21 @@ mod verdict_tests {
         let dir = corner_dir(build.path());
         std::fs::write(dir.join("cell_a.lib"), "library (x) { }").unwrap();
         assert!(merge_corner(build.path(), "sky130", "plain", "tt_025C_1v80").is_err());
+    }
+
+    // A corner folder with no per-cell file would merge into an empty rows file, which reads
+    // as a corner with nothing left out.
+    #[test]
+    fn corner_without_per_cell_files_stops_the_merge() {
+        let build = tempfile::tempdir().unwrap();
+        assert!(merge_corner(build.path(), "sky130", "plain", "tt_025C_1v80").is_err());
+
+        let dir = corner_dir(build.path());
+        std::fs::create_dir_all(dir.join("gates")).unwrap();
+        std::fs::write(dir.join("cell_a.replay.txt"), "replay of cell_a\n").unwrap();
+        let error = merge_corner(build.path(), "sky130", "plain", "tt_025C_1v80").unwrap_err();
+        assert!(format!("{error:#}").contains("no per-cell file"), "{error:#}");
+        assert!(!build.path().join("lib/sky130/plain/tt_025C_1v80").exists());
     }
 
     #[test]
