@@ -6,8 +6,9 @@ pub const EDGES: [f64; 11] = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 
 pub fn bins(shares: &[f64]) -> Vec<usize> {
     let mut counts = vec![0; EDGES.len()];
     for share in shares {
-        // A share that is not a number lands in the last bin, past the limit.
-        let bin = EDGES[1..].iter().position(|edge| *share <= *edge).unwrap_or(EDGES.len() - 1);
+        // A share that is not a number or below zero lands in the last bin, past the limit.
+        let bin = if *share >= 0.0 { EDGES[1..].iter().position(|edge| *share <= *edge) } else { None };
+        let bin = bin.unwrap_or(EDGES.len() - 1);
         counts[bin] += 1;
     }
     counts
@@ -114,6 +115,31 @@ mod tests {
         assert_eq!(bins(&[1.0 + f64::EPSILON])[EDGES.len() - 1], 1);
     }
 
+    // Replay divides an error in ps by its limit, the path check a percentage by 10%. An error
+    // equal to its limit divides to exactly one, and the next value up lands past it.
+    #[test]
+    fn an_error_equal_to_any_limit_stays_in_the_last_bin_under_it() {
+        let delays_ns = [0.0917, 0.3333, 0.4681, 1.2345];
+        let mut limits: Vec<f64> = vec![2.0, 5.0, 10.0];
+        limits.extend(delays_ns.iter().map(|ns| ns * 1000.0 * 5.0 / 100.0));
+        for limit in limits {
+            let counts = bins(&[limit / limit]);
+            assert_eq!(counts[EDGES.len() - 2], 1, "limit {limit}");
+            let past = bins(&[limit.next_up() / limit]);
+            assert_eq!(past[EDGES.len() - 1], 1, "limit {limit}");
+        }
+    }
+
+    // A share below zero or at infinity is no error figure, so it is counted past the limit
+    // where it shows, as a share that is not a number is.
+    #[test]
+    fn garbled_shares_land_past_the_limit() {
+        let counts = bins(&[-0.25, f64::NEG_INFINITY, f64::INFINITY, f64::NAN]);
+        assert_eq!(counts[EDGES.len() - 1], 4);
+        assert_eq!(counts.iter().sum::<usize>(), 4);
+        assert_eq!(bins(&[-0.0])[0], 1);
+    }
+
     #[test]
     fn checksums_by_hand() {
         // The IEND chunk's CRC of every PNG, and the Adler-32 of "Wikipedia".
@@ -128,6 +154,45 @@ mod tests {
         assert_eq!(&image[16..20], &36u32.to_be_bytes());
         assert_eq!(&image[20..24], &100u32.to_be_bytes());
         assert_eq!(&image[image.len() - 8..image.len() - 4], b"IEND");
+    }
+
+    // Rows of grey values, read back through the stored zlib blocks.
+    fn pixels(image: &[u8]) -> Vec<Vec<u8>> {
+        let width = u32::from_be_bytes(image[16..20].try_into().unwrap()) as usize;
+        let mut at = 8;
+        let mut zlib = Vec::new();
+        while at < image.len() {
+            let len = u32::from_be_bytes(image[at..at + 4].try_into().unwrap()) as usize;
+            if &image[at + 4..at + 8] == b"IDAT" {
+                zlib.extend_from_slice(&image[at + 8..at + 8 + len]);
+            }
+            at += len + 12;
+        }
+        let mut raw = Vec::new();
+        let mut block = 2;
+        loop {
+            let last = zlib[block] == 1;
+            let len = u16::from_le_bytes([zlib[block + 1], zlib[block + 2]]) as usize;
+            raw.extend_from_slice(&zlib[block + 5..block + 5 + len]);
+            block += 5 + len;
+            if last {
+                break;
+            }
+        }
+        assert_eq!(adler32(&raw).to_be_bytes(), zlib[block..block + 4]);
+        raw.chunks(width + 1).map(|row| row[1..].to_vec()).collect()
+    }
+
+    fn bar_heights(image: &[u8], bars: usize) -> Vec<usize> {
+        let rows = pixels(image);
+        (0..bars).map(|k| rows.iter().filter(|row| row[k * 12 + 6] == 0).count()).collect()
+    }
+
+    #[test]
+    fn tallest_bar_reaches_the_top_in_either_order() {
+        assert_eq!(bar_heights(&png(&[3, 1]), 2), [100, 34]);
+        assert_eq!(bar_heights(&png(&[1, 3]), 2), [34, 100]);
+        assert_eq!(bar_heights(&png(&[0, 0]), 2), [0, 0]);
     }
 
     #[test]
