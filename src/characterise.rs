@@ -14,7 +14,7 @@ use crate::corner::{self, Corner, KitName};
 use crate::deck;
 use crate::kit::{self, KitConfig};
 use crate::liberty::kit::{read_kit, KitCell, KitHeader};
-use crate::liberty::write::{write_library, LibraryHeader};
+use crate::liberty::write::{fixed, write_library, LibraryHeader};
 use crate::model::{CellModel, Constraint, DelayArc, InputPin, Leakage, OutputPin, PgPin, Storage};
 use crate::netlist;
 use crate::spice::{Session, SessionConfig};
@@ -572,7 +572,7 @@ fn delay_tables(rows: &[Vec<Transitions>], axes: &[Axis], pin: &str, rising: boo
 
 fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, netlist_kind: &str) -> Result<CellModel> {
     let cell = &job.cell;
-    let mut notes = Vec::new();
+    let mut notes = vec![format!("constraint load: {} pF on every output", fixed(grids.constraint_load()? * 1e12)?)];
 
     // delays
     let mut clock_rows: BTreeMap<usize, Vec<Transitions>> = BTreeMap::new();
@@ -668,7 +668,7 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
             let widths: Vec<f64> = rows.iter().map(|r| r[i].0).collect();
             let width = pulse_reduce::required(&widths)?;
             if rows.iter().any(|r| r[i].1 && (r[i].0 - width).abs() < 1e-9) {
-                notes.push(format!("{label} pulse width at {} ns slew is the pulse floor", axis.index[i]));
+                notes.push(format!("{label} pulse width at {} ns slew is the pulse floor", fixed(axis.index[i])?));
             }
             values.push(width / 1000.0);
         }
@@ -786,9 +786,9 @@ pub fn leakage_unit(text: &str) -> Result<f64> {
     Ok(number * scale)
 }
 
-pub fn library_header(job: &Job, netlist_kind: &str) -> LibraryHeader {
+pub fn library_header(job: &Job, netlist_kind: &str) -> Result<LibraryHeader> {
     let vdd = job.corner.vdd;
-    LibraryHeader {
+    Ok(LibraryHeader {
         name: format!("garace_{}_{}", job.kit.kit, job.corner.name),
         kit: job.kit_header.clone(),
         corner: job.corner.name.clone(),
@@ -802,9 +802,17 @@ pub fn library_header(job: &Job, netlist_kind: &str) -> LibraryHeader {
             ("criterion".into(), "the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal)".into()),
             ("bisection resolution".into(), format!("{} ps", arcs::RESOLUTION_PS)),
             ("pulse floor".into(), "a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so".into()),
+            (
+                "constraint load".into(),
+                "every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load".into(),
+            ),
+            (
+                "transient step".into(),
+                format!("{} ps print step, {} ps largest internal step", job.kit.step_ps, job.kit.largest_step_ps),
+            ),
             ("netlist".into(), netlist_kind.into()),
         ],
-    }
+    })
 }
 
 pub fn paths(build: &Path, kit: &str, netlist: &str, corner: &str, cell: &str) -> (PathBuf, PathBuf) {
@@ -878,7 +886,7 @@ fn characterise_cell(request: &Request) -> Result<PathBuf> {
 }
 
 pub fn write_liberty(job: &Job, netlist_kind: &str, model: &CellModel, path: &Path) -> Result<()> {
-    let text = write_library(&library_header(job, netlist_kind), std::slice::from_ref(model))?;
+    let text = write_library(&library_header(job, netlist_kind)?, std::slice::from_ref(model))?;
     std::fs::create_dir_all(path.parent().ok_or_else(|| anyhow!("no folder"))?)?;
     std::fs::write(path, text)?;
     Ok(())

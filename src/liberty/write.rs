@@ -18,7 +18,7 @@ pub struct LibraryHeader {
     pub temperature: f64,
     /// One entry per supply port of the SPICE subcircuit.
     pub voltage_map: Vec<(String, f64)>,
-    /// Push-out limit, glitch limit, criterion, resolution, pulse floor rule and netlist kind.
+    /// Push-out limit, glitch limit, criterion, resolution, pulse floor rule, load, step and netlist kind.
     pub records: Vec<(String, String)>,
 }
 
@@ -74,8 +74,8 @@ fn comment(text: &str) -> Result<Node> {
     Ok(Node::Comment(text.to_string()))
 }
 
-/// Six decimals, for ns, pF, V, C and percentages.
-fn fixed(value: f64) -> Result<String> {
+// Six decimals, for ns, pF, V, C and percentages, in tables and comments alike.
+pub fn fixed(value: f64) -> Result<String> {
     if !value.is_finite() {
         bail!("cannot write {} in Liberty", value);
     }
