@@ -1053,7 +1053,7 @@ pub fn check_bench(
 pub fn spice_values(stdout: &str, stderr: &str, names: &[String]) -> Result<BTreeMap<String, f64>> {
     for line in stdout.lines().chain(stderr.lines()) {
         let text = line.trim_start();
-        if text.len() >= 5 && text[..5].eq_ignore_ascii_case("error") {
+        if (text.len() >= 5 && text[..5].eq_ignore_ascii_case("error")) || crate::spice::aborted(text) {
             bail!("ngspice reported: {}", line.trim());
         }
     }
@@ -1317,6 +1317,7 @@ mod tests {
         assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\nff1_d_rise = nan\n"), "", &names()).is_err());
         assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\nclock_1 = 2e-10\n"), "", &names()).is_err());
         assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\n"), "", &names()).is_err());
+        assert!(spice_values(&case("ngspice_good.out"), "tran simulation(s) aborted", &names()).is_err());
     }
 
     // BENCH

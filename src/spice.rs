@@ -316,6 +316,12 @@ fn missing_crossing(line: &str, optional: &BTreeSet<String>) -> bool {
     false
 }
 
+// ngspice gives up a transient on stderr without the word error ("doAnalyses: TRAN: Timestep
+// too small; ...", "tran simulation(s) aborted") and still measures the part it simulated.
+pub fn aborted(line: &str) -> bool {
+    line.contains("Timestep too small") || line.contains("simulation(s) aborted")
+}
+
 fn valid_name(name: &str) -> bool {
     !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
@@ -387,7 +393,7 @@ fn step_values(number: u64, step: &Step, frame: &Frame) -> Result<BTreeMap<Strin
 
     // Error lines
     for line in frame.err.iter().chain(frame.out.iter()) {
-        if starts_with_error(line) && !missing_crossing(line, &optional) {
+        if (starts_with_error(line) && !missing_crossing(line, &optional)) || aborted(line) {
             problems.push(line.trim().to_string());
         }
     }
@@ -787,6 +793,16 @@ mod tests {
     }
 
     #[test]
+    fn aborted_transient_is_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let config = fake(dir.path(), "abort", "tq=1e-09 tz=2e-09", "");
+        let mut session = Session::start(config).unwrap();
+        let error = session.run(&fake_step()).unwrap_err().to_string();
+        assert!(error.contains("Timestep too small"), "{error}");
+        assert!(error.contains("tran simulation(s) aborted"), "{error}");
+    }
+
+    #[test]
     fn value_printed_twice_is_error() {
         let dir = tempfile::tempdir().unwrap();
         let config = fake(dir.path(), "twice", "tq=1e-09 tz=2e-09", "");
@@ -952,6 +968,9 @@ mod tests {
         assert!(starts_with_error("  error x"));
         assert!(!starts_with_error("Warning: Error follows"));
         assert!(!starts_with_error("Erro"));
+        assert!(aborted("doAnalyses: TRAN:  Timestep too small; time = 6.7935e-09, timestep = 2.5e-24: trouble with node \"vsupply_vss#branch\""));
+        assert!(aborted("tran simulation(s) aborted"));
+        assert!(!aborted("Note: Starting dynamic gmin stepping"));
         assert!(missing_crossing(
             "Error: measure  tz  when(WHEN) : out of interval",
             &optional

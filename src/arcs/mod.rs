@@ -378,6 +378,38 @@ mod tests {
         assert!(!bench.switched(&capture(0.05, None), true).unwrap());
     }
 
+    fn fake_session(dir: &std::path::Path, mode: &str) -> Session {
+        let cases = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spice");
+        let mut config = crate::spice::SessionConfig::new(cases.join("rc.sp"), dir.to_path_buf());
+        config.ngspice = cases.join("fake_ngspice.sh").display().to_string();
+        config.env = vec![("FAKE_MODE".into(), mode.into()), ("FAKE_VALUES".into(), "tq=1e-09".into()), ("FAKE_MISSING".into(), String::new())];
+        Session::start(config).unwrap()
+    }
+
+    #[test]
+    fn aborted_transient_runs_again_with_both_steps_halved() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut session = fake_session(dir.path(), "abort_at_4ps");
+        let log = dir.path().join("session.log");
+        session.keep_log(log.clone()).unwrap();
+        let commands = vec![transient(4e-12, 5e-9, 4e-12), "meas tran tq when v(out)=0.5 rise=1".to_string()];
+        let measures = vec![Measure { name: "tq".into(), optional: false }];
+        let result = retried(&mut session, commands, measures, 4e-12, 5e-9, 4e-12).unwrap();
+        assert_eq!(result.values["tq"], Some(1e-9));
+        let text = std::fs::read_to_string(&log).unwrap();
+        assert!(text.contains("> tran 2.000000e-12 5.000000e-9 0 2.000000e-12"), "{text}");
+    }
+
+    #[test]
+    fn third_abort_is_an_error() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut session = fake_session(dir.path(), "abort");
+        let commands = vec![transient(4e-12, 5e-9, 4e-12)];
+        let measures = vec![Measure { name: "tq".into(), optional: false }];
+        let error = retried(&mut session, commands, measures, 4e-12, 5e-9, 4e-12).unwrap_err();
+        assert!(format!("{error:#}").contains("Timestep too small"), "{error:#}");
+    }
+
     #[test]
     fn edge_read_back_at_twenty_nanoseconds() {
         let asked = 20e-9;

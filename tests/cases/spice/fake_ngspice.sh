@@ -77,6 +77,12 @@ while IFS= read -r line; do
 
     'tran '*)
         case $mode in
+        abort | abort_at_4ps)
+            if [ "$mode" = abort ] || [ "${line#tran 4.000000e-12 }" != "$line" ]; then
+                echo 'doAnalyses: TRAN:  Timestep too small; time = 6.7935e-09, timestep = 2.5e-24: trouble with node "vsupply_vss#branch"' >&2
+                echo 'tran simulation(s) aborted' >&2
+            fi
+            ;;
         exit_mid) exit 3 ;;
         hang) sleep 6 ;;
         warn)
