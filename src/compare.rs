@@ -332,7 +332,7 @@ pub fn run(
     let kit_path = config
         .liberty_path(corner)
         .with_context(|| format!("the {} kit ships no Liberty at {}", kit.as_str(), corner))?;
-    let (_, our_path) = crate::characterise::paths(build, kit.as_str(), netlist, corner, cell);
+    let (_, our_path) = crate::resolve::paths(build, kit.as_str(), netlist, corner, cell);
     let rows = compare(&our_path, &kit_path, cell)?;
     Ok(format!(
         "{} at {}: {} against {}\n\n{}",

@@ -1,6 +1,11 @@
+use std::path::PathBuf;
+
 use anyhow::{anyhow, Context, Result};
 use minijinja::Environment;
 use serde::Serialize;
+use serde_json::json;
+
+use crate::resolve::Job;
 
 const TEMPLATES: &[(&str, &str)] = &[
     ("cell.sp", include_str!("../decks/cell.sp")),
@@ -39,6 +44,38 @@ pub fn commands<S: Serialize>(name: &str, context: S) -> Result<Vec<String>> {
 // Numbers in decks: seconds and volts in plain exponent form.
 pub fn num(value: f64) -> String {
     format!("{:.6e}", value)
+}
+
+// CELL DECK
+// The cell, its supplies and the corner's models, which every step of a session alters.
+pub fn write_deck(job: &Job, netlist_kind: &str) -> Result<PathBuf> {
+    let vdd = job.corner.vdd;
+    let supplies: Vec<_> = job
+        .cell
+        .supplies
+        .keys()
+        .map(|name| json!({"name": name, "volts": num(job.cell.supply_voltage(name, vdd).unwrap_or(0.0))}))
+        .collect();
+    let text = render(
+        "cell.sp",
+        json!({
+            "cell": job.cell.cell,
+            "corner": job.corner.name,
+            "netlist_kind": netlist_kind,
+            "models": job.kit.models_path()?.display().to_string(),
+            "section": job.kit.section(&job.corner)?,
+            "netlist": job.netlist.canonicalize()?.display().to_string(),
+            "temp": job.corner.temp,
+            "supplies": supplies,
+            "inputs": job.cell.inputs(),
+            "outputs": job.cell.outputs.iter().map(|o| o.pin.clone()).collect::<Vec<_>>(),
+            "ports": job.ports,
+        }),
+    )?;
+    std::fs::create_dir_all(&job.run_dir)?;
+    let path = job.run_dir.join("deck.sp");
+    std::fs::write(&path, text)?;
+    Ok(path.canonicalize()?)
 }
 
 #[cfg(test)]

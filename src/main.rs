@@ -18,8 +18,10 @@ mod model;
 mod netlist;
 mod paths;
 mod pending;
+mod pool;
 mod refine;
 mod replay;
+mod resolve;
 mod search;
 #[cfg(test)]
 mod second;
@@ -223,14 +225,14 @@ fn print_cost(cell: &str, corner: &str) -> Result<()> {
     Ok(())
 }
 
-fn request(target: Target, args: &[String]) -> Result<characterise::Request> {
+fn request(target: Target, args: &[String]) -> Result<resolve::Request> {
     let kit_name: corner::KitName = target.place.kit.parse()?;
     let corner = corner::parse(kit_name, &target.corner)?;
     place_request(target.place, corner, args)
 }
 
-fn place_request(place: Place, corner: corner::Corner, args: &[String]) -> Result<characterise::Request> {
-    Ok(characterise::Request {
+fn place_request(place: Place, corner: corner::Corner, args: &[String]) -> Result<resolve::Request> {
+    Ok(resolve::Request {
         root: root()?,
         build: place.build,
         kit: corner.kit,
@@ -268,8 +270,8 @@ fn main() -> Result<()> {
             request.only = only;
             // A corner with no committed grid is refined and replayed before the user gets a
             // file, because the kit's base grid alone can miss the replay gate between points.
-            let committed = characterise::grid_path(&request.root, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
-            let own = characterise::build_grid_path(&request.build, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
+            let committed = resolve::grid_path(&request.root, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
+            let own = resolve::build_grid_path(&request.build, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
             if !committed.exists() && !own.exists() {
                 eprintln!("no committed grid for {} at {}: refining into {}", request.cell, request.corner.name, own.display());
                 let findings = refine::run(&request, &own, &[])?;
@@ -288,7 +290,7 @@ fn main() -> Result<()> {
         }
         Command::Refine { only, target } => {
             let request = request(target, &args)?;
-            let target = characterise::grid_path(&request.root, request.kit.as_str(), &request.netlist, &request.cell, &request.corner.name);
+            let target = resolve::grid_path(&request.root, request.kit.as_str(), &request.netlist, &request.cell, &request.corner.name);
             let findings = refine::run(&request, &target, &only)?;
             print_findings(&findings);
             print_cost(&request.cell, &request.corner.name)?;

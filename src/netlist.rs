@@ -2,6 +2,8 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::kit::KitConfig;
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Subcircuit {
     pub name: String,
@@ -125,6 +127,18 @@ pub fn write_extracted(extraction: &Extraction, cell: &str, build: &Path, kit: &
     write_whole(&path, &subckt.text)?;
     std::fs::remove_dir_all(&scratch)?;
     Ok((path, subckt))
+}
+
+// The cell extracted afresh from the kit's layout by extract/extract.tcl.
+pub fn extract_layout(root: &Path, kit: &KitConfig, cell: &str, build: &Path) -> Result<(PathBuf, Subcircuit)> {
+    let (mag_dir, magicrc) = kit.layout_paths()?;
+    let extraction = Extraction {
+        script: &root.join("extract").join("extract.tcl"),
+        mag_dir: &mag_dir,
+        magicrc: &magicrc,
+        kit_netlist: &kit.netlist_path()?,
+    };
+    write_extracted(&extraction, cell, build, kit.kit.as_str())
 }
 
 // Written beside its place and renamed, so an ngspice of another run that loads the same

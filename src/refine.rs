@@ -1,13 +1,16 @@
 use std::collections::BTreeMap;
+use std::path::Path;
 
 use anyhow::{anyhow, bail, Result};
 
 use crate::arcs::constraint::Kind;
+use crate::arcs::delay::clear_states;
+use crate::arcs::pulse::pulses;
 use crate::arcs::pulse_reduce;
-use crate::characterise::{
-    self, clear_states, constraint_slews_at, grids, kind_index, pulse_group, pulse_key, pulses, GridEntry, GridFile, Output, Pool, Request, Task,
-};
-use crate::replay::{CONSTRAINT_LIMIT_PS, DELAY_LIMIT_PCT, DELAY_LIMIT_PS};
+use crate::deck::write_deck;
+use crate::pool::{Output, Pool, Task};
+use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
+use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, GridEntry, GridFile, Grids, Job, Request};
 use crate::table::Axis;
 
 // LIMITS
@@ -28,7 +31,7 @@ pub fn constraint_gate(_: f64) -> f64 {
 }
 
 pub fn delay_gate(value_ns: f64) -> f64 {
-    (value_ns.abs() * 1000.0 * DELAY_LIMIT_PCT / 100.0).max(DELAY_LIMIT_PS)
+    limit_ps("delay", value_ns)
 }
 
 fn key(point: &[f64]) -> Vec<u64> {
@@ -327,7 +330,7 @@ const UNMET: &str = "# unmet: ";
 
 #[allow(clippy::too_many_arguments)]
 fn write_grid_file(
-    target: &std::path::Path,
+    target: &Path,
     run: &str,
     only: &str,
     earlier: &str,
@@ -401,86 +404,116 @@ fn grid_points(axes: &[Vec<f64>]) -> Vec<Vec<f64>> {
 // Table groups that `--only` can name; the others keep their entries from the grid file.
 pub const GROUPS: [&str; 4] = ["recovery", "removal", "delay", "pulse"];
 
-pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Result<Findings> {
+// Entries and findings so far. The file is written again after every table, so a run that
+// stops keeps what it found.
+#[derive(Default)]
+struct Progress {
+    entries: Vec<GridEntry>,
+    findings: Findings,
+}
+
+type Save<'a> = &'a dyn Fn(&Progress) -> Result<()>;
+
+pub fn run(request: &Request, target: &Path, only: &[String]) -> Result<Findings> {
     for group in only {
         if !GROUPS.contains(&group.as_str()) {
             bail!("--only takes {}, not {group}", GROUPS.join(", "));
         }
     }
     let wanted = |group: &str| only.is_empty() || only.iter().any(|g| g == group);
-    let kept = if only.is_empty() { GridFile::default() } else { characterise::load_grids(target)? };
-    let mut job = characterise::resolve(request)?;
+    let kept = if only.is_empty() { GridFile::default() } else { load_grids(target)? };
+    let mut job = resolve(request)?;
     job.grid_file = target.to_path_buf();
     job.refined = GridFile::default();
     let base = grids(&job)?;
-    let deck = characterise::write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job, &request.netlist)?;
     let default_load = job
         .axes(&job.cell.primary_output().pin, &job.cell.clock, "rising_edge", "cell_rise")?
         .iter()
         .find(|a| a.variable == "total_output_net_capacitance")
         .map(|a| a.index[0] * 1e-12)
         .ok_or_else(|| anyhow!("no load axis"))?;
-    let cell = job.cell.clone();
-    let mut entries = Vec::new();
-    let mut findings = Findings::default();
     let pool = Pool::new(&job, &deck, default_load, request.jobs);
     let only_text = only.join(", ");
     let earlier = if only.is_empty() { String::new() } else { std::fs::read_to_string(target).unwrap_or_default() };
-    // The file is written again after every table, so a run that stops keeps what it found.
-    let save = |entries: &Vec<GridEntry>, findings: &Findings| -> Result<()> {
-        write_grid_file(target, &request.run, &only_text, &earlier, &kept, entries, findings, &wanted)
+    let save = |progress: &Progress| -> Result<()> {
+        write_grid_file(target, &request.run, &only_text, &earlier, &kept, &progress.entries, &progress.findings, &wanted)
     };
+    let mut progress = Progress::default();
 
-    for (k, pin) in cell.asynchronous.iter().enumerate() {
-        for kind in [Kind::Recovery, Kind::Removal] {
-            let group = if kind == Kind::Recovery { "recovery" } else { "removal" };
-            if !wanted(group) {
-                continue;
-            }
-            let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
-            let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
-            let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
-                let tasks = points
-                    .iter()
-                    .zip(guesses)
-                    .enumerate()
-                    .map(|(row, (p, g))| Task::Constraint {
-                        kind,
-                        pin: k,
-                        row,
-                        slews: vec![constraint_slews_at(&variables, p)],
-                        start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
-                    })
-                    .collect();
-                let mut results = pool.run(tasks)?;
-                results.sort_by_key(|(t, _)| match t {
-                    Task::Constraint { row, .. } => *row,
-                    _ => usize::MAX,
-                });
-                results
-                    .into_iter()
-                    .map(|(_, out)| match out {
-                        Output::Constraint(v) => Ok(v[0] / 1000.0),
-                        _ => bail!("constraint refinement got another result"),
-                    })
-                    .collect()
-            };
-            let refined = refine(axes.iter().map(|a| a.index.clone()).collect(), eval, None)?;
-            eprintln!("{} {}: {:?} after {} rounds and {} points", pin.pin, kind.timing_type(), refined.axes, refined.rounds, refined.evaluated);
-            findings.add(&format!("{} {}", pin.pin, kind.timing_type()), &refined);
-            entries.push(GridEntry {
-                pin: pin.pin.clone(),
-                related_pin: cell.clock.clone(),
-                timing_type: kind.timing_type().into(),
-                table: "rise_constraint".into(),
-                index_1: refined.axes[0].clone(),
-                index_2: refined.axes[1].clone(),
-            });
-            save(&entries, &findings)?;
+    for kind in [Kind::Recovery, Kind::Removal] {
+        if wanted(if kind == Kind::Recovery { "recovery" } else { "removal" }) {
+            refine_constraints(&job, &base, &pool, kind, &mut progress, &save)?;
         }
     }
+    if wanted("delay") {
+        refine_delays(&job, &pool, &mut progress, &save)?;
+    }
+    if wanted("pulse") {
+        refine_pulses(&job, &base, &pool, &mut progress, &save)?;
+    }
 
-    // delays and slews share a transient, so the arc refines as one grid
+    save(&progress)?;
+    Ok(progress.findings)
+}
+
+fn start(axes: &[Axis]) -> Vec<Vec<f64>> {
+    axes.iter().map(|a| a.index.clone()).collect()
+}
+
+// CONSTRAINT GRIDS
+
+fn refine_constraints(job: &Job, base: &Grids, pool: &Pool, kind: Kind, progress: &mut Progress, save: Save) -> Result<()> {
+    let cell = &job.cell;
+    for (k, pin) in cell.asynchronous.iter().enumerate() {
+        let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
+        let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
+        let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
+            let tasks = points
+                .iter()
+                .zip(guesses)
+                .enumerate()
+                .map(|(row, (p, g))| Task::Constraint {
+                    kind,
+                    pin: k,
+                    row,
+                    slews: vec![constraint_slews_at(&variables, p)],
+                    start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
+                })
+                .collect();
+            let mut results = pool.run(tasks)?;
+            results.sort_by_key(|(t, _)| match t {
+                Task::Constraint { row, .. } => *row,
+                _ => usize::MAX,
+            });
+            results
+                .into_iter()
+                .map(|(_, out)| match out {
+                    Output::Constraint(v) => Ok(v[0] / 1000.0),
+                    _ => bail!("constraint refinement got another result"),
+                })
+                .collect()
+        };
+        let refined = refine(start(&axes), eval, None)?;
+        eprintln!("{} {}: {:?} after {} rounds and {} points", pin.pin, kind.timing_type(), refined.axes, refined.rounds, refined.evaluated);
+        progress.findings.add(&format!("{} {}", pin.pin, kind.timing_type()), &refined);
+        progress.entries.push(GridEntry {
+            pin: pin.pin.clone(),
+            related_pin: cell.clock.clone(),
+            timing_type: kind.timing_type().into(),
+            table: "rise_constraint".into(),
+            index_1: refined.axes[0].clone(),
+            index_2: refined.axes[1].clone(),
+        });
+        save(progress)?;
+    }
+    Ok(())
+}
+
+// DELAY GRIDS
+// Delays and slews share a transient, so each arc refines as one grid.
+fn refine_delays(job: &Job, pool: &Pool, progress: &mut Progress, save: Save) -> Result<()> {
+    let cell = &job.cell;
     let q = cell.primary_output().pin.clone();
     let mut arcs: Vec<(String, &'static str, &'static str, Option<usize>)> = vec![(cell.clock.clone(), "rising_edge", "cell_rise", None)];
     for (k, pin) in cell.asynchronous.iter().enumerate() {
@@ -488,9 +521,6 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
         arcs.push((pin.pin.clone(), timing_type, table, Some(k)));
     }
     for (related, timing_type, table, asynchronous) in arcs {
-        if !wanted("delay") {
-            break;
-        }
         let axes = job.kit_cell.grid(&q, &related, timing_type, table)?.axes.clone();
         if axes[0].variable != "input_net_transition" || axes[1].variable != "total_output_net_capacitance" {
             bail!("{q} {timing_type} grid is not slew by load");
@@ -533,10 +563,10 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
                 })
                 .collect()
         };
-        let refined = refine_many(axes.iter().map(|a| a.index.clone()).collect(), eval, &delay_gate, None)?;
+        let refined = refine_many(start(&axes), eval, &delay_gate, None)?;
         eprintln!("{q} {related} {timing_type}: {:?} after {} rounds and {} points", refined.axes, refined.rounds, refined.evaluated);
-        findings.add(&format!("{q} {related} {timing_type}"), &refined);
-        entries.push(GridEntry {
+        progress.findings.add(&format!("{q} {related} {timing_type}"), &refined);
+        progress.entries.push(GridEntry {
             pin: q.clone(),
             related_pin: related.clone(),
             timing_type: timing_type.into(),
@@ -544,15 +574,18 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
             index_1: refined.axes[0].clone(),
             index_2: refined.axes[1].clone(),
         });
-        save(&entries, &findings)?;
+        save(progress)?;
     }
+    Ok(())
+}
 
-    for p in pulses(&cell) {
-        if !wanted("pulse") {
-            break;
-        }
-        let (pin, table) = pulse_group(&cell, &p);
-        let axis = base.pulse_axes.get(&pulse_key(&p)).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
+// PULSE GRIDS
+
+fn refine_pulses(job: &Job, base: &Grids, pool: &Pool, progress: &mut Progress, save: Save) -> Result<()> {
+    let cell = &job.cell;
+    for p in pulses(cell) {
+        let (pin, table) = p.group(cell);
+        let axis = base.pulse_axes.get(&p.key()).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
         let states = p.side_states();
         let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
             let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
@@ -572,10 +605,10 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
             widths.iter().map(|w| Ok(pulse_reduce::required(w)? / 1000.0)).collect()
         };
         let floor = |slew_ns: f64| slew_ns / 0.6;
-        let refined = refine(vec![axis.index.clone()], eval, Some(&floor))?;
+        let refined = refine(start(std::slice::from_ref(&axis)), eval, Some(&floor))?;
         eprintln!("{pin} {:?} pulse: {:?} after {} rounds and {} points", p, refined.axes, refined.rounds, refined.evaluated);
-        findings.add(&format!("{pin} {:?} pulse", p), &refined);
-        entries.push(GridEntry {
+        progress.findings.add(&format!("{pin} {:?} pulse", p), &refined);
+        progress.entries.push(GridEntry {
             pin: pin.clone(),
             related_pin: pin.clone(),
             timing_type: "min_pulse_width".into(),
@@ -583,11 +616,9 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
             index_1: refined.axes[0].clone(),
             index_2: Vec::new(),
         });
-        save(&entries, &findings)?;
+        save(progress)?;
     }
-
-    save(&entries, &findings)?;
-    Ok(findings)
+    Ok(())
 }
 
 #[cfg(test)]

@@ -1,17 +1,20 @@
 use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::arcs::constraint::Kind;
-use crate::arcs::delay::Transitions;
-use crate::arcs::pulse::Pulse;
+use crate::arcs::delay::{clear_states, Transitions};
+use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
-use crate::characterise::{self, clear_states, pulses, run_pool, Job, Output, Request, Task};
+use crate::cell::CellDesc;
+use crate::deck::write_deck;
 use crate::model::CellModel;
 use crate::netlist;
+use crate::pool::{run_pool, Output, Task};
+use crate::resolve::{paths, resolve, Job, Request};
 use crate::table::Table;
-
-pub use crate::verdict::{verdict_path, Miss, Verdict};
+use crate::verdict::{verdict_path, Miss, Verdict};
 
 // GATES
 // Constraints against their 1 ps bisection, delays and slews against the larger of 5% and 2 ps.
@@ -201,6 +204,71 @@ fn compare(kind: &str, arc: String, table: &Table, point: &[f64], replayed_ns: f
 
 // REPLAY
 
+pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
+    let mut draw = seed.map(Draw::new);
+    let (model, lib_path) = read_model(request)?;
+    let (job, deck) = reference_job(request)?;
+    let survivors = match seed {
+        Some(_) => {
+            let pending = request.root.join("signoff").join("pending");
+            let text = std::fs::read_to_string(&pending).with_context(|| format!("reading {}", pending.display()))?;
+            survivors(&text, &request.cell, &request.netlist, &request.corner.name)?
+        }
+        None => Vec::new(),
+    };
+    let mut plan = Plan::default();
+    plan_constraints(&mut plan, &job.cell, &model, &mut draw, &survivors)?;
+    plan_pulses(&mut plan, &job.cell, &model, &mut draw)?;
+    plan_delays(&mut plan, &job.cell, &model, &mut draw)?;
+
+    let default_load = model.outputs[0].arcs[0].cell_rise.as_ref().map(|t| t.axes[1].index[0] * 1e-12).ok_or_else(|| anyhow!("no load axis"))?;
+    let results = run_pool(&job, &deck, default_load, std::mem::take(&mut plan.tasks), request.jobs)?;
+
+    let compared = compare_results(&model, &plan, results)?;
+    let (passed, worst) = judge(&compared);
+    let verdict = Verdict {
+        cell: request.cell.clone(),
+        kit: request.kit.as_str().into(),
+        corner: request.corner.name.clone(),
+        netlist: request.netlist.clone(),
+        run: request.run.clone(),
+        points: compared.len(),
+        passed,
+        worst,
+        error: None,
+    };
+    write_reports(&lib_path, seed, &verdict, &compared)?;
+    Ok(verdict)
+}
+
+fn read_model(request: &Request) -> Result<(CellModel, PathBuf)> {
+    let (model_path, lib_path) = paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell);
+    let text = std::fs::read_to_string(&model_path).with_context(|| format!("no characterised model {}", model_path.display()))?;
+    let model: CellModel = serde_json::from_str(&text).with_context(|| format!("garbled model {}", model_path.display()))?;
+    if !lib_path.is_file() {
+        bail!("no Liberty {} to replay", lib_path.display());
+    }
+    Ok((model, lib_path))
+}
+
+// The reference netlist is cut or extracted afresh from the kit's files, so a damaged
+// characterisation copy shows as a miss here.
+fn reference_job(request: &Request) -> Result<(Job, PathBuf)> {
+    let mut job = resolve(request)?;
+    let reference_build = request.build.join("replay");
+    let (reference, _) = match request.netlist.as_str() {
+        "plain" => netlist::write_plain(&job.kit.netlist_path()?, &request.cell, &reference_build, &job.kit.kit)?,
+        "extracted" => netlist::extract_layout(&request.root, &job.kit, &request.cell, &reference_build)?,
+        other => bail!("netlist kind {other} is neither plain nor extracted"),
+    };
+    job.netlist = reference;
+    job.run_dir = request.build.join("run").join(format!("replay-{}-{}-{}-{}", job.kit.kit, request.netlist, job.corner.name, request.cell));
+    let deck = write_deck(&job, &request.netlist)?;
+    Ok((job, deck))
+}
+
+// POINTS
+
 struct Planned {
     label: String,
     table: Table,
@@ -208,46 +276,22 @@ struct Planned {
     kind: &'static str,
 }
 
+// Constraint tasks carry the index of their planned point as their row; pulse tasks walk the
+// points of their table; delay tasks carry the index of their delay point.
+#[derive(Default)]
+struct Plan {
+    planned: Vec<Planned>,
+    tasks: Vec<Task>,
+    pulse_lists: BTreeMap<String, Vec<Vec<f64>>>,
+    delay_points: Vec<(String, Vec<f64>)>,
+}
+
 fn slews_of(table: &Table, point: &[f64]) -> (f64, f64) {
     let at = |name: &str| table.axis(name).map(|k| point[k] * 1e-9).unwrap_or(0.0);
     (at("constrained_pin_transition"), at("related_pin_transition"))
 }
 
-pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
-    let mut draw = seed.map(Draw::new);
-    let (model_path, lib_path) = characterise::paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell);
-    let text = std::fs::read_to_string(&model_path).with_context(|| format!("no characterised model {}", model_path.display()))?;
-    let model: CellModel = serde_json::from_str(&text).with_context(|| format!("garbled model {}", model_path.display()))?;
-    if !lib_path.is_file() {
-        bail!("no Liberty {} to replay", lib_path.display());
-    }
-
-    // The reference netlist is cut or extracted afresh from the kit's files, so a damaged
-    // characterisation copy shows as a miss here.
-    let mut job: Job = characterise::resolve(request)?;
-    let reference_build = request.build.join("replay");
-    let (reference, _) = match request.netlist.as_str() {
-        "plain" => netlist::write_plain(&job.kit.netlist_path()?, &request.cell, &reference_build, &job.kit.kit)?,
-        "extracted" => characterise::extract_layout(&request.root, &job.kit, &request.cell, &reference_build)?,
-        other => bail!("netlist kind {other} is neither plain nor extracted"),
-    };
-    job.netlist = reference;
-    job.run_dir = request.build.join("run").join(format!("replay-{}-{}-{}-{}", job.kit.kit, request.netlist, job.corner.name, request.cell));
-    let deck = characterise::write_deck(&job, &request.netlist)?;
-
-    let cell = job.cell.clone();
-    let pending = request.root.join("signoff").join("pending");
-    let survivors = match seed {
-        Some(_) => {
-            let text = std::fs::read_to_string(&pending).with_context(|| format!("reading {}", pending.display()))?;
-            survivors(&text, &request.cell, &request.netlist, &request.corner.name)?
-        }
-        None => Vec::new(),
-    };
-    let mut plan: Vec<Planned> = Vec::new();
-    let mut tasks = Vec::new();
-
-    // constraints
+fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>, survivors: &[Survivor]) -> Result<()> {
     for (k, pin) in cell.asynchronous.iter().enumerate() {
         let input = model.inputs.iter().find(|i| i.name == pin.pin).ok_or_else(|| anyhow!("{} missing from the model", pin.pin))?;
         for kind in [Kind::Recovery, Kind::Removal] {
@@ -257,7 +301,7 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
                 .find(|c| c.timing_type == kind.timing_type())
                 .and_then(|c| c.rise_constraint.clone())
                 .ok_or_else(|| anyhow!("{} {} missing", pin.pin, kind.timing_type()))?;
-            let mut list = pick(&table, &mut draw);
+            let mut list = pick(&table, draw);
             if draw.is_some() {
                 for survivor in survivors.iter().filter(|s| s.pin == pin.pin && s.timing_type == kind.timing_type()) {
                     let point = survivor.point(&table, &pin.pin, &cell.clock)?;
@@ -267,15 +311,17 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
             }
             for point in list {
                 let start_ps = table.lookup(&point)? * 1000.0;
-                tasks.push(Task::Constraint { kind, pin: k, row: plan.len(), slews: vec![slews_of(&table, &point)], start_ps });
-                plan.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint" });
+                plan.tasks.push(Task::Constraint { kind, pin: k, row: plan.planned.len(), slews: vec![slews_of(&table, &point)], start_ps });
+                plan.planned.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint" });
             }
         }
     }
+    Ok(())
+}
 
-    // pulse widths, each the largest over its side states
-    let mut pulse_lists: BTreeMap<String, Vec<Vec<f64>>> = BTreeMap::new();
-    for p in pulses(&cell) {
+// Each pulse width is the largest over its side states.
+fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>) -> Result<()> {
+    for p in pulses(cell) {
         let pin = p.pin(&cell.clock).to_string();
         let input = model.inputs.iter().find(|i| i.name == pin).ok_or_else(|| anyhow!("{pin} missing from the model"))?;
         let group = input.constraints.iter().find(|c| c.timing_type == "min_pulse_width").ok_or_else(|| anyhow!("{pin} min_pulse_width missing"))?;
@@ -284,56 +330,61 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
             _ => group.fall_constraint.clone(),
         }
         .ok_or_else(|| anyhow!("{pin} pulse table missing"))?;
-        let list = pick(&table, &mut draw);
-        pulse_lists.insert(format!("{:?}", p), list.clone());
+        let list = pick(&table, draw);
+        plan.pulse_lists.insert(p.key(), list.clone());
         for point in &list {
-            plan.push(Planned { label: format!("{pin} {:?} pulse", p), table: table.clone(), point: point.clone(), kind: "constraint" });
+            plan.planned.push(Planned { label: format!("{pin} {:?} pulse", p), table: table.clone(), point: point.clone(), kind: "constraint" });
         }
         for state in p.side_states() {
             let slews = list.iter().map(|x| x[0] * 1e-9).collect();
-            tasks.push(Task::Pulse { pulse: p.clone(), state, slews, start_ps: table.lookup(&list[0])? * 1000.0 * 0.8 });
+            plan.tasks.push(Task::Pulse { pulse: p.clone(), state, slews, start_ps: table.lookup(&list[0])? * 1000.0 * 0.8 });
         }
     }
+    Ok(())
+}
 
-    // delays
-    let mut delay_points: Vec<(String, usize, Vec<f64>)> = Vec::new();
+// Arcs of one related pin share their points, so one transient serves all their tables.
+fn plan_delays(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>) -> Result<()> {
+    let mut points: Vec<(String, Vec<f64>)> = Vec::new();
     for output in &model.outputs {
         for arc in &output.arcs {
             let table = arc.cell_rise.as_ref().or(arc.cell_fall.as_ref()).ok_or_else(|| anyhow!("{} arc has no delay table", output.name))?;
-            for point in pick(table, &mut draw) {
-                delay_points.push((arc.related_pin.clone(), 0, point));
+            for point in pick(table, draw) {
+                points.push((arc.related_pin.clone(), point));
             }
         }
     }
-    delay_points.sort_by(|a, b| a.0.cmp(&b.0).then(a.2.partial_cmp(&b.2).unwrap_or(std::cmp::Ordering::Equal)));
-    delay_points.dedup_by(|a, b| a.0 == b.0 && a.2 == b.2);
-    for (k, (related, _, point)) in delay_points.iter().enumerate() {
+    points.sort_by(|a, b| a.0.cmp(&b.0).then(a.1.partial_cmp(&b.1).unwrap_or(std::cmp::Ordering::Equal)));
+    points.dedup_by(|a, b| a.0 == b.0 && a.1 == b.1);
+    for (k, (related, point)) in points.iter().enumerate() {
         let (slew, load) = (point[0] * 1e-9, point[1] * 1e-12);
         if related == &cell.clock {
-            tasks.push(Task::ClockDelay { row: k, slew, loads: vec![load] });
+            plan.tasks.push(Task::ClockDelay { row: k, slew, loads: vec![load] });
         } else {
             let pin = cell.asynchronous.iter().position(|a| &a.pin == related).ok_or_else(|| anyhow!("no pin {related}"))?;
             for state in clear_states() {
-                tasks.push(Task::AsyncDelay { pin, state, row: k, slew, loads: vec![load] });
+                plan.tasks.push(Task::AsyncDelay { pin, state, row: k, slew, loads: vec![load] });
             }
         }
     }
+    plan.delay_points = points;
+    Ok(())
+}
 
-    let default_load = model.outputs[0].arcs[0].cell_rise.as_ref().map(|t| t.axes[1].index[0] * 1e-12).ok_or_else(|| anyhow!("no load axis"))?;
-    let results = run_pool(&job, &deck, default_load, tasks, request.jobs)?;
+// COMPARISON
 
-    // COMPARE
+fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>) -> Result<Vec<(String, Miss)>> {
     let mut compared = Vec::new();
     let mut pulse_widths: BTreeMap<String, Vec<Vec<f64>>> = BTreeMap::new();
     let mut delays: BTreeMap<usize, Vec<Transitions>> = BTreeMap::new();
     for (task, out) in results {
         match (task, out) {
             (Task::Constraint { row, .. }, Output::Constraint(values)) => {
-                let planned = &plan[row];
+                let planned = &plan.planned[row];
                 compared.push(compare(planned.kind, planned.label.clone(), &planned.table, &planned.point, values[0] / 1000.0)?);
             }
             (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
-                pulse_widths.entry(format!("{:?}", pulse)).or_default().push(values.iter().map(|v| v.0).collect());
+                pulse_widths.entry(pulse.key()).or_default().push(values.iter().map(|v| v.0).collect());
             }
             (Task::ClockDelay { row, .. }, Output::Delay(mut t)) | (Task::AsyncDelay { row, .. }, Output::Delay(mut t)) => {
                 delays.entry(row).or_default().push(t.remove(0));
@@ -341,15 +392,34 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
             (task, _) => bail!("result does not match its task {:?}", task),
         }
     }
-    for planned in plan.iter().filter(|p| p.label.ends_with("pulse")) {
+    compare_pulses(&mut compared, plan, &pulse_widths)?;
+    compare_delays(&mut compared, model, plan, &delays)?;
+
+    // Results come back in the order the workers finish; a fixed order keeps the report
+    // and the worst of equal errors the same from run to run.
+    compared.sort_by(|a, b| {
+        (a.0.as_str(), a.1.arc.as_str())
+            .cmp(&(b.0.as_str(), b.1.arc.as_str()))
+            .then(a.1.point.partial_cmp(&b.1.point).unwrap_or(std::cmp::Ordering::Equal))
+    });
+    Ok(compared)
+}
+
+fn compare_pulses(compared: &mut Vec<(String, Miss)>, plan: &Plan, pulse_widths: &BTreeMap<String, Vec<Vec<f64>>>) -> Result<()> {
+    for planned in plan.planned.iter().filter(|p| p.label.ends_with("pulse")) {
         let key = planned.label.split_whitespace().nth(1).unwrap_or_default().to_string();
         let states = pulse_widths.get(&key).ok_or_else(|| anyhow!("{key} replay missing"))?;
-        let list = pulse_lists.get(&key).ok_or_else(|| anyhow!("{key} points lost"))?;
+        let list = plan.pulse_lists.get(&key).ok_or_else(|| anyhow!("{key} points lost"))?;
         let index = list.iter().position(|p| p == &planned.point).ok_or_else(|| anyhow!("pulse point lost"))?;
         let widths: Vec<f64> = states.iter().map(|s| s[index]).collect();
         compared.push(compare("constraint", planned.label.clone(), &planned.table, &planned.point, pulse_reduce::required(&widths)? / 1000.0)?);
     }
-    for (k, (related, _, point)) in delay_points.iter().enumerate() {
+    Ok(())
+}
+
+// Delays and slews against the slowest side state, as the tables were written.
+fn compare_delays(compared: &mut Vec<(String, Miss)>, model: &CellModel, plan: &Plan, delays: &BTreeMap<usize, Vec<Transitions>>) -> Result<()> {
+    for (k, (related, point)) in plan.delay_points.iter().enumerate() {
         let states = delays.get(&k).ok_or_else(|| anyhow!("delay replay {k} missing"))?;
         for output in &model.outputs {
             for arc in output.arcs.iter().filter(|a| &a.related_pin == related) {
@@ -370,31 +440,16 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
             }
         }
     }
+    Ok(())
+}
 
-    // Results come back in the order the workers finish; a fixed order keeps the report
-    // and the worst of equal errors the same from run to run.
-    compared.sort_by(|a, b| {
-        (a.0.as_str(), a.1.arc.as_str())
-            .cmp(&(b.0.as_str(), b.1.arc.as_str()))
-            .then(a.1.point.partial_cmp(&b.1.point).unwrap_or(std::cmp::Ordering::Equal))
-    });
-    let (passed, worst) = judge(&compared);
-    let verdict = Verdict {
-        cell: request.cell.clone(),
-        kit: request.kit.as_str().into(),
-        corner: request.corner.name.clone(),
-        netlist: request.netlist.clone(),
-        run: request.run.clone(),
-        points: compared.len(),
-        passed,
-        worst,
-        error: None,
-    };
-    let mut report = report(&verdict, &compared);
-
-    // histograms of error over limit, per kind
+// REPORTS
+// The verdict and the text table beside the per-cell file, or the score of a draw, each with
+// histograms of error over limit per kind.
+fn write_reports(lib_path: &Path, seed: Option<u64>, verdict: &Verdict, compared: &[(String, Miss)]) -> Result<()> {
+    let mut report = report(verdict, compared);
     let mut kinds: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
-    for (kind, m) in &compared {
+    for (kind, m) in compared {
         kinds.entry(kind.as_str()).or_default().push(m.error_ps / m.limit_ps);
     }
     for (kind, shares) in &kinds {
@@ -409,12 +464,12 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
     match seed {
         Some(seed) => std::fs::write(lib_path.with_extension(format!("score.{seed}.txt")), &report)?,
         None => {
-            std::fs::write(verdict_path(&lib_path), serde_json::to_string_pretty(&verdict)?)?;
+            std::fs::write(verdict_path(lib_path), serde_json::to_string_pretty(verdict)?)?;
             std::fs::write(lib_path.with_extension("replay.txt"), &report)?;
         }
     }
     print!("{report}");
-    Ok(verdict)
+    Ok(())
 }
 
 // A short text table: every compared point, then the worst per kind.
@@ -509,14 +564,11 @@ mod tests {
         }
     }
 
-    #[test]
-    fn missing_and_garbled_models_fail_before_any_simulation() {
-        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let build = tempfile::tempdir().unwrap();
+    fn request(build: &Path) -> Request {
         let kit = crate::corner::KitName::Sky130;
-        let request = Request {
-            root,
-            build: build.path().to_path_buf(),
+        Request {
+            root: PathBuf::from(env!("CARGO_MANIFEST_DIR")),
+            build: build.to_path_buf(),
             kit,
             corner: crate::corner::parse(kit, "ss_125C_1v62").unwrap(),
             cell: "sky130_fd_sc_hd__dfrtp_1".into(),
@@ -526,10 +578,16 @@ mod tests {
             spice: None,
             only: Vec::new(),
             force_range: false,
-        };
+        }
+    }
+
+    #[test]
+    fn missing_and_garbled_models_fail_before_any_simulation() {
+        let build = tempfile::tempdir().unwrap();
+        let request = request(build.path());
         let error = replay(&request, None).unwrap_err().to_string();
         assert!(error.contains("no characterised model"), "{error}");
-        let (model, _) = characterise::paths(build.path(), "sky130", "plain", "ss_125C_1v62", "sky130_fd_sc_hd__dfrtp_1");
+        let (model, _) = paths(build.path(), "sky130", "plain", "ss_125C_1v62", "sky130_fd_sc_hd__dfrtp_1");
         std::fs::create_dir_all(model.parent().unwrap()).unwrap();
         std::fs::write(&model, "{ \"cell\": 3").unwrap();
         let error = replay(&request, None).unwrap_err().to_string();

@@ -5,7 +5,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 
-use crate::characterise::Request;
+use crate::resolve::Request;
 
 // REPLAY
 // One per cell and corner, beside the per-cell file. Merge needs it before anything else.

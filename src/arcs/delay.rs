@@ -3,10 +3,11 @@ use std::collections::BTreeMap;
 use anyhow::{anyhow, Result};
 use serde_json::json;
 
-use super::{establish_loaded, settle_time, take, value, Bench, SideState};
+use super::{establish_loaded, pulse_reduce, settle_time, take, value, Bench, SideState};
 use crate::cell::Asynchronous;
 use crate::deck;
 use crate::stimulus::ramp;
+use crate::table::{Axis, Table};
 
 // One output transition: delay from the input's 50% point and the output's 20% to 80% time,
 // both in seconds.
@@ -18,6 +19,17 @@ pub struct Transition {
 
 // Measured transitions keyed by (output pin, output rising).
 pub type Transitions = BTreeMap<(String, bool), Transition>;
+
+// Side states of an asynchronous delay, at either clock and data level.
+pub fn clear_states() -> Vec<SideState> {
+    let mut states = Vec::new();
+    for clock in [false, true] {
+        for data in [false, true] {
+            states.push(SideState { stored: true, clock, data });
+        }
+    }
+    states
+}
 
 struct Watch {
     name: String,
@@ -126,4 +138,39 @@ pub fn asynchronous_to_output(bench: &mut Bench, pin: &Asynchronous, state: Side
         })
         .collect();
     measure(bench, &waves, load, stop, &watches)
+}
+
+// TABLES
+// Axes in ns and pF from a grid in seconds and farads.
+pub fn axes_ns(slews: &[f64], loads: &[f64]) -> Vec<Axis> {
+    vec![
+        Axis { variable: "input_net_transition".into(), index: slews.iter().map(|s| s * 1e9).collect() },
+        Axis { variable: "total_output_net_capacitance".into(), index: loads.iter().map(|c| c * 1e12).collect() },
+    ]
+}
+
+// The delay and slew tables of one output edge, in ns.
+pub fn tables(rows: &[Vec<Transitions>], axes: &[Axis], pin: &str, rising: bool) -> Result<(Table, Table)> {
+    let mut delays = Vec::new();
+    let mut slews = Vec::new();
+    for row in rows {
+        for point in row {
+            let t = point.get(&(pin.to_string(), rising)).ok_or_else(|| anyhow!("{pin} edge missing"))?;
+            delays.push(t.delay * 1e9);
+            slews.push(t.slew * 1e9);
+        }
+    }
+    Ok((Table::new(axes.to_vec(), delays)?, Table::new(axes.to_vec(), slews)?))
+}
+
+// The slowest side state at one load: largest delay, and largest slew.
+pub fn slowest_state(states: &[Vec<Transitions>], load: usize) -> Result<Transitions> {
+    let mut merged = Transitions::new();
+    let keys: Vec<_> = states[0][load].keys().cloned().collect();
+    for key in keys {
+        let delays: Vec<f64> = states.iter().map(|s| s[load][&key].delay).collect();
+        let slews: Vec<f64> = states.iter().map(|s| s[load][&key].slew).collect();
+        merged.insert(key, Transition { delay: pulse_reduce::slowest(&delays)?, slew: pulse_reduce::slowest(&slews)? });
+    }
+    Ok(merged)
 }

@@ -1,8 +1,10 @@
 use anyhow::{bail, Result};
 
-use super::{establish, take, Bench, SideState};
+use super::{establish, pulse_reduce, take, Bench, SideState};
+use crate::cell::CellDesc;
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
 use crate::stimulus::ramp;
+use crate::table::{Axis, Table};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Pulse {
@@ -37,6 +39,28 @@ impl Pulse {
             Pulse::ClearLow(pin) => pin,
         }
     }
+
+    // The name that keys its grid and its results.
+    pub fn key(&self) -> String {
+        format!("{:?}", self)
+    }
+
+    // The pin and the constraint table of its min_pulse_width group.
+    pub fn group(&self, cell: &CellDesc) -> (String, &'static str) {
+        match self {
+            Pulse::ClockHigh => (cell.clock.clone(), "rise_constraint"),
+            Pulse::ClockLow => (cell.clock.clone(), "fall_constraint"),
+            Pulse::ClearLow(pin) => (pin.clone(), "fall_constraint"),
+        }
+    }
+}
+
+// PULSE LIST
+// Both clock levels, then a low pulse on each asynchronous pin.
+pub fn pulses(cell: &CellDesc) -> Vec<Pulse> {
+    let mut list = vec![Pulse::ClockHigh, Pulse::ClockLow];
+    list.extend(cell.asynchronous.iter().map(|a| Pulse::ClearLow(a.pin.clone())));
+    list
 }
 
 // The narrowest pulse that reaches the rail: its two edges meet at the peak.
@@ -97,6 +121,26 @@ pub fn search(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, sta
         start_ps.max(floor(slew) * 1e12),
         &options,
     )
+}
+
+// WIDTH TABLE
+// The largest width over the side states at each slew, into ns. A width that is the floor in
+// the state that sets it gets a note for the cell group.
+pub fn width_table(rows: &[Vec<(f64, bool)>], axis: &Axis, label: &str, notes: &mut Vec<String>) -> Result<Table> {
+    let mut values = Vec::new();
+    for i in 0..axis.index.len() {
+        let widths: Vec<f64> = rows.iter().map(|r| r[i].0).collect();
+        let width = pulse_reduce::required(&widths)?;
+        if rows.iter().any(|r| r[i].1 && (r[i].0 - width).abs() < 1e-9) {
+            notes.push(floor_note(label, axis.index[i]));
+        }
+        values.push(width / 1000.0);
+    }
+    Table::new(vec![axis.clone()], values)
+}
+
+pub fn floor_note(label: &str, slew_ns: f64) -> String {
+    format!("{label} pulse width at {slew_ns} ns slew is the pulse floor")
 }
 
 #[cfg(test)]

@@ -260,6 +260,25 @@ fn table_axes(table: &Group, templates: &BTreeMap<String, Vec<Axis>>) -> Result<
     Ok(axes)
 }
 
+// UNITS
+// "1nW" gives 1e-9.
+pub fn leakage_unit(text: &str) -> Result<f64> {
+    let t = text.trim().trim_matches('"');
+    let digits: String = t.chars().take_while(|c| c.is_ascii_digit() || *c == '.').collect();
+    let rest = &t[digits.len()..];
+    let number: f64 = if digits.is_empty() { 1.0 } else { digits.parse()? };
+    let scale = match rest {
+        "W" => 1.0,
+        "mW" => 1e-3,
+        "uW" => 1e-6,
+        "nW" => 1e-9,
+        "pW" => 1e-12,
+        "fW" => 1e-15,
+        _ => bail!("leakage_power_unit {text} is not understood"),
+    };
+    Ok(number * scale)
+}
+
 // TESTS
 
 #[cfg(test)]
@@ -462,5 +481,12 @@ mod tests {
         .unwrap();
         assert_eq!(header.time_unit, "1ns");
         assert_eq!(cells.len(), 3);
+    }
+
+    #[test]
+    fn leakage_units_of_both_kits() {
+        assert_eq!(leakage_unit("1nW").unwrap(), 1e-9);
+        assert_eq!(leakage_unit("\"1pW\"").unwrap(), 1e-12);
+        assert!(leakage_unit("1nA").is_err());
     }
 }

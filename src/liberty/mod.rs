@@ -1,3 +1,4 @@
+pub mod cell;
 pub mod kit;
 pub mod parse;
 pub mod write;

@@ -1,0 +1,287 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::arcs::constraint::Kind;
+use crate::arcs::pulse;
+use crate::cell::{self, CellDesc};
+use crate::corner::{self, Corner, KitName};
+use crate::kit::{self, KitConfig};
+use crate::liberty::kit::{read_kit, KitCell, KitHeader};
+use crate::netlist;
+use crate::table::Axis;
+
+pub struct Request {
+    pub root: PathBuf,
+    pub build: PathBuf,
+    pub kit: KitName,
+    pub corner: Corner,
+    pub cell: String,
+    pub netlist: String,
+    pub jobs: usize,
+    pub run: String,
+    // A netlist file to cut the cell from in place of the kit's, such as a damaged copy.
+    pub spice: Option<PathBuf>,
+    // Constraint kinds to characterise again into an existing model; empty for all.
+    pub only: Vec<Kind>,
+    // A study, not a library, may be forced past the library's temperature range.
+    pub force_range: bool,
+}
+
+// JOB
+
+pub struct Job {
+    pub kit: KitConfig,
+    pub corner: Corner,
+    pub cell: CellDesc,
+    pub kit_cell: KitCell,
+    pub kit_header: KitHeader,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub run_dir: PathBuf,
+    pub refined: GridFile,
+    pub grid_file: PathBuf,
+}
+
+pub fn resolve(request: &Request) -> Result<Job> {
+    if !request.force_range {
+        corner::check_library_range(&request.corner)?;
+    }
+    let kit = kit::load(&request.root, request.kit)?;
+    let cell = cell::load(&request.root, request.kit, &request.cell)?;
+    let (netlist, subckt) = match request.netlist.as_str() {
+        "plain" => {
+            let source = match &request.spice {
+                Some(file) => file.clone(),
+                None => kit.netlist_path()?,
+            };
+            netlist::write_plain(&source, &request.cell, &request.build, kit.kit.as_str())?
+        }
+        "extracted" => match &request.spice {
+            Some(file) => netlist::write_copy(file, &request.cell, &request.build, kit.kit.as_str(), "extracted")?,
+            None => netlist::extract_layout(&request.root, &kit, &request.cell, &request.build)?,
+        },
+        other => bail!("netlist kind {other} is neither plain nor extracted"),
+    };
+    for pin in cell.inputs().iter().chain(cell.outputs.iter().map(|o| &o.pin)).chain(cell.supplies.keys()) {
+        if !subckt.ports.contains(pin) {
+            bail!("{}: pin {} is not a port of the subcircuit", request.cell, pin);
+        }
+    }
+    if let Some(race) = &cell.race {
+        for node in [&race.node, &race.hold_node] {
+            if !subckt.text.split_whitespace().any(|w| w == node) {
+                bail!("{}: race node {} is not a net of the subcircuit", request.cell, node);
+            }
+        }
+    }
+    let (kit_header, mut cells) = read_kit(&kit.reference_liberty()?, &[request.cell.as_str()])?;
+    let (_, kit_cell) = cells.pop().ok_or_else(|| anyhow!("{} missing from the kit Liberty", request.cell))?;
+    let run_dir = request
+        .build
+        .join("run")
+        .join(format!("{}-{}-{}-{}", kit.kit, request.netlist, request.corner.name, request.cell));
+    let grid_file = chosen_grid(&request.root, &request.build, &kit.kit, &request.netlist, &request.cell, &request.corner.name);
+    let refined = load_grids(&grid_file)?;
+    Ok(Job { kit, corner: request.corner.clone(), cell, kit_cell, kit_header, netlist, ports: subckt.ports, run_dir, refined, grid_file })
+}
+
+// The model a characterisation leaves, and its per-cell Liberty.
+pub fn paths(build: &Path, kit: &str, netlist: &str, corner: &str, cell: &str) -> (PathBuf, PathBuf) {
+    let model = build.join("char").join(kit).join(netlist).join(corner).join(format!("{cell}.json"));
+    let lib = build.join("cell").join(kit).join(netlist).join(corner).join(format!("{cell}.lib"));
+    (model, lib)
+}
+
+// REFINED GRIDS
+
+#[derive(Clone, Debug, serde::Serialize, serde::Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct GridEntry {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub table: String,
+    pub index_1: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub index_2: Vec<f64>,
+}
+
+#[derive(Clone, Debug, Default, serde::Serialize, serde::Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct GridFile {
+    pub grid: Vec<GridEntry>,
+}
+
+// Plain and extracted netlists keep their own grids, since their curvature differs.
+pub fn grid_path(root: &Path, kit: &str, netlist: &str, cell: &str, corner: &str) -> PathBuf {
+    root.join("cells").join(kit).join("grids").join(netlist).join(format!("{cell}.{corner}.toml"))
+}
+
+// A user-named corner has no committed grid; its refinement goes under build/.
+pub fn build_grid_path(build: &Path, kit: &str, netlist: &str, cell: &str, corner: &str) -> PathBuf {
+    build.join("grids").join(kit).join(netlist).join(format!("{cell}.{corner}.toml"))
+}
+
+pub fn chosen_grid(root: &Path, build: &Path, kit: &str, netlist: &str, cell: &str, corner: &str) -> PathBuf {
+    let committed = grid_path(root, kit, netlist, cell, corner);
+    if committed.exists() {
+        committed
+    } else {
+        build_grid_path(build, kit, netlist, cell, corner)
+    }
+}
+
+pub fn load_grids(path: &Path) -> Result<GridFile> {
+    if !path.exists() {
+        return Ok(GridFile::default());
+    }
+    let text = std::fs::read_to_string(path)?;
+    toml::from_str(&text).with_context(|| format!("garbled grid file {}", path.display()))
+}
+
+impl Job {
+    pub fn axes(&self, pin: &str, related: &str, timing_type: &str, table: &str) -> Result<Vec<Axis>> {
+        let kit = &self.kit_cell.grid(pin, related, timing_type, table)?.axes;
+        let Some(entry) = self.refined.grid.iter().find(|e| e.pin == pin && e.related_pin == related && e.timing_type == timing_type && e.table == table) else {
+            return Ok(kit.clone());
+        };
+        let mut axes = kit.clone();
+        axes[0].index = entry.index_1.clone();
+        if axes.len() == 2 {
+            axes[1].index = entry.index_2.clone();
+        } else if !entry.index_2.is_empty() {
+            bail!("refined grid of {pin} {timing_type} has an index_2 the kit's table lacks");
+        }
+        for axis in &axes {
+            if axis.index.len() < 2 || axis.index.windows(2).any(|w| w[1] <= w[0]) {
+                bail!("refined grid of {pin} {timing_type} is not strictly increasing");
+            }
+        }
+        Ok(axes)
+    }
+}
+
+// GRIDS OF A JOB
+// Grids in seconds and farads for delays; constraint and pulse axes keep the Liberty
+// variable names and ns. A committed refined grid replaces the kit's base grid table by table.
+pub struct Grids {
+    pub clock_delay: (Vec<f64>, Vec<f64>),
+    pub async_delay: Vec<(Vec<f64>, Vec<f64>)>,
+    // per asynchronous pin: recovery then removal axes
+    pub constraint_axes: Vec<[Vec<Axis>; 2]>,
+    pub pulse_axes: BTreeMap<String, Axis>,
+}
+
+pub fn seconds(values: &[f64]) -> Vec<f64> {
+    values.iter().map(|v| v * 1e-9).collect()
+}
+
+fn farads(values: &[f64]) -> Vec<f64> {
+    values.iter().map(|v| v * 1e-12).collect()
+}
+
+pub fn grids(job: &Job) -> Result<Grids> {
+    let cell = &job.cell;
+    let q = &cell.primary_output().pin;
+    let delay_axes = |axes: &[Axis]| -> Result<(Vec<f64>, Vec<f64>)> {
+        let slew = axes.iter().find(|a| a.variable == "input_net_transition").ok_or_else(|| anyhow!("delay grid has no input_net_transition"))?;
+        let load = axes.iter().find(|a| a.variable == "total_output_net_capacitance").ok_or_else(|| anyhow!("delay grid has no total_output_net_capacitance"))?;
+        Ok((seconds(&slew.index), farads(&load.index)))
+    };
+    let clock_delay = delay_axes(&job.axes(q, &cell.clock, "rising_edge", "cell_rise")?)?;
+    let mut async_delay = Vec::new();
+    let mut constraint_axes = Vec::new();
+    for a in &cell.asynchronous {
+        let (timing_type, table) = if a.action == "clear" { ("clear", "cell_fall") } else { ("preset", "cell_rise") };
+        async_delay.push(delay_axes(&job.axes(q, &a.pin, timing_type, table)?)?);
+        let mut pair = Vec::new();
+        for kind in [Kind::Recovery, Kind::Removal] {
+            let axes = job.axes(&a.pin, &cell.clock, kind.timing_type(), "rise_constraint")?;
+            for axis in &axes {
+                if axis.variable != "constrained_pin_transition" && axis.variable != "related_pin_transition" {
+                    bail!("{} grid axis {} is not a pin transition", kind.timing_type(), axis.variable);
+                }
+            }
+            pair.push(axes);
+        }
+        let removal = pair.pop().ok_or_else(|| anyhow!("no removal grid"))?;
+        let recovery = pair.pop().ok_or_else(|| anyhow!("no recovery grid"))?;
+        constraint_axes.push([recovery, removal]);
+    }
+    let mut pulse_axes = BTreeMap::new();
+    for p in pulse::pulses(cell) {
+        let (pin, table) = p.group(cell);
+        let axes = job.axes(&pin, &pin, "min_pulse_width", table)?;
+        pulse_axes.insert(p.key(), axes[0].clone());
+    }
+    Ok(Grids { clock_delay, async_delay, constraint_axes, pulse_axes })
+}
+
+// CONSTRAINT SLEWS
+
+pub fn kind_index(kind: Kind) -> usize {
+    match kind {
+        Kind::Recovery => 0,
+        Kind::Removal => 1,
+    }
+}
+
+// (constrained, related) slews in seconds at a point given in ns, by axis variable.
+pub fn constraint_slews_at(variables: &[String], point: &[f64]) -> (f64, f64) {
+    if variables[0] == "constrained_pin_transition" {
+        (point[0] * 1e-9, point[1] * 1e-9)
+    } else {
+        (point[1] * 1e-9, point[0] * 1e-9)
+    }
+}
+
+// (constrained, related) slews in seconds at a point of a two-axis constraint grid.
+pub fn constraint_slews(axes: &[Axis], first: usize, second: usize) -> (f64, f64) {
+    let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
+    constraint_slews_at(&variables, &[axes[0].index[first], axes[1].index[second]])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn committed_grid_comes_first() {
+        let root = tempfile::tempdir().unwrap();
+        let build = root.path().join("build");
+        let chosen = chosen_grid(root.path(), &build, "sky130", "extracted", "cell_a", "tt_025C_1v80");
+        assert_eq!(chosen, build.join("grids/sky130/extracted/cell_a.tt_025C_1v80.toml"));
+        let committed = grid_path(root.path(), "sky130", "extracted", "cell_a", "tt_025C_1v80");
+        assert_eq!(committed, root.path().join("cells/sky130/grids/extracted/cell_a.tt_025C_1v80.toml"));
+        std::fs::create_dir_all(committed.parent().unwrap()).unwrap();
+        std::fs::write(&committed, "grid = []\n").unwrap();
+        assert_eq!(chosen_grid(root.path(), &build, "sky130", "extracted", "cell_a", "tt_025C_1v80"), committed);
+        // the plain grid of the same cell and corner is another file
+        assert!(chosen_grid(root.path(), &build, "sky130", "plain", "cell_a", "tt_025C_1v80").starts_with(&build));
+    }
+
+    #[test]
+    fn garbled_grid_file_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("g.toml");
+        std::fs::write(&path, "[[grid]]\npin = 3\n").unwrap();
+        assert!(load_grids(&path).is_err());
+    }
+
+    #[test]
+    fn constraint_slews_follow_the_axis_names() {
+        let sky = vec![
+            Axis { variable: "related_pin_transition".into(), index: vec![0.01, 0.5] },
+            Axis { variable: "constrained_pin_transition".into(), index: vec![0.02, 1.5] },
+        ];
+        let close = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).abs() < 1e-18 && (a.1 - b.1).abs() < 1e-18;
+        assert!(close(constraint_slews(&sky, 1, 0), (0.02e-9, 0.5e-9)));
+        let ihp = vec![
+            Axis { variable: "constrained_pin_transition".into(), index: vec![0.01, 0.5] },
+            Axis { variable: "related_pin_transition".into(), index: vec![0.02, 1.5] },
+        ];
+        assert!(close(constraint_slews(&ihp, 1, 0), (0.5e-9, 0.02e-9)));
+    }
+}
