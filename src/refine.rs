@@ -652,6 +652,41 @@ mod tests {
         assert!(splits.axes[0].len() > 2);
     }
 
+    // x^2 on [0, 1] misses its midpoint by c/4 ns, against the gate at the midpoint's value.
+    fn delay_axis(base: f64, c: f64) -> Vec<f64> {
+        let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|p| vec![base + c * p[0] * p[0]]).collect()) };
+        refine_many(vec![vec![0.0, 1.0]], eval, &delay_gate, None).unwrap().axes.remove(0)
+    }
+
+    #[test]
+    fn delay_split_threshold_just_inside_and_just_past() {
+        // On the 2 ps floor the split is at 0.6 ps: 0.59 ps stays, 0.61 ps splits.
+        assert_eq!(delay_axis(0.01, 4.0 * 0.00059), vec![0.0, 1.0]);
+        assert!(delay_axis(0.01, 4.0 * 0.00061).len() > 2);
+        // Near 1 ns, 5% of the value rules: 15.125 ps against 50.76 ps stays, 15.325 ps against
+        // 50.77 ps splits.
+        assert_eq!(delay_axis(1.0, 0.0605), vec![0.0, 1.0]);
+        assert!(delay_axis(1.0, 0.0613).len() > 2);
+    }
+
+    #[test]
+    fn worst_component_in_either_order() {
+        // Two kinks that six rounds cannot meet, one twice the other.
+        let run = |order: [f64; 2]| {
+            let eval = move |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
+                Ok(points.iter().map(|p| order.iter().map(|scale| scale * (p[0] - 0.37).abs()).collect()).collect())
+            };
+            refine_many(vec![vec![0.0, 1.0]], eval, &constraint_gate, None).unwrap()
+        };
+        let (large, small) = (run([1.0, 0.0]), run([0.5, 0.0]));
+        let errors = |r: &Refined| r.missed.iter().map(|j| j.error_ps).collect::<Vec<_>>();
+        assert_ne!(errors(&large), errors(&small));
+        for refined in [run([1.0, 0.5]), run([0.5, 1.0])] {
+            assert_eq!(refined.axes, large.axes);
+            assert_eq!(errors(&refined), errors(&large));
+        }
+    }
+
     #[test]
     fn kink_that_six_rounds_cannot_meet_is_a_miss() {
         let refined = refine(vec![vec![0.0, 1.0]], batch(|p| (p[0] - 0.37).abs()), None).unwrap();
