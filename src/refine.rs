@@ -8,6 +8,7 @@ use crate::arcs::delay::clear_states;
 use crate::arcs::pulse::pulses;
 use crate::arcs::pulse_reduce;
 use crate::deck::write_deck;
+use crate::liberty::write::six_decimals;
 use crate::pool::{Output, Pool, Task};
 use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
 use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, GridEntry, GridFile, Grids, Job, Request};
@@ -20,10 +21,10 @@ use crate::table::Axis;
 pub const SPLIT_SHARE: f64 = 0.3;
 pub const ROUNDS: usize = 6;
 
-// New grid values are rounded to the six decimals that Liberty prints, so the point simulated
-// is the point the table holds.
+// Grid values are rounded to the six decimals that Liberty prints, so the point simulated is
+// the point the table holds.
 pub fn rounded(x: f64) -> f64 {
-    (x * 1e6).round() / 1e6 + 0.0
+    six_decimals(x).parse().unwrap_or(x)
 }
 
 pub fn constraint_gate(_: f64) -> f64 {
@@ -49,7 +50,7 @@ pub struct Judged {
 
 impl Judged {
     pub fn describe(&self, arc: &str) -> String {
-        let at: Vec<String> = self.point.iter().map(|x| format!("{x:.6}")).collect();
+        let at: Vec<String> = self.point.iter().map(|x| six_decimals(*x)).collect();
         let what = if self.centre { "cell centre" } else { "midpoint" };
         format!("{arc} {what} at [{}] off by {:.2} ps against a {:.2} ps gate", at.join(", "), self.error_ps, self.gate_ps)
     }
@@ -345,6 +346,11 @@ fn write_grid_file(
             all.push(entry.clone());
         }
     }
+    for entry in &mut all {
+        for value in entry.index_1.iter_mut().chain(entry.index_2.iter_mut()) {
+            *value = rounded(*value);
+        }
+    }
     let group_of = |line: &str| -> &'static str {
         if line.contains("recovery_rising") {
             "recovery"
@@ -457,8 +463,9 @@ pub fn run(request: &Request, target: &Path, only: &[String]) -> Result<Findings
     Ok(progress.findings)
 }
 
+// Grid values as the Liberty prints them, so the points refined are the points written.
 fn start(axes: &[Axis]) -> Vec<Vec<f64>> {
-    axes.iter().map(|a| a.index.clone()).collect()
+    axes.iter().map(|a| a.index.iter().map(|x| rounded(*x)).collect()).collect()
 }
 
 // CONSTRAINT GRIDS
@@ -744,6 +751,45 @@ mod tests {
         assert_eq!(format!("{}", rounded(0.28950000000019827)), "0.2895");
         let refined = refine(vec![vec![0.01, 1.5]], batch(|p| 0.02 * p[0] * p[0]), None).unwrap();
         assert!(refined.axes[0].iter().all(|x| *x == rounded(*x)), "{:?}", refined.axes[0]);
+    }
+
+    #[test]
+    fn grid_file_and_floor_note_print_index_values_as_liberty_does() {
+        use crate::liberty::write::{tests, write_library};
+        let (odd, long) = (0.07125000000000001, 0.28950000000019827);
+
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("grid.toml");
+        let entry = GridEntry {
+            pin: "CLK".into(),
+            related_pin: "CLK".into(),
+            timing_type: "min_pulse_width".into(),
+            table: "rise_constraint".into(),
+            index_1: vec![0.01, odd, long, 1.5],
+            index_2: Vec::new(),
+        };
+        write_grid_file(&path, "test", "", "", &GridFile::default(), &[entry], &Findings::default(), &|_| true).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("index_1 = [0.01, 0.07125, 0.2895, 1.5]"), "{text}");
+        let grid = load_grids(&path).unwrap();
+        let printed: Vec<String> = grid.grid[0].index_1.iter().map(|x| six_decimals(*x)).collect();
+        assert_eq!(printed, ["0.010000", "0.071250", "0.289500", "1.500000"]);
+
+        // the cell works at the floor at the long slew only
+        let axis = Axis { variable: "related_pin_transition".into(), index: vec![0.01, long, 1.5] };
+        let rows = vec![vec![(280.0, false), (482.5, true), (2500.0, true)], vec![(270.0, false), (400.0, false), (2400.0, false)]];
+        let mut notes = Vec::new();
+        let table = crate::arcs::pulse::width_table(&rows, &axis, "CLK high", &mut notes).unwrap();
+        assert_eq!(notes, ["CLK high pulse width at 0.289500 ns slew is the pulse floor", "CLK high pulse width at 1.500000 ns slew is the pulse floor"]);
+        let mut model = tests::flop("sky130_fd_sc_hd__dfrtp_1", "r1");
+        let clock = model.inputs.iter_mut().find(|i| i.clock).unwrap();
+        let group = clock.constraints.iter_mut().find(|c| c.timing_type == "min_pulse_width").unwrap();
+        group.rise_constraint = Some(table.clone());
+        group.fall_constraint = Some(table);
+        model.notes = notes;
+        let liberty = write_library(&tests::header(), &[model]).unwrap();
+        assert!(liberty.contains("index_1 (\"0.010000, 0.289500, 1.500000\")"), "{liberty}");
+        assert!(liberty.contains("/* CLK high pulse width at 0.289500 ns slew is the pulse floor */"), "{liberty}");
     }
 
     #[test]

@@ -2,6 +2,7 @@ use anyhow::{bail, Result};
 
 use super::{establish, pulse_reduce, take, Bench, SideState};
 use crate::cell::CellDesc;
+use crate::liberty::write::six_decimals;
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
 use crate::stimulus::ramp;
 use crate::table::{Axis, Table};
@@ -140,7 +141,7 @@ pub fn width_table(rows: &[Vec<(f64, bool)>], axis: &Axis, label: &str, notes: &
 }
 
 pub fn floor_note(label: &str, slew_ns: f64) -> String {
-    format!("{label} pulse width at {slew_ns} ns slew is the pulse floor")
+    format!("{label} pulse width at {} ns slew is the pulse floor", six_decimals(slew_ns))
 }
 
 #[cfg(test)]

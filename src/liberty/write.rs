@@ -79,7 +79,12 @@ fn fixed(value: f64) -> Result<String> {
     if !value.is_finite() {
         bail!("cannot write {} in Liberty", value);
     }
-    Ok(format!("{:.6}", value + 0.0))
+    Ok(six_decimals(value))
+}
+
+// Index values as the tables print them, for comments and grid files too.
+pub fn six_decimals(value: f64) -> String {
+    format!("{:.6}", value + 0.0)
 }
 
 /// At least six significant digits, for leakage, whose unit may be far from its values.
