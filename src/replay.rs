@@ -203,8 +203,25 @@ fn compare(kind: &str, arc: String, table: &Table, point: &[f64], replayed_ns: f
 }
 
 // REPLAY
-
+// A replay that stops with an error leaves a failing verdict with its error in place of the
+// per-cell file, as a failed characterisation does, so no file stays behind that no gate has
+// checked. A draw is a score and leaves the file alone.
 pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
+    let outcome = replay_cell(request, seed);
+    if let (Err(error), None) = (&outcome, seed) {
+        let (_, lib_path) = paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell);
+        if lib_path.exists() {
+            std::fs::remove_file(&lib_path)?;
+        }
+        let failed = Verdict::failed(request, &format!("replay failed: {error:#}"));
+        let verdict = verdict_path(&lib_path);
+        std::fs::create_dir_all(verdict.parent().ok_or_else(|| anyhow!("no folder"))?)?;
+        std::fs::write(&verdict, serde_json::to_string_pretty(&failed)?)?;
+    }
+    outcome
+}
+
+fn replay_cell(request: &Request, seed: Option<u64>) -> Result<Verdict> {
     let mut draw = seed.map(Draw::new);
     let (model, lib_path) = read_model(request)?;
     let (job, deck) = reference_job(request)?;
@@ -579,6 +596,28 @@ mod tests {
             only: Vec::new(),
             force_range: false,
         }
+    }
+
+    #[test]
+    fn replay_that_errors_leaves_a_failing_verdict_and_no_liberty() {
+        let build = tempfile::tempdir().unwrap();
+        let request = request(build.path());
+        let (model, lib) = paths(build.path(), "sky130", "plain", "ss_125C_1v62", "sky130_fd_sc_hd__dfrtp_1");
+        for file in [&model, &lib] {
+            std::fs::create_dir_all(file.parent().unwrap()).unwrap();
+        }
+        std::fs::write(&model, "{ \"cell\": 3").unwrap();
+        std::fs::write(&lib, "library (unchecked) { }\n").unwrap();
+        assert!(replay(&request, None).is_err());
+        assert!(!lib.exists(), "an unchecked per-cell file is left behind");
+        let verdict: Verdict = serde_json::from_str(&std::fs::read_to_string(verdict_path(&lib)).unwrap()).unwrap();
+        assert!(!verdict.passed && verdict.points == 0);
+        assert!(verdict.error.as_deref().unwrap_or_default().starts_with("replay failed: garbled model"), "{verdict:?}");
+
+        // a draw is a score, and leaves the file to the gate
+        std::fs::write(&lib, "library (unchecked) { }\n").unwrap();
+        assert!(replay(&request, Some(1)).is_err());
+        assert!(lib.exists());
     }
 
     #[test]

@@ -61,7 +61,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
 5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
 6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
-7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file.
+7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file. A replay that stops with an error removes the per-cell file and writes a failing verdict with that error, as a failed characterisation does.
 8. Merge takes only cells with a passing verdict. It stops on a missing replay verdict, and it leaves a failing cell out and prints its pending row with the measured error.
 9. The path check and signoff judge the merged library. Their verdicts name the per-cell file or library they judged by its SHA-256 hash, and the next merge leaves out a cell, or drops the library, against which a failing verdict stands. A verdict is void once its file changes, so a mended cell comes back.
 
@@ -74,7 +74,7 @@ garace characterise --kit sky130 --corner ss_125C_1v62 --netlist extracted --cel
 garace characterise --kit sg13g2 --process slow --vdd 1.08 --temp -40 --cell sg13g2_dfrbp_2
 ```
 
-A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the command first refines the kit's base grid into `build/grids/<kit>/<netlist>/`, prints the refinement's findings, then characterises on it and replays. Refinement splits for up to six rounds and then judges every final midpoint and cell centre against the replay gate. A grid with a point past the gate gives no Liberty, and its findings stand beside the per-cell file in `<cell>.refinement.txt`. A file that misses the replay gate is removed and the command fails, so the user never gets a file that no gate has checked. A per-cell file reaches a merged library only after it passes replay.
+A corner is named in the kit's own style, or given by `--process`, `--vdd` and `--temp`. A corner outside -40 to 125 C is refused with an error, and no Liberty is written for it. Where no refined grid is committed for the cell and corner, the command first refines the kit's base grid into `build/grids/<kit>/<netlist>/`, prints the refinement's findings, then characterises on it and replays. Refinement splits for up to six rounds and then judges every final midpoint and cell centre against the replay gate. A grid with a point past the gate gives no Liberty, and its findings stand beside the per-cell file in `<cell>.refinement.txt`. A file that misses the replay gate, or whose replay stops with an error, is removed and the command fails, so the user never gets a file that no gate has checked. A per-cell file reaches a merged library only after it passes replay.
 
 ## What we write ourselves, and why
 
