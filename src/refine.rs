@@ -1,13 +1,17 @@
 use std::collections::BTreeMap;
+use std::path::Path;
 
 use anyhow::{anyhow, bail, Result};
 
 use crate::arcs::constraint::Kind;
+use crate::arcs::delay::clear_states;
+use crate::arcs::pulse::pulses;
 use crate::arcs::pulse_reduce;
-use crate::characterise::{
-    self, clear_states, constraint_slews_at, grids, kind_index, pulse_group, pulse_key, pulses, GridEntry, GridFile, Output, Pool, Request, Task,
-};
-use crate::replay::{CONSTRAINT_LIMIT_PS, DELAY_LIMIT_PCT, DELAY_LIMIT_PS};
+use crate::deck::write_deck;
+use crate::liberty::write::six_decimals;
+use crate::pool::{Output, Pool, Task};
+use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
+use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, GridEntry, GridFile, Grids, Job, Request};
 use crate::table::Axis;
 
 // LIMITS
@@ -17,10 +21,10 @@ use crate::table::Axis;
 pub const SPLIT_SHARE: f64 = 0.3;
 pub const ROUNDS: usize = 6;
 
-// New grid values are rounded to the six decimals that Liberty prints, so the point simulated
-// is the point the table holds.
+// Grid values are rounded to the six decimals that Liberty prints, so the point simulated is
+// the point the table holds.
 pub fn rounded(x: f64) -> f64 {
-    (x * 1e6).round() / 1e6 + 0.0
+    six_decimals(x).parse().unwrap_or(x)
 }
 
 pub fn constraint_gate(_: f64) -> f64 {
@@ -28,7 +32,7 @@ pub fn constraint_gate(_: f64) -> f64 {
 }
 
 pub fn delay_gate(value_ns: f64) -> f64 {
-    (value_ns.abs() * 1000.0 * DELAY_LIMIT_PCT / 100.0).max(DELAY_LIMIT_PS)
+    limit_ps("delay", value_ns)
 }
 
 fn key(point: &[f64]) -> Vec<u64> {
@@ -46,7 +50,7 @@ pub struct Judged {
 
 impl Judged {
     pub fn describe(&self, arc: &str) -> String {
-        let at: Vec<String> = self.point.iter().map(|x| format!("{x:.6}")).collect();
+        let at: Vec<String> = self.point.iter().map(|x| six_decimals(*x)).collect();
         let what = if self.centre { "cell centre" } else { "midpoint" };
         format!("{arc} {what} at [{}] off by {:.2} ps against a {:.2} ps gate", at.join(", "), self.error_ps, self.gate_ps)
     }
@@ -327,7 +331,7 @@ const UNMET: &str = "# unmet: ";
 
 #[allow(clippy::too_many_arguments)]
 fn write_grid_file(
-    target: &std::path::Path,
+    target: &Path,
     run: &str,
     only: &str,
     earlier: &str,
@@ -340,6 +344,11 @@ fn write_grid_file(
     for entry in &kept.grid {
         if !all.iter().any(|e| e.pin == entry.pin && e.related_pin == entry.related_pin && e.timing_type == entry.timing_type && e.table == entry.table) {
             all.push(entry.clone());
+        }
+    }
+    for entry in &mut all {
+        for value in entry.index_1.iter_mut().chain(entry.index_2.iter_mut()) {
+            *value = rounded(*value);
         }
     }
     let group_of = |line: &str| -> &'static str {
@@ -401,86 +410,117 @@ fn grid_points(axes: &[Vec<f64>]) -> Vec<Vec<f64>> {
 // Table groups that `--only` can name; the others keep their entries from the grid file.
 pub const GROUPS: [&str; 4] = ["recovery", "removal", "delay", "pulse"];
 
-pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Result<Findings> {
+// Entries and findings so far. The file is written again after every table, so a run that
+// stops keeps what it found.
+#[derive(Default)]
+struct Progress {
+    entries: Vec<GridEntry>,
+    findings: Findings,
+}
+
+type Save<'a> = &'a dyn Fn(&Progress) -> Result<()>;
+
+pub fn run(request: &Request, target: &Path, only: &[String]) -> Result<Findings> {
     for group in only {
         if !GROUPS.contains(&group.as_str()) {
             bail!("--only takes {}, not {group}", GROUPS.join(", "));
         }
     }
     let wanted = |group: &str| only.is_empty() || only.iter().any(|g| g == group);
-    let kept = if only.is_empty() { GridFile::default() } else { characterise::load_grids(target)? };
-    let mut job = characterise::resolve(request)?;
+    let kept = if only.is_empty() { GridFile::default() } else { load_grids(target)? };
+    let mut job = resolve(request)?;
     job.grid_file = target.to_path_buf();
     job.refined = GridFile::default();
     let base = grids(&job)?;
-    let deck = characterise::write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job, &request.netlist)?;
     let default_load = job
         .axes(&job.cell.primary_output().pin, &job.cell.clock, "rising_edge", "cell_rise")?
         .iter()
         .find(|a| a.variable == "total_output_net_capacitance")
         .map(|a| a.index[0] * 1e-12)
         .ok_or_else(|| anyhow!("no load axis"))?;
-    let cell = job.cell.clone();
-    let mut entries = Vec::new();
-    let mut findings = Findings::default();
     let pool = Pool::new(&job, &deck, default_load, request.jobs);
     let only_text = only.join(", ");
     let earlier = if only.is_empty() { String::new() } else { std::fs::read_to_string(target).unwrap_or_default() };
-    // The file is written again after every table, so a run that stops keeps what it found.
-    let save = |entries: &Vec<GridEntry>, findings: &Findings| -> Result<()> {
-        write_grid_file(target, &request.run, &only_text, &earlier, &kept, entries, findings, &wanted)
+    let save = |progress: &Progress| -> Result<()> {
+        write_grid_file(target, &request.run, &only_text, &earlier, &kept, &progress.entries, &progress.findings, &wanted)
     };
+    let mut progress = Progress::default();
 
-    for (k, pin) in cell.asynchronous.iter().enumerate() {
-        for kind in [Kind::Recovery, Kind::Removal] {
-            let group = if kind == Kind::Recovery { "recovery" } else { "removal" };
-            if !wanted(group) {
-                continue;
-            }
-            let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
-            let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
-            let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
-                let tasks = points
-                    .iter()
-                    .zip(guesses)
-                    .enumerate()
-                    .map(|(row, (p, g))| Task::Constraint {
-                        kind,
-                        pin: k,
-                        row,
-                        slews: vec![constraint_slews_at(&variables, p)],
-                        start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
-                    })
-                    .collect();
-                let mut results = pool.run(tasks)?;
-                results.sort_by_key(|(t, _)| match t {
-                    Task::Constraint { row, .. } => *row,
-                    _ => usize::MAX,
-                });
-                results
-                    .into_iter()
-                    .map(|(_, out)| match out {
-                        Output::Constraint(v) => Ok(v[0] / 1000.0),
-                        _ => bail!("constraint refinement got another result"),
-                    })
-                    .collect()
-            };
-            let refined = refine(axes.iter().map(|a| a.index.clone()).collect(), eval, None)?;
-            eprintln!("{} {}: {:?} after {} rounds and {} points", pin.pin, kind.timing_type(), refined.axes, refined.rounds, refined.evaluated);
-            findings.add(&format!("{} {}", pin.pin, kind.timing_type()), &refined);
-            entries.push(GridEntry {
-                pin: pin.pin.clone(),
-                related_pin: cell.clock.clone(),
-                timing_type: kind.timing_type().into(),
-                table: "rise_constraint".into(),
-                index_1: refined.axes[0].clone(),
-                index_2: refined.axes[1].clone(),
-            });
-            save(&entries, &findings)?;
+    for kind in [Kind::Recovery, Kind::Removal] {
+        if wanted(if kind == Kind::Recovery { "recovery" } else { "removal" }) {
+            refine_constraints(&job, &base, &pool, kind, &mut progress, &save)?;
         }
     }
+    if wanted("delay") {
+        refine_delays(&job, &pool, &mut progress, &save)?;
+    }
+    if wanted("pulse") {
+        refine_pulses(&job, &base, &pool, &mut progress, &save)?;
+    }
 
-    // delays and slews share a transient, so the arc refines as one grid
+    save(&progress)?;
+    Ok(progress.findings)
+}
+
+// Grid values as the Liberty prints them, so the points refined are the points written.
+fn start(axes: &[Axis]) -> Vec<Vec<f64>> {
+    axes.iter().map(|a| a.index.iter().map(|x| rounded(*x)).collect()).collect()
+}
+
+// CONSTRAINT GRIDS
+
+fn refine_constraints(job: &Job, base: &Grids, pool: &Pool, kind: Kind, progress: &mut Progress, save: Save) -> Result<()> {
+    let cell = &job.cell;
+    for (k, pin) in cell.asynchronous.iter().enumerate() {
+        let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
+        let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
+        let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
+            let tasks = points
+                .iter()
+                .zip(guesses)
+                .enumerate()
+                .map(|(row, (p, g))| Task::Constraint {
+                    kind,
+                    pin: k,
+                    row,
+                    slews: vec![constraint_slews_at(&variables, p)],
+                    start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
+                })
+                .collect();
+            let mut results = pool.run(tasks)?;
+            results.sort_by_key(|(t, _)| match t {
+                Task::Constraint { row, .. } => *row,
+                _ => usize::MAX,
+            });
+            results
+                .into_iter()
+                .map(|(_, out)| match out {
+                    Output::Constraint(v) => Ok(v[0] / 1000.0),
+                    _ => bail!("constraint refinement got another result"),
+                })
+                .collect()
+        };
+        let refined = refine(start(&axes), eval, None)?;
+        eprintln!("{} {}: {:?} after {} rounds and {} points", pin.pin, kind.timing_type(), refined.axes, refined.rounds, refined.evaluated);
+        progress.findings.add(&format!("{} {}", pin.pin, kind.timing_type()), &refined);
+        progress.entries.push(GridEntry {
+            pin: pin.pin.clone(),
+            related_pin: cell.clock.clone(),
+            timing_type: kind.timing_type().into(),
+            table: "rise_constraint".into(),
+            index_1: refined.axes[0].clone(),
+            index_2: refined.axes[1].clone(),
+        });
+        save(progress)?;
+    }
+    Ok(())
+}
+
+// DELAY GRIDS
+// Delays and slews share a transient, so each arc refines as one grid.
+fn refine_delays(job: &Job, pool: &Pool, progress: &mut Progress, save: Save) -> Result<()> {
+    let cell = &job.cell;
     let q = cell.primary_output().pin.clone();
     let mut arcs: Vec<(String, &'static str, &'static str, Option<usize>)> = vec![(cell.clock.clone(), "rising_edge", "cell_rise", None)];
     for (k, pin) in cell.asynchronous.iter().enumerate() {
@@ -488,9 +528,6 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
         arcs.push((pin.pin.clone(), timing_type, table, Some(k)));
     }
     for (related, timing_type, table, asynchronous) in arcs {
-        if !wanted("delay") {
-            break;
-        }
         let axes = job.kit_cell.grid(&q, &related, timing_type, table)?.axes.clone();
         if axes[0].variable != "input_net_transition" || axes[1].variable != "total_output_net_capacitance" {
             bail!("{q} {timing_type} grid is not slew by load");
@@ -533,10 +570,10 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
                 })
                 .collect()
         };
-        let refined = refine_many(axes.iter().map(|a| a.index.clone()).collect(), eval, &delay_gate, None)?;
+        let refined = refine_many(start(&axes), eval, &delay_gate, None)?;
         eprintln!("{q} {related} {timing_type}: {:?} after {} rounds and {} points", refined.axes, refined.rounds, refined.evaluated);
-        findings.add(&format!("{q} {related} {timing_type}"), &refined);
-        entries.push(GridEntry {
+        progress.findings.add(&format!("{q} {related} {timing_type}"), &refined);
+        progress.entries.push(GridEntry {
             pin: q.clone(),
             related_pin: related.clone(),
             timing_type: timing_type.into(),
@@ -544,15 +581,18 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
             index_1: refined.axes[0].clone(),
             index_2: refined.axes[1].clone(),
         });
-        save(&entries, &findings)?;
+        save(progress)?;
     }
+    Ok(())
+}
 
-    for p in pulses(&cell) {
-        if !wanted("pulse") {
-            break;
-        }
-        let (pin, table) = pulse_group(&cell, &p);
-        let axis = base.pulse_axes.get(&pulse_key(&p)).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
+// PULSE GRIDS
+
+fn refine_pulses(job: &Job, base: &Grids, pool: &Pool, progress: &mut Progress, save: Save) -> Result<()> {
+    let cell = &job.cell;
+    for p in pulses(cell) {
+        let (pin, table) = p.group(cell);
+        let axis = base.pulse_axes.get(&p.key()).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
         let states = p.side_states();
         let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
             let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
@@ -572,10 +612,10 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
             widths.iter().map(|w| Ok(pulse_reduce::required(w)? / 1000.0)).collect()
         };
         let floor = |slew_ns: f64| slew_ns / 0.6;
-        let refined = refine(vec![axis.index.clone()], eval, Some(&floor))?;
+        let refined = refine(start(std::slice::from_ref(&axis)), eval, Some(&floor))?;
         eprintln!("{pin} {:?} pulse: {:?} after {} rounds and {} points", p, refined.axes, refined.rounds, refined.evaluated);
-        findings.add(&format!("{pin} {:?} pulse", p), &refined);
-        entries.push(GridEntry {
+        progress.findings.add(&format!("{pin} {:?} pulse", p), &refined);
+        progress.entries.push(GridEntry {
             pin: pin.clone(),
             related_pin: pin.clone(),
             timing_type: "min_pulse_width".into(),
@@ -583,11 +623,9 @@ pub fn run(request: &Request, target: &std::path::Path, only: &[String]) -> Resu
             index_1: refined.axes[0].clone(),
             index_2: Vec::new(),
         });
-        save(&entries, &findings)?;
+        save(progress)?;
     }
-
-    save(&entries, &findings)?;
-    Ok(findings)
+    Ok(())
 }
 
 #[cfg(test)]
@@ -619,6 +657,41 @@ mod tests {
         assert_eq!(stays.axes[0].len(), 2);
         let splits = refine(vec![vec![0.0, 1.0]], batch(|p| 4.0 * 1.51e-3 * p[0] * p[0]), None).unwrap();
         assert!(splits.axes[0].len() > 2);
+    }
+
+    // x^2 on [0, 1] misses its midpoint by c/4 ns, against the gate at the midpoint's value.
+    fn delay_axis(base: f64, c: f64) -> Vec<f64> {
+        let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|p| vec![base + c * p[0] * p[0]]).collect()) };
+        refine_many(vec![vec![0.0, 1.0]], eval, &delay_gate, None).unwrap().axes.remove(0)
+    }
+
+    #[test]
+    fn delay_split_threshold_just_inside_and_just_past() {
+        // On the 2 ps floor the split is at 0.6 ps: 0.59 ps stays, 0.61 ps splits.
+        assert_eq!(delay_axis(0.01, 4.0 * 0.00059), vec![0.0, 1.0]);
+        assert!(delay_axis(0.01, 4.0 * 0.00061).len() > 2);
+        // Near 1 ns, 5% of the value rules: 15.125 ps against 50.76 ps stays, 15.325 ps against
+        // 50.77 ps splits.
+        assert_eq!(delay_axis(1.0, 0.0605), vec![0.0, 1.0]);
+        assert!(delay_axis(1.0, 0.0613).len() > 2);
+    }
+
+    #[test]
+    fn worst_component_in_either_order() {
+        // Two kinks that six rounds cannot meet, one twice the other.
+        let run = |order: [f64; 2]| {
+            let eval = move |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
+                Ok(points.iter().map(|p| order.iter().map(|scale| scale * (p[0] - 0.37).abs()).collect()).collect())
+            };
+            refine_many(vec![vec![0.0, 1.0]], eval, &constraint_gate, None).unwrap()
+        };
+        let (large, small) = (run([1.0, 0.0]), run([0.5, 0.0]));
+        let errors = |r: &Refined| r.missed.iter().map(|j| j.error_ps).collect::<Vec<_>>();
+        assert_ne!(errors(&large), errors(&small));
+        for refined in [run([1.0, 0.5]), run([0.5, 1.0])] {
+            assert_eq!(refined.axes, large.axes);
+            assert_eq!(errors(&refined), errors(&large));
+        }
     }
 
     #[test]
@@ -678,6 +751,45 @@ mod tests {
         assert_eq!(format!("{}", rounded(0.28950000000019827)), "0.2895");
         let refined = refine(vec![vec![0.01, 1.5]], batch(|p| 0.02 * p[0] * p[0]), None).unwrap();
         assert!(refined.axes[0].iter().all(|x| *x == rounded(*x)), "{:?}", refined.axes[0]);
+    }
+
+    #[test]
+    fn grid_file_and_floor_note_print_index_values_as_liberty_does() {
+        use crate::liberty::write::{tests, write_library};
+        let (odd, long) = (0.07125000000000001, 0.28950000000019827);
+
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("grid.toml");
+        let entry = GridEntry {
+            pin: "CLK".into(),
+            related_pin: "CLK".into(),
+            timing_type: "min_pulse_width".into(),
+            table: "rise_constraint".into(),
+            index_1: vec![0.01, odd, long, 1.5],
+            index_2: Vec::new(),
+        };
+        write_grid_file(&path, "test", "", "", &GridFile::default(), &[entry], &Findings::default(), &|_| true).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("index_1 = [0.01, 0.07125, 0.2895, 1.5]"), "{text}");
+        let grid = load_grids(&path).unwrap();
+        let printed: Vec<String> = grid.grid[0].index_1.iter().map(|x| six_decimals(*x)).collect();
+        assert_eq!(printed, ["0.010000", "0.071250", "0.289500", "1.500000"]);
+
+        // the cell works at the floor at the long slew only
+        let axis = Axis { variable: "related_pin_transition".into(), index: vec![0.01, long, 1.5] };
+        let rows = vec![vec![(280.0, false), (482.5, true), (2500.0, true)], vec![(270.0, false), (400.0, false), (2400.0, false)]];
+        let mut notes = Vec::new();
+        let table = crate::arcs::pulse::width_table(&rows, &axis, "CLK high", &mut notes).unwrap();
+        assert_eq!(notes, ["CLK high pulse width at 0.289500 ns slew is the pulse floor", "CLK high pulse width at 1.500000 ns slew is the pulse floor"]);
+        let mut model = tests::flop("sky130_fd_sc_hd__dfrtp_1", "r1");
+        let clock = model.inputs.iter_mut().find(|i| i.clock).unwrap();
+        let group = clock.constraints.iter_mut().find(|c| c.timing_type == "min_pulse_width").unwrap();
+        group.rise_constraint = Some(table.clone());
+        group.fall_constraint = Some(table);
+        model.notes = notes;
+        let liberty = write_library(&tests::header(), &[model]).unwrap();
+        assert!(liberty.contains("index_1 (\"0.010000, 0.289500, 1.500000\")"), "{liberty}");
+        assert!(liberty.contains("/* CLK high pulse width at 0.289500 ns slew is the pulse floor */"), "{liberty}");
     }
 
     #[test]

@@ -4,7 +4,9 @@ use anyhow::{anyhow, bail, Result};
 
 use crate::arcs::constraint::{self, Kind};
 use crate::arcs::Bench;
-use crate::characterise::{self, constraint_slews_at, Request};
+use crate::deck::write_deck;
+use crate::pool::start_bench;
+use crate::resolve::{constraint_slews_at, grids, resolve, Request};
 
 // CRITERION
 // The Q crossing at a separation just inside the recovery boundary may move by less than this
@@ -84,10 +86,10 @@ pub fn choose(rows: &[Row]) -> Option<&Row> {
 // thread. The boundary is searched once at the 1 ps step; every setting then simulates the
 // same passing separation.
 pub fn study(request: &Request, settings: &[Setting]) -> Result<(Vec<Point>, Vec<Row>)> {
-    let job = characterise::resolve(request)?;
-    let deck = characterise::write_deck(&job, &request.netlist)?;
-    let grids = characterise::grids(&job)?;
-    let mut bench = characterise::start_bench(&job, &deck, grids.constraint_load()?, 0)?;
+    let job = resolve(request)?;
+    let deck = write_deck(&job, &request.netlist)?;
+    let grids = grids(&job)?;
+    let mut bench = start_bench(&job, &deck, grids.constraint_load()?, 0)?;
     let axes = &grids.constraint_axes[0][0];
     let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
     let first = |k: usize| axes[k].index[0];

@@ -71,20 +71,30 @@ A release part of one sky130 cell on one netlist at one corner costs 0.7 to 0.9 
 
 ## Transient step
 
-The print step of every transient caps ngspice's own time step. `garace step` searched the recovery at three points of each committed grid, one ngspice session, one thread, with the code of commit b1da2bb on this machine.
+The architecture's criterion (ngspice sessions) takes the largest step that moves the Q crossing by less than 0.25 ps against a 1 ps step, at a separation just inside the recovery boundary. `garace step` searches the recovery boundary with a 1 ps step at three points of the cell's recovery grid (both corners and the middle of the first cell), takes the passing end of each bracket, and then simulates that separation once with every setting. A setting is a print step and ngspice's largest internal step, tran's first and fourth arguments. The runs below used the code of commit cf19544, one ngspice session and one thread each, with `--steps 1,2,3,4,5,10,20 --largest 50,100,200`.
 
-| Kit, cell, corner | Point (constrained, related ns) | 1 ps | 2 ps | 5 ps | 10 ps | 20 ps | 50 ps |
+Worst crossing shift in ps over the three points, with the internal step capped by the print step:
+
+| Kit, cell, corner, netlist | 1 ps | 2 ps | 3 ps | 4 ps | 5 ps | 10 ps | 20 ps |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | 0.01, 0.01 | -153 | -153 | -154 | -154 | | |
-| | 1.5, 1.5 | -1 | -1 | -2 | -2 | | |
-| | 0.0406, 0.0406 | -155 | -155 | -155 | -155 | | |
-| sg13g2_dfrbp_2, typ_1p20V_25C | 0.0186, 0.0186 | 126 | | | 126 | 126 | 131 |
-| | 2.5074, 2.5074 | 394 | | | 393 | 393 | 392 |
-| | 0.0497, 0.0497 | 125 | | | 125 | 126 | 123 |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 0 | 0.021 | 0.031 | 0.158 | 0.081 | 0.366 | 0.616 |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 0 | 0.027 | 0.081 | 0.172 | 0.261 | 0.782 | 1.257 |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 0 | 0.097 | 0.291 | 0.254 | 0.290 | 0.542 | 3.094 |
 
-Values are recovery in ps on the plain netlist. Both kits keep a 10 ps step, which stays within the 1 ps resolution of the 1 ps step. The architecture asks for less than 0.25 ps of movement, which a 1 ps bisection cannot resolve, so that figure is not measured.
+- sky130 takes 4 ps, the largest step that meets the criterion at both corners, with a worst shift of 0.172 ps. 5 ps misses at ss_125C_1v62 by 0.011 ps.
+- sg13g2 takes 2 ps with a worst shift of 0.097 ps. 3, 4 and 5 ps miss at the point with 2.5 ns slews.
+- The shift does not fall steadily with the step (sky130 at tt_025C_1v80 moves more at 4 ps than at 5 ps), so a kit's step holds only at the points measured. The kit files record the step and the worst shift, and garace refuses a kit file whose recorded shift is not under 0.25 ps.
 
-On the extracted netlist we characterised sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on a small grid of its own, CLK 0.19375 to 0.255 ns in five steps by RESET_B 0.875, 1.0 and 1.125 ns, once with the 10 ps step and once with 1 ps (`garace characterise ... --jobs 2` with the code of commit 5113398 and the kit file's step edited, in scratch copies). With the 1 ps step 14 of the 15 recovery values came out 1 ps larger and one 2 ps larger, so the 10 ps step sits on the optimistic side by about one resolution step there. The 1 ps run cost 769 s of ngspice CPU against 132 s for the same 339 transients. Both tables were smooth, within 0.5 ps of a straight line along each axis.
+With the internal step held, the print step changes nothing on sky130: every print step from 1 to 20 ps gave the same shifts at a 50, 100 or 200 ps cap, to the digit. On sg13g2 the print step moved one point by at most 0.4 ps at a 100 ps cap. Every cap above the print step missed the criterion by far (2.1 to 61 ps at 50 ps and over), so no larger internal step meets it and both kits cap the internal step at the print step. Tightening ngspice's truncation error (`trtol=1` or `2`, `reltol=1e-4`) or gear integration did not bring the 10 ps step under the criterion on sky130 at ss_125C_1v62. We tried each in a scratch build of the same study that sent the option to the session before the searches. The worst shift at 10 ps stayed at 0.78 ps with each tolerance, and gear gave 1.53 ps.
+
+CPU per transient at the recovery points, read from the live ngspice process, with 6 to 8 processes on the eight cores:
+
+| Kit | 10 ps | Chosen step | Ratio |
+|---|---|---|---|
+| sky130 | 0.110 to 0.147 s | 0.193 to 0.340 s at 4 ps | about 2 |
+| sg13g2 | 0.547 s | 2.023 s at 2 ps | about 3.7 |
+
+Before this study both kits used a 10 ps step. On the extracted netlist we had characterised sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on a small grid of its own, CLK 0.19375 to 0.255 ns in five steps by RESET_B 0.875, 1.0 and 1.125 ns, once with the 10 ps step and once with 1 ps (`garace characterise ... --jobs 2` with the code of commit 5113398 and the kit file's step edited, in scratch copies). With the 1 ps step 14 of the 15 recovery values came out 1 ps larger and one 2 ps larger, so the 10 ps step sat on the optimistic side by about one resolution step there. The 1 ps run cost 769 s of ngspice CPU against 132 s for the same 339 transients.
 
 ## Refinement
 
