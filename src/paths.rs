@@ -1009,7 +1009,7 @@ impl Deck<'_> {
         let stdout = std::fs::read_to_string(folder.join("ngspice.log"))?;
         let stderr = std::fs::read_to_string(folder.join("ngspice.err"))?;
         let values =
-            spice_values(&stdout, &stderr, &names).with_context(|| format!("ngspice in {}", folder.display()))?;
+            spice_values(&stdout, &stderr, &names, bench.stop).with_context(|| format!("ngspice in {}", folder.display()))?;
         check_bench(bench, self.chain, self.corner.vdd, &values)
     }
 }
@@ -1050,12 +1050,15 @@ pub fn check_bench(
 // Values from a `garace_value NAME` line and the `NAME = VALUE` line that print writes after
 // it, since echo would give only six significant digits. Any error line, a missing or
 // repeated value or one that is not a number fails the run.
-pub fn spice_values(stdout: &str, stderr: &str, names: &[String]) -> Result<BTreeMap<String, f64>> {
+pub fn spice_values(stdout: &str, stderr: &str, names: &[String], stop: f64) -> Result<BTreeMap<String, f64>> {
     for line in stdout.lines().chain(stderr.lines()) {
         let text = line.trim_start();
-        if (text.len() >= 5 && text[..5].eq_ignore_ascii_case("error")) || crate::spice::aborted(text) {
+        if text.len() >= 5 && text[..5].eq_ignore_ascii_case("error") {
             bail!("ngspice reported: {}", line.trim());
         }
+    }
+    if let Some(line) = crate::spice::early_aborts(stdout.lines().chain(stderr.lines()), &[stop]).first() {
+        bail!("ngspice reported: {line}");
     }
     let mut values = BTreeMap::new();
     let mut lines = stdout.lines();
@@ -1299,25 +1302,25 @@ mod tests {
 
     #[test]
     fn ngspice_values_are_read() {
-        let values = spice_values(&case("ngspice_good.out"), "", &names()).unwrap();
+        let values = spice_values(&case("ngspice_good.out"), "", &names(), 10e-9).unwrap();
         assert_eq!(values["ff1_d_rise"], 2.821460000000001e-10);
         assert_eq!(values["clock_1"], 5.000001e-09);
     }
 
     #[test]
     fn garbled_ngspice_output_fails() {
-        assert!(spice_values(&case("ngspice_garbled.out"), "", &names()).is_err());
+        assert!(spice_values(&case("ngspice_garbled.out"), "", &names(), 10e-9).is_err());
         assert!(
-            spice_values(&case("ngspice_good.out"), "Error: measure  ff1_d_rise  : out of interval", &names()).is_err()
+            spice_values(&case("ngspice_good.out"), "Error: measure  ff1_d_rise  : out of interval", &names(), 10e-9).is_err()
         );
         let clock = "garace_value clock_1\nclock_1 = 5e-9\n";
-        assert!(spice_values(clock, "", &names()).is_err());
+        assert!(spice_values(clock, "", &names(), 10e-9).is_err());
         let twice = format!("{clock}garace_value ff1_d_rise\nff1_d_rise = 2e-10\ngarace_value ff1_d_rise\nff1_d_rise = 2e-10\n");
-        assert!(spice_values(&twice, "", &names()).is_err());
-        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\nff1_d_rise = nan\n"), "", &names()).is_err());
-        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\nclock_1 = 2e-10\n"), "", &names()).is_err());
-        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\n"), "", &names()).is_err());
-        assert!(spice_values(&case("ngspice_good.out"), "tran simulation(s) aborted", &names()).is_err());
+        assert!(spice_values(&twice, "", &names(), 10e-9).is_err());
+        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\nff1_d_rise = nan\n"), "", &names(), 10e-9).is_err());
+        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\nclock_1 = 2e-10\n"), "", &names(), 10e-9).is_err());
+        assert!(spice_values(&format!("{clock}garace_value ff1_d_rise\n"), "", &names(), 10e-9).is_err());
+        assert!(spice_values(&case("ngspice_good.out"), "tran simulation(s) aborted", &names(), 10e-9).is_err());
     }
 
     // BENCH

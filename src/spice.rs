@@ -316,10 +316,50 @@ fn missing_crossing(line: &str, optional: &BTreeSet<String>) -> bool {
     false
 }
 
+// ABORTED TRANSIENTS
 // ngspice gives up a transient on stderr without the word error ("doAnalyses: TRAN: Timestep
-// too small; ...", "tran simulation(s) aborted") and still measures the part it simulated.
-pub fn aborted(line: &str) -> bool {
-    line.contains("Timestep too small") || line.contains("simulation(s) aborted")
+// too small; ...", then "tran simulation(s) aborted") and still measures the part it
+// simulated, so these lines fail the step. It also gives up on the rounding remainder of the
+// last step, because its smallest step is 1e-11 of the largest (seen here: "time = 9.39422e-09,
+// timestep = 5e-24" in a transient to 9.394219 ns, with every measure in place). An abort at a
+// transient's stop time, to the six digits printed, with a step under 1e-18 s is no error.
+pub fn early_aborts<'a>(lines: impl Iterator<Item = &'a str>, stops: &[f64]) -> Vec<String> {
+    let mut early = Vec::new();
+    let mut at_end = 0;
+    let mut ends = 0;
+    for line in lines {
+        if line.contains("Timestep too small") {
+            let number = |key: &str| -> Option<f64> {
+                let rest = &line[line.find(key)? + key.len()..];
+                rest.split(|c: char| c == ',' || c == ':' || c.is_whitespace()).find(|w| !w.is_empty())?.parse().ok()
+            };
+            let ended = match (number("time = "), number("timestep = ")) {
+                (Some(time), Some(step)) => step < 1e-18 && stops.iter().any(|stop| (time - stop).abs() <= 1e-5 * stop),
+                _ => false,
+            };
+            if ended {
+                at_end += 1;
+            } else {
+                early.push(line.trim().to_string());
+            }
+        } else if line.contains("simulation(s) aborted") {
+            ends += 1;
+            if ends > at_end {
+                early.push(line.trim().to_string());
+            }
+        }
+    }
+    early
+}
+
+// Stop times of the step's transients, tran's second argument.
+fn stops(step: &Step) -> Vec<f64> {
+    step.commands
+        .iter()
+        .flat_map(|c| c.lines())
+        .filter_map(|l| l.trim_start().strip_prefix("tran "))
+        .filter_map(|rest| rest.split_whitespace().nth(1)?.parse().ok())
+        .collect()
 }
 
 fn valid_name(name: &str) -> bool {
@@ -393,10 +433,11 @@ fn step_values(number: u64, step: &Step, frame: &Frame) -> Result<BTreeMap<Strin
 
     // Error lines
     for line in frame.err.iter().chain(frame.out.iter()) {
-        if (starts_with_error(line) && !missing_crossing(line, &optional)) || aborted(line) {
+        if starts_with_error(line) && !missing_crossing(line, &optional) {
             problems.push(line.trim().to_string());
         }
     }
+    problems.extend(early_aborts(frame.err.iter().chain(frame.out.iter()).map(String::as_str), &stops(step)));
 
     // Values
     // The lines between the values tag and the end tag are the echoed print commands and one
@@ -968,9 +1009,6 @@ mod tests {
         assert!(starts_with_error("  error x"));
         assert!(!starts_with_error("Warning: Error follows"));
         assert!(!starts_with_error("Erro"));
-        assert!(aborted("doAnalyses: TRAN:  Timestep too small; time = 6.7935e-09, timestep = 2.5e-24: trouble with node \"vsupply_vss#branch\""));
-        assert!(aborted("tran simulation(s) aborted"));
-        assert!(!aborted("Note: Starting dynamic gmin stepping"));
         assert!(missing_crossing(
             "Error: measure  tz  when(WHEN) : out of interval",
             &optional
@@ -987,6 +1025,21 @@ mod tests {
             "Error: no such device or model name tz",
             &optional
         ));
+    }
+
+    #[test]
+    fn abort_on_the_last_remainder_is_no_error() {
+        let end = ["doAnalyses: TRAN:  Timestep too small; time = 9.39422e-09, timestep = 5e-24: trouble with node \"vpin_reset_b#branch\"", "tran simulation(s) aborted"];
+        assert!(early_aborts(end.into_iter(), &[9.394219e-9]).is_empty());
+        assert_eq!(early_aborts(end.into_iter(), &[9.5e-9]).len(), 2);
+        let middle = ["doAnalyses: TRAN:  Timestep too small; time = 6.7935e-09, timestep = 2.5e-24: trouble with node \"vsupply_vss#branch\"", "tran simulation(s) aborted"];
+        assert_eq!(early_aborts(middle.into_iter(), &[8.7935e-9]).len(), 2);
+        let large = ["doAnalyses: TRAN:  Timestep too small; time = 9.39422e-09, timestep = 5e-17: trouble", "tran simulation(s) aborted"];
+        assert_eq!(early_aborts(large.into_iter(), &[9.394219e-9]).len(), 2);
+        assert_eq!(early_aborts(["tran simulation(s) aborted"].into_iter(), &[9.4e-9]).len(), 1);
+        assert!(early_aborts(["Note: Starting dynamic gmin stepping"].into_iter(), &[9.4e-9]).is_empty());
+        assert_eq!(early_aborts(["doAnalyses: TRAN:  Timestep too small; time = garbled"].into_iter(), &[9.4e-9]).len(), 1);
+        assert_eq!(stops(&step(&["tran 4.000000e-12 9.394219e-9 0 4.000000e-12"], vec![])), vec![9.394219e-9]);
     }
 
     #[test]
