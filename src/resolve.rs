@@ -9,6 +9,7 @@ use crate::cell::{self, CellDesc};
 use crate::corner::{self, Corner, KitName};
 use crate::kit::{self, KitConfig};
 use crate::liberty::kit::{read_kit, KitCell, KitHeader};
+use crate::liberty::write::six_decimals;
 use crate::netlist;
 use crate::table::Axis;
 
@@ -142,21 +143,26 @@ pub fn load_grids(path: &Path) -> Result<GridFile> {
 }
 
 impl Job {
+    // Every index value is taken as the Liberty prints it, six decimals, so the point simulated
+    // is the point written (the kit's sky130 grids hold values such as 0.0230506 ns and
+    // 0.00132718 pF).
     pub fn axes(&self, pin: &str, related: &str, timing_type: &str, table: &str) -> Result<Vec<Axis>> {
-        let kit = &self.kit_cell.grid(pin, related, timing_type, table)?.axes;
-        let Some(entry) = self.refined.grid.iter().find(|e| e.pin == pin && e.related_pin == related && e.timing_type == timing_type && e.table == table) else {
-            return Ok(kit.clone());
-        };
-        let mut axes = kit.clone();
-        axes[0].index = entry.index_1.clone();
-        if axes.len() == 2 {
-            axes[1].index = entry.index_2.clone();
-        } else if !entry.index_2.is_empty() {
-            bail!("refined grid of {pin} {timing_type} has an index_2 the kit's table lacks");
+        let mut axes = self.kit_cell.grid(pin, related, timing_type, table)?.axes.clone();
+        let refined = self.refined.grid.iter().find(|e| e.pin == pin && e.related_pin == related && e.timing_type == timing_type && e.table == table);
+        if let Some(entry) = refined {
+            axes[0].index = entry.index_1.clone();
+            if axes.len() == 2 {
+                axes[1].index = entry.index_2.clone();
+            } else if !entry.index_2.is_empty() {
+                bail!("refined grid of {pin} {timing_type} has an index_2 the kit's table lacks");
+            }
         }
-        for axis in &axes {
+        for axis in &mut axes {
+            for value in &mut axis.index {
+                *value = six_decimals(*value).parse()?;
+            }
             if axis.index.len() < 2 || axis.index.windows(2).any(|w| w[1] <= w[0]) {
-                bail!("refined grid of {pin} {timing_type} is not strictly increasing");
+                bail!("grid of {pin} {timing_type} is not strictly increasing at six decimals");
             }
         }
         Ok(axes)
@@ -268,6 +274,35 @@ mod tests {
         assert_eq!(chosen_grid(root.path(), &build, "sky130", "extracted", "cell_a", "tt_025C_1v80"), committed);
         // the plain grid of the same cell and corner is another file
         assert!(chosen_grid(root.path(), &build, "sky130", "plain", "cell_a", "tt_025C_1v80").starts_with(&build));
+    }
+
+    #[test]
+    fn grid_values_are_taken_at_six_decimals() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let build = tempfile::tempdir().unwrap();
+        let kit = KitName::Sky130;
+        let request = Request {
+            root: root.clone(),
+            build: build.path().to_path_buf(),
+            kit,
+            corner: corner::parse(kit, "ss_100C_1v60").unwrap(),
+            cell: "sky130_fd_sc_hd__dfrtp_1".into(),
+            netlist: "plain".into(),
+            jobs: 1,
+            run: "test".into(),
+            spice: None,
+            only: Vec::new(),
+            force_range: false,
+        };
+        let job = resolve(&request).unwrap();
+        let committed = job.refined.grid.iter().find(|e| e.timing_type == "rising_edge").unwrap();
+        assert!(committed.index_1.contains(&0.0230506) && committed.index_2.contains(&0.00132718));
+        let axes = job.axes("Q", "CLK", "rising_edge", "cell_rise").unwrap();
+        assert!(axes[0].index.contains(&0.023051) && !axes[0].index.contains(&0.0230506));
+        assert!(axes[1].index.contains(&0.001327) && !axes[1].index.contains(&0.00132718));
+        for axis in &axes {
+            assert!(axis.index.iter().all(|v| six_decimals(*v).parse::<f64>().unwrap() == *v));
+        }
     }
 
     #[test]
