@@ -47,13 +47,13 @@ This table is our answer to the design review of the first plan and to the cases
      - Serious
      - A failing search step was treated as an error.
      - The capture measures of Q at the end and its extremes always return. The Q crossing is optional and is missing only when Q did not move. A switched Q without a crossing is an error.
-     - Session unit tests on a fake ngspice, where a missing optional measure gives no value and no error and a missing required one is an error.
+     - Session unit tests on a fake ngspice, where a missing optional measure gives no value and no error and a missing required one is an error, and a bench unit test where a Q that settled without a crossing is an error.
      - none
    * - R7
      - Serious
      - The pipe session could return stale values, grow without bound and hang.
-     - Framed steps with numbered tags on stdout and stderr, with stderr read inside the frame. Applied 50% edge times are read back against the request within 0.2 ps. Each step ends with ``destroy all``, and the session restarts after 500 steps. Each ngspice run has one thread and each worker its own run folder.
-     - Unit tests with a misnamed source and garbled output, and a 200-step memory test on the real ngspice.
+     - Framed steps with numbered tags on stdout and stderr, with stderr read inside the frame. Measured values come from ``print`` with full digits, and applied 50% edge times are read back against the request within 0.2 ps at any time. A transient that ngspice aborts before its stop time is an error, and the bench simulates it again with both steps halved. Each step ends with ``destroy all``, and the session restarts after 500 steps. Each ngspice run has one thread and each worker its own run folder.
+     - Unit tests with a misnamed source, garbled output, a value printed twice, a stray line and an aborted transient, the edge read-back at 20 ns just inside and just past 0.2 ps, a real ngspice crossing shifted by 0.25 ps at 20 ns, and a 200-step memory test on the real ngspice.
      - none
    * - R8
      - Serious

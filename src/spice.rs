@@ -529,6 +529,8 @@ pub struct Session {
     steps: u64,
     steps_in_process: usize,
     log: Option<File>,
+    // CPU seconds of the processes this session has ended
+    ended_cpu: f64,
 }
 
 impl Session {
@@ -549,6 +551,7 @@ impl Session {
             steps: 0,
             steps_in_process: 0,
             log: None,
+            ended_cpu: 0.0,
         };
         session.load()?;
         Ok(session)
@@ -578,8 +581,12 @@ impl Session {
             .map_or(0, |process| process.child.id())
     }
 
-    // CPU seconds of the live ngspice process; a restart starts the count again.
+    // CPU seconds of every ngspice process this session has run, the live one read from /proc.
     pub fn cpu_seconds(&self) -> Result<f64> {
+        Ok(self.ended_cpu + self.live_cpu()?)
+    }
+
+    fn live_cpu(&self) -> Result<f64> {
         let pid = self.pid();
         if pid == 0 {
             bail!("no ngspice process");
@@ -631,6 +638,9 @@ impl Session {
     }
 
     fn restart(&mut self) -> Result<()> {
+        if self.process.is_some() {
+            self.ended_cpu += self.live_cpu()?;
+        }
         if let Some(process) = self.process.take() {
             process.kill();
         }
@@ -911,6 +921,23 @@ mod tests {
         assert_eq!(transient_count(&step(&["alter v1 1", "tran 1p 5n"], vec![])), 1);
         assert_eq!(transient_count(&step(&["tran 1p 5n\nquit", "tran 1p 6n 0 1p"], vec![])), 2);
         assert_eq!(transient_count(&step(&["op", "transient_note"], vec![])), 0);
+    }
+
+    #[test]
+    fn cpu_does_not_fall_across_a_restart() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut session = rc(dir.path());
+        for _ in 0..20 {
+            session.run(&rc_step(1e-9)).unwrap();
+        }
+        let before = session.cpu_seconds().unwrap();
+        assert!(before > 0.0);
+        let first = session.pid();
+        let mut bogus = rc_step(1e-9);
+        bogus.commands[0] = "alter @vbogus[pwl] = [ 0 0 1 1 ]".to_string();
+        assert!(session.run(&bogus).is_err());
+        assert_ne!(session.pid(), first);
+        assert!(session.cpu_seconds().unwrap() >= before);
     }
 
     #[test]

@@ -197,7 +197,7 @@ The sky130 recovery lies near the gate because the capturing flop's clock runs w
 
 ## Doubled-length fault
 
-We chose the transistor by measurement at ss_125C_1v62 on the plain netlist. `garace step --steps 10 --spice COPY` searched the recovery at three grid points, each time from a copy of the kit netlist with one device at twice its length.
+We chose the transistor by measurement at ss_125C_1v62 on the plain netlist. The step study of that time (`garace step --steps 10 --spice COPY`, before it measured the Q crossing) searched the recovery with a 10 ps step at three grid points, each time from a copy of the kit netlist with one device at twice its length.
 
 | Device doubled (kit's SPICE) | Role | 0.01, 0.01 ns | 1.5, 1.5 ns | 0.0406, 0.0406 ns |
 |---|---|---|---|---|
