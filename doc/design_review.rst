@@ -106,8 +106,8 @@ This table is our answer to the design review of the first plan and to the cases
    * - M6
      - Minor
      - A study past the library temperature range needs an explicit option and a note.
-     - For a library the range is in force: a corner at -40.1 or 125.1 C is refused and -40 and 125 C are taken. A study goes past it only with ``--force-range``, and every figure it prints then says the device models are extrapolated there; ``garace step`` is the study built so far.
-     - Corner unit tests at -41, -40.1, -40, 125, 125.1 and 126 C, and a forced ``garace step`` at typ_1p20V_126C on this machine.
+     - For a library the range is in force: a corner at -40.1 or 125.1 C is refused and -40 and 125 C are taken. A study goes past it only with ``--force-range``, and its report then says the device models are extrapolated there; ``garace step`` is the study built so far.
+     - Corner unit tests at -41, -40.1, -40, 125, 125.1 and 126 C, and a forced ``garace step`` of sg13g2_dfrbp_2 at typ_1p20V_126C with the code of commit 2da44c7, whose report ends with the note that the device models are extrapolated at 126 C.
      - none
    * - M7
      - Minor

@@ -140,8 +140,8 @@ enum Command {
         /// Cut the cell from this netlist file instead of the kit's
         #[arg(long)]
         spice: Option<PathBuf>,
-        /// Run this study at a temperature outside -40 to 125 C; every figure then says the
-        /// device models are extrapolated there
+        /// Run this study at a temperature outside -40 to 125 C; the report then ends with a
+        /// note that the device models are extrapolated there
         #[arg(long)]
         force_range: bool,
         #[command(flatten)]

@@ -51,7 +51,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `verdicts` | Reads signoff's `report.json` and writes a verdict for each corner it judged and each cell of its library, for the next merge. |
 | `corners` | The kit's corners of the specification, shipped then new, from `corners/<kit>.toml`; `make release` walks them. |
 | `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
-| `step` | Searches the recovery boundary at three grid points with a 1 ps step, then simulates the passing separation at each print step and largest internal step, and prints the Q crossing's shift against the 1 ps step with the CPU per transient. The kit file records the step it chose and the worst shift. It is a study, so `--force-range` takes it past -40 to 125 C, and each figure then says the device models are extrapolated there. |
+| `step` | Searches the recovery boundary at three grid points with a 1 ps step, then simulates the passing separation at each print step and largest internal step, and prints the Q crossing's shift against the 1 ps step with the CPU per transient. The kit file records the step it chose and the worst shift. It is a study, so `--force-range` takes it past -40 to 125 C, and its report then ends with a note that the device models are extrapolated there. |
 
 ## Flow
 
