@@ -153,8 +153,8 @@ pub fn check_library_range(c: &Corner) -> Result<()> {
     Ok(())
 }
 
-// A study may go past the library range only when forced, and then every figure it reports
-// carries this note.
+// A study may go past the library range only when forced, and then its report carries this
+// note.
 pub fn study_note(c: &Corner, force: bool) -> Result<Option<String>> {
     if !c.temp.is_finite() {
         bail!("corner {} has no usable temperature ({})", c.name, c.temp);
