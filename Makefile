@@ -1,11 +1,15 @@
 # CI SAMPLE
-# The two cell-corners every landing characterises afresh on the committed grids.
-SKY130_CELL    := sky130_fd_sc_hd__dfrtp_1
-SKY130_CORNER  := tt_025C_1v80
-SKY130_NETLIST := extracted
-SG13G2_CELL    := sg13g2_dfrbp_2
-SG13G2_CORNER  := typ_1p20V_25C
-SG13G2_NETLIST := plain
+# The two cell-corners every landing characterises afresh on the committed grids. At the
+# kit's 2 ps step the whole sg13g2 cell outgrows the CI budget, so CI builds only its pulse
+# widths (with capacitance and leakage) and the release build makes the rest; the committed
+# whole sample is judged by its samples configuration and by the second simulation.
+SKY130_CELL     := sky130_fd_sc_hd__dfrtp_1
+SKY130_CORNER   := tt_025C_1v80
+SKY130_NETLIST  := extracted
+SG13G2_CELL     := sg13g2_dfrbp_2
+SG13G2_CORNER   := typ_1p20V_25C
+SG13G2_NETLIST  := plain
+SG13G2_FAMILIES := pulse
 
 # RELEASE
 # The corners come from corners/<kit>.toml and the cells from cells/<kit>/.
@@ -26,7 +30,7 @@ build:
 # CHARACTERISE, REPLAY, MERGE
 sample: build
 	$(GARACE) characterise --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
-	$(GARACE) characterise --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL) --jobs $(JOBS)
+	$(GARACE) characterise --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL) --jobs $(JOBS) --families $(SG13G2_FAMILIES)
 	$(GARACE) replay --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
 	$(GARACE) replay --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL) --jobs $(JOBS)
 	$(GARACE) merge --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST)
@@ -35,9 +39,9 @@ sample: build
 unit:
 	cargo test --release --locked
 
-# One recovery point of the sg13g2 sample just built, against decks of the test's own. The
+# One recovery point of the committed sg13g2 sample, against decks of the test's own. The
 # list fails when the test is gone or no longer ignored, which would otherwise run nothing.
-SECOND := second::built_recovery_point_is_bracketed_by_a_second_simulation
+SECOND := second::sample_recovery_point_is_bracketed_by_a_second_simulation
 second:
 	cargo test --release --locked -- --ignored --exact --list $(SECOND) | grep -x "$(SECOND): test" > /dev/null
 	cargo test --release --locked -- --ignored --exact --nocapture $(SECOND)
@@ -54,9 +58,9 @@ map: build
 	$(GARACE) map --lib build/lib/sky130/$(SKY130_NETLIST)/$(SKY130_CORNER)/garace_sky130_$(SKY130_CORNER).lib
 	$(GARACE) map --lib build/lib/sg13g2/$(SG13G2_NETLIST)/$(SG13G2_CORNER)/garace_sg13g2_$(SG13G2_CORNER).lib
 
+# The narrowed sg13g2 sample has no delays to time, so its paths run in the release parts.
 paths: build
 	$(GARACE) paths --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL)
-	$(GARACE) paths --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL)
 
 pending: build
 	$(GARACE) pending

@@ -12,7 +12,7 @@ use crate::deck::write_deck;
 use crate::liberty::cell::write_cell;
 use crate::liberty::kit::leakage_unit;
 use crate::liberty::write::fixed;
-use crate::model::{CellModel, Constraint, DelayArc, InputPin, Leakage, OutputPin, PgPin, Storage};
+use crate::model::{CellModel, Constraint, DelayArc, Family, InputPin, Leakage, OutputPin, PgPin, Storage};
 use crate::pool::{run_pool, Output, Task};
 use crate::resolve::{chosen_grid, constraint_slews, grids, kind_index, paths, resolve, seconds, Grids, Job, Request};
 use crate::table::Table;
@@ -65,13 +65,14 @@ fn characterise_cell(request: &Request) -> Result<PathBuf> {
     let deck = write_deck(&job, &request.netlist)?;
     let grids = grids(&job)?;
     let mut list = tasks(&job, &grids);
+    list.retain(|t| family(t).is_none_or(|f| request.families.contains(&f)));
     if !request.only.is_empty() {
         list.retain(|t| matches!(t, Task::Constraint { kind, .. } if request.only.contains(kind)));
     }
     let results = run_pool(&job, &deck, grids.constraint_load()?, list, request.jobs)?;
     let (model_path, lib_path) = paths(&request.build, &job.kit.kit, &request.netlist, &job.corner.name, &job.cell.cell);
     let model = if request.only.is_empty() {
-        assemble(&job, &grids, results, &request.run, &request.netlist)?
+        assemble(&job, &grids, results, &request.run, &request.netlist, &request.families)?
     } else {
         let text = std::fs::read_to_string(&model_path).with_context(|| format!("--only needs the model {} of a whole run", model_path.display()))?;
         let mut model: CellModel = serde_json::from_str(&text).with_context(|| format!("garbled model {}", model_path.display()))?;
@@ -133,6 +134,17 @@ fn tasks(job: &Job, grids: &Grids) -> Vec<Task> {
     list
 }
 
+// The family a task belongs to; capacitance and leakage belong to none and always run.
+fn family(task: &Task) -> Option<Family> {
+    match task {
+        Task::Constraint { kind: Kind::Recovery, .. } => Some(Family::Recovery),
+        Task::Constraint { kind: Kind::Removal, .. } => Some(Family::Removal),
+        Task::Pulse { .. } => Some(Family::Pulse),
+        Task::ClockDelay { .. } | Task::AsyncDelay { .. } => Some(Family::Delay),
+        Task::Capacitance { .. } | Task::Leakage { .. } => None,
+    }
+}
+
 // ASSEMBLY
 // Results by table, in the units the tasks return them.
 #[derive(Default)]
@@ -171,16 +183,24 @@ fn sort_results(results: Vec<(Task, Output)>) -> Result<Sorted> {
     Ok(sorted)
 }
 
-fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, netlist_kind: &str) -> Result<CellModel> {
+fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, netlist_kind: &str, families: &[Family]) -> Result<CellModel> {
     let cell = &job.cell;
     let mut sorted = sort_results(results)?;
     let mut notes = Vec::new();
-    let outputs = output_pins(cell, grids, &mut sorted)?;
-    let inputs = input_pins(cell, grids, &mut sorted, &mut notes)?;
+    let outputs = output_pins(cell, grids, &mut sorted, families.contains(&Family::Delay))?;
+    let inputs = input_pins(cell, grids, &mut sorted, &mut notes, families)?;
     let leakage = leakage(job, sorted.leakage)?;
     notes.sort();
     notes.dedup();
     notes.insert(0, format!("constraint load: {} pF on every output", fixed(grids.constraint_load()? * 1e12)?));
+    let mut families = families.to_vec();
+    families.sort();
+    families.dedup();
+    if families.len() < Family::ALL.len() {
+        let built: Vec<&str> = families.iter().map(|f| f.name()).collect();
+        let left: Vec<&str> = Family::ALL.iter().filter(|f| !families.contains(f)).map(|f| f.name()).collect();
+        notes.insert(1, format!("narrowed sample: {} built here, {} left to the release build", built.join(", "), left.join(", ")));
+    }
     Ok(CellModel {
         cell: cell.cell.clone(),
         kit: job.kit.kit.clone(),
@@ -194,12 +214,16 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
         storage: storage(cell),
         leakage,
         notes,
+        families,
     })
 }
 
 // DELAY TABLES
 
-fn output_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted) -> Result<Vec<OutputPin>> {
+fn output_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, delays: bool) -> Result<Vec<OutputPin>> {
+    if !delays {
+        return Ok(cell.outputs.iter().map(|o| OutputPin { name: o.pin.clone(), function: o.function.clone(), arcs: Vec::new() }).collect());
+    }
     let clock_axes = delay::axes_ns(&grids.clock_delay.0, &grids.clock_delay.1);
     let clock_table: Vec<Vec<Transitions>> = (0..grids.clock_delay.0.len())
         .map(|i| sorted.clock_rows.remove(&i).ok_or_else(|| anyhow!("clock delay row {i} missing")))
@@ -290,23 +314,28 @@ fn pulse_width_table(sorted: &mut Sorted, grids: &Grids, pulse: &Pulse, label: &
 
 // PINS
 
-fn input_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, notes: &mut Vec<String>) -> Result<Vec<InputPin>> {
-    let high = pulse_width_table(sorted, grids, &Pulse::ClockHigh, &format!("{} high", cell.clock), notes)?;
-    let low = pulse_width_table(sorted, grids, &Pulse::ClockLow, &format!("{} low", cell.clock), notes)?;
+fn input_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, notes: &mut Vec<String>, families: &[Family]) -> Result<Vec<InputPin>> {
+    let pulses = families.contains(&Family::Pulse);
     let mut inputs = Vec::new();
     for pin in cell.inputs() {
         let (rise, fall) = sorted.capacitances.get(&pin).copied().ok_or_else(|| anyhow!("{pin} capacitance missing"))?;
         let mut constraints = Vec::new();
-        if pin == cell.clock {
-            constraints.push(Constraint { related_pin: pin.clone(), timing_type: "min_pulse_width".into(), rise_constraint: Some(high.clone()), fall_constraint: Some(low.clone()) });
+        if pin == cell.clock && pulses {
+            let high = pulse_width_table(sorted, grids, &Pulse::ClockHigh, &format!("{} high", cell.clock), notes)?;
+            let low = pulse_width_table(sorted, grids, &Pulse::ClockLow, &format!("{} low", cell.clock), notes)?;
+            constraints.push(Constraint { related_pin: pin.clone(), timing_type: "min_pulse_width".into(), rise_constraint: Some(high), fall_constraint: Some(low) });
         }
         if let Some(k) = cell.asynchronous.iter().position(|a| a.pin == pin) {
-            for kind in [Kind::Recovery, Kind::Removal] {
-                let values = constraint_table(&mut sorted.constraint_rows, grids, cell, k, kind)?;
-                constraints.push(Constraint { related_pin: cell.clock.clone(), timing_type: kind.timing_type().into(), rise_constraint: Some(values), fall_constraint: None });
+            for (kind, family) in [(Kind::Recovery, Family::Recovery), (Kind::Removal, Family::Removal)] {
+                if families.contains(&family) {
+                    let values = constraint_table(&mut sorted.constraint_rows, grids, cell, k, kind)?;
+                    constraints.push(Constraint { related_pin: cell.clock.clone(), timing_type: kind.timing_type().into(), rise_constraint: Some(values), fall_constraint: None });
+                }
             }
-            let width = pulse_width_table(sorted, grids, &Pulse::ClearLow(pin.clone()), &format!("{pin} low"), notes)?;
-            constraints.push(Constraint { related_pin: pin.clone(), timing_type: "min_pulse_width".into(), rise_constraint: None, fall_constraint: Some(width) });
+            if pulses {
+                let width = pulse_width_table(sorted, grids, &Pulse::ClearLow(pin.clone()), &format!("{pin} low"), notes)?;
+                constraints.push(Constraint { related_pin: pin.clone(), timing_type: "min_pulse_width".into(), rise_constraint: None, fall_constraint: Some(width) });
+            }
         }
         inputs.push(InputPin { name: pin.clone(), clock: pin == cell.clock, rise_capacitance: rise * 1e12, fall_capacitance: fall * 1e12, constraints });
     }
@@ -395,6 +424,7 @@ mod tests {
             spice: None,
             only: Vec::new(),
             force_range: false,
+            families: crate::model::Family::ALL.to_vec(),
         }
     }
 
@@ -427,5 +457,56 @@ mod tests {
         let (_, lib) = paths(build.path(), "sky130", "plain", "tt_025C_1v80", &request.cell);
         refinement_findings(&request, &lib).unwrap();
         assert!(std::fs::read_to_string(lib.with_extension("refinement.txt")).unwrap().contains("unmet: CLK"));
+    }
+
+    // NARROWED SAMPLE
+
+    fn pulse_sample(families: &[Family]) -> (Job, Grids, Vec<(Task, Output)>) {
+        let build = tempfile::tempdir().unwrap();
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let job = resolve(&user_request(&root, build.path())).unwrap();
+        let grids = grids(&job).unwrap();
+        let mut list = tasks(&job, &grids);
+        list.retain(|t| family(t).is_none_or(|f| families.contains(&f)));
+        let results = list
+            .into_iter()
+            .enumerate()
+            .map(|(k, task)| {
+                let out = match &task {
+                    Task::Pulse { slews, .. } => Output::Pulse(slews.iter().map(|_| (0.25, false)).collect()),
+                    Task::Capacitance { .. } => Output::Capacitance(1.5e-15, 1.6e-15),
+                    Task::Leakage { .. } => Output::Leakage(format!("state{k}"), 1e-9),
+                    other => panic!("{other:?} was not asked for"),
+                };
+                (task, out)
+            })
+            .collect();
+        (job, grids, results)
+    }
+
+    #[test]
+    fn narrowed_sample_keeps_pulses_capacitance_and_leakage() {
+        let (job, grids, results) = pulse_sample(&[Family::Pulse]);
+        assert!(results.iter().any(|(t, _)| matches!(t, Task::Pulse { .. })));
+        let model = assemble(&job, &grids, results, "test", "plain", &[Family::Pulse]).unwrap();
+        assert_eq!(model.families, vec![Family::Pulse]);
+        assert!(model.outputs.iter().all(|o| o.arcs.is_empty()));
+        for input in &model.inputs {
+            assert!(input.constraints.iter().all(|c| c.timing_type == "min_pulse_width"), "{}", input.name);
+        }
+        assert_eq!(model.inputs.iter().filter(|i| !i.constraints.is_empty()).count(), 2);
+        assert!(model.notes.contains(&"narrowed sample: pulse built here, recovery, removal, delay left to the release build".to_string()), "{:?}", model.notes);
+    }
+
+    #[test]
+    fn whole_sample_with_only_pulse_results_fails() {
+        let (job, grids, results) = pulse_sample(&[Family::Pulse]);
+        assert!(assemble(&job, &grids, results, "test", "plain", &Family::ALL).is_err());
+    }
+
+    #[test]
+    fn unknown_family_fails() {
+        assert!(Family::parse("hold").is_err());
+        assert_eq!(Family::parse("pulse").unwrap(), Family::Pulse);
     }
 }

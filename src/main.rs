@@ -85,6 +85,10 @@ enum Command {
         /// Characterise only these constraints again (recovery, removal) into the existing model
         #[arg(long, value_delimiter = ',')]
         only: Vec<String>,
+        /// Build only these arc families (recovery, removal, pulse, delay) for a narrowed sample;
+        /// capacitance and leakage are always built
+        #[arg(long, value_delimiter = ',')]
+        families: Vec<String>,
     },
     /// Per-axis grid refinement of the constraint, pulse and delay tables into cells/<kit>/grids/<netlist>/
     Refine {
@@ -248,13 +252,14 @@ fn place_request(place: Place, corner: corner::Corner, args: &[String]) -> Resul
         spice: None,
         only: Vec::new(),
         force_range: false,
+        families: model::Family::ALL.to_vec(),
     })
 }
 
 fn main() -> Result<()> {
     let args: Vec<String> = std::env::args().collect();
     match Cli::parse().command {
-        Command::Characterise { corner, process, vdd, temp, place, spice, only } => {
+        Command::Characterise { corner, process, vdd, temp, place, spice, only, families } => {
             let only = only
                 .iter()
                 .map(|k| match k.as_str() {
@@ -272,6 +277,9 @@ fn main() -> Result<()> {
             let mut request = place_request(place, corner, &args)?;
             request.spice = spice;
             request.only = only;
+            if !families.is_empty() {
+                request.families = families.iter().map(|f| model::Family::parse(f)).collect::<Result<Vec<_>>>()?;
+            }
             // A corner with no committed grid is refined and replayed before the user gets a
             // file, because the kit's base grid alone can miss the replay gate between points.
             let committed = resolve::grid_path(&request.root, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);

@@ -7,6 +7,39 @@ use crate::table::Table;
 // Times are in ns, capacitances in pF and leakage in the kit's leakage_power_unit, so the
 // Liberty writer prints them as they are.
 
+// ARC FAMILIES
+// A narrowed characterisation builds only some families, for a CI sample that must fit its
+// budget; capacitance and leakage are always built.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Family {
+    Recovery,
+    Removal,
+    Pulse,
+    Delay,
+}
+
+impl Family {
+    pub const ALL: [Family; 4] = [Family::Recovery, Family::Removal, Family::Pulse, Family::Delay];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Family::Recovery => "recovery",
+            Family::Removal => "removal",
+            Family::Pulse => "pulse",
+            Family::Delay => "delay",
+        }
+    }
+
+    pub fn parse(text: &str) -> anyhow::Result<Family> {
+        Family::ALL.into_iter().find(|f| f.name() == text).ok_or_else(|| anyhow::anyhow!("no arc family {text:?}: recovery, removal, pulse or delay"))
+    }
+}
+
+fn every_family() -> Vec<Family> {
+    Family::ALL.to_vec()
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct CellModel {
     pub cell: String,
@@ -21,6 +54,8 @@ pub struct CellModel {
     pub storage: Storage,
     pub leakage: Vec<Leakage>,
     pub notes: Vec<String>,
+    #[serde(default = "every_family")]
+    pub families: Vec<Family>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]

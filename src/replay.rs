@@ -9,10 +9,10 @@ use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::cell::CellDesc;
 use crate::deck::write_deck;
-use crate::model::CellModel;
+use crate::model::{CellModel, Family};
 use crate::netlist;
 use crate::pool::{run_pool, Output, Task};
-use crate::resolve::{paths, resolve, Job, Request};
+use crate::resolve::{grids, paths, resolve, Job, Request};
 use crate::table::Table;
 use crate::verdict::{verdict_path, Miss, Verdict};
 
@@ -233,13 +233,17 @@ fn replay_cell(request: &Request, seed: Option<u64>) -> Result<Verdict> {
         }
         None => Vec::new(),
     };
+    // A narrowed sample holds only the families it names, and each of those must be there.
     let mut plan = Plan::default();
     plan_constraints(&mut plan, &job.cell, &model, &mut draw, &survivors)?;
-    plan_pulses(&mut plan, &job.cell, &model, &mut draw)?;
-    plan_delays(&mut plan, &job.cell, &model, &mut draw)?;
+    if model.families.contains(&Family::Pulse) {
+        plan_pulses(&mut plan, &job.cell, &model, &mut draw)?;
+    }
+    if model.families.contains(&Family::Delay) {
+        plan_delays(&mut plan, &job.cell, &model, &mut draw)?;
+    }
 
-    let default_load = model.outputs[0].arcs[0].cell_rise.as_ref().map(|t| t.axes[1].index[0] * 1e-12).ok_or_else(|| anyhow!("no load axis"))?;
-    let results = run_pool(&job, &deck, default_load, std::mem::take(&mut plan.tasks), request.jobs)?;
+    let results = run_pool(&job, &deck, grids(&job)?.constraint_load()?, std::mem::take(&mut plan.tasks), request.jobs)?;
 
     let compared = compare_results(&model, &plan, results)?;
     let (passed, worst) = judge(&compared);
@@ -311,7 +315,10 @@ fn slews_of(table: &Table, point: &[f64]) -> (f64, f64) {
 fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>, survivors: &[Survivor]) -> Result<()> {
     for (k, pin) in cell.asynchronous.iter().enumerate() {
         let input = model.inputs.iter().find(|i| i.name == pin.pin).ok_or_else(|| anyhow!("{} missing from the model", pin.pin))?;
-        for kind in [Kind::Recovery, Kind::Removal] {
+        for (kind, family) in [(Kind::Recovery, Family::Recovery), (Kind::Removal, Family::Removal)] {
+            if !model.families.contains(&family) {
+                continue;
+            }
             let table = input
                 .constraints
                 .iter()
@@ -595,6 +602,7 @@ mod tests {
             spice: None,
             only: Vec::new(),
             force_range: false,
+            families: crate::model::Family::ALL.to_vec(),
         }
     }
 
@@ -693,5 +701,20 @@ mod tests {
     #[test]
     fn not_a_number_fails() {
         assert!(!judge(&[("delay".into(), miss(f64::NAN, 2.0))]).0);
+    }
+
+    #[test]
+    fn narrowed_model_plans_only_its_families() {
+        let cell = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let mut model = crate::liberty::write::tests::flop("sky130_fd_sc_hd__dfrtp_1", "test");
+        for input in &mut model.inputs {
+            input.constraints.retain(|c| c.timing_type == "min_pulse_width");
+        }
+        let mut plan = Plan::default();
+        assert!(plan_constraints(&mut plan, &cell, &model, &mut None, &[]).is_err());
+        model.families = vec![Family::Pulse];
+        let mut plan = Plan::default();
+        plan_constraints(&mut plan, &cell, &model, &mut None, &[]).unwrap();
+        assert!(plan.tasks.is_empty());
     }
 }

@@ -10,6 +10,7 @@ use crate::corner::{self, Corner, KitName};
 use crate::kit::{self, KitConfig};
 use crate::liberty::kit::{read_kit, KitCell, KitHeader};
 use crate::liberty::write::six_decimals;
+use crate::model::Family;
 use crate::netlist;
 use crate::table::Axis;
 
@@ -28,6 +29,8 @@ pub struct Request {
     pub only: Vec<Kind>,
     // A study, not a library, may be forced past the library's temperature range.
     pub force_range: bool,
+    // Arc families to build; every family unless the sample is narrowed.
+    pub families: Vec<Family>,
 }
 
 // JOB
@@ -293,6 +296,7 @@ mod tests {
             spice: None,
             only: Vec::new(),
             force_range: false,
+            families: Family::ALL.to_vec(),
         };
         let job = resolve(&request).unwrap();
         let committed = job.refined.grid.iter().find(|e| e.timing_type == "rising_edge").unwrap();

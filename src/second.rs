@@ -11,7 +11,8 @@ use crate::table::{Axis, Table};
 // RESET_B 0.8 ns and CLK 0.11 ns lie between grid points on both axes of the sg13g2 recovery
 // table, where the value is some 300 ps and the axes swapped give about 80 ps.
 const CELL: &str = "sg13g2_dfrbp_2";
-const LIBRARY: &str = "build/cell/sg13g2/plain/typ_1p20V_25C/sg13g2_dfrbp_2.lib";
+// The committed sample, since CI builds only the pulse widths of this cell.
+const LIBRARY: &str = "liberty/sg13g2/plain/sg13g2_dfrbp_2.typ_1p20V_25C.lib";
 const CONSTRAINED_NS: f64 = 0.8;
 const RELATED_NS: f64 = 0.11;
 const CONSTRAINED_AXIS: &str = "constrained_pin_transition";
@@ -283,8 +284,8 @@ fn simulate(kit: &Path, thresholds: &Thresholds, separation: f64) -> Result<Outc
 }
 
 #[test]
-#[ignore = "needs the per-cell library that make sample writes; make second runs it"]
-fn built_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
+#[ignore = "simulates the kit's transistors for about a minute; make second runs it"]
+fn sample_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let library = read_library(&root.join(LIBRARY))?;
     let margin = margin_ps() * 1e-3;
@@ -379,8 +380,7 @@ fn point_on_or_outside_the_grid_is_refused() {
 
 // LIBRARY TESTS
 fn sample() -> String {
-    let path = concat!(env!("CARGO_MANIFEST_DIR"), "/liberty/sg13g2/plain/sg13g2_dfrbp_2.typ_1p20V_25C.lib");
-    std::fs::read_to_string(path).unwrap()
+    std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(LIBRARY)).unwrap()
 }
 
 #[test]

@@ -903,6 +903,7 @@ pub(crate) mod tests {
                 },
             ],
             notes: vec!["clear arc measured from RESET_B fall".to_string()],
+            families: crate::model::Family::ALL.to_vec(),
         }
     }
 
