@@ -9,6 +9,7 @@ use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::cell::CellDesc;
 use crate::deck::write_deck;
+use crate::liberty::write::six_decimals;
 use crate::model::{CellModel, Family};
 use crate::netlist;
 use crate::pool::{run_pool, Output, Task};
@@ -202,6 +203,11 @@ fn compare(kind: &str, arc: String, table: &Table, point: &[f64], replayed_ns: f
     ))
 }
 
+// A point as the Liberty index prints it.
+fn shown(point: &[f64]) -> String {
+    point.iter().map(|x| six_decimals(*x)).collect::<Vec<_>>().join(", ")
+}
+
 // REPLAY
 // A replay that stops with an error leaves a failing verdict with its error in place of the
 // per-cell file, as a failed characterisation does, so no file stays behind that no gate has
@@ -329,7 +335,7 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &
             if draw.is_some() {
                 for survivor in survivors.iter().filter(|s| s.pin == pin.pin && s.timing_type == kind.timing_type()) {
                     let point = survivor.point(&table, &pin.pin, &cell.clock)?;
-                    eprintln!("replaying the draw survivor {} {} at {:?}", survivor.pin, survivor.timing_type, point);
+                    eprintln!("replaying the draw survivor {} {} at [{}]", survivor.pin, survivor.timing_type, shown(&point));
                     list.push(point);
                 }
             }
@@ -512,7 +518,7 @@ pub fn report(verdict: &Verdict, compared: &[(String, Miss)]) -> String {
         out.push_str(&format!("{:<44} {:<22} {:>10.4} {:>10.4} {:>8.2} {:>6.1}\n", m.arc, point.join(","), m.table_ns, m.replayed_ns, m.error_ps, m.limit_ps));
     }
     for (kind, m) in &verdict.worst {
-        out.push_str(&format!("worst {kind}: {:.2} ps against {:.1} ps at {} {:?}\n", m.error_ps, m.limit_ps, m.arc, m.point));
+        out.push_str(&format!("worst {kind}: {:.2} ps against {:.1} ps at {} [{}]\n", m.error_ps, m.limit_ps, m.arc, shown(&m.point)));
     }
     out
 }
