@@ -613,8 +613,9 @@ fn refine_pulses(job: &Job, base: &Grids, pool: &Pool, progress: &mut Progress, 
         };
         let floor = |slew_ns: f64| slew_ns / 0.6;
         let refined = refine(start(std::slice::from_ref(&axis)), eval, Some(&floor))?;
-        eprintln!("{pin} {:?} pulse: {:?} after {} rounds and {} points", p, refined.axes, refined.rounds, refined.evaluated);
-        progress.findings.add(&format!("{pin} {:?} pulse", p), &refined);
+        let label = format!("{} pulse width", p.label(&cell.clock));
+        eprintln!("{label}: {:?} after {} rounds and {} points", refined.axes, refined.rounds, refined.evaluated);
+        progress.findings.add(&label, &refined);
         progress.entries.push(GridEntry {
             pin: pin.clone(),
             related_pin: pin.clone(),

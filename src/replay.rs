@@ -363,7 +363,7 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
         let list = pick(&table, draw);
         plan.pulse_lists.insert(p.key(), list.clone());
         for point in &list {
-            plan.planned.push(Planned { label: format!("{pin} {:?} pulse", p), table: table.clone(), point: point.clone(), kind: "constraint" });
+            plan.planned.push(Planned { label: format!("{} pulse width", p.label(&cell.clock)), table: table.clone(), point: point.clone(), kind: "constraint" });
         }
         for state in p.side_states() {
             let slews = list.iter().map(|x| x[0] * 1e-9).collect();

@@ -16,6 +16,15 @@ pub enum Pulse {
 }
 
 impl Pulse {
+    // As an engineer names it: "CLK high", "RESET_B low".
+    pub fn label(&self, clock: &str) -> String {
+        match self {
+            Pulse::ClockHigh => format!("{clock} high"),
+            Pulse::ClockLow => format!("{clock} low"),
+            Pulse::ClearLow(pin) => format!("{pin} low"),
+        }
+    }
+
     // Side states searched for this pulse. A clear pulse is searched at both clock levels,
     // because with the clock high the master drives the slave and must be cleared too.
     pub fn side_states(&self) -> Vec<SideState> {
