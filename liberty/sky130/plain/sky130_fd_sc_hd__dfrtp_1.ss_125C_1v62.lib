@@ -4,6 +4,8 @@ library ("garace_sky130_ss_125C_1v62") {
   /* criterion: the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal) */
   /* bisection resolution: 1 ps */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
+  /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
+  /* transient step: 4 ps print step, 4 ps largest internal step */
   /* netlist: plain */
   technology (cmos);
   delay_model : table_lookup;
@@ -72,17 +74,18 @@ library ("garace_sky130_ss_125C_1v62") {
     index_2 ("0.000500, 0.000914, 0.001327, 0.003523, 0.006437, 0.009351, 0.013218, 0.017086, 0.024820, 0.065882, 0.174876");
   }
   cell ("sky130_fd_sc_hd__dfrtp_1") {
-    /* run: garace characterise --kit sky130 --corner ss_125C_1v62 --netlist plain --cell sky130_fd_sc_hd__dfrtp_1 --jobs 3 at 83c172d with ngspice-45 */
-    /* CLK high pulse width at 0.2895 ns slew is the pulse floor */
-    /* CLK high pulse width at 0.5 ns slew is the pulse floor */
-    /* CLK high pulse width at 1.5 ns slew is the pulse floor */
-    /* CLK low pulse width at 0.3135 ns slew is the pulse floor */
-    /* CLK low pulse width at 0.5 ns slew is the pulse floor */
-    /* CLK low pulse width at 1.5 ns slew is the pulse floor */
+    /* run: garace characterise --kit sky130 --corner ss_125C_1v62 --netlist plain --cell sky130_fd_sc_hd__dfrtp_1 --jobs 2 at 2da44c7 with ngspice-45 */
+    /* constraint load: 0.000500 pF on every output */
+    /* CLK high pulse width at 0.289500 ns slew is the pulse floor */
+    /* CLK high pulse width at 0.500000 ns slew is the pulse floor */
+    /* CLK high pulse width at 1.500000 ns slew is the pulse floor */
+    /* CLK low pulse width at 0.313500 ns slew is the pulse floor */
+    /* CLK low pulse width at 0.500000 ns slew is the pulse floor */
+    /* CLK low pulse width at 1.500000 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.282394 ns slew is the pulse floor */
-    /* RESET_B low pulse width at 0.3348 ns slew is the pulse floor */
-    /* RESET_B low pulse width at 0.5 ns slew is the pulse floor */
-    /* RESET_B low pulse width at 1.5 ns slew is the pulse floor */
+    /* RESET_B low pulse width at 0.334800 ns slew is the pulse floor */
+    /* RESET_B low pulse width at 0.500000 ns slew is the pulse floor */
+    /* RESET_B low pulse width at 1.500000 ns slew is the pulse floor */
     area : 25.024000;
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -107,39 +110,39 @@ library ("garace_sky130_ss_125C_1v62") {
     }
     leakage_power () {
       when : "!CLK&!D&!Q&!RESET_B";
-      value : 0.05535783;
+      value : 0.05535781;
     }
     leakage_power () {
       when : "!CLK&!D&!Q&RESET_B";
-      value : 0.05579636;
+      value : 0.05579643;
     }
     leakage_power () {
       when : "!CLK&D&!Q&RESET_B";
-      value : 0.06881679;
+      value : 0.06881681;
     }
     leakage_power () {
       when : "!CLK&D&Q&RESET_B";
-      value : 0.08004631;
+      value : 0.08004639;
     }
     leakage_power () {
       when : "!Q&CLK&!D&RESET_B";
-      value : 0.05458023;
+      value : 0.05458025;
     }
     leakage_power () {
       when : "CLK&!D&Q&RESET_B";
-      value : 0.08384359;
+      value : 0.08384362;
     }
     leakage_power () {
       when : "CLK&D&Q&RESET_B";
-      value : 0.08369584;
+      value : 0.08369597;
     }
-    cell_leakage_power : 0.06887671;
+    cell_leakage_power : 0.06887675;
     pin ("CLK") {
       direction : input;
       clock : true;
-      capacitance : 0.001302;
-      rise_capacitance : 0.001303;
-      fall_capacitance : 0.001300;
+      capacitance : 0.001305;
+      rise_capacitance : 0.001307;
+      fall_capacitance : 0.001304;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_transition : 1.500000;
@@ -148,7 +151,7 @@ library ("garace_sky130_ss_125C_1v62") {
         timing_type : min_pulse_width;
         rise_constraint (garace_constraint_8_2b7ed950) {
           index_1 ("0.010000, 0.044500, 0.061750, 0.079000, 0.085337, 0.289500, 0.500000, 1.500000");
-          values ("0.131667, 0.132667, 0.134667, 0.139917, 0.143228, 0.482500, 0.833333, 2.500000");
+          values ("0.130667, 0.131667, 0.134667, 0.139917, 0.143228, 0.482500, 0.833333, 2.500000");
         }
         fall_constraint (garace_constraint_8_4fdaf11c) {
           index_1 ("0.010000, 0.068500, 0.097750, 0.127000, 0.136054, 0.313500, 0.500000, 1.500000");
@@ -158,18 +161,18 @@ library ("garace_sky130_ss_125C_1v62") {
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.001053;
-      rise_capacitance : 0.001055;
-      fall_capacitance : 0.001052;
+      capacitance : 0.001055;
+      rise_capacitance : 0.001056;
+      fall_capacitance : 0.001054;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_transition : 1.500000;
     }
     pin ("RESET_B") {
       direction : input;
-      capacitance : 0.001811;
-      rise_capacitance : 0.001806;
-      fall_capacitance : 0.001816;
+      capacitance : 0.001814;
+      rise_capacitance : 0.001812;
+      fall_capacitance : 0.001815;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_transition : 1.500000;
@@ -179,20 +182,20 @@ library ("garace_sky130_ss_125C_1v62") {
         rise_constraint (garace_constraint_14x11_8aafa92c) {
           index_1 ("0.010000, 0.071250, 0.132500, 0.193750, 0.255000, 0.316250, 0.377500, 0.500000, 0.625000, 0.750000, 0.875000, 1.000000, 1.250000, 1.500000");
           index_2 ("0.010000, 0.040625, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 1.000000, 1.250000, 1.500000");
-          values ("-0.154000, -0.141000, -0.132000, -0.116000, -0.097000, -0.074000, -0.025000, 0.026000, 0.242000, 0.353000, 0.460000", \
-                  "-0.182000, -0.170000, -0.161000, -0.144000, -0.125000, -0.104000, -0.056000, -0.007000, 0.201000, 0.307000, 0.413000", \
-                  "-0.210000, -0.197000, -0.188000, -0.172000, -0.153000, -0.132000, -0.086000, -0.039000, 0.163000, 0.266000, 0.368000", \
-                  "-0.234000, -0.222000, -0.212000, -0.196000, -0.177000, -0.157000, -0.113000, -0.067000, 0.130000, 0.230000, 0.330000", \
-                  "-0.255000, -0.242000, -0.233000, -0.217000, -0.198000, -0.178000, -0.135000, -0.090000, 0.103000, 0.200000, 0.298000", \
-                  "-0.272000, -0.260000, -0.251000, -0.235000, -0.216000, -0.197000, -0.155000, -0.110000, 0.078000, 0.174000, 0.270000", \
-                  "-0.289000, -0.277000, -0.268000, -0.251000, -0.233000, -0.214000, -0.173000, -0.129000, 0.057000, 0.151000, 0.246000", \
-                  "-0.318000, -0.306000, -0.297000, -0.280000, -0.262000, -0.243000, -0.204000, -0.160000, 0.020000, 0.112000, 0.204000", \
-                  "-0.344000, -0.332000, -0.323000, -0.306000, -0.288000, -0.269000, -0.231000, -0.189000, -0.013000, 0.077000, 0.167000", \
-                  "-0.366000, -0.354000, -0.345000, -0.329000, -0.311000, -0.293000, -0.255000, -0.214000, -0.041000, 0.048000, 0.136000", \
-                  "-0.387000, -0.375000, -0.366000, -0.349000, -0.331000, -0.313000, -0.277000, -0.236000, -0.066000, 0.020000, 0.107000", \
-                  "-0.405000, -0.394000, -0.385000, -0.368000, -0.350000, -0.332000, -0.296000, -0.257000, -0.089000, -0.004000, 0.082000", \
-                  "-0.439000, -0.427000, -0.418000, -0.402000, -0.384000, -0.366000, -0.331000, -0.292000, -0.129000, -0.047000, 0.037000", \
-                  "-0.468000, -0.456000, -0.448000, -0.431000, -0.413000, -0.396000, -0.361000, -0.324000, -0.165000, -0.084000, -0.002000");
+          values ("-0.154000, -0.141000, -0.133000, -0.116000, -0.097000, -0.075000, -0.025000, 0.026000, 0.242000, 0.351000, 0.461000", \
+                  "-0.182000, -0.169000, -0.161000, -0.144000, -0.125000, -0.104000, -0.056000, -0.007000, 0.202000, 0.307000, 0.413000", \
+                  "-0.209000, -0.197000, -0.188000, -0.172000, -0.153000, -0.132000, -0.086000, -0.039000, 0.163000, 0.266000, 0.369000", \
+                  "-0.233000, -0.221000, -0.212000, -0.196000, -0.177000, -0.157000, -0.113000, -0.066000, 0.131000, 0.230000, 0.330000", \
+                  "-0.254000, -0.242000, -0.233000, -0.216000, -0.198000, -0.178000, -0.135000, -0.090000, 0.103000, 0.200000, 0.298000", \
+                  "-0.272000, -0.260000, -0.251000, -0.235000, -0.216000, -0.197000, -0.155000, -0.110000, 0.079000, 0.175000, 0.271000", \
+                  "-0.288000, -0.277000, -0.268000, -0.251000, -0.233000, -0.214000, -0.173000, -0.128000, 0.057000, 0.152000, 0.247000", \
+                  "-0.317000, -0.306000, -0.297000, -0.280000, -0.262000, -0.243000, -0.203000, -0.160000, 0.020000, 0.112000, 0.205000", \
+                  "-0.343000, -0.331000, -0.322000, -0.306000, -0.288000, -0.269000, -0.231000, -0.188000, -0.012000, 0.078000, 0.168000", \
+                  "-0.365000, -0.354000, -0.345000, -0.329000, -0.311000, -0.292000, -0.255000, -0.213000, -0.040000, 0.048000, 0.136000", \
+                  "-0.386000, -0.375000, -0.366000, -0.349000, -0.331000, -0.313000, -0.276000, -0.236000, -0.066000, 0.021000, 0.108000", \
+                  "-0.405000, -0.394000, -0.385000, -0.368000, -0.350000, -0.332000, -0.296000, -0.256000, -0.089000, -0.003000, 0.082000", \
+                  "-0.438000, -0.427000, -0.418000, -0.402000, -0.384000, -0.366000, -0.331000, -0.292000, -0.129000, -0.046000, 0.037000", \
+                  "-0.467000, -0.456000, -0.447000, -0.431000, -0.413000, -0.395000, -0.361000, -0.324000, -0.164000, -0.083000, -0.002000");
         }
       }
       timing () {
@@ -201,17 +204,17 @@ library ("garace_sky130_ss_125C_1v62") {
         rise_constraint (garace_constraint_11x11_5beea9f2) {
           index_1 ("0.010000, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
           index_2 ("0.010000, 0.025313, 0.040625, 0.071250, 0.132500, 0.255000, 0.500000, 0.750000, 1.000000, 1.250000, 1.500000");
-          values ("0.272000, 0.271000, 0.272000, 0.279000, 0.297000, 0.340000, 0.430000, 0.514000, 0.591000, 0.661000, 0.727000", \
-                  "0.319000, 0.318000, 0.319000, 0.326000, 0.344000, 0.387000, 0.477000, 0.561000, 0.636000, 0.706000, 0.771000", \
-                  "0.339000, 0.338000, 0.340000, 0.347000, 0.365000, 0.408000, 0.497000, 0.581000, 0.656000, 0.725000, 0.790000", \
-                  "0.357000, 0.357000, 0.358000, 0.364000, 0.383000, 0.426000, 0.515000, 0.598000, 0.673000, 0.742000, 0.807000", \
+          values ("0.272000, 0.271000, 0.273000, 0.279000, 0.297000, 0.340000, 0.430000, 0.515000, 0.591000, 0.661000, 0.727000", \
+                  "0.319000, 0.318000, 0.320000, 0.326000, 0.344000, 0.387000, 0.477000, 0.561000, 0.636000, 0.706000, 0.772000", \
+                  "0.339000, 0.338000, 0.340000, 0.346000, 0.365000, 0.408000, 0.497000, 0.581000, 0.656000, 0.725000, 0.790000", \
+                  "0.357000, 0.356000, 0.358000, 0.364000, 0.383000, 0.426000, 0.515000, 0.598000, 0.673000, 0.742000, 0.807000", \
                   "0.388000, 0.387000, 0.389000, 0.395000, 0.414000, 0.456000, 0.545000, 0.627000, 0.702000, 0.770000, 0.835000", \
-                  "0.414000, 0.413000, 0.415000, 0.421000, 0.440000, 0.482000, 0.570000, 0.652000, 0.726000, 0.794000, 0.858000", \
-                  "0.437000, 0.436000, 0.438000, 0.444000, 0.463000, 0.505000, 0.593000, 0.674000, 0.748000, 0.816000, 0.880000", \
+                  "0.414000, 0.413000, 0.415000, 0.421000, 0.439000, 0.482000, 0.570000, 0.652000, 0.726000, 0.794000, 0.858000", \
+                  "0.437000, 0.436000, 0.438000, 0.444000, 0.463000, 0.505000, 0.593000, 0.674000, 0.748000, 0.816000, 0.879000", \
                   "0.458000, 0.457000, 0.459000, 0.465000, 0.483000, 0.526000, 0.613000, 0.694000, 0.767000, 0.835000, 0.898000", \
                   "0.494000, 0.493000, 0.495000, 0.501000, 0.519000, 0.562000, 0.648000, 0.728000, 0.801000, 0.868000, 0.931000", \
-                  "0.525000, 0.524000, 0.526000, 0.532000, 0.551000, 0.593000, 0.678000, 0.758000, 0.830000, 0.897000, 0.959000", \
-                  "0.553000, 0.552000, 0.553000, 0.560000, 0.578000, 0.620000, 0.704000, 0.783000, 0.855000, 0.921000, 0.984000");
+                  "0.525000, 0.524000, 0.526000, 0.532000, 0.550000, 0.593000, 0.678000, 0.758000, 0.830000, 0.897000, 0.959000", \
+                  "0.552000, 0.552000, 0.553000, 0.560000, 0.578000, 0.620000, 0.704000, 0.783000, 0.855000, 0.921000, 0.984000");
         }
       }
       timing () {
@@ -219,7 +222,7 @@ library ("garace_sky130_ss_125C_1v62") {
         timing_type : min_pulse_width;
         fall_constraint (garace_constraint_9_354f9514) {
           index_1 ("0.010000, 0.049900, 0.089800, 0.169600, 0.281320, 0.282394, 0.334800, 0.500000, 1.500000");
-          values ("0.282667, 0.303667, 0.329667, 0.387667, 0.469867, 0.470657, 0.558000, 0.833333, 2.500000");
+          values ("0.284667, 0.303667, 0.330667, 0.387667, 0.469867, 0.470657, 0.558000, 0.833333, 2.500000");
         }
       }
     }
@@ -236,58 +239,58 @@ library ("garace_sky130_ss_125C_1v62") {
         cell_rise (garace_delay_10x7_736c6e9b) {
           index_1 ("0.010000, 0.016525, 0.023051, 0.038092, 0.053133, 0.087803, 0.122474, 0.282311, 0.650743, 1.500000");
           index_2 ("0.000500, 0.001327, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
-          values ("0.265823, 0.279606, 0.307961, 0.368811, 0.517507, 0.906787, 1.938193", \
-                  "0.268538, 0.282351, 0.310686, 0.371536, 0.520212, 0.909502, 1.940918", \
-                  "0.271102, 0.284985, 0.313300, 0.374130, 0.522846, 0.912126, 1.943542", \
-                  "0.277383, 0.291166, 0.319511, 0.380351, 0.529037, 0.918317, 1.949773", \
-                  "0.283455, 0.297268, 0.325623, 0.386472, 0.535169, 0.924449, 1.955905", \
-                  "0.297552, 0.311374, 0.339709, 0.400559, 0.549236, 0.938526, 1.970022", \
-                  "0.311187, 0.324989, 0.353344, 0.414204, 0.562891, 0.952181, 1.983637", \
-                  "0.362482, 0.376264, 0.404619, 0.465479, 0.614176, 1.003466, 2.034942", \
-                  "0.439348, 0.453231, 0.481556, 0.542396, 0.691122, 1.080442, 2.111988", \
-                  "0.547530, 0.561323, 0.589698, 0.650547, 0.799274, 1.188634, 2.220160");
+          values ("0.266104, 0.279925, 0.308274, 0.369126, 0.517845, 0.907140, 1.938603", \
+                  "0.268774, 0.282597, 0.310925, 0.371792, 0.520514, 0.909810, 1.941268", \
+                  "0.271397, 0.285228, 0.313555, 0.374425, 0.523146, 0.912439, 1.943902", \
+                  "0.277432, 0.291255, 0.319586, 0.380455, 0.529174, 0.918468, 1.949933", \
+                  "0.283455, 0.297278, 0.325608, 0.386475, 0.535197, 0.924491, 1.955955", \
+                  "0.297359, 0.311191, 0.339519, 0.400390, 0.549110, 0.938405, 1.969862", \
+                  "0.311100, 0.324930, 0.353260, 0.414132, 0.562851, 0.952146, 1.983607", \
+                  "0.362307, 0.376132, 0.404467, 0.465335, 0.614063, 1.003371, 2.034852", \
+                  "0.439213, 0.453045, 0.481384, 0.542254, 0.690990, 1.080324, 2.111838", \
+                  "0.547322, 0.561185, 0.589532, 0.650409, 0.799159, 1.188532, 2.220100");
         }
         cell_fall (garace_delay_10x7_736c6e9b) {
           index_1 ("0.010000, 0.016525, 0.023051, 0.038092, 0.053133, 0.087803, 0.122474, 0.282311, 0.650743, 1.500000");
           index_2 ("0.000500, 0.001327, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
-          values ("0.292917, 0.305296, 0.328088, 0.369847, 0.454953, 0.659923, 1.191507", \
-                  "0.295604, 0.308103, 0.330896, 0.372625, 0.457730, 0.662660, 1.194444", \
-                  "0.298178, 0.310587, 0.333490, 0.375209, 0.460304, 0.665294, 1.197178", \
-                  "0.304457, 0.316976, 0.339728, 0.381467, 0.466573, 0.671553, 1.203837", \
-                  "0.310698, 0.323067, 0.345909, 0.387669, 0.472774, 0.677714, 1.210498", \
-                  "0.324836, 0.337345, 0.360147, 0.401877, 0.486982, 0.691972, 1.225456", \
-                  "0.338658, 0.351028, 0.373880, 0.415649, 0.500744, 0.705724, 1.239908", \
-                  "0.387866, 0.400395, 0.423157, 0.464907, 0.549962, 0.754942, 1.291326", \
-                  "0.460699, 0.473168, 0.495931, 0.537750, 0.622775, 0.827755, 1.365839", \
-                  "0.559000, 0.571469, 0.594431, 0.636151, 0.721276, 0.926256, 1.464740");
+          values ("0.293204, 0.305623, 0.328403, 0.370112, 0.455200, 0.660167, 1.191737", \
+                  "0.295848, 0.308253, 0.331033, 0.372738, 0.457828, 0.662804, 1.194554", \
+                  "0.298436, 0.310848, 0.333643, 0.375343, 0.460434, 0.665406, 1.197336", \
+                  "0.304478, 0.316898, 0.339683, 0.381392, 0.466482, 0.671457, 1.203797", \
+                  "0.310606, 0.323015, 0.345803, 0.387506, 0.472597, 0.677567, 1.210297", \
+                  "0.324815, 0.337232, 0.360028, 0.401733, 0.486825, 0.691796, 1.225316", \
+                  "0.338532, 0.350955, 0.373745, 0.415456, 0.500547, 0.705518, 1.239728", \
+                  "0.387763, 0.400192, 0.422987, 0.464703, 0.549796, 0.754776, 1.291096", \
+                  "0.460479, 0.472919, 0.495729, 0.537439, 0.622539, 0.827519, 1.365559", \
+                  "0.558930, 0.571390, 0.594210, 0.635940, 0.721040, 0.926020, 1.464500");
         }
         rise_transition (garace_delay_10x7_736c6e9b) {
           index_1 ("0.010000, 0.016525, 0.023051, 0.038092, 0.053133, 0.087803, 0.122474, 0.282311, 0.650743, 1.500000");
           index_2 ("0.000500, 0.001327, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
-          values ("0.030310, 0.041740, 0.068960, 0.142230, 0.346050, 0.897080, 2.361900", \
-                  "0.030660, 0.041860, 0.069040, 0.142150, 0.346080, 0.897100, 2.361900", \
-                  "0.030220, 0.041450, 0.069250, 0.142210, 0.346080, 0.897100, 2.361900", \
-                  "0.030630, 0.041870, 0.068920, 0.142170, 0.346080, 0.897100, 2.361800", \
-                  "0.029730, 0.041420, 0.069170, 0.142250, 0.346050, 0.897090, 2.361800", \
-                  "0.030650, 0.041840, 0.069090, 0.142130, 0.346080, 0.897100, 2.361900", \
-                  "0.029760, 0.041440, 0.069170, 0.142260, 0.346050, 0.897080, 2.361900", \
-                  "0.030390, 0.041780, 0.068940, 0.142230, 0.346060, 0.897090, 2.361900", \
-                  "0.030160, 0.041410, 0.069280, 0.142260, 0.346070, 0.897090, 2.361900", \
-                  "0.030380, 0.041800, 0.069040, 0.142270, 0.346060, 0.897070, 2.361900");
+          values ("0.029190, 0.040882, 0.068733, 0.142070, 0.346033, 0.897075, 2.361880", \
+                  "0.029101, 0.040822, 0.068715, 0.142069, 0.346028, 0.897074, 2.361870", \
+                  "0.029092, 0.040806, 0.068686, 0.142064, 0.346030, 0.897075, 2.361870", \
+                  "0.029191, 0.040883, 0.068732, 0.142069, 0.346033, 0.897075, 2.361870", \
+                  "0.029076, 0.040877, 0.068709, 0.142070, 0.346027, 0.897073, 2.361880", \
+                  "0.029097, 0.040810, 0.068691, 0.142066, 0.346031, 0.897076, 2.361870", \
+                  "0.029171, 0.040874, 0.068721, 0.142063, 0.346034, 0.897076, 2.361880", \
+                  "0.029107, 0.040829, 0.068728, 0.142077, 0.346029, 0.897073, 2.361880", \
+                  "0.029219, 0.040912, 0.068757, 0.142074, 0.346037, 0.897077, 2.361870", \
+                  "0.029044, 0.040953, 0.068791, 0.142108, 0.346044, 0.897073, 2.361870");
         }
         fall_transition (garace_delay_10x7_736c6e9b) {
           index_1 ("0.010000, 0.016525, 0.023051, 0.038092, 0.053133, 0.087803, 0.122474, 0.282311, 0.650743, 1.500000");
           index_2 ("0.000500, 0.001327, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
-          values ("0.029130, 0.036040, 0.051430, 0.087470, 0.182100, 0.446300, 1.166200", \
-                  "0.028220, 0.036120, 0.051680, 0.087570, 0.182090, 0.446400, 1.166100", \
-                  "0.028610, 0.036400, 0.051640, 0.087700, 0.182020, 0.446400, 1.166200", \
-                  "0.028610, 0.036130, 0.051620, 0.087520, 0.182100, 0.446400, 1.166200", \
-                  "0.029180, 0.035980, 0.051310, 0.087600, 0.182060, 0.446300, 1.166200", \
-                  "0.028230, 0.036140, 0.051700, 0.087590, 0.182090, 0.446400, 1.166100", \
-                  "0.029170, 0.036040, 0.051320, 0.087610, 0.182050, 0.446300, 1.166100", \
-                  "0.028590, 0.036140, 0.051650, 0.087540, 0.182100, 0.446400, 1.166100", \
-                  "0.028700, 0.036200, 0.051600, 0.087500, 0.182000, 0.446400, 1.166100", \
-                  "0.028700, 0.036500, 0.051700, 0.087700, 0.182100, 0.446400, 1.166100");
+          values ("0.027835, 0.035354, 0.050927, 0.087244, 0.181921, 0.446330, 1.166140", \
+                  "0.027940, 0.035412, 0.050885, 0.087216, 0.181931, 0.446330, 1.166140", \
+                  "0.027965, 0.035455, 0.050882, 0.087250, 0.181932, 0.446330, 1.166140", \
+                  "0.027855, 0.035365, 0.050933, 0.087249, 0.181923, 0.446340, 1.166140", \
+                  "0.027960, 0.035436, 0.050886, 0.087220, 0.181932, 0.446340, 1.166140", \
+                  "0.027952, 0.035450, 0.050915, 0.087259, 0.181933, 0.446340, 1.166140", \
+                  "0.027889, 0.035398, 0.050940, 0.087257, 0.181928, 0.446340, 1.166140", \
+                  "0.027896, 0.035408, 0.050950, 0.087261, 0.181930, 0.446330, 1.166140", \
+                  "0.028010, 0.035490, 0.050910, 0.087230, 0.181930, 0.446330, 1.166140", \
+                  "0.027870, 0.035430, 0.050990, 0.087270, 0.181930, 0.446340, 1.166130");
         }
       }
       timing () {
@@ -297,34 +300,34 @@ library ("garace_sky130_ss_125C_1v62") {
         cell_fall (garace_delay_12x11_fc94cc58) {
           index_1 ("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.328365, 0.374419, 0.420473, 0.466527, 0.650743, 1.075372, 1.500000");
           index_2 ("0.000500, 0.000914, 0.001327, 0.003523, 0.006437, 0.009351, 0.013218, 0.017086, 0.024820, 0.065882, 0.174876");
-          values ("0.161033, 0.168013, 0.174089, 0.198339, 0.222653, 0.243448, 0.267463, 0.289013, 0.328951, 0.533609, 1.070973", \
-                  "0.167502, 0.174602, 0.180498, 0.204898, 0.229142, 0.249927, 0.274012, 0.295532, 0.335470, 0.540128, 1.077522", \
-                  "0.181855, 0.188915, 0.194811, 0.219220, 0.243455, 0.264240, 0.288315, 0.309865, 0.349793, 0.554461, 1.091885", \
-                  "0.215447, 0.222367, 0.228442, 0.252652, 0.276947, 0.297731, 0.321757, 0.343317, 0.383265, 0.587903, 1.125317", \
-                  "0.294552, 0.301572, 0.307447, 0.331577, 0.355722, 0.376466, 0.400542, 0.422062, 0.462020, 0.666538, 1.204222", \
-                  "0.317545, 0.324365, 0.330361, 0.354340, 0.378555, 0.399299, 0.423305, 0.444855, 0.484823, 0.689281, 1.226965", \
-                  "0.340198, 0.347208, 0.353014, 0.377124, 0.401238, 0.421983, 0.446028, 0.467558, 0.507516, 0.711924, 1.249708", \
-                  "0.362472, 0.369412, 0.375507, 0.399517, 0.423742, 0.444526, 0.468522, 0.490052, 0.530020, 0.734468, 1.272252", \
-                  "0.384025, 0.391295, 0.397321, 0.421610, 0.445915, 0.466709, 0.490715, 0.512245, 0.552203, 0.756611, 1.294395", \
-                  "0.462818, 0.470728, 0.477454, 0.503964, 0.529568, 0.551013, 0.575148, 0.596638, 0.636496, 0.840684, 1.378668", \
-                  "0.614553, 0.624243, 0.632389, 0.663589, 0.692893, 0.716348, 0.741473, 0.763333, 0.803381, 1.008069, 1.545953", \
-                  "0.742180, 0.753260, 0.762496, 0.797875, 0.830740, 0.856134, 0.881960, 0.903920, 0.944366, 1.149456, 1.687440");
+          values ("0.162309, 0.169274, 0.175274, 0.199510, 0.223817, 0.244646, 0.268671, 0.290179, 0.330093, 0.534797, 1.072153", \
+                  "0.168118, 0.175101, 0.181118, 0.205413, 0.229668, 0.250503, 0.274530, 0.296037, 0.335955, 0.540647, 1.078022", \
+                  "0.182139, 0.189105, 0.195116, 0.219401, 0.243661, 0.264500, 0.288531, 0.310042, 0.349959, 0.554654, 1.092045", \
+                  "0.215572, 0.222534, 0.228533, 0.252770, 0.276998, 0.297827, 0.321858, 0.343370, 0.383294, 0.587963, 1.125427", \
+                  "0.294663, 0.301592, 0.307515, 0.331570, 0.355722, 0.376529, 0.400538, 0.422045, 0.461985, 0.666522, 1.204182", \
+                  "0.317554, 0.324455, 0.330372, 0.354382, 0.378522, 0.399328, 0.423328, 0.444829, 0.484773, 0.689275, 1.226985", \
+                  "0.340279, 0.347179, 0.353099, 0.377094, 0.401235, 0.422044, 0.446037, 0.467533, 0.507477, 0.711948, 1.249708", \
+                  "0.362584, 0.369550, 0.375509, 0.399569, 0.423741, 0.444560, 0.468547, 0.490038, 0.529979, 0.734422, 1.272232", \
+                  "0.384131, 0.391315, 0.397375, 0.421655, 0.445915, 0.466767, 0.490750, 0.512230, 0.552162, 0.756595, 1.294435", \
+                  "0.462807, 0.470821, 0.477575, 0.503985, 0.529583, 0.551051, 0.575164, 0.596615, 0.636478, 0.840698, 1.378638", \
+                  "0.614667, 0.624360, 0.632498, 0.663662, 0.692952, 0.716452, 0.741503, 0.763273, 0.803333, 1.008023, 1.545913", \
+                  "0.742254, 0.753323, 0.762568, 0.797940, 0.830800, 0.856210, 0.881960, 0.903940, 0.944353, 1.149470, 1.687440");
         }
         fall_transition (garace_delay_12x11_fc94cc58) {
           index_1 ("0.010000, 0.023051, 0.053133, 0.122474, 0.282311, 0.328365, 0.374419, 0.420473, 0.466527, 0.650743, 1.075372, 1.500000");
           index_2 ("0.000500, 0.000914, 0.001327, 0.003523, 0.006437, 0.009351, 0.013218, 0.017086, 0.024820, 0.065882, 0.174876");
-          values ("0.030350, 0.034510, 0.038090, 0.055170, 0.075030, 0.092430, 0.114040, 0.135870, 0.186710, 0.450380, 1.163900", \
-                  "0.030440, 0.034710, 0.038690, 0.055220, 0.075000, 0.092230, 0.114100, 0.135910, 0.186770, 0.450360, 1.163900", \
-                  "0.030590, 0.034720, 0.038670, 0.055220, 0.074920, 0.092290, 0.114090, 0.135930, 0.186810, 0.450310, 1.163900", \
-                  "0.030520, 0.034630, 0.038060, 0.055230, 0.075050, 0.092450, 0.114000, 0.135980, 0.186910, 0.450090, 1.163800", \
-                  "0.030090, 0.034590, 0.038590, 0.055260, 0.075100, 0.092260, 0.114090, 0.136790, 0.187330, 0.449500, 1.163800", \
-                  "0.030610, 0.034690, 0.038050, 0.055340, 0.075130, 0.092480, 0.113970, 0.137000, 0.187300, 0.449240, 1.163700", \
-                  "0.030600, 0.034930, 0.038900, 0.055450, 0.075130, 0.092400, 0.114070, 0.137500, 0.187430, 0.449100, 1.163800", \
-                  "0.031220, 0.034960, 0.038960, 0.055660, 0.075470, 0.092600, 0.114160, 0.137810, 0.187390, 0.448800, 1.163700", \
-                  "0.032410, 0.037060, 0.040160, 0.056460, 0.075830, 0.092920, 0.114290, 0.138430, 0.187540, 0.448500, 1.163700", \
-                  "0.037650, 0.042210, 0.045740, 0.061640, 0.080030, 0.095990, 0.116690, 0.141370, 0.188580, 0.447500, 1.163700", \
-                  "0.048070, 0.053090, 0.057070, 0.074260, 0.091840, 0.105670, 0.127590, 0.150190, 0.194110, 0.446500, 1.163700", \
-                  "0.057340, 0.062790, 0.067200, 0.085700, 0.102500, 0.115030, 0.137280, 0.157610, 0.198970, 0.446600, 1.164000");
+          values ("0.029552, 0.033879, 0.037674, 0.054638, 0.074649, 0.092034, 0.113810, 0.135650, 0.186604, 0.450355, 1.163940", \
+                  "0.029553, 0.033889, 0.037674, 0.054669, 0.074625, 0.092026, 0.113793, 0.135671, 0.186628, 0.450314, 1.163920", \
+                  "0.029560, 0.033881, 0.037675, 0.054643, 0.074650, 0.092033, 0.113807, 0.135692, 0.186676, 0.450261, 1.163880", \
+                  "0.029544, 0.033849, 0.037642, 0.054661, 0.074653, 0.092041, 0.113802, 0.135837, 0.186847, 0.450066, 1.163820", \
+                  "0.029469, 0.033764, 0.037588, 0.054669, 0.074702, 0.092036, 0.113785, 0.136553, 0.187188, 0.449446, 1.163730", \
+                  "0.029506, 0.033836, 0.037623, 0.054744, 0.074727, 0.092037, 0.113784, 0.136897, 0.187222, 0.449241, 1.163720", \
+                  "0.029774, 0.034110, 0.037863, 0.054912, 0.074822, 0.092078, 0.113807, 0.137286, 0.187251, 0.449000, 1.163710", \
+                  "0.030603, 0.034756, 0.038439, 0.055255, 0.075030, 0.092212, 0.113878, 0.137719, 0.187291, 0.448750, 1.163700", \
+                  "0.031880, 0.036002, 0.039547, 0.055889, 0.075441, 0.092479, 0.114025, 0.138204, 0.187367, 0.448470, 1.163710", \
+                  "0.037121, 0.041415, 0.045107, 0.061185, 0.079730, 0.095613, 0.116467, 0.141158, 0.188435, 0.447330, 1.163700", \
+                  "0.047739, 0.052663, 0.056750, 0.073809, 0.091329, 0.105245, 0.127367, 0.149933, 0.193970, 0.446370, 1.163710", \
+                  "0.056839, 0.062381, 0.066907, 0.085440, 0.102250, 0.114689, 0.136963, 0.157423, 0.198739, 0.446490, 1.163960");
         }
       }
     }
