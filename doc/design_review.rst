@@ -124,9 +124,9 @@ This table is our answer to the design review of the first plan and to the cases
    * - M9
      - Minor
      - The budget left out the push-out reference and the slow sg13g2 transients.
-     - The push-out reference is one more transient per point at a wide margin.
-     - The search unit test of the conservative criterion, and the CI time in the performance report.
-     - none
+     - The push-out reference is one more transient per point at a wide margin. The transient step is measured per kit by ``garace step`` (sky130 4 ps, sg13g2 2 ps). At 2 ps the whole sg13g2 cell does not fit the CI budget beside the sky130 cell, so CI builds only its pulse widths, capacitance and leakage, and the release build makes its recovery, removal and delay tables.
+     - The search unit test of the conservative criterion, the step study's runs and the CI time in the performance report.
+     - ``garace:ci:sg13g2_sample``
    * - S1
      - Serious
      - Replay never tests the middle intervals.
@@ -179,7 +179,7 @@ This table is our answer to the design review of the first plan and to the cases
      - Serious
      - The recovery path check asked for a clock period no flop can run at.
      - Fixed. ``make paths`` times a reset chain in which the launching flop's Q drives the capturing flop's RESET_B, so the clear arc is timed. The capturing flop has its own clock at a period that gives each CLK pulse at least 1.5 times its min_pulse_width, offset by a latency, and the offset at which OpenSTA reports zero recovery slack is compared with the offset at which ngspice just captures, as a share of the path's arrival time.
-     - The reset chain of ``make paths`` on both CI cells in every landing, and unit tests of the zero-slack solve on recorded OpenSTA reports and of the offset bisection.
+     - The reset chain of ``make paths`` on the sky130 CI cell in every landing and on every cell of a release part, and unit tests of the zero-slack solve on recorded OpenSTA reports and of the offset bisection.
      - ``garace:arc:recovery_clock_history``
    * - D5
      - Serious
