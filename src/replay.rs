@@ -301,6 +301,8 @@ struct Planned {
     table: Table,
     point: Vec<f64>,
     kind: &'static str,
+    // The pulse's key for a pulse width point, whose result comes from every side state
+    pulse: Option<String>,
 }
 
 // Constraint tasks carry the index of their planned point as their row; pulse tasks walk the
@@ -342,7 +344,7 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &
             for point in list {
                 let start_ps = table.lookup(&point)? * 1000.0;
                 plan.tasks.push(Task::Constraint { kind, pin: k, row: plan.planned.len(), slews: vec![slews_of(&table, &point)], start_ps });
-                plan.planned.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint" });
+                plan.planned.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint", pulse: None });
             }
         }
     }
@@ -363,7 +365,7 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
         let list = pick(&table, draw);
         plan.pulse_lists.insert(p.key(), list.clone());
         for point in &list {
-            plan.planned.push(Planned { label: format!("{} pulse width", p.label(&cell.clock)), table: table.clone(), point: point.clone(), kind: "constraint" });
+            plan.planned.push(Planned { label: format!("{} pulse width", p.label(&cell.clock)), table: table.clone(), point: point.clone(), kind: "constraint", pulse: Some(p.key()) });
         }
         for state in p.side_states() {
             let slews = list.iter().map(|x| x[0] * 1e-9).collect();
@@ -423,6 +425,10 @@ fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>)
         }
     }
     compare_pulses(&mut compared, plan, &pulse_widths)?;
+    let constraints = compared.iter().filter(|(kind, _)| kind == "constraint").count();
+    if constraints != plan.planned.len() {
+        bail!("{constraints} of {} planned constraint and pulse points were compared", plan.planned.len());
+    }
     compare_delays(&mut compared, model, plan, &delays)?;
 
     // Results come back in the order the workers finish; a fixed order keeps the report
@@ -436,10 +442,10 @@ fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>)
 }
 
 fn compare_pulses(compared: &mut Vec<(String, Miss)>, plan: &Plan, pulse_widths: &BTreeMap<String, Vec<Vec<f64>>>) -> Result<()> {
-    for planned in plan.planned.iter().filter(|p| p.label.ends_with("pulse")) {
-        let key = planned.label.split_whitespace().nth(1).unwrap_or_default().to_string();
-        let states = pulse_widths.get(&key).ok_or_else(|| anyhow!("{key} replay missing"))?;
-        let list = plan.pulse_lists.get(&key).ok_or_else(|| anyhow!("{key} points lost"))?;
+    for planned in &plan.planned {
+        let Some(key) = &planned.pulse else { continue };
+        let states = pulse_widths.get(key).ok_or_else(|| anyhow!("{key} replay missing"))?;
+        let list = plan.pulse_lists.get(key).ok_or_else(|| anyhow!("{key} points lost"))?;
         let index = list.iter().position(|p| p == &planned.point).ok_or_else(|| anyhow!("pulse point lost"))?;
         let widths: Vec<f64> = states.iter().map(|s| s[index]).collect();
         compared.push(compare("constraint", planned.label.clone(), &planned.table, &planned.point, pulse_reduce::required(&widths)? / 1000.0)?);
@@ -722,5 +728,32 @@ mod tests {
         let mut plan = Plan::default();
         plan_constraints(&mut plan, &cell, &model, &mut None, &[]).unwrap();
         assert!(plan.tasks.is_empty());
+    }
+
+    #[test]
+    fn every_planned_pulse_point_is_compared() {
+        let cell = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let mut model = crate::liberty::write::tests::flop("sky130_fd_sc_hd__dfrtp_1", "test");
+        model.families = vec![Family::Pulse];
+        let mut plan = Plan::default();
+        plan_pulses(&mut plan, &cell, &model, &mut None).unwrap();
+        assert!(!plan.planned.is_empty());
+        let results = |skip: Option<&str>| -> Vec<(Task, Output)> {
+            plan.tasks
+                .iter()
+                .filter(|task| !matches!(task, Task::Pulse { pulse, .. } if Some(pulse.key().as_str()) == skip))
+                .map(|task| match task {
+                    Task::Pulse { slews, .. } => (task.clone(), Output::Pulse(slews.iter().map(|_| (300.0, false)).collect())),
+                    other => panic!("{other:?}"),
+                })
+                .collect()
+        };
+        let compared = compare_results(&model, &plan, results(None)).unwrap();
+        assert_eq!(compared.len(), plan.planned.len());
+        assert!(compared.iter().all(|(_, miss)| miss.arc.ends_with("pulse width")));
+
+        // a pulse whose every side state is missing leaves its points uncompared
+        let key = plan.planned[0].pulse.clone().unwrap();
+        assert!(compare_results(&model, &plan, results(Some(&key))).is_err());
     }
 }

@@ -27,8 +27,8 @@ impl Setting {
     }
 }
 
-// Every print step with ngspice's internal step capped by it, as the kit files ran until now,
-// then each print step with every larger cap.
+// Every print step with ngspice's internal step capped by it, then each print step with every
+// larger cap.
 pub fn settings(print_ps: &[f64], largest_ps: &[f64]) -> Vec<Setting> {
     let mut list: Vec<Setting> = print_ps.iter().map(|&p| Setting { print_ps: p, largest_ps: p }).collect();
     for &print in print_ps {

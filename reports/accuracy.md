@@ -2,8 +2,8 @@
 
 We give here the measured error of every gate and recorded figure. Each figure names the run that made it.
 
-- The CI figures come from the CI trial run of this landing, `.ci/run` in a fresh clone of commit 19985d6 with an empty HOME, held to two cores (`taskset -c 0,1`). Its sg13g2 per-cell file became the committed sample, so that run's rebuilt check of sg13g2 compared against the sample before it and failed, and make stopped there. We ran its mapping and path stages afterwards in the same clone. The sky130 sample built there equals the committed one, as its rebuilt check passed.
-- The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point.
+- The CI replay figures come from the sample runs of this landing, which CI repeats with the same two workers: sky130_fd_sc_hd__dfrtp_1 characterised and replayed at commit b35c074 with the 4 ps step, and the narrowed sg13g2_dfrbp_2 (pulse widths, capacitance and leakage) at commit 130affc with the 2 ps step. Both files are the committed CI copies that signoff's rebuilt check compares with each fresh build. The timed-path and signoff figures of CI come from the CI trial run named in their sections.
+- The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point and the 10 ps step, except the two samples built again at the 4 ps step.
 - The figures of the earlier release parts, made before the reference was taken per point and with three rounds of refinement, are kept in their own tables. Their grids are withdrawn, and those parts have not run again.
 
 ## Replay at unseen points
@@ -15,20 +15,22 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 | Cell, corner, netlist | Points | Kind | Worst error | Limit | Where |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 235 | constraint | 2.00 ps | 5 ps | CLK high pulse at CLK 0.218 ns |
-| | | delay | 3.91 ps | 21.1 ps | Q from CLK, cell_fall, at 0.176 ns and 0.0197 pF |
-| | | slew | 1.42 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 511 | constraint | 2.00 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
-| | | delay | 7.57 ps | 33.1 ps | Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF |
-| | | slew | 0.97 ps | 2.0 ps | Q from CLK, fall_transition, at 0.965 ns and 0.00148 pF |
+| | | delay | 3.77 ps | 21.1 ps | Q from CLK, cell_fall, at 0.176 ns and 0.0197 pF |
+| | | slew | 1.44 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 23 | constraint | 2.20 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
 
-The CI runs characterise with two workers, and garace deals the tasks to the workers in turn, so each ngspice session sees the same steps in the same order on every run. The sky130 sample built twice side by side at commit b0bbc70, and once more in the CI run, gave equal files, and signoff's rebuilt check compares every fresh per-cell file with its committed copy. Before the tasks were dealt in turn, a run with four workers differed from one with two by up to 1 ps in a few entries.
+The narrowed sg13g2 file has no delay or slew tables. The whole sg13g2 sample in `liberty/` was replayed in its own run (Second simulation and the sample's row below).
+
+The CI runs characterise with two workers, and garace deals the tasks to the workers in turn, so each ngspice session sees the same steps in the same order on every run. The sky130 sample built twice side by side at commit b0bbc70 gave equal files, and signoff's rebuilt check compares every fresh per-cell file with its committed copy. Before the tasks were dealt in turn, a run with four workers differed from one with two by up to 1 ps in a few entries.
 
 ### Release parts of sky130_fd_sc_hd__dfrtp_1
 
 | Corner | Netlist | Points | Constraint | Delay | Slew | Verdict | Run |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.91 of 21.1 ps | 1.42 of 4.4 ps | pass | the CI sample, commit b0bbc70 |
-| ss_125C_1v62 | plain | 211 | 2.00 ps | 8.38 of 31.8 ps | 0.81 of 3.5 ps | pass | release part, commit 83c172d |
+| tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.77 of 21.1 ps | 1.44 of 4.4 ps | pass | the CI sample at the 4 ps step, commit b35c074 |
+| ss_125C_1v62 | plain | 207 | 2.20 ps | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass | the committed sample at the 4 ps step, characterised and replayed at commit 2da44c7 |
+| tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.91 of 21.1 ps | 1.42 of 4.4 ps | pass | the CI sample at the 10 ps step, commit b0bbc70 |
+| ss_125C_1v62 | plain | 211 | 2.00 ps | 8.38 of 31.8 ps | 0.81 of 3.5 ps | pass | release part at the 10 ps step, commit 83c172d |
 | ss_100C_1v60 | extracted | 182 | 3.00 ps | 8.96 of 36.0 ps | 1.02 of 5.6 ps | pass, corner left out on the kit median | release part, commit 3c0f462 |
 | tt_025C_1v80 | plain | 420 | 2.00 ps | 3.22 of 22.9 ps | 1.24 of 2.0 ps | pass, cell left out on the timed-path gate | release part, commit 3c0f462 |
 | ss_100C_1v60 | plain | 204 | 2.00 ps | 8.07 of 37.9 ps | 0.63 of 2.0 ps | pass, cell left out on the timed-path gate | release part, commit 5ba6840 |
@@ -57,16 +59,14 @@ In those parts most constraint worsts lay in recovery_rising, many of them in th
 
 ### Histograms
 
-Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. A bin holds the shares up to and including its upper edge, so an error of exactly the limit, which passes, counts under it. These counts come from the CI run.
+Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. A bin holds the shares up to and including its upper edge, so an error of exactly the limit, which passes, counts under it. These counts come from the sample runs of the CI section above.
 
 | Cell | Kind | <=0.1 | <=0.2 | <=0.3 | <=0.4 | <=0.5 | 0.5 to 1.0 | past the limit |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 35 | 30 | 2 | 8 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 35 | 29 | 2 | 9 | 0 | 0 | 0 |
 | | delay | 69 | 11 | 0 | 0 | 0 | 0 | 0 |
-| | slew | 50 | 22 | 7 | 1 | 0 | 0 | 0 |
-| sg13g2_dfrbp_2 | constraint | 53 | 16 | 1 | 1 | 0 | 0 | 0 |
-| | delay | 203 | 15 | 2 | 0 | 0 | 0 | 0 |
-| | slew | 166 | 34 | 18 | 1 | 1 | 0 | 0 |
+| | slew | 66 | 12 | 0 | 2 | 0 | 0 | 0 |
+| sg13g2_dfrbp_2, narrowed | constraint | 17 | 3 | 2 | 0 | 1 | 0 | 0 |
 
 Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, which is why they gather in every other bin.
 
@@ -130,7 +130,8 @@ The plain library at ff_n40C_1v95 is also left out, for another gate: signoff's 
 
 | Corner | Netlist | Points | Recovery, median of the absolute difference | Removal, the same | Run |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | extracted | 9 | 141.2 ps | 63.4 ps | the CI sample at commit b0bbc70 |
+| tt_025C_1v80 | extracted | 9 | 142.2 ps | 63.4 ps | the CI sample at the 4 ps step, commit b35c074 |
+| tt_025C_1v80 | extracted | 9 | 141.2 ps | 63.4 ps | the CI sample at the 10 ps step, commit b0bbc70 |
 | tt_025C_1v80 | extracted | 9 | 136.4 ps | 63.4 ps | earlier release part |
 | tt_025C_1v80 | plain | 9 | 253.0 ps | 178.2 ps | earlier release part |
 | ss_100C_1v60 | extracted | 1 | 196.9 ps | 203.9 ps | earlier release part |
@@ -138,19 +139,21 @@ The plain library at ff_n40C_1v95 is also left out, for another gate: signoff's 
 | ff_n40C_1v95 | extracted | 9 | 63.3 ps | 23.8 ps | earlier release part |
 | ff_n40C_1v95 | plain | 9 | 156.3 ps | 96.5 ps | earlier release part |
 
-The CI sample's table at tt_025C_1v80, extracted, in ns (commit b0bbc70):
+The CI sample's table at tt_025C_1v80, extracted, in ns (commit b35c074, 4 ps step):
 
 | Constrained slew | Related slew | Recovery, ours | Recovery, kit | Removal, ours | Removal, kit |
 |---|---|---|---|---|---|
 | 0.01 | 0.01 | -0.1560 | -0.2287 | 0.2440 | 0.3011 |
-| 0.01 | 0.5 | -0.2860 | -0.3782 | 0.3570 | 0.4347 |
-| 0.01 | 1.5 | -0.3620 | -0.5032 | 0.4270 | 0.5548 |
+| 0.01 | 0.5 | -0.2850 | -0.3782 | 0.3570 | 0.4347 |
+| 0.01 | 1.5 | -0.3610 | -0.5032 | 0.4270 | 0.5548 |
 | 0.5 | 0.01 | -0.0180 | -0.1012 | 0.3950 | 0.4360 |
 | 0.5 | 0.5 | -0.1660 | -0.2605 | 0.5050 | 0.5684 |
 | 0.5 | 1.5 | -0.2500 | -0.3927 | 0.5710 | 0.6836 |
-| 1.5 | 0.01 | 0.3220 | 0.1690 | 0.6690 | 0.7029 |
-| 1.5 | 0.5 | 0.1170 | -0.0244 | 0.7730 | 0.8292 |
-| 1.5 | 1.5 | 0.0070 | -0.1762 | 0.8310 | 0.9371 |
+| 1.5 | 0.01 | 0.3230 | 0.1690 | 0.6690 | 0.7029 |
+| 1.5 | 0.5 | 0.1180 | -0.0244 | 0.7730 | 0.8292 |
+| 1.5 | 1.5 | 0.0080 | -0.1762 | 0.8310 | 0.9371 |
+
+At the 4 ps step five of the nine recovery values came out 1 ps later than at the 10 ps step, and no removal value moved.
 
 Our recovery is 70 to 190 ps later than the kit's at every point, so it asks more margin of a reset release. Our push-out criterion may account for part of that; we did not measure the pass-fail boundary alone. Our removal is 30 to 130 ps shorter than the kit's, so it asks less, and a timing engineer who signs off removal against our library accepts a release closer to the clock edge than the kit allows. signoff's arcs check found the cell working at our removal and disturbed 30% short of it at one grid point, so the value holds for the transistors there. We do not know the criterion the kit's own characterisation used. A unit test checks `garace compare` against a hand calculation at one point (ours 0.4100 ns, kit 0.4000 ns, 10.0 ps) on tables whose axes are in opposite orders.
 

@@ -22,9 +22,21 @@ The sample stage grew from 1,686 s to 2,395 s. The sg13g2 characterisation took 
 
 garace prints the transients its ngspice sessions ran and the CPU time of the ngspice processes it reaped, once per command. The figures below are those lines. The machine had eight cores and ran 8 to 16 ngspice processes at once, so the CPU times carry some contention.
 
+### At the measured transient step
+
+These runs use the kit files' steps from the step study below (sky130 4 ps, sg13g2 2 ps), on the committed grids, each with `--jobs 2` pinned to two cores while five to seven other ngspice processes ran on the machine.
+
+| Cell-corner | Netlist | Characterise | Replay | Run |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 3,173 transients, 1,937 s | 817, 590 s | CI sample at b35c074 |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | plain | 3,740, 2,073 s | 859, 557 s | committed sample at 2da44c7 |
+| sg13g2_dfrbp_2, typ_1p20V_25C, pulse widths, capacitance and leakage | plain | 258, 928 s | 248, 858 s | narrowed CI sample at 130affc |
+
+Against the same cell-corners at the 10 ps step the sky130 characterisations cost 1.9 and 2.2 times the CPU for the same transients, and the sky130 replays 2.0 to 2.9 times. The narrowed sg13g2 sample spends 3.6 s per transient, because a pulse search simulates long windows at 2 ps.
+
 ### On the grids of the six-round rule
 
-These runs use the push-out reference per point (commit 6c2517d on) and refine to the specification's six rounds with the judging round. Each refinement starts from the kit's base grid.
+These runs use the push-out reference per point (commit 6c2517d on), refine to the specification's six rounds with the judging round and simulate at the 10 ps step. Each refinement starts from the kit's base grid.
 
 | Cell-corner | Netlist | Refine | Characterise | Replay | Run |
 |---|---|---|---|---|---|
