@@ -103,6 +103,10 @@ enum Command {
         /// Draw random points with this seed instead: a score for review, never a verdict
         #[arg(long)]
         seed: Option<u64>,
+        /// Replay only these arc families (recovery, removal, pulse, delay): a check that
+        /// writes no verdict
+        #[arg(long, value_delimiter = ',')]
+        families: Vec<String>,
         #[command(flatten)]
         target: Target,
     },
@@ -307,8 +311,11 @@ fn main() -> Result<()> {
             print_findings(&findings);
             print_cost(&request.cell, &request.corner.name)?;
         }
-        Command::Replay { seed, target } => {
-            let request = request(target, &args)?;
+        Command::Replay { seed, families, target } => {
+            let mut request = request(target, &args)?;
+            if !families.is_empty() {
+                request.families = families.iter().map(|f| model::Family::parse(f)).collect::<Result<Vec<_>>>()?;
+            }
             let verdict = replay::replay(&request, seed)?;
             print_cost(&request.cell, &request.corner.name)?;
             if seed.is_none() && !verdict.passed {

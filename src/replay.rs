@@ -211,10 +211,11 @@ fn shown(point: &[f64]) -> String {
 // REPLAY
 // A replay that stops with an error leaves a failing verdict with its error in place of the
 // per-cell file, as a failed characterisation does, so no file stays behind that no gate has
-// checked. A draw is a score and leaves the file alone.
+// checked. A draw is a score, and a replay of some families only is a check that writes no
+// verdict; both leave the file alone.
 pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
     let outcome = replay_cell(request, seed);
-    if let (Err(error), None) = (&outcome, seed) {
+    if let (Err(error), None, false) = (&outcome, seed, partial(request)) {
         let (_, lib_path) = paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell);
         if lib_path.exists() {
             std::fs::remove_file(&lib_path)?;
@@ -225,6 +226,10 @@ pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
         std::fs::write(&verdict, serde_json::to_string_pretty(&failed)?)?;
     }
     outcome
+}
+
+fn partial(request: &Request) -> bool {
+    Family::ALL.iter().any(|f| !request.families.contains(f))
 }
 
 fn replay_cell(request: &Request, seed: Option<u64>) -> Result<Verdict> {
@@ -240,12 +245,13 @@ fn replay_cell(request: &Request, seed: Option<u64>) -> Result<Verdict> {
         None => Vec::new(),
     };
     // A narrowed sample holds only the families it names, and each of those must be there.
+    let wanted: Vec<Family> = model.families.iter().copied().filter(|f| request.families.contains(f)).collect();
     let mut plan = Plan::default();
-    plan_constraints(&mut plan, &job.cell, &model, &mut draw, &survivors)?;
-    if model.families.contains(&Family::Pulse) {
+    plan_constraints(&mut plan, &job.cell, &model, &wanted, &mut draw, &survivors)?;
+    if wanted.contains(&Family::Pulse) {
         plan_pulses(&mut plan, &job.cell, &model, &mut draw)?;
     }
-    if model.families.contains(&Family::Delay) {
+    if wanted.contains(&Family::Delay) {
         plan_delays(&mut plan, &job.cell, &model, &mut draw)?;
     }
 
@@ -264,7 +270,11 @@ fn replay_cell(request: &Request, seed: Option<u64>) -> Result<Verdict> {
         worst,
         error: None,
     };
-    write_reports(&lib_path, seed, &verdict, &compared)?;
+    if partial(request) {
+        print!("{}", report(&verdict, &compared));
+    } else {
+        write_reports(&lib_path, seed, &verdict, &compared)?;
+    }
     Ok(verdict)
 }
 
@@ -320,11 +330,11 @@ fn slews_of(table: &Table, point: &[f64]) -> (f64, f64) {
     (at("constrained_pin_transition"), at("related_pin_transition"))
 }
 
-fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>, survivors: &[Survivor]) -> Result<()> {
+fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted: &[Family], draw: &mut Option<Draw>, survivors: &[Survivor]) -> Result<()> {
     for (k, pin) in cell.asynchronous.iter().enumerate() {
         let input = model.inputs.iter().find(|i| i.name == pin.pin).ok_or_else(|| anyhow!("{} missing from the model", pin.pin))?;
         for (kind, family) in [(Kind::Recovery, Family::Recovery), (Kind::Removal, Family::Removal)] {
-            if !model.families.contains(&family) {
+            if !wanted.contains(&family) {
                 continue;
             }
             let table = input
@@ -638,6 +648,13 @@ mod tests {
         std::fs::write(&lib, "library (unchecked) { }\n").unwrap();
         assert!(replay(&request, Some(1)).is_err());
         assert!(lib.exists());
+
+        // so does a replay of one family, which writes no verdict
+        std::fs::remove_file(verdict_path(&lib)).unwrap();
+        let mut one = request.clone();
+        one.families = vec![Family::Recovery];
+        assert!(replay(&one, None).is_err());
+        assert!(lib.exists() && !verdict_path(&lib).exists());
     }
 
     #[test]
@@ -723,11 +740,18 @@ mod tests {
             input.constraints.retain(|c| c.timing_type == "min_pulse_width");
         }
         let mut plan = Plan::default();
-        assert!(plan_constraints(&mut plan, &cell, &model, &mut None, &[]).is_err());
+        assert!(plan_constraints(&mut plan, &cell, &model, &Family::ALL, &mut None, &[]).is_err());
         model.families = vec![Family::Pulse];
         let mut plan = Plan::default();
-        plan_constraints(&mut plan, &cell, &model, &mut None, &[]).unwrap();
+        plan_constraints(&mut plan, &cell, &model, &[Family::Pulse], &mut None, &[]).unwrap();
         assert!(plan.tasks.is_empty());
+
+        // a replay of recovery alone plans recovery points and no removal point
+        let model = crate::liberty::write::tests::flop("sky130_fd_sc_hd__dfrtp_1", "test");
+        let mut plan = Plan::default();
+        plan_constraints(&mut plan, &cell, &model, &[Family::Recovery], &mut None, &[]).unwrap();
+        assert!(!plan.planned.is_empty());
+        assert!(plan.planned.iter().all(|p| p.label.ends_with("recovery_rising")));
     }
 
     #[test]

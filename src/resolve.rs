@@ -14,6 +14,7 @@ use crate::model::Family;
 use crate::netlist;
 use crate::table::Axis;
 
+#[derive(Clone)]
 pub struct Request {
     pub root: PathBuf,
     pub build: PathBuf,

@@ -82,15 +82,15 @@ No draw was run on the extracted sky130 sample.
 
 ### Second simulation
 
-`make second` runs after the sample and reads the recovery_rising table of the sg13g2_dfrbp_2 file just built at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. It simulates that point in ngspice decks of its own, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from the file that `garace characterise --kit sg13g2 --corner typ_1p20V_25C --netlist plain --cell sg13g2_dfrbp_2 --jobs 2` wrote at commit 09a8131, tested by `make second` at commit 87100b4. The table gave 309.7 ps there, and 70.7 ps with the axes swapped.
+`make second` reads the recovery_rising table of the committed sg13g2_dfrbp_2 sample at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. CI no longer builds that table (the sample is narrowed), so the test reads the committed whole sample, which signoff's samples configuration judges in the same run. It simulates that point in ngspice decks of its own at a 1 ps step, half the kit's, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from `make second` at commit c4f51b0 in the clone of the CI trial run, on the sample built at commit 19985d6 with the 10 ps step. The table gave 309.7 ps there, and 70.6 ps with the axes swapped.
 
 | Separation | Q at the end | CLK-to-Q | Result |
 |---|---|---|---|
 | 3517 ps (wide) | 1.200 V | 258.9 ps | reference, limit 284.8 ps |
-| 315.7 ps (value plus 6 ps) | 1.200 V | 278.6 ps | passes both |
-| 303.7 ps (value minus 6 ps) | 1.200 V | 291.0 ps | fails push-out |
+| 315.7 ps (value plus 6 ps) | 1.200 V | 278.5 ps | passes both |
+| 303.7 ps (value minus 6 ps) | 1.200 V | 290.9 ps | fails push-out |
 
-We also ran the test on three damaged copies of the committed sample, one with the recovery values doubled, one with them halved and one with the template's axes swapped. It failed on each. With the doubled table the cell still passed both criteria 6 ps below its 619.4 ps, and with the other two it did not capture 6 ps above their 154.9 ps and 70.7 ps.
+We also ran the test at commit 87100b4, with its 5 ps step of that time, on three damaged copies of the committed sample, one with the recovery values doubled, one with them halved and one with the template's axes swapped. It failed on each. With the doubled table the cell still passed both criteria 6 ps below its 619.4 ps, and with the other two it did not capture 6 ps above their 154.9 ps and 70.7 ps.
 
 ### Base grids
 
