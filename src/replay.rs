@@ -693,7 +693,7 @@ mod tests {
             worst,
             error: None,
         };
-        assert_eq!(verdict.misses(), ["at RESET_B recovery_rising [0.1], constraint 48.00 ps against 5.0 ps"]);
+        assert_eq!(verdict.misses(), ["at RESET_B recovery_rising [0.100000], constraint 48.00 ps against 5.0 ps"]);
     }
 
     #[test]

@@ -102,8 +102,10 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 
 | Cell, corner | Netlist | Median of delays and slews | Bound | Result | Median of constraints | Run |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run |
-| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI run |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 18.8% | CI trial run, sample at the 4 ps step |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI trial run, the committed whole sample at the 10 ps step (signoff/sg13g2-samples.toml) |
+| sg13g2_dfrbp_2, typ_1p20V_25C, narrowed | plain | 2.51% | 25% | pass | 2.51% | CI trial run; the file holds no delay or slew table, and signoff gave the same figure for both medians |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run of the previous landing, 10 ps step |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 25.08% | 10% | miss, corner left out | 25% | release part, commit 3c0f462 |
 | sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 5.67% | 10% | pass | 12.0% | release part, commit 5ba6840 |
 
@@ -118,7 +120,7 @@ The earlier release parts gave these medians, with the shared reference and thre
 | sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 940 | 5.28% | 10% | pass | 18.5% |
 | sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | plain | 2444 | 18.28% | 25% | pass | 38.5% |
 
-On its new grid the CI sample's median of delays and slews moved from 8.70% to 9.23% and its median of constraints from 27.7% to 18.8%. The new grid holds other points, so the medians are taken over other sets, and we have not split the change between the grid and the reference per point.
+On its new grid the CI sample's median of delays and slews moved from 8.70% to 9.23% and its median of constraints from 27.7% to 18.8%, and at the 4 ps step to 8.96% and 18.8%. The new grid holds other points, so the medians are taken over other sets, and we have not split the change between the grid and the reference per point.
 
 In the earlier parts the extracted netlist brought the sky130 medians from 23% to 9% at tt_025C_1v80 and from 18% to 5% at ff_n40C_1v95, and at ss_100C_1v60 both netlists missed. There the kit's CLK-to-Q fall at the smallest slew and load is 667 ps, against 468 ps on the extracted netlist and 303 ps on the plain one, while signoff's own ngspice runs agree with our tables within 5% or 2 ps. The gap therefore lies between the kit's device models at that corner and the kit's own ss_100C_1v60 tables, and we cannot close it from our side. Both corners stand in the pending list with their medians.
 
@@ -159,19 +161,19 @@ Our recovery is 70 to 190 ps later than the kit's at every point, so it asks mor
 
 ## Timed paths
 
-`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI figures come from `make map paths` in the clone of the CI trial run at commit 19985d6, held to two cores, on the libraries that run had just built and merged. The release parts run the same check on their merged library.
+`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no delays; the sg13g2 cell's paths run in the release parts. The sky130 figures come from `make paths` at commit c4f51b0 in the clone of the CI trial run, held to two cores, on the library that run had just built and merged. The sg13g2 figures are those of the previous landing's CI trial run (commit 19985d6, on the sample that is committed now, at the 10 ps step). The release parts run the same check on their merged library.
 
 | Library | Clock chain | Reset chain | Recovery | Limit |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.56% | 6 paths, worst 0.13% (clock 0.0705 ns to capture/Q fall) | 2 checks, worst 9.05% (clock 0.0531 ns) | 10% |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.60% | 6 paths, worst 0.11% (clock 0.0531 ns to capture/RESET_B fall) | 2 checks, worst 9.06% (clock 0.0531 ns) | 10% |
 | sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.41% | 6 paths, worst 4.38% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.18% (clock 0.1353 ns) | 10% |
 
-The recovery checks of the CI cells, in ns:
+The recovery checks, in ns:
 
 | Library | Clock slew | Period | CLK high, low min | Release arrival | OpenSTA offset | ngspice offset | Error | Pass-fail offset | Its error |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28727 | 0.12283 | 0.14883 | 9.05% | 0.09283 | 10.44% |
-| | 0.0705 | 2.24 | 0.129, 0.197 | 0.29361 | 0.12177 | 0.14777 | 8.86% | 0.09277 | 9.88% |
+| sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28702 | 0.12310 | 0.14910 | 9.06% | 0.09210 | 10.80% |
+| | 0.0705 | 2.24 | 0.129, 0.197 | 0.29335 | 0.12223 | 0.14823 | 8.86% | 0.09323 | 9.89% |
 | sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26139 | 0.36143 | 0.36643 | 1.91% | 0.34943 | 4.59% |
 | | 0.1353 | 2.46 | 0.226, 0.226 | 0.27571 | 0.36733 | 0.37333 | 2.18% | 0.35833 | 3.26% |
 
@@ -212,18 +214,18 @@ We chose the transistor by measurement at ss_125C_1v62 on the plain netlist. The
 | X27 | master feedback NMOS above X13 | -156 | -1 | -157 |
 | X11 | slave NAND input NMOS, on the clock side | -161 | -57 | -162 |
 
-Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. Magic numbers the devices differently, so the fault finds the transistor by its nets (gate RESET_B, channel on a_1462_47#; X12 in our extraction). It damages a copy of the CI sample's extracted netlist under `build/fault/`, characterises recovery again from it at tt_025C_1v80, and runs replay, which extracts its netlist from the kit's layout afresh. On the new grid, in a copy of the project at commit b0bbc70 on this machine (`make fault-netlist` and then `garace replay`), that replay failed with 40.00 ps against 5 ps at RESET_B recovery_rising (CLK 0.542 ns, RESET_B 1.167 ns), while delays and slews stayed as in the clean run. On the earlier grid it had failed with 48.00 ps.
+Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_B drives, by 17 ps at the slow corner of the grid, so the fault doubles its length. Magic numbers the devices differently, so the fault finds the transistor by its nets (gate RESET_B, channel on a_1462_47#; X12 in our extraction). It damages a copy of the CI sample's extracted netlist under `build/fault/`, characterises recovery again from it at tt_025C_1v80, and runs replay, which extracts its netlist from the kit's layout afresh. On the new grid, in a copy of the project at commit b0bbc70 on this machine (`make fault-netlist` and then `garace replay`), that replay failed with 40.00 ps against 5 ps at RESET_B recovery_rising (CLK 0.542 ns, RESET_B 1.167 ns), while delays and slews stayed as in the clean run. On the earlier grid it had failed with 48.00 ps. At the 4 ps step, in a copy of the CI trial clone at commit 4d64810, the fault's command (`make fault-netlist`, then `garace replay ... --families recovery --jobs 2`, which replays the recovery family alone and writes no verdict) failed with 40.00 ps against 5 ps at RESET_B recovery_rising, CLK 0.542 ns and RESET_B 1.167 ns, and the same command on the clean copy passed.
 
 ## signoff
 
-In the CI trial run sky130-ci ended in SIGNOFF PASS, rebuilt included, and sg13g2-ci passed every check but rebuilt, which compared the fresh file with the sample before it; that fresh file is the committed sample now. The samples configurations did not run in the trial. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs (23 items on sky130, 36 on sg13g2), capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. The faults check caught all four planted faults.
+In the CI trial run of this landing (`.ci/run` in a fresh clone of commit 50686a4, held to two cores) the sample stage stopped at the narrowed sg13g2 replay, which compared no pulse point because of a labelling fault in replay that commit c4f51b0 mends. In the same clone at c4f51b0 we replayed that file (23 points, pass), merged both corners and ran the remaining stages with two jobs: all four configurations ended in SIGNOFF PASS. sky130-ci passed rebuilt, so the file built there equals the committed sample within signoff's tolerance. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs (23 items on sky130, 36 on the whole sg13g2 sample), capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. The faults check caught all four planted faults. The doubled-length fault then still replayed every family; its command now replays the recovery family alone, which we ran on its own in a copy of that clone (below).
 
 | Fault | Caught by |
 |---|---|
-| recovery and removal swapped, sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80, extracted | signoff's arcs check on removal: the table gave -241 ps at CLK 255 ps and RESET_B 10 ps, where the cell still fails at -228.9 ps |
+| recovery and removal swapped, sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80, extracted | signoff's arcs check on removal |
 | pulse-width reduction taking the smallest value | `cargo test --release --locked pulse_reduce`, which printed `test result: FAILED` |
 | the RESET_B NMOS of the slave NAND at twice its length, same cell-corner | `garace replay`, which printed `misses the replay gate at RESET_B recovery_rising` |
-| clock sense flipped, sg13g2_dfrbp_2 | signoff's liberty check, the arcs' edge against the function |
+| clock sense flipped, now on sky130_fd_sc_hd__dfrtp_1, since the narrowed sg13g2 file has no clock arcs | signoff's liberty check, the arcs' edge against the function |
 
 On the earlier grids, `make release KIT=sky130` at commit c5460a1, with every part already built, ran each part's own configuration and then the two whole-release configurations.
 

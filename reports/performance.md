@@ -4,19 +4,19 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 ## CI time
 
-The CI trial run of this landing is `.ci/run` in a fresh clone of commit 19985d6, with an empty HOME and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Release parts and refinements ran on the other six cores at the same time. It stopped at the sg13g2 CI configuration, whose rebuilt check compared the fresh file with the sample before it; that file is the committed sample now.
+CI characterises the sky130 sample whole at its 4 ps step and only the pulse widths, capacitance and leakage of the sg13g2 sample at its 2 ps step. At 2 ps the whole sg13g2 cell took 3,047 transients and 13,350 s of ngspice CPU with two workers, 114 minutes of wall time, against 2,734 s at 10 ps (characterisation at commit b35c074, with the other cores busy). Beside the sky130 cell that passes the 60 minutes on two cores by far, so the architecture's rule for a CI run past 50 minutes applies and whole arcs of the second cell move to the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
 
-| Stage | Seconds |
-|---|---|
-| unit: release build and unit tests, crates fetched afresh | 227 |
-| sample: both cells characterised on their new grids, replayed and merged | 2,395 |
-| second: one recovery point of the sg13g2 file just built in decks of its own | 4 |
-| installs before the stages, and signoff on both CI configurations with the faults | 521 |
-| whole run up to the stop | 3,147 |
+The CI trial run of this landing is `.ci/run` in a fresh clone of commit 50686a4, with an empty HOME and the process held to two cores (`taskset -c 2,3`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). A sample build and the whole sg13g2 characterisation ran on four other cores at the same time. Its sample stage stopped at the narrowed sg13g2 replay (a labelling fault in replay, mended in commit c4f51b0). We then ran the rest of the stages in the same clone at c4f51b0, held to two other cores.
 
-The samples configurations, the mapping, the paths and the pending stages did not run in that trial. Run alone afterwards in the same clone on two cores, `make map paths` took under 90 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
+| Stage | Seconds | Run |
+|---|---|---|
+| unit: release build and unit tests, crates fetched afresh | 192 | trial at 50686a4 |
+| sample: both cells characterised on their committed grids, replayed and merged | about 2,040 | trial at 50686a4, up to the sg13g2 replay, which ran to its end |
+| second: one recovery point of the committed sg13g2 sample in decks of its own at 1 ps | 99, of which 84 rebuilt the test binary after the update | rest of the stages at c4f51b0 |
+| signoff on the four configurations with the four faults | 1,062 | rest of the stages at c4f51b0 |
+| map and paths | 71 | rest of the stages at c4f51b0 |
 
-The sample stage grew from 1,686 s to 2,395 s. The sg13g2 characterisation took 2,944 transients and 2,734 s of ngspice CPU against 3,292 and 1,791 s on the earlier grid, and the sky130 one 3,172 and 1,016 s against 4,249 and 792 s. Fewer transients cost more, because the new grids hold more points at large slews, where windows are longer, and each constraint point now has its own wide-margin reference transient. We have not separated those two causes, nor the contention of the six other busy cores.
+The faults took 1,006 s of the signoff stage, most of it the doubled-length fault, whose command replays the whole cell twice (on the clean and on the damaged copy) at 4 ps, besides characterising recovery again. Its command now replays the recovery family alone; on its own in a copy of that clone the clean run of that command took 42 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
 
 ## Cost per cell-corner
 
@@ -31,8 +31,9 @@ These runs use the kit files' steps from the step study below (sky130 4 ps, sg13
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 3,173 transients, 1,937 s | 817, 590 s | CI sample at b35c074 |
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | plain | 3,740, 2,073 s | 859, 557 s | committed sample at 2da44c7 |
 | sg13g2_dfrbp_2, typ_1p20V_25C, pulse widths, capacitance and leakage | plain | 258, 928 s | 248, 858 s | narrowed CI sample at 130affc |
+| sg13g2_dfrbp_2, typ_1p20V_25C, whole cell | plain | 3,047, 13,350 s | not finished when this was written | characterisation at b35c074 |
 
-Against the same cell-corners at the 10 ps step the sky130 characterisations cost 1.9 and 2.2 times the CPU for the same transients, and the sky130 replays 2.0 to 2.9 times. The narrowed sg13g2 sample spends 3.6 s per transient, because a pulse search simulates long windows at 2 ps.
+Against the same cell-corners at the 10 ps step the sky130 characterisations cost 1.9 and 2.2 times the CPU for the same transients, and the sky130 replays 2.0 to 2.9 times. The whole sg13g2 cell costs 4.9 times its CPU at the 10 ps step, where the study's recovery points gave 2.6 to 3.7 times, and the narrowed sample spends 3.6 s per transient, because a pulse search simulates long windows at 2 ps.
 
 ### On the grids of the six-round rule
 
