@@ -407,25 +407,10 @@ fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results:
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::corner::KitName;
     use crate::resolve::build_grid_path;
 
     fn user_request(root: &Path, build: &Path) -> Request {
-        let kit = KitName::Sky130;
-        Request {
-            root: root.to_path_buf(),
-            build: build.to_path_buf(),
-            kit,
-            corner: crate::corner::parse(kit, "tt_025C_1v80").unwrap(),
-            cell: "sky130_fd_sc_hd__dfrtp_1".into(),
-            netlist: "plain".into(),
-            jobs: 1,
-            run: "test".into(),
-            spice: None,
-            only: Vec::new(),
-            force_range: false,
-            families: crate::model::Family::ALL.to_vec(),
-        }
+        crate::resolve::test_request(root, build, "tt_025C_1v80")
     }
 
     const GRID: &str = "[[grid]]\npin = \"CLK\"\nrelated_pin = \"CLK\"\ntiming_type = \"min_pulse_width\"\ntable = \"rise_constraint\"\nindex_1 = [0.01, 1.5]\nindex_2 = []\n";

@@ -611,21 +611,7 @@ mod tests {
     }
 
     fn request(build: &Path) -> Request {
-        let kit = crate::corner::KitName::Sky130;
-        Request {
-            root: PathBuf::from(env!("CARGO_MANIFEST_DIR")),
-            build: build.to_path_buf(),
-            kit,
-            corner: crate::corner::parse(kit, "ss_125C_1v62").unwrap(),
-            cell: "sky130_fd_sc_hd__dfrtp_1".into(),
-            netlist: "plain".into(),
-            jobs: 1,
-            run: "test".into(),
-            spice: None,
-            only: Vec::new(),
-            force_range: false,
-            families: crate::model::Family::ALL.to_vec(),
-        }
+        crate::resolve::test_request(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), build, "ss_125C_1v62")
     }
 
     #[test]
@@ -762,10 +748,10 @@ mod tests {
         let mut plan = Plan::default();
         plan_pulses(&mut plan, &cell, &model, &mut None).unwrap();
         assert!(!plan.planned.is_empty());
-        let results = |skip: Option<&str>| -> Vec<(Task, Output)> {
+        let results = |without: Option<&str>| -> Vec<(Task, Output)> {
             plan.tasks
                 .iter()
-                .filter(|task| !matches!(task, Task::Pulse { pulse, .. } if Some(pulse.key().as_str()) == skip))
+                .filter(|task| !matches!(task, Task::Pulse { pulse, .. } if Some(pulse.key().as_str()) == without))
                 .map(|task| match task {
                     Task::Pulse { slews, .. } => (task.clone(), Output::Pulse(slews.iter().map(|_| (300.0, false)).collect())),
                     other => panic!("{other:?}"),

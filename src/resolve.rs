@@ -34,6 +34,26 @@ pub struct Request {
     pub families: Vec<Family>,
 }
 
+// A plain-netlist request for sky130_fd_sc_hd__dfrtp_1 in the tests of every step.
+#[cfg(test)]
+pub fn test_request(root: &Path, build: &Path, corner: &str) -> Request {
+    let kit = KitName::Sky130;
+    Request {
+        root: root.to_path_buf(),
+        build: build.to_path_buf(),
+        kit,
+        corner: corner::parse(kit, corner).unwrap(),
+        cell: "sky130_fd_sc_hd__dfrtp_1".into(),
+        netlist: "plain".into(),
+        jobs: 1,
+        run: "test".into(),
+        spice: None,
+        only: Vec::new(),
+        force_range: false,
+        families: Family::ALL.to_vec(),
+    }
+}
+
 // JOB
 
 pub struct Job {
@@ -284,22 +304,7 @@ mod tests {
     fn grid_values_are_taken_at_six_decimals() {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let build = tempfile::tempdir().unwrap();
-        let kit = KitName::Sky130;
-        let request = Request {
-            root: root.clone(),
-            build: build.path().to_path_buf(),
-            kit,
-            corner: corner::parse(kit, "ss_100C_1v60").unwrap(),
-            cell: "sky130_fd_sc_hd__dfrtp_1".into(),
-            netlist: "plain".into(),
-            jobs: 1,
-            run: "test".into(),
-            spice: None,
-            only: Vec::new(),
-            force_range: false,
-            families: Family::ALL.to_vec(),
-        };
-        let job = resolve(&request).unwrap();
+        let job = resolve(&test_request(&root, build.path(), "ss_100C_1v60")).unwrap();
         let committed = job.refined.grid.iter().find(|e| e.timing_type == "rising_edge").unwrap();
         assert!(committed.index_1.contains(&0.0230506) && committed.index_2.contains(&0.00132718));
         let axes = job.axes("Q", "CLK", "rising_edge", "cell_rise").unwrap();
