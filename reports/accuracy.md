@@ -19,7 +19,7 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 | | | slew | 1.44 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
 | sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 23 | constraint | 2.20 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
 
-The narrowed sg13g2 file has no delay or slew tables. The whole sg13g2 sample in `liberty/` was replayed in its own run (Second simulation and the sample's row below).
+The narrowed sg13g2 file has no delay or slew tables. The committed whole sg13g2 sample, characterised and replayed at commit b35c074 with the 2 ps step and two workers, passed replay over 511 points: constraints 2.20 ps against 5 ps (CLK low pulse at 0.0662 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.472 ns and 0.0315 pF).
 
 The CI runs characterise with two workers, and garace deals the tasks to the workers in turn, so each ngspice session sees the same steps in the same order on every run. The sky130 sample built twice side by side at commit b0bbc70 gave equal files, and signoff's rebuilt check compares every fresh per-cell file with its committed copy. Before the tasks were dealt in turn, a run with four workers differed from one with two by up to 1 ps in a few entries.
 
@@ -67,6 +67,9 @@ Replay writes each arc kind's errors as a share of their limit, in tenths, as a 
 | | delay | 69 | 11 | 0 | 0 | 0 | 0 | 0 |
 | | slew | 66 | 12 | 0 | 2 | 0 | 0 | 0 |
 | sg13g2_dfrbp_2, narrowed | constraint | 17 | 3 | 2 | 0 | 1 | 0 | 0 |
+| sg13g2_dfrbp_2, whole sample | constraint | 49 | 19 | 2 | 0 | 1 | 0 | 0 |
+| | delay | 203 | 15 | 2 | 0 | 0 | 0 | 0 |
+| | slew | 212 | 8 | 0 | 0 | 0 | 0 | 0 |
 
 Constraint errors come in steps of the 1 ps resolution, a fifth of their limit, which is why they gather in every other bin.
 
@@ -82,13 +85,13 @@ No draw was run on the extracted sky130 sample.
 
 ### Second simulation
 
-`make second` reads the recovery_rising table of the committed sg13g2_dfrbp_2 sample at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. CI no longer builds that table (the sample is narrowed), so the test reads the committed whole sample, which signoff's samples configuration judges in the same run. It simulates that point in ngspice decks of its own at a 1 ps step, half the kit's, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from `make second` at commit c4f51b0 in the clone of the CI trial run, on the sample built at commit 19985d6 with the 10 ps step. The table gave 309.7 ps there, and 70.6 ps with the axes swapped.
+`make second` reads the recovery_rising table of the committed sg13g2_dfrbp_2 sample at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. CI no longer builds that table (the sample is narrowed), so the test reads the committed whole sample, which signoff's samples configuration judges in the same run. It simulates that point in ngspice decks of its own at a 1 ps step, half the kit's, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from `make second` at commit 076c3d1, on the sample characterised at commit b35c074 with the 2 ps step. The table gave 309.5 ps there, and 70.9 ps with the axes swapped. On the sample before it (10 ps step, commit 19985d6) the same test at commit c4f51b0 gave 309.7 ps and the same verdicts.
 
 | Separation | Q at the end | CLK-to-Q | Result |
 |---|---|---|---|
 | 3517 ps (wide) | 1.200 V | 258.9 ps | reference, limit 284.8 ps |
-| 315.7 ps (value plus 6 ps) | 1.200 V | 278.5 ps | passes both |
-| 303.7 ps (value minus 6 ps) | 1.200 V | 290.9 ps | fails push-out |
+| 315.5 ps (value plus 6 ps) | 1.200 V | 278.7 ps | passes both |
+| 303.5 ps (value minus 6 ps) | 1.200 V | 291.2 ps | fails push-out |
 
 We also ran the test at commit 87100b4, with its 5 ps step of that time, on three damaged copies of the committed sample, one with the recovery values doubled, one with them halved and one with the template's axes swapped. It failed on each. With the doubled table the cell still passed both criteria 6 ps below its 619.4 ps, and with the other two it did not capture 6 ps above their 154.9 ps and 70.7 ps.
 
@@ -103,7 +106,8 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 | Cell, corner | Netlist | Median of delays and slews | Bound | Result | Median of constraints | Run |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 18.8% | CI trial run, sample at the 4 ps step |
-| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI trial run, the committed whole sample at the 10 ps step (signoff/sg13g2-samples.toml) |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.21% | the committed whole sample at the 2 ps step, `signoff run signoff/sg13g2-samples.toml` at commit 076c3d1 |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI trial run, the whole sample at the 10 ps step that it replaced |
 | sg13g2_dfrbp_2, typ_1p20V_25C, narrowed | plain | 2.51% | 25% | pass | 2.51% | CI trial run; the file holds no delay or slew table, and signoff gave the same figure for both medians |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run of the previous landing, 10 ps step |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 25.08% | 10% | miss, corner left out | 25% | release part, commit 3c0f462 |
@@ -161,12 +165,12 @@ Our recovery is 70 to 190 ps later than the kit's at every point, so it asks mor
 
 ## Timed paths
 
-`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no delays; the sg13g2 cell's paths run in the release parts. The sky130 figures come from `make paths` at commit c4f51b0 in the clone of the CI trial run, held to two cores, on the library that run had just built and merged. The sg13g2 figures are those of the previous landing's CI trial run (commit 19985d6, on the sample that is committed now, at the 10 ps step). The release parts run the same check on their merged library.
+`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no delays; the sg13g2 cell's paths run in the release parts. The sky130 figures come from `make paths` at commit c4f51b0 in the clone of the CI trial run, held to two cores, on the library that run had just built and merged. The sg13g2 figures come from `garace paths` with the code of commit f6f077b on the committed whole sample, merged in the build folder of its characterisation (2 ps step). The release parts run the same check on their merged library.
 
 | Library | Clock chain | Reset chain | Recovery | Limit |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.60% | 6 paths, worst 0.11% (clock 0.0531 ns to capture/RESET_B fall) | 2 checks, worst 9.06% (clock 0.0531 ns) | 10% |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.41% | 6 paths, worst 4.38% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.18% (clock 0.1353 ns) | 10% |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.41% | 6 paths, worst 4.45% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.18% (clock 0.1353 ns) | 10% |
 
 The recovery checks, in ns:
 
@@ -174,8 +178,8 @@ The recovery checks, in ns:
 |---|---|---|---|---|---|---|---|---|---|
 | sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28702 | 0.12310 | 0.14910 | 9.06% | 0.09210 | 10.80% |
 | | 0.0705 | 2.24 | 0.129, 0.197 | 0.29335 | 0.12223 | 0.14823 | 8.86% | 0.09323 | 9.89% |
-| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26139 | 0.36143 | 0.36643 | 1.91% | 0.34943 | 4.59% |
-| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27571 | 0.36733 | 0.37333 | 2.18% | 0.35833 | 3.26% |
+| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26123 | 0.36092 | 0.36592 | 1.91% | 0.34892 | 4.59% |
+| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27545 | 0.36683 | 0.37283 | 2.18% | 0.35783 | 3.27% |
 
 The worst recovery check of each release part on the new grids:
 
@@ -218,7 +222,7 @@ Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_
 
 ## signoff
 
-In the CI trial run of this landing (`.ci/run` in a fresh clone of commit 50686a4, held to two cores) the sample stage stopped at the narrowed sg13g2 replay, which compared no pulse point because of a labelling fault in replay that commit c4f51b0 mends. In the same clone at c4f51b0 we replayed that file (23 points, pass), merged both corners and ran the remaining stages with two jobs: all four configurations ended in SIGNOFF PASS. sky130-ci passed rebuilt, so the file built there equals the committed sample within signoff's tolerance. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs (23 items on sky130, 36 on the whole sg13g2 sample), capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. The faults check caught all four planted faults. The doubled-length fault then still replayed every family; its command now replays the recovery family alone, which we ran on its own in a copy of that clone (below).
+In the CI trial run of this landing (`.ci/run` in a fresh clone of commit 50686a4, held to two cores) the sample stage stopped at the narrowed sg13g2 replay, which compared no pulse point because of a labelling fault in replay that commit c4f51b0 mends. In the same clone at c4f51b0 we replayed that file (23 points, pass), merged both corners and ran the remaining stages with two jobs: all four configurations ended in SIGNOFF PASS. sky130-ci passed rebuilt, so the file built there equals the committed sample within signoff's tolerance. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs (23 items on sky130, 36 on the whole sg13g2 sample at the 10 ps step, and 36 again on the sample at the 2 ps step in the run at 076c3d1), capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. The faults check caught all four planted faults. The doubled-length fault then still replayed every family; its command now replays the recovery family alone, which we ran on its own in a copy of that clone (below).
 
 | Fault | Caught by |
 |---|---|

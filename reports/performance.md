@@ -31,7 +31,7 @@ These runs use the kit files' steps from the step study below (sky130 4 ps, sg13
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 3,173 transients, 1,937 s | 817, 590 s | CI sample at b35c074 |
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | plain | 3,740, 2,073 s | 859, 557 s | committed sample at 2da44c7 |
 | sg13g2_dfrbp_2, typ_1p20V_25C, pulse widths, capacitance and leakage | plain | 258, 928 s | 248, 858 s | narrowed CI sample at 130affc |
-| sg13g2_dfrbp_2, typ_1p20V_25C, whole cell | plain | 3,047, 13,350 s | not finished when this was written | characterisation at b35c074 |
+| sg13g2_dfrbp_2, typ_1p20V_25C, whole cell | plain | 3,047, 13,350 s | 701, 2,943 s | committed sample at b35c074 |
 
 Against the same cell-corners at the 10 ps step the sky130 characterisations cost 1.9 and 2.2 times the CPU for the same transients, and the sky130 replays 2.0 to 2.9 times. The whole sg13g2 cell costs 4.9 times its CPU at the 10 ps step, where the study's recovery points gave 2.6 to 3.7 times, and the narrowed sample spends 3.6 s per transient, because a pulse search simulates long windows at 2 ps.
 
