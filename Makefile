@@ -39,12 +39,15 @@ sample: build
 unit:
 	cargo test --release --locked
 
-# One recovery point of the committed sg13g2 sample, against decks of the test's own. The
-# list fails when the test is gone or no longer ignored, which would otherwise run nothing.
-SECOND := second::sample_recovery_point_is_bracketed_by_a_second_simulation
+# One recovery point of the committed sg13g2 sample with the clock at rest, and one of the
+# sky130 file just built with a clock pulse during the reset, each against decks of the test's
+# own. The list fails when a test is gone or no longer ignored, which would otherwise run nothing.
+SECOND := second::sample_recovery_point_is_bracketed_by_a_second_simulation second::recovery_point_after_a_clock_pulse_is_bracketed_by_a_second_simulation
 second:
-	cargo test --release --locked -- --ignored --exact --list $(SECOND) | grep -x "$(SECOND): test" > /dev/null
-	cargo test --release --locked -- --ignored --exact --nocapture $(SECOND)
+	@for test in $(SECOND); do \
+	  cargo test --release --locked -- --ignored --exact --list $$test | grep -x "$$test: test" > /dev/null || { echo "$$test is not an ignored test"; exit 1; }; \
+	  cargo test --release --locked -- --ignored --exact --nocapture $$test || exit 1; \
+	done
 
 # The CI configurations judge what was just built and compare it with its committed copy; the
 # samples configurations judge the committed per-cell files as written.

@@ -3,9 +3,10 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::arcs::constraint::Kind;
+use crate::arcs::constraint::{History, Kind};
 use crate::arcs::delay::{self, Transitions};
 use crate::arcs::pulse::{self, Pulse};
+use crate::arcs::pulse_reduce;
 use crate::arcs::rest;
 use crate::cell::CellDesc;
 use crate::deck::write_deck;
@@ -14,7 +15,7 @@ use crate::liberty::kit::leakage_unit;
 use crate::liberty::write::fixed;
 use crate::model::{CellModel, Constraint, DelayArc, Family, InputPin, Leakage, OutputPin, PgPin, Storage};
 use crate::pool::{run_pool, Output, Task};
-use crate::resolve::{chosen_grid, constraint_slews, grids, kind_index, paths, resolve, seconds, Grids, Job, Request};
+use crate::resolve::{chosen_grid, constraint_slews, grids, kind_index, paths, resolve, seconds, sharpest_related, Grids, Job, Request};
 use crate::table::Table;
 use crate::verdict::{verdict_path, Verdict};
 
@@ -64,7 +65,7 @@ fn characterise_cell(request: &Request) -> Result<PathBuf> {
     eprintln!("{} at {}, {} of the {} library", job.cell.cell, job.corner.name, job.kit.corner_kind(&job.corner.name), job.kit.library);
     let deck = write_deck(&job, &request.netlist)?;
     let grids = grids(&job)?;
-    let mut list = tasks(&job, &grids);
+    let mut list = tasks(&job, &grids)?;
     list.retain(|t| family(t).is_none_or(|f| request.families.contains(&f)));
     if !request.only.is_empty() {
         list.retain(|t| matches!(t, Task::Constraint { kind, .. } if request.only.contains(kind)));
@@ -97,15 +98,19 @@ pub fn rewrite_liberty(request: &Request) -> Result<PathBuf> {
 
 // TASKS
 
-fn tasks(job: &Job, grids: &Grids) -> Vec<Task> {
+// Each clock history is a table of its own, row by row, so a search starts from its neighbour
+// in the same history.
+fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
     let cell = &job.cell;
     let mut list = Vec::new();
     for (k, pair) in grids.constraint_axes.iter().enumerate() {
         for kind in [Kind::Recovery, Kind::Removal] {
             let axes = &pair[kind_index(kind)];
-            for row in 0..axes[0].index.len() {
-                let slews = (0..axes[1].index.len()).map(|column| constraint_slews(axes, row, column)).collect();
-                list.push(Task::Constraint { kind, pin: k, row, slews, start_ps: 0.0 });
+            for history in History::both(sharpest_related(axes)?) {
+                for row in 0..axes[0].index.len() {
+                    let slews = (0..axes[1].index.len()).map(|column| constraint_slews(axes, row, column)).collect();
+                    list.push(Task::Constraint { kind, pin: k, history, row, slews, start_ps: 0.0 });
+                }
             }
         }
     }
@@ -131,7 +136,7 @@ fn tasks(job: &Job, grids: &Grids) -> Vec<Task> {
     for (asserted, state) in rest::leakage_states() {
         list.push(Task::Leakage { asserted, state });
     }
-    list
+    Ok(list)
 }
 
 // The family a task belongs to; capacitance and leakage belong to none and always run.
@@ -167,8 +172,8 @@ fn sort_results(results: Vec<(Task, Output)>) -> Result<Sorted> {
             (Task::AsyncDelay { pin, row: slew, .. }, Output::Delay(row)) => {
                 sorted.async_rows.entry((pin, slew)).or_default().push(row);
             }
-            (Task::Constraint { kind, pin, row, .. }, Output::Constraint(values)) => {
-                sorted.constraint_rows.insert((pin, kind.timing_type().to_string(), row), values);
+            (Task::Constraint { kind, pin, history, row, .. }, Output::Constraint(values)) => {
+                sorted.constraint_rows.insert((pin, kind.timing_type().to_string(), history_index(history), row), values);
             }
             (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
                 sorted.pulse_rows.entry(pulse.key()).or_default().push(values);
@@ -284,20 +289,69 @@ fn asynchronous_arc(
 }
 
 // CONSTRAINT TABLES
-// Rows of one recovery or removal table, in ps by (pin, timing type, row), into a table in ns.
-type ConstraintRows = BTreeMap<(usize, String, usize), Vec<f64>>;
+// Rows of one recovery or removal table, in ps by (pin, timing type, clock history, row).
+type ConstraintRows = BTreeMap<(usize, String, usize, usize), Vec<f64>>;
 
-fn constraint_table(rows: &mut ConstraintRows, grids: &Grids, cell: &CellDesc, k: usize, kind: Kind) -> Result<Table> {
+fn history_index(history: History) -> usize {
+    match history {
+        History::Rest => 0,
+        History::Pulse { .. } => 1,
+    }
+}
+
+// The binding value over both clock histories at every point, in ns, and the note that says
+// which history set the table's largest entry.
+fn constraint_table(rows: &mut ConstraintRows, grids: &Grids, cell: &CellDesc, k: usize, kind: Kind) -> Result<(Table, String)> {
     let axes = grids.constraint_axes[k][kind_index(kind)].clone();
     let pin = &cell.asynchronous[k].pin;
-    let mut values = Vec::new();
-    for row in 0..axes[0].index.len() {
-        let r = rows
-            .remove(&(k, kind.timing_type().to_string(), row))
-            .ok_or_else(|| anyhow!("{pin} {} row {row} missing", kind.timing_type()))?;
-        values.extend(r.iter().map(|ps| ps / 1000.0));
+    let mut by_history = [Vec::new(), Vec::new()];
+    for (h, values) in by_history.iter_mut().enumerate() {
+        for row in 0..axes[0].index.len() {
+            let r = rows
+                .remove(&(k, kind.timing_type().to_string(), h, row))
+                .ok_or_else(|| anyhow!("{pin} {} row {row} of history {h} missing", kind.timing_type()))?;
+            values.extend(r);
+        }
     }
-    Table::new(axes, values)
+    let [rest, pulse] = by_history;
+    let values = rest.iter().zip(&pulse).map(|(r, p)| Ok(pulse_reduce::binding(&[*r, *p])? / 1000.0)).collect::<Result<Vec<f64>>>()?;
+    let table = Table::new(axes, values)?;
+    let note = history_note(&format!("{pin} {}", kind.timing_type()), &table, &rest, &pulse)?;
+    Ok((table, note))
+}
+
+// Which history sets the largest entry, and at how many entries each one binds.
+fn history_note(label: &str, table: &Table, rest_ps: &[f64], pulse_ps: &[f64]) -> Result<String> {
+    if rest_ps.len() != table.values.len() || pulse_ps.len() != table.values.len() {
+        bail!("{label}: {} and {} history values for {} entries", rest_ps.len(), pulse_ps.len(), table.values.len());
+    }
+    let mut worst = 0;
+    for (i, v) in table.values.iter().enumerate() {
+        if *v > table.values[worst] {
+            worst = i;
+        }
+    }
+    let columns = table.axes.get(1).map(|a| a.index.len()).unwrap_or(1);
+    let mut at = vec![fixed(table.axes[0].index[worst / columns])?];
+    if let Some(second) = table.axes.get(1) {
+        at.push(fixed(second.index[worst % columns])?);
+    }
+    let (rest, pulse) = (rest_ps[worst], pulse_ps[worst]);
+    let setter = if pulse > rest {
+        format!("one clock pulse during the assertion (the clock at rest gives {} ns)", fixed(rest / 1000.0)?)
+    } else if rest > pulse {
+        format!("the clock at rest (one clock pulse during the assertion gives {} ns)", fixed(pulse / 1000.0)?)
+    } else {
+        "both clock histories alike".to_string()
+    };
+    let pulse_larger = rest_ps.iter().zip(pulse_ps).filter(|(r, p)| p > r).count();
+    let rest_larger = rest_ps.iter().zip(pulse_ps).filter(|(r, p)| r > p).count();
+    Ok(format!(
+        "{label}: largest entry {} ns at [{}] set by {setter}; the pulse binds at {pulse_larger} and the rest at {rest_larger} of {} entries",
+        fixed(table.values[worst])?,
+        at.join(", "),
+        table.values.len()
+    ))
 }
 
 // PULSE WIDTH TABLES
@@ -328,7 +382,8 @@ fn input_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, notes: &mut V
         if let Some(k) = cell.asynchronous.iter().position(|a| a.pin == pin) {
             for (kind, family) in [(Kind::Recovery, Family::Recovery), (Kind::Removal, Family::Removal)] {
                 if families.contains(&family) {
-                    let values = constraint_table(&mut sorted.constraint_rows, grids, cell, k, kind)?;
+                    let (values, note) = constraint_table(&mut sorted.constraint_rows, grids, cell, k, kind)?;
+                    notes.push(note);
                     constraints.push(Constraint { related_pin: cell.clock.clone(), timing_type: kind.timing_type().into(), rise_constraint: Some(values), fall_constraint: None });
                 }
             }
@@ -380,8 +435,8 @@ fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results:
     let mut kinds = Vec::new();
     for (task, out) in results {
         match (task, out) {
-            (Task::Constraint { kind, pin, row, .. }, Output::Constraint(values)) => {
-                rows.insert((pin, kind.timing_type().to_string(), row), values);
+            (Task::Constraint { kind, pin, history, row, .. }, Output::Constraint(values)) => {
+                rows.insert((pin, kind.timing_type().to_string(), history_index(history), row), values);
                 if !kinds.contains(&(pin, kind)) {
                     kinds.push((pin, kind));
                 }
@@ -391,7 +446,12 @@ fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results:
     }
     for (k, kind) in kinds {
         let pin = &job.cell.asynchronous[k].pin;
-        let values = constraint_table(&mut rows, grids, &job.cell, k, kind)?;
+        let (values, note) = constraint_table(&mut rows, grids, &job.cell, k, kind)?;
+        let prefix = format!("{pin} {}:", kind.timing_type());
+        match model.notes.iter().position(|n| n.starts_with(&prefix)) {
+            Some(at) => model.notes[at] = note,
+            None => model.notes.push(note),
+        }
         let input = model.inputs.iter_mut().find(|i| &i.name == pin).ok_or_else(|| anyhow!("{pin} missing from the model"))?;
         let group = input
             .constraints
@@ -451,7 +511,7 @@ mod tests {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let job = resolve(&user_request(&root, build.path())).unwrap();
         let grids = grids(&job).unwrap();
-        let mut list = tasks(&job, &grids);
+        let mut list = tasks(&job, &grids).unwrap();
         list.retain(|t| family(t).is_none_or(|f| families.contains(&f)));
         let results = list
             .into_iter()
@@ -487,6 +547,72 @@ mod tests {
     fn whole_sample_with_only_pulse_results_fails() {
         let (job, grids, results) = pulse_sample(&[Family::Pulse]);
         assert!(assemble(&job, &grids, results, "test", "plain", &Family::ALL).is_err());
+    }
+
+    // CLOCK HISTORY
+
+    fn two_by_two(values: Vec<f64>) -> Table {
+        let axes = vec![
+            crate::table::Axis::new("related_pin_transition", vec![0.01, 0.5]),
+            crate::table::Axis::new("constrained_pin_transition", vec![0.02, 1.5]),
+        ];
+        Table::new(axes, values).unwrap()
+    }
+
+    #[test]
+    fn history_note_names_the_history_of_the_largest_entry_in_either_order() {
+        let rest = [-158.0, 40.0, 124.0, 10.0];
+        let pulse = [-138.0, 40.0, 149.0, 5.0];
+        let binding = |a: &[f64], b: &[f64]| a.iter().zip(b).map(|(x, y)| x.max(*y) / 1000.0).collect::<Vec<_>>();
+        let note = history_note("RESET_B recovery_rising", &two_by_two(binding(&rest, &pulse)), &rest, &pulse).unwrap();
+        assert!(note.starts_with("RESET_B recovery_rising: largest entry 0.149000 ns at [0.500000, 0.020000] set by one clock pulse"), "{note}");
+        assert!(note.contains("the clock at rest gives 0.124000 ns") && note.ends_with("the pulse binds at 2 and the rest at 1 of 4 entries"), "{note}");
+        let note = history_note("RESET_B recovery_rising", &two_by_two(binding(&pulse, &rest)), &pulse, &rest).unwrap();
+        assert!(note.contains("set by the clock at rest (one clock pulse during the assertion gives 0.124000 ns)"), "{note}");
+        assert!(note.ends_with("the pulse binds at 1 and the rest at 2 of 4 entries"), "{note}");
+        let same = history_note("x", &two_by_two(binding(&rest, &rest)), &rest, &rest).unwrap();
+        assert!(same.contains("both clock histories alike"), "{same}");
+        assert!(history_note("x", &two_by_two(binding(&rest, &pulse)), &rest, &pulse[..3]).is_err());
+    }
+
+    #[test]
+    fn constraint_table_takes_the_larger_history_and_needs_both() {
+        let build = tempfile::tempdir().unwrap();
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let job = resolve(&user_request(&root, build.path())).unwrap();
+        let grids = grids(&job).unwrap();
+        let cell = &job.cell;
+        let axes = &grids.constraint_axes[0][kind_index(Kind::Recovery)];
+        let (rows, columns) = (axes[0].index.len(), axes[1].index.len());
+        let mut filled = ConstraintRows::new();
+        for row in 0..rows {
+            filled.insert((0, "recovery_rising".into(), 0, row), (0..columns).map(|c| (row * columns + c) as f64).collect());
+            filled.insert((0, "recovery_rising".into(), 1, row), (0..columns).map(|c| if c == 0 { 1000.0 } else { -1.0 }).collect());
+        }
+        let (table, note) = constraint_table(&mut filled.clone(), &grids, cell, 0, Kind::Recovery).unwrap();
+        assert_eq!(table.values[0], 1.0);
+        assert_eq!(table.values[1], 0.001);
+        assert_eq!(table.values[rows * columns - 1], (rows * columns - 1) as f64 / 1000.0);
+        assert!(note.contains("largest entry 1.000000 ns at [0.010000, 0.010000] set by one clock pulse"), "{note}");
+        filled.remove(&(0, "recovery_rising".into(), 1, rows - 1));
+        let error = constraint_table(&mut filled, &grids, cell, 0, Kind::Recovery).unwrap_err().to_string();
+        assert!(error.contains("of history 1 missing"), "{error}");
+    }
+
+    #[test]
+    fn both_clock_histories_are_tasks_of_their_own() {
+        let build = tempfile::tempdir().unwrap();
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let job = resolve(&user_request(&root, build.path())).unwrap();
+        let grids = grids(&job).unwrap();
+        let list = tasks(&job, &grids).unwrap();
+        let sharpest = grids.constraint_axes[0][0].iter().find(|a| a.variable == "related_pin_transition").unwrap().index[0] * 1e-9;
+        for kind in [Kind::Recovery, Kind::Removal] {
+            let count = |history: History| list.iter().filter(|t| matches!(t, Task::Constraint { kind: k, history: h, .. } if *k == kind && *h == history)).count();
+            let rows = grids.constraint_axes[0][kind_index(kind)][0].index.len();
+            assert_eq!(count(History::Rest), rows);
+            assert_eq!(count(History::Pulse { slew: sharpest }), rows);
+        }
     }
 
     #[test]

@@ -10,6 +10,7 @@ mod compare;
 mod corner;
 mod deck;
 mod histogram;
+mod history;
 mod kit;
 mod liberty;
 mod map;
@@ -95,6 +96,9 @@ enum Command {
         /// Refine only these table groups (recovery, removal, delay, pulse), keeping the rest
         #[arg(long, value_delimiter = ',')]
         only: Vec<String>,
+        /// Split from the committed grid's index vectors instead of the kit's base grid
+        #[arg(long)]
+        from_grid: bool,
         #[command(flatten)]
         target: Target,
     },
@@ -152,6 +156,12 @@ enum Command {
         /// note that the device models are extrapolated there
         #[arg(long)]
         force_range: bool,
+        #[command(flatten)]
+        target: Target,
+    },
+    /// Recovery and removal at the largest clock slew with the history pulse at the sharpest
+    /// slew and at the point's own slew, which must agree within the resolution
+    History {
         #[command(flatten)]
         target: Target,
     },
@@ -290,7 +300,7 @@ fn main() -> Result<()> {
             let own = resolve::build_grid_path(&request.build, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
             if !committed.exists() && !own.exists() {
                 eprintln!("no committed grid for {} at {}: refining into {}", request.cell, request.corner.name, own.display());
-                let findings = refine::run(&request, &own, &[])?;
+                let findings = refine::run(&request, &own, &[], false)?;
                 print_findings(&findings);
             }
             let path = characterise::characterise(&request)?;
@@ -304,10 +314,10 @@ fn main() -> Result<()> {
             print_cost(&request.cell, &request.corner.name)?;
             println!("{}", path.display());
         }
-        Command::Refine { only, target } => {
+        Command::Refine { only, from_grid, target } => {
             let request = request(target, &args)?;
             let target = resolve::grid_path(&request.root, request.kit.as_str(), &request.netlist, &request.cell, &request.corner.name);
-            let findings = refine::run(&request, &target, &only)?;
+            let findings = refine::run(&request, &target, &only, from_grid)?;
             print_findings(&findings);
             print_cost(&request.cell, &request.corner.name)?;
         }
@@ -356,6 +366,15 @@ fn main() -> Result<()> {
             println!("{}", written.display());
             if !report.passed() {
                 bail!("timed-path gate missed: {}", report.verdict());
+            }
+        }
+        Command::History { target } => {
+            let request = request(target, &args)?;
+            let rows = history::study(&request)?;
+            print!("{}", history::report(&rows));
+            print_cost(&request.cell, &request.corner.name)?;
+            if let Some(row) = rows.iter().find(|r| !r.agrees()) {
+                bail!("{}: the history pulse at the point's own slew moves the boundary by {:.1} ps", row.arc, row.own_ps - row.sharpest_ps);
             }
         }
         Command::Compare { target } => {

@@ -4,7 +4,7 @@ use std::sync::{Mutex, atomic::{AtomicBool, Ordering}};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::arcs::constraint::{self, Kind};
+use crate::arcs::constraint::{self, History, Kind};
 use crate::arcs::delay::{self, Transitions};
 use crate::arcs::pulse::{self, Pulse};
 use crate::arcs::{rest, Bench, SideState};
@@ -17,7 +17,7 @@ use crate::spice::{Session, SessionConfig};
 // Points are in seconds and farads; `row` says where the results go.
 #[derive(Clone, Debug)]
 pub enum Task {
-    Constraint { kind: Kind, pin: usize, row: usize, slews: Vec<(f64, f64)>, start_ps: f64 },
+    Constraint { kind: Kind, pin: usize, history: History, row: usize, slews: Vec<(f64, f64)>, start_ps: f64 },
     Pulse { pulse: Pulse, state: SideState, slews: Vec<f64>, start_ps: f64 },
     ClockDelay { row: usize, slew: f64, loads: Vec<f64> },
     AsyncDelay { pin: usize, state: SideState, row: usize, slew: f64, loads: Vec<f64> },
@@ -39,12 +39,12 @@ pub enum Output {
 pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
     let cell = bench.cell.clone();
     match task {
-        Task::Constraint { kind, pin, slews, start_ps, .. } => {
+        Task::Constraint { kind, pin, history, slews, start_ps, .. } => {
             let asynchronous = &cell.asynchronous[*pin];
             let mut values = Vec::new();
             let mut start = *start_ps;
             for (constrained, related) in slews {
-                let found = constraint::search(bench, *kind, asynchronous, *constrained, *related, start)?;
+                let found = constraint::search(bench, *kind, asynchronous, *constrained, *related, *history, start)?;
                 start = found.value_ps;
                 values.push(found.value_ps);
             }

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{anyhow, bail, Result};
 
-use crate::arcs::constraint::Kind;
+use crate::arcs::constraint::{History, Kind};
 use crate::arcs::delay::clear_states;
 use crate::arcs::pulse::pulses;
 use crate::arcs::pulse_reduce;
@@ -11,7 +11,7 @@ use crate::deck::write_deck;
 use crate::liberty::write::six_decimals;
 use crate::pool::{Output, Pool, Task};
 use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
-use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, GridEntry, GridFile, Grids, Job, Request};
+use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, sharpest_related, GridEntry, GridFile, Grids, Job, Request};
 use crate::table::Axis;
 
 // LIMITS
@@ -420,7 +420,9 @@ struct Progress {
 
 type Save<'a> = &'a dyn Fn(&Progress) -> Result<()>;
 
-pub fn run(request: &Request, target: &Path, only: &[String]) -> Result<Findings> {
+// With `from_grid` the splitting starts from the grid file's index vectors, so a table whose
+// bench changed is refined again where it needs more points; the judging round is the same.
+pub fn run(request: &Request, target: &Path, only: &[String], from_grid: bool) -> Result<Findings> {
     for group in only {
         if !GROUPS.contains(&group.as_str()) {
             bail!("--only takes {}, not {group}", GROUPS.join(", "));
@@ -430,7 +432,7 @@ pub fn run(request: &Request, target: &Path, only: &[String]) -> Result<Findings
     let kept = if only.is_empty() { GridFile::default() } else { load_grids(target)? };
     let mut job = resolve(request)?;
     job.grid_file = target.to_path_buf();
-    job.refined = GridFile::default();
+    job.refined = if from_grid { load_grids(target)? } else { GridFile::default() };
     let base = grids(&job)?;
     let deck = write_deck(&job, &request.netlist)?;
     let default_load = job
@@ -475,29 +477,36 @@ fn refine_constraints(job: &Job, base: &Grids, pool: &Pool, kind: Kind, progress
     for (k, pin) in cell.asynchronous.iter().enumerate() {
         let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
         let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
+        let histories = History::both(sharpest_related(&axes)?);
+        // Each point is the binding value over both clock histories, as the table is written.
         let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
-            let tasks = points
-                .iter()
-                .zip(guesses)
-                .enumerate()
-                .map(|(row, (p, g))| Task::Constraint {
-                    kind,
-                    pin: k,
-                    row,
-                    slews: vec![constraint_slews_at(&variables, p)],
-                    start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
-                })
-                .collect();
-            let mut results = pool.run(tasks)?;
-            results.sort_by_key(|(t, _)| match t {
-                Task::Constraint { row, .. } => *row,
-                _ => usize::MAX,
-            });
-            results
-                .into_iter()
-                .map(|(_, out)| match out {
-                    Output::Constraint(v) => Ok(v[0] / 1000.0),
+            let mut tasks = Vec::new();
+            for (row, (p, g)) in points.iter().zip(guesses).enumerate() {
+                for history in histories {
+                    tasks.push(Task::Constraint {
+                        kind,
+                        pin: k,
+                        history,
+                        row,
+                        slews: vec![constraint_slews_at(&variables, p)],
+                        start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
+                    });
+                }
+            }
+            let mut values: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
+            for (task, out) in pool.run(tasks)? {
+                match (task, out) {
+                    (Task::Constraint { row, .. }, Output::Constraint(v)) => values[row].push(v[0]),
                     _ => bail!("constraint refinement got another result"),
+                }
+            }
+            values
+                .iter()
+                .map(|states| {
+                    if states.len() != histories.len() {
+                        bail!("a constraint point came back with {} of {} clock histories", states.len(), histories.len());
+                    }
+                    Ok(pulse_reduce::binding(states)? / 1000.0)
                 })
                 .collect()
         };

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::arcs::constraint::Kind;
+use crate::arcs::constraint::{History, Kind};
 use crate::arcs::delay::{clear_states, Transitions};
 use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
@@ -13,7 +13,7 @@ use crate::liberty::write::six_decimals;
 use crate::model::{CellModel, Family};
 use crate::netlist;
 use crate::pool::{run_pool, Output, Task};
-use crate::resolve::{grids, paths, resolve, Job, Request};
+use crate::resolve::{grids, paths, resolve, sharpest_related, Job, Request};
 use crate::table::Table;
 use crate::verdict::{verdict_path, Miss, Verdict};
 
@@ -351,9 +351,12 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted:
                     list.push(point);
                 }
             }
+            let histories = History::both(sharpest_related(&table.axes)?);
             for point in list {
                 let start_ps = table.lookup(&point)? * 1000.0;
-                plan.tasks.push(Task::Constraint { kind, pin: k, row: plan.planned.len(), slews: vec![slews_of(&table, &point)], start_ps });
+                for history in histories {
+                    plan.tasks.push(Task::Constraint { kind, pin: k, history, row: plan.planned.len(), slews: vec![slews_of(&table, &point)], start_ps });
+                }
                 plan.planned.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint", pulse: None });
             }
         }
@@ -419,11 +422,11 @@ fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>)
     let mut compared = Vec::new();
     let mut pulse_widths: BTreeMap<String, Vec<Vec<f64>>> = BTreeMap::new();
     let mut delays: BTreeMap<usize, Vec<Transitions>> = BTreeMap::new();
+    let mut histories: BTreeMap<usize, Vec<f64>> = BTreeMap::new();
     for (task, out) in results {
         match (task, out) {
             (Task::Constraint { row, .. }, Output::Constraint(values)) => {
-                let planned = &plan.planned[row];
-                compared.push(compare(planned.kind, planned.label.clone(), &planned.table, &planned.point, values[0] / 1000.0)?);
+                histories.entry(row).or_default().push(values[0]);
             }
             (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
                 pulse_widths.entry(pulse.key()).or_default().push(values.iter().map(|v| v.0).collect());
@@ -434,6 +437,7 @@ fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>)
             (task, _) => bail!("result does not match its task {:?}", task),
         }
     }
+    compare_constraints(&mut compared, plan, &histories)?;
     compare_pulses(&mut compared, plan, &pulse_widths)?;
     let constraints = compared.iter().filter(|(kind, _)| kind == "constraint").count();
     if constraints != plan.planned.len() {
@@ -449,6 +453,19 @@ fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>)
             .then(a.1.point.partial_cmp(&b.1.point).unwrap_or(std::cmp::Ordering::Equal))
     });
     Ok(compared)
+}
+
+// Recovery and removal against the binding value over both clock histories, as the tables
+// were written.
+fn compare_constraints(compared: &mut Vec<(String, Miss)>, plan: &Plan, histories: &BTreeMap<usize, Vec<f64>>) -> Result<()> {
+    for (row, values) in histories {
+        let planned = plan.planned.get(*row).ok_or_else(|| anyhow!("constraint replay {row} was not planned"))?;
+        if values.len() != 2 {
+            bail!("{} at [{}]: {} of the 2 clock histories replayed", planned.label, shown(&planned.point), values.len());
+        }
+        compared.push(compare(planned.kind, planned.label.clone(), &planned.table, &planned.point, pulse_reduce::binding(values)? / 1000.0)?);
+    }
+    Ok(())
 }
 
 fn compare_pulses(compared: &mut Vec<(String, Miss)>, plan: &Plan, pulse_widths: &BTreeMap<String, Vec<Vec<f64>>>) -> Result<()> {
@@ -738,6 +755,35 @@ mod tests {
         plan_constraints(&mut plan, &cell, &model, &[Family::Recovery], &mut None, &[]).unwrap();
         assert!(!plan.planned.is_empty());
         assert!(plan.planned.iter().all(|p| p.label.ends_with("recovery_rising")));
+    }
+
+    #[test]
+    fn constraint_points_take_the_larger_history_and_need_both() {
+        let cell = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let model = crate::liberty::write::tests::flop("sky130_fd_sc_hd__dfrtp_1", "test");
+        let mut plan = Plan::default();
+        plan_constraints(&mut plan, &cell, &model, &[Family::Recovery], &mut None, &[]).unwrap();
+        assert_eq!(plan.tasks.len(), 2 * plan.planned.len());
+        let value = |history: &History, order: bool| match (history, order) {
+            (History::Rest, true) | (History::Pulse { .. }, false) => 100.0,
+            _ => 125.0,
+        };
+        for order in [true, false] {
+            let results: Vec<(Task, Output)> = plan
+                .tasks
+                .iter()
+                .map(|t| match t {
+                    Task::Constraint { history, .. } => (t.clone(), Output::Constraint(vec![value(history, order)])),
+                    other => panic!("{other:?}"),
+                })
+                .collect();
+            let compared = compare_results(&model, &plan, results).unwrap();
+            assert!(compared.iter().all(|(_, m)| m.replayed_ns == 0.125), "{order}");
+        }
+        let mut results: Vec<(Task, Output)> = plan.tasks.iter().map(|t| (t.clone(), Output::Constraint(vec![100.0]))).collect();
+        results.pop();
+        let error = compare_results(&model, &plan, results).unwrap_err().to_string();
+        assert!(error.contains("1 of the 2 clock histories"), "{error}");
     }
 
     #[test]

@@ -275,6 +275,17 @@ pub fn constraint_slews_at(variables: &[String], point: &[f64]) -> (f64, f64) {
     }
 }
 
+// The sharpest related-pin slew of a constraint grid in seconds, which the clock's history
+// pulse takes.
+pub fn sharpest_related(axes: &[Axis]) -> Result<f64> {
+    let axis = axes.iter().find(|a| a.variable == "related_pin_transition").ok_or_else(|| anyhow!("constraint grid has no related_pin_transition axis"))?;
+    let sharpest = axis.index.iter().copied().fold(f64::INFINITY, f64::min);
+    if !(sharpest.is_finite() && sharpest > 0.0) {
+        bail!("related_pin_transition axis has no positive slew");
+    }
+    Ok(sharpest * 1e-9)
+}
+
 // (constrained, related) slews in seconds at a point of a two-axis constraint grid.
 pub fn constraint_slews(axes: &[Axis], first: usize, second: usize) -> (f64, f64) {
     let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
@@ -321,6 +332,19 @@ mod tests {
         let path = dir.path().join("g.toml");
         std::fs::write(&path, "[[grid]]\npin = 3\n").unwrap();
         assert!(load_grids(&path).is_err());
+    }
+
+    #[test]
+    fn sharpest_related_slew_is_read_from_its_own_axis() {
+        let axes = vec![
+            Axis { variable: "constrained_pin_transition".into(), index: vec![0.005, 0.5] },
+            Axis { variable: "related_pin_transition".into(), index: vec![0.02, 1.5] },
+        ];
+        assert!((sharpest_related(&axes).unwrap() - 0.02e-9).abs() < 1e-24);
+        let mut swapped = axes.clone();
+        swapped.reverse();
+        assert!((sharpest_related(&swapped).unwrap() - 0.02e-9).abs() < 1e-24);
+        assert!(sharpest_related(&axes[..1]).is_err());
     }
 
     #[test]

@@ -7,28 +7,94 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::liberty::parse::{numbers, parse_library, Group};
 use crate::table::{Axis, Table};
 
-// THE POINT
-// RESET_B 0.8 ns and CLK 0.11 ns lie between grid points on both axes of the sg13g2 recovery
-// table, where the value is some 300 ps and the axes swapped give about 80 ps.
-const CELL: &str = "sg13g2_dfrbp_2";
-// The committed sample, since CI builds only the pulse widths of this cell.
-const LIBRARY: &str = "liberty/sg13g2/plain/sg13g2_dfrbp_2.typ_1p20V_25C.lib";
-const CONSTRAINED_NS: f64 = 0.8;
-const RELATED_NS: f64 = 0.11;
+// THE POINTS
+// Each point lies between grid points on both axes of a recovery table, where a factor of 2
+// or the axes swapped land far outside the bracket. The sg13g2 point reads the committed
+// sample with the clock at rest. The sky130 point reads the file CI has just built and puts one
+// clock pulse in the reset, where the two clock histories lie about 19 ps apart on that cell,
+// so a table that ignored the history would fail below its value.
+struct Point {
+    cell: &'static str,
+    library: &'static str,
+    constrained_ns: f64,
+    related_ns: f64,
+    history: bool,
+    kit: Kit,
+}
+
+struct Kit {
+    folder: &'static str,
+    models: &'static str,
+    section: &'static str,
+    netlist: Netlist,
+    spiceinit: Option<&'static str>,
+    environment: &'static [(&'static str, &'static str)],
+    vdd: f64,
+    temperature: f64,
+    // Supply ports and whether each sits at the supply voltage.
+    supplies: &'static [(&'static str, bool)],
+    outputs: &'static [&'static str],
+}
+
+enum Netlist {
+    // A netlist file of the kit, relative to its folder.
+    Kit(&'static str),
+    // A netlist a run of the project left, relative to the project's root.
+    Built(&'static str),
+}
+
+const SG13G2: Point = Point {
+    cell: "sg13g2_dfrbp_2",
+    library: "liberty/sg13g2/plain/sg13g2_dfrbp_2.typ_1p20V_25C.lib",
+    constrained_ns: 0.8,
+    related_ns: 0.11,
+    history: false,
+    kit: Kit {
+        folder: "ihp-sg13g2",
+        models: "libs.tech/ngspice/models/cornerMOSlv.lib",
+        section: "mos_tt",
+        netlist: Netlist::Kit("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"),
+        spiceinit: Some("libs.tech/ngspice/.spiceinit"),
+        environment: &[("PDK", "ihp-sg13g2")],
+        vdd: 1.2,
+        temperature: 25.0,
+        supplies: &[("VDD", true), ("VSS", false)],
+        outputs: &["Q", "Q_N"],
+    },
+};
+
+const SKY130: Point = Point {
+    cell: "sky130_fd_sc_hd__dfrtp_1",
+    library: "build/cell/sky130/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib",
+    constrained_ns: 0.08,
+    related_ns: 0.0531,
+    history: true,
+    kit: Kit {
+        folder: "sky130A",
+        models: "libs.tech/combined/sky130.lib.spice",
+        section: "tt",
+        netlist: Netlist::Built("build/netlist/sky130/extracted/sky130_fd_sc_hd__dfrtp_1.spice"),
+        spiceinit: None,
+        environment: &[],
+        vdd: 1.8,
+        temperature: 25.0,
+        supplies: &[("VGND", false), ("VNB", false), ("VPB", true), ("VPWR", true)],
+        outputs: &["Q"],
+    },
+};
+
 const CONSTRAINED_AXIS: &str = "constrained_pin_transition";
 const RELATED_AXIS: &str = "related_pin_transition";
 
-// CORNER AND DECK
-// Both outputs carry the smallest load of the delay grid, as in the bench's constraint steps.
-// The step is half the kit's, so the two simulations do not share that either.
-const SECTION: &str = "mos_tt";
-const VDD: f64 = 1.2;
-const TEMPERATURE: f64 = 25.0;
+// DECK
+// Every output carries 1 fF, about the smallest load of the delay grids, as in the bench's
+// constraint steps. The 1 ps step is the step study's reference, finer than either kit's.
 const LOAD_FARAD: f64 = 1e-15;
 const STEP_PS: f64 = 1.0;
 const LEAD_NS: f64 = 0.5;
 const SETTLE_NS: f64 = 2.0;
 const WIDE_NS: f64 = 2.0;
+const HISTORY_HIGH_NS: f64 = 1.0;
 
 // CRITERIA
 // The specification's limits are restated here rather than taken from the bench, so that a
@@ -98,12 +164,20 @@ struct Library {
     thresholds: Thresholds,
 }
 
-fn read_library(path: &Path) -> Result<Library> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    library(&text).with_context(|| format!("in {}", path.display()))
+impl Library {
+    // The clock history pulse takes the table's sharpest clock slew, as the specification sets it.
+    fn sharpest_clock_ns(&self) -> Result<f64> {
+        let axis = self.table.axis(RELATED_AXIS).ok_or_else(|| anyhow!("the table has no {RELATED_AXIS} axis"))?;
+        Ok(self.table.axes[axis].index.iter().copied().fold(f64::INFINITY, f64::min))
+    }
 }
 
-fn library(text: &str) -> Result<Library> {
+fn read_library(path: &Path, cell: &str) -> Result<Library> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    library(&text, cell).with_context(|| format!("in {}", path.display()))
+}
+
+fn library(text: &str, cell_name: &str) -> Result<Library> {
     let lib = parse_library(text)?;
     let share = |name: &str| -> Result<f64> { Ok(lib.number(name)? / 100.0) };
     let thresholds = Thresholds {
@@ -116,8 +190,8 @@ fn library(text: &str) -> Result<Library> {
         bail!("slew thresholds do not rise");
     }
 
-    let cell = lib.child("cell", CELL).ok_or_else(|| anyhow!("no cell {CELL}"))?;
-    let pin = cell.child("pin", "RESET_B").ok_or_else(|| anyhow!("{CELL} has no pin RESET_B"))?;
+    let cell = lib.child("cell", cell_name).ok_or_else(|| anyhow!("no cell {cell_name}"))?;
+    let pin = cell.child("pin", "RESET_B").ok_or_else(|| anyhow!("{cell_name} has no pin RESET_B"))?;
     let timings: Vec<&Group> = pin
         .children("timing")
         .filter(|t| t.simple("timing_type") == Some("recovery_rising") && t.simple("related_pin") == Some("CLK"))
@@ -146,55 +220,93 @@ fn library(text: &str) -> Result<Library> {
 
 // DECK
 // RESET_B is low from time zero, so the operating point holds the cleared state, and D is
-// high, so a taken clock edge shows on Q. Separations and times are in ns.
+// high, so a taken clock edge shows on Q. With the history, CLK makes one pulse at the
+// sharpest clock slew, 1 ns high between its ramps, and the event follows its end as it
+// follows time zero without it. Separations and times are in ns.
+#[derive(Debug)]
 struct Timeline {
+    pulse: Option<(f64, f64)>,
     release: f64,
     clock: f64,
     stop: f64,
 }
 
-fn timeline(thresholds: &Thresholds, separation: f64) -> Timeline {
-    let constrained = thresholds.full_ramp(CONSTRAINED_NS);
-    let related = thresholds.full_ramp(RELATED_NS);
-    let release = LEAD_NS + constrained.max(related) + (-separation).max(0.0);
+fn timeline(point: &Point, thresholds: &Thresholds, history_slew: f64, separation: f64) -> Timeline {
+    let constrained = thresholds.full_ramp(point.constrained_ns);
+    let related = thresholds.full_ramp(point.related_ns);
+    let (pulse, lead) = if point.history {
+        let edge = thresholds.full_ramp(history_slew);
+        let rise = LEAD_NS + edge * thresholds.input;
+        let fall = LEAD_NS + edge + HISTORY_HIGH_NS + edge * thresholds.input;
+        (Some((rise, fall)), LEAD_NS + 2.0 * edge + HISTORY_HIGH_NS + LEAD_NS)
+    } else {
+        (None, LEAD_NS)
+    };
+    let release = lead + constrained.max(related) + (-separation).max(0.0);
     let clock = release + separation;
     let last = (release + constrained * (1.0 - thresholds.input)).max(clock + related * (1.0 - thresholds.input));
-    Timeline { release, clock, stop: last + SETTLE_NS }
+    Timeline { pulse, release, clock, stop: last + SETTLE_NS }
 }
 
-fn deck(thresholds: &Thresholds, models: &Path, separation: f64) -> String {
-    let at = timeline(thresholds, separation);
-    let constrained = thresholds.full_ramp(CONSTRAINED_NS);
-    let related = thresholds.full_ramp(RELATED_NS);
+fn deck(point: &Point, thresholds: &Thresholds, history_slew: f64, models: &Path, ports: &[String], separation: f64) -> Result<String> {
+    let kit = &point.kit;
+    let vdd = kit.vdd;
+    let at = timeline(point, thresholds, history_slew, separation);
+    let constrained = thresholds.full_ramp(point.constrained_ns);
+    let related = thresholds.full_ramp(point.related_ns);
     let release_start = at.release - constrained * thresholds.input;
     let clock_start = at.clock - related * thresholds.input;
-    let input = VDD * thresholds.input;
-    let output = VDD * thresholds.output;
-    format!(
-        "* {CELL} recovery at a separation of {separation} ns\n\
-         .lib \"{models}\" {SECTION}\n\
+    let mut clock = String::from("0 0");
+    if let Some((rise, fall)) = at.pulse {
+        let edge = thresholds.full_ramp(history_slew);
+        let (rise_start, fall_start) = (rise - edge * thresholds.input, fall - edge * thresholds.input);
+        clock += &format!(" {rise_start}n 0 {}n {vdd} {fall_start}n {vdd} {}n 0", rise_start + edge, fall_start + edge);
+    }
+    clock += &format!(" {clock_start}n 0 {}n {vdd}", clock_start + related);
+    let measured = if at.pulse.is_some() { 2 } else { 1 };
+
+    let mut sources = String::new();
+    for (pin, high) in kit.supplies {
+        sources += &format!("v{} {pin} 0 {}\n", pin.to_lowercase(), if *high { vdd } else { 0.0 });
+    }
+    for output in kit.outputs {
+        sources += &format!("c{} {output} 0 {LOAD_FARAD}\n", output.to_lowercase());
+    }
+    for port in ports {
+        let known = ["CLK", "D", "RESET_B"].contains(&port.as_str()) || kit.supplies.iter().any(|(p, _)| p == port) || kit.outputs.contains(&port.as_str());
+        if !known {
+            bail!("{}: port {port} is neither an input, a supply nor an output of the deck", point.cell);
+        }
+    }
+    let pulse_measure = if at.pulse.is_some() { format!(".meas tran pulse when v(clk)={} rise=1\n", vdd * thresholds.input) } else { String::new() };
+    Ok(format!(
+        "* {cell} recovery at a separation of {separation} ns\n\
+         .lib \"{models}\" {section}\n\
          .include \"cell.spice\"\n\
-         .temp {TEMPERATURE}\n\
-         vdd VDD 0 {VDD}\n\
-         vss VSS 0 0\n\
-         vd D 0 {VDD}\n\
-         vr RESET_B 0 pwl(0 0 {release_start}n 0 {release_end}n {VDD})\n\
-         vc CLK 0 pwl(0 0 {clock_start}n 0 {clock_end}n {VDD})\n\
-         cq Q 0 {LOAD_FARAD}\n\
-         cqn Q_N 0 {LOAD_FARAD}\n\
-         x1 Q Q_N CLK D RESET_B VDD VSS {CELL}\n\
+         .temp {temperature}\n\
+         {sources}\
+         vd D 0 {vdd}\n\
+         vr RESET_B 0 pwl(0 0 {release_start}n 0 {release_end}n {vdd})\n\
+         vc CLK 0 pwl({clock})\n\
+         x1 {ports} {cell}\n\
          .tran {STEP_PS}p {stop}n\n\
+         {pulse_measure}\
          .meas tran release when v(reset_b)={input} rise=1\n\
-         .meas tran clock when v(clk)={input} rise=1\n\
+         .meas tran clock when v(clk)={input} rise={measured}\n\
          .meas tran qend find v(q) at={end}n\n\
-         .meas tran clk_to_q trig v(clk) val={input} rise=1 targ v(q) val={output} rise=1\n\
+         .meas tran clk_to_q trig v(clk) val={input} rise={measured} targ v(q) val={output} rise=1\n\
          .end\n",
+        cell = point.cell,
+        section = kit.section,
+        temperature = kit.temperature,
         models = models.display(),
         release_end = release_start + constrained,
-        clock_end = clock_start + related,
+        ports = ports.join(" "),
         stop = at.stop,
         end = at.stop - 0.01,
-    )
+        input = vdd * thresholds.input,
+        output = vdd * thresholds.output,
+    ))
 }
 
 // Measures as ngspice -b prints them; one whose line is missing failed.
@@ -203,7 +315,7 @@ fn measures(stdout: &str) -> Result<BTreeMap<String, f64>> {
     for line in stdout.lines() {
         let Some((name, rest)) = line.split_once('=') else { continue };
         let name = name.trim();
-        if !["release", "clock", "qend", "clk_to_q"].contains(&name) {
+        if !["pulse", "release", "clock", "qend", "clk_to_q"].contains(&name) {
             continue;
         }
         let field = rest.split_whitespace().next().unwrap_or("");
@@ -224,7 +336,11 @@ struct Outcome {
 
 fn outcome(found: &BTreeMap<String, f64>, at: &Timeline) -> Result<Outcome> {
     let get = |name: &str| found.get(name).copied().ok_or_else(|| anyhow!("measure {name} missing"));
-    for (name, wanted) in [("release", at.release), ("clock", at.clock)] {
+    let mut edges = vec![("release", at.release), ("clock", at.clock)];
+    if let Some((rise, _)) = at.pulse {
+        edges.push(("pulse", rise));
+    }
+    for (name, wanted) in edges {
         let seen = get(name)? * 1e9;
         if (seen - wanted).abs() > EDGE_TOLERANCE_NS {
             bail!("{name} edge asked at {wanted} ns crossed at {seen} ns");
@@ -246,8 +362,8 @@ impl Criteria {
 
 // A missing crossing fails the push-out criterion when Q stayed low, and is an error when Q
 // reached its rail.
-fn criteria(outcome: &Outcome, reference: f64) -> Result<Criteria> {
-    let settled = (outcome.end - VDD).abs() <= SETTLE_LIMIT * VDD;
+fn criteria(outcome: &Outcome, vdd: f64, reference: f64) -> Result<Criteria> {
+    let settled = (outcome.end - vdd).abs() <= SETTLE_LIMIT * vdd;
     match outcome.delay {
         Some(delay) => Ok(Criteria { settled, in_time: delay <= (1.0 + PUSH_OUT_LIMIT) * reference }),
         None if settled => bail!("Q settled high without a crossing"),
@@ -256,58 +372,78 @@ fn criteria(outcome: &Outcome, reference: f64) -> Result<Criteria> {
 }
 
 // SIMULATION
-// One ngspice -b run in a folder of its own, with the kit's .spiceinit, which loads the PSP
-// models, and one thread.
-fn simulate(kit: &Path, thresholds: &Thresholds, separation: f64) -> Result<Outcome> {
-    let dir = tempfile::tempdir()?;
-    let cell = crate::netlist::read(&kit.join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"), CELL)?;
-    std::fs::write(dir.path().join("cell.spice"), &cell.text)?;
-    let mut init = std::fs::read_to_string(kit.join("libs.tech/ngspice/.spiceinit")).context("reading the kit's .spiceinit")?;
-    init.push_str("\nset num_threads=1\n");
-    std::fs::write(dir.path().join(".spiceinit"), init)?;
-    let models = kit.join("libs.tech/ngspice/models/cornerMOSlv.lib");
-    std::fs::write(dir.path().join("deck.sp"), deck(thresholds, &models, separation))?;
-
-    let run = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
-        .current_dir(dir.path())
-        .env("PDK", "ihp-sg13g2")
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .context("ngspice is not runnable")?;
-    let stdout = String::from_utf8_lossy(&run.stdout);
-    if !run.status.success() {
-        bail!("ngspice failed at {separation} ns: {}", String::from_utf8_lossy(&run.stderr));
-    }
-    outcome(&measures(&stdout)?, &timeline(thresholds, separation))
-        .with_context(|| format!("at a separation of {separation} ns"))
+// One ngspice -b run in a folder of its own, with the kit's .spiceinit where it has one and
+// one thread.
+struct Run<'a> {
+    point: &'a Point,
+    root: &'a Path,
+    kit: PathBuf,
+    thresholds: &'a Thresholds,
+    history_slew: f64,
 }
 
-#[test]
-#[ignore = "simulates the kit's transistors for about a minute; make second runs it"]
-fn sample_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
-    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let library = read_library(&root.join(LIBRARY))?;
-    let margin = margin_ps() * 1e-3;
-    let (value, swapped) = point_value(&library.table, CONSTRAINED_NS, RELATED_NS, margin_ps())?;
-    let kit = PathBuf::from(std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?).join("ihp-sg13g2");
-    let t = &library.thresholds;
+impl Run<'_> {
+    fn simulate(&self, separation: f64) -> Result<Outcome> {
+        let point = self.point;
+        let dir = tempfile::tempdir()?;
+        let netlist = match point.kit.netlist {
+            Netlist::Kit(file) => self.kit.join(file),
+            Netlist::Built(file) => self.root.join(file),
+        };
+        let cell = crate::netlist::read(&netlist, point.cell)?;
+        std::fs::write(dir.path().join("cell.spice"), &cell.text)?;
+        let mut init = match point.kit.spiceinit {
+            Some(file) => std::fs::read_to_string(self.kit.join(file)).context("reading the kit's .spiceinit")?,
+            None => String::new(),
+        };
+        init.push_str("\nset num_threads=1\n");
+        std::fs::write(dir.path().join(".spiceinit"), init)?;
+        let models = self.kit.join(point.kit.models);
+        std::fs::write(dir.path().join("deck.sp"), deck(point, self.thresholds, self.history_slew, &models, &cell.ports, separation)?)?;
 
-    // Reference at a wide margin
-    let wide = t.full_ramp(CONSTRAINED_NS) + t.full_ramp(RELATED_NS) + WIDE_NS;
-    let reference = simulate(&kit, t, wide)?;
+        let run = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(dir.path())
+            .envs(point.kit.environment.iter().copied())
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .context("ngspice is not runnable")?;
+        let stdout = String::from_utf8_lossy(&run.stdout);
+        if !run.status.success() {
+            bail!("ngspice failed at {separation} ns: {}", String::from_utf8_lossy(&run.stderr));
+        }
+        outcome(&measures(&stdout)?, &timeline(point, self.thresholds, self.history_slew, separation))
+            .with_context(|| format!("at a separation of {separation} ns"))
+    }
+}
+
+fn bracket(point: &Point) -> Result<()> {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let library = read_library(&root.join(point.library), point.cell)?;
+    let margin = margin_ps() * 1e-3;
+    let (value, swapped) = point_value(&library.table, point.constrained_ns, point.related_ns, margin_ps())?;
+    let kit = PathBuf::from(std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?).join(point.kit.folder);
+    let t = &library.thresholds;
+    let run = Run { point, root: &root, kit, thresholds: t, history_slew: library.sharpest_clock_ns()? };
+    let vdd = point.kit.vdd;
+
+    // Reference at a wide margin, with the same history
+    let wide = t.full_ramp(point.constrained_ns) + t.full_ramp(point.related_ns) + WIDE_NS;
+    let reference = run.simulate(wide)?;
     let reference_delay = match reference.delay {
-        Some(delay) if criteria(&reference, delay)?.settled => delay,
+        Some(delay) if criteria(&reference, vdd, delay)?.settled => delay,
         _ => bail!("no capture at the wide separation of {wide} ns"),
     };
 
     // Both sides of the table value
-    let above = simulate(&kit, t, value + margin)?;
-    let below = simulate(&kit, t, value - margin)?;
-    let (pass, fail) = (criteria(&above, reference_delay)?, criteria(&below, reference_delay)?);
+    let above = run.simulate(value + margin)?;
+    let below = run.simulate(value - margin)?;
+    let (pass, fail) = (criteria(&above, vdd, reference_delay)?, criteria(&below, vdd, reference_delay)?);
 
     let show = |o: &Outcome| format!("Q {:.3} V, CLK-to-Q {}", o.end, o.delay.map_or("none".into(), |d| format!("{:.1} ps", d * 1e3)));
-    println!("table {:.1} ps at RESET_B {CONSTRAINED_NS} ns, CLK {RELATED_NS} ns, {:.1} ps with the axes swapped", value * 1e3, swapped * 1e3);
+    let history = if point.history { format!("one CLK pulse at {} ns during the reset", run.history_slew) } else { "CLK at rest during the reset".into() };
+    println!("{}: {history}", point.cell);
+    println!("table {:.1} ps at RESET_B {} ns, CLK {} ns, {:.1} ps with the axes swapped", value * 1e3, point.constrained_ns, point.related_ns, swapped * 1e3);
     println!("wide {:.0} ps: {}, push-out limit {:.1} ps", wide * 1e3, show(&reference), (1.0 + PUSH_OUT_LIMIT) * reference_delay * 1e3);
     println!("{:.1} ps: {}", (value + margin) * 1e3, show(&above));
     println!("{:.1} ps: {}", (value - margin) * 1e3, show(&below));
@@ -319,6 +455,18 @@ fn sample_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
         bail!("a pass {} ps below the table's {:.1} ps: {}", margin_ps(), value * 1e3, show(&below));
     }
     Ok(())
+}
+
+#[test]
+#[ignore = "simulates the kit's transistors for about a minute; make second runs it"]
+fn sample_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
+    bracket(&SG13G2)
+}
+
+#[test]
+#[ignore = "reads the CI sample that make sample builds and simulates for about a minute; make second runs it"]
+fn recovery_point_after_a_clock_pulse_is_bracketed_by_a_second_simulation() -> Result<()> {
+    bracket(&SKY130)
 }
 
 // BRACKET TESTS
@@ -380,40 +528,51 @@ fn point_on_or_outside_the_grid_is_refused() {
 
 // LIBRARY TESTS
 fn sample() -> String {
-    std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(LIBRARY)).unwrap()
+    std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(SG13G2.library)).unwrap()
 }
 
 #[test]
 fn committed_sample_gives_a_point_that_tells_the_faults_apart() {
-    let lib = library(&sample()).unwrap();
-    let (value, swapped) = point_value(&lib.table, CONSTRAINED_NS, RELATED_NS, margin_ps()).unwrap();
+    let lib = library(&sample(), SG13G2.cell).unwrap();
+    let (value, swapped) = point_value(&lib.table, SG13G2.constrained_ns, SG13G2.related_ns, margin_ps()).unwrap();
     assert!(value > 0.2 && value < 0.4, "{value}");
     assert!(swapped > 0.05 && swapped < 0.1, "{swapped}");
     assert_eq!(lib.thresholds.input, 0.5);
     assert_eq!(lib.thresholds.output, 0.5);
+    assert!(lib.sharpest_clock_ns().unwrap() > 0.0);
+}
+
+#[test]
+fn committed_sky130_sample_gives_a_history_point_that_tells_the_faults_apart() {
+    let text = std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("liberty/sky130/extracted/sky130_fd_sc_hd__dfrtp_1.tt_025C_1v80.lib")).unwrap();
+    let lib = library(&text, SKY130.cell).unwrap();
+    point_value(&lib.table, SKY130.constrained_ns, SKY130.related_ns, margin_ps()).unwrap();
+    assert_eq!(lib.sharpest_clock_ns().unwrap(), 0.01);
 }
 
 #[test]
 fn missing_library_fails() {
     let dir = tempfile::tempdir().unwrap();
-    let error = read_library(&dir.path().join("sg13g2_dfrbp_2.lib")).unwrap_err();
+    let error = read_library(&dir.path().join("sg13g2_dfrbp_2.lib"), SG13G2.cell).unwrap_err();
     assert!(format!("{error:#}").contains("reading"), "{error:#}");
 }
 
 #[test]
-fn library_without_the_recovery_table_fails() {
+fn library_without_the_recovery_table_or_the_cell_fails() {
     let text = sample().replace("recovery_rising", "removal_rising");
-    let error = library(&text).unwrap_err().to_string();
+    let error = library(&text, SG13G2.cell).unwrap_err().to_string();
     assert!(error.contains("0 recovery_rising"), "{error}");
+    assert!(library(&sample(), "nokit_dfrtp_1").is_err());
 }
 
 #[test]
 fn garbled_library_fails() {
     let text = sample();
-    assert!(library(&text[..text.len() / 2]).is_err());
-    assert!(library(&text.replacen("0.126000, 0.103000", "0.126000, 0.1o3000", 1)).is_err());
-    assert!(library(&text.replacen("0.126000, 0.103000, ", "", 1)).is_err());
-    assert!(library(&text.replace("input_threshold_pct_rise", "input_threshold_pct_ris")).is_err());
+    let cell = SG13G2.cell;
+    assert!(library(&text[..text.len() / 2], cell).is_err());
+    assert!(library(&text.replacen("0.126000, 0.103000", "0.126000, 0.1o3000", 1), cell).is_err());
+    assert!(library(&text.replacen("0.126000, 0.103000, ", "", 1), cell).is_err());
+    assert!(library(&text.replace("input_threshold_pct_rise", "input_threshold_pct_ris"), cell).is_err());
 }
 
 // DECK TESTS
@@ -421,18 +580,53 @@ fn half_way() -> Thresholds {
     Thresholds { input: 0.5, output: 0.5, slew_lower: 0.2, slew_upper: 0.8 }
 }
 
+fn ports(point: &Point) -> Vec<String> {
+    let mut list: Vec<String> = ["CLK", "D", "RESET_B"].iter().map(|p| p.to_string()).collect();
+    list.extend(point.kit.supplies.iter().map(|(p, _)| p.to_string()));
+    list.extend(point.kit.outputs.iter().map(|p| p.to_string()));
+    list
+}
+
 #[test]
 fn edges_start_after_the_lead_for_either_sign() {
     let t = half_way();
     for separation in [0.3, -0.3] {
-        let at = timeline(&t, separation);
+        let at = timeline(&SG13G2, &t, 0.01, separation);
+        assert!(at.pulse.is_none());
         assert!((at.clock - at.release - separation).abs() < 1e-12);
-        assert!(at.release - t.full_ramp(CONSTRAINED_NS) / 2.0 >= LEAD_NS - 1e-12);
-        assert!(at.clock - t.full_ramp(RELATED_NS) / 2.0 >= LEAD_NS - 1e-12);
+        assert!(at.release - t.full_ramp(SG13G2.constrained_ns) / 2.0 >= LEAD_NS - 1e-12);
+        assert!(at.clock - t.full_ramp(SG13G2.related_ns) / 2.0 >= LEAD_NS - 1e-12);
         assert!(at.stop >= at.release.max(at.clock) + SETTLE_NS);
     }
-    let text = deck(&t, Path::new("models.lib"), 0.3);
+    let text = deck(&SG13G2, &t, 0.01, Path::new("models.lib"), &ports(&SG13G2), 0.3).unwrap();
     assert!(text.contains("val=0.6 rise=1 targ v(q) val=0.6"), "{text}");
+    assert!(text.contains("vc CLK 0 pwl(0 0 "), "{text}");
+}
+
+#[test]
+fn history_pulse_sits_in_the_reset_and_ends_before_the_event() {
+    let t = half_way();
+    let slew = 0.01;
+    let edge = t.full_ramp(slew);
+    for separation in [0.3, -0.3, 2.5] {
+        let at = timeline(&SKY130, &t, slew, separation);
+        let (rise, fall) = at.pulse.unwrap();
+        assert!(rise - edge / 2.0 >= LEAD_NS - 1e-12);
+        assert!(((fall - edge / 2.0) - (rise + edge / 2.0) - HISTORY_HIGH_NS).abs() < 1e-12);
+        let first = (at.release - t.full_ramp(SKY130.constrained_ns) / 2.0).min(at.clock - t.full_ramp(SKY130.related_ns) / 2.0);
+        assert!(fall + edge / 2.0 + LEAD_NS <= first + 1e-12, "the pulse reaches the event at {separation}");
+    }
+    let text = deck(&SKY130, &t, slew, Path::new("models.lib"), &ports(&SKY130), 0.1).unwrap();
+    assert!(text.contains("trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 rise=1"), "{text}");
+    assert!(text.contains(".meas tran pulse when v(clk)=0.9 rise=1"), "{text}");
+    assert!(text.contains("vvpwr VPWR 0 1.8") && text.contains("vvgnd VGND 0 0"), "{text}");
+}
+
+#[test]
+fn unknown_port_is_refused() {
+    let mut list = ports(&SKY130);
+    list.push("SET_B".into());
+    assert!(deck(&SKY130, &half_way(), 0.01, Path::new("models.lib"), &list, 0.1).is_err());
 }
 
 #[test]
@@ -448,7 +642,7 @@ fn measures_are_read_and_a_garbled_one_fails() {
 
 #[test]
 fn moved_edge_or_missing_measure_fails() {
-    let at = Timeline { release: 2.0, clock: 2.3, stop: 5.0 };
+    let at = Timeline { pulse: None, release: 2.0, clock: 2.3, stop: 5.0 };
     let mut found: BTreeMap<String, f64> = [("release", 2.0e-9), ("clock", 2.3e-9), ("qend", 1.2)].iter().map(|(k, v)| (k.to_string(), *v)).collect();
     assert!(outcome(&found, &at).unwrap().delay.is_none());
     found.insert("clock".into(), 2.301e-9);
@@ -456,12 +650,23 @@ fn moved_edge_or_missing_measure_fails() {
     found.insert("clock".into(), 2.3e-9);
     found.remove("qend");
     assert!(outcome(&found, &at).is_err());
+
+    // a history pulse must be there and where it was asked
+    found.insert("qend".into(), 1.2);
+    let pulsed = Timeline { pulse: Some((0.51, 1.52)), ..at };
+    assert!(outcome(&found, &pulsed).is_err());
+    found.insert("pulse".into(), 0.51e-9);
+    assert!(outcome(&found, &pulsed).is_ok());
+    found.insert("pulse".into(), 0.512e-9);
+    assert!(outcome(&found, &pulsed).is_err());
 }
 
 // CRITERIA TESTS
+const VDD: f64 = 1.2;
+
 #[test]
 fn push_out_just_past_ten_percent() {
-    let at = |delay: f64| criteria(&Outcome { end: VDD, delay: Some(delay) }, 0.2).unwrap();
+    let at = |delay: f64| criteria(&Outcome { end: VDD, delay: Some(delay) }, VDD, 0.2).unwrap();
     assert!(at(0.2199).pass());
     assert!(!at(0.2201).pass());
     assert!(!at(0.2201).in_time && at(0.2201).settled);
@@ -469,7 +674,7 @@ fn push_out_just_past_ten_percent() {
 
 #[test]
 fn settling_just_past_ten_percent_of_the_rail() {
-    let at = |end: f64| criteria(&Outcome { end, delay: Some(0.2) }, 0.2).unwrap();
+    let at = |end: f64| criteria(&Outcome { end, delay: Some(0.2) }, VDD, 0.2).unwrap();
     assert!(at(1.081).pass());
     assert!(!at(1.079).pass());
     assert!(!at(1.079).settled && at(1.079).in_time);
@@ -477,7 +682,7 @@ fn settling_just_past_ten_percent_of_the_rail() {
 
 #[test]
 fn missing_crossing_fails_when_q_stayed_low_and_is_an_error_when_it_rose() {
-    let low = criteria(&Outcome { end: 0.0, delay: None }, 0.2).unwrap();
+    let low = criteria(&Outcome { end: 0.0, delay: None }, VDD, 0.2).unwrap();
     assert!(!low.settled && !low.in_time);
-    assert!(criteria(&Outcome { end: VDD, delay: None }, 0.2).is_err());
+    assert!(criteria(&Outcome { end: VDD, delay: None }, VDD, 0.2).is_err());
 }

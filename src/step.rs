@@ -2,7 +2,7 @@ use std::fmt::Write as _;
 
 use anyhow::{anyhow, bail, Result};
 
-use crate::arcs::constraint::{self, Kind};
+use crate::arcs::constraint::{self, History, Kind};
 use crate::arcs::Bench;
 use crate::deck::write_deck;
 use crate::pool::start_bench;
@@ -103,8 +103,8 @@ pub fn study(request: &Request, settings: &[Setting]) -> Result<(Vec<Point>, Vec
     let mut points = Vec::new();
     for slews_ns in corners {
         let (constrained, related) = constraint_slews_at(&variables, &slews_ns);
-        let separation_ps = constraint::search(&mut bench, Kind::Recovery, &pin, constrained, related, 0.0)?.value_ps;
-        let outcome = constraint::simulate(&mut bench, Kind::Recovery, &pin, constrained, related, separation_ps * 1e-12, None)?;
+        let separation_ps = constraint::search(&mut bench, Kind::Recovery, &pin, constrained, related, History::Rest, 0.0)?.value_ps;
+        let outcome = constraint::simulate(&mut bench, Kind::Recovery, &pin, constrained, related, separation_ps * 1e-12, History::Rest, None)?;
         let delay = match outcome.delay {
             Some(d) if outcome.probe.pass_fail => d,
             _ => bail!("{}: no capture at {separation_ps} ps, the boundary's passing end", pin.pin),
@@ -121,7 +121,7 @@ pub fn study(request: &Request, settings: &[Setting]) -> Result<(Vec<Point>, Vec
         for point in &points {
             let (constrained, related) = constraint_slews_at(&variables, &point.slews_ns);
             let before = bench.session.cpu_seconds()?;
-            let outcome = constraint::simulate(&mut bench, Kind::Recovery, &pin, constrained, related, point.separation_ps * 1e-12, None)?;
+            let outcome = constraint::simulate(&mut bench, Kind::Recovery, &pin, constrained, related, point.separation_ps * 1e-12, History::Rest, None)?;
             cpu += bench.session.cpu_seconds()? - before;
             let shift = match outcome.delay {
                 Some(d) if outcome.probe.pass_fail => Some((d - point.delay).abs() * 1e12),

@@ -1,7 +1,7 @@
 use anyhow::{bail, Result};
 
-use super::Bench;
-use crate::cell::Asynchronous;
+use super::{Bench, START};
+use crate::cell::{Asynchronous, CellDesc};
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
 use crate::stimulus::{ramp, Wave};
 
@@ -20,6 +20,51 @@ impl Kind {
     }
 }
 
+// CLOCK HISTORY
+// What the clock did while the pin was asserted: it rests at its idle level from the operating
+// point, as a clock gated during reset does, or it makes one full pulse, as a running clock
+// does. Only the state the pulse leaves matters, so it takes the table's sharpest clock slew and
+// holds its active level for 1 ns, and the measured edges then follow it as they follow the
+// operating point at rest.
+pub const HISTORY_HIGH: f64 = 1.0e-9;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum History {
+    Rest,
+    Pulse { slew: f64 },
+}
+
+impl History {
+    pub fn both(sharpest_clock_slew: f64) -> [History; 2] {
+        [History::Rest, History::Pulse { slew: sharpest_clock_slew }]
+    }
+
+    // Time the history takes before the measured edges may begin.
+    pub fn lead(&self) -> f64 {
+        match self {
+            History::Rest => 0.0,
+            History::Pulse { slew } => pulse_end(*slew),
+        }
+    }
+}
+
+fn pulse_end(slew: f64) -> f64 {
+    START + 2.0 * ramp(slew) + HISTORY_HIGH
+}
+
+// The clock of the history, idle low, ending with its ramp no later than `first`, where the
+// first measured edge begins.
+pub fn history_clock(clock: &str, history: History, first: f64) -> Result<Wave> {
+    let wave = Wave::new(clock, false);
+    let History::Pulse { slew } = history else { return Ok(wave) };
+    let edge = ramp(slew);
+    let end = pulse_end(slew);
+    if end > first {
+        bail!("{clock}: the history pulse ends at {end:.4e} s, after the first measured edge begins at {first:.4e} s");
+    }
+    Ok(wave.to(true, START + edge / 2.0, slew).to(false, end - edge / 2.0, slew))
+}
+
 // One simulated separation, in seconds: for recovery the release edge leads the clock edge
 // by it, for removal the clock edge leads the release by it (the Liberty sign convention).
 pub struct Outcome {
@@ -32,6 +77,49 @@ fn capture_level(pin: &Asynchronous) -> bool {
     pin.action == "clear"
 }
 
+// STIMULUS
+// The waves of one step, with the measured clock edge, the start of the first measured edge
+// and the end of the window.
+pub struct Stimulus {
+    pub waves: Vec<Wave>,
+    pub clock: f64,
+    pub first: f64,
+    pub stop: f64,
+}
+
+pub fn stimulus(cell: &CellDesc, kind: Kind, pin: &Asynchronous, slews: (f64, f64), separation: f64, history: History) -> Result<Stimulus> {
+    let (constrained_slew, related_slew) = slews;
+
+    // No preamble: the pin under test is asserted from time zero, so the operating point
+    // already holds the forced value in master and slave, and the window is only the history
+    // and the event.
+    let constrained_ramp = ramp(constrained_slew);
+    let related_ramp = ramp(related_slew);
+    let base = history.lead() + START + constrained_ramp.max(related_ramp);
+    let (release, clock) = match kind {
+        Kind::Recovery => {
+            let release = base + (-separation).max(0.0);
+            (release, release + separation)
+        }
+        Kind::Removal => {
+            let clock = base + (-separation).max(0.0);
+            (clock + separation, clock)
+        }
+    };
+    let first = (release - constrained_ramp / 2.0).min(clock - related_ramp / 2.0);
+    let mut waves = vec![
+        Wave::new(&pin.pin, false).to(true, release, constrained_slew),
+        history_clock(&cell.clock, history, first)?.to(true, clock, related_slew),
+        Wave::steady(&cell.data, capture_level(pin)),
+    ];
+    for other in cell.asynchronous.iter().filter(|a| a.pin != pin.pin) {
+        waves.push(Wave::steady(&other.pin, true));
+    }
+    let last = (release + constrained_ramp / 2.0).max(clock + related_ramp / 2.0);
+    Ok(Stimulus { waves, clock, first, stop: last + super::SETTLE })
+}
+
+#[allow(clippy::too_many_arguments)]
 pub fn simulate(
     bench: &mut Bench,
     kind: Kind,
@@ -39,44 +127,17 @@ pub fn simulate(
     constrained_slew: f64,
     related_slew: f64,
     separation: f64,
+    history: History,
     reference: Option<f64>,
 ) -> Result<Outcome> {
-    let cell = bench.cell.clone();
     let forced = !capture_level(pin);
-
-    // No preamble: the pin under test is asserted from time zero, so the operating point
-    // already holds the forced value in master and slave, and the window is only the event.
-    let constrained_ramp = ramp(constrained_slew);
-    let related_ramp = ramp(related_slew);
-    let base = super::START + constrained_ramp.max(related_ramp);
-    let (t_release, t_clock) = match kind {
-        Kind::Recovery => {
-            let t_release = base + (-separation).max(0.0);
-            (t_release, t_release + separation)
-        }
-        Kind::Removal => {
-            let t_clock = base + (-separation).max(0.0);
-            (t_clock + separation, t_clock)
-        }
-    };
-    let mut waves = vec![
-        Wave::new(&pin.pin, false).to(true, t_release, constrained_slew),
-        Wave::new(&cell.clock, false).to(true, t_clock, related_slew),
-        Wave::steady(&cell.data, capture_level(pin)),
-    ];
-    for other in cell.asynchronous.iter().filter(|a| a.pin != pin.pin) {
-        waves.push(Wave::steady(&other.pin, true));
-    }
-
-    let last = (t_release + constrained_ramp / 2.0).max(t_clock + related_ramp / 2.0);
-    let stop = last + super::SETTLE;
-    let watch = (t_clock - related_ramp / 2.0).min(t_release - constrained_ramp / 2.0);
-    let capture = bench.capture(&waves, watch, stop)?;
+    let step = stimulus(&bench.cell, kind, pin, (constrained_slew, related_slew), separation, history)?;
+    let capture = bench.capture(&step.waves, step.first, step.stop)?;
 
     match kind {
         Kind::Recovery => {
             let captured = bench.switched(&capture, !forced)?;
-            let delay = capture.crossing.map(|t| t - t_clock);
+            let delay = capture.crossing.map(|t| t - step.clock);
             let in_time = super::within_push_out(reference, delay);
             Ok(Outcome { probe: Probe { pass_fail: captured, second: captured && in_time }, delay })
         }
@@ -100,16 +161,22 @@ pub fn search(
     pin: &Asynchronous,
     constrained_slew: f64,
     related_slew: f64,
+    history: History,
     start_ps: f64,
 ) -> Result<SearchResult> {
+    // The reference sees the same history as the searched steps.
     let reference = match kind {
         Kind::Recovery => {
-            let key = (pin.pin.clone(), constrained_slew.to_bits(), related_slew.to_bits());
+            let pulse = match history {
+                History::Rest => None,
+                History::Pulse { slew } => Some(slew.to_bits()),
+            };
+            let key = (pin.pin.clone(), constrained_slew.to_bits(), related_slew.to_bits(), pulse);
             match bench.references.get(&key) {
                 Some(d) => Some(*d),
                 None => {
                     let wide = wide_separation(constrained_slew, related_slew);
-                    let outcome = simulate(bench, kind, pin, constrained_slew, related_slew, wide, None)?;
+                    let outcome = simulate(bench, kind, pin, constrained_slew, related_slew, wide, history, None)?;
                     match outcome.delay {
                         Some(d) if outcome.probe.pass_fail => {
                             bench.references.insert(key, d);
@@ -124,8 +191,79 @@ pub fn search(
     };
     let options = SearchOptions { resolution_ps: super::RESOLUTION_PS, ..SearchOptions::default() };
     bisect(
-        |ps| Ok(simulate(bench, kind, pin, constrained_slew, related_slew, ps * 1e-12, reference)?.probe),
+        |ps| Ok(simulate(bench, kind, pin, constrained_slew, related_slew, ps * 1e-12, history, reference)?.probe),
         start_ps,
         &options,
     )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::corner::KitName;
+    use std::path::PathBuf;
+
+    fn cell() -> CellDesc {
+        crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap()
+    }
+
+    fn wave<'a>(step: &'a Stimulus, pin: &str) -> &'a Wave {
+        step.waves.iter().find(|w| w.pin == pin).unwrap()
+    }
+
+    const SHARPEST: f64 = 0.01e-9;
+    const SLEWS: (f64, f64) = (0.5e-9, 0.25e-9);
+
+    #[test]
+    fn history_pulse_lies_inside_the_assertion_and_ends_before_the_first_measured_edge() {
+        let cell = cell();
+        let pin = &cell.asynchronous[0];
+        let wide = wide_separation(SLEWS.0, SLEWS.1);
+        for kind in [Kind::Recovery, Kind::Removal] {
+            // searched steps on either side of the edges, and the wide-margin reference
+            for separation in [-0.3e-9, 0.0, 0.15e-9, wide] {
+                let step = stimulus(&cell, kind, pin, SLEWS, separation, History::Pulse { slew: SHARPEST }).unwrap();
+                let clock = wave(&step, "CLK");
+                assert_eq!(clock.edges.len(), 3, "{kind:?} at {separation}");
+                let (rise, fall, measured) = (&clock.edges[0], &clock.edges[1], &clock.edges[2]);
+                assert!(rise.high && !fall.high && measured.high);
+                assert_eq!((rise.slew, fall.slew), (SHARPEST, SHARPEST));
+                let high = (fall.t50 - ramp(SHARPEST) / 2.0) - (rise.t50 + ramp(SHARPEST) / 2.0);
+                assert!((high - HISTORY_HIGH).abs() < 1e-15, "{high}");
+                let pulse_end = fall.t50 + ramp(SHARPEST) / 2.0;
+                assert!(pulse_end <= step.first, "{kind:?} at {separation}: pulse ends at {pulse_end}, first edge at {}", step.first);
+                let release = &wave(&step, "RESET_B").edges[0];
+                assert!(release.t50 - ramp(release.slew) / 2.0 > pulse_end, "the pulse leaves the assertion");
+                assert!((measured.t50 - step.clock).abs() < 1e-18);
+                clock.pwl(1.8).unwrap();
+            }
+        }
+    }
+
+    #[test]
+    fn rest_keeps_the_clock_idle_until_its_measured_edge() {
+        let cell = cell();
+        let step = stimulus(&cell, Kind::Recovery, &cell.asynchronous[0], SLEWS, 0.1e-9, History::Rest).unwrap();
+        assert_eq!(wave(&step, "CLK").edges.len(), 1);
+        assert!(!wave(&step, "CLK").start_high);
+        let pulsed = stimulus(&cell, Kind::Recovery, &cell.asynchronous[0], SLEWS, 0.1e-9, History::Pulse { slew: SHARPEST }).unwrap();
+        let shift = pulsed.clock - step.clock;
+        assert!((shift - History::Pulse { slew: SHARPEST }.lead()).abs() < 1e-18);
+        assert!(((pulsed.stop - pulsed.clock) - (step.stop - step.clock)).abs() < 1e-18);
+    }
+
+    #[test]
+    fn history_pulse_that_would_overlap_the_first_edge_is_refused() {
+        let history = History::Pulse { slew: SHARPEST };
+        let end = history.lead();
+        assert!(history_clock("CLK", history, end).is_ok());
+        let error = history_clock("CLK", history, end - 1e-12).unwrap_err().to_string();
+        assert!(error.contains("after the first measured edge"), "{error}");
+        assert!(history_clock("CLK", History::Rest, 0.0).is_ok());
+    }
+
+    #[test]
+    fn both_histories_start_at_rest() {
+        assert_eq!(History::both(SHARPEST), [History::Rest, History::Pulse { slew: SHARPEST }]);
+    }
 }

@@ -46,10 +46,13 @@ pub struct Bench {
     // value depended on which point first measured the reference, and refinement, which takes
     // points in any order, kept splitting: one round of the CI sample's recovery table asked
     // 1,371 points, where a reference per point met the split with 275 in all.
-    pub references: BTreeMap<(String, u64, u64), f64>,
+    pub references: BTreeMap<ReferenceKey, f64>,
 }
 
 pub type Values = BTreeMap<String, Option<f64>>;
+
+// Pin, constrained and related slew, and the history pulse's slew, as bits.
+pub type ReferenceKey = (String, u64, u64, Option<u64>);
 
 impl Bench {
     // One framed step: the stimulus, the loads, a transient and the template's measures,

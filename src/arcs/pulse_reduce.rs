@@ -9,6 +9,11 @@ pub fn slowest(delays: &[f64]) -> Result<f64> {
     largest(delays, "delay")
 }
 
+// Recovery and removal must hold over every clock history, so the binding value is the largest.
+pub fn binding(constraints_ps: &[f64]) -> Result<f64> {
+    largest(constraints_ps, "constraint")
+}
+
 fn largest(values: &[f64], what: &str) -> Result<f64> {
     let Some(&first) = values.first() else {
         bail!("{} has no side states to reduce", what);
@@ -51,6 +56,16 @@ mod tests {
         assert_eq!(slowest(&[310.0, 290.0]).unwrap(), 310.0);
         assert_eq!(slowest(&[290.0, 310.0]).unwrap(), 310.0);
         assert_eq!(slowest(&[290.0, 330.0, 310.0]).unwrap(), 330.0);
+    }
+
+    #[test]
+    fn binding_constraint_is_the_largest_in_both_orders() {
+        assert_eq!(binding(&[-158.0, -138.0]).unwrap(), -138.0);
+        assert_eq!(binding(&[-138.0, -158.0]).unwrap(), -138.0);
+        assert_eq!(binding(&[124.0, 149.0]).unwrap(), 149.0);
+        assert_eq!(binding(&[149.0, 124.0]).unwrap(), 149.0);
+        assert!(binding(&[]).is_err());
+        assert!(binding(&[124.0, f64::NAN]).is_err());
     }
 
     #[test]

@@ -22,6 +22,10 @@ pub fn library_header(job: &Job, netlist_kind: &str) -> Result<LibraryHeader> {
             ("glitch limit".into(), format!("{:.0}% of the swing", arcs::GLITCH_LIMIT * 100.0)),
             ("criterion".into(), "the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal)".into()),
             ("bisection resolution".into(), format!("{} ps", arcs::RESOLUTION_PS)),
+            (
+                "clock history".into(),
+                "recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry".into(),
+            ),
             ("pulse floor".into(), "a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so".into()),
             (
                 "constraint load".into(),

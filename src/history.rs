@@ -1,0 +1,123 @@
+use anyhow::{anyhow, bail, Result};
+
+use crate::arcs::constraint::{History, Kind};
+use crate::arcs::RESOLUTION_PS;
+use crate::deck::write_deck;
+use crate::liberty::write::six_decimals;
+use crate::pool::{run_pool, Output, Task};
+use crate::resolve::{constraint_slews_at, grids, kind_index, resolve, sharpest_related, Request};
+
+// PULSE SLEW CHECK
+// The history pulse takes the table's sharpest clock slew, since only the state it leaves
+// should matter. At the largest clock slew of each table, with the constrained pin at the
+// middle of its grid, both constraints are searched again with the pulse at the table's own
+// slew, and the two boundaries must agree within the resolution.
+pub struct Row {
+    pub arc: String,
+    pub point: Vec<f64>,
+    pub rest_ps: f64,
+    pub sharpest_ps: f64,
+    pub own_ps: f64,
+}
+
+impl Row {
+    pub fn agrees(&self) -> bool {
+        (self.own_ps - self.sharpest_ps).abs() <= RESOLUTION_PS
+    }
+}
+
+pub fn study(request: &Request) -> Result<Vec<Row>> {
+    let job = resolve(request)?;
+    let deck = write_deck(&job, &request.netlist)?;
+    let grids = grids(&job)?;
+    let mut tasks = Vec::new();
+    let mut planned = Vec::new();
+    for (k, pin) in job.cell.asynchronous.iter().enumerate() {
+        for kind in [Kind::Recovery, Kind::Removal] {
+            let axes = &grids.constraint_axes[k][kind_index(kind)];
+            let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
+            let point = largest_clock_point(&variables, &axes.iter().map(|a| a.index.clone()).collect::<Vec<_>>())?;
+            let slews = constraint_slews_at(&variables, &point);
+            let histories = [History::Rest, History::Pulse { slew: sharpest_related(axes)? }, History::Pulse { slew: slews.1 }];
+            for history in histories {
+                tasks.push(Task::Constraint { kind, pin: k, history, row: planned.len(), slews: vec![slews], start_ps: 0.0 });
+            }
+            planned.push((format!("{} {}", pin.pin, kind.timing_type()), point));
+        }
+    }
+    let mut found = vec![Vec::new(); planned.len()];
+    let mut results = run_pool(&job, &deck, grids.constraint_load()?, tasks, request.jobs)?;
+    results.sort_by_key(|(task, _)| match task {
+        Task::Constraint { history: History::Rest, .. } => 0,
+        Task::Constraint { history: History::Pulse { slew }, .. } => 1 + (*slew * 1e15) as u64,
+        _ => u64::MAX,
+    });
+    for (task, out) in results {
+        match (task, out) {
+            (Task::Constraint { row, .. }, Output::Constraint(values)) => found[row].push(values[0]),
+            _ => bail!("the pulse slew check got another result"),
+        }
+    }
+    planned
+        .into_iter()
+        .zip(found)
+        .map(|((arc, point), values)| match values.as_slice() {
+            [rest_ps, sharpest_ps, own_ps] => Ok(Row { arc, point, rest_ps: *rest_ps, sharpest_ps: *sharpest_ps, own_ps: *own_ps }),
+            _ => Err(anyhow!("{arc}: {} of 3 searches came back", values.len())),
+        })
+        .collect()
+}
+
+// The point of the largest related-pin slew, with the constrained pin at the middle value of
+// its grid, in the table's axis order.
+pub fn largest_clock_point(variables: &[String], index: &[Vec<f64>]) -> Result<Vec<f64>> {
+    if variables.len() != 2 || index.len() != 2 {
+        bail!("a constraint grid has two axes");
+    }
+    let related = variables.iter().position(|v| v == "related_pin_transition").ok_or_else(|| anyhow!("no related_pin_transition axis"))?;
+    let mut point = vec![0.0; 2];
+    point[related] = index[related].iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let constrained = &index[1 - related];
+    point[1 - related] = constrained[constrained.len() / 2];
+    Ok(point)
+}
+
+pub fn report(rows: &[Row]) -> String {
+    let mut out = String::from("| Arc | Point (ns) | Clock at rest | Pulse at the sharpest slew | Pulse at the point's slew | Agree within 1 ps |\n|---|---|---|---|---|---|\n");
+    for row in rows {
+        let at: Vec<String> = row.point.iter().map(|x| six_decimals(*x)).collect();
+        out.push_str(&format!(
+            "| {} | {} | {:.1} ps | {:.1} ps | {:.1} ps | {} |\n",
+            row.arc,
+            at.join(", "),
+            row.rest_ps,
+            row.sharpest_ps,
+            row.own_ps,
+            if row.agrees() { "yes" } else { "no" }
+        ));
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn point_takes_the_largest_clock_slew_on_either_axis_order() {
+        let index = vec![vec![0.01, 0.5, 1.5], vec![0.02, 0.2, 0.4, 2.5]];
+        let related_first = vec!["related_pin_transition".to_string(), "constrained_pin_transition".to_string()];
+        assert_eq!(largest_clock_point(&related_first, &index).unwrap(), vec![1.5, 0.4]);
+        let constrained_first = vec!["constrained_pin_transition".to_string(), "related_pin_transition".to_string()];
+        assert_eq!(largest_clock_point(&constrained_first, &index).unwrap(), vec![0.5, 2.5]);
+        assert!(largest_clock_point(&related_first[..1], &index).is_err());
+        assert!(largest_clock_point(&["x".to_string(), "y".to_string()], &index).is_err());
+    }
+
+    #[test]
+    fn boundaries_agree_within_the_resolution_just_past_it() {
+        let row = |own_ps: f64| Row { arc: "RESET_B recovery_rising".into(), point: vec![1.5, 0.4], rest_ps: 100.0, sharpest_ps: 120.0, own_ps };
+        assert!(row(121.0).agrees() && row(119.0).agrees());
+        assert!(!row(121.5).agrees() && !row(118.5).agrees());
+    }
+}
