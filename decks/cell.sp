@@ -1,7 +1,7 @@
 * garace {{ cell }} at {{ corner }} on the {{ netlist_kind }} netlist
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
-.temp {{ temp }}
+.temp {{ temperature }}
 
 * SUPPLIES
 {% for s in supplies -%}

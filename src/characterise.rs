@@ -62,7 +62,7 @@ fn refinement_findings(request: &Request, lib_path: &Path) -> Result<()> {
 fn characterise_cell(request: &Request) -> Result<PathBuf> {
     let job = resolve(request)?;
     eprintln!("{} at {}, {} of the {} library", job.cell.cell, job.corner.name, job.kit.corner_kind(&job.corner.name), job.kit.library);
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let grids = grids(&job)?;
     let mut list = tasks(&job, &grids);
     list.retain(|t| family(t).is_none_or(|f| request.families.contains(&f)));

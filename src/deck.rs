@@ -1,11 +1,8 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
-use anyhow::{anyhow, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use minijinja::Environment;
 use serde::Serialize;
-use serde_json::json;
-
-use crate::resolve::Job;
 
 const TEMPLATES: &[(&str, &str)] = &[
     ("cell.sp", include_str!("../decks/cell.sp")),
@@ -48,32 +45,59 @@ pub fn num(value: f64) -> String {
 
 // CELL DECK
 // The cell, its supplies and the corner's models, which every step of a session alters.
-pub fn write_deck(job: &Job, netlist_kind: &str) -> Result<PathBuf> {
-    let vdd = job.corner.vdd;
-    let supplies: Vec<_> = job
-        .cell
-        .supplies
-        .keys()
-        .map(|name| json!({"name": name, "volts": num(job.cell.supply_voltage(name, vdd).unwrap_or(0.0))}))
-        .collect();
-    let text = render(
-        "cell.sp",
-        json!({
-            "cell": job.cell.cell,
-            "corner": job.corner.name,
-            "netlist_kind": netlist_kind,
-            "models": job.kit.models_path()?.display().to_string(),
-            "section": job.kit.section(&job.corner)?,
-            "netlist": job.netlist.canonicalize()?.display().to_string(),
-            "temp": job.corner.temp,
-            "supplies": supplies,
-            "inputs": job.cell.inputs(),
-            "outputs": job.cell.outputs.iter().map(|o| o.pin.clone()).collect::<Vec<_>>(),
-            "ports": job.ports,
-        }),
-    )?;
-    std::fs::create_dir_all(&job.run_dir)?;
-    let path = job.run_dir.join("deck.sp");
+#[derive(Clone, Debug, Serialize)]
+pub struct CellDeck {
+    pub cell: String,
+    pub corner: String,
+    pub netlist_kind: String,
+    #[serde(serialize_with = "displayed")]
+    pub models: PathBuf,
+    pub section: String,
+    #[serde(serialize_with = "displayed")]
+    pub netlist: PathBuf,
+    pub temperature: f64,
+    pub supplies: Vec<SupplyLevel>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub ports: Vec<String>,
+    #[serde(skip)]
+    pub run_dir: PathBuf,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct SupplyLevel {
+    pub name: String,
+    #[serde(serialize_with = "plain_exponent")]
+    pub volts: f64,
+}
+
+fn displayed<S: serde::Serializer>(path: &Path, serializer: S) -> std::result::Result<S::Ok, S::Error> {
+    serializer.serialize_str(&path.display().to_string())
+}
+
+fn plain_exponent<S: serde::Serializer>(value: &f64, serializer: S) -> std::result::Result<S::Ok, S::Error> {
+    serializer.serialize_str(&num(*value))
+}
+
+// Refuse a pin that is not a port, since its source or load would hang on a net the cell never sees.
+fn check(deck: &CellDeck) -> Result<()> {
+    if deck.ports.is_empty() {
+        bail!("{}: the deck has no ports to instance", deck.cell);
+    }
+    let pins = deck.supplies.iter().map(|s| &s.name).chain(&deck.inputs).chain(&deck.outputs);
+    for pin in pins {
+        if !deck.ports.contains(pin) {
+            bail!("{}: pin {} is not among the deck's ports", deck.cell, pin);
+        }
+    }
+    Ok(())
+}
+
+pub fn write_deck(deck: &CellDeck) -> Result<PathBuf> {
+    check(deck)?;
+    let text = render("cell.sp", deck)?;
+    std::fs::create_dir_all(&deck.run_dir)?;
+    let path = deck.run_dir.join("deck.sp");
     std::fs::write(&path, text)?;
     Ok(path.canonicalize()?)
 }
@@ -102,5 +126,41 @@ mod tests {
     #[test]
     fn unknown_template_is_an_error() {
         assert!(commands("nokit.sp", json!({})).is_err());
+    }
+
+    fn small_deck(run_dir: &Path) -> CellDeck {
+        CellDeck {
+            cell: "cell_a".into(),
+            corner: "tt_025C_1v80".into(),
+            netlist_kind: "plain".into(),
+            models: "models.lib".into(),
+            section: "tt".into(),
+            netlist: "cell_a.spice".into(),
+            temperature: 25.0,
+            supplies: vec![SupplyLevel { name: "VPWR".into(), volts: 1.8 }],
+            inputs: vec!["CLK".into()],
+            outputs: vec!["Q".into()],
+            ports: vec!["CLK".into(), "VPWR".into(), "Q".into()],
+            run_dir: run_dir.to_path_buf(),
+        }
+    }
+
+    #[test]
+    fn cell_deck_instances_its_ports() {
+        let dir = tempfile::tempdir().unwrap();
+        let text = std::fs::read_to_string(write_deck(&small_deck(dir.path())).unwrap()).unwrap();
+        assert!(text.contains(".temp 25.0\n") && text.contains("vsupply_vpwr VPWR 0 1.800000e0\n"));
+        assert!(text.contains("xdut CLK VPWR Q cell_a\n"));
+    }
+
+    #[test]
+    fn pin_outside_the_ports_is_refused() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut deck = small_deck(dir.path());
+        deck.ports.retain(|p| p != "Q");
+        assert!(write_deck(&deck).is_err());
+        deck.ports.clear();
+        assert!(write_deck(&deck).is_err());
+        assert!(!dir.path().join("deck.sp").exists());
     }
 }

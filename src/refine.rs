@@ -432,7 +432,7 @@ pub fn run(request: &Request, target: &Path, only: &[String]) -> Result<Findings
     job.grid_file = target.to_path_buf();
     job.refined = GridFile::default();
     let base = grids(&job)?;
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let default_load = job
         .axes(&job.cell.primary_output().pin, &job.cell.clock, "rising_edge", "cell_rise")?
         .iter()

@@ -300,7 +300,7 @@ fn reference_job(request: &Request) -> Result<(Job, PathBuf)> {
     };
     job.netlist = reference;
     job.run_dir = request.build.join("run").join(format!("replay-{}-{}-{}-{}", job.kit.kit, request.netlist, job.corner.name, request.cell));
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     Ok((job, deck))
 }
 

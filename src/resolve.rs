@@ -7,6 +7,7 @@ use crate::arcs::constraint::Kind;
 use crate::arcs::pulse;
 use crate::cell::{self, CellDesc};
 use crate::corner::{self, Corner, KitName};
+use crate::deck::{CellDeck, SupplyLevel};
 use crate::kit::{self, KitConfig};
 use crate::liberty::kit::{read_kit, KitCell, KitHeader};
 use crate::liberty::write::six_decimals;
@@ -110,6 +111,34 @@ pub fn resolve(request: &Request) -> Result<Job> {
     let grid_file = chosen_grid(&request.root, &request.build, &kit.kit, &request.netlist, &request.cell, &request.corner.name);
     let refined = load_grids(&grid_file)?;
     Ok(Job { kit, corner: request.corner.clone(), cell, kit_cell, kit_header, netlist, ports: subckt.ports, run_dir, refined, grid_file })
+}
+
+// CELL DECK OF A JOB
+
+impl Job {
+    pub fn cell_deck(&self, netlist_kind: &str) -> Result<CellDeck> {
+        let vdd = self.corner.vdd;
+        let supplies = self
+            .cell
+            .supplies
+            .keys()
+            .map(|name| SupplyLevel { name: name.clone(), volts: self.cell.supply_voltage(name, vdd).unwrap_or(0.0) })
+            .collect();
+        Ok(CellDeck {
+            cell: self.cell.cell.clone(),
+            corner: self.corner.name.clone(),
+            netlist_kind: netlist_kind.to_string(),
+            models: self.kit.models_path()?,
+            section: self.kit.section(&self.corner)?.to_string(),
+            netlist: self.netlist.canonicalize()?,
+            temperature: self.corner.temp,
+            supplies,
+            inputs: self.cell.inputs(),
+            outputs: self.cell.outputs.iter().map(|o| o.pin.clone()).collect(),
+            ports: self.ports.clone(),
+            run_dir: self.run_dir.clone(),
+        })
+    }
 }
 
 // The model a characterisation leaves, and its per-cell Liberty.

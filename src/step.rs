@@ -87,7 +87,7 @@ pub fn choose(rows: &[Row]) -> Option<&Row> {
 // same passing separation.
 pub fn study(request: &Request, settings: &[Setting]) -> Result<(Vec<Point>, Vec<Row>)> {
     let job = resolve(request)?;
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let grids = grids(&job)?;
     let mut bench = start_bench(&job, &deck, grids.constraint_load()?, 0)?;
     let axes = &grids.constraint_axes[0][0];
