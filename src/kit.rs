@@ -6,6 +6,12 @@ use serde::Deserialize;
 
 use crate::corner::{Corner, KitName};
 
+// STEP CRITERION
+// The Q crossing at a separation just inside the recovery boundary may move by less than this
+// against the 1 ps step (architecture, ngspice sessions). The kit file's step_shift_ps is held
+// to it, and the step study chooses its setting by it.
+pub const STEP_CRITERION_PS: f64 = 0.25;
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct KitConfig {
@@ -65,12 +71,12 @@ pub fn load(root: &Path, kit: KitName) -> Result<KitConfig> {
     if !(config.largest_step_ps >= config.step_ps) {
         bail!("{}: largest_step_ps must be at least step_ps", path.display());
     }
-    if !(config.step_shift_ps >= 0.0 && config.step_shift_ps < crate::step::CRITERION_PS) {
+    if !(config.step_shift_ps >= 0.0 && config.step_shift_ps < STEP_CRITERION_PS) {
         bail!(
             "{}: step_shift_ps {} does not meet the step criterion of {} ps",
             path.display(),
             config.step_shift_ps,
-            crate::step::CRITERION_PS
+            STEP_CRITERION_PS
         );
     }
     Ok(config)

@@ -5,13 +5,10 @@ use anyhow::{anyhow, bail, Result};
 use crate::arcs::constraint::{self, Kind};
 use crate::arcs::Bench;
 use crate::deck::write_deck;
+use crate::kit::STEP_CRITERION_PS;
 use crate::pool::start_bench;
 use crate::resolve::{constraint_slews_at, grids, resolve, Request};
 
-// CRITERION
-// The Q crossing at a separation just inside the recovery boundary may move by less than this
-// against the 1 ps step (architecture, ngspice sessions).
-pub const CRITERION_PS: f64 = 0.25;
 const REFERENCE_PS: f64 = 1.0;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -60,7 +57,7 @@ impl Row {
     }
 
     pub fn meets(&self) -> bool {
-        self.worst_ps().is_some_and(|worst| worst < CRITERION_PS)
+        self.worst_ps().is_some_and(|worst| worst < STEP_CRITERION_PS)
     }
 }
 
@@ -177,7 +174,7 @@ pub fn report(points: &[Point], rows: &[Row]) -> String {
             );
         }
         None => {
-            let _ = writeln!(text, "\nNo setting meets the {CRITERION_PS} ps criterion.");
+            let _ = writeln!(text, "\nNo setting meets the {STEP_CRITERION_PS} ps criterion.");
         }
     }
     text
