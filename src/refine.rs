@@ -8,11 +8,10 @@ use crate::arcs::delay::clear_states;
 use crate::arcs::pulse::pulses;
 use crate::arcs::pulse_reduce;
 use crate::deck::write_deck;
-use crate::liberty::write::six_decimals;
 use crate::pool::{Output, Pool, Task};
 use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
 use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, GridEntry, GridFile, Grids, Job, Request};
-use crate::table::Axis;
+use crate::table::{six_decimals, Axis};
 
 // LIMITS
 // A point that misses the interpolated value by more than 30% of its gate splits its interval,

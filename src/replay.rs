@@ -9,12 +9,11 @@ use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::cell::CellDesc;
 use crate::deck::write_deck;
-use crate::liberty::write::six_decimals;
 use crate::model::{CellModel, Family};
 use crate::netlist;
 use crate::pool::{run_pool, Output, Task};
 use crate::resolve::{grids, paths, resolve, Job, Request};
-use crate::table::Table;
+use crate::table::{six_decimals, Table};
 use crate::verdict::{verdict_path, Miss, Verdict};
 
 // GATES

@@ -10,10 +10,9 @@ use crate::corner::{self, Corner, KitName};
 use crate::deck::{CellDeck, SupplyLevel};
 use crate::kit::{self, KitConfig};
 use crate::liberty::kit::{read_kit, KitCell, KitHeader};
-use crate::liberty::write::six_decimals;
 use crate::model::Family;
 use crate::netlist;
-use crate::table::Axis;
+use crate::table::{six_decimals, Axis};
 
 #[derive(Clone)]
 pub struct Request {

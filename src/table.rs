@@ -15,6 +15,11 @@ pub struct Table {
     pub values: Vec<f64>,
 }
 
+// Index values as the tables print them, for comments and grid files too.
+pub fn six_decimals(value: f64) -> String {
+    format!("{:.6}", value + 0.0)
+}
+
 impl Axis {
     #[cfg(test)]
     pub fn new(variable: &str, index: Vec<f64>) -> Axis {

@@ -40,7 +40,7 @@ impl Verdict {
             .iter()
             .filter(|(_, m)| !(m.error_ps <= m.limit_ps))
             .map(|(kind, m)| {
-                let point: Vec<String> = m.point.iter().map(|x| crate::liberty::write::six_decimals(*x)).collect();
+                let point: Vec<String> = m.point.iter().map(|x| crate::table::six_decimals(*x)).collect();
                 format!("at {} [{}], {kind} {:.2} ps against {:.1} ps", m.arc, point.join(", "), m.error_ps, m.limit_ps)
             })
             .collect()

@@ -2,10 +2,9 @@ use anyhow::{bail, Result};
 
 use super::{establish, pulse_reduce, take, Bench, SideState};
 use crate::cell::CellDesc;
-use crate::liberty::write::six_decimals;
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
 use crate::stimulus::ramp;
-use crate::table::{Axis, Table};
+use crate::table::{six_decimals, Axis, Table};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Pulse {

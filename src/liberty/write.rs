@@ -6,7 +6,7 @@ use serde::{Deserialize, Serialize};
 
 use super::kit::KitHeader;
 use crate::model::{CellModel, Constraint, DelayArc, InputPin, OutputPin, Storage};
-use crate::table::Table;
+use crate::table::{six_decimals, Table};
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct LibraryHeader {
@@ -80,11 +80,6 @@ pub fn fixed(value: f64) -> Result<String> {
         bail!("cannot write {} in Liberty", value);
     }
     Ok(six_decimals(value))
-}
-
-// Index values as the tables print them, for comments and grid files too.
-pub fn six_decimals(value: f64) -> String {
-    format!("{:.6}", value + 0.0)
 }
 
 /// At least six significant digits, for leakage, whose unit may be far from its values.
