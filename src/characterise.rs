@@ -63,7 +63,7 @@ fn refinement_findings(request: &Request, lib_path: &Path) -> Result<()> {
 fn characterise_cell(request: &Request) -> Result<PathBuf> {
     let job = resolve(request)?;
     eprintln!("{} at {}, {} of the {} library", job.cell.cell, job.corner.name, job.kit.corner_kind(&job.corner.name), job.kit.library);
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let grids = grids(&job)?;
     let mut list = tasks(&job, &grids)?;
     list.retain(|t| family(t).is_none_or(|f| request.families.contains(&f)));
@@ -82,7 +82,7 @@ fn characterise_cell(request: &Request) -> Result<PathBuf> {
     };
     std::fs::create_dir_all(model_path.parent().ok_or_else(|| anyhow!("no folder"))?)?;
     std::fs::write(&model_path, serde_json::to_string_pretty(&model)?)?;
-    write_cell(&job, &request.netlist, &model, &lib_path)?;
+    write_cell(&job.library_header(&request.netlist)?, &model, &lib_path)?;
     Ok(lib_path)
 }
 
@@ -92,7 +92,7 @@ pub fn rewrite_liberty(request: &Request) -> Result<PathBuf> {
     let (model_path, lib_path) = paths(&request.build, &job.kit.kit, &request.netlist, &job.corner.name, &job.cell.cell);
     let text = std::fs::read_to_string(&model_path).with_context(|| format!("no characterised model {}", model_path.display()))?;
     let model: CellModel = serde_json::from_str(&text).with_context(|| format!("garbled model {}", model_path.display()))?;
-    write_cell(&job, &request.netlist, &model, &lib_path)?;
+    write_cell(&job.library_header(&request.netlist)?, &model, &lib_path)?;
     Ok(lib_path)
 }
 

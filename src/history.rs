@@ -3,9 +3,9 @@ use anyhow::{anyhow, bail, Result};
 use crate::arcs::constraint::{History, Kind};
 use crate::arcs::RESOLUTION_PS;
 use crate::deck::write_deck;
-use crate::liberty::write::six_decimals;
 use crate::pool::{run_pool, Output, Task};
 use crate::resolve::{constraint_slews_at, grids, kind_index, resolve, sharpest_related, Request};
+use crate::table::six_decimals;
 
 // PULSE SLEW CHECK
 // The history pulse takes the table's sharpest clock slew, since only the state it leaves
@@ -28,7 +28,7 @@ impl Row {
 
 pub fn study(request: &Request) -> Result<Vec<Row>> {
     let job = resolve(request)?;
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let grids = grids(&job)?;
     let mut tasks = Vec::new();
     let mut planned = Vec::new();

@@ -8,11 +8,10 @@ use crate::arcs::delay::clear_states;
 use crate::arcs::pulse::pulses;
 use crate::arcs::pulse_reduce;
 use crate::deck::write_deck;
-use crate::liberty::write::six_decimals;
 use crate::pool::{Output, Pool, Task};
 use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
 use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, sharpest_related, GridEntry, GridFile, Grids, Job, Request};
-use crate::table::Axis;
+use crate::table::{six_decimals, Axis};
 
 // LIMITS
 // A point that misses the interpolated value by more than 30% of its gate splits its interval,
@@ -434,7 +433,7 @@ pub fn run(request: &Request, target: &Path, only: &[String], from_grid: bool) -
     job.grid_file = target.to_path_buf();
     job.refined = if from_grid { load_grids(target)? } else { GridFile::default() };
     let base = grids(&job)?;
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let default_load = job
         .axes(&job.cell.primary_output().pin, &job.cell.clock, "rising_edge", "cell_rise")?
         .iter()

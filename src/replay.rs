@@ -9,12 +9,11 @@ use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::cell::CellDesc;
 use crate::deck::write_deck;
-use crate::liberty::write::six_decimals;
 use crate::model::{CellModel, Family};
 use crate::netlist;
 use crate::pool::{run_pool, Output, Task};
 use crate::resolve::{grids, paths, resolve, sharpest_related, Job, Request};
-use crate::table::Table;
+use crate::table::{six_decimals, Table};
 use crate::verdict::{verdict_path, Miss, Verdict};
 
 // GATES
@@ -300,7 +299,7 @@ fn reference_job(request: &Request) -> Result<(Job, PathBuf)> {
     };
     job.netlist = reference;
     job.run_dir = request.build.join("run").join(format!("replay-{}-{}-{}-{}", job.kit.kit, request.netlist, job.corner.name, request.cell));
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     Ok((job, deck))
 }
 

@@ -3,16 +3,17 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::arcs::constraint::Kind;
+use crate::arcs::{self, constraint::Kind};
 use crate::arcs::pulse;
 use crate::cell::{self, CellDesc};
 use crate::corner::{self, Corner, KitName};
+use crate::deck::{CellDeck, SupplyLevel};
 use crate::kit::{self, KitConfig};
 use crate::liberty::kit::{read_kit, KitCell, KitHeader};
-use crate::liberty::write::six_decimals;
+use crate::liberty::write::LibraryHeader;
 use crate::model::Family;
 use crate::netlist;
-use crate::table::Axis;
+use crate::table::{six_decimals, Axis};
 
 #[derive(Clone)]
 pub struct Request {
@@ -110,6 +111,68 @@ pub fn resolve(request: &Request) -> Result<Job> {
     let grid_file = chosen_grid(&request.root, &request.build, &kit.kit, &request.netlist, &request.cell, &request.corner.name);
     let refined = load_grids(&grid_file)?;
     Ok(Job { kit, corner: request.corner.clone(), cell, kit_cell, kit_header, netlist, ports: subckt.ports, run_dir, refined, grid_file })
+}
+
+// CELL DECK OF A JOB
+
+impl Job {
+    // The library-level facts every per-cell file of this job shares.
+    pub fn library_header(&self, netlist_kind: &str) -> Result<LibraryHeader> {
+        let vdd = self.corner.vdd;
+        Ok(LibraryHeader {
+            name: format!("garace_{}_{}", self.kit.kit, self.corner.name),
+            kit: self.kit_header.clone(),
+            corner: self.corner.name.clone(),
+            process: 1.0,
+            voltage: vdd,
+            temperature: self.corner.temp,
+            voltage_map: self.cell.supplies.keys().map(|n| (n.clone(), self.cell.supply_voltage(n, vdd).unwrap_or(0.0))).collect(),
+            records: vec![
+                ("push-out limit".into(), format!("{:.0}% above the delay at a wide margin", arcs::PUSH_OUT_LIMIT * 100.0)),
+                ("glitch limit".into(), format!("{:.0}% of the swing", arcs::GLITCH_LIMIT * 100.0)),
+                ("criterion".into(), "the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal)".into()),
+                ("bisection resolution".into(), format!("{} ps", arcs::RESOLUTION_PS)),
+                (
+                    "clock history".into(),
+                    "recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry".into(),
+                ),
+                ("pulse floor".into(), "a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so".into()),
+                (
+                    "constraint load".into(),
+                    "every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load".into(),
+                ),
+                (
+                    "transient step".into(),
+                    format!("{} ps print step, {} ps largest internal step", self.kit.step_ps, self.kit.largest_step_ps),
+                ),
+                ("netlist".into(), netlist_kind.into()),
+            ],
+        })
+    }
+
+    pub fn cell_deck(&self, netlist_kind: &str) -> Result<CellDeck> {
+        let vdd = self.corner.vdd;
+        let supplies = self
+            .cell
+            .supplies
+            .keys()
+            .map(|name| SupplyLevel { name: name.clone(), volts: self.cell.supply_voltage(name, vdd).unwrap_or(0.0) })
+            .collect();
+        Ok(CellDeck {
+            cell: self.cell.cell.clone(),
+            corner: self.corner.name.clone(),
+            netlist_kind: netlist_kind.to_string(),
+            models: self.kit.models_path()?,
+            section: self.kit.section(&self.corner)?.to_string(),
+            netlist: self.netlist.canonicalize()?,
+            temperature: self.corner.temp,
+            supplies,
+            inputs: self.cell.inputs(),
+            outputs: self.cell.outputs.iter().map(|o| o.pin.clone()).collect(),
+            ports: self.ports.clone(),
+            run_dir: self.run_dir.clone(),
+        })
+    }
 }
 
 // The model a characterisation leaves, and its per-cell Liberty.

@@ -5,13 +5,10 @@ use anyhow::{anyhow, bail, Result};
 use crate::arcs::constraint::{self, History, Kind};
 use crate::arcs::Bench;
 use crate::deck::write_deck;
+use crate::kit::STEP_CRITERION_PS;
 use crate::pool::start_bench;
 use crate::resolve::{constraint_slews_at, grids, resolve, Request};
 
-// CRITERION
-// The Q crossing at a separation just inside the recovery boundary may move by less than this
-// against the 1 ps step (architecture, ngspice sessions).
-pub const CRITERION_PS: f64 = 0.25;
 const REFERENCE_PS: f64 = 1.0;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -60,7 +57,7 @@ impl Row {
     }
 
     pub fn meets(&self) -> bool {
-        self.worst_ps().is_some_and(|worst| worst < CRITERION_PS)
+        self.worst_ps().is_some_and(|worst| worst < STEP_CRITERION_PS)
     }
 }
 
@@ -87,7 +84,7 @@ pub fn choose(rows: &[Row]) -> Option<&Row> {
 // same passing separation.
 pub fn study(request: &Request, settings: &[Setting]) -> Result<(Vec<Point>, Vec<Row>)> {
     let job = resolve(request)?;
-    let deck = write_deck(&job, &request.netlist)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let grids = grids(&job)?;
     let mut bench = start_bench(&job, &deck, grids.constraint_load()?, 0)?;
     let axes = &grids.constraint_axes[0][0];
@@ -177,7 +174,7 @@ pub fn report(points: &[Point], rows: &[Row]) -> String {
             );
         }
         None => {
-            let _ = writeln!(text, "\nNo setting meets the {CRITERION_PS} ps criterion.");
+            let _ = writeln!(text, "\nNo setting meets the {STEP_CRITERION_PS} ps criterion.");
         }
     }
     text
