@@ -77,7 +77,8 @@ test:
 	done
 
 # RELEASE PARTS
-# One part is one kit, netlist and corner: every cell refined where no grid is committed,
+# One part is one kit, netlist and corner: every cell refined where no grid is committed, or
+# where a committed grid lost its recovery and removal tables to a change of bench,
 # characterised, replayed, merged and judged by the part's own configuration. A cell whose
 # characterisation fails, or whose grid holds a point past the gate, leaves a failing verdict
 # and the others go on. A part that was merged is not run again; remove
@@ -97,8 +98,14 @@ part: build
 	@test -n "$(KIT)" -a -n "$(NETLIST)" -a -n "$(CORNER)" || { echo "part needs KIT, NETLIST and CORNER"; exit 1; }
 	@if [ -f $(PART_MERGED) ]; then echo "$(KIT) $(NETLIST) $(CORNER) is merged"; else \
 	  for cell in $(KIT_CELLS); do \
-	    if [ ! -f cells/$(KIT)/grids/$(NETLIST)/$$cell.$(CORNER).toml ]; then \
+	    grid=cells/$(KIT)/grids/$(NETLIST)/$$cell.$(CORNER).toml; \
+	    if [ ! -f $$grid ]; then \
 	      $(GARACE) refine --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) || exit 1; \
+	    else \
+	      withdrawn=$$(for group in recovery removal; do grep -q "timing_type = \"$${group}_rising\"" $$grid || printf '%s,' $$group; done); \
+	      if [ -n "$$withdrawn" ]; then \
+	        $(GARACE) refine --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) --only $${withdrawn%,} || exit 1; \
+	      fi; \
 	    fi; \
 	    if $(GARACE) characterise --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); then \
 	      $(GARACE) replay --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); \

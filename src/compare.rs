@@ -280,6 +280,22 @@ pub fn medians(rows: &[Row]) -> Vec<(&'static str, f64, usize)> {
         .collect()
 }
 
+/// Per timing type present: the row of the largest |difference|, the first of equal ones.
+pub fn largest(rows: &[Row]) -> Vec<(&'static str, Row)> {
+    TIMING_TYPES
+        .iter()
+        .filter_map(|&timing_type| {
+            let mut found: Option<&Row> = None;
+            for row in rows.iter().filter(|row| row.timing_type == timing_type) {
+                if found.is_none_or(|f| row.difference_ps().abs() > f.difference_ps().abs()) {
+                    found = Some(row);
+                }
+            }
+            found.map(|row| (timing_type, row.clone()))
+        })
+        .collect()
+}
+
 // MARKDOWN
 
 pub fn render(rows: &[Row]) -> String {
@@ -314,12 +330,24 @@ pub fn render(rows: &[Row]) -> String {
             timing_type, value, count
         ));
     }
+    for (timing_type, row) in largest(rows) {
+        out.push_str(&format!(
+            "{}: largest difference {:.1} ps at constrained {:.6} ns, related {:.6} ns ({:.6} ns against {:.6} ns)\n",
+            timing_type,
+            row.difference_ps(),
+            row.constrained_slew,
+            row.related_slew,
+            row.ours,
+            row.kit
+        ));
+    }
     out
 }
 
 // COMMAND
 
-/// Our per-cell file in build/cell/ against the kit's Liberty at the same corner.
+/// Our per-cell file in build/cell/ against the kit's Liberty at the same corner, or against
+/// another Liberty file of the cell, such as its committed sample before a change of bench.
 pub fn run(
     root: &Path,
     build: &Path,
@@ -327,11 +355,14 @@ pub fn run(
     corner: &str,
     cell: &str,
     netlist: &str,
+    against: Option<&Path>,
 ) -> Result<String> {
-    let config = crate::kit::load(root, kit)?;
-    let kit_path = config
-        .liberty_path(corner)
-        .with_context(|| format!("the {} kit ships no Liberty at {}", kit.as_str(), corner))?;
+    let kit_path = match against {
+        Some(path) => path.to_path_buf(),
+        None => crate::kit::load(root, kit)?
+            .liberty_path(corner)
+            .with_context(|| format!("the {} kit ships no Liberty at {}", kit.as_str(), corner))?,
+    };
     let (_, our_path) = crate::resolve::paths(build, kit.as_str(), netlist, corner, cell);
     let rows = compare(&our_path, &kit_path, cell)?;
     Ok(format!(
@@ -400,6 +431,30 @@ mod tests {
     }
 
     #[test]
+    fn largest_difference_is_found_in_either_order() {
+        let row = |ours: f64| Row {
+            pin: "RESET_B".into(),
+            related_pin: "CLK".into(),
+            timing_type: "recovery_rising".into(),
+            table: "rise_constraint".into(),
+            constrained_slew: ours,
+            related_slew: 0.01,
+            ours,
+            kit: 0.1,
+        };
+        let (small, large, negative) = (row(0.105), row(0.125), row(0.080));
+        for list in [vec![small.clone(), large.clone(), negative.clone()], vec![negative.clone(), large.clone(), small.clone()]] {
+            let found = largest(&list);
+            assert_eq!(found.len(), 1);
+            assert_eq!(found[0].1, large);
+        }
+        assert_eq!(largest(&[small.clone(), negative.clone()])[0].1, negative);
+        assert_eq!(largest(&[negative.clone(), small])[0].1, negative);
+        let rendered = render(&rows());
+        assert!(rendered.contains("recovery_rising: largest difference 10.0 ps at constrained 1.500000 ns, related 0.010000 ns"), "{rendered}");
+    }
+
+    #[test]
     fn medians_of_odd_and_even_counts() {
         assert_eq!(median(&[1.0, 5.0, 2.0]), Some(2.0));
         assert_eq!(median(&[2.0, 5.0, 1.0]), Some(2.0));
@@ -454,8 +509,22 @@ mod tests {
             "ss_125C_1v62",
             "flop",
             "plain",
+            None,
         )
         .unwrap_err();
         assert!(format!("{:#}", error).contains("ships no Liberty at ss_125C_1v62"));
+    }
+
+    #[test]
+    fn another_file_is_compared_and_a_missing_one_fails() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let build = tempfile::tempdir().unwrap();
+        let (_, ours) = crate::resolve::paths(build.path(), "sky130", "plain", "tt_025C_1v80", "flop");
+        std::fs::create_dir_all(ours.parent().unwrap()).unwrap();
+        std::fs::copy(case("ours.lib"), &ours).unwrap();
+        let found = run(&root, build.path(), KitName::Sky130, "tt_025C_1v80", "flop", "plain", Some(&case("kit.lib"))).unwrap();
+        assert!(found.contains("recovery_rising: largest difference 10.0 ps"), "{found}");
+        let error = run(&root, build.path(), KitName::Sky130, "tt_025C_1v80", "flop", "plain", Some(&case("nokit.lib"))).unwrap_err();
+        assert!(format!("{:#}", error).contains("reading") && format!("{:#}", error).contains("nokit.lib"), "{error:#}");
     }
 }

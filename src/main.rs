@@ -167,6 +167,9 @@ enum Command {
     },
     /// Our recovery and removal tables against the kit's at the grid points both share, as Markdown
     Compare {
+        /// Compare against this Liberty file of the cell instead of the kit's
+        #[arg(long)]
+        against: Option<PathBuf>,
         #[command(flatten)]
         target: Target,
     },
@@ -377,9 +380,9 @@ fn main() -> Result<()> {
                 bail!("{}: the history pulse at the point's own slew moves the boundary by {:.1} ps", row.arc, row.own_ps - row.sharpest_ps);
             }
         }
-        Command::Compare { target } => {
+        Command::Compare { against, target } => {
             let request = request(target, &args)?;
-            print!("{}", compare::run(&request.root, &request.build, request.kit, &request.corner.name, &request.cell, &request.netlist)?);
+            print!("{}", compare::run(&request.root, &request.build, request.kit, &request.corner.name, &request.cell, &request.netlist, against.as_deref())?);
         }
         Command::Corners { kit } => {
             let config = kit::load(&root()?, kit.parse()?)?;
