@@ -26,7 +26,7 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 | Command | What it does |
 |---|---|
 | `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
-| `make test` | Runs the unit tests, the sample, the second simulation of one recovery point of the committed sg13g2 sample, `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
+| `make test` | Runs the unit tests, the sample, the second simulation of two recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
 
 At the sg13g2 kit's 2 ps step the whole sg13g2 cell does not fit the CI budget beside the sky130 cell, so CI builds only its pulse widths and the release build makes its recovery, removal and delay tables. The committed whole sample of that cell is judged by `signoff/sg13g2-samples.toml` in every CI run, and its timed paths run in the release parts.
 
@@ -43,11 +43,12 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | Subcommand | What it does |
 |---|---|
 | `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--netlist` takes plain (the default) or extracted. `--spice` cuts the cell from another netlist file, `--only` characterises recovery or removal again into the existing tables, and `--families` builds only some arc families (recovery, removal, pulse, delay) for a narrowed sample, whose cell group says so. |
-| `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/<netlist>/`; `--only` names table groups to refine again. |
+| `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/<netlist>/`; `--only` names table groups to refine again, and `--from-grid` starts their splitting from the committed grid instead of the kit's base grid. |
 | `replay` | Fresh ngspice runs at points the search never saw, on a netlist cut or extracted afresh from the kit, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict, and `--families` replays only some arc families, as a check that writes no verdict either. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict, with the pending rows of what it left out in `left_out.rows` and the hash of each merged file in `merged.json`. |
-| `compare` | Our recovery and removal tables against the kit's at the grid points both share, as a Markdown table with the median difference per arc. It is a recorded figure, not a gate. |
+| `compare` | Our recovery and removal tables against the kit's at the grid points both share, as a Markdown table with the median and the largest difference per arc. `--against` takes another Liberty file of the cell instead, such as the committed sample before a change of bench. It is a recorded figure, not a gate. |
+| `history` | Recovery and removal at the largest clock slew of each table with the history pulse at the table's sharpest clock slew and at the point's own slew. The two must agree within the 1 ps resolution, or the command fails. |
 | `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
 | `paths` | OpenSTA arrival times on a three-flop chain of the cell and on a reset chain, in which one flop's Q drives the next one's RESET_B, compared with ngspice; and the recovery check on that pin, the capturing clock's offset at zero recovery slack in OpenSTA against the offset at which ngspice just captures, at a legal clock period. Every error, a share of the 10% limit, goes into a histogram per population in PNG and text beside `paths.txt`. A verdict for the cell goes under `build/cell/<kit>/<netlist>/<corner>/gates/`. |
 | `verdicts` | Reads signoff's `report.json` and writes a verdict for each corner it judged and each cell of its library, for the next merge. |
@@ -61,7 +62,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 2. We cut the cell's subcircuit from the kit netlist, or extract it from the kit's layout with Magic.
 3. We render the deck from `decks/cell.sp`.
 4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
-5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
+5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Recovery and removal are searched in two clock histories, each a table of its own. In the first the clock rests at its idle level from the operating point. In the second it makes one full pulse while the pin is asserted, at the table's sharpest clock slew and 1 ns high, and ends before the first measured edge. The larger of the two is written, and the cell group's comment says which history set each table's largest entry. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
 6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
 7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file. A replay that stops with an error removes the per-cell file and writes a failing verdict with that error, as a failed characterisation does.
 8. Merge takes only cells with a passing verdict. It stops on a missing replay verdict, and it leaves a failing cell out and prints its pending row with the measured error.
