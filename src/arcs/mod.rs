@@ -94,10 +94,10 @@ impl Bench {
             bail!("load on {pin}, which is not an output");
         }
         // Long quiet windows take gear integration, because trapezoidal steps of microseconds
-        // ring and leave supply currents far above the leakage; the default comes back after.
-        if max_step.is_some() {
-            commands.push("option method=gear".into());
-        }
+        // ring and leave supply currents far above the leakage. An option stays set in the
+        // session, so every step names its method; a gear step left behind moved a later
+        // recovery step's Q crossing by 0.8 ps.
+        commands.push(if max_step.is_some() { "option method=gear" } else { "option method=trap" }.into());
         let largest = max_step.unwrap_or(self.largest_step);
         commands.push(transient(self.step, stop, largest));
 
@@ -116,9 +116,6 @@ impl Bench {
             .collect();
         commands.extend(deck::commands("edges.sp", json!({ "edges": edge_context }))?);
         commands.extend(deck::commands(template, context)?);
-        if max_step.is_some() {
-            commands.push("option method=trap".into());
-        }
 
         let mut wanted: Vec<Measure> = edges
             .iter()
