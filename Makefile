@@ -20,7 +20,7 @@ JOBS   ?= $(shell nproc)
 GARACE := target/release/garace
 export TMPDIR ?= /tmp
 
-.PHONY: all build sample unit second signoff map paths pending test release part fault-liberty fault-netlist clean
+.PHONY: all build sample unit second workers signoff map paths pending test release part fault-liberty fault-netlist clean
 
 all: sample
 
@@ -45,6 +45,25 @@ SECOND := second::sample_recovery_point_is_bracketed_by_a_second_simulation
 second:
 	cargo test --release --locked -- --ignored --exact --list $(SECOND) | grep -x "$(SECOND): test" > /dev/null
 	cargo test --release --locked -- --ignored --exact --nocapture $(SECOND)
+
+# WORKER COUNT
+# The CI sample's sky130 cell built with one worker and with three, side by side on four
+# cores, must give the same Liberty. Only the run line differs, because it names --jobs and
+# --build. FAMILIES narrows both builds, for example FAMILIES=recovery.
+WORKERS_BUILD := build/workers
+workers: build
+	@mkdir -p $(WORKERS_BUILD); pids=""; \
+	for jobs in 1 3; do \
+	  $(GARACE) characterise --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $$jobs --build $(WORKERS_BUILD)/jobs$$jobs $(if $(FAMILIES),--families $(FAMILIES)) > $(WORKERS_BUILD)/jobs$$jobs.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	tail -n 3 $(WORKERS_BUILD)/jobs1.log $(WORKERS_BUILD)/jobs3.log; \
+	test $$failed = 0
+	for jobs in 1 3; do \
+	  sed '/run: garace/d' $(WORKERS_BUILD)/jobs$$jobs/cell/sky130/$(SKY130_NETLIST)/$(SKY130_CORNER)/$(SKY130_CELL).lib > $(WORKERS_BUILD)/jobs$$jobs.lib || exit 1; \
+	done
+	cmp $(WORKERS_BUILD)/jobs1.lib $(WORKERS_BUILD)/jobs3.lib
 
 # The CI configurations judge what was just built and compare it with its committed copy; the
 # samples configurations judge the committed per-cell files as written.
