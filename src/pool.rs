@@ -107,9 +107,9 @@ impl<'a> Pool<'a> {
     }
 
     // Tasks are dealt to the workers in turn, not taken from a shared queue, so each ngspice
-    // session sees the same steps in the same order on every run with the same --jobs. A
-    // session's history can move a bisection step that lies within its tolerance of the
-    // boundary, and the committed samples must come out equal when CI builds them again.
+    // session sees the same steps in the same order on every run with the same --jobs and two
+    // runs leave comparable session logs. No step depends on the steps before it in its
+    // session, which the session test and `make workers` hold.
     pub fn run(&self, list: Vec<Task>) -> Result<Vec<(Task, Output)>> {
         let job = self.job;
         let total = list.len();

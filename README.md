@@ -28,6 +28,8 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 | `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
 | `make test` | Runs the unit tests, the sample, the second simulation of one recovery point of the committed sg13g2 sample, `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
 
+`make workers` builds the sky130 CI cell with one and with three workers into separate build folders and compares the two Liberty files. It takes about an hour, so `make test` leaves it out, and `FAMILIES=recovery` narrows it.
+
 At the sg13g2 kit's 2 ps step the whole sg13g2 cell does not fit the CI budget beside the sky130 cell, so CI builds only its pulse widths and the release build makes its recovery, removal and delay tables. The committed whole sample of that cell is judged by `signoff/sg13g2-samples.toml` in every CI run, and its timed paths run in the release parts.
 
 CI calls `.ci/run`, which installs what it uses, checks that every tool above is on the path and then calls `make test`. The CI time is recorded in `reports/performance.md`, and the measured errors are in `reports/accuracy.md`.

@@ -82,6 +82,30 @@ The four refinements marked "not counted" ran before garace counted transients. 
 
 A release part of one sky130 cell on one netlist at one corner costs 0.7 to 0.9 CPU-hours of ngspice, of which refinement is about two thirds, and signoff's own runs come on top. The sky130 parts took 25 to 40 minutes of wall time each, four to six at a time on eight cores.
 
+## Session history
+
+A step's result must depend only on its own request, never on the steps its session ran before it. We looked for what an ngspice session carries from one step to the next, with the code of commit 573ad8d and the CI cell sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80.
+
+- ngspice itself carries nothing that reaches a value. Every step alters every input and load and ends with `destroy all`. We took recovery, removal, pulse, delay, capacitance and leakage steps from session logs and ran each one alone after the load and again after other steps, on sky130 and on sg13g2_dfrbp_2 at typ_1p20V_25C. Every printed value, the count of time points and the mean of Q agreed to all 16 digits.
+- The one setting a step changes is the integration method. The leakage step sets gear and set trap back at the end of its own frame. Left at gear, a later recovery step's Q delay moved from 236.159 to 235.378 ps. Every step now names its method before its transient, so none relies on an earlier step's restore.
+- A bench keeps the push-out reference of each recovery point. Keyed by the clock slew alone, as before commit 6c2517d, a point took the reference of whichever point its bench measured first (162.859 ps fresh against 162.701 ps after another point). Keyed by both slews it is the same in any session.
+
+We could not reproduce the 1 ps difference between two and four workers at this commit. Two recovery builds with one and three workers, before and after this change, ran 936 distinct requests 3,744 times, in sessions with different histories and restarts, and each request printed the same values every time.
+
+Cost, in ngspice user CPU for one session that loads the deck and runs the same recovery steps (one thread, other runs on the machine):
+
+| Kit | Steps | As before | Method named each step | `reset` before each step |
+|---|---|---|---|---|
+| sky130, extracted | 40 | 15.70 s | 15.02 s | 21.65 s |
+| sg13g2, plain | 15 | 12.59 s | 12.67 s | 14.92 s |
+
+Naming the method costs nothing we can measure. A `reset` before each step gives the same values to the last digit and costs 0.15 s a step on both kits, half a sky130 recovery step, so we do not send it.
+
+Two tests hold the rule.
+
+- The unit test `step_gives_the_same_values_after_an_unrelated_step` runs one recovery step in a fresh sky130 session and again after a leakage step and a recovery point at another constrained slew, and compares the reference, the outcome and every printed value. It takes about 10 s. It fails with the reference keyed by the clock slew and with the gear method left set.
+- `make workers` builds the CI cell with one and with three workers into separate build folders and compares the two Liberty files without their run lines, which name `--jobs` and `--build`. Narrowed to recovery (`FAMILIES=recovery`) the files were equal, at 936 transients each, 289 and 308 s of ngspice CPU and 4 min 51 s of wall time. The whole cell takes about an hour, so `make test` does not run it.
+
 ## Transient step
 
 The architecture's criterion (ngspice sessions) takes the largest step that moves the Q crossing by less than 0.25 ps against a 1 ps step, at a separation just inside the recovery boundary. `garace step` searches the recovery boundary with a 1 ps step at three points of the cell's recovery grid (both corners and the middle of the first cell), takes the passing end of each bracket, and then simulates that separation once with every setting. A setting is a print step and ngspice's largest internal step, tran's first and fourth arguments. The runs below used the code of commit cf19544, one ngspice session and one thread each, with `--steps 1,2,3,4,5,10,20 --largest 50,100,200`.
