@@ -106,25 +106,20 @@ impl<'a> Pool<'a> {
         Pool { job, deck: deck.to_path_buf(), default_load, benches: (0..jobs.max(1)).map(|_| Mutex::new(None)).collect() }
     }
 
-    // Tasks are dealt to the workers in turn, not taken from a shared queue, so each ngspice
-    // session sees the same steps in the same order on every run with the same --jobs and two
-    // runs leave comparable session logs. No step depends on the steps before it in its
-    // session, which the session test and `make workers` hold.
+    // A free worker takes the next task. No step depends on the steps its session ran
+    // before, which the session test and `make workers` hold, so a table is the same for any
+    // worker count and any order the tasks happen to run in.
     pub fn run(&self, list: Vec<Task>) -> Result<Vec<(Task, Output)>> {
         let job = self.job;
         let total = list.len();
         let workers = self.benches.len().min(total.max(1));
-        let mut dealt: Vec<VecDeque<Task>> = (0..workers).map(|_| VecDeque::new()).collect();
-        for (k, task) in list.into_iter().enumerate() {
-            dealt[k % workers].push_back(task);
-        }
-        let queues: Vec<Mutex<VecDeque<Task>>> = dealt.into_iter().map(Mutex::new).collect();
+        let queue: Mutex<VecDeque<Task>> = Mutex::new(list.into_iter().collect());
         let results = Mutex::new(Vec::new());
         let errors = Mutex::new(Vec::new());
         let stop = AtomicBool::new(false);
         std::thread::scope(|scope| {
             for worker in 0..workers {
-                let queue = &queues[worker];
+                let queue = &queue;
                 let results = &results;
                 let errors = &errors;
                 let stop = &stop;
