@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table is our answer to the design review of the first plan and to the cases of the two reviews after it. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them), one for each case of the second review (S1 to S5) and one for each case of the review of the plan's second revision (D1 to D5). Neither later review grades its cases, and we treat each case as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
+This table is our answer to the design review of the first plan and to the cases of the reviews after it. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them), one for each case of the second review (S1 to S5), one for each case of the review of the plan's second revision (D1 to D5) and one for each case of the review of its third revision (E1 to E5). The later reviews do not grade their cases, and we treat each case as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,33 @@ This table is our answer to the design review of the first plan and to the cases
      - Fixed. Grids live in ``cells/<kit>/grids/<netlist>/<cell>.<corner>.toml``, and the per-cell samples in ``liberty/<kit>/<netlist>/``. The CI sample was made again on its new grid, and CI compares each freshly built per-cell file with its committed copy.
      - A unit test of the grid path, and ``[[rebuilt]]`` in both CI configurations.
      - none
+   * - E1
+     - Serious
+     - A reset pulse cannot hold a clock pulse.
+     - Fixed. The clock's history is a side state of recovery and removal only. The pulse widths keep their clock levels, and the pulse tasks carry no history.
+     - The constraint unit tests ``history_pulse_lies_inside_the_assertion_and_ends_before_the_first_measured_edge`` (searched steps on either side of the edges and the wide-margin reference) and ``history_pulse_that_would_overlap_the_first_edge_is_refused``, and the characterise unit test ``both_clock_histories_are_tasks_of_their_own``.
+     - none
+   * - E2
+     - Serious
+     - The cost target counted 60 minutes, not 50, and left out the history.
+     - Partly built. The history pulse takes the table's sharpest clock slew, and each history is a table of its own, filled row by row from its own neighbour. ``garace history`` searches both constraints at the largest clock slew with the pulse at the sharpest and at the point's own slew. The cost cuts and the whole sg13g2 cell in CI are still to come.
+     - ``garace history`` on both CI corners (performance report, Clock history) and the CI time of this landing in the performance report.
+     - ``garace:ci:sg13g2_sample``
+   * - E3
+     - Serious
+     - The worker-count test could not fail.
+     - Fixed. No step depends on the steps its session ran before. Every step names its integration method, and the push-out reference is keyed by both slews and the history. A free worker now takes the next task, so the order tasks run in changes from run to run and nothing may depend on it.
+     - The unit test ``step_gives_the_same_values_after_an_unrelated_step`` on the real ngspice, which fails with the reference keyed by the clock slew alone or with the integration method left to an earlier step, and ``make workers``, which builds the CI sample's sky130 cell with one and with three workers and compares the files exactly.
+     - none
+   * - E4
+     - Serious
+     - ``[[rebuilt]]`` cannot accept a cost cut.
+     - Not built yet. No cost cut lands here. The clock's history changes the tables on purpose, and the accuracy report gives how far each table moved.
+     - Nothing yet.
+     - ``garace:ci:sg13g2_sample``
+   * - E5
+     - Serious
+     - The committed grids were refined on tables the history replaces.
+     - Built for the sky130 grids that this landing refined again. ``garace refine --only recovery,removal --from-grid`` splits from the committed grid on the tables over both histories and holds the final midpoints and cell centres to the gate. Every other committed grid has lost its recovery and removal tables, and ``make part`` refines them from the kit's base grid before it characterises.
+     - The refinement runs of this landing in the performance report, and their judging rounds in the grid files.
+     - ``garace:grid:*`` rows, and the rows of the grids not refined again
