@@ -3,6 +3,7 @@ library ("garace_sky130_ss_125C_1v62") {
   /* glitch limit: 10% of the swing */
   /* criterion: the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal) */
   /* bisection resolution: 1 ps */
+  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
   /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
   /* transient step: 4 ps print step, 4 ps largest internal step */
@@ -43,11 +44,11 @@ library ("garace_sky130_ss_125C_1v62") {
     index_1 ("0.010000, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
     index_2 ("0.010000, 0.025313, 0.040625, 0.071250, 0.132500, 0.255000, 0.500000, 0.750000, 1.000000, 1.250000, 1.500000");
   }
-  lu_table_template (garace_constraint_14x11_8aafa92c) {
+  lu_table_template (garace_constraint_14x12_7a953637) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.010000, 0.071250, 0.132500, 0.193750, 0.255000, 0.316250, 0.377500, 0.500000, 0.625000, 0.750000, 0.875000, 1.000000, 1.250000, 1.500000");
-    index_2 ("0.010000, 0.040625, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 1.000000, 1.250000, 1.500000");
+    index_2 ("0.010000, 0.040625, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.250000, 1.500000");
   }
   lu_table_template (garace_constraint_8_2b7ed950) {
     variable_1 : related_pin_transition;
@@ -74,7 +75,7 @@ library ("garace_sky130_ss_125C_1v62") {
     index_2 ("0.000500, 0.000914, 0.001327, 0.003523, 0.006437, 0.009351, 0.013218, 0.017086, 0.024820, 0.065882, 0.174876");
   }
   cell ("sky130_fd_sc_hd__dfrtp_1") {
-    /* run: garace characterise --kit sky130 --corner ss_125C_1v62 --netlist plain --cell sky130_fd_sc_hd__dfrtp_1 --jobs 2 at 2da44c7 with ngspice-45 */
+    /* run: garace characterise --kit sky130 --corner ss_125C_1v62 --netlist plain --cell sky130_fd_sc_hd__dfrtp_1 --jobs 3 at dfffe5f with ngspice-45 */
     /* constraint load: 0.000500 pF on every output */
     /* CLK high pulse width at 0.289500 ns slew is the pulse floor */
     /* CLK high pulse width at 0.500000 ns slew is the pulse floor */
@@ -86,6 +87,8 @@ library ("garace_sky130_ss_125C_1v62") {
     /* RESET_B low pulse width at 0.334800 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.500000 ns slew is the pulse floor */
     /* RESET_B low pulse width at 1.500000 ns slew is the pulse floor */
+    /* RESET_B recovery_rising: largest entry 0.461000 ns at [0.010000, 1.500000] set by both clock histories alike; the pulse binds at 139 and the rest at 0 of 168 entries */
+    /* RESET_B removal_rising: largest entry 0.984000 ns at [1.500000, 1.500000] set by the clock at rest (one clock pulse during the assertion gives 0.844000 ns); the pulse binds at 0 and the rest at 121 of 121 entries */
     area : 25.024000;
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -179,23 +182,23 @@ library ("garace_sky130_ss_125C_1v62") {
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (garace_constraint_14x11_8aafa92c) {
+        rise_constraint (garace_constraint_14x12_7a953637) {
           index_1 ("0.010000, 0.071250, 0.132500, 0.193750, 0.255000, 0.316250, 0.377500, 0.500000, 0.625000, 0.750000, 0.875000, 1.000000, 1.250000, 1.500000");
-          index_2 ("0.010000, 0.040625, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 1.000000, 1.250000, 1.500000");
-          values ("-0.154000, -0.141000, -0.133000, -0.116000, -0.097000, -0.075000, -0.025000, 0.026000, 0.242000, 0.351000, 0.461000", \
-                  "-0.182000, -0.169000, -0.161000, -0.144000, -0.125000, -0.104000, -0.056000, -0.007000, 0.202000, 0.307000, 0.413000", \
-                  "-0.209000, -0.197000, -0.188000, -0.172000, -0.153000, -0.132000, -0.086000, -0.039000, 0.163000, 0.266000, 0.369000", \
-                  "-0.233000, -0.221000, -0.212000, -0.196000, -0.177000, -0.157000, -0.113000, -0.066000, 0.131000, 0.230000, 0.330000", \
-                  "-0.254000, -0.242000, -0.233000, -0.216000, -0.198000, -0.178000, -0.135000, -0.090000, 0.103000, 0.200000, 0.298000", \
-                  "-0.272000, -0.260000, -0.251000, -0.235000, -0.216000, -0.197000, -0.155000, -0.110000, 0.079000, 0.175000, 0.271000", \
-                  "-0.288000, -0.277000, -0.268000, -0.251000, -0.233000, -0.214000, -0.173000, -0.128000, 0.057000, 0.152000, 0.247000", \
-                  "-0.317000, -0.306000, -0.297000, -0.280000, -0.262000, -0.243000, -0.203000, -0.160000, 0.020000, 0.112000, 0.205000", \
-                  "-0.343000, -0.331000, -0.322000, -0.306000, -0.288000, -0.269000, -0.231000, -0.188000, -0.012000, 0.078000, 0.168000", \
-                  "-0.365000, -0.354000, -0.345000, -0.329000, -0.311000, -0.292000, -0.255000, -0.213000, -0.040000, 0.048000, 0.136000", \
-                  "-0.386000, -0.375000, -0.366000, -0.349000, -0.331000, -0.313000, -0.276000, -0.236000, -0.066000, 0.021000, 0.108000", \
-                  "-0.405000, -0.394000, -0.385000, -0.368000, -0.350000, -0.332000, -0.296000, -0.256000, -0.089000, -0.003000, 0.082000", \
-                  "-0.438000, -0.427000, -0.418000, -0.402000, -0.384000, -0.366000, -0.331000, -0.292000, -0.129000, -0.046000, 0.037000", \
-                  "-0.467000, -0.456000, -0.447000, -0.431000, -0.413000, -0.395000, -0.361000, -0.324000, -0.164000, -0.083000, -0.002000");
+          index_2 ("0.010000, 0.040625, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.250000, 1.500000");
+          values ("-0.122000, -0.115000, -0.111000, -0.100000, -0.081000, -0.058000, -0.010000, 0.035000, 0.134000, 0.242000, 0.351000, 0.461000", \
+                  "-0.151000, -0.144000, -0.140000, -0.129000, -0.111000, -0.089000, -0.042000, 0.002000, 0.098000, 0.202000, 0.307000, 0.413000", \
+                  "-0.179000, -0.172000, -0.168000, -0.157000, -0.140000, -0.119000, -0.072000, -0.029000, 0.063000, 0.164000, 0.266000, 0.369000", \
+                  "-0.203000, -0.196000, -0.192000, -0.181000, -0.165000, -0.144000, -0.099000, -0.056000, 0.034000, 0.131000, 0.230000, 0.330000", \
+                  "-0.224000, -0.217000, -0.213000, -0.202000, -0.186000, -0.166000, -0.122000, -0.079000, 0.008000, 0.103000, 0.201000, 0.298000", \
+                  "-0.242000, -0.235000, -0.231000, -0.220000, -0.204000, -0.185000, -0.142000, -0.100000, -0.013000, 0.079000, 0.175000, 0.271000", \
+                  "-0.258000, -0.251000, -0.247000, -0.237000, -0.221000, -0.203000, -0.160000, -0.118000, -0.033000, 0.058000, 0.152000, 0.247000", \
+                  "-0.286000, -0.279000, -0.276000, -0.265000, -0.250000, -0.233000, -0.192000, -0.150000, -0.067000, 0.021000, 0.112000, 0.205000", \
+                  "-0.311000, -0.305000, -0.301000, -0.291000, -0.276000, -0.259000, -0.220000, -0.178000, -0.096000, -0.011000, 0.078000, 0.168000", \
+                  "-0.333000, -0.327000, -0.323000, -0.314000, -0.299000, -0.282000, -0.245000, -0.203000, -0.122000, -0.039000, 0.048000, 0.136000", \
+                  "-0.353000, -0.347000, -0.344000, -0.334000, -0.320000, -0.303000, -0.267000, -0.226000, -0.146000, -0.064000, 0.021000, 0.108000", \
+                  "-0.371000, -0.365000, -0.362000, -0.353000, -0.339000, -0.323000, -0.287000, -0.247000, -0.167000, -0.086000, -0.003000, 0.082000", \
+                  "-0.404000, -0.398000, -0.395000, -0.386000, -0.372000, -0.356000, -0.322000, -0.283000, -0.204000, -0.126000, -0.045000, 0.037000", \
+                  "-0.432000, -0.426000, -0.423000, -0.414000, -0.401000, -0.386000, -0.352000, -0.315000, -0.236000, -0.160000, -0.082000, -0.001000");
         }
       }
       timing () {

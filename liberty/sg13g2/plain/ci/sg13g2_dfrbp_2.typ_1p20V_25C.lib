@@ -3,6 +3,7 @@ library ("garace_sg13g2_typ_1p20V_25C") {
   /* glitch limit: 10% of the swing */
   /* criterion: the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal) */
   /* bisection resolution: 1 ps */
+  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
   /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
   /* transient step: 2 ps print step, 2 ps largest internal step */
@@ -48,7 +49,7 @@ library ("garace_sg13g2_typ_1p20V_25C") {
     index_1 ("0.018600, 0.052200, 0.085800, 0.094200, 0.301080, 0.516360, 1.263000, 2.507400");
   }
   cell ("sg13g2_dfrbp_2") {
-    /* run: garace characterise --kit sg13g2 --corner typ_1p20V_25C --netlist plain --cell sg13g2_dfrbp_2 --jobs 2 --families pulse at 130affc with ngspice-45 */
+    /* run: garace characterise --kit sg13g2 --corner typ_1p20V_25C --netlist plain --cell sg13g2_dfrbp_2 --jobs 2 --families pulse at dfffe5f with ngspice-45 */
     /* constraint load: 0.001000 pF on every output */
     /* narrowed sample: pulse built here, recovery, removal, delay left to the release build */
     /* CLK high pulse width at 0.094200 ns slew is the pulse floor */
