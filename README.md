@@ -28,7 +28,7 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 | `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
 | `make test` | Runs the unit tests, the sample, the second simulation of two recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
 
-`make workers` builds the sky130 CI cell with one and with three workers into separate build folders and compares the two Liberty files. It takes about an hour, so `make test` leaves it out, and `FAMILIES=recovery` narrows it.
+`make workers` builds the sky130 CI cell with one and with three workers into separate build folders and compares the two Liberty files, which must be equal. It takes about as long as the whole CI run, so `make test` does not call it. We run it at every landing that changes the bench or the sessions, and the performance report gives its last run. `FAMILIES=recovery` narrows it.
 
 At the sg13g2 kit's 2 ps step the whole sg13g2 cell does not fit the CI budget beside the sky130 cell, so CI builds only its pulse widths and the release build makes its recovery, removal and delay tables. The committed whole sample of that cell is judged by `signoff/sg13g2-samples.toml` in every CI run, and its timed paths run in the release parts.
 
