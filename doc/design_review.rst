@@ -179,8 +179,8 @@ This table is our answer to the design review of the first plan and to the cases
      - Serious
      - The recovery path check asked for a clock period no flop can run at.
      - Fixed. ``make paths`` times a reset chain in which the launching flop's Q drives the capturing flop's RESET_B, so the clear arc is timed. The capturing flop has its own clock at a period that gives each CLK pulse at least 1.5 times its min_pulse_width, offset by a latency, and the offset at which OpenSTA reports zero recovery slack is compared with the offset at which ngspice just captures, as a share of the path's arrival time.
-     - The reset chain of ``make paths`` on the sky130 CI cell in every landing and on every cell of a release part, and unit tests of the zero-slack solve on recorded OpenSTA reports and of the offset bisection.
-     - ``garace:arc:recovery_clock_history``
+     - The reset chain of ``make paths`` on the sky130 CI cell in every landing and on every cell of a release part, and unit tests of the zero-slack solve on recorded OpenSTA reports and of the offset bisection. With recovery searched over the clock's history (E1 to E5) the CI cell's recovery check came to 0.70%, and the plain release parts at tt_025C_1v80 and ss_100C_1v60, which it had taken out at 10.42% and 10.77%, to 0.55% and 0.98%.
+     - none
    * - D5
      - Serious
      - Plain and extracted grids shared one file.

@@ -24,8 +24,8 @@ impl Kind {
 // While the pin is asserted the clock either rests at its idle level from the operating point,
 // as a clock gated during reset does, or makes one full pulse, as a running clock does. Only
 // the state the pulse leaves matters, so the pulse takes the table's sharpest clock slew and
-// holds its active level for 1 ns. The measured edges follow the pulse's end by the lead-in
-// they keep after the operating point at rest.
+// holds its active level for 1 ns. The measured edges then follow the pulse's end as they
+// follow the operating point at rest, START later.
 pub const HISTORY_HIGH: f64 = 1.0e-9;
 
 #[derive(Clone, Copy, Debug, PartialEq)]

@@ -2,9 +2,68 @@
 
 We give here the measured error of every gate and recorded figure. Each figure names the run that made it.
 
-- The CI replay figures come from the sample runs of this landing, which CI repeats with the same two workers: sky130_fd_sc_hd__dfrtp_1 characterised and replayed at commit b35c074 with the 4 ps step, and the narrowed sg13g2_dfrbp_2 (pulse widths, capacitance and leakage) at commit 130affc with the 2 ps step. Both files are the committed CI copies that signoff's rebuilt check compares with each fresh build. The timed-path and signoff figures of CI come from the CI trial run named in their sections.
-- The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point and the 10 ps step, except the two samples built again at the 4 ps step.
+- The CI replay figures come from the sample runs of this landing: sky130_fd_sc_hd__dfrtp_1 characterised and replayed at commit dfffe5f with the 4 ps step and three workers, over both clock histories, and the narrowed sg13g2_dfrbp_2 (pulse widths, capacitance and leakage) at the same commit with the 2 ps step and two workers. Both files are the committed CI copies that signoff's rebuilt check compares with each fresh build, which CI makes with as many workers as the machine has cores. The timed-path and signoff figures of CI come from the CI trial run named in their sections.
+- The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point and the 10 ps step. Those parts searched recovery and removal with the clock at rest only, and the parts named in the section on the clock's history ran again.
 - The figures of the earlier release parts, made before the reference was taken per point and with three rounds of refinement, are kept in their own tables. Their grids are withdrawn, and those parts have not run again.
+
+## Clock history
+
+Recovery and removal are now searched in two clock histories, and the larger value is written. In the first the clock rests at its idle level from the operating point. In the second it makes one full pulse while RESET_B is asserted, at the table's sharpest clock slew and 1 ns high, and the measured edges follow the pulse's end by the bench's usual lead-in.
+
+### How far the written values moved
+
+`garace compare --against` reads the new per-cell file and the committed sample it replaces, at the grid points both share. Every old grid point is on the new grid, since refinement only adds points. Values are the new minus the old.
+
+| Cell, corner, netlist | Arc | Shared points | Median of the absolute move | Largest move | Where (RESET_B, CLK slew) | Entries the pulse sets |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | recovery_rising | 78 | 9.0 ps | +32.0 ps, -0.315 to -0.283 ns | 0.01, 0.75 ns | 97 of 117 |
+| | removal_rising | 121 | 0.0 ps | 0.0 ps | | 0 of 144 |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | recovery_rising | 154 | 12.0 ps | +35.0 ps, -0.467 to -0.432 ns | 0.01, 1.5 ns | 139 of 168 |
+| | removal_rising | 121 | 0.0 ps | 0.0 ps | | 0 of 121 |
+
+- Recovery only moves later. One clock pulse during the reset binds at most entries of both tables, and the clock at rest binds at one entry of the CI sample. The cell group's comment gives the largest entry of each table and the history that set it.
+- Removal did not move at any shared point. The clock at rest binds at every entry, with the pulse up to 144 ps shorter (0.687 against 0.831 ns at the largest entry of the CI sample).
+- Removal equal to the picosecond at all 242 shared points, built with three workers against the earlier two, is also a record that the worker count did not reach those values.
+
+The new files are the committed samples, characterised at commit dfffe5f (grids refined at commit 6cd8aae). The old ones were characterised at commits b35c074 and 2da44c7.
+
+### Replay of the new samples
+
+Replay plans both clock histories at every recovery and removal point and compares the larger with the table.
+
+| Cell, corner, netlist | Points | Recovery | Removal | Pulse width | Delay | Slew | Verdict |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 240 | 2.00 ps at CLK 0.1121, RESET_B 0.0917 ns | 2.00 ps | 2.00 ps (CLK high) | 3.77 of 21.1 ps | 1.44 of 4.4 ps | pass |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 208 | 1.00 ps | 2.00 ps | 2.20 ps (RESET_B low) | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 23 | | | 2.20 ps (CLK low) | | | pass |
+
+The narrowed sg13g2 file came out equal in every value to its committed copy of commit 130affc. Only the header's new clock-history line and the run line differ.
+
+### Timed paths
+
+The reset chain of `garace paths` clocks the capturing flop while it is held in reset, as a design does. With the clock at rest alone its recovery check had come near the gate or past it, and now it lies within 1%.
+
+| Cell, corner, netlist | Recovery check, clock at rest | Over both clock histories | Run of the new figure |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 9.06% | 0.70% | the CI sample at commit 0297725, and the CI trial run of this landing |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 9.27% | 0.69% | the committed sample at commit 0297725 |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, plain | 10.42%, cell left out | 0.55% | release part at commit 66c49df |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60, plain | 10.77%, cell left out | 0.98% | release part at commit 0aef236 |
+
+Both plain parts now pass replay and the timed-path gate, but signoff's kit median of delays and slews misses there (28.99% at tt_025C_1v80, 35.90% at ss_100C_1v60, against 25%), so the corner stays out of the plain library, listed with that figure. The delay tables did not change in this landing. At ss_100C_1v60 the earlier part had measured 35.7%, and the part at tt_025C_1v80 on the six-round grid had not reached signoff before, since the timed-path gate had already taken its cell out.
+
+### The pulse's slew
+
+The pulse takes the table's sharpest clock slew, since only the state it leaves should matter. `garace history` checks that at the largest clock slew of each table, with the constrained pin at the middle value of its grid, by searching both constraints again with the pulse at the point's own slew. It ran at commit 183e8cc on the committed grids of that time.
+
+| Cell, corner, netlist | Arc | Point (ns, table order) | Clock at rest | Pulse at the sharpest slew | Pulse at the point's slew |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | recovery_rising | CLK 1.5, RESET_B 0.3775 | -280.0 ps | -273.0 ps | -273.0 ps |
+| | removal_rising | CLK 1.5, RESET_B 0.255 | 491.0 ps | 419.0 ps | 418.0 ps |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | recovery_rising | RESET_B 0.70302, CLK 2.5074 | 148.0 ps | 149.0 ps | 149.0 ps |
+| | removal_rising | RESET_B 0.70302, CLK 2.5074 | -143.0 ps | -144.0 ps | -144.0 ps |
+
+Both kits agree within the 1 ps resolution, so the bench keeps the sharpest slew. On sg13g2 the two histories lie 1 ps apart at that point. We have not searched the sg13g2 tables over both histories yet.
 
 ## Replay at unseen points
 
@@ -14,26 +73,30 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 
 | Cell, corner, netlist | Points | Kind | Worst error | Limit | Where |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 235 | constraint | 2.00 ps | 5 ps | CLK high pulse at CLK 0.218 ns |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 240 | constraint | 2.00 ps | 5 ps | CLK high pulse at CLK 0.218 ns |
 | | | delay | 3.77 ps | 21.1 ps | Q from CLK, cell_fall, at 0.176 ns and 0.0197 pF |
 | | | slew | 1.44 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
 | sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 23 | constraint | 2.20 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
 
-The narrowed sg13g2 file has no delay or slew tables. The committed whole sg13g2 sample, characterised and replayed at commit b35c074 with the 2 ps step and two workers, passed replay over 511 points: constraints 2.20 ps against 5 ps (CLK low pulse at 0.0662 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.472 ns and 0.0315 pF).
+The narrowed sg13g2 file has no delay or slew tables. The committed whole sg13g2 sample, characterised and replayed at commit b35c074 with the 2 ps step and two workers and with the clock at rest only, passed replay over 511 points: constraints 2.20 ps against 5 ps (CLK low pulse at 0.0662 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.472 ns and 0.0315 pF).
 
-The CI runs characterise with two workers, and garace deals the tasks to the workers in turn, so each ngspice session sees the same steps in the same order on every run. The sky130 sample built twice side by side at commit b0bbc70 gave equal files, and signoff's rebuilt check compares every fresh per-cell file with its committed copy. Before the tasks were dealt in turn, a run with four workers differed from one with two by up to 1 ps in a few entries.
+A free worker takes the next task, so the order in which a session runs its steps changes from run to run and with the worker count. No step depends on the steps its session ran before (performance report, Session history), and `make workers` builds the CI cell with one and with three workers and compares the files. signoff's rebuilt check compares every fresh per-cell file with its committed copy.
 
 ### Release parts of sky130_fd_sc_hd__dfrtp_1
 
 | Corner | Netlist | Points | Constraint | Delay | Slew | Verdict | Run |
 |---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | extracted | 240 | 2.00 ps | 3.77 of 21.1 ps | 1.44 of 4.4 ps | pass | the CI sample over both clock histories, commit dfffe5f |
+| ss_125C_1v62 | plain | 208 | 2.20 ps | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass | the committed sample over both clock histories, commit dfffe5f |
 | tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.77 of 21.1 ps | 1.44 of 4.4 ps | pass | the CI sample at the 4 ps step, commit b35c074 |
 | ss_125C_1v62 | plain | 207 | 2.20 ps | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass | the committed sample at the 4 ps step, characterised and replayed at commit 2da44c7 |
 | tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.91 of 21.1 ps | 1.42 of 4.4 ps | pass | the CI sample at the 10 ps step, commit b0bbc70 |
 | ss_125C_1v62 | plain | 211 | 2.00 ps | 8.38 of 31.8 ps | 0.81 of 3.5 ps | pass | release part at the 10 ps step, commit 83c172d |
 | ss_100C_1v60 | extracted | 182 | 3.00 ps | 8.96 of 36.0 ps | 1.02 of 5.6 ps | pass, corner left out on the kit median | release part, commit 3c0f462 |
 | tt_025C_1v80 | plain | 420 | 2.00 ps | 3.22 of 22.9 ps | 1.24 of 2.0 ps | pass, cell left out on the timed-path gate | release part, commit 3c0f462 |
+| tt_025C_1v80 | plain | 424 | 2.00 ps | 3.24 of 22.9 ps | 1.07 of 3.4 ps | pass, corner left out on the kit median | release part over both clock histories, commit 66c49df |
 | ss_100C_1v60 | plain | 204 | 2.00 ps | 8.07 of 37.9 ps | 0.63 of 2.0 ps | pass, cell left out on the timed-path gate | release part, commit 5ba6840 |
+| ss_100C_1v60 | plain | 202 | 2.00 ps | 8.10 of 37.9 ps | 1.01 of 4.3 ps | pass, corner left out on the kit median | release part over both clock histories, commit 0aef236 |
 | ff_n40C_1v95 | extracted | 341 | 2.00 ps | 2.06 of 12.2 ps | 0.94 of 2.0 ps | pass | release part, commit 5ba6840 |
 
 The earlier release parts, with the shared reference and three rounds of refinement (characterisation and replay code of commit 36f74bb):
@@ -63,7 +126,7 @@ Replay writes each arc kind's errors as a share of their limit, in tenths, as a 
 
 | Cell | Kind | <=0.1 | <=0.2 | <=0.3 | <=0.4 | <=0.5 | 0.5 to 1.0 | past the limit |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 35 | 29 | 2 | 9 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 42 | 28 | 2 | 8 | 0 | 0 | 0 |
 | | delay | 69 | 11 | 0 | 0 | 0 | 0 | 0 |
 | | slew | 66 | 12 | 0 | 2 | 0 | 0 | 0 |
 | sg13g2_dfrbp_2, narrowed | constraint | 17 | 3 | 2 | 0 | 1 | 0 | 0 |
@@ -95,6 +158,16 @@ No draw was run on the extracted sky130 sample.
 
 We also ran the test at commit 87100b4, with its 5 ps step of that time, on three damaged copies of the committed sample, one with the recovery values doubled, one with them halved and one with the template's axes swapped. It failed on each. With the doubled table the cell still passed both criteria 6 ps below its 619.4 ps, and with the other two it did not capture 6 ps above their 154.9 ps and 70.7 ps.
 
+The second point covers the clock's history. It reads the recovery_rising table of the sky130 CI file that `make sample` has just built (tt_025C_1v80, extracted) at RESET_B 0.08 ns and CLK 0.0531 ns, between grid points on both axes, and simulates it on the extracted netlist of that build with the kit's models, in decks of its own at a 1 ps step. CLK makes one pulse at the table's sharpest clock slew, 1 ns high, while RESET_B is low, and the event follows the pulse's end by 0.5 ns, in the wide reference as in the bracket. The bracket and the refusals are those of the first point. The figures below come from the test run in this landing's build at commit 0297725. The table gave -137.6 ps, and -151.2 ps with the axes swapped.
+
+| Separation | Q at the end | CLK-to-Q | Result |
+|---|---|---|---|
+| 2222 ps (wide) | 1.800 V | 268.2 ps | reference, limit 295.0 ps |
+| -131.6 ps (value plus 6 ps) | 1.800 V | 289.9 ps | passes both |
+| -143.6 ps (value minus 6 ps) | 1.800 V | 297.9 ps | fails push-out |
+
+The same test on the committed CI sample before this landing (characterised at commit b35c074 with the clock at rest only) failed, as it should. That table gave -158.0 ps at the point, and at -152.0 ps the CLK-to-Q delay after the pulse was 305.0 ps against the 295.0 ps limit. The rest state alone lies about 20 ps on the unsafe side there, which the review's own deck had also found (-157.8 ps at rest, -138.4 ps after one pulse).
+
 ### Base grids
 
 On the kits' base grids, before refinement, the same replay missed. sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 missed by 130 ps on the CLK low pulse width and by up to 22 ps on recovery, and sg13g2_dfrbp_2 by 79 ps on the CLK low pulse and 6.8 ps on a Q_N slew against 3.2 ps (runs `garace replay` on this machine before the grids were committed). Refinement is what brings both under the gates.
@@ -105,12 +178,15 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 
 | Cell, corner | Netlist | Median of delays and slews | Bound | Result | Median of constraints | Run |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 18.8% | CI trial run, sample at the 4 ps step |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 19.7% | CI trial run of this landing, over both clock histories, 862 entries |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 18.8% | CI trial run of the previous landing, clock at rest, sample at the 4 ps step |
 | sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.21% | the committed whole sample at the 2 ps step, `signoff run signoff/sg13g2-samples.toml` at commit 076c3d1 |
 | sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI trial run, the whole sample at the 10 ps step that it replaced |
 | sg13g2_dfrbp_2, typ_1p20V_25C, narrowed | plain | 2.51% | 25% | pass | 2.51% | CI trial run; the file holds no delay or slew table, and signoff gave the same figure for both medians |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run of the previous landing, 10 ps step |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 25.08% | 10% | miss, corner left out | 25% | release part, commit 3c0f462 |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 35.90% | 25% | miss, corner left out | 51% | release part over both clock histories, commit 0aef236, 488 entries |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 28.99% | 25% | miss, corner left out | not recorded | release part over both clock histories, commit 66c49df, 4,040 entries |
 | sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 5.67% | 10% | pass | 12.0% | release part, commit 5ba6840 |
 
 The earlier release parts gave these medians, with the shared reference and three rounds of refinement:
@@ -136,7 +212,8 @@ The plain library at ff_n40C_1v95 is also left out, for another gate: signoff's 
 
 | Corner | Netlist | Points | Recovery, median of the absolute difference | Removal, the same | Run |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | extracted | 9 | 142.2 ps | 63.4 ps | the CI sample at the 4 ps step, commit b35c074 |
+| tt_025C_1v80 | extracted | 9 | 142.4 ps | 63.4 ps | the CI sample over both clock histories, commit dfffe5f |
+| tt_025C_1v80 | extracted | 9 | 142.2 ps | 63.4 ps | the CI sample at the 4 ps step with the clock at rest, commit b35c074 |
 | tt_025C_1v80 | extracted | 9 | 141.2 ps | 63.4 ps | the CI sample at the 10 ps step, commit b0bbc70 |
 | tt_025C_1v80 | extracted | 9 | 136.4 ps | 63.4 ps | earlier release part |
 | tt_025C_1v80 | plain | 9 | 253.0 ps | 178.2 ps | earlier release part |
@@ -145,39 +222,39 @@ The plain library at ff_n40C_1v95 is also left out, for another gate: signoff's 
 | ff_n40C_1v95 | extracted | 9 | 63.3 ps | 23.8 ps | earlier release part |
 | ff_n40C_1v95 | plain | 9 | 156.3 ps | 96.5 ps | earlier release part |
 
-The CI sample's table at tt_025C_1v80, extracted, in ns (commit b35c074, 4 ps step):
+The CI sample's table at tt_025C_1v80, extracted, in ns (commit dfffe5f, 4 ps step, over both clock histories):
 
 | Constrained slew | Related slew | Recovery, ours | Recovery, kit | Removal, ours | Removal, kit |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | -0.1560 | -0.2287 | 0.2440 | 0.3011 |
-| 0.01 | 0.5 | -0.2850 | -0.3782 | 0.3570 | 0.4347 |
-| 0.01 | 1.5 | -0.3610 | -0.5032 | 0.4270 | 0.5548 |
-| 0.5 | 0.01 | -0.0180 | -0.1012 | 0.3950 | 0.4360 |
-| 0.5 | 0.5 | -0.1660 | -0.2605 | 0.5050 | 0.5684 |
-| 0.5 | 1.5 | -0.2500 | -0.3927 | 0.5710 | 0.6836 |
+| 0.01 | 0.01 | -0.1270 | -0.2287 | 0.2440 | 0.3011 |
+| 0.01 | 0.5 | -0.2550 | -0.3782 | 0.3570 | 0.4347 |
+| 0.01 | 1.5 | -0.3290 | -0.5032 | 0.4270 | 0.5548 |
+| 0.5 | 0.01 | -0.0090 | -0.1012 | 0.3950 | 0.4360 |
+| 0.5 | 0.5 | -0.1570 | -0.2605 | 0.5050 | 0.5684 |
+| 0.5 | 1.5 | -0.2420 | -0.3927 | 0.5710 | 0.6836 |
 | 1.5 | 0.01 | 0.3230 | 0.1690 | 0.6690 | 0.7029 |
 | 1.5 | 0.5 | 0.1180 | -0.0244 | 0.7730 | 0.8292 |
 | 1.5 | 1.5 | 0.0080 | -0.1762 | 0.8310 | 0.9371 |
 
-At the 4 ps step five of the nine recovery values came out 1 ps later than at the 10 ps step, and no removal value moved.
+Against the sample with the clock at rest (commit b35c074), the clock's history moved six of the nine recovery values later by 8 to 32 ps and left the three at a constrained slew of 1.5 ns and every removal value where they were.
 
-Our recovery is 70 to 190 ps later than the kit's at every point, so it asks more margin of a reset release. Our push-out criterion may account for part of that; we did not measure the pass-fail boundary alone. Our removal is 30 to 130 ps shorter than the kit's, so it asks less, and a timing engineer who signs off removal against our library accepts a release closer to the clock edge than the kit allows. signoff's arcs check found the cell working at our removal and disturbed 30% short of it at one grid point, so the value holds for the transistors there. We do not know the criterion the kit's own characterisation used. A unit test checks `garace compare` against a hand calculation at one point (ours 0.4100 ns, kit 0.4000 ns, 10.0 ps) on tables whose axes are in opposite orders.
+Our recovery is 92 to 184 ps later than the kit's at every point, so it asks more margin of a reset release. Our push-out criterion may account for part of that; we did not measure the pass-fail boundary alone. Our removal is 30 to 130 ps shorter than the kit's, so it asks less, and a timing engineer who signs off removal against our library accepts a release closer to the clock edge than the kit allows. signoff's arcs check found the cell working at our removal and disturbed 30% short of it at one grid point, so the value holds for the transistors there. We do not know the criterion the kit's own characterisation used. A unit test checks `garace compare` against a hand calculation at one point (ours 0.4100 ns, kit 0.4000 ns, 10.0 ps) on tables whose axes are in opposite orders.
 
 ## Timed paths
 
-`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no delays; the sg13g2 cell's paths run in the release parts. The sky130 figures come from `make paths` at commit c4f51b0 in the clone of the CI trial run, held to two cores, on the library that run had just built and merged. The sg13g2 figures come from `garace paths` with the code of commit f6f077b on the committed whole sample, merged in the build folder of its characterisation (2 ps step). The release parts run the same check on their merged library.
+`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no delays; the sg13g2 cell's paths run in the release parts. The sky130 figures come from `garace paths` at commit 0297725 on the CI sample of this landing, merged in the build folder of its characterisation, and the CI trial run of this landing gave the same worst figures. The sg13g2 figures come from `garace paths` with the code of commit f6f077b on the committed whole sample, merged in the build folder of its characterisation (2 ps step), and so from tables searched with the clock at rest alone. The release parts run the same check on their merged library.
 
 | Library | Clock chain | Reset chain | Recovery | Limit |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.60% | 6 paths, worst 0.11% (clock 0.0531 ns to capture/RESET_B fall) | 2 checks, worst 9.06% (clock 0.0531 ns) | 10% |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.60% | 6 paths, worst 0.11% (clock 0.0531 ns to capture/RESET_B fall) | 2 checks, worst 0.70% (clock 0.0531 ns) | 10% |
 | sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.41% | 6 paths, worst 4.45% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.18% (clock 0.1353 ns) | 10% |
 
 The recovery checks, in ns:
 
 | Library | Clock slew | Period | CLK high, low min | Release arrival | OpenSTA offset | ngspice offset | Error | Pass-fail offset | Its error |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28702 | 0.12310 | 0.14910 | 9.06% | 0.09210 | 10.80% |
-| | 0.0705 | 2.24 | 0.129, 0.197 | 0.29335 | 0.12223 | 0.14823 | 8.86% | 0.09323 | 9.89% |
+| sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28702 | 0.14679 | 0.14879 | 0.70% | 0.09279 | 18.81% |
+| | 0.0705 | 2.24 | 0.129, 0.197 | 0.29335 | 0.14592 | 0.14792 | 0.68% | 0.09292 | 18.07% |
 | sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26123 | 0.36092 | 0.36592 | 1.91% | 0.34892 | 4.59% |
 | | 0.1353 | 2.46 | 0.226, 0.226 | 0.27545 | 0.36683 | 0.37283 | 2.18% | 0.35783 | 3.27% |
 
@@ -185,11 +262,14 @@ The worst recovery check of each release part on the new grids:
 
 | Corner | Netlist | Worst recovery error | Verdict | Run |
 |---|---|---|---|---|
-| ss_125C_1v62 | plain | 9.27% (clock 0.0231 ns) | pass | release part, commit 83c172d |
+| ss_125C_1v62 | plain | 9.27% (clock 0.0231 ns) | pass | release part, commit 83c172d, clock at rest |
 | ss_100C_1v60 | extracted | 9.81% (clock 0.0531 ns) | pass | release part, commit 3c0f462 |
 | ff_n40C_1v95 | extracted | 8.27% (clock 0.0231 ns) | pass | release part, commit 5ba6840 |
-| tt_025C_1v80 | plain | 10.42% (clock 0.0231 ns; OpenSTA 0.0885 ns, ngspice 0.1075 ns, release arrival 0.1824 ns) | miss, cell left out | release part, commit 3c0f462 |
-| ss_100C_1v60 | plain | 10.77% (clock 0.0381 ns) | miss, cell left out | release part, commit 5ba6840 |
+| tt_025C_1v80 | plain | 10.42% (clock 0.0231 ns; OpenSTA 0.0885 ns, ngspice 0.1075 ns, release arrival 0.1824 ns) | miss, cell left out | release part, commit 3c0f462, clock at rest |
+| tt_025C_1v80 | plain | 0.55% (clock 0.0231 ns; OpenSTA 0.10632 ns, ngspice 0.10732 ns, release arrival 0.18202 ns) | pass | release part over both clock histories, commit 66c49df |
+| ss_100C_1v60 | plain | 10.77% (clock 0.0381 ns) | miss, cell left out | release part, commit 5ba6840, clock at rest |
+| ss_100C_1v60 | plain | 0.98% (clock 0.0381 ns; OpenSTA 0.17561 ns, ngspice 0.17861 ns, release arrival 0.30644 ns) | pass | release part over both clock histories, commit 0aef236 |
+| ss_125C_1v62 | plain | 0.69% (clock 0.0231 ns) | pass | the committed sample over both clock histories, commit 0297725 |
 
 Every population's errors, as shares of the 10% limit, go into `histograms.txt` and `paths.<population>.png` beside `paths.txt`. A bin holds the shares up to and including its upper edge, so an error of exactly 10%, which passes, counts under the limit.
 
@@ -202,7 +282,7 @@ Every population's errors, as shares of the 10% limit, go into `histograms.txt` 
 | | reset chain | 0 | 4 | 0 | 0 | 2 | 0 | 0 | 0 |
 | | recovery | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
 
-The sky130 recovery lies near the gate because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the characterisation starts from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns we gave a third flop the same D and the same released RESET_B, as an ideal ramp at the chain's 50% time, and clocked it once with CLK low from time zero: its push-out boundary lies at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns. One CLK pulse while that flop was in reset, 3.2 ns before the capturing edge, moved the boundary to the chain's 0.149 ns, and near the boundary the ideal ramp and the launching flop's real Q gave the same delays within 1.3 ps. So our sky130 recovery is about 25 ps short for a flop whose clock toggled during reset, because the recovery search does not take the clock's history as a side state. This weakness stands in the pending list, and it is what takes the plain cell out at tt_025C_1v80 and ss_100C_1v60. The review's case D4, sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 on the plain netlist, gave 9.95% on the earlier sample (commit ee69d3a) and gives 9.27% in its release part on the new grid, OpenSTA 0.1460 ns against ngspice 0.1730 ns at clock slew 0.0231 ns over a release arrival of 0.2914 ns, at a period of 2.08 ns (CLK min_pulse_width 0.132 ns high and 0.211 ns low). The pass-fail boundary alone lies 54 to 86 ps before the ngspice offset on sky130 and 15 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
+Before this landing the sky130 recovery check lay near the gate, 9.06% on the CI sample, because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the search started from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns a third flop with the same D and the same released RESET_B, clocked once with CLK low from time zero, had its push-out boundary at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns of that time, and one CLK pulse while that flop was in reset moved the boundary to the chain's 0.149 ns. With the clock's history searched, OpenSTA's zero-slack offset is 0.14679 ns against ngspice's 0.14879 ns, 0.70%. The committed sample at ss_125C_1v62 on the plain netlist, the review's case D4, went from 9.27% in its release part (commit 83c172d) to 0.69% (`garace paths` at commit 0297725 on the new sample, OpenSTA 0.17113 ns against ngspice 0.17313 ns at clock slew 0.0231 ns over a release arrival of 0.29153 ns, at a period of 2.08 ns). The pass-fail boundary alone lies 55 to 86 ps before the ngspice offset on sky130 and 15 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
 
 ## Doubled-length fault
 

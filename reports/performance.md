@@ -4,23 +4,41 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 ## CI time
 
-CI characterises the sky130 sample whole at its 4 ps step and only the pulse widths, capacitance and leakage of the sg13g2 sample at its 2 ps step. At 2 ps the whole sg13g2 cell took 3,047 transients and 13,350 s of ngspice CPU with two workers, 114 minutes of wall time, against 2,734 s at 10 ps (characterisation at commit b35c074, with the other cores busy). Beside the sky130 cell that passes the 60 minutes on two cores by far, so the architecture's rule for a CI run past 50 minutes applies and whole arcs of the second cell move to the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
+CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and only the pulse widths, capacitance and leakage of the sg13g2 sample at its 2 ps step. At 2 ps the whole sg13g2 cell took 3,047 transients and 13,350 s of ngspice CPU with two workers and the clock at rest alone, 114 minutes of wall time (characterisation at commit b35c074, with the other cores busy). Beside the sky130 cell that passes the 60 minutes on two cores by far, so whole arcs of the second cell stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
 
-The CI trial run of this landing is `.ci/run` in a fresh clone of commit 50686a4, with an empty HOME and the process held to two cores (`taskset -c 2,3`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). A sample build and the whole sg13g2 characterisation ran on four other cores at the same time. Its sample stage stopped at the narrowed sg13g2 replay (a labelling fault in replay, mended in commit c4f51b0). We then ran the rest of the stages in the same clone at c4f51b0, held to two other cores.
+The CI trial run of this landing is `.ci/run` in a fresh clone of commit 0297725, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Refinements and release parts ran on the other six cores at the same time. It passed in 2,841 s of `make test`.
 
-| Stage | Seconds | Run |
-|---|---|---|
-| unit: release build and unit tests, crates fetched afresh | 192 | trial at 50686a4 |
-| sample: both cells characterised on their committed grids, replayed and merged | about 2,040 | trial at 50686a4, up to the sg13g2 replay, which ran to its end |
-| second: one recovery point of the committed sg13g2 sample in decks of its own at 1 ps | 99, of which 84 rebuilt the test binary after the update | rest of the stages at c4f51b0 |
-| signoff on the four configurations with the four faults | 1,062 | rest of the stages at c4f51b0 |
-| map and paths | 71 | rest of the stages at c4f51b0 |
+| Stage | Seconds |
+|---|---|
+| unit: release build and unit tests, crates fetched afresh | 119 |
+| sample: both cells characterised on their committed grids, replayed and merged | 1,971 |
+| second: two recovery points in decks of their own at 1 ps | 23 |
+| signoff on the four configurations, with the four faults | 698, of which the faults 664 |
+| map and paths | 30 |
+| pending | 0 |
 
-The faults took 1,006 s of the signoff stage, most of it the doubled-length fault, whose command replays the whole cell twice (on the clean and on the damaged copy) at 4 ps, besides characterising recovery again. Its command now replays the recovery family alone; on its own in a copy of that clone the clean run of that command took 42 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
+In the sample stage the sky130 cell cost 6,239 transients and 2,323 s of ngspice CPU and its replay 1,353 and 463 s. The narrowed sg13g2 cell cost 258 and 525 s and its replay 248 and 514 s. The sample stage took 1,971 s here against 2,029 s in the previous landing's final run, although the sky130 cell ran twice the recovery and removal searches. A free worker now takes the next task, where the tasks used to be dealt in turn and one worker could run out of tasks long before the other. We expect that to be most of the difference, but we did not time the two ways of dealing apart. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
 
 ## Cost per cell-corner
 
 garace prints the transients its ngspice sessions ran and the CPU time of the ngspice processes it reaped, once per command. The figures below are those lines. The machine had eight cores and ran 8 to 16 ngspice processes at once, so the CPU times carry some contention.
+
+### Over both clock histories
+
+These runs search recovery and removal in both clock histories at the kit files' steps (sky130 4 ps, sg13g2 2 ps). The refinements split recovery and removal from the committed grids (`garace refine --only recovery,removal --from-grid`) and ran with `--jobs 4` at commit 6cd8aae, two at a time on the eight cores. The samples ran at commit dfffe5f, three at a time, sky130 with `--jobs 3` and sg13g2 with `--jobs 2`.
+
+| Cell-corner | Netlist | Refine, recovery and removal | Characterise | Replay | Run |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 19,013 transients, 6,352 s, 27.7 min of wall time | 6,239, 2,565 s | 1,353, 564 s | CI sample |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | plain | 21,771, 7,400 s, 32.7 min | 6,684, 2,664 s | 1,382, 570 s | committed sample |
+| sg13g2_dfrbp_2, typ_1p20V_25C, pulse widths, capacitance and leakage | plain | | 258, 740 s | 248, 697 s | narrowed CI sample |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 18,559, 5,691 s, `--jobs 3`, 41.7 min | 5,866, 2,182 s | 1,356, 566 s | grid at commit 0297725, release part at commit 0aef236 with `--jobs 3` |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 21,936, 6,578 s, `--jobs 3`, 46.8 min | 8,676, 3,857 s | 1,385, 605 s | grid at commit 0297725, release part at commit 66c49df with `--jobs 3` |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, on the grid before this landing | extracted | | 5,121, 2,195 s, `--jobs 4` | | trial at commit 183e8cc |
+
+The history doubles the recovery and removal searches. On the CI cell the transients of a characterisation went from 3,173 to 6,239, partly because the new grid holds 261 recovery and removal points against 199. On the old grid the history alone took it to 5,121 transients. A history step adds 1.53 ns to its window (the pulse, its two ramps at the sharpest slew and the 0.5 ns lead-in after it), on windows that start at 2.5 ns. The ngspice CPU grew less than the transients, from 1,937 to 2,565 s, but the earlier figure came from a machine with five to seven other ngspice processes and this one from eight, so we do not split that ratio further.
+
+`garace history`, the check of the pulse's slew, cost 93 transients and 72 s on the sky130 CI corner and 81 transients and 294 s on sg13g2 at typ_1p20V_25C.
 
 ### At the measured transient step
 
@@ -104,7 +122,7 @@ Naming the method costs nothing we can measure. A `reset` before each step gives
 Two tests hold the rule.
 
 - The unit test `step_gives_the_same_values_after_an_unrelated_step` runs one recovery step in a fresh sky130 session and again after a leakage step and a recovery point at another constrained slew, and compares the reference, the outcome and every printed value. It takes about 10 s. It fails with the reference keyed by the clock slew and with the gear method left set.
-- `make workers` builds the CI cell with one and with three workers into separate build folders and compares the two Liberty files without their run lines, which name `--jobs` and `--build`. Narrowed to recovery (`FAMILIES=recovery`) the files were equal, at 936 transients each, 289 and 308 s of ngspice CPU and 4 min 51 s of wall time. The whole cell takes about an hour, so `make test` does not run it.
+- `make workers` builds the CI cell with one and with three workers into separate build folders and compares the two Liberty files without their run lines, which name `--jobs` and `--build`. Narrowed to recovery (`FAMILIES=recovery`) the files were equal, at 936 transients each, 289 and 308 s of ngspice CPU and 4 min 51 s of wall time. The whole cell over both clock histories, at commit 0297725 with a free worker taking the next task, gave equal files too, at 6,239 transients each, 2,334 s of ngspice CPU with one worker and 2,098 s with three, in 49 min of wall time on six cores shared with other runs. Both files also equal, less the run line, the committed CI sample built with three workers and the file of the CI trial run built with two. `make test` does not run it, since it takes as long as the whole CI run.
 
 ## Transient step
 
