@@ -378,9 +378,18 @@ mod tests {
     fn grid_values_are_taken_at_six_decimals() {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let build = tempfile::tempdir().unwrap();
-        let job = resolve(&test_request(&root, build.path(), "ss_100C_1v60")).unwrap();
-        let committed = job.refined.grid.iter().find(|e| e.timing_type == "rising_edge").unwrap();
-        assert!(committed.index_1.contains(&0.0230506) && committed.index_2.contains(&0.00132718));
+        let mut job = resolve(&test_request(&root, build.path(), "ss_100C_1v60")).unwrap();
+        // The kit's own index values, as a grid file written before grids were rounded holds them.
+        job.refined = GridFile {
+            grid: vec![GridEntry {
+                pin: "Q".into(),
+                related_pin: "CLK".into(),
+                timing_type: "rising_edge".into(),
+                table: "cell_rise".into(),
+                index_1: vec![0.01, 0.0230506, 0.0531329, 1.5],
+                index_2: vec![0.0005, 0.00132718, 0.00352281, 0.174876],
+            }],
+        };
         let axes = job.axes("Q", "CLK", "rising_edge", "cell_rise").unwrap();
         assert!(axes[0].index.contains(&0.023051) && !axes[0].index.contains(&0.0230506));
         assert!(axes[1].index.contains(&0.001327) && !axes[1].index.contains(&0.00132718));
