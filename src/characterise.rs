@@ -504,13 +504,19 @@ mod tests {
         assert!(std::fs::read_to_string(lib.with_extension("refinement.txt")).unwrap().contains("unmet: CLK"));
     }
 
-    // NARROWED SAMPLE
-
-    fn pulse_sample(families: &[Family]) -> (Job, Grids, Vec<(Task, Output)>) {
+    // The test request's job and grids; its build folder goes once they are read.
+    fn plain_job() -> (Job, Grids) {
         let build = tempfile::tempdir().unwrap();
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let job = resolve(&user_request(&root, build.path())).unwrap();
         let grids = grids(&job).unwrap();
+        (job, grids)
+    }
+
+    // NARROWED SAMPLE
+
+    fn pulse_sample(families: &[Family]) -> (Job, Grids, Vec<(Task, Output)>) {
+        let (job, grids) = plain_job();
         let mut list = tasks(&job, &grids).unwrap();
         list.retain(|t| family(t).is_none_or(|f| families.contains(&f)));
         let results = list
@@ -577,10 +583,7 @@ mod tests {
 
     #[test]
     fn constraint_table_takes_the_larger_history_and_needs_both() {
-        let build = tempfile::tempdir().unwrap();
-        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let job = resolve(&user_request(&root, build.path())).unwrap();
-        let grids = grids(&job).unwrap();
+        let (job, grids) = plain_job();
         let cell = &job.cell;
         let axes = &grids.constraint_axes[0][kind_index(Kind::Recovery)];
         let (rows, columns) = (axes[0].index.len(), axes[1].index.len());
@@ -601,10 +604,7 @@ mod tests {
 
     #[test]
     fn both_clock_histories_are_tasks_of_their_own() {
-        let build = tempfile::tempdir().unwrap();
-        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let job = resolve(&user_request(&root, build.path())).unwrap();
-        let grids = grids(&job).unwrap();
+        let (job, grids) = plain_job();
         let list = tasks(&job, &grids).unwrap();
         let sharpest = grids.constraint_axes[0][0].iter().find(|a| a.variable == "related_pin_transition").unwrap().index[0] * 1e-9;
         for kind in [Kind::Recovery, Kind::Removal] {
