@@ -21,9 +21,9 @@ Recovery and removal are now searched in two clock histories, and the larger val
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | recovery_rising | 154 | 12.0 ps | +35.0 ps, -0.467 to -0.432 ns | 0.01, 1.5 ns | 139 of 168 |
 | | removal_rising | 121 | 0.0 ps | 0.0 ps | | 0 of 121 |
 
-- Recovery only moves later. One clock pulse during the reset binds at most entries of both tables, and the clock at rest binds at one entry of the CI sample. The cell group's comment gives the largest entry of each table and the history that set it.
-- Removal did not move at any shared point. The clock at rest binds at every entry, with the pulse up to 144 ps shorter (0.687 against 0.831 ns at the largest entry of the CI sample).
-- Removal equal to the picosecond at all 242 shared points, built with three workers against the earlier two, is also a record that the worker count did not reach those values.
+- No value moved earlier. One clock pulse during the reset binds at most recovery entries of both samples, the clock at rest alone at one entry of the CI sample, and the two histories give the same value at the rest. The cell group's comment gives the largest entry of each table and the history that set it.
+- Removal did not move at any shared point. The clock at rest binds at every entry. At the largest entry of the CI sample the pulse gives 0.687 ns against 0.831 ns at rest.
+- The new removal tables were built with three workers and the old ones with two, so their equality at all 242 shared points also shows that the worker count did not reach those values.
 
 The new files are the committed samples, characterised at commit dfffe5f (grids refined at commit 6cd8aae). The old ones were characterised at commits b35c074 and 2da44c7.
 
