@@ -234,7 +234,6 @@ fn run_name(args: &[String]) -> String {
     format!("garace {} at {} with {}", args[1..].join(" "), commit, version)
 }
 
-// The simulator's cost of this run, for the performance report.
 fn print_findings(findings: &refine::Findings) {
     println!("refinement: {} points past the gate, {} over the split", findings.misses.len(), findings.unmet.len());
     for line in &findings.misses {
@@ -245,8 +244,13 @@ fn print_findings(findings: &refine::Findings) {
     }
 }
 
+// The simulator's cost of this run, for the performance report.
 fn print_cost(cell: &str, corner: &str) -> Result<()> {
     eprintln!("ngspice cost of {cell} at {corner}: {} transients, {:.0} s CPU", spice::transients(), spice::child_cpu_seconds()?);
+    for (family, cost) in pool::costs()? {
+        let per_point = cost.transients_per_point().map(|t| format!(", {t:.2} transients a point")).unwrap_or_default();
+        eprintln!("  {family}: {} points, {} transients, {:.0} s CPU{per_point}", cost.points, cost.transients, cost.cpu_seconds);
+    }
     Ok(())
 }
 

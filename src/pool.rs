@@ -85,6 +85,82 @@ pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
     }
 }
 
+// COST BY FAMILY
+// ngspice CPU and transients of the tasks of each family, from each worker's own session.
+// A restart inside a task counts in that task's family; the first load of each session is a
+// family of its own.
+
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct FamilyCost {
+    pub points: u64,
+    pub transients: u64,
+    pub cpu_seconds: f64,
+}
+
+impl FamilyCost {
+    pub fn transients_per_point(&self) -> Option<f64> {
+        (self.points > 0).then(|| self.transients as f64 / self.points as f64)
+    }
+}
+
+pub const SESSION_START: &str = "session start";
+
+static COSTS: Mutex<BTreeMap<String, FamilyCost>> = Mutex::new(BTreeMap::new());
+
+pub fn family(task: &Task) -> String {
+    match task {
+        Task::Constraint { kind, history, .. } => {
+            let state = match history {
+                History::Rest => "clock at rest",
+                History::Pulse { .. } => "clock pulse",
+            };
+            format!("{}, {state}", match kind {
+                Kind::Recovery => "recovery",
+                Kind::Removal => "removal",
+            })
+        }
+        Task::Pulse { .. } => "pulse".into(),
+        Task::ClockDelay { .. } | Task::AsyncDelay { .. } => "delay".into(),
+        Task::Capacitance { .. } | Task::Leakage { .. } => "capacitance and leakage".into(),
+    }
+}
+
+pub fn points(task: &Task) -> u64 {
+    match task {
+        Task::Constraint { slews, .. } => slews.len() as u64,
+        Task::Pulse { slews, .. } => slews.len() as u64,
+        Task::ClockDelay { loads, .. } | Task::AsyncDelay { loads, .. } => loads.len() as u64,
+        Task::Capacitance { .. } | Task::Leakage { .. } => 1,
+    }
+}
+
+fn add_cost(costs: &mut BTreeMap<String, FamilyCost>, family: &str, points: u64, transients: u64, cpu_seconds: f64) {
+    let entry = costs.entry(family.to_string()).or_default();
+    entry.points += points;
+    entry.transients += transients;
+    entry.cpu_seconds += cpu_seconds;
+}
+
+fn record(family: &str, points: u64, transients: u64, cpu_seconds: f64) -> Result<()> {
+    let mut costs = COSTS.lock().map_err(|_| anyhow!("costs poisoned"))?;
+    add_cost(&mut costs, family, points, transients, cpu_seconds);
+    Ok(())
+}
+
+// Every family this process has run so far.
+pub fn costs() -> Result<BTreeMap<String, FamilyCost>> {
+    Ok(COSTS.lock().map_err(|_| anyhow!("costs poisoned"))?.clone())
+}
+
+// Runs one task and books its session's CPU and transients to the task's family.
+fn run_counted(bench: &mut Bench, task: &Task) -> Result<Output> {
+    let cpu = bench.session.cpu_seconds()?;
+    let transients = bench.session.transients();
+    let out = run_task(bench, task)?;
+    record(&family(task), points(task), bench.session.transients() - transients, bench.session.cpu_seconds()? - cpu)?;
+    Ok(out)
+}
+
 // POOL
 // One ngspice session per worker, each in its own run folder. The first error stops the
 // other workers after their current task, and the cell is not written.
@@ -136,10 +212,12 @@ impl<'a> Pool<'a> {
                                 None => return Ok(()),
                             };
                             if bench.is_none() {
-                                *bench = Some(start_bench(job, &self.deck, self.default_load, worker)?);
+                                let started = start_bench(job, &self.deck, self.default_load, worker)?;
+                                record(SESSION_START, 0, 0, started.session.cpu_seconds()?)?;
+                                *bench = Some(started);
                             }
                             let b = bench.as_mut().ok_or_else(|| anyhow!("no bench"))?;
-                            let out = run_task(b, &task).with_context(|| format!("{:?}", task))?;
+                            let out = run_counted(b, &task).with_context(|| format!("{:?}", task))?;
                             let mut done = results.lock().map_err(|_| anyhow!("results poisoned"))?;
                             done.push((task, out));
                             eprintln!("{} {}: {}/{} tasks", job.cell.cell, job.corner.name, done.len(), total);
@@ -173,4 +251,39 @@ pub fn start_bench(job: &Job, deck: &Path, default_load: f64, worker: usize) -> 
     let mut session = Session::start(config)?;
     session.keep_log(dir.join("session.log"))?;
     Ok(Bench { session, cell: job.cell.clone(), vdd: job.corner.vdd, step: job.kit.step_ps * 1e-12, largest_step: job.kit.largest_step_ps * 1e-12, default_load, references: BTreeMap::new() })
+}
+
+// TESTS
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::arcs::pulse::Pulse;
+
+    fn constraint(kind: Kind, history: History, points: usize) -> Task {
+        Task::Constraint { kind, pin: 0, history, row: 0, slews: vec![(1e-11, 1e-11); points], start_ps: 0.0 }
+    }
+
+    #[test]
+    fn families_name_the_arc_and_the_clock_history() {
+        assert_eq!(family(&constraint(Kind::Recovery, History::Rest, 1)), "recovery, clock at rest");
+        assert_eq!(family(&constraint(Kind::Removal, History::Pulse { slew: 1e-11 }, 1)), "removal, clock pulse");
+        assert_eq!(family(&Task::ClockDelay { row: 0, slew: 1e-11, loads: vec![1e-15; 3] }), "delay");
+        assert_eq!(family(&Task::Capacitance { pin: "D".into() }), "capacitance and leakage");
+        let pulse = Task::Pulse { pulse: Pulse::ClockHigh, state: SideState { stored: false, clock: false, data: true }, slews: vec![1e-11; 4], start_ps: 0.0 };
+        assert_eq!(family(&pulse), "pulse");
+        assert_eq!(points(&pulse), 4);
+        assert_eq!(points(&constraint(Kind::Recovery, History::Rest, 7)), 7);
+    }
+
+    #[test]
+    fn costs_add_up_per_family() {
+        let mut costs = BTreeMap::new();
+        add_cost(&mut costs, "delay", 3, 3, 1.5);
+        add_cost(&mut costs, "recovery, clock at rest", 2, 19, 7.0);
+        add_cost(&mut costs, "delay", 5, 5, 2.0);
+        assert_eq!(costs["delay"], FamilyCost { points: 8, transients: 8, cpu_seconds: 3.5 });
+        assert_eq!(costs["recovery, clock at rest"].transients_per_point(), Some(9.5));
+        assert_eq!(FamilyCost::default().transients_per_point(), None);
+    }
 }

@@ -531,6 +531,7 @@ pub struct Session {
     log: Option<File>,
     // CPU seconds of the processes this session has ended
     ended_cpu: f64,
+    transients: u64,
 }
 
 impl Session {
@@ -552,6 +553,7 @@ impl Session {
             steps_in_process: 0,
             log: None,
             ended_cpu: 0.0,
+            transients: 0,
         };
         session.load()?;
         Ok(session)
@@ -581,6 +583,11 @@ impl Session {
             .map_or(0, |process| process.child.id())
     }
 
+    // Transients this session has asked for, counted as the process-wide total is.
+    pub fn transients(&self) -> u64 {
+        self.transients
+    }
+
     // CPU seconds of every ngspice process this session has run, the live one read from /proc.
     pub fn cpu_seconds(&self) -> Result<f64> {
         Ok(self.ended_cpu + self.live_cpu()?)
@@ -602,6 +609,7 @@ impl Session {
         }
         self.steps += 1;
         self.steps_in_process += 1;
+        self.transients += transient_count(step);
         TRANSIENTS.fetch_add(transient_count(step), Ordering::Relaxed);
         let number = self.steps;
 
@@ -938,6 +946,7 @@ mod tests {
         assert!(session.run(&bogus).is_err());
         assert_ne!(session.pid(), first);
         assert!(session.cpu_seconds().unwrap() >= before);
+        assert_eq!(session.transients(), 21);
     }
 
     #[test]
