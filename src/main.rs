@@ -20,6 +20,7 @@ mod netlist;
 mod paths;
 mod pending;
 mod pool;
+mod profile;
 mod refine;
 mod replay;
 mod resolve;
@@ -162,6 +163,12 @@ enum Command {
     /// Recovery and removal at the largest clock slew with the history pulse at the sharpest
     /// slew and at the point's own slew, which must agree within the resolution
     History {
+        #[command(flatten)]
+        target: Target,
+    },
+    /// One typical transient of each arc family split into lead-in, edges and Q's transition,
+    /// and settle tail, with the time steps ngspice took in each
+    Profile {
         #[command(flatten)]
         target: Target,
     },
@@ -379,6 +386,12 @@ fn main() -> Result<()> {
             if let Some(row) = rows.iter().find(|r| !r.agrees()) {
                 bail!("{}: the history pulse at the point's own slew moves the boundary by {:.1} ps", row.arc, row.own_ps - row.sharpest_ps);
             }
+        }
+        Command::Profile { target } => {
+            let request = request(target, &args)?;
+            let (rows, transients) = profile::study(&request)?;
+            print!("{}", profile::report(&rows, transients));
+            print_cost(&request.cell, &request.corner.name)?;
         }
         Command::Compare { against, target } => {
             let request = request(target, &args)?;

@@ -1,4 +1,5 @@
 use std::collections::BTreeMap;
+use std::path::PathBuf;
 
 use anyhow::{anyhow, bail, Result};
 use serde_json::json;
@@ -47,6 +48,29 @@ pub struct Bench {
     // points in any order, kept splitting: one round of the CI sample's recovery table asked
     // 1,371 points, where a reference per point met the split with 275 in all.
     pub references: BTreeMap<ReferenceKey, f64>,
+    // Set only by `garace profile`; product runs leave it None.
+    pub trace: Option<Trace>,
+}
+
+// PROFILE TRACE
+// Each step then ends with wrdata, which writes Q at every time point ngspice accepted, and the
+// bench keeps the step's waves and window for the span split. ngspice stores accepted points,
+// not points at the print step, unless interp is set, and neither kit's start-up file sets it.
+pub struct Trace {
+    pub path: PathBuf,
+    pub waves: Vec<Wave>,
+    pub stop: f64,
+}
+
+impl Trace {
+    // wrdata takes the path as a bare word, and the session runs in the worker's folder.
+    pub fn new(path: PathBuf) -> Result<Trace> {
+        let text = path.to_string_lossy();
+        if !path.is_absolute() || text.chars().any(|c| c.is_whitespace() || c == '"' || c == '\'') {
+            bail!("trace path {text:?} is not absolute or holds a space or quote");
+        }
+        Ok(Trace { path, waves: Vec::new(), stop: 0.0 })
+    }
 }
 
 pub type Values = BTreeMap<String, Option<f64>>;
@@ -119,6 +143,14 @@ impl Bench {
             .collect();
         commands.extend(deck::commands("edges.sp", json!({ "edges": edge_context }))?);
         commands.extend(deck::commands(template, context)?);
+        if let Some(trace) = &self.trace {
+            // A file left by an earlier step must never pass for this one's.
+            match std::fs::remove_file(&trace.path) {
+                Err(error) if error.kind() != std::io::ErrorKind::NotFound => bail!("{}: {error}", trace.path.display()),
+                _ => {}
+            }
+            commands.push(format!("wrdata {} v({})", trace.path.display(), self.cell.primary_output().pin));
+        }
 
         let mut wanted: Vec<Measure> = edges
             .iter()
@@ -132,6 +164,10 @@ impl Bench {
             if !edge_as_asked(seen, *t50) {
                 bail!("{pin}: edge asked at {:.6e} s crossed 50% at {:.6e} s", t50, seen);
             }
+        }
+        if let Some(trace) = self.trace.as_mut() {
+            trace.waves = waves.to_vec();
+            trace.stop = stop;
         }
         Ok(result.values)
     }
@@ -358,7 +394,7 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let deck = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spice/rc.sp");
         let session = Session::start(crate::spice::SessionConfig::new(deck, dir.path().to_path_buf())).unwrap();
-        (Bench { session, cell: cell(), vdd, step: 10e-12, largest_step: 10e-12, default_load: 1e-15, references: BTreeMap::new() }, dir)
+        (Bench { session, cell: cell(), vdd, step: 10e-12, largest_step: 10e-12, default_load: 1e-15, references: BTreeMap::new(), trace: None }, dir)
     }
 
     #[test]
@@ -417,6 +453,13 @@ mod tests {
         assert!(edge_as_asked(asked - 0.19e-12, asked));
         assert!(!edge_as_asked(asked + 0.21e-12, asked));
         assert!(!edge_as_asked(asked - 0.21e-12, asked));
+    }
+
+    #[test]
+    fn trace_path_must_be_one_absolute_word() {
+        assert!(Trace::new(PathBuf::from("/tmp/run/trace.txt")).is_ok());
+        assert!(Trace::new(PathBuf::from("run/trace.txt")).is_err());
+        assert!(Trace::new(PathBuf::from("/tmp/my run/trace.txt")).is_err());
     }
 
     #[test]

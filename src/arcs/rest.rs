@@ -72,7 +72,7 @@ pub fn leakage_states() -> Vec<(bool, SideState)> {
 
 // Floating inner nodes drift for microseconds at picoamp leakage, so the supply current is
 // averaged over the last 0.2 ms of a 1 ms rest, with the time step let grow to 0.1 ms.
-const REST_FROM: f64 = 0.8e-3;
+pub const REST_FROM: f64 = 0.8e-3;
 const REST_TO: f64 = 1.0e-3;
 const REST_STEP: f64 = 0.1e-9;
 const REST_MAX_STEP: f64 = 0.1e-3;

@@ -51,6 +51,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict, with the pending rows of what it left out in `left_out.rows` and the hash of each merged file in `merged.json`. |
 | `compare` | Our recovery and removal tables against the kit's at the grid points both share, as a Markdown table with the median and the largest difference per arc. `--against` takes another Liberty file of the cell instead, such as the committed sample before a change of bench. It is a recorded figure, not a gate. |
 | `history` | Recovery and removal at the largest clock slew of each table with the history pulse at the table's sharpest clock slew and at the point's own slew. The two must agree within the 1 ps resolution, or the command fails. |
+| `profile` | One typical transient of each arc family at the middle of its grid, recovery and removal near their boundary in both clock histories and the pulse width at its boundary. Each transient's simulated time is split into lead-in, edges and Q's transition, and settle tail, with the time steps ngspice took in each span and the step's CPU. It runs one session, whatever `--jobs` says. |
 | `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
 | `paths` | OpenSTA arrival times on a three-flop chain of the cell and on a reset chain, in which one flop's Q drives the next one's RESET_B, compared with ngspice; and the recovery check on that pin, the capturing clock's offset at zero recovery slack in OpenSTA against the offset at which ngspice just captures, at a legal clock period. Every error, a share of the 10% limit, goes into a histogram per population in PNG and text beside `paths.txt`. A verdict for the cell goes under `build/cell/<kit>/<netlist>/<corner>/gates/`. |
 | `verdicts` | Reads signoff's `report.json` and writes a verdict for each corner it judged and each cell of its library, for the next merge. |
