@@ -98,8 +98,9 @@ pub fn rewrite_liberty(request: &Request) -> Result<PathBuf> {
 
 // TASKS
 
-// Each clock history is a table of its own, row by row, so a search starts from its neighbour
-// in the same history.
+// Each clock history is a table of its own, searched row by row in one task, so a point
+// starts from its neighbours in the same history. The tables go first and the shorter tasks
+// fill the free workers.
 fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
     let cell = &job.cell;
     let mut list = Vec::new();
@@ -107,10 +108,10 @@ fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
         for kind in [Kind::Recovery, Kind::Removal] {
             let axes = &pair[kind_index(kind)];
             for history in History::both(sharpest_related(axes)?) {
-                for row in 0..axes[0].index.len() {
-                    let slews = (0..axes[1].index.len()).map(|column| constraint_slews(axes, row, column)).collect();
-                    list.push(Task::Constraint { kind, pin: k, history, row, slews, start_ps: 0.0 });
-                }
+                let slews = (0..axes[0].index.len())
+                    .map(|row| (0..axes[1].index.len()).map(|column| constraint_slews(axes, row, column)).collect())
+                    .collect();
+                list.push(Task::Constraint { kind, pin: k, history, row: 0, slews, start_ps: 0.0 });
             }
         }
     }
@@ -156,7 +157,7 @@ fn family(task: &Task) -> Option<Family> {
 struct Sorted {
     clock_rows: BTreeMap<usize, Vec<Transitions>>,
     async_rows: BTreeMap<(usize, usize), Vec<Vec<Transitions>>>,
-    constraint_rows: ConstraintRows,
+    constraint_tables: ConstraintTables,
     pulse_rows: BTreeMap<String, Vec<Vec<(f64, bool)>>>,
     capacitances: BTreeMap<String, (f64, f64)>,
     leakage: Vec<(String, f64)>,
@@ -172,8 +173,8 @@ fn sort_results(results: Vec<(Task, Output)>) -> Result<Sorted> {
             (Task::AsyncDelay { pin, row: slew, .. }, Output::Delay(row)) => {
                 sorted.async_rows.entry((pin, slew)).or_default().push(row);
             }
-            (Task::Constraint { kind, pin, history, row, .. }, Output::Constraint(values)) => {
-                sorted.constraint_rows.insert((pin, kind.timing_type().to_string(), history_index(history), row), values);
+            (Task::Constraint { kind, pin, history, .. }, Output::Constraint(values)) => {
+                sorted.constraint_tables.insert((pin, kind.timing_type().to_string(), history_index(history)), values);
             }
             (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
                 sorted.pulse_rows.entry(pulse.key()).or_default().push(values);
@@ -289,8 +290,8 @@ fn asynchronous_arc(
 }
 
 // CONSTRAINT TABLES
-// Rows of one recovery or removal table, in ps by (pin, timing type, clock history, row).
-type ConstraintRows = BTreeMap<(usize, String, usize, usize), Vec<f64>>;
+// Recovery and removal tables row by row, in ps by (pin, timing type, clock history).
+type ConstraintTables = BTreeMap<(usize, String, usize), Vec<Vec<f64>>>;
 
 fn history_index(history: History) -> usize {
     match history {
@@ -301,17 +302,19 @@ fn history_index(history: History) -> usize {
 
 // The binding value over both clock histories at every point, in ns, and the note that says
 // which history set the table's largest entry.
-fn constraint_table(rows: &mut ConstraintRows, grids: &Grids, cell: &CellDesc, k: usize, kind: Kind) -> Result<(Table, String)> {
+fn constraint_table(tables: &mut ConstraintTables, grids: &Grids, cell: &CellDesc, k: usize, kind: Kind) -> Result<(Table, String)> {
     let axes = grids.constraint_axes[k][kind_index(kind)].clone();
     let pin = &cell.asynchronous[k].pin;
+    let (rows, columns) = (axes[0].index.len(), axes[1].index.len());
     let mut by_history = [Vec::new(), Vec::new()];
     for (h, values) in by_history.iter_mut().enumerate() {
-        for row in 0..axes[0].index.len() {
-            let r = rows
-                .remove(&(k, kind.timing_type().to_string(), h, row))
-                .ok_or_else(|| anyhow!("{pin} {} row {row} of history {h} missing", kind.timing_type()))?;
-            values.extend(r);
+        let table = tables
+            .remove(&(k, kind.timing_type().to_string(), h))
+            .ok_or_else(|| anyhow!("{pin} {} of history {h} missing", kind.timing_type()))?;
+        if table.len() != rows || table.iter().any(|row| row.len() != columns) {
+            bail!("{pin} {} of history {h} does not fill its {rows} by {columns} grid", kind.timing_type());
         }
+        values.extend(table.into_iter().flatten());
     }
     let [rest, pulse] = by_history;
     let values = rest.iter().zip(&pulse).map(|(r, p)| Ok(pulse_reduce::binding(&[*r, *p])? / 1000.0)).collect::<Result<Vec<f64>>>()?;
@@ -382,7 +385,7 @@ fn input_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, notes: &mut V
         if let Some(k) = cell.asynchronous.iter().position(|a| a.pin == pin) {
             for (kind, family) in [(Kind::Recovery, Family::Recovery), (Kind::Removal, Family::Removal)] {
                 if families.contains(&family) {
-                    let (values, note) = constraint_table(&mut sorted.constraint_rows, grids, cell, k, kind)?;
+                    let (values, note) = constraint_table(&mut sorted.constraint_tables, grids, cell, k, kind)?;
                     notes.push(note);
                     constraints.push(Constraint { related_pin: cell.clock.clone(), timing_type: kind.timing_type().into(), rise_constraint: Some(values), fall_constraint: None });
                 }
@@ -431,12 +434,12 @@ fn leakage(job: &Job, mut measured: Vec<(String, f64)>) -> Result<Vec<Leakage>> 
 // Constraint tables characterised again replace their groups in a model of a whole run; the
 // cell's run comment names both runs.
 fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str) -> Result<()> {
-    let mut rows = ConstraintRows::new();
+    let mut tables = ConstraintTables::new();
     let mut kinds = Vec::new();
     for (task, out) in results {
         match (task, out) {
-            (Task::Constraint { kind, pin, history, row, .. }, Output::Constraint(values)) => {
-                rows.insert((pin, kind.timing_type().to_string(), history_index(history), row), values);
+            (Task::Constraint { kind, pin, history, .. }, Output::Constraint(values)) => {
+                tables.insert((pin, kind.timing_type().to_string(), history_index(history)), values);
                 if !kinds.contains(&(pin, kind)) {
                     kinds.push((pin, kind));
                 }
@@ -446,7 +449,7 @@ fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results:
     }
     for (k, kind) in kinds {
         let pin = &job.cell.asynchronous[k].pin;
-        let (values, note) = constraint_table(&mut rows, grids, &job.cell, k, kind)?;
+        let (values, note) = constraint_table(&mut tables, grids, &job.cell, k, kind)?;
         let prefix = format!("{pin} {}:", kind.timing_type());
         match model.notes.iter().position(|n| n.starts_with(&prefix)) {
             Some(at) => model.notes[at] = note,
@@ -587,17 +590,21 @@ mod tests {
         let cell = &job.cell;
         let axes = &grids.constraint_axes[0][kind_index(Kind::Recovery)];
         let (rows, columns) = (axes[0].index.len(), axes[1].index.len());
-        let mut filled = ConstraintRows::new();
-        for row in 0..rows {
-            filled.insert((0, "recovery_rising".into(), 0, row), (0..columns).map(|c| (row * columns + c) as f64).collect());
-            filled.insert((0, "recovery_rising".into(), 1, row), (0..columns).map(|c| if c == 0 { 1000.0 } else { -1.0 }).collect());
-        }
+        let mut filled = ConstraintTables::new();
+        let rest = (0..rows).map(|row| (0..columns).map(|c| (row * columns + c) as f64).collect()).collect();
+        let pulse = (0..rows).map(|_| (0..columns).map(|c| if c == 0 { 1000.0 } else { -1.0 }).collect()).collect();
+        filled.insert((0, "recovery_rising".into(), 0), rest);
+        filled.insert((0, "recovery_rising".into(), 1), pulse);
         let (table, note) = constraint_table(&mut filled.clone(), &grids, cell, 0, Kind::Recovery).unwrap();
         assert_eq!(table.values[0], 1.0);
         assert_eq!(table.values[1], 0.001);
         assert_eq!(table.values[rows * columns - 1], (rows * columns - 1) as f64 / 1000.0);
         assert!(note.contains("largest entry 1.000000 ns at [0.010000, 0.010000] set by one clock pulse"), "{note}");
-        filled.remove(&(0, "recovery_rising".into(), 1, rows - 1));
+        let mut short = filled.clone();
+        short.get_mut(&(0, "recovery_rising".into(), 1)).unwrap().pop();
+        let error = constraint_table(&mut short, &grids, cell, 0, Kind::Recovery).unwrap_err().to_string();
+        assert!(error.contains(&format!("of history 1 does not fill its {rows} by {columns} grid")), "{error}");
+        filled.remove(&(0, "recovery_rising".into(), 1));
         let error = constraint_table(&mut filled, &grids, cell, 0, Kind::Recovery).unwrap_err().to_string();
         assert!(error.contains("of history 1 missing"), "{error}");
     }
@@ -608,11 +615,24 @@ mod tests {
         let list = tasks(&job, &grids).unwrap();
         let sharpest = grids.constraint_axes[0][0].iter().find(|a| a.variable == "related_pin_transition").unwrap().index[0] * 1e-9;
         for kind in [Kind::Recovery, Kind::Removal] {
-            let count = |history: History| list.iter().filter(|t| matches!(t, Task::Constraint { kind: k, history: h, .. } if *k == kind && *h == history)).count();
-            let rows = grids.constraint_axes[0][kind_index(kind)][0].index.len();
-            assert_eq!(count(History::Rest), rows);
-            assert_eq!(count(History::Pulse { slew: sharpest }), rows);
+            let axes = &grids.constraint_axes[0][kind_index(kind)];
+            for history in [History::Rest, History::Pulse { slew: sharpest }] {
+                let tables: Vec<&Vec<Vec<(f64, f64)>>> = list
+                    .iter()
+                    .filter_map(|t| match t {
+                        Task::Constraint { kind: k, history: h, slews, .. } if *k == kind && *h == history => Some(slews),
+                        _ => None,
+                    })
+                    .collect();
+                assert_eq!(tables.len(), 1, "{kind:?} {history:?}");
+                assert_eq!(tables[0].len(), axes[0].index.len());
+                assert!(tables[0].iter().all(|row| row.len() == axes[1].index.len()));
+                assert_eq!(tables[0][1][2], constraint_slews(axes, 1, 2));
+            }
         }
+        let tables = list.iter().take_while(|t| matches!(t, Task::Constraint { .. })).count();
+        assert_eq!(tables, list.iter().filter(|t| matches!(t, Task::Constraint { .. })).count());
+        assert_eq!(tables, 4 * job.cell.asynchronous.len());
     }
 
     #[test]

@@ -40,7 +40,7 @@ pub fn study(request: &Request) -> Result<Vec<Row>> {
             let slews = constraint_slews_at(&variables, &point);
             let histories = [History::Rest, History::Pulse { slew: sharpest_related(axes)? }, History::Pulse { slew: slews.1 }];
             for history in histories {
-                tasks.push(Task::Constraint { kind, pin: k, history, row: planned.len(), slews: vec![slews], start_ps: 0.0 });
+                tasks.push(Task::Constraint { kind, pin: k, history, row: planned.len(), slews: vec![vec![slews]], start_ps: 0.0 });
             }
             planned.push((format!("{} {}", pin.pin, kind.timing_type()), point));
         }
@@ -54,7 +54,7 @@ pub fn study(request: &Request) -> Result<Vec<Row>> {
     });
     for (task, out) in results {
         match (task, out) {
-            (Task::Constraint { row, .. }, Output::Constraint(values)) => found[row].push(values[0]),
+            (Task::Constraint { row, .. }, Output::Constraint(values)) => found[row].push(values[0][0]),
             _ => bail!("the pulse slew check got another result"),
         }
     }

@@ -9,15 +9,17 @@ use crate::arcs::delay::{self, Transitions};
 use crate::arcs::pulse::{self, Pulse};
 use crate::arcs::{rest, Bench, SideState};
 use crate::resolve::Job;
+use crate::search::search_table;
 use crate::spice::{Session, SessionConfig};
 
 // TASKS
 
-// Each task walks a list of points, so a constraint search starts warm from its neighbour.
+// Each task walks a list of points, so a search starts warm from its neighbours. A constraint
+// task is a whole table of (constrained, related) slews, row by row, or a single point.
 // Points are in seconds and farads; `row` says where the results go.
 #[derive(Clone, Debug)]
 pub enum Task {
-    Constraint { kind: Kind, pin: usize, history: History, row: usize, slews: Vec<(f64, f64)>, start_ps: f64 },
+    Constraint { kind: Kind, pin: usize, history: History, row: usize, slews: Vec<Vec<(f64, f64)>>, start_ps: f64 },
     Pulse { pulse: Pulse, state: SideState, slews: Vec<f64>, start_ps: f64 },
     ClockDelay { row: usize, slew: f64, loads: Vec<f64> },
     AsyncDelay { pin: usize, state: SideState, row: usize, slew: f64, loads: Vec<f64> },
@@ -27,7 +29,7 @@ pub enum Task {
 
 #[derive(Debug)]
 pub enum Output {
-    Constraint(Vec<f64>),
+    Constraint(Vec<Vec<f64>>),
     Pulse(Vec<(f64, bool)>),
     Delay(Vec<Transitions>),
     Capacitance(f64, f64),
@@ -41,13 +43,9 @@ pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
     match task {
         Task::Constraint { kind, pin, history, slews, start_ps, .. } => {
             let asynchronous = &cell.asynchronous[*pin];
-            let mut values = Vec::new();
-            let mut start = *start_ps;
-            for (constrained, related) in slews {
-                let found = constraint::search(bench, *kind, asynchronous, *constrained, *related, *history, start)?;
-                start = found.value_ps;
-                values.push(found.value_ps);
-            }
+            let values = search_table(slews, *start_ps, |(constrained, related), start| {
+                Ok(constraint::search(bench, *kind, asynchronous, *constrained, *related, *history, start)?.value_ps)
+            })?;
             Ok(Output::Constraint(values))
         }
         Task::Pulse { pulse, state, slews, start_ps } => {
@@ -127,7 +125,7 @@ pub fn family(task: &Task) -> String {
 
 pub fn points(task: &Task) -> u64 {
     match task {
-        Task::Constraint { slews, .. } => slews.len() as u64,
+        Task::Constraint { slews, .. } => slews.iter().map(|row| row.len() as u64).sum(),
         Task::Pulse { slews, .. } => slews.len() as u64,
         Task::ClockDelay { loads, .. } | Task::AsyncDelay { loads, .. } => loads.len() as u64,
         Task::Capacitance { .. } | Task::Leakage { .. } => 1,
@@ -260,8 +258,9 @@ mod tests {
     use super::*;
     use crate::arcs::pulse::Pulse;
 
-    fn constraint(kind: Kind, history: History, points: usize) -> Task {
-        Task::Constraint { kind, pin: 0, history, row: 0, slews: vec![(1e-11, 1e-11); points], start_ps: 0.0 }
+    // Two rows of `columns` points.
+    fn constraint(kind: Kind, history: History, columns: usize) -> Task {
+        Task::Constraint { kind, pin: 0, history, row: 0, slews: vec![vec![(1e-11, 1e-11); columns]; 2], start_ps: 0.0 }
     }
 
     #[test]
@@ -273,7 +272,7 @@ mod tests {
         let pulse = Task::Pulse { pulse: Pulse::ClockHigh, state: SideState { stored: false, clock: false, data: true }, slews: vec![1e-11; 4], start_ps: 0.0 };
         assert_eq!(family(&pulse), "pulse");
         assert_eq!(points(&pulse), 4);
-        assert_eq!(points(&constraint(Kind::Recovery, History::Rest, 7)), 7);
+        assert_eq!(points(&constraint(Kind::Recovery, History::Rest, 7)), 14);
     }
 
     #[test]

@@ -9,6 +9,7 @@ use crate::arcs::{delay, establish, establish_loaded, rest, Bench, SideState, Tr
 use crate::deck::write_deck;
 use crate::pool::start_bench;
 use crate::resolve::{constraint_slews, grids, kind_index, resolve, sharpest_related, Request};
+use crate::search::Start;
 use crate::spice;
 use crate::stimulus::{ramp, Wave};
 use crate::table::{six_decimals, Axis};
@@ -187,7 +188,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
         let axes = &grids.constraint_axes[0][kind_index(kind)];
         let (constrained, related) = constraint_slews(axes, middle_index(&axes[0]), middle_index(&axes[1]));
         for history in History::both(sharpest_related(axes)?) {
-            let found = constraint::search(&mut bench, kind, &pin, constrained, related, history, 0.0)?;
+            let found = constraint::search(&mut bench, kind, &pin, constrained, related, history, Start::wide(0.0))?;
             let separation = found.value_ps * 1e-12;
             let stimulus = constraint::stimulus(&cell, kind, &pin, (constrained, related), separation, history)?;
             let step = traced(&mut bench, &path, |b| constraint::simulate(b, kind, &pin, constrained, related, separation, history, None))?;

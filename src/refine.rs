@@ -487,7 +487,7 @@ fn refine_constraints(job: &Job, base: &Grids, pool: &Pool, kind: Kind, progress
                         pin: k,
                         history,
                         row,
-                        slews: vec![constraint_slews_at(&variables, p)],
+                        slews: vec![vec![constraint_slews_at(&variables, p)]],
                         start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
                     });
                 }
@@ -495,7 +495,7 @@ fn refine_constraints(job: &Job, base: &Grids, pool: &Pool, kind: Kind, progress
             let mut values: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
             for (task, out) in pool.run(tasks)? {
                 match (task, out) {
-                    (Task::Constraint { row, .. }, Output::Constraint(v)) => values[row].push(v[0]),
+                    (Task::Constraint { row, .. }, Output::Constraint(v)) => values[row].push(v[0][0]),
                     _ => bail!("constraint refinement got another result"),
                 }
             }

@@ -354,7 +354,7 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted:
             for point in list {
                 let start_ps = table.lookup(&point)? * 1000.0;
                 for history in histories {
-                    plan.tasks.push(Task::Constraint { kind, pin: k, history, row: plan.planned.len(), slews: vec![slews_of(&table, &point)], start_ps });
+                    plan.tasks.push(Task::Constraint { kind, pin: k, history, row: plan.planned.len(), slews: vec![vec![slews_of(&table, &point)]], start_ps });
                 }
                 plan.planned.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint", pulse: None });
             }
@@ -425,7 +425,7 @@ fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>)
     for (task, out) in results {
         match (task, out) {
             (Task::Constraint { row, .. }, Output::Constraint(values)) => {
-                histories.entry(row).or_default().push(values[0]);
+                histories.entry(row).or_default().push(values[0][0]);
             }
             (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
                 pulse_widths.entry(pulse.key()).or_default().push(values.iter().map(|v| v.0).collect());
@@ -772,14 +772,14 @@ mod tests {
                 .tasks
                 .iter()
                 .map(|t| match t {
-                    Task::Constraint { history, .. } => (t.clone(), Output::Constraint(vec![value(history, order)])),
+                    Task::Constraint { history, .. } => (t.clone(), Output::Constraint(vec![vec![value(history, order)]])),
                     other => panic!("{other:?}"),
                 })
                 .collect();
             let compared = compare_results(&model, &plan, results).unwrap();
             assert!(compared.iter().all(|(_, m)| m.replayed_ns == 0.125), "{order}");
         }
-        let mut results: Vec<(Task, Output)> = plan.tasks.iter().map(|t| (t.clone(), Output::Constraint(vec![100.0]))).collect();
+        let mut results: Vec<(Task, Output)> = plan.tasks.iter().map(|t| (t.clone(), Output::Constraint(vec![vec![100.0]]))).collect();
         results.pop();
         let error = compare_results(&model, &plan, results).unwrap_err().to_string();
         assert!(error.contains("1 of the 2 clock histories"), "{error}");

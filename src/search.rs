@@ -35,6 +35,51 @@ impl Default for SearchOptions {
     }
 }
 
+// TABLE STARTS
+// A table point with its three neighbours before it finished starts from the plane through
+// them with a narrow bracket. Any other point starts from its nearest finished neighbour, and
+// the table's first point from the task's start, with the default bracket.
+pub const PREDICTED_BRACKET_PS: f64 = 2.0;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Start {
+    pub ps: f64,
+    pub bracket_ps: f64,
+}
+
+impl Start {
+    pub fn wide(ps: f64) -> Start {
+        Start { ps, bracket_ps: SearchOptions::default().bracket_ps }
+    }
+}
+
+// `done` holds the finished rows and the finished part of the current row.
+pub fn table_start(done: &[Vec<f64>], row: usize, column: usize, first_ps: f64) -> Start {
+    let at = |r: usize, c: usize| done.get(r).and_then(|values| values.get(c)).copied();
+    let above = row.checked_sub(1).and_then(|r| at(r, column));
+    let left = column.checked_sub(1).and_then(|c| at(row, c));
+    let diagonal = row.checked_sub(1).zip(column.checked_sub(1)).and_then(|(r, c)| at(r, c));
+    match (above, left, diagonal) {
+        (Some(above), Some(left), Some(diagonal)) => Start { ps: above + left - diagonal, bracket_ps: PREDICTED_BRACKET_PS },
+        (_, Some(left), _) => Start::wide(left),
+        (Some(above), None, _) => Start::wide(above),
+        _ => Start::wide(first_ps),
+    }
+}
+
+// A table's values row by row, each point searched from its table start.
+pub fn search_table<P, F: FnMut(&P, Start) -> Result<f64>>(points: &[Vec<P>], first_ps: f64, mut search: F) -> Result<Vec<Vec<f64>>> {
+    let mut done: Vec<Vec<f64>> = Vec::with_capacity(points.len());
+    for (row, row_points) in points.iter().enumerate() {
+        done.push(Vec::with_capacity(row_points.len()));
+        for (column, point) in row_points.iter().enumerate() {
+            let value = search(point, table_start(&done, row, column, first_ps))?;
+            done[row].push(value);
+        }
+    }
+    Ok(done)
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct SearchResult {
     pub value_ps: f64,
@@ -464,6 +509,116 @@ mod tests {
         assert!(cold.value_ps > 37.3 && cold.value_ps <= 38.3, "{cold:?}");
     }
 
+    // TABLE STARTS
+
+    fn predicted() -> SearchOptions {
+        SearchOptions { bracket_ps: PREDICTED_BRACKET_PS, ..SearchOptions::default() }
+    }
+
+    #[test]
+    fn prediction_off_by_more_than_its_bracket_widens_to_the_cold_value() {
+        let cold = bisect(step(37.3), 0.0, &SearchOptions::default()).unwrap();
+        for start in [45.0, 29.0, 38.6, 36.0] {
+            let found = bisect(step(37.3), start, &predicted()).unwrap();
+            assert!(found.value_ps > 37.3 && found.value_ps <= 38.3, "{start}: {found:?}");
+            assert!((found.value_ps - cold.value_ps).abs() < 1.0, "{start}: {found:?} against {cold:?}");
+            assert!(found.steps > 3, "{start}: a bracket of 2 ps around it holds no boundary, {found:?}");
+        }
+    }
+
+    #[test]
+    fn exact_prediction_converges_in_fewer_steps() {
+        let found = bisect(step(37.3), 37.3, &predicted()).unwrap();
+        assert_eq!(found.steps, 3, "{found:?}");
+        let wide = bisect(step(37.3), 37.3, &SearchOptions::default()).unwrap();
+        assert_eq!(wide.steps, 6, "{wide:?}");
+        assert!(found.value_ps > 37.3 && found.value_ps <= 38.3, "{found:?}");
+        assert!((found.value_ps - wide.value_ps).abs() < 1.0);
+    }
+
+    #[test]
+    fn table_start_takes_the_plane_through_three_finished_neighbours() {
+        // rising along the row and falling down the column, then the reverse
+        let start = table_start(&[vec![10.0, 40.0], vec![-20.0]], 1, 1, 0.0);
+        assert_eq!(start, Start { ps: 10.0, bracket_ps: PREDICTED_BRACKET_PS });
+        let start = table_start(&[vec![10.0, -20.0], vec![40.0]], 1, 1, 0.0);
+        assert_eq!(start, Start { ps: 10.0, bracket_ps: PREDICTED_BRACKET_PS });
+        // unequal steps along both axes, in either order
+        let start = table_start(&[vec![5.0, 6.0, 9.0], vec![7.0, 11.0]], 1, 2, 0.0);
+        assert_eq!(start, Start { ps: 14.0, bracket_ps: PREDICTED_BRACKET_PS });
+        let start = table_start(&[vec![5.0, 7.0, 6.0], vec![9.0, 8.0]], 1, 2, 0.0);
+        assert_eq!(start, Start { ps: 7.0, bracket_ps: PREDICTED_BRACKET_PS });
+    }
+
+    #[test]
+    fn table_start_with_fewer_neighbours_takes_the_nearest() {
+        let wide = SearchOptions::default().bracket_ps;
+        assert_eq!(table_start(&[vec![]], 0, 0, -120.0), Start { ps: -120.0, bracket_ps: wide });
+        // first row: the left neighbour
+        assert_eq!(table_start(&[vec![3.0, 8.0]], 0, 2, -120.0), Start { ps: 8.0, bracket_ps: wide });
+        // first column: the point above, not the row above's last point
+        assert_eq!(table_start(&[vec![3.0, 8.0, 13.0], vec![]], 1, 0, -120.0), Start { ps: 3.0, bracket_ps: wide });
+        assert_eq!(table_start(&[vec![3.0, 8.0, 13.0], vec![4.0, 9.0, 14.0], vec![]], 2, 0, -120.0), Start { ps: 4.0, bracket_ps: wide });
+    }
+
+    // A smooth table of boundaries, searched row by row from its neighbours and as the rows were
+    // searched before, each from the table's start and then from its left neighbour.
+    #[test]
+    fn table_row_by_row_finds_the_left_neighbour_values_in_fewer_steps() {
+        let boundary = |r: usize, c: usize| -150.0 + 21.7 * r as f64 - 2.9 * (r * r) as f64 + 37.1 * c as f64 + 1.3 * (r * c) as f64;
+        let points: Vec<Vec<(usize, usize)>> = (0..9).map(|r| (0..12).map(|c| (r, c)).collect()).collect();
+        let steps = Cell::new(0);
+        let predicted = search_table(&points, 0.0, |&(r, c), start| {
+            let options = SearchOptions { bracket_ps: start.bracket_ps, ..SearchOptions::default() };
+            let found = bisect(step(boundary(r, c)), start.ps, &options)?;
+            steps.set(steps.get() + found.steps);
+            Ok(found.value_ps)
+        })
+        .unwrap();
+        let predicted_steps = steps.replace(0);
+
+        let mut left = Vec::new();
+        for row in &points {
+            let mut start = 0.0;
+            let mut values = Vec::new();
+            for &(r, c) in row {
+                let found = bisect(step(boundary(r, c)), start, &SearchOptions::default()).unwrap();
+                steps.set(steps.get() + found.steps);
+                start = found.value_ps;
+                values.push(start);
+            }
+            left.push(values);
+        }
+        let left_steps = steps.get();
+
+        for (r, (a, b)) in predicted.iter().zip(&left).enumerate() {
+            for (c, (a, b)) in a.iter().zip(b).enumerate() {
+                let t = boundary(r, c);
+                assert!(*a > t && *a <= t + 1.0 && (a - b).abs() < 1.0, "[{r}][{c}]: {a} and {b} for {t}");
+            }
+        }
+        assert!(2 * predicted_steps < left_steps, "{predicted_steps} steps against {left_steps}");
+    }
+
+    #[test]
+    fn table_search_error_stops_the_table() {
+        let points = vec![vec![1, 2], vec![3, 4]];
+        let mut seen = Vec::new();
+        let error = search_table(&points, 0.0, |&p, _| {
+            seen.push(p);
+            if p == 3 {
+                bail!("ngspice stopped");
+            }
+            Ok(p as f64)
+        })
+        .unwrap_err();
+        assert!(error.to_string().contains("ngspice stopped"));
+        assert_eq!(seen, vec![1, 2, 3]);
+        // a garbled neighbour gives a start the search refuses
+        let start = table_start(&[vec![1.0, f64::NAN], vec![2.0]], 1, 1, 0.0);
+        assert!(bisect(step(1.0), start.ps, &SearchOptions { bracket_ps: start.bracket_ps, ..SearchOptions::default() }).is_err());
+    }
+
     #[test]
     fn garbled_options_fail() {
         let zero = SearchOptions {
@@ -476,6 +631,11 @@ mod tests {
             ..SearchOptions::default()
         };
         assert!(bisect(step(1.0), 0.0, &negative).is_err());
+        let zero = SearchOptions {
+            bracket_ps: 0.0,
+            ..SearchOptions::default()
+        };
+        assert!(bisect(step(1.0), 0.0, &zero).is_err());
         assert!(bisect(step(1.0), f64::NAN, &SearchOptions::default()).is_err());
     }
 }

@@ -8,6 +8,7 @@ use crate::deck::write_deck;
 use crate::kit::STEP_CRITERION_PS;
 use crate::pool::start_bench;
 use crate::resolve::{constraint_slews_at, grids, resolve, Request};
+use crate::search::Start;
 
 const REFERENCE_PS: f64 = 1.0;
 
@@ -100,7 +101,7 @@ pub fn study(request: &Request, settings: &[Setting]) -> Result<(Vec<Point>, Vec
     let mut points = Vec::new();
     for slews_ns in corners {
         let (constrained, related) = constraint_slews_at(&variables, &slews_ns);
-        let separation_ps = constraint::search(&mut bench, Kind::Recovery, &pin, constrained, related, History::Rest, 0.0)?.value_ps;
+        let separation_ps = constraint::search(&mut bench, Kind::Recovery, &pin, constrained, related, History::Rest, Start::wide(0.0))?.value_ps;
         let outcome = constraint::simulate(&mut bench, Kind::Recovery, &pin, constrained, related, separation_ps * 1e-12, History::Rest, None)?;
         let delay = match outcome.delay {
             Some(d) if outcome.probe.pass_fail => d,

@@ -2,7 +2,7 @@ use anyhow::{bail, Result};
 
 use super::{Bench, START};
 use crate::cell::{Asynchronous, CellDesc};
-use crate::search::{bisect, Probe, SearchOptions, SearchResult};
+use crate::search::{bisect, Probe, SearchOptions, SearchResult, Start};
 use crate::stimulus::{ramp, Wave};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -184,17 +184,17 @@ pub fn search(
     constrained_slew: f64,
     related_slew: f64,
     history: History,
-    start_ps: f64,
+    start: Start,
 ) -> Result<SearchResult> {
     // The reference sees the same history as the searched steps.
     let reference = match kind {
         Kind::Recovery => Some(reference(bench, pin, constrained_slew, related_slew, history)?),
         Kind::Removal => None,
     };
-    let options = SearchOptions { resolution_ps: super::RESOLUTION_PS, ..SearchOptions::default() };
+    let options = SearchOptions { resolution_ps: super::RESOLUTION_PS, bracket_ps: start.bracket_ps, ..SearchOptions::default() };
     bisect(
         |ps| Ok(simulate(bench, kind, pin, constrained_slew, related_slew, ps * 1e-12, history, reference)?.probe),
-        start_ps,
+        start.ps,
         &options,
     )
 }

@@ -66,6 +66,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 3. We render the deck from `decks/cell.sp`.
 4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
 5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Recovery and removal are searched in two clock histories, each a table of its own. In the first the clock rests at its idle level from the operating point. In the second it makes one full pulse while the pin is asserted, at the table's sharpest clock slew and 1 ns high, and ends before the first measured edge. The larger of the two is written, and the cell group's comment says which history set each table's largest entry. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
+   Each history's table is one task, searched row by row in one worker. A point whose upper, left and upper-left neighbours are done starts from the plane through them, upper plus left less upper-left, with a 2 ps bracket. Any other point starts from its nearest finished neighbour with a 16 ps bracket, and the table's first point from the task's start. A start off by more than its bracket widens the bracket by doubling, so the start sets the cost and moves a value only within the resolution.
 6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
 7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file. A replay that stops with an error removes the per-cell file and writes a failing verdict with that error, as a failed characterisation does.
 8. Merge takes only cells with a passing verdict. It stops on a missing replay verdict, and it leaves a failing cell out and prints its pending row with the measured error.
