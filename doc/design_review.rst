@@ -196,8 +196,8 @@ This table is our answer to the design review of the first plan and to the cases
    * - E2
      - Serious
      - The cost target counted 60 minutes, not 50, and left out the history.
-     - Partly built. The history pulse takes the table's sharpest clock slew, and each history is a table of its own, filled row by row from its own neighbour. ``garace history`` searches both constraints at the largest clock slew with the pulse at the sharpest and at the point's own slew. The cost cuts and the whole sg13g2 cell in CI are still to come.
-     - ``garace history`` on both CI corners (performance report, Clock history) and the CI time of this landing in the performance report.
+     - Partly built. The history pulse takes the table's sharpest clock slew, and each history is a table of its own, one task searched row by row, each point from the plane through its three finished neighbours with a 2 ps bracket. ``garace history`` searches both constraints at the largest clock slew with the pulse at the sharpest and at the point's own slew. The other cost cuts and the whole sg13g2 cell in CI are still to come.
+     - ``garace history`` on both CI corners (performance report, Clock history), the profile and the cost by family in the performance report, and the CI time of each landing.
      - ``garace:ci:sg13g2_sample``
    * - E3
      - Serious
@@ -208,12 +208,12 @@ This table is our answer to the design review of the first plan and to the cases
    * - E4
      - Serious
      - ``[[rebuilt]]`` cannot accept a cost cut.
-     - Not built yet. No cost cut lands here. The clock's history changes the tables on purpose, and the accuracy report gives how far each table moved.
-     - Nothing yet.
+     - Built for the one cut that has landed. The three-neighbour prediction was accepted by building the recovery and removal tables of both CI cells with and without it, in both clock histories, and comparing every entry. The clock's history changes the tables on purpose, and the accuracy report gives how far each table moved.
+     - The comparison in the performance report (Cuts).
      - ``garace:ci:sg13g2_sample``
    * - E5
      - Serious
      - The committed grids were refined on tables the history replaces.
-     - Built for the sky130 grids that this landing refined again. ``garace refine --only recovery,removal --from-grid`` splits from the committed grid on the tables over both histories and holds the final midpoints and cell centres to the gate. Every other committed grid has lost its recovery and removal tables, and ``make part`` refines them from the kit's base grid before it characterises.
+     - Built for the CI and sample grids (sky130 tt_025C_1v80 extracted, sky130 ss_125C_1v62 plain, sg13g2 typ_1p20V_25C plain) and the plain sky130 grids at tt_025C_1v80 and ss_100C_1v60. ``garace refine --only recovery,removal --from-grid`` splits from the committed grid on the tables over both histories and holds the final midpoints and cell centres to the gate. Every other committed grid has lost its recovery and removal tables, and ``make part`` refines them from the kit's base grid before it characterises.
      - The refinement runs of this landing in the performance report, and their judging rounds in the grid files.
      - ``garace:grid:*`` rows, and the rows of the grids not refined again

@@ -20,12 +20,15 @@ Recovery and removal are now searched in two clock histories, and the larger val
 | | removal_rising | 121 | 0.0 ps | 0.0 ps | | 0 of 144 |
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | recovery_rising | 154 | 12.0 ps | +35.0 ps, -0.467 to -0.432 ns | 0.01, 1.5 ns | 139 of 168 |
 | | removal_rising | 121 | 0.0 ps | 0.0 ps | | 0 of 121 |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | recovery_rising | 110 | 0.0 ps | +1.0 ps, 0.126 to 0.127 ns, at nine points | 0.0186, 0.0186 ns and eight others | 48 of 132 |
+| | removal_rising | 110 | 0.0 ps | 0.0 ps | | 0 of 120 |
 
-- No value moved earlier. One clock pulse during the reset binds at most recovery entries of both samples, the clock at rest alone at one entry of the CI sample, and the two histories give the same value at the rest. The cell group's comment gives the largest entry of each table and the history that set it.
+- No value moved earlier. One clock pulse during the reset binds at most recovery entries of both sky130 samples, the clock at rest alone at one entry of the CI sample, and the two histories give the same value at the rest.
+- On sg13g2 the history hardly matters. The pulse binds at 48 recovery entries, by 1 ps each, which is the resolution, and the two histories give the same value at the other 84. Nine shared recovery points moved by +1.0 ps and none by more. Every other table of the sg13g2 file came out equal to its old one. The cell group's comment gives the largest entry of each table and the history that set it.
 - Removal did not move at any shared point. The clock at rest binds at every entry. At the largest entry of the CI sample the pulse gives 0.687 ns against 0.831 ns at rest.
 - The new removal tables were built with three workers and the old ones with two, so their equality at all 242 shared points also shows that the worker count did not reach those values.
 
-The new files are the committed samples, characterised at commit dfffe5f (grids refined at commit 6cd8aae). The old ones were characterised at commits b35c074 and 2da44c7.
+The new sky130 files are the committed samples, characterised at commit dfffe5f (grids refined at commit 6cd8aae), and the old ones were characterised at commits b35c074 and 2da44c7. The new sg13g2 file is the committed whole sample, characterised at commit 7b774dd with eight workers on the grid that commit refined again. The old one was characterised at commit b35c074 with the clock at rest alone.
 
 ### Replay of the new samples
 
@@ -36,6 +39,7 @@ Replay plans both clock histories at every recovery and removal point and compar
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 240 | 2.00 ps at CLK 0.1121, RESET_B 0.0917 ns | 2.00 ps | 2.00 ps (CLK high) | 3.77 of 21.1 ps | 1.44 of 4.4 ps | pass |
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 208 | 1.00 ps | 2.00 ps | 2.20 ps (RESET_B low) | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass |
 | sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 23 | | | 2.20 ps (CLK low) | | | pass |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain, whole sample | 514 | 1.00 ps | 1.00 ps | 2.20 ps (CLK low) | 7.55 of 33.1 ps | 0.62 of 4.4 ps | pass |
 
 The narrowed sg13g2 file came out equal in every value to its committed copy of commit 130affc. Only the header's new clock-history line and the run line differ.
 
@@ -63,7 +67,7 @@ The pulse takes the table's sharpest clock slew, since only the state it leaves 
 | sg13g2_dfrbp_2, typ_1p20V_25C, plain | recovery_rising | RESET_B 0.70302, CLK 2.5074 | 148.0 ps | 149.0 ps | 149.0 ps |
 | | removal_rising | RESET_B 0.70302, CLK 2.5074 | -143.0 ps | -144.0 ps | -144.0 ps |
 
-Both kits agree within the 1 ps resolution, so the bench keeps the sharpest slew. On sg13g2 the two histories lie 1 ps apart at that point. We have not searched the sg13g2 tables over both histories yet.
+Both kits agree within the 1 ps resolution, so the bench keeps the sharpest slew. On sg13g2 the two histories lie 1 ps apart at that point, as they do at most over its whole tables (above).
 
 ## Replay at unseen points
 
@@ -78,7 +82,7 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 | | | slew | 1.44 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
 | sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 23 | constraint | 2.20 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
 
-The narrowed sg13g2 file has no delay or slew tables. The committed whole sg13g2 sample, characterised and replayed at commit b35c074 with the 2 ps step and two workers and with the clock at rest only, passed replay over 511 points: constraints 2.20 ps against 5 ps (CLK low pulse at 0.0662 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.472 ns and 0.0315 pF).
+The narrowed sg13g2 file has no delay or slew tables. The committed whole sg13g2 sample, characterised and replayed at commit 7b774dd with the 2 ps step and eight workers over both clock histories, passed replay over 514 points: constraints 2.20 ps against 5 ps (CLK low pulse at 0.0662 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.472 ns and 0.0315 pF). Its recovery and removal points lay within 1.00 ps.
 
 A free worker takes the next task, so the order in which a session runs its steps changes from run to run and with the worker count. No step depends on the steps its session ran before (performance report, Session history), and `make workers` builds the CI cell with one and with three workers and compares the files. signoff's rebuilt check compares every fresh per-cell file with its committed copy.
 
@@ -122,7 +126,7 @@ In those parts most constraint worsts lay in recovery_rising, many of them in th
 
 ### Histograms
 
-Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. A bin holds the shares up to and including its upper edge, so an error of exactly the limit, which passes, counts under it. These counts come from the sample runs of the CI section above.
+Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. A bin holds the shares up to and including its upper edge, so an error of exactly the limit, which passes, counts under it. These counts come from the sample runs of the CI section above and, for the whole sg13g2 sample, from its replay at commit 7b774dd.
 
 | Cell | Kind | <=0.1 | <=0.2 | <=0.3 | <=0.4 | <=0.5 | 0.5 to 1.0 | past the limit |
 |---|---|---|---|---|---|---|---|---|
@@ -130,7 +134,7 @@ Replay writes each arc kind's errors as a share of their limit, in tenths, as a 
 | | delay | 69 | 11 | 0 | 0 | 0 | 0 | 0 |
 | | slew | 66 | 12 | 0 | 2 | 0 | 0 | 0 |
 | sg13g2_dfrbp_2, narrowed | constraint | 17 | 3 | 2 | 0 | 1 | 0 | 0 |
-| sg13g2_dfrbp_2, whole sample | constraint | 49 | 19 | 2 | 0 | 1 | 0 | 0 |
+| sg13g2_dfrbp_2, whole sample | constraint | 57 | 14 | 2 | 0 | 1 | 0 | 0 |
 | | delay | 203 | 15 | 2 | 0 | 0 | 0 | 0 |
 | | slew | 212 | 8 | 0 | 0 | 0 | 0 | 0 |
 
@@ -148,13 +152,13 @@ No draw was run on the extracted sky130 sample.
 
 ### Second simulation
 
-`make second` reads the recovery_rising table of the committed sg13g2_dfrbp_2 sample at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. CI no longer builds that table (the sample is narrowed), so the test reads the committed whole sample, which signoff's samples configuration judges in the same run. It simulates that point in ngspice decks of its own at a 1 ps step, half the kit's, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from `make second` at commit 076c3d1, on the sample characterised at commit b35c074 with the 2 ps step. The table gave 309.5 ps there, and 70.9 ps with the axes swapped. On the sample before it (10 ps step, commit 19985d6) the same test at commit c4f51b0 gave 309.7 ps and the same verdicts.
+`make second` reads the recovery_rising table of the committed sg13g2_dfrbp_2 sample at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. CI no longer builds that table (the sample is narrowed), so the test reads the committed whole sample, which signoff's samples configuration judges in the same run. It simulates that point in ngspice decks of its own at a 1 ps step, half the kit's, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from the test at commit cd8554a, on the sample characterised over both clock histories at commit 7b774dd. The table gave 309.9 ps there, and 70.7 ps with the axes swapped. On the sample with the clock at rest alone (commit b35c074) the same test at commit 076c3d1 gave 309.5 ps and the same verdicts.
 
 | Separation | Q at the end | CLK-to-Q | Result |
 |---|---|---|---|
 | 3517 ps (wide) | 1.200 V | 258.9 ps | reference, limit 284.8 ps |
-| 315.5 ps (value plus 6 ps) | 1.200 V | 278.7 ps | passes both |
-| 303.5 ps (value minus 6 ps) | 1.200 V | 291.2 ps | fails push-out |
+| 315.9 ps (value plus 6 ps) | 1.200 V | 278.4 ps | passes both |
+| 303.9 ps (value minus 6 ps) | 1.200 V | 290.5 ps | fails push-out |
 
 We also ran the test at commit 87100b4, with its 5 ps step of that time, on three damaged copies of the committed sample, one with the recovery values doubled, one with them halved and one with the template's axes swapped. It failed on each. With the doubled table the cell still passed both criteria 6 ps below its 619.4 ps, and with the other two it did not capture 6 ps above their 154.9 ps and 70.7 ps.
 
@@ -180,7 +184,8 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 19.7% | CI trial run of this landing, over both clock histories, 862 entries |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 18.8% | CI trial run of the previous landing, clock at rest, sample at the 4 ps step |
-| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.21% | the committed whole sample at the 2 ps step, `signoff run signoff/sg13g2-samples.toml` at commit 076c3d1 |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.29% | the committed whole sample over both clock histories, `signoff run signoff/sg13g2-samples.toml` at commit cd8554a |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.21% | the whole sample with the clock at rest alone at the 2 ps step, `signoff run signoff/sg13g2-samples.toml` at commit 076c3d1 |
 | sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI trial run, the whole sample at the 10 ps step that it replaced |
 | sg13g2_dfrbp_2, typ_1p20V_25C, narrowed | plain | 2.51% | 25% | pass | 2.51% | CI trial run; the file holds no delay or slew table, and signoff gave the same figure for both medians |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run of the previous landing, 10 ps step |
@@ -242,7 +247,7 @@ Our recovery is 92 to 184 ps later than the kit's at every point, so it asks mor
 
 ## Timed paths
 
-`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no delays; the sg13g2 cell's paths run in the release parts. The sky130 figures come from `garace paths` at commit 0297725 on the CI sample of this landing, merged in the build folder of its characterisation, and the CI trial run of this landing gave the same worst figures. The sg13g2 figures come from `garace paths` with the code of commit f6f077b on the committed whole sample, merged in the build folder of its characterisation (2 ps step), and so from tables searched with the clock at rest alone. The release parts run the same check on their merged library.
+`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no delays; the sg13g2 cell's paths run in the release parts. The sky130 figures come from `garace paths` at commit 0297725 on the CI sample of this landing, merged in the build folder of its characterisation, and the CI trial run of this landing gave the same worst figures. The sg13g2 figures come from `garace paths` with the code of commit 7b774dd on the committed whole sample over both clock histories, merged in the build folder of its characterisation. Against the sample with the clock at rest alone (code of commit f6f077b) both offsets moved by 0.7 ps or less and the worst errors stayed the same. The release parts run the same check on their merged library.
 
 | Library | Clock chain | Reset chain | Recovery | Limit |
 |---|---|---|---|---|
@@ -255,8 +260,8 @@ The recovery checks, in ns:
 |---|---|---|---|---|---|---|---|---|---|
 | sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28702 | 0.14679 | 0.14879 | 0.70% | 0.09279 | 18.81% |
 | | 0.0705 | 2.24 | 0.129, 0.197 | 0.29335 | 0.14592 | 0.14792 | 0.68% | 0.09292 | 18.07% |
-| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26123 | 0.36092 | 0.36592 | 1.91% | 0.34892 | 4.59% |
-| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27545 | 0.36683 | 0.37283 | 2.18% | 0.35783 | 3.27% |
+| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26123 | 0.36162 | 0.36662 | 1.91% | 0.34962 | 4.59% |
+| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27545 | 0.36694 | 0.37294 | 2.18% | 0.35694 | 3.63% |
 
 The worst recovery check of each release part on the new grids:
 
@@ -282,7 +287,7 @@ Every population's errors, as shares of the 10% limit, go into `histograms.txt` 
 | | reset chain | 0 | 4 | 0 | 0 | 2 | 0 | 0 | 0 |
 | | recovery | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
 
-Before this landing the sky130 recovery check lay near the gate, 9.06% on the CI sample, because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the search started from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns a third flop with the same D and the same released RESET_B, clocked once with CLK low from time zero, had its push-out boundary at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns of that time, and one CLK pulse while that flop was in reset moved the boundary to the chain's 0.149 ns. With the clock's history searched, OpenSTA's zero-slack offset is 0.14679 ns against ngspice's 0.14879 ns, 0.70%. The committed sample at ss_125C_1v62 on the plain netlist, the review's case D4, went from 9.27% in its release part (commit 83c172d) to 0.69% (`garace paths` at commit 0297725 on the new sample, OpenSTA 0.17113 ns against ngspice 0.17313 ns at clock slew 0.0231 ns over a release arrival of 0.29153 ns, at a period of 2.08 ns). The pass-fail boundary alone lies 55 to 86 ps before the ngspice offset on sky130 and 15 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
+Before this landing the sky130 recovery check lay near the gate, 9.06% on the CI sample, because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the search started from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns a third flop with the same D and the same released RESET_B, clocked once with CLK low from time zero, had its push-out boundary at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns of that time, and one CLK pulse while that flop was in reset moved the boundary to the chain's 0.149 ns. With the clock's history searched, OpenSTA's zero-slack offset is 0.14679 ns against ngspice's 0.14879 ns, 0.70%. The committed sample at ss_125C_1v62 on the plain netlist, the review's case D4, went from 9.27% in its release part (commit 83c172d) to 0.69% (`garace paths` at commit 0297725 on the new sample, OpenSTA 0.17113 ns against ngspice 0.17313 ns at clock slew 0.0231 ns over a release arrival of 0.29153 ns, at a period of 2.08 ns). The pass-fail boundary alone lies 55 to 86 ps before the ngspice offset on sky130 and 16 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
 
 ## Doubled-length fault
 

@@ -4,7 +4,7 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 ## CI time
 
-CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and only the pulse widths, capacitance and leakage of the sg13g2 sample at its 2 ps step. At 2 ps the whole sg13g2 cell took 3,047 transients and 13,350 s of ngspice CPU with two workers and the clock at rest alone, 114 minutes of wall time (characterisation at commit b35c074, with the other cores busy). Beside the sky130 cell that passes the 60 minutes on two cores by far, so whole arcs of the second cell stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
+CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and only the pulse widths, capacitance and leakage of the sg13g2 sample at its 2 ps step. Over both clock histories the whole sg13g2 cell took 5,414 transients and 14,328 s of ngspice CPU and its replay 1,053 and 2,585 s (commit 7b774dd, eight workers with up to eight other ngspice processes on the machine), against the 4,600 s that the architecture leaves both CI cells together. Beside the sky130 cell that passes the CI budget by far, so whole arcs of the second cell stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
 
 The CI trial run of this landing is `.ci/run` in a fresh clone of commit 0297725, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Refinements and release parts ran on the other six cores at the same time. It passed in 2,841 s of `make test`.
 
@@ -18,6 +18,86 @@ The CI trial run of this landing is `.ci/run` in a fresh clone of commit 0297725
 | pending | 0 |
 
 In the sample stage the sky130 cell cost 6,239 transients and 2,323 s of ngspice CPU and its replay 1,353 and 463 s. The narrowed sg13g2 cell cost 258 and 525 s and its replay 248 and 514 s. The sample stage took 1,971 s here against 2,029 s in the previous landing's final run, although the sky130 cell ran twice the recovery and removal searches. A free worker now takes the next task, where the tasks used to be dealt in turn and one worker could run out of tasks long before the other. We expect that to be most of the difference, but we did not time the two ways of dealing apart. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
+
+## Profile
+
+We profiled both CI cells before cutting anything, so each cut can be measured against the same figures. The search and the bench are those of this landing, with both clock histories.
+
+### Cost by family
+
+Each worker books the ngspice CPU and the transients of its session to the family of the task it runs. A session restart inside a task counts in that task's family, and each session's first load is a line of its own. The sky130 cell ran at commit e950005 with two workers, characterisation and replay, in a build folder of its own while a refinement used the other cores. Its file equals the committed CI sample less the run line. The sg13g2 cell is the whole committed sample of this landing, characterised and replayed at commit 7b774dd with eight workers while up to eight other ngspice processes ran.
+
+| Family | sky130 points | Transients a point | ngspice CPU | Share | sg13g2 points | Transients a point | ngspice CPU | Share |
+|---|---|---|---|---|---|---|---|---|
+| recovery, clock at rest | 117 | 11.03 | 409 s | 13% | 132 | 9.12 | 2,211 s | 13% |
+| recovery, clock pulse | 117 | 10.79 | 552 s | 17% | 132 | 9.08 | 2,684 s | 16% |
+| removal, clock at rest | 144 | 9.24 | 409 s | 13% | 120 | 7.87 | 1,728 s | 10% |
+| removal, clock pulse | 144 | 8.69 | 479 s | 15% | 120 | 7.86 | 1,971 s | 12% |
+| pulse | 68 | 5.56 | 195 s | 6% | 54 | 4.59 | 687 s | 4% |
+| delay | 716 | 1.00 | 570 s | 18% | 830 | 1.04 | 5,010 s | 30% |
+| capacitance and leakage | 10 | 1.00 | 1 s | 0% | 10 | 1.00 | 6 s | 0% |
+| session start |  |  | 15 s | 0% |  |  | 2 s | 0% |
+| replay, recovery, clock at rest | 25 | 7.76 | 45 s | 1% | 26 | 6.96 | 293 s | 2% |
+| replay, recovery, clock pulse | 25 | 7.00 | 57 s | 2% | 26 | 7.00 | 378 s | 2% |
+| replay, removal, clock at rest | 27 | 6.00 | 42 s | 1% | 25 | 6.00 | 182 s | 1% |
+| replay, removal, clock pulse | 27 | 11.44 | 112 s | 4% | 25 | 6.00 | 226 s | 1% |
+| replay, pulse | 76 | 5.03 | 183 s | 6% | 62 | 4.00 | 508 s | 3% |
+| replay, delay | 131 | 1.00 | 88 s | 3% | 139 | 1.02 | 989 s | 6% |
+| replay, session start |  |  | 19 s | 1% |  |  | 2 s | 0% |
+
+- The families sum to 3,176 s on sky130 and 16,877 s on sg13g2. The run lines, which count every process the commands reaped, gave 3,218 s (2,664 and 554) and 16,913 s (14,328 and 2,585). The 36 to 42 s between them are booked to no task, such as the Magic extraction on sky130.
+- Recovery and removal over both histories are 58% of the sky130 cost and 51% of the sg13g2 cost, at 7.9 to 11.0 transients a point. Delay is one transient a point but the largest single family on sg13g2, 30%, at 5.8 s a transient, because its windows run 14 to 17 ns at the 2 ps cap (below).
+- Replay is 17% and 15%. Its constraint points cost 6 to 11 transients each, since each starts from the table's value with the 16 ps bracket.
+
+### One transient of each family
+
+`garace profile` runs one typical step of each family in one session at the middle of the grid, recovery and removal near their boundary in both clock histories, and writes Q at every time point ngspice accepted. It splits the window into the lead-in (from the operating point to the start of the first measured edge, the history pulse included), the edges and Q's transition (to the later of the last measured ramp's end and Q's last entry into 10% of its final rail), and the settle tail (to the window's end). The runs below used the code of commit 4a08dec, the sky130 cell on its extracted netlist and the sg13g2 cell on the kit's base grid, since its committed grid then held no recovery or removal vectors. Each span is given as simulated ns and time steps.
+
+| Kit | Step | Lead-in | Edges and Q | Settle tail | CPU |
+|---|---|---|---|---|---|
+| sky130 | recovery, clock at rest, -199 ps | 0.917 ns, 235 | 0.930 ns, 241 | 2.000 ns, 504 | 0.29 s |
+| | recovery, clock pulse, -191 ps | 2.450 ns, 631 | 0.922 ns, 238 | 2.000 ns, 504 | 0.32 s |
+| | removal, clock at rest, 505 ps | 0.917 ns, 235 | 1.338 ns, 344 | 2.000 ns, 503 | 0.32 s |
+| | removal, clock pulse, 423 ps | 2.450 ns, 631 | 1.256 ns, 324 | 2.000 ns, 503 | 0.38 s |
+| | pulse, CLK high, 127.7 ps | 6.564 ns, 1,672 | 0.385 ns, 104 | 1.870 ns, 469 | 0.64 s |
+| | delay, CLK to Q, a 1 then a 0 | 4.537 ns, 1,152 | 9.843 ns, 2,480 | 2.070 ns, 522 | 1.22 s |
+| | delay, RESET_B to Q | 7.250 ns, 1,843 | 0.580 ns, 150 | 2.019 ns, 506 | 0.81 s |
+| | capacitance, CLK | 2.083 ns, 534 | 1.333 ns, 342 | 1.000 ns, 254 | 0.37 s |
+| sg13g2 | recovery, clock at rest, 283 ps | 1.552 ns, 783 | 2.388 ns, 1,202 | 2.000 ns, 1,003 | 1.76 s |
+| | recovery, clock pulse, 283 ps | 3.115 ns, 1,575 | 2.388 ns, 1,202 | 2.000 ns, 1,003 | 2.50 s |
+| | removal, clock at rest, -270 ps | 1.552 ns, 783 | 2.375 ns, 1,196 | 2.000 ns, 1,003 | 2.10 s |
+| | removal, clock pulse, -270 ps | 3.115 ns, 1,575 | 2.375 ns, 1,193 | 2.000 ns, 1,000 | 2.02 s |
+| | pulse, CLK high, 501.8 ps | 6.751 ns, 3,407 | 1.004 ns, 508 | 2.000 ns, 1,003 | 3.48 s |
+| | delay, CLK to Q, a 1 then a 0 | 5.020 ns, 2,529 | 9.416 ns, 4,730 | 2.364 ns, 1,185 | 5.62 s |
+| | delay, RESET_B to Q | 10.648 ns, 5,355 | 0.935 ns, 473 | 2.810 ns, 1,406 | 5.03 s |
+| | capacitance, CLK | 2.083 ns, 1,055 | 1.333 ns, 674 | 1.000 ns, 504 | 1.54 s |
+
+- ngspice ran every span at its cap, a mean step of 3.86 to 3.99 ps on sky130 and 1.97 to 2.00 ps on sg13g2, so the time steps follow the simulated time. The quiet spans pay as much a ns as the edges.
+- The lead-in and the settle tail hold 75% of a sky130 recovery step's time steps with the clock at rest and 83% with the pulse, and 60% and 68% on sg13g2. In the pulse and delay steps the side state's preamble is most of the lead-in (6.6 to 10.6 ns).
+- The clock-to-Q delay step's middle span holds both captures and the settle between them.
+- The leakage step takes 85 to 87 time steps over 1 ms, at 0.04 and 0.15 s, and is left out of the table.
+- Both pulse steps sat at the pulse floor, the full ramp, at the middle slew, so they show a floor step rather than a race.
+- The step CPU is one reading each, in 10 ms ticks, with seven other ngspice processes on the machine. Two runs of the profile gave the same time steps and CPU up to 40% apart.
+
+## Cuts
+
+Each cut of the architecture's budget is accepted once, by building the recovery and removal tables of both CI cells with and without it, in both clock histories, and comparing every entry against the 1 ps resolution. Delay, slew, pulse, capacitance and leakage tasks are not touched by a search cut, and `[[rebuilt]]` in CI compares the whole sky130 file with its committed copy.
+
+### Three-neighbour prediction
+
+Each clock history's table is one task, searched row by row in one worker. A point whose upper, left and upper-left neighbours are done starts from upper plus left less upper-left with a 2 ps bracket, and any other point from its nearest finished neighbour with 16 ps. The table tasks go first in the list, so the other tasks fill the free workers.
+
+| Cell | Build | Transients | ngspice CPU | Transients a point, recovery at rest, pulse | Removal at rest, pulse | Largest move |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | without, commit fb17f4a | 5,144 | 1,723 s | 11.03, 10.79 | 9.24, 8.69 | |
+| | with, the cut's own commit before its rebase onto 7b774dd | 2,521 | 821 s | 5.72, 5.75 | 4.04, 4.08 | none, both tables equal to the byte |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | without, the committed sample at commit 7b774dd | 4,289 | 8,594 s | 9.12, 9.08 | 7.87, 7.86 | |
+| | with, commit 460662e | 2,454 | 4,794 s | 5.64, 5.42 | 4.22, 4.06 | none, all 252 entries equal |
+
+- The sky130 builds ran `garace characterise --families recovery,removal --jobs 1`, one after the other while a refinement used the other cores. The sg13g2 build with the cut ran `--families recovery,removal --jobs 4` beside the sample build, and the figures without it are the recovery and removal lines of that sample's whole run. The CPU of the two sg13g2 builds therefore carries different contention, and the transients are the figure to compare.
+- The cut halves the transients a point of both kits. Both searches step on whole picoseconds from whole-picosecond starts, so where the criterion is monotone in the separation they end on the same passing point.
+
+The other cuts (interpolated steps on the push-out margin, shorter windows, a looser time-step cap away from the edges and a higher session restart count) are not built yet. The profile above puts 75% to 83% of a sky130 recovery step's time steps, and 60% to 68% of an sg13g2 one's, in the lead-in and the settle tail.
 
 ## Cost per cell-corner
 
@@ -35,6 +115,7 @@ These runs search recovery and removal in both clock histories at the kit files'
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 18,559, 5,691 s, `--jobs 3`, 41.7 min | 5,866, 2,182 s | 1,356, 566 s | grid at commit 0297725, release part at commit 0aef236 with `--jobs 3` |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 21,936, 6,578 s, `--jobs 3`, 46.8 min | 8,676, 3,857 s | 1,385, 605 s | grid at commit 0297725, release part at commit 66c49df with `--jobs 3` |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, on the grid before this landing | extracted | | 5,121, 2,195 s, `--jobs 4` | | trial at commit 183e8cc |
+| sg13g2_dfrbp_2, typ_1p20V_25C, whole cell | plain | 16,799, 31,013 s, `--jobs 7`, 89.2 min | 5,414, 14,328 s, `--jobs 8` | 1,053, 2,585 s | committed sample; grid refined with the code of commit cc95908, sample at commit 7b774dd |
 
 The history doubles the recovery and removal searches. On the CI cell the transients of a characterisation went from 3,173 to 6,239, partly because the new grid holds 261 recovery and removal points against 199. On the old grid the history alone took it to 5,121 transients. A history step adds 1.53 ns to its window (the pulse, its two ramps at the sharpest slew and the 0.5 ns lead-in after it), on windows that start at 2.5 ns. The ngspice CPU grew less than the transients, from 1,937 to 2,565 s, but the earlier figure came from a machine with five to seven other ngspice processes and this one from eight, so we do not split that ratio further.
 
