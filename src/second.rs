@@ -565,13 +565,26 @@ fn library_without_the_recovery_table_or_the_cell_fails() {
     assert!(library(&sample(), "nokit_dfrtp_1").is_err());
 }
 
+// The first entry of the recovery table, found in the text, so the test does not depend on the
+// sample's values.
+fn first_recovery_entry(text: &str) -> (usize, usize) {
+    let group = text.find("timing_type : recovery_rising").unwrap();
+    let values = group + text[group..].find("values (\"").unwrap() + "values (\"".len();
+    let end = values + text[values..].find(", ").unwrap();
+    (values, end)
+}
+
 #[test]
 fn garbled_library_fails() {
     let text = sample();
     let cell = SG13G2.cell;
+    assert!(library(&text, cell).is_ok());
     assert!(library(&text[..text.len() / 2], cell).is_err());
-    assert!(library(&text.replacen("0.126000, 0.103000", "0.126000, 0.1o3000", 1), cell).is_err());
-    assert!(library(&text.replacen("0.126000, 0.103000, ", "", 1), cell).is_err());
+    let (start, end) = first_recovery_entry(&text);
+    let garbled = format!("{}{}{}", &text[..start], text[start..end].replacen('.', ".o", 1), &text[end..]);
+    assert!(library(&garbled, cell).is_err());
+    let short = format!("{}{}", &text[..start], &text[end + 2..]);
+    assert!(library(&short, cell).is_err());
     assert!(library(&text.replace("input_threshold_pct_rise", "input_threshold_pct_ris"), cell).is_err());
 }
 
