@@ -20,11 +20,11 @@ Recovery and removal are now searched in two clock histories, and the larger val
 | | removal_rising | 121 | 0.0 ps | 0.0 ps | | 0 of 144 |
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | recovery_rising | 154 | 12.0 ps | +35.0 ps, -0.467 to -0.432 ns | 0.01, 1.5 ns | 139 of 168 |
 | | removal_rising | 121 | 0.0 ps | 0.0 ps | | 0 of 121 |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain | recovery_rising | 110 | 0.0 ps | +1.0 ps, 0.126 to 0.127 ns, at nine points | 0.0186, 0.0186 ns and eight others | 48 of 132 |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | recovery_rising | 110 | 0.0 ps | +1.0 ps at 39 points, the first 0.126 to 0.127 ns | 0.0186, 0.0186 ns and 38 others across the table | 48 of 132 |
 | | removal_rising | 110 | 0.0 ps | 0.0 ps | | 0 of 120 |
 
 - No value moved earlier. One clock pulse during the reset binds at most recovery entries of both sky130 samples, the clock at rest alone at one entry of the CI sample, and the two histories give the same value at the rest.
-- On sg13g2 the history hardly matters. The pulse binds at 48 recovery entries, by 1 ps each, which is the resolution, and the two histories give the same value at the other 84. Nine shared recovery points moved by +1.0 ps and none by more. Every other table of the sg13g2 file came out equal to its old one. The cell group's comment gives the largest entry of each table and the history that set it.
+- On sg13g2 the history hardly matters. The pulse binds at 48 of 132 recovery entries and the two histories give the same value at the other 84. At the largest entry the pulse gives 0.605 ns against 0.604 ns at rest, one resolution step. 39 of the 110 shared recovery points moved by +1.0 ps and none by more. Every other table of the sg13g2 file came out equal to its old one. The cell group's comment gives the largest entry of each table and the history that set it.
 - Removal did not move at any shared point. The clock at rest binds at every entry. At the largest entry of the CI sample the pulse gives 0.687 ns against 0.831 ns at rest.
 - The new removal tables were built with three workers and the old ones with two, so their equality at all 242 shared points also shows that the worker count did not reach those values.
 

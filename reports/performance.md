@@ -6,18 +6,18 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and only the pulse widths, capacitance and leakage of the sg13g2 sample at its 2 ps step. Over both clock histories the whole sg13g2 cell took 5,414 transients and 14,328 s of ngspice CPU and its replay 1,053 and 2,585 s (commit 7b774dd, eight workers with up to eight other ngspice processes on the machine), against the 4,600 s that the architecture leaves both CI cells together. Beside the sky130 cell that passes the CI budget by far, so whole arcs of the second cell stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
 
-The CI trial run of this landing is `.ci/run` in a fresh clone of commit 0297725, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). Refinements and release parts ran on the other six cores at the same time. It passed in 2,841 s of `make test`.
+The CI trial run of this landing is `.ci/run` in a fresh clone of commit 36c0c9f, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). A scratch study ran on three of the other six cores at the same time. It passed in 2,256 s of `make test`, against 2,841 s in the previous landing's trial at commit 0297725.
 
-| Stage | Seconds |
-|---|---|
-| unit: release build and unit tests, crates fetched afresh | 119 |
-| sample: both cells characterised on their committed grids, replayed and merged | 1,971 |
-| second: two recovery points in decks of their own at 1 ps | 23 |
-| signoff on the four configurations, with the four faults | 698, of which the faults 664 |
-| map and paths | 30 |
-| pending | 0 |
+| Stage | This landing, seconds | Previous landing |
+|---|---|---|
+| unit: release build and unit tests, crates fetched afresh | 115 | 119 |
+| sample: both cells characterised on their committed grids, replayed and merged | 1,510 | 1,971 |
+| second: two recovery points in decks of their own at 1 ps | 28 | 23 |
+| signoff on the four configurations, with the four faults | 567, of which the faults 525 | 698, of which the faults 664 |
+| map and paths | 36 | 30 |
+| pending | 0 | 0 |
 
-In the sample stage the sky130 cell cost 6,239 transients and 2,323 s of ngspice CPU and its replay 1,353 and 463 s. The narrowed sg13g2 cell cost 258 and 525 s and its replay 248 and 514 s. The sample stage took 1,971 s here against 2,029 s in the previous landing's final run, although the sky130 cell ran twice the recovery and removal searches. A free worker now takes the next task, where the tasks used to be dealt in turn and one worker could run out of tasks long before the other. We expect that to be most of the difference, but we did not time the two ways of dealing apart. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
+In the sample stage the sky130 cell cost 3,616 transients and 1,243 s of ngspice CPU and its replay 1,353 and 506 s. The narrowed sg13g2 cell cost 258 and 578 s and its replay 248 and 565 s. The three-neighbour prediction (Cuts, below) took the sky130 characterisation from 6,239 transients and 2,323 s to these figures, and the sample stage from 1,971 to 1,510 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
 
 ## Profile
 
@@ -95,9 +95,17 @@ Each clock history's table is one task, searched row by row in one worker. A poi
 | | with, commit 460662e | 2,454 | 4,794 s | 5.64, 5.42 | 4.22, 4.06 | none, all 252 entries equal |
 
 - The sky130 builds ran `garace characterise --families recovery,removal --jobs 1`, one after the other while a refinement used the other cores. The sg13g2 build with the cut ran `--families recovery,removal --jobs 4` beside the sample build, and the figures without it are the recovery and removal lines of that sample's whole run. The CPU of the two sg13g2 builds therefore carries different contention, and the transients are the figure to compare.
+- The CI trial run of this landing built the whole sky130 cell with the cut and two workers: 3,616 transients and 1,243 s of ngspice CPU against 6,239 and 2,323 s in the previous landing's trial, with the same transients a point as above, and a file equal to the committed sample less the run line.
 - The cut halves the transients a point of both kits. Both searches step on whole picoseconds from whole-picosecond starts, so where the criterion is monotone in the separation they end on the same passing point.
 
-The other cuts (interpolated steps on the push-out margin, shorter windows, a looser time-step cap away from the edges and a higher session restart count) are not built yet. The profile above puts 75% to 83% of a sky130 recovery step's time steps, and 60% to 68% of an sg13g2 one's, in the lead-in and the settle tail.
+### Tried and not landed
+
+- Interpolated steps on the push-out margin (regula falsi with the Illinois rule, halving where pass-fail sets the value or a step has no margin) were built on the branch `search-cuts` (commit ff74b65) and measured there like the prediction. After the prediction they saved about 0.5 transients a recovery point (sky130 5.72 and 5.75 to 5.22 and 5.23, sg13g2 5.64 and 5.42 to 5.42 and 5.38) and nothing on removal, which keeps halving. Recovery values moved by up to 0.85 ps on sky130 and 0.90 ps on sg13g2, within the resolution but off whole picoseconds, so landing the cut means making the three committed samples again. It has not landed.
+- A session restart count of 2,000 steps in place of 500: the memory test run over 2,000 steps of its RC deck saw ngspice's resident memory grow from 12.9 MB after ten steps to 24.3 MB (the test's count and bound raised in the working tree, then put back). Memory does not stay flat over 2,000 steps, so the count stays at 500.
+
+- A looser time-step cap away from the edges, probed outside garace: ten steps logged by this landing's sample runs (recovery in both histories, removal kept and switched, a CLK high width, five on each kit) ran in ngspice batch mode as logged, at a 1 ps step, and with tran's cap loosened to 20, 50 and 100 ps while a zero-volt PWL source on a node of its own placed a corner every kit step, or every two, across each input edge and Q's transition. ngspice cuts its step after every corner and restarts at first order, so corners at the kit's step gave back most of the saving. Corners every two kit steps over every input edge with a 50 ps cap kept every recovery and pulse-width crossing within 0.1 ps of the 1 ps run, with 38% fewer accepted points and 39% less transient time over the five steps on sky130, and 39% fewer points and 32% less time on sg13g2. The two switched removal steps near the boundary missed by 1.7 and 4.3 ps there, but the logged steps at the kit files' caps miss there by 8.6 and 4.5 ps too, and every setting gave the same kept or switched outcome. The scheme is not built, and `garace step` has not judged it.
+
+The other cut, shorter windows, is not built yet. The profile above puts 75% to 83% of a sky130 recovery step's time steps, and 60% to 68% of an sg13g2 one's, in the lead-in and the settle tail.
 
 ## Cost per cell-corner
 
