@@ -51,7 +51,7 @@ Each worker books the ngspice CPU and the transients of its session to the famil
 
 ### One transient of each family
 
-`garace profile` runs one typical step of each family in one session at the middle of the grid, recovery and removal near their boundary in both clock histories, and writes Q at every time point ngspice accepted. It splits the window into the lead-in (from the operating point to the start of the first measured edge, the history pulse included), the edges and Q's transition (to the later of the last measured ramp's end and Q's last entry into 10% of its final rail), and the settle tail (to the window's end). The runs below used the code of commit 4a08dec, the sky130 cell on its extracted netlist and the sg13g2 cell on the kit's base grid, since its committed grid then held no recovery or removal vectors. Each span is given as simulated ns and time steps.
+`garace profile` runs one typical transient of each family in one session at the middle of the grid, recovery and removal near their boundary in both clock histories, and writes Q at every time point ngspice accepted. It splits the window into the lead-in (from the operating point to the start of the first measured edge, the history pulse included), the edges and Q's transition (to the later of the last measured ramp's end and Q's last entry into 10% of its final rail), and the settle tail (to the window's end). The runs below used the code of commit 4a08dec, the sky130 cell on its extracted netlist and the sg13g2 cell on the kit's base grid, since its committed grid then held no recovery or removal vectors. Each span is given as simulated ns and time steps.
 
 | Kit | Step | Lead-in | Edges and Q | Settle tail | CPU |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Each worker books the ngspice CPU and the transients of its session to the famil
 | | capacitance, CLK | 2.083 ns, 1,055 | 1.333 ns, 674 | 1.000 ns, 504 | 1.54 s |
 
 - ngspice ran every span at its cap, a mean step of 3.86 to 3.99 ps on sky130 and 1.97 to 2.00 ps on sg13g2, so the time steps follow the simulated time. The quiet spans pay as much a ns as the edges.
-- The lead-in and the settle tail hold 75% of a sky130 recovery step's time steps with the clock at rest and 83% with the pulse, and 60% and 68% on sg13g2. In the pulse and delay steps the side state's preamble is most of the lead-in (6.6 to 10.6 ns).
+- The lead-in and the settle tail hold 75% of a sky130 recovery transient's time steps with the clock at rest and 83% with the clock pulse, and 60% and 68% on sg13g2. In the pulse-width and delay transients the side state's preamble is most of the lead-in (6.6 to 10.6 ns).
 - The clock-to-Q delay step's middle span holds both captures and the settle between them.
 - The leakage step takes 85 to 87 time steps over 1 ms, at 0.04 and 0.15 s, and is left out of the table.
 - Both pulse steps sat at the pulse floor, the full ramp, at the middle slew, so they show a floor step rather than a race.
@@ -105,7 +105,7 @@ Each clock history's table is one task, searched row by row in one worker. A poi
 
 - A looser time-step cap away from the edges, probed outside garace: ten steps logged by this landing's sample runs (recovery in both histories, removal kept and switched, a CLK high width, five on each kit) ran in ngspice batch mode as logged, at a 1 ps step, and with tran's cap loosened to 20, 50 and 100 ps while a zero-volt PWL source on a node of its own placed a corner every kit step, or every two, across each input edge and Q's transition. ngspice cuts its step after every corner and restarts at first order, so corners at the kit's step gave back most of the saving. Corners every two kit steps over every input edge with a 50 ps cap kept every recovery and pulse-width crossing within 0.1 ps of the 1 ps run, with 38% fewer accepted points and 39% less transient time over the five steps on sky130, and 39% fewer points and 32% less time on sg13g2. The two switched removal steps near the boundary missed by 1.7 and 4.3 ps there, but the logged steps at the kit files' caps miss there by 8.6 and 4.5 ps too, and every setting gave the same kept or switched outcome. The scheme is not built, and `garace step` has not judged it.
 
-The other cut, shorter windows, is not built yet. The profile above puts 75% to 83% of a sky130 recovery step's time steps, and 60% to 68% of an sg13g2 one's, in the lead-in and the settle tail.
+The other cut, shorter windows, is not built yet. The profile above puts 75% to 83% of a sky130 recovery transient's time steps, and 60% to 68% of an sg13g2 one's, in the lead-in and the settle tail.
 
 ## Cost per cell-corner
 
