@@ -95,7 +95,9 @@ fn check(deck: &CellDeck) -> Result<()> {
 
 pub fn write_deck(deck: &CellDeck) -> Result<PathBuf> {
     check(deck)?;
-    let text = render("cell.sp", deck)?;
+    let mut context = serde_json::to_value(deck)?;
+    context["grid"] = serde_json::json!((0..crate::arcs::GRID_SOURCES).collect::<Vec<_>>());
+    let text = render("cell.sp", context)?;
     std::fs::create_dir_all(&deck.run_dir)?;
     let path = deck.run_dir.join("deck.sp");
     std::fs::write(&path, text)?;
@@ -151,6 +153,7 @@ mod tests {
         let text = std::fs::read_to_string(write_deck(&small_deck(dir.path())).unwrap()).unwrap();
         assert!(text.contains(".temp 25.0\n") && text.contains("vsupply_vpwr VPWR 0 1.800000e0\n"));
         assert!(text.contains("xdut CLK VPWR Q cell_a\n"));
+        assert!(text.contains("vgrid_0 garace_grid_0 0 pulse(") && text.contains("vgrid_1 garace_grid_1 0 pulse("));
     }
 
     #[test]

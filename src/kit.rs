@@ -30,6 +30,12 @@ pub struct KitConfig {
     pub largest_step_ps: f64,
     // The Q crossing's largest shift at these steps against a 1 ps step, from `garace step`
     pub step_shift_ps: f64,
+    // ngspice's cap outside the spans of the time-step scheme, and the Q crossing's largest
+    // shift under it against a 1 ps step, from `garace step --scheme`
+    #[serde(default)]
+    pub loose_step_ps: Option<f64>,
+    #[serde(default)]
+    pub loose_shift_ps: Option<f64>,
     // Magic's folder of .mag layouts and its start-up file, for the extracted netlist
     #[serde(default)]
     pub layout: Option<Layout>,
@@ -78,6 +84,18 @@ pub fn load(root: &Path, kit: KitName) -> Result<KitConfig> {
             config.step_shift_ps,
             STEP_CRITERION_PS
         );
+    }
+    match (config.loose_step_ps, config.loose_shift_ps) {
+        (None, None) => {}
+        (Some(loose), Some(shift)) => {
+            if !(loose >= config.largest_step_ps) {
+                bail!("{}: loose_step_ps must be at least largest_step_ps", path.display());
+            }
+            if !(shift >= 0.0 && shift < STEP_CRITERION_PS) {
+                bail!("{}: loose_shift_ps {shift} does not meet the step criterion of {STEP_CRITERION_PS} ps", path.display());
+            }
+        }
+        _ => bail!("{}: loose_step_ps and loose_shift_ps go together", path.display()),
     }
     Ok(config)
 }
@@ -214,5 +232,26 @@ mod tests {
         let sky = load(&root(), KitName::Sky130).unwrap();
         let corner = Corner { kit: KitName::Sky130, name: "xx_025C_1v80".into(), process: "xx".into(), vdd: 1.8, temp: 25.0 };
         assert!(sky.section(&corner).is_err());
+    }
+
+    fn sky130_with(extra: &str) -> Result<KitConfig> {
+        let dir = tempfile::tempdir().unwrap();
+        let text = std::fs::read_to_string(root().join("corners/sky130.toml")).unwrap();
+        let text = text.replace("\nloose_step_ps", "\n# loose_step_ps").replace("\nloose_shift_ps", "\n# loose_shift_ps");
+        let at = text.find("\n[").unwrap();
+        std::fs::create_dir_all(dir.path().join("corners")).unwrap();
+        std::fs::write(dir.path().join("corners/sky130.toml"), format!("{}\n{extra}\n{}", &text[..at], &text[at..])).unwrap();
+        load(dir.path(), KitName::Sky130)
+    }
+
+    #[test]
+    fn loose_step_needs_its_shift_within_the_criterion() {
+        assert!(sky130_with("").is_ok());
+        assert!(sky130_with("loose_step_ps = 50\nloose_shift_ps = 0.249").is_ok());
+        assert!(sky130_with("loose_step_ps = 50\nloose_shift_ps = 0.25").is_err());
+        assert!(sky130_with("loose_step_ps = 50").is_err());
+        assert!(sky130_with("loose_shift_ps = 0.1").is_err());
+        assert!(sky130_with("loose_step_ps = 3\nloose_shift_ps = 0.1").is_err());
+        assert!(sky130_with("loose_step_ps = \"fifty\"\nloose_shift_ps = 0.1").is_err());
     }
 }

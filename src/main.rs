@@ -9,6 +9,7 @@ mod characterise;
 mod compare;
 mod corner;
 mod deck;
+mod diff;
 mod histogram;
 mod history;
 mod kit;
@@ -150,6 +151,10 @@ enum Command {
         steps: Vec<f64>,
         #[arg(long, value_delimiter = ',', default_value = "20,50,100,200")]
         largest: Vec<f64>,
+        /// Study the time-step scheme instead: the kit file's steps with each of these caps
+        /// outside the spans, at recovery, removal and CLK high pulse points
+        #[arg(long, value_delimiter = ',')]
+        loose: Option<Vec<f64>>,
         /// Cut the cell from this netlist file instead of the kit's
         #[arg(long)]
         spice: Option<PathBuf>,
@@ -179,6 +184,14 @@ enum Command {
         against: Option<PathBuf>,
         #[command(flatten)]
         target: Target,
+    },
+    /// Every timing table of one cell in two Liberty files, entry by entry: constraints within
+    /// the resolution, delays and slews within the step criterion; fails past either
+    Diff {
+        before: PathBuf,
+        after: PathBuf,
+        #[arg(long)]
+        cell: String,
     },
     /// The kit's corners of the specification, shipped then new, for the release build
     Corners {
@@ -353,15 +366,21 @@ fn main() -> Result<()> {
                 println!("{}", path.display());
             }
         }
-        Command::Step { steps, largest, spice, force_range, target } => {
+        Command::Step { steps, largest, loose, spice, force_range, target } => {
             let kit_name: corner::KitName = target.place.kit.parse()?;
             let corner = corner::parse(kit_name, &target.corner)?;
             let note = corner::study_note(&corner, force_range)?;
             let mut request = request(target, &args)?;
             request.spice = spice;
             request.force_range = force_range;
-            let (points, rows) = step::study(&request, &step::settings(&steps, &largest))?;
-            print!("{}", step::report(&points, &rows));
+            if let Some(loose) = loose {
+                let job = resolve::resolve(&request)?;
+                let (cases, reference, rows) = step::scheme_study(&request, &loose)?;
+                print!("{}", step::scheme_report(&cases, &reference, &rows, job.kit.step_ps, job.kit.largest_step_ps));
+            } else {
+                let (points, rows) = step::study(&request, &step::settings(&steps, &largest))?;
+                print!("{}", step::report(&points, &rows));
+            }
             if let Some(note) = note {
                 println!("{note}");
             }
@@ -400,6 +419,13 @@ fn main() -> Result<()> {
         Command::Compare { against, target } => {
             let request = request(target, &args)?;
             print!("{}", compare::run(&request.root, &request.build, request.kit, &request.corner.name, &request.cell, &request.netlist, against.as_deref())?);
+        }
+        Command::Diff { before, after, cell } => {
+            let (text, pass) = diff::run(&before, &after, &cell)?;
+            print!("{text}");
+            if !pass {
+                bail!("{} and {} differ past a limit", before.display(), after.display());
+            }
         }
         Command::Corners { kit } => {
             let config = kit::load(&root()?, kit.parse()?)?;

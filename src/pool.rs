@@ -248,7 +248,7 @@ pub fn start_bench(job: &Job, deck: &Path, default_load: f64, worker: usize) -> 
     config.env = job.kit.spice_env.iter().map(|(k, v)| (k.clone(), v.clone())).collect();
     let mut session = Session::start(config)?;
     session.keep_log(dir.join("session.log"))?;
-    Ok(Bench { session, cell: job.cell.clone(), vdd: job.corner.vdd, step: job.kit.step_ps * 1e-12, largest_step: job.kit.largest_step_ps * 1e-12, default_load, references: BTreeMap::new(), trace: None })
+    Ok(Bench { session, cell: job.cell.clone(), vdd: job.corner.vdd, step: job.kit.step_ps * 1e-12, largest_step: job.kit.largest_step_ps * 1e-12, loose_step: job.kit.loose_step_ps.map(|ps| ps * 1e-12), default_load, references: BTreeMap::new(), trace: None })
 }
 
 // TESTS

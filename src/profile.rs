@@ -56,6 +56,7 @@ pub struct Span {
     pub from: f64,
     pub to: f64,
     pub steps: usize,
+    pub largest: Option<f64>,
 }
 
 impl Span {
@@ -89,8 +90,9 @@ pub fn split(points: &[(f64, f64)], names: [&'static str; 3], bounds: [f64; 2]) 
     }
     let span = |k: usize| {
         let (from, to) = (edges[k], edges[k + 1]);
-        let steps = points[1..].iter().filter(|&&(t, _)| t > from && t <= to).count();
-        Span { name: names[k], from, to, steps }
+        let inside: Vec<f64> = points.windows(2).filter(|w| w[1].0 > from && w[1].0 <= to).map(|w| w[1].0 - w[0].0).collect();
+        let largest = inside.iter().copied().reduce(f64::max);
+        Span { name: names[k], from, to, steps: inside.len(), largest }
     };
     Ok([span(0), span(1), span(2)])
 }
@@ -124,19 +126,63 @@ pub struct Profiled {
     pub state: String,
     pub point: String,
     pub spans: [Span; 3],
+    pub scheme: Scheme,
     pub cpu_seconds: f64,
     pub transients: u64,
+}
+
+// The time-step scheme's spans of a profiled transient and the largest step inside them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Scheme {
+    pub dense: Vec<(f64, f64)>,
+    pub largest: Option<f64>,
+}
+
+impl Scheme {
+    fn of(points: &[(f64, f64)], dense: Vec<(f64, f64)>) -> Scheme {
+        let largest = largest_inside(points, &dense);
+        Scheme { dense, largest }
+    }
+}
+
+impl Scheme {
+    pub fn describe(&self) -> String {
+        if self.dense.is_empty() {
+            return "the kit's cap across the window".to_string();
+        }
+        let simulated: f64 = self.dense.iter().map(|(from, to)| to - from).sum();
+        let largest = self.largest.map_or("no step".to_string(), |l| format!("largest step {}", picoseconds(l * 1e12)));
+        format!("{} scheme span(s) over {:.3} ns, {largest} inside", self.dense.len(), simulated * 1e9)
+    }
+}
+
+// The largest time step with both ends inside one span.
+pub fn largest_inside(points: &[(f64, f64)], dense: &[(f64, f64)]) -> Option<f64> {
+    points
+        .windows(2)
+        .filter(|w| dense.iter().any(|&(from, to)| w[0].0 >= from && w[1].0 <= to))
+        .map(|w| w[1].0 - w[0].0)
+        .reduce(f64::max)
 }
 
 struct Traced {
     points: Points,
     waves: Vec<Wave>,
+    dense: Vec<(f64, f64)>,
     cpu_seconds: f64,
     transients: u64,
 }
 
-fn traced<T>(bench: &mut Bench, path: &Path, step: impl FnOnce(&mut Bench) -> Result<T>) -> Result<Traced> {
-    bench.trace = Some(Trace::new(path.to_path_buf())?);
+// Each profiled step's trace is kept beside the others, numbered in the order they ran.
+struct Traces {
+    folder: std::path::PathBuf,
+    count: usize,
+}
+
+fn traced<T>(bench: &mut Bench, traces: &mut Traces, step: impl FnOnce(&mut Bench) -> Result<T>) -> Result<Traced> {
+    traces.count += 1;
+    let path = traces.folder.join(format!("profile_trace_{}.txt", traces.count));
+    bench.trace = Some(Trace::new(path)?);
     let cpu = bench.session.cpu_seconds()?;
     let transients = spice::transients();
     let outcome = step(bench);
@@ -148,7 +194,7 @@ fn traced<T>(bench: &mut Bench, path: &Path, step: impl FnOnce(&mut Bench) -> Re
     if (end - trace.stop).abs() > 1e-6 * trace.stop {
         bail!("trace {} ends at {end:e} s, not at the window's end {:e} s", trace.path.display(), trace.stop);
     }
-    Ok(Traced { points, waves: trace.waves, cpu_seconds, transients: spice::transients() - transients })
+    Ok(Traced { points, waves: trace.waves, dense: trace.dense, cpu_seconds, transients: spice::transients() - transients })
 }
 
 fn middle(axis: &[f64]) -> f64 {
@@ -177,7 +223,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     let grids = grids(&job)?;
     let load = grids.constraint_load()?;
     let mut bench = start_bench(&job, &deck, load, 0)?;
-    let path = job.run_dir.canonicalize()?.join("profile_trace.txt");
+    let mut traces = Traces { folder: job.run_dir.canonicalize()?, count: 0 };
     let cell = job.cell.clone();
     let vdd = job.corner.vdd;
     let pin = cell.asynchronous.first().ok_or_else(|| anyhow!("{} has no asynchronous pin", cell.cell))?.clone();
@@ -191,7 +237,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
             let found = constraint::search(&mut bench, kind, &pin, constrained, related, history, Start::wide(0.0))?;
             let separation = found.value_ps * 1e-12;
             let stimulus = constraint::stimulus(&cell, kind, &pin, (constrained, related), separation, history)?;
-            let step = traced(&mut bench, &path, |b| constraint::simulate(b, kind, &pin, constrained, related, separation, history, None))?;
+            let step = traced(&mut bench, &mut traces, |b| constraint::simulate(b, kind, &pin, constrained, related, separation, history, None))?;
             let (_, ramps_end) = ramps(&step.waves, stimulus.first)?;
             let state = match history {
                 History::Rest => "clock at rest".to_string(),
@@ -212,7 +258,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
                 Kind::Recovery => "recovery",
                 Kind::Removal => "removal",
             };
-            rows.push(Profiled { family, state, point, spans, cpu_seconds: step.cpu_seconds, transients: step.transients });
+            rows.push(Profiled { family, state, point, spans, scheme: Scheme::of(&step.points, step.dense.clone()), cpu_seconds: step.cpu_seconds, transients: step.transients });
         }
     }
 
@@ -224,7 +270,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     let found = pulse::search(&mut bench, &clock_high, state, slew, pulse::floor(slew) * 1e12)?;
     eprintln!("pulse {}: boundary {:.1} ps", clock_high.label(&cell.clock), found.value_ps);
     let floor = if found.at_floor { " at the floor" } else { "" };
-    let step = traced(&mut bench, &path, |b| pulse::simulate(b, &clock_high, state, slew, found.value_ps * 1e-12, None))?;
+    let step = traced(&mut bench, &mut traces, |b| pulse::simulate(b, &clock_high, state, slew, found.value_ps * 1e-12, None))?;
     let (_, ready) = establish(&cell, state)?;
     let (lead_end, ramps_end) = ramps(&step.waves, ready)?;
     rows.push(Profiled {
@@ -232,6 +278,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
         state: format!("{} from {}, {} stored", clock_high.label(&cell.clock), state.when(&cell), u8::from(state.stored)),
         point: format!("slew {} ns, width {:.1} ps{floor}, load {} pF", ns(slew), found.value_ps, pf(load)),
         spans: spans(&step.points, lead_end, ramps_end, vdd)?,
+        scheme: Scheme::of(&step.points, step.dense.clone()),
         cpu_seconds: step.cpu_seconds,
         transients: step.transients,
     });
@@ -241,7 +288,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     let (slew, delay_load) = (middle(slews), middle(loads));
     // The side state clock_to_output starts from, for the end of its preamble
     let state = SideState { stored: false, clock: false, data: true };
-    let step = traced(&mut bench, &path, |b| delay::clock_to_output(b, slew, delay_load))?;
+    let step = traced(&mut bench, &mut traces, |b| delay::clock_to_output(b, slew, delay_load))?;
     let (_, ready) = establish_loaded(&cell, state, delay_load)?;
     let (lead_end, ramps_end) = ramps(&step.waves, ready)?;
     rows.push(Profiled {
@@ -249,13 +296,14 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
         state: format!("{} to Q, a 1 then a 0", cell.clock),
         point: format!("slew {} ns, load {} pF", ns(slew), pf(delay_load)),
         spans: spans(&step.points, lead_end, ramps_end, vdd)?,
+        scheme: Scheme::of(&step.points, step.dense.clone()),
         cpu_seconds: step.cpu_seconds,
         transients: step.transients,
     });
     let (slews, loads) = &grids.async_delay[0];
     let (slew, delay_load) = (middle(slews), middle(loads));
     let state = delay::clear_states()[0];
-    let step = traced(&mut bench, &path, |b| delay::asynchronous_to_output(b, &pin, state, slew, delay_load))?;
+    let step = traced(&mut bench, &mut traces, |b| delay::asynchronous_to_output(b, &pin, state, slew, delay_load))?;
     let (_, ready) = establish_loaded(&cell, state, delay_load)?;
     let (lead_end, ramps_end) = ramps(&step.waves, ready)?;
     rows.push(Profiled {
@@ -263,6 +311,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
         state: format!("{} to Q, {}", pin.pin, state.when(&cell)),
         point: format!("slew {} ns, load {} pF", ns(slew), pf(delay_load)),
         spans: spans(&step.points, lead_end, ramps_end, vdd)?,
+        scheme: Scheme::of(&step.points, step.dense.clone()),
         cpu_seconds: step.cpu_seconds,
         transients: step.transients,
     });
@@ -270,7 +319,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     // CAPACITANCE
     // Q holds its 0 throughout, so the middle span is both clock edges with the charge window
     // between them, and the tail is the charge window after the second edge.
-    let step = traced(&mut bench, &path, |b| rest::capacitance(b, &cell.clock))?;
+    let step = traced(&mut bench, &mut traces, |b| rest::capacitance(b, &cell.clock))?;
     let (_, ready) = establish(&cell, SideState { stored: false, clock: false, data: false })?;
     let (lead_end, ramps_end) = ramps(&step.waves, ready)?;
     rows.push(Profiled {
@@ -278,6 +327,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
         state: format!("{}, both edges", cell.clock),
         point: format!("slew {} ns, load {} pF", ns(rest::CAPACITANCE_SLEW), pf(load)),
         spans: spans(&step.points, lead_end, ramps_end, vdd)?,
+        scheme: Scheme::of(&step.points, step.dense.clone()),
         cpu_seconds: step.cpu_seconds,
         transients: step.transients,
     });
@@ -285,13 +335,14 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     // LEAKAGE
     // The preamble, the rest before the supply current is averaged, and the averaged window.
     let state = SideState { stored: true, clock: false, data: true };
-    let step = traced(&mut bench, &path, |b| rest::leakage(b, false, state))?;
+    let step = traced(&mut bench, &mut traces, |b| rest::leakage(b, false, state))?;
     let (_, ready) = establish(&cell, state)?;
     rows.push(Profiled {
         family: "leakage",
         state: format!("{}, {} stored", state.when(&cell), u8::from(state.stored)),
         point: format!("load {} pF", pf(load)),
         spans: split(&step.points, ["preamble", "rest", "averaged"], [ready, ready + rest::REST_FROM])?,
+        scheme: Scheme::of(&step.points, step.dense.clone()),
         cpu_seconds: step.cpu_seconds,
         transients: step.transients,
     });
@@ -305,15 +356,16 @@ pub fn report(rows: &[Profiled], transients: u64) -> String {
     let mut families: Vec<&str> = rows.iter().map(|r| r.family).collect();
     families.dedup();
     for family in families {
-        let _ = writeln!(text, "| Family | History or state | Point | Span | Simulated | Time steps | Mean step |");
-        let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+        let _ = writeln!(text, "| Family | History or state | Point | Span | Simulated | Time steps | Mean step | Largest step |");
+        let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
         let steps: Vec<&Profiled> = rows.iter().filter(|r| r.family == family).collect();
         for row in &steps {
             for span in &row.spans {
                 let mean = span.mean_step().map_or("none".to_string(), |m| picoseconds(m * 1e12));
+                let largest = span.largest.map_or("none".to_string(), |m| picoseconds(m * 1e12));
                 let _ = writeln!(
                     text,
-                    "| {} | {} | {} | {} | {:.3} ns | {} | {mean} |",
+                    "| {} | {} | {} | {} | {:.3} ns | {} | {mean} | {largest} |",
                     row.family,
                     row.state,
                     row.point,
@@ -325,7 +377,7 @@ pub fn report(rows: &[Profiled], transients: u64) -> String {
         }
         let _ = writeln!(text);
         for row in &steps {
-            let _ = writeln!(text, "{} {}: {:.2} s ngspice CPU, {} transient(s)", row.family, row.state, row.cpu_seconds, row.transients);
+            let _ = writeln!(text, "{} {}: {:.2} s ngspice CPU, {} transient(s), {}", row.family, row.state, row.cpu_seconds, row.transients, row.scheme.describe());
         }
         let _ = writeln!(text);
     }

@@ -3,12 +3,13 @@ use std::fmt::Write as _;
 use anyhow::{anyhow, bail, Result};
 
 use crate::arcs::constraint::{self, History, Kind};
-use crate::arcs::Bench;
+use crate::arcs::pulse::{self, Pulse};
+use crate::arcs::{Bench, SideState};
 use crate::deck::write_deck;
 use crate::kit::STEP_CRITERION_PS;
 use crate::pool::start_bench;
-use crate::resolve::{constraint_slews_at, grids, resolve, Request};
-use crate::search::Start;
+use crate::resolve::{constraint_slews_at, grids, kind_index, resolve, sharpest_related, Request};
+use crate::search::{Start, PREDICTED_BRACKET_PS};
 
 const REFERENCE_PS: f64 = 1.0;
 
@@ -181,6 +182,199 @@ pub fn report(points: &[Point], rows: &[Row]) -> String {
     text
 }
 
+// SCHEME STUDY
+// The time-step scheme against the 1 ps step at recovery and removal points in both clock
+// histories and at a CLK high pulse. Each case's boundary is searched at the 1 ps step; each
+// setting then searches it again from there with the prediction's bracket and simulates Q's
+// crossing at the 1 ps boundary's passing end. Removal has no crossing there, because Q keeps
+// its value, so its boundary alone is compared.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Case {
+    Recovery { slews_ns: [f64; 2], history: History },
+    Removal { slews_ns: [f64; 2], history: History },
+    ClockHigh { slew_ns: f64 },
+}
+
+impl Case {
+    pub fn label(&self) -> String {
+        let history = |h: &History| match h {
+            History::Rest => "clock at rest".to_string(),
+            History::Pulse { slew } => format!("clock pulse at {:.6} ns", slew * 1e9),
+        };
+        match self {
+            Case::Recovery { slews_ns, history: h } => format!("recovery {:.6}, {:.6} ns, {}", slews_ns[0], slews_ns[1], history(h)),
+            Case::Removal { slews_ns, history: h } => format!("removal {:.6}, {:.6} ns, {}", slews_ns[0], slews_ns[1], history(h)),
+            Case::ClockHigh { slew_ns } => format!("CLK high pulse {slew_ns:.6} ns, !CLK&!D"),
+        }
+    }
+}
+
+// One case under one setting: the boundary and Q's crossing after the measured edge.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Reading {
+    pub boundary_ps: f64,
+    pub crossing: Option<f64>,
+}
+
+pub struct SchemeRow {
+    pub loose_ps: Option<f64>,
+    pub readings: Vec<Reading>,
+    pub transients: u64,
+    pub cpu_seconds: f64,
+}
+
+// Shifts against the 1 ps readings: the boundary in ps and the crossing in ps, None where the
+// reference or the setting has no crossing.
+pub fn shifts(reference: &[Reading], readings: &[Reading]) -> Vec<(f64, Option<f64>)> {
+    reference
+        .iter()
+        .zip(readings)
+        .map(|(r, s)| ((s.boundary_ps - r.boundary_ps).abs(), r.crossing.zip(s.crossing).map(|(a, b)| (a - b).abs() * 1e12)))
+        .collect()
+}
+
+// A setting meets the criterion where every boundary lies within the resolution of the 1 ps
+// one and every crossing that the 1 ps step has moves by less than the criterion; a crossing
+// lost is a miss. Searches end on whole picoseconds, so a boundary that sits near a half
+// picosecond moves by one step under any change of steps, the kit file's own included.
+pub fn scheme_meets(reference: &[Reading], readings: &[Reading]) -> bool {
+    reference.len() == readings.len()
+        && reference.iter().zip(readings).all(|(r, s)| {
+            (s.boundary_ps - r.boundary_ps).abs() <= crate::arcs::RESOLUTION_PS
+                && match (r.crossing, s.crossing) {
+                    (Some(a), Some(b)) => (a - b).abs() * 1e12 < STEP_CRITERION_PS,
+                    (None, None) => true,
+                    _ => false,
+                }
+        })
+}
+
+fn pulse_state() -> SideState {
+    SideState { stored: true, clock: false, data: false }
+}
+
+// Q's crossing is simulated at the start, which only a search from a known boundary has.
+fn read(bench: &mut Bench, case: &Case, pin: &crate::cell::Asynchronous, variables: &[String], start: Start, crossing: bool) -> Result<Reading> {
+    match case {
+        Case::Recovery { slews_ns, history } | Case::Removal { slews_ns, history } => {
+            let kind = if matches!(case, Case::Recovery { .. }) { Kind::Recovery } else { Kind::Removal };
+            let (constrained, related) = constraint_slews_at(variables, slews_ns);
+            let boundary_ps = constraint::search(bench, kind, pin, constrained, related, *history, start)?.value_ps;
+            let crossing = match kind {
+                Kind::Recovery if crossing => {
+                    let outcome = constraint::simulate(bench, kind, pin, constrained, related, start.ps * 1e-12, *history, None)?;
+                    outcome.delay.filter(|_| outcome.probe.pass_fail)
+                }
+                _ => None,
+            };
+            Ok(Reading { boundary_ps, crossing })
+        }
+        Case::ClockHigh { slew_ns } => {
+            let slew = slew_ns * 1e-9;
+            let boundary_ps = pulse::search(bench, &Pulse::ClockHigh, pulse_state(), slew, start.ps)?.value_ps;
+            if !crossing {
+                return Ok(Reading { boundary_ps, crossing: None });
+            }
+            let outcome = pulse::simulate(bench, &Pulse::ClockHigh, pulse_state(), slew, start.ps * 1e-12, None)?;
+            Ok(Reading { boundary_ps, crossing: outcome.delay.filter(|_| outcome.probe.pass_fail) })
+        }
+    }
+}
+
+pub fn scheme_study(request: &Request, loose_ps: &[f64]) -> Result<(Vec<Case>, Vec<Reading>, Vec<SchemeRow>)> {
+    let job = resolve(request)?;
+    let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
+    let grids = grids(&job)?;
+    let mut bench = start_bench(&job, &deck, grids.constraint_load()?, 0)?;
+    let pin = job.cell.asynchronous.first().ok_or_else(|| anyhow!("{} has no asynchronous pin", job.cell.cell))?.clone();
+    let recovery = &grids.constraint_axes[0][kind_index(Kind::Recovery)];
+    let removal = &grids.constraint_axes[0][kind_index(Kind::Removal)];
+    let variables: Vec<String> = recovery.iter().map(|a| a.variable.clone()).collect();
+    if removal.iter().map(|a| a.variable.clone()).collect::<Vec<_>>() != variables {
+        bail!("recovery and removal grids order their slews differently");
+    }
+    let middle = |axes: &[crate::table::Axis], k: usize| (axes[k].index[0] + axes[k].index.get(1).copied().unwrap_or(axes[k].index[0])) / 2.0;
+    let first = |k: usize| recovery[k].index[0];
+    let last = |k: usize| recovery[k].index.last().copied().unwrap_or(0.0);
+    let pulse = History::Pulse { slew: sharpest_related(recovery)? };
+    let recovery_middle = [middle(recovery, 0), middle(recovery, 1)];
+    let removal_middle = [middle(removal, 0), middle(removal, 1)];
+    let clock_axis = grids.pulse_axes.get(&Pulse::ClockHigh.key()).ok_or_else(|| anyhow!("no CLK high pulse grid"))?;
+    let cases = vec![
+        Case::Recovery { slews_ns: [first(0), first(1)], history: History::Rest },
+        Case::Recovery { slews_ns: [last(0), last(1)], history: History::Rest },
+        Case::Recovery { slews_ns: recovery_middle, history: History::Rest },
+        Case::Recovery { slews_ns: recovery_middle, history: pulse },
+        Case::Removal { slews_ns: removal_middle, history: History::Rest },
+        Case::Removal { slews_ns: removal_middle, history: pulse },
+        Case::ClockHigh { slew_ns: middle(std::slice::from_ref(clock_axis), 0) },
+    ];
+
+    let kit_cap = (bench.step, bench.largest_step);
+    bench.step = REFERENCE_PS * 1e-12;
+    bench.largest_step = REFERENCE_PS * 1e-12;
+    bench.loose_step = None;
+    let mut reference = Vec::new();
+    for case in &cases {
+        let boundary_ps = match read(&mut bench, case, &pin, &variables, Start::wide(0.0), false) {
+            Ok(reading) => reading.boundary_ps,
+            Err(error) => return Err(error.context(format!("{} at the 1 ps step", case.label()))),
+        };
+        let reading = read(&mut bench, case, &pin, &variables, Start { ps: boundary_ps, bracket_ps: PREDICTED_BRACKET_PS }, true)?;
+        eprintln!("{}: boundary {} ps at the 1 ps step", case.label(), reading.boundary_ps);
+        reference.push(reading);
+    }
+
+    (bench.step, bench.largest_step) = kit_cap;
+    let mut rows = Vec::new();
+    for loose in std::iter::once(None).chain(loose_ps.iter().map(|&l| Some(l))) {
+        bench.loose_step = loose.map(|ps| ps * 1e-12);
+        let transients = bench.session.transients();
+        let before = bench.session.cpu_seconds()?;
+        let mut readings = Vec::new();
+        for (case, r) in cases.iter().zip(&reference) {
+            readings.push(read(&mut bench, case, &pin, &variables, Start { ps: r.boundary_ps, bracket_ps: PREDICTED_BRACKET_PS }, true)?);
+        }
+        let row = SchemeRow { loose_ps: loose, readings, transients: bench.session.transients() - transients, cpu_seconds: bench.session.cpu_seconds()? - before };
+        eprintln!("loose {:?} ps: {:?}", loose, shifts(&reference, &row.readings));
+        rows.push(row);
+    }
+    Ok((cases, reference, rows))
+}
+
+pub fn scheme_report(cases: &[Case], reference: &[Reading], rows: &[SchemeRow], step_ps: f64, cap_ps: f64) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "| Case | Boundary at 1 ps | Q crossing at 1 ps |");
+    let _ = writeln!(text, "|---|---|---|");
+    for (case, r) in cases.iter().zip(reference) {
+        let crossing = r.crossing.map_or("none".to_string(), |c| format!("{:.3} ps", c * 1e12));
+        let _ = writeln!(text, "| {} | {:.0} ps | {crossing} |", case.label(), r.boundary_ps);
+    }
+    let _ = writeln!(text);
+    let _ = writeln!(text, "| Setting | Boundary shifts | Crossing shifts | Worst crossing shift | Meets | Transients | CPU |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    for row in rows {
+        let setting = match row.loose_ps {
+            None => format!("{step_ps} ps print, {cap_ps} ps cap across the window"),
+            Some(loose) => format!("{step_ps} ps print, {cap_ps} ps cap in the spans, {loose} ps outside"),
+        };
+        let list = shifts(reference, &row.readings);
+        let boundaries: Vec<String> = list.iter().map(|(b, _)| format!("{b:.0}")).collect();
+        let crossings: Vec<String> = list.iter().map(|(_, c)| c.map_or("none".to_string(), |v| format!("{v:.3}"))).collect();
+        let worst = list.iter().filter_map(|(_, c)| *c).fold(0.0_f64, f64::max);
+        let meets = if scheme_meets(reference, &row.readings) { "yes" } else { "no" };
+        let _ = writeln!(
+            text,
+            "| {setting} | {} ps | {} ps | {worst:.3} ps | {meets} | {} | {:.1} s |",
+            boundaries.join(", "),
+            crossings.join(", "),
+            row.transients,
+            row.cpu_seconds
+        );
+    }
+    text
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -231,5 +425,39 @@ mod tests {
     fn no_choice_when_nothing_meets() {
         assert!(choose(&[row(10.0, 10.0, &[Some(0.3)]), row(5.0, 5.0, &[None])]).is_none());
         assert!(choose(&[]).is_none());
+    }
+
+    fn reading(boundary_ps: f64, crossing_ps: Option<f64>) -> Reading {
+        Reading { boundary_ps, crossing: crossing_ps.map(|c| c * 1e-12) }
+    }
+
+    #[test]
+    fn scheme_criterion_just_inside_and_just_past() {
+        let reference = vec![reading(237.0, Some(300.0)), reading(-252.0, None)];
+        assert!(scheme_meets(&reference, &[reading(237.0, Some(300.249)), reading(-252.0, None)]));
+        assert!(scheme_meets(&reference, &[reading(237.0, Some(299.751)), reading(-252.0, None)]));
+        assert!(!scheme_meets(&reference, &[reading(237.0, Some(300.251)), reading(-252.0, None)]));
+        assert!(!scheme_meets(&reference, &[reading(237.0, Some(299.749)), reading(-252.0, None)]));
+    }
+
+    #[test]
+    fn scheme_boundary_past_the_resolution_or_crossing_lost_is_a_miss() {
+        let reference = vec![reading(237.0, Some(300.0)), reading(-252.0, None)];
+        assert!(scheme_meets(&reference, &[reading(238.0, Some(300.0)), reading(-253.0, None)]));
+        assert!(!scheme_meets(&reference, &[reading(239.0, Some(300.0)), reading(-252.0, None)]));
+        assert!(!scheme_meets(&reference, &[reading(237.0, Some(300.0)), reading(-250.0, None)]));
+        assert!(!scheme_meets(&reference, &[reading(237.0, None), reading(-252.0, None)]));
+        assert!(!scheme_meets(&reference, &[reading(237.0, Some(300.0))]));
+    }
+
+    #[test]
+    fn scheme_shifts_in_both_orders() {
+        let low = vec![reading(10.0, Some(100.0))];
+        let high = vec![reading(12.0, Some(100.5))];
+        let forward = shifts(&low, &high);
+        let backward = shifts(&high, &low);
+        assert_eq!(forward[0].0, 2.0);
+        assert_eq!(backward[0].0, 2.0);
+        assert!((forward[0].1.unwrap() - 0.5).abs() < 1e-9 && (backward[0].1.unwrap() - 0.5).abs() < 1e-9);
     }
 }

@@ -132,7 +132,7 @@ pub fn simulate(
 ) -> Result<Outcome> {
     let forced = !capture_level(pin);
     let step = stimulus(&bench.cell, kind, pin, (constrained_slew, related_slew), separation, history)?;
-    let capture = bench.capture(&step.waves, step.first, step.stop)?;
+    let capture = bench.capture(&step.waves, step.first, step.first, step.stop)?;
 
     match kind {
         Kind::Recovery => {

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{anyhow, Result};
 use serde_json::json;
 
-use super::{establish_loaded, pulse_reduce, settle_time, take, value, Bench, SideState};
+use super::{establish_loaded, pulse_reduce, response, settle_time, take, value, Bench, SideState, Spans};
 use crate::cell::Asynchronous;
 use crate::deck;
 use crate::stimulus::ramp;
@@ -66,7 +66,9 @@ fn measure(bench: &mut Bench, waves: &[crate::stimulus::Wave], load: f64, stop: 
     }
     let measures: Vec<(&str, bool)> = names.iter().map(|n| (n.as_str(), false)).collect();
     let loads: Vec<(String, f64)> = cell.outputs.iter().map(|o| (o.pin.clone(), load)).collect();
-    let values = bench.run(waves, &loads, stop, "delay.sp", json!({ "outputs": outputs }), &measures)?;
+    let inputs = watches.iter().map(|w| (w.after, 2.0 * w.input_t50 - w.after)).collect();
+    let spans = Spans { inputs, response: response(load), timed: names.clone() };
+    let values = bench.run_spanned(waves, &loads, stop, &spans, "delay.sp", json!({ "outputs": outputs }), &measures)?;
 
     let mut out = Transitions::new();
     for w in watches {

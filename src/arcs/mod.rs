@@ -34,6 +34,36 @@ pub const SETTLE_PER_FARAD: f64 = 20.0e-9 / 1e-12;
 // A 50% crossing read back within this of the request is the edge that was asked for.
 const EDGE_TOLERANCE: f64 = 0.2e-12;
 
+// TIME-STEP SCHEME
+// Where the kit file sets a loose step, ngspice's cap is that step, and the cell deck's grid
+// sources, zero-volt pulses on nodes of their own, place a breakpoint every SPACING kit caps
+// across each span where a measured input moves and Q answers. After each breakpoint ngspice
+// cuts its step to a tenth of the spacing or less and then at most doubles it. On a CLK to Q
+// transient of sg13g2_dfrbp_2 its largest step between two breakpoints was 0.512 of their
+// distance, so no step inside a span reaches the kit's cap; `garace profile` reports the
+// largest step inside the spans of each transient it profiles.
+pub const GRID_SOURCES: usize = 2;
+pub const SPACING: f64 = 1.8;
+pub const RESPONSE: f64 = 0.3e-9;
+pub const RESPONSE_PER_FARAD: f64 = 5.0e-9 / 1e-12;
+// A timed crossing must lie this far inside its span, so the points around it are dense.
+pub const GUARD: f64 = 50e-12;
+// Parks a grid source that a step does not use, far past any window.
+const PARKED: f64 = 1.0;
+
+pub fn response(load: f64) -> f64 {
+    RESPONSE + RESPONSE_PER_FARAD * load
+}
+
+// Where a step needs the kit's cap: the input spans, Q's response after each, and the measures
+// that time Q.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Spans {
+    pub inputs: Vec<(f64, f64)>,
+    pub response: f64,
+    pub timed: Vec<String>,
+}
+
 pub struct Bench {
     pub session: Session,
     pub cell: CellDesc,
@@ -41,6 +71,8 @@ pub struct Bench {
     // The print step and ngspice's largest internal step, tran's first and fourth arguments.
     pub step: f64,
     pub largest_step: f64,
+    // ngspice's cap outside the spans; None holds the kit's cap across the whole window.
+    pub loose_step: Option<f64>,
     // Outputs that a step does not load get this, so no step inherits an earlier step's load.
     pub default_load: f64,
     // Recovery's wide-margin clock-to-Q by pin and both slews. Shared across release slews, a
@@ -60,6 +92,8 @@ pub struct Trace {
     pub path: PathBuf,
     pub waves: Vec<Wave>,
     pub stop: f64,
+    // The time-step scheme's spans of the step's last transient; empty under the kit's cap.
+    pub dense: Vec<(f64, f64)>,
 }
 
 impl Trace {
@@ -69,7 +103,7 @@ impl Trace {
         if !path.is_absolute() || text.chars().any(|c| c.is_whitespace() || c == '"' || c == '\'') {
             bail!("trace path {text:?} is not absolute or holds a space or quote");
         }
-        Ok(Trace { path, waves: Vec::new(), stop: 0.0 })
+        Ok(Trace { path, waves: Vec::new(), stop: 0.0, dense: Vec::new() })
     }
 }
 
@@ -90,7 +124,7 @@ impl Bench {
         context: serde_json::Value,
         measures: &[(&str, bool)],
     ) -> Result<Values> {
-        self.run_stepped(waves, loads, stop, None, template, context, measures)
+        self.framed(waves, loads, stop, Cap::Kit, template, &context, measures)
     }
 
     // The same, with a largest time step for long quiet windows.
@@ -105,6 +139,52 @@ impl Bench {
         context: serde_json::Value,
         measures: &[(&str, bool)],
     ) -> Result<Values> {
+        let cap = max_step.map_or(Cap::Kit, Cap::Quiet);
+        self.framed(waves, loads, stop, cap, template, &context, measures)
+    }
+
+    // The same under the time-step scheme where the kit sets one. A timed crossing outside
+    // its span widens that span and runs the step again; a second miss, or a crossing before
+    // every span, runs it at the kit's cap across the whole window. Each choice follows from
+    // the step's own results, so a value never depends on what the session ran before.
+    #[allow(clippy::too_many_arguments)]
+    pub fn run_spanned(
+        &mut self,
+        waves: &[Wave],
+        loads: &[(String, f64)],
+        stop: f64,
+        spans: &Spans,
+        template: &str,
+        context: serde_json::Value,
+        measures: &[(&str, bool)],
+    ) -> Result<Values> {
+        let Some(loose) = self.loose_step else {
+            return self.framed(waves, loads, stop, Cap::Kit, template, &context, measures);
+        };
+        let mut dense = merged(spans.inputs.iter().map(|&(start, end)| (start, end + spans.response)).collect(), stop);
+        for _ in 0..2 {
+            let values = self.framed(waves, loads, stop, Cap::Spans { loose, dense: dense.clone() }, template, &context, measures)?;
+            let crossings: Vec<f64> = spans.timed.iter().filter_map(|name| values.get(name).copied().flatten()).collect();
+            match cover(&dense, &crossings, spans.response, stop) {
+                Cover::Held => return Ok(values),
+                Cover::Widened(wider) => dense = wider,
+                Cover::Outside => break,
+            }
+        }
+        self.framed(waves, loads, stop, Cap::Kit, template, &context, measures)
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    fn framed(
+        &mut self,
+        waves: &[Wave],
+        loads: &[(String, f64)],
+        stop: f64,
+        cap: Cap,
+        template: &str,
+        context: &serde_json::Value,
+        measures: &[(&str, bool)],
+    ) -> Result<Values> {
         let mut commands = Vec::new();
         for pin in self.cell.inputs() {
             let wave = waves
@@ -113,6 +193,11 @@ impl Bench {
                 .ok_or_else(|| anyhow!("stimulus has no wave for input {pin}"))?;
             commands.push(wave.alter(self.vdd)?);
         }
+        let dense: &[(f64, f64)] = match &cap {
+            Cap::Spans { dense, .. } => dense,
+            _ => &[],
+        };
+        commands.extend(grid(dense, SPACING * self.largest_step)?);
         for output in &self.cell.outputs {
             let farad = loads.iter().find(|(pin, _)| pin == &output.pin).map(|(_, c)| *c).unwrap_or(self.default_load);
             commands.push(format!("alter cload_{} = {}", output.pin.to_ascii_lowercase(), deck::num(farad)));
@@ -124,8 +209,12 @@ impl Bench {
         // ring and leave supply currents far above the leakage. An option stays set in the
         // session, so every step names its method; a gear step left behind moved a later
         // recovery step's Q crossing by 0.8 ps.
-        commands.push(if max_step.is_some() { "option method=gear" } else { "option method=trap" }.into());
-        let largest = max_step.unwrap_or(self.largest_step);
+        commands.push(if matches!(cap, Cap::Quiet(_)) { "option method=gear" } else { "option method=trap" }.into());
+        let largest = match &cap {
+            Cap::Kit => self.largest_step,
+            Cap::Quiet(step) => *step,
+            Cap::Spans { loose, .. } => *loose,
+        };
         commands.push(transient(self.step, stop, largest));
 
         let mut edges = Vec::new();
@@ -168,6 +257,7 @@ impl Bench {
         if let Some(trace) = self.trace.as_mut() {
             trace.waves = waves.to_vec();
             trace.stop = stop;
+            trace.dense = dense.to_vec();
         }
         Ok(result.values)
     }
@@ -187,6 +277,79 @@ impl Bench {
 
 pub fn transient(step: f64, stop: f64, largest: f64) -> String {
     format!("tran {} {} 0 {}", deck::num(step), deck::num(stop), deck::num(largest))
+}
+
+enum Cap {
+    Kit,
+    Quiet(f64),
+    Spans { loose: f64, dense: Vec<(f64, f64)> },
+}
+
+// SPANS
+// Overlapping or touching spans joined, each held inside the window, in time order.
+pub fn merged(mut spans: Vec<(f64, f64)>, stop: f64) -> Vec<(f64, f64)> {
+    spans.retain(|&(start, end)| end > start && start < stop);
+    spans.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut joined: Vec<(f64, f64)> = Vec::new();
+    for (start, end) in spans {
+        let end = end.min(stop);
+        match joined.last_mut() {
+            Some(last) if start <= last.1 => last.1 = last.1.max(end),
+            _ => joined.push((start.max(0.0), end)),
+        }
+    }
+    joined
+}
+
+#[derive(Debug, PartialEq)]
+pub enum Cover {
+    Held,
+    Widened(Vec<(f64, f64)>),
+    Outside,
+}
+
+// Whether each crossing lies at least GUARD inside the span it falls in. A span that ends too
+// soon is carried to the crossing plus Q's response; a crossing before every span is outside.
+// A span that already reaches the window's end holds any crossing in it.
+pub fn cover(dense: &[(f64, f64)], crossings: &[f64], response: f64, stop: f64) -> Cover {
+    let mut wider = dense.to_vec();
+    let mut widened = false;
+    for &t in crossings {
+        let Some(k) = wider.iter().rposition(|&(start, _)| start <= t) else { return Cover::Outside };
+        let end = wider[k].1;
+        if t + GUARD <= end || end >= stop {
+            continue;
+        }
+        wider[k].1 = wider[k].1.max(t + response);
+        widened = true;
+    }
+    if widened {
+        Cover::Widened(merged(wider, stop))
+    } else {
+        Cover::Held
+    }
+}
+
+// The grid sources' alter lines: a breakpoint every `spacing` across each span, and every
+// unused source parked. A zero-volt pulse with rise, width and fall of one spacing and a
+// period of three has a corner every spacing for its count of periods.
+pub fn grid(dense: &[(f64, f64)], spacing: f64) -> Result<Vec<String>> {
+    if dense.len() > GRID_SOURCES {
+        bail!("{} dense spans, more than the deck's {GRID_SOURCES} grid sources", dense.len());
+    }
+    if !(spacing > 0.0) {
+        bail!("grid spacing {spacing:e} s is not positive");
+    }
+    let mut lines = Vec::new();
+    for k in 0..GRID_SOURCES {
+        let (start, periods) = match dense.get(k) {
+            Some(&(start, end)) => (start, ((end - start) / (3.0 * spacing)).ceil().max(1.0) as u64),
+            None => (PARKED, 1),
+        };
+        let h = deck::num(spacing);
+        lines.push(format!("alter @vgrid_{k}[pulse] = [ 0 0 {} {h} {h} {h} {} {periods} ]", deck::num(start), deck::num(3.0 * spacing)));
+    }
+    Ok(lines)
 }
 
 // ngspice can abort a transient with "Timestep too small" (seen on the sg13g2 PSP models at a
@@ -237,7 +400,7 @@ pub struct Capture {
 }
 
 impl Bench {
-    pub fn capture(&mut self, waves: &[Wave], watch: f64, stop: f64) -> Result<Capture> {
+    pub fn capture(&mut self, waves: &[Wave], dense_from: f64, watch: f64, stop: f64) -> Result<Capture> {
         let context = json!({
             "q": self.cell.primary_output().pin,
             "at_end": deck::num(stop - 10e-12),
@@ -245,7 +408,9 @@ impl Bench {
             "stop": deck::num(stop),
             "mid": deck::num(self.vdd / 2.0),
         });
-        let values = self.run(waves, &[], stop, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
+        let last = waves.iter().flat_map(|w| w.edges.iter()).map(|e| e.t50 + ramp(e.slew) / 2.0).fold(dense_from, f64::max);
+        let spans = Spans { inputs: vec![(dense_from, last)], response: response(self.default_load), timed: vec!["tq".into()] };
+        let values = self.run_spanned(waves, &[], stop, &spans, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
         Ok(Capture {
             end: value(&values, "qend")?,
             highest: value(&values, "qmax")?,
@@ -394,7 +559,7 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let deck = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spice/rc.sp");
         let session = Session::start(crate::spice::SessionConfig::new(deck, dir.path().to_path_buf())).unwrap();
-        (Bench { session, cell: cell(), vdd, step: 10e-12, largest_step: 10e-12, default_load: 1e-15, references: BTreeMap::new(), trace: None }, dir)
+        (Bench { session, cell: cell(), vdd, step: 10e-12, largest_step: 10e-12, loose_step: None, default_load: 1e-15, references: BTreeMap::new(), trace: None }, dir)
     }
 
     #[test]
@@ -466,5 +631,76 @@ mod tests {
     fn when_names_clock_and_data() {
         let state = SideState { stored: false, clock: true, data: false };
         assert_eq!(state.when(&cell()), "CLK&!D");
+    }
+
+    // SPANS
+    const NS: f64 = 1e-9;
+
+    #[test]
+    fn spans_join_where_they_overlap_or_touch_and_stay_in_the_window() {
+        let joined = merged(vec![(3.0 * NS, 4.0 * NS), (1.0 * NS, 2.0 * NS), (2.0 * NS, 2.5 * NS), (3.5 * NS, 9.0 * NS)], 6.0 * NS);
+        assert_eq!(joined, vec![(1.0 * NS, 2.5 * NS), (3.0 * NS, 6.0 * NS)]);
+        assert_eq!(merged(vec![(2.0 * NS, 1.0 * NS), (7.0 * NS, 8.0 * NS)], 6.0 * NS), vec![]);
+        assert_eq!(merged(vec![(-1.0 * NS, 1.0 * NS)], 6.0 * NS), vec![(0.0, 1.0 * NS)]);
+    }
+
+    #[test]
+    fn crossing_just_inside_the_guard_holds() {
+        let dense = [(1.0 * NS, 2.0 * NS)];
+        let inside = 2.0 * NS - GUARD - 1e-15;
+        assert_eq!(cover(&dense, &[inside], 0.3 * NS, 6.0 * NS), Cover::Held);
+        assert_eq!(cover(&dense, &[], 0.3 * NS, 6.0 * NS), Cover::Held);
+    }
+
+    #[test]
+    fn crossing_just_past_the_guard_widens_its_span() {
+        let dense = [(1.0 * NS, 2.0 * NS), (4.0 * NS, 4.5 * NS)];
+        let late = 2.0 * NS - GUARD + 1e-15;
+        assert_eq!(cover(&dense, &[late], 0.3 * NS, 6.0 * NS), Cover::Widened(vec![(1.0 * NS, late + 0.3 * NS), (4.0 * NS, 4.5 * NS)]));
+    }
+
+    #[test]
+    fn widened_span_that_reaches_the_next_joins_it() {
+        let dense = [(1.0 * NS, 2.0 * NS), (2.5 * NS, 3.0 * NS)];
+        let got = cover(&dense, &[2.3 * NS], 0.3 * NS, 6.0 * NS);
+        assert_eq!(got, Cover::Widened(vec![(1.0 * NS, 3.0 * NS)]));
+    }
+
+    #[test]
+    fn two_late_crossings_give_the_same_spans_in_either_order() {
+        let dense = [(1.0 * NS, 2.0 * NS), (4.0 * NS, 4.5 * NS)];
+        let crossings = [2.2 * NS, 4.6 * NS];
+        let forward = cover(&dense, &crossings, 0.3 * NS, 6.0 * NS);
+        let backward = cover(&dense, &[crossings[1], crossings[0]], 0.3 * NS, 6.0 * NS);
+        assert_eq!(forward, backward);
+        assert_eq!(forward, Cover::Widened(vec![(1.0 * NS, crossings[0] + 0.3 * NS), (4.0 * NS, crossings[1] + 0.3 * NS)]));
+    }
+
+    #[test]
+    fn crossing_before_every_span_is_outside() {
+        assert_eq!(cover(&[(1.0 * NS, 2.0 * NS)], &[0.5 * NS], 0.3 * NS, 6.0 * NS), Cover::Outside);
+        assert_eq!(cover(&[], &[0.5 * NS], 0.3 * NS, 6.0 * NS), Cover::Outside);
+    }
+
+    #[test]
+    fn span_at_the_window_end_holds_a_late_crossing() {
+        assert_eq!(cover(&[(1.0 * NS, 6.0 * NS)], &[5.99 * NS], 0.3 * NS, 6.0 * NS), Cover::Held);
+    }
+
+    #[test]
+    fn grid_places_a_corner_every_spacing_and_parks_the_rest() {
+        let lines = grid(&[(1.0 * NS, 1.1 * NS)], 10e-12).unwrap();
+        assert_eq!(lines.len(), GRID_SOURCES);
+        assert_eq!(lines[0], "alter @vgrid_0[pulse] = [ 0 0 1.000000e-9 1.000000e-11 1.000000e-11 1.000000e-11 3.000000e-11 4 ]");
+        assert!(lines[1].starts_with("alter @vgrid_1[pulse] = [ 0 0 1.000000e0 "), "{}", lines[1]);
+        let parked = grid(&[], 10e-12).unwrap();
+        assert!(parked.iter().all(|l| l.contains(" 0 0 1.000000e0 ")));
+    }
+
+    #[test]
+    fn too_many_spans_or_no_spacing_is_refused() {
+        assert!(grid(&[(1.0 * NS, 1.1 * NS), (2.0 * NS, 2.1 * NS), (3.0 * NS, 3.1 * NS)], 10e-12).is_err());
+        assert!(grid(&[(1.0 * NS, 1.1 * NS)], 0.0).is_err());
+        assert!(grid(&[(1.0 * NS, 1.1 * NS)], f64::NAN).is_err());
     }
 }

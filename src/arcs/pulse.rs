@@ -103,7 +103,9 @@ pub fn simulate(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, w
 
     let stop = t_second + edge_ramp / 2.0 + super::SETTLE;
     let watch = t_working - edge_ramp / 2.0;
-    let capture = bench.capture(&waves, watch, stop)?;
+    // Q's race starts at the pulse's first edge, which for a low clock pulse comes before the
+    // watched capture edge.
+    let capture = bench.capture(&waves, t_first - edge_ramp / 2.0, watch, stop)?;
     let worked = bench.switched(&capture, expected)?;
     let delay = capture.crossing.map(|t| t - t_working);
     let in_time = super::within_push_out(reference, delay);
