@@ -1,15 +1,16 @@
 # CI SAMPLE
-# The two cell-corners every landing characterises afresh on the committed grids. At the
-# kit's 2 ps step the whole sg13g2 cell outgrows the CI budget, so CI builds only its pulse
-# widths (with capacitance and leakage) and the release build makes the rest; the committed
-# whole sample is judged by its samples configuration and by the second simulation.
+# The two cell-corners every landing characterises afresh on the committed grids. The whole
+# sg13g2 cell still outgrows the CI budget, so CI builds its pulse widths and delays (with
+# capacitance and leakage), which hold the clock arcs that the clock-sense fault flips, and
+# leaves its recovery and removal to the release build. The committed whole sample is judged
+# by its samples configuration and by the second simulation.
 SKY130_CELL     := sky130_fd_sc_hd__dfrtp_1
 SKY130_CORNER   := tt_025C_1v80
 SKY130_NETLIST  := extracted
 SG13G2_CELL     := sg13g2_dfrbp_2
 SG13G2_CORNER   := typ_1p20V_25C
 SG13G2_NETLIST  := plain
-SG13G2_FAMILIES := pulse
+SG13G2_FAMILIES := pulse,delay
 
 # RELEASE
 # The corners come from corners/<kit>.toml and the cells from cells/<kit>/.
@@ -80,7 +81,8 @@ map: build
 	$(GARACE) map --lib build/lib/sky130/$(SKY130_NETLIST)/$(SKY130_CORNER)/garace_sky130_$(SKY130_CORNER).lib
 	$(GARACE) map --lib build/lib/sg13g2/$(SG13G2_NETLIST)/$(SG13G2_CORNER)/garace_sg13g2_$(SG13G2_CORNER).lib
 
-# The narrowed sg13g2 sample has no delays to time, so its paths run in the release parts.
+# The narrowed sg13g2 sample has no recovery table for the reset chain's check, so its paths
+# run in the release parts.
 paths: build
 	$(GARACE) paths --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL)
 

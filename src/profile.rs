@@ -150,9 +150,9 @@ impl Scheme {
         if self.dense.is_empty() {
             return "the kit's cap across the window".to_string();
         }
-        let simulated: f64 = self.dense.iter().map(|(from, to)| to - from).sum();
+        let spans: Vec<String> = self.dense.iter().map(|(from, to)| format!("{:.4} to {:.4} ns", from * 1e9, to * 1e9)).collect();
         let largest = self.largest.map_or("no step".to_string(), |l| format!("largest step {}", picoseconds(l * 1e12)));
-        format!("{} scheme span(s) over {:.3} ns, {largest} inside", self.dense.len(), simulated * 1e9)
+        format!("scheme spans {}, {largest} inside", spans.join(" and "))
     }
 }
 
