@@ -89,6 +89,7 @@ pub fn entries(library: &Group, cell: &str) -> Result<Entries> {
 // COMPARISON
 pub struct Largest {
     pub entries: usize,
+    pub moved: usize,
     pub difference_ps: f64,
     pub key: String,
 }
@@ -104,15 +105,22 @@ pub fn compare(before: &Entries, after: &Entries) -> Result<BTreeMap<Class, Larg
     let mut out: BTreeMap<Class, Largest> = BTreeMap::new();
     for (key, (class, old)) in before {
         let (_, new) = after[key];
-        let difference_ps = (new - old).abs() * 1e3;
-        let largest = out.entry(*class).or_insert(Largest { entries: 0, difference_ps: -1.0, key: String::new() });
+        let difference_ps = difference_ps(*old, new);
+        let largest = out.entry(*class).or_insert(Largest { entries: 0, moved: 0, difference_ps: -1.0, key: String::new() });
         largest.entries += 1;
+        largest.moved += usize::from(difference_ps > 0.0);
         if difference_ps > largest.difference_ps {
             largest.difference_ps = difference_ps;
             largest.key = key.clone();
         }
     }
     Ok(out)
+}
+
+// Kept to 1e-6 ps, as replay keeps its errors: two values one picosecond apart in ns can
+// differ in binary floating point by a few 1e-15 ps past the limit they equal.
+pub fn difference_ps(old_ns: f64, new_ns: f64) -> f64 {
+    ((new_ns - old_ns).abs() * 1e9).round() / 1e6
 }
 
 fn read(path: &Path) -> Result<Group> {
@@ -131,8 +139,8 @@ pub fn run(before: &Path, after: &Path, cell: &str) -> Result<(String, bool)> {
     let new = entries(&read(after)?, cell).with_context(|| after.display().to_string())?;
     let classes = compare(&old, &new)?;
     let mut text = String::new();
-    let _ = writeln!(text, "| Class | Entries | Largest difference | Limit | Where |");
-    let _ = writeln!(text, "|---|---|---|---|---|");
+    let _ = writeln!(text, "| Class | Entries | Moved | Largest difference | Limit | Where |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
     let mut pass = true;
     for (class, largest) in &classes {
         pass &= class.within(largest.difference_ps);
@@ -140,7 +148,7 @@ pub fn run(before: &Path, after: &Path, cell: &str) -> Result<(String, bool)> {
             Class::Constraint => format!("{CONSTRAINT_LIMIT_PS} ps or less"),
             _ => format!("under {DELAY_LIMIT_PS} ps"),
         };
-        let _ = writeln!(text, "| {} | {} | {:.3} ps | {limit} | {} |", class.name(), largest.entries, largest.difference_ps, largest.key);
+        let _ = writeln!(text, "| {} | {} | {} | {:.3} ps | {limit} | {} |", class.name(), largest.entries, largest.moved, largest.difference_ps, largest.key);
     }
     Ok((text, pass))
 }
@@ -180,7 +188,17 @@ mod tests {
             assert!(got[&Class::Delay].key.contains("cell_rise 0.200000 0.010000"), "{}", got[&Class::Delay].key);
             assert!((got[&Class::Constraint].difference_ps - 1.0).abs() < 1e-6);
             assert_eq!(got[&Class::Delay].entries, 4);
+            assert_eq!(got[&Class::Delay].moved, 2);
+            assert_eq!(got[&Class::Constraint].moved, 1);
         }
+    }
+
+    #[test]
+    fn one_picosecond_in_ns_is_one_picosecond() {
+        assert_eq!(difference_ps(0.123, 0.122), 1.0);
+        assert_eq!(difference_ps(-0.154, -0.155), 1.0);
+        assert!(Class::Constraint.within(difference_ps(0.123, 0.122)));
+        assert!(!Class::Constraint.within(difference_ps(0.123, 0.121999)));
     }
 
     #[test]

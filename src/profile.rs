@@ -480,4 +480,30 @@ mod tests {
         assert!(close(first, 1.95e-9) && close(last, 3.5e-9));
         assert!(ramps(&waves, 4e-9).is_err());
     }
+
+    // wrdata of Q from `garace profile` at commit 1b81f88 on sky130_fd_sc_hd__dfrtp_1 at
+    // tt_025C_1v80, extracted: recovery with the clock at rest, whose report gave the scheme's
+    // span as 0.9167 to 2.1494 ns under the kit's 4 ps cap and the 20 ps loose cap.
+    #[test]
+    fn scheme_span_holds_the_kit_cap_on_a_recorded_transient() {
+        let points = read_trace(&case("scheme_recovery.txt")).unwrap();
+        let dense = [(0.9167e-9, 2.1494e-9)];
+        let inside = largest_inside(&points, &dense).unwrap();
+        assert!(inside < 4e-12, "{inside}");
+        assert!((inside - 3.82e-12).abs() < 0.01e-12, "{inside}");
+        let everywhere = largest_inside(&points, &[(0.0, points.last().unwrap().0)]).unwrap();
+        assert!((everywhere - 20e-12).abs() < 1e-15, "{everywhere}");
+        let before = largest_inside(&points, &[(0.0, 0.9167e-9)]).unwrap();
+        assert!(before > 4e-12, "{before}");
+    }
+
+    #[test]
+    fn largest_step_inside_spans_in_both_orders() {
+        let points = [(0.0, 0.0), (1.0, 0.0), (1.5, 0.0), (4.0, 0.0), (4.25, 0.0), (6.0, 0.0)];
+        assert_eq!(largest_inside(&points, &[(0.0, 1.5), (4.0, 6.0)]), Some(1.75));
+        assert_eq!(largest_inside(&points, &[(4.0, 6.0), (0.0, 1.5)]), Some(1.75));
+        assert_eq!(largest_inside(&points, &[(1.0, 4.0)]), Some(2.5));
+        assert_eq!(largest_inside(&points, &[(1.1, 1.4)]), None);
+        assert_eq!(largest_inside(&points, &[]), None);
+    }
 }

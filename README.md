@@ -25,12 +25,12 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 
 | Command | What it does |
 |---|---|
-| `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
+| `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, delays, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
 | `make test` | Runs the unit tests, the sample, the second simulation of two recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
 
 `make workers` builds the sky130 CI cell with one and with three workers into separate build folders and compares the two Liberty files, which must be equal. It takes about as long as the whole CI run, so `make test` does not call it. We run it at every landing that changes the bench or the sessions, and the performance report gives its last run. `FAMILIES=recovery` narrows it.
 
-At the sg13g2 kit's 2 ps step the whole sg13g2 cell does not fit the CI budget beside the sky130 cell, so CI builds only its pulse widths and the release build makes its recovery, removal and delay tables. The committed whole sample of that cell is judged by `signoff/sg13g2-samples.toml` in every CI run, and its timed paths run in the release parts.
+The whole sg13g2 cell does not fit the CI budget beside the sky130 cell, so CI builds its pulse widths and delays and the release build makes its recovery and removal tables. The committed whole sample of that cell is judged by `signoff/sg13g2-samples.toml` in every CI run, and its timed paths run in the release parts.
 
 CI calls `.ci/run`, which installs what it uses, checks that every tool above is on the path and then calls `make test`. The CI time is recorded in `reports/performance.md`, and the measured errors are in `reports/accuracy.md`.
 
@@ -49,6 +49,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `replay` | Fresh ngspice runs at points the search never saw, on a netlist cut or extracted afresh from the kit, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict, and `--families` replays only some arc families, as a check that writes no verdict either. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict, with the pending rows of what it left out in `left_out.rows` and the hash of each merged file in `merged.json`. |
+| `diff` | Every timing table of one cell in two Liberty files, entry by entry, with the largest difference of constraints, delays and slews. It fails where a constraint moved by more than the 1 ps resolution or a delay or slew by 0.25 ps or more, the bounds on which a cost cut is accepted. |
 | `compare` | Our recovery and removal tables against the kit's at the grid points both share, as a Markdown table with the median and the largest difference per arc. `--against` takes another Liberty file of the cell instead, such as the committed sample before a change of bench. It is a recorded figure, not a gate. |
 | `history` | Recovery and removal at the largest clock slew of each table with the history pulse at the table's sharpest clock slew and at the point's own slew. The two must agree within the 1 ps resolution, or the command fails. |
 | `profile` | One typical transient of each arc family at the middle of its grid, recovery and removal near their boundary in both clock histories and the pulse width at its boundary. Each transient's simulated time is split into lead-in, edges and Q's transition, and settle tail, with the time steps ngspice took in each span and the step's CPU. It runs one session, whatever `--jobs` says. |
@@ -57,7 +58,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `verdicts` | Reads signoff's `report.json` and writes a verdict for each corner it judged and each cell of its library, for the next merge. |
 | `corners` | The kit's corners of the specification, shipped then new, from `corners/<kit>.toml`; `make release` walks them. |
 | `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
-| `step` | Searches the recovery boundary at three grid points with a 1 ps step, then simulates the passing separation at each print step and largest internal step, and prints the Q crossing's shift against the 1 ps step with the CPU per transient. The kit file records the step it chose and the worst shift. It is a study, so `--force-range` takes it past -40 to 125 C, and its report then ends with a note that the device models are extrapolated there. |
+| `step` | Searches the recovery boundary at three grid points with a 1 ps step, then simulates the passing separation at each print step and largest internal step, and prints the Q crossing's shift against the 1 ps step with the CPU per transient. The kit file records the step it chose and the worst shift. `--loose` studies the time-step scheme instead, at the kit file's steps with each loose cap given: recovery at the same three points and at one point after a clock pulse, removal in both clock histories and a CLK high pulse, each boundary searched again and Q's crossing simulated at the 1 ps boundary. It is a study, so `--force-range` takes it past -40 to 125 C, and its report then ends with a note that the device models are extrapolated there. |
 
 ## Flow
 
@@ -65,6 +66,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 2. We cut the cell's subcircuit from the kit netlist, or extract it from the kit's layout with Magic.
 3. We render the deck from `decks/cell.sp`.
 4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
+   ngspice holds the kit file's largest step only where it matters, across each measured input edge and Q's answer to it. The deck's two grid sources place a breakpoint every 1.8 kit steps across those spans, and elsewhere the cap is the kit file's loose step. A span runs from the start of the first measured edge to the end of the last one plus Q's response, 0.3 ns and 5 ns per pF of load. A Q crossing that a step measures must lie 50 ps inside its span. If it does not, the span is carried to the crossing plus the response and the step runs again, and a second miss runs it at the kit's step across the whole window.
 5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Recovery and removal are searched in two clock histories, each a table of its own. In the first the clock rests at its idle level from the operating point. In the second it makes one full pulse while the pin is asserted, at the table's sharpest clock slew and 1 ns high, and ends before the first measured edge. The larger of the two is written, and the cell group's comment says which history set each table's largest entry. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
    Each history's table is one task, searched row by row in one worker. A point whose upper, left and upper-left neighbours are done starts from the plane through them, upper plus left less upper-left, with a 2 ps bracket. Any other point starts from its nearest finished neighbour with a 16 ps bracket, and the table's first point from the task's start. A start off by more than its bracket widens the bracket by doubling, so the start sets the cost and moves a value only within the resolution.
 6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
