@@ -1,9 +1,9 @@
 # CI SAMPLE
 # The two cell-corners every landing characterises afresh on the committed grids. The whole
-# sg13g2 cell still outgrows the CI budget, so CI builds its pulse widths and delays (with
-# capacitance and leakage), which hold the clock arcs that the clock-sense fault flips, and
-# leaves its recovery and removal to the release build. The committed whole sample is judged
-# by its samples configuration and by the second simulation.
+# sg13g2 cell still outgrows the CI budget, so CI builds its pulse widths and clock-to-output
+# delays (with capacitance and leakage), the latter holding the clock arcs that the clock-sense
+# fault flips, and leaves its recovery, removal and clear arcs to the release build. The
+# committed whole sample is judged by its samples configuration and by the second simulation.
 SKY130_CELL     := sky130_fd_sc_hd__dfrtp_1
 SKY130_CORNER   := tt_025C_1v80
 SKY130_NETLIST  := extracted

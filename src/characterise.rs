@@ -146,7 +146,8 @@ fn family(task: &Task) -> Option<Family> {
         Task::Constraint { kind: Kind::Recovery, .. } => Some(Family::Recovery),
         Task::Constraint { kind: Kind::Removal, .. } => Some(Family::Removal),
         Task::Pulse { .. } => Some(Family::Pulse),
-        Task::ClockDelay { .. } | Task::AsyncDelay { .. } => Some(Family::Delay),
+        Task::ClockDelay { .. } => Some(Family::Delay),
+        Task::AsyncDelay { .. } => Some(Family::Asynchronous),
         Task::Capacitance { .. } | Task::Leakage { .. } => None,
     }
 }
@@ -193,7 +194,7 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
     let cell = &job.cell;
     let mut sorted = sort_results(results)?;
     let mut notes = Vec::new();
-    let outputs = output_pins(cell, grids, &mut sorted, families.contains(&Family::Delay))?;
+    let outputs = output_pins(cell, grids, &mut sorted, families.contains(&Family::Delay), families.contains(&Family::Asynchronous))?;
     let inputs = input_pins(cell, grids, &mut sorted, &mut notes, families)?;
     let leakage = leakage(job, sorted.leakage)?;
     notes.sort();
@@ -226,29 +227,35 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
 
 // DELAY TABLES
 
-fn output_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, delays: bool) -> Result<Vec<OutputPin>> {
-    if !delays {
-        return Ok(cell.outputs.iter().map(|o| OutputPin { name: o.pin.clone(), function: o.function.clone(), arcs: Vec::new() }).collect());
-    }
+fn output_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, clock: bool, asynchronous: bool) -> Result<Vec<OutputPin>> {
     let clock_axes = delay::axes_ns(&grids.clock_delay.0, &grids.clock_delay.1);
-    let clock_table: Vec<Vec<Transitions>> = (0..grids.clock_delay.0.len())
-        .map(|i| sorted.clock_rows.remove(&i).ok_or_else(|| anyhow!("clock delay row {i} missing")))
-        .collect::<Result<_>>()?;
+    let clock_table: Vec<Vec<Transitions>> = if clock {
+        (0..grids.clock_delay.0.len())
+            .map(|i| sorted.clock_rows.remove(&i).ok_or_else(|| anyhow!("clock delay row {i} missing")))
+            .collect::<Result<_>>()?
+    } else {
+        Vec::new()
+    };
     let mut outputs = Vec::new();
     for output in &cell.outputs {
-        let (cell_rise, rise_transition) = delay::tables(&clock_table, &clock_axes, &output.pin, true)?;
-        let (cell_fall, fall_transition) = delay::tables(&clock_table, &clock_axes, &output.pin, false)?;
-        let mut arcs = vec![DelayArc {
-            related_pin: cell.clock.clone(),
-            timing_type: "rising_edge".into(),
-            timing_sense: "non_unate".into(),
-            cell_rise: Some(cell_rise),
-            cell_fall: Some(cell_fall),
-            rise_transition: Some(rise_transition),
-            fall_transition: Some(fall_transition),
-        }];
-        for k in 0..cell.asynchronous.len() {
-            arcs.push(asynchronous_arc(cell, output, k, grids, &sorted.async_rows)?);
+        let mut arcs = Vec::new();
+        if clock {
+            let (cell_rise, rise_transition) = delay::tables(&clock_table, &clock_axes, &output.pin, true)?;
+            let (cell_fall, fall_transition) = delay::tables(&clock_table, &clock_axes, &output.pin, false)?;
+            arcs.push(DelayArc {
+                related_pin: cell.clock.clone(),
+                timing_type: "rising_edge".into(),
+                timing_sense: "non_unate".into(),
+                cell_rise: Some(cell_rise),
+                cell_fall: Some(cell_fall),
+                rise_transition: Some(rise_transition),
+                fall_transition: Some(fall_transition),
+            });
+        }
+        if asynchronous {
+            for k in 0..cell.asynchronous.len() {
+                arcs.push(asynchronous_arc(cell, output, k, grids, &sorted.async_rows)?);
+            }
         }
         outputs.push(OutputPin { name: output.pin.clone(), function: output.function.clone(), arcs });
     }
@@ -549,7 +556,44 @@ mod tests {
             assert!(input.constraints.iter().all(|c| c.timing_type == "min_pulse_width"), "{}", input.name);
         }
         assert_eq!(model.inputs.iter().filter(|i| !i.constraints.is_empty()).count(), 2);
-        assert!(model.notes.contains(&"narrowed sample: pulse built here, recovery, removal, delay left to the release build".to_string()), "{:?}", model.notes);
+        assert!(model.notes.contains(&"narrowed sample: pulse built here, recovery, removal, delay, asynchronous left to the release build".to_string()), "{:?}", model.notes);
+    }
+
+    // Clock-to-output rows with Q rising at 0.3 ns and falling at 0.4 ns, and Q_N the other way.
+    fn clock_delay_results(job: &Job, grids: &Grids) -> Vec<(Task, Output)> {
+        let mut list = tasks(job, grids).unwrap();
+        list.retain(|t| matches!(t, Task::ClockDelay { .. }));
+        list.into_iter()
+            .map(|task| {
+                let Task::ClockDelay { loads, .. } = &task else { unreachable!() };
+                let point = |delay: f64| delay::Transition { delay, slew: 0.1e-9 };
+                let mut transitions = delay::Transitions::new();
+                for output in &job.cell.outputs {
+                    transitions.insert((output.pin.clone(), true), point(0.3e-9));
+                    transitions.insert((output.pin.clone(), false), point(0.4e-9));
+                }
+                let row = loads.iter().map(|_| transitions.clone()).collect();
+                (task, Output::Delay(row))
+            })
+            .collect()
+    }
+
+    #[test]
+    fn narrowed_sample_with_clock_delays_has_no_clear_arc() {
+        let (job, grids, mut results) = pulse_sample(&[Family::Pulse]);
+        results.extend(clock_delay_results(&job, &grids));
+        let model = assemble(&job, &grids, results, "test", "plain", &[Family::Pulse, Family::Delay]).unwrap();
+        for output in &model.outputs {
+            assert_eq!(output.arcs.len(), 1, "{}", output.name);
+            assert_eq!(output.arcs[0].related_pin, job.cell.clock);
+            assert_eq!(output.arcs[0].timing_type, "rising_edge");
+        }
+        assert!(model.notes.contains(&"narrowed sample: pulse, delay built here, recovery, removal, asynchronous left to the release build".to_string()), "{:?}", model.notes);
+
+        // the asynchronous family without its results fails
+        let (job, grids, mut results) = pulse_sample(&[Family::Pulse]);
+        results.extend(clock_delay_results(&job, &grids));
+        assert!(assemble(&job, &grids, results, "test", "plain", &[Family::Pulse, Family::Delay, Family::Asynchronous]).is_err());
     }
 
     #[test]

@@ -88,8 +88,9 @@ enum Command {
         /// Characterise only these constraints again (recovery, removal) into the existing model
         #[arg(long, value_delimiter = ',')]
         only: Vec<String>,
-        /// Build only these arc families (recovery, removal, pulse, delay) for a narrowed sample;
-        /// capacitance and leakage are always built
+        /// Build only these arc families for a narrowed sample: recovery, removal, pulse, delay
+        /// (clock to output) and asynchronous (clear or preset to output); capacitance and
+        /// leakage are always built
         #[arg(long, value_delimiter = ',')]
         families: Vec<String>,
     },
@@ -109,8 +110,8 @@ enum Command {
         /// Draw random points with this seed instead: a score for review, never a verdict
         #[arg(long)]
         seed: Option<u64>,
-        /// Replay only these arc families (recovery, removal, pulse, delay): a check that
-        /// writes no verdict
+        /// Replay only these arc families (recovery, removal, pulse, delay, asynchronous): a
+        /// check that writes no verdict
         #[arg(long, value_delimiter = ',')]
         families: Vec<String>,
         #[command(flatten)]

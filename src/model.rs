@@ -17,10 +17,12 @@ pub enum Family {
     Removal,
     Pulse,
     Delay,
+    Asynchronous,
 }
 
 impl Family {
-    pub const ALL: [Family; 4] = [Family::Recovery, Family::Removal, Family::Pulse, Family::Delay];
+    // Delay is clock to output; asynchronous is the clear or preset pin to output.
+    pub const ALL: [Family; 5] = [Family::Recovery, Family::Removal, Family::Pulse, Family::Delay, Family::Asynchronous];
 
     pub fn name(self) -> &'static str {
         match self {
@@ -28,11 +30,12 @@ impl Family {
             Family::Removal => "removal",
             Family::Pulse => "pulse",
             Family::Delay => "delay",
+            Family::Asynchronous => "asynchronous",
         }
     }
 
     pub fn parse(text: &str) -> anyhow::Result<Family> {
-        Family::ALL.into_iter().find(|f| f.name() == text).ok_or_else(|| anyhow::anyhow!("no arc family {text:?}: recovery, removal, pulse or delay"))
+        Family::ALL.into_iter().find(|f| f.name() == text).ok_or_else(|| anyhow::anyhow!("no arc family {text:?}: recovery, removal, pulse, delay or asynchronous"))
     }
 }
 

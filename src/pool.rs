@@ -118,7 +118,8 @@ pub fn family(task: &Task) -> String {
             })
         }
         Task::Pulse { .. } => "pulse".into(),
-        Task::ClockDelay { .. } | Task::AsyncDelay { .. } => "delay".into(),
+        Task::ClockDelay { .. } => "delay".into(),
+        Task::AsyncDelay { .. } => "asynchronous delay".into(),
         Task::Capacitance { .. } | Task::Leakage { .. } => "capacitance and leakage".into(),
     }
 }

@@ -250,8 +250,8 @@ fn replay_cell(request: &Request, seed: Option<u64>) -> Result<Verdict> {
     if wanted.contains(&Family::Pulse) {
         plan_pulses(&mut plan, &job.cell, &model, &mut draw)?;
     }
-    if wanted.contains(&Family::Delay) {
-        plan_delays(&mut plan, &job.cell, &model, &mut draw)?;
+    if wanted.contains(&Family::Delay) || wanted.contains(&Family::Asynchronous) {
+        plan_delays(&mut plan, &job.cell, &model, &wanted, &mut draw)?;
     }
 
     let results = run_pool(&job, &deck, grids(&job)?.constraint_load()?, std::mem::take(&mut plan.tasks), request.jobs)?;
@@ -387,15 +387,26 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
     Ok(())
 }
 
-// Arcs of one related pin share their points, so one transient serves all their tables.
-fn plan_delays(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>) -> Result<()> {
+// Arcs of one related pin share their points, so one transient serves all their tables. The
+// clock's arcs are the delay family and the clear or preset pin's the asynchronous family.
+fn plan_delays(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted: &[Family], draw: &mut Option<Draw>) -> Result<()> {
     let mut points: Vec<(String, Vec<f64>)> = Vec::new();
     for output in &model.outputs {
         for arc in &output.arcs {
+            let family = if arc.related_pin == cell.clock { Family::Delay } else { Family::Asynchronous };
+            if !wanted.contains(&family) {
+                continue;
+            }
             let table = arc.cell_rise.as_ref().or(arc.cell_fall.as_ref()).ok_or_else(|| anyhow!("{} arc has no delay table", output.name))?;
             for point in pick(table, draw) {
                 points.push((arc.related_pin.clone(), point));
             }
+        }
+    }
+    for family in [Family::Delay, Family::Asynchronous].iter().filter(|f| wanted.contains(f)) {
+        let found = points.iter().any(|(related, _)| (related == &cell.clock) == (*family == Family::Delay));
+        if !found {
+            bail!("{}: the model lists the {} family but holds none of its arcs", model.cell, family.name());
         }
     }
     points.sort_by(|a, b| a.0.cmp(&b.0).then(a.1.partial_cmp(&b.1).unwrap_or(std::cmp::Ordering::Equal)));
@@ -783,6 +794,28 @@ mod tests {
         results.pop();
         let error = compare_results(&model, &plan, results).unwrap_err().to_string();
         assert!(error.contains("1 of the 2 clock histories"), "{error}");
+    }
+
+    #[test]
+    fn delay_families_plan_only_their_own_arcs() {
+        let cell = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let model = crate::liberty::write::tests::flop("sky130_fd_sc_hd__dfrtp_1", "test");
+        for (wanted, clock, clear) in [(vec![Family::Delay], true, false), (vec![Family::Asynchronous], false, true), (vec![Family::Delay, Family::Asynchronous], true, true)] {
+            let mut plan = Plan::default();
+            plan_delays(&mut plan, &cell, &model, &wanted, &mut None).unwrap();
+            assert_eq!(plan.tasks.iter().any(|t| matches!(t, Task::ClockDelay { .. })), clock, "{wanted:?}");
+            assert_eq!(plan.tasks.iter().any(|t| matches!(t, Task::AsyncDelay { .. })), clear, "{wanted:?}");
+        }
+
+        // a family listed without its arcs fails
+        let mut clock_only = model.clone();
+        for output in &mut clock_only.outputs {
+            output.arcs.retain(|a| a.related_pin == cell.clock);
+        }
+        let mut plan = Plan::default();
+        assert!(plan_delays(&mut plan, &cell, &clock_only, &[Family::Delay, Family::Asynchronous], &mut None).is_err());
+        let mut plan = Plan::default();
+        plan_delays(&mut plan, &cell, &clock_only, &[Family::Delay], &mut None).unwrap();
     }
 
     #[test]

@@ -25,12 +25,12 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 
 | Command | What it does |
 |---|---|
-| `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, delays, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
+| `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, clock-to-output delays, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
 | `make test` | Runs the unit tests, the sample, the second simulation of two recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
 
 `make workers` builds the sky130 CI cell with one and with three workers into separate build folders and compares the two Liberty files, which must be equal. It takes about as long as the whole CI run, so `make test` does not call it. We run it at every landing that changes the bench or the sessions, and the performance report gives its last run. `FAMILIES=recovery` narrows it.
 
-The whole sg13g2 cell does not fit the CI budget beside the sky130 cell, so CI builds its pulse widths and delays and the release build makes its recovery and removal tables. The committed whole sample of that cell is judged by `signoff/sg13g2-samples.toml` in every CI run, and its timed paths run in the release parts.
+The whole sg13g2 cell does not fit the CI budget beside the sky130 cell, so CI builds its pulse widths and clock-to-output delays and the release build makes its recovery, removal and clear tables. The committed whole sample of that cell is judged by `signoff/sg13g2-samples.toml` in every CI run, and its timed paths run in the release parts.
 
 CI calls `.ci/run`, which installs what it uses, checks that every tool above is on the path and then calls `make test`. The CI time is recorded in `reports/performance.md`, and the measured errors are in `reports/accuracy.md`.
 
@@ -44,7 +44,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 
 | Subcommand | What it does |
 |---|---|
-| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--netlist` takes plain (the default) or extracted. `--spice` cuts the cell from another netlist file, `--only` characterises recovery or removal again into the existing tables, and `--families` builds only some arc families (recovery, removal, pulse, delay) for a narrowed sample, whose cell group says so. |
+| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--netlist` takes plain (the default) or extracted. `--spice` cuts the cell from another netlist file, `--only` characterises recovery or removal again into the existing tables, and `--families` builds only some arc families for a narrowed sample, whose cell group says so: recovery, removal, pulse, delay (clock to output) and asynchronous (clear or preset to output). |
 | `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/<netlist>/`; `--only` names table groups to refine again, and `--from-grid` starts their splitting from the committed grid instead of the kit's base grid. |
 | `replay` | Fresh ngspice runs at points the search never saw, on a netlist cut or extracted afresh from the kit, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict, and `--families` replays only some arc families, as a check that writes no verdict either. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
