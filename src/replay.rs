@@ -394,6 +394,9 @@ fn plan_delays(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted: &[Fa
     for output in &model.outputs {
         for arc in &output.arcs {
             let family = if arc.related_pin == cell.clock { Family::Delay } else { Family::Asynchronous };
+            if !model.families.contains(&family) {
+                bail!("{}: {} holds a {} arc from {}, a family the model does not list", model.cell, output.name, family.name(), arc.related_pin);
+            }
             if !wanted.contains(&family) {
                 continue;
             }
@@ -816,6 +819,13 @@ mod tests {
         assert!(plan_delays(&mut plan, &cell, &clock_only, &[Family::Delay, Family::Asynchronous], &mut None).is_err());
         let mut plan = Plan::default();
         plan_delays(&mut plan, &cell, &clock_only, &[Family::Delay], &mut None).unwrap();
+
+        // clear arcs in a model that does not list their family fail, as in a model written
+        // before the two delay families were apart
+        let mut unlisted = model.clone();
+        unlisted.families.retain(|f| *f != Family::Asynchronous);
+        let mut plan = Plan::default();
+        assert!(plan_delays(&mut plan, &cell, &unlisted, &[Family::Delay], &mut None).is_err());
     }
 
     #[test]
