@@ -196,7 +196,7 @@ This table is our answer to the design review of the first plan and to the cases
    * - E2
      - Serious
      - The cost target counted 60 minutes, not 50, and left out the history.
-     - Partly built. The history pulse takes the table's sharpest clock slew, and each history is a table of its own, one task searched row by row, each point from the plane through its three finished neighbours with a 2 ps bracket. ``garace history`` searches both constraints at the largest clock slew with the pulse at the sharpest and at the point's own slew. The other cost cuts and the whole sg13g2 cell in CI are still to come.
+     - Partly built. The history pulse takes the table's sharpest clock slew, and each history is a table of its own, one task searched row by row, each point from the plane through its three finished neighbours with a 2 ps bracket. ``garace history`` searches both constraints at the largest clock slew with the pulse at the sharpest and at the point's own slew. The time-step scheme holds the kit's cap only across the measured edges and Q's answer. Even so the whole sg13g2 cell does not fit beside the sky130 cell, so CI builds its pulse widths and clock-to-output delays, which carry the clock-sense fault, and leaves recovery, removal and the clear arcs to the release build.
      - ``garace history`` on both CI corners (performance report, Clock history), the profile and the cost by family in the performance report, and the CI time of each landing.
      - ``garace:ci:sg13g2_sample``
    * - E3
@@ -208,8 +208,8 @@ This table is our answer to the design review of the first plan and to the cases
    * - E4
      - Serious
      - ``[[rebuilt]]`` cannot accept a cost cut.
-     - Built for the one cut that has landed. The three-neighbour prediction was accepted by building the recovery and removal tables of both CI cells with and without it, in both clock histories, and comparing every entry. The clock's history changes the tables on purpose, and the accuracy report gives how far each table moved.
-     - The comparison in the performance report (Cuts).
+     - Built for the two cuts that have landed. The three-neighbour prediction was accepted by building the recovery and removal tables of both CI cells with and without it, in both clock histories, and comparing every entry. The time-step scheme was judged by ``garace step --loose`` at recovery, removal, second-state and CLK high pulse points at both CI corners and each kit's slowest corner, and accepted by building the sky130 CI cell, the sky130 sample at ss_125C_1v62 and the whole sg13g2 cell with it and comparing every table entry with the committed samples built without it (``garace diff``). The clock's history changes the tables on purpose, and the accuracy report gives how far each table moved.
+     - The comparisons and step studies in the performance report (Cuts), and the unit tests of the spans, the grid sources and the recorded scheme transient.
      - ``garace:ci:sg13g2_sample``
    * - E5
      - Serious

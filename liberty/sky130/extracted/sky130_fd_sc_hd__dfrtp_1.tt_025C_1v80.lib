@@ -75,7 +75,7 @@ library ("garace_sky130_tt_025C_1v80") {
     index_2 ("0.000500, 0.000914, 0.001327, 0.002425, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
   }
   cell ("sky130_fd_sc_hd__dfrtp_1") {
-    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfrtp_1 --jobs 3 at dfffe5f with ngspice-45 */
+    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfrtp_1 --jobs 2 --build /work/acc/build-skytt at 99d16b8 with ngspice-45 */
     /* constraint load: 0.000500 pF on every output */
     /* CLK high pulse width at 0.500000 ns slew is the pulse floor */
     /* CLK high pulse width at 1.500000 ns slew is the pulse floor */
@@ -88,7 +88,7 @@ library ("garace_sky130_tt_025C_1v80") {
     /* RESET_B low pulse width at 0.327000 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.500000 ns slew is the pulse floor */
     /* RESET_B low pulse width at 1.500000 ns slew is the pulse floor */
-    /* RESET_B recovery_rising: largest entry 0.323000 ns at [0.010000, 1.500000] set by both clock histories alike; the pulse binds at 97 and the rest at 1 of 117 entries */
+    /* RESET_B recovery_rising: largest entry 0.323000 ns at [0.010000, 1.500000] set by both clock histories alike; the pulse binds at 97 and the rest at 0 of 117 entries */
     /* RESET_B removal_rising: largest entry 0.831000 ns at [1.500000, 1.500000] set by the clock at rest (one clock pulse during the assertion gives 0.687000 ns); the pulse binds at 0 and the rest at 144 of 144 entries */
     area : 25.024000;
     pg_pin ("VGND") {
@@ -114,7 +114,7 @@ library ("garace_sky130_tt_025C_1v80") {
     }
     leakage_power () {
       when : "!CLK&!D&!Q&!RESET_B";
-      value : 0.05986332;
+      value : 0.05986330;
     }
     leakage_power () {
       when : "!CLK&!D&!Q&RESET_B";
@@ -122,7 +122,7 @@ library ("garace_sky130_tt_025C_1v80") {
     }
     leakage_power () {
       when : "!CLK&D&!Q&RESET_B";
-      value : 0.06145454;
+      value : 0.06145449;
     }
     leakage_power () {
       when : "!CLK&D&Q&RESET_B";
@@ -134,13 +134,13 @@ library ("garace_sky130_tt_025C_1v80") {
     }
     leakage_power () {
       when : "CLK&!D&Q&RESET_B";
-      value : 0.06457345;
+      value : 0.06457333;
     }
     leakage_power () {
       when : "CLK&D&Q&RESET_B";
-      value : 0.07254113;
+      value : 0.07254110;
     }
-    cell_leakage_power : 0.06298006;
+    cell_leakage_power : 0.06298003;
     pin ("CLK") {
       direction : input;
       clock : true;
@@ -186,19 +186,19 @@ library ("garace_sky130_tt_025C_1v80") {
         rise_constraint (garace_constraint_13x9_fcf3b0bb) {
           index_1 ("0.010000, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 0.875000, 1.000000, 1.250000, 1.500000");
           index_2 ("0.010000, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.500000");
-          values ("-0.127000, -0.114000, -0.100000, -0.082000, -0.044000, -0.009000, 0.067000, 0.152000, 0.323000", \
+          values ("-0.127000, -0.114000, -0.100000, -0.082000, -0.044000, -0.009000, 0.068000, 0.151000, 0.323000", \
                   "-0.152000, -0.140000, -0.127000, -0.111000, -0.074000, -0.039000, 0.034000, 0.115000, 0.280000", \
                   "-0.176000, -0.164000, -0.152000, -0.137000, -0.101000, -0.067000, 0.004000, 0.082000, 0.241000", \
-                  "-0.195000, -0.184000, -0.172000, -0.158000, -0.123000, -0.089000, -0.020000, 0.055000, 0.210000", \
+                  "-0.195000, -0.184000, -0.172000, -0.158000, -0.123000, -0.089000, -0.019000, 0.055000, 0.210000", \
                   "-0.211000, -0.200000, -0.188000, -0.175000, -0.141000, -0.107000, -0.039000, 0.034000, 0.185000", \
-                  "-0.236000, -0.225000, -0.214000, -0.201000, -0.169000, -0.135000, -0.069000, 0.001000, 0.147000", \
-                  "-0.255000, -0.244000, -0.234000, -0.221000, -0.191000, -0.157000, -0.092000, -0.024000, 0.118000", \
+                  "-0.235000, -0.225000, -0.214000, -0.201000, -0.169000, -0.135000, -0.069000, 0.001000, 0.147000", \
+                  "-0.254000, -0.244000, -0.234000, -0.221000, -0.191000, -0.157000, -0.092000, -0.024000, 0.118000", \
                   "-0.270000, -0.260000, -0.250000, -0.238000, -0.208000, -0.175000, -0.111000, -0.045000, 0.095000", \
-                  "-0.283000, -0.273000, -0.264000, -0.252000, -0.223000, -0.190000, -0.126000, -0.061000, 0.075000", \
+                  "-0.283000, -0.273000, -0.263000, -0.252000, -0.223000, -0.190000, -0.126000, -0.061000, 0.075000", \
                   "-0.294000, -0.284000, -0.275000, -0.263000, -0.235000, -0.202000, -0.139000, -0.075000, 0.059000", \
                   "-0.303000, -0.294000, -0.284000, -0.273000, -0.245000, -0.213000, -0.150000, -0.087000, 0.046000", \
                   "-0.318000, -0.309000, -0.299000, -0.288000, -0.262000, -0.230000, -0.167000, -0.106000, 0.024000", \
-                  "-0.329000, -0.319000, -0.310000, -0.299000, -0.273000, -0.242000, -0.180000, -0.119000, 0.008000");
+                  "-0.328000, -0.319000, -0.310000, -0.299000, -0.273000, -0.242000, -0.180000, -0.119000, 0.008000");
         }
       }
       timing () {
@@ -207,10 +207,10 @@ library ("garace_sky130_tt_025C_1v80") {
         rise_constraint (garace_constraint_12x12_a102a59a) {
           index_1 ("0.010000, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
           index_2 ("0.010000, 0.025313, 0.040625, 0.071250, 0.132500, 0.255000, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
-          values ("0.244000, 0.244000, 0.246000, 0.252000, 0.269000, 0.310000, 0.395000, 0.435000, 0.473000, 0.543000, 0.608000, 0.669000", \
+          values ("0.244000, 0.244000, 0.246000, 0.252000, 0.269000, 0.310000, 0.395000, 0.435000, 0.473000, 0.543000, 0.608000, 0.670000", \
                   "0.266000, 0.266000, 0.268000, 0.274000, 0.291000, 0.332000, 0.417000, 0.457000, 0.495000, 0.565000, 0.630000, 0.691000", \
                   "0.286000, 0.286000, 0.288000, 0.294000, 0.312000, 0.353000, 0.437000, 0.477000, 0.514000, 0.584000, 0.649000, 0.709000", \
-                  "0.303000, 0.303000, 0.305000, 0.311000, 0.328000, 0.369000, 0.454000, 0.493000, 0.530000, 0.600000, 0.664000, 0.725000", \
+                  "0.303000, 0.303000, 0.305000, 0.311000, 0.328000, 0.369000, 0.453000, 0.493000, 0.530000, 0.600000, 0.664000, 0.725000", \
                   "0.317000, 0.317000, 0.319000, 0.325000, 0.342000, 0.383000, 0.467000, 0.506000, 0.543000, 0.613000, 0.677000, 0.737000", \
                   "0.339000, 0.339000, 0.341000, 0.347000, 0.364000, 0.405000, 0.488000, 0.528000, 0.564000, 0.633000, 0.697000, 0.757000", \
                   "0.357000, 0.357000, 0.358000, 0.365000, 0.382000, 0.422000, 0.505000, 0.544000, 0.581000, 0.649000, 0.713000, 0.773000", \
@@ -243,82 +243,82 @@ library ("garace_sky130_tt_025C_1v80") {
         cell_rise (garace_delay_16x9_8b88977c) {
           index_1 ("0.010000, 0.023051, 0.053133, 0.087803, 0.122474, 0.282311, 0.466527, 0.650743, 1.075372, 1.287686, 1.314226, 1.340765, 1.393843, 1.446922, 1.473461, 1.500000");
           index_2 ("0.000500, 0.000914, 0.001327, 0.002425, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
-          values ("0.246937, 0.251579, 0.255893, 0.266378, 0.276029, 0.322102, 0.437520, 0.740476, 1.542893", \
-                  "0.251796, 0.256441, 0.260757, 0.271246, 0.280870, 0.326971, 0.442386, 0.745338, 1.547752", \
-                  "0.262855, 0.267496, 0.271813, 0.282296, 0.291927, 0.338021, 0.453439, 0.756395, 1.558805", \
-                  "0.275478, 0.280119, 0.284435, 0.294919, 0.304550, 0.350644, 0.466062, 0.769021, 1.571432", \
-                  "0.287486, 0.292132, 0.296448, 0.306935, 0.316562, 0.362659, 0.478075, 0.781029, 1.583437", \
-                  "0.327885, 0.332529, 0.336846, 0.347336, 0.356961, 0.403062, 0.518477, 0.821432, 1.623852", \
-                  "0.357923, 0.362565, 0.366880, 0.377368, 0.386997, 0.433095, 0.548511, 0.851467, 1.653885", \
-                  "0.379538, 0.384184, 0.388499, 0.398989, 0.408616, 0.454713, 0.570128, 0.873086, 1.675508", \
-                  "0.412267, 0.416911, 0.421231, 0.431721, 0.441347, 0.487446, 0.602858, 0.905819, 1.708233", \
-                  "0.423062, 0.427707, 0.432024, 0.442517, 0.452144, 0.498242, 0.613653, 0.916617, 1.719037", \
-                  "0.424221, 0.428865, 0.433182, 0.443674, 0.453303, 0.499398, 0.614809, 0.917775, 1.720193", \
-                  "0.425344, 0.429988, 0.434304, 0.444794, 0.454425, 0.500516, 0.615932, 0.918896, 1.721312", \
-                  "0.427468, 0.432116, 0.436434, 0.446925, 0.456551, 0.502652, 0.618064, 0.921027, 1.723448", \
-                  "0.429461, 0.434106, 0.438423, 0.448915, 0.458544, 0.504638, 0.620051, 0.923017, 1.725443", \
-                  "0.430408, 0.435053, 0.439369, 0.449859, 0.459491, 0.505584, 0.620999, 0.923963, 1.726382", \
-                  "0.431288, 0.435964, 0.440282, 0.450772, 0.460400, 0.506499, 0.621911, 0.924875, 1.727300");
+          values ("0.246998, 0.251642, 0.255957, 0.266444, 0.276073, 0.322177, 0.437598, 0.740555, 1.542983", \
+                  "0.251768, 0.256415, 0.260728, 0.271216, 0.280847, 0.326948, 0.442371, 0.745328, 1.547742", \
+                  "0.262798, 0.267439, 0.271756, 0.282243, 0.291874, 0.337975, 0.453398, 0.756355, 1.558765", \
+                  "0.275414, 0.280060, 0.284374, 0.294862, 0.304491, 0.350598, 0.466019, 0.768975, 1.571392", \
+                  "0.287426, 0.292068, 0.296384, 0.306876, 0.316502, 0.362607, 0.478029, 0.780987, 1.583397", \
+                  "0.327821, 0.332465, 0.336779, 0.347269, 0.356897, 0.403003, 0.518425, 0.821382, 1.623802", \
+                  "0.357855, 0.362497, 0.366813, 0.377304, 0.386935, 0.433035, 0.548457, 0.851417, 1.653835", \
+                  "0.379469, 0.384112, 0.388428, 0.398920, 0.408546, 0.454650, 0.570071, 0.873032, 1.675458", \
+                  "0.412201, 0.416846, 0.421165, 0.431653, 0.441283, 0.487386, 0.602805, 0.905767, 1.708183", \
+                  "0.422993, 0.427640, 0.431959, 0.442449, 0.452080, 0.498181, 0.613600, 0.916566, 1.718977", \
+                  "0.424154, 0.428797, 0.433114, 0.443607, 0.453234, 0.499338, 0.614756, 0.917722, 1.720143", \
+                  "0.425275, 0.429921, 0.434237, 0.444729, 0.454358, 0.500465, 0.615881, 0.918844, 1.721262", \
+                  "0.427402, 0.432051, 0.436367, 0.446859, 0.456491, 0.502590, 0.618009, 0.920973, 1.723398", \
+                  "0.429396, 0.434041, 0.438356, 0.448849, 0.458477, 0.504583, 0.619999, 0.922966, 1.725393", \
+                  "0.430337, 0.434983, 0.439301, 0.449792, 0.459423, 0.505528, 0.620945, 0.923910, 1.726332", \
+                  "0.431252, 0.435899, 0.440215, 0.450707, 0.460338, 0.506438, 0.621857, 0.924823, 1.727250");
         }
         cell_fall (garace_delay_16x9_8b88977c) {
           index_1 ("0.010000, 0.023051, 0.053133, 0.087803, 0.122474, 0.282311, 0.466527, 0.650743, 1.075372, 1.287686, 1.314226, 1.340765, 1.393843, 1.446922, 1.473461, 1.500000");
           index_2 ("0.000500, 0.000914, 0.001327, 0.002425, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
-          values ("0.272418, 0.276537, 0.280216, 0.288651, 0.295855, 0.325454, 0.384311, 0.519537, 0.869247", \
-                  "0.277298, 0.281411, 0.285089, 0.293516, 0.300714, 0.330304, 0.389162, 0.524376, 0.874126", \
-                  "0.288387, 0.292506, 0.296185, 0.304620, 0.311825, 0.341424, 0.400282, 0.535507, 0.885318", \
-                  "0.301195, 0.305314, 0.308995, 0.317430, 0.324635, 0.354234, 0.413092, 0.548316, 0.898196", \
-                  "0.313167, 0.317284, 0.320968, 0.329398, 0.336609, 0.366198, 0.425058, 0.560278, 0.910218", \
-                  "0.352538, 0.356657, 0.360333, 0.368774, 0.375969, 0.405573, 0.464426, 0.599646, 0.949746", \
-                  "0.381562, 0.385682, 0.389362, 0.397782, 0.404983, 0.434593, 0.493443, 0.628673, 0.978843", \
-                  "0.402209, 0.406329, 0.410009, 0.418449, 0.425659, 0.455259, 0.514119, 0.649339, 0.999539", \
-                  "0.432827, 0.436947, 0.440627, 0.449077, 0.456277, 0.485887, 0.544747, 0.679967, 1.030177", \
-                  "0.442548, 0.446668, 0.450358, 0.458798, 0.466008, 0.495608, 0.554478, 0.689698, 1.039908", \
-                  "0.443582, 0.447712, 0.451392, 0.459832, 0.467042, 0.496642, 0.555502, 0.690732, 1.040932", \
-                  "0.444581, 0.448711, 0.452381, 0.460831, 0.468021, 0.497621, 0.556491, 0.691711, 1.041911", \
-                  "0.446419, 0.450539, 0.454229, 0.462669, 0.469879, 0.499489, 0.558349, 0.693569, 1.043779", \
-                  "0.448172, 0.452292, 0.455962, 0.464402, 0.471602, 0.501212, 0.560072, 0.695292, 1.045502", \
-                  "0.448951, 0.453071, 0.456751, 0.465201, 0.472401, 0.502021, 0.560871, 0.696101, 1.046301", \
-                  "0.449720, 0.453840, 0.457530, 0.465970, 0.473180, 0.502790, 0.561650, 0.696880, 1.047080");
+          values ("0.272512, 0.276623, 0.280301, 0.288728, 0.295926, 0.325514, 0.384372, 0.519597, 0.869307", \
+                  "0.277256, 0.281349, 0.285048, 0.293474, 0.300673, 0.330262, 0.389120, 0.524346, 0.874086", \
+                  "0.288355, 0.292459, 0.296147, 0.304577, 0.311780, 0.341366, 0.400225, 0.535457, 0.885268", \
+                  "0.301171, 0.305284, 0.308963, 0.317390, 0.324590, 0.354179, 0.413034, 0.548256, 0.898146", \
+                  "0.313111, 0.317237, 0.320897, 0.329339, 0.336543, 0.366135, 0.424991, 0.560218, 0.910168", \
+                  "0.352471, 0.356595, 0.360262, 0.368699, 0.375899, 0.405499, 0.464356, 0.599576, 0.949686", \
+                  "0.381502, 0.385602, 0.389292, 0.397723, 0.404923, 0.434523, 0.493373, 0.628603, 0.978773", \
+                  "0.402159, 0.406259, 0.409959, 0.418389, 0.425589, 0.455179, 0.514039, 0.649269, 0.999469", \
+                  "0.432777, 0.436897, 0.440557, 0.449007, 0.456207, 0.485817, 0.544677, 0.679897, 1.030107", \
+                  "0.442488, 0.446618, 0.450278, 0.458728, 0.465928, 0.495538, 0.554408, 0.689628, 1.039838", \
+                  "0.443512, 0.447652, 0.451332, 0.459762, 0.466972, 0.496572, 0.555432, 0.690662, 1.040862", \
+                  "0.444501, 0.448631, 0.452321, 0.460761, 0.467961, 0.497551, 0.556421, 0.691641, 1.041851", \
+                  "0.446369, 0.450489, 0.454169, 0.462619, 0.469809, 0.499409, 0.558279, 0.693499, 1.043709", \
+                  "0.448092, 0.452212, 0.455892, 0.464332, 0.471542, 0.501132, 0.560002, 0.695222, 1.045432", \
+                  "0.448891, 0.453011, 0.456691, 0.465141, 0.472341, 0.501941, 0.560801, 0.696031, 1.046231", \
+                  "0.449680, 0.453790, 0.457490, 0.465910, 0.473120, 0.502720, 0.561580, 0.696810, 1.047010");
         }
         rise_transition (garace_delay_16x9_8b88977c) {
           index_1 ("0.010000, 0.023051, 0.053133, 0.087803, 0.122474, 0.282311, 0.466527, 0.650743, 1.075372, 1.287686, 1.314226, 1.340765, 1.393843, 1.446922, 1.473461, 1.500000");
           index_2 ("0.000500, 0.000914, 0.001327, 0.002425, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
-          values ("0.029182, 0.033427, 0.037482, 0.048157, 0.058709, 0.116142, 0.275713, 0.705809, 1.848950", \
-                  "0.029178, 0.033339, 0.037516, 0.048149, 0.058701, 0.116175, 0.275706, 0.705812, 1.848940", \
-                  "0.029186, 0.033428, 0.037468, 0.048156, 0.058709, 0.116144, 0.275713, 0.705809, 1.848940", \
-                  "0.029209, 0.033422, 0.037470, 0.048143, 0.058699, 0.116153, 0.275714, 0.705809, 1.848940", \
-                  "0.029232, 0.033386, 0.037479, 0.048086, 0.058692, 0.116171, 0.275712, 0.705811, 1.848940", \
-                  "0.029193, 0.033353, 0.037525, 0.048154, 0.058707, 0.116178, 0.275707, 0.705813, 1.848950", \
-                  "0.029225, 0.033439, 0.037485, 0.048125, 0.058715, 0.116170, 0.275713, 0.705812, 1.848940", \
-                  "0.029240, 0.033405, 0.037451, 0.048168, 0.058685, 0.116170, 0.275713, 0.705812, 1.848950", \
-                  "0.029179, 0.033344, 0.037492, 0.048177, 0.058724, 0.116184, 0.275709, 0.705813, 1.848940", \
-                  "0.029180, 0.033381, 0.037545, 0.048193, 0.058738, 0.116186, 0.275708, 0.705812, 1.848950", \
-                  "0.029131, 0.033440, 0.037522, 0.048204, 0.058749, 0.116174, 0.275714, 0.705813, 1.848940", \
-                  "0.029206, 0.033456, 0.037512, 0.048185, 0.058735, 0.116155, 0.275719, 0.705811, 1.848940", \
-                  "0.029243, 0.033402, 0.037530, 0.048147, 0.058723, 0.116189, 0.275715, 0.705811, 1.848940", \
-                  "0.029137, 0.033451, 0.037519, 0.048206, 0.058751, 0.116173, 0.275716, 0.705811, 1.848940", \
-                  "0.029241, 0.033452, 0.037500, 0.048171, 0.058723, 0.116168, 0.275720, 0.705809, 1.848940", \
-                  "0.029055, 0.033417, 0.037515, 0.048123, 0.058720, 0.116188, 0.275717, 0.705812, 1.848950");
+          values ("0.029060, 0.033291, 0.037412, 0.048094, 0.058695, 0.116175, 0.275718, 0.705819, 1.848950", \
+                  "0.029074, 0.033266, 0.037438, 0.048129, 0.058668, 0.116157, 0.275724, 0.705821, 1.848950", \
+                  "0.029179, 0.033352, 0.037390, 0.048115, 0.058664, 0.116157, 0.275721, 0.705819, 1.848950", \
+                  "0.029082, 0.033350, 0.037412, 0.048134, 0.058685, 0.116175, 0.275717, 0.705819, 1.848960", \
+                  "0.029028, 0.033274, 0.037409, 0.048093, 0.058660, 0.116156, 0.275716, 0.705821, 1.848960", \
+                  "0.029041, 0.033296, 0.037411, 0.048123, 0.058668, 0.116176, 0.275718, 0.705819, 1.848960", \
+                  "0.029173, 0.033329, 0.037463, 0.048107, 0.058666, 0.116163, 0.275726, 0.705821, 1.848960", \
+                  "0.029027, 0.033278, 0.037460, 0.048088, 0.058674, 0.116165, 0.275718, 0.705822, 1.848960", \
+                  "0.029160, 0.033373, 0.037435, 0.048111, 0.058679, 0.116163, 0.275728, 0.705821, 1.848950", \
+                  "0.029165, 0.033375, 0.037481, 0.048109, 0.058678, 0.116170, 0.275727, 0.705823, 1.848950", \
+                  "0.029044, 0.033300, 0.037447, 0.048112, 0.058693, 0.116178, 0.275721, 0.705822, 1.848960", \
+                  "0.029079, 0.033326, 0.037406, 0.048115, 0.058714, 0.116189, 0.275723, 0.705820, 1.848960", \
+                  "0.029212, 0.033346, 0.037490, 0.048123, 0.058685, 0.116172, 0.275727, 0.705821, 1.848960", \
+                  "0.029052, 0.033307, 0.037433, 0.048134, 0.058681, 0.116179, 0.275722, 0.705821, 1.848960", \
+                  "0.029110, 0.033340, 0.037416, 0.048137, 0.058708, 0.116186, 0.275725, 0.705820, 1.848960", \
+                  "0.029142, 0.033333, 0.037419, 0.048157, 0.058727, 0.116187, 0.275722, 0.705821, 1.848950");
         }
         fall_transition (garace_delay_16x9_8b88977c) {
           index_1 ("0.010000, 0.023051, 0.053133, 0.087803, 0.122474, 0.282311, 0.466527, 0.650743, 1.075372, 1.287686, 1.314226, 1.340765, 1.393843, 1.446922, 1.473461, 1.500000");
           index_2 ("0.000500, 0.000914, 0.001327, 0.002425, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
-          values ("0.026595, 0.029080, 0.031294, 0.036760, 0.041677, 0.065379, 0.124877, 0.290010, 0.747220", \
-                  "0.026567, 0.029093, 0.031389, 0.036736, 0.041691, 0.065346, 0.124894, 0.290010, 0.747220", \
-                  "0.026596, 0.029083, 0.031298, 0.036762, 0.041680, 0.065381, 0.124878, 0.290010, 0.747220", \
-                  "0.026604, 0.029088, 0.031299, 0.036767, 0.041679, 0.065380, 0.124878, 0.290020, 0.747220", \
-                  "0.026646, 0.029119, 0.031327, 0.036784, 0.041673, 0.065363, 0.124877, 0.290010, 0.747220", \
-                  "0.026569, 0.029084, 0.031403, 0.036713, 0.041684, 0.065373, 0.124900, 0.290010, 0.747220", \
-                  "0.026590, 0.029000, 0.031380, 0.036700, 0.041690, 0.065380, 0.124890, 0.290010, 0.747220", \
-                  "0.026570, 0.029080, 0.031360, 0.036760, 0.041700, 0.065390, 0.124880, 0.290020, 0.747220", \
-                  "0.026590, 0.029090, 0.031410, 0.036740, 0.041700, 0.065390, 0.124900, 0.290010, 0.747210", \
-                  "0.026660, 0.029130, 0.031330, 0.036810, 0.041680, 0.065380, 0.124880, 0.290010, 0.747210", \
-                  "0.026660, 0.029140, 0.031380, 0.036800, 0.041710, 0.065370, 0.124890, 0.290020, 0.747220", \
-                  "0.026580, 0.029110, 0.031430, 0.036750, 0.041720, 0.065360, 0.124900, 0.290010, 0.747220", \
-                  "0.026630, 0.029120, 0.031330, 0.036800, 0.041700, 0.065400, 0.124880, 0.290020, 0.747210", \
-                  "0.026580, 0.029120, 0.031430, 0.036760, 0.041720, 0.065360, 0.124900, 0.290010, 0.747210", \
-                  "0.026600, 0.029080, 0.031410, 0.036750, 0.041710, 0.065390, 0.124900, 0.290010, 0.747220", \
-                  "0.026520, 0.029130, 0.031330, 0.036810, 0.041690, 0.065390, 0.124890, 0.290010, 0.747220");
+          values ("0.026546, 0.029014, 0.031272, 0.036650, 0.041595, 0.065342, 0.124868, 0.290010, 0.747220", \
+                  "0.026519, 0.029057, 0.031264, 0.036691, 0.041596, 0.065357, 0.124865, 0.290020, 0.747220", \
+                  "0.026522, 0.028989, 0.031272, 0.036726, 0.041599, 0.065343, 0.124872, 0.290020, 0.747230", \
+                  "0.026551, 0.029018, 0.031275, 0.036647, 0.041614, 0.065347, 0.124871, 0.290020, 0.747220", \
+                  "0.026525, 0.028980, 0.031324, 0.036653, 0.041649, 0.065315, 0.124866, 0.290010, 0.747220", \
+                  "0.026515, 0.028990, 0.031302, 0.036658, 0.041625, 0.065319, 0.124880, 0.290010, 0.747220", \
+                  "0.026510, 0.029010, 0.031290, 0.036660, 0.041620, 0.065360, 0.124870, 0.290020, 0.747220", \
+                  "0.026510, 0.029030, 0.031260, 0.036700, 0.041610, 0.065340, 0.124880, 0.290010, 0.747230", \
+                  "0.026540, 0.029000, 0.031300, 0.036670, 0.041640, 0.065320, 0.124870, 0.290010, 0.747220", \
+                  "0.026530, 0.029060, 0.031280, 0.036680, 0.041620, 0.065320, 0.124890, 0.290010, 0.747220", \
+                  "0.026580, 0.029010, 0.031360, 0.036690, 0.041650, 0.065340, 0.124880, 0.290010, 0.747220", \
+                  "0.026590, 0.029020, 0.031300, 0.036680, 0.041630, 0.065350, 0.124880, 0.290010, 0.747220", \
+                  "0.026530, 0.029100, 0.031280, 0.036720, 0.041610, 0.065330, 0.124880, 0.290010, 0.747220", \
+                  "0.026550, 0.029010, 0.031350, 0.036680, 0.041640, 0.065340, 0.124870, 0.290010, 0.747220", \
+                  "0.026600, 0.029010, 0.031300, 0.036690, 0.041650, 0.065350, 0.124890, 0.290020, 0.747220", \
+                  "0.026560, 0.029030, 0.031310, 0.036740, 0.041620, 0.065340, 0.124880, 0.290010, 0.747220");
         }
       }
       timing () {
@@ -328,36 +328,36 @@ library ("garace_sky130_tt_025C_1v80") {
         cell_fall (garace_delay_13x11_1b0c6711) {
           index_1 ("0.010000, 0.023051, 0.030571, 0.038092, 0.053133, 0.122474, 0.282311, 0.374419, 0.420473, 0.466527, 0.650743, 1.075372, 1.500000");
           index_2 ("0.000500, 0.000707, 0.000914, 0.001327, 0.003523, 0.006437, 0.009351, 0.024820, 0.045351, 0.065882, 0.174876");
-          values ("0.138463, 0.140655, 0.142758, 0.146615, 0.162947, 0.179803, 0.194241, 0.252673, 0.320336, 0.389247, 0.739073", \
-                  "0.144098, 0.146314, 0.148406, 0.152257, 0.168643, 0.185470, 0.199898, 0.258341, 0.326016, 0.394919, 0.744742", \
-                  "0.147448, 0.149637, 0.151745, 0.155600, 0.171971, 0.188792, 0.203232, 0.261670, 0.329354, 0.398250, 0.748068", \
-                  "0.150795, 0.153012, 0.155092, 0.158947, 0.175324, 0.192153, 0.206589, 0.265032, 0.332723, 0.401614, 0.751423", \
-                  "0.157610, 0.159814, 0.161919, 0.165754, 0.182144, 0.198959, 0.213391, 0.271836, 0.339548, 0.408424, 0.758235", \
-                  "0.189832, 0.192068, 0.194122, 0.197967, 0.214303, 0.231113, 0.245534, 0.303984, 0.371875, 0.440615, 0.790367", \
-                  "0.265585, 0.267761, 0.269843, 0.273666, 0.289920, 0.306694, 0.321128, 0.379573, 0.448258, 0.516261, 0.865942", \
-                  "0.307469, 0.309788, 0.311947, 0.315881, 0.332461, 0.349408, 0.363906, 0.422396, 0.491637, 0.559168, 0.908828", \
-                  "0.327021, 0.329387, 0.331646, 0.335732, 0.352793, 0.369979, 0.384603, 0.443142, 0.512632, 0.579962, 0.929622", \
-                  "0.345720, 0.348157, 0.350461, 0.354682, 0.372244, 0.389845, 0.404656, 0.463321, 0.533031, 0.600205, 0.949845", \
-                  "0.413786, 0.416551, 0.419133, 0.423859, 0.443291, 0.462415, 0.478229, 0.537998, 0.608817, 0.675578, 1.025138", \
-                  "0.545124, 0.548419, 0.551507, 0.557153, 0.580283, 0.602748, 0.620772, 0.683436, 0.756833, 0.823373, 1.172813", \
-                  "0.656071, 0.659797, 0.663275, 0.669632, 0.695726, 0.721010, 0.741010, 0.807637, 0.882320, 0.948730, 1.298180");
+          values ("0.138551, 0.140775, 0.142863, 0.146712, 0.163079, 0.179900, 0.194337, 0.252761, 0.320462, 0.389375, 0.739203", \
+                  "0.144135, 0.146367, 0.148448, 0.152294, 0.168678, 0.185497, 0.199934, 0.258365, 0.326077, 0.394982, 0.744802", \
+                  "0.147465, 0.149673, 0.151746, 0.155615, 0.171984, 0.188809, 0.203242, 0.261678, 0.329397, 0.398296, 0.748118", \
+                  "0.150814, 0.153012, 0.155121, 0.158967, 0.175333, 0.192162, 0.206601, 0.265030, 0.332760, 0.401651, 0.751463", \
+                  "0.157622, 0.159830, 0.161901, 0.165770, 0.182132, 0.198950, 0.213388, 0.271824, 0.339574, 0.408451, 0.758255", \
+                  "0.189823, 0.192036, 0.194124, 0.197967, 0.214295, 0.231088, 0.245521, 0.303956, 0.371889, 0.440626, 0.790387", \
+                  "0.265557, 0.267750, 0.269826, 0.273631, 0.289895, 0.306670, 0.321102, 0.379539, 0.448268, 0.516266, 0.865952", \
+                  "0.307468, 0.309759, 0.311919, 0.315869, 0.332444, 0.349378, 0.363889, 0.422359, 0.491646, 0.559168, 0.908838", \
+                  "0.327008, 0.329387, 0.331595, 0.335703, 0.352766, 0.369959, 0.384577, 0.443103, 0.512642, 0.579972, 0.929622", \
+                  "0.345692, 0.348143, 0.350442, 0.354675, 0.372220, 0.389810, 0.404638, 0.463281, 0.533041, 0.600215, 0.949855", \
+                  "0.413778, 0.416538, 0.419116, 0.423833, 0.443261, 0.462390, 0.478208, 0.537958, 0.608828, 0.675588, 1.025148", \
+                  "0.545108, 0.548404, 0.551500, 0.557131, 0.580270, 0.602725, 0.620754, 0.683459, 0.756853, 0.823383, 1.172833", \
+                  "0.656036, 0.659771, 0.663245, 0.669618, 0.695701, 0.720980, 0.741010, 0.807674, 0.882350, 0.948750, 1.298210");
         }
         fall_transition (garace_delay_13x11_1b0c6711) {
           index_1 ("0.010000, 0.023051, 0.030571, 0.038092, 0.053133, 0.122474, 0.282311, 0.374419, 0.420473, 0.466527, 0.650743, 1.075372, 1.500000");
           index_2 ("0.000500, 0.000707, 0.000914, 0.001327, 0.003523, 0.006437, 0.009351, 0.024820, 0.045351, 0.065882, 0.174876");
-          values ("0.028197, 0.029495, 0.030760, 0.033104, 0.043954, 0.056701, 0.067827, 0.126010, 0.209580, 0.292846, 0.746170", \
-                  "0.028146, 0.029523, 0.030799, 0.033121, 0.043926, 0.056748, 0.067866, 0.126032, 0.209582, 0.292841, 0.746150", \
-                  "0.028184, 0.029502, 0.030772, 0.033111, 0.043947, 0.056710, 0.067835, 0.126024, 0.209574, 0.292833, 0.746140", \
-                  "0.028232, 0.029514, 0.030728, 0.033063, 0.043992, 0.056718, 0.067826, 0.126037, 0.209573, 0.292824, 0.746130", \
-                  "0.028104, 0.029517, 0.030797, 0.033097, 0.043972, 0.056741, 0.067861, 0.126046, 0.209573, 0.292822, 0.746110", \
-                  "0.028195, 0.029487, 0.030709, 0.033071, 0.044003, 0.056768, 0.067873, 0.126159, 0.209523, 0.292741, 0.745980", \
-                  "0.028413, 0.029693, 0.030956, 0.033301, 0.044180, 0.056897, 0.067964, 0.126741, 0.209305, 0.292432, 0.745740", \
-                  "0.030423, 0.031740, 0.032841, 0.035115, 0.045433, 0.057757, 0.068580, 0.127432, 0.209254, 0.292279, 0.745660", \
-                  "0.031903, 0.033118, 0.034312, 0.036475, 0.046744, 0.058772, 0.069281, 0.127966, 0.209301, 0.292230, 0.745630", \
-                  "0.033247, 0.034528, 0.035757, 0.037970, 0.048191, 0.060081, 0.070386, 0.128599, 0.209440, 0.292230, 0.745620", \
-                  "0.038301, 0.039747, 0.041021, 0.043423, 0.054033, 0.065654, 0.075209, 0.132340, 0.210832, 0.292700, 0.745580", \
-                  "0.048170, 0.049850, 0.051345, 0.054148, 0.066010, 0.077538, 0.085722, 0.141133, 0.215380, 0.295080, 0.745730", \
-                  "0.056357, 0.058217, 0.059912, 0.063005, 0.076142, 0.087780, 0.096107, 0.149361, 0.219630, 0.297110, 0.746010");
+          values ("0.028084, 0.029465, 0.030694, 0.033008, 0.043911, 0.056697, 0.067801, 0.126020, 0.209584, 0.292849, 0.746170", \
+                  "0.028145, 0.029457, 0.030648, 0.033023, 0.043924, 0.056667, 0.067813, 0.126019, 0.209576, 0.292846, 0.746150", \
+                  "0.028151, 0.029402, 0.030705, 0.033037, 0.043873, 0.056680, 0.067808, 0.126027, 0.209579, 0.292833, 0.746140", \
+                  "0.028084, 0.029436, 0.030722, 0.032990, 0.043904, 0.056705, 0.067785, 0.126034, 0.209581, 0.292834, 0.746140", \
+                  "0.028142, 0.029399, 0.030711, 0.033034, 0.043878, 0.056680, 0.067809, 0.126031, 0.209567, 0.292818, 0.746120", \
+                  "0.028093, 0.029441, 0.030653, 0.033039, 0.043965, 0.056700, 0.067839, 0.126143, 0.209519, 0.292747, 0.745990", \
+                  "0.028302, 0.029666, 0.030895, 0.033210, 0.044108, 0.056857, 0.067925, 0.126729, 0.209299, 0.292430, 0.745740", \
+                  "0.030382, 0.031625, 0.032792, 0.034990, 0.045337, 0.057715, 0.068516, 0.127437, 0.209258, 0.292268, 0.745670", \
+                  "0.031783, 0.033071, 0.034265, 0.036440, 0.046678, 0.058729, 0.069274, 0.127937, 0.209312, 0.292240, 0.745640", \
+                  "0.033162, 0.034487, 0.035690, 0.037922, 0.048147, 0.060042, 0.070334, 0.128597, 0.209433, 0.292230, 0.745630", \
+                  "0.038267, 0.039654, 0.040976, 0.043413, 0.053994, 0.065605, 0.075172, 0.132330, 0.210837, 0.292710, 0.745580", \
+                  "0.048171, 0.049836, 0.051321, 0.054111, 0.065981, 0.077503, 0.085684, 0.141112, 0.215370, 0.295070, 0.745740", \
+                  "0.056347, 0.058203, 0.059867, 0.062973, 0.076130, 0.087780, 0.096073, 0.149336, 0.219600, 0.297110, 0.746010");
         }
       }
     }

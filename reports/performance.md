@@ -79,6 +79,31 @@ Each worker books the ngspice CPU and the transients of its session to the famil
 - Both pulse steps sat at the pulse floor, the full ramp, at the middle slew, so they show a floor step rather than a race.
 - The step CPU is one reading each, in 10 ms ticks, with seven other ngspice processes on the machine. Two runs of the profile gave the same time steps and CPU up to 40% apart.
 
+### Under the time-step scheme
+
+The same profile at commit 1b81f88, with the scheme (Cuts, below), on the committed grids of this landing. The sky130 steps sit at the same points as above. The sg13g2 steps sit at other points, since the run above used the kit's base grid. Each span is given as simulated ns and time steps, and the largest step counts only steps inside the scheme's spans.
+
+| Kit | Step | Lead-in | Edges and Q | Settle tail | Largest step in the spans | CPU |
+|---|---|---|---|---|---|---|
+| sky130 | recovery, clock at rest, -199 ps | 0.917 ns, 54 | 0.930 ns, 587 | 2.000 ns, 295 | 3.82 ps | 0.17 s |
+| | recovery, clock pulse, -191 ps | 2.450 ns, 157 | 0.922 ns, 582 | 2.000 ns, 286 | 3.82 ps | 0.15 s |
+| | removal, clock at rest, 505 ps | 0.917 ns, 54 | 1.338 ns, 830 | 2.000 ns, 286 | 3.84 ps | 0.18 s |
+| | removal, clock pulse, 423 ps | 2.450 ns, 157 | 1.256 ns, 791 | 2.000 ns, 290 | 3.83 ps | 0.19 s |
+| | pulse, CLK high, 127.7 ps | 6.564 ns, 362 | 0.385 ns, 244 | 1.870 ns, 196 | 3.80 ps | 0.13 s |
+| | delay, CLK to Q, a 1 then a 0 | 4.537 ns, 249 | 9.843 ns, 2,736 | 2.070 ns, 296 | 3.74 ps | 0.63 s |
+| | delay, RESET_B to Q | 7.250 ns, 398 | 0.580 ns, 363 | 2.019 ns, 243 | 3.69 ps | 0.17 s |
+| sg13g2 | recovery, clock at rest, 237 ps | 1.086 ns, 65 | 1.253 ns, 1,555 | 2.000 ns, 476 | 1.92 ps | 0.96 s |
+| | recovery, clock pulse, 238 ps | 2.648 ns, 155 | 1.254 ns, 1,568 | 2.000 ns, 478 | 1.88 ps | 0.83 s |
+| | removal, clock at rest, -252 ps | 1.241 ns, 73 | 1.483 ns, 1,834 | 2.000 ns, 484 | 1.90 ps | 0.87 s |
+| | removal, clock pulse, -253 ps | 2.803 ns, 163 | 1.483 ns, 1,848 | 2.000 ns, 479 | 1.88 ps | 1.36 s |
+| | pulse, CLK high, 501.8 ps | 6.751 ns, 373 | 1.004 ns, 1,233 | 2.000 ns, 479 | 1.92 ps | 1.06 s |
+| | delay, CLK to Q, a 1 then a 0 | 5.020 ns, 276 | 9.416 ns, 4,711 | 2.364 ns, 603 | 1.90 ps | 3.00 s |
+| | delay, RESET_B to Q | 10.648 ns, 567 | 0.935 ns, 1,156 | 2.810 ns, 637 | 1.90 ps | 1.35 s |
+
+- The lead-in now costs a few dozen time steps a ns. The steps in the edges-and-Q span roughly double, because ngspice restarts after every breakpoint there, so a sky130 recovery step falls only from 980 to 936 time steps, while a pulse step falls from 2,245 to 802 and a RESET_B to Q step from 2,499 to 1,004.
+- The CLK to Q step keeps most of its time steps, since its two spans cover the clock's ramps (1.6 ns at the 0.95 ns slew here) and Q's answer at each capture.
+- The capacitance step keeps the kit's cap across its window and took the same time steps as before, and the leakage step is unchanged.
+
 ## Cuts
 
 Each cut of the architecture's budget is accepted once, by building the recovery and removal tables of both CI cells with and without it, in both clock histories, and comparing every entry against the 1 ps resolution. Delay, slew, pulse, capacitance and leakage tasks are not touched by a search cut, and `[[rebuilt]]` in CI compares the whole sky130 file with its committed copy.
@@ -98,14 +123,34 @@ Each clock history's table is one task, searched row by row in one worker. A poi
 - The CI trial run of this landing built the whole sky130 cell with the cut and two workers: 3,616 transients and 1,243 s of ngspice CPU against 6,239 and 2,323 s in the previous landing's trial, with the same transients a point as above, and a file equal to the committed sample less the run line.
 - The cut halves the transients a point of both kits. Both searches step on whole picoseconds from whole-picosecond starts, so where the criterion is monotone in the separation they end on the same passing point.
 
+### Time-step scheme
+
+ngspice holds the kit file's cap (sky130 4 ps, sg13g2 2 ps) only across the spans where a measured input edge moves and Q answers, and takes up to 20 ps elsewhere. Two zero-volt pulse sources of the cell deck place a breakpoint every 1.8 caps across each span. A span runs from the start of the first measured edge to the end of the last one plus Q's response, 0.3 ns and 5 ns per pF of load; a delay step has one span per captured edge. A crossing that the step measures on Q must lie 50 ps inside its span, or the span is carried to the crossing plus the response and the step runs again; a second miss runs it at the cap across the whole window. The preambles, the history pulse, the data change between the two captures of a clock-to-Q step and the settle tails run at the loose step. Capacitance and leakage steps keep the kit's cap.
+
+ngspice restarts at first order after each breakpoint with a tenth of the spacing or less and doubles its step from there, so a span costs about twice the time steps a ns that the plain cap does, and the scheme pays where the spans are a small share of the window. The largest step inside a span stayed under the cap in every profiled transient, 3.69 to 3.84 ps on sky130 and 1.88 to 1.92 ps on sg13g2, against 0.512 of the spacing on the CLK to Q transient first probed. `scheme_span_holds_the_kit_cap_on_a_recorded_transient` checks one recorded sky130 recovery transient.
+
+`garace step --loose 20,50` judged the scheme at the kit's step on both kits, at the CI sample's corner and at the slowest corner of each kit, with the code of commit 99d16b8, one session each. Every boundary is searched again from the 1 ps boundary under each setting, and Q's crossing is simulated at the 1 ps boundary's passing end (removal has none there, since Q keeps its value). Worst crossing shift in ps over the recovery points at rest, the recovery point after a clock pulse and the CLK high pulse, and the largest boundary shift:
+
+| Kit, corner, netlist | Kit's cap across the window | Spans, 20 ps outside | Spans, 50 ps outside |
+|---|---|---|---|
+| sky130, tt_025C_1v80, extracted | 0.158, boundary 1 ps (removal after a clock pulse) | 0.047, boundary 1 ps (the same) | 0.164, boundaries equal |
+| sky130, ss_n40C_1v62, plain | 0.178, boundaries equal | 0.067, boundaries equal | 0.067, boundaries equal |
+| sg13g2, typ_1p20V_25C, plain | 0.097, boundaries equal | 0.082, boundaries equal | 0.391 (CLK high pulse), boundaries equal |
+| sg13g2, slow_1p08V_m40C, plain | 0.272 (recovery at 2.507 ns slews), boundaries equal | 0.137, boundaries equal | 0.155, boundaries equal |
+
+- A loose step of 20 ps meets the criterion at all 28 points, and the kit files take it with the worst shifts, 0.067 ps on sky130 and 0.137 ps on sg13g2. 50 ps misses on the sg13g2 CLK high pulse. The same study run from the working tree that became commit 99d16b8, with 100 ps as well, moved the recovery and removal boundaries after a clock pulse by 1 and 2 ps at 100 ps on both sky130 corners, so the state the history pulse leaves needs more than the loosest step's accuracy.
+- The kit's own 2 ps cap misses the criterion at sg13g2's slowest corner, 0.272 ps at the recovery point with 2.507 ns slews, where the scheme's spans give 0.137 ps. Inside a span the steps stay under the cap and average under half of it, so the scheme is the more accurate of the two there. The release parts at that corner have not run.
+- At slow_1p08V_m40C the scheme ran 39 transients where the cap ran 27: Q answers later than the 0.3 ns response at the slow corner's 2.5 ns slews, so twelve steps ran again with a wider span.
+
+Each setting's row, CPU and transients, are in the study's output; the table keeps the worst figures.
+
+«ACCEPTANCE»
+
 ### Tried and not landed
 
-- Interpolated steps on the push-out margin (regula falsi with the Illinois rule, halving where pass-fail sets the value or a step has no margin) were built on the branch `search-cuts` (commit ff74b65) and measured there like the prediction. After the prediction they saved about 0.5 transients a recovery point (sky130 5.72 and 5.75 to 5.22 and 5.23, sg13g2 5.64 and 5.42 to 5.42 and 5.38) and nothing on removal, which keeps halving. Recovery values moved by up to 0.85 ps on sky130 and 0.90 ps on sg13g2, within the resolution but off whole picoseconds, so landing the cut means making the three committed samples again. It has not landed.
+- Interpolated steps on the push-out margin (regula falsi with the Illinois rule, halving where pass-fail sets the value or a step has no margin) were built on the branch `search-cuts` (commit ff74b65) and measured there like the prediction. After the prediction they saved about 0.5 transients a recovery point (sky130 5.72 and 5.75 to 5.22 and 5.23, sg13g2 5.64 and 5.42 to 5.42 and 5.38) and nothing on removal, which keeps halving. Recovery values moved by up to 0.85 ps on sky130 and 0.90 ps on sg13g2, within the resolution but off whole picoseconds. It has not landed, since its acceptance builds ran before the time-step scheme, and the two together would need a build with each cut alone.
 - A session restart count of 2,000 steps in place of 500: the memory test run over 2,000 steps of its RC deck saw ngspice's resident memory grow from 12.9 MB after ten steps to 24.3 MB (the test's count and bound raised in the working tree, then put back). Memory does not stay flat over 2,000 steps, so the count stays at 500.
-
-- A looser time-step cap away from the edges, probed outside garace: ten steps logged by this landing's sample runs (recovery in both histories, removal kept and switched, a CLK high width, five on each kit) ran in ngspice batch mode as logged, at a 1 ps step, and with tran's cap loosened to 20, 50 and 100 ps while a zero-volt PWL source on a node of its own placed a corner every kit step, or every two, across each input edge and Q's transition. ngspice cuts its step after every corner and restarts at first order, so corners at the kit's step gave back most of the saving. Corners every two kit steps over every input edge with a 50 ps cap kept every recovery and pulse-width crossing within 0.1 ps of the 1 ps run, with 38% fewer accepted points and 39% less transient time over the five steps on sky130, and 39% fewer points and 32% less time on sg13g2. The two switched removal steps near the boundary missed by 1.7 and 4.3 ps there, but the logged steps at the kit files' caps miss there by 8.6 and 4.5 ps too, and every setting gave the same kept or switched outcome. The scheme is not built, and `garace step` has not judged it.
-
-The other cut, shorter windows, is not built yet. The profile above puts 75% to 83% of a sky130 recovery transient's time steps, and 60% to 68% of an sg13g2 one's, in the lead-in and the settle tail.
+- Shorter windows are not built. Under the scheme the lead-in runs at the loose step and cost 54 to 398 time steps on sky130 and 65 to 567 on sg13g2 of the profiled transients (below), and the tail past the spans about 90, so an earlier first edge, shorter preambles or a window that ends once decided would save under a tenth of a transient's time steps.
 
 ## Cost per cell-corner
 
