@@ -94,12 +94,14 @@ pub struct Largest {
     pub key: String,
 }
 
-// The largest difference of each class; an entry in one file only is an error.
-pub fn compare(before: &Entries, after: &Entries) -> Result<BTreeMap<Class, Largest>> {
+// The largest difference of each class. An entry of the first file missing from the second is
+// an error, and so is one of the second missing from the first unless the first is a narrowed
+// copy of the second.
+pub fn compare(before: &Entries, after: &Entries, narrowed: bool) -> Result<BTreeMap<Class, Largest>> {
     if let Some(key) = before.keys().find(|k| !after.contains_key(*k)) {
         bail!("{key} is only in the first file");
     }
-    if let Some(key) = after.keys().find(|k| !before.contains_key(*k)) {
+    if let Some(key) = after.keys().find(|k| !narrowed && !before.contains_key(*k)) {
         bail!("{key} is only in the second file");
     }
     let mut out: BTreeMap<Class, Largest> = BTreeMap::new();
@@ -134,10 +136,10 @@ fn read(path: &Path) -> Result<Group> {
 }
 
 // The report, and whether every class is within its limit.
-pub fn run(before: &Path, after: &Path, cell: &str) -> Result<(String, bool)> {
+pub fn run(before: &Path, after: &Path, cell: &str, narrowed: bool) -> Result<(String, bool)> {
     let old = entries(&read(before)?, cell).with_context(|| before.display().to_string())?;
     let new = entries(&read(after)?, cell).with_context(|| after.display().to_string())?;
-    let classes = compare(&old, &new)?;
+    let classes = compare(&old, &new, narrowed)?;
     let mut text = String::new();
     let _ = writeln!(text, "| Class | Entries | Moved | Largest difference | Limit | Where |");
     let _ = writeln!(text, "|---|---|---|---|---|---|");
@@ -168,7 +170,7 @@ mod tests {
     }
 
     fn classes(before: &Group, after: &Group) -> BTreeMap<Class, Largest> {
-        compare(&entries(before, "c").unwrap(), &entries(after, "c").unwrap()).unwrap()
+        compare(&entries(before, "c").unwrap(), &entries(after, "c").unwrap(), false).unwrap()
     }
 
     #[test]
@@ -206,8 +208,12 @@ mod tests {
         let before = entries(&library("0.3, 0.4, 0.5, 0.6", "0.1, 0.2"), "c").unwrap();
         let mut after = before.clone();
         after.insert("Q CLK rising_edge - cell_fall 0.100000 0.001000".into(), (Class::Delay, 0.3));
-        assert!(compare(&before, &after).is_err());
-        assert!(compare(&after, &before).is_err());
+        assert!(compare(&before, &after, false).is_err());
+        assert!(compare(&after, &before, false).is_err());
+
+        // a narrowed first file may lack entries of the second, never the other way round
+        assert_eq!(compare(&before, &after, true).unwrap()[&Class::Delay].entries, 4);
+        assert!(compare(&after, &before, true).is_err());
     }
 
     #[test]

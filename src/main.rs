@@ -193,6 +193,10 @@ enum Command {
         after: PathBuf,
         #[arg(long)]
         cell: String,
+        /// The first file is a narrowed copy: compare only its entries, each of which the
+        /// second must hold
+        #[arg(long)]
+        narrowed: bool,
     },
     /// The kit's corners of the specification, shipped then new, for the release build
     Corners {
@@ -421,8 +425,8 @@ fn main() -> Result<()> {
             let request = request(target, &args)?;
             print!("{}", compare::run(&request.root, &request.build, request.kit, &request.corner.name, &request.cell, &request.netlist, against.as_deref())?);
         }
-        Command::Diff { before, after, cell } => {
-            let (text, pass) = diff::run(&before, &after, &cell)?;
+        Command::Diff { before, after, cell, narrowed } => {
+            let (text, pass) = diff::run(&before, &after, &cell, narrowed)?;
             print!("{text}");
             if !pass {
                 bail!("{} and {} differ past a limit", before.display(), after.display());

@@ -2,9 +2,23 @@
 
 We give here the measured error of every gate and recorded figure. Each figure names the run that made it.
 
-- The CI replay figures come from the sample runs of this landing: sky130_fd_sc_hd__dfrtp_1 characterised and replayed at commit dfffe5f with the 4 ps step and three workers, over both clock histories, and the narrowed sg13g2_dfrbp_2 (pulse widths, capacitance and leakage) at the same commit with the 2 ps step and two workers. Both files are the committed CI copies that signoff's rebuilt check compares with each fresh build, which CI makes with as many workers as the machine has cores. The timed-path and signoff figures of CI come from the CI trial run named in their sections.
+- The CI replay figures come from the sample runs of this landing under the time-step scheme: sky130_fd_sc_hd__dfrtp_1 characterised and replayed at commit 99d16b8 with the 4 ps step in the spans and two workers, over both clock histories, and sg13g2_dfrbp_2 narrowed to its pulse widths and clock-to-output delays (with capacitance and leakage) at commit 712ebe7 with the 2 ps step in the spans and two workers. Both files are the committed CI copies that signoff's rebuilt check compares with each fresh build, which CI makes with as many workers as the machine has cores. The timed-path and signoff figures of CI come from the CI trial run named in their sections.
 - The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point and the 10 ps step. Those parts searched recovery and removal with the clock at rest only, and the parts named in the section on the clock's history ran again.
 - The figures of the earlier release parts, made before the reference was taken per point and with three rounds of refinement, are kept in their own tables. Their grids are withdrawn, and those parts have not run again.
+
+## Time-step scheme
+
+Every committed sample was made again under the time-step scheme of this landing (performance report, Cuts), from clean commits, and compared entry by entry with the sample it replaces by `garace diff`. A constraint may move by the 1 ps resolution and a delay or slew by less than 0.25 ps. The samples hold the larger of the two clock histories at each recovery and removal entry, so the comparison covers the history that binds there.
+
+| Cell, corner, netlist | Constraint entries, moved, largest | Delay entries, moved, largest | Slew entries, moved, largest | Run |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 286, 9, 1.000 ps (recovery at RESET_B 0.01, CLK 0.75 ns) | 431, 425, 0.132 ps (Q from RESET_B, cell_fall) | 431, 396, 0.213 ps (Q from CLK, rise_transition) | commit 99d16b8, two workers |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 314, 16, 1.000 ps (recovery at RESET_B 0.01, CLK 1.5 ns) | 272, 265, 0.174 ps (Q from RESET_B, cell_fall) | 272, 257, 0.229 ps (Q from CLK, rise_transition) | commit 99d16b8, two workers |
+«SG13G2 DIFF»
+
+- No constraint moved by more than one resolution step. Each cell group's line on its largest entry and the history that set it came out the same on the CI sample. On the ss_125C_1v62 sample the largest recovery entry moved from 0.461 to 0.460 ns, and the pulse binds at 138 of 168 entries against 139 before.
+- Nearly every delay and slew moved, by a few hundredths of a picosecond up to the figures above, since every transient now takes other time steps. The largest slew moves, 0.213 and 0.229 ps, come nearest the 0.25 ps bound.
+- The narrowed sg13g2 CI copy now holds the clock-to-output delays. Its pulse widths and delays equal the whole sample's at every entry both hold («SG13G2 CI CHECK»).
 
 ## Clock history
 
@@ -28,7 +42,7 @@ Recovery and removal are now searched in two clock histories, and the larger val
 - Removal did not move at any shared point. The clock at rest binds at every entry. At the largest entry of the CI sample the pulse gives 0.687 ns against 0.831 ns at rest.
 - The new removal tables were built with three workers and the old ones with two, so their equality at all 242 shared points also shows that the worker count did not reach those values.
 
-The new sky130 files are the committed samples, characterised at commit dfffe5f (grids refined at commit 6cd8aae), and the old ones were characterised at commits b35c074 and 2da44c7. The new sg13g2 file is the committed whole sample, characterised at commit 7b774dd with eight workers on the grid that commit refined again. The old one was characterised at commit b35c074 with the clock at rest alone.
+The new sky130 files of that comparison were characterised at commit dfffe5f (grids refined at commit 6cd8aae), and the old ones at commits b35c074 and 2da44c7. The new sg13g2 file was the whole sample characterised at commit 7b774dd with eight workers on the grid that commit refined again, and the old one was characterised at commit b35c074 with the clock at rest alone. The time-step scheme has since replaced all three samples (Time-step scheme, above).
 
 ### Replay of the new samples
 
@@ -79,10 +93,12 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 240 | constraint | 2.00 ps | 5 ps | CLK high pulse at CLK 0.218 ns |
 | | | delay | 3.77 ps | 21.1 ps | Q from CLK, cell_fall, at 0.176 ns and 0.0197 pF |
-| | | slew | 1.44 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 23 | constraint | 2.20 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
+| | | slew | 1.43 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 367 | constraint | 2.20 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
+| | | delay | 4.97 ps | 34.4 ps | Q_N from CLK, cell_fall, at 1.678 ns and 0.187 pF |
+| | | slew | 0.62 ps | 4.4 ps | Q_N from CLK, fall_transition, at 0.381 ns and 0.0315 pF |
 
-The narrowed sg13g2 file has no delay or slew tables. The committed whole sg13g2 sample, characterised and replayed at commit 7b774dd with the 2 ps step and eight workers over both clock histories, passed replay over 514 points: constraints 2.20 ps against 5 ps (CLK low pulse at 0.0662 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.472 ns and 0.0315 pF). Its recovery and removal points lay within 1.00 ps.
+The narrowed sg13g2 file holds no recovery, removal or clear table. «SG13G2 WHOLE REPLAY»
 
 A free worker takes the next task, so the order in which a session runs its steps changes from run to run and with the worker count. No step depends on the steps its session ran before (performance report, Session history), and `make workers` builds the CI cell with one and with three workers and compares the files. signoff's rebuilt check compares every fresh per-cell file with its committed copy.
 
@@ -90,10 +106,12 @@ A free worker takes the next task, so the order in which a session runs its step
 
 | Corner | Netlist | Points | Constraint | Delay | Slew | Verdict | Run |
 |---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | extracted | 240 | 2.00 ps | 3.77 of 21.1 ps | 1.43 of 4.4 ps | pass | the CI sample under the time-step scheme, commit 99d16b8 |
+| ss_125C_1v62 | plain | 208 | 2.20 ps | 8.34 of 31.8 ps | 0.72 of 3.5 ps | pass | the committed sample under the time-step scheme, commit 99d16b8 |
 | tt_025C_1v80 | extracted | 240 | 2.00 ps | 3.77 of 21.1 ps | 1.44 of 4.4 ps | pass | the CI sample over both clock histories, commit dfffe5f |
-| ss_125C_1v62 | plain | 208 | 2.20 ps | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass | the committed sample over both clock histories, commit dfffe5f |
+| ss_125C_1v62 | plain | 208 | 2.20 ps | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass | the sample over both clock histories then committed, commit dfffe5f |
 | tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.77 of 21.1 ps | 1.44 of 4.4 ps | pass | the CI sample at the 4 ps step, commit b35c074 |
-| ss_125C_1v62 | plain | 207 | 2.20 ps | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass | the committed sample at the 4 ps step, characterised and replayed at commit 2da44c7 |
+| ss_125C_1v62 | plain | 207 | 2.20 ps | 8.34 of 31.8 ps | 0.73 of 3.5 ps | pass | the sample at the 4 ps step then committed, characterised and replayed at commit 2da44c7 |
 | tt_025C_1v80 | extracted | 235 | 2.00 ps | 3.91 of 21.1 ps | 1.42 of 4.4 ps | pass | the CI sample at the 10 ps step, commit b0bbc70 |
 | ss_125C_1v62 | plain | 211 | 2.00 ps | 8.38 of 31.8 ps | 0.81 of 3.5 ps | pass | release part at the 10 ps step, commit 83c172d |
 | ss_100C_1v60 | extracted | 182 | 3.00 ps | 8.96 of 36.0 ps | 1.02 of 5.6 ps | pass, corner left out on the kit median | release part, commit 3c0f462 |

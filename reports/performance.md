@@ -144,7 +144,18 @@ ngspice restarts at first order after each breakpoint with a tenth of the spacin
 
 Each setting's row, CPU and transients, are in the study's output; the table keeps the worst figures.
 
-«ACCEPTANCE»
+We accepted the scheme by building the CI sky130 cell, the sky130 sample at ss_125C_1v62 and the whole sg13g2 cell with it, from commit 99d16b8, and comparing every table entry with the committed samples built without it (`garace diff`). Each build searched recovery and removal in both clock histories, with two workers on sky130 and three on sg13g2, while the other builds and the step studies shared the eight cores. The samples hold the larger history at each entry, and the line that names the binding history of each table moved by at most three entries.
+
+| Cell, corner, netlist | Built without it | Constraints moved, largest | Delays moved, largest | Slews moved, largest |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | commit dfffe5f | 9 of 286, 1.000 ps | 425 of 431, 0.132 ps | 396 of 431, 0.213 ps |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | commit dfffe5f | 16 of 314, 1.000 ps | 265 of 272, 0.174 ps | 257 of 272, 0.229 ps |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | commit 7b774dd | 5 of 272, 1.000 ps | 1,762 of 1,780, 0.050 ps | 1,398 of 1,780, 0.060 ps |
+
+- The samples without it were built before the three-neighbour prediction, which left every recovery and removal entry equal (above), so the moves are the scheme's.
+- Every constraint lies within the resolution and every delay and slew within 0.25 ps, so the scheme is accepted, and the three builds are the committed samples of this landing. The largest sky130 slew moves, 0.213 and 0.229 ps, come nearest the bound.
+- The narrowed sg13g2 copy that CI builds, made at commit 712ebe7 with two workers, equals the whole build at all 3,140 entries it holds (`garace diff --narrowed`).
+- The costs of these builds are under Cost per cell-corner.
 
 ### Tried and not landed
 
