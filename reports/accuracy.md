@@ -14,11 +14,11 @@ Every committed sample was made again under the time-step scheme of this landing
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 286, 9, 1.000 ps (recovery at RESET_B 0.01, CLK 0.75 ns) | 431, 425, 0.132 ps (Q from RESET_B, cell_fall) | 431, 396, 0.213 ps (Q from CLK, rise_transition) | commit 99d16b8, two workers |
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 314, 16, 1.000 ps (recovery at RESET_B 0.01, CLK 1.5 ns) | 272, 265, 0.174 ps (Q from RESET_B, cell_fall) | 272, 257, 0.229 ps (Q from CLK, rise_transition) | commit 99d16b8, two workers |
-«SG13G2 DIFF»
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 272, 5, 1.000 ps (recovery at RESET_B 0.0186, CLK 2.5074 ns) | 1,780, 1,762, 0.050 ps (Q from CLK, cell_fall) | 1,780, 1,398, 0.060 ps (Q from CLK, fall_transition) | commit 99d16b8, three workers |
 
-- No constraint moved by more than one resolution step. Each cell group's line on its largest entry and the history that set it came out the same on the CI sample. On the ss_125C_1v62 sample the largest recovery entry moved from 0.461 to 0.460 ns, and the pulse binds at 138 of 168 entries against 139 before.
+- No constraint moved by more than one resolution step. Each cell group's line on its largest entry and the history that set it came out the same on the CI sample. On the ss_125C_1v62 sample the largest recovery entry moved from 0.461 to 0.460 ns, and the pulse binds at 138 of 168 entries against 139 before. On sg13g2 the largest entries stayed, the pulse binds at 49 recovery entries against 48, and the two histories give the same removal value at 41 entries against 44.
 - Nearly every delay and slew moved, by a few hundredths of a picosecond up to the figures above, since every transient now takes other time steps. The largest slew moves, 0.213 and 0.229 ps, come nearest the 0.25 ps bound.
-- The narrowed sg13g2 CI copy now holds the clock-to-output delays. Its pulse widths and delays equal the whole sample's at every entry both hold («SG13G2 CI CHECK»).
+- The narrowed sg13g2 CI copy now holds the clock-to-output delays. Its pulse widths and delays equal the whole sample's at all 3,140 entries it holds (`garace diff --narrowed`).
 
 ## Clock history
 
@@ -63,7 +63,7 @@ The reset chain of `garace paths` clocks the capturing flop while it is held in 
 
 | Cell, corner, netlist | Recovery check, clock at rest | Over both clock histories | Run of the new figure |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 9.06% | 0.70% | the CI sample at commit 0297725, and the CI trial run of this landing |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 9.06% | 0.70% | the CI sample at commit 0297725, and the CI trial run of that landing |
 | sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 9.27% | 0.69% | the committed sample at commit 0297725 |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, plain | 10.42%, cell left out | 0.55% | release part at commit 66c49df |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60, plain | 10.77%, cell left out | 0.98% | release part at commit 0aef236 |
@@ -98,7 +98,7 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 | | | delay | 4.97 ps | 34.4 ps | Q_N from CLK, cell_fall, at 1.678 ns and 0.187 pF |
 | | | slew | 0.62 ps | 4.4 ps | Q_N from CLK, fall_transition, at 0.381 ns and 0.0315 pF |
 
-The narrowed sg13g2 file holds no recovery, removal or clear table. «SG13G2 WHOLE REPLAY»
+The narrowed sg13g2 file holds no recovery, removal or clear table. The committed whole sg13g2 sample, characterised and replayed under the time-step scheme at commit 99d16b8 with three workers, passed replay over 514 points: constraints 2.20 ps against 5 ps (CLK low pulse at 0.0662 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.381 ns and 0.0315 pF). Its recovery and removal points lay within 1.00 ps, the same worst figures as the sample it replaced (commit 7b774dd).
 
 A free worker takes the next task, so the order in which a session runs its steps changes from run to run and with the worker count. No step depends on the steps its session ran before (performance report, Session history), and `make workers` builds the CI cell with one and with three workers and compares the files. signoff's rebuilt check compares every fresh per-cell file with its committed copy.
 
@@ -170,7 +170,7 @@ No draw was run on the extracted sky130 sample.
 
 ### Second simulation
 
-`make second` reads the recovery_rising table of the committed sg13g2_dfrbp_2 sample at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. CI no longer builds that table (the sample is narrowed), so the test reads the committed whole sample, which signoff's samples configuration judges in the same run. It simulates that point in ngspice decks of its own at a 1 ps step, half the kit's, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from the test at commit cd8554a, on the sample characterised over both clock histories at commit 7b774dd. The table gave 309.9 ps there, and 70.7 ps with the axes swapped. On the sample with the clock at rest alone (commit b35c074) the same test at commit 076c3d1 gave 309.5 ps and the same verdicts.
+`make second` reads the recovery_rising table of the committed sg13g2_dfrbp_2 sample at RESET_B 0.8 ns and CLK 0.11 ns, between grid points on both axes. CI no longer builds that table (the sample is narrowed), so the test reads the committed whole sample, which signoff's samples configuration judges in the same run. It simulates that point in ngspice decks of its own at a 1 ps step, half the kit's, with no part of the bench or the search, and brackets the table value by the replay gate plus the 1 ps resolution, 6 ps. At the value plus 6 ps Q must settle within 10% of its rail and the CLK-to-Q delay must stay within 10% of its value at a wide separation. At the value minus 6 ps one of the two must fail. The test refuses a point where twice the value, half of it or the lookup with the axes swapped lies within 6 ps of the value, so a table off by a factor of 2 or with swapped axes cannot pass. The figures below come from the test at commit cd8554a, on the sample characterised over both clock histories at commit 7b774dd. The table gave 309.9 ps there, and 70.7 ps with the axes swapped. On the sample under the time-step scheme (characterised at commit 99d16b8) the test with the code of commit 39fcb8b gave the same table values and every figure below to the digit. On the sample with the clock at rest alone (commit b35c074) the same test at commit 076c3d1 gave 309.5 ps and the same verdicts.
 
 | Separation | Q at the end | CLK-to-Q | Result |
 |---|---|---|---|
@@ -180,7 +180,7 @@ No draw was run on the extracted sky130 sample.
 
 We also ran the test at commit 87100b4, with its 5 ps step of that time, on three damaged copies of the committed sample, one with the recovery values doubled, one with them halved and one with the template's axes swapped. It failed on each. With the doubled table the cell still passed both criteria 6 ps below its 619.4 ps, and with the other two it did not capture 6 ps above their 154.9 ps and 70.7 ps.
 
-The second point covers the clock's history. It reads the recovery_rising table of the sky130 CI file that `make sample` has just built (tt_025C_1v80, extracted) at RESET_B 0.08 ns and CLK 0.0531 ns, between grid points on both axes, and simulates it on the extracted netlist of that build with the kit's models, in decks of its own at a 1 ps step. CLK makes one pulse at the table's sharpest clock slew, 1 ns high, while RESET_B is low, and the event follows the pulse's end by 0.5 ns, in the wide reference as in the bracket. The bracket and the refusals are those of the first point. The figures below come from the test run in this landing's build at commit 0297725. The table gave -137.6 ps, and -151.2 ps with the axes swapped.
+The second point covers the clock's history. It reads the recovery_rising table of the sky130 CI file that `make sample` has just built (tt_025C_1v80, extracted) at RESET_B 0.08 ns and CLK 0.0531 ns, between grid points on both axes, and simulates it on the extracted netlist of that build with the kit's models, in decks of its own at a 1 ps step. CLK makes one pulse at the table's sharpest clock slew, 1 ns high, while RESET_B is low, and the event follows the pulse's end by 0.5 ns, in the wide reference as in the bracket. The bracket and the refusals are those of the first point. The figures below come from the test run in the build of commit 0297725, and the CI trial run of this landing (commit 725c444, on the file built under the time-step scheme) gave the same table values and every figure to the digit. The table gave -137.6 ps, and -151.2 ps with the axes swapped.
 
 | Separation | Q at the end | CLK-to-Q | Result |
 |---|---|---|---|
@@ -188,7 +188,7 @@ The second point covers the clock's history. It reads the recovery_rising table 
 | -131.6 ps (value plus 6 ps) | 1.800 V | 289.9 ps | passes both |
 | -143.6 ps (value minus 6 ps) | 1.800 V | 297.9 ps | fails push-out |
 
-The same test on the committed CI sample before this landing (characterised at commit b35c074 with the clock at rest only) failed, as it should. That table gave -158.0 ps at the point, and at -152.0 ps the CLK-to-Q delay after the pulse was 305.0 ps against the 295.0 ps limit. The rest state alone lies about 20 ps on the unsafe side there, which the review's own deck had also found (-157.8 ps at rest, -138.4 ps after one pulse).
+The same test on the CI sample committed before the clock's history was searched (characterised at commit b35c074 with the clock at rest only) failed, as it should. That table gave -158.0 ps at the point, and at -152.0 ps the CLK-to-Q delay after the pulse was 305.0 ps against the 295.0 ps limit. The rest state alone lies about 20 ps on the unsafe side there, which the review's own deck had also found (-157.8 ps at rest, -138.4 ps after one pulse).
 
 ### Base grids
 
@@ -200,12 +200,15 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 
 | Cell, corner | Netlist | Median of delays and slews | Bound | Result | Median of constraints | Run |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 19.7% | CI trial run of this landing, over both clock histories, 862 entries |
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 18.8% | CI trial run of the previous landing, clock at rest, sample at the 4 ps step |
-| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.29% | the committed whole sample over both clock histories, `signoff run signoff/sg13g2-samples.toml` at commit cd8554a |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.05% | 10% | pass | 19.7% | CI trial run of this landing, under the time-step scheme, commit 725c444 |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 19.7% | CI trial run of the previous landing, over both clock histories, 862 entries |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 18.8% | CI trial run of an earlier landing, clock at rest, sample at the 4 ps step |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.32% | the committed whole sample under the time-step scheme, `signoff run signoff/sg13g2-samples.toml` with the code and sample of commit 39fcb8b |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.29% | the whole sample over both clock histories then committed, `signoff run signoff/sg13g2-samples.toml` at commit cd8554a |
 | sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.21% | the whole sample with the clock at rest alone at the 2 ps step, `signoff run signoff/sg13g2-samples.toml` at commit 076c3d1 |
 | sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI trial run, the whole sample at the 10 ps step that it replaced |
-| sg13g2_dfrbp_2, typ_1p20V_25C, narrowed | plain | 2.51% | 25% | pass | 2.51% | CI trial run; the file holds no delay or slew table, and signoff gave the same figure for both medians |
+| sg13g2_dfrbp_2, typ_1p20V_25C, narrowed | plain | 3.76% | 25% | pass | 2.51% | CI trial run of this landing, the file with its clock-to-output delays, commit 725c444 |
+| sg13g2_dfrbp_2, typ_1p20V_25C, narrowed | plain | 2.51% | 25% | pass | 2.51% | CI trial run of an earlier landing, the file with its pulse widths alone, and signoff gave the same figure for both medians |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.23% | 10% | pass | 18.8% | CI run of the previous landing, 10 ps step |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 25.08% | 10% | miss, corner left out | 25% | release part, commit 3c0f462 |
 | sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 35.90% | 25% | miss, corner left out | 51% | release part over both clock histories, commit 0aef236, 488 entries |
@@ -265,21 +268,21 @@ Our recovery is 92 to 184 ps later than the kit's at every point, so it asks mor
 
 ## Timed paths
 
-`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no delays; the sg13g2 cell's paths run in the release parts. The sky130 figures come from `garace paths` at commit 0297725 on the CI sample of this landing, merged in the build folder of its characterisation, and the CI trial run of this landing gave the same worst figures. The sg13g2 figures come from `garace paths` with the code of commit 7b774dd on the committed whole sample over both clock histories, merged in the build folder of its characterisation. Against the sample with the clock at rest alone (code of commit f6f077b) both offsets moved by 0.7 ps or less and the worst errors stayed the same. The release parts run the same check on their merged library.
+`garace paths` times two small netlists of each written cell in OpenSTA and in ngspice, at a clock slew on the delay grid and one between grid points. The clock-to-Q chain is three flops on one clock, Q of each into D of the next. In the reset chain Q of a launching flop drives RESET_B of a capturing flop, so the clear arc is timed (the launching clock to the capturing RESET_B and, through the clear arc, to its Q), and the recovery check on that RESET_B is judged. Each flop has its own clock at one period with a 50% duty cycle, the capturing one offset by a latency. The period gives each CLK pulse at least 1.5 times the library's min_pulse_width at that slew and holds the characterisation's 2 ns capture window before the next capturing edge; the CI cells get 2.18 to 2.46 ns. OpenSTA reports the recovery slack at two offsets, the line through them (slope one) gives the zero-slack offset, and a second run there must report zero slack to 0.5 ps. ngspice bisects the offset to 1 ps with the characterisation's criteria, Q settled to the captured level and its crossing within 10% of the clock-to-Q at a wide offset, the more conservative as the library writes; the pass-fail boundary alone is a figure beside it. The recovery error is |OpenSTA - ngspice| as a share of the launching clock to the capturing RESET_B's release, against the same 10%. The CI times the sky130 cell alone, since the narrowed sg13g2 file has no recovery or clear table; the sg13g2 cell's paths run in the release parts. The sky130 figures come from the CI trial run of this landing at commit 725c444, on the CI sample under the time-step scheme. Against the sample it replaced (`garace paths` at commit 0297725) the clock chain's worst moved from 0.60% to 0.57%, every recovery offset by 0.06 ps, and the recovery errors stayed the same. The sg13g2 figures come from `garace paths` with the code of commit 39fcb8b on the committed whole sample under the time-step scheme, merged in the build folder of its characterisation. Against the sample it replaced (code of commit 7b774dd) every offset moved by 0.04 ps and the worst reset-chain error from 4.45% to 4.43%, and against the sample with the clock at rest alone (code of commit f6f077b) by 0.7 ps or less. The release parts run the same check on their merged library.
 
 | Library | Clock chain | Reset chain | Recovery | Limit |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.60% | 6 paths, worst 0.11% (clock 0.0531 ns to capture/RESET_B fall) | 2 checks, worst 0.70% (clock 0.0531 ns) | 10% |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.41% | 6 paths, worst 4.45% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.18% (clock 0.1353 ns) | 10% |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 8 paths, worst 0.57% | 6 paths, worst 0.11% (clock 0.0531 ns to capture/RESET_B fall) | 2 checks, worst 0.70% (clock 0.0531 ns) | 10% |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain | 8 paths, worst 0.41% | 6 paths, worst 4.43% (clock 0.0966 ns to capture/Q fall) | 2 checks, worst 2.18% (clock 0.1353 ns) | 10% |
 
 The recovery checks, in ns:
 
 | Library | Clock slew | Period | CLK high, low min | Release arrival | OpenSTA offset | ngspice offset | Error | Pass-fail offset | Its error |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28702 | 0.14679 | 0.14879 | 0.70% | 0.09279 | 18.81% |
-| | 0.0705 | 2.24 | 0.129, 0.197 | 0.29335 | 0.14592 | 0.14792 | 0.68% | 0.09292 | 18.07% |
-| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26123 | 0.36162 | 0.36662 | 1.91% | 0.34962 | 4.59% |
-| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27545 | 0.36694 | 0.37294 | 2.18% | 0.35694 | 3.63% |
+| sky130, tt_025C_1v80, extracted | 0.0531 | 2.18 | 0.126, 0.193 | 0.28702 | 0.14673 | 0.14873 | 0.70% | 0.09273 | 18.81% |
+| | 0.0705 | 2.24 | 0.129, 0.197 | 0.29335 | 0.14586 | 0.14786 | 0.68% | 0.09286 | 18.07% |
+| sg13g2, typ_1p20V_25C, plain | 0.0966 | 2.33 | 0.161, 0.161 | 0.26123 | 0.36158 | 0.36658 | 1.91% | 0.34958 | 4.59% |
+| | 0.1353 | 2.46 | 0.226, 0.226 | 0.27545 | 0.36690 | 0.37290 | 2.18% | 0.35690 | 3.63% |
 
 The worst recovery check of each release part on the new grids:
 
@@ -305,7 +308,7 @@ Every population's errors, as shares of the 10% limit, go into `histograms.txt` 
 | | reset chain | 0 | 4 | 0 | 0 | 2 | 0 | 0 | 0 |
 | | recovery | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
 
-Before this landing the sky130 recovery check lay near the gate, 9.06% on the CI sample, because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the search started from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns a third flop with the same D and the same released RESET_B, clocked once with CLK low from time zero, had its push-out boundary at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns of that time, and one CLK pulse while that flop was in reset moved the boundary to the chain's 0.149 ns. With the clock's history searched, OpenSTA's zero-slack offset is 0.14679 ns against ngspice's 0.14879 ns, 0.70%. The committed sample at ss_125C_1v62 on the plain netlist, the review's case D4, went from 9.27% in its release part (commit 83c172d) to 0.69% (`garace paths` at commit 0297725 on the new sample, OpenSTA 0.17113 ns against ngspice 0.17313 ns at clock slew 0.0231 ns over a release arrival of 0.29153 ns, at a period of 2.08 ns). The pass-fail boundary alone lies 55 to 86 ps before the ngspice offset on sky130 and 16 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
+Before the clock's history was searched, the sky130 recovery check lay near the gate, 9.06% on the CI sample, because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the search started from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns a third flop with the same D and the same released RESET_B, clocked once with CLK low from time zero, had its push-out boundary at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns of that time, and one CLK pulse while that flop was in reset moved the boundary to the chain's 0.149 ns. With the clock's history searched (`garace paths` at commit 0297725), OpenSTA's zero-slack offset was 0.14679 ns against ngspice's 0.14879 ns, 0.70%. The committed sample at ss_125C_1v62 on the plain netlist, the review's case D4, went from 9.27% in its release part (commit 83c172d) to 0.69% (`garace paths` at commit 0297725 on the new sample, OpenSTA 0.17113 ns against ngspice 0.17313 ns at clock slew 0.0231 ns over a release arrival of 0.29153 ns, at a period of 2.08 ns). The pass-fail boundary alone lies 55 to 86 ps before the ngspice offset on sky130 and 16 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
 
 ## Doubled-length fault
 
@@ -325,14 +328,16 @@ Values are recovery in ps. X22 moves the recovery furthest of the devices RESET_
 
 ## signoff
 
-In the CI trial run of this landing (`.ci/run` in a fresh clone of commit 50686a4, held to two cores) the sample stage stopped at the narrowed sg13g2 replay, which compared no pulse point because of a labelling fault in replay that commit c4f51b0 mends. In the same clone at c4f51b0 we replayed that file (23 points, pass), merged both corners and ran the remaining stages with two jobs: all four configurations ended in SIGNOFF PASS. sky130-ci passed rebuilt, so the file built there equals the committed sample within signoff's tolerance. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs (23 items on sky130, 36 on the whole sg13g2 sample at the 10 ps step, and 36 again on the sample at the 2 ps step in the run at 076c3d1), capacitance and the three leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them. The faults check caught all four planted faults. The doubled-length fault then still replayed every family; its command now replays the recovery family alone, which we ran on its own in a copy of that clone (below).
+In the CI trial run of this landing (`.ci/run` in a fresh clone of commit 725c444, held to two cores) all four configurations ended in SIGNOFF PASS. sky130-ci and sg13g2-ci passed rebuilt, and both fresh files equal their committed copies less the run line. signoff's arcs check found every delay and slew within 5% or 2 ps of its own ngspice runs (23 items on sky130, 26 on the narrowed sg13g2 file with its clock-to-output arcs, and 36 on the whole sg13g2 sample of the samples configuration), capacitance and the leakage states within its factor, and each cell working at its recovery, removal and pulse width and disturbed 30% short of them where the file holds them. Its liberty check names the clear arcs as left out of the narrowed sg13g2 file. The faults check caught all four planted faults, the clock-sense fault again on sg13g2_dfrbp_2 as the specification names it.
+
+An earlier trial, at commit 50686a4, had stopped at the narrowed sg13g2 replay, which compared no pulse point because of a labelling fault in replay that commit c4f51b0 mends, and the doubled-length fault then still replayed every family; its command now replays the recovery family alone (below).
 
 | Fault | Caught by |
 |---|---|
 | recovery and removal swapped, sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80, extracted | signoff's arcs check on removal |
 | pulse-width reduction taking the smallest value | `cargo test --release --locked pulse_reduce`, which printed `test result: FAILED` |
 | the RESET_B NMOS of the slave NAND at twice its length, same cell-corner | `garace replay`, which printed `misses the replay gate at RESET_B recovery_rising` |
-| clock sense flipped, now on sky130_fd_sc_hd__dfrtp_1, since the narrowed sg13g2 file has no clock arcs | signoff's liberty check, the arcs' edge against the function |
+| clock sense flipped, on sg13g2_dfrbp_2 at typ_1p20V_25C, whose narrowed CI file holds the CLK to Q arcs | signoff's liberty check, the arcs' edge against the function |
 
 On the earlier grids, `make release KIT=sky130` at commit c5460a1, with every part already built, ran each part's own configuration and then the two whole-release configurations.
 

@@ -4,20 +4,20 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 ## CI time
 
-CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and only the pulse widths, capacitance and leakage of the sg13g2 sample at its 2 ps step. Over both clock histories the whole sg13g2 cell took 5,414 transients and 14,328 s of ngspice CPU and its replay 1,053 and 2,585 s (commit 7b774dd, eight workers with up to eight other ngspice processes on the machine), against the 4,600 s that the architecture leaves both CI cells together. Beside the sky130 cell that passes the CI budget by far, so whole arcs of the second cell stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
+CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and the pulse widths, clock-to-output delays, capacitance and leakage of the sg13g2 sample at its 2 ps step, both under the time-step scheme. With both cuts of this landing and the last the whole sg13g2 cell took 3,539 transients and 6,636 s of ngspice CPU and its replay 1,096 and 1,775 s (commit 99d16b8, three workers), against the 4,600 s that the architecture leaves both CI cells together, of which the sky130 cell takes about 1,600 s. Its recovery, removal and clear arcs therefore stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
 
-The CI trial run of this landing is `.ci/run` in a fresh clone of commit 36c0c9f, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). A scratch study ran on three of the other six cores at the same time. It passed in 2,256 s of `make test`, against 2,841 s in the previous landing's trial at commit 0297725.
+The CI trial run of this landing is `.ci/run` in a fresh clone of commit 725c444, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). `make workers`, the builds of the whole sg13g2 sample and its paths ran on the other six cores at the same time. It passed in 2,482 s of `make test`, 41 minutes, against 2,256 s in the previous landing's trial at commit 36c0c9f, whose sg13g2 sample held the pulse widths alone.
 
 | Stage | This landing, seconds | Previous landing |
 |---|---|---|
-| unit: release build and unit tests, crates fetched afresh | 115 | 119 |
-| sample: both cells characterised on their committed grids, replayed and merged | 1,510 | 1,971 |
-| second: two recovery points in decks of their own at 1 ps | 28 | 23 |
-| signoff on the four configurations, with the four faults | 567, of which the faults 525 | 698, of which the faults 664 |
-| map and paths | 36 | 30 |
+| unit: release build and unit tests, crates fetched afresh | 107 | 115 |
+| sample: both cells characterised on their committed grids, replayed and merged | 1,851 | 1,510 |
+| second: two recovery points in decks of their own at 1 ps | 29 | 28 |
+| signoff on the four configurations, with the four faults | 464, of which the faults 424 | 567, of which the faults 525 |
+| map and paths | 31 | 36 |
 | pending | 0 | 0 |
 
-In the sample stage the sky130 cell cost 3,616 transients and 1,243 s of ngspice CPU and its replay 1,353 and 506 s. The narrowed sg13g2 cell cost 258 and 578 s and its replay 248 and 565 s. The three-neighbour prediction (Cuts, below) took the sky130 characterisation from 6,239 transients and 2,323 s to these figures, and the sample stage from 1,971 to 1,510 s. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
+In the sample stage the sky130 cell cost 3,743 transients and 1,144 s of ngspice CPU and its replay 1,407 and 402 s, against 3,616 and 1,243 s and 1,353 and 506 s in the previous trial. The sg13g2 cell, now with its clock-to-output delays, cost 641 and 1,485 s and its replay 294 and 517 s, against 258 and 578 s and 248 and 565 s for the pulse widths alone. Both files equal their committed copies less the run line. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
 
 ## Profile
 
@@ -127,7 +127,7 @@ Each clock history's table is one task, searched row by row in one worker. A poi
 
 ngspice holds the kit file's cap (sky130 4 ps, sg13g2 2 ps) only across the spans where a measured input edge moves and Q answers, and takes up to 20 ps elsewhere. Two zero-volt pulse sources of the cell deck place a breakpoint every 1.8 caps across each span. A span runs from the start of the first measured edge to the end of the last one plus Q's response, 0.3 ns and 5 ns per pF of load; a delay step has one span per captured edge. A crossing that the step measures on Q must lie 50 ps inside its span, or the span is carried to the crossing plus the response and the step runs again; a second miss runs it at the cap across the whole window. The preambles, the history pulse, the data change between the two captures of a clock-to-Q step and the settle tails run at the loose step. Capacitance and leakage steps keep the kit's cap.
 
-ngspice restarts at first order after each breakpoint with a tenth of the spacing or less and doubles its step from there, so a span costs about twice the time steps a ns that the plain cap does, and the scheme pays where the spans are a small share of the window. The largest step inside a span stayed under the cap in every profiled transient, 3.69 to 3.84 ps on sky130 and 1.88 to 1.92 ps on sg13g2, against 0.512 of the spacing on the CLK to Q transient first probed. `scheme_span_holds_the_kit_cap_on_a_recorded_transient` checks one recorded sky130 recovery transient.
+ngspice restarts at first order after each breakpoint with a tenth of the spacing or less and doubles its step from there, so a span costs about twice the time steps a ns that the plain cap does, and the scheme pays where the spans are a small share of the window. The largest step inside a span stayed under the cap in every profiled transient, 3.69 to 3.84 ps on sky130 and 1.88 to 1.92 ps on sg13g2, against 0.512 of the spacing in a scratch ngspice probe of an sg13g2 CLK to Q transient, which set the spacing at 1.8 caps. `scheme_span_holds_the_kit_cap_on_a_recorded_transient` checks one recorded sky130 recovery transient.
 
 `garace step --loose 20,50` judged the scheme at the kit's step on both kits, at the CI sample's corner and at the slowest corner of each kit, with the code of commit 99d16b8, one session each. Every boundary is searched again from the 1 ps boundary under each setting, and Q's crossing is simulated at the 1 ps boundary's passing end (removal has none there, since Q keeps its value). Worst crossing shift in ps over the recovery points at rest, the recovery point after a clock pulse and the CLK high pulse, and the largest boundary shift:
 
@@ -142,7 +142,7 @@ ngspice restarts at first order after each breakpoint with a tenth of the spacin
 - The kit's own 2 ps cap misses the criterion at sg13g2's slowest corner, 0.272 ps at the recovery point with 2.507 ns slews, where the scheme's spans give 0.137 ps. Inside a span the steps stay under the cap and average under half of it, so the scheme is the more accurate of the two there. The release parts at that corner have not run.
 - At slow_1p08V_m40C the scheme ran 39 transients where the cap ran 27: Q answers later than the 0.3 ns response at the slow corner's 2.5 ns slews, so twelve steps ran again with a wider span.
 
-Each setting's row, CPU and transients, are in the study's output; the table keeps the worst figures.
+The study's ngspice CPU for the same steps, at the kit's cap and with the spans at 20 ps: sky130 8.0 and 5.8 s at tt_025C_1v80 and 6.5 and 5.4 s at ss_n40C_1v62, sg13g2 51.1 and 32.5 s at typ_1p20V_25C, and 48.5 s for 27 transients against 52.3 s for 39 at slow_1p08V_m40C.
 
 We accepted the scheme by building the CI sky130 cell, the sky130 sample at ss_125C_1v62 and the whole sg13g2 cell with it, from commit 99d16b8, and comparing every table entry with the committed samples built without it (`garace diff`). Each build searched recovery and removal in both clock histories, with two workers on sky130 and three on sg13g2, while the other builds and the step studies shared the eight cores. The samples hold the larger history at each entry, and the line that names the binding history of each table moved by at most three entries.
 
@@ -166,6 +166,33 @@ We accepted the scheme by building the CI sky130 cell, the sky130 sample at ss_1
 ## Cost per cell-corner
 
 garace prints the transients its ngspice sessions ran and the CPU time of the ngspice processes it reaped, once per command. The figures below are those lines. The machine had eight cores and ran 8 to 16 ngspice processes at once, so the CPU times carry some contention.
+
+### Under the time-step scheme
+
+These runs ran with the prediction and the time-step scheme, the sky130 cells and the whole sg13g2 cell at commit 99d16b8 and the narrowed sg13g2 cell at commit 712ebe7, on the committed grids, while up to twelve ngspice processes shared the eight cores. The figures before are the last runs of the same cell-corner without the scheme.
+
+| Cell-corner | Netlist | Before: characterise, replay | Run before | After: characterise, replay | Workers after |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, CI sample | extracted | 3,616 transients, 1,243 s; 1,353, 506 s | CI trial at commit 36c0c9f, with the prediction, two cores | 3,743, 1,197 s; 1,407, 481 s | 2 |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, committed sample | plain | 6,684, 2,664 s; 1,382, 570 s | commit dfffe5f, without the prediction, three workers | 4,219, 1,346 s; 1,483, 525 s | 2 |
+| sg13g2_dfrbp_2, typ_1p20V_25C, whole committed sample | plain | 5,414, 14,328 s; 1,053, 2,585 s | commit 7b774dd, without the prediction, eight workers | 3,539, 6,636 s; 1,096, 1,775 s | 3 |
+| sg13g2_dfrbp_2, typ_1p20V_25C, CI sample | plain | pulse widths alone: 258, 578 s; 248, 565 s | CI trial at commit 36c0c9f, two cores | pulse widths and clock-to-output delays: 641, 1,460 s; 294, 517 s | 2 |
+
+By family, after:
+
+| Family | sky130 CI sample | sky130 ss_125C_1v62 | sg13g2 whole | sg13g2 CI sample |
+|---|---|---|---|---|
+| recovery, clock at rest | 679 transients, 195 s | 945, 292 s | 704, 1,351 s | |
+| recovery, clock pulse | 672, 222 s | 949, 309 s | 707, 1,408 s | |
+| removal, clock at rest | 586, 175 s | 548, 152 s | 517, 800 s | |
+| removal, clock pulse | 623, 192 s | 569, 171 s | 524, 880 s | |
+| pulse | 403, 102 s | 441, 111 s | 241, 381 s | 241, 325 s |
+| delay (clock to output and asynchronous) | 770, 278 s | 757, 278 s | 836, 1,795 s | 390 clock to output, 1,129 s |
+
+- The scheme halves the CPU of delay and pulse steps: the sky130 CI sample's delay family took 278 s against 570 s in the profile above, and its pulses 102 s against 195 s. The sg13g2 delay family took 1,795 s against 5,010 s.
+- Recovery and removal steps cost about what they did (sky130 0.29 to 0.33 s a transient against 0.31 to 0.44 s in the profile, sg13g2 1.6 to 2.0 s against 1.8 to 2.2 s), since their spans are most of a short window. The prediction, not the scheme, halved their cost.
+- The sky130 delay family ran 1.08 and 1.27 transients a point: Q's 80% crossing at the heaviest loads lies past the 5 ns a pF of response, so those steps ran again with a wider span. The sg13g2 delays ran again at 6 of 830 points.
+- The whole sg13g2 cell still costs 8,411 s of ngspice CPU with its replay, against the 4,600 s that the architecture leaves both CI cells, so CI builds its pulse widths and clock-to-output delays (CI time, above).
 
 ### Over both clock histories
 
@@ -267,7 +294,7 @@ Naming the method costs nothing we can measure. A `reset` before each step gives
 Two tests hold the rule.
 
 - The unit test `step_gives_the_same_values_after_an_unrelated_step` runs one recovery step in a fresh sky130 session and again after a leakage step and a recovery point at another constrained slew, and compares the reference, the outcome and every printed value. It takes about 10 s. It fails with the reference keyed by the clock slew and with the gear method left set.
-- `make workers` builds the CI cell with one and with three workers into separate build folders and compares the two Liberty files without their run lines, which name `--jobs` and `--build`. Narrowed to recovery (`FAMILIES=recovery`) the files were equal, at 936 transients each, 289 and 308 s of ngspice CPU and 4 min 51 s of wall time. The whole cell over both clock histories, at commit 0297725 with a free worker taking the next task, gave equal files too, at 6,239 transients each, 2,334 s of ngspice CPU with one worker and 2,098 s with three, in 49 min of wall time on six cores shared with other runs. Both files also equal, less the run line, the committed CI sample built with three workers and the file of the CI trial run built with two. `make test` does not run it, since it takes as long as the whole CI run.
+- `make workers` builds the CI cell with one and with three workers into separate build folders and compares the two Liberty files without their run lines, which name `--jobs` and `--build`. Narrowed to recovery (`FAMILIES=recovery`) the files were equal, at 936 transients each, 289 and 308 s of ngspice CPU and 4 min 51 s of wall time. The whole cell over both clock histories, at commit 0297725 with a free worker taking the next task, gave equal files too, at 6,239 transients each, 2,334 s of ngspice CPU with one worker and 2,098 s with three, in 49 min of wall time on six cores shared with other runs. Both files also equal, less the run line, the committed CI sample built with three workers and the file of the CI trial run built with two. Under the time-step scheme, at commit 39fcb8b on six cores beside the CI trial, the two files were equal again, at 3,743 transients each, 1,140 s of ngspice CPU with one worker and 1,232 s with three, and both equal the committed CI sample (two workers, commit 99d16b8) and the trial's file less the run line. `make test` does not run it, since it takes as long as the whole CI run.
 
 ## Transient step
 
@@ -284,6 +311,7 @@ Worst crossing shift in ps over the three points, with the internal step capped 
 - sky130 takes 4 ps, the largest step that meets the criterion at both corners, with a worst shift of 0.172 ps. 5 ps misses at ss_125C_1v62 by 0.011 ps.
 - sg13g2 takes 2 ps with a worst shift of 0.097 ps. 3, 4 and 5 ps miss at the point with 2.5 ns slews.
 - The shift does not fall steadily with the step (sky130 at tt_025C_1v80 moves more at 4 ps than at 5 ps), so a kit's step holds only at the points measured. The kit files record the step and the worst shift, and garace refuses a kit file whose recorded shift is not under 0.25 ps.
+- Under the time-step scheme (Cuts) each kit holds its step across the spans of a transient and takes 20 ps elsewhere, judged by the same criterion at more points.
 
 With the internal step held, the print step changes nothing on sky130: every print step from 1 to 20 ps gave the same shifts at a 50, 100 or 200 ps cap, to the digit. On sg13g2 the print step moved one point by at most 0.4 ps at a 100 ps cap. Every cap above the print step missed the criterion by far (2.1 to 61 ps at 50 ps and over), so no larger internal step meets it and both kits cap the internal step at the print step. Tightening ngspice's truncation error (`trtol=1` or `2`, `reltol=1e-4`) or gear integration did not bring the 10 ps step under the criterion on sky130 at ss_125C_1v62. We tried each in a scratch build of the same study that sent the option to the session before the searches. The worst shift at 10 ps stayed at 0.78 ps with each tolerance, and gear gave 1.53 ps.
 
