@@ -59,7 +59,7 @@ pub fn compare(ours: &Path, kit: &Path, cell: &str) -> Result<Vec<Row>> {
 }
 
 // Values are taken as they stand, so a library in another time unit is refused rather than scaled.
-fn read(path: &Path) -> Result<Group> {
+pub fn read(path: &Path) -> Result<Group> {
     let text =
         std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     let library = parse_library(&text).with_context(|| format!("parsing {}", path.display()))?;

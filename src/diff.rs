@@ -4,7 +4,8 @@ use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::liberty::parse::{numbers, parse_library, Group};
+use crate::compare;
+use crate::liberty::parse::{numbers, Group};
 
 // LIMITS
 // A cut is accepted where both builds of a cell agree this closely (architecture, Budgets):
@@ -119,26 +120,16 @@ pub fn compare(before: &Entries, after: &Entries, narrowed: bool) -> Result<BTre
     Ok(out)
 }
 
-// Kept to 1e-6 ps, as replay keeps its errors: two values one picosecond apart in ns can
-// differ in binary floating point by a few 1e-15 ps past the limit they equal.
+// Rounded to 1e-6 ps as replay rounds its errors, since two values one picosecond apart in ns
+// can differ in binary floating point by a few 1e-15 ps past the limit they equal.
 pub fn difference_ps(old_ns: f64, new_ns: f64) -> f64 {
-    ((new_ns - old_ns).abs() * 1e9).round() / 1e6
-}
-
-fn read(path: &Path) -> Result<Group> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let library = parse_library(&text).with_context(|| format!("parsing {}", path.display()))?;
-    let unit = library.required("time_unit")?;
-    if unit != "1ns" {
-        bail!("{}: time_unit is {unit}, not 1ns", path.display());
-    }
-    Ok(library)
+    crate::replay::error_ps(old_ns, new_ns)
 }
 
 // The report, and whether every class is within its limit.
 pub fn run(before: &Path, after: &Path, cell: &str, narrowed: bool) -> Result<(String, bool)> {
-    let old = entries(&read(before)?, cell).with_context(|| before.display().to_string())?;
-    let new = entries(&read(after)?, cell).with_context(|| after.display().to_string())?;
+    let old = entries(&compare::read(before)?, cell).with_context(|| before.display().to_string())?;
+    let new = entries(&compare::read(after)?, cell).with_context(|| after.display().to_string())?;
     let classes = compare(&old, &new, narrowed)?;
     let mut text = String::new();
     let _ = writeln!(text, "| Class | Entries | Moved | Largest difference | Limit | Where |");
@@ -158,6 +149,7 @@ pub fn run(before: &Path, after: &Path, cell: &str, narrowed: bool) -> Result<(S
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::parse::parse_library;
 
     fn library(rise: &str, constraint: &str) -> Group {
         let text = format!(

@@ -379,9 +379,7 @@ fn main() -> Result<()> {
             request.spice = spice;
             request.force_range = force_range;
             if let Some(loose) = loose {
-                let job = resolve::resolve(&request)?;
-                let (cases, reference, rows) = step::scheme_study(&request, &loose)?;
-                print!("{}", step::scheme_report(&cases, &reference, &rows, job.kit.step_ps, job.kit.largest_step_ps));
+                print!("{}", step::scheme_report(&step::scheme_study(&request, &loose)?));
             } else {
                 let (points, rows) = step::study(&request, &step::settings(&steps, &largest))?;
                 print!("{}", step::report(&points, &rows));

@@ -143,9 +143,7 @@ impl Scheme {
         let largest = largest_inside(points, &dense);
         Scheme { dense, largest }
     }
-}
 
-impl Scheme {
     pub fn describe(&self) -> String {
         if self.dense.is_empty() {
             return "the kit's cap across the window".to_string();

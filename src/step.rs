@@ -253,35 +253,44 @@ fn pulse_state() -> SideState {
     SideState { stored: true, clock: false, data: false }
 }
 
-// Q's crossing is simulated at the start, which only a search from a known boundary has.
-fn read(bench: &mut Bench, case: &Case, pin: &crate::cell::Asynchronous, variables: &[String], start: Start, crossing: bool) -> Result<Reading> {
-    match case {
+// The case's boundary, searched from the start.
+fn boundary(bench: &mut Bench, case: &Case, pin: &crate::cell::Asynchronous, variables: &[String], start: Start) -> Result<f64> {
+    let found = match case {
         Case::Recovery { slews_ns, history } | Case::Removal { slews_ns, history } => {
-            let kind = if matches!(case, Case::Recovery { .. }) { Kind::Recovery } else { Kind::Removal };
+            let kind = if matches!(case, Case::Removal { .. }) { Kind::Removal } else { Kind::Recovery };
             let (constrained, related) = constraint_slews_at(variables, slews_ns);
-            let boundary_ps = constraint::search(bench, kind, pin, constrained, related, *history, start)?.value_ps;
-            let crossing = match kind {
-                Kind::Recovery if crossing => {
-                    let outcome = constraint::simulate(bench, kind, pin, constrained, related, start.ps * 1e-12, *history, None)?;
-                    outcome.delay.filter(|_| outcome.probe.pass_fail)
-                }
-                _ => None,
-            };
-            Ok(Reading { boundary_ps, crossing })
+            constraint::search(bench, kind, pin, constrained, related, *history, start)?
         }
+        Case::ClockHigh { slew_ns } => pulse::search(bench, &Pulse::ClockHigh, pulse_state(), slew_ns * 1e-9, start.ps)?,
+    };
+    Ok(found.value_ps)
+}
+
+// Q's crossing after the measured edge at one separation or width; removal keeps Q, so none.
+fn crossing(bench: &mut Bench, case: &Case, pin: &crate::cell::Asynchronous, variables: &[String], at_ps: f64) -> Result<Option<f64>> {
+    match case {
+        Case::Recovery { slews_ns, history } => {
+            let (constrained, related) = constraint_slews_at(variables, slews_ns);
+            let outcome = constraint::simulate(bench, Kind::Recovery, pin, constrained, related, at_ps * 1e-12, *history, None)?;
+            Ok(outcome.delay.filter(|_| outcome.probe.pass_fail))
+        }
+        Case::Removal { .. } => Ok(None),
         Case::ClockHigh { slew_ns } => {
-            let slew = slew_ns * 1e-9;
-            let boundary_ps = pulse::search(bench, &Pulse::ClockHigh, pulse_state(), slew, start.ps)?.value_ps;
-            if !crossing {
-                return Ok(Reading { boundary_ps, crossing: None });
-            }
-            let outcome = pulse::simulate(bench, &Pulse::ClockHigh, pulse_state(), slew, start.ps * 1e-12, None)?;
-            Ok(Reading { boundary_ps, crossing: outcome.delay.filter(|_| outcome.probe.pass_fail) })
+            let outcome = pulse::simulate(bench, &Pulse::ClockHigh, pulse_state(), slew_ns * 1e-9, at_ps * 1e-12, None)?;
+            Ok(outcome.delay.filter(|_| outcome.probe.pass_fail))
         }
     }
 }
 
-pub fn scheme_study(request: &Request, loose_ps: &[f64]) -> Result<(Vec<Case>, Vec<Reading>, Vec<SchemeRow>)> {
+pub struct SchemeStudy {
+    pub cases: Vec<Case>,
+    pub reference: Vec<Reading>,
+    pub rows: Vec<SchemeRow>,
+    pub step_ps: f64,
+    pub cap_ps: f64,
+}
+
+pub fn scheme_study(request: &Request, loose_ps: &[f64]) -> Result<SchemeStudy> {
     let job = resolve(request)?;
     let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let grids = grids(&job)?;
@@ -310,22 +319,21 @@ pub fn scheme_study(request: &Request, loose_ps: &[f64]) -> Result<(Vec<Case>, V
         Case::ClockHigh { slew_ns: middle(std::slice::from_ref(clock_axis), 0) },
     ];
 
-    let kit_cap = (bench.step, bench.largest_step);
+    // REFERENCE AT 1 PS
     bench.step = REFERENCE_PS * 1e-12;
     bench.largest_step = REFERENCE_PS * 1e-12;
     bench.loose_step = None;
     let mut reference = Vec::new();
     for case in &cases {
-        let boundary_ps = match read(&mut bench, case, &pin, &variables, Start::wide(0.0), false) {
-            Ok(reading) => reading.boundary_ps,
-            Err(error) => return Err(error.context(format!("{} at the 1 ps step", case.label()))),
-        };
-        let reading = read(&mut bench, case, &pin, &variables, Start { ps: boundary_ps, bracket_ps: PREDICTED_BRACKET_PS }, true)?;
+        let boundary_ps = boundary(&mut bench, case, &pin, &variables, Start::wide(0.0)).map_err(|error| error.context(format!("{} at the 1 ps step", case.label())))?;
+        let reading = Reading { boundary_ps, crossing: crossing(&mut bench, case, &pin, &variables, boundary_ps)? };
         eprintln!("{}: boundary {} ps at the 1 ps step", case.label(), reading.boundary_ps);
         reference.push(reading);
     }
 
-    (bench.step, bench.largest_step) = kit_cap;
+    // KIT STEPS, WITH EACH LOOSE STEP
+    bench.step = job.kit.step_ps * 1e-12;
+    bench.largest_step = job.kit.largest_step_ps * 1e-12;
     let mut rows = Vec::new();
     for loose in std::iter::once(None).chain(loose_ps.iter().map(|&l| Some(l))) {
         bench.loose_step = loose.map(|ps| ps * 1e-12);
@@ -333,16 +341,18 @@ pub fn scheme_study(request: &Request, loose_ps: &[f64]) -> Result<(Vec<Case>, V
         let before = bench.session.cpu_seconds()?;
         let mut readings = Vec::new();
         for (case, r) in cases.iter().zip(&reference) {
-            readings.push(read(&mut bench, case, &pin, &variables, Start { ps: r.boundary_ps, bracket_ps: PREDICTED_BRACKET_PS }, true)?);
+            let boundary_ps = boundary(&mut bench, case, &pin, &variables, Start { ps: r.boundary_ps, bracket_ps: PREDICTED_BRACKET_PS })?;
+            readings.push(Reading { boundary_ps, crossing: crossing(&mut bench, case, &pin, &variables, r.boundary_ps)? });
         }
         let row = SchemeRow { loose_ps: loose, readings, transients: bench.session.transients() - transients, cpu_seconds: bench.session.cpu_seconds()? - before };
         eprintln!("loose {:?} ps: {:?}", loose, shifts(&reference, &row.readings));
         rows.push(row);
     }
-    Ok((cases, reference, rows))
+    Ok(SchemeStudy { cases, reference, rows, step_ps: job.kit.step_ps, cap_ps: job.kit.largest_step_ps })
 }
 
-pub fn scheme_report(cases: &[Case], reference: &[Reading], rows: &[SchemeRow], step_ps: f64, cap_ps: f64) -> String {
+pub fn scheme_report(study: &SchemeStudy) -> String {
+    let SchemeStudy { cases, reference, rows, step_ps, cap_ps } = study;
     let mut text = String::new();
     let _ = writeln!(text, "| Case | Boundary at 1 ps | Q crossing at 1 ps |");
     let _ = writeln!(text, "|---|---|---|");

@@ -100,7 +100,7 @@ The same profile at commit 1b81f88, with the scheme (Cuts, below), on the commit
 | | delay, CLK to Q, a 1 then a 0 | 5.020 ns, 276 | 9.416 ns, 4,711 | 2.364 ns, 603 | 1.90 ps | 3.00 s |
 | | delay, RESET_B to Q | 10.648 ns, 567 | 0.935 ns, 1,156 | 2.810 ns, 637 | 1.90 ps | 1.35 s |
 
-- The lead-in now costs a few dozen time steps a ns. The steps in the edges-and-Q span roughly double, because ngspice restarts after every breakpoint there, so a sky130 recovery step falls only from 980 to 936 time steps, while a pulse step falls from 2,245 to 802 and a RESET_B to Q step from 2,499 to 1,004.
+- The part of the window before the first measured edge now costs a few dozen time steps a ns. The time steps across the edges and Q's transition roughly double, because ngspice restarts after every breakpoint there, so a sky130 recovery step falls only from 980 to 936 time steps, while a pulse step falls from 2,245 to 802 and a RESET_B to Q step from 2,499 to 1,004.
 - The CLK to Q step keeps most of its time steps, since its two spans cover the clock's ramps (1.6 ns at the 0.95 ns slew here) and Q's answer at each capture.
 - The capacitance step keeps the kit's cap across its window and took the same time steps as before, and the leakage step is unchanged.
 
@@ -161,7 +161,7 @@ We accepted the scheme by building the CI sky130 cell, the sky130 sample at ss_1
 
 - Interpolated steps on the push-out margin (regula falsi with the Illinois rule, halving where pass-fail sets the value or a step has no margin) were built on the branch `search-cuts` (commit ff74b65) and measured there like the prediction. After the prediction they saved about 0.5 transients a recovery point (sky130 5.72 and 5.75 to 5.22 and 5.23, sg13g2 5.64 and 5.42 to 5.42 and 5.38) and nothing on removal, which keeps halving. Recovery values moved by up to 0.85 ps on sky130 and 0.90 ps on sg13g2, within the resolution but off whole picoseconds. It has not landed, since its acceptance builds ran before the time-step scheme, and the two together would need a build with each cut alone.
 - A session restart count of 2,000 steps in place of 500: the memory test run over 2,000 steps of its RC deck saw ngspice's resident memory grow from 12.9 MB after ten steps to 24.3 MB (the test's count and bound raised in the working tree, then put back). Memory does not stay flat over 2,000 steps, so the count stays at 500.
-- Shorter windows are not built. Under the scheme the lead-in runs at the loose step and cost 54 to 398 time steps on sky130 and 65 to 567 on sg13g2 of the profiled transients (below), and the tail past the spans about 90, so an earlier first edge, shorter preambles or a window that ends once decided would save under a tenth of a transient's time steps.
+- Shorter windows are not built. Under the scheme the part of the window before the first measured edge runs at the loose step and costs 54 to 398 time steps on sky130 and 65 to 567 on sg13g2 in the profiled transients (Profile, above), and the settle time past the spans about 90, so an earlier first edge, shorter preambles or a window that ends once decided would save under a tenth of a transient's time steps.
 
 ## Cost per cell-corner
 
