@@ -53,10 +53,6 @@ pub struct StorageDesc {
     pub clear: Option<String>,
     #[serde(default)]
     pub preset: Option<String>,
-    #[serde(default)]
-    pub clear_preset_var1: Option<String>,
-    #[serde(default)]
-    pub clear_preset_var2: Option<String>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -152,6 +148,25 @@ mod tests {
     #[test]
     fn unknown_cell_is_an_error() {
         assert!(load(&root(), KitName::Sky130, "sky130_fd_sc_hd__nocell_1").is_err());
+    }
+
+    #[test]
+    fn set_flops_load_with_their_pins() {
+        let preset = load(&root(), KitName::Sky130, "sky130_fd_sc_hd__dfstp_2").unwrap();
+        assert_eq!(preset.inputs(), ["CLK", "D", "SET_B"]);
+        assert_eq!(preset.asynchronous[0].action, "preset");
+        let both = load(&root(), KitName::Sky130, "sky130_fd_sc_hd__dfbbp_1").unwrap();
+        assert_eq!(both.inputs(), ["CLK", "D", "RESET_B", "SET_B"]);
+        assert!(both.output_level(&both.outputs[1], false));
+    }
+
+    // What both pins asserted leave is simulated, so a description may not state it.
+    #[test]
+    fn clear_preset_var_in_a_description_is_an_error() {
+        let text = std::fs::read_to_string(root().join("cells/sky130/sky130_fd_sc_hd__dfbbp_1.toml")).unwrap();
+        let stated = text.replace("preset = \"!SET_B\"", "preset = \"!SET_B\"\nclear_preset_var1 = \"H\"");
+        assert_ne!(text, stated);
+        assert!(toml::from_str::<CellDesc>(&stated).is_err());
     }
 
     #[test]

@@ -117,7 +117,7 @@ fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
     }
     for p in pulse::pulses(cell) {
         let slews = grids.pulse_axes.get(&p.key()).map(|a| seconds(&a.index)).unwrap_or_default();
-        for state in p.side_states() {
+        for state in p.side_states(cell)? {
             list.push(Task::Pulse { pulse: p.clone(), state, slews: slews.clone(), start_ps: 0.0 });
         }
     }
@@ -125,7 +125,7 @@ fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
         list.push(Task::ClockDelay { row, slew: *slew, loads: grids.clock_delay.1.clone() });
     }
     for (k, axes) in grids.async_delay.iter().enumerate() {
-        for state in delay::clear_states() {
+        for state in delay::asynchronous_states(&cell.asynchronous[k]) {
             for (row, slew) in axes.0.iter().enumerate() {
                 list.push(Task::AsyncDelay { pin: k, state, row, slew: *slew, loads: axes.1.clone() });
             }
@@ -134,8 +134,13 @@ fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
     for pin in cell.inputs() {
         list.push(Task::Capacitance { pin });
     }
-    for (asserted, state) in rest::leakage_states() {
+    for (asserted, state) in rest::leakage_states(cell) {
         list.push(Task::Leakage { asserted, state });
+    }
+    if both_pins(cell) {
+        for stored in [false, true] {
+            list.push(Task::ClearPreset { stored });
+        }
     }
     Ok(list)
 }
@@ -148,7 +153,7 @@ fn family(task: &Task) -> Option<Family> {
         Task::Pulse { .. } => Some(Family::Pulse),
         Task::ClockDelay { .. } => Some(Family::Delay),
         Task::AsyncDelay { .. } => Some(Family::Asynchronous),
-        Task::Capacitance { .. } | Task::Leakage { .. } => None,
+        Task::Capacitance { .. } | Task::Leakage { .. } | Task::ClearPreset { .. } => None,
     }
 }
 
@@ -162,6 +167,8 @@ struct Sorted {
     pulse_rows: BTreeMap<String, Vec<Vec<(f64, bool)>>>,
     capacitances: BTreeMap<String, (f64, f64)>,
     leakage: Vec<(String, f64)>,
+    // Output levels with both pins asserted, from a stored 0 and a stored 1.
+    both_asserted: [Option<Vec<(String, f64)>>; 2],
 }
 
 fn sort_results(results: Vec<(Task, Output)>) -> Result<Sorted> {
@@ -184,6 +191,7 @@ fn sort_results(results: Vec<(Task, Output)>) -> Result<Sorted> {
                 sorted.capacitances.insert(pin, (r, f));
             }
             (Task::Leakage { .. }, Output::Leakage(when, power)) => sorted.leakage.push((when, power)),
+            (Task::ClearPreset { stored }, Output::Levels(levels)) => sorted.both_asserted[usize::from(stored)] = Some(levels),
             (task, _) => bail!("result does not match its task {:?}", task),
         }
     }
@@ -197,6 +205,7 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
     let outputs = output_pins(cell, grids, &mut sorted, families.contains(&Family::Delay), families.contains(&Family::Asynchronous))?;
     let inputs = input_pins(cell, grids, &mut sorted, &mut notes, families)?;
     let leakage = leakage(job, sorted.leakage)?;
+    let storage = storage(cell, &sorted.both_asserted, job.corner.vdd)?;
     notes.sort();
     notes.dedup();
     notes.insert(0, format!("constraint load: {} pF on every output", fixed(grids.constraint_load()? * 1e12)?));
@@ -218,7 +227,7 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
         pg_pins: pg_pins(cell, job.corner.vdd),
         inputs,
         outputs,
-        storage: storage(cell),
+        storage,
         leakage,
         notes,
         families,
@@ -279,11 +288,10 @@ fn asynchronous_arc(
         let row = (0..loads.len()).map(|load| delay::slowest_state(states, load)).collect::<Result<Vec<_>>>()?;
         rows.push(row);
     }
-    let falls = cell.output_level(output, false) == false;
-    let (timing_type, sense) = match (a.action.as_str(), falls) {
-        ("clear", true) | ("preset", false) => ("clear", "positive_unate"),
-        _ => ("preset", "negative_unate"),
-    };
+    // An output that the asserted pin pulls low is a clear arc of that output, one it pulls
+    // high a preset arc, whatever the pin is called: Q_N of a clear pin has a preset arc.
+    let falls = !cell.output_level(output, crate::arcs::forced_value(a));
+    let (timing_type, sense) = if falls { ("clear", "positive_unate") } else { ("preset", "negative_unate") };
     let (delay_table, slew_table) = delay::tables(&rows, &axes, &output.pin, !falls)?;
     Ok(DelayArc {
         related_pin: a.pin.clone(),
@@ -368,7 +376,7 @@ fn history_note(label: &str, table: &Table, rest_ps: &[f64], pulse_ps: &[f64]) -
 
 fn pulse_width_table(sorted: &mut Sorted, grids: &Grids, pulse: &Pulse, label: &str, notes: &mut Vec<String>) -> Result<Table> {
     let missing_grid = || match pulse {
-        Pulse::ClearLow(pin) => anyhow!("no {pin} pulse grid"),
+        Pulse::AsynchronousLow(pin) => anyhow!("no {pin} pulse grid"),
         _ => anyhow!("no clock pulse grid"),
     };
     let axis = grids.pulse_axes.get(&pulse.key()).ok_or_else(missing_grid)?.clone();
@@ -398,7 +406,7 @@ fn input_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, notes: &mut V
                 }
             }
             if pulses {
-                let width = pulse_width_table(sorted, grids, &Pulse::ClearLow(pin.clone()), &format!("{pin} low"), notes)?;
+                let width = pulse_width_table(sorted, grids, &Pulse::AsynchronousLow(pin.clone()), &format!("{pin} low"), notes)?;
                 constraints.push(Constraint { related_pin: pin.clone(), timing_type: "min_pulse_width".into(), rise_constraint: None, fall_constraint: Some(width) });
             }
         }
@@ -414,8 +422,23 @@ fn pg_pins(cell: &CellDesc, vdd: f64) -> Vec<PgPin> {
         .collect()
 }
 
-fn storage(cell: &CellDesc) -> Storage {
-    Storage {
+// A cell with both pins takes clear_preset_var1 and var2 from its own simulation of both
+// pins asserted, never from the description.
+fn both_pins(cell: &CellDesc) -> bool {
+    cell.storage.clear.is_some() && cell.storage.preset.is_some()
+}
+
+fn storage(cell: &CellDesc, both_asserted: &[Option<Vec<(String, f64)>>; 2], vdd: f64) -> Result<Storage> {
+    let (clear_preset_var1, clear_preset_var2) = if both_pins(cell) {
+        let [Some(zero), Some(one)] = both_asserted else { bail!("{}: no simulation of both pins asserted", cell.cell) };
+        let [var1, var2] = rest::clear_preset_vars(cell, zero, one, vdd)?;
+        let shown = |levels: &[(String, f64)]| levels.iter().map(|(pin, volts)| format!("{pin} {volts:.3} V")).collect::<Vec<_>>().join(", ");
+        eprintln!("{}: both pins asserted give {} from a stored 0 and {} from a stored 1, so clear_preset_var1 {var1} and clear_preset_var2 {var2}", cell.cell, shown(zero), shown(one));
+        (Some(var1), Some(var2))
+    } else {
+        (None, None)
+    };
+    Ok(Storage {
         group: "ff".into(),
         variables: cell.storage.variables.clone(),
         clocked_on: cell.storage.clocked_on.clone(),
@@ -424,9 +447,9 @@ fn storage(cell: &CellDesc) -> Storage {
         data_in: None,
         clear: cell.storage.clear.clone(),
         preset: cell.storage.preset.clone(),
-        clear_preset_var1: cell.storage.clear_preset_var1.clone(),
-        clear_preset_var2: cell.storage.clear_preset_var2.clone(),
-    }
+        clear_preset_var1,
+        clear_preset_var2,
+    })
 }
 
 // LEAKAGE
@@ -651,6 +674,78 @@ mod tests {
         filled.remove(&(0, "recovery_rising".into(), 1));
         let error = constraint_table(&mut filled, &grids, cell, 0, Kind::Recovery).unwrap_err().to_string();
         assert!(error.contains("of history 1 missing"), "{error}");
+    }
+
+    // SET_B of sky130_fd_sc_hd__dfbbp_1, the second pin: the larger history at each entry
+    // whichever table holds it.
+    #[test]
+    fn set_pin_takes_the_larger_history_in_either_order() {
+        let build = tempfile::tempdir().unwrap();
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let mut request = user_request(&root, build.path());
+        request.cell = "sky130_fd_sc_hd__dfbbp_1".into();
+        let job = resolve(&request).unwrap();
+        let grids = grids(&job).unwrap();
+        let set = job.cell.asynchronous.iter().position(|a| a.pin == "SET_B").unwrap();
+        assert_eq!(set, 1);
+        let axes = &grids.constraint_axes[set][kind_index(Kind::Recovery)];
+        let (rows, columns) = (axes[0].index.len(), axes[1].index.len());
+        let entries = rows * columns;
+        let low: Vec<Vec<f64>> = (0..rows).map(|r| (0..columns).map(|c| -130.0 + (r * columns + c) as f64).collect()).collect();
+        let high: Vec<Vec<f64>> = low.iter().map(|row| row.iter().map(|v| v + 25.0).collect()).collect();
+        for (rest, pulse, setter) in [(&low, &high, "set by one clock pulse"), (&high, &low, "set by the clock at rest")] {
+            let mut tables = ConstraintTables::new();
+            tables.insert((set, "recovery_rising".into(), 0), rest.clone());
+            tables.insert((set, "recovery_rising".into(), 1), pulse.clone());
+            let (table, note) = constraint_table(&mut tables, &grids, &job.cell, set, Kind::Recovery).unwrap();
+            assert_eq!(table.values.len(), entries);
+            for (k, value) in table.values.iter().enumerate() {
+                assert!((value - (-105.0 + k as f64) / 1000.0).abs() < 1e-12, "{k}: {value}");
+            }
+            assert!(note.starts_with("SET_B recovery_rising: largest entry") && note.contains(setter), "{note}");
+        }
+    }
+
+    // Each output's arc from each pin, by the edge the asserted pin gives it.
+    #[test]
+    fn asynchronous_arcs_of_the_clear_and_preset_flop() {
+        let build = tempfile::tempdir().unwrap();
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let mut request = user_request(&root, build.path());
+        request.cell = "sky130_fd_sc_hd__dfbbp_1".into();
+        let job = resolve(&request).unwrap();
+        let grids = grids(&job).unwrap();
+        let cell = &job.cell;
+        let mut rows = BTreeMap::new();
+        for (k, pin) in cell.asynchronous.iter().enumerate() {
+            let forced = crate::arcs::forced_value(pin);
+            let mut point = Transitions::new();
+            for output in &cell.outputs {
+                point.insert((output.pin.clone(), cell.output_level(output, forced)), delay::Transition { delay: 0.2e-9, slew: 0.05e-9 });
+            }
+            let state = vec![point; grids.async_delay[k].1.len()];
+            for slew in 0..grids.async_delay[k].0.len() {
+                rows.insert((k, slew), vec![state.clone(); 4]);
+            }
+        }
+        let mut found = Vec::new();
+        for output in &cell.outputs {
+            for k in 0..cell.asynchronous.len() {
+                let arc = asynchronous_arc(cell, output, k, &grids, &rows).unwrap();
+                assert_eq!(arc.cell_rise.is_some(), arc.timing_type == "preset");
+                assert_eq!(arc.cell_fall.is_some(), arc.timing_type == "clear");
+                found.push(format!("{} {} {} {}", output.pin, arc.related_pin, arc.timing_type, arc.timing_sense));
+            }
+        }
+        assert_eq!(
+            found,
+            [
+                "Q RESET_B clear positive_unate",
+                "Q SET_B preset negative_unate",
+                "Q_N RESET_B preset negative_unate",
+                "Q_N SET_B clear positive_unate",
+            ]
+        );
     }
 
     #[test]

@@ -11,6 +11,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("capture.sp", include_str!("../decks/capture.sp")),
     ("capacitance.sp", include_str!("../decks/capacitance.sp")),
     ("leakage.sp", include_str!("../decks/leakage.sp")),
+    ("levels.sp", include_str!("../decks/levels.sp")),
 ];
 
 fn environment() -> Result<Environment<'static>> {

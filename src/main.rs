@@ -198,6 +198,12 @@ enum Command {
         #[arg(long)]
         narrowed: bool,
     },
+    /// The cell's netlist into build/netlist/<kit>/<netlist>/, cut from the kit's SPICE or
+    /// extracted from its layout and checked against the kit's SPICE, with no simulation
+    Netlist {
+        #[command(flatten)]
+        target: Target,
+    },
     /// The kit's corners of the specification, shipped then new, for the release build
     Corners {
         #[arg(long)]
@@ -412,6 +418,11 @@ fn main() -> Result<()> {
             if let Some(row) = rows.iter().find(|r| !r.agrees()) {
                 bail!("{}: the history pulse at the point's own slew moves the boundary by {:.1} ps", row.arc, row.own_ps - row.sharpest_ps);
             }
+        }
+        Command::Netlist { target } => {
+            let request = request(target, &args)?;
+            let job = resolve::resolve(&request)?;
+            println!("{}", job.netlist.display());
         }
         Command::Profile { target } => {
             let request = request(target, &args)?;

@@ -24,7 +24,8 @@ pub enum Task {
     ClockDelay { row: usize, slew: f64, loads: Vec<f64> },
     AsyncDelay { pin: usize, state: SideState, row: usize, slew: f64, loads: Vec<f64> },
     Capacitance { pin: String },
-    Leakage { asserted: bool, state: SideState },
+    Leakage { asserted: Option<usize>, state: SideState },
+    ClearPreset { stored: bool },
 }
 
 #[derive(Debug)]
@@ -34,6 +35,7 @@ pub enum Output {
     Delay(Vec<Transitions>),
     Capacitance(f64, f64),
     Leakage(String, f64),
+    Levels(Vec<(String, f64)>),
 }
 
 // ONE TASK
@@ -80,6 +82,7 @@ pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
             let (when, power) = rest::leakage(bench, *asserted, *state)?;
             Ok(Output::Leakage(when, power))
         }
+        Task::ClearPreset { stored } => Ok(Output::Levels(rest::both_asserted(bench, *stored)?)),
     }
 }
 
@@ -120,7 +123,7 @@ pub fn family(task: &Task) -> String {
         Task::Pulse { .. } => "pulse".into(),
         Task::ClockDelay { .. } => "delay".into(),
         Task::AsyncDelay { .. } => "asynchronous delay".into(),
-        Task::Capacitance { .. } | Task::Leakage { .. } => "capacitance and leakage".into(),
+        Task::Capacitance { .. } | Task::Leakage { .. } | Task::ClearPreset { .. } => "capacitance and leakage".into(),
     }
 }
 
@@ -129,7 +132,7 @@ pub fn points(task: &Task) -> u64 {
         Task::Constraint { slews, .. } => slews.iter().map(|row| row.len() as u64).sum(),
         Task::Pulse { slews, .. } => slews.len() as u64,
         Task::ClockDelay { loads, .. } | Task::AsyncDelay { loads, .. } => loads.len() as u64,
-        Task::Capacitance { .. } | Task::Leakage { .. } => 1,
+        Task::Capacitance { .. } | Task::Leakage { .. } | Task::ClearPreset { .. } => 1,
     }
 }
 

@@ -262,7 +262,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
 
     // PULSE
     let clock_high = Pulse::ClockHigh;
-    let state = clock_high.side_states()[0];
+    let state = clock_high.side_states(&cell)?[0];
     let axis = grids.pulse_axes.get(&clock_high.key()).ok_or_else(|| anyhow!("no pulse grid for {}", clock_high.label(&cell.clock)))?;
     let slew = middle(&axis.index) * 1e-9;
     let found = pulse::search(&mut bench, &clock_high, state, slew, pulse::floor(slew) * 1e12)?;
@@ -300,7 +300,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     });
     let (slews, loads) = &grids.async_delay[0];
     let (slew, delay_load) = (middle(slews), middle(loads));
-    let state = delay::clear_states()[0];
+    let state = delay::asynchronous_states(&pin)[0];
     let step = traced(&mut bench, &mut traces, |b| delay::asynchronous_to_output(b, &pin, state, slew, delay_load))?;
     let (_, ready) = establish_loaded(&cell, state, delay_load)?;
     let (lead_end, ramps_end) = ramps(&step.waves, ready)?;
@@ -333,7 +333,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     // LEAKAGE
     // The preamble, the rest before the supply current is averaged, and the averaged window.
     let state = SideState { stored: true, clock: false, data: true };
-    let step = traced(&mut bench, &mut traces, |b| rest::leakage(b, false, state))?;
+    let step = traced(&mut bench, &mut traces, |b| rest::leakage(b, None, state))?;
     let (_, ready) = establish(&cell, state)?;
     rows.push(Profiled {
         family: "leakage",

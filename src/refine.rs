@@ -4,7 +4,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Result};
 
 use crate::arcs::constraint::{History, Kind};
-use crate::arcs::delay::clear_states;
+use crate::arcs::delay::asynchronous_states;
 use crate::arcs::pulse::pulses;
 use crate::arcs::pulse_reduce;
 use crate::deck::write_deck;
@@ -547,7 +547,7 @@ fn refine_delays(job: &Job, pool: &Pool, progress: &mut Progress, save: Save) ->
                 match asynchronous {
                     None => tasks.push(Task::ClockDelay { row, slew, loads }),
                     Some(k) => {
-                        for state in clear_states() {
+                        for state in asynchronous_states(&cell.asynchronous[k]) {
                             tasks.push(Task::AsyncDelay { pin: k, state, row, slew, loads: loads.clone() });
                         }
                     }
@@ -601,7 +601,7 @@ fn refine_pulses(job: &Job, base: &Grids, pool: &Pool, progress: &mut Progress, 
     for p in pulses(cell) {
         let (pin, table) = p.group(cell);
         let axis = base.pulse_axes.get(&p.key()).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
-        let states = p.side_states();
+        let states = p.side_states(cell)?;
         let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
             let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
             let tasks = states.iter().map(|state| Task::Pulse { pulse: p.clone(), state: *state, slews: slews.clone(), start_ps: 0.0 }).collect();

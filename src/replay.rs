@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::arcs::constraint::{History, Kind};
-use crate::arcs::delay::{clear_states, Transitions};
+use crate::arcs::delay::{asynchronous_states, Transitions};
 use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::cell::CellDesc;
@@ -379,7 +379,7 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
         for point in &list {
             plan.planned.push(Planned { label: format!("{} pulse width", p.label(&cell.clock)), table: table.clone(), point: point.clone(), kind: "constraint", pulse: Some(p.key()) });
         }
-        for state in p.side_states() {
+        for state in p.side_states(cell)? {
             let slews = list.iter().map(|x| x[0] * 1e-9).collect();
             plan.tasks.push(Task::Pulse { pulse: p.clone(), state, slews, start_ps: table.lookup(&list[0])? * 1000.0 * 0.8 });
         }
@@ -420,7 +420,7 @@ fn plan_delays(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted: &[Fa
             plan.tasks.push(Task::ClockDelay { row: k, slew, loads: vec![load] });
         } else {
             let pin = cell.asynchronous.iter().position(|a| &a.pin == related).ok_or_else(|| anyhow!("no pin {related}"))?;
-            for state in clear_states() {
+            for state in asynchronous_states(&cell.asynchronous[pin]) {
                 plan.tasks.push(Task::AsyncDelay { pin, state, row: k, slew, loads: vec![load] });
             }
         }

@@ -269,6 +269,52 @@ mod tests {
         assert!(history_clock("CLK", History::Rest, 0.0).is_ok());
     }
 
+    fn described(name: &str) -> CellDesc {
+        crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), KitName::Sky130, name).unwrap()
+    }
+
+    fn level_at(wave: &Wave, time: f64) -> bool {
+        wave.edges.iter().filter(|e| e.t50 <= time).last().map(|e| e.high).unwrap_or(wave.start_high)
+    }
+
+    // D is driven opposite to the value the pin forces, the pin under test starts asserted and
+    // is released, and every other asynchronous pin stays inactive high throughout.
+    fn check_levels(cell: &CellDesc, pin: &str, data: bool) {
+        let asynchronous = cell.asynchronous.iter().find(|a| a.pin == pin).unwrap();
+        for kind in [Kind::Recovery, Kind::Removal] {
+            for history in History::both(SHARPEST) {
+                let step = stimulus(cell, kind, asynchronous, SLEWS, 0.1e-9, history).unwrap();
+                let d = wave(&step, &cell.data);
+                assert!(d.edges.is_empty() && d.start_high == data, "{} {kind:?}: D at {}", cell.cell, d.start_high);
+                let tested = wave(&step, pin);
+                assert!(!tested.start_high && tested.edges.len() == 1 && tested.edges[0].high, "{pin} is not released once");
+                assert!(!level_at(tested, step.first - 1e-12));
+                for other in cell.asynchronous.iter().filter(|a| a.pin != pin) {
+                    let held = wave(&step, &other.pin);
+                    assert!(held.start_high && held.edges.is_empty(), "{} is not held inactive", other.pin);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn preset_recovery_drives_d_low_with_the_other_pin_inactive() {
+        check_levels(&described("sky130_fd_sc_hd__dfstp_2"), "SET_B", false);
+        check_levels(&described("sky130_fd_sc_hd__dfbbp_1"), "SET_B", false);
+    }
+
+    #[test]
+    fn clear_recovery_drives_d_high_with_the_other_pin_inactive() {
+        check_levels(&cell(), "RESET_B", true);
+        check_levels(&described("sky130_fd_sc_hd__dfbbp_1"), "RESET_B", true);
+    }
+
+    #[test]
+    #[should_panic(expected = "D at false")]
+    fn preset_stimulus_check_fails_on_the_clear_level() {
+        check_levels(&described("sky130_fd_sc_hd__dfstp_2"), "SET_B", true);
+    }
+
     #[test]
     fn both_histories_start_at_rest() {
         assert_eq!(History::both(SHARPEST), [History::Rest, History::Pulse { slew: SHARPEST }]);
@@ -320,7 +366,7 @@ mod tests {
             });
             let after = scope.spawn(|| {
                 let mut bench = start_bench(&job, &deck, load, 1).unwrap();
-                leakage(&mut bench, false, SideState { stored: true, clock: true, data: true }).unwrap();
+                leakage(&mut bench, None, SideState { stored: true, clock: true, data: true }).unwrap();
                 reference(&mut bench, &pin, other.0, other.1, History::Rest).unwrap();
                 simulate(&mut bench, Kind::Recovery, &pin, other.0, other.1, separation, History::Pulse { slew: other.1 }, None).unwrap();
                 step(&mut bench)

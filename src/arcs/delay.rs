@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{anyhow, Result};
 use serde_json::json;
 
-use super::{establish_loaded, pulse_reduce, response, settle_time, take, value, Bench, SideState, Spans};
+use super::{establish_loaded, forced_value, pulse_reduce, response, settle_time, take, value, Bench, SideState, Spans};
 use crate::cell::Asynchronous;
 use crate::deck;
 use crate::stimulus::ramp;
@@ -20,12 +20,14 @@ pub struct Transition {
 // Measured transitions keyed by (output pin, output rising).
 pub type Transitions = BTreeMap<(String, bool), Transition>;
 
-// Side states of an asynchronous delay, at either clock and data level.
-pub fn clear_states() -> Vec<SideState> {
+// Side states of an asynchronous delay: the value opposite to the one the pin forces, at
+// either clock and data level.
+pub fn asynchronous_states(pin: &Asynchronous) -> Vec<SideState> {
+    let stored = !forced_value(pin);
     let mut states = Vec::new();
     for clock in [false, true] {
         for data in [false, true] {
-            states.push(SideState { stored: true, clock, data });
+            states.push(SideState { stored, clock, data });
         }
     }
     states
@@ -114,11 +116,12 @@ pub fn clock_to_output(bench: &mut Bench, slew: f64, load: f64) -> Result<Transi
     measure(bench, &waves, load, stop, &watches)
 }
 
-// Clear (or preset) to output from a side state in which the pin changes the output.
+// Clear or preset to output from a side state in which the pin changes the output.
 pub fn asynchronous_to_output(bench: &mut Bench, pin: &Asynchronous, state: SideState, slew: f64, load: f64) -> Result<Transitions> {
     let cell = bench.cell.clone();
-    if pin.action != "clear" || !state.stored {
-        return Err(anyhow!("{}: only a clear from a stored 1 is built", pin.pin));
+    let forced = forced_value(pin);
+    if state.stored == forced {
+        return Err(anyhow!("{}: the {} already holds the value it forces", pin.pin, pin.action));
     }
     let (mut waves, ready) = establish_loaded(&cell, state, load)?;
     let edge_ramp = ramp(slew);
@@ -134,7 +137,7 @@ pub fn asynchronous_to_output(bench: &mut Bench, pin: &Asynchronous, state: Side
         .map(|(k, output)| Watch {
             name: format!("o{k}"),
             pin: output.pin.clone(),
-            rising: cell.output_level(output, false),
+            rising: cell.output_level(output, forced),
             after: t_edge - edge_ramp / 2.0,
             input_t50: t_edge,
         })
@@ -175,4 +178,27 @@ pub fn slowest_state(states: &[Vec<Transitions>], load: usize) -> Result<Transit
         merged.insert(key, Transition { delay: pulse_reduce::slowest(&delays)?, slew: pulse_reduce::slowest(&slews)? });
     }
     Ok(merged)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::corner::KitName;
+    use std::path::PathBuf;
+
+    fn pin(cell: &str, name: &str) -> Asynchronous {
+        let desc = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), KitName::Sky130, cell).unwrap();
+        desc.asynchronous.into_iter().find(|a| a.pin == name).unwrap()
+    }
+
+    #[test]
+    fn clear_starts_from_a_one_and_preset_from_a_zero() {
+        let clear = asynchronous_states(&pin("sky130_fd_sc_hd__dfbbp_1", "RESET_B"));
+        let preset = asynchronous_states(&pin("sky130_fd_sc_hd__dfbbp_1", "SET_B"));
+        assert_eq!(clear.len(), 4);
+        assert_eq!(preset.len(), 4);
+        assert!(clear.iter().all(|s| s.stored));
+        assert!(preset.iter().all(|s| !s.stored));
+        assert_eq!(asynchronous_states(&pin("sky130_fd_sc_hd__dfstp_2", "SET_B")), preset);
+    }
 }

@@ -4,7 +4,7 @@ use std::path::PathBuf;
 use anyhow::{anyhow, bail, Result};
 use serde_json::json;
 
-use crate::cell::CellDesc;
+use crate::cell::{Asynchronous, CellDesc};
 use crate::deck;
 use crate::spice::{Measure, Session, Step, StepResult};
 use crate::stimulus::{ramp, Wave};
@@ -455,28 +455,30 @@ impl SideState {
 }
 
 // Waves that leave the cell in the side state at the returned time, with every
-// asynchronous pin inactive. Only clear pins are built so far.
+// asynchronous pin inactive.
 pub fn establish(cell: &CellDesc, state: SideState) -> Result<(Vec<Wave>, f64)> {
     establish_loaded(cell, state, 0.0)
 }
 
-// The same, with the preamble spaced for an output load in farads.
+// The same, with the preamble spaced for an output load in farads. The pins are released
+// one after another in the description's order, so the last one released sets the stored
+// value, and a clock edge loads the other value only where the state needs it.
 pub fn establish_loaded(cell: &CellDesc, state: SideState, load: f64) -> Result<(Vec<Wave>, f64)> {
     let gap = GAP + SETTLE_PER_FARAD * load;
-    if cell.asynchronous.iter().any(|a| a.action != "clear") {
-        bail!("{}: preamble for preset pins is not built yet", cell.cell);
-    }
     let mut t = START;
-    let mut waves: Vec<Wave> = cell
-        .asynchronous
-        .iter()
-        .map(|a| Wave::new(&a.pin, false).to(true, t, PREAMBLE_SLEW))
-        .collect();
+    let mut waves: Vec<Wave> = Vec::new();
+    for (k, pin) in cell.asynchronous.iter().enumerate() {
+        if k > 0 {
+            t += gap;
+        }
+        waves.push(Wave::new(&pin.pin, false).to(true, t, PREAMBLE_SLEW));
+    }
+    let released = cell.asynchronous.last().map(forced_value).unwrap_or(false);
 
     let mut clock = Wave::new(&cell.clock, false);
     let mut data = Wave::new(&cell.data, state.stored);
     t += gap;
-    if state.stored || state.clock {
+    if state.stored != released || state.clock {
         clock = clock.to(true, t, PREAMBLE_SLEW);
         t += gap;
     }
@@ -491,6 +493,11 @@ pub fn establish_loaded(cell: &CellDesc, state: SideState, load: f64) -> Result<
     waves.push(clock);
     waves.push(data);
     Ok((waves, t))
+}
+
+// The value an asserted pin forces into the storage: 0 for a clear, 1 for a preset.
+pub fn forced_value(pin: &Asynchronous) -> bool {
+    pin.action == "preset"
 }
 
 pub fn take(waves: &mut Vec<Wave>, pin: &str) -> Result<Wave> {

@@ -1,7 +1,7 @@
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 
-use super::{establish, pulse_reduce, take, Bench, SideState};
-use crate::cell::CellDesc;
+use super::{establish, forced_value, pulse_reduce, take, Bench, SideState};
+use crate::cell::{Asynchronous, CellDesc};
 use crate::search::{bisect, Probe, SearchOptions, SearchResult};
 use crate::stimulus::ramp;
 use crate::table::{six_decimals, Axis, Table};
@@ -10,8 +10,8 @@ use crate::table::{six_decimals, Axis, Table};
 pub enum Pulse {
     ClockHigh,
     ClockLow,
-    // An active-low clear pin, by name.
-    ClearLow(String),
+    // An active-low clear or preset pin, by name.
+    AsynchronousLow(String),
 }
 
 impl Pulse {
@@ -20,32 +20,34 @@ impl Pulse {
         match self {
             Pulse::ClockHigh => format!("{clock} high"),
             Pulse::ClockLow => format!("{clock} low"),
-            Pulse::ClearLow(pin) => format!("{pin} low"),
+            Pulse::AsynchronousLow(pin) => format!("{pin} low"),
         }
     }
 
-    // Side states searched for this pulse. A clear pulse is searched at both clock levels,
-    // because with the clock high the master drives the slave and must be cleared too.
-    pub fn side_states(&self) -> Vec<SideState> {
+    // Side states searched for this pulse. An asynchronous pulse starts from the value opposite
+    // to the one it forces and is searched at both clock levels, because with the clock high
+    // the master drives the slave and must be forced too.
+    pub fn side_states(&self, cell: &CellDesc) -> Result<Vec<SideState>> {
         let mut states = Vec::new();
         for data in [false, true] {
             match self {
                 Pulse::ClockHigh => states.push(SideState { stored: !data, clock: false, data }),
                 Pulse::ClockLow => states.push(SideState { stored: !data, clock: true, data }),
-                Pulse::ClearLow(_) => {
+                Pulse::AsynchronousLow(pin) => {
+                    let stored = !forced_value(asynchronous(cell, pin)?);
                     for clock in [false, true] {
-                        states.push(SideState { stored: true, clock, data });
+                        states.push(SideState { stored, clock, data });
                     }
                 }
             }
         }
-        states
+        Ok(states)
     }
 
     pub fn pin<'a>(&'a self, clock: &'a str) -> &'a str {
         match self {
             Pulse::ClockHigh | Pulse::ClockLow => clock,
-            Pulse::ClearLow(pin) => pin,
+            Pulse::AsynchronousLow(pin) => pin,
         }
     }
 
@@ -59,7 +61,7 @@ impl Pulse {
         match self {
             Pulse::ClockHigh => (cell.clock.clone(), "rise_constraint"),
             Pulse::ClockLow => (cell.clock.clone(), "fall_constraint"),
-            Pulse::ClearLow(pin) => (pin.clone(), "fall_constraint"),
+            Pulse::AsynchronousLow(pin) => (pin.clone(), "fall_constraint"),
         }
     }
 }
@@ -68,8 +70,12 @@ impl Pulse {
 // Both clock levels, then a low pulse on each asynchronous pin.
 pub fn pulses(cell: &CellDesc) -> Vec<Pulse> {
     let mut list = vec![Pulse::ClockHigh, Pulse::ClockLow];
-    list.extend(cell.asynchronous.iter().map(|a| Pulse::ClearLow(a.pin.clone())));
+    list.extend(cell.asynchronous.iter().map(|a| Pulse::AsynchronousLow(a.pin.clone())));
     list
+}
+
+fn asynchronous<'a>(cell: &'a CellDesc, pin: &str) -> Result<&'a Asynchronous> {
+    cell.asynchronous.iter().find(|a| a.pin == pin).ok_or_else(|| anyhow!("{}: no asynchronous pin {pin}", cell.cell))
 }
 
 // The narrowest pulse that reaches the rail: its two edges meet at the peak.
@@ -96,7 +102,7 @@ pub fn simulate(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, w
     let (expected, t_working) = match pulse {
         Pulse::ClockHigh => (state.data, t_first),
         Pulse::ClockLow => (state.data, t_second),
-        Pulse::ClearLow(_) => (false, t_first),
+        Pulse::AsynchronousLow(pin) => (forced_value(asynchronous(&cell, pin)?), t_first),
     };
     let first_level = !wave.level_at_end();
     waves.push(wave.to(first_level, t_first, slew).to(!first_level, t_second, slew));
@@ -158,24 +164,71 @@ pub fn floor_note(label: &str, slew_ns: f64) -> String {
 mod tests {
     use super::*;
 
-    #[test]
-    fn clear_pulse_is_searched_at_both_clock_levels() {
-        let states = Pulse::ClearLow("RESET_B".into()).side_states();
+    fn cell(name: &str) -> CellDesc {
+        crate::cell::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, name).unwrap()
+    }
+
+    fn searched_from(pulse: &Pulse, cell: &CellDesc, stored: bool) {
+        let states = pulse.side_states(cell).unwrap();
         assert_eq!(states.len(), 4);
         for clock in [false, true] {
             for data in [false, true] {
-                assert!(states.contains(&SideState { stored: true, clock, data }));
+                assert!(states.contains(&SideState { stored, clock, data }), "{pulse:?} {clock} {data}");
             }
         }
     }
 
     #[test]
+    fn clear_pulse_starts_from_a_stored_one_at_both_clock_levels() {
+        searched_from(&Pulse::AsynchronousLow("RESET_B".into()), &cell("sky130_fd_sc_hd__dfrtp_1"), true);
+        searched_from(&Pulse::AsynchronousLow("RESET_B".into()), &cell("sky130_fd_sc_hd__dfbbp_1"), true);
+    }
+
+    #[test]
+    fn preset_pulse_starts_from_a_stored_zero_at_both_clock_levels() {
+        searched_from(&Pulse::AsynchronousLow("SET_B".into()), &cell("sky130_fd_sc_hd__dfstp_2"), false);
+        searched_from(&Pulse::AsynchronousLow("SET_B".into()), &cell("sky130_fd_sc_hd__dfbbp_1"), false);
+    }
+
+    #[test]
+    fn pulse_on_a_pin_the_cell_lacks_fails() {
+        assert!(Pulse::AsynchronousLow("SET_B".into()).side_states(&cell("sky130_fd_sc_hd__dfrtp_1")).is_err());
+    }
+
+    #[test]
+    fn every_asynchronous_pin_has_its_low_pulse() {
+        let both = cell("sky130_fd_sc_hd__dfbbp_1");
+        assert_eq!(pulses(&both), vec![Pulse::ClockHigh, Pulse::ClockLow, Pulse::AsynchronousLow("RESET_B".into()), Pulse::AsynchronousLow("SET_B".into())]);
+    }
+
+    #[test]
     fn clock_pulses_capture_the_opposite_of_the_stored_value() {
+        let cell = cell("sky130_fd_sc_hd__dfrtp_1");
         for pulse in [Pulse::ClockHigh, Pulse::ClockLow] {
-            let states = pulse.side_states();
+            let states = pulse.side_states(&cell).unwrap();
             assert_eq!(states.len(), 2);
             assert!(states.iter().all(|s| s.stored != s.data));
             assert!(states.iter().all(|s| s.clock == (pulse == Pulse::ClockLow)));
+        }
+    }
+
+    // The four side states of a SET_B low pulse, each largest at another slew, in both orders.
+    #[test]
+    fn preset_pulse_width_is_the_largest_side_state_in_either_order() {
+        let axis = Axis::new("related_pin_transition", vec![0.01, 0.5, 1.5]);
+        let rows = vec![
+            vec![(226.0, false), (833.0, true), (2500.0, true)],
+            vec![(231.0, false), (833.0, true), (2500.0, true)],
+            vec![(219.0, false), (840.0, false), (2500.0, true)],
+            vec![(224.0, false), (833.0, true), (2512.0, false)],
+        ];
+        let mut reversed = rows.clone();
+        reversed.reverse();
+        for order in [rows, reversed] {
+            let mut notes = Vec::new();
+            let table = width_table(&order, &axis, "SET_B low", &mut notes).unwrap();
+            assert_eq!(table.values, vec![0.231, 0.84, 2.512]);
+            assert!(notes.is_empty(), "{notes:?}");
         }
     }
 

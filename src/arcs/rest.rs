@@ -1,7 +1,8 @@
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 use serde_json::json;
 
-use super::{establish, take, value, Bench, SideState};
+use super::{establish, forced_value, take, value, Bench, SideState};
+use crate::cell::CellDesc;
 use crate::deck;
 use crate::stimulus::ramp;
 
@@ -53,10 +54,11 @@ pub fn charge_to_capacitance(charge: f64, vdd: f64) -> f64 {
     charge.abs() / vdd
 }
 
-// States for leakage: the asynchronous pins asserted, then each stored value with both clock
-// levels and both data levels that keep it.
-pub fn leakage_states() -> Vec<(bool, SideState)> {
-    let mut states = vec![(true, SideState { stored: false, clock: false, data: false })];
+// States for leakage: each asynchronous pin asserted alone, then each stored value with both
+// clock levels and both data levels that keep it.
+pub fn leakage_states(cell: &CellDesc) -> Vec<(Option<usize>, SideState)> {
+    let mut states: Vec<(Option<usize>, SideState)> =
+        (0..cell.asynchronous.len()).map(|k| (Some(k), SideState { stored: false, clock: false, data: false })).collect();
     for (stored, clock, data) in [
         (false, false, false),
         (false, true, false),
@@ -65,7 +67,7 @@ pub fn leakage_states() -> Vec<(bool, SideState)> {
         (false, false, true),
         (true, true, false),
     ] {
-        states.push((false, SideState { stored, clock, data }));
+        states.push((None, SideState { stored, clock, data }));
     }
     states
 }
@@ -78,13 +80,13 @@ const REST_STEP: f64 = 0.1e-9;
 const REST_MAX_STEP: f64 = 0.1e-3;
 
 // Supply power at rest, in watts, and the Liberty when condition of the state.
-pub fn leakage(bench: &mut Bench, asserted: bool, state: SideState) -> Result<(String, f64)> {
+pub fn leakage(bench: &mut Bench, asserted: Option<usize>, state: SideState) -> Result<(String, f64)> {
     let cell = bench.cell.clone();
     let (mut waves, ready) = establish(&cell, state)?;
     let mut when = vec![state.when(&cell)];
-    for pin in &cell.asynchronous {
+    for (k, pin) in cell.asynchronous.iter().enumerate() {
         let wave = take(&mut waves, &pin.pin)?;
-        if asserted {
+        if asserted == Some(k) {
             waves.push(wave.to(false, ready + super::GAP / 2.0, super::PREAMBLE_SLEW));
             when.push(format!("!{}", pin.pin));
         } else {
@@ -92,7 +94,10 @@ pub fn leakage(bench: &mut Bench, asserted: bool, state: SideState) -> Result<(S
             when.push(pin.pin.clone());
         }
     }
-    let stored = state.stored && !asserted;
+    let stored = match asserted {
+        Some(k) => forced_value(cell.asynchronous.get(k).ok_or_else(|| anyhow!("{}: no asynchronous pin {k}", cell.cell))?),
+        None => state.stored,
+    };
     let q = cell.primary_output().pin.clone();
     when.push(if cell.output_level(cell.primary_output(), stored) { q.clone() } else { format!("!{q}") });
 
@@ -125,6 +130,71 @@ pub fn leakage(bench: &mut Bench, asserted: bool, state: SideState) -> Result<(S
     Ok((when.join("&"), power))
 }
 
+// CLEAR AND PRESET TOGETHER
+// Both pins fall together from a stored 0 and from a stored 1, and each output's level once
+// settled gives the storage variables: H or L where the level is the same from both values, N
+// where each keeps its stored value. Anything else is an error, never a guess.
+pub fn both_asserted(bench: &mut Bench, stored: bool) -> Result<Vec<(String, f64)>> {
+    let cell = bench.cell.clone();
+    if cell.asynchronous.len() < 2 {
+        bail!("{}: clear and preset together needs both pins", cell.cell);
+    }
+    let (mut waves, ready) = establish(&cell, SideState { stored, clock: false, data: stored })?;
+    let assert_at = ready + super::GAP / 2.0;
+    for pin in &cell.asynchronous {
+        let wave = take(&mut waves, &pin.pin)?;
+        waves.push(wave.to(false, assert_at, super::PREAMBLE_SLEW));
+    }
+    let stop = assert_at + super::SETTLE;
+    let outputs: Vec<_> = cell
+        .outputs
+        .iter()
+        .map(|o| json!({"name": format!("level_{}", o.pin.to_ascii_lowercase()), "node": o.pin}))
+        .collect();
+    let names: Vec<String> = cell.outputs.iter().map(|o| format!("level_{}", o.pin.to_ascii_lowercase())).collect();
+    let measures: Vec<(&str, bool)> = names.iter().map(|n| (n.as_str(), false)).collect();
+    let context = json!({"outputs": outputs, "at_end": deck::num(stop - 10e-12)});
+    let values = bench.run(&waves, &[], stop, "levels.sp", context, &measures)?;
+    cell.outputs.iter().zip(&names).map(|(o, name)| Ok((o.pin.clone(), value(&values, name)?))).collect()
+}
+
+// clear_preset_var1 and clear_preset_var2 from the output levels measured from a stored 0 and
+// from a stored 1, in volts by output pin.
+pub fn clear_preset_vars(cell: &CellDesc, from_zero: &[(String, f64)], from_one: &[(String, f64)], vdd: f64) -> Result<[String; 2]> {
+    let level = |levels: &[(String, f64)], pin: &str| -> Result<bool> {
+        let volts = levels.iter().find(|(p, _)| p == pin).map(|(_, v)| *v).ok_or_else(|| anyhow!("no level of {pin} with both pins asserted"))?;
+        if !volts.is_finite() {
+            bail!("{pin} level {volts} with both pins asserted");
+        }
+        if volts >= (1.0 - super::SETTLE_LIMIT) * vdd {
+            Ok(true)
+        } else if volts <= super::SETTLE_LIMIT * vdd {
+            Ok(false)
+        } else {
+            bail!("{pin} settles at {volts:.3} V with both pins asserted, at neither rail")
+        }
+    };
+    let mut vars = Vec::new();
+    for variable in &cell.storage.variables {
+        let output = cell
+            .outputs
+            .iter()
+            .find(|o| &o.function == variable || o.function == format!("!{variable}"))
+            .ok_or_else(|| anyhow!("{}: no output shows {variable}", cell.cell))?;
+        let inverted = output.function.starts_with('!');
+        let (zero, one) = (level(from_zero, &output.pin)? != inverted, level(from_one, &output.pin)? != inverted);
+        // The value each output shows for a stored 0 and 1, as the storage variable
+        let held = |stored: bool| variable == &cell.storage.variables[0] && stored || variable == &cell.storage.variables[1] && !stored;
+        vars.push(match (zero, one) {
+            (true, true) => "H".to_string(),
+            (false, false) => "L".to_string(),
+            (z, o) if z == held(false) && o == held(true) => "N".to_string(),
+            _ => bail!("{}: {variable} toggles with both pins asserted", cell.cell),
+        });
+    }
+    Ok([vars[0].clone(), vars[1].clone()])
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -136,14 +206,62 @@ mod tests {
         assert!((charge_to_capacitance(-3.6e-15, 1.8) - 2e-15).abs() < 1e-24);
     }
 
+    fn cell(name: &str) -> CellDesc {
+        crate::cell::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, name).unwrap()
+    }
+
     #[test]
-    fn leakage_states_are_distinct_and_include_the_asserted_one() {
-        let states = leakage_states();
-        assert!(states.iter().any(|(asserted, _)| *asserted));
+    fn leakage_states_are_distinct_and_assert_each_pin_alone() {
+        let states = leakage_states(&cell("sky130_fd_sc_hd__dfbbp_1"));
+        assert_eq!(states.iter().filter(|(asserted, _)| asserted.is_some()).count(), 2);
+        assert_eq!(states[0].0, Some(0));
+        assert_eq!(states[1].0, Some(1));
+        assert_eq!(leakage_states(&cell("sky130_fd_sc_hd__dfrtp_1")).iter().filter(|(a, _)| a.is_some()).count(), 1);
         for (i, a) in states.iter().enumerate() {
             for b in &states[i + 1..] {
                 assert_ne!(a, b);
             }
         }
+    }
+
+    // Levels of sky130_fd_sc_hd__dfbbp_1 at tt_025C_1v80 (extracted) with RESET_B and SET_B low
+    // together, from both stored values, as the step printed them.
+    const RECORDED: &str = "tests/cases/spice/dfbbp_1_both_asserted.txt";
+
+    fn recorded() -> (Vec<(String, f64)>, Vec<(String, f64)>) {
+        let text = std::fs::read_to_string(std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(RECORDED)).unwrap();
+        let mut from = [Vec::new(), Vec::new()];
+        for line in text.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()) {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let stored: usize = words[0].parse().unwrap();
+            from[stored].push((words[1].to_string(), words[2].parse().unwrap()));
+        }
+        let [zero, one] = from;
+        (zero, one)
+    }
+
+    #[test]
+    fn clear_preset_vars_from_a_recorded_simulation() {
+        let cell = cell("sky130_fd_sc_hd__dfbbp_1");
+        let (zero, one) = recorded();
+        assert_eq!(clear_preset_vars(&cell, &zero, &one, 1.8).unwrap(), ["H".to_string(), "L".to_string()]);
+    }
+
+    #[test]
+    fn clear_preset_vars_read_each_rail_and_hold() {
+        let cell = cell("sky130_fd_sc_hd__dfbbp_1");
+        let levels = |q: f64, qn: f64| vec![("Q".to_string(), q), ("Q_N".to_string(), qn)];
+        let vars = |zero: Vec<(String, f64)>, one: Vec<(String, f64)>| clear_preset_vars(&cell, &zero, &one, 1.8);
+        assert_eq!(vars(levels(0.0, 1.8), levels(0.0, 1.8)).unwrap(), ["L".to_string(), "H".to_string()]);
+        assert_eq!(vars(levels(1.8, 1.8), levels(1.8, 1.8)).unwrap(), ["H".to_string(), "H".to_string()]);
+        assert_eq!(vars(levels(0.0, 1.8), levels(1.8, 0.0)).unwrap(), ["N".to_string(), "N".to_string()]);
+        // just inside and just past the settle limit
+        assert_eq!(vars(levels(1.63, 0.17), levels(1.63, 0.17)).unwrap(), ["H".to_string(), "L".to_string()]);
+        assert!(vars(levels(1.61, 0.17), levels(1.63, 0.17)).is_err());
+        assert!(vars(levels(1.63, 0.19), levels(1.63, 0.17)).is_err());
+        // a toggle, a missing output and a garbled level fail
+        assert!(vars(levels(1.8, 0.0), levels(0.0, 1.8)).is_err());
+        assert!(vars(vec![("Q".to_string(), 1.8)], levels(1.8, 0.0)).is_err());
+        assert!(vars(levels(f64::NAN, 0.0), levels(1.8, 0.0)).is_err());
     }
 }
