@@ -102,6 +102,10 @@ enum Command {
         /// Split from the committed grid's index vectors instead of the kit's base grid
         #[arg(long)]
         from_grid: bool,
+        /// Stop after this many finished rounds, the base grid counting as one, and leave the
+        /// table's progress in the grid file for the same command to go on from
+        #[arg(long)]
+        rounds: Option<usize>,
         #[command(flatten)]
         target: Target,
     },
@@ -330,9 +334,9 @@ fn main() -> Result<()> {
             // file, because the kit's base grid alone can miss the replay gate between points.
             let committed = resolve::grid_path(&request.root, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
             let own = resolve::build_grid_path(&request.build, kit_name.as_str(), &request.netlist, &request.cell, &request.corner.name);
-            if !committed.exists() && !own.exists() {
+            if !committed.exists() && (!own.exists() || refine::unfinished(&own)?) {
                 eprintln!("no committed grid for {} at {}: refining into {}", request.cell, request.corner.name, own.display());
-                let findings = refine::run(&request, &own, &[], false)?;
+                let findings = refine::run(&request, &own, &[], false, None)?.ok_or_else(|| anyhow::anyhow!("refinement stopped"))?;
                 print_findings(&findings);
             }
             let path = characterise::characterise(&request)?;
@@ -346,11 +350,13 @@ fn main() -> Result<()> {
             print_cost(&request.cell, &request.corner.name)?;
             println!("{}", path.display());
         }
-        Command::Refine { only, from_grid, target } => {
+        Command::Refine { only, from_grid, rounds, target } => {
             let request = request(target, &args)?;
             let target = resolve::grid_path(&request.root, request.kit.as_str(), &request.netlist, &request.cell, &request.corner.name);
-            let findings = refine::run(&request, &target, &only, from_grid)?;
-            print_findings(&findings);
+            match refine::run(&request, &target, &only, from_grid, rounds)? {
+                Some(findings) => print_findings(&findings),
+                None => println!("refinement stopped after {} rounds; {} holds its progress", rounds.unwrap_or_default(), target.display()),
+            }
             print_cost(&request.cell, &request.corner.name)?;
         }
         Command::Replay { seed, families, target } => {

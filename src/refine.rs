@@ -1,16 +1,16 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 use crate::arcs::constraint::{History, Kind};
 use crate::arcs::delay::clear_states;
-use crate::arcs::pulse::pulses;
+use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::deck::write_deck;
 use crate::pool::{Output, Pool, Task};
 use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
-use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, sharpest_related, GridEntry, GridFile, Grids, Job, Request};
+use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, sharpest_related, GridEntry, GridFile, Grids, Job, ProgressEntry, Request};
 use crate::table::{six_decimals, Axis};
 
 // LIMITS
@@ -128,6 +128,7 @@ fn centres(axes: &[Vec<f64>]) -> Vec<Check> {
 // Per-axis refinement of a table of one or two axes, in ns. `eval` simulates a batch of
 // points and returns their values in ns. `floor` marks values that sit on the pulse floor,
 // so the kink where the floor takes over can be added as a grid point of its own.
+#[cfg(test)]
 pub fn refine<E>(start: Vec<Vec<f64>>, mut eval: E, floor: Option<&dyn Fn(f64) -> f64>) -> Result<Refined>
 where
     E: FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<f64>>,
@@ -137,20 +138,98 @@ where
 
 // The same for several tables on one grid, such as the delays and slews of one transient:
 // each value has its own gate in ps.
-pub fn refine_many<E>(
-    start: Vec<Vec<f64>>,
-    mut eval: E,
-    gate_ps: &dyn Fn(f64) -> f64,
-    floor: Option<&dyn Fn(f64) -> f64>,
-) -> Result<Refined>
+#[cfg(test)]
+pub fn refine_many<E>(start: Vec<Vec<f64>>, eval: E, gate_ps: &dyn Fn(f64) -> f64, floor: Option<&dyn Fn(f64) -> f64>) -> Result<Refined>
+where
+    E: FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>>,
+{
+    let rounds = Rounds { from: None, budget: None, finished: &mut |_| Ok(()) };
+    refine_rounds(start, eval, gate_ps, floor, rounds)?.ok_or_else(|| anyhow!("refinement stopped without a round budget"))
+}
+
+// RESUMING
+// The state after a finished round: the index vectors then, and every point simulated so far
+// with its values in ns. Round 0 is the base grid; round k is the k-th splitting round.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Finished {
+    pub round: usize,
+    pub axes: Vec<Vec<f64>>,
+    pub evaluated: Vec<(Vec<f64>, Vec<f64>)>,
+}
+
+// Where a refinement starts, how many rounds it may finish before it stops, and what it does
+// with each finished round.
+pub struct Rounds<'a> {
+    pub from: Option<Finished>,
+    pub budget: Option<usize>,
+    pub finished: &'a mut dyn FnMut(&Finished) -> Result<()>,
+}
+
+impl Finished {
+    fn snapshot(round: usize, axes: &[Vec<f64>], cache: &BTreeMap<Vec<u64>, Vec<f64>>) -> Finished {
+        let evaluated = cache.iter().map(|(k, v)| (k.iter().map(|x| f64::from_bits(*x)).collect(), v.clone())).collect();
+        Finished { round, axes: axes.to_vec(), evaluated }
+    }
+
+    // A record that another table, another base grid or a damaged file left is refused, since
+    // going on from it would give a grid that no run in one go gives.
+    pub fn check(&self, start: &[Vec<f64>]) -> Result<()> {
+        let refuse = |why: String| Err(anyhow!("progress record does not match the table: {why}"));
+        if self.axes.len() != start.len() {
+            return refuse(format!("{} axes against the table's {}", self.axes.len(), start.len()));
+        }
+        if self.round > ROUNDS {
+            return refuse(format!("round {} past the {ROUNDS} rounds", self.round));
+        }
+        for (k, (axis, base)) in self.axes.iter().zip(start).enumerate() {
+            let ordered = axis.windows(2).all(|p| p[0] < p[1]) && axis.iter().all(|x| x.is_finite());
+            if !ordered || axis.first() != base.first() || axis.last() != base.last() || base.iter().any(|x| !axis.contains(x)) {
+                return refuse(format!("index_{} {:?} is not a refinement of {:?}", k + 1, axis, base));
+            }
+        }
+        let mut cache = BTreeMap::new();
+        let width = self.evaluated.first().map(|(_, v)| v.len()).unwrap_or(0);
+        for (point, value) in &self.evaluated {
+            if point.len() != start.len() || value.is_empty() || value.len() != width || value.iter().chain(point).any(|x| !x.is_finite()) {
+                return refuse(format!("point {:?} with values {:?}", point, value));
+            }
+            if cache.insert(key(point), ()).is_some() {
+                return refuse(format!("point {:?} twice", point));
+            }
+        }
+        if let Some(p) = grid_points(&self.axes).into_iter().find(|p| !cache.contains_key(&key(p))) {
+            return refuse(format!("grid point {:?} has no value", p));
+        }
+        Ok(())
+    }
+}
+
+// Stops after `budget` finished rounds with `None`, once `finished` has seen the last of them.
+pub fn refine_rounds<E>(start: Vec<Vec<f64>>, mut eval: E, gate_ps: &dyn Fn(f64) -> f64, floor: Option<&dyn Fn(f64) -> f64>, rounds: Rounds) -> Result<Option<Refined>>
 where
     E: FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>>,
 {
     if start.is_empty() || start.len() > 2 {
         bail!("refinement takes one or two axes");
     }
-    let mut axes = start;
-    let mut cache: BTreeMap<Vec<u64>, Vec<f64>> = BTreeMap::new();
+    let Rounds { from, budget, finished } = rounds;
+    if let Some(from) = &from {
+        from.check(&start)?;
+    }
+    if budget == Some(0) {
+        return Ok(None);
+    }
+    let mut left = budget;
+    let mut spend = |state: Finished| -> Result<bool> {
+        finished(&state)?;
+        Ok(match left.as_mut() {
+            Some(n) => {
+                *n -= 1;
+                *n == 0
+            }
+            None => false,
+        })
+    };
     let mut fill = |axes: &Vec<Vec<f64>>, extra: Vec<Vec<f64>>, cache: &mut BTreeMap<Vec<u64>, Vec<f64>>| -> Result<()> {
         let mut wanted = extra;
         for p in grid_points(axes) {
@@ -197,11 +276,22 @@ where
         }
         sum
     };
-    fill(&axes, Vec::new(), &mut cache)?;
+
+    // BASE GRID
+    let (mut axes, mut cache, mut rounds) = match from {
+        Some(from) => (from.axes, from.evaluated.iter().map(|(p, v)| (key(p), v.clone())).collect(), from.round),
+        None => {
+            let mut cache = BTreeMap::new();
+            fill(&start, Vec::new(), &mut cache)?;
+            if spend(Finished::snapshot(0, &start, &cache))? {
+                return Ok(None);
+            }
+            (start, cache, 0)
+        }
+    };
 
     // SPLITTING ROUNDS
-    let mut rounds = 0;
-    for _ in 0..ROUNDS {
+    while rounds < ROUNDS {
         if let (Some(floor), 1) = (floor, axes.len()) {
             let found = kinks(&axes[0], &cache, floor);
             if !found.is_empty() {
@@ -230,6 +320,9 @@ where
             axes[k].dedup();
         }
         fill(&axes, Vec::new(), &mut cache)?;
+        if spend(Finished::snapshot(rounds, &axes, &cache))? {
+            return Ok(None);
+        }
     }
 
     // JUDGING ROUND
@@ -248,7 +341,7 @@ where
             unmet.push(judged);
         }
     }
-    Ok(Refined { axes, missed, unmet, rounds, evaluated: cache.len() })
+    Ok(Some(Refined { axes, missed, unmet, rounds, evaluated: cache.len() }))
 }
 
 // Where the floor takes over between two grid points, the kink is where the cell's own width,
@@ -328,67 +421,134 @@ pub fn worst(lines: &[String]) -> Option<(String, f64)> {
 const MISS: &str = "# miss: ";
 const UNMET: &str = "# unmet: ";
 
-#[allow(clippy::too_many_arguments)]
-fn write_grid_file(
-    target: &Path,
-    run: &str,
-    only: &str,
-    earlier: &str,
-    kept: &GridFile,
-    entries: &[GridEntry],
-    findings: &Findings,
-    wanted: &dyn Fn(&str) -> bool,
-) -> Result<()> {
-    let mut all = entries.to_vec();
-    for entry in &kept.grid {
-        if !all.iter().any(|e| e.pin == entry.pin && e.related_pin == entry.related_pin && e.timing_type == entry.timing_type && e.table == entry.table) {
-            all.push(entry.clone());
-        }
-    }
-    for entry in &mut all {
-        for value in entry.index_1.iter_mut().chain(entry.index_2.iter_mut()) {
-            *value = rounded(*value);
-        }
-    }
-    let group_of = |line: &str| -> &'static str {
-        if line.contains("recovery_rising") {
-            "recovery"
-        } else if line.contains("removal_rising") {
-            "removal"
-        } else if line.contains(" pulse") {
-            "pulse"
-        } else {
-            "delay"
-        }
-    };
+// GRID FILE
+
+fn write_grid_file(target: &Path, header: &[String], file: &GridFile, findings: &Findings) -> Result<()> {
     let mut text = String::new();
-    for line in earlier.lines().filter(|l| l.starts_with("# Generated by") || l.starts_with("# and by")) {
+    for line in header {
         text.push_str(line);
         text.push('\n');
     }
-    if text.is_empty() {
-        text.push_str(&format!("# Generated by `{run}`.\n"));
-    } else {
-        text.push_str(&format!("# and by `{run}` for {only}.\n"));
-    }
     text.push_str("# Refined index vectors in ns; tables not listed keep the kit's base grid.\n");
     text.push_str("# A miss is past the accuracy gate and takes the cell out; an unmet point is over the split.\n");
-    let earlier_findings = Findings::read(earlier);
-    for (prefix, old, new) in [(MISS, &earlier_findings.misses, &findings.misses), (UNMET, &earlier_findings.unmet, &findings.unmet)] {
-        for line in old.iter().filter(|l| !wanted(group_of(l))) {
-            text.push_str(&format!("{prefix}{line}\n"));
-        }
-        for line in new {
+    if !file.progress.is_empty() {
+        text.push_str("# A [[progress]] entry is a table not yet refined; the same command goes on from its last round.\n");
+    }
+    for (prefix, lines) in [(MISS, &findings.misses), (UNMET, &findings.unmet)] {
+        for line in lines {
             text.push_str(&format!("{prefix}{line}\n"));
         }
     }
     text.push('\n');
-    text.push_str(&toml::to_string(&GridFile { grid: all })?);
+    let mut grid = file.grid.clone();
+    for entry in &mut grid {
+        for value in entry.index_1.iter_mut().chain(entry.index_2.iter_mut()) {
+            *value = rounded(*value);
+        }
+    }
+    text.push_str(&toml::to_string(&GridFile { grid, progress: Vec::new() })?);
+    for entry in &file.progress {
+        text.push('\n');
+        text.push_str(&progress_text(entry)?);
+    }
     if let Some(dir) = target.parent() {
         std::fs::create_dir_all(dir)?;
     }
     std::fs::write(target, text)?;
     Ok(())
+}
+
+// Points and values one to a line. Debug prints every f64 so that it reads back to the same
+// bits, which the resumed run needs to find its points again.
+fn progress_text(entry: &ProgressEntry) -> Result<String> {
+    #[derive(serde::Serialize)]
+    struct Records<'a> {
+        progress: &'a [ProgressEntry],
+    }
+    let head = ProgressEntry { points: Vec::new(), values: Vec::new(), ..entry.clone() };
+    let mut text = toml::to_string(&Records { progress: std::slice::from_ref(&head) })?;
+    for (name, rows) in [("points", &entry.points), ("values", &entry.values)] {
+        if rows.is_empty() {
+            continue;
+        }
+        text.push_str(&format!("{name} = [\n"));
+        for row in rows {
+            let cells: Vec<String> = row.iter().map(|x| format!("{x:?}")).collect();
+            text.push_str(&format!("    [{}],\n", cells.join(", ")));
+        }
+        text.push_str("]\n");
+    }
+    Ok(text)
+}
+
+fn same_table(a: (&str, &str, &str, &str), b: (&str, &str, &str, &str)) -> bool {
+    a == b
+}
+
+fn entry_key(e: &GridEntry) -> (&str, &str, &str, &str) {
+    (&e.pin, &e.related_pin, &e.timing_type, &e.table)
+}
+
+fn record_key(r: &ProgressEntry) -> (&str, &str, &str, &str) {
+    (&r.pin, &r.related_pin, &r.timing_type, &r.table)
+}
+
+fn axes_of(index_1: &[f64], index_2: &[f64]) -> Vec<Vec<f64>> {
+    let mut axes = vec![index_1.to_vec()];
+    if !index_2.is_empty() {
+        axes.push(index_2.to_vec());
+    }
+    axes
+}
+
+// A table waiting for its first round has no round and no points.
+fn waiting(entry: &GridEntry) -> ProgressEntry {
+    ProgressEntry {
+        pin: entry.pin.clone(),
+        related_pin: entry.related_pin.clone(),
+        timing_type: entry.timing_type.clone(),
+        table: entry.table.clone(),
+        base_1: entry.index_1.clone(),
+        base_2: entry.index_2.clone(),
+        ..ProgressEntry::default()
+    }
+}
+
+fn note_round(record: &mut ProgressEntry, state: &Finished) {
+    record.round = Some(state.round);
+    record.index_1 = state.axes[0].clone();
+    record.index_2 = state.axes.get(1).cloned().unwrap_or_default();
+    record.points = state.evaluated.iter().map(|(p, _)| p.clone()).collect();
+    record.values = state.evaluated.iter().map(|(_, v)| v.clone()).collect();
+}
+
+// The round to go on from, or none for a table that waits for its base grid.
+pub fn resumed(record: &ProgressEntry, start: &[Vec<f64>]) -> Result<Option<Finished>> {
+    let base = axes_of(&record.base_1, &record.base_2);
+    if base != start {
+        bail!("progress record was made from other axes {:?}, not the table's {:?}; remove it to refine the table afresh", base, start);
+    }
+    let Some(round) = record.round else {
+        if !(record.index_1.is_empty() && record.index_2.is_empty() && record.points.is_empty() && record.values.is_empty()) {
+            bail!("progress record holds points but no round");
+        }
+        return Ok(None);
+    };
+    if record.points.len() != record.values.len() {
+        bail!("progress record holds {} points and {} values", record.points.len(), record.values.len());
+    }
+    if start.len() == 1 && !record.index_2.is_empty() {
+        bail!("progress record holds an index_2 for a table of one axis");
+    }
+    let axes = axes_of(&record.index_1, &record.index_2);
+    let finished = Finished { round, axes, evaluated: record.points.iter().cloned().zip(record.values.iter().cloned()).collect() };
+    finished.check(start)?;
+    Ok(Some(finished))
+}
+
+// Whether a grid file holds a table whose refinement has not finished.
+pub fn unfinished(path: &Path) -> Result<bool> {
+    Ok(!load_grids(path)?.progress.is_empty())
 }
 
 fn grid_points(axes: &[Vec<f64>]) -> Vec<Vec<f64>> {
@@ -409,30 +569,107 @@ fn grid_points(axes: &[Vec<f64>]) -> Vec<Vec<f64>> {
 // Table groups that `--only` can name; the others keep their entries from the grid file.
 pub const GROUPS: [&str; 4] = ["recovery", "removal", "delay", "pulse"];
 
-// Entries and findings so far. The file is written again after every table, so a run that
-// stops keeps what it found.
-#[derive(Default)]
-struct Progress {
-    entries: Vec<GridEntry>,
-    findings: Findings,
+enum Arc {
+    Constraint(Kind, usize),
+    Delay(Option<usize>),
+    Pulse(Pulse),
 }
 
-type Save<'a> = &'a dyn Fn(&Progress) -> Result<()>;
+// One table to refine: its grid entry holds the base axes it starts from.
+struct Planned {
+    group: &'static str,
+    label: String,
+    entry: GridEntry,
+    axes: Vec<Axis>,
+    arc: Arc,
+}
 
-// With `from_grid` the splitting starts from the grid file's index vectors, so a table whose
-// bench changed is refined again where it needs more points; the judging round is the same.
-pub fn run(request: &Request, target: &Path, only: &[String], from_grid: bool) -> Result<Findings> {
+// The file is written again after every finished round and every table, with a progress
+// record for each table not yet done, so a run that stops keeps what it found and the same
+// command goes on from there. With `from_grid` the splitting starts from the grid file's index
+// vectors, so a table whose bench changed is refined again where it needs more points; the
+// judging round is the same. `budget` stops the run after that many finished rounds, the base
+// grid counting as one, and returns no findings.
+pub fn run(request: &Request, target: &Path, only: &[String], from_grid: bool, budget: Option<usize>) -> Result<Option<Findings>> {
     for group in only {
         if !GROUPS.contains(&group.as_str()) {
             bail!("--only takes {}, not {group}", GROUPS.join(", "));
         }
     }
     let wanted = |group: &str| only.is_empty() || only.iter().any(|g| g == group);
-    let kept = if only.is_empty() { GridFile::default() } else { load_grids(target)? };
+    let text = if target.exists() { std::fs::read_to_string(target)? } else { String::new() };
+    let file = load_grids(target)?;
+    let resuming = !file.progress.is_empty();
     let mut job = resolve(request)?;
     job.grid_file = target.to_path_buf();
-    job.refined = if from_grid { load_grids(target)? } else { GridFile::default() };
+    job.refined = if from_grid { GridFile { grid: file.grid.clone(), progress: Vec::new() } } else { GridFile::default() };
     let base = grids(&job)?;
+    let plans: Vec<Planned> = planned(&job, &base)?.into_iter().filter(|p| wanted(p.group)).collect();
+
+    // RECORDS
+    let mut records: Vec<ProgressEntry> = if resuming { file.progress.clone() } else { plans.iter().map(|p| waiting(&p.entry)).collect() };
+    for (i, record) in records.iter().enumerate() {
+        let (pin, related, timing_type, table) = record_key(record);
+        if !plans.iter().any(|p| same_table(entry_key(&p.entry), record_key(record))) {
+            bail!("{} holds a refinement in progress of {pin} {related} {timing_type} {table} that this command does not refine; run the command that started it, or remove its [[progress]] entry", target.display());
+        }
+        if records[..i].iter().any(|r| same_table(record_key(r), record_key(record))) {
+            bail!("{} holds two progress records of {pin} {related} {timing_type} {table}", target.display());
+        }
+    }
+    let mut froms = Vec::new();
+    for plan in &plans {
+        let start = axes_of(&plan.entry.index_1, &plan.entry.index_2);
+        match records.iter().find(|r| same_table(record_key(r), entry_key(&plan.entry))) {
+            Some(record) => froms.push(Some(resumed(record, &start).with_context(|| format!("{} in {}", plan.label, target.display()))?)),
+            None => {
+                if !file.grid.iter().any(|e| same_table(entry_key(e), entry_key(&plan.entry))) {
+                    bail!("{}: {} has neither a grid entry nor a progress record", target.display(), plan.label);
+                }
+                froms.push(None);
+            }
+        }
+    }
+
+    // HEADER AND FINDINGS
+    let header: Vec<String> = {
+        let earlier = if resuming || !only.is_empty() { text.as_str() } else { "" };
+        let mut lines: Vec<String> = earlier.lines().filter(|l| l.starts_with("# Generated by") || l.starts_with("# and by")).map(String::from).collect();
+        if lines.is_empty() {
+            lines.push(format!("# Generated by `{}`.", request.run));
+        } else if !resuming {
+            lines.push(format!("# and by `{}` for {}.", request.run, only.join(", ")));
+        }
+        lines
+    };
+    let earlier = Findings::read(&text);
+    let split = |keep: bool| Findings {
+        misses: earlier.misses.iter().filter(|l| wanted(group_of(l)) == keep).cloned().collect(),
+        unmet: earlier.unmet.iter().filter(|l| wanted(group_of(l)) == keep).cloned().collect(),
+    };
+    let others = split(false);
+    let mut findings = if resuming { split(true) } else { Findings::default() };
+
+    // A run of every group drops, once done, the entries of tables the cell no longer has.
+    let save = |entries: &[GridEntry], records: &[ProgressEntry], findings: &Findings| -> Result<()> {
+        let mut grid = entries.to_vec();
+        if !(records.is_empty() && only.is_empty()) {
+            for entry in &file.grid {
+                if !grid.iter().any(|g| same_table(entry_key(g), entry_key(entry))) {
+                    grid.push(entry.clone());
+                }
+            }
+        }
+        let all = Findings {
+            misses: others.misses.iter().chain(&findings.misses).cloned().collect(),
+            unmet: others.unmet.iter().chain(&findings.unmet).cloned().collect(),
+        };
+        write_grid_file(target, &header, &GridFile { grid, progress: records.to_vec() }, &all)
+    };
+    let mut entries: Vec<GridEntry> = Vec::new();
+    save(&entries, &records, &findings)?;
+
+    // TABLES
     let deck = write_deck(&job.cell_deck(&request.netlist)?)?;
     let default_load = job
         .axes(&job.cell.primary_output().pin, &job.cell.clock, "rising_edge", "cell_rise")?
@@ -441,27 +678,50 @@ pub fn run(request: &Request, target: &Path, only: &[String], from_grid: bool) -
         .map(|a| a.index[0] * 1e-12)
         .ok_or_else(|| anyhow!("no load axis"))?;
     let pool = Pool::new(&job, &deck, default_load, request.jobs);
-    let only_text = only.join(", ");
-    let earlier = if only.is_empty() { String::new() } else { std::fs::read_to_string(target).unwrap_or_default() };
-    let save = |progress: &Progress| -> Result<()> {
-        write_grid_file(target, &request.run, &only_text, &earlier, &kept, &progress.entries, &progress.findings, &wanted)
-    };
-    let mut progress = Progress::default();
+    let mut spent = 0;
+    for (plan, from) in plans.iter().zip(froms) {
+        let Some(from) = from else {
+            if let Some(done) = file.grid.iter().find(|e| same_table(entry_key(e), entry_key(&plan.entry))) {
+                entries.push(done.clone());
+            }
+            continue;
+        };
+        let index = records.iter().position(|r| same_table(record_key(r), entry_key(&plan.entry))).ok_or_else(|| anyhow!("{} lost its progress record", plan.label))?;
+        let left = budget.map(|b: usize| b.saturating_sub(spent));
+        let refined = {
+            let mut finished = |state: &Finished| -> Result<()> {
+                note_round(&mut records[index], state);
+                spent += 1;
+                eprintln!("{}: round {} finished, {} points", plan.label, state.round, state.evaluated.len());
+                save(&entries, &records, &findings)
+            };
+            let rounds = Rounds { from, budget: left, finished: &mut finished };
+            refine_table(&pool, plan, rounds)?
+        };
+        let Some(refined) = refined else {
+            eprintln!("{}: stopped after {spent} finished rounds; the same command goes on from {}", plan.label, target.display());
+            return Ok(None);
+        };
+        eprintln!("{}: {:?} after {} rounds and {} points", plan.label, refined.axes, refined.rounds, refined.evaluated);
+        findings.add(&plan.label, &refined);
+        entries.push(GridEntry { index_1: refined.axes[0].clone(), index_2: refined.axes.get(1).cloned().unwrap_or_default(), ..plan.entry.clone() });
+        records.remove(index);
+        save(&entries, &records, &findings)?;
+    }
+    save(&entries, &records, &findings)?;
+    Ok(Some(findings))
+}
 
-    for kind in [Kind::Recovery, Kind::Removal] {
-        if wanted(if kind == Kind::Recovery { "recovery" } else { "removal" }) {
-            refine_constraints(&job, &base, &pool, kind, &mut progress, &save)?;
-        }
+fn group_of(line: &str) -> &'static str {
+    if line.contains("recovery_rising") {
+        "recovery"
+    } else if line.contains("removal_rising") {
+        "removal"
+    } else if line.contains(" pulse") {
+        "pulse"
+    } else {
+        "delay"
     }
-    if wanted("delay") {
-        refine_delays(&job, &pool, &mut progress, &save)?;
-    }
-    if wanted("pulse") {
-        refine_pulses(&job, &base, &pool, &mut progress, &save)?;
-    }
-
-    save(&progress)?;
-    Ok(progress.findings)
 }
 
 // Grid values as the Liberty prints them, so the points refined are the points written.
@@ -469,66 +729,30 @@ fn start(axes: &[Axis]) -> Vec<Vec<f64>> {
     axes.iter().map(|a| a.index.iter().map(|x| rounded(*x)).collect()).collect()
 }
 
-// CONSTRAINT GRIDS
-
-fn refine_constraints(job: &Job, base: &Grids, pool: &Pool, kind: Kind, progress: &mut Progress, save: Save) -> Result<()> {
+// Every table of the cell in the order they are refined: recovery, removal, delays, pulses.
+fn planned(job: &Job, base: &Grids) -> Result<Vec<Planned>> {
     let cell = &job.cell;
-    for (k, pin) in cell.asynchronous.iter().enumerate() {
-        let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
-        let variables: Vec<String> = axes.iter().map(|a| a.variable.clone()).collect();
-        let histories = History::both(sharpest_related(&axes)?);
-        // Each point is the binding value over both clock histories, as the table is written.
-        let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
-            let mut tasks = Vec::new();
-            for (row, (p, g)) in points.iter().zip(guesses).enumerate() {
-                for history in histories {
-                    tasks.push(Task::Constraint {
-                        kind,
-                        pin: k,
-                        history,
-                        row,
-                        slews: vec![vec![constraint_slews_at(&variables, p)]],
-                        start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
-                    });
-                }
-            }
-            let mut values: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
-            for (task, out) in pool.run(tasks)? {
-                match (task, out) {
-                    (Task::Constraint { row, .. }, Output::Constraint(v)) => values[row].push(v[0][0]),
-                    _ => bail!("constraint refinement got another result"),
-                }
-            }
-            values
-                .iter()
-                .map(|states| {
-                    if states.len() != histories.len() {
-                        bail!("a constraint point came back with {} of {} clock histories", states.len(), histories.len());
-                    }
-                    Ok(pulse_reduce::binding(states)? / 1000.0)
-                })
-                .collect()
-        };
-        let refined = refine(start(&axes), eval, None)?;
-        eprintln!("{} {}: {:?} after {} rounds and {} points", pin.pin, kind.timing_type(), refined.axes, refined.rounds, refined.evaluated);
-        progress.findings.add(&format!("{} {}", pin.pin, kind.timing_type()), &refined);
-        progress.entries.push(GridEntry {
-            pin: pin.pin.clone(),
-            related_pin: cell.clock.clone(),
-            timing_type: kind.timing_type().into(),
-            table: "rise_constraint".into(),
-            index_1: refined.axes[0].clone(),
-            index_2: refined.axes[1].clone(),
-        });
-        save(progress)?;
+    let mut list = Vec::new();
+    let entry = |pin: &str, related: &str, timing_type: &str, table: &str, axes: &[Axis]| {
+        let start = start(axes);
+        GridEntry {
+            pin: pin.into(),
+            related_pin: related.into(),
+            timing_type: timing_type.into(),
+            table: table.into(),
+            index_1: start[0].clone(),
+            index_2: start.get(1).cloned().unwrap_or_default(),
+        }
+    };
+    for (kind, group) in [(Kind::Recovery, "recovery"), (Kind::Removal, "removal")] {
+        for (k, pin) in cell.asynchronous.iter().enumerate() {
+            let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
+            let label = format!("{} {}", pin.pin, kind.timing_type());
+            list.push(Planned { group, label, entry: entry(&pin.pin, &cell.clock, kind.timing_type(), "rise_constraint", &axes), axes, arc: Arc::Constraint(kind, k) });
+        }
     }
-    Ok(())
-}
 
-// DELAY GRIDS
-// Delays and slews share a transient, so each arc refines as one grid.
-fn refine_delays(job: &Job, pool: &Pool, progress: &mut Progress, save: Save) -> Result<()> {
-    let cell = &job.cell;
+    // Delays and slews share a transient, so each arc refines as one grid.
     let q = cell.primary_output().pin.clone();
     let mut arcs: Vec<(String, &'static str, &'static str, Option<usize>)> = vec![(cell.clock.clone(), "rising_edge", "cell_rise", None)];
     for (k, pin) in cell.asynchronous.iter().enumerate() {
@@ -537,104 +761,142 @@ fn refine_delays(job: &Job, pool: &Pool, progress: &mut Progress, save: Save) ->
     }
     for (related, timing_type, table, asynchronous) in arcs {
         let axes = job.kit_cell.grid(&q, &related, timing_type, table)?.axes.clone();
-        if axes[0].variable != "input_net_transition" || axes[1].variable != "total_output_net_capacitance" {
+        if axes.len() != 2 || axes[0].variable != "input_net_transition" || axes[1].variable != "total_output_net_capacitance" {
             bail!("{q} {timing_type} grid is not slew by load");
         }
-        let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
-            let mut tasks = Vec::new();
-            for (row, p) in points.iter().enumerate() {
-                let (slew, loads) = (p[0] * 1e-9, vec![p[1] * 1e-12]);
-                match asynchronous {
-                    None => tasks.push(Task::ClockDelay { row, slew, loads }),
-                    Some(k) => {
-                        for state in clear_states() {
-                            tasks.push(Task::AsyncDelay { pin: k, state, row, slew, loads: loads.clone() });
-                        }
+        let label = format!("{q} {related} {timing_type}");
+        list.push(Planned { group: "delay", label, entry: entry(&q, &related, timing_type, table, &axes), axes, arc: Arc::Delay(asynchronous) });
+    }
+
+    for p in pulses(cell) {
+        let (pin, table) = p.group(cell);
+        let axis = base.pulse_axes.get(&p.key()).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
+        let label = format!("{} pulse width", p.label(&cell.clock));
+        list.push(Planned { group: "pulse", label, entry: entry(&pin, &pin, "min_pulse_width", table, std::slice::from_ref(&axis)), axes: vec![axis], arc: Arc::Pulse(p) });
+    }
+    Ok(list)
+}
+
+fn refine_table(pool: &Pool, plan: &Planned, rounds: Rounds) -> Result<Option<Refined>> {
+    let start = axes_of(&plan.entry.index_1, &plan.entry.index_2);
+    let single = |values: Vec<f64>| values.into_iter().map(|v| vec![v]).collect::<Vec<_>>();
+    match &plan.arc {
+        Arc::Constraint(kind, k) => {
+            let mut eval = constraint_eval(plan, *kind, *k, pool)?;
+            refine_rounds(start, |points, guesses| Ok(single(eval(points, guesses)?)), &constraint_gate, None, rounds)
+        }
+        Arc::Delay(asynchronous) => refine_rounds(start, delay_eval(*asynchronous, pool), &delay_gate, None, rounds),
+        Arc::Pulse(p) => {
+            let floor = |slew_ns: f64| slew_ns / 0.6;
+            let mut eval = pulse_eval(p, pool);
+            refine_rounds(start, |points, guesses| Ok(single(eval(points, guesses)?)), &constraint_gate, Some(&floor), rounds)
+        }
+    }
+}
+
+// CONSTRAINT GRIDS
+
+// Each point is the binding value over both clock histories, as the table is written.
+fn constraint_eval<'a>(plan: &'a Planned, kind: Kind, k: usize, pool: &'a Pool) -> Result<impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<f64>> + 'a> {
+    let variables: Vec<String> = plan.axes.iter().map(|a| a.variable.clone()).collect();
+    let histories = History::both(sharpest_related(&plan.axes)?);
+    Ok(move |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
+        let mut tasks = Vec::new();
+        for (row, (p, g)) in points.iter().zip(guesses).enumerate() {
+            for history in histories {
+                tasks.push(Task::Constraint {
+                    kind,
+                    pin: k,
+                    history,
+                    row,
+                    slews: vec![vec![constraint_slews_at(&variables, p)]],
+                    start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
+                });
+            }
+        }
+        let mut values: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
+        for (task, out) in pool.run(tasks)? {
+            match (task, out) {
+                (Task::Constraint { row, .. }, Output::Constraint(v)) => values[row].push(v[0][0]),
+                _ => bail!("constraint refinement got another result"),
+            }
+        }
+        values
+            .iter()
+            .map(|states| {
+                if states.len() != histories.len() {
+                    bail!("a constraint point came back with {} of {} clock histories", states.len(), histories.len());
+                }
+                Ok(pulse_reduce::binding(states)? / 1000.0)
+            })
+            .collect()
+    })
+}
+
+// DELAY GRIDS
+
+fn delay_eval<'a>(asynchronous: Option<usize>, pool: &'a Pool) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a {
+    move |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
+        let mut tasks = Vec::new();
+        for (row, p) in points.iter().enumerate() {
+            let (slew, loads) = (p[0] * 1e-9, vec![p[1] * 1e-12]);
+            match asynchronous {
+                None => tasks.push(Task::ClockDelay { row, slew, loads }),
+                Some(k) => {
+                    for state in clear_states() {
+                        tasks.push(Task::AsyncDelay { pin: k, state, row, slew, loads: loads.clone() });
                     }
                 }
             }
-            let results = pool.run(tasks)?;
-            let mut values: Vec<Vec<Vec<f64>>> = vec![Vec::new(); points.len()];
-            for (task, out) in results {
-                let row = match task {
-                    Task::ClockDelay { row, .. } | Task::AsyncDelay { row, .. } => row,
-                    _ => bail!("delay refinement got another task"),
-                };
-                let Output::Delay(mut list) = out else { bail!("delay refinement got another result") };
-                let transitions = list.remove(0);
-                let mut flat = Vec::new();
-                for (_, t) in transitions.iter() {
-                    flat.push(t.delay * 1e9);
-                    flat.push(t.slew * 1e9);
-                }
-                values[row].push(flat);
+        }
+        let results = pool.run(tasks)?;
+        let mut values: Vec<Vec<Vec<f64>>> = vec![Vec::new(); points.len()];
+        for (task, out) in results {
+            let row = match task {
+                Task::ClockDelay { row, .. } | Task::AsyncDelay { row, .. } => row,
+                _ => bail!("delay refinement got another task"),
+            };
+            let Output::Delay(mut list) = out else { bail!("delay refinement got another result") };
+            let transitions = list.remove(0);
+            let mut flat = Vec::new();
+            for (_, t) in transitions.iter() {
+                flat.push(t.delay * 1e9);
+                flat.push(t.slew * 1e9);
             }
-            // the slowest side state, component by component
-            values
-                .into_iter()
-                .map(|states| {
-                    let n = states.first().map(|s| s.len()).unwrap_or(0);
-                    (0..n).map(|c| pulse_reduce::slowest(&states.iter().map(|s| s[c]).collect::<Vec<_>>())).collect()
-                })
-                .collect()
-        };
-        let refined = refine_many(start(&axes), eval, &delay_gate, None)?;
-        eprintln!("{q} {related} {timing_type}: {:?} after {} rounds and {} points", refined.axes, refined.rounds, refined.evaluated);
-        progress.findings.add(&format!("{q} {related} {timing_type}"), &refined);
-        progress.entries.push(GridEntry {
-            pin: q.clone(),
-            related_pin: related.clone(),
-            timing_type: timing_type.into(),
-            table: table.into(),
-            index_1: refined.axes[0].clone(),
-            index_2: refined.axes[1].clone(),
-        });
-        save(progress)?;
+            values[row].push(flat);
+        }
+        // the slowest side state, component by component
+        values
+            .into_iter()
+            .map(|states| {
+                let n = states.first().map(|s| s.len()).unwrap_or(0);
+                (0..n).map(|c| pulse_reduce::slowest(&states.iter().map(|s| s[c]).collect::<Vec<_>>())).collect()
+            })
+            .collect()
     }
-    Ok(())
 }
 
 // PULSE GRIDS
 
-fn refine_pulses(job: &Job, base: &Grids, pool: &Pool, progress: &mut Progress, save: Save) -> Result<()> {
-    let cell = &job.cell;
-    for p in pulses(cell) {
-        let (pin, table) = p.group(cell);
-        let axis = base.pulse_axes.get(&p.key()).ok_or_else(|| anyhow!("no pulse grid"))?.clone();
-        let states = p.side_states();
-        let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
-            let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
-            let tasks = states.iter().map(|state| Task::Pulse { pulse: p.clone(), state: *state, slews: slews.clone(), start_ps: 0.0 }).collect();
-            let results = pool.run(tasks)?;
-            let mut widths: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
-            for (_, out) in results {
-                match out {
-                    Output::Pulse(values) => {
-                        for (i, (w, _)) in values.into_iter().enumerate() {
-                            widths[i].push(w);
-                        }
+fn pulse_eval<'a>(p: &'a Pulse, pool: &'a Pool) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<f64>> + 'a {
+    let states = p.side_states();
+    move |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
+        let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
+        let tasks = states.iter().map(|state| Task::Pulse { pulse: p.clone(), state: *state, slews: slews.clone(), start_ps: 0.0 }).collect();
+        let results = pool.run(tasks)?;
+        let mut widths: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
+        for (_, out) in results {
+            match out {
+                Output::Pulse(values) => {
+                    for (i, (w, _)) in values.into_iter().enumerate() {
+                        widths[i].push(w);
                     }
-                    _ => bail!("pulse refinement got another result"),
                 }
+                _ => bail!("pulse refinement got another result"),
             }
-            widths.iter().map(|w| Ok(pulse_reduce::required(w)? / 1000.0)).collect()
-        };
-        let floor = |slew_ns: f64| slew_ns / 0.6;
-        let refined = refine(start(std::slice::from_ref(&axis)), eval, Some(&floor))?;
-        let label = format!("{} pulse width", p.label(&cell.clock));
-        eprintln!("{label}: {:?} after {} rounds and {} points", refined.axes, refined.rounds, refined.evaluated);
-        progress.findings.add(&label, &refined);
-        progress.entries.push(GridEntry {
-            pin: pin.clone(),
-            related_pin: pin.clone(),
-            timing_type: "min_pulse_width".into(),
-            table: table.into(),
-            index_1: refined.axes[0].clone(),
-            index_2: Vec::new(),
-        });
-        save(progress)?;
+        }
+        widths.iter().map(|w| Ok(pulse_reduce::required(w)? / 1000.0)).collect()
     }
-    Ok(())
 }
 
 #[cfg(test)]
@@ -777,7 +1039,7 @@ mod tests {
             index_1: vec![0.01, odd, long, 1.5],
             index_2: Vec::new(),
         };
-        write_grid_file(&path, "test", "", "", &GridFile::default(), &[entry], &Findings::default(), &|_| true).unwrap();
+        write_grid_file(&path, &["# Generated by `test`.".into()], &GridFile { grid: vec![entry], progress: Vec::new() }, &Findings::default()).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         assert!(text.contains("index_1 = [0.01, 0.07125, 0.2895, 1.5]"), "{text}");
         let grid = load_grids(&path).unwrap();
@@ -838,6 +1100,155 @@ mod tests {
         let kink = 0.36 / (1.0 / 0.6 + 0.14);
         assert!(refined.axes[0].iter().any(|s| (s - kink).abs() < 1e-4), "{:?}", refined.axes[0]);
         assert!(refined.missed.is_empty());
+    }
+
+    // RESUMING
+
+    // Curved along both axes, so the table takes several splitting rounds.
+    fn curved(p: &[f64]) -> Vec<f64> {
+        vec![0.03 * p[0] * p[0] + 0.01 * (3.0 * p[1]).sin() + p[0] * p[1] / 3.0]
+    }
+
+    // Every point asked, and the outcome, of a refinement from `from` with `budget`.
+    fn counted(from: Option<Finished>, budget: Option<usize>, fail_after: Option<usize>) -> (Result<Option<Refined>>, Vec<Vec<f64>>, Vec<Finished>) {
+        let mut asked = Vec::new();
+        let mut saved: Vec<Finished> = Vec::new();
+        let done = std::cell::Cell::new(0);
+        let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
+            if fail_after.is_some_and(|n| done.get() > n) {
+                bail!("ngspice stopped");
+            }
+            asked.extend(points.iter().cloned());
+            Ok(points.iter().map(|p| curved(p)).collect())
+        };
+        let mut finished = |state: &Finished| -> Result<()> {
+            done.set(state.round + 1);
+            saved.push(state.clone());
+            Ok(())
+        };
+        let outcome = refine_rounds(vec![vec![0.0, 1.0, 2.0], vec![0.0, 1.5]], eval, &constraint_gate, None, Rounds { from, budget, finished: &mut finished });
+        (outcome, asked, saved)
+    }
+
+    fn same_refinement(a: &Refined, b: &Refined) {
+        assert_eq!((&a.axes, a.rounds, a.evaluated), (&b.axes, b.rounds, b.evaluated));
+        assert_eq!((&a.missed, &a.unmet), (&b.missed, &b.unmet));
+    }
+
+    #[test]
+    fn refinement_stopped_after_a_round_resumes_to_the_grid_of_one_run() {
+        let (whole, asked, saved) = counted(None, None, None);
+        let whole = whole.unwrap().unwrap();
+        assert!(whole.rounds >= 2, "{:?}", whole.axes);
+        assert_eq!(saved.last().unwrap().round, whole.rounds);
+
+        // a budget of two rounds: the base grid and the first splitting round
+        let (stopped, first, records) = counted(None, Some(2), None);
+        assert!(stopped.unwrap().is_none());
+        let record = records.last().unwrap().clone();
+        assert_eq!((records.len(), record.round), (2, 1));
+        let (rest, second, _) = counted(Some(record.clone()), None, None);
+        same_refinement(&rest.unwrap().unwrap(), &whole);
+        let mut both = [first, second].concat();
+        both.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        let mut once = asked.clone();
+        once.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        assert_eq!(both, once, "a resumed run simulates exactly the points of one run");
+        assert!(record.evaluated.iter().all(|(p, v)| *v == curved(p)));
+
+        // an evaluator that fails in the second round leaves the first round's record
+        let (failed, _, records) = counted(None, None, Some(1));
+        assert!(failed.is_err());
+        assert_eq!(records.last().unwrap(), &record);
+    }
+
+    #[test]
+    fn round_budget_just_past_each_limit() {
+        let (none, asked, saved) = counted(None, Some(0), None);
+        assert!(none.unwrap().is_none() && asked.is_empty() && saved.is_empty());
+        let (base, _, saved) = counted(None, Some(1), None);
+        assert!(base.unwrap().is_none());
+        assert_eq!(saved.len(), 1);
+        assert_eq!(saved[0].axes, vec![vec![0.0, 1.0, 2.0], vec![0.0, 1.5]]);
+        let whole = counted(None, None, None).0.unwrap().unwrap();
+        let (enough, _, _) = counted(None, Some(whole.rounds + 2), None);
+        same_refinement(&enough.unwrap().unwrap(), &whole);
+        let (short, _, _) = counted(None, Some(whole.rounds + 1), None);
+        assert!(short.unwrap().is_none(), "the last splitting round spends the budget before the judging round");
+    }
+
+    fn record_of(state: &Finished) -> ProgressEntry {
+        let entry = GridEntry {
+            pin: "RESET_B".into(),
+            related_pin: "CLK".into(),
+            timing_type: "recovery_rising".into(),
+            table: "rise_constraint".into(),
+            index_1: vec![0.0, 1.0, 2.0],
+            index_2: vec![0.0, 1.5],
+        };
+        let mut record = waiting(&entry);
+        note_round(&mut record, state);
+        record
+    }
+
+    #[test]
+    fn progress_record_reads_back_from_the_grid_file_and_finishes_the_table() {
+        let whole = counted(None, None, None).0.unwrap().unwrap();
+        let (_, _, records) = counted(None, Some(2), None);
+        let state = records.last().unwrap();
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("cell.tt.toml");
+        let file = GridFile { grid: Vec::new(), progress: vec![record_of(state)] };
+        write_grid_file(&path, &["# Generated by `test`.".into()], &file, &Findings::default()).unwrap();
+        assert!(unfinished(&path).unwrap());
+        let read = load_grids(&path).unwrap();
+        assert_eq!(read, file);
+        let start = vec![vec![0.0, 1.0, 2.0], vec![0.0, 1.5]];
+        let from = resumed(&read.progress[0], &start).unwrap().unwrap();
+        assert_eq!(&from, state);
+        same_refinement(&counted(Some(from), None, None).0.unwrap().unwrap(), &whole);
+
+        // a table that waits for its base grid
+        let waits = waiting(&GridEntry { pin: "CLK".into(), related_pin: "CLK".into(), timing_type: "min_pulse_width".into(), table: "rise_constraint".into(), index_1: vec![0.01, 1.5], index_2: Vec::new() });
+        assert_eq!(resumed(&waits, &[vec![0.01, 1.5]]).unwrap(), None);
+        write_grid_file(&path, &[], &GridFile { grid: Vec::new(), progress: Vec::new() }, &Findings::default()).unwrap();
+        assert!(!unfinished(&path).unwrap());
+    }
+
+    #[test]
+    fn garbled_or_mismatched_progress_record_fails() {
+        let (_, _, records) = counted(None, Some(2), None);
+        let good = record_of(records.last().unwrap());
+        let start = vec![vec![0.0, 1.0, 2.0], vec![0.0, 1.5]];
+        assert!(resumed(&good, &start).is_ok());
+        let refused = |change: &dyn Fn(&mut ProgressEntry), start: &[Vec<f64>], words: &str| {
+            let mut record = good.clone();
+            change(&mut record);
+            let error = format!("{:#}", resumed(&record, start).unwrap_err());
+            assert!(error.contains(words), "{error}");
+        };
+        refused(&|_| {}, &[vec![0.0, 1.0, 2.5], vec![0.0, 1.5]], "other axes");
+        refused(&|_| {}, &[vec![0.0, 1.5], vec![0.0, 1.0, 2.0]], "other axes");
+        refused(&|r| r.base_2.clear(), &start, "other axes");
+        refused(&|r| r.index_1.retain(|x| *x != 1.0), &start, "is not a refinement");
+        refused(&|r| r.index_2.reverse(), &start, "is not a refinement");
+        refused(&|r| r.round = Some(ROUNDS + 1), &start, "past the");
+        refused(&|r| { r.values.pop(); }, &start, "points and");
+        refused(&|r| { r.points.remove(0); r.values.remove(0); }, &start, "has no value");
+        refused(&|r| r.values[0] = vec![f64::NAN], &start, "with values");
+        refused(&|r| r.values[0] = vec![0.1, 0.2], &start, "with values");
+        refused(&|r| { let p = r.points[0].clone(); r.points.push(p); let v = r.values[0].clone(); r.values.push(v); }, &start, "twice");
+        refused(&|r| r.round = None, &start, "no round");
+        let mut last = good.clone();
+        last.round = Some(ROUNDS);
+        assert!(resumed(&last, &start).is_ok());
+
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("g.toml");
+        std::fs::write(&path, "[[progress]]\npin = \"RESET_B\"\nround = \"one\"\n").unwrap();
+        assert!(load_grids(&path).is_err());
+        std::fs::write(&path, "[[progress]]\npin = \"RESET_B\"\nrelated_pin = \"CLK\"\ntiming_type = \"recovery_rising\"\ntable = \"rise_constraint\"\nbase_1 = [0.0]\ncache = []\n").unwrap();
+        assert!(load_grids(&path).is_err());
     }
 
     #[test]

@@ -196,10 +196,38 @@ pub struct GridEntry {
     pub index_2: Vec<f64>,
 }
 
+// A table that a refinement has not finished: the base axes it started from and, once a round
+// is finished, that round's index vectors and every point simulated so far with its values in
+// ns. Refinement removes the entry when the table is done.
+#[derive(Clone, Debug, Default, serde::Serialize, serde::Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ProgressEntry {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub table: String,
+    pub base_1: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub base_2: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub round: Option<usize>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub index_1: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub index_2: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub points: Vec<Vec<f64>>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub values: Vec<Vec<f64>>,
+}
+
 #[derive(Clone, Debug, Default, serde::Serialize, serde::Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct GridFile {
+    #[serde(default)]
     pub grid: Vec<GridEntry>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub progress: Vec<ProgressEntry>,
 }
 
 // Plain and extracted netlists keep their own grids, since their curvature differs.
@@ -389,6 +417,7 @@ mod tests {
                 index_1: vec![0.01, 0.0230506, 0.0531329, 1.5],
                 index_2: vec![0.0005, 0.00132718, 0.00352281, 0.174876],
             }],
+            ..GridFile::default()
         };
         let axes = job.axes("Q", "CLK", "rising_edge", "cell_rise").unwrap();
         assert!(axes[0].index.contains(&0.023051) && !axes[0].index.contains(&0.0230506));
