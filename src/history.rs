@@ -3,7 +3,7 @@ use anyhow::{anyhow, bail, Result};
 use crate::arcs::constraint::{History, Kind};
 use crate::arcs::RESOLUTION_PS;
 use crate::deck::write_deck;
-use crate::pool::{run_pool, Output, Task};
+use crate::pool::{only, run_pool, shown, Output, Task};
 use crate::resolve::{constraint_slews_at, grids, kind_index, resolve, sharpest_related, Request};
 use crate::table::six_decimals;
 
@@ -12,6 +12,7 @@ use crate::table::six_decimals;
 // should matter. At the largest clock slew of each table, with the constrained pin at the
 // middle of its grid, both constraints are searched again with the pulse at the table's own
 // slew, and the two boundaries must agree within the resolution.
+#[derive(Debug)]
 pub struct Row {
     pub arc: String,
     pub point: Vec<f64>,
@@ -45,8 +46,12 @@ pub fn study(request: &Request) -> Result<Vec<Row>> {
             planned.push((format!("{} {}", pin.pin, kind.timing_type()), point));
         }
     }
+    rows(planned, run_pool(&job, &deck, grids.constraint_load()?, tasks, request.jobs)?)
+}
+
+// Each arc's three searches in the order rest, sharpest slew, own slew.
+fn rows(planned: Vec<(String, Vec<f64>)>, mut results: Vec<(Task, Output)>) -> Result<Vec<Row>> {
     let mut found = vec![Vec::new(); planned.len()];
-    let mut results = run_pool(&job, &deck, grids.constraint_load()?, tasks, request.jobs)?;
     results.sort_by_key(|(task, _)| match task {
         Task::Constraint { history: History::Rest, .. } => 0,
         Task::Constraint { history: History::Pulse { slew }, .. } => 1 + (*slew * 1e15) as u64,
@@ -54,7 +59,10 @@ pub fn study(request: &Request) -> Result<Vec<Row>> {
     });
     for (task, out) in results {
         match (task, out) {
-            (Task::Constraint { row, .. }, Output::Constraint(values)) => found[row].push(values[0][0]),
+            (Task::Constraint { row, .. }, Output::Constraint(values)) => {
+                let (arc, point) = planned.get(row).ok_or_else(|| anyhow!("the pulse slew check got a result for arc {row} of {}", planned.len()))?;
+                found[row].push(only(values).and_then(only).ok_or_else(|| anyhow!("{arc} at [{}]: the search returned no single value", shown(point)))?);
+            }
             _ => bail!("the pulse slew check got another result"),
         }
     }
@@ -112,6 +120,23 @@ mod tests {
         assert_eq!(largest_clock_point(&constrained_first, &index).unwrap(), vec![0.5, 2.5]);
         assert!(largest_clock_point(&related_first[..1], &index).is_err());
         assert!(largest_clock_point(&["x".to_string(), "y".to_string()], &index).is_err());
+    }
+
+    #[test]
+    fn empty_search_result_names_its_point() {
+        let task = |history: History| Task::Constraint { kind: Kind::Recovery, pin: 0, history, row: 0, slews: vec![vec![(7.5e-10, 1.5e-9)]], start_ps: 0.0 };
+        let planned = || vec![("RESET_B recovery_rising".to_string(), vec![1.5, 0.75])];
+        let results = |own: Vec<Vec<f64>>| {
+            vec![
+                (task(History::Pulse { slew: 1.5e-9 }), Output::Constraint(own)),
+                (task(History::Rest), Output::Constraint(vec![vec![100.0]])),
+                (task(History::Pulse { slew: 1e-11 }), Output::Constraint(vec![vec![120.0]])),
+            ]
+        };
+        let row = rows(planned(), results(vec![vec![121.0]])).unwrap().remove(0);
+        assert_eq!((row.rest_ps, row.sharpest_ps, row.own_ps), (100.0, 120.0, 121.0));
+        let error = rows(planned(), results(vec![])).unwrap_err().to_string();
+        assert!(error.contains("RESET_B recovery_rising at [1.500000, 0.750000]"), "{error}");
     }
 
     #[test]

@@ -36,6 +36,20 @@ pub enum Output {
     Leakage(String, f64),
 }
 
+// The single value of a one-point task, or none where the task returned none or several.
+pub fn only<T>(list: Vec<T>) -> Option<T> {
+    let mut list = list.into_iter();
+    match (list.next(), list.next()) {
+        (Some(first), None) => Some(first),
+        _ => None,
+    }
+}
+
+// A point as the Liberty index prints it, in ns.
+pub fn shown(point: &[f64]) -> String {
+    point.iter().map(|x| crate::table::six_decimals(*x)).collect::<Vec<_>>().join(", ")
+}
+
 // ONE TASK
 
 pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
@@ -274,6 +288,14 @@ mod tests {
         assert_eq!(family(&pulse), "pulse");
         assert_eq!(points(&pulse), 4);
         assert_eq!(points(&constraint(Kind::Recovery, History::Rest, 7)), 14);
+    }
+
+    #[test]
+    fn only_takes_exactly_one_value() {
+        assert_eq!(only(vec![vec![3.0]]).and_then(only), Some(3.0));
+        assert_eq!(only(Vec::<Vec<f64>>::new()), None);
+        assert_eq!(only(vec![Vec::<f64>::new()]).and_then(only), None);
+        assert_eq!(only(vec![1.0, 2.0]), None);
     }
 
     #[test]

@@ -8,7 +8,7 @@ use crate::arcs::delay::clear_states;
 use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::deck::write_deck;
-use crate::pool::{Output, Pool, Task};
+use crate::pool::{only, shown, Output, Pool, Task};
 use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
 use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, sharpest_related, GridEntry, GridFile, Grids, Job, ProgressEntry, Request};
 use crate::table::{six_decimals, Axis};
@@ -785,7 +785,7 @@ fn refine_table(pool: &Pool, plan: &Planned, rounds: Rounds) -> Result<Option<Re
             let mut eval = constraint_eval(plan, *kind, *k, pool)?;
             refine_rounds(start, |points, guesses| Ok(single(eval(points, guesses)?)), &constraint_gate, None, rounds)
         }
-        Arc::Delay(asynchronous) => refine_rounds(start, delay_eval(*asynchronous, pool), &delay_gate, None, rounds),
+        Arc::Delay(asynchronous) => refine_rounds(start, delay_eval(&plan.label, *asynchronous, pool), &delay_gate, None, rounds),
         Arc::Pulse(p) => {
             let floor = |slew_ns: f64| slew_ns / 0.6;
             let mut eval = pulse_eval(p, pool);
@@ -814,28 +814,36 @@ fn constraint_eval<'a>(plan: &'a Planned, kind: Kind, k: usize, pool: &'a Pool) 
                 });
             }
         }
-        let mut values: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
-        for (task, out) in pool.run(tasks)? {
-            match (task, out) {
-                (Task::Constraint { row, .. }, Output::Constraint(v)) => values[row].push(v[0][0]),
-                _ => bail!("constraint refinement got another result"),
-            }
-        }
-        values
-            .iter()
-            .map(|states| {
-                if states.len() != histories.len() {
-                    bail!("a constraint point came back with {} of {} clock histories", states.len(), histories.len());
-                }
-                Ok(pulse_reduce::binding(states)? / 1000.0)
-            })
-            .collect()
+        constraint_values(&plan.label, points, histories.len(), pool.run(tasks)?)
     })
+}
+
+fn constraint_values(label: &str, points: &[Vec<f64>], histories: usize, results: Vec<(Task, Output)>) -> Result<Vec<f64>> {
+    let mut values: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
+    for (task, out) in results {
+        match (task, out) {
+            (Task::Constraint { row, .. }, Output::Constraint(v)) => {
+                let point = points.get(row).ok_or_else(|| anyhow!("{label}: a result for point {row} of {}", points.len()))?;
+                values[row].push(only(v).and_then(only).ok_or_else(|| anyhow!("{label} at [{}]: the search returned no single value", shown(point)))?);
+            }
+            _ => bail!("constraint refinement got another result"),
+        }
+    }
+    values
+        .iter()
+        .zip(points)
+        .map(|(states, point)| {
+            if states.len() != histories {
+                bail!("{label} at [{}] came back with {} of {histories} clock histories", shown(point), states.len());
+            }
+            Ok(pulse_reduce::binding(states)? / 1000.0)
+        })
+        .collect()
 }
 
 // DELAY GRIDS
 
-fn delay_eval<'a>(asynchronous: Option<usize>, pool: &'a Pool) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a {
+fn delay_eval<'a>(label: &'a str, asynchronous: Option<usize>, pool: &'a Pool) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a {
     move |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
         let mut tasks = Vec::new();
         for (row, p) in points.iter().enumerate() {
@@ -849,31 +857,35 @@ fn delay_eval<'a>(asynchronous: Option<usize>, pool: &'a Pool) -> impl FnMut(&[V
                 }
             }
         }
-        let results = pool.run(tasks)?;
-        let mut values: Vec<Vec<Vec<f64>>> = vec![Vec::new(); points.len()];
-        for (task, out) in results {
-            let row = match task {
-                Task::ClockDelay { row, .. } | Task::AsyncDelay { row, .. } => row,
-                _ => bail!("delay refinement got another task"),
-            };
-            let Output::Delay(mut list) = out else { bail!("delay refinement got another result") };
-            let transitions = list.remove(0);
-            let mut flat = Vec::new();
-            for (_, t) in transitions.iter() {
-                flat.push(t.delay * 1e9);
-                flat.push(t.slew * 1e9);
-            }
-            values[row].push(flat);
-        }
-        // the slowest side state, component by component
-        values
-            .into_iter()
-            .map(|states| {
-                let n = states.first().map(|s| s.len()).unwrap_or(0);
-                (0..n).map(|c| pulse_reduce::slowest(&states.iter().map(|s| s[c]).collect::<Vec<_>>())).collect()
-            })
-            .collect()
+        delay_values(label, points, pool.run(tasks)?)
     }
+}
+
+fn delay_values(label: &str, points: &[Vec<f64>], results: Vec<(Task, Output)>) -> Result<Vec<Vec<f64>>> {
+    let mut values: Vec<Vec<Vec<f64>>> = vec![Vec::new(); points.len()];
+    for (task, out) in results {
+        let row = match task {
+            Task::ClockDelay { row, .. } | Task::AsyncDelay { row, .. } => row,
+            _ => bail!("delay refinement got another task"),
+        };
+        let point = points.get(row).ok_or_else(|| anyhow!("{label}: a result for point {row} of {}", points.len()))?;
+        let Output::Delay(list) = out else { bail!("delay refinement got another result") };
+        let transitions = only(list).ok_or_else(|| anyhow!("{label} at [{}]: the delay task returned no single transient", shown(point)))?;
+        let mut flat = Vec::new();
+        for (_, t) in transitions.iter() {
+            flat.push(t.delay * 1e9);
+            flat.push(t.slew * 1e9);
+        }
+        values[row].push(flat);
+    }
+    // the slowest side state, component by component
+    values
+        .into_iter()
+        .map(|states| {
+            let n = states.first().map(|s| s.len()).unwrap_or(0);
+            (0..n).map(|c| pulse_reduce::slowest(&states.iter().map(|s| s[c]).collect::<Vec<_>>())).collect()
+        })
+        .collect()
 }
 
 // PULSE GRIDS
@@ -1249,6 +1261,22 @@ mod tests {
         assert!(load_grids(&path).is_err());
         std::fs::write(&path, "[[progress]]\npin = \"RESET_B\"\nrelated_pin = \"CLK\"\ntiming_type = \"recovery_rising\"\ntable = \"rise_constraint\"\nbase_1 = [0.0]\ncache = []\n").unwrap();
         assert!(load_grids(&path).is_err());
+    }
+
+    #[test]
+    fn empty_search_result_names_its_point() {
+        let points = vec![vec![0.1, 0.2], vec![0.3, 0.4]];
+        let task = |row: usize| Task::Constraint { kind: Kind::Recovery, pin: 0, history: History::Rest, row, slews: vec![vec![(1e-10, 2e-10)]], start_ps: 0.0 };
+        let ok = vec![(task(0), Output::Constraint(vec![vec![120.0]])), (task(1), Output::Constraint(vec![vec![80.0]]))];
+        assert_eq!(constraint_values("RESET_B recovery_rising", &points, 1, ok).unwrap(), vec![0.12, 0.08]);
+        for empty in [vec![], vec![vec![]], vec![vec![1.0, 2.0]]] {
+            let results = vec![(task(0), Output::Constraint(vec![vec![120.0]])), (task(1), Output::Constraint(empty))];
+            let error = constraint_values("RESET_B recovery_rising", &points, 1, results).unwrap_err().to_string();
+            assert!(error.contains("RESET_B recovery_rising at [0.300000, 0.400000]"), "{error}");
+        }
+        let delay = Task::ClockDelay { row: 1, slew: 3e-10, loads: vec![4e-13] };
+        let error = delay_values("Q CLK rising_edge", &points, vec![(delay, Output::Delay(Vec::new()))]).unwrap_err().to_string();
+        assert!(error.contains("Q CLK rising_edge at [0.300000, 0.400000]"), "{error}");
     }
 
     #[test]

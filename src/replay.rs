@@ -11,9 +11,9 @@ use crate::cell::CellDesc;
 use crate::deck::write_deck;
 use crate::model::{CellModel, Family};
 use crate::netlist;
-use crate::pool::{run_pool, Output, Task};
+use crate::pool::{only, run_pool, shown, Output, Task};
 use crate::resolve::{grids, paths, resolve, sharpest_related, Job, Request};
-use crate::table::{six_decimals, Table};
+use crate::table::Table;
 use crate::verdict::{verdict_path, Miss, Verdict};
 
 // GATES
@@ -200,11 +200,6 @@ fn compare(kind: &str, arc: String, table: &Table, point: &[f64], replayed_ns: f
         kind.to_string(),
         Miss { arc, point: point.to_vec(), table_ns, replayed_ns, error_ps, limit_ps: limit_ps(kind, replayed_ns) },
     ))
-}
-
-// A point as the Liberty index prints it.
-fn shown(point: &[f64]) -> String {
-    point.iter().map(|x| six_decimals(*x)).collect::<Vec<_>>().join(", ")
 }
 
 // REPLAY
@@ -439,13 +434,17 @@ fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>)
     for (task, out) in results {
         match (task, out) {
             (Task::Constraint { row, .. }, Output::Constraint(values)) => {
-                histories.entry(row).or_default().push(values[0][0]);
+                let planned = plan.planned.get(row).ok_or_else(|| anyhow!("constraint replay {row} was not planned"))?;
+                let value = only(values).and_then(only).ok_or_else(|| anyhow!("{} at [{}]: the search returned no single value", planned.label, shown(&planned.point)))?;
+                histories.entry(row).or_default().push(value);
             }
             (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
                 pulse_widths.entry(pulse.key()).or_default().push(values.iter().map(|v| v.0).collect());
             }
-            (Task::ClockDelay { row, .. }, Output::Delay(mut t)) | (Task::AsyncDelay { row, .. }, Output::Delay(mut t)) => {
-                delays.entry(row).or_default().push(t.remove(0));
+            (Task::ClockDelay { row, .. }, Output::Delay(t)) | (Task::AsyncDelay { row, .. }, Output::Delay(t)) => {
+                let (related, point) = plan.delay_points.get(row).ok_or_else(|| anyhow!("delay replay {row} was not planned"))?;
+                let transitions = only(t).ok_or_else(|| anyhow!("{related} delay at [{}]: the task returned no single transient", shown(point)))?;
+                delays.entry(row).or_default().push(transitions);
             }
             (task, _) => bail!("result does not match its task {:?}", task),
         }
@@ -797,6 +796,25 @@ mod tests {
         results.pop();
         let error = compare_results(&model, &plan, results).unwrap_err().to_string();
         assert!(error.contains("1 of the 2 clock histories"), "{error}");
+    }
+
+    #[test]
+    fn empty_replay_result_names_its_point() {
+        let cell = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let model = crate::liberty::write::tests::flop("sky130_fd_sc_hd__dfrtp_1", "test");
+        let mut plan = Plan::default();
+        plan_constraints(&mut plan, &cell, &model, &[Family::Recovery], &mut None, &[]).unwrap();
+        let last = plan.tasks.len() - 1;
+        let results: Vec<(Task, Output)> = plan.tasks.iter().enumerate().map(|(i, t)| (t.clone(), Output::Constraint(if i == last { vec![] } else { vec![vec![100.0]] }))).collect();
+        let planned = plan.planned.last().unwrap();
+        let error = compare_results(&model, &plan, results).unwrap_err().to_string();
+        assert!(error.contains(&format!("{} at [{}]", planned.label, shown(&planned.point))), "{error}");
+
+        let mut plan = Plan::default();
+        plan_delays(&mut plan, &cell, &model, &[Family::Delay], &mut None).unwrap();
+        let results: Vec<(Task, Output)> = plan.tasks.iter().map(|t| (t.clone(), Output::Delay(Vec::new()))).collect();
+        let error = compare_results(&model, &plan, results).unwrap_err().to_string();
+        assert!(error.contains(&format!("CLK delay at [{}]", shown(&plan.delay_points[0].1))), "{error}");
     }
 
     #[test]
