@@ -111,14 +111,14 @@ fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
                 let slews = (0..axes[0].index.len())
                     .map(|row| (0..axes[1].index.len()).map(|column| constraint_slews(axes, row, column)).collect())
                     .collect();
-                list.push(Task::Constraint { kind, pin: k, history, row: 0, slews, start_ps: 0.0 });
+                list.push(Task::Constraint { kind, pin: k, history, row: 0, slews, start: crate::search::Start::wide(0.0) });
             }
         }
     }
     for p in pulse::pulses(cell) {
         let slews = grids.pulse_axes.get(&p.key()).map(|a| seconds(&a.index)).unwrap_or_default();
         for state in p.side_states() {
-            list.push(Task::Pulse { pulse: p.clone(), state, slews: slews.clone(), start_ps: 0.0 });
+            list.push(Task::Pulse { pulse: p.clone(), state, slews: slews.clone(), starts: Vec::new() });
         }
     }
     for (row, slew) in grids.clock_delay.0.iter().enumerate() {

@@ -5,6 +5,7 @@ use crate::arcs::RESOLUTION_PS;
 use crate::deck::write_deck;
 use crate::pool::{only, run_pool, shown, Output, Task};
 use crate::resolve::{constraint_slews_at, grids, kind_index, resolve, sharpest_related, Request};
+use crate::search::Start;
 use crate::table::six_decimals;
 
 // PULSE SLEW CHECK
@@ -41,7 +42,7 @@ pub fn study(request: &Request) -> Result<Vec<Row>> {
             let slews = constraint_slews_at(&variables, &point);
             let histories = [History::Rest, History::Pulse { slew: sharpest_related(axes)? }, History::Pulse { slew: slews.1 }];
             for history in histories {
-                tasks.push(Task::Constraint { kind, pin: k, history, row: planned.len(), slews: vec![vec![slews]], start_ps: 0.0 });
+                tasks.push(Task::Constraint { kind, pin: k, history, row: planned.len(), slews: vec![vec![slews]], start: Start::wide(0.0) });
             }
             planned.push((format!("{} {}", pin.pin, kind.timing_type()), point));
         }
@@ -124,7 +125,7 @@ mod tests {
 
     #[test]
     fn empty_search_result_names_its_point() {
-        let task = |history: History| Task::Constraint { kind: Kind::Recovery, pin: 0, history, row: 0, slews: vec![vec![(7.5e-10, 1.5e-9)]], start_ps: 0.0 };
+        let task = |history: History| Task::Constraint { kind: Kind::Recovery, pin: 0, history, row: 0, slews: vec![vec![(7.5e-10, 1.5e-9)]], start: Start::wide(0.0) };
         let planned = || vec![("RESET_B recovery_rising".to_string(), vec![1.5, 0.75])];
         let results = |own: Vec<Vec<f64>>| {
             vec![

@@ -9,18 +9,20 @@ use crate::arcs::delay::{self, Transitions};
 use crate::arcs::pulse::{self, Pulse};
 use crate::arcs::{rest, Bench, SideState};
 use crate::resolve::Job;
-use crate::search::search_table;
+use crate::search::{search_table, Start};
 use crate::spice::{Session, SessionConfig};
 
 // TASKS
 
 // Each task walks a list of points, so a search starts warm from its neighbours. A constraint
-// task is a whole table of (constrained, related) slews, row by row, or a single point.
-// Points are in seconds and farads; `row` says where the results go.
+// task is a whole table of (constrained, related) slews, row by row, or a single point, and
+// `start` places its first point. A pulse task takes a start per slew where `starts` has one;
+// without starts it begins at the floor and each point starts from the one before. Points are
+// in seconds and farads; `row` says where the results go.
 #[derive(Clone, Debug)]
 pub enum Task {
-    Constraint { kind: Kind, pin: usize, history: History, row: usize, slews: Vec<Vec<(f64, f64)>>, start_ps: f64 },
-    Pulse { pulse: Pulse, state: SideState, slews: Vec<f64>, start_ps: f64 },
+    Constraint { kind: Kind, pin: usize, history: History, row: usize, slews: Vec<Vec<(f64, f64)>>, start: Start },
+    Pulse { pulse: Pulse, state: SideState, slews: Vec<f64>, starts: Vec<Start> },
     ClockDelay { row: usize, slew: f64, loads: Vec<f64> },
     AsyncDelay { pin: usize, state: SideState, row: usize, slew: f64, loads: Vec<f64> },
     Capacitance { pin: String },
@@ -55,19 +57,25 @@ pub fn shown(point: &[f64]) -> String {
 pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
     let cell = bench.cell.clone();
     match task {
-        Task::Constraint { kind, pin, history, slews, start_ps, .. } => {
+        Task::Constraint { kind, pin, history, slews, start, .. } => {
             let asynchronous = &cell.asynchronous[*pin];
-            let values = search_table(slews, *start_ps, |(constrained, related), start| {
+            let values = search_table(slews, *start, |(constrained, related), start| {
                 Ok(constraint::search(bench, *kind, asynchronous, *constrained, *related, *history, start)?.value_ps)
             })?;
             Ok(Output::Constraint(values))
         }
-        Task::Pulse { pulse, state, slews, start_ps } => {
+        Task::Pulse { pulse, state, slews, starts } => {
+            if !starts.is_empty() && starts.len() != slews.len() {
+                bail!("a pulse task of {} slews has {} starts", slews.len(), starts.len());
+            }
             let mut values = Vec::new();
-            let mut start = *start_ps;
-            for slew in slews {
-                let found = pulse::search(bench, pulse, *state, *slew, start)?;
-                start = found.value_ps;
+            let mut start = Start::wide(0.0);
+            for (i, slew) in slews.iter().enumerate() {
+                if let Some(own) = starts.get(i) {
+                    start = *own;
+                }
+                let found = pulse::search_from(bench, pulse, *state, *slew, start)?;
+                start = Start::wide(found.value_ps);
                 values.push((found.value_ps, found.at_floor));
             }
             Ok(Output::Pulse(values))
@@ -275,7 +283,7 @@ mod tests {
 
     // Two rows of `columns` points.
     fn constraint(kind: Kind, history: History, columns: usize) -> Task {
-        Task::Constraint { kind, pin: 0, history, row: 0, slews: vec![vec![(1e-11, 1e-11); columns]; 2], start_ps: 0.0 }
+        Task::Constraint { kind, pin: 0, history, row: 0, slews: vec![vec![(1e-11, 1e-11); columns]; 2], start: Start::wide(0.0) }
     }
 
     #[test]
@@ -284,7 +292,7 @@ mod tests {
         assert_eq!(family(&constraint(Kind::Removal, History::Pulse { slew: 1e-11 }, 1)), "removal, clock pulse");
         assert_eq!(family(&Task::ClockDelay { row: 0, slew: 1e-11, loads: vec![1e-15; 3] }), "delay");
         assert_eq!(family(&Task::Capacitance { pin: "D".into() }), "capacitance and leakage");
-        let pulse = Task::Pulse { pulse: Pulse::ClockHigh, state: SideState { stored: false, clock: false, data: true }, slews: vec![1e-11; 4], start_ps: 0.0 };
+        let pulse = Task::Pulse { pulse: Pulse::ClockHigh, state: SideState { stored: false, clock: false, data: true }, slews: vec![1e-11; 4], starts: Vec::new() };
         assert_eq!(family(&pulse), "pulse");
         assert_eq!(points(&pulse), 4);
         assert_eq!(points(&constraint(Kind::Recovery, History::Rest, 7)), 14);

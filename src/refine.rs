@@ -7,9 +7,11 @@ use crate::arcs::constraint::{History, Kind};
 use crate::arcs::delay::clear_states;
 use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
+use crate::arcs::SideState;
 use crate::deck::write_deck;
 use crate::pool::{only, shown, Output, Pool, Task};
 use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
+use crate::search::Start;
 use crate::resolve::{constraint_slews_at, grids, kind_index, load_grids, resolve, sharpest_related, GridEntry, GridFile, Grids, Job, ProgressEntry, Request};
 use crate::table::{six_decimals, Axis};
 
@@ -63,11 +65,27 @@ pub struct Refined {
     pub evaluated: usize,
 }
 
+// The gate in ps of a value in ns, over the leading `judged` components of a point's values.
+// A constraint point carries each clock history's own value after the binding one, so that
+// each history's search starts from its own table; only the binding value is judged.
+#[derive(Clone, Copy)]
+pub struct Gate<'a> {
+    pub ps: &'a dyn Fn(f64) -> f64,
+    pub judged: usize,
+}
+
+impl<'a> Gate<'a> {
+    pub fn all(ps: &'a dyn Fn(f64) -> f64) -> Gate<'a> {
+        Gate { ps, judged: usize::MAX }
+    }
+}
+
 // A point against the table's interpolation, as the largest share of its gate over the
-// components, with that component's error and gate in ps.
-fn judge(value: &[f64], interpolated: &[f64], gate_ps: &dyn Fn(f64) -> f64) -> (f64, f64, f64) {
+// judged components, with that component's error and gate in ps.
+fn judge(value: &[f64], interpolated: &[f64], gate: Gate) -> (f64, f64, f64) {
+    let gate_ps = gate.ps;
     let mut worst = (0.0, 0.0, gate_ps(value.first().copied().unwrap_or(0.0)));
-    for (v, i) in value.iter().zip(interpolated) {
+    for (v, i) in value.iter().zip(interpolated).take(gate.judged) {
         let error = ((v - i).abs() * 1000.0 * 1e6).round() / 1e6;
         let gate = gate_ps(*v);
         let share = error / gate;
@@ -85,6 +103,36 @@ struct Check {
     point: Vec<f64>,
     corners: Vec<(Vec<f64>, f64)>,
     centre: bool,
+}
+
+// Bilinear in the index values of a finished table, with every component of the values; none
+// where a corner was never simulated.
+fn interpolate(axes: &[Vec<f64>], cache: &BTreeMap<Vec<u64>, Vec<f64>>, point: &[f64]) -> Option<Vec<f64>> {
+    let mut corners: Vec<(Vec<f64>, f64)> = vec![(Vec::new(), 1.0)];
+    for (index, x) in axes.iter().zip(point) {
+        if index.len() < 2 {
+            return None;
+        }
+        let i = index.windows(2).position(|pair| *x <= pair[1]).unwrap_or(index.len() - 2);
+        let (a, b) = (index[i], index[i + 1]);
+        let t = (x - a) / (b - a);
+        corners = corners
+            .into_iter()
+            .flat_map(|(corner, weight)| [([corner.as_slice(), &[a]].concat(), weight * (1.0 - t)), ([corner.as_slice(), &[b]].concat(), weight * t)])
+            .collect();
+    }
+    let mut sum: Option<Vec<f64>> = None;
+    for (corner, weight) in corners {
+        let values = cache.get(&key(&corner))?;
+        let total = sum.get_or_insert_with(|| vec![0.0; values.len()]);
+        if total.len() != values.len() {
+            return None;
+        }
+        for (s, v) in total.iter_mut().zip(values) {
+            *s += weight * v;
+        }
+    }
+    sum
 }
 
 fn midpoints(axes: &[Vec<f64>]) -> Vec<Check> {
@@ -144,7 +192,7 @@ where
     E: FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>>,
 {
     let rounds = Rounds { from: None, budget: None, finished: &mut |_| Ok(()) };
-    refine_rounds(start, eval, gate_ps, floor, rounds)?.ok_or_else(|| anyhow!("refinement stopped without a round budget"))
+    refine_rounds(start, eval, Gate::all(gate_ps), floor, rounds)?.ok_or_else(|| anyhow!("refinement stopped without a round budget"))
 }
 
 // RESUMING
@@ -205,7 +253,7 @@ impl Finished {
 }
 
 // Stops after `budget` finished rounds with `None`, once `finished` has seen the last of them.
-pub fn refine_rounds<E>(start: Vec<Vec<f64>>, mut eval: E, gate_ps: &dyn Fn(f64) -> f64, floor: Option<&dyn Fn(f64) -> f64>, rounds: Rounds) -> Result<Option<Refined>>
+pub fn refine_rounds<E>(start: Vec<Vec<f64>>, mut eval: E, gate: Gate, floor: Option<&dyn Fn(f64) -> f64>, rounds: Rounds) -> Result<Option<Refined>>
 where
     E: FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>>,
 {
@@ -230,7 +278,9 @@ where
             None => false,
         })
     };
-    let mut fill = |axes: &Vec<Vec<f64>>, extra: Vec<Vec<f64>>, cache: &mut BTreeMap<Vec<u64>, Vec<f64>>| -> Result<()> {
+    // Each point starts from the value that the table finished before it interpolates there.
+    // The base grid has no such table and starts cold.
+    let mut fill = |known: Option<&Vec<Vec<f64>>>, axes: &Vec<Vec<f64>>, extra: Vec<Vec<f64>>, cache: &mut BTreeMap<Vec<u64>, Vec<f64>>| -> Result<()> {
         let mut wanted = extra;
         for p in grid_points(axes) {
             wanted.push(p);
@@ -241,20 +291,7 @@ where
         if missing.is_empty() {
             return Ok(());
         }
-        // Each point starts from the nearest value known, so a search starts warm.
-        let guesses: Vec<Option<Vec<f64>>> = missing
-            .iter()
-            .map(|p| {
-                cache
-                    .iter()
-                    .map(|(k, v)| {
-                        let d: f64 = k.iter().zip(p).map(|(a, b)| (f64::from_bits(*a) - b).powi(2)).sum();
-                        (d, v)
-                    })
-                    .min_by(|a, b| a.0.partial_cmp(&b.0).unwrap_or(std::cmp::Ordering::Equal))
-                    .map(|(_, v)| v.clone())
-            })
-            .collect();
+        let guesses: Vec<Option<Vec<f64>>> = missing.iter().map(|p| known.and_then(|table| interpolate(table, cache, p))).collect();
         let values = eval(&missing, &guesses)?;
         if values.len() != missing.len() {
             bail!("refinement asked {} points and got {} values", missing.len(), values.len());
@@ -282,7 +319,7 @@ where
         Some(from) => (from.axes, from.evaluated.iter().map(|(p, v)| (key(p), v.clone())).collect(), from.round),
         None => {
             let mut cache = BTreeMap::new();
-            fill(&start, Vec::new(), &mut cache)?;
+            fill(None, &start, Vec::new(), &mut cache)?;
             if spend(Finished::snapshot(0, &start, &cache))? {
                 return Ok(None);
             }
@@ -295,16 +332,17 @@ where
         if let (Some(floor), 1) = (floor, axes.len()) {
             let found = kinks(&axes[0], &cache, floor);
             if !found.is_empty() {
+                let known = axes.clone();
                 axes[0].extend(found);
                 axes[0].sort_by(|a, b| a.partial_cmp(b).unwrap_or(std::cmp::Ordering::Equal));
-                fill(&axes, Vec::new(), &mut cache)?;
+                fill(Some(&known), &axes, Vec::new(), &mut cache)?;
             }
         }
         let checks = midpoints(&axes);
-        fill(&axes, checks.iter().map(|c| c.point.clone()).collect(), &mut cache)?;
+        fill(Some(&axes), &axes, checks.iter().map(|c| c.point.clone()).collect(), &mut cache)?;
         let mut splits: Vec<Vec<f64>> = vec![Vec::new(); axes.len()];
         for check in &checks {
-            let (share, _, _) = judge(&cache[&key(&check.point)], &interpolated(check, &cache), gate_ps);
+            let (share, _, _) = judge(&cache[&key(&check.point)], &interpolated(check, &cache), gate);
             let mid = rounded((check.interval.0 + check.interval.1) / 2.0);
             if share > SPLIT_SHARE && !splits[check.axis].contains(&mid) {
                 splits[check.axis].push(mid);
@@ -314,12 +352,13 @@ where
             break;
         }
         rounds += 1;
+        let known = axes.clone();
         for (k, points) in splits.into_iter().enumerate() {
             axes[k].extend(points);
             axes[k].sort_by(|a, b| a.partial_cmp(b).unwrap_or(std::cmp::Ordering::Equal));
             axes[k].dedup();
         }
-        fill(&axes, Vec::new(), &mut cache)?;
+        fill(Some(&known), &axes, Vec::new(), &mut cache)?;
         if spend(Finished::snapshot(rounds, &axes, &cache))? {
             return Ok(None);
         }
@@ -330,11 +369,11 @@ where
     // and its interpolation are the same, so the search would be too.
     let mut checks = midpoints(&axes);
     checks.extend(centres(&axes));
-    fill(&axes, checks.iter().map(|c| c.point.clone()).collect(), &mut cache)?;
+    fill(Some(&axes), &axes, checks.iter().map(|c| c.point.clone()).collect(), &mut cache)?;
     let (mut missed, mut unmet) = (Vec::new(), Vec::new());
     for check in &checks {
-        let (share, error_ps, gate) = judge(&cache[&key(&check.point)], &interpolated(check, &cache), gate_ps);
-        let judged = Judged { point: check.point.clone(), centre: check.centre, error_ps, gate_ps: gate };
+        let (share, error_ps, gate_ps) = judge(&cache[&key(&check.point)], &interpolated(check, &cache), gate);
+        let judged = Judged { point: check.point.clone(), centre: check.centre, error_ps, gate_ps };
         if !(share <= 1.0) {
             missed.push(judged);
         } else if share > SPLIT_SHARE {
@@ -779,52 +818,52 @@ fn planned(job: &Job, base: &Grids) -> Result<Vec<Planned>> {
 
 fn refine_table(pool: &Pool, plan: &Planned, rounds: Rounds) -> Result<Option<Refined>> {
     let start = axes_of(&plan.entry.index_1, &plan.entry.index_2);
-    let single = |values: Vec<f64>| values.into_iter().map(|v| vec![v]).collect::<Vec<_>>();
+    let binding = Gate { ps: &constraint_gate, judged: 1 };
     match &plan.arc {
-        Arc::Constraint(kind, k) => {
-            let mut eval = constraint_eval(plan, *kind, *k, pool)?;
-            refine_rounds(start, |points, guesses| Ok(single(eval(points, guesses)?)), &constraint_gate, None, rounds)
-        }
-        Arc::Delay(asynchronous) => refine_rounds(start, delay_eval(&plan.label, *asynchronous, pool), &delay_gate, None, rounds),
+        Arc::Constraint(kind, k) => refine_rounds(start, constraint_eval(plan, *kind, *k, pool)?, binding, None, rounds),
+        Arc::Delay(asynchronous) => refine_rounds(start, delay_eval(&plan.label, *asynchronous, pool), Gate::all(&delay_gate), None, rounds),
         Arc::Pulse(p) => {
             let floor = |slew_ns: f64| slew_ns / 0.6;
-            let mut eval = pulse_eval(p, pool);
-            refine_rounds(start, |points, guesses| Ok(single(eval(points, guesses)?)), &constraint_gate, Some(&floor), rounds)
+            refine_rounds(start, pulse_eval(&plan.label, p, pool), binding, Some(&floor), rounds)
         }
+    }
+}
+
+// The start of side state `i` from a point's interpolated values, which hold the binding value
+// and then each state's own. Values from a record without the states start from the binding.
+fn side_start(guess: &Option<Vec<f64>>, i: usize) -> Start {
+    match guess {
+        Some(values) => Start::interpolated(values.get(1 + i).or(values.first()).copied().unwrap_or(0.0) * 1000.0),
+        None => Start::wide(0.0),
     }
 }
 
 // CONSTRAINT GRIDS
 
-// Each point is the binding value over both clock histories, as the table is written.
-fn constraint_eval<'a>(plan: &'a Planned, kind: Kind, k: usize, pool: &'a Pool) -> Result<impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<f64>> + 'a> {
+// Each point is the binding value over both clock histories, as the table is written, then
+// each history's own value.
+fn constraint_eval<'a>(plan: &'a Planned, kind: Kind, k: usize, pool: &'a Pool) -> Result<impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a> {
     let variables: Vec<String> = plan.axes.iter().map(|a| a.variable.clone()).collect();
     let histories = History::both(sharpest_related(&plan.axes)?);
-    Ok(move |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
+    Ok(move |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
         let mut tasks = Vec::new();
         for (row, (p, g)) in points.iter().zip(guesses).enumerate() {
-            for history in histories {
-                tasks.push(Task::Constraint {
-                    kind,
-                    pin: k,
-                    history,
-                    row,
-                    slews: vec![vec![constraint_slews_at(&variables, p)]],
-                    start_ps: g.as_ref().map(|v| v[0] * 1000.0).unwrap_or(0.0),
-                });
+            for (i, history) in histories.iter().enumerate() {
+                tasks.push(Task::Constraint { kind, pin: k, history: *history, row, slews: vec![vec![constraint_slews_at(&variables, p)]], start: side_start(g, i) });
             }
         }
-        constraint_values(&plan.label, points, histories.len(), pool.run(tasks)?)
+        constraint_values(&plan.label, points, &histories, pool.run(tasks)?)
     })
 }
 
-fn constraint_values(label: &str, points: &[Vec<f64>], histories: usize, results: Vec<(Task, Output)>) -> Result<Vec<f64>> {
-    let mut values: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
+fn constraint_values(label: &str, points: &[Vec<f64>], histories: &[History], results: Vec<(Task, Output)>) -> Result<Vec<Vec<f64>>> {
+    let mut values: Vec<Vec<Option<f64>>> = vec![vec![None; histories.len()]; points.len()];
     for (task, out) in results {
         match (task, out) {
-            (Task::Constraint { row, .. }, Output::Constraint(v)) => {
+            (Task::Constraint { row, history, .. }, Output::Constraint(v)) => {
                 let point = points.get(row).ok_or_else(|| anyhow!("{label}: a result for point {row} of {}", points.len()))?;
-                values[row].push(only(v).and_then(only).ok_or_else(|| anyhow!("{label} at [{}]: the search returned no single value", shown(point)))?);
+                let i = histories.iter().position(|h| *h == history).ok_or_else(|| anyhow!("{label} at [{}]: a result for another clock history", shown(point)))?;
+                values[row][i] = Some(only(v).and_then(only).ok_or_else(|| anyhow!("{label} at [{}]: the search returned no single value", shown(point)))?);
             }
             _ => bail!("constraint refinement got another result"),
         }
@@ -832,11 +871,14 @@ fn constraint_values(label: &str, points: &[Vec<f64>], histories: usize, results
     values
         .iter()
         .zip(points)
-        .map(|(states, point)| {
-            if states.len() != histories {
-                bail!("{label} at [{}] came back with {} of {histories} clock histories", shown(point), states.len());
+        .map(|(row, point)| {
+            let found: Vec<f64> = row.iter().flatten().copied().collect();
+            if found.len() != histories.len() {
+                bail!("{label} at [{}] came back with {} of {} clock histories", shown(point), found.len(), histories.len());
             }
-            Ok(pulse_reduce::binding(states)? / 1000.0)
+            let mut value = vec![pulse_reduce::binding(&found)? / 1000.0];
+            value.extend(found.iter().map(|v| v / 1000.0));
+            Ok(value)
         })
         .collect()
 }
@@ -890,25 +932,49 @@ fn delay_values(label: &str, points: &[Vec<f64>], results: Vec<(Task, Output)>) 
 
 // PULSE GRIDS
 
-fn pulse_eval<'a>(p: &'a Pulse, pool: &'a Pool) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<f64>> + 'a {
+// Each point is the required width over the side states, then each state's own width.
+fn pulse_eval<'a>(label: &'a str, p: &'a Pulse, pool: &'a Pool) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a {
     let states = p.side_states();
-    move |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<f64>> {
+    move |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
         let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
-        let tasks = states.iter().map(|state| Task::Pulse { pulse: p.clone(), state: *state, slews: slews.clone(), start_ps: 0.0 }).collect();
-        let results = pool.run(tasks)?;
-        let mut widths: Vec<Vec<f64>> = vec![Vec::new(); points.len()];
-        for (_, out) in results {
-            match out {
-                Output::Pulse(values) => {
-                    for (i, (w, _)) in values.into_iter().enumerate() {
-                        widths[i].push(w);
-                    }
-                }
-                _ => bail!("pulse refinement got another result"),
-            }
-        }
-        widths.iter().map(|w| Ok(pulse_reduce::required(w)? / 1000.0)).collect()
+        let tasks = states
+            .iter()
+            .enumerate()
+            .map(|(i, state)| Task::Pulse { pulse: p.clone(), state: *state, slews: slews.clone(), starts: guesses.iter().map(|g| side_start(g, i)).collect() })
+            .collect();
+        pulse_values(label, points, &states, pool.run(tasks)?)
     }
+}
+
+fn pulse_values(label: &str, points: &[Vec<f64>], states: &[SideState], results: Vec<(Task, Output)>) -> Result<Vec<Vec<f64>>> {
+    let mut widths: Vec<Vec<Option<f64>>> = vec![vec![None; states.len()]; points.len()];
+    for (task, out) in results {
+        match (task, out) {
+            (Task::Pulse { state, .. }, Output::Pulse(values)) => {
+                let i = states.iter().position(|s| *s == state).ok_or_else(|| anyhow!("{label}: a result for another side state"))?;
+                if values.len() != points.len() {
+                    bail!("{label}: {} widths for {} points", values.len(), points.len());
+                }
+                for (row, (w, _)) in values.into_iter().enumerate() {
+                    widths[row][i] = Some(w);
+                }
+            }
+            _ => bail!("pulse refinement got another result"),
+        }
+    }
+    widths
+        .iter()
+        .zip(points)
+        .map(|(row, point)| {
+            let found: Vec<f64> = row.iter().flatten().copied().collect();
+            if found.len() != states.len() {
+                bail!("{label} at [{}] came back with {} of {} side states", shown(point), found.len(), states.len());
+            }
+            let mut value = vec![pulse_reduce::required(&found)? / 1000.0];
+            value.extend(found.iter().map(|w| w / 1000.0));
+            Ok(value)
+        })
+        .collect()
 }
 
 #[cfg(test)]
@@ -1022,9 +1088,9 @@ mod tests {
     #[test]
     fn judge_keeps_the_worst_share_in_either_order() {
         let gate = |v: f64| delay_gate(v);
-        let (share, error, _) = judge(&[0.1, 1.0], &[0.103, 1.004], &gate);
+        let (share, error, _) = judge(&[0.1, 1.0], &[0.103, 1.004], Gate::all(&gate));
         assert!((share - 0.6).abs() < 1e-9 && (error - 3.0).abs() < 1e-9);
-        let (share, error, _) = judge(&[1.0, 0.1], &[1.004, 0.103], &gate);
+        let (share, error, _) = judge(&[1.0, 0.1], &[1.004, 0.103], Gate::all(&gate));
         assert!((share - 0.6).abs() < 1e-9 && (error - 3.0).abs() < 1e-9);
     }
 
@@ -1138,7 +1204,7 @@ mod tests {
             saved.push(state.clone());
             Ok(())
         };
-        let outcome = refine_rounds(vec![vec![0.0, 1.0, 2.0], vec![0.0, 1.5]], eval, &constraint_gate, None, Rounds { from, budget, finished: &mut finished });
+        let outcome = refine_rounds(vec![vec![0.0, 1.0, 2.0], vec![0.0, 1.5]], eval, Gate::all(&constraint_gate), None, Rounds { from, budget, finished: &mut finished });
         (outcome, asked, saved)
     }
 
@@ -1266,17 +1332,101 @@ mod tests {
     #[test]
     fn empty_search_result_names_its_point() {
         let points = vec![vec![0.1, 0.2], vec![0.3, 0.4]];
-        let task = |row: usize| Task::Constraint { kind: Kind::Recovery, pin: 0, history: History::Rest, row, slews: vec![vec![(1e-10, 2e-10)]], start_ps: 0.0 };
+        let task = |row: usize| Task::Constraint { kind: Kind::Recovery, pin: 0, history: History::Rest, row, slews: vec![vec![(1e-10, 2e-10)]], start: Start::wide(0.0) };
         let ok = vec![(task(0), Output::Constraint(vec![vec![120.0]])), (task(1), Output::Constraint(vec![vec![80.0]]))];
-        assert_eq!(constraint_values("RESET_B recovery_rising", &points, 1, ok).unwrap(), vec![0.12, 0.08]);
+        assert_eq!(constraint_values("RESET_B recovery_rising", &points, &[History::Rest], ok).unwrap(), vec![vec![0.12, 0.12], vec![0.08, 0.08]]);
         for empty in [vec![], vec![vec![]], vec![vec![1.0, 2.0]]] {
             let results = vec![(task(0), Output::Constraint(vec![vec![120.0]])), (task(1), Output::Constraint(empty))];
-            let error = constraint_values("RESET_B recovery_rising", &points, 1, results).unwrap_err().to_string();
+            let error = constraint_values("RESET_B recovery_rising", &points, &[History::Rest], results).unwrap_err().to_string();
             assert!(error.contains("RESET_B recovery_rising at [0.300000, 0.400000]"), "{error}");
         }
         let delay = Task::ClockDelay { row: 1, slew: 3e-10, loads: vec![4e-13] };
         let error = delay_values("Q CLK rising_edge", &points, vec![(delay, Output::Delay(Vec::new()))]).unwrap_err().to_string();
         assert!(error.contains("Q CLK rising_edge at [0.300000, 0.400000]"), "{error}");
+    }
+
+    // WARM STARTS
+
+    #[test]
+    fn later_points_start_from_the_finished_table_and_the_base_grid_cold() {
+        let plane = |p: &[f64]| vec![0.1 + 0.02 * p[0] * p[0] - 0.03 * p[1], 7.0 * p[1]];
+        let mut asked: Vec<(Vec<f64>, Option<Vec<f64>>)> = Vec::new();
+        let eval = |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
+            asked.extend(points.iter().cloned().zip(guesses.iter().cloned()));
+            Ok(points.iter().map(|p| plane(p)).collect())
+        };
+        let gate = Gate { ps: &constraint_gate, judged: 1 };
+        let refined = refine_rounds(vec![vec![0.0, 1.0], vec![0.0, 1.0]], eval, gate, None, Rounds { from: None, budget: None, finished: &mut |_| Ok(()) }).unwrap().unwrap();
+        assert!(refined.rounds >= 1);
+        let (base, later): (Vec<_>, Vec<_>) = asked.iter().partition(|(p, _)| p.iter().all(|x| *x == 0.0 || *x == 1.0));
+        assert_eq!(base.len(), 4);
+        assert!(base.iter().all(|(_, g)| g.is_none()));
+        for (p, guess) in later {
+            let guess = guess.as_ref().unwrap_or_else(|| panic!("{p:?} started cold"));
+            // the side component is linear, so its interpolation is exact
+            assert!((guess[1] - plane(p)[1]).abs() < 1e-12, "{p:?}: {guess:?}");
+            assert!((guess[0] - plane(p)[0]).abs() < 0.006, "{p:?}: {guess:?}");
+        }
+    }
+
+    #[test]
+    fn only_the_judged_components_split() {
+        let eval = |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|p| vec![0.1 * p[0], (p[0] - 0.37).abs()]).collect()) };
+        let gate = Gate { ps: &constraint_gate, judged: 1 };
+        let refined = refine_rounds(vec![vec![0.0, 1.0]], eval, gate, None, Rounds { from: None, budget: None, finished: &mut |_| Ok(()) }).unwrap().unwrap();
+        assert_eq!(refined.axes, vec![vec![0.0, 1.0]]);
+        assert!(refined.missed.is_empty() && refined.unmet.is_empty());
+    }
+
+    #[test]
+    fn interpolation_is_bilinear_and_needs_every_corner() {
+        let mut cache = BTreeMap::new();
+        for (p, v) in [([0.0, 0.0], 1.0), ([2.0, 0.0], 3.0), ([0.0, 1.0], 5.0), ([2.0, 1.0], 11.0)] {
+            cache.insert(key(&p), vec![v, -v]);
+        }
+        let axes = vec![vec![0.0, 2.0], vec![0.0, 1.0]];
+        assert_eq!(interpolate(&axes, &cache, &[1.0, 0.5]), Some(vec![5.0, -5.0]));
+        assert_eq!(interpolate(&axes, &cache, &[0.5, 1.0]), Some(vec![6.5, -6.5]));
+        cache.remove(&key(&[2.0, 1.0]));
+        assert_eq!(interpolate(&axes, &cache, &[1.0, 0.5]), None);
+        assert_eq!(interpolate(&[vec![0.0]], &cache, &[0.0]), None);
+    }
+
+    #[test]
+    fn each_side_state_starts_from_its_own_value() {
+        let guess = Some(vec![0.125, 0.1, 0.125]);
+        assert_eq!(side_start(&guess, 0), Start::interpolated(100.0));
+        assert_eq!(side_start(&guess, 1), Start::interpolated(125.0));
+        assert_eq!(side_start(&Some(vec![0.125]), 1), Start::interpolated(125.0));
+        assert_eq!(side_start(&None, 0), Start::wide(0.0));
+    }
+
+    #[test]
+    fn clock_histories_are_placed_by_their_own_history_in_either_order() {
+        let points = vec![vec![0.1, 0.2]];
+        let histories = History::both(1e-11);
+        let task = |history: History| Task::Constraint { kind: Kind::Recovery, pin: 0, history, row: 0, slews: vec![vec![(1e-10, 2e-10)]], start: Start::wide(0.0) };
+        let rest = || (task(histories[0]), Output::Constraint(vec![vec![100.0]]));
+        let pulse = || (task(histories[1]), Output::Constraint(vec![vec![125.0]]));
+        for results in [vec![rest(), pulse()], vec![pulse(), rest()]] {
+            assert_eq!(constraint_values("RESET_B recovery_rising", &points, &histories, results).unwrap(), vec![vec![0.125, 0.1, 0.125]]);
+        }
+        let error = constraint_values("RESET_B recovery_rising", &points, &histories, vec![rest()]).unwrap_err().to_string();
+        assert!(error.contains("1 of 2 clock histories"), "{error}");
+    }
+
+    #[test]
+    fn pulse_widths_are_placed_by_their_side_state_in_either_order() {
+        let points = vec![vec![0.1], vec![0.5]];
+        let states = [SideState { stored: false, clock: false, data: true }, SideState { stored: true, clock: false, data: false }];
+        let task = |state: SideState| Task::Pulse { pulse: Pulse::ClockHigh, state, slews: vec![1e-10, 5e-10], starts: Vec::new() };
+        let first = || (task(states[0]), Output::Pulse(vec![(300.0, false), (900.0, true)]));
+        let second = || (task(states[1]), Output::Pulse(vec![(320.0, false), (850.0, false)]));
+        for results in [vec![first(), second()], vec![second(), first()]] {
+            assert_eq!(pulse_values("CLK high pulse width", &points, &states, results).unwrap(), vec![vec![0.32, 0.3, 0.32], vec![0.9, 0.9, 0.85]]);
+        }
+        let error = pulse_values("CLK high pulse width", &points, &states, vec![first()]).unwrap_err().to_string();
+        assert!(error.contains("CLK high pulse width at [0.100000] came back with 1 of 2 side states"), "{error}");
     }
 
     #[test]

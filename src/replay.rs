@@ -13,6 +13,7 @@ use crate::model::{CellModel, Family};
 use crate::netlist;
 use crate::pool::{only, run_pool, shown, Output, Task};
 use crate::resolve::{grids, paths, resolve, sharpest_related, Job, Request};
+use crate::search::Start;
 use crate::table::Table;
 use crate::verdict::{verdict_path, Miss, Verdict};
 
@@ -345,11 +346,12 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted:
                     list.push(point);
                 }
             }
+            // Both histories start from the written table, which holds the binding one.
             let histories = History::both(sharpest_related(&table.axes)?);
             for point in list {
-                let start_ps = table.lookup(&point)? * 1000.0;
+                let start = Start::interpolated(table.lookup(&point)? * 1000.0);
                 for history in histories {
-                    plan.tasks.push(Task::Constraint { kind, pin: k, history, row: plan.planned.len(), slews: vec![vec![slews_of(&table, &point)]], start_ps });
+                    plan.tasks.push(Task::Constraint { kind, pin: k, history, row: plan.planned.len(), slews: vec![vec![slews_of(&table, &point)]], start });
                 }
                 plan.planned.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint", pulse: None });
             }
@@ -374,9 +376,10 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
         for point in &list {
             plan.planned.push(Planned { label: format!("{} pulse width", p.label(&cell.clock)), table: table.clone(), point: point.clone(), kind: "constraint", pulse: Some(p.key()) });
         }
+        let starts = list.iter().map(|x| Ok(Start::interpolated(table.lookup(x)? * 1000.0))).collect::<Result<Vec<_>>>()?;
         for state in p.side_states() {
             let slews = list.iter().map(|x| x[0] * 1e-9).collect();
-            plan.tasks.push(Task::Pulse { pulse: p.clone(), state, slews, start_ps: table.lookup(&list[0])? * 1000.0 * 0.8 });
+            plan.tasks.push(Task::Pulse { pulse: p.clone(), state, slews, starts: starts.clone() });
         }
     }
     Ok(())

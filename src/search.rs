@@ -37,8 +37,9 @@ impl Default for SearchOptions {
 
 // TABLE STARTS
 // A table point with its three neighbours before it finished starts from the plane through
-// them with a narrow bracket. Any other point starts from its nearest finished neighbour, and
-// the table's first point from the task's start, with the default bracket.
+// them with a narrow bracket. Any other point starts from its nearest finished neighbour with
+// the default bracket, and the table's first point from the task's start with its own bracket:
+// narrow where the start is a value interpolated in a finished table, wide otherwise.
 pub const PREDICTED_BRACKET_PS: f64 = 2.0;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -51,10 +52,14 @@ impl Start {
     pub fn wide(ps: f64) -> Start {
         Start { ps, bracket_ps: SearchOptions::default().bracket_ps }
     }
+
+    pub fn interpolated(ps: f64) -> Start {
+        Start { ps, bracket_ps: PREDICTED_BRACKET_PS }
+    }
 }
 
 // `done` holds the finished rows and the finished part of the current row.
-pub fn table_start(done: &[Vec<f64>], row: usize, column: usize, first_ps: f64) -> Start {
+pub fn table_start(done: &[Vec<f64>], row: usize, column: usize, first: Start) -> Start {
     let at = |r: usize, c: usize| done.get(r).and_then(|values| values.get(c)).copied();
     let above = row.checked_sub(1).and_then(|r| at(r, column));
     let left = column.checked_sub(1).and_then(|c| at(row, c));
@@ -63,17 +68,17 @@ pub fn table_start(done: &[Vec<f64>], row: usize, column: usize, first_ps: f64) 
         (Some(above), Some(left), Some(diagonal)) => Start { ps: above + left - diagonal, bracket_ps: PREDICTED_BRACKET_PS },
         (_, Some(left), _) => Start::wide(left),
         (Some(above), None, _) => Start::wide(above),
-        _ => Start::wide(first_ps),
+        _ => first,
     }
 }
 
 // A table's values row by row, each point searched from its table start.
-pub fn search_table<P, F: FnMut(&P, Start) -> Result<f64>>(points: &[Vec<P>], first_ps: f64, mut search: F) -> Result<Vec<Vec<f64>>> {
+pub fn search_table<P, F: FnMut(&P, Start) -> Result<f64>>(points: &[Vec<P>], first: Start, mut search: F) -> Result<Vec<Vec<f64>>> {
     let mut done: Vec<Vec<f64>> = Vec::with_capacity(points.len());
     for (row, row_points) in points.iter().enumerate() {
         done.push(Vec::with_capacity(row_points.len()));
         for (column, point) in row_points.iter().enumerate() {
-            let value = search(point, table_start(&done, row, column, first_ps))?;
+            let value = search(point, table_start(&done, row, column, first))?;
             done[row].push(value);
         }
     }
@@ -539,26 +544,69 @@ mod tests {
     #[test]
     fn table_start_takes_the_plane_through_three_finished_neighbours() {
         // rising along the row and falling down the column, then the reverse
-        let start = table_start(&[vec![10.0, 40.0], vec![-20.0]], 1, 1, 0.0);
+        let start = table_start(&[vec![10.0, 40.0], vec![-20.0]], 1, 1, Start::wide(0.0));
         assert_eq!(start, Start { ps: 10.0, bracket_ps: PREDICTED_BRACKET_PS });
-        let start = table_start(&[vec![10.0, -20.0], vec![40.0]], 1, 1, 0.0);
+        let start = table_start(&[vec![10.0, -20.0], vec![40.0]], 1, 1, Start::wide(0.0));
         assert_eq!(start, Start { ps: 10.0, bracket_ps: PREDICTED_BRACKET_PS });
         // unequal steps along both axes, in either order
-        let start = table_start(&[vec![5.0, 6.0, 9.0], vec![7.0, 11.0]], 1, 2, 0.0);
+        let start = table_start(&[vec![5.0, 6.0, 9.0], vec![7.0, 11.0]], 1, 2, Start::wide(0.0));
         assert_eq!(start, Start { ps: 14.0, bracket_ps: PREDICTED_BRACKET_PS });
-        let start = table_start(&[vec![5.0, 7.0, 6.0], vec![9.0, 8.0]], 1, 2, 0.0);
+        let start = table_start(&[vec![5.0, 7.0, 6.0], vec![9.0, 8.0]], 1, 2, Start::wide(0.0));
         assert_eq!(start, Start { ps: 7.0, bracket_ps: PREDICTED_BRACKET_PS });
+    }
+
+    #[test]
+    fn one_point_table_takes_its_own_start_and_bracket() {
+        let points = vec![vec![()]];
+        for first in [Start::interpolated(37.1), Start::wide(37.1)] {
+            let seen = Cell::new(None);
+            search_table(&points, first, |_, start| {
+                seen.set(Some(start));
+                Ok(0.0)
+            })
+            .unwrap();
+            assert_eq!(seen.get(), Some(first));
+        }
+        assert_eq!(Start::interpolated(5.0).bracket_ps, PREDICTED_BRACKET_PS);
+    }
+
+    // A start off by more than its bracket widens, in either direction, to the same value.
+    #[test]
+    fn interpolated_start_finds_the_cold_value_within_the_resolution() {
+        let cold = bisect(step(37.3), 0.0, &SearchOptions::default()).unwrap();
+        for start in [37.0, 37.6, 36.2, 38.4, 31.0, 44.0] {
+            let s = Start::interpolated(start);
+            let found = bisect(step(37.3), s.ps, &SearchOptions { bracket_ps: s.bracket_ps, ..SearchOptions::default() }).unwrap();
+            assert!((found.value_ps - cold.value_ps).abs() < 1.0, "{start}: {found:?} against {cold:?}");
+            assert!(found.value_ps > 37.3 && found.value_ps <= 38.3, "{start}: {found:?}");
+        }
+    }
+
+    #[test]
+    fn interpolated_start_below_the_floor_starts_at_the_floor() {
+        let options = SearchOptions { bracket_ps: PREDICTED_BRACKET_PS, floor_ps: Some(50.0), ..SearchOptions::default() };
+        let lowest = Cell::new(f64::INFINITY);
+        let probe = |t: f64| {
+            lowest.set(lowest.get().min(t));
+            Ok(Probe { pass_fail: t > 60.2, second: t > 60.2 })
+        };
+        let found = bisect(probe, 49.0, &options).unwrap();
+        assert!(found.value_ps > 60.2 && found.value_ps <= 61.2, "{found:?}");
+        assert_eq!(lowest.get(), 50.0);
+        // a cell that works at the floor returns the floor from one step
+        let found = bisect(step(40.0), 49.5, &options).unwrap();
+        assert!(found.at_floor && found.value_ps == 50.0 && found.steps == 1, "{found:?}");
     }
 
     #[test]
     fn table_start_with_fewer_neighbours_takes_the_nearest() {
         let wide = SearchOptions::default().bracket_ps;
-        assert_eq!(table_start(&[vec![]], 0, 0, -120.0), Start { ps: -120.0, bracket_ps: wide });
+        assert_eq!(table_start(&[vec![]], 0, 0, Start::wide(-120.0)), Start { ps: -120.0, bracket_ps: wide });
         // first row: the left neighbour
-        assert_eq!(table_start(&[vec![3.0, 8.0]], 0, 2, -120.0), Start { ps: 8.0, bracket_ps: wide });
+        assert_eq!(table_start(&[vec![3.0, 8.0]], 0, 2, Start::wide(-120.0)), Start { ps: 8.0, bracket_ps: wide });
         // first column: the point above, not the row above's last point
-        assert_eq!(table_start(&[vec![3.0, 8.0, 13.0], vec![]], 1, 0, -120.0), Start { ps: 3.0, bracket_ps: wide });
-        assert_eq!(table_start(&[vec![3.0, 8.0, 13.0], vec![4.0, 9.0, 14.0], vec![]], 2, 0, -120.0), Start { ps: 4.0, bracket_ps: wide });
+        assert_eq!(table_start(&[vec![3.0, 8.0, 13.0], vec![]], 1, 0, Start::wide(-120.0)), Start { ps: 3.0, bracket_ps: wide });
+        assert_eq!(table_start(&[vec![3.0, 8.0, 13.0], vec![4.0, 9.0, 14.0], vec![]], 2, 0, Start::wide(-120.0)), Start { ps: 4.0, bracket_ps: wide });
     }
 
     // A smooth table of boundaries, searched row by row from its neighbours and as the rows were
@@ -568,7 +616,7 @@ mod tests {
         let boundary = |r: usize, c: usize| -150.0 + 21.7 * r as f64 - 2.9 * (r * r) as f64 + 37.1 * c as f64 + 1.3 * (r * c) as f64;
         let points: Vec<Vec<(usize, usize)>> = (0..9).map(|r| (0..12).map(|c| (r, c)).collect()).collect();
         let steps = Cell::new(0);
-        let predicted = search_table(&points, 0.0, |&(r, c), start| {
+        let predicted = search_table(&points, Start::wide(0.0), |&(r, c), start| {
             let options = SearchOptions { bracket_ps: start.bracket_ps, ..SearchOptions::default() };
             let found = bisect(step(boundary(r, c)), start.ps, &options)?;
             steps.set(steps.get() + found.steps);
@@ -604,7 +652,7 @@ mod tests {
     fn table_search_error_stops_the_table() {
         let points = vec![vec![1, 2], vec![3, 4]];
         let mut seen = Vec::new();
-        let error = search_table(&points, 0.0, |&p, _| {
+        let error = search_table(&points, Start::wide(0.0), |&p, _| {
             seen.push(p);
             if p == 3 {
                 bail!("ngspice stopped");
@@ -615,7 +663,7 @@ mod tests {
         assert!(error.to_string().contains("ngspice stopped"));
         assert_eq!(seen, vec![1, 2, 3]);
         // a garbled neighbour gives a start the search refuses
-        let start = table_start(&[vec![1.0, f64::NAN], vec![2.0]], 1, 1, 0.0);
+        let start = table_start(&[vec![1.0, f64::NAN], vec![2.0]], 1, 1, Start::wide(0.0));
         assert!(bisect(step(1.0), start.ps, &SearchOptions { bracket_ps: start.bracket_ps, ..SearchOptions::default() }).is_err());
     }
 

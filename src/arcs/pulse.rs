@@ -2,7 +2,7 @@ use anyhow::{bail, Result};
 
 use super::{establish, pulse_reduce, take, Bench, SideState};
 use crate::cell::CellDesc;
-use crate::search::{bisect, Probe, SearchOptions, SearchResult};
+use crate::search::{bisect, Probe, SearchOptions, SearchResult, Start};
 use crate::stimulus::ramp;
 use crate::table::{six_decimals, Axis, Table};
 
@@ -117,6 +117,11 @@ pub fn wide_width(slew: f64) -> f64 {
 }
 
 pub fn search(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, start_ps: f64) -> Result<SearchResult> {
+    search_from(bench, pulse, state, slew, Start::wide(start_ps))
+}
+
+// A start below the floor starts at the floor, since no narrower pulse reaches the rail.
+pub fn search_from(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, start: Start) -> Result<SearchResult> {
     let wide = simulate(bench, pulse, state, slew, wide_width(slew), None)?;
     let reference = match wide.delay {
         Some(d) if wide.probe.pass_fail => d,
@@ -124,12 +129,13 @@ pub fn search(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, sta
     };
     let options = SearchOptions {
         resolution_ps: super::RESOLUTION_PS,
+        bracket_ps: start.bracket_ps,
         floor_ps: Some(floor(slew) * 1e12),
         ..SearchOptions::default()
     };
     bisect(
         |ps| Ok(simulate(bench, pulse, state, slew, ps * 1e-12, Some(reference))?.probe),
-        start_ps.max(floor(slew) * 1e12),
+        start.ps.max(floor(slew) * 1e12),
         &options,
     )
 }
