@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table is our answer to the design review of the first plan and to the cases of the reviews after it. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them), one for each case of the second review (S1 to S5), one for each case of the review of the plan's second revision (D1 to D5) and one for each case of the review of its third revision (E1 to E5). The later reviews do not grade their cases, and we treat each case as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
+This table is our answer to the design review of the first plan and to the cases of the reviews after it. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them), one for each case of the second review (S1 to S5), one for each case of the review of the plan's second revision (D1 to D5) one for each case of the review of its third revision (E1 to E5) and one for each case of the review of its fourth revision (F1 to F5). The later reviews do not grade their cases, and we treat each case as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,33 @@ This table is our answer to the design review of the first plan and to the cases
      - Built for the CI and sample grids (sky130 tt_025C_1v80 extracted, sky130 ss_125C_1v62 plain, sg13g2 typ_1p20V_25C plain) and the plain sky130 grids at tt_025C_1v80 and ss_100C_1v60. ``garace refine --only recovery,removal --from-grid`` splits from the committed grid on the tables over both histories and holds the final midpoints and cell centres to the gate. Every other committed grid has lost its recovery and removal tables, and ``make part`` refines them from the kit's base grid before it characterises.
      - The refinement runs of this landing in the performance report, and their judging rounds in the grid files.
      - ``garace:grid:*`` rows, and the rows of the grids not refined again
+   * - F1
+     - Serious
+     - A slow corner's pulse-width axis hides the floor kink.
+     - No change needed. Refinement already adds the slew at which the cell's own width meets the ramp floor as a grid point wherever an interval holds it, and the committed plain grid of sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 holds 0.079 and 0.085337 ns on its CLK high axis.
+     - The refinement unit tests ``pulse_floor_kink_becomes_a_grid_point`` and ``sloped_pulse_kink_is_placed_on_the_crossing``. The judging round of every pulse-width table at a slow corner runs with the first slow-corner part on this bench, which has not run yet.
+     - ``garace:corner:sky130/extracted/ss_125C_1v62``
+   * - F2
+     - Serious
+     - ``option temp`` is lost when a session restarts.
+     - Not built yet. The temperature search sets the temperature in every step and reads it back, as the architecture says (Temperature search).
+     - Nothing yet. The plan is a unit test that restarts a session inside a bisection at 125 C, and the read-back on every step.
+     - ``garace:study:temperature``
+   * - F3
+     - Serious
+     - The temperature study's second simulation compared one history with the larger of two.
+     - Not built yet. Each clock history is an arc of its own in the study, and the second simulation runs the study's own final bracket again in a deck loaded at the worst temperature.
+     - Nothing yet. The plan is that second simulation.
+     - ``garace:study:temperature``
+   * - F4
+     - Serious
+     - The new cells and the sg13g2 release parts did not fit a session, and seeding was overstated.
+     - Partly built. Refinement keeps a ``[[progress]]`` entry per unfinished table in the grid file, with the last round it finished and that round's values, and the same command goes on from it; ``garace refine --rounds N`` stops after N rounds on purpose. Refinement, judging and replay points start from the value the table interpolates there with the 2 ps bracket. A new corner is not yet seeded from the nearest corner's refined grid.
+     - The refine unit tests ``refinement_stopped_after_a_round_resumes_to_the_grid_of_one_run``, ``progress_record_reads_back_from_the_grid_file_and_finishes_the_table`` and ``garbled_or_mismatched_progress_record_fails``, the search test ``interpolated_start_finds_the_cold_value_within_the_resolution``, and the acceptance of the interpolated start on the CI cell in the performance report (Cuts).
+     - ``garace:refine:seeded_start``
+   * - F5
+     - Serious
+     - The temperature study cost two to three times its estimate.
+     - Not built yet. The architecture's estimate is recomputed, each evaluation's bracket is to be predicted from the two temperatures before it, and each further cell is its own piece of work.
+     - Nothing yet. The plan is the study's measured cost in the performance report.
+     - ``garace:study:temperature``

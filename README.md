@@ -2,7 +2,16 @@
 
 garace characterises the asynchronous constraints of flip-flops. For each reset and set pin it finds recovery, removal and minimum pulse width, and it adds the clock-to-Q and clear delays that a usable timing view needs. It writes one Liberty file per cell and corner. Every table and value in that file comes from our own ngspice runs on the kit's own device models and netlists. From the kit's Liberty we read only header facts (units, thresholds, slew derating), pin names, cell area and the base index vectors. OpenSTA and Yosys read the result.
 
-We cover the sky130 kit (sky130_fd_sc_hd) and the ihp-sg13g2 kit (sg13g2_stdcell). The specification lists the cells, corners and arcs, and the architecture gives the design.
+We cover the sky130 kit (sky130_fd_sc_hd) and the ihp-sg13g2 kit (sg13g2_stdcell). The specification lists the cells, corners and arcs, and the architecture gives the design. These cells are built so far.
+
+| Cell | Asynchronous pins | Built at |
+|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | every sky130 corner of the release parts, and in every CI run at tt_025C_1v80 (extracted) |
+| sky130_fd_sc_hd__dfstp_2 | SET_B | tt_025C_1v80 (extracted), committed sample |
+| sky130_fd_sc_hd__dfbbp_1 | RESET_B and SET_B, Q and Q_N | tt_025C_1v80 (extracted), committed sample |
+| sg13g2_dfrbp_2 | RESET_B, Q and Q_N | typ_1p20V_25C (plain), committed sample, and its pulse widths and clock-to-output delays in every CI run |
+
+The pending list names every cell and corner still to be built.
 
 ## Design
 
@@ -26,7 +35,7 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 | Command | What it does |
 |---|---|
 | `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, clock-to-output delays, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
-| `make test` | Runs the unit tests, the sample, the second simulation of two recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
+| `make test` | Runs the unit tests, the sample, the second simulation of two recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the extracted sky130 samples with their netlists extracted again, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
 
 `make workers` builds the sky130 CI cell with one and with three workers into separate build folders and compares the two Liberty files, which must be equal. It takes about as long as the whole CI run, so `make test` does not call it. We run it at every landing that changes the bench or the sessions, and the performance report gives its last run. `FAMILIES=recovery` narrows it.
 
@@ -36,7 +45,7 @@ CI calls `.ci/run`, which installs what it uses, checks that every tool above is
 
 ## Signoff
 
-We need the `signoff` tool to judge the libraries. It checks that OpenSTA and Yosys read them, that the logic agrees with the transistors, and that the arcs agree with fresh ngspice runs. It also compares against the kit medians and runs the planted faults. The CI configurations are `signoff/sky130-ci.toml` and `signoff/sg13g2-ci.toml`, and they name only what CI builds. `signoff/sky130-samples.toml` and `signoff/sg13g2-samples.toml` judge the committed per-cell samples as written. On the extracted netlist the configuration names the very file we characterised (the `extracted` key), and signoff then holds the kit median to the extracted bound.
+We need the `signoff` tool to judge the libraries. It checks that OpenSTA and Yosys read them, that the logic agrees with the transistors, and that the arcs agree with fresh ngspice runs. It also compares against the kit medians and runs the planted faults. The CI configurations are `signoff/sky130-ci.toml` and `signoff/sg13g2-ci.toml`, and they name only what CI builds. `signoff/sky130-samples.toml`, `signoff/sky130-extracted-samples.toml` and `signoff/sg13g2-samples.toml` judge the committed per-cell samples as written. A configuration judges every cell it names at every corner it names, so the extracted sky130 samples at tt_025C_1v80 have a configuration of their own. On the extracted netlist the configuration names the very file we characterised (the `extracted` key), and signoff then holds the kit median to the extracted bound.
 
 Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it reports stands in `signoff/pending` by key, with its reason.
 
@@ -45,8 +54,9 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | Subcommand | What it does |
 |---|---|
 | `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--netlist` takes plain (the default) or extracted. `--spice` cuts the cell from another netlist file, `--only` characterises recovery or removal again into the existing tables, and `--families` builds only some arc families for a narrowed sample, whose cell group says so: recovery, removal, pulse, delay (clock to output) and asynchronous (clear or preset to output). |
-| `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/<netlist>/`; `--only` names table groups to refine again, and `--from-grid` starts their splitting from the committed grid instead of the kit's base grid. |
+| `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/<netlist>/`; `--only` names table groups to refine again, and `--from-grid` starts their splitting from the committed grid instead of the kit's base grid. A table not finished yet stands in the grid file as a `[[progress]]` entry with its last finished round and that round's values, and the same command goes on from there, so a refinement may span working sessions. `--rounds N` stops every table after N finished rounds, the base grid counting as one. Refinement, judging and replay points start from the value the table interpolates there, with a 2 ps bracket whose ends are both simulated. |
 | `replay` | Fresh ngspice runs at points the search never saw, on a netlist cut or extracted afresh from the kit, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict, and `--families` replays only some arc families, as a check that writes no verdict either. |
+| `netlist` | The cell's netlist into `build/netlist/<kit>/<netlist>/`, cut from the kit's SPICE or extracted from its layout and checked, with no simulation. CI uses it for the committed extracted samples, which signoff simulates on that netlist. |
 | `liberty` | The per-cell Liberty written again from the characterised tables in `build/char/`, with no simulation. |
 | `merge` | The per-cell files of one corner into `build/lib/<kit>/<netlist>/<corner>/garace_<kit>_<corner>.lib`, by verdict, with the pending rows of what it left out in `left_out.rows` and the hash of each merged file in `merged.json`. |
 | `diff` | Every timing table of one cell in two Liberty files, entry by entry, with the largest difference of constraints, delays and slews. It fails where a constraint moved by more than the 1 ps resolution or a delay or slew by 0.25 ps or more, the bounds on which a cost cut is accepted. |
