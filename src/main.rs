@@ -133,15 +133,25 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
-    /// Yosys maps synth/counter.v with a written library; every flop must land on a library cell
+    /// Yosys maps a design of synth/ with written libraries; every flop must land on a library
+    /// cell that holds its asynchronous pins
     Map {
-        #[arg(long)]
-        lib: PathBuf,
+        /// A written library; give it again for each further library to map with at once
+        #[arg(long, required = true)]
+        lib: Vec<PathBuf>,
+        /// The design, whose file stem names its top module
+        #[arg(long, default_value = "synth/counter.v")]
+        design: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
-    /// OpenSTA arrivals on a three-flop chain of the cell against ngspice, 10% per path
+    /// OpenSTA arrivals on a three-flop chain of the cell and on a chain through each of its
+    /// asynchronous pins, with the recovery check on that pin, against ngspice, 10% per path
     Paths {
+        /// Judge this per-cell file, such as a committed sample, instead of the merged library;
+        /// its netlist, report and verdict then go under <build>/samples/
+        #[arg(long)]
+        lib: Option<PathBuf>,
         #[command(flatten)]
         target: Target,
     },
@@ -389,16 +399,29 @@ fn main() -> Result<()> {
             }
             eprintln!("ngspice cost: {} transients", spice::transients());
         }
-        Command::Map { lib, build } => {
-            let report = map::run(&root()?, &lib, &build)?;
+        Command::Map { lib, design, build } => {
+            let report = map::run(&root()?, &lib, &design, &build)?;
             println!("{}", report.summary());
         }
-        Command::Paths { target } => {
+        Command::Paths { lib, target } => {
             let request = request(target, &args)?;
-            let report = paths::run(&request.root, &request.build, request.kit, &request.corner, &request.cell, &request.netlist)?;
+            let run = paths::PathsRun {
+                root: &request.root,
+                build: &request.build,
+                kit: request.kit,
+                corner: &request.corner,
+                cell: &request.cell,
+                netlist: &request.netlist,
+                sample: lib.as_deref(),
+                jobs: request.jobs,
+            };
+            let report = paths::run(&run)?;
             print!("{}", report.render());
             println!("{}", report.text.display());
-            let written = verdict::write_paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell, report.passed(), report.verdict())?;
+            let written = match run.sample {
+                Some(_) => paths::write_sample_verdict(&run, &report)?,
+                None => verdict::write_paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell, report.passed(), report.verdict())?,
+            };
             println!("{}", written.display());
             if !report.passed() {
                 bail!("timed-path gate missed: {}", report.verdict());

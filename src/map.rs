@@ -32,7 +32,8 @@ const GENERIC_COARSE: &[&str] = &[
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct MapReport {
-    pub library: PathBuf,
+    pub design: PathBuf,
+    pub libraries: Vec<PathBuf>,
     pub flops: usize,
     pub mapped: BTreeMap<String, usize>,
 }
@@ -40,28 +41,54 @@ pub struct MapReport {
 impl MapReport {
     pub fn summary(&self) -> String {
         let cells: Vec<String> = self.mapped.iter().map(|(cell, count)| format!("{count} x {cell}")).collect();
-        format!("{}: {} flops mapped onto {}", self.library.display(), self.flops, cells.join(", "))
+        let libraries: Vec<String> = self.libraries.iter().map(|l| l.display().to_string()).collect();
+        format!(
+            "{} with {}: {} flops mapped onto {}",
+            self.design.display(),
+            libraries.join(" and "),
+            self.flops,
+            cells.join(", ")
+        )
     }
 }
 
-pub fn run(root: &Path, lib: &Path, build: &Path) -> Result<MapReport> {
-    run_with("yosys", root, lib, build)
+pub fn run(root: &Path, libraries: &[PathBuf], design: &Path, build: &Path) -> Result<MapReport> {
+    run_with("yosys", root, libraries, design, build)
 }
 
-fn run_with(program: &str, root: &Path, lib: &Path, build: &Path) -> Result<MapReport> {
+fn run_with(program: &str, root: &Path, libraries: &[PathBuf], design: &Path, build: &Path) -> Result<MapReport> {
+    if libraries.is_empty() {
+        bail!("mapping check: no library given");
+    }
     let script = root.join("synth").join("map.tcl");
-    let design = root.join("synth").join("counter.v");
-    for path in [&script, &design, &lib.to_path_buf()] {
+    let design = if design.is_absolute() { design.to_path_buf() } else { root.join(design) };
+    for path in [&script, &design].into_iter().chain(libraries) {
         if !path.is_file() {
             bail!("mapping check: {} is missing", path.display());
         }
     }
-    let stem = lib
-        .file_stem()
-        .and_then(|s| s.to_str())
-        .ok_or_else(|| anyhow!("library path {} has no file name", lib.display()))?;
-    let folder = fresh_folder(&build.join("map").join(stem))?;
+    let stem = |path: &Path| -> Result<String> {
+        path.file_stem()
+            .and_then(|s| s.to_str())
+            .map(String::from)
+            .ok_or_else(|| anyhow!("path {} has no file name", path.display()))
+    };
+    let top = stem(&design)?;
+    let stems: Vec<String> = libraries.iter().map(|l| stem(l)).collect::<Result<_>>()?;
+    let folder = fresh_folder(&build.join("map").join(&top).join(stems.join("+")))?;
     let absolute = |path: &Path| std::fs::canonicalize(path).with_context(|| format!("resolving {}", path.display()));
+
+    let mut storage = BTreeMap::new();
+    let mut listed = Vec::new();
+    for library in libraries {
+        let text = std::fs::read_to_string(library).with_context(|| format!("reading {}", library.display()))?;
+        storage.extend(storage_kinds(&text).with_context(|| format!("reading {}", library.display()))?);
+        let path = absolute(library)?.to_str().map(String::from).ok_or_else(|| anyhow!("{} is not text", library.display()))?;
+        if path.contains(|c: char| c.is_whitespace() || matches!(c, '{' | '}' | '"' | '\\' | '$' | '[' | ']')) {
+            bail!("library path {path} holds a character that Tcl would read as syntax");
+        }
+        listed.push(path);
+    }
 
     // Yosys's abc hangs where TERM is dumb and TMPDIR is long, so TMPDIR is set short.
     let mut command = Command::new(program);
@@ -70,17 +97,73 @@ fn run_with(program: &str, root: &Path, lib: &Path, build: &Path) -> Result<MapR
         .arg("-c")
         .arg(absolute(&script)?)
         .arg("--")
-        .arg(absolute(lib)?)
+        .arg(listed.join(" "))
         .arg(absolute(&design)?)
+        .arg(&top)
         .arg(absolute(&folder)?)
         .env("TMPDIR", "/tmp");
     run_tool(&mut command, "yosys", &folder, YOSYS_LIMIT)?;
 
     let before = read_stat(&folder.join("before.json"))?;
     let after = read_stat(&folder.join("after.json"))?;
-    let report = compare(lib, &before, &after)?;
+    let mut report = compare(&design, &before, &after, &storage)?;
+    report.libraries = libraries.to_vec();
     std::fs::write(folder.join("map.txt"), report.summary() + "\n")?;
     Ok(report)
+}
+
+// KINDS
+
+// The asynchronous pins a flop holds, from a generic type or a library cell's ff group.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Kind {
+    pub clear: bool,
+    pub preset: bool,
+}
+
+impl Kind {
+    fn name(self) -> &'static str {
+        match (self.clear, self.preset) {
+            (false, false) => "plain",
+            (true, false) => "clear",
+            (false, true) => "preset",
+            (true, true) => "clear and preset",
+        }
+    }
+}
+
+// The kind of a generic flop type that synth leaves, such as $_DFF_PN0_ or $_DFFSRE_PNNP_.
+// Synchronous resets, enables and clock polarity do not matter here.
+pub fn generic_kind(cell_type: &str) -> Result<Kind> {
+    if cell_type.starts_with("$_DFFSR") {
+        return Ok(Kind { clear: true, preset: true });
+    }
+    for prefix in ["$_DFFE_", "$_DFF_"] {
+        if let Some(polarity) = cell_type.strip_prefix(prefix) {
+            let value = polarity.trim_end_matches('_').chars().nth(2);
+            return Ok(Kind { clear: value == Some('0'), preset: value == Some('1') });
+        }
+    }
+    if cell_type.starts_with("$_SDFF") {
+        return Ok(Kind { clear: false, preset: false });
+    }
+    bail!("the check reads the fine-grained flops that synth leaves, not {cell_type}")
+}
+
+// The kind of every flop cell of a library, by its ff group's clear and preset.
+pub fn storage_kinds(text: &str) -> Result<BTreeMap<String, Kind>> {
+    let library = crate::liberty::parse::parse_library(text)?;
+    let mut kinds = BTreeMap::new();
+    for cell in library.children("cell") {
+        let name = cell.name().ok_or_else(|| anyhow!("line {}: cell without a name", cell.line))?;
+        if let Some(ff) = cell.children("ff").next() {
+            kinds.insert(
+                name.trim_matches('"').to_string(),
+                Kind { clear: ff.simple("clear").is_some(), preset: ff.simple("preset").is_some() },
+            );
+        }
+    }
+    Ok(kinds)
 }
 
 // COUNTS
@@ -117,7 +200,17 @@ pub fn cells_by_type(text: &str) -> Result<BTreeMap<String, usize>> {
     Ok(counts)
 }
 
-pub fn compare(lib: &Path, before: &BTreeMap<String, usize>, after: &BTreeMap<String, usize>) -> Result<MapReport> {
+// Every generic flop gone, one library cell for each, and each flop on a cell that holds at
+// least its own asynchronous pins, since dfflibmap otherwise emulates a missing pin with
+// inverters around a cell of the other kind. Flops with both pins take the cells with both
+// first, then each single-pin kind its own cells and what is left of those with both, and
+// plain flops the rest.
+pub fn compare(
+    design: &Path,
+    before: &BTreeMap<String, usize>,
+    after: &BTreeMap<String, usize>,
+    storage: &BTreeMap<String, Kind>,
+) -> Result<MapReport> {
     let flops: usize = before.iter().filter(|(t, _)| is_generic_storage(t)).map(|(_, n)| n).sum();
     if flops == 0 {
         bail!("the design holds no flop before mapping, so the check would prove nothing");
@@ -125,15 +218,46 @@ pub fn compare(lib: &Path, before: &BTreeMap<String, usize>, after: &BTreeMap<St
     let left: Vec<String> =
         after.iter().filter(|(t, _)| is_generic_storage(t)).map(|(t, n)| format!("{n} x {t}")).collect();
     if !left.is_empty() {
-        bail!("{}: generic storage left after dfflibmap: {}", lib.display(), left.join(", "));
+        bail!("{}: generic storage left after dfflibmap: {}", design.display(), left.join(", "));
     }
     let mapped: BTreeMap<String, usize> =
         after.iter().filter(|(t, _)| !t.starts_with('$')).map(|(t, n)| (t.clone(), *n)).collect();
     let total: usize = mapped.values().sum();
     if total != flops {
-        bail!("{}: {} flops before mapping but {} library cells after", lib.display(), flops, total);
+        bail!("{}: {} flops before mapping but {} library cells after", design.display(), flops, total);
     }
-    Ok(MapReport { library: lib.to_path_buf(), flops, mapped })
+
+    let mut wanted: BTreeMap<Kind, usize> = BTreeMap::new();
+    for (cell_type, count) in before.iter().filter(|(t, _)| is_generic_storage(t)) {
+        *wanted.entry(generic_kind(cell_type)?).or_insert(0) += count;
+    }
+    let mut free: BTreeMap<Kind, usize> = BTreeMap::new();
+    for (cell, count) in &mapped {
+        let kind = storage.get(cell).ok_or_else(|| anyhow!("{cell} is no flop of the libraries given"))?;
+        *free.entry(*kind).or_insert(0) += count;
+    }
+    let both = Kind { clear: true, preset: true };
+    let clear = Kind { clear: true, preset: false };
+    let preset = Kind { clear: false, preset: true };
+    let plain = Kind { clear: false, preset: false };
+    let order = [(both, vec![both]), (clear, vec![clear, both]), (preset, vec![preset, both]), (plain, vec![plain, clear, preset, both])];
+    for (flop, cells) in order {
+        let mut need = wanted.get(&flop).copied().unwrap_or(0);
+        for cell in cells {
+            let slot = free.entry(cell).or_insert(0);
+            let taken = need.min(*slot);
+            *slot -= taken;
+            need -= taken;
+        }
+        if need > 0 {
+            bail!(
+                "{}: {need} {} flops found no library cell with their asynchronous pins",
+                design.display(),
+                flop.name()
+            );
+        }
+    }
+    Ok(MapReport { design: design.to_path_buf(), libraries: Vec::new(), flops, mapped })
 }
 
 // TOOLS
@@ -202,54 +326,162 @@ mod tests {
         cells_by_type(&std::fs::read_to_string(case(name)).unwrap()).unwrap()
     }
 
+    fn counter() -> PathBuf {
+        PathBuf::from("synth/counter.v")
+    }
+
+    fn map(libraries: &[&str], design: &str) -> Result<MapReport> {
+        let build = tempfile::tempdir().unwrap();
+        let libraries: Vec<PathBuf> = libraries.iter().map(|l| case(l)).collect();
+        run(&root(), &libraries, Path::new(design), build.path())
+    }
+
+    fn clear_cells() -> BTreeMap<String, Kind> {
+        BTreeMap::from([("case_dfr".to_string(), Kind { clear: true, preset: false })])
+    }
+
+    // MAPPING RUNS
+
     #[test]
     fn reset_flop_library_maps_every_flop() {
-        let build = tempfile::tempdir().unwrap();
-        let report = run(&root(), &case("reset_flop.lib"), build.path()).unwrap();
+        let report = map(&["reset_flop.lib"], "synth/counter.v").unwrap();
         assert_eq!(report.flops, 5);
         assert_eq!(report.mapped, BTreeMap::from([("case_dfr".to_string(), 5)]));
     }
 
     #[test]
-    fn library_without_flop_fails() {
-        let build = tempfile::tempdir().unwrap();
-        assert!(run(&root(), &case("no_flop.lib"), build.path()).is_err());
+    fn set_flop_library_maps_the_preset_design() {
+        let report = map(&["set_flop.lib"], "synth/preset.v").unwrap();
+        assert_eq!(report.flops, 4);
+        assert_eq!(report.mapped, BTreeMap::from([("case_dfs".to_string(), 4)]));
     }
 
     #[test]
-    fn missing_library_fails() {
-        let build = tempfile::tempdir().unwrap();
-        assert!(run(&root(), &case("nokit.lib"), build.path()).is_err());
+    fn set_reset_flop_library_maps_the_set_reset_design() {
+        let report = map(&["set_reset_flop.lib"], "synth/set_reset.v").unwrap();
+        assert_eq!(report.mapped, BTreeMap::from([("case_dfsr".to_string(), 2)]));
+    }
+
+    // dfflibmap puts each flop on a cell of its own kind when the libraries offer one.
+    #[test]
+    fn several_libraries_map_at_once() {
+        let report = map(&["reset_flop.lib", "set_flop.lib"], "synth/preset.v").unwrap();
+        assert_eq!(report.mapped, BTreeMap::from([("case_dfs".to_string(), 4)]));
+        assert_eq!(report.libraries.len(), 2);
+        assert!(report.summary().contains("reset_flop.lib and "), "{}", report.summary());
+    }
+
+    // dfflibmap maps set flops onto a clear cell with inverters on D and Q, and clear flops
+    // onto a set cell the same way; both land on a library cell without their own pin.
+    #[test]
+    fn a_flop_on_a_cell_of_the_other_kind_fails() {
+        let error = map(&["reset_flop.lib"], "synth/preset.v").unwrap_err();
+        assert!(error.to_string().contains("4 preset flops found no library cell"), "{error}");
+        let error = map(&["set_flop.lib"], "synth/counter.v").unwrap_err();
+        assert!(error.to_string().contains("5 clear flops found no library cell"), "{error}");
+    }
+
+    // A flop with both pins cannot be legalised onto a cell with one, so Yosys stops.
+    #[test]
+    fn set_reset_design_without_its_cell_fails() {
+        assert!(map(&["set_flop.lib"], "synth/set_reset.v").is_err());
+        assert!(map(&["reset_flop.lib", "set_flop.lib"], "synth/set_reset.v").is_err());
+    }
+
+    #[test]
+    fn library_without_flop_fails() {
+        assert!(map(&["no_flop.lib"], "synth/counter.v").is_err());
+    }
+
+    #[test]
+    fn missing_library_or_design_fails() {
+        assert!(map(&["nokit.lib"], "synth/counter.v").is_err());
+        assert!(map(&["reset_flop.lib", "nokit.lib"], "synth/counter.v").is_err());
+        assert!(map(&["reset_flop.lib"], "synth/nokit.v").is_err());
+        assert!(map(&[], "synth/counter.v").is_err());
     }
 
     #[test]
     fn missing_yosys_fails() {
         let build = tempfile::tempdir().unwrap();
-        let error = run_with("garace-no-such-yosys", &root(), &case("reset_flop.lib"), build.path()).unwrap_err();
+        let error = run_with("garace-no-such-yosys", &root(), &[case("reset_flop.lib")], &counter(), build.path()).unwrap_err();
         assert!(format!("{error:#}").contains("cannot start"), "{error:#}");
     }
 
+    // STAT COUNTS
+
     #[test]
     fn stat_counts_are_read() {
-        let report = compare(Path::new("x.lib"), &stat("before.json"), &stat("after_mapped.json")).unwrap();
+        let report = compare(&counter(), &stat("before.json"), &stat("after_mapped.json"), &clear_cells()).unwrap();
         assert_eq!(report.flops, 5);
         assert_eq!(report.mapped["case_dfr"], 5);
     }
 
     #[test]
     fn generic_flop_left_fails() {
-        let error = compare(Path::new("x.lib"), &stat("before.json"), &stat("after_generic_left.json")).unwrap_err();
+        let error = compare(&counter(), &stat("before.json"), &stat("after_generic_left.json"), &clear_cells()).unwrap_err();
         assert!(error.to_string().contains("$_DFF_PN0_"), "{error}");
     }
 
     #[test]
     fn lost_flop_fails() {
-        assert!(compare(Path::new("x.lib"), &stat("before.json"), &stat("after_short.json")).is_err());
+        assert!(compare(&counter(), &stat("before.json"), &stat("after_short.json"), &clear_cells()).is_err());
     }
 
     #[test]
     fn design_without_flop_fails() {
-        assert!(compare(Path::new("x.lib"), &stat("after_mapped.json"), &stat("after_mapped.json")).is_err());
+        assert!(compare(&counter(), &stat("after_mapped.json"), &stat("after_mapped.json"), &clear_cells()).is_err());
+    }
+
+    #[test]
+    fn cell_of_no_library_given_fails() {
+        let error = compare(&counter(), &stat("before.json"), &stat("after_mapped.json"), &BTreeMap::new()).unwrap_err();
+        assert!(error.to_string().contains("case_dfr is no flop"), "{error}");
+    }
+
+    // Two clear flops and one preset flop on two clear cells and one with both pins: the
+    // preset flop needs the cell with both, so it fits only if the clear flops leave it.
+    #[test]
+    fn flops_take_their_own_kind_before_cells_with_both_pins() {
+        let before = BTreeMap::from([("$_DFF_PN0_".to_string(), 2), ("$_DFF_PN1_".to_string(), 1)]);
+        let after = BTreeMap::from([("case_dfr".to_string(), 2), ("case_dfsr".to_string(), 1)]);
+        let mut storage = clear_cells();
+        storage.insert("case_dfsr".into(), Kind { clear: true, preset: true });
+        compare(&counter(), &before, &after, &storage).unwrap();
+        let after = BTreeMap::from([("case_dfr".to_string(), 3)]);
+        assert!(compare(&counter(), &before, &after, &storage).is_err());
+        // Plain flops fit any cell.
+        let before = BTreeMap::from([("$_DFF_P_".to_string(), 1), ("$_DFFSR_PNN_".to_string(), 1)]);
+        let after = BTreeMap::from([("case_dfr".to_string(), 1), ("case_dfsr".to_string(), 1)]);
+        compare(&counter(), &before, &after, &storage).unwrap();
+    }
+
+    #[test]
+    fn generic_kinds_are_read_from_the_type() {
+        let kind = |clear, preset| Kind { clear, preset };
+        for (name, want) in [
+            ("$_DFF_P_", kind(false, false)),
+            ("$_DFF_PN0_", kind(true, false)),
+            ("$_DFF_NP1_", kind(false, true)),
+            ("$_DFFE_PN0P_", kind(true, false)),
+            ("$_DFFE_PN1P_", kind(false, true)),
+            ("$_DFFE_PP_", kind(false, false)),
+            ("$_DFFSR_PNN_", kind(true, true)),
+            ("$_DFFSRE_PPPN_", kind(true, true)),
+            ("$_SDFF_PP0_", kind(false, false)),
+        ] {
+            assert_eq!(generic_kind(name).unwrap(), want, "{name}");
+        }
+        assert!(generic_kind("$adff").is_err());
+    }
+
+    #[test]
+    fn library_kinds_come_from_the_ff_groups() {
+        let text = std::fs::read_to_string(case("set_reset_flop.lib")).unwrap();
+        assert_eq!(storage_kinds(&text).unwrap(), BTreeMap::from([("case_dfsr".to_string(), Kind { clear: true, preset: true })]));
+        let text = std::fs::read_to_string(case("no_flop.lib")).unwrap();
+        assert!(storage_kinds(&text).unwrap().is_empty());
+        assert!(storage_kinds("library (x) { cell (").is_err());
     }
 
     #[test]

@@ -1,7 +1,8 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, VecDeque};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::Mutex;
 use std::time::Duration;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -16,7 +17,7 @@ use crate::stimulus::{ramp, Wave};
 
 mod reset;
 
-pub use reset::RecoveryCheck;
+pub use reset::{Action, RecoveryCheck};
 use reset::{ResetBench, ResetChain, ResetDeck, ResetSta, StaSide};
 
 pub const LIMIT_PERCENT: f64 = 10.0;
@@ -61,6 +62,18 @@ impl TimedPath {
     }
 }
 
+// The asynchronous chain of one pin: Q of the launching flop into that pin of the capturing
+// flop, with every other asynchronous pin held inactive.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinChecks {
+    pub pin: String,
+    pub action: Action,
+    // The launching clock to the capturing pin and, through the clear or preset arc, to its Q.
+    pub paths: Vec<TimedPath>,
+    // The recovery check on that pin, one per clock slew.
+    pub recoveries: Vec<RecoveryCheck>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct PathsReport {
     pub cell: String,
@@ -68,11 +81,8 @@ pub struct PathsReport {
     pub library: PathBuf,
     // The clock-to-Q chain.
     pub paths: Vec<TimedPath>,
-    // The reset chain: the launching clock to the capturing flop's clear pin and, through the
-    // clear arc, to its Q.
-    pub reset_paths: Vec<TimedPath>,
-    // The recovery check on that clear pin, one per clock slew.
-    pub recoveries: Vec<RecoveryCheck>,
+    // One chain per asynchronous pin of the cell.
+    pub pins: Vec<PinChecks>,
     pub text: PathBuf,
 }
 
@@ -83,34 +93,50 @@ pub struct Figure {
     pub percent: f64,
 }
 
-// The error populations of a report, each with its own histogram.
-pub const POPULATIONS: [&str; 3] = ["clock_chain", "reset_chain", "recovery"];
+// The errors of one population, each with its own histogram. The key names the histogram
+// files and the label the report.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Population {
+    pub key: String,
+    pub label: String,
+    pub figures: Vec<Figure>,
+}
+
+pub const CLOCK_CHAIN: &str = "clock_chain";
 
 impl PathsReport {
-    // Every gated error, by population.
-    pub fn populations(&self) -> Vec<(&'static str, Vec<Figure>)> {
+    // Every gated error, by population: the clock chain, then each pin's chain and recovery.
+    pub fn populations(&self) -> Vec<Population> {
         let timed = |paths: &[TimedPath]| -> Vec<Figure> {
             paths.iter().map(|p| Figure { name: p.name(), percent: p.error_percent() }).collect()
         };
-        vec![
-            (POPULATIONS[0], timed(&self.paths)),
-            (POPULATIONS[1], timed(&self.reset_paths)),
-            (
-                POPULATIONS[2],
-                self.recoveries.iter().map(|r| Figure { name: r.name(), percent: r.error_percent() }).collect(),
-            ),
-        ]
+        let mut populations =
+            vec![Population { key: CLOCK_CHAIN.into(), label: "clock chain".into(), figures: timed(&self.paths) }];
+        for pin in &self.pins {
+            let key = pin.pin.to_ascii_lowercase();
+            populations.push(Population {
+                key: format!("{key}_chain"),
+                label: format!("{} chain", pin.pin),
+                figures: timed(&pin.paths),
+            });
+            populations.push(Population {
+                key: format!("{key}_recovery"),
+                label: format!("{} recovery", pin.pin),
+                figures: pin.recoveries.iter().map(|r| Figure { name: r.name(), percent: r.error_percent() }).collect(),
+            });
+        }
+        populations
     }
 
     // The first figure with the largest error over every population; a report that lacks a
-    // population has none, since its gate was never run.
+    // population, or every asynchronous chain, has none, since its gate was never run.
     pub fn worst(&self) -> Option<Figure> {
         let populations = self.populations();
-        if populations.iter().any(|(_, figures)| figures.is_empty()) {
+        if self.pins.is_empty() || populations.iter().any(|p| p.figures.is_empty()) {
             return None;
         }
         let mut worst: Option<Figure> = None;
-        for figure in populations.into_iter().flat_map(|(_, figures)| figures) {
+        for figure in populations.into_iter().flat_map(|p| p.figures) {
             if worst.as_ref().is_none_or(|w| figure.percent > w.percent) {
                 worst = Some(figure);
             }
@@ -127,8 +153,11 @@ impl PathsReport {
     }
 
     pub fn verdict(&self) -> String {
-        if let Some((population, _)) = self.populations().iter().find(|(_, figures)| figures.is_empty()) {
-            return format!("no {} figure was compared: miss", population.replace('_', " "));
+        if let Some(population) = self.populations().iter().find(|p| p.figures.is_empty()) {
+            return format!("no {} figure was compared: miss", population.label);
+        }
+        if self.pins.is_empty() {
+            return "no asynchronous chain was compared: miss".to_string();
         }
         match self.worst() {
             Some(w) => format!(
@@ -143,12 +172,12 @@ impl PathsReport {
     }
 
     // Bin counts of each population's errors as shares of the limit.
-    pub fn histograms(&self) -> Vec<(&'static str, Vec<usize>)> {
+    pub fn histograms(&self) -> Vec<(String, Vec<usize>)> {
         self.populations()
             .into_iter()
-            .map(|(population, figures)| {
-                let shares: Vec<f64> = figures.iter().map(|f| f.percent / LIMIT_PERCENT).collect();
-                (population, crate::histogram::bins(&shares))
+            .map(|population| {
+                let shares: Vec<f64> = population.figures.iter().map(|f| f.percent / LIMIT_PERCENT).collect();
+                (population.key, crate::histogram::bins(&shares))
             })
             .collect()
     }
@@ -156,7 +185,7 @@ impl PathsReport {
     pub fn histogram_text(&self) -> String {
         let mut text = String::new();
         for (population, counts) in self.histograms() {
-            let _ = writeln!(text, "histogram of error over limit, {}", crate::histogram::text(population, &counts));
+            let _ = writeln!(text, "histogram of error over limit, {}", crate::histogram::text(&population, &counts));
         }
         text
     }
@@ -192,47 +221,62 @@ impl PathsReport {
         let _ = writeln!(text);
         let _ = writeln!(text, "clock-to-Q chain: {STAGES} flops on one clock, Q of each into D of the next");
         table(&mut text, &self.paths);
-        let _ = writeln!(text);
-        let _ = writeln!(
-            text,
-            "reset chain: Q of {} into the clear pin of {}, each flop on its own clock",
-            reset::LAUNCH,
-            reset::CAPTURE
-        );
-        table(&mut text, &self.reset_paths);
-        let _ = writeln!(text);
-        let _ = writeln!(
-            text,
-            "recovery on the clear pin of {}: offsets of its clock after the launching clock, in ns. \
-             sta: zero recovery slack; spice: the least capture under both criteria of the \
-             characterisation, Q settled and its crossing within {}% of the wide-offset clock-to-Q, \
-             the more conservative as the library writes; pass-fail: Q settled alone (a figure, \
-             <= where it still settles at the search's floor). Errors over the launching clock to \
-             the clear pin's release (arrival).",
-            reset::CAPTURE,
-            crate::arcs::PUSH_OUT_LIMIT * 100.0
-        );
-        let _ = writeln!(
-            text,
-            "{:>8} {:>8} {:>9} {:>8} {:>9} {:>9} {:>9} {:>10} {:>8} {:>12}",
-            "clock", "period", "high min", "low min", "arrival", "sta", "spice", "pass-fail", "error %", "pass-fail %"
-        );
-        for r in &self.recoveries {
-            let bound = if r.pass_fail_at_floor { "<=" } else { "" };
+        for pin in &self.pins {
+            let others: Vec<&str> =
+                self.pins.iter().filter(|p| p.pin != pin.pin).map(|p| p.pin.as_str()).collect();
+            let held = if others.is_empty() {
+                String::new()
+            } else {
+                format!(", {} of {} held inactive high", others.join(" and "), reset::CAPTURE)
+            };
+            let _ = writeln!(text);
             let _ = writeln!(
                 text,
-                "{:>8.4} {:>8.4} {:>9.4} {:>8.4} {:>9.5} {:>9.5} {:>9.5} {:>10} {:>8.2} {:>12}",
-                r.clock_slew * 1e9,
-                r.period * 1e9,
-                r.pulse_high * 1e9,
-                r.pulse_low * 1e9,
-                r.arrival * 1e9,
-                r.sta * 1e9,
-                r.spice * 1e9,
-                format!("{bound}{:.5}", r.pass_fail * 1e9),
-                r.error_percent(),
-                format!("{}{:.2}", if r.pass_fail_at_floor { ">=" } else { "" }, r.pass_fail_percent())
+                "{} chain: Q of {} into the {} pin {} of {}, each flop on its own clock{held}",
+                pin.pin,
+                reset::LAUNCH,
+                pin.action.arc(),
+                pin.pin,
+                reset::CAPTURE
             );
+            table(&mut text, &pin.paths);
+            let _ = writeln!(text);
+            let _ = writeln!(
+                text,
+                "recovery on {} of {}: offsets of its clock after the launching clock, in ns. \
+                 sta: zero recovery slack; spice: the least capture of D {} under both criteria of \
+                 the characterisation, Q settled and its crossing within {}% of the wide-offset \
+                 clock-to-Q, the more conservative as the library writes; pass-fail: Q settled alone \
+                 (a figure, <= where it still settles at the search's floor). Errors over the \
+                 launching clock to the release of {} (arrival).",
+                pin.pin,
+                reset::CAPTURE,
+                if pin.action.forced() { "low" } else { "high" },
+                crate::arcs::PUSH_OUT_LIMIT * 100.0,
+                pin.pin
+            );
+            let _ = writeln!(
+                text,
+                "{:>8} {:>8} {:>9} {:>8} {:>9} {:>9} {:>9} {:>10} {:>8} {:>12}",
+                "clock", "period", "high min", "low min", "arrival", "sta", "spice", "pass-fail", "error %", "pass-fail %"
+            );
+            for r in &pin.recoveries {
+                let bound = if r.pass_fail_at_floor { "<=" } else { "" };
+                let _ = writeln!(
+                    text,
+                    "{:>8.4} {:>8.4} {:>9.4} {:>8.4} {:>9.5} {:>9.5} {:>9.5} {:>10} {:>8.2} {:>12}",
+                    r.clock_slew * 1e9,
+                    r.period * 1e9,
+                    r.pulse_high * 1e9,
+                    r.pulse_low * 1e9,
+                    r.arrival * 1e9,
+                    r.sta * 1e9,
+                    r.spice * 1e9,
+                    format!("{bound}{:.5}", r.pass_fail * 1e9),
+                    r.error_percent(),
+                    format!("{}{:.2}", if r.pass_fail_at_floor { ">=" } else { "" }, r.pass_fail_percent())
+                );
+            }
         }
         let _ = writeln!(text);
         text.push_str(&self.histogram_text());
@@ -252,105 +296,214 @@ fn edge_word(rising: bool) -> &'static str {
 
 // RUN
 
-pub fn run(
-    root: &Path,
-    build: &Path,
-    kit: KitName,
-    corner: &Corner,
-    cell: &str,
-    netlist_kind: &str,
-) -> Result<PathsReport> {
+// One path check. With `sample`, the check judges that per-cell file, such as a committed
+// sample, instead of the corner's merged library.
+pub struct PathsRun<'a> {
+    pub root: &'a Path,
+    pub build: &'a Path,
+    pub kit: KitName,
+    pub corner: &'a Corner,
+    pub cell: &'a str,
+    pub netlist: &'a str,
+    pub sample: Option<&'a Path>,
+    pub jobs: usize,
+}
+
+impl PathsRun<'_> {
+    pub fn merged_library(&self) -> PathBuf {
+        let kit = self.kit.as_str();
+        self.build
+            .join("lib")
+            .join(kit)
+            .join(self.netlist)
+            .join(&self.corner.name)
+            .join(format!("garace_{kit}_{}.lib", self.corner.name))
+    }
+
+    // A sample run keeps its netlist and report under build/samples/, so it never replaces
+    // the files of a merged library's run, nor a netlist that a characterisation wrote.
+    fn build_root(&self) -> PathBuf {
+        match self.sample {
+            Some(_) => self.build.join("samples"),
+            None => self.build.to_path_buf(),
+        }
+    }
+
+    pub fn folder(&self) -> PathBuf {
+        self.build_root()
+            .join("paths")
+            .join(self.kit.as_str())
+            .join(self.netlist)
+            .join(&self.corner.name)
+            .join(self.cell)
+    }
+
+    // The merged library's run reads the netlist its characterisation wrote; a sample's is
+    // cut or extracted afresh from the kit.
+    fn netlist_path(&self, config: &KitConfig) -> Result<PathBuf> {
+        if self.sample.is_none() {
+            let path = self.build.join("netlist").join(self.kit.as_str()).join(self.netlist).join(format!("{}.spice", self.cell));
+            return absolute(&path);
+        }
+        let build = self.build_root();
+        let (path, _) = match self.netlist {
+            "plain" => netlist::write_plain(&config.netlist_path()?, self.cell, &build, self.kit.as_str())?,
+            "extracted" => netlist::extract_layout(self.root, config, self.cell, &build)?,
+            other => bail!("netlist kind {other} is neither plain nor extracted"),
+        };
+        absolute(&path)
+    }
+}
+
+// A per-cell file judged alone must have been written for this corner and netlist.
+pub fn check_sample(text: &str, corner: &Corner, netlist_kind: &str) -> Result<()> {
+    let library = liberty::parse_library(text)?;
+    let default = library.required("default_operating_conditions")?.trim_matches('"');
+    if default != corner.name {
+        bail!("the library's default operating conditions are {default}, the check runs at {}", corner.name);
+    }
+    for (name, want) in [("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)] {
+        let found = library.number(name)?;
+        if (found - want).abs() > 1e-6 {
+            bail!("the library's {name} is {found}, the corner {} has {want}", corner.name);
+        }
+    }
+    if !text.contains(&format!("/* netlist: {netlist_kind} */")) {
+        bail!("the library does not say it was characterised on the {netlist_kind} netlist");
+    }
+    Ok(())
+}
+
+// What each ngspice run returns.
+enum Simulated {
+    Clock(Vec<(String, bool, f64)>),
+    Pin(reset::ResetTiming, reset::OffsetSearch),
+}
+
+type Task<'a> = Box<dyn FnOnce() -> Result<Simulated> + Send + 'a>;
+
+// The tasks on at most `jobs` threads at once, each ngspice run one thread; the results come
+// back in the order of the tasks.
+fn run_bounded(jobs: usize, tasks: Vec<Task>) -> Vec<Result<Simulated>> {
+    let count = tasks.len();
+    let queue = Mutex::new(tasks.into_iter().enumerate().collect::<VecDeque<_>>());
+    let results: Mutex<Vec<Option<Result<Simulated>>>> = Mutex::new((0..count).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..jobs.clamp(1, count.max(1)))
+            .map(|_| {
+                scope.spawn(|| loop {
+                    let next = queue.lock().unwrap_or_else(|e| e.into_inner()).pop_front();
+                    let Some((k, task)) = next else { break };
+                    let result = task();
+                    results.lock().unwrap_or_else(|e| e.into_inner())[k] = Some(result);
+                })
+            })
+            .collect();
+        for worker in workers {
+            let _ = worker.join();
+        }
+    });
+    results
+        .into_inner()
+        .unwrap_or_else(|e| e.into_inner())
+        .into_iter()
+        .map(|r| r.unwrap_or_else(|| Err(anyhow!("an ngspice thread panicked"))))
+        .collect()
+}
+
+pub fn run(request: &PathsRun) -> Result<PathsReport> {
+    let (root, kit, corner, cell) = (request.root, request.kit, request.corner, request.cell);
     let config = kit::load(root, kit)?;
     let desc = cell::load(root, kit, cell)?;
-    let library = build.join("lib").join(kit.as_str()).join(netlist_kind).join(&corner.name).join(format!(
-        "garace_{}_{}.lib",
-        kit.as_str(),
-        corner.name
-    ));
-    let library = absolute(&library).with_context(|| format!("no library for {} at {}", kit, corner.name))?;
-    let netlist_path = build.join("netlist").join(kit.as_str()).join(netlist_kind).join(format!("{cell}.spice"));
-    let netlist_path = absolute(&netlist_path)?;
+    let library = match request.sample {
+        Some(file) => absolute(file).with_context(|| format!("no sample library {}", file.display()))?,
+        None => absolute(&request.merged_library()).with_context(|| format!("no library for {} at {}", kit, corner.name))?,
+    };
+    let text = std::fs::read_to_string(&library).with_context(|| format!("reading {}", library.display()))?;
+    if request.sample.is_some() {
+        check_sample(&text, corner, request.netlist).with_context(|| format!("judging {}", library.display()))?;
+    }
+    let netlist_path = request.netlist_path(&config)?;
     let subckt = netlist::read(&netlist_path, cell)?;
     let chain = Chain::new(&desc, &subckt, corner.vdd)?;
-
-    let text = std::fs::read_to_string(&library).with_context(|| format!("reading {}", library.display()))?;
     let facts = LibraryFacts::read(&text, &chain)?;
 
-    let reset = ResetChain::new(&chain, &desc)?;
+    let resets: Vec<ResetChain> =
+        desc.asynchronous.iter().map(|a| ResetChain::new(&chain, &desc, &a.pin)).collect::<Result<_>>()?;
 
-    let folder =
-        fresh_folder(&build.join("paths").join(kit.as_str()).join(netlist_kind).join(&corner.name).join(cell))?;
-    let folder = absolute(&folder)?;
+    let folder = absolute(&fresh_folder(&request.folder())?)?;
     let verilog = folder.join("chain.v");
     std::fs::write(&verilog, chain.verilog())?;
-    let reset_verilog = folder.join("reset_chain.v");
-    std::fs::write(&reset_verilog, reset.verilog())?;
+    let mut reset_verilogs = Vec::new();
+    for reset in &resets {
+        let file = folder.join(format!("{}_chain.v", reset.word()));
+        std::fs::write(&file, reset.verilog())?;
+        reset_verilogs.push(file);
+    }
 
     // OPENSTA
     let script = absolute(&root.join("sta").join("paths.tcl"))?;
     let reset_script = absolute(&root.join("sta").join("reset_path.tcl"))?;
     let mut arrivals = Vec::new();
-    let mut sides = Vec::new();
-    for (k, (&slew, &(pulse_high, pulse_low))) in facts.clock_slews.iter().zip(&facts.clock_pulses).enumerate() {
-        let bench = Bench::new(slew);
+    for (k, &slew) in facts.clock_slews.iter().enumerate() {
+        let bench = Bench::new(slew, chain.held_level());
         let sta_folder = fresh_folder(&folder.join(format!("sta_{k}")))?;
         let sta = Sta { script: &script, library: &library, verilog: &verilog, time_unit: facts.time_unit };
         arrivals.push(sta.arrivals(&chain, slew, 2.0 * bench.half, &sta_folder)?);
-
-        let period = reset::legal_period(slew, pulse_high, pulse_low)?;
-        let sta = ResetSta {
-            script: &reset_script,
-            library: &library,
-            verilog: &reset_verilog,
-            time_unit: facts.time_unit,
-            capacitance_unit: facts.capacitance_unit,
-        };
-        let (sta, offset) =
-            reset::sta_zero_slack(&sta, &reset, slew, period, facts.least_load, &folder.join(format!("reset_sta_{k}")))
-            .with_context(|| format!("OpenSTA on the reset chain at clock slew {:.4} ns", slew * 1e9))?;
-        sides.push(StaSide { slew, period, pulse_high, pulse_low, sta, offset });
+    }
+    let mut sides: Vec<Vec<StaSide>> = Vec::new();
+    for (reset, reset_verilog) in resets.iter().zip(&reset_verilogs) {
+        let mut pin_sides = Vec::new();
+        for (k, (&slew, &(pulse_high, pulse_low))) in facts.clock_slews.iter().zip(&facts.clock_pulses).enumerate() {
+            let period = reset::legal_period(slew, pulse_high, pulse_low)?;
+            let sta = ResetSta {
+                script: &reset_script,
+                library: &library,
+                verilog: reset_verilog,
+                time_unit: facts.time_unit,
+                capacitance_unit: facts.capacitance_unit,
+            };
+            let sta_folder = folder.join(format!("{}_sta_{k}", reset.word()));
+            let (sta, offset) = reset::sta_zero_slack(&sta, reset, slew, period, facts.least_load, &sta_folder)
+                .with_context(|| format!("OpenSTA on the {} chain at clock slew {:.4} ns", reset.pin, slew * 1e9))?;
+            pin_sides.push(StaSide { slew, period, pulse_high, pulse_low, sta, offset });
+        }
+        sides.push(pin_sides);
     }
 
     // NGSPICE
-    // The clock-to-Q chains run in one batch deck each; each reset chain holds one session
-    // for its timing run and its recovery search.
+    // The clock-to-Q chains run in one batch deck each; each pin's chain holds one session
+    // for its timing run and its recovery search at each clock slew.
     let deck = Deck { config: &config, corner, chain: &chain, netlist: &netlist_path };
-    let reset_deck =
-        ResetDeck { config: &config, corner, reset: &reset, netlist: &netlist_path, load: facts.least_load };
-    type Searched = Result<(reset::ResetTiming, reset::OffsetSearch)>;
-    let (measured, searched): (Vec<Result<Vec<(String, bool, f64)>>>, Vec<Searched>) = std::thread::scope(|scope| {
-        let chains: Vec<_> = facts
-            .clock_slews
-            .iter()
-            .enumerate()
-            .map(|(k, &slew)| {
-                let deck = &deck;
-                let folder = folder.join(format!("spice_{k}"));
-                scope.spawn(move || deck.simulate(&Bench::new(slew), &folder))
-            })
-            .collect();
-        let resets: Vec<_> = sides
-            .iter()
-            .enumerate()
-            .map(|(k, side)| {
-                let deck = &reset_deck;
-                let folder = folder.join(format!("reset_spice_{k}"));
-                scope.spawn(move || {
-                    deck.simulate(&ResetBench::new(side.slew, side.period), side.wide_offset(), side.offset, &folder)
-                        .with_context(|| format!("ngspice on the reset chain at clock slew {:.4} ns", side.slew * 1e9))
-                })
-            })
-            .collect();
-        let panicked = || anyhow!("an ngspice thread panicked");
-        (
-            chains.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(panicked()))).collect(),
-            resets.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(panicked()))).collect(),
-        )
-    });
+    let reset_decks: Vec<ResetDeck> = resets
+        .iter()
+        .map(|reset| ResetDeck { config: &config, corner, reset, netlist: &netlist_path, load: facts.least_load })
+        .collect();
+    let mut tasks: Vec<Task> = Vec::new();
+    for (k, &slew) in facts.clock_slews.iter().enumerate() {
+        let (deck, folder, held) = (&deck, folder.join(format!("spice_{k}")), chain.held_level());
+        tasks.push(Box::new(move || Ok(Simulated::Clock(deck.simulate(&Bench::new(slew, held), &folder)?))));
+    }
+    for (reset_deck, pin_sides) in reset_decks.iter().zip(&sides) {
+        for (k, side) in pin_sides.iter().enumerate() {
+            let reset = reset_deck.reset;
+            let folder = folder.join(format!("{}_spice_{k}", reset.word()));
+            tasks.push(Box::new(move || {
+                let bench = ResetBench::new(side.slew, side.period, reset.action);
+                let (timing, search) = reset_deck
+                    .simulate(&bench, side.wide_offset(), side.offset, &folder)
+                    .with_context(|| format!("ngspice on the {} chain at clock slew {:.4} ns", reset.pin, side.slew * 1e9))?;
+                Ok(Simulated::Pin(timing, search))
+            }));
+        }
+    }
+    let mut simulated = run_bounded(request.jobs, tasks).into_iter();
 
     let mut paths = Vec::new();
-    for ((&slew, sta), spice) in facts.clock_slews.iter().zip(&arrivals).zip(measured) {
-        let spice = spice?;
+    for (&slew, sta) in facts.clock_slews.iter().zip(&arrivals) {
+        let Some(Simulated::Clock(spice)) = simulated.next().transpose()? else {
+            bail!("a clock-to-Q chain returned no delays");
+        };
         for (endpoint, rising, delay) in spice {
             let sta = sta
                 .iter()
@@ -363,13 +516,18 @@ pub fn run(
     if paths.len() != facts.clock_slews.len() * 2 * (STAGES - 1) {
         bail!("{} paths compared, expected {}", paths.len(), facts.clock_slews.len() * 2 * (STAGES - 1));
     }
-    let mut reset_paths = Vec::new();
-    let mut recoveries = Vec::new();
-    for (side, searched) in sides.iter().zip(searched) {
-        let (timing, search) = searched?;
-        let result = side.result(&timing, &search, &reset);
-        reset_paths.extend(result.paths);
-        recoveries.push(result.recovery);
+    let mut pins = Vec::new();
+    for (reset, pin_sides) in resets.iter().zip(&sides) {
+        let mut checks = PinChecks { pin: reset.pin.clone(), action: reset.action, paths: Vec::new(), recoveries: Vec::new() };
+        for side in pin_sides {
+            let Some(Simulated::Pin(timing, search)) = simulated.next().transpose()? else {
+                bail!("the {} chain returned no timing", reset.pin);
+            };
+            let result = side.result(&timing, &search, reset);
+            checks.paths.extend(result.paths);
+            checks.recoveries.push(result.recovery);
+        }
+        pins.push(checks);
     }
 
     let report = PathsReport {
@@ -377,13 +535,33 @@ pub fn run(
         corner: corner.name.clone(),
         library,
         paths,
-        reset_paths,
-        recoveries,
+        pins,
         text: folder.join("paths.txt"),
     };
     std::fs::write(&report.text, report.render())?;
     report.write_histograms()?;
     Ok(report)
+}
+
+// A sample run's verdict lies beside its report and never in the corner's gates folder,
+// which the merge reads: the sample is no cell of the merged library.
+pub fn write_sample_verdict(request: &PathsRun, report: &PathsReport) -> Result<PathBuf> {
+    let sample = request.sample.ok_or_else(|| anyhow!("only a sample run writes its verdict beside its report"))?;
+    let verdict = crate::verdict::GateVerdict {
+        gate: crate::verdict::Gate::Paths,
+        name: "paths".into(),
+        cell: Some(request.cell.into()),
+        kit: request.kit.as_str().into(),
+        netlist: request.netlist.into(),
+        corner: request.corner.name.clone(),
+        passed: report.passed(),
+        figure: report.verdict(),
+        file: sample.to_path_buf(),
+        sha256: crate::verdict::sha256_file(sample)?,
+    };
+    let path = report.text.with_file_name("paths.verdict.json");
+    std::fs::write(&path, serde_json::to_string_pretty(&verdict)? + "\n").with_context(|| format!("writing {}", path.display()))?;
+    Ok(path)
 }
 
 fn absolute(path: &Path) -> Result<PathBuf> {
@@ -430,16 +608,16 @@ impl Chain {
         let pins = |action: &str| -> Vec<String> {
             desc.asynchronous.iter().filter(|a| a.action == action).map(|a| a.pin.clone()).collect()
         };
-        let clears = pins("clear");
-        if clears.is_empty() {
-            bail!("{}: the chain starts from a clear and the cell has no clear pin", desc.cell);
+        let (clears, presets) = (pins("clear"), pins("preset"));
+        if clears.is_empty() && presets.is_empty() {
+            bail!("{}: the chain starts from a clear or a preset and the cell has neither", desc.cell);
         }
         let chain = Chain {
             cell: desc.cell.clone(),
             clock: desc.clock.clone(),
             data: desc.data.clone(),
             clears,
-            presets: pins("preset"),
+            presets,
             output: output.pin.clone(),
             open: desc.outputs.iter().skip(1).map(|o| o.pin.clone()).collect(),
             supplies: subckt.ports.iter().filter_map(|p| desc.supply_voltage(p, vdd).map(|v| (p.clone(), v))).collect(),
@@ -458,6 +636,12 @@ impl Chain {
 
     fn asynchronous(&self) -> impl Iterator<Item = &String> {
         self.clears.iter().chain(&self.presets)
+    }
+
+    // The level at which the clock chain starts: cleared where the cell has a clear pin,
+    // preset otherwise.
+    pub fn held_level(&self) -> bool {
+        self.clears.is_empty()
     }
 
     pub fn endpoints(&self) -> Vec<String> {
@@ -530,7 +714,9 @@ impl Chain {
 
 // One transient: the clears held from time zero and released, then three clock edges.
 // D of the first flop is high at the first edge only, so Q of the first flop rises at
-// the first edge and falls at the second, and Q of the second one a cycle later.
+// the first edge and falls at the second, and Q of the second one a cycle later. A cell
+// without a clear pin is preset instead and D is low at the first edge only, so every Q
+// falls first and rises a cycle later.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Bench {
     pub slew: f64,
@@ -538,6 +724,7 @@ pub struct Bench {
     pub release: f64,
     pub edges: [f64; STAGES],
     pub stop: f64,
+    pub held: bool,
 }
 
 // A watched Q transition: the flop whose Q moves, the clock edge that moves it and its D endpoint.
@@ -549,26 +736,26 @@ pub struct Watch {
 }
 
 impl Bench {
-    pub fn new(slew: f64) -> Bench {
+    pub fn new(slew: f64, held: bool) -> Bench {
         let full = ramp(slew);
         let half = QUIET + full;
         let release = RESET_HOLD + full;
         let first = release + half;
         let edges = [first, first + 2.0 * half, first + 4.0 * half];
-        Bench { slew, half, release, edges, stop: edges[STAGES - 1] + half }
+        Bench { slew, half, release, edges, stop: edges[STAGES - 1] + half, held }
     }
 
-    fn data_at_edge(edge: usize) -> bool {
-        edge == 0
+    fn data_at_edge(&self, edge: usize) -> bool {
+        (edge == 0) != self.held
     }
 
-    // Levels of every Q just before each clock edge and at the end, from the reset state.
+    // Levels of every Q just before each clock edge and at the end, from the held state.
     pub fn levels(&self) -> Vec<[bool; STAGES]> {
-        let mut state = [false; STAGES];
+        let mut state = [self.held; STAGES];
         let mut levels = vec![state];
         for edge in 0..STAGES {
             let mut next = state;
-            next[0] = Bench::data_at_edge(edge);
+            next[0] = self.data_at_edge(edge);
             next[1..].copy_from_slice(&state[..STAGES - 1]);
             state = next;
             levels.push(state);
@@ -606,14 +793,16 @@ impl Bench {
         let mut data = Wave::new(&chain.data, false);
         let mut level = false;
         for (k, &edge) in self.edges.iter().enumerate() {
-            if Bench::data_at_edge(k) != level {
+            if self.data_at_edge(k) != level {
                 level = !level;
                 data = data.to(level, edge - self.half / 2.0, self.slew);
             }
         }
+        let pulse = |p: &String| Wave::new(p, false).to(true, self.release, self.slew);
         let mut waves = vec![clock, data];
-        waves.extend(chain.clears.iter().map(|p| Wave::new(p, false).to(true, self.release, self.slew)));
-        waves.extend(chain.presets.iter().map(|p| Wave::steady(p, true)));
+        for (pins, pulsed) in [(&chain.clears, !self.held), (&chain.presets, self.held)] {
+            waves.extend(pins.iter().map(|p| if pulsed { pulse(p) } else { Wave::steady(p, true) }));
+        }
         waves
     }
 }
@@ -1110,6 +1299,7 @@ mod tests {
 
     fn recovery(sta: f64, spice: f64, arrival: f64) -> RecoveryCheck {
         RecoveryCheck {
+            pin: "capture/RESET_B".into(),
             clock_slew: 0.1e-9,
             period: 2.2e-9,
             pulse_high: 0.2e-9,
@@ -1122,14 +1312,17 @@ mod tests {
         }
     }
 
+    fn pin_checks(pin: &str, action: Action, paths: Vec<TimedPath>, recoveries: Vec<RecoveryCheck>) -> PinChecks {
+        PinChecks { pin: pin.into(), action, paths, recoveries }
+    }
+
     fn full_report(paths: Vec<TimedPath>, reset_paths: Vec<TimedPath>, recoveries: Vec<RecoveryCheck>) -> PathsReport {
         PathsReport {
             cell: "case_dfr".into(),
             corner: "case".into(),
             library: "x.lib".into(),
             paths,
-            reset_paths,
-            recoveries,
+            pins: vec![pin_checks("RESET_B", Action::Clear, reset_paths, recoveries)],
             text: "x.txt".into(),
         }
     }
@@ -1229,10 +1422,10 @@ mod tests {
         let chain = vec![path("ff1/D", 1.0e-9, 1.0e-9)];
         let no_recovery = full_report(chain.clone(), vec![path("capture/Q", 1.0e-9, 1.0e-9)], vec![]);
         assert!(!no_recovery.passed());
-        assert_eq!(no_recovery.verdict(), "no recovery figure was compared: miss");
+        assert_eq!(no_recovery.verdict(), "no RESET_B recovery figure was compared: miss");
         let no_reset = full_report(chain.clone(), vec![], vec![recovery(1.0e-10, 1.0e-10, 3e-10)]);
         assert!(!no_reset.passed());
-        assert_eq!(no_reset.verdict(), "no reset chain figure was compared: miss");
+        assert_eq!(no_reset.verdict(), "no RESET_B chain figure was compared: miss");
         let bad = full_report(chain, vec![path("capture/Q", 1.0e-9, 1.0e-9)], vec![recovery(1.0e-10, f64::NAN, 3e-10)]);
         assert!(!bad.passed());
     }
@@ -1249,7 +1442,8 @@ mod tests {
         );
         report.text = folder.path().join("paths.txt");
         let histograms = report.histograms();
-        assert_eq!(histograms.iter().map(|(name, _)| *name).collect::<Vec<_>>(), POPULATIONS);
+        let keys = ["clock_chain", "reset_b_chain", "reset_b_recovery"];
+        assert_eq!(histograms.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), keys);
         let last = crate::histogram::EDGES.len() - 1;
         // 10% exactly is in the last bin under the limit, 0.5% in the first.
         assert_eq!(histograms[0].1[last - 1], 1);
@@ -1261,11 +1455,11 @@ mod tests {
         let text = std::fs::read_to_string(folder.path().join("histograms.txt")).unwrap();
         assert!(text.contains("clock_chain: <=0.1 1 "), "{text}");
         assert!(text.contains("<=1.0 1 >1.0 0\n"), "{text}");
-        for population in POPULATIONS {
+        for population in keys {
             let png = std::fs::read(folder.path().join(format!("paths.{population}.png"))).unwrap();
             assert_eq!(&png[1..4], b"PNG");
         }
-        assert!(report.render().contains("histogram of error over limit, recovery: <=0.1 1 "));
+        assert!(report.render().contains("histogram of error over limit, reset_b_recovery: <=0.1 1 "));
     }
 
     // STA OUTPUT
@@ -1327,7 +1521,7 @@ mod tests {
 
     #[test]
     fn bench_watches_each_edge_once() {
-        let bench = Bench::new(0.2e-9);
+        let bench = Bench::new(0.2e-9, false);
         let watches = bench.watches();
         assert_eq!(
             watches,
@@ -1348,7 +1542,7 @@ mod tests {
 
     #[test]
     fn bench_reads_back_its_edges_and_levels() {
-        let bench = Bench::new(0.2e-9);
+        let bench = Bench::new(0.2e-9, false);
         let chain = case_chain();
         let mut values = BTreeMap::new();
         for (k, edge) in bench.edges.iter().enumerate() {
@@ -1383,7 +1577,7 @@ mod tests {
         let corner = crate::corner::parse(KitName::Sg13g2, "typ_1p20V_25C").unwrap();
         let chain = case_chain();
         let deck = Deck { config: &config, corner: &corner, chain: &chain, netlist: Path::new("/tmp/case.spice") };
-        let (text, names) = deck.render(&Bench::new(0.2e-9)).unwrap();
+        let (text, names) = deck.render(&Bench::new(0.2e-9, false)).unwrap();
         assert_eq!(names.len(), STAGES + (STAGES + 1) * STAGES + 4);
         for name in &names {
             assert!(text.contains(&format!("meas tran {name} ")), "{name}");
@@ -1423,7 +1617,7 @@ mod tests {
             .contains("  sky130_fd_sc_hd__dfrtp_1 ff2 (.CLK(CLK), .D(q1), .RESET_B(RESET_B), .Q(Q));\n"));
 
         // The reset chain: Q of the launching flop on the capturing flop's RESET_B.
-        let reset = ResetChain::new(&chain, &desc).unwrap();
+        let reset = ResetChain::new(&chain, &desc, "RESET_B").unwrap();
         let instances = reset.instances().unwrap();
         assert!(instances.contains("xlaunch clk d reset_b vgnd vnb vpb vpwr reset_link sky130_fd_sc_hd__dfrtp_1\n"));
         assert!(instances
@@ -1436,7 +1630,7 @@ mod tests {
 
         let desc = cell::load(&root(), KitName::Sg13g2, "sg13g2_dfrbp_2").unwrap();
         let chain = Chain::new(&desc, &ihp, 1.2).unwrap();
-        let reset = ResetChain::new(&chain, &desc).unwrap();
+        let reset = ResetChain::new(&chain, &desc, "RESET_B").unwrap();
         assert!(reset
             .instances()
             .unwrap()
@@ -1513,7 +1707,17 @@ mod tests {
     fn missing_library_fails() {
         let build = tempfile::tempdir().unwrap();
         let corner = crate::corner::parse(KitName::Sg13g2, "typ_1p20V_25C").unwrap();
-        assert!(run(&root(), build.path(), KitName::Sg13g2, &corner, "sg13g2_dfrbp_2", "plain").is_err());
+        let request = PathsRun {
+            root: &root(),
+            build: build.path(),
+            kit: KitName::Sg13g2,
+            corner: &corner,
+            cell: "sg13g2_dfrbp_2",
+            netlist: "plain",
+            sample: None,
+            jobs: 1,
+        };
+        assert!(run(&request).is_err());
     }
 
     #[test]
@@ -1578,7 +1782,7 @@ mod tests {
         let folder = absolute(folder.path()).unwrap();
         let chain = case_chain();
         let desc = cell::load(&root(), KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
-        let reset = ResetChain::new(&chain, &desc).unwrap();
+        let reset = ResetChain::new(&chain, &desc, "RESET_B").unwrap();
         let verilog = folder.join("reset_chain.v");
         std::fs::write(&verilog, reset.verilog()).unwrap();
         let library = absolute(&root().join("tests/cases/paths/chain_cell.lib")).unwrap();
@@ -1591,7 +1795,7 @@ mod tests {
         assert!((side.recoveries[0].arrival - 0.2575e-9).abs() < 0.05e-12);
         assert!((side.recoveries[0].recovery - 0.115e-9).abs() < 0.05e-12);
         assert!((side.assert - 0.230e-9).abs() < 0.05e-12);
-        assert!((side.clear - (0.230 + 0.153125) * 1e-9).abs() < 0.05e-12, "{:e}", side.clear);
+        assert!((side.output - (0.230 + 0.153125) * 1e-9).abs() < 0.05e-12, "{:e}", side.output);
     }
 
     #[test]

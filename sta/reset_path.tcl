@@ -1,6 +1,6 @@
 # INPUTS
 foreach name {liberty verilog top launch_port capture_port reset_ports clock_slew period
-              offsets capture_pin output_port load out} {
+              offsets capture_pin output_port output_edge arc load out} {
     if {![info exists $name]} {
         error "reset_path.tcl: variable $name is not set"
     }
@@ -28,19 +28,22 @@ set_input_transition $clock_slew [get_ports [list $launch_port $capture_port]]
 set_load $load [get_ports $output_port]
 set_false_path -from [get_ports $reset_ports]
 
-# CLEAR
-# The launching Q falls and clears the capturing flop: its clear pin and its Q. OpenSTA
-# finds no unconstrained path to the output port when -from names the clock as well as
-# -through the pin, so the clear path is named by the pin alone; the global reset ports are
-# false paths and the capturing clock is not defined yet.
+# CLEAR OR PRESET
+# The launching Q falls and asserts the capturing pin, which clears Q (output_edge fall) or
+# presets it (rise); arc names the report. OpenSTA finds no unconstrained path to the output
+# port when -from names the clock as well as -through the pin, so that path is named by the
+# pin alone; the global reset ports are false paths and the capturing clock is not defined yet.
+if {[lsearch -exact {rise fall} $output_edge] < 0} {
+    error "reset_path.tcl: output_edge $output_edge is neither rise nor fall"
+}
 report_checks -unconstrained -path_delay max -from [get_clocks launch] -fall_to $pin \
     -format json > [file join $out assert.json]
-report_checks -unconstrained -path_delay max -through $pin -fall_to [get_ports $output_port] \
-    -format json > [file join $out clear.json]
+report_checks -unconstrained -path_delay max -through $pin -${output_edge}_to [get_ports $output_port] \
+    -format json > [file join $out $arc.json]
 
 # RECOVERY
 # The capturing clock is the launching one offset by a latency in its waveform, so the
-# recovery check on the release of the clear pin closes on the capturing edge that follows
+# recovery check on the release of the capturing pin closes on the capturing edge that follows
 # the launching edge by the offset. One report per offset.
 set k 0
 foreach offset $offsets {

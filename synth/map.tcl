@@ -1,18 +1,23 @@
 yosys -import
 
-if {[llength $argv] != 3} {
-    error "usage: yosys -c synth/map.tcl -- LIBERTY DESIGN OUTPUT_FOLDER"
+if {[llength $argv] != 4} {
+    error "usage: yosys -c synth/map.tcl -- LIBERTY_LIST DESIGN TOP OUTPUT_FOLDER"
 }
-lassign $argv liberty design output
+lassign $argv libraries design top output
 
 # SYNTHESIS
 read_verilog $design
-synth -top counter
+synth -top $top
 tee -q -o [file join $output before.json] stat -json
 
 # FLOP MAPPING
-# Combinational logic stays generic: the written libraries hold flops only.
-dfflibmap -liberty $liberty
+# Combinational logic stays generic: the written libraries hold flops only. dfflibmap
+# takes every library at once and picks among their cells.
+set arguments {}
+foreach liberty $libraries {
+    lappend arguments -liberty $liberty
+}
+dfflibmap {*}$arguments
 opt_clean
 tee -q -o [file join $output after.json] stat -json
 

@@ -17,10 +17,8 @@ use crate::search::{bisect, Probe, SearchOptions};
 use crate::spice::{Measure, Session, SessionConfig};
 use crate::stimulus::{ramp, Wave};
 
-pub const MODULE: &str = "garace_reset_chain";
 pub const LAUNCH: &str = "launch";
 pub const CAPTURE: &str = "capture";
-const LINK: &str = "reset_link";
 
 // Each clock pulse, high and low, is at least this many times the library's min_pulse_width.
 pub const PULSE_MARGIN: f64 = 1.5;
@@ -39,6 +37,65 @@ const STA_OFFSETS: [f64; 2] = [0.125, 0.25];
 
 // CHAIN
 
+// What the capturing pin does to Q, and so the levels of the chain. A clear forces Q low and
+// a preset forces it high; the capture after the release loads the opposite value.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Action {
+    Clear,
+    Preset,
+}
+
+impl Action {
+    pub fn parse(text: &str) -> Result<Action> {
+        match text {
+            "clear" => Ok(Action::Clear),
+            "preset" => Ok(Action::Preset),
+            other => bail!("asynchronous action {other} is neither clear nor preset"),
+        }
+    }
+
+    pub fn forced(self) -> bool {
+        self == Action::Preset
+    }
+
+    pub fn arc(self) -> &'static str {
+        match self {
+            Action::Clear => "clear",
+            Action::Preset => "preset",
+        }
+    }
+
+    // The chain's name in its files and folders.
+    pub fn word(self) -> &'static str {
+        match self {
+            Action::Clear => "reset",
+            Action::Preset => "set",
+        }
+    }
+
+    pub fn module(self) -> &'static str {
+        match self {
+            Action::Clear => "garace_reset_chain",
+            Action::Preset => "garace_set_chain",
+        }
+    }
+
+    pub fn link(self) -> &'static str {
+        match self {
+            Action::Clear => "reset_link",
+            Action::Preset => "set_link",
+        }
+    }
+}
+
+fn edge_word(rising: bool) -> &'static str {
+    if rising {
+        "rise"
+    } else {
+        "fall"
+    }
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Stage {
     Launch,
@@ -54,25 +111,31 @@ impl Stage {
     }
 }
 
-// The clock chain's pins, two flops and the clear pin that the launching Q drives. The
-// launching flop's asynchronous pins and the capturing flop's other ones come from the
-// module's ports, which release the chain from reset at the start and then rest.
+// The clock chain's pins, two flops and the clear or preset pin that the launching Q drives.
+// The launching flop's asynchronous pins and the capturing flop's other ones come from the
+// module's ports. The ports of the chain's own action assert the launching flop at the start
+// and release it; every other one rests inactive, so the capturing flop's other pins never move.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ResetChain {
     pub chain: Chain,
-    pub clear: String,
+    pub pin: String,
+    pub action: Action,
 }
 
 impl ResetChain {
-    pub fn new(chain: &Chain, desc: &CellDesc) -> Result<ResetChain> {
-        let clear = chain.clears.first().ok_or_else(|| anyhow!("{}: the reset chain needs a clear pin", chain.cell))?;
-        // A low Q of the launching flop asserts the clear and its rising Q releases it.
+    pub fn new(chain: &Chain, desc: &CellDesc, pin: &str) -> Result<ResetChain> {
+        let driven = desc
+            .asynchronous
+            .iter()
+            .find(|a| a.pin == pin)
+            .ok_or_else(|| anyhow!("{}: {pin} is no asynchronous pin", chain.cell))?;
+        // A low Q of the launching flop asserts the pin and its rising Q releases it.
         for pin in &desc.asynchronous {
             if pin.active != "low" {
                 bail!("{}: the reset chain drives active-low pins, {} is active {}", chain.cell, pin.pin, pin.active);
             }
         }
-        let reset = ResetChain { chain: chain.clone(), clear: clear.clone() };
+        let reset = ResetChain { chain: chain.clone(), pin: pin.to_string(), action: Action::parse(&driven.action)? };
         for port in &chain.ports {
             reset.node(port, Stage::Launch)?;
             reset.node(port, Stage::Capture)?;
@@ -88,9 +151,25 @@ impl ResetChain {
         format!("{}_CAPTURE", self.chain.data)
     }
 
-    // The capturing flop's clear pin, where the release is checked.
+    // The capturing flop's pin, where the release is checked.
     pub fn capture_pin(&self) -> String {
-        format!("{CAPTURE}/{}", self.clear)
+        format!("{CAPTURE}/{}", self.pin)
+    }
+
+    pub fn word(&self) -> &'static str {
+        self.action.word()
+    }
+
+    fn link(&self) -> &'static str {
+        self.action.link()
+    }
+
+    // The ports that assert the launching flop at the start: those of the chain's action.
+    fn pulsed(&self) -> &[String] {
+        match self.action {
+            Action::Clear => &self.chain.clears,
+            Action::Preset => &self.chain.presets,
+        }
     }
 
     pub fn output_pin(&self) -> String {
@@ -106,21 +185,22 @@ impl ResetChain {
         let mut inputs = vec![chain.clock.clone(), self.capture_clock(), chain.data.clone(), self.capture_data()];
         inputs.extend(self.resting().cloned());
         let mut text = String::new();
-        let _ = writeln!(text, "module {MODULE} ({}, {});", inputs.join(", "), chain.output);
+        let link = self.link();
+        let _ = writeln!(text, "module {} ({}, {});", self.action.module(), inputs.join(", "), chain.output);
         for port in &inputs {
             let _ = writeln!(text, "  input {port};");
         }
         let _ = writeln!(text, "  output {};", chain.output);
-        let _ = writeln!(text, "  wire {LINK};");
+        let _ = writeln!(text, "  wire {link};");
         let _ = writeln!(text);
         for stage in [Stage::Launch, Stage::Capture] {
             let (clock, data, output) = match stage {
-                Stage::Launch => (chain.clock.clone(), chain.data.clone(), LINK.to_string()),
+                Stage::Launch => (chain.clock.clone(), chain.data.clone(), link.to_string()),
                 Stage::Capture => (self.capture_clock(), self.capture_data(), chain.output.clone()),
             };
             let mut pins = vec![format!(".{}({clock})", chain.clock), format!(".{}({data})", chain.data)];
             for pin in self.resting() {
-                let net = if stage == Stage::Capture && *pin == self.clear { LINK } else { pin.as_str() };
+                let net = if stage == Stage::Capture && *pin == self.pin { link } else { pin.as_str() };
                 pins.push(format!(".{pin}({net})"));
             }
             pins.push(format!(".{}({output})", chain.output));
@@ -143,13 +223,13 @@ impl ResetChain {
                 Stage::Launch => chain.data.clone(),
                 Stage::Capture => self.capture_data(),
             }
-        } else if stage == Stage::Capture && port == self.clear {
-            LINK.to_string()
+        } else if stage == Stage::Capture && port == self.pin {
+            self.link().to_string()
         } else if self.resting().any(|p| p == port) {
             port.to_string()
         } else if port == chain.output {
             match stage {
-                Stage::Launch => LINK.to_string(),
+                Stage::Launch => self.link().to_string(),
                 Stage::Capture => chain.output.clone(),
             }
         } else if chain.open.iter().any(|o| o == port) {
@@ -189,39 +269,42 @@ pub fn legal_period(slew: f64, high: f64, low: f64) -> Result<f64> {
 
 // BENCH
 
-// The global reset is held from time zero, which clears the launching flop and, through its
-// low Q, the capturing one. Both clocks then run at the period, the capturing one `offset`
-// later. D of the launching flop rises between its first and second edges, so its Q rises
-// after the second edge and releases the capturing flop, whose D is high; the capturing
-// clock's second edge, `offset` after the launching one, is the edge the recovery check
-// closes on. The timing run uses a wide offset and lets D fall again before the fourth
-// launching edge, whose falling Q clears the capturing flop.
+// The ports of the chain's action are held from time zero. In a clear chain that clears the
+// launching flop and, through its low Q, the capturing one. In a preset chain it presets the
+// launching flop, whose Q then falls at the first launching edge, with D low, and presets the
+// capturing one. Both clocks run at the period, the capturing one `offset` later. D of the
+// launching flop rises between its first and second edges, so its Q rises after the second
+// edge and releases the capturing flop, whose D is the opposite of the forced level; the
+// capturing clock's second edge, `offset` after the launching one, is the edge the recovery
+// check closes on. The timing run uses a wide offset and lets D fall again before the fourth
+// launching edge, whose falling Q asserts the capturing pin again.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ResetBench {
     pub slew: f64,
     pub period: f64,
     pub release: f64,
     pub first: f64,
+    pub action: Action,
 }
 
 // What the timing run measured, in seconds.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ResetTiming {
-    // Launching clock to the capturing clear pin rising (the recovery path's arrival) and falling.
+    // Launching clock to the capturing pin rising (the recovery path's arrival) and falling.
     pub release: f64,
     pub assert: f64,
-    // Launching clock to the capturing Q falling, through the clear arc.
-    pub clear: f64,
+    // Launching clock to the capturing Q forced, through the clear or preset arc.
+    pub output: f64,
     // The capturing clock to Q at the wide offset: the push-out reference.
     pub reference: f64,
 }
 
 impl ResetBench {
-    pub fn new(slew: f64, period: f64) -> ResetBench {
+    pub fn new(slew: f64, period: f64, action: Action) -> ResetBench {
         let full = ramp(slew);
         let release = RESET_HOLD + full;
         let first = release + RESET_HOLD + full;
-        ResetBench { slew, period, release, first }
+        ResetBench { slew, period, release, first, action }
     }
 
     pub fn launch_edge(&self, k: usize) -> f64 {
@@ -273,32 +356,45 @@ impl ResetBench {
         wave
     }
 
-    pub fn waves(&self, reset: &ResetChain, offset: f64, clear: bool, stop: f64) -> Vec<Wave> {
+    // `assert_again` lets D fall for the timing run's second assertion.
+    pub fn waves(&self, reset: &ResetChain, offset: f64, assert_again: bool, stop: f64) -> Vec<Wave> {
         let chain = &reset.chain;
         let mut data = Wave::new(&chain.data, false).to(true, self.launch_edge(0) + self.period / 2.0, self.slew);
-        if clear {
+        if assert_again {
             data = data.to(false, self.launch_edge(2) + self.period / 2.0, self.slew);
         }
         let mut waves = vec![
             self.clock(&chain.clock, 0.0, stop),
             self.clock(&reset.capture_clock(), offset, stop),
             data,
-            Wave::steady(&reset.capture_data(), true),
+            Wave::steady(&reset.capture_data(), !self.action.forced()),
         ];
-        waves.extend(chain.clears.iter().map(|p| Wave::new(p, false).to(true, self.release, self.slew)));
-        waves.extend(chain.presets.iter().map(|p| Wave::steady(p, true)));
+        for pin in chain.clears.iter().chain(&chain.presets) {
+            if reset.pulsed().contains(pin) {
+                waves.push(Wave::new(pin, false).to(true, self.release, self.slew));
+            } else {
+                waves.push(Wave::steady(pin, true));
+            }
+        }
         waves
     }
 
     // Times at which the timing run reads the levels of the link and of Q, with the levels
-    // they must have: in reset, just before the capturing edge, before the clear and at the end.
+    // they must have: asserted, just before the capturing edge, before the second assertion
+    // and at the end. A preset chain asserts its capturing pin only from the first launching
+    // edge on, so it is read asserted one edge later.
     pub fn timing_levels(&self, offset: f64) -> Vec<(f64, bool, bool)> {
         let half_ramp = ramp(self.slew) / 2.0;
+        let forced = self.action.forced();
+        let asserted = match self.action {
+            Action::Clear => self.launch_edge(0),
+            Action::Preset => self.launch_edge(1),
+        };
         vec![
-            (self.launch_edge(0), false, false),
-            (self.capture_edge(offset) - half_ramp, true, false),
-            (self.launch_edge(3), true, true),
-            (self.timing_stop() - 0.1 * self.period / 2.0, false, false),
+            (asserted, false, forced),
+            (self.capture_edge(offset) - half_ramp, true, forced),
+            (self.launch_edge(3), true, !forced),
+            (self.timing_stop() - 0.1 * self.period / 2.0, false, forced),
         ]
     }
 }
@@ -360,7 +456,7 @@ pub fn timing_values(bench: &ResetBench, offset: f64, vdd: f64, values: &Values)
     Ok(ResetTiming {
         release: delay("release_arrival")?,
         assert: delay("assert_arrival")?,
-        clear: delay("clear_arrival")?,
+        output: delay(&format!("{}_arrival", bench.action.arc()))?,
         reference: delay("capture_delay")?,
     })
 }
@@ -369,21 +465,22 @@ pub fn timing_values(bench: &ResetBench, offset: f64, vdd: f64, values: &Values)
 // the window (pass-fail) and whether its crossing came within the push-out limit of the wide
 // offset's (push-out), as the characterisation judges recovery.
 pub fn probe_values(bench: &ResetBench, offset: f64, vdd: f64, reference: f64, values: &Values) -> Result<Probe> {
+    let forced = bench.action.forced();
     let link = value(values, "link_end")?;
     if !level_ok(link, true, vdd) {
-        bail!("the capturing clear pin is at {link:.3} V at the end, the release never came");
+        bail!("the capturing {} pin is at {link:.3} V at the end, the release never came", bench.action.arc());
     }
     let before = value(values, "q_before")?;
-    if !level_ok(before, false, vdd) {
+    if !level_ok(before, forced, vdd) {
         bail!("Q of the capturing flop is at {before:.3} V before its capturing edge");
     }
     let end = value(values, "qend")?;
     value(values, "qmax")?;
     value(values, "qmin")?;
-    let captured = level_ok(end, true, vdd);
+    let captured = level_ok(end, !forced, vdd);
     let crossing = values.get("tq").copied().flatten();
     if captured && crossing.is_none() {
-        bail!("Q of the capturing flop settled high without crossing 50%");
+        bail!("Q of the capturing flop settled {} without crossing 50%", if forced { "low" } else { "high" });
     }
     let delay = crossing.map(|t| t - bench.capture_edge(offset));
     Ok(Probe { pass_fail: captured, second: captured && within_push_out(Some(reference), delay) })
@@ -436,12 +533,14 @@ pub fn find_offset<F: FnMut(f64) -> Result<Probe>>(mut probe: F, start: f64, flo
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct RecoveryCheck {
+    // The capturing flop's pin, such as capture/SET_B.
+    pub pin: String,
     pub clock_slew: f64,
     pub period: f64,
     // The library's CLK min_pulse_width, high and low, at this slew.
     pub pulse_high: f64,
     pub pulse_low: f64,
-    // ngspice: the launching clock to the capturing clear pin's release.
+    // ngspice: the launching clock to the capturing pin's release.
     pub arrival: f64,
     // Offsets of the capturing clock: OpenSTA's zero recovery slack, and ngspice's least
     // capture under both of the characterisation's criteria (the library's own rule).
@@ -461,7 +560,7 @@ pub fn offset_error_percent(sta: f64, spice: f64, arrival: f64) -> f64 {
 }
 
 impl RecoveryCheck {
-    // The gated error: |sta - spice| as a share of the path's arrival at the clear pin.
+    // The gated error: |sta - spice| as a share of the path's arrival at the capturing pin.
     pub fn error_percent(&self) -> f64 {
         offset_error_percent(self.sta, self.spice, self.arrival)
     }
@@ -473,7 +572,7 @@ impl RecoveryCheck {
     }
 
     pub fn name(&self) -> String {
-        format!("clock {:.4} ns recovery on {CAPTURE}", self.clock_slew * 1e9)
+        format!("clock {:.4} ns recovery on {}", self.clock_slew * 1e9, self.pin)
     }
 }
 
@@ -497,9 +596,9 @@ pub struct StaRecovery {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct StaReset {
-    // The launching clock to the capturing clear pin falling, and to Q through the clear arc.
+    // The launching clock to the capturing pin falling, and to Q through the clear or preset arc.
     pub assert: f64,
-    pub clear: f64,
+    pub output: f64,
     // One per offset asked for.
     pub recoveries: Vec<StaRecovery>,
 }
@@ -518,11 +617,12 @@ impl ResetSta<'_> {
     ) -> Result<StaReset> {
         let unit = |t: f64| format!("{:.9}", t / self.time_unit);
         let driver = format!(
-            "set liberty {{{}}}\nset verilog {{{}}}\nset top {MODULE}\nset launch_port {}\nset capture_port {}\n\
+            "set liberty {{{}}}\nset verilog {{{}}}\nset top {}\nset launch_port {}\nset capture_port {}\n\
              set reset_ports {{{}}}\nset clock_slew {}\nset period {}\nset offsets {{{}}}\nset capture_pin {}\n\
-             set output_port {}\nset load {}\nset out {{{}}}\nsource {{{}}}\n",
+             set output_port {}\nset output_edge {}\nset arc {}\nset load {}\nset out {{{}}}\nsource {{{}}}\n",
             plain_path(self.library)?,
             plain_path(self.verilog)?,
+            reset.action.module(),
             reset.chain.clock,
             reset.capture_clock(),
             reset.resting().cloned().collect::<Vec<_>>().join(" "),
@@ -531,6 +631,8 @@ impl ResetSta<'_> {
             offsets.iter().map(|o| unit(*o)).collect::<Vec<_>>().join(" "),
             reset.capture_pin(),
             reset.chain.output,
+            edge_word(reset.action.forced()),
+            reset.action.arc(),
             load / self.capacitance_unit,
             plain_path(folder)?,
             plain_path(self.script)?,
@@ -546,8 +648,9 @@ impl ResetSta<'_> {
         };
         let capture_pin = reset.capture_pin();
         let assert = sta_arrival(&read("assert.json")?, &capture_pin, slew).context("reading assert.json")?;
-        let clear = sta_arrival_through(&read("clear.json")?, &reset.chain.output, &capture_pin, slew)
-            .context("reading clear.json")?;
+        let arc = format!("{}.json", reset.action.arc());
+        let output = sta_arrival_through(&read(&arc)?, &reset.chain.output, &capture_pin, slew)
+            .with_context(|| format!("reading {arc}"))?;
         let mut recoveries = Vec::new();
         for (k, offset) in offsets.iter().enumerate() {
             let name = format!("recovery_{k}.json");
@@ -560,7 +663,7 @@ impl ResetSta<'_> {
             }
             recoveries.push(recovery);
         }
-        Ok(StaReset { assert, clear, recoveries })
+        Ok(StaReset { assert, output, recoveries })
     }
 }
 
@@ -783,16 +886,39 @@ impl Runner {
         let clock = reset.chain.clock.to_ascii_lowercase();
         let capture = reset.capture_clock().to_ascii_lowercase();
         let q = reset.chain.output.to_ascii_lowercase();
+        let link = reset.link();
+        let forced = reset.action.forced();
+        let (captured, asserted) = (edge_word(!forced), edge_word(forced));
+        // A preset chain's link and Q move once before the first launching capture, so its
+        // targets count from the trigger's own edge.
+        let from = |t: f64| match reset.action {
+            Action::Clear => String::new(),
+            Action::Preset => format!(" td={}", deck::num(t)),
+        };
+        let output = format!("{}_arrival", reset.action.arc());
         let mut measures = vec![
-            format!("meas tran release_arrival trig v({clock}) val={mid} rise=2 targ v({LINK}) val={mid} rise=1"),
-            format!("meas tran capture_delay trig v({capture}) val={mid} rise=2 targ v({q}) val={mid} rise=1"),
-            format!("meas tran assert_arrival trig v({clock}) val={mid} rise=4 targ v({LINK}) val={mid} fall=1"),
-            format!("meas tran clear_arrival trig v({clock}) val={mid} rise=4 targ v({q}) val={mid} fall=1"),
+            format!(
+                "meas tran release_arrival trig v({clock}) val={mid} rise=2 targ v({link}) val={mid} rise=1{}",
+                from(bench.launch_edge(1))
+            ),
+            format!(
+                "meas tran capture_delay trig v({capture}) val={mid} rise=2 targ v({q}) val={mid} {captured}=1{}",
+                from(bench.capture_edge(offset))
+            ),
+            format!(
+                "meas tran assert_arrival trig v({clock}) val={mid} rise=4 targ v({link}) val={mid} fall=1{}",
+                from(bench.launch_edge(3))
+            ),
+            format!(
+                "meas tran {output} trig v({clock}) val={mid} rise=4 targ v({q}) val={mid} {asserted}=1{}",
+                from(bench.launch_edge(3))
+            ),
         ];
-        let mut names = vec![("release_arrival", false), ("capture_delay", false), ("assert_arrival", false), ("clear_arrival", false)];
+        let mut names =
+            vec![("release_arrival", false), ("capture_delay", false), ("assert_arrival", false), (output.as_str(), false)];
         let levels: Vec<String> = (0..bench.timing_levels(offset).len()).flat_map(|k| [format!("level_link_{k}"), format!("level_q_{k}")]).collect();
         for (k, (time, _, _)) in bench.timing_levels(offset).iter().enumerate() {
-            measures.push(format!("meas tran level_link_{k} find v({LINK}) at={}", deck::num(*time)));
+            measures.push(format!("meas tran level_link_{k} find v({link}) at={}", deck::num(*time)));
             measures.push(format!("meas tran level_q_{k} find v({q}) at={}", deck::num(*time)));
         }
         names.extend(levels.iter().map(|n| (n.as_str(), false)));
@@ -810,7 +936,7 @@ impl Runner {
             "capture.sp",
             json!({"q": q, "at_end": at_end, "watch": deck::num(watch), "stop": deck::num(stop), "mid": deck::num(self.vdd / 2.0)}),
         )?;
-        measures.push(format!("meas tran link_end find v({LINK}) at={at_end}"));
+        measures.push(format!("meas tran link_end find v({}) at={at_end}", reset.link()));
         measures.push(format!("meas tran q_before find v({q}) at={}", deck::num(watch)));
         let names = [("qend", false), ("qmax", false), ("qmin", false), ("tq", true), ("link_end", false), ("q_before", false)];
         let values = self.run(&waves, stop, &measures, &names)?;
@@ -851,9 +977,10 @@ impl StaSide {
             paths: vec![
                 path(capture_pin.clone(), true, release, timing.release),
                 path(capture_pin, false, self.sta.assert, timing.assert),
-                path(reset.output_pin(), false, self.sta.clear, timing.clear),
+                path(reset.output_pin(), reset.action.forced(), self.sta.output, timing.output),
             ],
             recovery: RecoveryCheck {
+                pin: reset.capture_pin(),
                 clock_slew: self.slew,
                 period: self.period,
                 pulse_high: self.pulse_high,
@@ -879,7 +1006,7 @@ mod tests {
     }
 
     fn case_reset() -> ResetChain {
-        ResetChain { chain: super::super::tests::case_chain(), clear: "RESET_B".into() }
+        ResetChain { chain: super::super::tests::case_chain(), pin: "RESET_B".into(), action: Action::Clear }
     }
 
     const SLEW: f64 = 0.053133e-9;
@@ -1001,6 +1128,7 @@ mod tests {
     fn offset_error_at_and_just_past_ten_percent() {
         let unit = 2f64.powi(-40);
         let check = |sta: f64| RecoveryCheck {
+            pin: PIN.into(),
             clock_slew: SLEW,
             period: 2.2e-9,
             pulse_high: 0.13e-9,
@@ -1042,7 +1170,7 @@ mod tests {
 
     #[test]
     fn bench_clocks_run_at_the_period_and_release_before_the_capturing_edge() {
-        let bench = ResetBench::new(0.1e-9, 2.5e-9);
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Clear);
         let reset = case_reset();
         let offset = 0.3e-9;
         let stop = bench.probe_stop(offset);
@@ -1073,7 +1201,7 @@ mod tests {
         assert!(bench.check_offset(0.0).is_err());
         assert!(bench.check_offset(2.5e-9).is_err());
         // A period without room for the capture window after the capturing edge.
-        assert!(ResetBench::new(0.1e-9, 1.0e-9).check_offset(0.3e-9).is_err());
+        assert!(ResetBench::new(0.1e-9, 1.0e-9, Action::Clear).check_offset(0.3e-9).is_err());
     }
 
     // NGSPICE OUTPUT
@@ -1094,10 +1222,10 @@ mod tests {
 
     #[test]
     fn timing_run_is_read_and_judged() {
-        let bench = ResetBench::new(0.1e-9, 2.5e-9);
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Clear);
         let values = timing_case(&bench, 1.4e-9);
         let timing = timing_values(&bench, 1.4e-9, 1.8, &values).unwrap();
-        assert_eq!(timing, ResetTiming { release: 0.29e-9, assert: 0.31e-9, clear: 0.46e-9, reference: 0.26e-9 });
+        assert_eq!(timing, ResetTiming { release: 0.29e-9, assert: 0.31e-9, output: 0.46e-9, reference: 0.26e-9 });
 
         let mut missing = values.clone();
         missing.remove("clear_arrival");
@@ -1129,7 +1257,7 @@ mod tests {
 
     #[test]
     fn probe_reads_both_criteria() {
-        let bench = ResetBench::new(0.1e-9, 2.5e-9);
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Clear);
         let offset = 0.3e-9;
         let edge = bench.capture_edge(offset);
         let reference = 0.26e-9;
@@ -1155,7 +1283,7 @@ mod tests {
 
     #[test]
     fn applied_edges_are_read_back() {
-        let bench = ResetBench::new(0.1e-9, 2.5e-9);
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Clear);
         let waves = bench.waves(&case_reset(), 0.3e-9, false, bench.probe_stop(0.3e-9));
         let (commands, edges) = measure_edges(&waves, 1.8).unwrap();
         assert_eq!(commands.len(), edges.len());
@@ -1176,7 +1304,7 @@ mod tests {
         let corner = crate::corner::parse(crate::corner::KitName::Sg13g2, "typ_1p20V_25C").unwrap();
         let reset = case_reset();
         let deck = ResetDeck { config: &config, corner: &corner, reset: &reset, netlist: Path::new("/tmp/case.spice"), load: 1e-15 };
-        let text = deck.render(&ResetBench::new(0.1e-9, 2.5e-9)).unwrap();
+        let text = deck.render(&ResetBench::new(0.1e-9, 2.5e-9, Action::Clear)).unwrap();
         assert!(text.contains("xlaunch clk d reset_b reset_link vdd vss case_dfr\n"));
         assert!(text.contains("xcapture clk_capture d_capture reset_link q vdd vss case_dfr\n"));
         for source in ["vpin_clk clk ", "vpin_clk_capture clk_capture ", "vpin_d d ", "vpin_d_capture d_capture ", "vpin_reset_b reset_b "] {
@@ -1191,10 +1319,10 @@ mod tests {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let mut desc = crate::cell::load(&root, crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
         desc.asynchronous[0].active = "high".into();
-        assert!(ResetChain::new(&super::super::tests::case_chain(), &desc).is_err());
+        assert!(ResetChain::new(&super::super::tests::case_chain(), &desc, "RESET_B").is_err());
         let mut chain = super::super::tests::case_chain();
         chain.ports.push("SCE".into());
         desc.asynchronous[0].active = "low".into();
-        assert!(ResetChain::new(&chain, &desc).is_err());
+        assert!(ResetChain::new(&chain, &desc, "RESET_B").is_err());
     }
 }
