@@ -12,6 +12,15 @@ SG13G2_CORNER   := typ_1p20V_25C
 SG13G2_NETLIST  := plain
 SG13G2_FAMILIES := pulse,delay
 
+# COMMITTED SAMPLES
+# Per-cell files that CI does not build afresh. The mapping and path checks judge the two
+# sky130 cells with a set pin as committed, each with the design of its own kind.
+SAMPLE_CORNER     := tt_025C_1v80
+SET_CELL          := sky130_fd_sc_hd__dfstp_2
+SET_RESET_CELL    := sky130_fd_sc_hd__dfbbp_1
+SET_SAMPLE        := liberty/sky130/extracted/$(SET_CELL).$(SAMPLE_CORNER).lib
+SET_RESET_SAMPLE  := liberty/sky130/extracted/$(SET_RESET_CELL).$(SAMPLE_CORNER).lib
+
 # RELEASE
 # The corners come from corners/<kit>.toml and the cells from cells/<kit>/.
 SKY130_NETLISTS := extracted plain
@@ -80,11 +89,16 @@ signoff:
 map: build
 	$(GARACE) map --lib build/lib/sky130/$(SKY130_NETLIST)/$(SKY130_CORNER)/garace_sky130_$(SKY130_CORNER).lib
 	$(GARACE) map --lib build/lib/sg13g2/$(SG13G2_NETLIST)/$(SG13G2_CORNER)/garace_sg13g2_$(SG13G2_CORNER).lib
+	$(GARACE) map --lib $(SET_SAMPLE) --design synth/preset.v
+	$(GARACE) map --lib $(SET_RESET_SAMPLE) --design synth/set_reset.v
 
 # The narrowed sg13g2 sample has no recovery table for the reset chain's check, so its paths
-# run in the release parts.
+# run in the release parts. A committed sample's report and verdict go under build/samples/,
+# where no merge reads them, and a miss fails the run.
 paths: build
-	$(GARACE) paths --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL)
+	$(GARACE) paths --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
+	$(GARACE) paths --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(SET_CELL) --lib $(SET_SAMPLE) --jobs $(JOBS)
+	$(GARACE) paths --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(SET_RESET_CELL) --lib $(SET_RESET_SAMPLE) --jobs $(JOBS)
 
 pending: build
 	$(GARACE) pending

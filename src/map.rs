@@ -61,6 +61,7 @@ fn run_with(program: &str, root: &Path, libraries: &[PathBuf], design: &Path, bu
         bail!("mapping check: no library given");
     }
     let script = root.join("synth").join("map.tcl");
+    let named = design;
     let design = if design.is_absolute() { design.to_path_buf() } else { root.join(design) };
     for path in [&script, &design].into_iter().chain(libraries) {
         if !path.is_file() {
@@ -106,7 +107,7 @@ fn run_with(program: &str, root: &Path, libraries: &[PathBuf], design: &Path, bu
 
     let before = read_stat(&folder.join("before.json"))?;
     let after = read_stat(&folder.join("after.json"))?;
-    let mut report = compare(&design, &before, &after, &storage)?;
+    let mut report = compare(named, &before, &after, &storage)?;
     report.libraries = libraries.to_vec();
     std::fs::write(folder.join("map.txt"), report.summary() + "\n")?;
     Ok(report)
@@ -386,6 +387,23 @@ mod tests {
     fn set_reset_design_without_its_cell_fails() {
         assert!(map(&["set_flop.lib"], "synth/set_reset.v").is_err());
         assert!(map(&["reset_flop.lib", "set_flop.lib"], "synth/set_reset.v").is_err());
+    }
+
+    // The hand-written per-cell files in the format of the committed sky130 samples.
+    #[test]
+    fn sample_format_libraries_map_their_designs() {
+        let sample = |name: &str| root().join("tests/cases/paths").join(name);
+        let build = tempfile::tempdir().unwrap();
+        let set = sample("sky130_fd_sc_hd__dfstp_2.case.lib");
+        let both = sample("sky130_fd_sc_hd__dfbbp_1.case.lib");
+        let report = run(&root(), &[set.clone()], Path::new("synth/preset.v"), build.path()).unwrap();
+        assert_eq!(report.mapped, BTreeMap::from([("sky130_fd_sc_hd__dfstp_2".to_string(), 4)]));
+        let report = run(&root(), &[both.clone()], Path::new("synth/set_reset.v"), build.path()).unwrap();
+        assert_eq!(report.mapped, BTreeMap::from([("sky130_fd_sc_hd__dfbbp_1".to_string(), 2)]));
+        assert!(run(&root(), &[set.clone()], &counter(), build.path()).is_err());
+        assert!(run(&root(), &[set], Path::new("synth/set_reset.v"), build.path()).is_err());
+        let report = run(&root(), &[case("reset_flop.lib"), both], &counter(), build.path()).unwrap();
+        assert_eq!(report.flops, 5);
     }
 
     #[test]

@@ -1637,6 +1637,105 @@ mod tests {
             .contains("xcapture q q_n_capture clk_capture d_capture reset_link vdd vss sg13g2_dfrbp_2\n"));
     }
 
+    fn kit_chain(cell_name: &str) -> (CellDesc, Chain) {
+        let pdk = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the kit netlist tests"));
+        let sky = netlist::read(&pdk.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"), cell_name).unwrap();
+        let desc = cell::load(&root(), KitName::Sky130, cell_name).unwrap();
+        let chain = Chain::new(&desc, &sky, 1.8).unwrap();
+        (desc, chain)
+    }
+
+    #[test]
+    fn set_flop_wires_into_a_preset_chain() {
+        let (desc, chain) = kit_chain("sky130_fd_sc_hd__dfstp_2");
+        assert!(chain.clears.is_empty());
+        assert!(chain.held_level());
+        assert!(chain.instances().unwrap().contains("xff1 clk q0 set_b vgnd vnb vpb vpwr q1 sky130_fd_sc_hd__dfstp_2\n"));
+        let resets: Vec<ResetChain> =
+            desc.asynchronous.iter().map(|a| ResetChain::new(&chain, &desc, &a.pin).unwrap()).collect();
+        assert_eq!(resets.len(), 1);
+        let preset = &resets[0];
+        assert_eq!(preset.action, Action::Preset);
+        let verilog = preset.verilog();
+        assert!(verilog.contains("module garace_set_chain (CLK, CLK_CAPTURE, D, D_CAPTURE, SET_B, Q);\n"), "{verilog}");
+        assert!(verilog.contains("  sky130_fd_sc_hd__dfstp_2 launch (.CLK(CLK), .D(D), .SET_B(SET_B), .Q(set_link));\n"));
+        assert!(verilog.contains(
+            "  sky130_fd_sc_hd__dfstp_2 capture (.CLK(CLK_CAPTURE), .D(D_CAPTURE), .SET_B(set_link), .Q(Q));\n"
+        ));
+        let instances = preset.instances().unwrap();
+        assert!(instances.contains("xlaunch clk d set_b vgnd vnb vpb vpwr set_link sky130_fd_sc_hd__dfstp_2\n"));
+        assert!(instances.contains("xcapture clk_capture d_capture set_link vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfstp_2\n"));
+    }
+
+    // dfbbp_1 runs one chain per pin, each with the other pin held inactive, and leaves Q_N open.
+    #[test]
+    fn set_reset_flop_wires_a_chain_through_each_pin() {
+        let (desc, chain) = kit_chain("sky130_fd_sc_hd__dfbbp_1");
+        assert!(!chain.held_level());
+        assert_eq!(chain.open, ["Q_N"]);
+        assert!(chain
+            .instances()
+            .unwrap()
+            .contains("xff2 clk q1 reset_b set_b vgnd vnb vpb vpwr q2 q_n2 sky130_fd_sc_hd__dfbbp_1\n"));
+        let resets: Vec<ResetChain> =
+            desc.asynchronous.iter().map(|a| ResetChain::new(&chain, &desc, &a.pin).unwrap()).collect();
+        let pins: Vec<(&str, Action)> = resets.iter().map(|r| (r.pin.as_str(), r.action)).collect();
+        assert_eq!(pins, [("RESET_B", Action::Clear), ("SET_B", Action::Preset)]);
+        assert!(resets[0]
+            .instances()
+            .unwrap()
+            .contains("xcapture clk_capture d_capture reset_link set_b vgnd vnb vpb vpwr q q_n_capture sky130_fd_sc_hd__dfbbp_1\n"));
+        assert!(resets[1]
+            .instances()
+            .unwrap()
+            .contains("xcapture clk_capture d_capture reset_b set_link vgnd vnb vpb vpwr q q_n_capture sky130_fd_sc_hd__dfbbp_1\n"));
+        assert!(resets[1].verilog().contains(
+            "  sky130_fd_sc_hd__dfbbp_1 capture (.CLK(CLK_CAPTURE), .D(D_CAPTURE), .RESET_B(RESET_B), .SET_B(set_link), .Q(Q));\n"
+        ));
+        // The launching flop is preset by SET_B at the start and RESET_B rests high.
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Preset);
+        let waves = bench.waves(&resets[1], 0.3e-9, false, bench.probe_stop(0.3e-9));
+        assert_eq!(waves[4], Wave::steady("RESET_B", true));
+        assert_eq!(waves[5].pin, "SET_B");
+        assert_eq!(waves[5].edges.len(), 1);
+    }
+
+    // A cell without a clear starts the clock chain preset, so every Q falls first.
+    #[test]
+    fn preset_clock_chain_watches_each_edge_once() {
+        let bench = Bench::new(0.2e-9, true);
+        assert_eq!(
+            bench.watches(),
+            vec![
+                Watch { stage: 0, edge: 0, rising: false },
+                Watch { stage: 0, edge: 1, rising: true },
+                Watch { stage: 1, edge: 1, rising: false },
+                Watch { stage: 1, edge: 2, rising: true },
+            ]
+        );
+        assert_eq!(bench.levels()[0], [true; STAGES]);
+        assert_eq!(bench.levels().last().unwrap(), &[true, true, false]);
+        let (_, chain) = kit_chain("sky130_fd_sc_hd__dfstp_2");
+        let waves = bench.waves(&chain);
+        assert_eq!(waves[2].pin, "SET_B");
+        assert_eq!(waves[2].edges.len(), 1);
+        assert!(waves[2].edges[0].t50 < bench.edges[0]);
+        // D is low at the first edge and high from the second on.
+        assert_eq!(waves[1].edges.len(), 1);
+        assert!(waves[1].edges[0].t50 > bench.edges[0] && waves[1].edges[0].t50 < bench.edges[1]);
+        // The same bench from the cleared state would watch a rise first.
+        assert!(Bench::new(0.2e-9, false).watches()[0].rising);
+    }
+
+    #[test]
+    fn a_cell_without_asynchronous_pins_makes_no_chain() {
+        let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap());
+        let sky = netlist::read(&pdk.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"), "sky130_fd_sc_hd__dfstp_2").unwrap();
+        let mut desc = cell::load(&root(), KitName::Sky130, "sky130_fd_sc_hd__dfstp_2").unwrap();
+        desc.asynchronous.clear();
+        assert!(Chain::new(&desc, &sky, 1.8).is_err());
+    }
+
     #[test]
     fn unknown_port_fails() {
         let mut chain = case_chain();
@@ -1796,6 +1895,180 @@ mod tests {
         assert!((side.recoveries[0].recovery - 0.115e-9).abs() < 0.05e-12);
         assert!((side.assert - 0.230e-9).abs() < 0.05e-12);
         assert!((side.output - (0.230 + 0.153125) * 1e-9).abs() < 0.05e-12, "{:e}", side.output);
+    }
+
+    // SAMPLES
+
+    fn case_path(name: &str) -> PathBuf {
+        root().join("tests/cases/paths").join(name)
+    }
+
+    fn tt() -> Corner {
+        crate::corner::parse(KitName::Sky130, "tt_025C_1v80").unwrap()
+    }
+
+    #[test]
+    fn case_samples_are_read_like_a_sample() {
+        for (cell_name, text) in [
+            ("sky130_fd_sc_hd__dfstp_2", case("sky130_fd_sc_hd__dfstp_2.case.lib")),
+            ("sky130_fd_sc_hd__dfbbp_1", case("sky130_fd_sc_hd__dfbbp_1.case.lib")),
+        ] {
+            check_sample(&text, &tt(), "extracted").unwrap();
+            let (_, chain) = kit_chain(cell_name);
+            let facts = LibraryFacts::read(&text, &chain).unwrap();
+            assert!((facts.clock_slews[0] - 0.4e-9).abs() < 1e-18);
+            assert!((facts.clock_slews[1] - 0.6e-9).abs() < 1e-18);
+            assert!((facts.least_load - 1e-15).abs() < 1e-24);
+            // CLK high 0.14 ns at 0.4 ns and 0.22 ns at 0.6 ns, low 0.20 and 0.275 ns.
+            assert!((facts.clock_pulses[1].0 - 0.22e-9).abs() < 1e-18);
+            assert!((facts.clock_pulses[1].1 - 0.275e-9).abs() < 1e-18);
+        }
+    }
+
+    #[test]
+    fn sample_of_another_corner_or_netlist_fails() {
+        let text = case("sky130_fd_sc_hd__dfstp_2.case.lib");
+        let other = crate::corner::parse(KitName::Sky130, "ss_125C_1v62").unwrap();
+        assert!(check_sample(&text, &other, "extracted").is_err());
+        assert!(check_sample(&text, &tt(), "plain").is_err());
+        let mut warm = tt();
+        warm.temp = 26.0;
+        assert!(check_sample(&text, &warm, "extracted").unwrap_err().to_string().contains("nom_temperature"));
+        assert!(check_sample(&text[..text.len() / 2], &tt(), "extracted").is_err());
+        assert!(check_sample(&text.replace("default_operating_conditions", "default_wire_load"), &tt(), "extracted").is_err());
+    }
+
+    fn sample_run<'a>(build: &'a Path, root: &'a Path, corner: &'a Corner, sample: &'a Path) -> PathsRun<'a> {
+        PathsRun {
+            root,
+            build,
+            kit: KitName::Sky130,
+            corner,
+            cell: "sky130_fd_sc_hd__dfstp_2",
+            netlist: "extracted",
+            sample: Some(sample),
+            jobs: 1,
+        }
+    }
+
+    // Both fail on reading the library, before any netlist is extracted or simulated.
+    #[test]
+    fn missing_or_garbled_sample_fails() {
+        let build = tempfile::tempdir().unwrap();
+        let (root, corner) = (root(), tt());
+        let missing = case_path("nokit.lib");
+        let error = run(&sample_run(build.path(), &root, &corner, &missing)).unwrap_err();
+        assert!(format!("{error:#}").contains("no sample library"), "{error:#}");
+        let garbled = build.path().join("garbled.lib");
+        std::fs::write(&garbled, &case("sky130_fd_sc_hd__dfstp_2.case.lib")[..4000]).unwrap();
+        assert!(run(&sample_run(build.path(), &root, &corner, &garbled)).is_err());
+        assert!(!build.path().join("samples").exists());
+    }
+
+    #[test]
+    fn sample_paths_stay_apart_from_the_merged_library() {
+        let build = Path::new("build");
+        let (root, corner) = (root(), tt());
+        let sample = case_path("sky130_fd_sc_hd__dfstp_2.case.lib");
+        let run = sample_run(build, &root, &corner, &sample);
+        assert_eq!(run.folder(), Path::new("build/samples/paths/sky130/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfstp_2"));
+        let merged = PathsRun { sample: None, ..sample_run(build, &root, &corner, &sample) };
+        assert_eq!(merged.folder(), Path::new("build/paths/sky130/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfstp_2"));
+        assert_eq!(
+            merged.merged_library(),
+            Path::new("build/lib/sky130/extracted/tt_025C_1v80/garace_sky130_tt_025C_1v80.lib")
+        );
+    }
+
+    #[test]
+    fn sample_verdict_lies_beside_its_report() {
+        let build = tempfile::tempdir().unwrap();
+        let (root, corner) = (root(), tt());
+        let sample = case_path("sky130_fd_sc_hd__dfstp_2.case.lib");
+        let request = sample_run(build.path(), &root, &corner, &sample);
+        let folder = fresh_folder(&request.folder()).unwrap();
+        let mut report = report(vec![path("ff1/D", 1.0e-9, 1.0e-9)]);
+        report.text = folder.join("paths.txt");
+        let written = write_sample_verdict(&request, &report).unwrap();
+        assert_eq!(written, folder.join("paths.verdict.json"));
+        let verdict: crate::verdict::GateVerdict = serde_json::from_str(&std::fs::read_to_string(&written).unwrap()).unwrap();
+        assert!(verdict.passed);
+        assert_eq!(verdict.sha256, crate::verdict::sha256_file(&sample).unwrap());
+        assert!(!crate::verdict::gates_dir(build.path(), "sky130", "extracted", "tt_025C_1v80").exists());
+        let merged = PathsRun { sample: None, ..sample_run(build.path(), &root, &corner, &sample) };
+        assert!(write_sample_verdict(&merged, &report).is_err());
+    }
+
+    // REPORT OF SEVERAL PINS
+
+    #[test]
+    fn every_pin_chain_is_a_population_of_its_own() {
+        let mut report = full_report(
+            vec![path("ff1/D", 1.0e-9, 1.0e-9)],
+            vec![path("capture/RESET_B", 1.0e-9, 1.0e-9)],
+            vec![recovery(0.120e-9, 0.121e-9, 0.3e-9)],
+        );
+        let mut set = recovery(0.120e-9, 0.147e-9, 0.3e-9);
+        set.pin = "capture/SET_B".into();
+        report.pins.push(pin_checks("SET_B", Action::Preset, vec![path("capture/Q", 1.0e-9, 1.0e-9)], vec![set.clone()]));
+        let keys: Vec<String> = report.populations().into_iter().map(|p| p.key).collect();
+        assert_eq!(keys, ["clock_chain", "reset_b_chain", "reset_b_recovery", "set_b_chain", "set_b_recovery"]);
+        assert_eq!(report.worst().unwrap().name, "clock 0.1000 ns recovery on capture/SET_B");
+        assert!((report.worst_percent() - 9.0).abs() < 1e-9);
+        let text = report.render();
+        assert!(text.contains("SET_B chain: Q of launch into the preset pin SET_B of capture, each flop on its own clock, RESET_B of capture held inactive high\n"), "{text}");
+        assert!(text.contains("the least capture of D low"));
+
+        report.pins[1].recoveries.clear();
+        assert_eq!(report.verdict(), "no SET_B recovery figure was compared: miss");
+        report.pins.clear();
+        assert!(!report.passed());
+        assert_eq!(report.verdict(), "no asynchronous chain was compared: miss");
+    }
+
+    // The preset chain in OpenSTA on tests/cases/paths/sky130_fd_sc_hd__dfstp_2.case.lib at a
+    // clock slew of 0.25 ns, on its linear tables. launch/Q drives capture/SET_B alone:
+    //   falling, 0.002 pF: cell_fall 0.27 + 0.025 + 0.010 = 0.305 ns, slew 0.028 + 0.0125 + 0.008 = 0.0485 ns
+    //   rising,  0.003 pF: cell_rise 0.25 + 0.025 + 0.030 = 0.305 ns, slew 0.03 + 0.0125 + 0.015 = 0.0575 ns
+    // The preset arc at a SET_B fall of 0.0485 ns and no load: 0.2 + 0.00485 = 0.20485 ns, after 0.305.
+    // recovery_rising at CLK 0.25 and SET_B 0.0575 ns: -0.1 + 0.0125 + 0.00575 = -0.08175 ns, so
+    // the zero-slack offset is 0.305 - 0.08175 = 0.22325 ns.
+    #[test]
+    fn preset_chain_sta_matches_hand_calculation() {
+        let (desc, chain) = kit_chain("sky130_fd_sc_hd__dfstp_2");
+        let reset = ResetChain::new(&chain, &desc, "SET_B").unwrap();
+        let (side, offset) = chain_sta(&reset, "sky130_fd_sc_hd__dfstp_2.case.lib");
+        assert!((offset - 0.22325e-9).abs() < 0.05e-12, "{offset:e}");
+        assert!((side.recoveries[0].arrival - 0.305e-9).abs() < 0.05e-12);
+        assert!((side.recoveries[0].recovery + 0.08175e-9).abs() < 0.05e-12);
+        assert!((side.assert - 0.305e-9).abs() < 0.05e-12);
+        assert!((side.output - 0.50985e-9).abs() < 0.05e-12, "{:e}", side.output);
+    }
+
+    // Both chains of dfbbp_1 on tests/cases/paths/sky130_fd_sc_hd__dfbbp_1.case.lib, as above.
+    // The clear arc at a RESET_B fall of 0.0485 ns and no load: 0.15 + 0.00485 = 0.15485 ns.
+    #[test]
+    fn set_reset_chains_sta_match_hand_calculation() {
+        let (desc, chain) = kit_chain("sky130_fd_sc_hd__dfbbp_1");
+        for (pin, output) in [("RESET_B", 0.305 + 0.15485), ("SET_B", 0.305 + 0.20485)] {
+            let reset = ResetChain::new(&chain, &desc, pin).unwrap();
+            let (side, offset) = chain_sta(&reset, "sky130_fd_sc_hd__dfbbp_1.case.lib");
+            assert!((offset - 0.22325e-9).abs() < 0.05e-12, "{pin}: {offset:e}");
+            // The JSON report prints 0.45985 ns with four significant digits.
+            assert!((side.output - output * 1e-9).abs() < 0.1e-12, "{pin}: {:e}", side.output);
+        }
+    }
+
+    fn chain_sta(reset: &ResetChain, library: &str) -> (reset::StaReset, f64) {
+        let folder = tempfile::tempdir().unwrap();
+        let folder = absolute(folder.path()).unwrap();
+        let verilog = folder.join(format!("{}_chain.v", reset.word()));
+        std::fs::write(&verilog, reset.verilog()).unwrap();
+        let library = absolute(&case_path(library)).unwrap();
+        let script = absolute(&root().join("sta/reset_path.tcl")).unwrap();
+        let sta =
+            ResetSta { script: &script, library: &library, verilog: &verilog, time_unit: 1e-9, capacitance_unit: 1e-12 };
+        reset::sta_zero_slack(&sta, reset, 0.25e-9, 2.0e-9, 0.0, &folder).unwrap()
     }
 
     #[test]

@@ -803,7 +803,8 @@ impl ResetDeck<'_> {
         let mut text = String::new();
         let _ = writeln!(
             text,
-            "* garace reset chain: two {} at {}, clock slew {:.4} ns, period {:.4} ns",
+            "* garace {} chain: two {} at {}, clock slew {:.4} ns, period {:.4} ns",
+            self.reset.word(),
             chain.cell,
             self.corner.name,
             bench.slew * 1e9,
@@ -855,6 +856,50 @@ impl ResetDeck<'_> {
     }
 }
 
+// The timing run's measures and their names.
+pub fn timing_measures(reset: &ResetChain, bench: &ResetBench, offset: f64, vdd: f64) -> (Vec<String>, Vec<String>) {
+    let mid = deck::num(vdd / 2.0);
+    let clock = reset.chain.clock.to_ascii_lowercase();
+    let capture = reset.capture_clock().to_ascii_lowercase();
+    let q = reset.chain.output.to_ascii_lowercase();
+    let link = reset.link();
+    let forced = reset.action.forced();
+    let (captured, asserted) = (edge_word(!forced), edge_word(forced));
+    // A preset chain's link and Q move once before the first launching capture, so its
+    // targets count from the trigger's own edge.
+    let from = |t: f64| match reset.action {
+        Action::Clear => String::new(),
+        Action::Preset => format!(" td={}", deck::num(t)),
+    };
+    let output = format!("{}_arrival", reset.action.arc());
+    let mut measures = vec![
+        format!(
+            "meas tran release_arrival trig v({clock}) val={mid} rise=2 targ v({link}) val={mid} rise=1{}",
+            from(bench.launch_edge(1))
+        ),
+        format!(
+            "meas tran capture_delay trig v({capture}) val={mid} rise=2 targ v({q}) val={mid} {captured}=1{}",
+            from(bench.capture_edge(offset))
+        ),
+        format!(
+            "meas tran assert_arrival trig v({clock}) val={mid} rise=4 targ v({link}) val={mid} fall=1{}",
+            from(bench.launch_edge(3))
+        ),
+        format!(
+            "meas tran {output} trig v({clock}) val={mid} rise=4 targ v({q}) val={mid} {asserted}=1{}",
+            from(bench.launch_edge(3))
+        ),
+    ];
+    let mut names: Vec<String> =
+        ["release_arrival", "capture_delay", "assert_arrival", output.as_str()].map(String::from).to_vec();
+    for (k, (time, _, _)) in bench.timing_levels(offset).iter().enumerate() {
+        measures.push(format!("meas tran level_link_{k} find v({link}) at={}", deck::num(*time)));
+        measures.push(format!("meas tran level_q_{k} find v({q}) at={}", deck::num(*time)));
+        names.extend([format!("level_link_{k}"), format!("level_q_{k}")]);
+    }
+    (measures, names)
+}
+
 struct Runner {
     session: Session,
     vdd: f64,
@@ -882,46 +927,8 @@ impl Runner {
     fn timing(&mut self, reset: &ResetChain, bench: &ResetBench, offset: f64) -> Result<ResetTiming> {
         let stop = bench.timing_stop();
         let waves = bench.waves(reset, offset, true, stop);
-        let mid = deck::num(self.vdd / 2.0);
-        let clock = reset.chain.clock.to_ascii_lowercase();
-        let capture = reset.capture_clock().to_ascii_lowercase();
-        let q = reset.chain.output.to_ascii_lowercase();
-        let link = reset.link();
-        let forced = reset.action.forced();
-        let (captured, asserted) = (edge_word(!forced), edge_word(forced));
-        // A preset chain's link and Q move once before the first launching capture, so its
-        // targets count from the trigger's own edge.
-        let from = |t: f64| match reset.action {
-            Action::Clear => String::new(),
-            Action::Preset => format!(" td={}", deck::num(t)),
-        };
-        let output = format!("{}_arrival", reset.action.arc());
-        let mut measures = vec![
-            format!(
-                "meas tran release_arrival trig v({clock}) val={mid} rise=2 targ v({link}) val={mid} rise=1{}",
-                from(bench.launch_edge(1))
-            ),
-            format!(
-                "meas tran capture_delay trig v({capture}) val={mid} rise=2 targ v({q}) val={mid} {captured}=1{}",
-                from(bench.capture_edge(offset))
-            ),
-            format!(
-                "meas tran assert_arrival trig v({clock}) val={mid} rise=4 targ v({link}) val={mid} fall=1{}",
-                from(bench.launch_edge(3))
-            ),
-            format!(
-                "meas tran {output} trig v({clock}) val={mid} rise=4 targ v({q}) val={mid} {asserted}=1{}",
-                from(bench.launch_edge(3))
-            ),
-        ];
-        let mut names =
-            vec![("release_arrival", false), ("capture_delay", false), ("assert_arrival", false), (output.as_str(), false)];
-        let levels: Vec<String> = (0..bench.timing_levels(offset).len()).flat_map(|k| [format!("level_link_{k}"), format!("level_q_{k}")]).collect();
-        for (k, (time, _, _)) in bench.timing_levels(offset).iter().enumerate() {
-            measures.push(format!("meas tran level_link_{k} find v({link}) at={}", deck::num(*time)));
-            measures.push(format!("meas tran level_q_{k} find v({q}) at={}", deck::num(*time)));
-        }
-        names.extend(levels.iter().map(|n| (n.as_str(), false)));
+        let (measures, names) = timing_measures(reset, bench, offset, self.vdd);
+        let names: Vec<(&str, bool)> = names.iter().map(|n| (n.as_str(), false)).collect();
         let values = self.run(&waves, stop, &measures, &names)?;
         timing_values(bench, offset, self.vdd, &values)
     }
@@ -1007,6 +1014,15 @@ mod tests {
 
     fn case_reset() -> ResetChain {
         ResetChain { chain: super::super::tests::case_chain(), pin: "RESET_B".into(), action: Action::Clear }
+    }
+
+    // A case cell with a clear and a preset, chained through either pin.
+    fn case_both(pin: &str) -> ResetChain {
+        let mut chain = super::super::tests::case_chain();
+        chain.presets = vec!["SET_B".into()];
+        chain.ports.insert(3, "SET_B".into());
+        let action = if pin == "SET_B" { Action::Preset } else { Action::Clear };
+        ResetChain { chain, pin: pin.into(), action }
     }
 
     const SLEW: f64 = 0.053133e-9;
@@ -1312,6 +1328,153 @@ mod tests {
         }
         assert!(text.contains("cload_q q 0 1.000000e-15\n"));
         assert!(!text.contains(".control"));
+    }
+
+    // PRESET CHAIN
+
+    #[test]
+    fn preset_chain_levels_are_the_clear_chain_flipped() {
+        let clear = ResetBench::new(0.1e-9, 2.5e-9, Action::Clear);
+        let preset = ResetBench::new(0.1e-9, 2.5e-9, Action::Preset);
+        let offset = 0.3e-9;
+        let before = clear.capture_edge(offset) - ramp(0.1e-9) / 2.0;
+        assert_eq!(
+            clear.timing_levels(offset),
+            vec![
+                (clear.launch_edge(0), false, false),
+                (before, true, false),
+                (clear.launch_edge(3), true, true),
+                (clear.timing_stop() - 0.1 * 1.25e-9, false, false),
+            ]
+        );
+        // The preset asserts only after the first launching edge takes D low into the link.
+        assert_eq!(
+            preset.timing_levels(offset),
+            vec![
+                (preset.launch_edge(1), false, true),
+                (before, true, true),
+                (preset.launch_edge(3), true, false),
+                (preset.timing_stop() - 0.1 * 1.25e-9, false, true),
+            ]
+        );
+    }
+
+    #[test]
+    fn preset_chain_loads_d_low_and_holds_the_other_pin_inactive() {
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Preset);
+        let reset = case_both("SET_B");
+        let waves = bench.waves(&reset, 0.3e-9, false, bench.probe_stop(0.3e-9));
+        let pins: Vec<&str> = waves.iter().map(|w| w.pin.as_str()).collect();
+        assert_eq!(pins, ["CLK", "CLK_CAPTURE", "D", "D_CAPTURE", "RESET_B", "SET_B"]);
+        // D of the capturing flop is the opposite of the forced high.
+        assert_eq!(waves[3], Wave::steady("D_CAPTURE", false));
+        // RESET_B stays high throughout; SET_B presets the launching flop and is released.
+        assert_eq!(waves[4], Wave::steady("RESET_B", true));
+        assert_eq!(waves[5].edges.len(), 1);
+        assert!(waves[5].edges[0].t50 < bench.launch_edge(0));
+        // The launching D is low at the first launching edge and high at the second.
+        let data = &waves[2];
+        assert!(data.edges[0].t50 > bench.launch_edge(0) && data.edges[0].t50 < bench.launch_edge(1));
+
+        // The clear chain of the same cell the other way round.
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Clear);
+        let waves = bench.waves(&case_both("RESET_B"), 0.3e-9, false, bench.probe_stop(0.3e-9));
+        assert_eq!(waves[3], Wave::steady("D_CAPTURE", true));
+        assert_eq!(waves[4].edges.len(), 1);
+        assert_eq!(waves[5], Wave::steady("SET_B", true));
+    }
+
+    #[test]
+    fn both_chains_wire_the_link_to_their_own_pin() {
+        let preset = case_both("SET_B");
+        let verilog = preset.verilog();
+        assert!(verilog.contains("module garace_set_chain (CLK, CLK_CAPTURE, D, D_CAPTURE, RESET_B, SET_B, Q);\n"), "{verilog}");
+        assert!(verilog.contains("  wire set_link;\n"));
+        assert!(verilog.contains("  case_dfr launch (.CLK(CLK), .D(D), .RESET_B(RESET_B), .SET_B(SET_B), .Q(set_link));\n"));
+        assert!(verilog.contains(
+            "  case_dfr capture (.CLK(CLK_CAPTURE), .D(D_CAPTURE), .RESET_B(RESET_B), .SET_B(set_link), .Q(Q));\n"
+        ));
+        let instances = preset.instances().unwrap();
+        assert!(instances.contains("xcapture clk_capture d_capture reset_b set_link q vdd vss case_dfr\n"), "{instances}");
+        assert_eq!(preset.capture_pin(), "capture/SET_B");
+
+        let clear = case_both("RESET_B");
+        let verilog = clear.verilog();
+        assert!(verilog.contains("module garace_reset_chain ("));
+        assert!(verilog.contains(
+            "  case_dfr capture (.CLK(CLK_CAPTURE), .D(D_CAPTURE), .RESET_B(reset_link), .SET_B(SET_B), .Q(Q));\n"
+        ));
+    }
+
+    #[test]
+    fn preset_measures_count_from_their_edges_and_clear_measures_stay_as_they_were() {
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Clear);
+        let (measures, names) = timing_measures(&case_reset(), &bench, 1.4e-9, 1.8);
+        assert_eq!(
+            measures[..4],
+            [
+                "meas tran release_arrival trig v(clk) val=9.000000e-1 rise=2 targ v(reset_link) val=9.000000e-1 rise=1",
+                "meas tran capture_delay trig v(clk_capture) val=9.000000e-1 rise=2 targ v(q) val=9.000000e-1 rise=1",
+                "meas tran assert_arrival trig v(clk) val=9.000000e-1 rise=4 targ v(reset_link) val=9.000000e-1 fall=1",
+                "meas tran clear_arrival trig v(clk) val=9.000000e-1 rise=4 targ v(q) val=9.000000e-1 fall=1",
+            ]
+        );
+        assert_eq!(names.len(), measures.len());
+
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Preset);
+        let (measures, names) = timing_measures(&case_both("SET_B"), &bench, 1.4e-9, 1.8);
+        assert_eq!(names[3], "preset_arrival");
+        assert!(measures[0].ends_with(&format!("targ v(set_link) val=9.000000e-1 rise=1 td={}", deck::num(bench.launch_edge(1)))));
+        assert!(measures[1].contains(&format!("targ v(q) val=9.000000e-1 fall=1 td={}", deck::num(bench.capture_edge(1.4e-9)))));
+        assert!(measures[2].ends_with(&format!("fall=1 td={}", deck::num(bench.launch_edge(3)))));
+        assert!(measures[3].contains("targ v(q) val=9.000000e-1 rise=1 td="), "{}", measures[3]);
+        assert!(measures[4].starts_with(&format!("meas tran level_link_0 find v(set_link) at={}", deck::num(bench.launch_edge(1)))));
+    }
+
+    #[test]
+    fn preset_timing_run_is_read_and_judged() {
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Preset);
+        let mut values = timing_case(&bench, 1.4e-9);
+        for (k, (_, link, q)) in bench.timing_levels(1.4e-9).iter().enumerate() {
+            values.insert(format!("level_link_{k}"), Some(if *link { 1.8 } else { 0.0 }));
+            values.insert(format!("level_q_{k}"), Some(if *q { 1.8 } else { 0.0 }));
+        }
+        assert!(timing_values(&bench, 1.4e-9, 1.8, &values).is_err(), "a clear_arrival is no preset arrival");
+        values.insert("preset_arrival".into(), Some(0.45e-9));
+        let timing = timing_values(&bench, 1.4e-9, 1.8, &values).unwrap();
+        assert_eq!(timing.output, 0.45e-9);
+        // Q low after the first assertion, where the preset holds it high.
+        values.insert("level_q_0".into(), Some(0.0));
+        assert!(timing_values(&bench, 1.4e-9, 1.8, &values).is_err());
+    }
+
+    #[test]
+    fn preset_probe_captures_low() {
+        let bench = ResetBench::new(0.1e-9, 2.5e-9, Action::Preset);
+        let offset = 0.3e-9;
+        let edge = bench.capture_edge(offset);
+        let preset_case = |tq: Option<f64>, qend: f64| {
+            let mut values = probe_case(tq, qend);
+            values.insert("q_before".into(), Some(1.8));
+            values.insert("qmax".into(), Some(1.8));
+            values
+        };
+        let captured = probe_values(&bench, offset, 1.8, 0.26e-9, &preset_case(Some(edge + 0.28e-9), 0.01)).unwrap();
+        assert_eq!(captured, Probe { pass_fail: true, second: true });
+        let missed = probe_values(&bench, offset, 1.8, 0.26e-9, &preset_case(None, 1.79)).unwrap();
+        assert_eq!(missed, Probe { pass_fail: false, second: false });
+        // Q low before the capturing edge: the preset never held it.
+        assert!(probe_values(&bench, offset, 1.8, 0.26e-9, &probe_case(Some(edge + 0.28e-9), 0.01)).is_err());
+        // Settled low without a crossing.
+        assert!(probe_values(&bench, offset, 1.8, 0.26e-9, &preset_case(None, 0.01)).is_err());
+    }
+
+    #[test]
+    fn chain_through_a_pin_the_cell_lacks_fails() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let desc = crate::cell::load(&root, crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        assert!(ResetChain::new(&super::super::tests::case_chain(), &desc, "SET_B").is_err());
+        assert!(Action::parse("load").is_err());
     }
 
     #[test]

@@ -1,0 +1,196 @@
+/* Project-written test input in the format of a per-cell sample: made-up linear tables for the
+   timed-path and mapping checks, no characterised value. Clock to Q: cell_rise 0.25 + 0.1 s + 10 c,
+   cell_fall 0.27 + 0.1 s + 5 c, rise_transition 0.03 + 0.05 s + 5 c, fall_transition 0.028 + 0.05 s
+   + 4 c. SET_B to Q (preset): cell_rise 0.2 + 0.1 s + 8 c, rise_transition 0.03 + 0.02 s + 5 c.
+   Recovery on each pin: -0.1 + 0.05 r + 0.1 c over the CLK slew r and the pin's slew c. */
+library ("garace_sky130_tt_025C_1v80") {
+  /* push-out limit: 10% above the delay at a wide margin */
+  /* bisection resolution: 1 ps */
+  /* netlist: extracted */
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1.000000, "pf");
+  input_threshold_pct_rise : 50.000000;
+  input_threshold_pct_fall : 50.000000;
+  output_threshold_pct_rise : 50.000000;
+  output_threshold_pct_fall : 50.000000;
+  slew_lower_threshold_pct_rise : 20.000000;
+  slew_lower_threshold_pct_fall : 20.000000;
+  slew_upper_threshold_pct_rise : 80.000000;
+  slew_upper_threshold_pct_fall : 80.000000;
+  slew_derate_from_library : 1.000000;
+  nom_process : 1.000000;
+  nom_voltage : 1.800000;
+  nom_temperature : 25.000000;
+  operating_conditions ("tt_025C_1v80") {
+    process : 1.000000;
+    voltage : 1.800000;
+    temperature : 25.000000;
+  }
+  default_operating_conditions : "tt_025C_1v80";
+  voltage_map ("VGND", 0.000000);
+  voltage_map ("VNB", 0.000000);
+  voltage_map ("VPB", 1.800000);
+  voltage_map ("VPWR", 1.800000);
+  lu_table_template (case_constraint_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.020000, 0.400000, 0.800000");
+  }
+  lu_table_template (case_constraint_2x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.020000, 0.400000");
+    index_2 ("0.020000, 0.400000");
+  }
+  lu_table_template (case_delay_4x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.010000, 0.100000, 0.400000, 0.800000");
+    index_2 ("0.001000, 0.005000");
+  }
+  lu_table_template (case_asynchronous_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.010000, 0.400000");
+    index_2 ("0.000000, 0.005000");
+  }
+  cell ("sky130_fd_sc_hd__dfstp_2") {
+    area : 26.275200;
+    pg_pin ("VGND") {
+      pg_type : primary_ground;
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell;
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell;
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power;
+      voltage_name : "VPWR";
+    }
+    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "D";
+      preset : "!SET_B";
+    }
+    pin ("CLK") {
+      direction : input;
+      clock : true;
+      capacitance : 0.001700;
+      rise_capacitance : 0.001700;
+      fall_capacitance : 0.001700;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_transition : 1.500000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (case_constraint_3) {
+          values ("0.130000, 0.140000, 0.300000");
+        }
+        fall_constraint (case_constraint_3) {
+          values ("0.190000, 0.200000, 0.350000");
+        }
+      }
+    }
+    pin ("D") {
+      direction : input;
+      capacitance : 0.001600;
+      rise_capacitance : 0.001600;
+      fall_capacitance : 0.001600;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_transition : 1.500000;
+    }
+    pin ("SET_B") {
+      direction : input;
+      capacitance : 0.002500;
+      rise_capacitance : 0.003000;
+      fall_capacitance : 0.002000;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_transition : 1.500000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (case_constraint_2x2) {
+          values ("-0.097000, -0.059000", \
+                  "-0.078000, -0.040000");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (case_constraint_2x2) {
+          values ("0.250000, 0.280000", \
+                  "0.270000, 0.300000");
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (case_constraint_3) {
+          values ("0.260000, 0.300000, 0.550000");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.005000;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (case_delay_4x2) {
+          values ("0.261000, 0.301000", \
+                  "0.270000, 0.310000", \
+                  "0.300000, 0.340000", \
+                  "0.340000, 0.380000");
+        }
+        cell_fall (case_delay_4x2) {
+          values ("0.276000, 0.296000", \
+                  "0.285000, 0.305000", \
+                  "0.315000, 0.335000", \
+                  "0.355000, 0.375000");
+        }
+        rise_transition (case_delay_4x2) {
+          values ("0.035500, 0.055500", \
+                  "0.040000, 0.060000", \
+                  "0.055000, 0.075000", \
+                  "0.075000, 0.095000");
+        }
+        fall_transition (case_delay_4x2) {
+          values ("0.032500, 0.048500", \
+                  "0.037000, 0.053000", \
+                  "0.052000, 0.068000", \
+                  "0.072000, 0.088000");
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        cell_rise (case_asynchronous_2x2) {
+          values ("0.201000, 0.241000", \
+                  "0.240000, 0.280000");
+        }
+        rise_transition (case_asynchronous_2x2) {
+          values ("0.030200, 0.055200", \
+                  "0.038000, 0.063000");
+        }
+      }
+    }
+  }
+}

@@ -26,7 +26,7 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 | Command | What it does |
 |---|---|
 | `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, clock-to-output delays, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
-| `make test` | Runs the unit tests, the sample, the second simulation of two recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and the print of `signoff/pending`. |
+| `make test` | Runs the unit tests, the sample, the second simulation of two recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy) and on the samples configurations of both kits, the Yosys mapping check, the timed-path gate on the sky130 sample and on the committed samples of sky130_fd_sc_hd__dfstp_2 and sky130_fd_sc_hd__dfbbp_1, and the print of `signoff/pending`. |
 
 `make workers` builds the sky130 CI cell with one and with three workers into separate build folders and compares the two Liberty files, which must be equal. It takes about as long as the whole CI run, so `make test` does not call it. We run it at every landing that changes the bench or the sessions, and the performance report gives its last run. `FAMILIES=recovery` narrows it.
 
@@ -53,12 +53,35 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `compare` | Our recovery and removal tables against the kit's at the grid points both share, as a Markdown table with the median and the largest difference per arc. `--against` takes another Liberty file of the cell instead, such as the committed sample before a change of bench. It is a recorded figure, not a gate. |
 | `history` | Recovery and removal at the largest clock slew of each table with the history pulse at the table's sharpest clock slew and at the point's own slew. The two must agree within the 1 ps resolution, or the command fails. |
 | `profile` | One typical transient of each arc family at the middle of its grid, recovery and removal near their boundary in both clock histories and the pulse width at its boundary. Each transient's simulated time is split into lead-in, edges and Q's transition, and settle tail, with the time steps ngspice took in each span and the step's CPU. It runs one session, whatever `--jobs` says. |
-| `map` | Yosys maps `synth/counter.v` with a written library, and every flop must land on a library cell. |
-| `paths` | OpenSTA arrival times on a three-flop chain of the cell and on a reset chain, in which one flop's Q drives the next one's RESET_B, compared with ngspice; and the recovery check on that pin, the capturing clock's offset at zero recovery slack in OpenSTA against the offset at which ngspice just captures, at a legal clock period. Every error, a share of the 10% limit, goes into a histogram per population in PNG and text beside `paths.txt`. A verdict for the cell goes under `build/cell/<kit>/<netlist>/<corner>/gates/`. |
+| `map` | Yosys maps a design of `synth/` (`--design`, `synth/counter.v` by default) with one or more written libraries (`--lib`, given once for each). Every flop must land on a library cell that holds its own asynchronous pins, because dfflibmap otherwise puts a set flop on a clear cell between inverters. The designs below give each kind of cell a design it can map. |
+| `paths` | OpenSTA arrival times on a three-flop chain of the cell, and on a chain through each asynchronous pin, in which one flop's Q drives that pin of the next one, compared with ngspice. Each of those chains also checks recovery on its pin, the capturing clock's offset at zero recovery slack in OpenSTA against the offset at which ngspice just captures, at a legal clock period. Every error, a share of the 10% limit, goes into a histogram per population in PNG and text beside `paths.txt`. A verdict for the cell goes under `build/cell/<kit>/<netlist>/<corner>/gates/`. `--lib` judges one per-cell file instead of the merged library, as CI does with the committed samples. |
 | `verdicts` | Reads signoff's `report.json` and writes a verdict for each corner it judged and each cell of its library, for the next merge. |
 | `corners` | The kit's corners of the specification, shipped then new, from `corners/<kit>.toml`; `make release` walks them. |
 | `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
 | `step` | Searches the recovery boundary at three grid points with a 1 ps step, then simulates the passing separation at each print step and largest internal step, and prints the Q crossing's shift against the 1 ps step with the CPU per transient. The kit file records the step it chose and the worst shift. `--loose` studies the time-step scheme instead, at the kit file's steps with each loose cap given: recovery at the same three points and at one point after a clock pulse, removal in both clock histories and a CLK high pulse, each boundary searched again and Q's crossing simulated at the 1 ps boundary. It is a study, so `--force-range` takes it past -40 to 125 C, and its report then ends with a note that the device models are extrapolated there. |
+
+## Mapping designs
+
+| Design | Registers | Flop kind | Mapped in `make map` with |
+|---|---|---|---|
+| `synth/counter.v` | four-bit counter and wrap flag | clear | each merged library of the CI sample |
+| `synth/preset.v` | four-bit shift register seeded by an active-low set | preset | the sky130_fd_sc_hd__dfstp_2 sample |
+| `synth/set_reset.v` | two-bit status register with an active-low set and reset | clear and preset | the sky130_fd_sc_hd__dfbbp_1 sample |
+
+A library with only sky130_fd_sc_hd__dfstp_2 cannot take the counter, because its flops would land on the set cell between inverters, nor the status register, which Yosys cannot legalise onto a cell with one pin.
+
+## Timed-path chains
+
+Each asynchronous pin gets its own chain, with every other asynchronous pin of both flops held inactive high. Outputs other than Q, such as Q_N, are left open in every chain.
+
+| Chain | The capturing pin | Start | Capturing D | Arc timed |
+|---|---|---|---|---|
+| clear (RESET_B) | RESET_B | RESET_B held low from time zero clears both flops | high | clear, Q falls |
+| preset (SET_B) | SET_B | SET_B held low from time zero presets the launching flop, whose Q falls at the first launching edge and presets the capturing one | low | preset, Q rises |
+
+In both chains the launching Q rises at the second launching edge and releases the capturing pin, and the recovery check closes on the capturing edge that follows. The clock-to-Q chain starts cleared where the cell has a clear pin and preset otherwise.
+
+A run with `--lib` on a committed sample cuts or extracts the cell's netlist afresh and keeps it, its report and its verdict under `build/samples/`. The corner's gates folder and merged library stay untouched, so the run cannot take a cell out of the CI sample's merge. The file must name the corner as its default operating conditions, with the corner's voltage and temperature, and say which netlist it was characterised on.
 
 ## Flow
 
