@@ -81,15 +81,13 @@ workers: build
 # The CI configurations judge what was just built and compare it with its committed copy; the
 # samples configurations judge the committed per-cell files as written. The extracted samples
 # need their netlists, extracted from the kit's layouts again with no simulation.
-SKY130_EXTRACTED_SAMPLES := sky130_fd_sc_hd__dfstp_2 sky130_fd_sc_hd__dfbbp_1
-
 signoff: build
 	signoff run signoff/sky130-ci.toml
 	signoff run signoff/sg13g2-ci.toml
 	signoff run signoff/sky130-samples.toml
 	signoff run signoff/sg13g2-samples.toml
-	for cell in $(SKY130_EXTRACTED_SAMPLES); do \
-	  $(GARACE) netlist --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell $$cell || exit 1; \
+	for cell in $(SET_CELL) $(SET_RESET_CELL); do \
+	  $(GARACE) netlist --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $$cell || exit 1; \
 	done
 	signoff run signoff/sky130-extracted-samples.toml
 
