@@ -157,6 +157,28 @@ We accepted the scheme by building the CI sky130 cell, the sky130 sample at ss_1
 - The narrowed sg13g2 copy that CI builds, made at commit 712ebe7 with two workers, equals the whole build at all 3,140 entries it holds (`garace diff --narrowed`).
 - The costs of these builds are under Cost per cell-corner.
 
+### Interpolated start for refinement, judging and replay
+
+A refinement point after the base grid starts from the value that the table finished before it interpolates there, with the 2 ps bracket and both ends simulated. Each refinement point carries the binding value and then each clock history's own value (each side state's own width for pulses), and each history's search starts from its own interpolation, while only the binding value is judged. The base grid has no finished table and starts from 0 ps with 16 ps. A replay point starts each history and each side state from the value the written table interpolates there, with 2 ps, since the Liberty table holds only the binding value. Pulse searches start no lower than the full ramp.
+
+We accepted it on the recovery table of sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 (extracted) and on the replay of that cell, with the code of commit 1bbefb0 and without it at commit 17bebf6 (the same tree before the cut, which starts each refinement point from the nearest simulated value and each replay point from the interpolated value with 16 ps). Both ran from a copy of the repository, so no committed grid changed.
+
+- Refinement ran `garace refine --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfrtp_1 --only recovery --rounds 1 --jobs 1` once per round, each run resuming from the grid file's progress record. Round 0 (the kit's 3 by 3 base grid) ran once with the cut. Each later round ran with and without the cut from the same record of the round before, made with the cut, with each history's values dropped from the copy given to the build without it.
+- Replay ran `garace replay --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfrtp_1`, with two workers with the cut and one without, on one per-cell file that commit 1bbefb0 characterised on the committed grid with two workers (3,743 transients, 1,826 s of ngspice CPU). That file equals the committed sample less the run line.
+
+| Run | Points | Transients a point with, clock at rest, clock pulse | Without | Transients with, without | ngspice CPU with, without | Largest difference |
+|---|---|---|---|---|---|---|
+| Refinement round 1 (3 by 3 to 5 by 5) | 16 | 9.12, 10.00 | 11.50, 11.94 | 306, 375 | 159 s, 173 s | 0.500 ps, 10 of 16 moved |
+| Refinement round 2 (5 by 5 to 9 by 8) | 52 | 6.19, 6.87 | 9.94, 9.96 | 679, 1,035 | 378 s, 517 s | 0.875 ps, 47 of 52 moved |
+| Replay, recovery | 25 | 8.44, 4.60 | 7.76, 7.00 | 326, 369 | 130 s, 163 s | none |
+| Replay, removal | 27 | 3.04, 14.52 | 6.00, 11.74 | 474, 479 | 196 s, 234 s | none |
+| Replay, pulse widths over their side states | 76 searches, 28 points | 5.83 | 5.46 | 443, 415 | 169 s, 199 s | 0.500 ps, 14 of 28 moved |
+
+- Both rounds split the same intervals with and without the cut, and every refinement value lies within the 1 ps resolution of the other build's. The replay values are compared as the replay report prints them, in steps of 0.1 ps; the recovery and removal values are equal, and the 80 delays and slews, which no search sets, are equal too. Both replays pass with the same worst errors (constraint 2.00 ps, delay 3.77 ps, slew 1.43 ps).
+- Round 0 cost 236 transients, 13.22 and 13.00 a point, since the base grid starts cold. Refinement saved a fifth of the transients in round 1, where the 3 by 3 grid interpolates its midpoints poorly, and a third in round 2. The whole replay went from 1,407 to 1,387 transients (698 s and 599 s of ngspice CPU, at one and two workers).
+- In replay the cut pays only for the side state that binds. Recovery binds on the clock pulse (97 of 117 entries) and removal on the clock at rest (144 of 144, 144 ps above the pulse at the largest entry), and the other state, started 2 ps around a value it lies well below, widens on every point: 8.44 against 7.76 a point for recovery at rest, 14.52 against 11.74 for removal after a clock pulse. Pulse widths lose the same way, since each side state used to walk from its own previous width. A model that kept each history's and each side state's own table would let replay start each from its own value, as refinement now does; that model change has not been built.
+- The CPU figures carry different contention (other sessions shared the eight cores, and the replays ran at different worker counts), so the transients are the figure to compare.
+
 ### Tried and not landed
 
 - Interpolated steps on the push-out margin (regula falsi with the Illinois rule, halving where pass-fail sets the value or a step has no margin) were built on the branch `search-cuts` (commit ff74b65) and measured there like the prediction. After the prediction they saved about 0.5 transients a recovery point (sky130 5.72 and 5.75 to 5.22 and 5.23, sg13g2 5.64 and 5.42 to 5.42 and 5.38) and nothing on removal, which keeps halving. Recovery values moved by up to 0.85 ps on sky130 and 0.90 ps on sg13g2, within the resolution but off whole picoseconds. It has not landed, since its acceptance builds ran before the time-step scheme, and the two together would need a build with each cut alone.
