@@ -676,16 +676,22 @@ mod tests {
         assert!(error.contains("of history 1 missing"), "{error}");
     }
 
-    // SET_B of sky130_fd_sc_hd__dfbbp_1, the second pin: the larger history at each entry
-    // whichever table holds it.
-    #[test]
-    fn set_pin_takes_the_larger_history_in_either_order() {
+    // The job and grids of sky130_fd_sc_hd__dfbbp_1 on the plain netlist.
+    fn clear_and_preset_job() -> (Job, Grids) {
         let build = tempfile::tempdir().unwrap();
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let mut request = user_request(&root, build.path());
         request.cell = "sky130_fd_sc_hd__dfbbp_1".into();
         let job = resolve(&request).unwrap();
         let grids = grids(&job).unwrap();
+        (job, grids)
+    }
+
+    // SET_B of sky130_fd_sc_hd__dfbbp_1, the second pin: the larger history at each entry
+    // whichever table holds it.
+    #[test]
+    fn set_pin_takes_the_larger_history_in_either_order() {
+        let (job, grids) = clear_and_preset_job();
         let set = job.cell.asynchronous.iter().position(|a| a.pin == "SET_B").unwrap();
         assert_eq!(set, 1);
         let axes = &grids.constraint_axes[set][kind_index(Kind::Recovery)];
@@ -709,12 +715,7 @@ mod tests {
     // Each output's arc from each pin, by the edge the asserted pin gives it.
     #[test]
     fn asynchronous_arcs_of_the_clear_and_preset_flop() {
-        let build = tempfile::tempdir().unwrap();
-        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let mut request = user_request(&root, build.path());
-        request.cell = "sky130_fd_sc_hd__dfbbp_1".into();
-        let job = resolve(&request).unwrap();
-        let grids = grids(&job).unwrap();
+        let (job, grids) = clear_and_preset_job();
         let cell = &job.cell;
         let mut rows = BTreeMap::new();
         for (k, pin) in cell.asynchronous.iter().enumerate() {
