@@ -10,30 +10,33 @@ use crate::table::{Axis, Table};
 // THE POINTS
 // Each point lies between grid points on both axes of a recovery table, where a factor of 2
 // or the axes swapped land far outside the bracket. The sg13g2 point reads the committed
-// sample with the clock at rest. The sky130 point reads the file CI has just built and puts one
-// clock pulse in the reset, where the two clock histories lie about 19 ps apart on that cell,
-// so a table that ignored the history would fail below its value.
+// sample with the clock at rest. The sky130 reset point reads the file CI has just built and
+// puts one clock pulse in the reset, where the two clock histories lie about 19 ps apart on
+// that cell, so a table that ignored the history would fail below its value. The sky130 preset
+// point reads the committed sample of the set flop, whose every recovery entry is set by the
+// pulse, so it takes the pulse too.
 struct Point {
     cell: &'static str,
     library: &'static str,
+    pin: &'static str,
+    netlist: Netlist,
+    outputs: &'static [&'static str],
     constrained_ns: f64,
     related_ns: f64,
     history: bool,
-    kit: Kit,
+    kit: &'static Kit,
 }
 
 struct Kit {
     folder: &'static str,
     models: &'static str,
     section: &'static str,
-    netlist: Netlist,
     spiceinit: Option<&'static str>,
     environment: &'static [(&'static str, &'static str)],
     vdd: f64,
     temperature: f64,
     // Supply ports and whether each sits at the supply voltage.
     supplies: &'static [(&'static str, bool)],
-    outputs: &'static [&'static str],
 }
 
 enum Netlist {
@@ -43,44 +46,62 @@ enum Netlist {
     Built(&'static str),
 }
 
+const IHP: Kit = Kit {
+    folder: "ihp-sg13g2",
+    models: "libs.tech/ngspice/models/cornerMOSlv.lib",
+    section: "mos_tt",
+    spiceinit: Some("libs.tech/ngspice/.spiceinit"),
+    environment: &[("PDK", "ihp-sg13g2")],
+    vdd: 1.2,
+    temperature: 25.0,
+    supplies: &[("VDD", true), ("VSS", false)],
+};
+
+const SKYWATER: Kit = Kit {
+    folder: "sky130A",
+    models: "libs.tech/combined/sky130.lib.spice",
+    section: "tt",
+    spiceinit: None,
+    environment: &[],
+    vdd: 1.8,
+    temperature: 25.0,
+    supplies: &[("VGND", false), ("VNB", false), ("VPB", true), ("VPWR", true)],
+};
+
 const SG13G2: Point = Point {
     cell: "sg13g2_dfrbp_2",
     library: "liberty/sg13g2/plain/sg13g2_dfrbp_2.typ_1p20V_25C.lib",
+    pin: "RESET_B",
+    netlist: Netlist::Kit("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"),
+    outputs: &["Q", "Q_N"],
     constrained_ns: 0.8,
     related_ns: 0.11,
     history: false,
-    kit: Kit {
-        folder: "ihp-sg13g2",
-        models: "libs.tech/ngspice/models/cornerMOSlv.lib",
-        section: "mos_tt",
-        netlist: Netlist::Kit("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"),
-        spiceinit: Some("libs.tech/ngspice/.spiceinit"),
-        environment: &[("PDK", "ihp-sg13g2")],
-        vdd: 1.2,
-        temperature: 25.0,
-        supplies: &[("VDD", true), ("VSS", false)],
-        outputs: &["Q", "Q_N"],
-    },
+    kit: &IHP,
 };
 
 const SKY130: Point = Point {
     cell: "sky130_fd_sc_hd__dfrtp_1",
     library: "build/cell/sky130/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib",
+    pin: "RESET_B",
+    netlist: Netlist::Built("build/netlist/sky130/extracted/sky130_fd_sc_hd__dfrtp_1.spice"),
+    outputs: &["Q"],
     constrained_ns: 0.08,
     related_ns: 0.0531,
     history: true,
-    kit: Kit {
-        folder: "sky130A",
-        models: "libs.tech/combined/sky130.lib.spice",
-        section: "tt",
-        netlist: Netlist::Built("build/netlist/sky130/extracted/sky130_fd_sc_hd__dfrtp_1.spice"),
-        spiceinit: None,
-        environment: &[],
-        vdd: 1.8,
-        temperature: 25.0,
-        supplies: &[("VGND", false), ("VNB", false), ("VPB", true), ("VPWR", true)],
-        outputs: &["Q"],
-    },
+    kit: &SKYWATER,
+};
+
+const SKY130_SET: Point = Point {
+    cell: "sky130_fd_sc_hd__dfstp_2",
+    library: "liberty/sky130/extracted/sky130_fd_sc_hd__dfstp_2.tt_025C_1v80.lib",
+    pin: "SET_B",
+    netlist: Netlist::Built("build/netlist/sky130/extracted/sky130_fd_sc_hd__dfstp_2.spice"),
+    outputs: &["Q"],
+    constrained_ns: 0.1,
+    related_ns: 0.3,
+    history: true,
+    kit: &SKYWATER,
 };
 
 const CONSTRAINED_AXIS: &str = "constrained_pin_transition";
@@ -158,10 +179,67 @@ impl Thresholds {
     }
 }
 
+// The pin's part in the flop as the ff group states it. D is driven opposite to the value the
+// pin forces, so a capture shows as Q leaving that value, and every other asynchronous pin of
+// the group is held at its inactive level.
+#[derive(Debug, Clone, PartialEq)]
+struct Function {
+    pin: String,
+    preset: bool,
+    active_low: bool,
+    // Each other asynchronous pin and whether it idles high.
+    others: Vec<(String, bool)>,
+}
+
+impl Function {
+    fn captured_high(&self) -> bool {
+        !self.preset
+    }
+
+    fn release_rises(&self) -> bool {
+        self.active_low
+    }
+
+    fn constraint_group(&self) -> &'static str {
+        if self.release_rises() { "rise_constraint" } else { "fall_constraint" }
+    }
+}
+
+// A clear or preset expression of one pin, "!PIN" or "PIN", as its name and whether it is
+// active low.
+fn asynchronous_pin(expression: &str) -> Result<(String, bool)> {
+    let text = expression.trim();
+    let (name, active_low) = match text.strip_prefix('!') {
+        Some(rest) => (rest.trim(), true),
+        None => (text, false),
+    };
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        bail!("the expression {expression:?} is not one pin or its inverse");
+    }
+    Ok((name.to_string(), active_low))
+}
+
+fn function(ff: &Group, pin: &str) -> Result<Function> {
+    let mut found = None;
+    let mut others = Vec::new();
+    for (attribute, preset) in [("clear", false), ("preset", true)] {
+        let Some(expression) = ff.simple(attribute) else { continue };
+        let (name, active_low) = asynchronous_pin(expression)?;
+        if name == pin {
+            found = Some((preset, active_low));
+        } else {
+            others.push((name, active_low));
+        }
+    }
+    let (preset, active_low) = found.ok_or_else(|| anyhow!("the ff group names {pin} as neither clear nor preset"))?;
+    Ok(Function { pin: pin.to_string(), preset, active_low, others })
+}
+
 #[derive(Debug)]
 struct Library {
     table: Table,
     thresholds: Thresholds,
+    function: Function,
 }
 
 impl Library {
@@ -172,12 +250,14 @@ impl Library {
     }
 }
 
-fn read_library(path: &Path, cell: &str) -> Result<Library> {
+fn read_library(path: &Path, cell: &str, pin: &str) -> Result<Library> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    library(&text, cell).with_context(|| format!("in {}", path.display()))
+    library(&text, cell, pin).with_context(|| format!("in {}", path.display()))
 }
 
-fn library(text: &str, cell_name: &str) -> Result<Library> {
+// The recovery table is the one of the pin's release edge, as the ff group sets it, so a
+// library whose preset or clear has the wrong sense has no table to read.
+fn library(text: &str, cell_name: &str, pin_name: &str) -> Result<Library> {
     let lib = parse_library(text)?;
     let share = |name: &str| -> Result<f64> { Ok(lib.number(name)? / 100.0) };
     let thresholds = Thresholds {
@@ -191,21 +271,27 @@ fn library(text: &str, cell_name: &str) -> Result<Library> {
     }
 
     let cell = lib.child("cell", cell_name).ok_or_else(|| anyhow!("no cell {cell_name}"))?;
-    let pin = cell.child("pin", "RESET_B").ok_or_else(|| anyhow!("{cell_name} has no pin RESET_B"))?;
+    let flops: Vec<&Group> = cell.children("ff").collect();
+    let function = match flops.as_slice() {
+        [ff] => function(ff, pin_name)?,
+        _ => bail!("{cell_name} has {} ff groups, one is needed", flops.len()),
+    };
+    let pin = cell.child("pin", pin_name).ok_or_else(|| anyhow!("{cell_name} has no pin {pin_name}"))?;
     let timings: Vec<&Group> = pin
         .children("timing")
         .filter(|t| t.simple("timing_type") == Some("recovery_rising") && t.simple("related_pin") == Some("CLK"))
         .collect();
     let timing = match timings.as_slice() {
         [one] => *one,
-        _ => bail!("RESET_B has {} recovery_rising groups on CLK, one is needed", timings.len()),
+        _ => bail!("{pin_name} has {} recovery_rising groups on CLK, one is needed", timings.len()),
     };
-    let group = timing.children("rise_constraint").next().ok_or_else(|| anyhow!("recovery_rising has no rise_constraint"))?;
-    let template_name = group.name().ok_or_else(|| anyhow!("rise_constraint names no template"))?;
+    let kind = function.constraint_group();
+    let group = timing.children(kind).next().ok_or_else(|| anyhow!("recovery_rising has no {kind}"))?;
+    let template_name = group.name().ok_or_else(|| anyhow!("{kind} names no template"))?;
     let template = lib.child("lu_table_template", template_name).ok_or_else(|| anyhow!("no template {template_name}"))?;
 
     let list = |attribute: &str| -> Result<Vec<f64>> {
-        let values = group.complex(attribute).ok_or_else(|| anyhow!("rise_constraint has no {attribute}"))?;
+        let values = group.complex(attribute).ok_or_else(|| anyhow!("{kind} has no {attribute}"))?;
         numbers(&values.join(","))
     };
     let axes = ["1", "2"]
@@ -215,12 +301,12 @@ fn library(text: &str, cell_name: &str) -> Result<Library> {
         })
         .collect::<Result<Vec<_>>>()?;
     let table = Table::new(axes, list("values")?)?;
-    Ok(Library { table, thresholds })
+    Ok(Library { table, thresholds, function })
 }
 
 // DECK
-// RESET_B is low from time zero, so the operating point holds the cleared state, and D is
-// high, so a taken clock edge shows on Q. With the history, CLK makes one pulse at the
+// The pin is asserted from time zero, so the operating point holds the cleared or preset
+// state, and D is the opposite value, so a taken clock edge shows on Q. With the history, CLK makes one pulse at the
 // sharpest clock slew, 1 ns high between its ramps, and the event follows its end as it
 // follows time zero without it. Separations and times are in ns.
 #[derive(Debug)]
@@ -248,8 +334,8 @@ fn timeline(point: &Point, thresholds: &Thresholds, history_slew: f64, separatio
     Timeline { pulse, release, clock, stop: last + SETTLE_NS }
 }
 
-fn deck(point: &Point, thresholds: &Thresholds, history_slew: f64, models: &Path, ports: &[String], separation: f64) -> Result<String> {
-    let kit = &point.kit;
+fn deck(point: &Point, function: &Function, thresholds: &Thresholds, history_slew: f64, models: &Path, ports: &[String], separation: f64) -> Result<String> {
+    let kit = point.kit;
     let vdd = kit.vdd;
     let at = timeline(point, thresholds, history_slew, separation);
     let constrained = thresholds.full_ramp(point.constrained_ns);
@@ -265,42 +351,57 @@ fn deck(point: &Point, thresholds: &Thresholds, history_slew: f64, models: &Path
     clock += &format!(" {clock_start}n 0 {}n {vdd}", clock_start + related);
     let measured = if at.pulse.is_some() { 2 } else { 1 };
 
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let edge = |rises: bool| if rises { "rise" } else { "fall" };
+    let pin = &function.pin;
+    let (asserted, released) = (level(!function.release_rises()), level(function.release_rises()));
+
     let mut sources = String::new();
-    for (pin, high) in kit.supplies {
-        sources += &format!("v{} {pin} 0 {}\n", pin.to_lowercase(), if *high { vdd } else { 0.0 });
+    for (port, high) in kit.supplies {
+        sources += &format!("v{} {port} 0 {}\n", port.to_lowercase(), level(*high));
     }
-    for output in kit.outputs {
+    for (port, high) in &function.others {
+        sources += &format!("v{} {port} 0 {}\n", port.to_lowercase(), level(*high));
+    }
+    for output in point.outputs {
         sources += &format!("c{} {output} 0 {LOAD_FARAD}\n", output.to_lowercase());
     }
     for port in ports {
-        let known = ["CLK", "D", "RESET_B"].contains(&port.as_str()) || kit.supplies.iter().any(|(p, _)| p == port) || kit.outputs.contains(&port.as_str());
+        let known = ["CLK", "D", pin.as_str()].contains(&port.as_str())
+            || function.others.iter().any(|(p, _)| p == port)
+            || kit.supplies.iter().any(|(p, _)| p == port)
+            || point.outputs.contains(&port.as_str());
         if !known {
             bail!("{}: port {port} is neither an input, a supply nor an output of the deck", point.cell);
         }
     }
     let pulse_measure = if at.pulse.is_some() { format!(".meas tran pulse when v(clk)={} rise=1\n", vdd * thresholds.input) } else { String::new() };
     Ok(format!(
-        "* {cell} recovery at a separation of {separation} ns\n\
+        "* {cell} recovery of {pin} at a separation of {separation} ns\n\
          .lib \"{models}\" {section}\n\
          .include \"cell.spice\"\n\
          .temp {temperature}\n\
          {sources}\
-         vd D 0 {vdd}\n\
-         vr RESET_B 0 pwl(0 0 {release_start}n 0 {release_end}n {vdd})\n\
+         vd D 0 {d}\n\
+         vr {pin} 0 pwl(0 {asserted} {release_start}n {asserted} {release_end}n {released})\n\
          vc CLK 0 pwl({clock})\n\
          x1 {ports} {cell}\n\
          .tran {STEP_PS}p {stop}n\n\
          {pulse_measure}\
-         .meas tran release when v(reset_b)={input} rise=1\n\
+         .meas tran release when v({node})={input} {release}=1\n\
          .meas tran clock when v(clk)={input} rise={measured}\n\
          .meas tran qend find v(q) at={end}n\n\
-         .meas tran clk_to_q trig v(clk) val={input} rise={measured} targ v(q) val={output} rise=1\n\
+         .meas tran clk_to_q trig v(clk) val={input} rise={measured} targ v(q) val={output} {capture}=1\n\
          .end\n",
         cell = point.cell,
         section = kit.section,
         temperature = kit.temperature,
         models = models.display(),
+        d = level(function.captured_high()),
         release_end = release_start + constrained,
+        node = pin.to_lowercase(),
+        release = edge(function.release_rises()),
+        capture = edge(function.captured_high()),
         ports = ports.join(" "),
         stop = at.stop,
         end = at.stop - 0.01,
@@ -360,13 +461,15 @@ impl Criteria {
     }
 }
 
-// A missing crossing fails the push-out criterion when Q stayed low, and is an error when Q
-// reached its rail.
-fn criteria(outcome: &Outcome, vdd: f64, reference: f64) -> Result<Criteria> {
-    let settled = (outcome.end - vdd).abs() <= SETTLE_LIMIT * vdd;
+// Q must settle at the rail of the captured value, high after a clear and low after a preset.
+// A missing crossing fails the push-out criterion when Q stayed where the pin put it, and is an
+// error when Q reached the captured rail.
+fn criteria(outcome: &Outcome, vdd: f64, captured_high: bool, reference: f64) -> Result<Criteria> {
+    let rail = if captured_high { vdd } else { 0.0 };
+    let settled = (outcome.end - rail).abs() <= SETTLE_LIMIT * vdd;
     match outcome.delay {
         Some(delay) => Ok(Criteria { settled, in_time: delay <= (1.0 + PUSH_OUT_LIMIT) * reference }),
-        None if settled => bail!("Q settled high without a crossing"),
+        None if settled => bail!("Q settled at {rail} V without a crossing"),
         None => Ok(Criteria { settled, in_time: false }),
     }
 }
@@ -379,6 +482,7 @@ struct Run<'a> {
     root: &'a Path,
     kit: PathBuf,
     thresholds: &'a Thresholds,
+    function: &'a Function,
     history_slew: f64,
 }
 
@@ -386,7 +490,7 @@ impl Run<'_> {
     fn simulate(&self, separation: f64) -> Result<Outcome> {
         let point = self.point;
         let dir = tempfile::tempdir()?;
-        let netlist = match point.kit.netlist {
+        let netlist = match point.netlist {
             Netlist::Kit(file) => self.kit.join(file),
             Netlist::Built(file) => self.root.join(file),
         };
@@ -399,7 +503,7 @@ impl Run<'_> {
         init.push_str("\nset num_threads=1\n");
         std::fs::write(dir.path().join(".spiceinit"), init)?;
         let models = self.kit.join(point.kit.models);
-        std::fs::write(dir.path().join("deck.sp"), deck(point, self.thresholds, self.history_slew, &models, &cell.ports, separation)?)?;
+        std::fs::write(dir.path().join("deck.sp"), deck(point, self.function, self.thresholds, self.history_slew, &models, &cell.ports, separation)?)?;
 
         let run = Command::new("ngspice")
             .args(["-b", "deck.sp"])
@@ -419,31 +523,35 @@ impl Run<'_> {
 
 fn bracket(point: &Point) -> Result<()> {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let library = read_library(&root.join(point.library), point.cell)?;
+    let library = read_library(&root.join(point.library), point.cell, point.pin)?;
     let margin = margin_ps() * 1e-3;
     let (value, swapped) = point_value(&library.table, point.constrained_ns, point.related_ns, margin_ps())?;
     let kit = PathBuf::from(std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?).join(point.kit.folder);
     let t = &library.thresholds;
-    let run = Run { point, root: &root, kit, thresholds: t, history_slew: library.sharpest_clock_ns()? };
+    let function = &library.function;
+    let run = Run { point, root: &root, kit, thresholds: t, function, history_slew: library.sharpest_clock_ns()? };
     let vdd = point.kit.vdd;
+    let high = function.captured_high();
 
     // Reference at a wide margin, with the same history
     let wide = t.full_ramp(point.constrained_ns) + t.full_ramp(point.related_ns) + WIDE_NS;
     let reference = run.simulate(wide)?;
     let reference_delay = match reference.delay {
-        Some(delay) if criteria(&reference, vdd, delay)?.settled => delay,
+        Some(delay) if criteria(&reference, vdd, high, delay)?.settled => delay,
         _ => bail!("no capture at the wide separation of {wide} ns"),
     };
 
     // Both sides of the table value
     let above = run.simulate(value + margin)?;
     let below = run.simulate(value - margin)?;
-    let (pass, fail) = (criteria(&above, vdd, reference_delay)?, criteria(&below, vdd, reference_delay)?);
+    let (pass, fail) = (criteria(&above, vdd, high, reference_delay)?, criteria(&below, vdd, high, reference_delay)?);
 
     let show = |o: &Outcome| format!("Q {:.3} V, CLK-to-Q {}", o.end, o.delay.map_or("none".into(), |d| format!("{:.1} ps", d * 1e3)));
-    let history = if point.history { format!("one CLK pulse at {} ns during the reset", run.history_slew) } else { "CLK at rest during the reset".into() };
-    println!("{}: {history}", point.cell);
-    println!("table {:.1} ps at RESET_B {} ns, CLK {} ns, {:.1} ps with the axes swapped", value * 1e3, point.constrained_ns, point.related_ns, swapped * 1e3);
+    let pin = point.pin;
+    let history = if point.history { format!("one CLK pulse at {} ns while {pin} is asserted", run.history_slew) } else { format!("CLK at rest while {pin} is asserted") };
+    let capture = if high { "D high, Q rising" } else { "D low, Q falling" };
+    println!("{}: {history}, {capture}", point.cell);
+    println!("table {:.1} ps at {pin} {} ns, CLK {} ns, {:.1} ps with the axes swapped", value * 1e3, point.constrained_ns, point.related_ns, swapped * 1e3);
     println!("wide {:.0} ps: {}, push-out limit {:.1} ps", wide * 1e3, show(&reference), (1.0 + PUSH_OUT_LIMIT) * reference_delay * 1e3);
     println!("{:.1} ps: {}", (value + margin) * 1e3, show(&above));
     println!("{:.1} ps: {}", (value - margin) * 1e3, show(&below));
@@ -467,6 +575,12 @@ fn sample_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
 #[ignore = "reads the CI sample that make sample builds and simulates for about a minute; make second runs it"]
 fn recovery_point_after_a_clock_pulse_is_bracketed_by_a_second_simulation() -> Result<()> {
     bracket(&SKY130)
+}
+
+#[test]
+#[ignore = "reads the committed set flop sample and its extracted netlist and simulates for about a minute; make second runs it"]
+fn preset_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
+    bracket(&SKY130_SET)
 }
 
 // BRACKET TESTS
@@ -533,7 +647,7 @@ fn sample() -> String {
 
 #[test]
 fn committed_sample_gives_a_point_that_tells_the_faults_apart() {
-    let lib = library(&sample(), SG13G2.cell).unwrap();
+    let lib = library(&sample(), SG13G2.cell, SG13G2.pin).unwrap();
     let (value, swapped) = point_value(&lib.table, SG13G2.constrained_ns, SG13G2.related_ns, margin_ps()).unwrap();
     assert!(value > 0.2 && value < 0.4, "{value}");
     assert!(swapped > 0.05 && swapped < 0.1, "{swapped}");
@@ -545,24 +659,75 @@ fn committed_sample_gives_a_point_that_tells_the_faults_apart() {
 #[test]
 fn committed_sky130_sample_gives_a_history_point_that_tells_the_faults_apart() {
     let text = std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("liberty/sky130/extracted/sky130_fd_sc_hd__dfrtp_1.tt_025C_1v80.lib")).unwrap();
-    let lib = library(&text, SKY130.cell).unwrap();
+    let lib = library(&text, SKY130.cell, SKY130.pin).unwrap();
     point_value(&lib.table, SKY130.constrained_ns, SKY130.related_ns, margin_ps()).unwrap();
+    assert_eq!(lib.sharpest_clock_ns().unwrap(), 0.01);
+}
+
+#[test]
+fn committed_set_flop_sample_gives_a_preset_point_that_tells_the_faults_apart() {
+    let text = std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(SKY130_SET.library)).unwrap();
+    let lib = library(&text, SKY130_SET.cell, SKY130_SET.pin).unwrap();
+    point_value(&lib.table, SKY130_SET.constrained_ns, SKY130_SET.related_ns, margin_ps()).unwrap();
+    assert_eq!(lib.function, Function { pin: "SET_B".into(), preset: true, active_low: true, others: vec![] });
     assert_eq!(lib.sharpest_clock_ns().unwrap(), 0.01);
 }
 
 #[test]
 fn missing_library_fails() {
     let dir = tempfile::tempdir().unwrap();
-    let error = read_library(&dir.path().join("sg13g2_dfrbp_2.lib"), SG13G2.cell).unwrap_err();
+    let error = read_library(&dir.path().join("sg13g2_dfrbp_2.lib"), SG13G2.cell, SG13G2.pin).unwrap_err();
     assert!(format!("{error:#}").contains("reading"), "{error:#}");
 }
 
 #[test]
 fn library_without_the_recovery_table_or_the_cell_fails() {
     let text = sample().replace("recovery_rising", "removal_rising");
-    let error = library(&text, SG13G2.cell).unwrap_err().to_string();
+    let error = library(&text, SG13G2.cell, SG13G2.pin).unwrap_err().to_string();
     assert!(error.contains("0 recovery_rising"), "{error}");
-    assert!(library(&sample(), "nokit_dfrtp_1").is_err());
+    assert!(library(&sample(), "nokit_dfrtp_1", SG13G2.pin).is_err());
+    assert!(library(&sample(), SG13G2.cell, "SET_B").is_err());
+}
+
+// FUNCTION TESTS
+fn flop(attributes: &str) -> Group {
+    let text = format!("library (x) {{ cell (c) {{ ff (\"IQ\", \"IQ_N\") {{ clocked_on : \"CLK\"; next_state : \"D\"; {attributes} }} }} }}");
+    parse_library(&text).unwrap().child("cell", "c").unwrap().children("ff").next().unwrap().clone()
+}
+
+#[test]
+fn preset_beside_a_clear_holds_the_clear_inactive() {
+    let ff = flop("clear : \"!RESET_B\"; preset : \"!SET_B\";");
+    let set = function(&ff, "SET_B").unwrap();
+    assert_eq!(set, Function { pin: "SET_B".into(), preset: true, active_low: true, others: vec![("RESET_B".into(), true)] });
+    assert!(!set.captured_high() && set.release_rises());
+    assert_eq!(set.constraint_group(), "rise_constraint");
+    let reset = function(&ff, "RESET_B").unwrap();
+    assert!(reset.captured_high() && !reset.preset);
+    assert_eq!(reset.others, vec![("SET_B".to_string(), true)]);
+}
+
+#[test]
+fn active_high_pin_is_released_falling_and_idles_low() {
+    let ff = flop("clear : \"RESET\"; preset : \"!SET_B\";");
+    let reset = function(&ff, "RESET").unwrap();
+    assert!(!reset.release_rises());
+    assert_eq!(reset.constraint_group(), "fall_constraint");
+    assert_eq!(function(&ff, "SET_B").unwrap().others, vec![("RESET".to_string(), false)]);
+}
+
+#[test]
+fn pin_outside_the_ff_group_or_an_expression_of_two_pins_is_refused() {
+    assert!(function(&flop("clear : \"!RESET_B\";"), "SET_B").is_err());
+    assert!(function(&flop("clear : \"!RESET_B&!SET_B\";"), "RESET_B").is_err());
+    assert!(function(&flop("clear : \"!\";"), "RESET_B").is_err());
+}
+
+#[test]
+fn swapped_sense_leaves_no_table_to_read() {
+    let text = sample().replace("clear : \"!RESET_B\"", "clear : \"RESET_B\"");
+    let error = library(&text, SG13G2.cell, SG13G2.pin).unwrap_err().to_string();
+    assert!(error.contains("no fall_constraint"), "{error}");
 }
 
 // The first entry of the recovery table, found in the text, so the test does not depend on the
@@ -578,14 +743,15 @@ fn first_recovery_entry(text: &str) -> (usize, usize) {
 fn garbled_library_fails() {
     let text = sample();
     let cell = SG13G2.cell;
-    assert!(library(&text, cell).is_ok());
-    assert!(library(&text[..text.len() / 2], cell).is_err());
+    let pin = SG13G2.pin;
+    assert!(library(&text, cell, pin).is_ok());
+    assert!(library(&text[..text.len() / 2], cell, pin).is_err());
     let (start, end) = first_recovery_entry(&text);
     let garbled = format!("{}{}{}", &text[..start], text[start..end].replacen('.', ".o", 1), &text[end..]);
-    assert!(library(&garbled, cell).is_err());
+    assert!(library(&garbled, cell, pin).is_err());
     let short = format!("{}{}", &text[..start], &text[end + 2..]);
-    assert!(library(&short, cell).is_err());
-    assert!(library(&text.replace("input_threshold_pct_rise", "input_threshold_pct_ris"), cell).is_err());
+    assert!(library(&short, cell, pin).is_err());
+    assert!(library(&text.replace("input_threshold_pct_rise", "input_threshold_pct_ris"), cell, pin).is_err());
 }
 
 // DECK TESTS
@@ -594,10 +760,18 @@ fn half_way() -> Thresholds {
 }
 
 fn ports(point: &Point) -> Vec<String> {
-    let mut list: Vec<String> = ["CLK", "D", "RESET_B"].iter().map(|p| p.to_string()).collect();
+    let mut list: Vec<String> = ["CLK", "D", point.pin].iter().map(|p| p.to_string()).collect();
     list.extend(point.kit.supplies.iter().map(|(p, _)| p.to_string()));
-    list.extend(point.kit.outputs.iter().map(|p| p.to_string()));
+    list.extend(point.outputs.iter().map(|p| p.to_string()));
     list
+}
+
+fn clear() -> Function {
+    Function { pin: "RESET_B".into(), preset: false, active_low: true, others: vec![] }
+}
+
+fn preset() -> Function {
+    Function { pin: "SET_B".into(), preset: true, active_low: true, others: vec![] }
 }
 
 #[test]
@@ -611,7 +785,7 @@ fn edges_start_after_the_lead_for_either_sign() {
         assert!(at.clock - t.full_ramp(SG13G2.related_ns) / 2.0 >= LEAD_NS - 1e-12);
         assert!(at.stop >= at.release.max(at.clock) + SETTLE_NS);
     }
-    let text = deck(&SG13G2, &t, 0.01, Path::new("models.lib"), &ports(&SG13G2), 0.3).unwrap();
+    let text = deck(&SG13G2, &clear(), &t, 0.01, Path::new("models.lib"), &ports(&SG13G2), 0.3).unwrap();
     assert!(text.contains("val=0.6 rise=1 targ v(q) val=0.6"), "{text}");
     assert!(text.contains("vc CLK 0 pwl(0 0 "), "{text}");
 }
@@ -629,17 +803,33 @@ fn history_pulse_sits_in_the_reset_and_ends_before_the_event() {
         let first = (at.release - t.full_ramp(SKY130.constrained_ns) / 2.0).min(at.clock - t.full_ramp(SKY130.related_ns) / 2.0);
         assert!(fall + edge / 2.0 + LEAD_NS <= first + 1e-12, "the pulse reaches the event at {separation}");
     }
-    let text = deck(&SKY130, &t, slew, Path::new("models.lib"), &ports(&SKY130), 0.1).unwrap();
+    let text = deck(&SKY130, &clear(), &t, slew, Path::new("models.lib"), &ports(&SKY130), 0.1).unwrap();
     assert!(text.contains("trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 rise=1"), "{text}");
     assert!(text.contains(".meas tran pulse when v(clk)=0.9 rise=1"), "{text}");
     assert!(text.contains("vvpwr VPWR 0 1.8") && text.contains("vvgnd VGND 0 0"), "{text}");
+    assert!(text.contains("vd D 0 1.8\nvr RESET_B 0 pwl(0 0 "), "{text}");
 }
 
+#[test]
+fn preset_deck_drives_d_low_and_times_q_falling() {
+    let t = half_way();
+    let text = deck(&SKY130_SET, &preset(), &t, 0.01, Path::new("models.lib"), &ports(&SKY130_SET), 0.1).unwrap();
+    assert!(text.contains("vd D 0 0\nvr SET_B 0 pwl(0 0 "), "{text}");
+    assert!(text.contains(".meas tran release when v(set_b)=0.9 rise=1"), "{text}");
+    assert!(text.contains("trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 fall=1"), "{text}");
+
+    let mut both = preset();
+    both.others.push(("RESET_B".into(), true));
+    let mut list = ports(&SKY130_SET);
+    list.push("RESET_B".into());
+    let text = deck(&SKY130_SET, &both, &t, 0.01, Path::new("models.lib"), &list, 0.1).unwrap();
+    assert!(text.contains("vreset_b RESET_B 0 1.8\n"), "{text}");
+}
 #[test]
 fn unknown_port_is_refused() {
     let mut list = ports(&SKY130);
     list.push("SET_B".into());
-    assert!(deck(&SKY130, &half_way(), 0.01, Path::new("models.lib"), &list, 0.1).is_err());
+    assert!(deck(&SKY130, &clear(), &half_way(), 0.01, Path::new("models.lib"), &list, 0.1).is_err());
 }
 
 #[test]
@@ -679,7 +869,7 @@ const VDD: f64 = 1.2;
 
 #[test]
 fn push_out_just_past_ten_percent() {
-    let at = |delay: f64| criteria(&Outcome { end: VDD, delay: Some(delay) }, VDD, 0.2).unwrap();
+    let at = |delay: f64| criteria(&Outcome { end: VDD, delay: Some(delay) }, VDD, true, 0.2).unwrap();
     assert!(at(0.2199).pass());
     assert!(!at(0.2201).pass());
     assert!(!at(0.2201).in_time && at(0.2201).settled);
@@ -687,7 +877,7 @@ fn push_out_just_past_ten_percent() {
 
 #[test]
 fn settling_just_past_ten_percent_of_the_rail() {
-    let at = |end: f64| criteria(&Outcome { end, delay: Some(0.2) }, VDD, 0.2).unwrap();
+    let at = |end: f64| criteria(&Outcome { end, delay: Some(0.2) }, VDD, true, 0.2).unwrap();
     assert!(at(1.081).pass());
     assert!(!at(1.079).pass());
     assert!(!at(1.079).settled && at(1.079).in_time);
@@ -695,7 +885,18 @@ fn settling_just_past_ten_percent_of_the_rail() {
 
 #[test]
 fn missing_crossing_fails_when_q_stayed_low_and_is_an_error_when_it_rose() {
-    let low = criteria(&Outcome { end: 0.0, delay: None }, VDD, 0.2).unwrap();
+    let low = criteria(&Outcome { end: 0.0, delay: None }, VDD, true, 0.2).unwrap();
     assert!(!low.settled && !low.in_time);
-    assert!(criteria(&Outcome { end: VDD, delay: None }, VDD, 0.2).is_err());
+    assert!(criteria(&Outcome { end: VDD, delay: None }, VDD, true, 0.2).is_err());
+}
+
+#[test]
+fn preset_capture_settles_low_and_a_q_left_high_fails() {
+    let at = |end: f64| criteria(&Outcome { end, delay: Some(0.2) }, VDD, false, 0.2).unwrap();
+    assert!(at(0.119).pass());
+    assert!(!at(0.121).settled);
+    assert!(!at(VDD).settled);
+    let high = criteria(&Outcome { end: VDD, delay: None }, VDD, false, 0.2).unwrap();
+    assert!(!high.settled && !high.in_time);
+    assert!(criteria(&Outcome { end: 0.0, delay: None }, VDD, false, 0.2).is_err());
 }
