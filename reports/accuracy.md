@@ -190,6 +190,24 @@ The second point covers the clock's history. It reads the recovery_rising table 
 
 The same test on the CI sample committed before the clock's history was searched (characterised at commit b35c074 with the clock at rest only) failed, as it should. That table gave -158.0 ps at the point, and at -152.0 ps the CLK-to-Q delay after the pulse was 305.0 ps against the 295.0 ps limit. The rest state alone lies about 20 ps on the unsafe side there, which the review's own deck had also found (-157.8 ps at rest, -138.4 ps after one pulse).
 
+The third point covers a preset pin. It reads the SET_B recovery_rising table of the committed sample of sky130_fd_sc_hd__dfstp_2 (tt_025C_1v80, extracted, commit 60a28c9, built at 7a632a0) at SET_B 0.1 ns and CLK 0.3 ns, between grid points on both axes. `make second` extracts that cell's netlist with `garace netlist` first, since no earlier stage of `make test` writes it. The test takes the pin's part from the cell's ff group (`preset : "!SET_B"`), so it drives D low, releases SET_B on its rising edge and times CLK to Q falling. Q must settle within 10% of ground. The sample's header gives one clock pulse during the assertion as the larger history at all 100 entries, so the decks put that pulse in the preset as the sky130 reset point does. The bracket and the refusals are those of the first point. With the code of commit edd1b75 both RESET_B points gave every figure above to the digit, the sky130 one on the committed CI sample of commit 725c444 in place of a fresh build. The figures below come from the test at commit edd1b75. The table gave -161.2 ps, and -88.2 ps with the axes swapped.
+
+| Separation | Q at the end | CLK-to-Q | Result |
+|---|---|---|---|
+| 2667 ps (wide) | 0.000 V | 377.6 ps | reference, limit 415.4 ps |
+| -155.2 ps (value plus 6 ps) | 0.000 V | 401.3 ps | passes both |
+| -167.2 ps (value minus 6 ps) | 0.000 V | 437.8 ps | fails push-out |
+
+We ran the same test at commit edd1b75 on five damaged copies of that sample, kept outside the repository. It failed on each.
+
+| Damage | Table at the point | Outcome |
+|---|---|---|
+| SET_B recovery values doubled | -322.4 ps | no capture at -316.4 ps, Q stays at 1.800 V |
+| SET_B recovery values halved | -80.6 ps | passes both at -86.6 ps, CLK-to-Q 381.7 ps |
+| Template axes swapped | -88.2 ps | passes both at -94.2 ps, CLK-to-Q 382.4 ps |
+| Preset made active high (`preset : "SET_B"`) | not read | refused, the table has no fall_constraint for a falling release |
+| SET_B named as a clear (`clear : "!SET_B"`) | not printed | D driven high, Q keeps its preset value, no capture at the wide separation |
+
 ### Base grids
 
 On the kits' base grids, before refinement, the same replay missed. sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 missed by 130 ps on the CLK low pulse width and by up to 22 ps on recovery, and sg13g2_dfrbp_2 by 79 ps on the CLK low pulse and 6.8 ps on a Q_N slew against 3.2 ps (runs `garace replay` on this machine before the grids were committed). Refinement is what brings both under the gates.
