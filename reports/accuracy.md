@@ -6,6 +6,50 @@ We give here the measured error of every gate and recorded figure. Each figure n
 - The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point and the 10 ps step. Those parts searched recovery and removal with the clock at rest only, and the parts named in the section on the clock's history ran again.
 - The figures of the earlier release parts, made before the reference was taken per point and with three rounds of refinement, are kept in their own tables. Their grids are withdrawn, and those parts have not run again.
 
+## Cells with a set pin
+
+sky130_fd_sc_hd__dfstp_2 (SET_B) and sky130_fd_sc_hd__dfbbp_1 (RESET_B and SET_B, Q and Q_N) are built at tt_025C_1v80 on the extracted netlist, the kit's typical shipped corner, each on a grid refined from the kit's base grid. A set pin forces a 1, so its recovery bench drives D low and watches Q fall, and on dfbbp_1 the other pin is held inactive high. Both clock histories are searched, as for the clear pin.
+
+### Replay
+
+| Cell | Points | Recovery | Removal | Pulse width | Delay | Slew | Verdict | Run |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfstp_2 | 177 | 1.00 ps | 1.00 ps | 2.00 ps (SET_B low at 0.05 ns) | 4.97 of 22.0 ps (Q from CLK, cell_fall, at 0.405 ns and 0.0205 pF) | 0.60 of 2.6 ps (Q from CLK, rise_transition) | pass | sample characterised at commit 7a632a0 with three workers, replayed with the same binary |
+
+### Kit tables and signoff
+
+| Cell | Median of delays and slews | Bound | Median of constraints | signoff | Run |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfstp_2 | 7.73% | 10% | 22.3% | PASS, 24 arcs items | `signoff run` on the committed sample alone with the extracted samples configuration's keys, at commit 60a28c9 |
+
+`garace compare` against the kit's SET_B tables at the nine points both share, on the committed samples:
+
+| Cell | Arc | Median of the absolute difference | Largest difference | Sign |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfstp_2 | recovery_rising | 53.9 ps | 96.2 ps at SET_B 0.01, CLK 1.5 ns | ours later at every point |
+| | removal_rising | 51.8 ps | -97.2 ps at SET_B 0.01, CLK 1.5 ns | ours shorter at every point |
+
+The pattern is that of sky130_fd_sc_hd__dfrtp_1's RESET_B (Constraints against the kit, below): our recovery asks more margin than the kit's, and our removal less.
+
+### Clock history
+
+`garace history` searched each table again at its largest clock slew, with the constrained pin at the middle of its grid.
+
+| Cell | Arc | Point (ns) | Clock at rest | Pulse at the sharpest slew | Pulse at the point's slew | Run |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfstp_2 | SET_B recovery_rising | 1.5, 0.5 | -238.0 ps | -233.0 ps | -233.0 ps | commit 60a28c9, 87 transients, 101 s |
+| | SET_B removal_rising | 1.5, 0.3775 | 256.0 ps | 252.0 ps | 251.0 ps | |
+
+On the SET_B recovery table of dfstp_2 the clock pulse binds at all 100 entries, and on removal the clock at rest binds at all 110, as the cell group's comment says.
+
+### Timed paths
+
+| Cell | Clock chain | Set chain | Recovery on SET_B | Run |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfstp_2 | 8 paths, worst 0.59% | 6 paths, worst 0.73% (clock 0.0878 ns to capture/SET_B rise) | 2 checks, 0.45% and 0.44% (OpenSTA 0.33904 and 0.33794 ns, ngspice 0.34104 and 0.33994 ns, release arrivals 0.44527 and 0.45753 ns) | `garace paths --lib` on the committed sample at commit 60a28c9 |
+
+`garace map` mapped synth/preset.v, four flops with an active-low set, onto four sky130_fd_sc_hd__dfstp_2 of the committed sample.
+
 ## Time-step scheme
 
 Every committed sample was made again under the time-step scheme of this landing (performance report, Cuts), from clean commits, and compared entry by entry with the sample it replaces by `garace diff`. A constraint may move by the 1 ps resolution and a delay or slew by less than 0.25 ps. The samples hold the larger of the two clock histories at each recovery and removal entry, so the comparison covers the history that binds there.

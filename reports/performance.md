@@ -189,6 +189,29 @@ We accepted it on the recovery table of sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80
 
 garace prints the transients its ngspice sessions ran and the CPU time of the ngspice processes it reaped, once per command. The figures below are those lines. The machine had eight cores and ran 8 to 16 ngspice processes at once, so the CPU times carry some contention.
 
+### Cells with a set pin
+
+Each new cell's first build refines the kit's base grid through every round and then characterises, replays and searches the pulse's slew (`garace history`) on the committed grid, at tt_025C_1v80 on the extracted netlist. The refinements ran with the interpolated start (Cuts, above) and the code of commit d58eeb4, and the samples with the code named in each row, while 7 to 10 ngspice processes shared the eight cores.
+
+| Cell | Refine | Characterise | Replay | History | Run |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfstp_2 | 9,223 transients, 5,865 s, `--jobs 3`, 43 min | 2,767, 1,821 s, `--jobs 3` | 1,080, 664 s, `--jobs 3` | 87, 101 s, `--jobs 2` | grid at d58eeb4, sample at 7a632a0 |
+
+By family, refinement then characterisation of sky130_fd_sc_hd__dfstp_2:
+
+| Family | Refine | Characterise |
+|---|---|---|
+| recovery, clock at rest | 1,831 transients, 1,110 s, 5.07 a point | 507, 333 s, 5.07 a point |
+| recovery, clock pulse | 1,830, 1,234 s, 5.07 | 502, 372 s, 5.02 |
+| removal, clock at rest | 1,667, 837 s, 4.18 | 459, 217 s, 4.17 |
+| removal, clock pulse | 1,689, 939 s, 4.23 | 463, 263 s, 4.21 |
+| pulse | 767, 435 s, 6.19 | 412, 236 s, 6.24 |
+| delay, clock to output | 319, 394 s, 1.64 | 92, 106 s, 1.64 |
+| asynchronous delay | 1,120, 835 s, 1.44 | 322, 248 s, 1.44 |
+
+- Refinement cost 3.2 times the characterisation's CPU, within the two to four times of the clear flop's refinements (Refinement, below). Its judging round found no point past the gate and none over the split.
+- The delay tables met the split after one round on the kit's index with one CLK slew added (1.075371 ns), and the pulse tables after one or two rounds, with the floor crossings as grid points of their own.
+
 ### Under the time-step scheme
 
 These runs ran with the prediction and the time-step scheme, the sky130 cells and the whole sg13g2 cell at commit 99d16b8 and the narrowed sg13g2 cell at commit 712ebe7, on the committed grids, while up to twelve ngspice processes shared the eight cores. The figures before are the last runs of the same cell-corner without the scheme.
