@@ -731,8 +731,10 @@ pub fn run(request: &Request, target: &Path, only: &[String], from_grid: bool, b
             let mut finished = |state: &Finished| -> Result<()> {
                 note_round(&mut records[index], state);
                 spent += 1;
-                eprintln!("{}: round {} finished, {} points", plan.label, state.round, state.evaluated.len());
-                save(&entries, &records, &findings)
+                // The file first, so a run stopped on this line keeps the round it reports.
+                save(&entries, &records, &findings)?;
+                eprintln!("{}: round {} finished, {} points, saved", plan.label, state.round, state.evaluated.len());
+                Ok(())
             };
             let rounds = Rounds { from, budget: left, finished: &mut finished };
             refine_table(&pool, plan, rounds)?
