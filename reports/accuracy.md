@@ -16,6 +16,8 @@ sky130_fd_sc_hd__dfstp_2 (SET_B) and sky130_fd_sc_hd__dfbbp_1 (RESET_B and SET_B
 |---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfstp_2 | 177 | 1.00 ps | 1.00 ps | 2.00 ps (SET_B low at 0.05 ns) | 4.97 of 22.0 ps (Q from CLK, cell_fall, at 0.405 ns and 0.0205 pF) | 0.60 of 2.6 ps (Q from CLK, rise_transition) | pass | sample characterised at commit 7a632a0 with three workers, replayed with the same binary |
 
+A random draw at review, `garace replay --seed 2412` on the dfstp_2 sample with the code of commit 05870bb, replayed 183 points and passed, a score and no gate: 1.00 ps for constraints, 4.25 ps against 24.2 ps for delays (Q from CLK, cell_fall) and 0.37 ps against 2.3 ps for slews (876 transients, 790 s).
+
 ### Kit tables and signoff
 
 | Cell | Median of delays and slews | Bound | Median of constraints | signoff | Run |
