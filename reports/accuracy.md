@@ -15,6 +15,9 @@ sky130_fd_sc_hd__dfstp_2 (SET_B) and sky130_fd_sc_hd__dfbbp_1 (RESET_B and SET_B
 | Cell | Points | Recovery | Removal | Pulse width | Delay | Slew | Verdict | Run |
 |---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfstp_2 | 177 | 1.00 ps | 1.00 ps | 2.00 ps (SET_B low at 0.05 ns) | 4.97 of 22.0 ps (Q from CLK, cell_fall, at 0.405 ns and 0.0205 pF) | 0.60 of 2.6 ps (Q from CLK, rise_transition) | pass | sample characterised at commit 7a632a0 with three workers, replayed with the same binary |
+| sky130_fd_sc_hd__dfbbp_1 | 417 | 1.00 ps | 1.00 ps | 2.00 ps (CLK low at 0.217 ns) | 6.48 of 23.0 ps (Q_N from CLK, cell_rise, at 0.934 ns and 0.0008 pF) | 1.79 of 7.9 ps (Q_N from SET_B, fall_transition, at 0.792 ns and 0.0308 pF) | pass | sample characterised at commit abdcc55 with eight workers, replayed with the same binary |
+
+Refinement judges the tables of Q, and Q_N takes the same grid, so replay's points on Q_N are the only unseen points of its tables. Its worst delay and slew both lie on Q_N, within a third of their limits.
 
 A random draw at review, `garace replay --seed 2412` on the dfstp_2 sample with the code of commit 05870bb, replayed 183 points and passed, a score and no gate: 1.00 ps for constraints, 4.25 ps against 24.2 ps for delays (Q from CLK, cell_fall) and 0.37 ps against 2.3 ps for slews (876 transients, 790 s).
 
@@ -23,15 +26,23 @@ A random draw at review, `garace replay --seed 2412` on the dfstp_2 sample with 
 | Cell | Median of delays and slews | Bound | Median of constraints | signoff | Run |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfstp_2 | 7.73% | 10% | 22.3% | PASS, 24 arcs items | `signoff run` on the committed sample alone with the extracted samples configuration's keys, at commit 60a28c9 |
+| sky130_fd_sc_hd__dfbbp_1 | 8.92% | 10% | 34.4% | PASS, 48 arcs items | the same on its committed sample alone, at commit 5c03b57 |
+| both, `signoff/sky130-extracted-samples.toml` | 8.81% | 10% | 26.9% | PASS, 72 arcs items, 3 logic items | `signoff run` at commit 5c03b57 |
+
+signoff's logic check drives every input vector and state, both pins low together among them, so it judges the clear_preset_var1 H and clear_preset_var2 L that characterisation read from the transistors (both pins asserted from a stored 0 and from a stored 1 gave Q 1.800 V and Q_N 0.000 V). The kit's Liberty gives the same two values.
 
 `garace compare` against the kit's SET_B tables at the nine points both share, on the committed samples:
 
 | Cell | Arc | Median of the absolute difference | Largest difference | Sign |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfstp_2 | recovery_rising | 53.9 ps | 96.2 ps at SET_B 0.01, CLK 1.5 ns | ours later at every point |
-| | removal_rising | 51.8 ps | -97.2 ps at SET_B 0.01, CLK 1.5 ns | ours shorter at every point |
+| sky130_fd_sc_hd__dfstp_2 | SET_B recovery_rising | 53.9 ps | 96.2 ps at SET_B 0.01, CLK 1.5 ns | ours later at every point |
+| | SET_B removal_rising | 51.8 ps | -97.2 ps at SET_B 0.01, CLK 1.5 ns | ours shorter at every point |
+| sky130_fd_sc_hd__dfbbp_1 | RESET_B recovery_rising | 20.8 ps | 62.4 ps | -49.8 to +62.4 ps, either side |
+| | RESET_B removal_rising | 21.3 ps | -66.4 ps | -66.4 to +53.3 ps, either side |
+| | SET_B recovery_rising | 104.7 ps | 151.2 ps at SET_B 1.5, CLK 1.5 ns | ours later at every point |
+| | SET_B removal_rising | 52.6 ps | -93.8 ps at SET_B 0.01, CLK 1.5 ns | ours shorter at every point |
 
-The pattern is that of sky130_fd_sc_hd__dfrtp_1's RESET_B (Constraints against the kit, below): our recovery asks more margin than the kit's, and our removal less.
+On SET_B of both cells the pattern is that of sky130_fd_sc_hd__dfrtp_1's RESET_B (Constraints against the kit, below): our recovery asks more margin than the kit's, and our removal less. RESET_B of dfbbp_1 lies within 66 ps of the kit's on either side, so at some points our recovery is the earlier one. These are recorded figures with no bound, and we do not know the criterion the kit's characterisation used.
 
 ### Clock history
 
@@ -41,16 +52,23 @@ The pattern is that of sky130_fd_sc_hd__dfrtp_1's RESET_B (Constraints against t
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfstp_2 | SET_B recovery_rising | 1.5, 0.5 | -238.0 ps | -233.0 ps | -233.0 ps | commit 60a28c9, 87 transients, 101 s |
 | | SET_B removal_rising | 1.5, 0.3775 | 256.0 ps | 252.0 ps | 251.0 ps | |
+| sky130_fd_sc_hd__dfbbp_1 | RESET_B recovery_rising | 1.5, 0.5 | 23.0 ps | 27.0 ps | 27.0 ps | commit 5c03b57, 116 transients, 166 s |
+| | RESET_B removal_rising | 1.5, 0.3775 | 11.0 ps | 5.0 ps | 5.0 ps | |
+| | SET_B recovery_rising | 1.5, 0.75 | -41.0 ps | -26.0 ps | -26.0 ps | |
+| | SET_B removal_rising | 1.5, 0.5 | 177.0 ps | 169.0 ps | 169.0 ps | |
 
-On the SET_B recovery table of dfstp_2 the clock pulse binds at all 100 entries, and on removal the clock at rest binds at all 110, as the cell group's comment says.
+The pulse at the sharpest slew and at the point's own slew agree within the 1 ps resolution at every arc of both cells, to the picosecond at all but dfstp_2's removal (252.0 against 251.0 ps). On recovery the clock pulse binds (dfstp_2 at all 100 entries, dfbbp_1 at all 132 on RESET_B and at 130 of 132 on SET_B, where the two histories give the same value at the other two), and on removal the clock at rest binds at every entry, as the cell groups' comments say.
 
 ### Timed paths
 
 | Cell | Clock chain | Set chain | Recovery on SET_B | Run |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dfstp_2 | 8 paths, worst 0.59% | 6 paths, worst 0.73% (clock 0.0878 ns to capture/SET_B rise) | 2 checks, 0.45% and 0.44% (OpenSTA 0.33904 and 0.33794 ns, ngspice 0.34104 and 0.33994 ns, release arrivals 0.44527 and 0.45753 ns) | `garace paths --lib` on the committed sample at commit 60a28c9 |
+| sky130_fd_sc_hd__dfbbp_1 | 8 paths, worst 0.33% | 6 paths, worst 0.65% (clock 0.0878 ns to capture/SET_B rise), with RESET_B's 6 paths within 0.49% | 2 checks, 0.67% and 0.65% (OpenSTA 0.45391 and 0.45265 ns, ngspice 0.45691 and 0.45565 ns), and RESET_B's 2 checks 1.14% and 1.11% | the same at commit 5c03b57 |
 
-`garace map` mapped synth/preset.v, four flops with an active-low set, onto four sky130_fd_sc_hd__dfstp_2 of the committed sample.
+On dfbbp_1 each pin has its chain, with the other pin of the capturing flop held inactive high. The pass-fail boundary alone lies 18.7% and 18.0% of the arrival earlier than the written SET_B recovery, where push-out sets the value.
+
+`garace map` mapped synth/preset.v, four flops with an active-low set, onto four sky130_fd_sc_hd__dfstp_2, and synth/set_reset.v, two flops with both an active-low set and reset, onto two sky130_fd_sc_hd__dfbbp_1 of the committed samples. The check asks each flop to land on a cell with its own asynchronous pins, since Yosys also maps a clear flop onto a preset cell with inverters on D and Q.
 
 ## Time-step scheme
 

@@ -196,7 +196,7 @@ Each new cell's first build refines the kit's base grid through every round and 
 | Cell | Refine | Characterise | Replay | History | Run |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfstp_2 | 9,223 transients, 5,865 s, `--jobs 3`, 43 min | 2,767, 1,821 s, `--jobs 3` | 1,080, 664 s, `--jobs 3` | 87, 101 s, `--jobs 2` | grid at d58eeb4, sample at 7a632a0 |
-| sky130_fd_sc_hd__dfbbp_1 | the resumed run 16,567 transients, 12,707 s, `--jobs 5`, 50 min, after a first run of 36 min at `--jobs 4` | DFBBP_CHAR | DFBBP_REPLAY | DFBBP_HISTORY | grid at d58eeb4, resumed at ef77814, sample at abdcc55 |
+| sky130_fd_sc_hd__dfbbp_1 | the resumed run 16,567 transients, 12,707 s, `--jobs 5`, 50 min, after a first run of 36 min at `--jobs 4` | 7,119, 5,712 s, `--jobs 8`, 13 min | 2,423, 1,957 s, `--jobs 8` | 116, 166 s, `--jobs 3` | grid at d58eeb4, resumed at ef77814, sample at abdcc55 |
 
 By family, refinement then characterisation of sky130_fd_sc_hd__dfstp_2:
 
@@ -212,6 +212,7 @@ By family, refinement then characterisation of sky130_fd_sc_hd__dfstp_2:
 
 - The refinement of sky130_fd_sc_hd__dfbbp_1 ran in two commands. The first, with four workers, finished the RESET_B recovery table and three rounds of SET_B's and was stopped to give the run more workers, and the second, the same command with five, went on from the grid file's progress record. The first printed no cost line, so its 36 minutes on four workers are not in the figures. The stop came as a round was reported and before it was saved, so the second run simulated that round again; a round is now saved before it is reported.
 - Refinement of sky130_fd_sc_hd__dfstp_2 cost 3.2 times the characterisation's CPU, within the two to four times of the clear flop's refinements (Refinement, below). Its judging round found no point past the gate and none over the split.
+- The judging round of sky130_fd_sc_hd__dfbbp_1 found no point past the gate and 11 over the split, nine cell centres of the SET_B recovery table at 2.00 ps against the 1.5 ps split and two of the CLK-to-Q table. They stand in the pending list as `garace:grid:sky130_fd_sc_hd__dfbbp_1/extracted/tt_025C_1v80`.
 - The delay tables met the split after one round on the kit's index with one CLK slew added (1.075371 ns), and the pulse tables after one or two rounds, with the floor crossings as grid points of their own.
 
 ### Under the time-step scheme
