@@ -183,8 +183,8 @@ pub fn clear_preset_vars(cell: &CellDesc, from_zero: &[(String, f64)], from_one:
             .ok_or_else(|| anyhow!("{}: no output shows {variable}", cell.cell))?;
         let inverted = output.function.starts_with('!');
         let (zero, one) = (level(from_zero, &output.pin)? != inverted, level(from_one, &output.pin)? != inverted);
-        // The value each output shows for a stored 0 and 1, as the storage variable
-        let held = |stored: bool| variable == &cell.storage.variables[0] && stored || variable == &cell.storage.variables[1] && !stored;
+        // the variable's value while the storage holds a 0 or a 1
+        let held = |stored: bool| if variable == &cell.storage.variables[0] { stored } else { !stored };
         vars.push(match (zero, one) {
             (true, true) => "H".to_string(),
             (false, false) => "L".to_string(),
