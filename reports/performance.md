@@ -342,7 +342,7 @@ Naming the method costs nothing we can measure. A `reset` before each step gives
 Two tests hold the rule.
 
 - The unit test `step_gives_the_same_values_after_an_unrelated_step` runs one recovery step in a fresh sky130 session and again after a leakage step and a recovery point at another constrained slew, and compares the reference, the outcome and every printed value. It takes about 10 s. It fails with the reference keyed by the clock slew and with the gear method left set.
-- `make workers` builds the CI cell with one and with three workers into separate build folders and compares the two Liberty files without their run lines, which name `--jobs` and `--build`. Narrowed to recovery (`FAMILIES=recovery`) the files were equal, at 936 transients each, 289 and 308 s of ngspice CPU and 4 min 51 s of wall time. The whole cell over both clock histories, at commit 0297725 with a free worker taking the next task, gave equal files too, at 6,239 transients each, 2,334 s of ngspice CPU with one worker and 2,098 s with three, in 49 min of wall time on six cores shared with other runs. Both files also equal, less the run line, the committed CI sample built with three workers and the file of the CI trial run built with two. Under the time-step scheme, at commit 39fcb8b on six cores beside the CI trial, the two files were equal again, at 3,743 transients each, 1,140 s of ngspice CPU with one worker and 1,232 s with three, and both equal the committed CI sample (two workers, commit 99d16b8) and the trial's file less the run line. `make test` does not run it, since it takes as long as the whole CI run.
+- `make workers` builds the CI cell with one and with three workers into separate build folders and compares the two Liberty files without their run lines, which name `--jobs` and `--build`. Narrowed to recovery (`FAMILIES=recovery`) the files were equal, at 936 transients each, 289 and 308 s of ngspice CPU and 4 min 51 s of wall time. The whole cell over both clock histories, at commit 0297725 with a free worker taking the next task, gave equal files too, at 6,239 transients each, 2,334 s of ngspice CPU with one worker and 2,098 s with three, in 49 min of wall time on six cores shared with other runs. Both files also equal, less the run line, the committed CI sample built with three workers and the file of the CI trial run built with two. Under the time-step scheme, at commit 39fcb8b on six cores beside the CI trial, the two files were equal again, at 3,743 transients each, 1,140 s of ngspice CPU with one worker and 1,232 s with three, and both equal the committed CI sample (two workers, commit 99d16b8) and the trial's file less the run line. With the preamble that releases the asynchronous pins in turn (this landing, commit 5c03b57, on cores held apart from a CI trial) the two files were equal again, at 3,743 transients each, 1,813 s of ngspice CPU with one worker and 1,786 s with three, in 32 minutes of wall time, and both equal the committed CI sample less the run line, so the preamble left the clear flop's tables unchanged. `make test` does not run it, since it takes as long as the whole CI run.
 
 ## Transient step
 
