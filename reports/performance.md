@@ -6,18 +6,21 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and the pulse widths, clock-to-output delays, capacitance and leakage of the sg13g2 sample at its 2 ps step, both under the time-step scheme. With both cuts of this landing and the last the whole sg13g2 cell took 3,539 transients and 6,636 s of ngspice CPU and its replay 1,096 and 1,775 s (commit 99d16b8, three workers), against the 4,600 s that the architecture leaves both CI cells together, of which the sky130 cell takes about 1,600 s. Its recovery, removal and clear arcs therefore stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
 
-The CI trial run of this landing is `.ci/run` in a fresh clone of commit 725c444, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). `make workers`, the builds of the whole sg13g2 sample and its paths ran on the other six cores at the same time. It passed in 2,482 s of `make test`, 41 minutes, against 2,256 s in the previous landing's trial at commit 36c0c9f, whose sg13g2 sample held the pulse widths alone.
+The CI trial run of this landing is `.ci/run` in a fresh clone of commit 5c03b57, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). It passed, in 4,584 s of `make test`, 76 minutes, past the specification's 60. For its first 40 minutes the other six cores ran the set-pin samples' signoff, paths and `garace history` and then `make workers`, and every ngspice figure of the trial grew with them: the sky130 cell's 3,743 transients cost 1,754 s of ngspice CPU against 1,144 s in the previous landing's trial, and the sg13g2 cell's 641 cost 2,617 s against 1,485 s. The previous landing's trial, at commit 725c444, shared the machine too and passed in 2,482 s. The whole-run time of the landing's final CI run, made with the machine otherwise idle, is in its closing note, not here, because this file is part of the commit it tests.
 
-| Stage | This landing, seconds | Previous landing |
+| Stage | This landing's trial, seconds | Previous landing's trial |
 |---|---|---|
-| unit: release build and unit tests, crates fetched afresh | 107 | 115 |
-| sample: both cells characterised on their committed grids, replayed and merged | 1,851 | 1,510 |
-| second: two recovery points in decks of their own at 1 ps | 29 | 28 |
-| signoff on the four configurations, with the four faults | 464, of which the faults 424 | 567, of which the faults 525 |
-| map and paths | 31 | 36 |
+| unit: release build and unit tests, crates fetched afresh | 219 | 107 |
+| sample: both cells characterised on their committed grids, replayed and merged | 3,161 | 1,851 |
+| second: three recovery points in decks of their own at 1 ps, and the dfstp_2 netlist | 87 | 29 |
+| signoff on the five configurations, with the four faults | 917, of which the sky130 faults 747 and the sg13g2 fault 66 | 464, of which the faults 424 |
+| map | 2 | 31 with paths |
+| paths: the CI cell and the two set-pin samples | 198 | |
 | pending | 0 | 0 |
 
-In the sample stage the sky130 cell cost 3,743 transients and 1,144 s of ngspice CPU and its replay 1,407 and 402 s, against 3,616 and 1,243 s and 1,353 and 506 s in the previous trial. The sg13g2 cell, now with its clock-to-output delays, cost 641 and 1,485 s and its replay 294 and 517 s, against 258 and 578 s and 248 and 565 s for the pulse widths alone. Both files equal their committed copies less the run line. The whole-run time of the landing's final CI run is in its closing note, not here, because this file is part of the commit it tests.
+- In the sample stage the sky130 cell cost 3,743 transients and 1,754 s of ngspice CPU and its replay 1,387 and 669 s, and the sg13g2 cell 641 and 2,617 s and its replay 300 and 962 s. The transients are those of the previous trial (its sky130 replay 1,407 before the interpolated start), and the CPU is 1.5 to 1.9 times theirs. Both files equal their committed copies less the run line.
+- The sky130 faults took 747 s against about 400 s. Three of them build garace afresh in signoff's copy of the project, and the doubled-length fault then characterises recovery again (6.6 minutes for its build).
+- The two set-pin samples add about a minute of signoff, most of the second stage's 87 s, and about 2.5 minutes of paths on two cores.
 
 ## Profile
 
