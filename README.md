@@ -6,7 +6,7 @@ We cover the sky130 kit (sky130_fd_sc_hd) and the ihp-sg13g2 kit (sg13g2_stdcell
 
 | Cell | Asynchronous pins | Built at |
 |---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B | every sky130 corner of the release parts, and in every CI run at tt_025C_1v80 (extracted) |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | the sky130 release parts, and in every CI run at tt_025C_1v80 (extracted); the pending list names the corners not built again on the current bench |
 | sky130_fd_sc_hd__dfstp_2 | SET_B | tt_025C_1v80 (extracted), committed sample |
 | sky130_fd_sc_hd__dfbbp_1 | RESET_B and SET_B, Q and Q_N | tt_025C_1v80 (extracted), committed sample |
 | sg13g2_dfrbp_2 | RESET_B, Q and Q_N | typ_1p20V_25C (plain), committed sample, and its pulse widths and clock-to-output delays in every CI run |
