@@ -6,7 +6,7 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and the pulse widths, clock-to-output delays, capacitance and leakage of the sg13g2 sample at its 2 ps step, both under the time-step scheme. With both cuts of this landing and the last the whole sg13g2 cell took 3,539 transients and 6,636 s of ngspice CPU and its replay 1,096 and 1,775 s (commit 99d16b8, three workers), against the 4,600 s that the architecture leaves both CI cells together, of which the sky130 cell takes about 1,600 s. Its recovery, removal and clear arcs therefore stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
 
-The CI trial run of this landing is `.ci/run` in a fresh clone of commit 5c03b57, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). It passed, in 4,584 s of `make test`, 76 minutes, past the specification's 60. For its first 40 minutes the other six cores ran the set-pin samples' signoff, paths and `garace history` and then `make workers`, and every ngspice figure of the trial grew with them: the sky130 cell's 3,743 transients cost 1,754 s of ngspice CPU against 1,144 s in the previous landing's trial, and the sg13g2 cell's 641 cost 2,617 s against 1,485 s. The previous landing's trial, at commit 725c444, shared the machine too and passed in 2,482 s. The whole-run time of the landing's final CI run, made with the machine otherwise idle, is in its closing note, not here, because this file is part of the commit it tests.
+The CI trial run of this landing is `.ci/run` in a fresh clone of commit 5c03b57, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). It passed, in 4,584 s of `make test`, 76 minutes, past the specification's 60. For its first 40 minutes the other six cores ran the set-pin samples' signoff, paths and `garace history` and then `make workers`. The sky130 cell's 3,743 transients cost 1,754 s of ngspice CPU against 1,144 s in the previous landing's trial, and the sg13g2 cell's 641 cost 2,617 s against 1,485 s. Those other runs are not the cause. In the final run of this landing, a fresh clone of commit 7eec3ea with the machine otherwise idle, the same 3,743 sky130 transients cost 1,915 s, and `make workers` on this machine gave 1,786 to 1,813 s against 1,140 to 1,232 s in the previous landing. This machine (eight cores of a 2.0 GHz Xeon) runs every transient at about 1.6 times the CPU that the machine of the previous landing did. The pending list holds the two-core time as `garace:ci:two_core_time`. The whole-run time of the final run is in the landing's closing note, not here, because this file is part of the commit it tests.
 
 | Stage | This landing's trial, seconds | Previous landing's trial |
 |---|---|---|
@@ -18,7 +18,7 @@ The CI trial run of this landing is `.ci/run` in a fresh clone of commit 5c03b57
 | paths: the CI cell and the two set-pin samples | 198 | |
 | pending | 0 | 0 |
 
-- In the sample stage the sky130 cell cost 3,743 transients and 1,754 s of ngspice CPU and its replay 1,387 and 669 s, and the sg13g2 cell 641 and 2,617 s and its replay 300 and 962 s. The transients are those of the previous trial (its sky130 replay 1,407 before the interpolated start), and the CPU is 1.5 to 1.9 times theirs. Both files equal their committed copies less the run line.
+- In the sample stage the sky130 cell cost 3,743 transients and 1,754 s of ngspice CPU and its replay 1,387 and 669 s, and the sg13g2 cell 641 and 2,617 s and its replay 300 and 962 s. The transients are those of the previous trial (its sky130 replay 1,407 before the interpolated start), and the CPU is 1.5 to 1.9 times theirs, as on the idle machine. Both files equal their committed copies less the run line.
 - The sky130 faults took 747 s against about 400 s. Three of them build garace afresh in signoff's copy of the project, and the doubled-length fault then characterises recovery again (6.6 minutes for its build).
 - The two set-pin samples add about a minute of signoff, most of the second stage's 87 s, and about 2.5 minutes of paths on two cores.
 
