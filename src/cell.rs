@@ -50,6 +50,10 @@ pub struct StorageDesc {
     pub clocked_on: Option<String>,
     pub next_state: Option<String>,
     #[serde(default)]
+    pub enable: Option<String>,
+    #[serde(default)]
+    pub data_in: Option<String>,
+    #[serde(default)]
     pub clear: Option<String>,
     #[serde(default)]
     pub preset: Option<String>,
@@ -76,8 +80,25 @@ pub fn load(root: &Path, kit: KitName, cell: &str) -> Result<CellDesc> {
 
 impl CellDesc {
     fn check(&self) -> Result<()> {
-        if self.kind != "ff" {
-            bail!("{}: storage kind {} is not built yet", self.cell, self.kind);
+        let storage = &self.storage;
+        match self.kind.as_str() {
+            "ff" => {
+                if storage.clocked_on.as_deref() != Some(self.clock.as_str()) || storage.next_state.is_none() {
+                    bail!("{}: a flop needs clocked_on on {} and a next_state", self.cell, self.clock);
+                }
+                if storage.enable.is_some() || storage.data_in.is_some() {
+                    bail!("{}: a flop has no enable or data_in", self.cell);
+                }
+            }
+            "latch" => {
+                if storage.enable.as_deref() != Some(self.clock.as_str()) || storage.data_in.as_deref() != Some(self.data.as_str()) {
+                    bail!("{}: a latch needs enable on {} and data_in on {}", self.cell, self.clock, self.data);
+                }
+                if storage.clocked_on.is_some() || storage.next_state.is_some() {
+                    bail!("{}: a latch has no clocked_on or next_state", self.cell);
+                }
+            }
+            other => bail!("{}: storage kind {other} is neither ff nor latch", self.cell),
         }
         for a in &self.asynchronous {
             if a.active != "low" {
@@ -96,6 +117,17 @@ impl CellDesc {
             }
         }
         Ok(())
+    }
+
+    // A latch is transparent while its enable is high, and its arcs sit on the closing edge.
+    pub fn is_latch(&self) -> bool {
+        self.kind == "latch"
+    }
+
+    // An open latch passes D, so a state with the enable high and the stored value other than
+    // D cannot be held.
+    pub fn holds(&self, stored: bool, clock: bool, data: bool) -> bool {
+        !(self.is_latch() && clock && stored != data)
     }
 
     pub fn inputs(&self) -> Vec<String> {
@@ -167,6 +199,33 @@ mod tests {
         let stated = text.replace("preset = \"!SET_B\"", "preset = \"!SET_B\"\nclear_preset_var1 = \"H\"");
         assert_ne!(text, stated);
         assert!(toml::from_str::<CellDesc>(&stated).is_err());
+    }
+
+    #[test]
+    fn latch_loads_with_its_enable_and_data_in() {
+        let latch = load(&root(), KitName::Sky130, "sky130_fd_sc_hd__dlrtp_1").unwrap();
+        assert!(latch.is_latch());
+        assert_eq!(latch.inputs(), ["GATE", "D", "RESET_B"]);
+        assert!(latch.holds(true, true, true) && latch.holds(true, false, false));
+        assert!(!latch.holds(true, true, false) && !latch.holds(false, true, true));
+        let flop = load(&root(), KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        assert!(!flop.is_latch() && flop.holds(true, true, false));
+    }
+
+    // A latch described with a flop's storage, or a flop with a latch's, is refused.
+    #[test]
+    fn storage_that_does_not_fit_the_kind_is_an_error() {
+        let latch = std::fs::read_to_string(root().join("cells/sky130/sky130_fd_sc_hd__dlrtp_1.toml")).unwrap();
+        let clocked = latch.replace("enable = \"GATE\"\ndata_in = \"D\"", "clocked_on = \"GATE\"\nnext_state = \"D\"");
+        assert_ne!(latch, clocked);
+        assert!(toml::from_str::<CellDesc>(&clocked).unwrap().check().is_err());
+        let wrong_enable = latch.replace("enable = \"GATE\"", "enable = \"D\"");
+        assert!(toml::from_str::<CellDesc>(&wrong_enable).unwrap().check().is_err());
+        let flop = std::fs::read_to_string(root().join("cells/sky130/sky130_fd_sc_hd__dfrtp_1.toml")).unwrap();
+        let as_latch = flop.replace("kind = \"ff\"", "kind = \"latch\"");
+        assert!(toml::from_str::<CellDesc>(&as_latch).unwrap().check().is_err());
+        let unknown = flop.replace("kind = \"ff\"", "kind = \"sram\"");
+        assert!(toml::from_str::<CellDesc>(&unknown).unwrap().check().is_err());
     }
 
     #[test]

@@ -124,8 +124,13 @@ fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
     for (row, slew) in grids.clock_delay.0.iter().enumerate() {
         list.push(Task::ClockDelay { row, slew: *slew, loads: grids.clock_delay.1.clone() });
     }
+    if let Some((slews, loads)) = &grids.data_delay {
+        for (row, slew) in slews.iter().enumerate() {
+            list.push(Task::DataDelay { row, slew: *slew, loads: loads.clone() });
+        }
+    }
     for (k, axes) in grids.async_delay.iter().enumerate() {
-        for state in delay::asynchronous_states(&cell.asynchronous[k]) {
+        for state in delay::asynchronous_states(cell, &cell.asynchronous[k]) {
             for (row, slew) in axes.0.iter().enumerate() {
                 list.push(Task::AsyncDelay { pin: k, state, row, slew: *slew, loads: axes.1.clone() });
             }
@@ -151,7 +156,7 @@ fn family(task: &Task) -> Option<Family> {
         Task::Constraint { kind: Kind::Recovery, .. } => Some(Family::Recovery),
         Task::Constraint { kind: Kind::Removal, .. } => Some(Family::Removal),
         Task::Pulse { .. } => Some(Family::Pulse),
-        Task::ClockDelay { .. } => Some(Family::Delay),
+        Task::ClockDelay { .. } | Task::DataDelay { .. } => Some(Family::Delay),
         Task::AsyncDelay { .. } => Some(Family::Asynchronous),
         Task::Capacitance { .. } | Task::Leakage { .. } | Task::ClearPreset { .. } => None,
     }
@@ -162,6 +167,7 @@ fn family(task: &Task) -> Option<Family> {
 #[derive(Default)]
 struct Sorted {
     clock_rows: BTreeMap<usize, Vec<Transitions>>,
+    data_rows: BTreeMap<usize, Vec<Transitions>>,
     async_rows: BTreeMap<(usize, usize), Vec<Vec<Transitions>>>,
     constraint_tables: ConstraintTables,
     pulse_rows: BTreeMap<String, Vec<Vec<(f64, bool)>>>,
@@ -178,11 +184,14 @@ fn sort_results(results: Vec<(Task, Output)>) -> Result<Sorted> {
             (Task::ClockDelay { row: slew, .. }, Output::Delay(row)) => {
                 sorted.clock_rows.insert(slew, row);
             }
+            (Task::DataDelay { row: slew, .. }, Output::Delay(row)) => {
+                sorted.data_rows.insert(slew, row);
+            }
             (Task::AsyncDelay { pin, row: slew, .. }, Output::Delay(row)) => {
                 sorted.async_rows.entry((pin, slew)).or_default().push(row);
             }
             (Task::Constraint { kind, pin, history, .. }, Output::Constraint(values)) => {
-                sorted.constraint_tables.insert((pin, kind.timing_type().to_string(), history_index(history)), values);
+                sorted.constraint_tables.insert((pin, kind_index(kind), history_index(history)), values);
             }
             (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
                 sorted.pulse_rows.entry(pulse.key()).or_default().push(values);
@@ -245,21 +254,23 @@ fn output_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, clock: bool,
     } else {
         Vec::new()
     };
+    // A latch's D reaches Q only while GATE is open, and its table rows come with the clock's.
+    let data_table = match (&grids.data_delay, clock) {
+        (Some((slews, loads)), true) => {
+            let rows = (0..slews.len()).map(|i| sorted.data_rows.remove(&i).ok_or_else(|| anyhow!("{} delay row {i} missing", cell.data))).collect::<Result<Vec<_>>>()?;
+            Some((rows, delay::axes_ns(slews, loads)))
+        }
+        _ => None,
+    };
     let mut outputs = Vec::new();
     for output in &cell.outputs {
         let mut arcs = Vec::new();
         if clock {
-            let (cell_rise, rise_transition) = delay::tables(&clock_table, &clock_axes, &output.pin, true)?;
-            let (cell_fall, fall_transition) = delay::tables(&clock_table, &clock_axes, &output.pin, false)?;
-            arcs.push(DelayArc {
-                related_pin: cell.clock.clone(),
-                timing_type: "rising_edge".into(),
-                timing_sense: "non_unate".into(),
-                cell_rise: Some(cell_rise),
-                cell_fall: Some(cell_fall),
-                rise_transition: Some(rise_transition),
-                fall_transition: Some(fall_transition),
-            });
+            arcs.push(both_edges(&clock_table, &clock_axes, &output.pin, &cell.clock, "rising_edge", "non_unate")?);
+        }
+        if let Some((rows, axes)) = &data_table {
+            let sense = if output.function == cell.storage.variables[1] { "negative_unate" } else { "positive_unate" };
+            arcs.push(both_edges(rows, axes, &output.pin, &cell.data, "combinational", sense)?);
         }
         if asynchronous {
             for k in 0..cell.asynchronous.len() {
@@ -269,6 +280,21 @@ fn output_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, clock: bool,
         outputs.push(OutputPin { name: output.pin.clone(), function: output.function.clone(), arcs });
     }
     Ok(outputs)
+}
+
+// An arc with a rising and a falling table on one grid.
+fn both_edges(rows: &[Vec<Transitions>], axes: &[crate::table::Axis], pin: &str, related: &str, timing_type: &str, sense: &str) -> Result<DelayArc> {
+    let (cell_rise, rise_transition) = delay::tables(rows, axes, pin, true)?;
+    let (cell_fall, fall_transition) = delay::tables(rows, axes, pin, false)?;
+    Ok(DelayArc {
+        related_pin: related.into(),
+        timing_type: timing_type.into(),
+        timing_sense: sense.into(),
+        cell_rise: Some(cell_rise),
+        cell_fall: Some(cell_fall),
+        rise_transition: Some(rise_transition),
+        fall_transition: Some(fall_transition),
+    })
 }
 
 // The slowest side state at each point of the clear or preset arc.
@@ -293,7 +319,7 @@ fn asynchronous_arc(
     let falls = !cell.output_level(output, crate::arcs::forced_value(a));
     let (timing_type, sense) = if falls { ("clear", "positive_unate") } else { ("preset", "negative_unate") };
     let (delay_table, slew_table) = delay::tables(&rows, &axes, &output.pin, !falls)?;
-    Ok(DelayArc {
+    let mut arc = DelayArc {
         related_pin: a.pin.clone(),
         timing_type: timing_type.into(),
         timing_sense: sense.into(),
@@ -301,12 +327,22 @@ fn asynchronous_arc(
         cell_fall: if falls { Some(delay_table) } else { None },
         rise_transition: if falls { None } else { Some(slew_table.clone()) },
         fall_transition: if falls { Some(slew_table) } else { None },
-    })
+    };
+    // An open latch follows D again on the release, the arc's other edge, on the same grid.
+    if cell.is_latch() {
+        let (delay_table, slew_table) = delay::tables(&rows, &axes, &output.pin, falls)?;
+        if falls {
+            (arc.cell_rise, arc.rise_transition) = (Some(delay_table), Some(slew_table));
+        } else {
+            (arc.cell_fall, arc.fall_transition) = (Some(delay_table), Some(slew_table));
+        }
+    }
+    Ok(arc)
 }
 
 // CONSTRAINT TABLES
-// Recovery and removal tables row by row, in ps by (pin, timing type, clock history).
-type ConstraintTables = BTreeMap<(usize, String, usize), Vec<Vec<f64>>>;
+// Recovery and removal tables row by row, in ps by (pin, kind, clock history).
+type ConstraintTables = BTreeMap<(usize, usize, usize), Vec<Vec<f64>>>;
 
 fn history_index(history: History) -> usize {
     match history {
@@ -324,17 +360,17 @@ fn constraint_table(tables: &mut ConstraintTables, grids: &Grids, cell: &CellDes
     let mut by_history = [Vec::new(), Vec::new()];
     for (h, values) in by_history.iter_mut().enumerate() {
         let table = tables
-            .remove(&(k, kind.timing_type().to_string(), h))
-            .ok_or_else(|| anyhow!("{pin} {} of history {h} missing", kind.timing_type()))?;
+            .remove(&(k, kind_index(kind), h))
+            .ok_or_else(|| anyhow!("{pin} {} of history {h} missing", kind.timing_type(cell)))?;
         if table.len() != rows || table.iter().any(|row| row.len() != columns) {
-            bail!("{pin} {} of history {h} does not fill its {rows} by {columns} grid", kind.timing_type());
+            bail!("{pin} {} of history {h} does not fill its {rows} by {columns} grid", kind.timing_type(cell));
         }
         values.extend(table.into_iter().flatten());
     }
     let [rest, pulse] = by_history;
     let values = rest.iter().zip(&pulse).map(|(r, p)| Ok(pulse_reduce::binding(&[*r, *p])? / 1000.0)).collect::<Result<Vec<f64>>>()?;
     let table = Table::new(axes, values)?;
-    let note = history_note(&format!("{pin} {}", kind.timing_type()), &table, &rest, &pulse)?;
+    let note = history_note(&format!("{pin} {}", kind.timing_type(cell)), &table, &rest, &pulse)?;
     Ok((table, note))
 }
 
@@ -394,15 +430,19 @@ fn input_pins(cell: &CellDesc, grids: &Grids, sorted: &mut Sorted, notes: &mut V
         let mut constraints = Vec::new();
         if pin == cell.clock && pulses {
             let high = pulse_width_table(sorted, grids, &Pulse::ClockHigh, &format!("{} high", cell.clock), notes)?;
-            let low = pulse_width_table(sorted, grids, &Pulse::ClockLow, &format!("{} low", cell.clock), notes)?;
-            constraints.push(Constraint { related_pin: pin.clone(), timing_type: "min_pulse_width".into(), rise_constraint: Some(high), fall_constraint: Some(low) });
+            let low = if pulse::pulses(cell).contains(&Pulse::ClockLow) {
+                Some(pulse_width_table(sorted, grids, &Pulse::ClockLow, &format!("{} low", cell.clock), notes)?)
+            } else {
+                None
+            };
+            constraints.push(Constraint { related_pin: pin.clone(), timing_type: "min_pulse_width".into(), rise_constraint: Some(high), fall_constraint: low });
         }
         if let Some(k) = cell.asynchronous.iter().position(|a| a.pin == pin) {
             for (kind, family) in [(Kind::Recovery, Family::Recovery), (Kind::Removal, Family::Removal)] {
                 if families.contains(&family) {
                     let (values, note) = constraint_table(&mut sorted.constraint_tables, grids, cell, k, kind)?;
                     notes.push(note);
-                    constraints.push(Constraint { related_pin: cell.clock.clone(), timing_type: kind.timing_type().into(), rise_constraint: Some(values), fall_constraint: None });
+                    constraints.push(Constraint { related_pin: cell.clock.clone(), timing_type: kind.timing_type(cell).into(), rise_constraint: Some(values), fall_constraint: None });
                 }
             }
             if pulses {
@@ -439,12 +479,12 @@ fn storage(cell: &CellDesc, both_asserted: &[Option<Vec<(String, f64)>>; 2], vdd
         (None, None)
     };
     Ok(Storage {
-        group: "ff".into(),
+        group: if cell.is_latch() { "latch" } else { "ff" }.into(),
         variables: cell.storage.variables.clone(),
         clocked_on: cell.storage.clocked_on.clone(),
         next_state: cell.storage.next_state.clone(),
-        enable: None,
-        data_in: None,
+        enable: cell.storage.enable.clone(),
+        data_in: cell.storage.data_in.clone(),
         clear: cell.storage.clear.clone(),
         preset: cell.storage.preset.clone(),
         clear_preset_var1,
@@ -469,7 +509,7 @@ fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results:
     for (task, out) in results {
         match (task, out) {
             (Task::Constraint { kind, pin, history, .. }, Output::Constraint(values)) => {
-                tables.insert((pin, kind.timing_type().to_string(), history_index(history)), values);
+                tables.insert((pin, kind_index(kind), history_index(history)), values);
                 if !kinds.contains(&(pin, kind)) {
                     kinds.push((pin, kind));
                 }
@@ -480,7 +520,7 @@ fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results:
     for (k, kind) in kinds {
         let pin = &job.cell.asynchronous[k].pin;
         let (values, note) = constraint_table(&mut tables, grids, &job.cell, k, kind)?;
-        let prefix = format!("{pin} {}:", kind.timing_type());
+        let prefix = format!("{pin} {}:", kind.timing_type(&job.cell));
         match model.notes.iter().position(|n| n.starts_with(&prefix)) {
             Some(at) => model.notes[at] = note,
             None => model.notes.push(note),
@@ -489,8 +529,8 @@ fn replace_constraints(model: &mut CellModel, job: &Job, grids: &Grids, results:
         let group = input
             .constraints
             .iter_mut()
-            .find(|c| c.timing_type == kind.timing_type())
-            .ok_or_else(|| anyhow!("{pin} {} missing from the model", kind.timing_type()))?;
+            .find(|c| c.timing_type == kind.timing_type(&job.cell))
+            .ok_or_else(|| anyhow!("{pin} {} missing from the model", kind.timing_type(&job.cell)))?;
         group.rise_constraint = Some(values);
     }
     model.run = format!("{}; then {}", model.run, run);
@@ -660,18 +700,18 @@ mod tests {
         let mut filled = ConstraintTables::new();
         let rest = (0..rows).map(|row| (0..columns).map(|c| (row * columns + c) as f64).collect()).collect();
         let pulse = (0..rows).map(|_| (0..columns).map(|c| if c == 0 { 1000.0 } else { -1.0 }).collect()).collect();
-        filled.insert((0, "recovery_rising".into(), 0), rest);
-        filled.insert((0, "recovery_rising".into(), 1), pulse);
+        filled.insert((0, 0, 0), rest);
+        filled.insert((0, 0, 1), pulse);
         let (table, note) = constraint_table(&mut filled.clone(), &grids, cell, 0, Kind::Recovery).unwrap();
         assert_eq!(table.values[0], 1.0);
         assert_eq!(table.values[1], 0.001);
         assert_eq!(table.values[rows * columns - 1], (rows * columns - 1) as f64 / 1000.0);
         assert!(note.contains("largest entry 1.000000 ns at [0.010000, 0.010000] set by one clock pulse"), "{note}");
         let mut short = filled.clone();
-        short.get_mut(&(0, "recovery_rising".into(), 1)).unwrap().pop();
+        short.get_mut(&(0, 0, 1)).unwrap().pop();
         let error = constraint_table(&mut short, &grids, cell, 0, Kind::Recovery).unwrap_err().to_string();
         assert!(error.contains(&format!("of history 1 does not fill its {rows} by {columns} grid")), "{error}");
-        filled.remove(&(0, "recovery_rising".into(), 1));
+        filled.remove(&(0, 0, 1));
         let error = constraint_table(&mut filled, &grids, cell, 0, Kind::Recovery).unwrap_err().to_string();
         assert!(error.contains("of history 1 missing"), "{error}");
     }
@@ -701,8 +741,8 @@ mod tests {
         let high: Vec<Vec<f64>> = low.iter().map(|row| row.iter().map(|v| v + 25.0).collect()).collect();
         for (rest, pulse, setter) in [(&low, &high, "set by one clock pulse"), (&high, &low, "set by the clock at rest")] {
             let mut tables = ConstraintTables::new();
-            tables.insert((set, "recovery_rising".into(), 0), rest.clone());
-            tables.insert((set, "recovery_rising".into(), 1), pulse.clone());
+            tables.insert((set, 0, 0), rest.clone());
+            tables.insert((set, 0, 1), pulse.clone());
             let (table, note) = constraint_table(&mut tables, &grids, &job.cell, set, Kind::Recovery).unwrap();
             assert_eq!(table.values.len(), entries);
             for (k, value) in table.values.iter().enumerate() {
@@ -710,6 +750,79 @@ mod tests {
             }
             assert!(note.starts_with("SET_B recovery_rising: largest entry") && note.contains(setter), "{note}");
         }
+    }
+
+    fn latch_job() -> (Job, Grids) {
+        let build = tempfile::tempdir().unwrap();
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let mut request = user_request(&root, build.path());
+        request.cell = "sky130_fd_sc_hd__dlrtp_1".into();
+        let job = resolve(&request).unwrap();
+        let grids = grids(&job).unwrap();
+        (job, grids)
+    }
+
+    // The latch's recovery on the closing edge takes the larger GATE history at every entry,
+    // whichever history holds it.
+    #[test]
+    fn latch_recovery_takes_the_larger_gate_history_in_either_order() {
+        let (job, grids) = latch_job();
+        let axes = &grids.constraint_axes[0][kind_index(Kind::Recovery)];
+        let (rows, columns) = (axes[0].index.len(), axes[1].index.len());
+        let low: Vec<Vec<f64>> = (0..rows).map(|r| (0..columns).map(|c| -370.0 + (r * columns + c) as f64).collect()).collect();
+        let high: Vec<Vec<f64>> = low.iter().map(|row| row.iter().map(|v| v + 12.0).collect()).collect();
+        for (rest, pulse, setter) in [(&low, &high, "set by one clock pulse"), (&high, &low, "set by the clock at rest")] {
+            let mut tables = ConstraintTables::new();
+            tables.insert((0, 0, 0), rest.clone());
+            tables.insert((0, 0, 1), pulse.clone());
+            let (table, note) = constraint_table(&mut tables, &grids, &job.cell, 0, Kind::Recovery).unwrap();
+            for (k, value) in table.values.iter().enumerate() {
+                assert!((value - (-358.0 + k as f64) / 1000.0).abs() < 1e-12, "{k}: {value}");
+            }
+            assert!(note.starts_with("RESET_B recovery_falling: largest entry") && note.contains(setter), "{note}");
+        }
+    }
+
+    // GATE to Q from the opening edge, D to Q while open, and RESET_B's clear arc with the
+    // release back to D as its rising edge; GATE's pulse group has no low width.
+    #[test]
+    fn latch_arcs_and_groups() {
+        let (job, grids) = latch_job();
+        let mut results = Vec::new();
+        for task in tasks(&job, &grids).unwrap() {
+            let transitions = |edges: &[bool]| -> Transitions {
+                edges.iter().map(|rising| (("Q".to_string(), *rising), delay::Transition { delay: 0.3e-9, slew: 0.05e-9 })).collect()
+            };
+            let out = match &task {
+                Task::Constraint { slews, .. } => Output::Constraint(slews.iter().map(|row| row.iter().map(|_| 100.0).collect()).collect()),
+                Task::Pulse { slews, .. } => Output::Pulse(slews.iter().map(|_| (250.0, false)).collect()),
+                Task::ClockDelay { loads, .. } | Task::DataDelay { loads, .. } => Output::Delay(loads.iter().map(|_| transitions(&[true, false])).collect()),
+                Task::AsyncDelay { state, loads, .. } => {
+                    let edges: &[bool] = if state.clock { &[false, true] } else { &[false] };
+                    Output::Delay(loads.iter().map(|_| transitions(edges)).collect())
+                }
+                Task::Capacitance { .. } => Output::Capacitance(1.5e-15, 1.6e-15),
+                Task::Leakage { state, .. } => Output::Leakage(format!("{state:?}"), 1e-9),
+                Task::ClearPreset { .. } => panic!("a latch with one pin has no clear and preset task"),
+            };
+            results.push((task, out));
+        }
+        assert!(!results.iter().any(|(t, _)| matches!(t, Task::Pulse { pulse: Pulse::ClockLow, .. })));
+        let model = assemble(&job, &grids, results, "test", "plain", &Family::ALL).unwrap();
+        assert_eq!(model.storage.group, "latch");
+        assert_eq!((model.storage.enable.as_deref(), model.storage.data_in.as_deref(), model.storage.clocked_on.as_deref()), (Some("GATE"), Some("D"), None));
+        let arcs: Vec<String> = model.outputs[0].arcs.iter().map(|a| format!("{} {} {}", a.related_pin, a.timing_type, a.timing_sense)).collect();
+        assert_eq!(arcs, ["GATE rising_edge non_unate", "D combinational positive_unate", "RESET_B clear positive_unate"]);
+        let clear = &model.outputs[0].arcs[2];
+        assert!(clear.cell_fall.is_some() && clear.cell_rise.is_some() && clear.rise_transition.is_some());
+        let gate = model.inputs.iter().find(|i| i.name == "GATE").unwrap();
+        assert!(gate.clock);
+        assert_eq!(gate.constraints.len(), 1);
+        assert!(gate.constraints[0].rise_constraint.is_some() && gate.constraints[0].fall_constraint.is_none());
+        let reset = model.inputs.iter().find(|i| i.name == "RESET_B").unwrap();
+        let types: Vec<&str> = reset.constraints.iter().map(|c| c.timing_type.as_str()).collect();
+        assert_eq!(types, ["recovery_falling", "removal_falling", "min_pulse_width"]);
+        assert!(reset.constraints.iter().take(2).all(|c| c.related_pin == "GATE"));
     }
 
     // Each output's arc from each pin, by the edge the asserted pin gives it.

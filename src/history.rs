@@ -44,7 +44,7 @@ pub fn study(request: &Request) -> Result<Vec<Row>> {
             for history in histories {
                 tasks.push(Task::Constraint { kind, pin: k, history, row: planned.len(), slews: vec![vec![slews]], start: Start::wide(0.0) });
             }
-            planned.push((format!("{} {}", pin.pin, kind.timing_type()), point));
+            planned.push((format!("{} {}", pin.pin, kind.timing_type(&job.cell)), point));
         }
     }
     rows(planned, run_pool(&job, &deck, grids.constraint_load()?, tasks, request.jobs)?)

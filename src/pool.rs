@@ -24,6 +24,8 @@ pub enum Task {
     Constraint { kind: Kind, pin: usize, history: History, row: usize, slews: Vec<Vec<(f64, f64)>>, start: Start },
     Pulse { pulse: Pulse, state: SideState, slews: Vec<f64>, starts: Vec<Start> },
     ClockDelay { row: usize, slew: f64, loads: Vec<f64> },
+    // a latch's D to output while GATE is open
+    DataDelay { row: usize, slew: f64, loads: Vec<f64> },
     AsyncDelay { pin: usize, state: SideState, row: usize, slew: f64, loads: Vec<f64> },
     Capacitance { pin: String },
     Leakage { asserted: Option<usize>, state: SideState },
@@ -89,6 +91,13 @@ pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
             }
             Ok(Output::Delay(row))
         }
+        Task::DataDelay { slew, loads, .. } => {
+            let mut row = Vec::new();
+            for load in loads {
+                row.push(delay::data_to_output(bench, *slew, *load)?);
+            }
+            Ok(Output::Delay(row))
+        }
         Task::AsyncDelay { pin, state, slew, loads, .. } => {
             let mut row = Vec::new();
             for load in loads {
@@ -143,7 +152,7 @@ pub fn family(task: &Task) -> String {
             })
         }
         Task::Pulse { .. } => "pulse".into(),
-        Task::ClockDelay { .. } => "delay".into(),
+        Task::ClockDelay { .. } | Task::DataDelay { .. } => "delay".into(),
         Task::AsyncDelay { .. } => "asynchronous delay".into(),
         Task::Capacitance { .. } | Task::Leakage { .. } | Task::ClearPreset { .. } => "capacitance and leakage".into(),
     }
@@ -153,7 +162,7 @@ pub fn points(task: &Task) -> u64 {
     match task {
         Task::Constraint { slews, .. } => slews.iter().map(|row| row.len() as u64).sum(),
         Task::Pulse { slews, .. } => slews.len() as u64,
-        Task::ClockDelay { loads, .. } | Task::AsyncDelay { loads, .. } => loads.len() as u64,
+        Task::ClockDelay { loads, .. } | Task::DataDelay { loads, .. } | Task::AsyncDelay { loads, .. } => loads.len() as u64,
         Task::Capacitance { .. } | Task::Leakage { .. } | Task::ClearPreset { .. } => 1,
     }
 }

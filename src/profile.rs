@@ -250,7 +250,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
                 found.value_ps,
                 pf(load)
             );
-            eprintln!("{} {state}: boundary {:.1} ps", kind.timing_type(), found.value_ps);
+            eprintln!("{} {state}: boundary {:.1} ps", kind.timing_type(&cell), found.value_ps);
             let spans = spans(&step.points, stimulus.first, ramps_end, vdd)?;
             let family = match kind {
                 Kind::Recovery => "recovery",
@@ -300,7 +300,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     });
     let (slews, loads) = &grids.async_delay[0];
     let (slew, delay_load) = (middle(slews), middle(loads));
-    let state = delay::asynchronous_states(&pin)[0];
+    let state = delay::asynchronous_states(&cell, &pin)[0];
     let step = traced(&mut bench, &mut traces, |b| delay::asynchronous_to_output(b, &pin, state, slew, delay_load))?;
     let (_, ready) = establish_loaded(&cell, state, delay_load)?;
     let (lead_end, ramps_end) = ramps(&step.waves, ready)?;

@@ -4,7 +4,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::arcs::constraint::{History, Kind};
-use crate::arcs::delay::asynchronous_states;
+use crate::arcs::delay::{asynchronous_states, slowest, Transitions};
 use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::arcs::SideState;
@@ -610,8 +610,16 @@ pub const GROUPS: [&str; 4] = ["recovery", "removal", "delay", "pulse"];
 
 enum Arc {
     Constraint(Kind, usize),
-    Delay(Option<usize>),
+    Delay(Source),
     Pulse(Pulse),
+}
+
+// The pin a delay arc is related to: the clock, a latch's D, or an asynchronous pin by index.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Source {
+    Clock,
+    Data,
+    Asynchronous(usize),
 }
 
 // One table to refine: its grid entry holds the base axes it starts from.
@@ -788,25 +796,28 @@ fn planned(job: &Job, base: &Grids) -> Result<Vec<Planned>> {
     for (kind, group) in [(Kind::Recovery, "recovery"), (Kind::Removal, "removal")] {
         for (k, pin) in cell.asynchronous.iter().enumerate() {
             let axes: Vec<Axis> = base.constraint_axes[k][kind_index(kind)].clone();
-            let label = format!("{} {}", pin.pin, kind.timing_type());
-            list.push(Planned { group, label, entry: entry(&pin.pin, &cell.clock, kind.timing_type(), "rise_constraint", &axes), axes, arc: Arc::Constraint(kind, k) });
+            let label = format!("{} {}", pin.pin, kind.timing_type(cell));
+            list.push(Planned { group, label, entry: entry(&pin.pin, &cell.clock, kind.timing_type(cell), "rise_constraint", &axes), axes, arc: Arc::Constraint(kind, k) });
         }
     }
 
     // Delays and slews share a transient, so each arc refines as one grid.
     let q = cell.primary_output().pin.clone();
-    let mut arcs: Vec<(String, &'static str, &'static str, Option<usize>)> = vec![(cell.clock.clone(), "rising_edge", "cell_rise", None)];
+    let mut arcs: Vec<(String, &'static str, &'static str, Source)> = vec![(cell.clock.clone(), "rising_edge", "cell_rise", Source::Clock)];
+    if cell.is_latch() {
+        arcs.push((cell.data.clone(), "combinational", "cell_rise", Source::Data));
+    }
     for (k, pin) in cell.asynchronous.iter().enumerate() {
         let (timing_type, table) = if pin.action == "clear" { ("clear", "cell_fall") } else { ("preset", "cell_rise") };
-        arcs.push((pin.pin.clone(), timing_type, table, Some(k)));
+        arcs.push((pin.pin.clone(), timing_type, table, Source::Asynchronous(k)));
     }
-    for (related, timing_type, table, asynchronous) in arcs {
+    for (related, timing_type, table, source) in arcs {
         let axes = job.kit_cell.grid(&q, &related, timing_type, table)?.axes.clone();
         if axes.len() != 2 || axes[0].variable != "input_net_transition" || axes[1].variable != "total_output_net_capacitance" {
             bail!("{q} {timing_type} grid is not slew by load");
         }
         let label = format!("{q} {related} {timing_type}");
-        list.push(Planned { group: "delay", label, entry: entry(&q, &related, timing_type, table, &axes), axes, arc: Arc::Delay(asynchronous) });
+        list.push(Planned { group: "delay", label, entry: entry(&q, &related, timing_type, table, &axes), axes, arc: Arc::Delay(source) });
     }
 
     for p in pulses(cell) {
@@ -823,7 +834,7 @@ fn refine_table(pool: &Pool, plan: &Planned, rounds: Rounds) -> Result<Option<Re
     let binding = Gate { ps: &constraint_gate, judged: 1 };
     match &plan.arc {
         Arc::Constraint(kind, k) => refine_rounds(start, constraint_eval(plan, *kind, *k, pool)?, binding, None, rounds),
-        Arc::Delay(asynchronous) => refine_rounds(start, delay_eval(&plan.label, *asynchronous, pool), Gate::all(&delay_gate), None, rounds),
+        Arc::Delay(source) => refine_rounds(start, delay_eval(&plan.label, *source, pool), Gate::all(&delay_gate), None, rounds),
         Arc::Pulse(p) => {
             let floor = |slew_ns: f64| slew_ns / 0.6;
             refine_rounds(start, pulse_eval(&plan.label, p, pool)?, binding, Some(&floor), rounds)
@@ -887,16 +898,17 @@ fn constraint_values(label: &str, points: &[Vec<f64>], histories: &[History], re
 
 // DELAY GRIDS
 
-fn delay_eval<'a>(label: &'a str, asynchronous: Option<usize>, pool: &'a Pool) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a {
+fn delay_eval<'a>(label: &'a str, source: Source, pool: &'a Pool) -> impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a {
     move |points: &[Vec<f64>], _: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
         let mut tasks = Vec::new();
         for (row, p) in points.iter().enumerate() {
             let (slew, loads) = (p[0] * 1e-9, vec![p[1] * 1e-12]);
-            match asynchronous {
-                None => tasks.push(Task::ClockDelay { row, slew, loads }),
-                Some(k) => {
+            match source {
+                Source::Clock => tasks.push(Task::ClockDelay { row, slew, loads }),
+                Source::Data => tasks.push(Task::DataDelay { row, slew, loads }),
+                Source::Asynchronous(k) => {
                     let pin = pool.cell().asynchronous.get(k).ok_or_else(|| anyhow!("{label}: no asynchronous pin {k}"))?;
-                    for state in asynchronous_states(pin) {
+                    for state in asynchronous_states(pool.cell(), pin) {
                         tasks.push(Task::AsyncDelay { pin: k, state, row, slew, loads: loads.clone() });
                     }
                 }
@@ -906,31 +918,34 @@ fn delay_eval<'a>(label: &'a str, asynchronous: Option<usize>, pool: &'a Pool) -
     }
 }
 
+// The slowest side state of each output edge, as delay and slew in ns by edge. An open latch's
+// release moves Q in one state alone, so each edge takes the states that have it.
 fn delay_values(label: &str, points: &[Vec<f64>], results: Vec<(Task, Output)>) -> Result<Vec<Vec<f64>>> {
-    let mut values: Vec<Vec<Vec<f64>>> = vec![Vec::new(); points.len()];
+    let mut states: Vec<Vec<Transitions>> = vec![Vec::new(); points.len()];
     for (task, out) in results {
         let row = match task {
-            Task::ClockDelay { row, .. } | Task::AsyncDelay { row, .. } => row,
+            Task::ClockDelay { row, .. } | Task::DataDelay { row, .. } | Task::AsyncDelay { row, .. } => row,
             _ => bail!("delay refinement got another task"),
         };
         let point = points.get(row).ok_or_else(|| anyhow!("{label}: a result for point {row} of {}", points.len()))?;
         let Output::Delay(list) = out else { bail!("delay refinement got another result") };
         let transitions = only(list).ok_or_else(|| anyhow!("{label} at [{}]: the delay task returned no single transient", shown(point)))?;
-        let mut flat = Vec::new();
-        for (_, t) in transitions.iter() {
-            flat.push(t.delay * 1e9);
-            flat.push(t.slew * 1e9);
-        }
-        values[row].push(flat);
+        states[row].push(transitions);
     }
-    // the slowest side state, component by component
-    values
-        .into_iter()
-        .map(|states| {
-            let n = states.first().map(|s| s.len()).unwrap_or(0);
-            (0..n).map(|c| pulse_reduce::slowest(&states.iter().map(|s| s[c]).collect::<Vec<_>>())).collect()
-        })
-        .collect()
+    let mut edges = None;
+    let mut values = Vec::new();
+    for (row, found) in states.iter().enumerate() {
+        if found.is_empty() {
+            bail!("{label} at [{}]: no delay came back", shown(&points[row]));
+        }
+        let merged = slowest(&found.iter().collect::<Vec<_>>())?;
+        let keys: Vec<_> = merged.keys().cloned().collect();
+        if edges.get_or_insert_with(|| keys.clone()) != &keys {
+            bail!("{label} at [{}]: other output edges than the first point", shown(&points[row]));
+        }
+        values.push(merged.values().flat_map(|t| [t.delay * 1e9, t.slew * 1e9]).collect());
+    }
+    Ok(values)
 }
 
 // PULSE GRIDS

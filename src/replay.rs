@@ -335,12 +335,12 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted:
             let table = input
                 .constraints
                 .iter()
-                .find(|c| c.timing_type == kind.timing_type())
+                .find(|c| c.timing_type == kind.timing_type(cell))
                 .and_then(|c| c.rise_constraint.clone())
-                .ok_or_else(|| anyhow!("{} {} missing", pin.pin, kind.timing_type()))?;
+                .ok_or_else(|| anyhow!("{} {} missing", pin.pin, kind.timing_type(cell)))?;
             let mut list = pick(&table, draw);
             if draw.is_some() {
-                for survivor in survivors.iter().filter(|s| s.pin == pin.pin && s.timing_type == kind.timing_type()) {
+                for survivor in survivors.iter().filter(|s| s.pin == pin.pin && s.timing_type == kind.timing_type(cell)) {
                     let point = survivor.point(&table, &pin.pin, &cell.clock)?;
                     eprintln!("replaying the draw survivor {} {} at [{}]", survivor.pin, survivor.timing_type, shown(&point));
                     list.push(point);
@@ -353,7 +353,7 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted:
                 for history in histories {
                     plan.tasks.push(Task::Constraint { kind, pin: k, history, row: plan.planned.len(), slews: vec![vec![slews_of(&table, &point)]], start });
                 }
-                plan.planned.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type()), table: table.clone(), point, kind: "constraint", pulse: None });
+                plan.planned.push(Planned { label: format!("{} {}", pin.pin, kind.timing_type(cell)), table: table.clone(), point, kind: "constraint", pulse: None });
             }
         }
     }
@@ -386,12 +386,21 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
 }
 
 // Arcs of one related pin share their points, so one transient serves all their tables. The
-// clock's arcs are the delay family and the clear or preset pin's the asynchronous family.
+// clock's arcs and a latch's D arcs are the delay family and the clear or preset pin's the
+// asynchronous family.
+fn delay_family(cell: &CellDesc, related: &str) -> Family {
+    if related == cell.clock || (cell.is_latch() && related == cell.data) {
+        Family::Delay
+    } else {
+        Family::Asynchronous
+    }
+}
+
 fn plan_delays(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted: &[Family], draw: &mut Option<Draw>) -> Result<()> {
     let mut points: Vec<(String, Vec<f64>)> = Vec::new();
     for output in &model.outputs {
         for arc in &output.arcs {
-            let family = if arc.related_pin == cell.clock { Family::Delay } else { Family::Asynchronous };
+            let family = delay_family(cell, &arc.related_pin);
             if !model.families.contains(&family) {
                 bail!("{}: {} holds a {} arc from {}, a family the model does not list", model.cell, output.name, family.name(), arc.related_pin);
             }
@@ -405,7 +414,7 @@ fn plan_delays(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted: &[Fa
         }
     }
     for family in [Family::Delay, Family::Asynchronous].iter().filter(|f| wanted.contains(f)) {
-        let found = points.iter().any(|(related, _)| (related == &cell.clock) == (*family == Family::Delay));
+        let found = points.iter().any(|(related, _)| delay_family(cell, related) == *family);
         if !found {
             bail!("{}: the model lists the {} family but holds none of its arcs", model.cell, family.name());
         }
@@ -416,9 +425,11 @@ fn plan_delays(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted: &[Fa
         let (slew, load) = (point[0] * 1e-9, point[1] * 1e-12);
         if related == &cell.clock {
             plan.tasks.push(Task::ClockDelay { row: k, slew, loads: vec![load] });
+        } else if cell.is_latch() && related == &cell.data {
+            plan.tasks.push(Task::DataDelay { row: k, slew, loads: vec![load] });
         } else {
             let pin = cell.asynchronous.iter().position(|a| &a.pin == related).ok_or_else(|| anyhow!("no pin {related}"))?;
-            for state in asynchronous_states(&cell.asynchronous[pin]) {
+            for state in asynchronous_states(cell, &cell.asynchronous[pin]) {
                 plan.tasks.push(Task::AsyncDelay { pin, state, row: k, slew, loads: vec![load] });
             }
         }
@@ -444,7 +455,7 @@ fn compare_results(model: &CellModel, plan: &Plan, results: Vec<(Task, Output)>)
             (Task::Pulse { pulse, .. }, Output::Pulse(values)) => {
                 pulse_widths.entry(pulse.key()).or_default().push(values.iter().map(|v| v.0).collect());
             }
-            (Task::ClockDelay { row, .. }, Output::Delay(t)) | (Task::AsyncDelay { row, .. }, Output::Delay(t)) => {
+            (Task::ClockDelay { row, .. }, Output::Delay(t)) | (Task::DataDelay { row, .. }, Output::Delay(t)) | (Task::AsyncDelay { row, .. }, Output::Delay(t)) => {
                 let (related, point) = plan.delay_points.get(row).ok_or_else(|| anyhow!("delay replay {row} was not planned"))?;
                 let transitions = only(t).ok_or_else(|| anyhow!("{related} delay at [{}]: the task returned no single transient", shown(point)))?;
                 delays.entry(row).or_default().push(transitions);
@@ -503,13 +514,17 @@ fn compare_delays(compared: &mut Vec<(String, Miss)>, model: &CellModel, plan: &
             for arc in output.arcs.iter().filter(|a| &a.related_pin == related) {
                 for (rising, delay_table, slew_table) in [(true, &arc.cell_rise, &arc.rise_transition), (false, &arc.cell_fall, &arc.fall_transition)] {
                     let (Some(delay_table), Some(slew_table)) = (delay_table, slew_table) else { continue };
+                    // An open latch's release moves Q in one state alone, so each edge takes
+                    // the states that have it, and at least one must.
                     let key = (output.name.clone(), rising);
                     let mut delays_ns = Vec::new();
                     let mut slews_ns = Vec::new();
-                    for s in states {
-                        let t = s.get(&key).ok_or_else(|| anyhow!("{} edge missing in replay", output.name))?;
+                    for t in states.iter().filter_map(|s| s.get(&key)) {
                         delays_ns.push(t.delay * 1e9);
                         slews_ns.push(t.slew * 1e9);
+                    }
+                    if delays_ns.is_empty() {
+                        bail!("{} edge missing in replay", output.name);
                     }
                     let edge = if rising { "rise" } else { "fall" };
                     compared.push(compare("delay", format!("{} {} cell_{edge}", output.name, related), delay_table, point, pulse_reduce::slowest(&delays_ns)?)?);

@@ -134,7 +134,7 @@ impl Job {
                 ("bisection resolution".into(), format!("{} ps", arcs::RESOLUTION_PS)),
                 (
                     "clock history".into(),
-                    "recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry".into(),
+                    "recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held at its far level for 1 ns and ending before the first measured edge (high on a flop's clock, low on a latch's GATE, which rests high before its closing edge); each cell group says which state set its largest entry".into(),
                 ),
                 ("pulse floor".into(), "a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so".into()),
                 (
@@ -289,6 +289,8 @@ impl Job {
 // variable names and ns. A committed refined grid replaces the kit's base grid table by table.
 pub struct Grids {
     pub clock_delay: (Vec<f64>, Vec<f64>),
+    // a latch's D to output while GATE is open
+    pub data_delay: Option<(Vec<f64>, Vec<f64>)>,
     pub async_delay: Vec<(Vec<f64>, Vec<f64>)>,
     // per asynchronous pin: recovery then removal axes
     pub constraint_axes: Vec<[Vec<Axis>; 2]>,
@@ -320,6 +322,7 @@ pub fn grids(job: &Job) -> Result<Grids> {
         Ok((seconds(&slew.index), farads(&load.index)))
     };
     let clock_delay = delay_axes(&job.axes(q, &cell.clock, "rising_edge", "cell_rise")?)?;
+    let data_delay = if cell.is_latch() { Some(delay_axes(&job.axes(q, &cell.data, "combinational", "cell_rise")?)?) } else { None };
     let mut async_delay = Vec::new();
     let mut constraint_axes = Vec::new();
     for a in &cell.asynchronous {
@@ -327,10 +330,10 @@ pub fn grids(job: &Job) -> Result<Grids> {
         async_delay.push(delay_axes(&job.axes(q, &a.pin, timing_type, table)?)?);
         let mut pair = Vec::new();
         for kind in [Kind::Recovery, Kind::Removal] {
-            let axes = job.axes(&a.pin, &cell.clock, kind.timing_type(), "rise_constraint")?;
+            let axes = job.axes(&a.pin, &cell.clock, kind.timing_type(cell), "rise_constraint")?;
             for axis in &axes {
                 if axis.variable != "constrained_pin_transition" && axis.variable != "related_pin_transition" {
-                    bail!("{} grid axis {} is not a pin transition", kind.timing_type(), axis.variable);
+                    bail!("{} grid axis {} is not a pin transition", kind.timing_type(cell), axis.variable);
                 }
             }
             pair.push(axes);
@@ -345,7 +348,7 @@ pub fn grids(job: &Job) -> Result<Grids> {
         let axes = job.axes(&pin, &pin, "min_pulse_width", table)?;
         pulse_axes.insert(p.key(), axes[0].clone());
     }
-    Ok(Grids { clock_delay, async_delay, constraint_axes, pulse_axes })
+    Ok(Grids { clock_delay, data_delay, async_delay, constraint_axes, pulse_axes })
 }
 
 // CONSTRAINT SLEWS

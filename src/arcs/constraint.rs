@@ -12,20 +12,30 @@ pub enum Kind {
 }
 
 impl Kind {
-    pub fn timing_type(&self) -> &'static str {
-        match self {
-            Kind::Recovery => "recovery_rising",
-            Kind::Removal => "removal_rising",
+    // A latch's constraints sit on its closing edge, GATE falling.
+    pub fn timing_type(&self, cell: &CellDesc) -> &'static str {
+        match (self, cell.is_latch()) {
+            (Kind::Recovery, false) => "recovery_rising",
+            (Kind::Removal, false) => "removal_rising",
+            (Kind::Recovery, true) => "recovery_falling",
+            (Kind::Removal, true) => "removal_falling",
         }
     }
+}
+
+// The clock's level before its measured edge: low for a flop's rising edge, high for a
+// latch's closing edge.
+pub fn idle_level(cell: &CellDesc) -> bool {
+    cell.is_latch()
 }
 
 // CLOCK HISTORY
 // While the pin is asserted the clock either rests at its idle level from the operating point,
 // as a clock gated during reset does, or makes one full pulse, as a running clock does. Only
 // the state the pulse leaves matters, so the pulse takes the table's sharpest clock slew and
-// holds its active level for 1 ns. The measured edges then follow the pulse's end as they
-// follow the operating point at rest, START later.
+// holds its far level for 1 ns. The measured edges then follow the pulse's end as they
+// follow the operating point at rest, START later. A latch's GATE rests high, open, before its
+// closing edge, so its pulse goes low and back.
 pub const HISTORY_HIGH: f64 = 1.0e-9;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -52,17 +62,17 @@ fn pulse_end(slew: f64) -> f64 {
     START + 2.0 * ramp(slew) + HISTORY_HIGH
 }
 
-// The clock of the history, idle low, ending with its ramp no later than `first`, where the
-// first measured edge begins.
-pub fn history_clock(clock: &str, history: History, first: f64) -> Result<Wave> {
-    let wave = Wave::new(clock, false);
+// The clock of the history at its idle level, ending with its ramp no later than `first`,
+// where the first measured edge begins.
+pub fn history_clock(clock: &str, idle: bool, history: History, first: f64) -> Result<Wave> {
+    let wave = Wave::new(clock, idle);
     let History::Pulse { slew } = history else { return Ok(wave) };
     let edge = ramp(slew);
     let end = pulse_end(slew);
     if end > first {
         bail!("{clock}: the history pulse ends at {end:.4e} s, after the first measured edge begins at {first:.4e} s");
     }
-    Ok(wave.to(true, START + edge / 2.0, slew).to(false, end - edge / 2.0, slew))
+    Ok(wave.to(!idle, START + edge / 2.0, slew).to(idle, end - edge / 2.0, slew))
 }
 
 // One simulated separation, in seconds: for recovery the release edge leads the clock edge
@@ -78,13 +88,26 @@ fn capture_level(pin: &Asynchronous) -> bool {
 }
 
 // STIMULUS
-// The waves of one step, with the measured clock edge, the start of the first measured edge
-// and the end of the window.
+// The waves of one step, with the measured clock and release edges, the start of the first
+// measured edge and the end of the window.
 pub struct Stimulus {
     pub waves: Vec<Wave>,
     pub clock: f64,
+    pub release: f64,
     pub first: f64,
     pub stop: f64,
+}
+
+impl Stimulus {
+    // Where recovery's push-out delay is timed from: the clock edge that captures on a flop,
+    // and on a latch the release, since Q follows D from it while GATE is still open.
+    pub fn push_out_from(&self, cell: &CellDesc) -> f64 {
+        if cell.is_latch() {
+            self.release
+        } else {
+            self.clock
+        }
+    }
 }
 
 pub fn stimulus(cell: &CellDesc, kind: Kind, pin: &Asynchronous, slews: (f64, f64), separation: f64, history: History) -> Result<Stimulus> {
@@ -107,16 +130,17 @@ pub fn stimulus(cell: &CellDesc, kind: Kind, pin: &Asynchronous, slews: (f64, f6
         }
     };
     let first = (release - constrained_ramp / 2.0).min(clock - related_ramp / 2.0);
+    let idle = idle_level(cell);
     let mut waves = vec![
         Wave::new(&pin.pin, false).to(true, release, constrained_slew),
-        history_clock(&cell.clock, history, first)?.to(true, clock, related_slew),
+        history_clock(&cell.clock, idle, history, first)?.to(!idle, clock, related_slew),
         Wave::steady(&cell.data, capture_level(pin)),
     ];
     for other in cell.asynchronous.iter().filter(|a| a.pin != pin.pin) {
         waves.push(Wave::steady(&other.pin, true));
     }
     let last = (release + constrained_ramp / 2.0).max(clock + related_ramp / 2.0);
-    Ok(Stimulus { waves, clock, first, stop: last + super::SETTLE })
+    Ok(Stimulus { waves, clock, release, first, stop: last + super::SETTLE })
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -137,7 +161,7 @@ pub fn simulate(
     match kind {
         Kind::Recovery => {
             let captured = bench.switched(&capture, !forced)?;
-            let delay = capture.crossing.map(|t| t - step.clock);
+            let delay = capture.crossing.map(|t| t - step.push_out_from(&bench.cell));
             let in_time = super::within_push_out(reference, delay);
             Ok(Outcome { probe: Probe { pass_fail: captured, second: captured && in_time }, delay })
         }
@@ -170,6 +194,11 @@ pub fn reference(bench: &mut Bench, pin: &Asynchronous, constrained_slew: f64, r
     let outcome = simulate(bench, Kind::Recovery, pin, constrained_slew, related_slew, wide, history, None)?;
     match outcome.delay {
         Some(d) if outcome.probe.pass_fail => {
+            // A latch's reference is the release-to-Q delay while GATE is open, so Q must
+            // cross before GATE starts to close.
+            if bench.cell.is_latch() && d >= wide - ramp(related_slew) / 2.0 {
+                bail!("{}: Q crosses {:.3e} s after the release, once {} has begun to close", pin.pin, d, bench.cell.clock);
+            }
             bench.references.insert(key, d);
             Ok(d)
         }
@@ -263,10 +292,10 @@ mod tests {
     fn history_pulse_that_would_overlap_the_first_edge_is_refused() {
         let history = History::Pulse { slew: SHARPEST };
         let end = history.lead();
-        assert!(history_clock("CLK", history, end).is_ok());
-        let error = history_clock("CLK", history, end - 1e-12).unwrap_err().to_string();
+        assert!(history_clock("CLK", false, history, end).is_ok());
+        let error = history_clock("CLK", false, history, end - 1e-12).unwrap_err().to_string();
         assert!(error.contains("after the first measured edge"), "{error}");
-        assert!(history_clock("CLK", History::Rest, 0.0).is_ok());
+        assert!(history_clock("CLK", false, History::Rest, 0.0).is_ok());
     }
 
     fn described(name: &str) -> CellDesc {
@@ -313,6 +342,72 @@ mod tests {
     #[should_panic(expected = "D at false")]
     fn preset_stimulus_check_fails_on_the_clear_level() {
         check_levels(&described("sky130_fd_sc_hd__dfstp_2"), "SET_B", true);
+    }
+
+    // LATCH EDGE RULES
+
+    fn latch() -> CellDesc {
+        described("sky130_fd_sc_hd__dlrtp_1")
+    }
+
+    #[test]
+    fn latch_constraints_sit_on_the_closing_edge() {
+        let latch = latch();
+        assert_eq!(Kind::Recovery.timing_type(&latch), "recovery_falling");
+        assert_eq!(Kind::Removal.timing_type(&latch), "removal_falling");
+        assert_eq!(Kind::Recovery.timing_type(&cell()), "recovery_rising");
+        assert_eq!(Kind::Removal.timing_type(&cell()), "removal_rising");
+        assert!(idle_level(&latch) && !idle_level(&cell()));
+    }
+
+    // GATE opens from the operating point and closes once, after the release for recovery and
+    // before it for removal, with D opposite the cleared value throughout.
+    #[test]
+    fn latch_stimulus_closes_gate_on_the_measured_edge_in_order() {
+        let latch = latch();
+        let pin = &latch.asynchronous[0];
+        for separation in [-0.3e-9, 0.2e-9] {
+            for (kind, release_first) in [(Kind::Recovery, true), (Kind::Removal, false)] {
+                let step = stimulus(&latch, kind, pin, SLEWS, separation, History::Rest).unwrap();
+                let gate = wave(&step, "GATE");
+                assert!(gate.start_high, "{kind:?}: GATE starts closed");
+                assert_eq!(gate.edges.len(), 1);
+                assert!(!gate.edges[0].high && (gate.edges[0].t50 - step.clock).abs() < 1e-18);
+                let release = &wave(&step, "RESET_B").edges[0];
+                assert!(release.high && (release.t50 - step.release).abs() < 1e-18);
+                let lead = if release_first { step.clock - step.release } else { step.release - step.clock };
+                assert!((lead - separation).abs() < 1e-18, "{kind:?} at {separation}: {lead}");
+                assert!(wave(&step, "D").start_high && wave(&step, "D").edges.is_empty());
+            }
+        }
+    }
+
+    // Recovery's push-out is timed from the release on the latch and from the clock on the flop.
+    #[test]
+    fn latch_push_out_is_timed_from_the_release() {
+        let latch = latch();
+        let step = stimulus(&latch, Kind::Recovery, &latch.asynchronous[0], SLEWS, 0.4e-9, History::Rest).unwrap();
+        assert!((step.push_out_from(&latch) - step.release).abs() < 1e-18);
+        assert!((step.clock - step.release - 0.4e-9).abs() < 1e-18);
+        let flop = cell();
+        let step = stimulus(&flop, Kind::Recovery, &flop.asynchronous[0], SLEWS, 0.4e-9, History::Rest).unwrap();
+        assert!((step.push_out_from(&flop) - step.clock).abs() < 1e-18);
+    }
+
+    // A running GATE closes and opens again during the assertion, low for the history's 1 ns.
+    #[test]
+    fn latch_history_pulse_goes_low_and_back_before_the_closing_edge() {
+        let latch = latch();
+        for kind in [Kind::Recovery, Kind::Removal] {
+            let step = stimulus(&latch, kind, &latch.asynchronous[0], SLEWS, 0.1e-9, History::Pulse { slew: SHARPEST }).unwrap();
+            let gate = wave(&step, "GATE");
+            let highs: Vec<bool> = gate.edges.iter().map(|e| e.high).collect();
+            assert_eq!(highs, [false, true, false], "{kind:?}");
+            let low = (gate.edges[1].t50 - ramp(SHARPEST) / 2.0) - (gate.edges[0].t50 + ramp(SHARPEST) / 2.0);
+            assert!((low - HISTORY_HIGH).abs() < 1e-15, "{low}");
+            assert!(gate.edges[1].t50 + ramp(SHARPEST) / 2.0 <= step.first);
+            gate.pwl(1.8).unwrap();
+        }
     }
 
     #[test]

@@ -4,7 +4,7 @@ use anyhow::{anyhow, Result};
 use serde_json::json;
 
 use super::{establish_loaded, forced_value, pulse_reduce, response, settle_time, take, value, Bench, SideState, Spans};
-use crate::cell::Asynchronous;
+use crate::cell::{Asynchronous, CellDesc};
 use crate::deck;
 use crate::stimulus::ramp;
 use crate::table::{Axis, Table};
@@ -21,16 +21,24 @@ pub struct Transition {
 pub type Transitions = BTreeMap<(String, bool), Transition>;
 
 // Side states of an asynchronous delay: the value opposite to the one the pin forces, at
-// either clock and data level.
-pub fn asynchronous_states(pin: &Asynchronous) -> Vec<SideState> {
+// either clock and data level that the cell can hold it with.
+pub fn asynchronous_states(cell: &CellDesc, pin: &Asynchronous) -> Vec<SideState> {
     let stored = !forced_value(pin);
     let mut states = Vec::new();
     for clock in [false, true] {
         for data in [false, true] {
-            states.push(SideState { stored, clock, data });
+            if cell.holds(stored, clock, data) {
+                states.push(SideState { stored, clock, data });
+            }
         }
     }
     states
+}
+
+// An open latch whose D is the value the pin does not force follows D again on the release,
+// which is the clear or preset arc's other edge.
+pub fn moves_on_release(cell: &CellDesc, pin: &Asynchronous, state: SideState) -> bool {
+    cell.is_latch() && state.clock && state.data != forced_value(pin)
 }
 
 struct Watch {
@@ -116,7 +124,8 @@ pub fn clock_to_output(bench: &mut Bench, slew: f64, load: f64) -> Result<Transi
     measure(bench, &waves, load, stop, &watches)
 }
 
-// Clear or preset to output from a side state in which the pin changes the output.
+// Clear or preset to output from a side state in which the pin changes the output, and on an
+// open latch the release back to D as well.
 pub fn asynchronous_to_output(bench: &mut Bench, pin: &Asynchronous, state: SideState, slew: f64, load: f64) -> Result<Transitions> {
     let cell = bench.cell.clone();
     let forced = forced_value(pin);
@@ -125,23 +134,60 @@ pub fn asynchronous_to_output(bench: &mut Bench, pin: &Asynchronous, state: Side
     }
     let (mut waves, ready) = establish_loaded(&cell, state, load)?;
     let edge_ramp = ramp(slew);
+    let settle = settle_time(load);
     let t_edge = ready + edge_ramp;
-    let stop = t_edge + edge_ramp / 2.0 + settle_time(load);
-    let wave = take(&mut waves, &pin.pin)?.to(false, t_edge, slew);
+    let mut edges = vec![(t_edge, forced, "a")];
+    let mut wave = take(&mut waves, &pin.pin)?.to(false, t_edge, slew);
+    if moves_on_release(&cell, pin, state) {
+        let t_release = t_edge + edge_ramp + settle;
+        wave = wave.to(true, t_release, slew);
+        edges.push((t_release, !forced, "b"));
+    }
+    let stop = edges.last().map(|e| e.0).unwrap_or(t_edge) + edge_ramp / 2.0 + settle;
     waves.push(wave);
 
-    let watches: Vec<Watch> = cell
-        .outputs
-        .iter()
-        .enumerate()
-        .map(|(k, output)| Watch {
-            name: format!("o{k}"),
-            pin: output.pin.clone(),
-            rising: cell.output_level(output, forced),
-            after: t_edge - edge_ramp / 2.0,
-            input_t50: t_edge,
-        })
-        .collect();
+    let mut watches = Vec::new();
+    for (k, output) in cell.outputs.iter().enumerate() {
+        for (t, stored, suffix) in &edges {
+            watches.push(Watch {
+                name: format!("o{k}{suffix}"),
+                pin: output.pin.clone(),
+                rising: cell.output_level(output, *stored),
+                after: t - edge_ramp / 2.0,
+                input_t50: *t,
+            });
+        }
+    }
+    measure(bench, &waves, load, stop, &watches)
+}
+
+// D to output through an open latch: one transient takes D up and down again.
+pub fn data_to_output(bench: &mut Bench, slew: f64, load: f64) -> Result<Transitions> {
+    let cell = bench.cell.clone();
+    if !cell.is_latch() {
+        return Err(anyhow!("{}: only a latch passes {} to its outputs", cell.cell, cell.data));
+    }
+    let (mut waves, ready) = establish_loaded(&cell, SideState { stored: false, clock: true, data: false }, load)?;
+    let edge_ramp = ramp(slew);
+    let settle = settle_time(load);
+    let t_rise = ready + edge_ramp;
+    let t_fall = t_rise + edge_ramp + settle;
+    let stop = t_fall + edge_ramp / 2.0 + settle;
+    let data = take(&mut waves, &cell.data)?.to(true, t_rise, slew).to(false, t_fall, slew);
+    waves.push(data);
+
+    let mut watches = Vec::new();
+    for (k, output) in cell.outputs.iter().enumerate() {
+        for (stored, t_edge, suffix) in [(true, t_rise, "a"), (false, t_fall, "b")] {
+            watches.push(Watch {
+                name: format!("o{k}{suffix}"),
+                pin: output.pin.clone(),
+                rising: cell.output_level(output, stored),
+                after: t_edge - edge_ramp / 2.0,
+                input_t50: t_edge,
+            });
+        }
+    }
     measure(bench, &waves, load, stop, &watches)
 }
 
@@ -168,13 +214,19 @@ pub fn tables(rows: &[Vec<Transitions>], axes: &[Axis], pin: &str, rising: bool)
     Ok((Table::new(axes.to_vec(), delays)?, Table::new(axes.to_vec(), slews)?))
 }
 
-// The slowest side state at one load: largest delay, and largest slew.
+// The slowest side state at one load: largest delay, and largest slew, over the states that
+// move the output on that edge (a latch's release moves it from one state alone).
 pub fn slowest_state(states: &[Vec<Transitions>], load: usize) -> Result<Transitions> {
+    let at_load = states.iter().map(|s| s.get(load).ok_or_else(|| anyhow!("no result at load {load}"))).collect::<Result<Vec<_>>>()?;
+    slowest(&at_load)
+}
+
+pub fn slowest(states: &[&Transitions]) -> Result<Transitions> {
     let mut merged = Transitions::new();
-    let keys: Vec<_> = states[0][load].keys().cloned().collect();
+    let keys: std::collections::BTreeSet<_> = states.iter().flat_map(|s| s.keys().cloned()).collect();
     for key in keys {
-        let delays: Vec<f64> = states.iter().map(|s| s[load][&key].delay).collect();
-        let slews: Vec<f64> = states.iter().map(|s| s[load][&key].slew).collect();
+        let delays: Vec<f64> = states.iter().filter_map(|s| s.get(&key)).map(|t| t.delay).collect();
+        let slews: Vec<f64> = states.iter().filter_map(|s| s.get(&key)).map(|t| t.slew).collect();
         merged.insert(key, Transition { delay: pulse_reduce::slowest(&delays)?, slew: pulse_reduce::slowest(&slews)? });
     }
     Ok(merged)
@@ -191,14 +243,55 @@ mod tests {
         desc.asynchronous.into_iter().find(|a| a.pin == name).unwrap()
     }
 
+    fn described(cell: &str) -> CellDesc {
+        crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), KitName::Sky130, cell).unwrap()
+    }
+
     #[test]
     fn clear_starts_from_a_one_and_preset_from_a_zero() {
-        let clear = asynchronous_states(&pin("sky130_fd_sc_hd__dfbbp_1", "RESET_B"));
-        let preset = asynchronous_states(&pin("sky130_fd_sc_hd__dfbbp_1", "SET_B"));
+        let both = described("sky130_fd_sc_hd__dfbbp_1");
+        let clear = asynchronous_states(&both, &pin("sky130_fd_sc_hd__dfbbp_1", "RESET_B"));
+        let preset = asynchronous_states(&both, &pin("sky130_fd_sc_hd__dfbbp_1", "SET_B"));
         assert_eq!(clear.len(), 4);
         assert_eq!(preset.len(), 4);
         assert!(clear.iter().all(|s| s.stored));
         assert!(preset.iter().all(|s| !s.stored));
-        assert_eq!(asynchronous_states(&pin("sky130_fd_sc_hd__dfstp_2", "SET_B")), preset);
+        assert_eq!(asynchronous_states(&described("sky130_fd_sc_hd__dfstp_2"), &pin("sky130_fd_sc_hd__dfstp_2", "SET_B")), preset);
+        assert!(clear.iter().all(|s| !moves_on_release(&both, &both.asynchronous[0], *s)));
+    }
+
+    // The latch clears from a stored 1 with GATE closed at either D, or open with D high, and
+    // only the open latch moves Q again on the release.
+    #[test]
+    fn latch_clears_from_the_states_it_holds_and_follows_d_on_release() {
+        let latch = described("sky130_fd_sc_hd__dlrtp_1");
+        let reset = &latch.asynchronous[0];
+        let states = asynchronous_states(&latch, reset);
+        let open = SideState { stored: true, clock: true, data: true };
+        assert_eq!(
+            states,
+            vec![SideState { stored: true, clock: false, data: false }, SideState { stored: true, clock: false, data: true }, open]
+        );
+        let moving: Vec<_> = states.iter().filter(|s| moves_on_release(&latch, reset, **s)).collect();
+        assert_eq!(moving, vec![&open]);
+    }
+
+    fn transitions(pairs: &[(bool, f64)]) -> Transitions {
+        pairs.iter().map(|(rising, delay)| (("Q".to_string(), *rising), Transition { delay: *delay, slew: delay / 2.0 })).collect()
+    }
+
+    // Q falls in every state and rises on the release in one; each edge takes its own slowest
+    // state, in either order.
+    #[test]
+    fn slowest_state_of_an_edge_only_one_state_moves() {
+        let closed = transitions(&[(false, 0.30e-9)]);
+        let open = transitions(&[(false, 0.25e-9), (true, 0.20e-9)]);
+        for order in [vec![&closed, &open], vec![&open, &closed]] {
+            let merged = slowest(&order).unwrap();
+            assert_eq!(merged[&("Q".to_string(), false)].delay, 0.30e-9);
+            assert_eq!(merged[&("Q".to_string(), true)].delay, 0.20e-9);
+            assert_eq!(merged[&("Q".to_string(), true)].slew, 0.10e-9);
+        }
+        assert!(slowest_state(&[vec![closed.clone()]], 1).is_err());
     }
 }

@@ -464,6 +464,9 @@ pub fn establish(cell: &CellDesc, state: SideState) -> Result<(Vec<Wave>, f64)> 
 // one after another in the description's order, so the last one released sets the stored
 // value, and a clock edge loads the other value only where the state needs it.
 pub fn establish_loaded(cell: &CellDesc, state: SideState, load: f64) -> Result<(Vec<Wave>, f64)> {
+    if !cell.holds(state.stored, state.clock, state.data) {
+        bail!("{}: an open latch cannot hold {} with {} at {}", cell.cell, u8::from(state.stored), cell.data, u8::from(state.data));
+    }
     let gap = GAP + SETTLE_PER_FARAD * load;
     let mut t = START;
     let mut waves: Vec<Wave> = Vec::new();
@@ -532,6 +535,24 @@ mod tests {
                     for w in &waves {
                         assert!(w.last_time() < ready);
                         w.pwl(1.8).unwrap();
+                    }
+                }
+            }
+        }
+    }
+
+    // An open latch passes D, so the stored value is D's; the other states are refused.
+    #[test]
+    fn latch_reaches_only_the_states_it_can_hold() {
+        let latch = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), KitName::Sky130, "sky130_fd_sc_hd__dlrtp_1").unwrap();
+        for stored in [false, true] {
+            for clock in [false, true] {
+                for data in [false, true] {
+                    let state = SideState { stored, clock, data };
+                    let reached = establish(&latch, state);
+                    assert_eq!(reached.is_ok(), !clock || stored == data, "{state:?}");
+                    if let Ok((waves, _)) = reached {
+                        assert_eq!((level(&waves, "GATE"), level(&waves, "D")), (clock, data));
                     }
                 }
             }

@@ -26,17 +26,20 @@ impl Pulse {
 
     // Side states searched for this pulse. An asynchronous pulse starts from the value opposite
     // to the one it forces and is searched at both clock levels, because with the clock high
-    // the master drives the slave and must be forced too.
+    // the master drives the slave and must be forced too. An open latch takes D again once the
+    // pin releases, so nothing stays cleared, and a latch's pulse is searched with GATE closed.
     pub fn side_states(&self, cell: &CellDesc) -> Result<Vec<SideState>> {
         let mut states = Vec::new();
         for data in [false, true] {
             match self {
                 Pulse::ClockHigh => states.push(SideState { stored: !data, clock: false, data }),
+                Pulse::ClockLow if cell.is_latch() => bail!("{}: a latch's GATE low pulse has nothing to fail", cell.cell),
                 Pulse::ClockLow => states.push(SideState { stored: !data, clock: true, data }),
                 Pulse::AsynchronousLow(pin) => {
                     let stored = !forced_value(asynchronous(cell, pin)?);
-                    for clock in [false, true] {
-                        states.push(SideState { stored, clock, data });
+                    let levels: &[bool] = if cell.is_latch() { &[false] } else { &[false, true] };
+                    for clock in levels {
+                        states.push(SideState { stored, clock: *clock, data });
                     }
                 }
             }
@@ -67,9 +70,13 @@ impl Pulse {
 }
 
 // PULSE LIST
-// Both clock levels, then a low pulse on each asynchronous pin.
+// Both clock levels, then a low pulse on each asynchronous pin. A latch has no GATE low pulse,
+// since a closed latch holds whatever the pulse's width.
 pub fn pulses(cell: &CellDesc) -> Vec<Pulse> {
-    let mut list = vec![Pulse::ClockHigh, Pulse::ClockLow];
+    let mut list = vec![Pulse::ClockHigh];
+    if !cell.is_latch() {
+        list.push(Pulse::ClockLow);
+    }
     list.extend(cell.asynchronous.iter().map(|a| Pulse::AsynchronousLow(a.pin.clone())));
     list
 }
@@ -235,6 +242,27 @@ mod tests {
             let table = width_table(&order, &axis, "SET_B low", &mut notes).unwrap();
             assert_eq!(table.values, vec![0.231, 0.84, 2.512]);
             assert!(notes.is_empty(), "{notes:?}");
+        }
+    }
+
+    #[test]
+    fn latch_has_a_gate_high_pulse_and_no_gate_low_pulse() {
+        let latch = cell("sky130_fd_sc_hd__dlrtp_1");
+        assert_eq!(pulses(&latch), vec![Pulse::ClockHigh, Pulse::AsynchronousLow("RESET_B".into())]);
+        assert_eq!(Pulse::ClockHigh.group(&latch), ("GATE".to_string(), "rise_constraint"));
+        assert!(Pulse::ClockLow.side_states(&latch).is_err());
+    }
+
+    // GATE opens on D opposite the stored value, and a clear pulse finds GATE closed.
+    #[test]
+    fn latch_pulses_start_from_states_the_latch_holds() {
+        let latch = cell("sky130_fd_sc_hd__dlrtp_1");
+        let gate = Pulse::ClockHigh.side_states(&latch).unwrap();
+        assert_eq!(gate, vec![SideState { stored: true, clock: false, data: false }, SideState { stored: false, clock: false, data: true }]);
+        let clear = Pulse::AsynchronousLow("RESET_B".into()).side_states(&latch).unwrap();
+        assert_eq!(clear, vec![SideState { stored: true, clock: false, data: false }, SideState { stored: true, clock: false, data: true }]);
+        for state in gate.iter().chain(&clear) {
+            assert!(latch.holds(state.stored, state.clock, state.data), "{state:?}");
         }
     }
 

@@ -55,7 +55,7 @@ pub fn charge_to_capacitance(charge: f64, vdd: f64) -> f64 {
 }
 
 // States for leakage: each asynchronous pin asserted alone, then each stored value with both
-// clock levels and both data levels that keep it.
+// clock levels and both data levels that keep it (an open latch keeps only D's value).
 pub fn leakage_states(cell: &CellDesc) -> Vec<(Option<usize>, SideState)> {
     let mut states: Vec<(Option<usize>, SideState)> =
         (0..cell.asynchronous.len()).map(|k| (Some(k), SideState { stored: false, clock: false, data: false })).collect();
@@ -67,7 +67,9 @@ pub fn leakage_states(cell: &CellDesc) -> Vec<(Option<usize>, SideState)> {
         (false, false, true),
         (true, true, false),
     ] {
-        states.push((None, SideState { stored, clock, data }));
+        if cell.holds(stored, clock, data) {
+            states.push((None, SideState { stored, clock, data }));
+        }
     }
     states
 }
