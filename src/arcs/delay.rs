@@ -94,7 +94,13 @@ fn measure(bench: &mut Bench, waves: &[crate::stimulus::Wave], load: f64, stop: 
 // Clock to output: one transient clocks a 1 in and then a 0, so each point gives both edges.
 pub fn clock_to_output(bench: &mut Bench, slew: f64, load: f64) -> Result<Transitions> {
     let cell = bench.cell.clone();
-    let (mut waves, ready) = establish_loaded(&cell, SideState { stored: false, clock: false, data: true }, load)?;
+    let (waves, watches, stop) = clock_stimulus(&cell, slew, load)?;
+    measure(bench, &waves, load, stop, &watches)
+}
+
+// Each output is timed from a rising clock edge: a flop's active edge, a latch's opening one.
+fn clock_stimulus(cell: &CellDesc, slew: f64, load: f64) -> Result<(Vec<crate::stimulus::Wave>, Vec<Watch>, f64)> {
+    let (mut waves, ready) = establish_loaded(cell, SideState { stored: false, clock: false, data: true }, load)?;
     let edge_ramp = ramp(slew);
     let settle = settle_time(load);
     let t_rise = ready + edge_ramp;
@@ -121,7 +127,7 @@ pub fn clock_to_output(bench: &mut Bench, slew: f64, load: f64) -> Result<Transi
             });
         }
     }
-    measure(bench, &waves, load, stop, &watches)
+    Ok((waves, watches, stop))
 }
 
 // Clear or preset to output from a side state in which the pin changes the output, and on an
@@ -245,6 +251,22 @@ mod tests {
 
     fn described(cell: &str) -> CellDesc {
         crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), KitName::Sky130, cell).unwrap()
+    }
+
+    // GATE to Q is timed from GATE's rising edge, where the open latch passes D, and Q changes
+    // at both timed edges.
+    #[test]
+    fn latch_gate_to_q_is_timed_from_the_opening_edge() {
+        let latch = described("sky130_fd_sc_hd__dlrtp_1");
+        let (waves, watches, stop) = clock_stimulus(&latch, 0.1e-9, 1e-15).unwrap();
+        let gate = waves.iter().find(|w| w.pin == "GATE").unwrap();
+        assert_eq!(watches.len(), 2);
+        for watch in &watches {
+            let edge = gate.edges.iter().find(|e| (e.t50 - watch.input_t50).abs() < 1e-18).expect("a GATE edge at each timed point");
+            assert!(edge.high, "Q is timed from a closing edge at {}", watch.input_t50);
+            assert!(watch.input_t50 < stop);
+        }
+        assert_eq!(watches.iter().map(|w| w.rising).collect::<Vec<_>>(), [true, false]);
     }
 
     #[test]

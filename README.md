@@ -1,6 +1,6 @@
 # garace
 
-garace characterises the asynchronous constraints of flip-flops. For each reset and set pin it finds recovery, removal and minimum pulse width, and it adds the clock-to-Q and clear delays that a usable timing view needs. It writes one Liberty file per cell and corner. Every table and value in that file comes from our own ngspice runs on the kit's own device models and netlists. From the kit's Liberty we read only header facts (units, thresholds, slew derating), pin names, cell area and the base index vectors. OpenSTA and Yosys read the result.
+garace characterises the asynchronous constraints of flip-flops and latches. For each reset and set pin it finds recovery, removal and minimum pulse width, and it adds the clock-to-Q, clear and preset delays that a usable timing view needs, and a latch's D-to-Q delay. It writes one Liberty file per cell and corner. Every table and value in that file comes from our own ngspice runs on the kit's own device models and netlists. From the kit's Liberty we read only header facts (units, thresholds, slew derating), pin names, cell area and the base index vectors. OpenSTA and Yosys read the result.
 
 We cover the sky130 kit (sky130_fd_sc_hd) and the ihp-sg13g2 kit (sg13g2_stdcell). The specification lists the cells, corners and arcs, and the architecture gives the design. These cells are built so far.
 
@@ -9,6 +9,7 @@ We cover the sky130 kit (sky130_fd_sc_hd) and the ihp-sg13g2 kit (sg13g2_stdcell
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B | the sky130 release parts, and in every CI run at tt_025C_1v80 (extracted); the pending list names the corners not built again on the current bench |
 | sky130_fd_sc_hd__dfstp_2 | SET_B | tt_025C_1v80 (extracted), committed sample |
 | sky130_fd_sc_hd__dfbbp_1 | RESET_B and SET_B, Q and Q_N | tt_025C_1v80 (extracted), committed sample |
+| sky130_fd_sc_hd__dlrtp_1 | RESET_B, a latch open while GATE is high | tt_025C_1v80 (extracted), committed sample |
 | sg13g2_dfrbp_2 | RESET_B, Q and Q_N | typ_1p20V_25C (plain), committed sample, and its pulse widths and clock-to-output delays in every CI run |
 
 The pending list names every cell and corner still to be built.
@@ -27,6 +28,20 @@ A cell is characterised on one of two netlists.
 The extracted netlist keeps the kit subcircuit's port order. garace checks that its ports and transistors (model, nets, width and length) are those of the kit's SPICE and that it carries capacitance, and it stops otherwise. The kit's own sky130 tables were made from extracted layouts, so the sky130 library we ship and the sky130 CI sample use the extracted netlist.
 
 Cell descriptions live in `cells/<kit>/`, one TOML file per cell with pin roles, active levels, function and the legal side states. The named corners, model sections and layout folders of each kit live in `corners/`. Refined index vectors are committed per netlist, cell and corner in `cells/<kit>/grids/<netlist>/`, since the two netlists bend their tables differently.
+
+## The latch
+
+sky130_fd_sc_hd__dlrtp_1 follows D while GATE is high and holds it once GATE falls, so its arcs differ from a flop's.
+
+| Arc | Liberty | How we measure it |
+|---|---|---|
+| GATE to Q | `rising_edge`, non_unate | GATE opens on D opposite the stored value and Q follows |
+| D to Q | `combinational`, positive_unate | GATE held open, D rises and falls in one transient |
+| RESET_B to Q | `clear`, positive_unate, both edges | Q falls from a stored 1 with GATE closed at either D or open with D high, the slowest of the three; Q rises on the release with GATE open and D high |
+| Recovery and removal of RESET_B | `recovery_falling`, `removal_falling`, related pin GATE | on GATE's closing edge, with D high; recovery's push-out is timed from the release, against the release-to-Q delay with GATE closing 1 ns after the ramps |
+| Pulse widths | `min_pulse_width` on GATE high and RESET_B low | a GATE low pulse has nothing to fail; the RESET_B pulse is searched with GATE closed, since an open latch takes D again once the pin releases |
+
+GATE rests high, open, before its closing edge. In the second clock history it makes one low pulse during the assertion, 1 ns low between its ramps. A side state with GATE open and the stored value other than D cannot be held, so no search, delay or leakage state uses one.
 
 ## Setting up and running
 
@@ -53,7 +68,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 
 | Subcommand | What it does |
 |---|---|
-| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--netlist` takes plain (the default) or extracted. `--spice` cuts the cell from another netlist file, `--only` characterises recovery or removal again into the existing tables, and `--families` builds only some arc families for a narrowed sample, whose cell group says so: recovery, removal, pulse, delay (clock to output) and asynchronous (clear or preset to output). |
+| `characterise` | One cell at one corner into `build/cell/<kit>/<netlist>/<corner>/<cell>.lib`. `--netlist` takes plain (the default) or extracted. `--spice` cuts the cell from another netlist file, `--only` characterises recovery or removal again into the existing tables, and `--families` builds only some arc families for a narrowed sample, whose cell group says so: recovery, removal, pulse, delay (clock to output, and a latch's D to output) and asynchronous (clear or preset to output). |
 | `refine` | Per-axis refinement of the constraint, pulse and delay tables, written into `cells/<kit>/grids/<netlist>/`; `--only` names table groups to refine again, and `--from-grid` starts their splitting from the committed grid instead of the kit's base grid. A table not finished yet stands in the grid file as a `[[progress]]` entry with its last finished round and that round's values, and the same command goes on from there, so a refinement may span working sessions. `--rounds N` stops every table after N finished rounds, the base grid counting as one. Refinement, judging and replay points start from the value the table interpolates there, with a 2 ps bracket whose ends are both simulated. |
 | `replay` | Fresh ngspice runs at points the search never saw, on a netlist cut or extracted afresh from the kit, compared with the interpolated tables, and a verdict beside the per-cell file, with the errors of each arc kind as a histogram in PNG and text. `--seed` draws random points instead, as a score for review that writes no verdict, and `--families` replays only some arc families, as a check that writes no verdict either. |
 | `netlist` | The cell's netlist into `build/netlist/<kit>/<netlist>/`, cut from the kit's SPICE or extracted from its layout and checked, with no simulation. CI uses it for the committed extracted samples, which signoff simulates on that netlist. |
@@ -100,7 +115,7 @@ A run with `--lib` on a committed sample cuts or extracts the cell's netlist afr
 3. We render the deck from `decks/cell.sp`.
 4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
    ngspice holds the kit file's largest step only where it matters, across each measured input edge and Q's answer to it. The deck's two grid sources place a breakpoint every 1.8 kit steps across those spans, and elsewhere the cap is the kit file's loose step. A span runs from the start of the first measured edge to the end of the last one plus Q's response, 0.3 ns and 5 ns per pF of load. A Q crossing that a step measures must lie 50 ps inside its span. If it does not, the span is carried to the crossing plus the response and the step runs again, and a second miss runs it at the kit's step across the whole window.
-5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Recovery and removal are searched in two clock histories, each a table of its own. In the first the clock rests at its idle level from the operating point. In the second it makes one full pulse while the pin is asserted, at the table's sharpest clock slew and 1 ns high, and ends before the first measured edge. The larger of the two is written, and the cell group's comment says which history set each table's largest entry. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
+5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Recovery and removal are searched in two clock histories, each a table of its own. In the first the clock rests at its idle level from the operating point. In the second it makes one full pulse while the pin is asserted, at the table's sharpest clock slew and 1 ns away from its idle level (high on a flop's clock, low on the latch's GATE), and ends before the first measured edge. The larger of the two is written, and the cell group's comment says which history set each table's largest entry. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
    Each history's table is one task, searched row by row in one worker. A point whose upper, left and upper-left neighbours are done starts from the plane through them, upper plus left less upper-left, with a 2 ps bracket. Any other point starts from its nearest finished neighbour with a 16 ps bracket, and the table's first point from the task's start. A start off by more than its bracket widens the bracket by doubling, so the start sets the cost and moves a value only within the resolution.
 6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
 7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It writes a verdict beside each per-cell file. A replay that stops with an error removes the per-cell file and writes a failing verdict with that error, as a failed characterisation does.
