@@ -14,12 +14,14 @@ SG13G2_FAMILIES := pulse,delay
 
 # COMMITTED SAMPLES
 # Per-cell files that CI does not build afresh. The mapping and path checks judge the two
-# sky130 cells with a set pin as committed, each with the design of its own kind.
+# sky130 cells with a set pin as committed, each with the design of its own kind, and the
+# mapping check judges the latch sample with the latch design.
 SAMPLE_CORNER     := tt_025C_1v80
 SET_CELL          := sky130_fd_sc_hd__dfstp_2
 SET_RESET_CELL    := sky130_fd_sc_hd__dfbbp_1
 SET_SAMPLE        := liberty/sky130/extracted/$(SET_CELL).$(SAMPLE_CORNER).lib
 SET_RESET_SAMPLE  := liberty/sky130/extracted/$(SET_RESET_CELL).$(SAMPLE_CORNER).lib
+LATCH_SAMPLE      := liberty/sky130/extracted/sky130_fd_sc_hd__dlrtp_1.$(SAMPLE_CORNER).lib
 
 # RELEASE
 # The corners come from corners/<kit>.toml and the cells from cells/<kit>/.
@@ -99,6 +101,7 @@ map: build
 	$(GARACE) map --lib build/lib/sg13g2/$(SG13G2_NETLIST)/$(SG13G2_CORNER)/garace_sg13g2_$(SG13G2_CORNER).lib
 	$(GARACE) map --lib $(SET_SAMPLE) --design synth/preset.v
 	$(GARACE) map --lib $(SET_RESET_SAMPLE) --design synth/set_reset.v
+	$(GARACE) map --lib $(LATCH_SAMPLE) --design synth/latch.v
 
 # The narrowed sg13g2 sample has no recovery table for the reset chain's check, so its paths
 # run in the release parts. A committed sample's report and verdict go under build/samples/,

@@ -137,8 +137,8 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
-    /// Yosys maps a design of synth/ with written libraries; every flop must land on a library
-    /// cell that holds its asynchronous pins
+    /// Yosys maps a design of synth/ with written libraries; every flop and latch must land on a
+    /// library cell of its own storage that holds its asynchronous pins
     Map {
         /// A written library; give it again for each further library to map with at once
         #[arg(long, required = true)]

@@ -35,6 +35,7 @@ pub struct MapReport {
     pub design: PathBuf,
     pub libraries: Vec<PathBuf>,
     pub flops: usize,
+    pub latches: usize,
     pub mapped: BTreeMap<String, usize>,
 }
 
@@ -42,11 +43,18 @@ impl MapReport {
     pub fn summary(&self) -> String {
         let cells: Vec<String> = self.mapped.iter().map(|(cell, count)| format!("{count} x {cell}")).collect();
         let libraries: Vec<String> = self.libraries.iter().map(|l| l.display().to_string()).collect();
+        let mut generic = Vec::new();
+        if self.flops > 0 {
+            generic.push(format!("{} flops", self.flops));
+        }
+        if self.latches > 0 {
+            generic.push(format!("{} latches", self.latches));
+        }
         format!(
-            "{} with {}: {} flops mapped onto {}",
+            "{} with {}: {} mapped onto {}",
             self.design.display(),
             libraries.join(" and "),
-            self.flops,
+            generic.join(" and "),
             cells.join(", ")
         )
     }
@@ -115,52 +123,94 @@ fn run_with(program: &str, root: &Path, libraries: &[PathBuf], design: &Path, bu
 
 // KINDS
 
-// The asynchronous pins a flop holds, from a generic type or a library cell's ff group.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Storage {
+    Flop,
+    Latch,
+}
+
+impl Storage {
+    fn noun(self) -> &'static str {
+        match self {
+            Storage::Flop => "flop",
+            Storage::Latch => "latch",
+        }
+    }
+
+    fn plural(self) -> &'static str {
+        match self {
+            Storage::Flop => "flops",
+            Storage::Latch => "latches",
+        }
+    }
+}
+
+// Whether a flop or latch and the asynchronous pins it holds, from a generic type or from a
+// library cell's ff or latch group.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub struct Kind {
+    pub storage: Storage,
     pub clear: bool,
     pub preset: bool,
 }
 
 impl Kind {
-    fn name(self) -> &'static str {
-        match (self.clear, self.preset) {
+    pub fn flop(clear: bool, preset: bool) -> Kind {
+        Kind { storage: Storage::Flop, clear, preset }
+    }
+
+    pub fn latch(clear: bool, preset: bool) -> Kind {
+        Kind { storage: Storage::Latch, clear, preset }
+    }
+
+    fn name(self) -> String {
+        let pins = match (self.clear, self.preset) {
             (false, false) => "plain",
             (true, false) => "clear",
             (false, true) => "preset",
             (true, true) => "clear and preset",
-        }
+        };
+        format!("{pins} {}", self.storage.plural())
     }
 }
 
-// The kind of a generic flop type that synth leaves, such as $_DFF_PN0_ or $_DFFSRE_PNNP_.
-// Synchronous resets, enables and clock polarity do not matter here.
+// The kind of a generic type that synth leaves, such as $_DFF_PN0_, $_DFFSRE_PNNP_ or
+// $_DLATCH_PN0_. Synchronous resets, enables, clock and gate polarity do not matter here.
 pub fn generic_kind(cell_type: &str) -> Result<Kind> {
     if cell_type.starts_with("$_DFFSR") {
-        return Ok(Kind { clear: true, preset: true });
+        return Ok(Kind::flop(true, true));
     }
-    for prefix in ["$_DFFE_", "$_DFF_"] {
+    if cell_type.starts_with("$_DLATCHSR_") {
+        return Ok(Kind::latch(true, true));
+    }
+    for (prefix, storage) in [("$_DFFE_", Storage::Flop), ("$_DFF_", Storage::Flop), ("$_DLATCH_", Storage::Latch)] {
         if let Some(polarity) = cell_type.strip_prefix(prefix) {
             let value = polarity.trim_end_matches('_').chars().nth(2);
-            return Ok(Kind { clear: value == Some('0'), preset: value == Some('1') });
+            return Ok(Kind { storage, clear: value == Some('0'), preset: value == Some('1') });
         }
     }
     if cell_type.starts_with("$_SDFF") {
-        return Ok(Kind { clear: false, preset: false });
+        return Ok(Kind::flop(false, false));
     }
-    bail!("the check reads the fine-grained flops that synth leaves, not {cell_type}")
+    bail!("the check reads the fine-grained flops and latches that synth leaves, not {cell_type}")
 }
 
-// The kind of every flop cell of a library, by its ff group's clear and preset.
+// The kind of every flop and latch cell of a library, by the clear and preset of its ff or
+// latch group.
 pub fn storage_kinds(text: &str) -> Result<BTreeMap<String, Kind>> {
     let library = crate::liberty::parse::parse_library(text)?;
     let mut kinds = BTreeMap::new();
     for cell in library.children("cell") {
         let name = cell.name().ok_or_else(|| anyhow!("line {}: cell without a name", cell.line))?;
-        if let Some(ff) = cell.children("ff").next() {
+        let group = cell
+            .children("ff")
+            .next()
+            .map(|ff| (Storage::Flop, ff))
+            .or_else(|| cell.children("latch").next().map(|latch| (Storage::Latch, latch)));
+        if let Some((storage, group)) = group {
             kinds.insert(
                 name.trim_matches('"').to_string(),
-                Kind { clear: ff.simple("clear").is_some(), preset: ff.simple("preset").is_some() },
+                Kind { storage, clear: group.simple("clear").is_some(), preset: group.simple("preset").is_some() },
             );
         }
     }
@@ -201,20 +251,25 @@ pub fn cells_by_type(text: &str) -> Result<BTreeMap<String, usize>> {
     Ok(counts)
 }
 
-// Every generic flop gone, one library cell for each, and each flop on a cell that holds at
-// least its own asynchronous pins, since dfflibmap otherwise emulates a missing pin with
-// inverters around a cell of the other kind. Flops with both pins take the cells with both
-// first, then each single-pin kind its own cells and what is left of those with both, and
-// plain flops the rest.
+// Every generic flop and latch gone, one library cell for each, and each on a cell of its own
+// storage that holds at least its own asynchronous pins, since dfflibmap otherwise emulates a
+// missing pin with inverters around a cell of the other kind. Within flops and within latches,
+// those with both pins take the cells with both first, then each single-pin kind its own cells
+// and what is left of those with both, and plain ones the rest.
 pub fn compare(
     design: &Path,
     before: &BTreeMap<String, usize>,
     after: &BTreeMap<String, usize>,
     storage: &BTreeMap<String, Kind>,
 ) -> Result<MapReport> {
-    let flops: usize = before.iter().filter(|(t, _)| is_generic_storage(t)).map(|(_, n)| n).sum();
-    if flops == 0 {
-        bail!("the design holds no flop before mapping, so the check would prove nothing");
+    let mut wanted: BTreeMap<Kind, usize> = BTreeMap::new();
+    for (cell_type, count) in before.iter().filter(|(t, _)| is_generic_storage(t)) {
+        *wanted.entry(generic_kind(cell_type)?).or_insert(0) += count;
+    }
+    let count = |kind: Storage| -> usize { wanted.iter().filter(|(k, _)| k.storage == kind).map(|(_, n)| n).sum() };
+    let (flops, latches) = (count(Storage::Flop), count(Storage::Latch));
+    if flops + latches == 0 {
+        bail!("the design holds no flop or latch before mapping, so the check would prove nothing");
     }
     let left: Vec<String> =
         after.iter().filter(|(t, _)| is_generic_storage(t)).map(|(t, n)| format!("{n} x {t}")).collect();
@@ -224,41 +279,44 @@ pub fn compare(
     let mapped: BTreeMap<String, usize> =
         after.iter().filter(|(t, _)| !t.starts_with('$')).map(|(t, n)| (t.clone(), *n)).collect();
     let total: usize = mapped.values().sum();
-    if total != flops {
-        bail!("{}: {} flops before mapping but {} library cells after", design.display(), flops, total);
+    if total != flops + latches {
+        bail!(
+            "{}: {} flops and {} latches before mapping but {} library cells after",
+            design.display(),
+            flops,
+            latches,
+            total
+        );
     }
 
-    let mut wanted: BTreeMap<Kind, usize> = BTreeMap::new();
-    for (cell_type, count) in before.iter().filter(|(t, _)| is_generic_storage(t)) {
-        *wanted.entry(generic_kind(cell_type)?).or_insert(0) += count;
-    }
     let mut free: BTreeMap<Kind, usize> = BTreeMap::new();
     for (cell, count) in &mapped {
-        let kind = storage.get(cell).ok_or_else(|| anyhow!("{cell} is no flop of the libraries given"))?;
+        let kind = storage.get(cell).ok_or_else(|| anyhow!("{cell} is no flop or latch of the libraries given"))?;
         *free.entry(*kind).or_insert(0) += count;
     }
-    let both = Kind { clear: true, preset: true };
-    let clear = Kind { clear: true, preset: false };
-    let preset = Kind { clear: false, preset: true };
-    let plain = Kind { clear: false, preset: false };
-    let order = [(both, vec![both]), (clear, vec![clear, both]), (preset, vec![preset, both]), (plain, vec![plain, clear, preset, both])];
-    for (flop, cells) in order {
-        let mut need = wanted.get(&flop).copied().unwrap_or(0);
-        for cell in cells {
-            let slot = free.entry(cell).or_insert(0);
-            let taken = need.min(*slot);
-            *slot -= taken;
-            need -= taken;
-        }
-        if need > 0 {
-            bail!(
-                "{}: {need} {} flops found no library cell with their asynchronous pins",
-                design.display(),
-                flop.name()
-            );
+    for storage in [Storage::Flop, Storage::Latch] {
+        let kind = |clear, preset| Kind { storage, clear, preset };
+        let (both, clear, preset, plain) = (kind(true, true), kind(true, false), kind(false, true), kind(false, false));
+        let order = [(both, vec![both]), (clear, vec![clear, both]), (preset, vec![preset, both]), (plain, vec![plain, clear, preset, both])];
+        for (generic, cells) in order {
+            let mut need = wanted.get(&generic).copied().unwrap_or(0);
+            for cell in cells {
+                let slot = free.entry(cell).or_insert(0);
+                let taken = need.min(*slot);
+                *slot -= taken;
+                need -= taken;
+            }
+            if need > 0 {
+                bail!(
+                    "{}: {need} {} found no library cell with their asynchronous pins among the {} cells",
+                    design.display(),
+                    generic.name(),
+                    storage.noun()
+                );
+            }
         }
     }
-    Ok(MapReport { design: design.to_path_buf(), libraries: Vec::new(), flops, mapped })
+    Ok(MapReport { design: design.to_path_buf(), libraries: Vec::new(), flops, latches, mapped })
 }
 
 // TOOLS
@@ -338,7 +396,7 @@ mod tests {
     }
 
     fn clear_cells() -> BTreeMap<String, Kind> {
-        BTreeMap::from([("case_dfr".to_string(), Kind { clear: true, preset: false })])
+        BTreeMap::from([("case_dfr".to_string(), Kind::flop(true, false))])
     }
 
     // MAPPING RUNS
@@ -387,6 +445,53 @@ mod tests {
     fn set_reset_design_without_its_cell_fails() {
         assert!(map(&["set_flop.lib"], "synth/set_reset.v").is_err());
         assert!(map(&["reset_flop.lib", "set_flop.lib"], "synth/set_reset.v").is_err());
+    }
+
+    #[test]
+    fn clear_latch_library_maps_the_latch_design() {
+        let report = map(&["clear_latch.lib"], "synth/latch.v").unwrap();
+        assert_eq!((report.flops, report.latches), (0, 4));
+        assert_eq!(report.mapped, BTreeMap::from([("case_dlr".to_string(), 4)]));
+        assert!(report.summary().contains(": 4 latches mapped onto 4 x case_dlr"), "{}", report.summary());
+    }
+
+    // With a flop and a latch cell on offer, each design keeps to its own storage.
+    #[test]
+    fn flop_and_latch_libraries_map_at_once() {
+        let report = map(&["reset_flop.lib", "clear_latch.lib"], "synth/latch.v").unwrap();
+        assert_eq!(report.mapped, BTreeMap::from([("case_dlr".to_string(), 4)]));
+        let report = map(&["clear_latch.lib", "reset_flop.lib"], "synth/counter.v").unwrap();
+        assert_eq!((report.flops, report.latches), (5, 0));
+        assert_eq!(report.mapped, BTreeMap::from([("case_dfr".to_string(), 5)]));
+    }
+
+    // dfflibmap puts the clear latches on the preset latch between inverters, as it does flops.
+    #[test]
+    fn a_latch_on_a_latch_of_the_other_kind_fails() {
+        let error = map(&["set_latch.lib"], "synth/latch.v").unwrap_err();
+        assert!(error.to_string().contains("4 clear latches found no library cell"), "{error}");
+    }
+
+    // Yosys cannot legalise a latch onto a flop cell or a flop onto a latch cell, so it stops.
+    #[test]
+    fn storage_of_the_other_kind_only_fails() {
+        for (library, design) in [
+            ("reset_flop.lib", "synth/latch.v"),
+            ("no_flop.lib", "synth/latch.v"),
+            ("clear_latch.lib", "synth/counter.v"),
+            ("set_latch.lib", "synth/preset.v"),
+        ] {
+            let error = map(&[library], design).unwrap_err();
+            assert!(format!("{error:#}").contains("cannot be legalized"), "{library}, {design}: {error:#}");
+        }
+    }
+
+    #[test]
+    fn missing_or_garbled_latch_inputs_fail() {
+        let error = map(&["garbled_latch.lib"], "synth/latch.v").unwrap_err();
+        assert!(format!("{error:#}").contains("garbled_latch.lib"), "{error:#}");
+        assert!(map(&["clear_latch.lib", "nokit.lib"], "synth/latch.v").is_err());
+        assert!(map(&["clear_latch.lib"], "synth/nokit_latch.v").is_err());
     }
 
     // The hand-written per-cell files in the format of the committed sky130 samples.
@@ -464,7 +569,7 @@ mod tests {
         let before = BTreeMap::from([("$_DFF_PN0_".to_string(), 2), ("$_DFF_PN1_".to_string(), 1)]);
         let after = BTreeMap::from([("case_dfr".to_string(), 2), ("case_dfsr".to_string(), 1)]);
         let mut storage = clear_cells();
-        storage.insert("case_dfsr".into(), Kind { clear: true, preset: true });
+        storage.insert("case_dfsr".into(), Kind::flop(true, true));
         compare(&counter(), &before, &after, &storage).unwrap();
         let after = BTreeMap::from([("case_dfr".to_string(), 3)]);
         assert!(compare(&counter(), &before, &after, &storage).is_err());
@@ -474,9 +579,73 @@ mod tests {
         compare(&counter(), &before, &after, &storage).unwrap();
     }
 
+    fn clear_latch_design() -> BTreeMap<String, usize> {
+        BTreeMap::from([("$_AND_".to_string(), 4), ("$_DLATCH_PN0_".to_string(), 4)])
+    }
+
+    fn flop_and_latch_cells() -> BTreeMap<String, Kind> {
+        BTreeMap::from([
+            ("case_dfr".to_string(), Kind::flop(true, false)),
+            ("case_dlr".to_string(), Kind::latch(true, false)),
+            ("case_dlsr".to_string(), Kind::latch(true, true)),
+        ])
+    }
+
+    #[test]
+    fn generic_latch_left_fails() {
+        let error = compare(Path::new("synth/latch.v"), &clear_latch_design(), &clear_latch_design(), &flop_and_latch_cells())
+            .unwrap_err();
+        assert!(error.to_string().contains("4 x $_DLATCH_PN0_"), "{error}");
+        let after = BTreeMap::from([("case_dlr".to_string(), 3), ("$_DLATCHSR_PNN_".to_string(), 1)]);
+        let error = compare(Path::new("synth/latch.v"), &clear_latch_design(), &after, &flop_and_latch_cells()).unwrap_err();
+        assert!(error.to_string().contains("$_DLATCHSR_PNN_"), "{error}");
+    }
+
+    #[test]
+    fn latch_on_a_flop_cell_fails() {
+        let after = BTreeMap::from([("$_AND_".to_string(), 4), ("case_dfr".to_string(), 4)]);
+        let error = compare(Path::new("synth/latch.v"), &clear_latch_design(), &after, &flop_and_latch_cells()).unwrap_err();
+        assert!(error.to_string().contains("4 clear latches found no library cell"), "{error}");
+        assert!(error.to_string().contains("among the latch cells"), "{error}");
+        let before = BTreeMap::from([("$_DFF_PN0_".to_string(), 5)]);
+        let after = BTreeMap::from([("case_dlr".to_string(), 5)]);
+        let error = compare(&counter(), &before, &after, &flop_and_latch_cells()).unwrap_err();
+        assert!(error.to_string().contains("5 clear flops found no library cell"), "{error}");
+    }
+
+    // Flops and latches in unequal numbers, with the cells' counts swapped each way.
+    #[test]
+    fn flops_and_latches_take_cells_of_their_own_storage() {
+        let cells = flop_and_latch_cells();
+        for (flops, latches) in [(2, 1), (1, 2)] {
+            let before = BTreeMap::from([("$_DFF_PN0_".to_string(), flops), ("$_DLATCH_PN0_".to_string(), latches)]);
+            let after = BTreeMap::from([("case_dfr".to_string(), flops), ("case_dlr".to_string(), latches)]);
+            let report = compare(&counter(), &before, &after, &cells).unwrap();
+            assert_eq!((report.flops, report.latches), (flops, latches));
+            let swapped = BTreeMap::from([("case_dfr".to_string(), latches), ("case_dlr".to_string(), flops)]);
+            assert!(compare(&counter(), &before, &swapped, &cells).is_err(), "{flops} flops, {latches} latches");
+        }
+    }
+
+    // Two clear latches and one preset latch on two clear cells and one with both pins.
+    #[test]
+    fn latches_take_their_own_kind_before_cells_with_both_pins() {
+        let cells = flop_and_latch_cells();
+        let before = BTreeMap::from([("$_DLATCH_PN0_".to_string(), 2), ("$_DLATCH_PN1_".to_string(), 1)]);
+        let after = BTreeMap::from([("case_dlr".to_string(), 2), ("case_dlsr".to_string(), 1)]);
+        compare(Path::new("synth/latch.v"), &before, &after, &cells).unwrap();
+        let after = BTreeMap::from([("case_dlr".to_string(), 3)]);
+        assert!(compare(Path::new("synth/latch.v"), &before, &after, &cells).is_err());
+        let before = BTreeMap::from([("$_DLATCH_P_".to_string(), 1), ("$_DLATCHSR_PNN_".to_string(), 1)]);
+        let after = BTreeMap::from([("case_dlr".to_string(), 1), ("case_dlsr".to_string(), 1)]);
+        compare(Path::new("synth/latch.v"), &before, &after, &cells).unwrap();
+        let after = BTreeMap::from([("case_dlr".to_string(), 2)]);
+        assert!(compare(Path::new("synth/latch.v"), &before, &after, &cells).is_err());
+    }
+
     #[test]
     fn generic_kinds_are_read_from_the_type() {
-        let kind = |clear, preset| Kind { clear, preset };
+        let kind = Kind::flop;
         for (name, want) in [
             ("$_DFF_P_", kind(false, false)),
             ("$_DFF_PN0_", kind(true, false)),
@@ -487,16 +656,26 @@ mod tests {
             ("$_DFFSR_PNN_", kind(true, true)),
             ("$_DFFSRE_PPPN_", kind(true, true)),
             ("$_SDFF_PP0_", kind(false, false)),
+            ("$_DLATCH_P_", Kind::latch(false, false)),
+            ("$_DLATCH_N_", Kind::latch(false, false)),
+            ("$_DLATCH_PN0_", Kind::latch(true, false)),
+            ("$_DLATCH_NP1_", Kind::latch(false, true)),
+            ("$_DLATCHSR_PNN_", Kind::latch(true, true)),
         ] {
             assert_eq!(generic_kind(name).unwrap(), want, "{name}");
         }
         assert!(generic_kind("$adff").is_err());
+        assert!(generic_kind("$_SR_NN_").is_err());
     }
 
     #[test]
-    fn library_kinds_come_from_the_ff_groups() {
+    fn library_kinds_come_from_the_ff_and_latch_groups() {
         let text = std::fs::read_to_string(case("set_reset_flop.lib")).unwrap();
-        assert_eq!(storage_kinds(&text).unwrap(), BTreeMap::from([("case_dfsr".to_string(), Kind { clear: true, preset: true })]));
+        assert_eq!(storage_kinds(&text).unwrap(), BTreeMap::from([("case_dfsr".to_string(), Kind::flop(true, true))]));
+        let text = std::fs::read_to_string(case("clear_latch.lib")).unwrap();
+        assert_eq!(storage_kinds(&text).unwrap(), BTreeMap::from([("case_dlr".to_string(), Kind::latch(true, false))]));
+        let text = std::fs::read_to_string(case("set_latch.lib")).unwrap();
+        assert_eq!(storage_kinds(&text).unwrap(), BTreeMap::from([("case_dls".to_string(), Kind::latch(false, true))]));
         let text = std::fs::read_to_string(case("no_flop.lib")).unwrap();
         assert!(storage_kinds(&text).unwrap().is_empty());
         assert!(storage_kinds("library (x) { cell (").is_err());
@@ -511,7 +690,7 @@ mod tests {
 
     #[test]
     fn generic_storage_names() {
-        for name in ["$_DFF_PN0_", "$_DFFE_PN0P_", "$_SDFF_PP0_", "$_DLATCH_P_", "$adff", "$dff", "$_DFFSR_PNN_"] {
+        for name in ["$_DFF_PN0_", "$_DFFE_PN0P_", "$_SDFF_PP0_", "$_DLATCH_P_", "$_DLATCH_PN0_", "$_DLATCHSR_PNN_", "$adff", "$adlatch", "$dff", "$_DFFSR_PNN_"] {
             assert!(is_generic_storage(name), "{name}");
         }
         for name in ["$_AND_", "$_MUX_", "case_dfr", "$_XOR_", "sg13g2_dfrbp_2"] {

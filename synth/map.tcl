@@ -10,9 +10,10 @@ read_verilog $design
 synth -top $top
 tee -q -o [file join $output before.json] stat -json
 
-# FLOP MAPPING
-# Combinational logic stays generic: the written libraries hold flops only. dfflibmap
-# takes every library at once and picks among their cells.
+# FLOP AND LATCH MAPPING
+# Combinational logic stays generic: the written libraries hold flops and latches only.
+# dfflibmap takes every library at once and picks among their cells. It maps latches from
+# the libraries' latch groups as well, so no latch techmap file is needed.
 set arguments {}
 foreach liberty $libraries {
     lappend arguments -liberty $liberty
