@@ -14,14 +14,14 @@ SG13G2_FAMILIES := pulse,delay
 
 # COMMITTED SAMPLES
 # Per-cell files that CI does not build afresh. The mapping and path checks judge the two
-# sky130 cells with a set pin as committed, each with the design of its own kind, and the
-# mapping check judges the latch sample with the latch design.
+# sky130 cells with a set pin and the latch as committed, each with the design of its own kind.
 SAMPLE_CORNER     := tt_025C_1v80
 SET_CELL          := sky130_fd_sc_hd__dfstp_2
 SET_RESET_CELL    := sky130_fd_sc_hd__dfbbp_1
+LATCH_CELL        := sky130_fd_sc_hd__dlrtp_1
 SET_SAMPLE        := liberty/sky130/extracted/$(SET_CELL).$(SAMPLE_CORNER).lib
 SET_RESET_SAMPLE  := liberty/sky130/extracted/$(SET_RESET_CELL).$(SAMPLE_CORNER).lib
-LATCH_SAMPLE      := liberty/sky130/extracted/sky130_fd_sc_hd__dlrtp_1.$(SAMPLE_CORNER).lib
+LATCH_SAMPLE      := liberty/sky130/extracted/$(LATCH_CELL).$(SAMPLE_CORNER).lib
 
 # RELEASE
 # The corners come from corners/<kit>.toml and the cells from cells/<kit>/.
@@ -91,7 +91,7 @@ signoff: build
 	signoff run signoff/sg13g2-ci.toml
 	signoff run signoff/sky130-samples.toml
 	signoff run signoff/sg13g2-samples.toml
-	for cell in $(SET_CELL) $(SET_RESET_CELL); do \
+	for cell in $(SET_CELL) $(SET_RESET_CELL) $(LATCH_CELL); do \
 	  $(GARACE) netlist --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $$cell || exit 1; \
 	done
 	signoff run signoff/sky130-extracted-samples.toml
