@@ -70,6 +70,45 @@ On dfbbp_1 each pin has its chain, with the other pin of the capturing flop held
 
 `garace map` mapped synth/preset.v, four flops with an active-low set, onto four sky130_fd_sc_hd__dfstp_2, and synth/set_reset.v, two flops with both an active-low set and reset, onto two sky130_fd_sc_hd__dfbbp_1 of the committed samples. The check asks each flop to land on a cell with its own asynchronous pins, since Yosys also maps a clear flop onto a preset cell with inverters on D and Q.
 
+## The latch
+
+sky130_fd_sc_hd__dlrtp_1 is built at tt_025C_1v80 on the extracted netlist, on a grid refined from the kit's base grid at commit a9bd134 and committed at 2169a3a. The sample was characterised and replayed at commit 2169a3a with six workers. Its recovery and removal sit on GATE's closing edge and recovery's push-out is timed from the release, as the README's section on the latch gives.
+
+### Replay
+
+278 points, pass.
+
+| Arc kind | Worst error | Limit | Where |
+|---|---|---|---|
+| Recovery (`recovery_falling`) | 2.00 ps | 5 ps | RESET_B 0.0508 ns, GATE 0.0304 ns |
+| Removal (`removal_falling`) | 2.00 ps | 5 ps | RESET_B 0.0508 ns, GATE 0.0304 ns |
+| Pulse width, RESET_B low | 2.00 ps | 5 ps | 0.0252 ns |
+| Pulse width, GATE high | 1.35 ps | 5 ps | 0.1049 ns |
+| Delay | 5.84 ps | 22.8 ps | Q from D, cell_fall at 0.934 ns and 0.0008 pF |
+| Slew | 1.90 ps | 8.2 ps | Q from RESET_B, fall_transition at 0.934 ns and 0.0356 pF |
+
+Of the delays, Q from GATE is within 4.15 of 18.1 ps and Q from RESET_B within 2.74 of 26.7 ps. The rising edge of the clear arc, Q following D again as RESET_B releases with GATE open, is replayed like the falling one.
+
+### Kit tables and signoff
+
+| Population | Median of delays and slews | Bound | Median of constraints | signoff | Run |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dlrtp_1 | 5.40% | 10% | 7.38% | PASS, 35 arcs items | `signoff run` on the committed sample alone with the extracted samples configuration's keys, at commit e4ebd07 |
+| the three extracted samples, `signoff/sky130-extracted-samples.toml` | 7.03% | 10% | 23.1% | PASS, 107 arcs items, 4 logic items | `signoff run` at commit e4ebd07 |
+
+`garace compare` against the kit's RESET_B tables at the nine points both share, on the sample just characterised:
+
+| Arc | Median of the absolute difference | Largest difference | Sign |
+|---|---|---|---|
+| RESET_B recovery_falling | 5.8 ps | -35.0 ps at RESET_B 0.5, GATE 1.5 ns (-0.363 against -0.328 ns) | ours earlier at the slowest GATE, within 11 ps elsewhere |
+| RESET_B removal_falling | 7.3 ps | 36.3 ps at RESET_B 0.5, GATE 1.5 ns (0.389 against 0.353 ns) | ours longer at the slowest GATE, within 8 ps elsewhere |
+
+Both arcs follow the kit's across the grid. Recovery runs from 0.019 ns at the sharpest GATE to -0.394 ns at the slowest, because the latch still passes D until GATE has fallen well past its 50% point, and the kit's runs from 0.015 to -0.373 ns. These are recorded figures with no bound, and we do not know the criterion the kit's characterisation used.
+
+### Clock history
+
+`garace history` at commit 2169a3a searched both tables again at the largest GATE slew, with RESET_B at the middle of its grid (1.5 and 0.3775 ns): recovery -366.0 ps at rest and -366.0 ps with the low GATE pulse at the sharpest slew and at the point's own slew, and removal 394.0, 392.0 and 392.0 ps, so the pulse's slew agrees to the picosecond (93 transients, 64 s). In the sample the GATE pulse binds recovery at 62 of 99 entries and the rest at none (the two agree at the others), and the rest binds removal at 96 of 99, as the cell group's comments say.
+
 ## Time-step scheme
 
 Every committed sample was made again under the time-step scheme of this landing (performance report, Cuts), from clean commits, and compared entry by entry with the sample it replaces by `garace diff`. A constraint may move by the 1 ps resolution and a delay or slew by less than 0.25 ps. The samples hold the larger of the two clock histories at each recovery and removal entry, so the comparison covers the history that binds there.
