@@ -82,6 +82,28 @@ Each worker books the ngspice CPU and the transients of its session to the famil
 - Both pulse steps sat at the pulse floor, the full ramp, at the middle slew, so they show a floor step rather than a race.
 - The step CPU is one reading each, in 10 ms ticks, with seven other ngspice processes on the machine. Two runs of the profile gave the same time steps and CPU up to 40% apart.
 
+### The latch
+
+sky130_fd_sc_hd__dlrtp_1 at tt_025C_1v80 on the extracted netlist, its grid refined from the kit's base grid with the code of commit a9bd134 and six workers in 14 minutes, and the sample characterised and replayed at commit 2169a3a with six workers. Two to four other runs shared the eight cores throughout.
+
+| Family | Refine | Characterise | Replay |
+|---|---|---|---|
+| recovery, clock at rest | 1,721 transients, 645 s, 4.82 a point | 518, 185 s, 5.23 a point | 105, 39 s, 4.57 a point |
+| recovery, clock pulse | 1,718, 686 s, 4.81 | 519, 202 s, 5.24 | 96, 38 s, 4.17 |
+| removal, clock at rest | 1,401, 437 s, 3.92 | 397, 112 s, 4.01 | 76, 23 s, 3.30 |
+| removal, clock pulse | 1,407, 508 s, 3.94 | 403, 129 s, 4.07 | 104, 36 s, 4.52 |
+| pulse | 261, 86 s, 5.02 | 132, 37 s, 4.71 | 126, 46 s, 3.94 |
+| delay, GATE and D to output | 589, 296 s, 1.62 | 171, 80 s, 1.63 | 54, 31 s, 1.64 |
+| asynchronous delay | 1,033, 439 s, 1.07 | 290, 122 s, 1.07 | 65, 29 s, 1.03 |
+| capacitance and leakage | | 9, 1 s | |
+| session start | 48 s | 53 s | 62 s |
+| whole | 8,130 transients, 3,190 s | 2,439, 935 s, 4.4 min | 626, 309 s, 0.9 min |
+
+- `garace history` took 93 transients and 64 s with two workers.
+- Refinement cost 3.4 times the characterisation's CPU. Its judging round found no point past the gate and one over the split, a cell centre of the removal table at 2.00 ps against the 1.5 ps split, which stands in the pending list as `garace:grid:sky130_fd_sc_hd__dlrtp_1/extracted/tt_025C_1v80`.
+- Recovery and removal met the split after four and three rounds, the GATE-to-Q and clear tables after one round, D to Q on the kit's own index, and the pulse tables after one and two rounds with the floor crossings as grid points of their own.
+- The latch costs about a third of the CPU per transient of the set flops in the table above (0.39 s against 0.64 s for dfstp_2's refinement), which carried more contention.
+
 ### Under the time-step scheme
 
 The same profile at commit 1b81f88, with the scheme (Cuts, below), on the committed grids of this landing. The sky130 steps sit at the same points as above. The sg13g2 steps sit at other points, since the run above used the kit's base grid. Each span is given as simulated ns and time steps, and the largest step counts only steps inside the scheme's spans.
