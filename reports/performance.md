@@ -102,7 +102,6 @@ sky130_fd_sc_hd__dlrtp_1 at tt_025C_1v80 on the extracted netlist, its grid refi
 - `garace history` took 93 transients and 64 s with two workers.
 - Refinement cost 3.4 times the characterisation's CPU. Its judging round found no point past the gate and one over the split, a cell centre of the removal table at 2.00 ps against the 1.5 ps split, which stands in the pending list as `garace:grid:sky130_fd_sc_hd__dlrtp_1/extracted/tt_025C_1v80`.
 - Recovery and removal met the split after four and three rounds, the GATE-to-Q and clear tables after one round, D to Q on the kit's own index, and the pulse tables after one and two rounds with the floor crossings as grid points of their own.
-- The latch costs about a third of the CPU per transient of the set flops in the table above (0.39 s against 0.64 s for dfstp_2's refinement), which carried more contention.
 
 ### Under the time-step scheme
 
