@@ -40,9 +40,11 @@ const STA_SLEW_TOLERANCE: f64 = 2.0e-3;
 
 // REPORT
 
+// A path from the launching edge of a clock, or of D on an open latch chain, with its slew.
 #[derive(Clone, Debug, PartialEq)]
 pub struct TimedPath {
-    pub clock_slew: f64,
+    pub from: String,
+    pub slew: f64,
     pub endpoint: String,
     pub rising: bool,
     pub sta: f64,
@@ -58,7 +60,7 @@ impl TimedPath {
     }
 
     pub fn name(&self) -> String {
-        format!("clock {:.4} ns to {} {}", self.clock_slew * 1e9, self.endpoint, edge_word(self.rising))
+        format!("{} {:.4} ns to {} {}", self.from, self.slew * 1e9, self.endpoint, edge_word(self.rising))
     }
 }
 
@@ -79,7 +81,8 @@ pub struct PathsReport {
     pub cell: String,
     pub corner: String,
     pub library: PathBuf,
-    // The clock-to-Q chain.
+    // The clock-to-Q chain of a flop, or the D-to-Q chain of open latches.
+    pub latch: bool,
     pub paths: Vec<TimedPath>,
     // One chain per asynchronous pin of the cell.
     pub pins: Vec<PinChecks>,
@@ -103,15 +106,17 @@ pub struct Population {
 }
 
 pub const CLOCK_CHAIN: &str = "clock_chain";
+pub const DATA_CHAIN: &str = "data_chain";
 
 impl PathsReport {
-    // Every gated error, by population: the clock chain, then each pin's chain and recovery.
+    // Every gated error, by population: the clock or data chain, then each pin's chain and
+    // recovery.
     pub fn populations(&self) -> Vec<Population> {
         let timed = |paths: &[TimedPath]| -> Vec<Figure> {
             paths.iter().map(|p| Figure { name: p.name(), percent: p.error_percent() }).collect()
         };
-        let mut populations =
-            vec![Population { key: CLOCK_CHAIN.into(), label: "clock chain".into(), figures: timed(&self.paths) }];
+        let (key, label) = if self.latch { (DATA_CHAIN, "data chain") } else { (CLOCK_CHAIN, "clock chain") };
+        let mut populations = vec![Population { key: key.into(), label: label.into(), figures: timed(&self.paths) }];
         for pin in &self.pins {
             let key = pin.pin.to_ascii_lowercase();
             populations.push(Population {
@@ -204,7 +209,8 @@ impl PathsReport {
         let mut text = String::new();
         let _ = writeln!(text, "timed paths of {} at {}", self.cell, self.corner);
         let _ = writeln!(text, "library {}", self.library.display());
-        let _ = writeln!(text, "sta/paths.tcl and sta/reset_path.tcl in OpenSTA against the same netlists in ngspice");
+        let script = if self.latch { "sta/latch_path.tcl" } else { "sta/paths.tcl" };
+        let _ = writeln!(text, "{script} and sta/reset_path.tcl in OpenSTA against the same netlists in ngspice");
         let table = |text: &mut String, paths: &[TimedPath]| {
             let _ = writeln!(text, "{:<44} {:>10} {:>10} {:>9}", "path", "sta ns", "spice ns", "error %");
             for path in paths {
@@ -219,7 +225,15 @@ impl PathsReport {
             }
         };
         let _ = writeln!(text);
-        let _ = writeln!(text, "clock-to-Q chain: {STAGES} flops on one clock, Q of each into D of the next");
+        let (element, clock) = if self.latch { ("latch", "GATE") } else { ("flop", "clock") };
+        if self.latch {
+            let _ = writeln!(
+                text,
+                "D-to-Q chain: {STAGES} latches held open, D of the first switching, Q of each into D of the next"
+            );
+        } else {
+            let _ = writeln!(text, "clock-to-Q chain: {STAGES} flops on one clock, Q of each into D of the next");
+        }
         table(&mut text, &self.paths);
         for pin in &self.pins {
             let others: Vec<&str> =
@@ -232,7 +246,7 @@ impl PathsReport {
             let _ = writeln!(text);
             let _ = writeln!(
                 text,
-                "{} chain: Q of {} into the {} pin {} of {}, each flop on its own clock{held}",
+                "{} chain: Q of {} into the {} pin {} of {}, each {element} on its own {clock}{held}",
                 pin.pin,
                 reset::LAUNCH,
                 pin.action.arc(),
@@ -241,17 +255,22 @@ impl PathsReport {
             );
             table(&mut text, &pin.paths);
             let _ = writeln!(text);
+            let level = if pin.action.forced() { "low" } else { "high" };
+            let (edge, spice, reference) = if self.latch {
+                ("closing edge", format!("the least at which it still holds D {level} once closed"), format!("{}-to-Q while open", pin.pin))
+            } else {
+                ("capturing edge", format!("the least capture of D {level}"), "clock-to-Q".to_string())
+            };
             let _ = writeln!(
                 text,
-                "recovery on {} of {}: offsets of its clock after the launching clock, in ns. \
-                 sta: zero recovery slack; spice: the least capture of D {} under both criteria of \
+                "recovery on {} of {}: offsets of its {clock}'s {edge} after the launching {clock}, in ns. \
+                 sta: zero recovery slack; spice: {spice} under both criteria of \
                  the characterisation, Q settled and its crossing within {}% of the wide-offset \
-                 clock-to-Q, the more conservative as the library writes; pass-fail: Q settled alone \
+                 {reference}, the more conservative as the library writes; pass-fail: Q settled alone \
                  (a figure, <= where it still settles at the search's floor). Errors over the \
-                 launching clock to the release of {} (arrival).",
+                 launching {clock} to the release of {} (arrival).",
                 pin.pin,
                 reset::CAPTURE,
-                if pin.action.forced() { "low" } else { "high" },
                 crate::arcs::PUSH_OUT_LIMIT * 100.0,
                 pin.pin
             );
@@ -264,11 +283,11 @@ impl PathsReport {
                 let bound = if r.pass_fail_at_floor { "<=" } else { "" };
                 let _ = writeln!(
                     text,
-                    "{:>8.4} {:>8.4} {:>9.4} {:>8.4} {:>9.5} {:>9.5} {:>9.5} {:>10} {:>8.2} {:>12}",
+                    "{:>8.4} {:>8.4} {:>9.4} {:>8} {:>9.5} {:>9.5} {:>9.5} {:>10} {:>8.2} {:>12}",
                     r.clock_slew * 1e9,
                     r.period * 1e9,
                     r.pulse_high * 1e9,
-                    r.pulse_low * 1e9,
+                    r.pulse_low.map_or("-".to_string(), |low| format!("{:.4}", low * 1e9)),
                     r.arrival * 1e9,
                     r.sta * 1e9,
                     r.spice * 1e9,
@@ -376,7 +395,7 @@ pub fn check_sample(text: &str, corner: &Corner, netlist_kind: &str) -> Result<(
 
 // What each ngspice run returns.
 enum Simulated {
-    Clock(Vec<(String, bool, f64)>),
+    Chain(Vec<(String, bool, f64)>),
     Pin(reset::ResetTiming, reset::OffsetSearch),
 }
 
@@ -411,6 +430,15 @@ fn run_bounded(jobs: usize, tasks: Vec<Task>) -> Vec<Result<Simulated>> {
         .collect()
 }
 
+// The bench of the first chain at one slew: clock edges on flops, D edges on open latches.
+fn chain_bench(chain: &Chain, slew: f64) -> Box<dyn ChainBench + Send + Sync> {
+    if chain.latch {
+        Box::new(DataBench::new(slew))
+    } else {
+        Box::new(Bench::new(slew, chain.held_level()))
+    }
+}
+
 pub fn run(request: &PathsRun) -> Result<PathsReport> {
     let (root, kit, corner, cell) = (request.root, request.kit, request.corner, request.cell);
     let config = kit::load(root, kit)?;
@@ -427,6 +455,7 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
     let subckt = netlist::read(&netlist_path, cell)?;
     let chain = Chain::new(&desc, &subckt, corner.vdd)?;
     let facts = LibraryFacts::read(&text, &chain)?;
+    let launch_slews = facts.launch_slews(&chain);
 
     let resets: Vec<ResetChain> =
         desc.asynchronous.iter().map(|a| ResetChain::new(&chain, &desc, &a.pin)).collect::<Result<_>>()?;
@@ -442,20 +471,21 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
     }
 
     // OPENSTA
-    let script = absolute(&root.join("sta").join("paths.tcl"))?;
+    let script_name = if chain.latch { "latch_path.tcl" } else { "paths.tcl" };
+    let script = absolute(&root.join("sta").join(script_name))?;
     let reset_script = absolute(&root.join("sta").join("reset_path.tcl"))?;
     let mut arrivals = Vec::new();
-    for (k, &slew) in facts.clock_slews.iter().enumerate() {
-        let bench = Bench::new(slew, chain.held_level());
+    for (k, &slew) in launch_slews.iter().enumerate() {
+        let period = 2.0 * chain_bench(&chain, slew).half();
         let sta_folder = fresh_folder(&folder.join(format!("sta_{k}")))?;
         let sta = Sta { script: &script, library: &library, verilog: &verilog, time_unit: facts.time_unit };
-        arrivals.push(sta.arrivals(&chain, slew, 2.0 * bench.half, &sta_folder)?);
+        arrivals.push(sta.arrivals(&chain, slew, period, &sta_folder)?);
     }
     let mut sides: Vec<Vec<StaSide>> = Vec::new();
     for (reset, reset_verilog) in resets.iter().zip(&reset_verilogs) {
         let mut pin_sides = Vec::new();
         for (k, (&slew, &(pulse_high, pulse_low))) in facts.clock_slews.iter().zip(&facts.clock_pulses).enumerate() {
-            let period = reset::legal_period(slew, pulse_high, pulse_low)?;
+            let period = reset::legal_period(slew, pulse_high, pulse_low, chain.latch)?;
             let sta = ResetSta {
                 script: &reset_script,
                 library: &library,
@@ -472,24 +502,24 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
     }
 
     // NGSPICE
-    // The clock-to-Q chains run in one batch deck each; each pin's chain holds one session
-    // for its timing run and its recovery search at each clock slew.
+    // The first chain runs in one batch deck a slew; each pin's chain holds one session for
+    // its timing run and its recovery search at each clock slew.
     let deck = Deck { config: &config, corner, chain: &chain, netlist: &netlist_path };
     let reset_decks: Vec<ResetDeck> = resets
         .iter()
         .map(|reset| ResetDeck { config: &config, corner, reset, netlist: &netlist_path, load: facts.least_load })
         .collect();
     let mut tasks: Vec<Task> = Vec::new();
-    for (k, &slew) in facts.clock_slews.iter().enumerate() {
-        let (deck, folder, held) = (&deck, folder.join(format!("spice_{k}")), chain.held_level());
-        tasks.push(Box::new(move || Ok(Simulated::Clock(deck.simulate(&Bench::new(slew, held), &folder)?))));
+    for (k, &slew) in launch_slews.iter().enumerate() {
+        let (deck, folder, bench) = (&deck, folder.join(format!("spice_{k}")), chain_bench(&chain, slew));
+        tasks.push(Box::new(move || Ok(Simulated::Chain(deck.simulate(bench.as_ref(), &folder)?))));
     }
     for (reset_deck, pin_sides) in reset_decks.iter().zip(&sides) {
         for (k, side) in pin_sides.iter().enumerate() {
             let reset = reset_deck.reset;
             let folder = folder.join(format!("{}_spice_{k}", reset.word()));
             tasks.push(Box::new(move || {
-                let bench = ResetBench::new(side.slew, side.period, reset.action);
+                let bench = ResetBench::of(reset, side.slew, side.period);
                 let (timing, search) = reset_deck
                     .simulate(&bench, side.wide_offset(), side.offset, &folder)
                     .with_context(|| format!("ngspice on the {} chain at clock slew {:.4} ns", reset.pin, side.slew * 1e9))?;
@@ -499,10 +529,11 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
     }
     let mut simulated = run_bounded(request.jobs, tasks).into_iter();
 
+    let from = if chain.latch { chain.data.clone() } else { "clock".to_string() };
     let mut paths = Vec::new();
-    for (&slew, sta) in facts.clock_slews.iter().zip(&arrivals) {
-        let Some(Simulated::Clock(spice)) = simulated.next().transpose()? else {
-            bail!("a clock-to-Q chain returned no delays");
+    for (&slew, sta) in launch_slews.iter().zip(&arrivals) {
+        let Some(Simulated::Chain(spice)) = simulated.next().transpose()? else {
+            bail!("a {} chain returned no delays", if chain.latch { "D-to-Q" } else { "clock-to-Q" });
         };
         for (endpoint, rising, delay) in spice {
             let sta = sta
@@ -510,11 +541,11 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
                 .find(|(e, r, _)| *e == endpoint && *r == rising)
                 .map(|(_, _, t)| *t)
                 .ok_or_else(|| anyhow!("STA gave no arrival at {endpoint} {}", edge_word(rising)))?;
-            paths.push(TimedPath { clock_slew: slew, endpoint, rising, sta, spice: delay });
+            paths.push(TimedPath { from: from.clone(), slew, endpoint, rising, sta, spice: delay });
         }
     }
-    if paths.len() != facts.clock_slews.len() * 2 * (STAGES - 1) {
-        bail!("{} paths compared, expected {}", paths.len(), facts.clock_slews.len() * 2 * (STAGES - 1));
+    if paths.len() != launch_slews.len() * 2 * (STAGES - 1) {
+        bail!("{} paths compared, expected {}", paths.len(), launch_slews.len() * 2 * (STAGES - 1));
     }
     let mut pins = Vec::new();
     for (reset, pin_sides) in resets.iter().zip(&sides) {
@@ -534,6 +565,7 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
         cell: cell.to_string(),
         corner: corner.name.clone(),
         library,
+        latch: chain.latch,
         paths,
         pins,
         text: folder.join("paths.txt"),
@@ -580,10 +612,12 @@ fn plain_path(path: &Path) -> Result<String> {
 // CHAIN
 
 // The cell's pins as the chain wires them: Q of each flop drives D of the next, every
-// flop shares one clock and the asynchronous pins, and the other outputs are left open.
+// flop shares one clock and the asynchronous pins, and the other outputs are left open. A
+// latch chain is wired the same way, with GATE as the clock.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Chain {
     pub cell: String,
+    pub latch: bool,
     pub clock: String,
     pub data: String,
     pub clears: Vec<String>,
@@ -614,6 +648,7 @@ impl Chain {
         }
         let chain = Chain {
             cell: desc.cell.clone(),
+            latch: desc.is_latch(),
             clock: desc.clock.clone(),
             data: desc.data.clone(),
             clears,
@@ -644,8 +679,20 @@ impl Chain {
         self.clears.is_empty()
     }
 
+    // The instance of one stage.
+    pub fn instance(&self, stage: usize) -> String {
+        let prefix = if self.latch { "latch" } else { "ff" };
+        format!("{prefix}{stage}")
+    }
+
     pub fn endpoints(&self) -> Vec<String> {
-        (1..STAGES).map(|stage| format!("ff{stage}/{}", self.data)).collect()
+        (1..STAGES).map(|stage| format!("{}/{}", self.instance(stage), self.data)).collect()
+    }
+
+    // The pins a path from the chain's D port passes before `stage`'s D: each earlier stage's
+    // D and Q, so every D-to-Q arc on the way is timed.
+    pub fn through(&self, stage: usize) -> Vec<String> {
+        (0..stage).flat_map(|k| [format!("{}/{}", self.instance(k), self.data), format!("{}/{}", self.instance(k), self.output)]).collect()
     }
 
     // Net between flop `stage` and the next one.
@@ -672,13 +719,13 @@ impl Chain {
             let mut pins = vec![format!(".{}({})", self.clock, self.clock), format!(".{}({})", self.data, data)];
             pins.extend(self.asynchronous().map(|a| format!(".{a}({a})")));
             pins.push(format!(".{}({})", self.output, output));
-            let _ = writeln!(text, "  {} ff{} ({});", self.cell, stage, pins.join(", "));
+            let _ = writeln!(text, "  {} {} ({});", self.cell, self.instance(stage), pins.join(", "));
         }
         let _ = writeln!(text, "endmodule");
         text
     }
 
-    // SPICE node on a port of flop `stage`.
+    // SPICE node on a port of stage `stage`.
     fn node(&self, port: &str, stage: usize) -> Result<String> {
         let node = if port == self.clock || self.asynchronous().any(|a| a == port) {
             port.to_string()
@@ -704,13 +751,30 @@ impl Chain {
         let mut text = String::new();
         for stage in 0..STAGES {
             let nodes: Vec<String> = self.ports.iter().map(|p| self.node(p, stage)).collect::<Result<_>>()?;
-            let _ = writeln!(text, "xff{stage} {} {}", nodes.join(" "), self.cell);
+            let _ = writeln!(text, "x{} {} {}", self.instance(stage), nodes.join(" "), self.cell);
         }
         Ok(text)
     }
 }
 
 // BENCH
+
+// What one chain transient drives and reads back: the launching edges of one port, the
+// levels of every Q at set times, and the watched Q transitions.
+pub trait ChainBench {
+    fn slew(&self) -> f64;
+    // The quiet time after each launching edge, within which every watched Q has moved.
+    fn half(&self) -> f64;
+    fn stop(&self) -> f64;
+    fn waves(&self, chain: &Chain) -> Vec<Wave>;
+    // The measure names of the launching edges, the port that makes them, and each edge's time
+    // and direction.
+    fn launch_name(&self) -> &'static str;
+    fn launches<'a>(&self, chain: &'a Chain) -> (&'a str, Vec<(f64, bool)>);
+    // Every Q's level at each time.
+    fn checks(&self) -> Vec<(f64, [bool; STAGES])>;
+    fn watches(&self) -> Vec<Watch>;
+}
 
 // One transient: the clears held from time zero and released, then three clock edges.
 // D of the first flop is high at the first edge only, so Q of the first flop rises at
@@ -727,7 +791,8 @@ pub struct Bench {
     pub held: bool,
 }
 
-// A watched Q transition: the flop whose Q moves, the clock edge that moves it and its D endpoint.
+// A watched Q transition: the stage whose Q moves, the launching edge that moves it and its
+// D endpoint.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Watch {
     pub stage: usize,
@@ -768,18 +833,19 @@ impl Bench {
         times.push(self.stop - 0.1 * self.half);
         times
     }
+}
 
-    pub fn watches(&self) -> Vec<Watch> {
-        let levels = self.levels();
-        let mut watches = Vec::new();
-        for stage in 0..STAGES - 1 {
-            for (edge, pair) in levels.windows(2).enumerate() {
-                if pair[0][stage] != pair[1][stage] {
-                    watches.push(Watch { stage, edge, rising: pair[1][stage] });
-                }
-            }
-        }
-        watches
+impl ChainBench for Bench {
+    fn slew(&self) -> f64 {
+        self.slew
+    }
+
+    fn half(&self) -> f64 {
+        self.half
+    }
+
+    fn stop(&self) -> f64 {
+        self.stop
     }
 
     fn waves(&self, chain: &Chain) -> Vec<Wave> {
@@ -805,10 +871,99 @@ impl Bench {
         }
         waves
     }
+
+    fn launch_name(&self) -> &'static str {
+        "clock"
+    }
+
+    fn launches<'a>(&self, chain: &'a Chain) -> (&'a str, Vec<(f64, bool)>) {
+        (&chain.clock, self.edges.iter().map(|&edge| (edge, true)).collect())
+    }
+
+    fn checks(&self) -> Vec<(f64, [bool; STAGES])> {
+        self.level_times().into_iter().zip(self.levels()).collect()
+    }
+
+    fn watches(&self) -> Vec<Watch> {
+        let levels = self.levels();
+        let mut watches = Vec::new();
+        for stage in 0..STAGES - 1 {
+            for (edge, pair) in levels.windows(2).enumerate() {
+                if pair[0][stage] != pair[1][stage] {
+                    watches.push(Watch { stage, edge, rising: pair[1][stage] });
+                }
+            }
+        }
+        watches
+    }
+}
+
+// One transient of a latch chain: GATE and every asynchronous pin held inactive from time
+// zero, so every latch is open from the operating point, and D of the first latch rising and
+// then falling, each edge followed by a quiet time in which every Q follows it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DataBench {
+    pub slew: f64,
+    pub half: f64,
+    pub edges: [f64; 2],
+    pub stop: f64,
+}
+
+impl DataBench {
+    pub fn new(slew: f64) -> DataBench {
+        let half = QUIET + ramp(slew);
+        DataBench { slew, half, edges: [half, 2.0 * half], stop: 3.0 * half }
+    }
+}
+
+impl ChainBench for DataBench {
+    fn slew(&self) -> f64 {
+        self.slew
+    }
+
+    fn half(&self) -> f64 {
+        self.half
+    }
+
+    fn stop(&self) -> f64 {
+        self.stop
+    }
+
+    fn waves(&self, chain: &Chain) -> Vec<Wave> {
+        let data = Wave::new(&chain.data, false).to(true, self.edges[0], self.slew).to(false, self.edges[1], self.slew);
+        let mut waves = vec![Wave::steady(&chain.clock, true), data];
+        waves.extend(chain.asynchronous().map(|p| Wave::steady(p, true)));
+        waves
+    }
+
+    fn launch_name(&self) -> &'static str {
+        "data"
+    }
+
+    fn launches<'a>(&self, chain: &'a Chain) -> (&'a str, Vec<(f64, bool)>) {
+        (&chain.data, vec![(self.edges[0], true), (self.edges[1], false)])
+    }
+
+    fn checks(&self) -> Vec<(f64, [bool; STAGES])> {
+        vec![(self.edges[0], [false; STAGES]), (self.edges[1], [true; STAGES]), (self.stop - 0.1 * self.half, [false; STAGES])]
+    }
+
+    fn watches(&self) -> Vec<Watch> {
+        (0..STAGES - 1)
+            .flat_map(|stage| [Watch { stage, edge: 0, rising: true }, Watch { stage, edge: 1, rising: false }])
+            .collect()
+    }
 }
 
 fn watch_name(chain: &Chain, watch: &Watch) -> String {
-    format!("ff{}_{}_{}", watch.stage + 1, chain.data.to_ascii_lowercase(), edge_word(watch.rising))
+    format!("{}_{}_{}", chain.instance(watch.stage + 1), chain.data.to_ascii_lowercase(), edge_word(watch.rising))
+}
+
+// The measure of the launching edge `edge`: its direction and its count among edges of that
+// direction, as ngspice counts crossings.
+fn launch_count(launches: &[(f64, bool)], edge: usize) -> (&'static str, usize) {
+    let rising = launches[edge].1;
+    (edge_word(rising), launches[..=edge].iter().filter(|(_, r)| *r == rising).count())
 }
 
 // LIBRARY
@@ -820,8 +975,11 @@ pub struct LibraryFacts {
     pub capacitance_unit: f64,
     // In seconds: a grid point of the clock-to-Q slew axis and the middle of the next interval.
     pub clock_slews: [f64; 2],
-    // In seconds, at each clock slew: the clock pin's min_pulse_width, high then low.
-    pub clock_pulses: [(f64, f64); 2],
+    // The same on the D-to-Q axis of a latch, which has no other timing from D.
+    pub data_slews: Option<[f64; 2]>,
+    // In seconds, at each clock slew: the clock pin's min_pulse_width, high then low. A latch's
+    // GATE low pulse has nothing to fail and is not written.
+    pub clock_pulses: [(f64, Option<f64>); 2],
     // In farads: the least load of the clock-to-Q tables, the load on Q under which the
     // characterisation searched recovery and measured its push-out reference.
     pub least_load: f64,
@@ -860,26 +1018,15 @@ impl LibraryFacts {
             library.child("cell", &chain.cell).ok_or_else(|| anyhow!("the library holds no cell {}", chain.cell))?;
         let pin =
             cell.child("pin", &chain.output).ok_or_else(|| anyhow!("{} has no pin {}", chain.cell, chain.output))?;
-        let timing = pin
-            .children("timing")
-            .find(|t| {
-                t.simple("related_pin") == Some(chain.clock.as_str()) && t.simple("timing_type") == Some("rising_edge")
-            })
-            .ok_or_else(|| anyhow!("{}/{} has no rising_edge arc from {}", chain.cell, chain.output, chain.clock))?;
-        let table = timing
-            .children("cell_rise")
-            .next()
-            .ok_or_else(|| anyhow!("{}/{} rising_edge has no cell_rise", chain.cell, chain.output))?;
-        let index = slew_index(&library, table)?;
-        if index.len() < 4 {
-            bail!(
-                "the clock slew axis of {}/{} has {} points, at least 4 are needed",
-                chain.cell,
-                chain.output,
-                index.len()
-            );
-        }
-        let clock_slews = [index[2] * time_unit, 0.5 * (index[2] + index[3]) * time_unit];
+        let table = output_table(pin, chain, &chain.clock, "rising_edge")?;
+        let clock_slews = launch_slews(&library, table, chain, &chain.clock)?.map(|s| s * time_unit);
+        let data_slews = match chain.latch {
+            true => {
+                let table = output_table(pin, chain, &chain.data, "combinational")?;
+                Some(launch_slews(&library, table, chain, &chain.data)?.map(|s| s * time_unit))
+            }
+            false => None,
+        };
         let loads = table_index(&library, table, "total_output_net_capacitance")?;
         let capacitance_unit = capacitance_unit(&library)?;
         let least_load = loads.first().ok_or_else(|| anyhow!("the clock-to-Q table has no load"))? * capacitance_unit;
@@ -891,18 +1038,49 @@ impl LibraryFacts {
             .children("timing")
             .find(|t| t.simple("timing_type") == Some("min_pulse_width"))
             .ok_or_else(|| anyhow!("{}/{} has no min_pulse_width", chain.cell, chain.clock))?;
-        let level = |name: &str| -> Result<Vec<f64>> {
-            let table = pulse
-                .children(name)
-                .next()
-                .ok_or_else(|| anyhow!("{}/{} min_pulse_width has no {name}", chain.cell, chain.clock))?;
+        let level = |name: &str| -> Result<Option<[f64; 2]>> {
+            let Some(table) = pulse.children(name).next() else { return Ok(None) };
             let (index, values) = pulse_table(&library, table)?;
-            clock_slews.iter().map(|slew| interpolate(&index, &values, slew / time_unit).map(|v| v * time_unit)).collect()
+            let at = |slew: f64| interpolate(&index, &values, slew / time_unit).map(|v| v * time_unit);
+            Ok(Some([at(clock_slews[0])?, at(clock_slews[1])?]))
         };
-        let (high, low) = (level("rise_constraint")?, level("fall_constraint")?);
+        let missing = |name: &str| anyhow!("{}/{} min_pulse_width has no {name}", chain.cell, chain.clock);
+        let high = level("rise_constraint")?.ok_or_else(|| missing("rise_constraint"))?;
+        let low = match level("fall_constraint")? {
+            Some(low) => [Some(low[0]), Some(low[1])],
+            None if chain.latch => [None, None],
+            None => return Err(missing("fall_constraint")),
+        };
         let clock_pulses = [(high[0], low[0]), (high[1], low[1])];
-        Ok(LibraryFacts { time_unit, capacitance_unit, clock_slews, clock_pulses, least_load })
+        Ok(LibraryFacts { time_unit, capacitance_unit, clock_slews, data_slews, clock_pulses, least_load })
     }
+
+    // The slews of the first chain: the clock's on a flop, D's on a latch.
+    pub fn launch_slews(&self, chain: &Chain) -> [f64; 2] {
+        match (chain.latch, self.data_slews) {
+            (true, Some(slews)) => slews,
+            _ => self.clock_slews,
+        }
+    }
+}
+
+// The cell_rise table of the output's arc of `timing_type` from `related`.
+fn output_table<'a>(pin: &'a Group, chain: &Chain, related: &str, timing_type: &str) -> Result<&'a Group> {
+    let timing = pin
+        .children("timing")
+        .find(|t| t.simple("related_pin") == Some(related) && t.simple("timing_type") == Some(timing_type))
+        .ok_or_else(|| anyhow!("{}/{} has no {timing_type} arc from {related}", chain.cell, chain.output))?;
+    timing.children("cell_rise").next().ok_or_else(|| anyhow!("{}/{} {timing_type} has no cell_rise", chain.cell, chain.output))
+}
+
+// A grid point of a table's input slew axis and the middle of the next interval, in library
+// units.
+fn launch_slews(library: &Group, table: &Group, chain: &Chain, related: &str) -> Result<[f64; 2]> {
+    let index = slew_index(library, table)?;
+    if index.len() < 4 {
+        bail!("the {related} slew axis of {}/{} has {} points, at least 4 are needed", chain.cell, chain.output, index.len());
+    }
+    Ok([index[2], 0.5 * (index[2] + index[3])])
 }
 
 // A one-axis pulse-width table: its index, from the table or else its template, and its
@@ -1011,16 +1189,27 @@ struct Sta<'a> {
 }
 
 impl Sta<'_> {
-    // Arrivals at each endpoint for both edges, in seconds.
+    // Arrivals at each endpoint for both edges, in seconds, from the clock on a flop chain and
+    // from the D port on a latch chain, whose slew `slew` is.
     fn arrivals(&self, chain: &Chain, slew: f64, period: f64, folder: &Path) -> Result<Vec<(String, bool, f64)>> {
+        let launch = if chain.latch {
+            let held: Vec<&str> = chain.asynchronous().map(String::as_str).collect();
+            format!(
+                "set gate_port {}\nset data_port {}\nset held_ports {{{}}}\nset data_slew {}\n",
+                chain.clock,
+                chain.data,
+                held.join(" "),
+                slew / self.time_unit
+            )
+        } else {
+            format!("set clock_port {}\nset clock_slew {}\n", chain.clock, slew / self.time_unit)
+        };
         let driver = format!(
-            "set liberty {{{}}}\nset verilog {{{}}}\nset top {}\nset clock_port {}\nset clock_slew {}\nset period {}\n\
+            "set liberty {{{}}}\nset verilog {{{}}}\nset top {}\n{launch}set period {}\n\
              set output_port {}\nset endpoints {{{}}}\nset out {{{}}}\nsource {{{}}}\n",
             plain_path(self.library)?,
             plain_path(self.verilog)?,
             MODULE,
-            chain.clock,
-            slew / self.time_unit,
             period / self.time_unit,
             chain.output,
             chain.endpoints().join(" "),
@@ -1033,18 +1222,76 @@ impl Sta<'_> {
         run_tool(&mut command, "sta", folder, STA_LIMIT)?;
 
         let mut arrivals = Vec::new();
-        for endpoint in chain.endpoints() {
+        for (k, endpoint) in chain.endpoints().into_iter().enumerate() {
             for rising in [true, false] {
                 let file = folder.join(format!("{}_{}.json", endpoint.replace('/', "_"), edge_word(rising)));
                 let text =
                     std::fs::read_to_string(&file).with_context(|| format!("STA wrote no {}", file.display()))?;
-                let arrival =
-                    sta_arrival(&text, &endpoint, slew).with_context(|| format!("reading {}", file.display()))?;
-                arrivals.push((endpoint.clone(), rising, arrival));
+                let arrival = if chain.latch {
+                    sta_data_arrival(&text, &endpoint, &chain.data, &chain.through(k + 1), slew)
+                } else {
+                    sta_arrival(&text, &endpoint, slew)
+                };
+                arrivals.push((endpoint.clone(), rising, arrival.with_context(|| format!("reading {}", file.display()))?));
             }
         }
         Ok(arrivals)
     }
+}
+
+// The arrival at the endpoint of a latch chain from one `report_checks -format json`, in
+// seconds. The path must start at the D port with the slew asked for and no delay, and pass
+// `through` in order, so that it crosses every open latch by its D-to-Q arc.
+pub fn sta_data_arrival(text: &str, endpoint: &str, data_port: &str, through: &[String], slew: f64) -> Result<f64> {
+    let report: serde_json::Value = serde_json::from_str(text).context("STA report is not JSON")?;
+    let checks = report.get("checks").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("STA report has no checks"))?;
+    let [check] = checks.as_slice() else {
+        bail!("STA report holds {} paths to {endpoint}, expected one", checks.len());
+    };
+    let field = |name: &str| check.get(name).and_then(|v| v.as_str()).ok_or_else(|| anyhow!("STA path has no {name}"));
+    if field("endpoint")? != endpoint {
+        bail!("STA path ends at {}, expected {endpoint}", field("endpoint")?);
+    }
+    if field("startpoint")? != data_port {
+        bail!("STA path to {endpoint} starts at {}, expected the port {data_port}", field("startpoint")?);
+    }
+    let points = check
+        .get("source_path")
+        .and_then(|p| p.as_array())
+        .filter(|p| !p.is_empty())
+        .ok_or_else(|| anyhow!("STA path to {endpoint} has no source_path"))?;
+    let pin = |point: &serde_json::Value| point.get("pin").and_then(|p| p.as_str()).unwrap_or_default().to_string();
+    let number = |point: &serde_json::Value, name: &str| {
+        point.get(name).and_then(|v| v.as_f64()).ok_or_else(|| anyhow!("STA path to {endpoint}: a point has no {name}"))
+    };
+
+    let start = &points[0];
+    if pin(start) != data_port {
+        bail!("STA path to {endpoint} starts on {}, expected {data_port}", pin(start));
+    }
+    let seen = number(start, "slew")?;
+    if !((seen - slew).abs() <= STA_SLEW_TOLERANCE * slew) {
+        bail!("STA sees slew {seen:.4e} s at {data_port}, the bench drives {slew:.4e} s");
+    }
+    if number(start, "arrival")? != 0.0 {
+        bail!("STA path to {endpoint} leaves {data_port} at {:e} s, not at zero", number(start, "arrival")?);
+    }
+    let pins: Vec<String> = points.iter().map(pin).collect();
+    let mut rest = pins.iter();
+    for want in through {
+        if !rest.any(|p| p == want) {
+            bail!("STA path to {endpoint} does not pass {want} in order");
+        }
+    }
+    let end = points.last().unwrap_or(start);
+    if pin(end) != endpoint {
+        bail!("STA path to {endpoint} does not end on that pin");
+    }
+    let arrival = number(end, "arrival")?;
+    if !(arrival > 0.0 && arrival.is_finite()) {
+        bail!("STA arrival at {endpoint} is {arrival}");
+    }
+    Ok(arrival)
 }
 
 // The data arrival at the endpoint from one `report_checks -format json`, in seconds. The
@@ -1099,7 +1346,7 @@ struct Deck<'a> {
 }
 
 impl Deck<'_> {
-    fn render(&self, bench: &Bench) -> Result<(String, Vec<String>)> {
+    fn render(&self, bench: &dyn ChainBench) -> Result<(String, Vec<String>)> {
         let chain = self.chain;
         let vdd = self.corner.vdd;
         let mid = format!("{:.6e}", 0.5 * vdd);
@@ -1107,11 +1354,12 @@ impl Deck<'_> {
         let mut text = String::new();
         let _ = writeln!(
             text,
-            "* garace timed paths: {} {} in a chain at {}, clock slew {:.4} ns",
+            "* garace timed paths: {} {} in a chain at {}, {} slew {:.4} ns",
             STAGES,
             chain.cell,
             self.corner.name,
-            bench.slew * 1e9
+            bench.launch_name(),
+            bench.slew() * 1e9
         );
         let _ = writeln!(
             text,
@@ -1148,16 +1396,18 @@ impl Deck<'_> {
             text,
             "tran {:.6e} {:.6e} 0 {:.6e}",
             self.config.step_ps * 1e-12,
-            bench.stop,
+            bench.stop(),
             self.config.largest_step_ps * 1e-12
         );
-        let clock = chain.clock.to_ascii_lowercase();
-        for k in 1..=STAGES {
-            let name = format!("clock_{k}");
-            let _ = writeln!(text, "meas tran {name} when v({clock})={mid} rise={k}");
+        let (port, launches) = bench.launches(chain);
+        let port = port.to_ascii_lowercase();
+        for edge in 0..launches.len() {
+            let name = format!("{}_{}", bench.launch_name(), edge + 1);
+            let (direction, count) = launch_count(&launches, edge);
+            let _ = writeln!(text, "meas tran {name} when v({port})={mid} {direction}={count}");
             names.push(name);
         }
-        for (k, time) in bench.level_times().iter().enumerate() {
+        for (k, (time, _)) in bench.checks().iter().enumerate() {
             for stage in 0..STAGES {
                 let name = format!("level_q{stage}_{k}");
                 let _ = writeln!(text, "meas tran {name} find v({}) at={time:.6e}", Chain::link(stage));
@@ -1166,13 +1416,13 @@ impl Deck<'_> {
         }
         for watch in bench.watches() {
             let name = watch_name(chain, &watch);
+            let (direction, count) = launch_count(&launches, watch.edge);
             let _ = writeln!(
                 text,
-                "meas tran {name} trig v({clock}) val={mid} rise={} targ v({}) val={mid} {}=1 td={:.6e}",
-                watch.edge + 1,
+                "meas tran {name} trig v({port}) val={mid} {direction}={count} targ v({}) val={mid} {}=1 td={:.6e}",
                 Chain::link(watch.stage),
                 edge_word(watch.rising),
-                bench.edges[watch.edge]
+                launches[watch.edge].0
             );
             names.push(name);
         }
@@ -1183,9 +1433,9 @@ impl Deck<'_> {
         Ok((text, names))
     }
 
-    // Delays from the clock's 50% point to each watched Q's 50% point, in seconds, after
-    // the applied clock edges and every Q level have been read back.
-    fn simulate(&self, bench: &Bench, folder: &Path) -> Result<Vec<(String, bool, f64)>> {
+    // Delays from the launching edge's 50% point to each watched Q's 50% point, in seconds,
+    // after the applied launching edges and every Q level have been read back.
+    fn simulate(&self, bench: &dyn ChainBench, folder: &Path) -> Result<Vec<(String, bool, f64)>> {
         fresh_folder(folder)?;
         let (deck, names) = self.render(bench)?;
         std::fs::write(folder.join("deck.sp"), deck)?;
@@ -1198,40 +1448,41 @@ impl Deck<'_> {
         let stdout = std::fs::read_to_string(folder.join("ngspice.log"))?;
         let stderr = std::fs::read_to_string(folder.join("ngspice.err"))?;
         let values =
-            spice_values(&stdout, &stderr, &names, bench.stop).with_context(|| format!("ngspice in {}", folder.display()))?;
+            spice_values(&stdout, &stderr, &names, bench.stop()).with_context(|| format!("ngspice in {}", folder.display()))?;
         check_bench(bench, self.chain, self.corner.vdd, &values)
     }
 }
 
 pub fn check_bench(
-    bench: &Bench,
+    bench: &dyn ChainBench,
     chain: &Chain,
     vdd: f64,
     values: &BTreeMap<String, f64>,
 ) -> Result<Vec<(String, bool, f64)>> {
     let value = |name: &str| values.get(name).copied().ok_or_else(|| anyhow!("ngspice gave no {name}"));
-    for (k, &edge) in bench.edges.iter().enumerate() {
-        let seen = value(&format!("clock_{}", k + 1))?;
+    let (_, launches) = bench.launches(chain);
+    for (k, &(edge, _)) in launches.iter().enumerate() {
+        let seen = value(&format!("{}_{}", bench.launch_name(), k + 1))?;
         if (seen - edge).abs() > EDGE_TOLERANCE {
-            bail!("clock edge {} asked at {edge:.6e} s crossed 50% at {seen:.6e} s", k + 1);
+            bail!("{} edge {} asked at {edge:.6e} s crossed 50% at {seen:.6e} s", bench.launch_name(), k + 1);
         }
     }
-    for (k, levels) in bench.levels().iter().enumerate() {
+    for (k, (_, levels)) in bench.checks().iter().enumerate() {
         for (stage, &high) in levels.iter().enumerate() {
             let volts = value(&format!("level_q{stage}_{k}"))?;
             let rail = if high { vdd } else { 0.0 };
             if (volts - rail).abs() > LEVEL_TOLERANCE * vdd {
-                bail!("Q of ff{stage} is at {volts:.3} V at check {k}, expected {rail} V");
+                bail!("Q of {} is at {volts:.3} V at check {k}, expected {rail} V", chain.instance(stage));
             }
         }
     }
     let mut delays = Vec::new();
     for watch in bench.watches() {
         let delay = value(&watch_name(chain, &watch))?;
-        if !(delay > 0.0 && delay < bench.half) {
-            bail!("{}: delay {delay:.4e} s lies outside the clock phase", watch_name(chain, &watch));
+        if !(delay > 0.0 && delay < bench.half()) {
+            bail!("{}: delay {delay:.4e} s lies outside the quiet time after its edge", watch_name(chain, &watch));
         }
-        delays.push((format!("ff{}/{}", watch.stage + 1, chain.data), watch.rising, delay));
+        delays.push((format!("{}/{}", chain.instance(watch.stage + 1), chain.data), watch.rising, delay));
     }
     Ok(delays)
 }
@@ -1294,7 +1545,7 @@ mod tests {
     }
 
     fn path(endpoint: &str, sta: f64, spice: f64) -> TimedPath {
-        TimedPath { clock_slew: 0.1e-9, endpoint: endpoint.to_string(), rising: true, sta, spice }
+        TimedPath { from: "clock".into(), slew: 0.1e-9, endpoint: endpoint.to_string(), rising: true, sta, spice }
     }
 
     fn recovery(sta: f64, spice: f64, arrival: f64) -> RecoveryCheck {
@@ -1303,7 +1554,7 @@ mod tests {
             clock_slew: 0.1e-9,
             period: 2.2e-9,
             pulse_high: 0.2e-9,
-            pulse_low: 0.3e-9,
+            pulse_low: Some(0.3e-9),
             arrival,
             sta,
             spice,
@@ -1321,6 +1572,7 @@ mod tests {
             cell: "case_dfr".into(),
             corner: "case".into(),
             library: "x.lib".into(),
+            latch: false,
             paths,
             pins: vec![pin_checks("RESET_B", Action::Clear, reset_paths, recoveries)],
             text: "x.txt".into(),
@@ -1339,6 +1591,7 @@ mod tests {
     pub(super) fn case_chain() -> Chain {
         Chain {
             cell: "case_dfr".into(),
+            latch: false,
             clock: "CLK".into(),
             data: "D".into(),
             clears: vec!["RESET_B".into()],
@@ -1764,7 +2017,7 @@ mod tests {
         let expected = [(0.34e-9, 0.44e-9), (0.36e-9, 0.48e-9)];
         for ((high, low), (want_high, want_low)) in facts.clock_pulses.iter().zip(expected) {
             assert!((high - want_high).abs() < 1e-18, "{high:e}");
-            assert!((low - want_low).abs() < 1e-18, "{low:e}");
+            assert!((low.unwrap() - want_low).abs() < 1e-18, "{low:?}");
         }
     }
 
@@ -1921,7 +2174,7 @@ mod tests {
             assert!((facts.least_load - 1e-15).abs() < 1e-24);
             // CLK high 0.14 ns at 0.4 ns and 0.22 ns at 0.6 ns, low 0.20 and 0.275 ns.
             assert!((facts.clock_pulses[1].0 - 0.22e-9).abs() < 1e-18);
-            assert!((facts.clock_pulses[1].1 - 0.275e-9).abs() < 1e-18);
+            assert!((facts.clock_pulses[1].1.unwrap() - 0.275e-9).abs() < 1e-18);
         }
     }
 

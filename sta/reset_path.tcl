@@ -1,6 +1,6 @@
 # INPUTS
 foreach name {liberty verilog top launch_port capture_port reset_ports clock_slew period
-              offsets capture_pin output_port output_edge arc load out} {
+              offsets capture_pin capture_edge output_port output_edge arc load out} {
     if {![info exists $name]} {
         error "reset_path.tcl: variable $name is not set"
     }
@@ -44,11 +44,21 @@ report_checks -unconstrained -path_delay max -through $pin -${output_edge}_to [g
 # RECOVERY
 # The capturing clock is the launching one offset by a latency in its waveform, so the
 # recovery check on the release of the capturing pin closes on the capturing edge that follows
-# the launching edge by the offset. One report per offset.
+# the launching edge by the offset. A latch's check closes on its falling GATE, so that clock
+# rises half a period after the offset and falls a period after it, which is the offset in the
+# next cycle; OpenSTA's cycle accounting takes the fall that first follows the launching edge.
+# One report per offset.
+if {[lsearch -exact {rise fall} $capture_edge] < 0} {
+    error "reset_path.tcl: capture_edge $capture_edge is neither rise nor fall"
+}
 set k 0
 foreach offset $offsets {
-    create_clock -name capture -period $period -waveform [list $offset [expr {$offset + $period / 2.0}]] \
-        [get_ports $capture_port]
+    if {$capture_edge eq "rise"} {
+        set waveform [list $offset [expr {$offset + $period / 2.0}]]
+    } else {
+        set waveform [list [expr {$offset + $period / 2.0}] [expr {$offset + $period}]]
+    }
+    create_clock -name capture -period $period -waveform $waveform [get_ports $capture_port]
     set_clock_transition $clock_slew [get_clocks capture]
     report_checks -path_delay max -from [get_clocks launch] -rise_to $pin \
         -format json > [file join $out recovery_$k.json]

@@ -151,6 +151,11 @@ impl ResetChain {
         format!("{}_CAPTURE", self.chain.data)
     }
 
+    // The capturing clock's edge that the recovery check closes on: a latch's closing edge.
+    pub fn capture_edge(&self) -> &'static str {
+        edge_word(!self.chain.latch)
+    }
+
     // The capturing flop's pin, where the release is checked.
     pub fn capture_pin(&self) -> String {
         format!("{CAPTURE}/{}", self.pin)
@@ -256,14 +261,23 @@ impl ResetChain {
 
 // Both clocks run at one period with a 50% duty cycle. Each pulse is at least PULSE_MARGIN
 // times the library's min_pulse_width of its level at this slew, and the period also holds
-// the library's capture window (arcs::SETTLE after the capturing edge) before the next
-// capturing edge, so ngspice judges a capture as the characterisation did.
-pub fn legal_period(slew: f64, high: f64, low: f64) -> Result<f64> {
-    if !(high > 0.0 && low > 0.0 && high.is_finite() && low.is_finite()) {
-        bail!("clock min_pulse_width high {high:e} s and low {low:e} s must be positive");
+// the library's capture window (arcs::SETTLE after the capturing edge) before the next edge
+// that could move Q, so ngspice judges a capture as the characterisation did. On a flop that
+// edge is the next capturing one, a period later. A latch opens again half a period after it
+// closes, so its low phase holds the window, and it has no low pulse width to meet.
+pub fn legal_period(slew: f64, high: f64, low: Option<f64>, latch: bool) -> Result<f64> {
+    let positive = |width: f64| width > 0.0 && width.is_finite();
+    if !positive(high) || !low.is_none_or(positive) {
+        bail!("clock min_pulse_width high {high:e} s and low {low:?} s must be positive");
     }
-    let pulses = 2.0 * PULSE_MARGIN * high.max(low);
-    let window = arcs::SETTLE + 2.0 * ramp(slew);
+    let widest = match (low, latch) {
+        (Some(low), _) => high.max(low),
+        (None, true) => high,
+        (None, false) => bail!("a flop's clock needs a low min_pulse_width"),
+    };
+    let pulses = 2.0 * PULSE_MARGIN * widest;
+    let phases = if latch { 2.0 } else { 1.0 };
+    let window = phases * (arcs::SETTLE + 2.0 * ramp(slew));
     Ok((pulses.max(window) / PERIOD_GRAIN - 1e-9).ceil() * PERIOD_GRAIN)
 }
 
@@ -278,6 +292,11 @@ pub fn legal_period(slew: f64, high: f64, low: f64) -> Result<f64> {
 // capturing clock's second edge, `offset` after the launching one, is the edge the recovery
 // check closes on. The timing run uses a wide offset and lets D fall again before the fourth
 // launching edge, whose falling Q asserts the capturing pin again.
+//
+// A chain of latches runs the same way with GATE as the clock. The launching latch opens on
+// its rising GATE and passes the D it was given while closed. The capturing latch is checked
+// on its closing edge, so its GATE starts high and falls `offset` after each launching edge.
+// While it is open its Q follows D from the release on, which is the push-out reference.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ResetBench {
     pub slew: f64,
@@ -285,6 +304,7 @@ pub struct ResetBench {
     pub release: f64,
     pub first: f64,
     pub action: Action,
+    pub latch: bool,
 }
 
 // What the timing run measured, in seconds.
@@ -295,7 +315,8 @@ pub struct ResetTiming {
     pub assert: f64,
     // Launching clock to the capturing Q forced, through the clear or preset arc.
     pub output: f64,
-    // The capturing clock to Q at the wide offset: the push-out reference.
+    // The push-out reference at the wide offset: the capturing clock to Q on a flop, and on
+    // a latch the release to Q.
     pub reference: f64,
 }
 
@@ -304,16 +325,47 @@ impl ResetBench {
         let full = ramp(slew);
         let release = RESET_HOLD + full;
         let first = release + RESET_HOLD + full;
-        ResetBench { slew, period, release, first, action }
+        ResetBench { slew, period, release, first, action, latch: false }
+    }
+
+    // The bench of a chain, of flops or of latches.
+    pub fn of(reset: &ResetChain, slew: f64, period: f64) -> ResetBench {
+        ResetBench { latch: reset.chain.latch, ..ResetBench::new(slew, period, reset.action) }
     }
 
     pub fn launch_edge(&self, k: usize) -> f64 {
         self.first + k as f64 * self.period
     }
 
-    // The capturing edge the recovery check closes on.
+    // The capturing edge the recovery check closes on: rising on a flop, falling on a latch.
     pub fn capture_edge(&self, offset: f64) -> f64 {
         self.launch_edge(1) + offset
+    }
+
+    // The next capturing clock edge after `capture_edge` that could move Q.
+    fn next_edge(&self, offset: f64) -> f64 {
+        let gap = if self.latch { self.period / 2.0 } else { self.period };
+        self.capture_edge(offset) + gap
+    }
+
+    // D of the launching element changes this long after a launching edge: half a period on a
+    // flop, and on a latch in the middle of the closed phase, clear of both GATE edges.
+    fn data_delay(&self) -> f64 {
+        if self.latch {
+            0.75 * self.period
+        } else {
+            self.period / 2.0
+        }
+    }
+
+    // From here on the probe looks for Q's crossing: just before the capturing edge on a flop,
+    // and on a latch from the launching edge, since its Q may follow the release before it closes.
+    fn watch(&self, offset: f64) -> f64 {
+        if self.latch {
+            self.launch_edge(1)
+        } else {
+            self.capture_edge(offset) - ramp(self.slew) / 2.0
+        }
     }
 
     pub fn probe_stop(&self, offset: f64) -> f64 {
@@ -325,33 +377,41 @@ impl ResetBench {
     }
 
     // An offset the bench can apply: after the launching edge and within the period, with a
-    // period that ends the probe's window before the next capturing edge starts.
+    // period that ends the probe's window before the next edge that could move Q starts. A
+    // latch must also be open, its opening ramp done, by the launching edge that releases it.
     pub fn check_offset(&self, offset: f64) -> Result<()> {
         let half_ramp = ramp(self.slew) / 2.0;
-        if !(offset > 0.0 && offset < self.period - half_ramp) {
-            bail!("capturing clock offset {:.4} ns lies outside the period {:.4} ns", offset * 1e9, self.period * 1e9);
+        let latest = if self.latch { self.period / 2.0 } else { self.period } - half_ramp;
+        if !(offset > 0.0 && offset < latest) {
+            bail!(
+                "capturing clock offset {:.4} ns lies outside (0, {:.4}) ns at the period {:.4} ns",
+                offset * 1e9,
+                latest * 1e9,
+                self.period * 1e9
+            );
         }
-        let next = self.capture_edge(offset) + self.period - half_ramp;
-        if !(next > self.probe_stop(offset)) {
+        if !(self.next_edge(offset) - half_ramp > self.probe_stop(offset)) {
             bail!("the period {:.4} ns leaves no capture window before the next capturing edge", self.period * 1e9);
         }
         Ok(())
     }
 
-    fn clock(&self, pin: &str, offset: f64, stop: f64) -> Wave {
+    // A clock at the period whose first edge after rest is `offset` after the first launching
+    // edge. A closing clock rests high and that edge falls.
+    fn clock(&self, pin: &str, offset: f64, stop: f64, closing: bool) -> Wave {
         let half_ramp = ramp(self.slew) / 2.0;
-        let mut wave = Wave::new(pin, false);
+        let mut wave = Wave::new(pin, closing);
         for k in 0.. {
-            let rise = self.launch_edge(k) + offset;
-            if rise + half_ramp >= stop {
+            let edge = self.launch_edge(k) + offset;
+            if edge + half_ramp >= stop {
                 break;
             }
-            wave = wave.to(true, rise, self.slew);
-            let fall = rise + self.period / 2.0;
-            if fall + half_ramp >= stop {
+            wave = wave.to(!closing, edge, self.slew);
+            let back = edge + self.period / 2.0;
+            if back + half_ramp >= stop {
                 break;
             }
-            wave = wave.to(false, fall, self.slew);
+            wave = wave.to(closing, back, self.slew);
         }
         wave
     }
@@ -359,13 +419,13 @@ impl ResetBench {
     // `assert_again` lets D fall for the timing run's second assertion.
     pub fn waves(&self, reset: &ResetChain, offset: f64, assert_again: bool, stop: f64) -> Vec<Wave> {
         let chain = &reset.chain;
-        let mut data = Wave::new(&chain.data, false).to(true, self.launch_edge(0) + self.period / 2.0, self.slew);
+        let mut data = Wave::new(&chain.data, false).to(true, self.launch_edge(0) + self.data_delay(), self.slew);
         if assert_again {
-            data = data.to(false, self.launch_edge(2) + self.period / 2.0, self.slew);
+            data = data.to(false, self.launch_edge(2) + self.data_delay(), self.slew);
         }
         let mut waves = vec![
-            self.clock(&chain.clock, 0.0, stop),
-            self.clock(&reset.capture_clock(), offset, stop),
+            self.clock(&chain.clock, 0.0, stop, false),
+            self.clock(&reset.capture_clock(), offset, stop, self.latch),
             data,
             Wave::steady(&reset.capture_data(), !self.action.forced()),
         ];
@@ -382,7 +442,8 @@ impl ResetBench {
     // Times at which the timing run reads the levels of the link and of Q, with the levels
     // they must have: asserted, just before the capturing edge, before the second assertion
     // and at the end. A preset chain asserts its capturing pin only from the first launching
-    // edge on, so it is read asserted one edge later.
+    // edge on, so it is read asserted one edge later. An open latch has taken D by the time
+    // its wide-offset closing edge comes.
     pub fn timing_levels(&self, offset: f64) -> Vec<(f64, bool, bool)> {
         let half_ramp = ramp(self.slew) / 2.0;
         let forced = self.action.forced();
@@ -392,7 +453,7 @@ impl ResetBench {
         };
         vec![
             (asserted, false, forced),
-            (self.capture_edge(offset) - half_ramp, true, forced),
+            (self.capture_edge(offset) - half_ramp, true, forced != self.latch),
             (self.launch_edge(3), true, !forced),
             (self.timing_stop() - 0.1 * self.period / 2.0, false, forced),
         ]
@@ -453,17 +514,25 @@ pub fn timing_values(bench: &ResetBench, offset: f64, vdd: f64, values: &Values)
         }
         Ok(delay)
     };
-    Ok(ResetTiming {
+    let timing = ResetTiming {
         release: delay("release_arrival")?,
         assert: delay("assert_arrival")?,
         output: delay(&format!("{}_arrival", bench.action.arc()))?,
         reference: delay("capture_delay")?,
-    })
+    };
+    // As in the characterisation, a latch's reference is the release to Q while GATE is
+    // still open, so Q must cross before GATE starts to close.
+    let crossed = bench.launch_edge(1) + timing.release + timing.reference;
+    if bench.latch && !(crossed < bench.capture_edge(offset) - ramp(bench.slew) / 2.0) {
+        bail!("Q of the capturing latch crosses at {crossed:.4e} s, once its GATE has begun to close");
+    }
+    Ok(timing)
 }
 
 // One probe of the recovery search: whether Q settled to the captured level by the end of
 // the window (pass-fail) and whether its crossing came within the push-out limit of the wide
-// offset's (push-out), as the characterisation judges recovery.
+// offset's (push-out), as the characterisation judges recovery. The crossing is timed from
+// the capturing edge on a flop and from the release on a latch.
 pub fn probe_values(bench: &ResetBench, offset: f64, vdd: f64, reference: f64, values: &Values) -> Result<Probe> {
     let forced = bench.action.forced();
     let link = value(values, "link_end")?;
@@ -482,7 +551,8 @@ pub fn probe_values(bench: &ResetBench, offset: f64, vdd: f64, reference: f64, v
     if captured && crossing.is_none() {
         bail!("Q of the capturing flop settled {} without crossing 50%", if forced { "low" } else { "high" });
     }
-    let delay = crossing.map(|t| t - bench.capture_edge(offset));
+    let from = if bench.latch { value(values, "link_release")? } else { bench.capture_edge(offset) };
+    let delay = crossing.map(|t| t - from);
     Ok(Probe { pass_fail: captured, second: captured && within_push_out(Some(reference), delay) })
 }
 
@@ -537,9 +607,9 @@ pub struct RecoveryCheck {
     pub pin: String,
     pub clock_slew: f64,
     pub period: f64,
-    // The library's CLK min_pulse_width, high and low, at this slew.
+    // The library's clock min_pulse_width, high and low, at this slew; a latch has no low one.
     pub pulse_high: f64,
-    pub pulse_low: f64,
+    pub pulse_low: Option<f64>,
     // ngspice: the launching clock to the capturing pin's release.
     pub arrival: f64,
     // Offsets of the capturing clock: OpenSTA's zero recovery slack, and ngspice's least
@@ -619,7 +689,8 @@ impl ResetSta<'_> {
         let driver = format!(
             "set liberty {{{}}}\nset verilog {{{}}}\nset top {}\nset launch_port {}\nset capture_port {}\n\
              set reset_ports {{{}}}\nset clock_slew {}\nset period {}\nset offsets {{{}}}\nset capture_pin {}\n\
-             set output_port {}\nset output_edge {}\nset arc {}\nset load {}\nset out {{{}}}\nsource {{{}}}\n",
+             set capture_edge {}\nset output_port {}\nset output_edge {}\nset arc {}\nset load {}\nset out {{{}}}\n\
+             source {{{}}}\n",
             plain_path(self.library)?,
             plain_path(self.verilog)?,
             reset.action.module(),
@@ -630,6 +701,7 @@ impl ResetSta<'_> {
             unit(period),
             offsets.iter().map(|o| unit(*o)).collect::<Vec<_>>().join(" "),
             reset.capture_pin(),
+            reset.capture_edge(),
             reset.chain.output,
             edge_word(reset.action.forced()),
             reset.action.arc(),
@@ -654,7 +726,8 @@ impl ResetSta<'_> {
         let mut recoveries = Vec::new();
         for (k, offset) in offsets.iter().enumerate() {
             let name = format!("recovery_{k}.json");
-            let recovery = sta_recovery(&read(&name)?, &capture_pin, slew).with_context(|| format!("reading {name}"))?;
+            let recovery = sta_recovery(&read(&name)?, &capture_pin, slew, reset.capture_edge())
+                .with_context(|| format!("reading {name}"))?;
             if !((recovery.capture_edge - offset).abs() <= 1e-3 * self.time_unit) {
                 bail!(
                     "{name}: the recovery check closes on a capturing edge at {:.4e} s, the offset is {offset:.4e} s",
@@ -683,8 +756,9 @@ pub fn sta_arrival_through(text: &str, endpoint: &str, through: &str, clock_slew
 }
 
 // One recovery check from `report_checks -format json`: the release's arrival, the slack and
-// the library's recovery time (OpenSTA's margin), in seconds.
-pub fn sta_recovery(text: &str, endpoint: &str, clock_slew: f64) -> Result<StaRecovery> {
+// the library's recovery time (OpenSTA's margin), in seconds, closing on the capturing clock's
+// `capture_edge` (rise or fall).
+pub fn sta_recovery(text: &str, endpoint: &str, clock_slew: f64, capture_edge: &str) -> Result<StaRecovery> {
     let report: serde_json::Value = serde_json::from_str(text).context("STA report is not JSON")?;
     let checks = report.get("checks").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("STA report has no checks"))?;
     let [check] = checks.as_slice() else {
@@ -694,7 +768,7 @@ pub fn sta_recovery(text: &str, endpoint: &str, clock_slew: f64) -> Result<StaRe
     if field("endpoint")? != endpoint {
         bail!("STA check is at {}, expected {endpoint}", field("endpoint")?);
     }
-    for (name, want) in [("source_clock", LAUNCH), ("target_clock", CAPTURE), ("source_clock_edge", "rise"), ("target_clock_edge", "rise")] {
+    for (name, want) in [("source_clock", LAUNCH), ("target_clock", CAPTURE), ("source_clock_edge", "rise"), ("target_clock_edge", capture_edge)] {
         if field(name)? != want {
             bail!("STA check at {endpoint} has {name} {}, expected {want}", field(name)?);
         }
@@ -727,8 +801,12 @@ pub fn sta_recovery(text: &str, endpoint: &str, clock_slew: f64) -> Result<StaRe
     if !(arrival > 0.0) {
         bail!("STA arrival at {endpoint} is {arrival}");
     }
-    let capture_edge = number(&path("target_clock_path")?[0], "arrival")?;
-    Ok(StaRecovery { arrival, slack: number(check, "slack")?, recovery: number(check, "margin")?, capture_edge })
+    // The target clock path gives the edge in its clock's own waveform, which for a falling
+    // edge placed past the period is not the cycle the check used. The required time is that
+    // edge plus the reconvergence credit less the recovery time.
+    let recovery = number(check, "margin")?;
+    let capture_edge = number(check, "required_time")? + recovery - number(check, "crpr")?;
+    Ok(StaRecovery { arrival, slack: number(check, "slack")?, recovery, capture_edge })
 }
 
 // The offset at which the slack is zero, from the slack at one offset (OpenSTA's slack grows
@@ -872,15 +950,21 @@ pub fn timing_measures(reset: &ResetChain, bench: &ResetBench, offset: f64, vdd:
         Action::Preset => format!(" td={}", deck::num(t)),
     };
     let output = format!("{}_arrival", reset.action.arc());
+    let capture_delay = if bench.latch {
+        let td = deck::num(bench.launch_edge(1));
+        format!("meas tran capture_delay trig v({link}) val={mid} rise=1 td={td} targ v({q}) val={mid} {captured}=1 td={td}")
+    } else {
+        format!(
+            "meas tran capture_delay trig v({capture}) val={mid} rise=2 targ v({q}) val={mid} {captured}=1{}",
+            from(bench.capture_edge(offset))
+        )
+    };
     let mut measures = vec![
         format!(
             "meas tran release_arrival trig v({clock}) val={mid} rise=2 targ v({link}) val={mid} rise=1{}",
             from(bench.launch_edge(1))
         ),
-        format!(
-            "meas tran capture_delay trig v({capture}) val={mid} rise=2 targ v({q}) val={mid} {captured}=1{}",
-            from(bench.capture_edge(offset))
-        ),
+        capture_delay,
         format!(
             "meas tran assert_arrival trig v({clock}) val={mid} rise=4 targ v({link}) val={mid} fall=1{}",
             from(bench.launch_edge(3))
@@ -937,15 +1021,20 @@ impl Runner {
         let stop = bench.probe_stop(offset);
         let waves = bench.waves(reset, offset, false, stop);
         let q = reset.chain.output.to_ascii_lowercase();
-        let watch = bench.capture_edge(offset) - ramp(bench.slew) / 2.0;
+        let watch = deck::num(bench.watch(offset));
         let at_end = deck::num(stop - 10e-12);
+        let mid = deck::num(self.vdd / 2.0);
         let mut measures = deck::commands(
             "capture.sp",
-            json!({"q": q, "at_end": at_end, "watch": deck::num(watch), "stop": deck::num(stop), "mid": deck::num(self.vdd / 2.0)}),
+            json!({"q": q, "at_end": at_end, "watch": watch, "stop": deck::num(stop), "mid": mid}),
         )?;
         measures.push(format!("meas tran link_end find v({}) at={at_end}", reset.link()));
-        measures.push(format!("meas tran q_before find v({q}) at={}", deck::num(watch)));
-        let names = [("qend", false), ("qmax", false), ("qmin", false), ("tq", true), ("link_end", false), ("q_before", false)];
+        measures.push(format!("meas tran q_before find v({q}) at={watch}"));
+        let mut names = vec![("qend", false), ("qmax", false), ("qmin", false), ("tq", true), ("link_end", false), ("q_before", false)];
+        if bench.latch {
+            measures.push(format!("meas tran link_release when v({})={mid} rise=1 td={watch}", reset.link()));
+            names.push(("link_release", false));
+        }
         let values = self.run(&waves, stop, &measures, &names)?;
         probe_values(bench, offset, self.vdd, reference, &values)
     }
@@ -963,7 +1052,7 @@ pub struct StaSide {
     pub slew: f64,
     pub period: f64,
     pub pulse_high: f64,
-    pub pulse_low: f64,
+    pub pulse_low: Option<f64>,
     pub sta: StaReset,
     pub offset: f64,
 }
@@ -979,7 +1068,14 @@ impl StaSide {
     pub fn result(&self, timing: &ResetTiming, search: &OffsetSearch, reset: &ResetChain) -> ResetResult {
         let release = self.sta.recoveries[0].arrival;
         let capture_pin = reset.capture_pin();
-        let path = |endpoint: String, rising: bool, sta: f64, spice: f64| TimedPath { clock_slew: self.slew, endpoint, rising, sta, spice };
+        let path = |endpoint: String, rising: bool, sta: f64, spice: f64| TimedPath {
+            from: "clock".into(),
+            slew: self.slew,
+            endpoint,
+            rising,
+            sta,
+            spice,
+        };
         ResetResult {
             paths: vec![
                 path(capture_pin.clone(), true, release, timing.release),
@@ -1036,8 +1132,8 @@ mod tests {
     // OpenSTA's own run at 0.1228 ns gives a slack of -0.03 ps.
     #[test]
     fn zero_slack_offset_from_recorded_sta_runs() {
-        let first = sta_recovery(&case("sta_recovery_line_0.json"), PIN, SLEW).unwrap();
-        let second = sta_recovery(&case("sta_recovery_line_1.json"), PIN, SLEW).unwrap();
+        let first = sta_recovery(&case("sta_recovery_line_0.json"), PIN, SLEW, "rise").unwrap();
+        let second = sta_recovery(&case("sta_recovery_line_1.json"), PIN, SLEW, "rise").unwrap();
         assert!((first.capture_edge - 0.2725e-9).abs() < 1e-15);
         assert!((second.capture_edge - 0.545e-9).abs() < 1e-15);
         assert!((first.slack - 0.1497e-9).abs() < 1e-16);
@@ -1046,7 +1142,7 @@ mod tests {
         assert!((offset - (first.arrival + first.recovery)).abs() < 0.01e-12);
         assert_eq!(zero_slack_offset(&[(0.2725e-9, first.slack)]).unwrap(), 0.2725e-9 - first.slack);
 
-        let solved = sta_recovery(&case("sta_recovery_solved.json"), PIN, SLEW).unwrap();
+        let solved = sta_recovery(&case("sta_recovery_solved.json"), PIN, SLEW, "rise").unwrap();
         assert!((solved.capture_edge - 0.1228e-9).abs() < 1e-15);
         assert!(solved.slack.abs() < 0.05e-12, "{:e}", solved.slack);
         assert_eq!(solved.arrival, first.arrival);
@@ -1067,12 +1163,12 @@ mod tests {
     #[test]
     fn garbled_or_missing_sta_reports_fail() {
         let good = case("sta_recovery_line_0.json");
-        assert!(sta_recovery("", PIN, SLEW).is_err());
-        assert!(sta_recovery(&case("sta_garbled.json"), PIN, SLEW).is_err());
-        assert!(sta_recovery("{\"checks\": [\n]\n}", PIN, SLEW).is_err());
-        assert!(sta_recovery(&good[..good.len() / 2], PIN, SLEW).is_err());
-        assert!(sta_recovery(&good, "launch/RESET_B", SLEW).is_err());
-        assert!(sta_recovery(&good, PIN, 0.1e-9).unwrap_err().to_string().contains("clock slew"));
+        assert!(sta_recovery("", PIN, SLEW, "rise").is_err());
+        assert!(sta_recovery(&case("sta_garbled.json"), PIN, SLEW, "rise").is_err());
+        assert!(sta_recovery("{\"checks\": [\n]\n}", PIN, SLEW, "rise").is_err());
+        assert!(sta_recovery(&good[..good.len() / 2], PIN, SLEW, "rise").is_err());
+        assert!(sta_recovery(&good, "launch/RESET_B", SLEW, "rise").is_err());
+        assert!(sta_recovery(&good, PIN, 0.1e-9, "rise").unwrap_err().to_string().contains("clock slew"));
         for (from, to) in [
             ("\"slack\"", "\"slick\""),
             ("\"margin\"", "\"margen\""),
@@ -1081,10 +1177,10 @@ mod tests {
             ("\"data_arrival_time\": 2.871e-10", "\"data_arrival_time\": -2.871e-10"),
         ] {
             assert!(good.contains(from), "{from}");
-            assert!(sta_recovery(&good.replacen(from, to, 1), PIN, SLEW).is_err(), "{to}");
+            assert!(sta_recovery(&good.replacen(from, to, 1), PIN, SLEW, "rise").is_err(), "{to}");
         }
         // An unconstrained clock-to-Q report is no recovery check.
-        assert!(sta_recovery(&case("sta_ff1_D_rise.json"), "ff1/D", 0.25e-9).is_err());
+        assert!(sta_recovery(&case("sta_ff1_D_rise.json"), "ff1/D", 0.25e-9, "rise").is_err());
     }
 
     #[test]
@@ -1148,7 +1244,7 @@ mod tests {
             clock_slew: SLEW,
             period: 2.2e-9,
             pulse_high: 0.13e-9,
-            pulse_low: 0.19e-9,
+            pulse_low: Some(0.19e-9),
             arrival: 320.0 * unit,
             sta,
             spice: 100.0 * unit,
@@ -1171,17 +1267,17 @@ mod tests {
     #[test]
     fn legal_period_meets_both_pulse_widths_and_the_capture_window() {
         // Pulses of 0.9 and 1.2 ns ask 2 * 1.5 * 1.2 = 3.6 ns.
-        let period = legal_period(0.1e-9, 0.9e-9, 1.2e-9).unwrap();
+        let period = legal_period(0.1e-9, 0.9e-9, Some(1.2e-9), false).unwrap();
         assert!((period - 3.6e-9).abs() < 1e-18, "{period:e}");
         assert!(period / 2.0 >= PULSE_MARGIN * 1.2e-9 * (1.0 - 1e-12));
         // Narrow pulses leave the capture window: 2 ns and two ramps of 0.15 / 0.6 ns, 2.5 ns.
-        let period = legal_period(0.15e-9, 0.1e-9, 0.2e-9).unwrap();
+        let period = legal_period(0.15e-9, 0.1e-9, Some(0.2e-9), false).unwrap();
         assert!((period - 2.5e-9).abs() < 1e-18, "{period:e}");
         // Rounded up to 10 ps.
-        let period = legal_period(0.1e-9, 0.9e-9, 1.2001e-9).unwrap();
+        let period = legal_period(0.1e-9, 0.9e-9, Some(1.2001e-9), false).unwrap();
         assert!((period - 3.61e-9).abs() < 1e-18, "{period:e}");
-        assert!(legal_period(0.1e-9, 0.0, 0.2e-9).is_err());
-        assert!(legal_period(0.1e-9, f64::NAN, 0.2e-9).is_err());
+        assert!(legal_period(0.1e-9, 0.0, Some(0.2e-9), false).is_err());
+        assert!(legal_period(0.1e-9, f64::NAN, Some(0.2e-9), false).is_err());
     }
 
     #[test]
