@@ -14,12 +14,15 @@ SG13G2_FAMILIES := pulse,delay
 
 # COMMITTED SAMPLES
 # Per-cell files that CI does not build afresh. The mapping and path checks judge the two
-# sky130 cells with a set pin as committed, each with the design of its own kind.
+# sky130 cells with a set pin as committed, each with the design of its own kind, and the path
+# check judges the latch's sample as well.
 SAMPLE_CORNER     := tt_025C_1v80
 SET_CELL          := sky130_fd_sc_hd__dfstp_2
 SET_RESET_CELL    := sky130_fd_sc_hd__dfbbp_1
+LATCH_CELL        := sky130_fd_sc_hd__dlrtp_1
 SET_SAMPLE        := liberty/sky130/extracted/$(SET_CELL).$(SAMPLE_CORNER).lib
 SET_RESET_SAMPLE  := liberty/sky130/extracted/$(SET_RESET_CELL).$(SAMPLE_CORNER).lib
+LATCH_SAMPLE      := liberty/sky130/extracted/$(LATCH_CELL).$(SAMPLE_CORNER).lib
 
 # RELEASE
 # The corners come from corners/<kit>.toml and the cells from cells/<kit>/.
@@ -107,6 +110,7 @@ paths: build
 	$(GARACE) paths --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
 	$(GARACE) paths --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(SET_CELL) --lib $(SET_SAMPLE) --jobs $(JOBS)
 	$(GARACE) paths --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(SET_RESET_CELL) --lib $(SET_RESET_SAMPLE) --jobs $(JOBS)
+	$(GARACE) paths --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(LATCH_CELL) --lib $(LATCH_SAMPLE) --jobs $(JOBS)
 
 pending: build
 	$(GARACE) pending

@@ -2336,4 +2336,281 @@ mod tests {
         let sta = Sta { script: &script, library: &library, verilog: &verilog, time_unit: 1e-9 };
         assert!(sta.arrivals(&chain, 0.25e-9, 10e-9, &folder).is_err());
     }
+
+    // LATCH CHAIN
+
+    const LATCH: &str = "sky130_fd_sc_hd__dlrtp_1";
+
+    #[test]
+    fn latch_wires_into_an_open_chain() {
+        let (desc, chain) = kit_chain(LATCH);
+        assert!(chain.latch);
+        assert_eq!(chain.endpoints(), ["latch1/D", "latch2/D"]);
+        assert!(chain.instances().unwrap().contains("xlatch1 q0 gate reset_b vgnd vnb vpb vpwr q1 sky130_fd_sc_hd__dlrtp_1\n"));
+        assert!(chain.verilog().contains("  sky130_fd_sc_hd__dlrtp_1 latch2 (.GATE(GATE), .D(q1), .RESET_B(RESET_B), .Q(Q));\n"));
+        assert_eq!(chain.through(2), ["latch0/D", "latch0/Q", "latch1/D", "latch1/Q"]);
+        assert!(chain.through(0).is_empty());
+
+        // The RESET_B chain checks the capturing latch on its closing edge.
+        let reset = ResetChain::new(&chain, &desc, "RESET_B").unwrap();
+        assert_eq!(reset.capture_edge(), "fall");
+        assert_eq!(ResetChain::new(&kit_chain("sky130_fd_sc_hd__dfrtp_1").1, &desc, "RESET_B").unwrap().capture_edge(), "rise");
+        assert!(reset
+            .instances()
+            .unwrap()
+            .contains("xcapture d_capture gate_capture reset_link vgnd vnb vpb vpwr q sky130_fd_sc_hd__dlrtp_1\n"));
+        assert!(reset.verilog().contains(
+            "  sky130_fd_sc_hd__dlrtp_1 capture (.GATE(GATE_CAPTURE), .D(D_CAPTURE), .RESET_B(reset_link), .Q(Q));\n"
+        ));
+    }
+
+    #[test]
+    fn data_bench_holds_every_latch_open_and_watches_both_edges() {
+        let (_, chain) = kit_chain(LATCH);
+        let bench = DataBench::new(0.2e-9);
+        assert_eq!(
+            bench.watches(),
+            vec![
+                Watch { stage: 0, edge: 0, rising: true },
+                Watch { stage: 0, edge: 1, rising: false },
+                Watch { stage: 1, edge: 0, rising: true },
+                Watch { stage: 1, edge: 1, rising: false },
+            ]
+        );
+        let waves = bench.waves(&chain);
+        let pins: Vec<&str> = waves.iter().map(|w| w.pin.as_str()).collect();
+        assert_eq!(pins, ["GATE", "D", "RESET_B"]);
+        assert_eq!(waves[0], Wave::steady("GATE", true));
+        assert_eq!(waves[2], Wave::steady("RESET_B", true));
+        let data = &waves[1];
+        assert!(!data.start_high);
+        assert_eq!(data.edges.iter().map(|e| (e.t50, e.high)).collect::<Vec<_>>(), [(bench.edges[0], true), (bench.edges[1], false)]);
+        for wave in &waves {
+            assert!(wave.pwl(1.8).unwrap().last().unwrap().0 < bench.stop, "{}", wave.pin);
+        }
+        // Every Q follows D: low before the rise, high before the fall, low at the end.
+        let checks = bench.checks();
+        assert_eq!(checks.iter().map(|(_, levels)| *levels).collect::<Vec<_>>(), [[false; STAGES], [true; STAGES], [false; STAGES]]);
+        assert!(checks[2].0 > bench.edges[1] + 0.5 * bench.half && checks[2].0 < bench.stop);
+        assert_eq!(bench.launches(&chain), ("D", vec![(bench.edges[0], true), (bench.edges[1], false)]));
+    }
+
+    #[test]
+    fn launch_counts_follow_each_direction() {
+        let launches = [(1.0, true), (2.0, false), (3.0, true), (4.0, false)];
+        assert_eq!(launch_count(&launches, 0), ("rise", 1));
+        assert_eq!(launch_count(&launches, 1), ("fall", 1));
+        assert_eq!(launch_count(&launches, 2), ("rise", 2));
+        assert_eq!(launch_count(&launches, 3), ("fall", 2));
+    }
+
+    fn data_values(bench: &DataBench, chain: &Chain, delay: f64) -> BTreeMap<String, f64> {
+        let mut values = BTreeMap::new();
+        values.insert("data_1".into(), bench.edges[0]);
+        values.insert("data_2".into(), bench.edges[1]);
+        for (k, (_, levels)) in bench.checks().iter().enumerate() {
+            for (stage, high) in levels.iter().enumerate() {
+                values.insert(format!("level_q{stage}_{k}"), if *high { 1.8 } else { 0.0 });
+            }
+        }
+        for watch in bench.watches() {
+            values.insert(watch_name(chain, &watch), delay * (watch.stage + 1) as f64);
+        }
+        values
+    }
+
+    #[test]
+    fn data_bench_reads_back_its_edges_and_levels() {
+        let (_, chain) = kit_chain(LATCH);
+        let bench = DataBench::new(0.2e-9);
+        let values = data_values(&bench, &chain, 0.33e-9);
+        let delays = check_bench(&bench, &chain, 1.8, &values).unwrap();
+        assert_eq!(
+            delays,
+            [
+                ("latch1/D".to_string(), true, 0.33e-9),
+                ("latch1/D".to_string(), false, 0.33e-9),
+                ("latch2/D".to_string(), true, 0.66e-9),
+                ("latch2/D".to_string(), false, 0.66e-9),
+            ]
+        );
+
+        // A latch that stayed closed, a D edge off its time, a missing delay, and one past the
+        // quiet time after its edge, with one just inside it.
+        let mut closed = values.clone();
+        closed.insert("level_q2_1".into(), 0.1);
+        assert!(check_bench(&bench, &chain, 1.8, &closed).is_err());
+        let mut late = values.clone();
+        late.insert("data_2".into(), bench.edges[1] + 2e-12);
+        assert!(check_bench(&bench, &chain, 1.8, &late).unwrap_err().to_string().contains("data edge 2"));
+        let mut missing = values.clone();
+        missing.remove("latch2_d_fall");
+        assert!(check_bench(&bench, &chain, 1.8, &missing).is_err());
+        let mut slow = values.clone();
+        slow.insert("latch2_d_rise".into(), bench.half);
+        assert!(check_bench(&bench, &chain, 1.8, &slow).is_err());
+        slow.insert("latch2_d_rise".into(), bench.half * (1.0 - 1e-9));
+        assert!(check_bench(&bench, &chain, 1.8, &slow).is_ok());
+    }
+
+    #[test]
+    fn latch_deck_triggers_on_both_edges_of_d() {
+        let config = kit::load(&root(), KitName::Sky130).unwrap();
+        let corner = tt();
+        let (_, chain) = kit_chain(LATCH);
+        let deck = Deck { config: &config, corner: &corner, chain: &chain, netlist: Path::new("/tmp/case.spice") };
+        let bench = DataBench::new(0.2e-9);
+        let (text, names) = deck.render(&bench).unwrap();
+        assert_eq!(names.len(), 2 + 3 * STAGES + 4);
+        for name in &names {
+            assert!(text.contains(&format!("meas tran {name} ")), "{name}");
+        }
+        assert!(text.contains("meas tran data_1 when v(d)=9.000000e-1 rise=1\n"));
+        assert!(text.contains("meas tran data_2 when v(d)=9.000000e-1 fall=1\n"));
+        assert!(text.contains(&format!(
+            "meas tran latch2_d_fall trig v(d) val=9.000000e-1 fall=1 targ v(q1) val=9.000000e-1 fall=1 td={:.6e}\n",
+            bench.edges[1]
+        )));
+        assert!(text.contains("xlatch0 d gate reset_b vgnd vnb vpb vpwr q0 sky130_fd_sc_hd__dlrtp_1\n"));
+        assert!(text.contains("data slew 0.2000 ns"));
+    }
+
+    // tests/cases/paths/sky130_fd_sc_hd__dlrtp_1.case.lib gives D to Q data slews of 0.5 and
+    // 0.75 ns from its own axis, and GATE high pulses of 0.14 and 0.22 ns at the GATE slews of
+    // 0.4 and 0.6 ns, with no low pulse.
+    #[test]
+    fn latch_library_gives_data_slews_and_a_high_pulse_alone() {
+        let text = case("sky130_fd_sc_hd__dlrtp_1.case.lib");
+        check_sample(&text, &tt(), "extracted").unwrap();
+        let (_, chain) = kit_chain(LATCH);
+        let facts = LibraryFacts::read(&text, &chain).unwrap();
+        assert!((facts.clock_slews[0] - 0.4e-9).abs() < 1e-18);
+        assert!((facts.clock_slews[1] - 0.6e-9).abs() < 1e-18);
+        let data = facts.data_slews.unwrap();
+        assert!((data[0] - 0.5e-9).abs() < 1e-18 && (data[1] - 0.75e-9).abs() < 1e-18, "{data:?}");
+        assert_eq!(facts.launch_slews(&chain), data);
+        assert!((facts.clock_pulses[0].0 - 0.14e-9).abs() < 1e-18);
+        assert!((facts.clock_pulses[1].0 - 0.22e-9).abs() < 1e-18);
+        assert_eq!((facts.clock_pulses[0].1, facts.clock_pulses[1].1), (None, None));
+
+        // The flop's own library gives no data slews and keeps the clock's.
+        let flop = LibraryFacts::read(&case("sky130_fd_sc_hd__dfstp_2.case.lib"), &kit_chain("sky130_fd_sc_hd__dfstp_2").1).unwrap();
+        assert_eq!(flop.data_slews, None);
+        assert_eq!(flop.launch_slews(&kit_chain("sky130_fd_sc_hd__dfstp_2").1), flop.clock_slews);
+    }
+
+    #[test]
+    fn latch_library_without_its_d_to_q_arc_or_high_pulse_fails() {
+        let text = case("sky130_fd_sc_hd__dlrtp_1.case.lib");
+        let (_, chain) = kit_chain(LATCH);
+        let no_arc = text.replace("timing_type : combinational;", "timing_type : three_state_enable;");
+        assert!(LibraryFacts::read(&no_arc, &chain).unwrap_err().to_string().contains("no combinational arc from D"));
+        let no_high = text.replace("rise_constraint (case_constraint_3)", "fall_constraint (case_constraint_3)");
+        assert!(LibraryFacts::read(&no_high, &chain).unwrap_err().to_string().contains("rise_constraint"));
+        // Three points on the D axis are one short.
+        let short = text.replace("index_1 (\"0.020000, 0.200000, 0.500000, 1.000000\");", "index_1 (\"0.020000, 0.200000, 0.500000\");");
+        assert_ne!(short, text);
+        assert!(LibraryFacts::read(&short, &chain).unwrap_err().to_string().contains("the D slew axis"));
+        // A flop may not go without its low pulse.
+        let flop = case("sky130_fd_sc_hd__dfstp_2.case.lib");
+        let (_, flop_chain) = kit_chain("sky130_fd_sc_hd__dfstp_2");
+        let cut = flop.replacen("fall_constraint (case_constraint_3) {\n          values (\"0.190000, 0.200000, 0.350000\");\n        }", "", 1);
+        assert_ne!(cut, flop);
+        assert!(LibraryFacts::read(&cut, &flop_chain).unwrap_err().to_string().contains("fall_constraint"));
+    }
+
+    // The recorded run on tests/cases/paths/sky130_fd_sc_hd__dlrtp_1.case.lib at a D slew of
+    // 0.25 ns (tests/cases/paths/sta_latch_recovery.note).
+    #[test]
+    fn latch_report_gives_the_arrival_through_every_open_latch() {
+        let text = case("sta_latch2_D_rise.json");
+        let (_, chain) = kit_chain(LATCH);
+        let through = chain.through(2);
+        let arrival = sta_data_arrival(&text, "latch2/D", "D", &through, 0.25e-9).unwrap();
+        assert!((arrival - 0.6867e-9).abs() < 1e-16, "{arrival:e}");
+        assert!(sta_data_arrival(&text, "latch1/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival(&text, "latch2/D", "GATE", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival(&text, "latch2/D", "D", &through, 0.2e-9).unwrap_err().to_string().contains("slew"));
+        // A pin the path never passes, and two it passes out of order.
+        assert!(sta_data_arrival(&text, "latch2/D", "D", &["latch2/Q".to_string()], 0.25e-9).is_err());
+        let swapped = [through[3].clone(), through[0].clone()];
+        assert!(sta_data_arrival(&text, "latch2/D", "D", &swapped, 0.25e-9).is_err());
+        let delayed = text.replacen("\"arrival\": 0.000e+00", "\"arrival\": 1.000e-11", 1);
+        assert_ne!(delayed, text);
+        assert!(sta_data_arrival(&delayed, "latch2/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival("", "latch2/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival(&text[..text.len() / 2], "latch2/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival("{\"checks\": [\n]\n}", "latch2/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival(&case("sta_garbled.json"), "latch2/D", "D", &through, 0.25e-9).is_err());
+    }
+
+    // The latch chain in OpenSTA on tests/cases/paths/sky130_fd_sc_hd__dlrtp_1.case.lib at a D
+    // slew of 0.25 ns. Each latch Q drives the next D alone, 0.003 pF rising and 0.002 pF falling.
+    // OpenSTA takes the slew at an open latch's Q from GATE to Q at GATE's zero slew, so:
+    //   rise  latch0 0.3 + 0.0125 + 0.036 = 0.3485 ns, slew 0.03 + 0.015 = 0.045 ns
+    //         latch1 0.3 + 0.00225 + 0.036 = 0.33825 ns, at latch2/D 0.68675 ns
+    //   fall  latch0 0.2 + 0.02 + 0.012 = 0.232 ns, slew 0.028 + 0.008 = 0.036 ns
+    //         latch1 0.2 + 0.00288 + 0.012 = 0.21488 ns, at latch2/D 0.44688 ns
+    #[test]
+    fn latch_chain_sta_matches_hand_calculation() {
+        let folder = tempfile::tempdir().unwrap();
+        let folder = absolute(folder.path()).unwrap();
+        let (_, chain) = kit_chain(LATCH);
+        let verilog = folder.join("chain.v");
+        std::fs::write(&verilog, chain.verilog()).unwrap();
+        let library = absolute(&case_path("sky130_fd_sc_hd__dlrtp_1.case.lib")).unwrap();
+        let script = absolute(&root().join("sta/latch_path.tcl")).unwrap();
+        let sta = Sta { script: &script, library: &library, verilog: &verilog, time_unit: 1e-9 };
+        let arrivals = sta.arrivals(&chain, 0.25e-9, 10e-9, &folder).unwrap();
+        let expected = [("latch1/D", true, 0.3485), ("latch1/D", false, 0.232), ("latch2/D", true, 0.68675), ("latch2/D", false, 0.44688)];
+        assert_eq!(arrivals.len(), expected.len());
+        for ((endpoint, rising, arrival), (want_endpoint, want_rising, want_ns)) in arrivals.iter().zip(expected) {
+            assert_eq!((endpoint.as_str(), *rising), (want_endpoint, want_rising));
+            assert!((arrival - want_ns * 1e-9).abs() < 0.1e-12, "{endpoint} {rising}: {arrival:e} against {want_ns} ns");
+        }
+    }
+
+    // The RESET_B chain of the latch on the same library at a GATE slew of 0.25 ns. launch/Q
+    // drives capture/RESET_B alone, rising into 0.003 pF and falling into 0.002 pF:
+    //   release 0.25 + 0.025 + 0.030 = 0.305 ns, slew 0.03 + 0.0125 + 0.015 = 0.0575 ns
+    //   assert  0.27 + 0.025 + 0.010 = 0.305 ns, slew 0.028 + 0.0125 + 0.008 = 0.0485 ns
+    // The clear arc at a RESET_B fall of 0.0485 ns and no load: 0.15 + 0.00485 = 0.15485 ns.
+    // recovery_falling at GATE 0.25 and RESET_B 0.0575 ns: -0.05 + 0.01 + 0.00575 = -0.03425 ns,
+    // so GATE may close 0.305 - 0.03425 = 0.27075 ns after the launching edge.
+    #[test]
+    fn latch_reset_chain_sta_closes_on_the_falling_gate() {
+        let (desc, chain) = kit_chain(LATCH);
+        let reset = ResetChain::new(&chain, &desc, "RESET_B").unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let folder = absolute(folder.path()).unwrap();
+        let verilog = folder.join("reset_chain.v");
+        std::fs::write(&verilog, reset.verilog()).unwrap();
+        let library = absolute(&case_path("sky130_fd_sc_hd__dlrtp_1.case.lib")).unwrap();
+        let script = absolute(&root().join("sta/reset_path.tcl")).unwrap();
+        let sta = ResetSta { script: &script, library: &library, verilog: &verilog, time_unit: 1e-9, capacitance_unit: 1e-12 };
+        let (side, offset) = reset::sta_zero_slack(&sta, &reset, 0.25e-9, 5.0e-9, 0.0, &folder).unwrap();
+        assert!((offset - 0.27075e-9).abs() < 0.05e-12, "{offset:e}");
+        assert!((side.recoveries[0].arrival - 0.305e-9).abs() < 0.05e-12);
+        assert!((side.recoveries[0].recovery + 0.03425e-9).abs() < 0.05e-12);
+        assert!((side.assert - 0.305e-9).abs() < 0.05e-12);
+        assert!((side.output - 0.45985e-9).abs() < 0.1e-12, "{:e}", side.output);
+    }
+
+    #[test]
+    fn latch_report_names_its_data_chain() {
+        let mut report = report(vec![TimedPath { from: "D".into(), ..path("latch1/D", 0.95e-9, 1.0e-9) }]);
+        report.latch = true;
+        report.pins[0].recoveries[0].pulse_low = None;
+        let keys: Vec<String> = report.populations().into_iter().map(|p| p.key).collect();
+        assert_eq!(keys, [DATA_CHAIN, "reset_b_chain", "reset_b_recovery"]);
+        assert_eq!(report.worst().unwrap().name, "D 0.1000 ns to latch1/D rise");
+        let text = report.render();
+        assert!(text.contains("D-to-Q chain: 3 latches held open"), "{text}");
+        assert!(text.contains("each latch on its own GATE"), "{text}");
+        assert!(text.contains("GATE's closing edge"), "{text}");
+        assert!(text.contains("   0.2000        -   0.30000"), "{text}");
+        assert!(text.contains("histogram of error over limit, data_chain: "));
+        report.paths.clear();
+        assert_eq!(report.verdict(), "no data chain figure was compared: miss");
+    }
 }

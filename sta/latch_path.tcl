@@ -15,7 +15,8 @@ link_design $top
 # OpenSTA then reads each latch as always open and times its D-to-Q arc like a combinational
 # arc, from D's own arrival. A clock on GATE would instead make each D a latch endpoint and
 # pass data to Q only by borrowing within the open window of each enable edge, which is not
-# the bench.
+# the bench. OpenSTA still takes the slew at each Q from the GATE-to-Q tables at GATE's zero
+# slew, not from D to Q; on the sky130 latch both give the output stage's slew.
 set_case_analysis 1 [get_ports $gate_port]
 foreach port $held_ports {
     set_case_analysis 1 [get_ports $port]

@@ -1584,4 +1584,165 @@ mod tests {
         desc.asynchronous[0].active = "low".into();
         assert!(ResetChain::new(&chain, &desc, "RESET_B").is_err());
     }
+
+    // LATCH CHAIN
+
+    fn latch_bench(period: f64) -> ResetBench {
+        ResetBench { latch: true, ..ResetBench::new(0.1e-9, period, Action::Clear) }
+    }
+
+    fn case_latch() -> ResetChain {
+        let mut reset = case_reset();
+        reset.chain.latch = true;
+        reset.chain.clock = "GATE".into();
+        reset.chain.ports[0] = "GATE".into();
+        reset
+    }
+
+    // At a slew of 0.1 ns a ramp is 1/6 ns, so the latch's low phase holds 2 ns and two ramps:
+    // 4.6667 ns, rounded up to 4.67.
+    #[test]
+    fn latch_period_holds_the_capture_window_in_its_low_phase() {
+        let period = legal_period(0.1e-9, 0.9e-9, None, true).unwrap();
+        assert!((period - 4.67e-9).abs() < 1e-18, "{period:e}");
+        assert!(ResetBench::of(&case_latch(), 0.1e-9, period).check_offset(0.3e-9).is_ok());
+        // The high pulse takes over just past 4.67 / 3 ns.
+        let period = legal_period(0.1e-9, 4.67e-9 / 3.0, None, true).unwrap();
+        assert!((period - 4.67e-9).abs() < 1e-18, "{period:e}");
+        let period = legal_period(0.1e-9, 4.671e-9 / 3.0, None, true).unwrap();
+        assert!((period - 4.68e-9).abs() < 1e-18, "{period:e}");
+        // A low pulse that a latch library does write counts as on a flop, whichever is larger.
+        for (high, low) in [(1.6e-9, 1.7e-9), (1.7e-9, 1.6e-9)] {
+            let period = legal_period(0.1e-9, high, Some(low), true).unwrap();
+            assert!((period - 5.1e-9).abs() < 1e-18, "{period:e}");
+        }
+        assert!(legal_period(0.1e-9, 0.9e-9, None, false).is_err());
+        assert!(legal_period(0.1e-9, 0.9e-9, Some(-0.1e-9), true).is_err());
+        assert!(legal_period(0.1e-9, 0.9e-9, Some(f64::NAN), true).is_err());
+    }
+
+    #[test]
+    fn latch_bench_closes_the_capturing_gate_at_the_offset() {
+        let bench = latch_bench(4.67e-9);
+        let reset = case_latch();
+        assert_eq!(ResetBench::of(&reset, 0.1e-9, 4.67e-9), bench);
+        let offset = 0.3e-9;
+        let half_ramp = ramp(0.1e-9) / 2.0;
+        let waves = bench.waves(&reset, offset, false, bench.probe_stop(offset));
+        let (launch, capture, data) = (&waves[0], &waves[1], &waves[2]);
+        assert_eq!((launch.pin.as_str(), capture.pin.as_str()), ("GATE", "GATE_CAPTURE"));
+        assert!(!launch.start_high && launch.edges[0].high);
+        // The capturing GATE rests open and falls on each offset, half a period before it opens.
+        assert!(capture.start_high);
+        assert!(!capture.edges[0].high && (capture.edges[0].t50 - bench.launch_edge(0) - offset).abs() < 1e-18);
+        assert!(capture.edges[1].high && (capture.edges[1].t50 - capture.edges[0].t50 - 2.335e-9).abs() < 1e-18);
+        assert!(!capture.edges[2].high && (capture.edges[2].t50 - bench.capture_edge(offset)).abs() < 1e-18);
+        assert!(capture.edges.iter().all(|e| e.t50 + half_ramp < bench.probe_stop(offset)));
+        // D of the launching latch rises while its GATE is closed, clear of both edges.
+        assert_eq!(data.edges.len(), 1);
+        let rise = data.edges[0].t50;
+        assert!((rise - (bench.launch_edge(0) + 0.75 * 4.67e-9)).abs() < 1e-18);
+        assert!(rise - half_ramp > launch.edges[1].t50 + half_ramp && rise + half_ramp < bench.launch_edge(1) - half_ramp);
+        let timing = bench.waves(&reset, 1.4e-9, true, bench.timing_stop());
+        assert!((timing[2].edges[1].t50 - (bench.launch_edge(2) + 0.75 * 4.67e-9)).abs() < 1e-18);
+        for wave in &waves {
+            wave.pwl(1.8).unwrap();
+        }
+    }
+
+    // The capturing GATE must have opened, ramp and all, by the launching edge, and the probe's
+    // window must end before it opens again half a period after it closes.
+    #[test]
+    fn latch_offsets_stay_inside_the_open_half_period() {
+        let bench = latch_bench(4.67e-9);
+        let latest = 4.67e-9 / 2.0 - ramp(0.1e-9) / 2.0;
+        assert!(bench.check_offset(latest - 0.01e-12).is_ok());
+        assert!(bench.check_offset(latest + 0.01e-12).is_err());
+        assert!(ResetBench::new(0.1e-9, 4.67e-9, Action::Clear).check_offset(latest + 0.01e-12).is_ok());
+        assert!(bench.check_offset(0.0).is_err());
+        // 2 ns and two half ramps after the closing edge ask a half period over 2.1667 ns.
+        assert!(latch_bench(4.33e-9).check_offset(0.3e-9).is_err());
+        assert!(latch_bench(4.34e-9).check_offset(0.3e-9).is_ok());
+        assert!(ResetBench::new(0.1e-9, 4.33e-9, Action::Clear).check_offset(0.3e-9).is_ok());
+    }
+
+    #[test]
+    fn latch_timing_run_times_its_reference_from_the_release() {
+        let bench = latch_bench(4.67e-9);
+        let offset = 1.4e-9;
+        let levels = bench.timing_levels(offset);
+        // An open latch has followed D before its closing edge; a flop has not captured yet.
+        assert_eq!(levels[1], (bench.capture_edge(offset) - ramp(0.1e-9) / 2.0, true, true));
+        assert!(!ResetBench::new(0.1e-9, 4.67e-9, Action::Clear).timing_levels(offset)[1].2);
+
+        let (measures, names) = timing_measures(&case_latch(), &bench, offset, 1.8);
+        let td = deck::num(bench.launch_edge(1));
+        assert_eq!(
+            measures[1],
+            format!("meas tran capture_delay trig v(reset_link) val=9.000000e-1 rise=1 td={td} targ v(q) val=9.000000e-1 rise=1 td={td}")
+        );
+        assert_eq!(names[1], "capture_delay");
+        assert!(measures[0].starts_with("meas tran release_arrival trig v(gate) val=9.000000e-1 rise=2 "));
+    }
+
+    // The release arrives 0.31 ns after the launching edge and Q crosses 0.094 ns later, so the
+    // capturing GATE may start to close no earlier than 0.404 ns: offsets over 0.4873 ns.
+    #[test]
+    fn latch_reference_must_cross_before_gate_starts_to_close() {
+        let bench = latch_bench(4.67e-9);
+        for (offset, open) in [(0.5e-9, true), (0.48e-9, false)] {
+            let mut values = timing_case(&bench, offset);
+            values.insert("release_arrival".into(), Some(0.31e-9));
+            values.insert("capture_delay".into(), Some(0.094e-9));
+            let timing = timing_values(&bench, offset, 1.8, &values);
+            assert_eq!(timing.is_ok(), open, "{offset:e}");
+        }
+        // The same values on a flop time the reference from its clock and pass.
+        let flop = ResetBench::new(0.1e-9, 4.67e-9, Action::Clear);
+        let mut values = timing_case(&flop, 0.48e-9);
+        values.insert("release_arrival".into(), Some(0.31e-9));
+        values.insert("capture_delay".into(), Some(0.094e-9));
+        assert!(timing_values(&flop, 0.48e-9, 1.8, &values).is_ok());
+    }
+
+    // A push-out limit of 10% on a 0.094 ns reference lets Q cross up to 0.1034 ns after the
+    // release, wherever the closing edge lies.
+    #[test]
+    fn latch_probe_times_q_from_the_release() {
+        let bench = latch_bench(4.67e-9);
+        let offset = 0.27e-9;
+        let release = bench.launch_edge(1) + 0.31e-9;
+        let probe = |tq: Option<f64>, qend: f64| {
+            let mut values = probe_case(tq, qend);
+            values.insert("link_release".into(), Some(release));
+            probe_values(&bench, offset, 1.8, 0.094e-9, &values)
+        };
+        assert_eq!(probe(Some(release + 0.103e-9), 1.79).unwrap(), Probe { pass_fail: true, second: true });
+        assert_eq!(probe(Some(release + 0.104e-9), 1.79).unwrap(), Probe { pass_fail: true, second: false });
+        assert_eq!(probe(None, 0.02).unwrap(), Probe { pass_fail: false, second: false });
+        let mut missing = probe_case(Some(release + 0.05e-9), 1.79);
+        assert!(probe_values(&bench, offset, 1.8, 0.094e-9, &missing).is_err());
+        missing.insert("link_release".into(), None);
+        assert!(probe_values(&bench, offset, 1.8, 0.094e-9, &missing).is_err());
+    }
+
+    // tests/cases/paths/sta_latch_recovery.note: the check closes on the fall at 0.625 ns,
+    // 0.65925 ns required less a recovery of -0.03425 ns, where the target clock path says 5.625.
+    // The report's four digits round the required time to 0.6593 ns.
+    #[test]
+    fn latch_recovery_closes_on_the_falling_edge_of_its_cycle() {
+        let text = case("sta_latch_recovery.json");
+        let check = sta_recovery(&text, PIN, 0.25e-9, "fall").unwrap();
+        assert!((check.capture_edge - 0.625e-9).abs() < 0.1e-12, "{:e}", check.capture_edge);
+        assert!((check.arrival - 0.305e-9).abs() < 1e-16);
+        assert!((check.recovery + 0.03425e-9).abs() < 1e-16);
+        assert!((check.slack - 0.3543e-9).abs() < 1e-16);
+        assert!(text.contains("\"arrival\": 5.625e-09"));
+        assert!(sta_recovery(&text, PIN, 0.25e-9, "rise").unwrap_err().to_string().contains("target_clock_edge"));
+        assert!(sta_recovery(&case("sta_recovery_line_0.json"), PIN, SLEW, "fall").is_err());
+        for (from, to) in [("\"required_time\"", "\"required\""), ("\"crpr\"", "\"cppr\""), ("\"margin\": -3.425e-11", "\"margin\": null")] {
+            assert!(text.contains(from), "{from}");
+            assert!(sta_recovery(&text.replacen(from, to, 1), PIN, 0.25e-9, "fall").is_err(), "{to}");
+        }
+    }
 }

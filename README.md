@@ -64,7 +64,7 @@ Only SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure it
 | `history` | Recovery and removal at the largest clock slew of each table with the history pulse at the table's sharpest clock slew and at the point's own slew. The two must agree within the 1 ps resolution, or the command fails. |
 | `profile` | One typical transient of each arc family at the middle of its grid, recovery and removal near their boundary in both clock histories and the pulse width at its boundary. Each transient's simulated time is split into lead-in, edges and Q's transition, and settle tail, with the time steps ngspice took in each span and the step's CPU. It runs one session, whatever `--jobs` says. |
 | `map` | Yosys maps a design of `synth/` (`--design`, `synth/counter.v` by default) with one or more written libraries (`--lib`, given once for each). Every flop must land on a library cell that holds its own asynchronous pins, because dfflibmap otherwise puts a set flop on a clear cell between inverters. The designs below give each kind of cell a design it can map. |
-| `paths` | OpenSTA arrival times on a three-flop chain of the cell, and on a chain through each asynchronous pin, in which one flop's Q drives that pin of the next one, compared with ngspice. Each of those chains also checks recovery on its pin, the capturing clock's offset at zero recovery slack in OpenSTA against the offset at which ngspice just captures, at a legal clock period. Every error, a share of the 10% limit, goes into a histogram per population in PNG and text beside `paths.txt`. A verdict for the cell goes under `build/cell/<kit>/<netlist>/<corner>/gates/`. `--lib` judges one per-cell file instead of the merged library, as CI does with the committed samples. |
+| `paths` | OpenSTA arrival times on a three-flop chain of the cell, and on a chain through each asynchronous pin, in which one flop's Q drives that pin of the next one, compared with ngspice. Each of those chains also checks recovery on its pin, the capturing clock's offset at zero recovery slack in OpenSTA against the offset at which ngspice just captures, at a legal clock period. On the latch the first chain is three latches held open by GATE, timed from D through each D-to-Q arc, and the recovery check closes on the capturing GATE's falling edge. Every error, a share of the 10% limit, goes into a histogram per population in PNG and text beside `paths.txt`. A verdict for the cell goes under `build/cell/<kit>/<netlist>/<corner>/gates/`. `--lib` judges one per-cell file instead of the merged library, as CI does with the committed samples. |
 | `verdicts` | Reads signoff's `report.json` and writes a verdict for each corner it judged and each cell of its library, for the next merge. |
 | `corners` | The kit's corners of the specification, shipped then new, from `corners/<kit>.toml`; `make release` walks them. |
 | `pending` | Prints `signoff/pending`, and fails on an accuracy gate listed there or on a cell left out that is not listed. |
