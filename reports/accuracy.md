@@ -392,6 +392,8 @@ Every population's errors, as shares of the 10% limit, go into `histograms.txt` 
 
 Before the clock's history was searched, the sky130 recovery check lay near the gate, 9.06% on the CI sample, because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the search started from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns a third flop with the same D and the same released RESET_B, clocked once with CLK low from time zero, had its push-out boundary at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns of that time, and one CLK pulse while that flop was in reset moved the boundary to the chain's 0.149 ns. With the clock's history searched (`garace paths` at commit 0297725), OpenSTA's zero-slack offset was 0.14679 ns against ngspice's 0.14879 ns, 0.70%. The committed sample at ss_125C_1v62 on the plain netlist, the review's case D4, went from 9.27% in its release part (commit 83c172d) to 0.69% (`garace paths` at commit 0297725 on the new sample, OpenSTA 0.17113 ns against ngspice 0.17313 ns at clock slew 0.0231 ns over a release arrival of 0.29153 ns, at a period of 2.08 ns). The pass-fail boundary alone lies 55 to 86 ps before the ngspice offset on sky130 and 16 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
 
+On the latch sky130_fd_sc_hd__dlrtp_1 the first chain is three latches with GATE and RESET_B held high, so every latch is open, and D of the first one rises and falls. OpenSTA holds GATE and RESET_B at 1 by case analysis, which makes it read each latch as always open and time its D-to-Q arc like a combinational one from D's own arrival. D is launched by a virtual clock at zero with the bench's slew, taken on the D-to-Q table's slew axis as the flop's clock slew is on its clock-to-Q axis. A clock on GATE would instead make each D a latch endpoint and pass data to Q only by borrowing within the open window, which is not the bench. OpenSTA still takes the slew at an open latch's Q from the GATE-to-Q table at GATE's zero slew rather than from the D-to-Q table, which the hand-calculated unit test shows; on the sky130 latch both tables give the output stage's slew. The RESET_B chain runs as on the flops, with GATE as the clock and two changes. The capturing latch's recovery check closes on its falling GATE, so its GATE rests high and falls the offset after each launching edge. Its push-out reference is the release to Q while it is open, timed from the release as the characterisation times it. The period holds the 2 ns capture window in GATE's low phase, since an open latch follows D again half a period after it closes, and the launching D changes in the middle of that phase. We record the latch's figures here once its committed sample is judged.
+
 ## Doubled-length fault
 
 We chose the transistor by measurement at ss_125C_1v62 on the plain netlist. The step study of that time (`garace step --steps 10 --spice COPY`, before it measured the Q crossing) searched the recovery with a 10 ps step at three grid points, each time from a copy of the kit netlist with one device at twice its length.
