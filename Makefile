@@ -110,6 +110,7 @@ paths: build
 	$(GARACE) paths --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
 	$(GARACE) paths --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(SET_CELL) --lib $(SET_SAMPLE) --jobs $(JOBS)
 	$(GARACE) paths --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(SET_RESET_CELL) --lib $(SET_RESET_SAMPLE) --jobs $(JOBS)
+	$(GARACE) paths --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(LATCH_CELL) --lib $(LATCH_SAMPLE) --jobs $(JOBS)
 
 pending: build
 	$(GARACE) pending

@@ -40,9 +40,11 @@ const STA_SLEW_TOLERANCE: f64 = 2.0e-3;
 
 // REPORT
 
+// A path from the launching edge of a clock, or of D on an open latch chain, with its slew.
 #[derive(Clone, Debug, PartialEq)]
 pub struct TimedPath {
-    pub clock_slew: f64,
+    pub from: String,
+    pub slew: f64,
     pub endpoint: String,
     pub rising: bool,
     pub sta: f64,
@@ -58,7 +60,7 @@ impl TimedPath {
     }
 
     pub fn name(&self) -> String {
-        format!("clock {:.4} ns to {} {}", self.clock_slew * 1e9, self.endpoint, edge_word(self.rising))
+        format!("{} {:.4} ns to {} {}", self.from, self.slew * 1e9, self.endpoint, edge_word(self.rising))
     }
 }
 
@@ -79,7 +81,8 @@ pub struct PathsReport {
     pub cell: String,
     pub corner: String,
     pub library: PathBuf,
-    // The clock-to-Q chain.
+    // The clock-to-Q chain of a flop, or the D-to-Q chain of open latches.
+    pub latch: bool,
     pub paths: Vec<TimedPath>,
     // One chain per asynchronous pin of the cell.
     pub pins: Vec<PinChecks>,
@@ -103,15 +106,17 @@ pub struct Population {
 }
 
 pub const CLOCK_CHAIN: &str = "clock_chain";
+pub const DATA_CHAIN: &str = "data_chain";
 
 impl PathsReport {
-    // Every gated error, by population: the clock chain, then each pin's chain and recovery.
+    // Every gated error, by population: the clock or data chain, then each pin's chain and
+    // recovery.
     pub fn populations(&self) -> Vec<Population> {
         let timed = |paths: &[TimedPath]| -> Vec<Figure> {
             paths.iter().map(|p| Figure { name: p.name(), percent: p.error_percent() }).collect()
         };
-        let mut populations =
-            vec![Population { key: CLOCK_CHAIN.into(), label: "clock chain".into(), figures: timed(&self.paths) }];
+        let (key, label) = if self.latch { (DATA_CHAIN, "data chain") } else { (CLOCK_CHAIN, "clock chain") };
+        let mut populations = vec![Population { key: key.into(), label: label.into(), figures: timed(&self.paths) }];
         for pin in &self.pins {
             let key = pin.pin.to_ascii_lowercase();
             populations.push(Population {
@@ -204,7 +209,8 @@ impl PathsReport {
         let mut text = String::new();
         let _ = writeln!(text, "timed paths of {} at {}", self.cell, self.corner);
         let _ = writeln!(text, "library {}", self.library.display());
-        let _ = writeln!(text, "sta/paths.tcl and sta/reset_path.tcl in OpenSTA against the same netlists in ngspice");
+        let script = if self.latch { "sta/latch_path.tcl" } else { "sta/paths.tcl" };
+        let _ = writeln!(text, "{script} and sta/reset_path.tcl in OpenSTA against the same netlists in ngspice");
         let table = |text: &mut String, paths: &[TimedPath]| {
             let _ = writeln!(text, "{:<44} {:>10} {:>10} {:>9}", "path", "sta ns", "spice ns", "error %");
             for path in paths {
@@ -219,7 +225,15 @@ impl PathsReport {
             }
         };
         let _ = writeln!(text);
-        let _ = writeln!(text, "clock-to-Q chain: {STAGES} flops on one clock, Q of each into D of the next");
+        let (element, clock) = if self.latch { ("latch", "GATE") } else { ("flop", "clock") };
+        if self.latch {
+            let _ = writeln!(
+                text,
+                "D-to-Q chain: {STAGES} latches held open, D of the first switching, Q of each into D of the next"
+            );
+        } else {
+            let _ = writeln!(text, "clock-to-Q chain: {STAGES} flops on one clock, Q of each into D of the next");
+        }
         table(&mut text, &self.paths);
         for pin in &self.pins {
             let others: Vec<&str> =
@@ -232,7 +246,7 @@ impl PathsReport {
             let _ = writeln!(text);
             let _ = writeln!(
                 text,
-                "{} chain: Q of {} into the {} pin {} of {}, each flop on its own clock{held}",
+                "{} chain: Q of {} into the {} pin {} of {}, each {element} on its own {clock}{held}",
                 pin.pin,
                 reset::LAUNCH,
                 pin.action.arc(),
@@ -241,17 +255,22 @@ impl PathsReport {
             );
             table(&mut text, &pin.paths);
             let _ = writeln!(text);
+            let level = if pin.action.forced() { "low" } else { "high" };
+            let (edge, spice, reference) = if self.latch {
+                ("closing edge", format!("the least at which it still holds D {level} once closed"), format!("{}-to-Q while open", pin.pin))
+            } else {
+                ("capturing edge", format!("the least capture of D {level}"), "clock-to-Q".to_string())
+            };
             let _ = writeln!(
                 text,
-                "recovery on {} of {}: offsets of its clock after the launching clock, in ns. \
-                 sta: zero recovery slack; spice: the least capture of D {} under both criteria of \
+                "recovery on {} of {}: offsets of its {clock}'s {edge} after the launching {clock}, in ns. \
+                 sta: zero recovery slack; spice: {spice} under both criteria of \
                  the characterisation, Q settled and its crossing within {}% of the wide-offset \
-                 clock-to-Q, the more conservative as the library writes; pass-fail: Q settled alone \
+                 {reference}, the more conservative as the library writes; pass-fail: Q settled alone \
                  (a figure, <= where it still settles at the search's floor). Errors over the \
-                 launching clock to the release of {} (arrival).",
+                 launching {clock} to the release of {} (arrival).",
                 pin.pin,
                 reset::CAPTURE,
-                if pin.action.forced() { "low" } else { "high" },
                 crate::arcs::PUSH_OUT_LIMIT * 100.0,
                 pin.pin
             );
@@ -264,11 +283,11 @@ impl PathsReport {
                 let bound = if r.pass_fail_at_floor { "<=" } else { "" };
                 let _ = writeln!(
                     text,
-                    "{:>8.4} {:>8.4} {:>9.4} {:>8.4} {:>9.5} {:>9.5} {:>9.5} {:>10} {:>8.2} {:>12}",
+                    "{:>8.4} {:>8.4} {:>9.4} {:>8} {:>9.5} {:>9.5} {:>9.5} {:>10} {:>8.2} {:>12}",
                     r.clock_slew * 1e9,
                     r.period * 1e9,
                     r.pulse_high * 1e9,
-                    r.pulse_low * 1e9,
+                    r.pulse_low.map_or("-".to_string(), |low| format!("{:.4}", low * 1e9)),
                     r.arrival * 1e9,
                     r.sta * 1e9,
                     r.spice * 1e9,
@@ -376,7 +395,7 @@ pub fn check_sample(text: &str, corner: &Corner, netlist_kind: &str) -> Result<(
 
 // What each ngspice run returns.
 enum Simulated {
-    Clock(Vec<(String, bool, f64)>),
+    Chain(Vec<(String, bool, f64)>),
     Pin(reset::ResetTiming, reset::OffsetSearch),
 }
 
@@ -411,6 +430,15 @@ fn run_bounded(jobs: usize, tasks: Vec<Task>) -> Vec<Result<Simulated>> {
         .collect()
 }
 
+// The bench of the first chain at one slew: clock edges on flops, D edges on open latches.
+fn chain_bench(chain: &Chain, slew: f64) -> Box<dyn ChainBench + Send + Sync> {
+    if chain.latch {
+        Box::new(DataBench::new(slew))
+    } else {
+        Box::new(Bench::new(slew, chain.held_level()))
+    }
+}
+
 pub fn run(request: &PathsRun) -> Result<PathsReport> {
     let (root, kit, corner, cell) = (request.root, request.kit, request.corner, request.cell);
     let config = kit::load(root, kit)?;
@@ -427,6 +455,7 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
     let subckt = netlist::read(&netlist_path, cell)?;
     let chain = Chain::new(&desc, &subckt, corner.vdd)?;
     let facts = LibraryFacts::read(&text, &chain)?;
+    let launch_slews = facts.launch_slews(&chain);
 
     let resets: Vec<ResetChain> =
         desc.asynchronous.iter().map(|a| ResetChain::new(&chain, &desc, &a.pin)).collect::<Result<_>>()?;
@@ -442,20 +471,21 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
     }
 
     // OPENSTA
-    let script = absolute(&root.join("sta").join("paths.tcl"))?;
+    let script_name = if chain.latch { "latch_path.tcl" } else { "paths.tcl" };
+    let script = absolute(&root.join("sta").join(script_name))?;
     let reset_script = absolute(&root.join("sta").join("reset_path.tcl"))?;
     let mut arrivals = Vec::new();
-    for (k, &slew) in facts.clock_slews.iter().enumerate() {
-        let bench = Bench::new(slew, chain.held_level());
+    for (k, &slew) in launch_slews.iter().enumerate() {
+        let period = 2.0 * chain_bench(&chain, slew).half();
         let sta_folder = fresh_folder(&folder.join(format!("sta_{k}")))?;
         let sta = Sta { script: &script, library: &library, verilog: &verilog, time_unit: facts.time_unit };
-        arrivals.push(sta.arrivals(&chain, slew, 2.0 * bench.half, &sta_folder)?);
+        arrivals.push(sta.arrivals(&chain, slew, period, &sta_folder)?);
     }
     let mut sides: Vec<Vec<StaSide>> = Vec::new();
     for (reset, reset_verilog) in resets.iter().zip(&reset_verilogs) {
         let mut pin_sides = Vec::new();
         for (k, (&slew, &(pulse_high, pulse_low))) in facts.clock_slews.iter().zip(&facts.clock_pulses).enumerate() {
-            let period = reset::legal_period(slew, pulse_high, pulse_low)?;
+            let period = reset::legal_period(slew, pulse_high, pulse_low, chain.latch)?;
             let sta = ResetSta {
                 script: &reset_script,
                 library: &library,
@@ -472,24 +502,24 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
     }
 
     // NGSPICE
-    // The clock-to-Q chains run in one batch deck each; each pin's chain holds one session
-    // for its timing run and its recovery search at each clock slew.
+    // The first chain runs in one batch deck a slew; each pin's chain holds one session for
+    // its timing run and its recovery search at each clock slew.
     let deck = Deck { config: &config, corner, chain: &chain, netlist: &netlist_path };
     let reset_decks: Vec<ResetDeck> = resets
         .iter()
         .map(|reset| ResetDeck { config: &config, corner, reset, netlist: &netlist_path, load: facts.least_load })
         .collect();
     let mut tasks: Vec<Task> = Vec::new();
-    for (k, &slew) in facts.clock_slews.iter().enumerate() {
-        let (deck, folder, held) = (&deck, folder.join(format!("spice_{k}")), chain.held_level());
-        tasks.push(Box::new(move || Ok(Simulated::Clock(deck.simulate(&Bench::new(slew, held), &folder)?))));
+    for (k, &slew) in launch_slews.iter().enumerate() {
+        let (deck, folder, bench) = (&deck, folder.join(format!("spice_{k}")), chain_bench(&chain, slew));
+        tasks.push(Box::new(move || Ok(Simulated::Chain(deck.simulate(bench.as_ref(), &folder)?))));
     }
     for (reset_deck, pin_sides) in reset_decks.iter().zip(&sides) {
         for (k, side) in pin_sides.iter().enumerate() {
             let reset = reset_deck.reset;
             let folder = folder.join(format!("{}_spice_{k}", reset.word()));
             tasks.push(Box::new(move || {
-                let bench = ResetBench::new(side.slew, side.period, reset.action);
+                let bench = ResetBench::of(reset, side.slew, side.period);
                 let (timing, search) = reset_deck
                     .simulate(&bench, side.wide_offset(), side.offset, &folder)
                     .with_context(|| format!("ngspice on the {} chain at clock slew {:.4} ns", reset.pin, side.slew * 1e9))?;
@@ -499,10 +529,11 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
     }
     let mut simulated = run_bounded(request.jobs, tasks).into_iter();
 
+    let from = if chain.latch { chain.data.clone() } else { "clock".to_string() };
     let mut paths = Vec::new();
-    for (&slew, sta) in facts.clock_slews.iter().zip(&arrivals) {
-        let Some(Simulated::Clock(spice)) = simulated.next().transpose()? else {
-            bail!("a clock-to-Q chain returned no delays");
+    for (&slew, sta) in launch_slews.iter().zip(&arrivals) {
+        let Some(Simulated::Chain(spice)) = simulated.next().transpose()? else {
+            bail!("a {} chain returned no delays", if chain.latch { "D-to-Q" } else { "clock-to-Q" });
         };
         for (endpoint, rising, delay) in spice {
             let sta = sta
@@ -510,11 +541,11 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
                 .find(|(e, r, _)| *e == endpoint && *r == rising)
                 .map(|(_, _, t)| *t)
                 .ok_or_else(|| anyhow!("STA gave no arrival at {endpoint} {}", edge_word(rising)))?;
-            paths.push(TimedPath { clock_slew: slew, endpoint, rising, sta, spice: delay });
+            paths.push(TimedPath { from: from.clone(), slew, endpoint, rising, sta, spice: delay });
         }
     }
-    if paths.len() != facts.clock_slews.len() * 2 * (STAGES - 1) {
-        bail!("{} paths compared, expected {}", paths.len(), facts.clock_slews.len() * 2 * (STAGES - 1));
+    if paths.len() != launch_slews.len() * 2 * (STAGES - 1) {
+        bail!("{} paths compared, expected {}", paths.len(), launch_slews.len() * 2 * (STAGES - 1));
     }
     let mut pins = Vec::new();
     for (reset, pin_sides) in resets.iter().zip(&sides) {
@@ -534,6 +565,7 @@ pub fn run(request: &PathsRun) -> Result<PathsReport> {
         cell: cell.to_string(),
         corner: corner.name.clone(),
         library,
+        latch: chain.latch,
         paths,
         pins,
         text: folder.join("paths.txt"),
@@ -580,10 +612,12 @@ fn plain_path(path: &Path) -> Result<String> {
 // CHAIN
 
 // The cell's pins as the chain wires them: Q of each flop drives D of the next, every
-// flop shares one clock and the asynchronous pins, and the other outputs are left open.
+// flop shares one clock and the asynchronous pins, and the other outputs are left open. A
+// latch chain is wired the same way, with GATE as the clock.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Chain {
     pub cell: String,
+    pub latch: bool,
     pub clock: String,
     pub data: String,
     pub clears: Vec<String>,
@@ -614,6 +648,7 @@ impl Chain {
         }
         let chain = Chain {
             cell: desc.cell.clone(),
+            latch: desc.is_latch(),
             clock: desc.clock.clone(),
             data: desc.data.clone(),
             clears,
@@ -644,8 +679,20 @@ impl Chain {
         self.clears.is_empty()
     }
 
+    // The instance of one stage.
+    pub fn instance(&self, stage: usize) -> String {
+        let prefix = if self.latch { "latch" } else { "ff" };
+        format!("{prefix}{stage}")
+    }
+
     pub fn endpoints(&self) -> Vec<String> {
-        (1..STAGES).map(|stage| format!("ff{stage}/{}", self.data)).collect()
+        (1..STAGES).map(|stage| format!("{}/{}", self.instance(stage), self.data)).collect()
+    }
+
+    // The pins a path from the chain's D port passes before `stage`'s D: each earlier stage's
+    // D and Q, so every D-to-Q arc on the way is timed.
+    pub fn through(&self, stage: usize) -> Vec<String> {
+        (0..stage).flat_map(|k| [format!("{}/{}", self.instance(k), self.data), format!("{}/{}", self.instance(k), self.output)]).collect()
     }
 
     // Net between flop `stage` and the next one.
@@ -672,13 +719,13 @@ impl Chain {
             let mut pins = vec![format!(".{}({})", self.clock, self.clock), format!(".{}({})", self.data, data)];
             pins.extend(self.asynchronous().map(|a| format!(".{a}({a})")));
             pins.push(format!(".{}({})", self.output, output));
-            let _ = writeln!(text, "  {} ff{} ({});", self.cell, stage, pins.join(", "));
+            let _ = writeln!(text, "  {} {} ({});", self.cell, self.instance(stage), pins.join(", "));
         }
         let _ = writeln!(text, "endmodule");
         text
     }
 
-    // SPICE node on a port of flop `stage`.
+    // SPICE node on a port of stage `stage`.
     fn node(&self, port: &str, stage: usize) -> Result<String> {
         let node = if port == self.clock || self.asynchronous().any(|a| a == port) {
             port.to_string()
@@ -704,13 +751,30 @@ impl Chain {
         let mut text = String::new();
         for stage in 0..STAGES {
             let nodes: Vec<String> = self.ports.iter().map(|p| self.node(p, stage)).collect::<Result<_>>()?;
-            let _ = writeln!(text, "xff{stage} {} {}", nodes.join(" "), self.cell);
+            let _ = writeln!(text, "x{} {} {}", self.instance(stage), nodes.join(" "), self.cell);
         }
         Ok(text)
     }
 }
 
 // BENCH
+
+// What one chain transient drives and reads back: the launching edges of one port, the
+// levels of every Q at set times, and the watched Q transitions.
+pub trait ChainBench {
+    fn slew(&self) -> f64;
+    // The quiet time after each launching edge, within which every watched Q has moved.
+    fn half(&self) -> f64;
+    fn stop(&self) -> f64;
+    fn waves(&self, chain: &Chain) -> Vec<Wave>;
+    // The measure names of the launching edges, the port that makes them, and each edge's time
+    // and direction.
+    fn launch_name(&self) -> &'static str;
+    fn launches<'a>(&self, chain: &'a Chain) -> (&'a str, Vec<(f64, bool)>);
+    // Every Q's level at each time.
+    fn checks(&self) -> Vec<(f64, [bool; STAGES])>;
+    fn watches(&self) -> Vec<Watch>;
+}
 
 // One transient: the clears held from time zero and released, then three clock edges.
 // D of the first flop is high at the first edge only, so Q of the first flop rises at
@@ -727,7 +791,8 @@ pub struct Bench {
     pub held: bool,
 }
 
-// A watched Q transition: the flop whose Q moves, the clock edge that moves it and its D endpoint.
+// A watched Q transition: the stage whose Q moves, the launching edge that moves it and its
+// D endpoint.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Watch {
     pub stage: usize,
@@ -768,18 +833,19 @@ impl Bench {
         times.push(self.stop - 0.1 * self.half);
         times
     }
+}
 
-    pub fn watches(&self) -> Vec<Watch> {
-        let levels = self.levels();
-        let mut watches = Vec::new();
-        for stage in 0..STAGES - 1 {
-            for (edge, pair) in levels.windows(2).enumerate() {
-                if pair[0][stage] != pair[1][stage] {
-                    watches.push(Watch { stage, edge, rising: pair[1][stage] });
-                }
-            }
-        }
-        watches
+impl ChainBench for Bench {
+    fn slew(&self) -> f64 {
+        self.slew
+    }
+
+    fn half(&self) -> f64 {
+        self.half
+    }
+
+    fn stop(&self) -> f64 {
+        self.stop
     }
 
     fn waves(&self, chain: &Chain) -> Vec<Wave> {
@@ -805,10 +871,99 @@ impl Bench {
         }
         waves
     }
+
+    fn launch_name(&self) -> &'static str {
+        "clock"
+    }
+
+    fn launches<'a>(&self, chain: &'a Chain) -> (&'a str, Vec<(f64, bool)>) {
+        (&chain.clock, self.edges.iter().map(|&edge| (edge, true)).collect())
+    }
+
+    fn checks(&self) -> Vec<(f64, [bool; STAGES])> {
+        self.level_times().into_iter().zip(self.levels()).collect()
+    }
+
+    fn watches(&self) -> Vec<Watch> {
+        let levels = self.levels();
+        let mut watches = Vec::new();
+        for stage in 0..STAGES - 1 {
+            for (edge, pair) in levels.windows(2).enumerate() {
+                if pair[0][stage] != pair[1][stage] {
+                    watches.push(Watch { stage, edge, rising: pair[1][stage] });
+                }
+            }
+        }
+        watches
+    }
+}
+
+// One transient of a latch chain: GATE and every asynchronous pin held inactive from time
+// zero, so every latch is open from the operating point, and D of the first latch rising and
+// then falling, each edge followed by a quiet time in which every Q follows it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DataBench {
+    pub slew: f64,
+    pub half: f64,
+    pub edges: [f64; 2],
+    pub stop: f64,
+}
+
+impl DataBench {
+    pub fn new(slew: f64) -> DataBench {
+        let half = QUIET + ramp(slew);
+        DataBench { slew, half, edges: [half, 2.0 * half], stop: 3.0 * half }
+    }
+}
+
+impl ChainBench for DataBench {
+    fn slew(&self) -> f64 {
+        self.slew
+    }
+
+    fn half(&self) -> f64 {
+        self.half
+    }
+
+    fn stop(&self) -> f64 {
+        self.stop
+    }
+
+    fn waves(&self, chain: &Chain) -> Vec<Wave> {
+        let data = Wave::new(&chain.data, false).to(true, self.edges[0], self.slew).to(false, self.edges[1], self.slew);
+        let mut waves = vec![Wave::steady(&chain.clock, true), data];
+        waves.extend(chain.asynchronous().map(|p| Wave::steady(p, true)));
+        waves
+    }
+
+    fn launch_name(&self) -> &'static str {
+        "data"
+    }
+
+    fn launches<'a>(&self, chain: &'a Chain) -> (&'a str, Vec<(f64, bool)>) {
+        (&chain.data, vec![(self.edges[0], true), (self.edges[1], false)])
+    }
+
+    fn checks(&self) -> Vec<(f64, [bool; STAGES])> {
+        vec![(self.edges[0], [false; STAGES]), (self.edges[1], [true; STAGES]), (self.stop - 0.1 * self.half, [false; STAGES])]
+    }
+
+    fn watches(&self) -> Vec<Watch> {
+        (0..STAGES - 1)
+            .flat_map(|stage| [Watch { stage, edge: 0, rising: true }, Watch { stage, edge: 1, rising: false }])
+            .collect()
+    }
 }
 
 fn watch_name(chain: &Chain, watch: &Watch) -> String {
-    format!("ff{}_{}_{}", watch.stage + 1, chain.data.to_ascii_lowercase(), edge_word(watch.rising))
+    format!("{}_{}_{}", chain.instance(watch.stage + 1), chain.data.to_ascii_lowercase(), edge_word(watch.rising))
+}
+
+// The measure of the launching edge `edge`: its direction and its count among edges of that
+// direction, as ngspice counts crossings.
+fn launch_count(launches: &[(f64, bool)], edge: usize) -> (&'static str, usize) {
+    let rising = launches[edge].1;
+    (edge_word(rising), launches[..=edge].iter().filter(|(_, r)| *r == rising).count())
 }
 
 // LIBRARY
@@ -820,8 +975,11 @@ pub struct LibraryFacts {
     pub capacitance_unit: f64,
     // In seconds: a grid point of the clock-to-Q slew axis and the middle of the next interval.
     pub clock_slews: [f64; 2],
-    // In seconds, at each clock slew: the clock pin's min_pulse_width, high then low.
-    pub clock_pulses: [(f64, f64); 2],
+    // The same on the D-to-Q axis of a latch, which has no other timing from D.
+    pub data_slews: Option<[f64; 2]>,
+    // In seconds, at each clock slew: the clock pin's min_pulse_width, high then low. A latch's
+    // GATE low pulse has nothing to fail and is not written.
+    pub clock_pulses: [(f64, Option<f64>); 2],
     // In farads: the least load of the clock-to-Q tables, the load on Q under which the
     // characterisation searched recovery and measured its push-out reference.
     pub least_load: f64,
@@ -860,26 +1018,15 @@ impl LibraryFacts {
             library.child("cell", &chain.cell).ok_or_else(|| anyhow!("the library holds no cell {}", chain.cell))?;
         let pin =
             cell.child("pin", &chain.output).ok_or_else(|| anyhow!("{} has no pin {}", chain.cell, chain.output))?;
-        let timing = pin
-            .children("timing")
-            .find(|t| {
-                t.simple("related_pin") == Some(chain.clock.as_str()) && t.simple("timing_type") == Some("rising_edge")
-            })
-            .ok_or_else(|| anyhow!("{}/{} has no rising_edge arc from {}", chain.cell, chain.output, chain.clock))?;
-        let table = timing
-            .children("cell_rise")
-            .next()
-            .ok_or_else(|| anyhow!("{}/{} rising_edge has no cell_rise", chain.cell, chain.output))?;
-        let index = slew_index(&library, table)?;
-        if index.len() < 4 {
-            bail!(
-                "the clock slew axis of {}/{} has {} points, at least 4 are needed",
-                chain.cell,
-                chain.output,
-                index.len()
-            );
-        }
-        let clock_slews = [index[2] * time_unit, 0.5 * (index[2] + index[3]) * time_unit];
+        let table = output_table(pin, chain, &chain.clock, "rising_edge")?;
+        let clock_slews = launch_slews(&library, table, chain, &chain.clock)?.map(|s| s * time_unit);
+        let data_slews = match chain.latch {
+            true => {
+                let table = output_table(pin, chain, &chain.data, "combinational")?;
+                Some(launch_slews(&library, table, chain, &chain.data)?.map(|s| s * time_unit))
+            }
+            false => None,
+        };
         let loads = table_index(&library, table, "total_output_net_capacitance")?;
         let capacitance_unit = capacitance_unit(&library)?;
         let least_load = loads.first().ok_or_else(|| anyhow!("the clock-to-Q table has no load"))? * capacitance_unit;
@@ -891,18 +1038,49 @@ impl LibraryFacts {
             .children("timing")
             .find(|t| t.simple("timing_type") == Some("min_pulse_width"))
             .ok_or_else(|| anyhow!("{}/{} has no min_pulse_width", chain.cell, chain.clock))?;
-        let level = |name: &str| -> Result<Vec<f64>> {
-            let table = pulse
-                .children(name)
-                .next()
-                .ok_or_else(|| anyhow!("{}/{} min_pulse_width has no {name}", chain.cell, chain.clock))?;
+        let level = |name: &str| -> Result<Option<[f64; 2]>> {
+            let Some(table) = pulse.children(name).next() else { return Ok(None) };
             let (index, values) = pulse_table(&library, table)?;
-            clock_slews.iter().map(|slew| interpolate(&index, &values, slew / time_unit).map(|v| v * time_unit)).collect()
+            let at = |slew: f64| interpolate(&index, &values, slew / time_unit).map(|v| v * time_unit);
+            Ok(Some([at(clock_slews[0])?, at(clock_slews[1])?]))
         };
-        let (high, low) = (level("rise_constraint")?, level("fall_constraint")?);
+        let missing = |name: &str| anyhow!("{}/{} min_pulse_width has no {name}", chain.cell, chain.clock);
+        let high = level("rise_constraint")?.ok_or_else(|| missing("rise_constraint"))?;
+        let low = match level("fall_constraint")? {
+            Some(low) => [Some(low[0]), Some(low[1])],
+            None if chain.latch => [None, None],
+            None => return Err(missing("fall_constraint")),
+        };
         let clock_pulses = [(high[0], low[0]), (high[1], low[1])];
-        Ok(LibraryFacts { time_unit, capacitance_unit, clock_slews, clock_pulses, least_load })
+        Ok(LibraryFacts { time_unit, capacitance_unit, clock_slews, data_slews, clock_pulses, least_load })
     }
+
+    // The slews of the first chain: the clock's on a flop, D's on a latch.
+    pub fn launch_slews(&self, chain: &Chain) -> [f64; 2] {
+        match (chain.latch, self.data_slews) {
+            (true, Some(slews)) => slews,
+            _ => self.clock_slews,
+        }
+    }
+}
+
+// The cell_rise table of the output's arc of `timing_type` from `related`.
+fn output_table<'a>(pin: &'a Group, chain: &Chain, related: &str, timing_type: &str) -> Result<&'a Group> {
+    let timing = pin
+        .children("timing")
+        .find(|t| t.simple("related_pin") == Some(related) && t.simple("timing_type") == Some(timing_type))
+        .ok_or_else(|| anyhow!("{}/{} has no {timing_type} arc from {related}", chain.cell, chain.output))?;
+    timing.children("cell_rise").next().ok_or_else(|| anyhow!("{}/{} {timing_type} has no cell_rise", chain.cell, chain.output))
+}
+
+// A grid point of a table's input slew axis and the middle of the next interval, in library
+// units.
+fn launch_slews(library: &Group, table: &Group, chain: &Chain, related: &str) -> Result<[f64; 2]> {
+    let index = slew_index(library, table)?;
+    if index.len() < 4 {
+        bail!("the {related} slew axis of {}/{} has {} points, at least 4 are needed", chain.cell, chain.output, index.len());
+    }
+    Ok([index[2], 0.5 * (index[2] + index[3])])
 }
 
 // A one-axis pulse-width table: its index, from the table or else its template, and its
@@ -1011,16 +1189,27 @@ struct Sta<'a> {
 }
 
 impl Sta<'_> {
-    // Arrivals at each endpoint for both edges, in seconds.
+    // Arrivals at each endpoint for both edges, in seconds, from the clock on a flop chain and
+    // from the D port on a latch chain, whose slew `slew` is.
     fn arrivals(&self, chain: &Chain, slew: f64, period: f64, folder: &Path) -> Result<Vec<(String, bool, f64)>> {
+        let launch = if chain.latch {
+            let held: Vec<&str> = chain.asynchronous().map(String::as_str).collect();
+            format!(
+                "set gate_port {}\nset data_port {}\nset held_ports {{{}}}\nset data_slew {}\n",
+                chain.clock,
+                chain.data,
+                held.join(" "),
+                slew / self.time_unit
+            )
+        } else {
+            format!("set clock_port {}\nset clock_slew {}\n", chain.clock, slew / self.time_unit)
+        };
         let driver = format!(
-            "set liberty {{{}}}\nset verilog {{{}}}\nset top {}\nset clock_port {}\nset clock_slew {}\nset period {}\n\
+            "set liberty {{{}}}\nset verilog {{{}}}\nset top {}\n{launch}set period {}\n\
              set output_port {}\nset endpoints {{{}}}\nset out {{{}}}\nsource {{{}}}\n",
             plain_path(self.library)?,
             plain_path(self.verilog)?,
             MODULE,
-            chain.clock,
-            slew / self.time_unit,
             period / self.time_unit,
             chain.output,
             chain.endpoints().join(" "),
@@ -1033,18 +1222,76 @@ impl Sta<'_> {
         run_tool(&mut command, "sta", folder, STA_LIMIT)?;
 
         let mut arrivals = Vec::new();
-        for endpoint in chain.endpoints() {
+        for (k, endpoint) in chain.endpoints().into_iter().enumerate() {
             for rising in [true, false] {
                 let file = folder.join(format!("{}_{}.json", endpoint.replace('/', "_"), edge_word(rising)));
                 let text =
                     std::fs::read_to_string(&file).with_context(|| format!("STA wrote no {}", file.display()))?;
-                let arrival =
-                    sta_arrival(&text, &endpoint, slew).with_context(|| format!("reading {}", file.display()))?;
-                arrivals.push((endpoint.clone(), rising, arrival));
+                let arrival = if chain.latch {
+                    sta_data_arrival(&text, &endpoint, &chain.data, &chain.through(k + 1), slew)
+                } else {
+                    sta_arrival(&text, &endpoint, slew)
+                };
+                arrivals.push((endpoint.clone(), rising, arrival.with_context(|| format!("reading {}", file.display()))?));
             }
         }
         Ok(arrivals)
     }
+}
+
+// The arrival at the endpoint of a latch chain from one `report_checks -format json`, in
+// seconds. The path must start at the D port with the slew asked for and no delay, and pass
+// `through` in order, so that it crosses every open latch by its D-to-Q arc.
+pub fn sta_data_arrival(text: &str, endpoint: &str, data_port: &str, through: &[String], slew: f64) -> Result<f64> {
+    let report: serde_json::Value = serde_json::from_str(text).context("STA report is not JSON")?;
+    let checks = report.get("checks").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("STA report has no checks"))?;
+    let [check] = checks.as_slice() else {
+        bail!("STA report holds {} paths to {endpoint}, expected one", checks.len());
+    };
+    let field = |name: &str| check.get(name).and_then(|v| v.as_str()).ok_or_else(|| anyhow!("STA path has no {name}"));
+    if field("endpoint")? != endpoint {
+        bail!("STA path ends at {}, expected {endpoint}", field("endpoint")?);
+    }
+    if field("startpoint")? != data_port {
+        bail!("STA path to {endpoint} starts at {}, expected the port {data_port}", field("startpoint")?);
+    }
+    let points = check
+        .get("source_path")
+        .and_then(|p| p.as_array())
+        .filter(|p| !p.is_empty())
+        .ok_or_else(|| anyhow!("STA path to {endpoint} has no source_path"))?;
+    let pin = |point: &serde_json::Value| point.get("pin").and_then(|p| p.as_str()).unwrap_or_default().to_string();
+    let number = |point: &serde_json::Value, name: &str| {
+        point.get(name).and_then(|v| v.as_f64()).ok_or_else(|| anyhow!("STA path to {endpoint}: a point has no {name}"))
+    };
+
+    let start = &points[0];
+    if pin(start) != data_port {
+        bail!("STA path to {endpoint} starts on {}, expected {data_port}", pin(start));
+    }
+    let seen = number(start, "slew")?;
+    if !((seen - slew).abs() <= STA_SLEW_TOLERANCE * slew) {
+        bail!("STA sees slew {seen:.4e} s at {data_port}, the bench drives {slew:.4e} s");
+    }
+    if number(start, "arrival")? != 0.0 {
+        bail!("STA path to {endpoint} leaves {data_port} at {:e} s, not at zero", number(start, "arrival")?);
+    }
+    let pins: Vec<String> = points.iter().map(pin).collect();
+    let mut rest = pins.iter();
+    for want in through {
+        if !rest.any(|p| p == want) {
+            bail!("STA path to {endpoint} does not pass {want} in order");
+        }
+    }
+    let end = points.last().unwrap_or(start);
+    if pin(end) != endpoint {
+        bail!("STA path to {endpoint} does not end on that pin");
+    }
+    let arrival = number(end, "arrival")?;
+    if !(arrival > 0.0 && arrival.is_finite()) {
+        bail!("STA arrival at {endpoint} is {arrival}");
+    }
+    Ok(arrival)
 }
 
 // The data arrival at the endpoint from one `report_checks -format json`, in seconds. The
@@ -1099,7 +1346,7 @@ struct Deck<'a> {
 }
 
 impl Deck<'_> {
-    fn render(&self, bench: &Bench) -> Result<(String, Vec<String>)> {
+    fn render(&self, bench: &dyn ChainBench) -> Result<(String, Vec<String>)> {
         let chain = self.chain;
         let vdd = self.corner.vdd;
         let mid = format!("{:.6e}", 0.5 * vdd);
@@ -1107,11 +1354,12 @@ impl Deck<'_> {
         let mut text = String::new();
         let _ = writeln!(
             text,
-            "* garace timed paths: {} {} in a chain at {}, clock slew {:.4} ns",
+            "* garace timed paths: {} {} in a chain at {}, {} slew {:.4} ns",
             STAGES,
             chain.cell,
             self.corner.name,
-            bench.slew * 1e9
+            bench.launch_name(),
+            bench.slew() * 1e9
         );
         let _ = writeln!(
             text,
@@ -1148,16 +1396,18 @@ impl Deck<'_> {
             text,
             "tran {:.6e} {:.6e} 0 {:.6e}",
             self.config.step_ps * 1e-12,
-            bench.stop,
+            bench.stop(),
             self.config.largest_step_ps * 1e-12
         );
-        let clock = chain.clock.to_ascii_lowercase();
-        for k in 1..=STAGES {
-            let name = format!("clock_{k}");
-            let _ = writeln!(text, "meas tran {name} when v({clock})={mid} rise={k}");
+        let (port, launches) = bench.launches(chain);
+        let port = port.to_ascii_lowercase();
+        for edge in 0..launches.len() {
+            let name = format!("{}_{}", bench.launch_name(), edge + 1);
+            let (direction, count) = launch_count(&launches, edge);
+            let _ = writeln!(text, "meas tran {name} when v({port})={mid} {direction}={count}");
             names.push(name);
         }
-        for (k, time) in bench.level_times().iter().enumerate() {
+        for (k, (time, _)) in bench.checks().iter().enumerate() {
             for stage in 0..STAGES {
                 let name = format!("level_q{stage}_{k}");
                 let _ = writeln!(text, "meas tran {name} find v({}) at={time:.6e}", Chain::link(stage));
@@ -1166,13 +1416,13 @@ impl Deck<'_> {
         }
         for watch in bench.watches() {
             let name = watch_name(chain, &watch);
+            let (direction, count) = launch_count(&launches, watch.edge);
             let _ = writeln!(
                 text,
-                "meas tran {name} trig v({clock}) val={mid} rise={} targ v({}) val={mid} {}=1 td={:.6e}",
-                watch.edge + 1,
+                "meas tran {name} trig v({port}) val={mid} {direction}={count} targ v({}) val={mid} {}=1 td={:.6e}",
                 Chain::link(watch.stage),
                 edge_word(watch.rising),
-                bench.edges[watch.edge]
+                launches[watch.edge].0
             );
             names.push(name);
         }
@@ -1183,9 +1433,9 @@ impl Deck<'_> {
         Ok((text, names))
     }
 
-    // Delays from the clock's 50% point to each watched Q's 50% point, in seconds, after
-    // the applied clock edges and every Q level have been read back.
-    fn simulate(&self, bench: &Bench, folder: &Path) -> Result<Vec<(String, bool, f64)>> {
+    // Delays from the launching edge's 50% point to each watched Q's 50% point, in seconds,
+    // after the applied launching edges and every Q level have been read back.
+    fn simulate(&self, bench: &dyn ChainBench, folder: &Path) -> Result<Vec<(String, bool, f64)>> {
         fresh_folder(folder)?;
         let (deck, names) = self.render(bench)?;
         std::fs::write(folder.join("deck.sp"), deck)?;
@@ -1198,40 +1448,41 @@ impl Deck<'_> {
         let stdout = std::fs::read_to_string(folder.join("ngspice.log"))?;
         let stderr = std::fs::read_to_string(folder.join("ngspice.err"))?;
         let values =
-            spice_values(&stdout, &stderr, &names, bench.stop).with_context(|| format!("ngspice in {}", folder.display()))?;
+            spice_values(&stdout, &stderr, &names, bench.stop()).with_context(|| format!("ngspice in {}", folder.display()))?;
         check_bench(bench, self.chain, self.corner.vdd, &values)
     }
 }
 
 pub fn check_bench(
-    bench: &Bench,
+    bench: &dyn ChainBench,
     chain: &Chain,
     vdd: f64,
     values: &BTreeMap<String, f64>,
 ) -> Result<Vec<(String, bool, f64)>> {
     let value = |name: &str| values.get(name).copied().ok_or_else(|| anyhow!("ngspice gave no {name}"));
-    for (k, &edge) in bench.edges.iter().enumerate() {
-        let seen = value(&format!("clock_{}", k + 1))?;
+    let (_, launches) = bench.launches(chain);
+    for (k, &(edge, _)) in launches.iter().enumerate() {
+        let seen = value(&format!("{}_{}", bench.launch_name(), k + 1))?;
         if (seen - edge).abs() > EDGE_TOLERANCE {
-            bail!("clock edge {} asked at {edge:.6e} s crossed 50% at {seen:.6e} s", k + 1);
+            bail!("{} edge {} asked at {edge:.6e} s crossed 50% at {seen:.6e} s", bench.launch_name(), k + 1);
         }
     }
-    for (k, levels) in bench.levels().iter().enumerate() {
+    for (k, (_, levels)) in bench.checks().iter().enumerate() {
         for (stage, &high) in levels.iter().enumerate() {
             let volts = value(&format!("level_q{stage}_{k}"))?;
             let rail = if high { vdd } else { 0.0 };
             if (volts - rail).abs() > LEVEL_TOLERANCE * vdd {
-                bail!("Q of ff{stage} is at {volts:.3} V at check {k}, expected {rail} V");
+                bail!("Q of {} is at {volts:.3} V at check {k}, expected {rail} V", chain.instance(stage));
             }
         }
     }
     let mut delays = Vec::new();
     for watch in bench.watches() {
         let delay = value(&watch_name(chain, &watch))?;
-        if !(delay > 0.0 && delay < bench.half) {
-            bail!("{}: delay {delay:.4e} s lies outside the clock phase", watch_name(chain, &watch));
+        if !(delay > 0.0 && delay < bench.half()) {
+            bail!("{}: delay {delay:.4e} s lies outside the quiet time after its edge", watch_name(chain, &watch));
         }
-        delays.push((format!("ff{}/{}", watch.stage + 1, chain.data), watch.rising, delay));
+        delays.push((format!("{}/{}", chain.instance(watch.stage + 1), chain.data), watch.rising, delay));
     }
     Ok(delays)
 }
@@ -1294,7 +1545,7 @@ mod tests {
     }
 
     fn path(endpoint: &str, sta: f64, spice: f64) -> TimedPath {
-        TimedPath { clock_slew: 0.1e-9, endpoint: endpoint.to_string(), rising: true, sta, spice }
+        TimedPath { from: "clock".into(), slew: 0.1e-9, endpoint: endpoint.to_string(), rising: true, sta, spice }
     }
 
     fn recovery(sta: f64, spice: f64, arrival: f64) -> RecoveryCheck {
@@ -1303,7 +1554,7 @@ mod tests {
             clock_slew: 0.1e-9,
             period: 2.2e-9,
             pulse_high: 0.2e-9,
-            pulse_low: 0.3e-9,
+            pulse_low: Some(0.3e-9),
             arrival,
             sta,
             spice,
@@ -1321,6 +1572,7 @@ mod tests {
             cell: "case_dfr".into(),
             corner: "case".into(),
             library: "x.lib".into(),
+            latch: false,
             paths,
             pins: vec![pin_checks("RESET_B", Action::Clear, reset_paths, recoveries)],
             text: "x.txt".into(),
@@ -1339,6 +1591,7 @@ mod tests {
     pub(super) fn case_chain() -> Chain {
         Chain {
             cell: "case_dfr".into(),
+            latch: false,
             clock: "CLK".into(),
             data: "D".into(),
             clears: vec!["RESET_B".into()],
@@ -1764,7 +2017,7 @@ mod tests {
         let expected = [(0.34e-9, 0.44e-9), (0.36e-9, 0.48e-9)];
         for ((high, low), (want_high, want_low)) in facts.clock_pulses.iter().zip(expected) {
             assert!((high - want_high).abs() < 1e-18, "{high:e}");
-            assert!((low - want_low).abs() < 1e-18, "{low:e}");
+            assert!((low.unwrap() - want_low).abs() < 1e-18, "{low:?}");
         }
     }
 
@@ -1921,7 +2174,7 @@ mod tests {
             assert!((facts.least_load - 1e-15).abs() < 1e-24);
             // CLK high 0.14 ns at 0.4 ns and 0.22 ns at 0.6 ns, low 0.20 and 0.275 ns.
             assert!((facts.clock_pulses[1].0 - 0.22e-9).abs() < 1e-18);
-            assert!((facts.clock_pulses[1].1 - 0.275e-9).abs() < 1e-18);
+            assert!((facts.clock_pulses[1].1.unwrap() - 0.275e-9).abs() < 1e-18);
         }
     }
 
@@ -2082,5 +2335,282 @@ mod tests {
         let script = folder.join("nokit.tcl");
         let sta = Sta { script: &script, library: &library, verilog: &verilog, time_unit: 1e-9 };
         assert!(sta.arrivals(&chain, 0.25e-9, 10e-9, &folder).is_err());
+    }
+
+    // LATCH CHAIN
+
+    const LATCH: &str = "sky130_fd_sc_hd__dlrtp_1";
+
+    #[test]
+    fn latch_wires_into_an_open_chain() {
+        let (desc, chain) = kit_chain(LATCH);
+        assert!(chain.latch);
+        assert_eq!(chain.endpoints(), ["latch1/D", "latch2/D"]);
+        assert!(chain.instances().unwrap().contains("xlatch1 q0 gate reset_b vgnd vnb vpb vpwr q1 sky130_fd_sc_hd__dlrtp_1\n"));
+        assert!(chain.verilog().contains("  sky130_fd_sc_hd__dlrtp_1 latch2 (.GATE(GATE), .D(q1), .RESET_B(RESET_B), .Q(Q));\n"));
+        assert_eq!(chain.through(2), ["latch0/D", "latch0/Q", "latch1/D", "latch1/Q"]);
+        assert!(chain.through(0).is_empty());
+
+        // The RESET_B chain checks the capturing latch on its closing edge.
+        let reset = ResetChain::new(&chain, &desc, "RESET_B").unwrap();
+        assert_eq!(reset.capture_edge(), "fall");
+        assert_eq!(ResetChain::new(&kit_chain("sky130_fd_sc_hd__dfrtp_1").1, &desc, "RESET_B").unwrap().capture_edge(), "rise");
+        assert!(reset
+            .instances()
+            .unwrap()
+            .contains("xcapture d_capture gate_capture reset_link vgnd vnb vpb vpwr q sky130_fd_sc_hd__dlrtp_1\n"));
+        assert!(reset.verilog().contains(
+            "  sky130_fd_sc_hd__dlrtp_1 capture (.GATE(GATE_CAPTURE), .D(D_CAPTURE), .RESET_B(reset_link), .Q(Q));\n"
+        ));
+    }
+
+    #[test]
+    fn data_bench_holds_every_latch_open_and_watches_both_edges() {
+        let (_, chain) = kit_chain(LATCH);
+        let bench = DataBench::new(0.2e-9);
+        assert_eq!(
+            bench.watches(),
+            vec![
+                Watch { stage: 0, edge: 0, rising: true },
+                Watch { stage: 0, edge: 1, rising: false },
+                Watch { stage: 1, edge: 0, rising: true },
+                Watch { stage: 1, edge: 1, rising: false },
+            ]
+        );
+        let waves = bench.waves(&chain);
+        let pins: Vec<&str> = waves.iter().map(|w| w.pin.as_str()).collect();
+        assert_eq!(pins, ["GATE", "D", "RESET_B"]);
+        assert_eq!(waves[0], Wave::steady("GATE", true));
+        assert_eq!(waves[2], Wave::steady("RESET_B", true));
+        let data = &waves[1];
+        assert!(!data.start_high);
+        assert_eq!(data.edges.iter().map(|e| (e.t50, e.high)).collect::<Vec<_>>(), [(bench.edges[0], true), (bench.edges[1], false)]);
+        for wave in &waves {
+            assert!(wave.pwl(1.8).unwrap().last().unwrap().0 < bench.stop, "{}", wave.pin);
+        }
+        // Every Q follows D: low before the rise, high before the fall, low at the end.
+        let checks = bench.checks();
+        assert_eq!(checks.iter().map(|(_, levels)| *levels).collect::<Vec<_>>(), [[false; STAGES], [true; STAGES], [false; STAGES]]);
+        assert!(checks[2].0 > bench.edges[1] + 0.5 * bench.half && checks[2].0 < bench.stop);
+        assert_eq!(bench.launches(&chain), ("D", vec![(bench.edges[0], true), (bench.edges[1], false)]));
+    }
+
+    #[test]
+    fn launch_counts_follow_each_direction() {
+        let launches = [(1.0, true), (2.0, false), (3.0, true), (4.0, false)];
+        assert_eq!(launch_count(&launches, 0), ("rise", 1));
+        assert_eq!(launch_count(&launches, 1), ("fall", 1));
+        assert_eq!(launch_count(&launches, 2), ("rise", 2));
+        assert_eq!(launch_count(&launches, 3), ("fall", 2));
+    }
+
+    fn data_values(bench: &DataBench, chain: &Chain, delay: f64) -> BTreeMap<String, f64> {
+        let mut values = BTreeMap::new();
+        values.insert("data_1".into(), bench.edges[0]);
+        values.insert("data_2".into(), bench.edges[1]);
+        for (k, (_, levels)) in bench.checks().iter().enumerate() {
+            for (stage, high) in levels.iter().enumerate() {
+                values.insert(format!("level_q{stage}_{k}"), if *high { 1.8 } else { 0.0 });
+            }
+        }
+        for watch in bench.watches() {
+            values.insert(watch_name(chain, &watch), delay * (watch.stage + 1) as f64);
+        }
+        values
+    }
+
+    #[test]
+    fn data_bench_reads_back_its_edges_and_levels() {
+        let (_, chain) = kit_chain(LATCH);
+        let bench = DataBench::new(0.2e-9);
+        let values = data_values(&bench, &chain, 0.33e-9);
+        let delays = check_bench(&bench, &chain, 1.8, &values).unwrap();
+        assert_eq!(
+            delays,
+            [
+                ("latch1/D".to_string(), true, 0.33e-9),
+                ("latch1/D".to_string(), false, 0.33e-9),
+                ("latch2/D".to_string(), true, 0.66e-9),
+                ("latch2/D".to_string(), false, 0.66e-9),
+            ]
+        );
+
+        // A latch that stayed closed, a D edge off its time, a missing delay, and one past the
+        // quiet time after its edge, with one just inside it.
+        let mut closed = values.clone();
+        closed.insert("level_q2_1".into(), 0.1);
+        assert!(check_bench(&bench, &chain, 1.8, &closed).is_err());
+        let mut late = values.clone();
+        late.insert("data_2".into(), bench.edges[1] + 2e-12);
+        assert!(check_bench(&bench, &chain, 1.8, &late).unwrap_err().to_string().contains("data edge 2"));
+        let mut missing = values.clone();
+        missing.remove("latch2_d_fall");
+        assert!(check_bench(&bench, &chain, 1.8, &missing).is_err());
+        let mut slow = values.clone();
+        slow.insert("latch2_d_rise".into(), bench.half);
+        assert!(check_bench(&bench, &chain, 1.8, &slow).is_err());
+        slow.insert("latch2_d_rise".into(), bench.half * (1.0 - 1e-9));
+        assert!(check_bench(&bench, &chain, 1.8, &slow).is_ok());
+    }
+
+    #[test]
+    fn latch_deck_triggers_on_both_edges_of_d() {
+        let config = kit::load(&root(), KitName::Sky130).unwrap();
+        let corner = tt();
+        let (_, chain) = kit_chain(LATCH);
+        let deck = Deck { config: &config, corner: &corner, chain: &chain, netlist: Path::new("/tmp/case.spice") };
+        let bench = DataBench::new(0.2e-9);
+        let (text, names) = deck.render(&bench).unwrap();
+        assert_eq!(names.len(), 2 + 3 * STAGES + 4);
+        for name in &names {
+            assert!(text.contains(&format!("meas tran {name} ")), "{name}");
+        }
+        assert!(text.contains("meas tran data_1 when v(d)=9.000000e-1 rise=1\n"));
+        assert!(text.contains("meas tran data_2 when v(d)=9.000000e-1 fall=1\n"));
+        assert!(text.contains(&format!(
+            "meas tran latch2_d_fall trig v(d) val=9.000000e-1 fall=1 targ v(q1) val=9.000000e-1 fall=1 td={:.6e}\n",
+            bench.edges[1]
+        )));
+        assert!(text.contains("xlatch0 d gate reset_b vgnd vnb vpb vpwr q0 sky130_fd_sc_hd__dlrtp_1\n"));
+        assert!(text.contains("data slew 0.2000 ns"));
+    }
+
+    // tests/cases/paths/sky130_fd_sc_hd__dlrtp_1.case.lib gives D to Q data slews of 0.5 and
+    // 0.75 ns from its own axis, and GATE high pulses of 0.14 and 0.22 ns at the GATE slews of
+    // 0.4 and 0.6 ns, with no low pulse.
+    #[test]
+    fn latch_library_gives_data_slews_and_a_high_pulse_alone() {
+        let text = case("sky130_fd_sc_hd__dlrtp_1.case.lib");
+        check_sample(&text, &tt(), "extracted").unwrap();
+        let (_, chain) = kit_chain(LATCH);
+        let facts = LibraryFacts::read(&text, &chain).unwrap();
+        assert!((facts.clock_slews[0] - 0.4e-9).abs() < 1e-18);
+        assert!((facts.clock_slews[1] - 0.6e-9).abs() < 1e-18);
+        let data = facts.data_slews.unwrap();
+        assert!((data[0] - 0.5e-9).abs() < 1e-18 && (data[1] - 0.75e-9).abs() < 1e-18, "{data:?}");
+        assert_eq!(facts.launch_slews(&chain), data);
+        assert!((facts.clock_pulses[0].0 - 0.14e-9).abs() < 1e-18);
+        assert!((facts.clock_pulses[1].0 - 0.22e-9).abs() < 1e-18);
+        assert_eq!((facts.clock_pulses[0].1, facts.clock_pulses[1].1), (None, None));
+
+        // The flop's own library gives no data slews and keeps the clock's.
+        let flop = LibraryFacts::read(&case("sky130_fd_sc_hd__dfstp_2.case.lib"), &kit_chain("sky130_fd_sc_hd__dfstp_2").1).unwrap();
+        assert_eq!(flop.data_slews, None);
+        assert_eq!(flop.launch_slews(&kit_chain("sky130_fd_sc_hd__dfstp_2").1), flop.clock_slews);
+    }
+
+    #[test]
+    fn latch_library_without_its_d_to_q_arc_or_high_pulse_fails() {
+        let text = case("sky130_fd_sc_hd__dlrtp_1.case.lib");
+        let (_, chain) = kit_chain(LATCH);
+        let no_arc = text.replace("timing_type : combinational;", "timing_type : three_state_enable;");
+        assert!(LibraryFacts::read(&no_arc, &chain).unwrap_err().to_string().contains("no combinational arc from D"));
+        let no_high = text.replace("rise_constraint (case_constraint_3)", "fall_constraint (case_constraint_3)");
+        assert!(LibraryFacts::read(&no_high, &chain).unwrap_err().to_string().contains("rise_constraint"));
+        // Three points on the D axis are one short.
+        let short = text.replace("index_1 (\"0.020000, 0.200000, 0.500000, 1.000000\");", "index_1 (\"0.020000, 0.200000, 0.500000\");");
+        assert_ne!(short, text);
+        assert!(LibraryFacts::read(&short, &chain).unwrap_err().to_string().contains("the D slew axis"));
+        // A flop may not go without its low pulse.
+        let flop = case("sky130_fd_sc_hd__dfstp_2.case.lib");
+        let (_, flop_chain) = kit_chain("sky130_fd_sc_hd__dfstp_2");
+        let cut = flop.replacen("fall_constraint (case_constraint_3) {\n          values (\"0.190000, 0.200000, 0.350000\");\n        }", "", 1);
+        assert_ne!(cut, flop);
+        assert!(LibraryFacts::read(&cut, &flop_chain).unwrap_err().to_string().contains("fall_constraint"));
+    }
+
+    // The recorded run on tests/cases/paths/sky130_fd_sc_hd__dlrtp_1.case.lib at a D slew of
+    // 0.25 ns (tests/cases/paths/sta_latch_recovery.note).
+    #[test]
+    fn latch_report_gives_the_arrival_through_every_open_latch() {
+        let text = case("sta_latch2_D_rise.json");
+        let (_, chain) = kit_chain(LATCH);
+        let through = chain.through(2);
+        let arrival = sta_data_arrival(&text, "latch2/D", "D", &through, 0.25e-9).unwrap();
+        assert!((arrival - 0.6867e-9).abs() < 1e-16, "{arrival:e}");
+        assert!(sta_data_arrival(&text, "latch1/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival(&text, "latch2/D", "GATE", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival(&text, "latch2/D", "D", &through, 0.2e-9).unwrap_err().to_string().contains("slew"));
+        // A pin the path never passes, and two it passes out of order.
+        assert!(sta_data_arrival(&text, "latch2/D", "D", &["latch2/Q".to_string()], 0.25e-9).is_err());
+        let swapped = [through[3].clone(), through[0].clone()];
+        assert!(sta_data_arrival(&text, "latch2/D", "D", &swapped, 0.25e-9).is_err());
+        let delayed = text.replacen("\"arrival\": 0.000e+00", "\"arrival\": 1.000e-11", 1);
+        assert_ne!(delayed, text);
+        assert!(sta_data_arrival(&delayed, "latch2/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival("", "latch2/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival(&text[..text.len() / 2], "latch2/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival("{\"checks\": [\n]\n}", "latch2/D", "D", &through, 0.25e-9).is_err());
+        assert!(sta_data_arrival(&case("sta_garbled.json"), "latch2/D", "D", &through, 0.25e-9).is_err());
+    }
+
+    // The latch chain in OpenSTA on tests/cases/paths/sky130_fd_sc_hd__dlrtp_1.case.lib at a D
+    // slew of 0.25 ns. Each latch Q drives the next D alone, 0.003 pF rising and 0.002 pF falling.
+    // OpenSTA takes the slew at an open latch's Q from GATE to Q at GATE's zero slew, so:
+    //   rise  latch0 0.3 + 0.0125 + 0.036 = 0.3485 ns, slew 0.03 + 0.015 = 0.045 ns
+    //         latch1 0.3 + 0.00225 + 0.036 = 0.33825 ns, at latch2/D 0.68675 ns
+    //   fall  latch0 0.2 + 0.02 + 0.012 = 0.232 ns, slew 0.028 + 0.008 = 0.036 ns
+    //         latch1 0.2 + 0.00288 + 0.012 = 0.21488 ns, at latch2/D 0.44688 ns
+    #[test]
+    fn latch_chain_sta_matches_hand_calculation() {
+        let folder = tempfile::tempdir().unwrap();
+        let folder = absolute(folder.path()).unwrap();
+        let (_, chain) = kit_chain(LATCH);
+        let verilog = folder.join("chain.v");
+        std::fs::write(&verilog, chain.verilog()).unwrap();
+        let library = absolute(&case_path("sky130_fd_sc_hd__dlrtp_1.case.lib")).unwrap();
+        let script = absolute(&root().join("sta/latch_path.tcl")).unwrap();
+        let sta = Sta { script: &script, library: &library, verilog: &verilog, time_unit: 1e-9 };
+        let arrivals = sta.arrivals(&chain, 0.25e-9, 10e-9, &folder).unwrap();
+        let expected = [("latch1/D", true, 0.3485), ("latch1/D", false, 0.232), ("latch2/D", true, 0.68675), ("latch2/D", false, 0.44688)];
+        assert_eq!(arrivals.len(), expected.len());
+        for ((endpoint, rising, arrival), (want_endpoint, want_rising, want_ns)) in arrivals.iter().zip(expected) {
+            assert_eq!((endpoint.as_str(), *rising), (want_endpoint, want_rising));
+            assert!((arrival - want_ns * 1e-9).abs() < 0.1e-12, "{endpoint} {rising}: {arrival:e} against {want_ns} ns");
+        }
+    }
+
+    // The RESET_B chain of the latch on the same library at a GATE slew of 0.25 ns. launch/Q
+    // drives capture/RESET_B alone, rising into 0.003 pF and falling into 0.002 pF:
+    //   release 0.25 + 0.025 + 0.030 = 0.305 ns, slew 0.03 + 0.0125 + 0.015 = 0.0575 ns
+    //   assert  0.27 + 0.025 + 0.010 = 0.305 ns, slew 0.028 + 0.0125 + 0.008 = 0.0485 ns
+    // The clear arc at a RESET_B fall of 0.0485 ns and no load: 0.15 + 0.00485 = 0.15485 ns.
+    // recovery_falling at GATE 0.25 and RESET_B 0.0575 ns: -0.05 + 0.01 + 0.00575 = -0.03425 ns,
+    // so GATE may close 0.305 - 0.03425 = 0.27075 ns after the launching edge.
+    #[test]
+    fn latch_reset_chain_sta_closes_on_the_falling_gate() {
+        let (desc, chain) = kit_chain(LATCH);
+        let reset = ResetChain::new(&chain, &desc, "RESET_B").unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let folder = absolute(folder.path()).unwrap();
+        let verilog = folder.join("reset_chain.v");
+        std::fs::write(&verilog, reset.verilog()).unwrap();
+        let library = absolute(&case_path("sky130_fd_sc_hd__dlrtp_1.case.lib")).unwrap();
+        let script = absolute(&root().join("sta/reset_path.tcl")).unwrap();
+        let sta = ResetSta { script: &script, library: &library, verilog: &verilog, time_unit: 1e-9, capacitance_unit: 1e-12 };
+        let (side, offset) = reset::sta_zero_slack(&sta, &reset, 0.25e-9, 5.0e-9, 0.0, &folder).unwrap();
+        assert!((offset - 0.27075e-9).abs() < 0.05e-12, "{offset:e}");
+        assert!((side.recoveries[0].arrival - 0.305e-9).abs() < 0.05e-12);
+        assert!((side.recoveries[0].recovery + 0.03425e-9).abs() < 0.05e-12);
+        assert!((side.assert - 0.305e-9).abs() < 0.05e-12);
+        assert!((side.output - 0.45985e-9).abs() < 0.1e-12, "{:e}", side.output);
+    }
+
+    #[test]
+    fn latch_report_names_its_data_chain() {
+        let mut report = report(vec![TimedPath { from: "D".into(), ..path("latch1/D", 0.95e-9, 1.0e-9) }]);
+        report.latch = true;
+        report.pins[0].recoveries[0].pulse_low = None;
+        let keys: Vec<String> = report.populations().into_iter().map(|p| p.key).collect();
+        assert_eq!(keys, [DATA_CHAIN, "reset_b_chain", "reset_b_recovery"]);
+        assert_eq!(report.worst().unwrap().name, "D 0.1000 ns to latch1/D rise");
+        let text = report.render();
+        assert!(text.contains("D-to-Q chain: 3 latches held open"), "{text}");
+        assert!(text.contains("each latch on its own GATE"), "{text}");
+        assert!(text.contains("GATE's closing edge"), "{text}");
+        assert!(text.contains("   0.2000        -   0.30000"), "{text}");
+        assert!(text.contains("histogram of error over limit, data_chain: "));
+        report.paths.clear();
+        assert_eq!(report.verdict(), "no data chain figure was compared: miss");
     }
 }
