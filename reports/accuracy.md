@@ -105,6 +105,20 @@ Of the delays, Q from GATE is within 4.15 of 18.1 ps and Q from RESET_B within 2
 
 Both arcs follow the kit's across the grid. Recovery runs from 0.019 ns at the sharpest GATE to -0.394 ns at the slowest, because the latch still passes D until GATE has fallen well past its 50% point, and the kit's runs from 0.015 to -0.373 ns. These are recorded figures with no bound, and we do not know the criterion the kit's characterisation used.
 
+### Timed paths and mapping
+
+`garace paths --lib` on the committed sample at commit 256c7d2, with two workers (39 s):
+
+| Chain | Paths | Worst error | Where |
+|---|---|---|---|
+| D to Q, three latches held open | 8 | 0.81% | D at 0.0878 ns to latch2/D rise, OpenSTA 0.66240 ns against ngspice 0.66782 ns |
+| RESET_B, the clear arc | 6 | 0.62% | GATE at 0.0878 ns to capture/Q fall |
+| Recovery on RESET_B, on the capturing GATE's closing edge | 2 | 1.27% | OpenSTA 0.26929 ns against ngspice 0.27329 ns at GATE slew 0.0531 ns, over a release arrival of 0.31384 ns at a period of 4.36 ns; the other 1.23% |
+
+The pass-fail boundary alone lies 14 ps before the ngspice offset in both recovery checks, so push-out sets the value, as it does in the library. During development, before the merge, the same check on a copy of the base-grid Liberty with 0.1 ns added to every recovery_falling entry missed at 30.27%.
+
+`garace map` mapped synth/latch.v, four latches open while their gate is high and cleared by an active-low reset, onto four sky130_fd_sc_hd__dlrtp_1 of the committed sample, with no inverters. Yosys's dfflibmap takes the `latch` group directly, and the check asks each latch to land on a latch cell with its own asynchronous pins.
+
 ### Clock history
 
 `garace history` at commit 2169a3a searched both tables again at the largest GATE slew, with RESET_B at the middle of its grid (1.5 and 0.3775 ns): recovery -366.0 ps at rest and -366.0 ps with the low GATE pulse at the sharpest slew and at the point's own slew, and removal 394.0, 392.0 and 392.0 ps, so the pulse's slew agrees to the picosecond (93 transients, 64 s). In the sample the GATE pulse binds recovery at 62 of 99 entries and the rest at none (the two agree at the others), and the rest binds removal at 96 of 99, as the cell group's comments say.
@@ -431,7 +445,7 @@ Every population's errors, as shares of the 10% limit, go into `histograms.txt` 
 
 Before the clock's history was searched, the sky130 recovery check lay near the gate, 9.06% on the CI sample, because the capturing flop's clock runs while the flop is held in reset, as a clock does in a design, and the search started from the operating point with CLK low. On the chain's deck at clock slew 0.0531 ns a third flop with the same D and the same released RESET_B, clocked once with CLK low from time zero, had its push-out boundary at an offset of about 0.124 ns, within 1 ps of OpenSTA's 0.1228 ns of that time, and one CLK pulse while that flop was in reset moved the boundary to the chain's 0.149 ns. With the clock's history searched (`garace paths` at commit 0297725), OpenSTA's zero-slack offset was 0.14679 ns against ngspice's 0.14879 ns, 0.70%. The committed sample at ss_125C_1v62 on the plain netlist, the review's case D4, went from 9.27% in its release part (commit 83c172d) to 0.69% (`garace paths` at commit 0297725 on the new sample, OpenSTA 0.17113 ns against ngspice 0.17313 ns at clock slew 0.0231 ns over a release arrival of 0.29153 ns, at a period of 2.08 ns). The pass-fail boundary alone lies 55 to 86 ps before the ngspice offset on sky130 and 16 to 17 ps before it on sg13g2; the push-out criterion sets the value on both cells, as it does in the library.
 
-On the latch sky130_fd_sc_hd__dlrtp_1 the first chain is three latches with GATE and RESET_B held high, so every latch is open, and D of the first one rises and falls. OpenSTA holds GATE and RESET_B at 1 by case analysis, which makes it read each latch as always open and time its D-to-Q arc like a combinational one from D's own arrival. D is launched by a virtual clock at zero with the bench's slew, taken on the D-to-Q table's slew axis as the flop's clock slew is on its clock-to-Q axis. A clock on GATE would instead make each D a latch endpoint and pass data to Q only by borrowing within the open window, which is not the bench. OpenSTA still takes the slew at an open latch's Q from the GATE-to-Q table at GATE's zero slew rather than from the D-to-Q table, which the hand-calculated unit test shows; on the sky130 latch both tables give the output stage's slew. The RESET_B chain runs as on the flops, with GATE as the clock and two changes. The capturing latch's recovery check closes on its falling GATE, so its GATE rests high and falls the offset after each launching edge. Its push-out reference is the release to Q while it is open, timed from the release as the characterisation times it. The period holds the 2 ns capture window in GATE's low phase, since an open latch follows D again half a period after it closes, and the launching D changes in the middle of that phase. We record the latch's figures here once its committed sample is judged.
+On the latch sky130_fd_sc_hd__dlrtp_1 the first chain is three latches with GATE and RESET_B held high, so every latch is open, and D of the first one rises and falls. OpenSTA holds GATE and RESET_B at 1 by case analysis, which makes it read each latch as always open and time its D-to-Q arc like a combinational one from D's own arrival. D is launched by a virtual clock at zero with the bench's slew, taken on the D-to-Q table's slew axis as the flop's clock slew is on its clock-to-Q axis. A clock on GATE would instead make each D a latch endpoint and pass data to Q only by borrowing within the open window, which is not the bench. OpenSTA still takes the slew at an open latch's Q from the GATE-to-Q table at GATE's zero slew rather than from the D-to-Q table, which the hand-calculated unit test shows; on the sky130 latch both tables give the output stage's slew. The RESET_B chain runs as on the flops, with GATE as the clock and two changes. The capturing latch's recovery check closes on its falling GATE, so its GATE rests high and falls the offset after each launching edge. Its push-out reference is the release to Q while it is open, timed from the release as the characterisation times it. The period holds the 2 ns capture window in GATE's low phase, since an open latch follows D again half a period after it closes, and the launching D changes in the middle of that phase. The latch's figures stand in the section on the latch, above.
 
 ## Doubled-length fault
 
