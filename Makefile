@@ -18,6 +18,7 @@ SG13G2_FAMILIES := pulse,delay
 SAMPLE_CORNER     := tt_025C_1v80
 SET_CELL          := sky130_fd_sc_hd__dfstp_2
 SET_RESET_CELL    := sky130_fd_sc_hd__dfbbp_1
+LATCH_CELL        := sky130_fd_sc_hd__dlrtp_1
 SET_SAMPLE        := liberty/sky130/extracted/$(SET_CELL).$(SAMPLE_CORNER).lib
 SET_RESET_SAMPLE  := liberty/sky130/extracted/$(SET_RESET_CELL).$(SAMPLE_CORNER).lib
 
@@ -50,13 +51,15 @@ unit:
 	cargo test --release --locked
 
 # One recovery point of the committed sg13g2 sample with the clock at rest, one of the sky130
-# file just built with a clock pulse during the reset, and one of the committed set flop sample
-# with a clock pulse during the preset, each against decks of the test's own. The set flop's
-# point simulates its extracted netlist, which no earlier stage writes, so it is extracted here.
+# file just built with a clock pulse during the reset, one of the committed set flop sample
+# with a clock pulse during the preset, and one of the committed latch sample with a GATE pulse
+# during the reset, each against decks of the test's own. The set flop's and the latch's points
+# simulate their extracted netlists, which no earlier stage writes, so they are extracted here.
 # The list fails when a test is gone or no longer ignored, which would otherwise run nothing.
-SECOND := second::sample_recovery_point_is_bracketed_by_a_second_simulation second::recovery_point_after_a_clock_pulse_is_bracketed_by_a_second_simulation second::preset_recovery_point_is_bracketed_by_a_second_simulation
+SECOND := second::sample_recovery_point_is_bracketed_by_a_second_simulation second::recovery_point_after_a_clock_pulse_is_bracketed_by_a_second_simulation second::preset_recovery_point_is_bracketed_by_a_second_simulation second::latch_recovery_point_is_bracketed_by_a_second_simulation
 second: build
 	$(GARACE) netlist --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(SET_CELL)
+	$(GARACE) netlist --kit sky130 --corner $(SAMPLE_CORNER) --netlist extracted --cell $(LATCH_CELL)
 	@for test in $(SECOND); do \
 	  cargo test --release --locked -- --ignored --exact --list $$test | grep -x "$$test: test" > /dev/null || { echo "$$test is not an ignored test"; exit 1; }; \
 	  cargo test --release --locked -- --ignored --exact --nocapture $$test || exit 1; \

@@ -14,7 +14,9 @@ use crate::table::{Axis, Table};
 // puts one clock pulse in the reset, where the two clock histories lie about 19 ps apart on
 // that cell, so a table that ignored the history would fail below its value. The sky130 preset
 // point reads the committed sample of the set flop, whose every recovery entry is set by the
-// pulse, so it takes the pulse too.
+// pulse, so it takes the pulse too. The latch point reads the committed sample of
+// sky130_fd_sc_hd__dlrtp_1 on GATE's closing edge. Its table is set by the GATE pulse wherever
+// the two histories differ, so it takes the pulse as well.
 struct Point {
     cell: &'static str,
     library: &'static str,
@@ -104,6 +106,18 @@ const SKY130_SET: Point = Point {
     kit: &SKYWATER,
 };
 
+const SKY130_LATCH: Point = Point {
+    cell: "sky130_fd_sc_hd__dlrtp_1",
+    library: "liberty/sky130/extracted/sky130_fd_sc_hd__dlrtp_1.tt_025C_1v80.lib",
+    pin: "RESET_B",
+    netlist: Netlist::Built("build/netlist/sky130/extracted/sky130_fd_sc_hd__dlrtp_1.spice"),
+    outputs: &["Q"],
+    constrained_ns: 0.1,
+    related_ns: 0.8,
+    history: true,
+    kit: &SKYWATER,
+};
+
 const CONSTRAINED_AXIS: &str = "constrained_pin_transition";
 const RELATED_AXIS: &str = "related_pin_transition";
 
@@ -115,7 +129,7 @@ const STEP_PS: f64 = 1.0;
 const LEAD_NS: f64 = 0.5;
 const SETTLE_NS: f64 = 2.0;
 const WIDE_NS: f64 = 2.0;
-const HISTORY_HIGH_NS: f64 = 1.0;
+const HISTORY_AWAY_NS: f64 = 1.0;
 
 // CRITERIA
 // The specification's limits are restated here rather than taken from the bench, so that a
@@ -179,11 +193,60 @@ impl Thresholds {
     }
 }
 
-// The pin's part in the flop as the ff group states it. D is driven opposite to the value the
-// pin forces, so a capture shows as Q leaving that value, and every other asynchronous pin of
-// the group is held at its inactive level.
+// The storage group as the library states it. The measured edge is a flop's active clock edge
+// or a latch's closing edge, and the clock rests on the far side of it, so a flop's CLK rests
+// low and a latch's GATE rests high and open.
+#[derive(Debug, Clone, PartialEq)]
+struct Storage {
+    latch: bool,
+    clock: String,
+    data: String,
+    edge_rises: bool,
+}
+
+impl Storage {
+    fn kind(&self) -> &'static str {
+        if self.latch { "latch" } else { "ff" }
+    }
+
+    fn recovery(&self) -> &'static str {
+        if self.edge_rises { "recovery_rising" } else { "recovery_falling" }
+    }
+
+    fn edge(&self) -> &'static str {
+        if self.edge_rises { "rise" } else { "fall" }
+    }
+
+    fn clock_rests_high(&self) -> bool {
+        !self.edge_rises
+    }
+}
+
+fn storage(group: &Group) -> Result<Storage> {
+    let latch = match group.kind.as_str() {
+        "ff" => false,
+        "latch" => true,
+        other => bail!("{other} is neither ff nor latch"),
+    };
+    let (clock_attribute, data_attribute) = if latch { ("enable", "data_in") } else { ("clocked_on", "next_state") };
+    let expression = |attribute: &str| group.simple(attribute).ok_or_else(|| anyhow!("the {} group has no {attribute}", group.kind));
+    let (clock, inverted) = one_pin(expression(clock_attribute)?)?;
+    let (data, data_inverted) = one_pin(expression(data_attribute)?)?;
+    if data_inverted {
+        bail!("the {} group stores the inverse of {data}", group.kind);
+    }
+
+    // A latch that opens on a rising enable closes on the falling one.
+    let edge_rises = if latch { inverted } else { !inverted };
+    Ok(Storage { latch, clock, data, edge_rises })
+}
+
+// The pin's part in the flop or latch as its storage group states it. D is driven opposite to
+// the value the pin forces, so a capture shows as Q leaving that value, and every other
+// asynchronous pin of the group is held at its inactive level.
 #[derive(Debug, Clone, PartialEq)]
 struct Function {
+    storage: Storage,
     pin: String,
     preset: bool,
     active_low: bool,
@@ -205,34 +268,34 @@ impl Function {
     }
 }
 
-// A clear or preset expression of one pin, "!PIN" or "PIN", as its name and whether it is
-// active low.
-fn asynchronous_pin(expression: &str) -> Result<(String, bool)> {
+// An expression of one pin, "!PIN" or "PIN", as its name and whether it is inverted.
+fn one_pin(expression: &str) -> Result<(String, bool)> {
     let text = expression.trim();
-    let (name, active_low) = match text.strip_prefix('!') {
+    let (name, inverted) = match text.strip_prefix('!') {
         Some(rest) => (rest.trim(), true),
         None => (text, false),
     };
     if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
         bail!("the expression {expression:?} is not one pin or its inverse");
     }
-    Ok((name.to_string(), active_low))
+    Ok((name.to_string(), inverted))
 }
 
-fn function(ff: &Group, pin: &str) -> Result<Function> {
+fn function(group: &Group, pin: &str) -> Result<Function> {
+    let storage = storage(group)?;
     let mut found = None;
     let mut others = Vec::new();
     for (attribute, preset) in [("clear", false), ("preset", true)] {
-        let Some(expression) = ff.simple(attribute) else { continue };
-        let (name, active_low) = asynchronous_pin(expression)?;
+        let Some(expression) = group.simple(attribute) else { continue };
+        let (name, active_low) = one_pin(expression)?;
         if name == pin {
             found = Some((preset, active_low));
         } else {
             others.push((name, active_low));
         }
     }
-    let (preset, active_low) = found.ok_or_else(|| anyhow!("the ff group names {pin} as neither clear nor preset"))?;
-    Ok(Function { pin: pin.to_string(), preset, active_low, others })
+    let (preset, active_low) = found.ok_or_else(|| anyhow!("the {} group names {pin} as neither clear nor preset", storage.kind()))?;
+    Ok(Function { storage, pin: pin.to_string(), preset, active_low, others })
 }
 
 #[derive(Debug)]
@@ -255,8 +318,9 @@ fn read_library(path: &Path, cell: &str, pin: &str) -> Result<Library> {
     library(&text, cell, pin).with_context(|| format!("in {}", path.display()))
 }
 
-// The recovery table is the one of the pin's release edge, as the ff group sets it, so a
-// library whose preset or clear has the wrong sense has no table to read.
+// The recovery table is the one of the storage group's measured edge on its clock and of the
+// pin's release edge, so a library whose clock edge or whose preset or clear sense is wrong
+// has no table to read.
 fn library(text: &str, cell_name: &str, pin_name: &str) -> Result<Library> {
     let lib = parse_library(text)?;
     let share = |name: &str| -> Result<f64> { Ok(lib.number(name)? / 100.0) };
@@ -271,22 +335,23 @@ fn library(text: &str, cell_name: &str, pin_name: &str) -> Result<Library> {
     }
 
     let cell = lib.child("cell", cell_name).ok_or_else(|| anyhow!("no cell {cell_name}"))?;
-    let flops: Vec<&Group> = cell.children("ff").collect();
-    let function = match flops.as_slice() {
-        [ff] => function(ff, pin_name)?,
-        _ => bail!("{cell_name} has {} ff groups, one is needed", flops.len()),
+    let groups: Vec<&Group> = cell.children("ff").chain(cell.children("latch")).collect();
+    let function = match groups.as_slice() {
+        [group] => function(group, pin_name)?,
+        _ => bail!("{cell_name} has {} ff or latch groups, one is needed", groups.len()),
     };
+    let (recovery, clock) = (function.storage.recovery(), function.storage.clock.as_str());
     let pin = cell.child("pin", pin_name).ok_or_else(|| anyhow!("{cell_name} has no pin {pin_name}"))?;
     let timings: Vec<&Group> = pin
         .children("timing")
-        .filter(|t| t.simple("timing_type") == Some("recovery_rising") && t.simple("related_pin") == Some("CLK"))
+        .filter(|t| t.simple("timing_type") == Some(recovery) && t.simple("related_pin") == Some(clock))
         .collect();
     let timing = match timings.as_slice() {
         [one] => *one,
-        _ => bail!("{pin_name} has {} recovery_rising groups on CLK, one is needed", timings.len()),
+        _ => bail!("{pin_name} has {} {recovery} groups on {clock}, one is needed", timings.len()),
     };
     let kind = function.constraint_group();
-    let group = timing.children(kind).next().ok_or_else(|| anyhow!("recovery_rising has no {kind}"))?;
+    let group = timing.children(kind).next().ok_or_else(|| anyhow!("{recovery} has no {kind}"))?;
     let template_name = group.name().ok_or_else(|| anyhow!("{kind} names no template"))?;
     let template = lib.child("lu_table_template", template_name).ok_or_else(|| anyhow!("no template {template_name}"))?;
 
@@ -306,11 +371,14 @@ fn library(text: &str, cell_name: &str, pin_name: &str) -> Result<Library> {
 
 // DECK
 // The pin is asserted from time zero, so the operating point holds the cleared or preset
-// state, and D is the opposite value, so a taken clock edge shows on Q. With the history, CLK makes one pulse at the
-// sharpest clock slew, 1 ns high between its ramps, and the event follows its end as it
-// follows time zero without it. Separations and times are in ns.
+// state, and D is the opposite value, so a capture shows on Q. The clock rests before its
+// measured edge from the operating point, low on a flop and high, open, on a latch. With the
+// history, it makes one pulse away from rest and back at the sharpest clock slew, 1 ns away
+// between its ramps, and the event follows the pulse's end as it follows time zero without
+// it. Separations and times are in ns.
 #[derive(Debug)]
 struct Timeline {
+    // The history pulse's leaving and returning crossings.
     pulse: Option<(f64, f64)>,
     release: f64,
     clock: f64,
@@ -322,9 +390,9 @@ fn timeline(point: &Point, thresholds: &Thresholds, history_slew: f64, separatio
     let related = thresholds.full_ramp(point.related_ns);
     let (pulse, lead) = if point.history {
         let edge = thresholds.full_ramp(history_slew);
-        let rise = LEAD_NS + edge * thresholds.input;
-        let fall = LEAD_NS + edge + HISTORY_HIGH_NS + edge * thresholds.input;
-        (Some((rise, fall)), LEAD_NS + 2.0 * edge + HISTORY_HIGH_NS + LEAD_NS)
+        let leave = LEAD_NS + edge * thresholds.input;
+        let back = LEAD_NS + edge + HISTORY_AWAY_NS + edge * thresholds.input;
+        (Some((leave, back)), LEAD_NS + 2.0 * edge + HISTORY_AWAY_NS + LEAD_NS)
     } else {
         (None, LEAD_NS)
     };
@@ -337,25 +405,29 @@ fn timeline(point: &Point, thresholds: &Thresholds, history_slew: f64, separatio
 fn deck(point: &Point, function: &Function, thresholds: &Thresholds, history_slew: f64, models: &Path, ports: &[String], separation: f64) -> Result<String> {
     let kit = point.kit;
     let vdd = kit.vdd;
+    let storage = &function.storage;
     let at = timeline(point, thresholds, history_slew, separation);
     let constrained = thresholds.full_ramp(point.constrained_ns);
     let related = thresholds.full_ramp(point.related_ns);
-    let release_start = at.release - constrained * thresholds.input;
-    let clock_start = at.clock - related * thresholds.input;
-    let mut clock = String::from("0 0");
-    if let Some((rise, fall)) = at.pulse {
-        let edge = thresholds.full_ramp(history_slew);
-        let (rise_start, fall_start) = (rise - edge * thresholds.input, fall - edge * thresholds.input);
-        clock += &format!(" {rise_start}n 0 {}n {vdd} {fall_start}n {vdd} {}n 0", rise_start + edge, fall_start + edge);
-    }
-    clock += &format!(" {clock_start}n 0 {}n {vdd}", clock_start + related);
-    let measured = if at.pulse.is_some() { 2 } else { 1 };
-
     let level = |high: bool| if high { vdd } else { 0.0 };
     let edge = |rises: bool| if rises { "rise" } else { "fall" };
+
+    // Clock
+    let (rest, away) = (level(storage.clock_rests_high()), level(!storage.clock_rests_high()));
+    let release_start = at.release - constrained * thresholds.input;
+    let clock_start = at.clock - related * thresholds.input;
+    let mut clock = format!("0 {rest}");
+    if let Some((leave, back)) = at.pulse {
+        let ramp = thresholds.full_ramp(history_slew);
+        let (leave_start, back_start) = (leave - ramp * thresholds.input, back - ramp * thresholds.input);
+        clock += &format!(" {leave_start}n {rest} {}n {away} {back_start}n {away} {}n {rest}", leave_start + ramp, back_start + ramp);
+    }
+    clock += &format!(" {clock_start}n {rest} {}n {away}", clock_start + related);
+    let measured = if at.pulse.is_some() { 2 } else { 1 };
+
+    // Sources and ports
     let pin = &function.pin;
     let (asserted, released) = (level(!function.release_rises()), level(function.release_rises()));
-
     let mut sources = String::new();
     for (port, high) in kit.supplies {
         sources += &format!("v{} {port} 0 {}\n", port.to_lowercase(), level(*high));
@@ -367,7 +439,7 @@ fn deck(point: &Point, function: &Function, thresholds: &Thresholds, history_sle
         sources += &format!("c{} {output} 0 {LOAD_FARAD}\n", output.to_lowercase());
     }
     for port in ports {
-        let known = ["CLK", "D", pin.as_str()].contains(&port.as_str())
+        let known = [storage.clock.as_str(), storage.data.as_str(), pin.as_str()].contains(&port.as_str())
             || function.others.iter().any(|(p, _)| p == port)
             || kit.supplies.iter().any(|(p, _)| p == port)
             || point.outputs.contains(&port.as_str());
@@ -375,38 +447,46 @@ fn deck(point: &Point, function: &Function, thresholds: &Thresholds, history_sle
             bail!("{}: port {port} is neither an input, a supply nor an output of the deck", point.cell);
         }
     }
-    let pulse_measure = if at.pulse.is_some() { format!(".meas tran pulse when v(clk)={} rise=1\n", vdd * thresholds.input) } else { String::new() };
+
+    // Measures
+    // A flop's push-out is timed from its clock edge. A latch's is timed from the release,
+    // since an open latch passes the release to Q and its closing edge may come after Q moved.
+    let (input, output) = (vdd * thresholds.input, vdd * thresholds.output);
+    let node = pin.to_lowercase();
+    let clock_node = storage.clock.to_lowercase();
+    let release = edge(function.release_rises());
+    let pulse_measure = if at.pulse.is_some() { format!(".meas tran pulse when v({clock_node})={input} {}=1\n", storage.edge()) } else { String::new() };
+    let trigger = if storage.latch { format!("v({node}) val={input} {release}=1") } else { format!("v({clock_node}) val={input} {}={measured}", storage.edge()) };
     Ok(format!(
         "* {cell} recovery of {pin} at a separation of {separation} ns\n\
          .lib \"{models}\" {section}\n\
          .include \"cell.spice\"\n\
          .temp {temperature}\n\
          {sources}\
-         vd D 0 {d}\n\
+         vd {data} 0 {d}\n\
          vr {pin} 0 pwl(0 {asserted} {release_start}n {asserted} {release_end}n {released})\n\
-         vc CLK 0 pwl({clock})\n\
+         vc {clock_pin} 0 pwl({clock})\n\
          x1 {ports} {cell}\n\
          .tran {STEP_PS}p {stop}n\n\
          {pulse_measure}\
          .meas tran release when v({node})={input} {release}=1\n\
-         .meas tran clock when v(clk)={input} rise={measured}\n\
+         .meas tran clock when v({clock_node})={input} {clock_edge}={measured}\n\
          .meas tran qend find v(q) at={end}n\n\
-         .meas tran clk_to_q trig v(clk) val={input} rise={measured} targ v(q) val={output} {capture}=1\n\
+         .meas tran to_q trig {trigger} targ v(q) val={output} {capture}=1\n\
          .end\n",
         cell = point.cell,
         section = kit.section,
         temperature = kit.temperature,
         models = models.display(),
+        data = storage.data,
         d = level(function.captured_high()),
         release_end = release_start + constrained,
-        node = pin.to_lowercase(),
-        release = edge(function.release_rises()),
+        clock_pin = storage.clock,
+        clock_edge = storage.edge(),
         capture = edge(function.captured_high()),
         ports = ports.join(" "),
         stop = at.stop,
         end = at.stop - 0.01,
-        input = vdd * thresholds.input,
-        output = vdd * thresholds.output,
     ))
 }
 
@@ -416,7 +496,7 @@ fn measures(stdout: &str) -> Result<BTreeMap<String, f64>> {
     for line in stdout.lines() {
         let Some((name, rest)) = line.split_once('=') else { continue };
         let name = name.trim();
-        if !["pulse", "release", "clock", "qend", "clk_to_q"].contains(&name) {
+        if !["pulse", "release", "clock", "qend", "to_q"].contains(&name) {
             continue;
         }
         let field = rest.split_whitespace().next().unwrap_or("");
@@ -429,7 +509,7 @@ fn measures(stdout: &str) -> Result<BTreeMap<String, f64>> {
 }
 
 // OUTCOME
-// Q at the end of the window in volts and the CLK-to-Q delay in ns, if Q crossed.
+// Q at the end of the window in volts and the push-out delay in ns, if Q crossed.
 struct Outcome {
     end: f64,
     delay: Option<f64>,
@@ -438,8 +518,8 @@ struct Outcome {
 fn outcome(found: &BTreeMap<String, f64>, at: &Timeline) -> Result<Outcome> {
     let get = |name: &str| found.get(name).copied().ok_or_else(|| anyhow!("measure {name} missing"));
     let mut edges = vec![("release", at.release), ("clock", at.clock)];
-    if let Some((rise, _)) = at.pulse {
-        edges.push(("pulse", rise));
+    if let Some((leave, _)) = at.pulse {
+        edges.push(("pulse", leave));
     }
     for (name, wanted) in edges {
         let seen = get(name)? * 1e9;
@@ -447,7 +527,7 @@ fn outcome(found: &BTreeMap<String, f64>, at: &Timeline) -> Result<Outcome> {
             bail!("{name} edge asked at {wanted} ns crossed at {seen} ns");
         }
     }
-    Ok(Outcome { end: get("qend")?, delay: found.get("clk_to_q").map(|d| d * 1e9) })
+    Ok(Outcome { end: get("qend")?, delay: found.get("to_q").map(|d| d * 1e9) })
 }
 
 struct Criteria {
@@ -546,12 +626,15 @@ fn bracket(point: &Point) -> Result<()> {
     let below = run.simulate(value - margin)?;
     let (pass, fail) = (criteria(&above, vdd, high, reference_delay)?, criteria(&below, vdd, high, reference_delay)?);
 
-    let show = |o: &Outcome| format!("Q {:.3} V, CLK-to-Q {}", o.end, o.delay.map_or("none".into(), |d| format!("{:.1} ps", d * 1e3)));
     let pin = point.pin;
-    let history = if point.history { format!("one CLK pulse at {} ns while {pin} is asserted", run.history_slew) } else { format!("CLK at rest while {pin} is asserted") };
-    let capture = if high { "D high, Q rising" } else { "D low, Q falling" };
-    println!("{}: {history}, {capture}", point.cell);
-    println!("table {:.1} ps at {pin} {} ns, CLK {} ns, {:.1} ps with the axes swapped", value * 1e3, point.constrained_ns, point.related_ns, swapped * 1e3);
+    let storage = &function.storage;
+    let (clock, data) = (&storage.clock, &storage.data);
+    let timed_from = if storage.latch { pin } else { clock.as_str() };
+    let show = |o: &Outcome| format!("Q {:.3} V, {timed_from}-to-Q {}", o.end, o.delay.map_or("none".into(), |d| format!("{:.1} ps", d * 1e3)));
+    let history = if point.history { format!("one {clock} pulse at {} ns while {pin} is asserted", run.history_slew) } else { format!("{clock} at rest while {pin} is asserted") };
+    let capture = if high { format!("{data} high, Q rising") } else { format!("{data} low, Q falling") };
+    println!("{}: {} on {clock}, {history}, {capture}", point.cell, storage.recovery());
+    println!("table {:.1} ps at {pin} {} ns, {clock} {} ns, {:.1} ps with the axes swapped", value * 1e3, point.constrained_ns, point.related_ns, swapped * 1e3);
     println!("wide {:.0} ps: {}, push-out limit {:.1} ps", wide * 1e3, show(&reference), (1.0 + PUSH_OUT_LIMIT) * reference_delay * 1e3);
     println!("{:.1} ps: {}", (value + margin) * 1e3, show(&above));
     println!("{:.1} ps: {}", (value - margin) * 1e3, show(&below));
@@ -581,6 +664,12 @@ fn recovery_point_after_a_clock_pulse_is_bracketed_by_a_second_simulation() -> R
 #[ignore = "reads the committed set flop sample and its extracted netlist and simulates for about a minute; make second runs it"]
 fn preset_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
     bracket(&SKY130_SET)
+}
+
+#[test]
+#[ignore = "reads the committed latch sample and its extracted netlist and simulates for about a minute; make second runs it"]
+fn latch_recovery_point_is_bracketed_by_a_second_simulation() -> Result<()> {
+    bracket(&SKY130_LATCH)
 }
 
 // BRACKET TESTS
@@ -669,7 +758,7 @@ fn committed_set_flop_sample_gives_a_preset_point_that_tells_the_faults_apart() 
     let text = std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(SKY130_SET.library)).unwrap();
     let lib = library(&text, SKY130_SET.cell, SKY130_SET.pin).unwrap();
     point_value(&lib.table, SKY130_SET.constrained_ns, SKY130_SET.related_ns, margin_ps()).unwrap();
-    assert_eq!(lib.function, Function { pin: "SET_B".into(), preset: true, active_low: true, others: vec![] });
+    assert_eq!(lib.function, preset());
     assert_eq!(lib.sharpest_clock_ns().unwrap(), 0.01);
 }
 
@@ -689,6 +778,114 @@ fn library_without_the_recovery_table_or_the_cell_fails() {
     assert!(library(&sample(), SG13G2.cell, "SET_B").is_err());
 }
 
+// LATCH LIBRARY TESTS
+// A latch library in the layout the bench writes, with a recovery and a removal table on
+// GATE's closing edge. Its values only need to differ by corner.
+const LATCH: &str = r#"library (x) {
+  input_threshold_pct_rise : 50.000000;
+  output_threshold_pct_rise : 50.000000;
+  slew_lower_threshold_pct_rise : 20.000000;
+  slew_upper_threshold_pct_rise : 80.000000;
+  lu_table_template (constraint_2x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.010000, 1.500000");
+    index_2 ("0.010000, 1.500000");
+  }
+  cell ("sky130_fd_sc_hd__dlrtp_1") {
+    latch ("IQ", "IQ_N") {
+      enable : "GATE";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin ("RESET_B") {
+      direction : input;
+      timing () {
+        related_pin : "GATE";
+        timing_type : recovery_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.010000, 1.500000");
+          index_2 ("0.010000, 1.500000");
+          values ("-0.030000, 0.020000", \
+                  "-0.400000, -0.370000");
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : removal_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.010000, 1.500000");
+          index_2 ("0.010000, 1.500000");
+          values ("0.050000, 0.000000", \
+                  "0.440000, 0.390000");
+        }
+      }
+    }
+  }
+}
+"#;
+
+fn latch_library(text: &str) -> Result<Library> {
+    library(text, SKY130_LATCH.cell, SKY130_LATCH.pin)
+}
+
+#[test]
+fn latch_group_gives_the_recovery_table_of_the_closing_edge() {
+    let lib = latch_library(LATCH).unwrap();
+    assert_eq!(lib.function, latch_clear());
+    assert_eq!(lib.function.storage.recovery(), "recovery_falling");
+    assert!(lib.function.captured_high() && lib.function.release_rises());
+    let corner = lib.table.lookup_named(&[(CONSTRAINED_AXIS, 1.5), (RELATED_AXIS, 0.01)]).unwrap();
+    assert!((corner - 0.02).abs() < 1e-12, "{corner}");
+    assert_eq!(lib.sharpest_clock_ns().unwrap(), 0.01);
+}
+
+#[test]
+fn latch_with_the_wrong_edge_has_no_table_to_read() {
+    let opens_low = LATCH.replace("enable : \"GATE\"", "enable : \"!GATE\"");
+    let error = latch_library(&opens_low).unwrap_err().to_string();
+    assert!(error.contains("0 recovery_rising groups on GATE"), "{error}");
+
+    let rising = LATCH.replace("recovery_falling", "recovery_rising");
+    let error = latch_library(&rising).unwrap_err().to_string();
+    assert!(error.contains("0 recovery_falling groups on GATE"), "{error}");
+
+    let as_flop = LATCH.replace("latch (", "ff (").replace("enable :", "clocked_on :").replace("data_in :", "next_state :");
+    let error = latch_library(&as_flop).unwrap_err().to_string();
+    assert!(error.contains("0 recovery_rising groups on GATE"), "{error}");
+}
+
+#[test]
+fn latch_without_its_group_or_table_is_refused() {
+    let start = LATCH.find("    latch (").unwrap();
+    let end = start + LATCH[start..].find("}\n").unwrap() + 2;
+    let bare = format!("{}{}", &LATCH[..start], &LATCH[end..]);
+    let error = latch_library(&bare).unwrap_err().to_string();
+    assert!(error.contains("0 ff or latch groups"), "{error}");
+
+    let both = format!("{}{}{}", &LATCH[..end], LATCH[start..end].replace("latch (", "ff (").replace("enable :", "clocked_on :").replace("data_in :", "next_state :"), &LATCH[end..]);
+    let error = latch_library(&both).unwrap_err().to_string();
+    assert!(error.contains("2 ff or latch groups"), "{error}");
+
+    let error = latch_library(&LATCH.replace("recovery_falling", "removal_falling")).unwrap_err().to_string();
+    assert!(error.contains("0 recovery_falling groups on GATE"), "{error}");
+    let error = latch_library(&LATCH.replace("related_pin : \"GATE\"", "related_pin : \"CLK\"")).unwrap_err().to_string();
+    assert!(error.contains("0 recovery_falling groups on GATE"), "{error}");
+    assert!(latch_library(&LATCH.replace("enable : \"GATE\";", "")).is_err());
+    assert!(latch_library(&LATCH.replace("data_in : \"D\";", "")).is_err());
+}
+
+#[test]
+fn garbled_latch_library_fails() {
+    assert!(latch_library(LATCH).is_ok());
+    assert!(latch_library(&LATCH[..LATCH.len() / 2]).is_err());
+    assert!(latch_library(&LATCH.replacen("-0.030000", "-0.o30000", 1)).is_err());
+    assert!(latch_library(&LATCH.replacen("-0.030000, ", "", 1)).is_err());
+    assert!(latch_library(&LATCH.replace("enable : \"GATE\"", "enable : \"GATE&D\"")).is_err());
+    assert!(latch_library(&LATCH.replace("data_in : \"D\"", "data_in : \"!D\"")).is_err());
+    assert!(latch_library(&LATCH.replace("clear : \"!RESET_B\"", "clear : \"!RESET_B|D\"")).is_err());
+}
+
 // FUNCTION TESTS
 fn flop(attributes: &str) -> Group {
     let text = format!("library (x) {{ cell (c) {{ ff (\"IQ\", \"IQ_N\") {{ clocked_on : \"CLK\"; next_state : \"D\"; {attributes} }} }} }}");
@@ -699,7 +896,7 @@ fn flop(attributes: &str) -> Group {
 fn preset_beside_a_clear_holds_the_clear_inactive() {
     let ff = flop("clear : \"!RESET_B\"; preset : \"!SET_B\";");
     let set = function(&ff, "SET_B").unwrap();
-    assert_eq!(set, Function { pin: "SET_B".into(), preset: true, active_low: true, others: vec![("RESET_B".into(), true)] });
+    assert_eq!(set, Function { others: vec![("RESET_B".into(), true)], ..preset() });
     assert!(!set.captured_high() && set.release_rises());
     assert_eq!(set.constraint_group(), "rise_constraint");
     let reset = function(&ff, "RESET_B").unwrap();
@@ -721,6 +918,29 @@ fn pin_outside_the_ff_group_or_an_expression_of_two_pins_is_refused() {
     assert!(function(&flop("clear : \"!RESET_B\";"), "SET_B").is_err());
     assert!(function(&flop("clear : \"!RESET_B&!SET_B\";"), "RESET_B").is_err());
     assert!(function(&flop("clear : \"!\";"), "RESET_B").is_err());
+}
+
+#[test]
+fn storage_edge_follows_the_group_and_its_sense() {
+    let group = |kind: &str, attributes: &str| {
+        let text = format!("library (x) {{ cell (c) {{ {kind} (\"IQ\", \"IQ_N\") {{ {attributes} clear : \"!RESET_B\"; }} }} }}");
+        parse_library(&text).unwrap().child("cell", "c").unwrap().children(kind).next().unwrap().clone()
+    };
+    let rising = storage(&group("ff", "clocked_on : \"CLK\"; next_state : \"D\";")).unwrap();
+    assert_eq!(rising, clocked());
+    assert_eq!((rising.recovery(), rising.edge(), rising.clock_rests_high()), ("recovery_rising", "rise", false));
+    let falling = storage(&group("ff", "clocked_on : \"!CLK\"; next_state : \"D\";")).unwrap();
+    assert_eq!((falling.recovery(), falling.clock_rests_high()), ("recovery_falling", true));
+
+    let open_high = storage(&group("latch", "enable : \"GATE\"; data_in : \"D\";")).unwrap();
+    assert_eq!(open_high, gated());
+    assert_eq!((open_high.recovery(), open_high.edge(), open_high.clock_rests_high()), ("recovery_falling", "fall", true));
+    let open_low = storage(&group("latch", "enable : \"!GATE_N\"; data_in : \"D\";")).unwrap();
+    assert_eq!((open_low.recovery(), open_low.clock.as_str(), open_low.clock_rests_high()), ("recovery_rising", "GATE_N", false));
+
+    assert!(storage(&group("latch", "clocked_on : \"GATE\"; next_state : \"D\";")).is_err());
+    assert!(storage(&group("ff", "enable : \"CLK\"; data_in : \"D\";")).is_err());
+    assert!(storage(&group("statetable", "enable : \"GATE\"; data_in : \"D\";")).is_err());
 }
 
 #[test]
@@ -759,19 +979,31 @@ fn half_way() -> Thresholds {
     Thresholds { input: 0.5, output: 0.5, slew_lower: 0.2, slew_upper: 0.8 }
 }
 
-fn ports(point: &Point) -> Vec<String> {
-    let mut list: Vec<String> = ["CLK", "D", point.pin].iter().map(|p| p.to_string()).collect();
+fn ports(point: &Point, function: &Function) -> Vec<String> {
+    let mut list = vec![function.storage.clock.clone(), function.storage.data.clone(), point.pin.to_string()];
     list.extend(point.kit.supplies.iter().map(|(p, _)| p.to_string()));
     list.extend(point.outputs.iter().map(|p| p.to_string()));
     list
 }
 
+fn clocked() -> Storage {
+    Storage { latch: false, clock: "CLK".into(), data: "D".into(), edge_rises: true }
+}
+
+fn gated() -> Storage {
+    Storage { latch: true, clock: "GATE".into(), data: "D".into(), edge_rises: false }
+}
+
 fn clear() -> Function {
-    Function { pin: "RESET_B".into(), preset: false, active_low: true, others: vec![] }
+    Function { storage: clocked(), pin: "RESET_B".into(), preset: false, active_low: true, others: vec![] }
 }
 
 fn preset() -> Function {
-    Function { pin: "SET_B".into(), preset: true, active_low: true, others: vec![] }
+    Function { storage: clocked(), pin: "SET_B".into(), preset: true, active_low: true, others: vec![] }
+}
+
+fn latch_clear() -> Function {
+    Function { storage: gated(), ..clear() }
 }
 
 #[test]
@@ -785,7 +1017,7 @@ fn edges_start_after_the_lead_for_either_sign() {
         assert!(at.clock - t.full_ramp(SG13G2.related_ns) / 2.0 >= LEAD_NS - 1e-12);
         assert!(at.stop >= at.release.max(at.clock) + SETTLE_NS);
     }
-    let text = deck(&SG13G2, &clear(), &t, 0.01, Path::new("models.lib"), &ports(&SG13G2), 0.3).unwrap();
+    let text = deck(&SG13G2, &clear(), &t, 0.01, Path::new("models.lib"), &ports(&SG13G2, &clear()), 0.3).unwrap();
     assert!(text.contains("val=0.6 rise=1 targ v(q) val=0.6"), "{text}");
     assert!(text.contains("vc CLK 0 pwl(0 0 "), "{text}");
 }
@@ -797,13 +1029,13 @@ fn history_pulse_sits_in_the_reset_and_ends_before_the_event() {
     let edge = t.full_ramp(slew);
     for separation in [0.3, -0.3, 2.5] {
         let at = timeline(&SKY130, &t, slew, separation);
-        let (rise, fall) = at.pulse.unwrap();
-        assert!(rise - edge / 2.0 >= LEAD_NS - 1e-12);
-        assert!(((fall - edge / 2.0) - (rise + edge / 2.0) - HISTORY_HIGH_NS).abs() < 1e-12);
+        let (leave, back) = at.pulse.unwrap();
+        assert!(leave - edge / 2.0 >= LEAD_NS - 1e-12);
+        assert!(((back - edge / 2.0) - (leave + edge / 2.0) - HISTORY_AWAY_NS).abs() < 1e-12);
         let first = (at.release - t.full_ramp(SKY130.constrained_ns) / 2.0).min(at.clock - t.full_ramp(SKY130.related_ns) / 2.0);
-        assert!(fall + edge / 2.0 + LEAD_NS <= first + 1e-12, "the pulse reaches the event at {separation}");
+        assert!(back + edge / 2.0 + LEAD_NS <= first + 1e-12, "the pulse reaches the event at {separation}");
     }
-    let text = deck(&SKY130, &clear(), &t, slew, Path::new("models.lib"), &ports(&SKY130), 0.1).unwrap();
+    let text = deck(&SKY130, &clear(), &t, slew, Path::new("models.lib"), &ports(&SKY130, &clear()), 0.1).unwrap();
     assert!(text.contains("trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 rise=1"), "{text}");
     assert!(text.contains(".meas tran pulse when v(clk)=0.9 rise=1"), "{text}");
     assert!(text.contains("vvpwr VPWR 0 1.8") && text.contains("vvgnd VGND 0 0"), "{text}");
@@ -813,31 +1045,91 @@ fn history_pulse_sits_in_the_reset_and_ends_before_the_event() {
 #[test]
 fn preset_deck_drives_d_low_and_times_q_falling() {
     let t = half_way();
-    let text = deck(&SKY130_SET, &preset(), &t, 0.01, Path::new("models.lib"), &ports(&SKY130_SET), 0.1).unwrap();
+    let text = deck(&SKY130_SET, &preset(), &t, 0.01, Path::new("models.lib"), &ports(&SKY130_SET, &preset()), 0.1).unwrap();
     assert!(text.contains("vd D 0 0\nvr SET_B 0 pwl(0 0 "), "{text}");
     assert!(text.contains(".meas tran release when v(set_b)=0.9 rise=1"), "{text}");
     assert!(text.contains("trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 fall=1"), "{text}");
 
     let mut both = preset();
     both.others.push(("RESET_B".into(), true));
-    let mut list = ports(&SKY130_SET);
+    let mut list = ports(&SKY130_SET, &preset());
     list.push("RESET_B".into());
     let text = deck(&SKY130_SET, &both, &t, 0.01, Path::new("models.lib"), &list, 0.1).unwrap();
     assert!(text.contains("vreset_b RESET_B 0 1.8\n"), "{text}");
 }
+
+// The crossings of one source's ramps through a level, as times in ns and whether each rises.
+fn crossings(text: &str, source: &str, level: f64) -> Vec<(f64, bool)> {
+    let line = text.lines().find(|l| l.starts_with(&format!("{source} "))).unwrap();
+    let list = &line[line.find("pwl(").unwrap() + 4..line.rfind(')').unwrap()];
+    let numbers: Vec<f64> = list.split_whitespace().map(|f| f.trim_end_matches('n').parse().unwrap()).collect();
+    let points: Vec<(f64, f64)> = numbers.chunks(2).map(|p| (p[0], p[1])).collect();
+    points
+        .windows(2)
+        .filter(|w| (w[0].1 - level) * (w[1].1 - level) < 0.0)
+        .map(|w| (w[0].0 + (level - w[0].1) / (w[1].1 - w[0].1) * (w[1].0 - w[0].0), w[1].1 > w[0].1))
+        .collect()
+}
+
+#[test]
+fn latch_deck_releases_the_clear_into_an_open_gate_and_closes_it_after() {
+    let t = half_way();
+    let slew = 0.01;
+    let function = latch_clear();
+    let list = ports(&SKY130_LATCH, &function);
+    let close = |a: f64, b: f64| (a - b).abs() < 1e-9;
+    for separation in [-0.25, 0.1] {
+        let at = timeline(&SKY130_LATCH, &t, slew, separation);
+        let text = deck(&SKY130_LATCH, &function, &t, slew, Path::new("models.lib"), &list, separation).unwrap();
+        assert!(text.contains("vd D 0 1.8\n"), "{text}");
+        assert!(text.contains("vc GATE 0 pwl(0 1.8 ") && text.contains("vr RESET_B 0 pwl(0 0 "), "{text}");
+
+        // GATE open from time zero, one low pulse, then the closing edge
+        let gate = crossings(&text, "vc", 0.9);
+        let release = crossings(&text, "vr", 0.9);
+        let (leave, back) = at.pulse.unwrap();
+        assert_eq!(gate.iter().map(|c| c.1).collect::<Vec<_>>(), [false, true, false], "{text}");
+        assert!(close(gate[0].0, leave) && close(gate[1].0, back) && close(gate[2].0, at.clock), "{gate:?}");
+        assert_eq!(release.len(), 1);
+        assert!(release[0].1 && close(release[0].0, at.release), "{release:?}");
+        assert!(close(at.clock - at.release, separation));
+
+        // the pulse ends before either measured ramp starts
+        let first = (at.release - t.full_ramp(SKY130_LATCH.constrained_ns) / 2.0).min(at.clock - t.full_ramp(SKY130_LATCH.related_ns) / 2.0);
+        assert!(back + t.full_ramp(slew) / 2.0 < first, "{text}");
+
+        assert!(text.contains(".meas tran pulse when v(gate)=0.9 fall=1\n"), "{text}");
+        assert!(text.contains(".meas tran clock when v(gate)=0.9 fall=2\n"), "{text}");
+        assert!(text.contains(".meas tran release when v(reset_b)=0.9 rise=1\n"), "{text}");
+        assert!(text.contains(".meas tran to_q trig v(reset_b) val=0.9 rise=1 targ v(q) val=0.9 rise=1\n"), "{text}");
+    }
+}
+
+#[test]
+fn latch_deck_without_the_history_keeps_gate_open_until_it_closes() {
+    let t = half_way();
+    let point = Point { history: false, ..SKY130_LATCH };
+    let function = latch_clear();
+    let text = deck(&point, &function, &t, 0.01, Path::new("models.lib"), &ports(&point, &function), -0.25).unwrap();
+    let gate = crossings(&text, "vc", 0.9);
+    assert_eq!(gate.len(), 1);
+    assert!(!gate[0].1 && (gate[0].0 - timeline(&point, &t, 0.01, -0.25).clock).abs() < 1e-9, "{text}");
+    assert!(text.contains(".meas tran clock when v(gate)=0.9 fall=1\n") && !text.contains(".meas tran pulse"), "{text}");
+}
+
 #[test]
 fn unknown_port_is_refused() {
-    let mut list = ports(&SKY130);
+    let mut list = ports(&SKY130, &clear());
     list.push("SET_B".into());
     assert!(deck(&SKY130, &clear(), &half_way(), 0.01, Path::new("models.lib"), &list, 0.1).is_err());
 }
 
 #[test]
 fn measures_are_read_and_a_garbled_one_fails() {
-    let stdout = "qend                =  1.200000e+00\nclk_to_q            =  2.598974e-10 targ=  2.326564e-09 trig=  2.066667e-09\nTotal analysis time (seconds) = 1.0\n";
+    let stdout = "qend                =  1.200000e+00\nto_q                =  2.598974e-10 targ=  2.326564e-09 trig=  2.066667e-09\nTotal analysis time (seconds) = 1.0\n";
     let found = measures(stdout).unwrap();
     assert_eq!(found["qend"], 1.2);
-    assert_eq!(found["clk_to_q"], 2.598974e-10);
+    assert_eq!(found["to_q"], 2.598974e-10);
     assert_eq!(found.len(), 2);
     assert!(measures("qend = failed\n").is_err());
     assert!(measures("qend = 1.2\nqend = 1.2\n").is_err());
