@@ -455,7 +455,7 @@ fn deck(point: &Point, function: &Function, thresholds: &Thresholds, history_sle
     let node = pin.to_lowercase();
     let clock_node = storage.clock.to_lowercase();
     let release = edge(function.release_rises());
-    let pulse_measure = if at.pulse.is_some() { format!(".meas tran pulse when v({clock_node})={input} {}=1\n", storage.edge()) } else { String::new() };
+    let pulse_measure = if at.pulse.is_some() { format!("meas tran pulse when v({clock_node})={input} {}=1\n", storage.edge()) } else { String::new() };
     let trigger = if storage.latch { format!("v({node}) val={input} {release}=1") } else { format!("v({clock_node}) val={input} {}={measured}", storage.edge()) };
     Ok(format!(
         "* {cell} recovery of {pin} at a separation of {separation} ns\n\
@@ -467,12 +467,14 @@ fn deck(point: &Point, function: &Function, thresholds: &Thresholds, history_sle
          vr {pin} 0 pwl(0 {asserted} {release_start}n {asserted} {release_end}n {released})\n\
          vc {clock_pin} 0 pwl({clock})\n\
          x1 {ports} {cell}\n\
-         .tran {STEP_PS}p {stop}n\n\
+         .control\n\
+         tran {STEP_PS}p {stop}n\n\
          {pulse_measure}\
-         .meas tran release when v({node})={input} {release}=1\n\
-         .meas tran clock when v({clock_node})={input} {clock_edge}={measured}\n\
-         .meas tran qend find v(q) at={end}n\n\
-         .meas tran to_q trig {trigger} targ v(q) val={output} {capture}=1\n\
+         meas tran release when v({node})={input} {release}=1\n\
+         meas tran clock when v({clock_node})={input} {clock_edge}={measured}\n\
+         meas tran qend find v(q) at={end}n\n\
+         meas tran to_q trig {trigger} targ v(q) val={output} {capture}=1\n\
+         .endc\n\
          .end\n",
         cell = point.cell,
         section = kit.section,
@@ -506,6 +508,26 @@ fn measures(stdout: &str) -> Result<BTreeMap<String, f64>> {
         }
     }
     Ok(found)
+}
+
+// ngspice may give up on the rounding remainder of the last step, printing "Timestep too
+// small" at the stop time with a step under 1e-18 s and leaving its exit status at 1. It has
+// simulated the whole window by then and the control block still measures it, so that abort
+// is taken as the end of the run. An abort anywhere else is an error. Times are printed to six
+// digits.
+fn ended_at_stop(output: &str, stop_ns: f64) -> Result<bool> {
+    let mut ended = false;
+    for line in output.lines().filter(|l| l.contains("Timestep too small")) {
+        let number = |key: &str| -> Option<f64> {
+            let rest = &line[line.find(key)? + key.len()..];
+            rest.split(|c: char| c == ',' || c == ':' || c.is_whitespace()).find(|w| !w.is_empty())?.parse().ok()
+        };
+        match (number("time = "), number("timestep = ")) {
+            (Some(time), Some(step)) if step < 1e-18 && (time * 1e9 - stop_ns).abs() <= 1e-5 * stop_ns => ended = true,
+            _ => bail!("the transient stopped before {stop_ns} ns: {}", line.trim()),
+        }
+    }
+    Ok(ended)
 }
 
 // OUTCOME
@@ -592,12 +614,13 @@ impl Run<'_> {
             .env("OMP_NUM_THREADS", "1")
             .output()
             .context("ngspice is not runnable")?;
-        let stdout = String::from_utf8_lossy(&run.stdout);
-        if !run.status.success() {
-            bail!("ngspice failed at {separation} ns: {}", String::from_utf8_lossy(&run.stderr));
+        let (stdout, stderr) = (String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+        let at = timeline(point, self.thresholds, self.history_slew, separation);
+        let ended = ended_at_stop(&format!("{stdout}\n{stderr}"), at.stop).with_context(|| format!("ngspice at {separation} ns"))?;
+        if !run.status.success() && !ended {
+            bail!("ngspice failed at {separation} ns: {stderr}");
         }
-        outcome(&measures(&stdout)?, &timeline(point, self.thresholds, self.history_slew, separation))
-            .with_context(|| format!("at a separation of {separation} ns"))
+        outcome(&measures(&stdout)?, &at).with_context(|| format!("at a separation of {separation} ns"))
     }
 }
 
@@ -617,6 +640,7 @@ fn bracket(point: &Point) -> Result<()> {
     let wide = t.full_ramp(point.constrained_ns) + t.full_ramp(point.related_ns) + WIDE_NS;
     let reference = run.simulate(wide)?;
     let reference_delay = match reference.delay {
+        Some(delay) if delay <= 0.0 => bail!("the push-out reference of {:.1} ps at the wide separation is not a delay", delay * 1e3),
         Some(delay) if criteria(&reference, vdd, high, delay)?.settled => delay,
         _ => bail!("no capture at the wide separation of {wide} ns"),
     };
@@ -1037,7 +1061,7 @@ fn history_pulse_sits_in_the_reset_and_ends_before_the_event() {
     }
     let text = deck(&SKY130, &clear(), &t, slew, Path::new("models.lib"), &ports(&SKY130, &clear()), 0.1).unwrap();
     assert!(text.contains("trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 rise=1"), "{text}");
-    assert!(text.contains(".meas tran pulse when v(clk)=0.9 rise=1"), "{text}");
+    assert!(text.contains("\nmeas tran pulse when v(clk)=0.9 rise=1"), "{text}");
     assert!(text.contains("vvpwr VPWR 0 1.8") && text.contains("vvgnd VGND 0 0"), "{text}");
     assert!(text.contains("vd D 0 1.8\nvr RESET_B 0 pwl(0 0 "), "{text}");
 }
@@ -1047,7 +1071,7 @@ fn preset_deck_drives_d_low_and_times_q_falling() {
     let t = half_way();
     let text = deck(&SKY130_SET, &preset(), &t, 0.01, Path::new("models.lib"), &ports(&SKY130_SET, &preset()), 0.1).unwrap();
     assert!(text.contains("vd D 0 0\nvr SET_B 0 pwl(0 0 "), "{text}");
-    assert!(text.contains(".meas tran release when v(set_b)=0.9 rise=1"), "{text}");
+    assert!(text.contains("\nmeas tran release when v(set_b)=0.9 rise=1"), "{text}");
     assert!(text.contains("trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 fall=1"), "{text}");
 
     let mut both = preset();
@@ -1098,10 +1122,10 @@ fn latch_deck_releases_the_clear_into_an_open_gate_and_closes_it_after() {
         let first = (at.release - t.full_ramp(SKY130_LATCH.constrained_ns) / 2.0).min(at.clock - t.full_ramp(SKY130_LATCH.related_ns) / 2.0);
         assert!(back + t.full_ramp(slew) / 2.0 < first, "{text}");
 
-        assert!(text.contains(".meas tran pulse when v(gate)=0.9 fall=1\n"), "{text}");
-        assert!(text.contains(".meas tran clock when v(gate)=0.9 fall=2\n"), "{text}");
-        assert!(text.contains(".meas tran release when v(reset_b)=0.9 rise=1\n"), "{text}");
-        assert!(text.contains(".meas tran to_q trig v(reset_b) val=0.9 rise=1 targ v(q) val=0.9 rise=1\n"), "{text}");
+        assert!(text.contains("\nmeas tran pulse when v(gate)=0.9 fall=1\n"), "{text}");
+        assert!(text.contains("\nmeas tran clock when v(gate)=0.9 fall=2\n"), "{text}");
+        assert!(text.contains("\nmeas tran release when v(reset_b)=0.9 rise=1\n"), "{text}");
+        assert!(text.contains("\nmeas tran to_q trig v(reset_b) val=0.9 rise=1 targ v(q) val=0.9 rise=1\n"), "{text}");
     }
 }
 
@@ -1114,7 +1138,7 @@ fn latch_deck_without_the_history_keeps_gate_open_until_it_closes() {
     let gate = crossings(&text, "vc", 0.9);
     assert_eq!(gate.len(), 1);
     assert!(!gate[0].1 && (gate[0].0 - timeline(&point, &t, 0.01, -0.25).clock).abs() < 1e-9, "{text}");
-    assert!(text.contains(".meas tran clock when v(gate)=0.9 fall=1\n") && !text.contains(".meas tran pulse"), "{text}");
+    assert!(text.contains("\nmeas tran clock when v(gate)=0.9 fall=1\n") && !text.contains("\nmeas tran pulse"), "{text}");
 }
 
 #[test]
@@ -1154,6 +1178,16 @@ fn moved_edge_or_missing_measure_fails() {
     assert!(outcome(&found, &pulsed).is_ok());
     found.insert("pulse".into(), 0.512e-9);
     assert!(outcome(&found, &pulsed).is_err());
+}
+
+#[test]
+fn abort_on_the_last_step_ends_the_run_and_any_other_fails() {
+    let end = "doAnalyses: TRAN:  Timestep too small; time = 6.03333e-09, timestep = 1.25e-24: trouble with node \"vr#branch\"\n\ntran simulation(s) aborted\n";
+    assert!(ended_at_stop(end, 6.033333333333333).unwrap());
+    assert!(!ended_at_stop("qend = 1.8\n", 6.033333333333333).unwrap());
+    assert!(ended_at_stop(end, 7.0).is_err());
+    assert!(ended_at_stop(&end.replace("1.25e-24", "1.25e-15"), 6.033333333333333).is_err());
+    assert!(ended_at_stop(&end.replace("6.03333e-09", "garbled"), 6.033333333333333).is_err());
 }
 
 // CRITERIA TESTS
