@@ -272,6 +272,33 @@ We ran the same test at commit edd1b75 on five damaged copies of that sample, ke
 | Preset made active high (`preset : "SET_B"`) | not read | refused, the table has no fall_constraint for a falling release |
 | SET_B named as a clear (`clear : "!SET_B"`) | not printed | D driven high, Q keeps its preset value, no capture at the wide separation |
 
+The fourth point covers the latch. It reads the RESET_B recovery_falling table of the committed sample of sky130_fd_sc_hd__dlrtp_1 (tt_025C_1v80, extracted) at RESET_B 0.1 ns and GATE 0.8 ns, between grid points on both axes, on the extracted netlist that `make second` writes first. The test takes the measured edge from the cell's storage group. A `latch` group with `enable : "GATE"` closes on GATE falling, so the test reads recovery_falling on GATE, and a latch group that implies the other edge leaves no table to read. The decks work as follows.
+
+- RESET_B is low from time zero and D is high.
+- GATE is high, the latch open, from the operating point. While RESET_B is low it makes one low pulse at the table's sharpest GATE slew, 1 ns low between its ramps, because the latch's table is set by that pulse wherever the two histories differ.
+- RESET_B rises, and GATE falls at the release plus the separation.
+- An open latch passes the release to Q, so push-out is the RESET_B-to-Q delay timed from the release, against its value with GATE falling 3.5 ns after the release.
+
+The bracket and the refusals are those of the first point. With the code of commit 9f02ed8, which reads the storage group and measures in a control block, the three flop points gave every figure above to the digit, the sky130 reset point on the committed CI sample in place of a fresh build. The latch's committed sample is not built yet. We developed the point on a library of the same cell built on the kit's base grid (0.01, 0.5 and 1.5 ns on both axes), placed at the sample's path and kept out of the repository. With the code of commit 9f02ed8 the table gave -253.6 ps there, and -15.1 ps with the axes swapped.
+
+| Separation | Q at the end | RESET_B-to-Q | Result |
+|---|---|---|---|
+| 3500 ps (wide) | 1.800 V | 111.4 ps | reference, limit 122.5 ps |
+| -247.6 ps (value plus 6 ps) | 1.800 V | 118.7 ps | passes both |
+| -259.6 ps (value minus 6 ps) | 1.800 V | 127.3 ps | fails push-out |
+
+Bisected to 0.7 ps in the test's own decks, the boundary at this point lies between -254.9 and -254.2 ps with either GATE history. At the grid point RESET_B 0.5 ns, GATE 0.5 ns it lies between -160.5 and -159.8 ps after the pulse and between -161.9 and -161.2 ps at rest, where that library gives -160 ps.
+
+We ran the test on three damaged copies of that library and with two faults put into its deck, each outside the repository. It failed on each.
+
+| Damage | Table at the point | Outcome |
+|---|---|---|
+| Recovery values doubled | -507.3 ps | no capture at -501.3 ps, Q stays at 0.000 V |
+| Recovery values halved | -126.8 ps | passes both at -132.8 ps, RESET_B-to-Q 111.1 ps |
+| Template axes swapped | -15.1 ps | passes both at -21.1 ps, RESET_B-to-Q 111.3 ps |
+| GATE resting low and its measured edge rising | -253.6 ps | passes both at -259.6 ps, Q taken when GATE opens, 142.0 ps |
+| Push-out timed from GATE's closing edge | -253.6 ps | refused, the wide reference gives -3388.6 ps, which is not a delay |
+
 ### Base grids
 
 On the kits' base grids, before refinement, the same replay missed. sky130_fd_sc_hd__dfrtp_1 at ss_125C_1v62 missed by 130 ps on the CLK low pulse width and by up to 22 ps on recovery, and sg13g2_dfrbp_2 by 79 ps on the CLK low pulse and 6.8 ps on a Q_N slew against 3.2 ps (runs `garace replay` on this machine before the grids were committed). Refinement is what brings both under the gates.
