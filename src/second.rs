@@ -15,8 +15,8 @@ use crate::table::{Axis, Table};
 // that cell, so a table that ignored the history would fail below its value. The sky130 preset
 // point reads the committed sample of the set flop, whose every recovery entry is set by the
 // pulse, so it takes the pulse too. The latch point reads the committed sample of
-// sky130_fd_sc_hd__dlrtp_1 on GATE's closing edge. Its table is set by the GATE pulse wherever
-// the two histories differ, so it takes the pulse as well.
+// sky130_fd_sc_hd__dlrtp_1 on GATE's closing edge. On the cell's base-grid build the GATE pulse
+// set every entry where the two histories differed, 6 of 9, so the point takes the pulse as well.
 struct Point {
     cell: &'static str,
     library: &'static str,
@@ -194,8 +194,8 @@ impl Thresholds {
 }
 
 // The storage group as the library states it. The measured edge is a flop's active clock edge
-// or a latch's closing edge, and the clock rests on the far side of it, so a flop's CLK rests
-// low and a latch's GATE rests high and open.
+// or a latch's closing edge, and the clock rests at the level that edge leaves, so a flop's CLK
+// rests low and a latch's GATE rests high and open.
 #[derive(Debug, Clone, PartialEq)]
 struct Storage {
     latch: bool,

@@ -275,7 +275,7 @@ We ran the same test at commit edd1b75 on five damaged copies of that sample, ke
 The fourth point covers the latch. It reads the RESET_B recovery_falling table of the committed sample of sky130_fd_sc_hd__dlrtp_1 (tt_025C_1v80, extracted) at RESET_B 0.1 ns and GATE 0.8 ns, between grid points on both axes, on the extracted netlist that `make second` writes first. The test takes the measured edge from the cell's storage group. A `latch` group with `enable : "GATE"` closes on GATE falling, so the test reads recovery_falling on GATE, and a latch group that implies the other edge leaves no table to read. The decks work as follows.
 
 - RESET_B is low from time zero and D is high.
-- GATE is high, the latch open, from the operating point. While RESET_B is low it makes one low pulse at the table's sharpest GATE slew, 1 ns low between its ramps, because the latch's table is set by that pulse wherever the two histories differ.
+- GATE is high, the latch open, from the operating point. While RESET_B is low it makes one low pulse at the table's sharpest GATE slew, 1 ns low between its ramps, because on the cell's base-grid build that pulse set every entry where the two histories differed, 6 of 9.
 - RESET_B rises, and GATE falls at the release plus the separation.
 - An open latch passes the release to Q, so push-out is the RESET_B-to-Q delay timed from the release, against its value with GATE falling 3.5 ns after the release.
 
