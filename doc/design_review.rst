@@ -17,7 +17,7 @@ This table is our answer to the design review of the first plan and to the cases
      - Serious
      - The latch sky130_fd_sc_hd__dlrtp_1 was modelled with flop rules on the wrong edge.
      - Built. GATE-to-Q is ``rising_edge``, timed from the opening edge. Recovery and removal are ``recovery_falling`` and ``removal_falling`` on GATE's closing edge, GATE resting high before it and its history pulse going low and back. Recovery's push-out is timed from the release against the release-to-Q delay while GATE is open. GATE has a high pulse width and no low one, and D-to-Q is ``combinational``.
-     - Unit tests that fail on the wrong choice: the constraint timing types, the stimulus order of recovery and removal with GATE closing on the measured edge, push-out timed from the release, the low history pulse, GATE-to-Q timed from a rising GATE edge, no GATE low pulse, and the larger GATE history in both orders. Runs: the committed sample at tt_025C_1v80 (extracted) through ``signoff run`` with the extracted samples configuration at commit e4ebd07 (PASS, liberty, logic and 35 arcs items of the cell), its replay (278 points, pass), its constraints within 36 ps of the kit's, and ``garace paths --lib`` with the recovery check on the closing edge (1.27%).
+     - Unit tests that fail on the wrong choice: the constraint timing types, the stimulus order of recovery and removal with GATE closing on the measured edge, push-out timed from the release, the low history pulse, GATE-to-Q timed from a rising GATE edge, no GATE low pulse, and the larger GATE history in both orders. Runs: the committed sample at tt_025C_1v80 (extracted) through ``signoff run`` with the extracted samples configuration at commit e4ebd07 (PASS, liberty, logic and 35 arcs items of the cell), its replay (278 points, pass), its constraints within 36 ps of the kit's, ``garace paths --lib`` with the recovery check on the closing edge (1.27%), and the second simulation's latch point, which passes 6 ps above the table's -254.1 ps and fails push-out 6 ps below, and which failed with GATE's measured edge rising.
      - ``garace:grid:sky130_fd_sc_hd__dlrtp_1/extracted/tt_025C_1v80`` holds one refinement point over the split; the cell at other corners stands under ``garace:release``
    * - R2
      - Serious

@@ -50,7 +50,7 @@ The machine needs ngspice, Magic, Yosys, OpenSTA (as `sta`), the Rust toolchain,
 | Command | What it does |
 |---|---|
 | `make` | Builds garace and runs the main job on the CI sample. It characterises sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80 on the extracted netlist and the pulse widths, clock-to-output delays, capacitance and leakage of sg13g2_dfrbp_2 at typ_1p20V_25C on the plain netlist, replays both, and merges the libraries into `build/lib/<kit>/<netlist>/<corner>/`. |
-| `make test` | Runs the unit tests, the sample, the second simulation of four recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset, one on SET_B of the committed sky130_fd_sc_hd__dfstp_2 sample with a clock pulse during the preset, one on GATE's closing edge of the committed sky130_fd_sc_hd__dlrtp_1 sample with a GATE pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy), on the samples configurations of both kits and on the extracted sky130 samples with their netlists extracted again, the Yosys mapping check on the CI libraries and on the set-pin samples, the timed-path gate on the sky130 sample and on the committed samples of sky130_fd_sc_hd__dfstp_2 and sky130_fd_sc_hd__dfbbp_1, and the print of `signoff/pending`. |
+| `make test` | Runs the unit tests, the sample, the second simulation of four recovery points (one of the committed sg13g2 sample with the clock at rest, one of the sky130 file just built with a clock pulse during the reset, one on SET_B of the committed sky130_fd_sc_hd__dfstp_2 sample with a clock pulse during the preset, one on GATE's closing edge of the committed sky130_fd_sc_hd__dlrtp_1 sample with a GATE pulse during the reset), `signoff run` on both CI configurations (each comparing the fresh per-cell file with its committed copy), on the samples configurations of both kits and on the extracted sky130 samples with their netlists extracted again, the Yosys mapping check on the CI libraries, on the set-pin samples and on the latch sample, the timed-path gate on the sky130 sample and on the committed samples of sky130_fd_sc_hd__dfstp_2, sky130_fd_sc_hd__dfbbp_1 and sky130_fd_sc_hd__dlrtp_1, and the print of `signoff/pending`. |
 
 `make workers` builds the sky130 CI cell with one and with three workers into separate build folders and compares the two Liberty files, which must be equal. It takes about as long as the whole CI run, so `make test` does not call it. We run it at every landing that changes the bench or the sessions, and the performance report gives its last run. `FAMILIES=recovery` narrows it.
 

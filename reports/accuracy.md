@@ -328,21 +328,21 @@ We ran the same test at commit edd1b75 on five damaged copies of that sample, ke
 The fourth point covers the latch. It reads the RESET_B recovery_falling table of the committed sample of sky130_fd_sc_hd__dlrtp_1 (tt_025C_1v80, extracted) at RESET_B 0.1 ns and GATE 0.8 ns, between grid points on both axes, on the extracted netlist that `make second` writes first. The test takes the measured edge from the cell's storage group. A `latch` group with `enable : "GATE"` closes on GATE falling, so the test reads recovery_falling on GATE, and a latch group that implies the other edge leaves no table to read. The decks work as follows.
 
 - RESET_B is low from time zero and D is high.
-- GATE is high, the latch open, from the operating point. While RESET_B is low it makes one low pulse at the table's sharpest GATE slew, 1 ns low between its ramps, because on the cell's base-grid build that pulse set every entry where the two histories differed, 6 of 9.
+- GATE is high, the latch open, from the operating point. While RESET_B is low it makes one low pulse at the table's sharpest GATE slew, 1 ns low between its ramps, because in the committed sample that pulse sets every recovery entry where the two histories differ, 62 of 99.
 - RESET_B rises, and GATE falls at the release plus the separation.
 - An open latch passes the release to Q, so push-out is the RESET_B-to-Q delay timed from the release, against its value with GATE falling 3.5 ns after the release.
 
-The bracket and the refusals are those of the first point. With the code of commit 9f02ed8, which reads the storage group and measures in a control block, the three flop points gave every figure above to the digit, the sky130 reset point on the committed CI sample in place of a fresh build. The latch's committed sample is not built yet. We developed the point on a library of the same cell built on the kit's base grid (0.01, 0.5 and 1.5 ns on both axes), placed at the sample's path and kept out of the repository. With the code of commit 9f02ed8 the table gave -253.6 ps there, and -15.1 ps with the axes swapped.
+The bracket and the refusals are those of the first point. With the code of commit 9f02ed8, which reads the storage group and measures in a control block, the three flop points gave every figure above to the digit, the sky130 reset point on the committed CI sample in place of a fresh build. On the committed latch sample, at commit d930414, the table gives -254.1 ps at the point and -16.5 ps with the axes swapped, and the test passed (39 s).
 
 | Separation | Q at the end | RESET_B-to-Q | Result |
 |---|---|---|---|
 | 3500 ps (wide) | 1.800 V | 111.4 ps | reference, limit 122.5 ps |
-| -247.6 ps (value plus 6 ps) | 1.800 V | 118.7 ps | passes both |
-| -259.6 ps (value minus 6 ps) | 1.800 V | 127.3 ps | fails push-out |
+| -248.1 ps (value plus 6 ps) | 1.800 V | 118.9 ps | passes both |
+| -260.1 ps (value minus 6 ps) | 1.800 V | 127.8 ps | fails push-out |
 
-Bisected to 0.7 ps in the test's own decks, the boundary at this point lies between -254.9 and -254.2 ps with either GATE history. At the grid point RESET_B 0.5 ns, GATE 0.5 ns it lies between -160.5 and -159.8 ps after the pulse and between -161.9 and -161.2 ps at rest, where that library gives -160 ps.
+We developed the point before the sample existed, on a library of the same cell built on the kit's base grid (0.01, 0.5 and 1.5 ns on both axes), placed at the sample's path and kept out of the repository, where the table gave -253.6 ps at the point. Bisected to 0.7 ps in the test's own decks, the boundary there lies between -254.9 and -254.2 ps with either GATE history. At the grid point RESET_B 0.5 ns, GATE 0.5 ns it lies between -160.5 and -159.8 ps after the pulse and between -161.9 and -161.2 ps at rest, where that library gives -160 ps.
 
-We ran the test on three damaged copies of that library and with two faults put into its deck, each outside the repository. It failed on each.
+We ran the test on three damaged copies of that base-grid library and with two faults put into its deck, each outside the repository. It failed on each.
 
 | Damage | Table at the point | Outcome |
 |---|---|---|
