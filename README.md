@@ -38,7 +38,7 @@ sky130_fd_sc_hd__dlrtp_1 follows D while GATE is high and holds it once GATE fal
 | GATE to Q | `rising_edge`, non_unate | GATE opens on D opposite the stored value and Q follows |
 | D to Q | `combinational`, positive_unate | GATE held open, D rises and falls in one transient |
 | RESET_B to Q | `clear`, positive_unate, both edges | Q falls from a stored 1 with GATE closed at either D or open with D high, the slowest of the three; Q rises on the release with GATE open and D high |
-| Recovery and removal of RESET_B | `recovery_falling`, `removal_falling`, related pin GATE | on GATE's closing edge, with D high; recovery's push-out is timed from the release, against the release-to-Q delay with GATE closing 1 ns after the ramps |
+| Recovery and removal of RESET_B | `recovery_falling`, `removal_falling`, related pin GATE | on GATE's closing edge, with D high; recovery's push-out is timed from the release, against the release-to-Q delay with GATE falling 1 ns plus both full ramps after the release |
 | Pulse widths | `min_pulse_width` on GATE high and RESET_B low | a GATE low pulse has nothing to fail; the RESET_B pulse is searched with GATE closed, since an open latch takes D again once the pin releases |
 
 GATE rests high, open, before its closing edge. In the second clock history it makes one low pulse during the assertion, 1 ns low between its ramps. A side state with GATE open and the stored value other than D cannot be held, so no search, delay or leakage state uses one.
