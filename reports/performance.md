@@ -6,21 +6,20 @@ We record what the CI sample costs against the specification's 60 minutes on two
 
 CI characterises the sky130 sample whole at its 4 ps step, with recovery and removal over both clock histories, and the pulse widths, clock-to-output delays, capacitance and leakage of the sg13g2 sample at its 2 ps step, both under the time-step scheme. With both cuts of this landing and the last the whole sg13g2 cell took 3,539 transients and 6,636 s of ngspice CPU and its replay 1,096 and 1,775 s (commit 99d16b8, three workers), against the 4,600 s that the architecture leaves both CI cells together, of which the sky130 cell takes about 1,600 s. Its recovery, removal and clear arcs therefore stay in the release build. The pending list holds this as `garace:ci:sg13g2_sample`.
 
-The CI trial run of this landing is `.ci/run` in a fresh clone of commit 5c03b57, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`). It passed, in 4,584 s of `make test`, 76 minutes, past the specification's 60. For its first 40 minutes the other six cores ran the set-pin samples' signoff, paths and `garace history` and then `make workers`. The sky130 cell's 3,743 transients cost 1,754 s of ngspice CPU against 1,144 s in the previous landing's trial, and the sg13g2 cell's 641 cost 2,617 s against 1,485 s. Those other runs are not the cause. In the final run of this landing, a fresh clone of commit 7eec3ea with the machine otherwise idle, the same 3,743 sky130 transients cost 1,915 s, and `make workers` on this machine gave 1,786 to 1,813 s against 1,140 to 1,232 s in the previous landing. This machine (eight cores of a 2.0 GHz Xeon) runs every transient at about 1.6 times the CPU that the machine of the previous landing did. The pending list holds the two-core time as `garace:ci:two_core_time`. The whole-run time of the final run is in the landing's closing note, not here, because this file is part of the commit it tests.
+The CI trial run of this landing is `.ci/run` in a fresh clone of commit 37a534e, with an empty HOME, `CI=true` and the process held to two cores (`taskset -c 0,1`, so `nproc` gave 2 and every garace command ran with `--jobs 2`), with the rest of the machine idle. It passed, in 5,084 s of `make test`, 85 minutes, past the specification's 60. The sky130 cell's 3,743 transients cost 2,078 s of ngspice CPU and the sg13g2 cell's 641 cost 2,894 s, against 1,754 s and 2,617 s in the previous landing's trial, which shared the machine for its first 40 minutes. This machine (eight cores of a 2.0 GHz Xeon) runs every transient at 1.6 to 1.8 times the CPU of the machine two landings ago (1,144 s for the same sky130 transients). The pending list holds the two-core time as `garace:ci:two_core_time`. The whole-run time of the final run is in the landing's closing note, not here, because this file is part of the commit it tests.
 
 | Stage | This landing's trial, seconds | Previous landing's trial |
 |---|---|---|
-| unit: release build and unit tests, crates fetched afresh | 219 | 107 |
-| sample: both cells characterised on their committed grids, replayed and merged | 3,161 | 1,851 |
-| second: three recovery points in decks of their own at 1 ps, and the dfstp_2 netlist | 87 | 29 |
-| signoff on the five configurations, with the four faults | 917, of which the sky130 faults 747 and the sg13g2 fault 66 | 464, of which the faults 424 |
-| map | 2 | 31 with paths |
-| paths: the CI cell and the two set-pin samples | 198 | |
+| unit: release build and unit tests, crates fetched afresh | 256 | 219 |
+| sample: both cells characterised on their committed grids, replayed and merged | 3,496 | 3,161 |
+| second: four recovery points in decks of their own at 1 ps, and the dfstp_2 and dlrtp_1 netlists | 122 | 87 |
+| signoff on the five configurations, with the four faults | 963, of which the sky130 faults 776 and the sg13g2 fault 80 | 917, of which the sky130 faults 747 and the sg13g2 fault 66 |
+| map | 2 | 2 |
+| paths: the CI cell, the two set-pin samples and the latch sample | 245 | 198 |
 | pending | 0 | 0 |
 
-- In the sample stage the sky130 cell cost 3,743 transients and 1,754 s of ngspice CPU and its replay 1,387 and 669 s, and the sg13g2 cell 641 and 2,617 s and its replay 300 and 962 s. The transients are those of the previous trial (its sky130 replay 1,407 before the interpolated start), and the CPU is 1.5 to 1.9 times theirs, as on the idle machine. Both files equal their committed copies less the run line.
-- The sky130 faults took 747 s against about 400 s. Three of them build garace afresh in signoff's copy of the project, and the doubled-length fault then characterises recovery again (6.6 minutes for its build).
-- The two set-pin samples add about a minute of signoff, most of the second stage's 87 s, and about 2.5 minutes of paths on two cores.
+- In the sample stage the sky130 cell cost 3,743 transients and 2,078 s of ngspice CPU and its replay 1,387 and 738 s, and the sg13g2 cell 641 and 2,894 s and its replay 300 and 899 s. The transients equal the previous trial's, and both files equal their committed copies within signoff's rebuilt bound.
+- The latch sample's second-simulation point took 34 s of this trial. Its path run took 39 s on two workers at commit 256c7d2, and its signoff items are not timed apart from the other extracted samples'.
 
 ## Profile
 
