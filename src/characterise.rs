@@ -311,7 +311,7 @@ fn asynchronous_arc(
     let mut rows = Vec::new();
     for slew in 0..slews.len() {
         let states = async_rows.get(&(k, slew)).ok_or_else(|| anyhow!("{} delay row {slew} missing", a.pin))?;
-        let row = (0..loads.len()).map(|load| delay::slowest_state(states, load)).collect::<Result<Vec<_>>>()?;
+        let row = (0..loads.len()).map(|load| delay::slowest_state(cell, states, load)).collect::<Result<Vec<_>>>()?;
         rows.push(row);
     }
     // An output that the asserted pin pulls low is a clear arc of that output, one it pulls
@@ -716,15 +716,19 @@ mod tests {
         assert!(error.contains("of history 1 missing"), "{error}");
     }
 
-    // The job and grids of sky130_fd_sc_hd__dfbbp_1 on the plain netlist.
-    fn clear_and_preset_job() -> (Job, Grids) {
+    // The job and grids of another sky130 cell on the plain netlist.
+    fn cell_job(cell: &str) -> (Job, Grids) {
         let build = tempfile::tempdir().unwrap();
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let mut request = user_request(&root, build.path());
-        request.cell = "sky130_fd_sc_hd__dfbbp_1".into();
+        request.cell = cell.into();
         let job = resolve(&request).unwrap();
         let grids = grids(&job).unwrap();
         (job, grids)
+    }
+
+    fn clear_and_preset_job() -> (Job, Grids) {
+        cell_job("sky130_fd_sc_hd__dfbbp_1")
     }
 
     // SET_B of sky130_fd_sc_hd__dfbbp_1, the second pin: the larger history at each entry
@@ -753,13 +757,7 @@ mod tests {
     }
 
     fn latch_job() -> (Job, Grids) {
-        let build = tempfile::tempdir().unwrap();
-        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let mut request = user_request(&root, build.path());
-        request.cell = "sky130_fd_sc_hd__dlrtp_1".into();
-        let job = resolve(&request).unwrap();
-        let grids = grids(&job).unwrap();
-        (job, grids)
+        cell_job("sky130_fd_sc_hd__dlrtp_1")
     }
 
     // The latch's recovery on the closing edge takes the larger GATE history at every entry,

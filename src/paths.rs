@@ -1239,19 +1239,26 @@ impl Sta<'_> {
     }
 }
 
+// The one path of a report, which must end at the endpoint.
+fn single_path<'a>(report: &'a serde_json::Value, endpoint: &str) -> Result<&'a serde_json::Value> {
+    let checks = report.get("checks").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("STA report has no checks"))?;
+    let [check] = checks.as_slice() else {
+        bail!("STA report holds {} paths to {endpoint}, expected one", checks.len());
+    };
+    let ends = check.get("endpoint").and_then(|v| v.as_str()).ok_or_else(|| anyhow!("STA path has no endpoint"))?;
+    if ends != endpoint {
+        bail!("STA path ends at {ends}, expected {endpoint}");
+    }
+    Ok(check)
+}
+
 // The arrival at the endpoint of a latch chain from one `report_checks -format json`, in
 // seconds. The path must start at the D port with the slew asked for and no delay, and pass
 // `through` in order, so that it crosses every open latch by its D-to-Q arc.
 pub fn sta_data_arrival(text: &str, endpoint: &str, data_port: &str, through: &[String], slew: f64) -> Result<f64> {
     let report: serde_json::Value = serde_json::from_str(text).context("STA report is not JSON")?;
-    let checks = report.get("checks").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("STA report has no checks"))?;
-    let [check] = checks.as_slice() else {
-        bail!("STA report holds {} paths to {endpoint}, expected one", checks.len());
-    };
+    let check = single_path(&report, endpoint)?;
     let field = |name: &str| check.get(name).and_then(|v| v.as_str()).ok_or_else(|| anyhow!("STA path has no {name}"));
-    if field("endpoint")? != endpoint {
-        bail!("STA path ends at {}, expected {endpoint}", field("endpoint")?);
-    }
     if field("startpoint")? != data_port {
         bail!("STA path to {endpoint} starts at {}, expected the port {data_port}", field("startpoint")?);
     }
@@ -1298,14 +1305,8 @@ pub fn sta_data_arrival(text: &str, endpoint: &str, data_port: &str, through: &[
 // clock slew that STA applied at the launching flop must be the one asked for.
 pub fn sta_arrival(text: &str, endpoint: &str, clock_slew: f64) -> Result<f64> {
     let report: serde_json::Value = serde_json::from_str(text).context("STA report is not JSON")?;
-    let checks = report.get("checks").and_then(|c| c.as_array()).ok_or_else(|| anyhow!("STA report has no checks"))?;
-    let [check] = checks.as_slice() else {
-        bail!("STA report holds {} paths to {endpoint}, expected one", checks.len());
-    };
+    let check = single_path(&report, endpoint)?;
     let field = |name: &str| check.get(name).and_then(|v| v.as_str()).ok_or_else(|| anyhow!("STA path has no {name}"));
-    if field("endpoint")? != endpoint {
-        bail!("STA path ends at {}, expected {endpoint}", field("endpoint")?);
-    }
     if field("source_clock_edge")? != "rise" {
         bail!("STA path to {endpoint} starts on a {} clock edge", field("source_clock_edge")?);
     }

@@ -8,6 +8,7 @@ use crate::arcs::delay::{asynchronous_states, slowest, Transitions};
 use crate::arcs::pulse::{pulses, Pulse};
 use crate::arcs::pulse_reduce;
 use crate::arcs::SideState;
+use crate::cell::CellDesc;
 use crate::deck::write_deck;
 use crate::pool::{only, shown, Output, Pool, Task};
 use crate::replay::{limit_ps, CONSTRAINT_LIMIT_PS};
@@ -914,13 +915,13 @@ fn delay_eval<'a>(label: &'a str, source: Source, pool: &'a Pool) -> impl FnMut(
                 }
             }
         }
-        delay_values(label, points, pool.run(tasks)?)
+        delay_values(pool.cell(), label, points, pool.run(tasks)?)
     }
 }
 
 // The slowest side state of each output edge, as delay and slew in ns by edge. An open latch's
 // release moves Q in one state alone, so each edge takes the states that have it.
-fn delay_values(label: &str, points: &[Vec<f64>], results: Vec<(Task, Output)>) -> Result<Vec<Vec<f64>>> {
+fn delay_values(cell: &CellDesc, label: &str, points: &[Vec<f64>], results: Vec<(Task, Output)>) -> Result<Vec<Vec<f64>>> {
     let mut states: Vec<Vec<Transitions>> = vec![Vec::new(); points.len()];
     for (task, out) in results {
         let row = match task {
@@ -938,7 +939,7 @@ fn delay_values(label: &str, points: &[Vec<f64>], results: Vec<(Task, Output)>) 
         if found.is_empty() {
             bail!("{label} at [{}]: no delay came back", shown(&points[row]));
         }
-        let merged = slowest(&found.iter().collect::<Vec<_>>())?;
+        let merged = slowest(cell, &found.iter().collect::<Vec<_>>())?;
         let keys: Vec<_> = merged.keys().cloned().collect();
         if edges.get_or_insert_with(|| keys.clone()) != &keys {
             bail!("{label} at [{}]: other output edges than the first point", shown(&points[row]));
@@ -1359,7 +1360,8 @@ mod tests {
             assert!(error.contains("RESET_B recovery_rising at [0.300000, 0.400000]"), "{error}");
         }
         let delay = Task::ClockDelay { row: 1, slew: 3e-10, loads: vec![4e-13] };
-        let error = delay_values("Q CLK rising_edge", &points, vec![(delay, Output::Delay(Vec::new()))]).unwrap_err().to_string();
+        let flop = crate::cell::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let error = delay_values(&flop, "Q CLK rising_edge", &points, vec![(delay, Output::Delay(Vec::new()))]).unwrap_err().to_string();
         assert!(error.contains("Q CLK rising_edge at [0.300000, 0.400000]"), "{error}");
     }
 

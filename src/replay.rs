@@ -515,7 +515,7 @@ fn compare_delays(compared: &mut Vec<(String, Miss)>, model: &CellModel, plan: &
                 for (rising, delay_table, slew_table) in [(true, &arc.cell_rise, &arc.rise_transition), (false, &arc.cell_fall, &arc.fall_transition)] {
                     let (Some(delay_table), Some(slew_table)) = (delay_table, slew_table) else { continue };
                     // An open latch's release moves Q in one state alone, so each edge takes
-                    // the states that have it, and at least one must.
+                    // the states that have it, and at least one must; on a flop every state must.
                     let key = (output.name.clone(), rising);
                     let mut delays_ns = Vec::new();
                     let mut slews_ns = Vec::new();
@@ -523,7 +523,7 @@ fn compare_delays(compared: &mut Vec<(String, Miss)>, model: &CellModel, plan: &
                         delays_ns.push(t.delay * 1e9);
                         slews_ns.push(t.slew * 1e9);
                     }
-                    if delays_ns.is_empty() {
+                    if delays_ns.is_empty() || (model.storage.group != "latch" && delays_ns.len() != states.len()) {
                         bail!("{} edge missing in replay", output.name);
                     }
                     let edge = if rising { "rise" } else { "fall" };

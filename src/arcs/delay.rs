@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use anyhow::{anyhow, Result};
+use anyhow::{anyhow, bail, Result};
 use serde_json::json;
 
 use super::{establish_loaded, forced_value, pulse_reduce, response, settle_time, take, value, Bench, SideState, Spans};
@@ -221,16 +221,20 @@ pub fn tables(rows: &[Vec<Transitions>], axes: &[Axis], pin: &str, rising: bool)
 }
 
 // The slowest side state at one load: largest delay, and largest slew, over the states that
-// move the output on that edge (a latch's release moves it from one state alone).
-pub fn slowest_state(states: &[Vec<Transitions>], load: usize) -> Result<Transitions> {
+// move the output on that edge. Only a latch's release moves it from some states alone; on any
+// other cell every state must give every edge.
+pub fn slowest_state(cell: &CellDesc, states: &[Vec<Transitions>], load: usize) -> Result<Transitions> {
     let at_load = states.iter().map(|s| s.get(load).ok_or_else(|| anyhow!("no result at load {load}"))).collect::<Result<Vec<_>>>()?;
-    slowest(&at_load)
+    slowest(cell, &at_load)
 }
 
-pub fn slowest(states: &[&Transitions]) -> Result<Transitions> {
+pub fn slowest(cell: &CellDesc, states: &[&Transitions]) -> Result<Transitions> {
     let mut merged = Transitions::new();
     let keys: std::collections::BTreeSet<_> = states.iter().flat_map(|s| s.keys().cloned()).collect();
     for key in keys {
+        if !cell.is_latch() && states.iter().any(|s| !s.contains_key(&key)) {
+            bail!("{}: {} {} edge missing in a side state", cell.cell, key.0, if key.1 { "rising" } else { "falling" });
+        }
         let delays: Vec<f64> = states.iter().filter_map(|s| s.get(&key)).map(|t| t.delay).collect();
         let slews: Vec<f64> = states.iter().filter_map(|s| s.get(&key)).map(|t| t.slew).collect();
         merged.insert(key, Transition { delay: pulse_reduce::slowest(&delays)?, slew: pulse_reduce::slowest(&slews)? });
@@ -303,17 +307,19 @@ mod tests {
     }
 
     // Q falls in every state and rises on the release in one; each edge takes its own slowest
-    // state, in either order.
+    // state, in either order. A flop whose state lacks an edge is an error.
     #[test]
     fn slowest_state_of_an_edge_only_one_state_moves() {
+        let latch = described("sky130_fd_sc_hd__dlrtp_1");
         let closed = transitions(&[(false, 0.30e-9)]);
         let open = transitions(&[(false, 0.25e-9), (true, 0.20e-9)]);
         for order in [vec![&closed, &open], vec![&open, &closed]] {
-            let merged = slowest(&order).unwrap();
+            assert!(slowest(&described("sky130_fd_sc_hd__dfrtp_1"), &order).is_err());
+            let merged = slowest(&latch, &order).unwrap();
             assert_eq!(merged[&("Q".to_string(), false)].delay, 0.30e-9);
             assert_eq!(merged[&("Q".to_string(), true)].delay, 0.20e-9);
             assert_eq!(merged[&("Q".to_string(), true)].slew, 0.10e-9);
         }
-        assert!(slowest_state(&[vec![closed.clone()]], 1).is_err());
+        assert!(slowest_state(&latch, &[vec![closed.clone()]], 1).is_err());
     }
 }
