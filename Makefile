@@ -12,6 +12,9 @@ SG13G2_CORNER   := typ_1p20V_25C
 SG13G2_NETLIST  := plain
 SG13G2_FAMILIES := pulse,delay
 
+# Single pulse conditions that replay judges against the written widths besides its own points.
+POINTS := tests/cases/replay/pulses.toml
+
 # COMMITTED SAMPLES
 # Per-cell files that CI does not build afresh. The mapping and path checks judge the two
 # sky130 cells with a set pin and the latch as committed, each with the design of its own kind.
@@ -43,7 +46,7 @@ build:
 sample: build
 	$(GARACE) characterise --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
 	$(GARACE) characterise --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL) --jobs $(JOBS) --families $(SG13G2_FAMILIES)
-	$(GARACE) replay --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS)
+	$(GARACE) replay --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST) --cell $(SKY130_CELL) --jobs $(JOBS) --points $(POINTS)
 	$(GARACE) replay --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST) --cell $(SG13G2_CELL) --jobs $(JOBS)
 	$(GARACE) merge --kit sky130 --corner $(SKY130_CORNER) --netlist $(SKY130_NETLIST)
 	$(GARACE) merge --kit sg13g2 --corner $(SG13G2_CORNER) --netlist $(SG13G2_NETLIST)
@@ -157,7 +160,7 @@ part: build
 	      fi; \
 	    fi; \
 	    if $(GARACE) characterise --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); then \
-	      $(GARACE) replay --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS); \
+	      $(GARACE) replay --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) --cell $$cell --jobs $(JOBS) --points $(POINTS); \
 	    fi; \
 	  done; \
 	  $(GARACE) merge --kit $(KIT) --corner $(CORNER) --netlist $(NETLIST) || exit 1; \

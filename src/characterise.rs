@@ -118,7 +118,7 @@ fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
     for p in pulse::pulses(cell) {
         let slews = grids.pulse_axes.get(&p.key()).map(|a| seconds(&a.index)).unwrap_or_default();
         for state in p.side_states(cell)? {
-            list.push(Task::Pulse { pulse: p.clone(), state, slews: slews.clone(), starts: Vec::new() });
+            list.push(Task::Pulse { pulse: p.clone(), state, slews: slews.clone(), loads: vec![grids.constraint_load()?], starts: Vec::new() });
         }
     }
     for scan in cell.scan_states() {

@@ -119,6 +119,10 @@ enum Command {
         /// check that writes no verdict
         #[arg(long, value_delimiter = ',')]
         families: Vec<String>,
+        /// Rows of single pulse conditions to replay against the written widths as well; rows
+        /// of other cells, corners and netlists are not this replay's
+        #[arg(long)]
+        points: Option<PathBuf>,
         #[command(flatten)]
         target: Target,
     },
@@ -361,7 +365,7 @@ fn main() -> Result<()> {
             }
             let path = characterise::characterise(&request)?;
             if !committed.exists() {
-                let verdict = replay::replay(&request, None)?;
+                let verdict = replay::replay(&request, None, &[])?;
                 if !verdict.passed {
                     print_cost(&request.cell, &request.corner.name)?;
                     std::fs::remove_file(&path)?;
@@ -380,12 +384,16 @@ fn main() -> Result<()> {
             }
             print_cost(&request.cell, &request.corner.name)?;
         }
-        Command::Replay { seed, families, target } => {
+        Command::Replay { seed, families, points, target } => {
+            let rows = match &points {
+                Some(path) => replay::read_rows(path)?,
+                None => Vec::new(),
+            };
             let mut request = request(target, &args)?;
             if !families.is_empty() {
                 request.families = families.iter().map(|f| model::Family::parse(f)).collect::<Result<Vec<_>>>()?;
             }
-            let verdict = replay::replay(&request, seed)?;
+            let verdict = replay::replay(&request, seed, &rows)?;
             print_cost(&request.cell, &request.corner.name)?;
             if seed.is_none() && !verdict.passed {
                 bail!("{} at {} misses the replay gate {}", verdict.cell, verdict.corner, verdict.misses().join("; "));

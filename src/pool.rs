@@ -22,7 +22,7 @@ use crate::spice::{Session, SessionConfig};
 #[derive(Clone, Debug)]
 pub enum Task {
     Constraint { kind: Kind, pin: usize, history: History, scan: Option<bool>, row: usize, slews: Vec<Vec<(f64, f64)>>, start: Start },
-    Pulse { pulse: Pulse, state: SideState, slews: Vec<f64>, starts: Vec<Start> },
+    Pulse { pulse: Pulse, state: SideState, slews: Vec<f64>, loads: Vec<f64>, starts: Vec<Start> },
     ClockDelay { scan: Option<bool>, row: usize, slew: f64, loads: Vec<f64> },
     // a latch's D to output while GATE is open
     DataDelay { row: usize, slew: f64, loads: Vec<f64> },
@@ -70,7 +70,7 @@ pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
             })?;
             Ok(Output::Constraint(values))
         }
-        Task::Pulse { pulse, state, slews, starts } => {
+        Task::Pulse { pulse, state, slews, loads, starts } => {
             if !starts.is_empty() && starts.len() != slews.len() {
                 bail!("a pulse task of {} slews has {} starts", slews.len(), starts.len());
             }
@@ -80,9 +80,9 @@ pub fn run_task(bench: &mut Bench, task: &Task) -> Result<Output> {
                 if let Some(own) = starts.get(i) {
                     start = *own;
                 }
-                let found = pulse::search_from(bench, pulse, *state, *slew, start)?;
-                start = Start::wide(found.value_ps);
-                values.push((found.value_ps, found.at_floor));
+                let found = pulse::search_loads(bench, pulse, *state, *slew, loads, start)?;
+                start = Start::wide(found.0);
+                values.push(found);
             }
             Ok(Output::Pulse(values))
         }
@@ -166,7 +166,7 @@ pub fn family(task: &Task) -> String {
 pub fn points(task: &Task) -> u64 {
     match task {
         Task::Constraint { slews, .. } => slews.iter().map(|row| row.len() as u64).sum(),
-        Task::Pulse { slews, .. } => slews.len() as u64,
+        Task::Pulse { slews, loads, .. } => (slews.len() * loads.len()) as u64,
         Task::ClockDelay { loads, .. } | Task::DataDelay { loads, .. } | Task::AsyncDelay { loads, .. } => loads.len() as u64,
         Task::Capacitance { .. } | Task::Leakage { .. } | Task::ClearPreset { .. } | Task::NextState { .. } => 1,
     }
@@ -218,6 +218,10 @@ pub struct Pool<'a> {
 impl<'a> Pool<'a> {
     pub fn cell(&self) -> &'a crate::cell::CellDesc {
         &self.job.cell
+    }
+
+    pub fn job(&self) -> &'a Job {
+        self.job
     }
 
     pub fn new(job: &'a Job, deck: &Path, default_load: f64, jobs: usize) -> Pool<'a> {
@@ -313,9 +317,9 @@ mod tests {
         assert_eq!(family(&constraint(Kind::Removal, History::Pulse { slew: 1e-11 }, 1)), "removal, clock pulse");
         assert_eq!(family(&Task::ClockDelay { scan: None, row: 0, slew: 1e-11, loads: vec![1e-15; 3] }), "delay");
         assert_eq!(family(&Task::Capacitance { pin: "D".into() }), "capacitance and leakage");
-        let pulse = Task::Pulse { pulse: Pulse::ClockHigh, state: SideState { stored: false, clock: false, data: true, scan: None }, slews: vec![1e-11; 4], starts: Vec::new() };
+        let pulse = Task::Pulse { pulse: Pulse::ClockHigh, state: SideState { stored: false, clock: false, data: true, scan: None }, slews: vec![1e-11; 4], loads: vec![5e-16, 1.7e-13], starts: Vec::new() };
         assert_eq!(family(&pulse), "pulse");
-        assert_eq!(points(&pulse), 4);
+        assert_eq!(points(&pulse), 8);
         assert_eq!(points(&constraint(Kind::Recovery, History::Rest, 7)), 14);
     }
 

@@ -269,7 +269,7 @@ pub fn study(request: &Request) -> Result<(Vec<Profiled>, u64)> {
     let found = pulse::search(&mut bench, &clock_high, state, slew, pulse::floor(slew) * 1e12)?;
     eprintln!("pulse {}: boundary {:.1} ps", clock_high.label(&cell.clock), found.value_ps);
     let floor = if found.at_floor { " at the floor" } else { "" };
-    let step = traced(&mut bench, &mut traces, |b| pulse::simulate(b, &clock_high, state, slew, found.value_ps * 1e-12, None))?;
+    let step = traced(&mut bench, &mut traces, |b| { let load = b.default_load; pulse::simulate(b, &clock_high, state, slew, load, found.value_ps * 1e-12, None) })?;
     let (_, ready) = establish(&cell, state)?;
     let (lead_end, ramps_end) = ramps(&step.waves, ready)?;
     rows.push(Profiled {

@@ -971,12 +971,13 @@ fn delay_values(cell: &CellDesc, label: &str, points: &[Vec<f64>], results: Vec<
 // Each point is the required width over the side states, then each state's own width.
 fn pulse_eval<'a>(label: &'a str, p: &'a Pulse, pool: &'a Pool) -> Result<impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a> {
     let states = p.side_states(pool.cell())?;
+    let loads = crate::resolve::pulse_loads(pool.job())?[..1].to_vec();
     Ok(move |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
         let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
         let tasks = states
             .iter()
             .enumerate()
-            .map(|(i, state)| Task::Pulse { pulse: p.clone(), state: *state, slews: slews.clone(), starts: guesses.iter().map(|g| side_start(g, i)).collect() })
+            .map(|(i, state)| Task::Pulse { pulse: p.clone(), state: *state, slews: slews.clone(), loads: loads.clone(), starts: guesses.iter().map(|g| side_start(g, i)).collect() })
             .collect();
         pulse_values(label, points, &states, pool.run(tasks)?)
     })
@@ -1493,7 +1494,7 @@ mod tests {
     fn pulse_widths_are_placed_by_their_side_state_in_either_order() {
         let points = vec![vec![0.1], vec![0.5]];
         let states = [SideState { stored: false, clock: false, data: true, scan: None }, SideState { stored: true, clock: false, data: false, scan: None }];
-        let task = |state: SideState| Task::Pulse { pulse: Pulse::ClockHigh, state, slews: vec![1e-10, 5e-10], starts: Vec::new() };
+        let task = |state: SideState| Task::Pulse { pulse: Pulse::ClockHigh, state, slews: vec![1e-10, 5e-10], loads: vec![5e-16], starts: Vec::new() };
         let first = || (task(states[0]), Output::Pulse(vec![(300.0, false), (900.0, true)]));
         let second = || (task(states[1]), Output::Pulse(vec![(320.0, false), (850.0, false)]));
         for results in [vec![first(), second()], vec![second(), first()]] {

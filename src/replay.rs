@@ -208,8 +208,8 @@ fn compare(kind: &str, arc: String, table: &Table, point: &[f64], replayed_ns: f
 // per-cell file, as a failed characterisation does, so no file stays behind that no gate has
 // checked. A draw is a score, and a replay of some families only is a check that writes no
 // verdict; both leave the file alone.
-pub fn replay(request: &Request, seed: Option<u64>) -> Result<Verdict> {
-    let outcome = replay_cell(request, seed);
+pub fn replay(request: &Request, seed: Option<u64>, rows: &[PulseRow]) -> Result<Verdict> {
+    let outcome = replay_cell(request, seed, rows);
     if let (Err(error), None, false) = (&outcome, seed, partial(request)) {
         let (_, lib_path) = paths(&request.build, request.kit.as_str(), &request.netlist, &request.corner.name, &request.cell);
         if lib_path.exists() {
@@ -227,7 +227,7 @@ fn partial(request: &Request) -> bool {
     Family::ALL.iter().any(|f| !request.families.contains(f))
 }
 
-fn replay_cell(request: &Request, seed: Option<u64>) -> Result<Verdict> {
+fn replay_cell(request: &Request, seed: Option<u64>, rows: &[PulseRow]) -> Result<Verdict> {
     let mut draw = seed.map(Draw::new);
     let (model, lib_path) = read_model(request)?;
     let (job, deck) = reference_job(request)?;
@@ -243,16 +243,24 @@ fn replay_cell(request: &Request, seed: Option<u64>) -> Result<Verdict> {
     let wanted: Vec<Family> = model.families.iter().copied().filter(|f| request.families.contains(f)).collect();
     let mut plan = Plan::default();
     plan_constraints(&mut plan, &job.cell, &model, &wanted, &mut draw, &survivors)?;
+    let grids = grids(&job)?;
+    let mut own_rows = Vec::new();
     if wanted.contains(&Family::Pulse) {
-        plan_pulses(&mut plan, &job.cell, &model, &mut draw)?;
+        plan_pulses(&mut plan, &job.cell, &model, &mut draw, &grids.pulse_loads)?;
+        own_rows = plan_rows(rows, request, &job.cell, &model)?;
     }
     if wanted.contains(&Family::Delay) || wanted.contains(&Family::Asynchronous) {
         plan_delays(&mut plan, &job.cell, &model, &wanted, &mut draw)?;
     }
 
-    let results = run_pool(&job, &deck, grids(&job)?.constraint_load()?, std::mem::take(&mut plan.tasks), request.jobs)?;
+    let results = run_pool(&job, &deck, grids.constraint_load()?, std::mem::take(&mut plan.tasks), request.jobs)?;
+    let mut compared = compare_results(&model, &plan, results)?;
+    if !own_rows.is_empty() {
+        let tasks = own_rows.iter().map(|r| r.task.clone()).collect();
+        let results = run_pool(&job, &deck, grids.constraint_load()?, tasks, request.jobs)?;
+        compared.extend(compare_rows(&own_rows, results)?);
+    }
 
-    let compared = compare_results(&model, &plan, results)?;
     let (passed, worst) = judge(&compared);
     let verdict = Verdict {
         cell: request.cell.clone(),
@@ -363,17 +371,11 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted:
     Ok(())
 }
 
-// Each pulse width is the largest over its side states.
-fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>) -> Result<()> {
+// Each pulse width is the largest over its side states, at the constraint load.
+fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>, searched_loads: &[f64]) -> Result<()> {
+    let loads = searched_loads[..1].to_vec();
     for p in pulses(cell) {
-        let pin = p.pin(&cell.clock).to_string();
-        let input = model.inputs.iter().find(|i| i.name == pin).ok_or_else(|| anyhow!("{pin} missing from the model"))?;
-        let group = input.constraints.iter().find(|c| c.timing_type == "min_pulse_width").ok_or_else(|| anyhow!("{pin} min_pulse_width missing"))?;
-        let table = match p {
-            Pulse::ClockHigh => group.rise_constraint.clone(),
-            _ => group.fall_constraint.clone(),
-        }
-        .ok_or_else(|| anyhow!("{pin} pulse table missing"))?;
+        let table = pulse_table(&p, cell, model)?;
         let list = pick(&table, draw);
         plan.pulse_lists.insert(p.key(), list.clone());
         for point in &list {
@@ -382,10 +384,114 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
         let starts = list.iter().map(|x| Ok(Start::interpolated(table.lookup(x)? * 1000.0))).collect::<Result<Vec<_>>>()?;
         for state in p.side_states(cell)? {
             let slews = list.iter().map(|x| x[0] * 1e-9).collect();
-            plan.tasks.push(Task::Pulse { pulse: p.clone(), state, slews, starts: starts.clone() });
+            plan.tasks.push(Task::Pulse { pulse: p.clone(), state, slews, loads: loads.clone(), starts: starts.clone() });
         }
     }
     Ok(())
+}
+
+// ROWS OF OUR OWN
+// A row replays one pulse at one side state, slew and output load against the written width.
+// The width is the largest over many such conditions, so a row can lie well under it, and it
+// misses only where it needs more than the width plus the replay gate.
+#[derive(Clone, Debug, PartialEq, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PulseRow {
+    pub kit: String,
+    pub netlist: String,
+    pub corner: String,
+    pub cell: String,
+    // as the cell group names it, "RESET_B low" or "CLK high"
+    pub pulse: String,
+    pub stored: bool,
+    pub clock: bool,
+    pub data: bool,
+    #[serde(default)]
+    pub scan: Option<bool>,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+}
+
+#[derive(serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RowsFile {
+    pulse: Vec<PulseRow>,
+}
+
+pub fn read_rows(path: &Path) -> Result<Vec<PulseRow>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let file: RowsFile = toml::from_str(&text).with_context(|| format!("garbled rows file {}", path.display()))?;
+    for row in &file.pulse {
+        if !(row.slew_ns.is_finite() && row.slew_ns > 0.0 && row.load_pf.is_finite() && row.load_pf >= 0.0) {
+            bail!("{}: row of {} {} has slew {} ns and load {} pF", path.display(), row.cell, row.pulse, row.slew_ns, row.load_pf);
+        }
+    }
+    Ok(file.pulse)
+}
+
+struct OwnRow {
+    label: String,
+    table: Table,
+    slew_ns: f64,
+    task: Task,
+}
+
+// The rows of this cell, corner and netlist. A row must name one of the pulse's searched side
+// states, so a mistyped state fails instead of replaying something else.
+fn plan_rows(rows: &[PulseRow], request: &Request, cell: &CellDesc, model: &CellModel) -> Result<Vec<OwnRow>> {
+    let mut list = Vec::new();
+    for row in rows.iter().filter(|r| r.kit == request.kit.as_str() && r.netlist == request.netlist && r.corner == request.corner.name && r.cell == request.cell) {
+        let p = pulses(cell).into_iter().find(|p| p.label(&cell.clock) == row.pulse).ok_or_else(|| anyhow!("{}: no pulse {:?}", cell.cell, row.pulse))?;
+        let state = crate::arcs::SideState { stored: row.stored, clock: row.clock, data: row.data, scan: row.scan };
+        if !p.side_states(cell)?.contains(&state) {
+            bail!("{}: {:?} is not a searched side state of {}", cell.cell, state, row.pulse);
+        }
+        let table = pulse_table(&p, cell, model)?;
+        let start = Start::interpolated(table.lookup(&[row.slew_ns])? * 1000.0);
+        let label = format!("{} pulse width, stored {}, {} {}, {} {}, {} pF", row.pulse, u8::from(row.stored), cell.clock, u8::from(row.clock), cell.data, u8::from(row.data), crate::table::six_decimals(row.load_pf));
+        let task = Task::Pulse { pulse: p, state, slews: vec![row.slew_ns * 1e-9], loads: vec![row.load_pf * 1e-12], starts: vec![start] };
+        list.push(OwnRow { label, table, slew_ns: row.slew_ns, task });
+    }
+    Ok(list)
+}
+
+fn compare_rows(rows: &[OwnRow], results: Vec<(Task, Output)>) -> Result<Vec<(String, Miss)>> {
+    if results.len() != rows.len() {
+        bail!("{} of {} rows replayed", results.len(), rows.len());
+    }
+    let mut compared = Vec::new();
+    for (task, out) in results {
+        let row = rows.iter().find(|r| same_pulse_task(&r.task, &task)).ok_or_else(|| anyhow!("a row result matches no row"))?;
+        let Output::Pulse(values) = out else { bail!("{}: a row came back with another result", row.label) };
+        let (width_ps, _) = only(values).ok_or_else(|| anyhow!("{}: no single width", row.label))?;
+        compared.push(("constraint".to_string(), row_miss(&row.label, &row.table, row.slew_ns, width_ps / 1000.0)?));
+    }
+    Ok(compared)
+}
+
+fn same_pulse_task(a: &Task, b: &Task) -> bool {
+    match (a, b) {
+        (Task::Pulse { pulse, state, slews, loads, .. }, Task::Pulse { pulse: p, state: s, slews: w, loads: l, .. }) => pulse == p && state == s && slews == w && loads == l,
+        _ => false,
+    }
+}
+
+// Only a need past the written width counts against the gate.
+pub fn row_miss(label: &str, table: &Table, slew_ns: f64, replayed_ns: f64) -> Result<Miss> {
+    let table_ns = table.lookup(&[slew_ns])?;
+    let error_ps = (((replayed_ns - table_ns).max(0.0)) * 1e9).round() / 1e6;
+    Ok(Miss { arc: label.to_string(), point: vec![slew_ns], table_ns, replayed_ns, error_ps, limit_ps: CONSTRAINT_LIMIT_PS })
+}
+
+fn pulse_table(p: &Pulse, cell: &CellDesc, model: &CellModel) -> Result<Table> {
+    let pin = p.pin(&cell.clock).to_string();
+    let input = model.inputs.iter().find(|i| i.name == pin).ok_or_else(|| anyhow!("{pin} missing from the model"))?;
+    let group = input.constraints.iter().find(|c| c.timing_type == "min_pulse_width").ok_or_else(|| anyhow!("{pin} min_pulse_width missing"))?;
+    match p {
+        Pulse::ClockHigh => group.rise_constraint.clone(),
+        _ => group.fall_constraint.clone(),
+    }
+    .ok_or_else(|| anyhow!("{pin} pulse table missing"))
 }
 
 // Arcs of one related pin share their points, so one transient serves all their tables. The
@@ -677,7 +783,7 @@ mod tests {
         }
         std::fs::write(&model, "{ \"cell\": 3").unwrap();
         std::fs::write(&lib, "library (unchecked) { }\n").unwrap();
-        assert!(replay(&request, None).is_err());
+        assert!(replay(&request, None, &[]).is_err());
         assert!(!lib.exists(), "an unchecked per-cell file is left behind");
         let verdict: Verdict = serde_json::from_str(&std::fs::read_to_string(verdict_path(&lib)).unwrap()).unwrap();
         assert!(!verdict.passed && verdict.points == 0);
@@ -685,14 +791,14 @@ mod tests {
 
         // a draw is a score, and leaves the file to the gate
         std::fs::write(&lib, "library (unchecked) { }\n").unwrap();
-        assert!(replay(&request, Some(1)).is_err());
+        assert!(replay(&request, Some(1), &[]).is_err());
         assert!(lib.exists());
 
         // so does a replay of one family, which writes no verdict
         std::fs::remove_file(verdict_path(&lib)).unwrap();
         let mut one = request.clone();
         one.families = vec![Family::Recovery];
-        assert!(replay(&one, None).is_err());
+        assert!(replay(&one, None, &[]).is_err());
         assert!(lib.exists() && !verdict_path(&lib).exists());
     }
 
@@ -700,12 +806,12 @@ mod tests {
     fn missing_and_garbled_models_fail_before_any_simulation() {
         let build = tempfile::tempdir().unwrap();
         let request = request(build.path());
-        let error = replay(&request, None).unwrap_err().to_string();
+        let error = replay(&request, None, &[]).unwrap_err().to_string();
         assert!(error.contains("no characterised model"), "{error}");
         let (model, _) = paths(build.path(), "sky130", "plain", "ss_125C_1v62", "sky130_fd_sc_hd__dfrtp_1");
         std::fs::create_dir_all(model.parent().unwrap()).unwrap();
         std::fs::write(&model, "{ \"cell\": 3").unwrap();
-        let error = replay(&request, None).unwrap_err().to_string();
+        let error = replay(&request, None, &[]).unwrap_err().to_string();
         assert!(error.contains("garbled model"), "{error}");
     }
 
@@ -870,13 +976,78 @@ mod tests {
         assert!(plan_delays(&mut plan, &cell, &unlisted, &[Family::Delay], &mut None).is_err());
     }
 
+    // ROWS
+
+    fn rows_in(text: &str) -> Result<Vec<PulseRow>> {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("rows.toml");
+        std::fs::write(&path, text).unwrap();
+        read_rows(&path)
+    }
+
+    const ROW: &str = "[[pulse]]\nkit = \"sky130\"\nnetlist = \"plain\"\ncorner = \"ss_125C_1v62\"\ncell = \"sky130_fd_sc_hd__dfrtp_1\"\npulse = \"RESET_B low\"\nstored = true\nclock = true\ndata = true\nslew_ns = 0.0214\nload_pf = 0.05\n";
+
+    #[test]
+    fn committed_rows_read() {
+        let rows = read_rows(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/replay/pulses.toml")).unwrap();
+        assert!(rows.iter().any(|r| r.netlist == "extracted" && r.corner == "tt_025C_1v80" && r.pulse == "RESET_B low" && r.clock && r.load_pf == 0.05));
+    }
+
+    #[test]
+    fn missing_and_garbled_rows_fail() {
+        assert!(read_rows(Path::new("/nonexistent/rows.toml")).is_err());
+        assert!(rows_in(&ROW.replace("load_pf = 0.05", "")).is_err());
+        assert!(rows_in(&ROW.replace("load_pf = 0.05", "load_pf = -0.05")).is_err());
+        assert!(rows_in(&ROW.replace("slew_ns = 0.0214", "slew_ns = 0.0")).is_err());
+        assert!(rows_in(&ROW.replace("stored = true", "stored = 1")).is_err());
+        assert!(rows_in(&format!("{ROW}width = 3\n")).is_err());
+        assert_eq!(rows_in(ROW).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn rows_plan_their_own_cell_and_refuse_a_state_not_searched() {
+        let build = tempfile::tempdir().unwrap();
+        let request = request(build.path());
+        let cell = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
+        let model = crate::liberty::write::tests::flop("sky130_fd_sc_hd__dfrtp_1", "test");
+        let row = rows_in(ROW).unwrap().remove(0);
+        let planned = plan_rows(std::slice::from_ref(&row), &request, &cell, &model).unwrap();
+        assert_eq!(planned.len(), 1);
+        match &planned[0].task {
+            Task::Pulse { loads, slews, state, .. } => {
+                assert!((loads[0] - 0.05e-12).abs() < 1e-27 && loads.len() == 1);
+                assert!((slews[0] - 0.0214e-9).abs() < 1e-24 && slews.len() == 1);
+                assert!(state.clock && state.stored && state.data);
+            }
+            other => panic!("{other:?}"),
+        }
+        let other_corner = PulseRow { corner: "tt_025C_1v80".into(), ..row.clone() };
+        assert!(plan_rows(&[other_corner], &request, &cell, &model).unwrap().is_empty());
+        // a clear pulse starts from a stored one
+        assert!(plan_rows(&[PulseRow { stored: false, ..row.clone() }], &request, &cell, &model).is_err());
+        assert!(plan_rows(&[PulseRow { pulse: "SET_B low".into(), ..row }], &request, &cell, &model).is_err());
+    }
+
+    // The row's table rises from 0.5 to 0.7 ns over its slews; off the grid at 0.0214 ns.
+    #[test]
+    fn a_row_misses_only_past_the_written_width_plus_the_gate() {
+        let table = Table::new(vec![Axis::new("related_pin_transition", vec![0.01, 0.5, 1.5])], vec![0.26, 0.5, 0.7]).unwrap();
+        let written = table.lookup(&[0.0214]).unwrap();
+        assert!((written - (0.26 + 0.24 * 0.0114 / 0.49)).abs() < 1e-12);
+        let judged = |replayed_ns: f64| row_miss("RESET_B low", &table, 0.0214, replayed_ns).unwrap();
+        assert_eq!(judged(written - 0.040).error_ps, 0.0);
+        assert!(judge(&[("constraint".into(), judged(written + 0.0049))]).0);
+        assert!(judge(&[("constraint".into(), judged(written + 0.005))]).0);
+        assert!(!judge(&[("constraint".into(), judged(written + 0.0051))]).0);
+    }
+
     #[test]
     fn every_planned_pulse_point_is_compared() {
         let cell = crate::cell::load(&PathBuf::from(env!("CARGO_MANIFEST_DIR")), crate::corner::KitName::Sky130, "sky130_fd_sc_hd__dfrtp_1").unwrap();
         let mut model = crate::liberty::write::tests::flop("sky130_fd_sc_hd__dfrtp_1", "test");
         model.families = vec![Family::Pulse];
         let mut plan = Plan::default();
-        plan_pulses(&mut plan, &cell, &model, &mut None).unwrap();
+        plan_pulses(&mut plan, &cell, &model, &mut None, &[5e-16, 1.7e-13]).unwrap();
         assert!(!plan.planned.is_empty());
         let results = |without: Option<&str>| -> Vec<(Task, Output)> {
             plan.tasks

@@ -141,6 +141,7 @@ impl Job {
                     "constraint load".into(),
                     "every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load".into(),
                 ),
+
                 (
                     "transient step".into(),
                     format!("{} ps print step, {} ps largest internal step", self.kit.step_ps, self.kit.largest_step_ps),
@@ -295,14 +296,34 @@ pub struct Grids {
     // per asynchronous pin: recovery then removal axes
     pub constraint_axes: Vec<[Vec<Axis>; 2]>,
     pub pulse_axes: BTreeMap<String, Axis>,
+    // in farads
+    pub pulse_loads: Vec<f64>,
 }
 
 impl Grids {
-    // Constraints and pulse widths are searched with every output at the first load of the
+    // Recovery and removal are searched with every output at the first load of the
     // clock-to-output table.
     pub fn constraint_load(&self) -> Result<f64> {
         self.clock_delay.1.first().copied().ok_or_else(|| anyhow!("delay grid has no loads"))
     }
+}
+
+// PULSE LOADS
+// A pulse width is searched at every load of the kit's own clock-to-output index, the first of
+// which is the constraint load. A refined grid only adds loads between these, so the set spans
+// the delay table's whole load axis at every corner.
+pub fn pulse_loads(job: &Job) -> Result<Vec<f64>> {
+    let cell = &job.cell;
+    let axes = &job.kit_cell.grid(&cell.primary_output().pin, &cell.clock, "rising_edge", "cell_rise")?.axes;
+    let axis = axes.iter().find(|a| a.variable == "total_output_net_capacitance").ok_or_else(|| anyhow!("clock-to-output grid has no total_output_net_capacitance"))?;
+    let mut loads = Vec::new();
+    for value in &axis.index {
+        loads.push(six_decimals(*value).parse::<f64>()? * 1e-12);
+    }
+    if loads.is_empty() || loads.windows(2).any(|w| w[1] <= w[0]) {
+        bail!("the kit's clock-to-output loads are not strictly increasing");
+    }
+    Ok(loads)
 }
 
 pub fn seconds(values: &[f64]) -> Vec<f64> {
@@ -348,7 +369,11 @@ pub fn grids(job: &Job) -> Result<Grids> {
         let axes = job.axes(&pin, &pin, "min_pulse_width", table)?;
         pulse_axes.insert(p.key(), axes[0].clone());
     }
-    Ok(Grids { clock_delay, data_delay, async_delay, constraint_axes, pulse_axes })
+    let pulse_loads = pulse_loads(job)?;
+    if clock_delay.1.first() != pulse_loads.first() {
+        bail!("the clock-to-output grid starts at another load than the kit's index");
+    }
+    Ok(Grids { clock_delay, data_delay, async_delay, constraint_axes, pulse_axes, pulse_loads })
 }
 
 // CONSTRAINT SLEWS

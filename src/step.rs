@@ -276,7 +276,8 @@ fn crossing(bench: &mut Bench, case: &Case, pin: &crate::cell::Asynchronous, var
         }
         Case::Removal { .. } => Ok(None),
         Case::ClockHigh { slew_ns } => {
-            let outcome = pulse::simulate(bench, &Pulse::ClockHigh, pulse_state(&bench.cell.clone()), slew_ns * 1e-9, at_ps * 1e-12, None)?;
+            let load = bench.default_load;
+            let outcome = pulse::simulate(bench, &Pulse::ClockHigh, pulse_state(&bench.cell.clone()), slew_ns * 1e-9, load, at_ps * 1e-12, None)?;
             Ok(outcome.delay.filter(|_| outcome.probe.pass_fail))
         }
     }

@@ -401,6 +401,11 @@ pub struct Capture {
 
 impl Bench {
     pub fn capture(&mut self, waves: &[Wave], dense_from: f64, watch: f64, stop: f64) -> Result<Capture> {
+        self.capture_loaded(waves, self.default_load, dense_from, watch, stop)
+    }
+
+    // The same with `load` on every output.
+    pub fn capture_loaded(&mut self, waves: &[Wave], load: f64, dense_from: f64, watch: f64, stop: f64) -> Result<Capture> {
         let context = json!({
             "q": self.cell.primary_output().pin,
             "at_end": deck::num(stop - 10e-12),
@@ -409,8 +414,9 @@ impl Bench {
             "mid": deck::num(self.vdd / 2.0),
         });
         let last = waves.iter().flat_map(|w| w.edges.iter()).map(|e| e.t50 + ramp(e.slew) / 2.0).fold(dense_from, f64::max);
-        let spans = Spans { inputs: vec![(dense_from, last)], response: response(self.default_load), timed: vec!["tq".into()] };
-        let values = self.run_spanned(waves, &[], stop, &spans, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
+        let spans = Spans { inputs: vec![(dense_from, last)], response: response(load), timed: vec!["tq".into()] };
+        let loads: Vec<(String, f64)> = self.cell.outputs.iter().map(|o| (o.pin.clone(), load)).collect();
+        let values = self.run_spanned(waves, &loads, stop, &spans, "capture.sp", context, &[("qend", false), ("qmax", false), ("qmin", false), ("tq", true)])?;
         Ok(Capture {
             end: value(&values, "qend")?,
             highest: value(&values, "qmax")?,

@@ -1,6 +1,6 @@
 use anyhow::{anyhow, bail, Result};
 
-use super::{establish, forced_value, pulse_reduce, take, Bench, SideState};
+use super::{establish_loaded, forced_value, pulse_reduce, settle_time, take, Bench, SideState};
 use crate::cell::{Asynchronous, CellDesc};
 use crate::search::{bisect, Probe, SearchOptions, SearchResult, Start};
 use crate::stimulus::ramp;
@@ -99,12 +99,15 @@ pub struct Outcome {
     pub delay: Option<f64>,
 }
 
-pub fn simulate(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, width: f64, reference: Option<f64>) -> Result<Outcome> {
+// One pulse with `load` on every output. A heavier load lengthens the preamble and the settle
+// tail as it does for a delay step.
+#[allow(clippy::too_many_arguments)]
+pub fn simulate(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, load: f64, width: f64, reference: Option<f64>) -> Result<Outcome> {
     if width < floor(slew) * (1.0 - 1e-9) {
         bail!("pulse of {:.4e} s is narrower than its own ramp", width);
     }
     let cell = bench.cell.clone();
-    let (mut waves, ready) = establish(&cell, state)?;
+    let (mut waves, ready) = establish_loaded(&cell, state, load)?;
     let edge_ramp = ramp(slew);
     let t_first = ready + edge_ramp;
     let t_second = t_first + width;
@@ -118,11 +121,11 @@ pub fn simulate(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, w
     let first_level = !wave.level_at_end();
     waves.push(wave.to(first_level, t_first, slew).to(!first_level, t_second, slew));
 
-    let stop = t_second + edge_ramp / 2.0 + super::SETTLE;
+    let stop = t_second + edge_ramp / 2.0 + settle_time(load);
     let watch = t_working - edge_ramp / 2.0;
     // Q's race starts at the pulse's first edge, which for a low clock pulse comes before the
     // watched capture edge.
-    let capture = bench.capture(&waves, t_first - edge_ramp / 2.0, watch, stop)?;
+    let capture = bench.capture_loaded(&waves, load, t_first - edge_ramp / 2.0, watch, stop)?;
     let worked = bench.switched(&capture, expected)?;
     let delay = capture.crossing.map(|t| t - t_working);
     let in_time = super::within_push_out(reference, delay);
@@ -133,17 +136,24 @@ pub fn wide_width(slew: f64) -> f64 {
     floor(slew) + 2.0e-9
 }
 
+// The delay of a wide pulse, push-out's reference at this slew and load.
+pub fn reference(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, load: f64) -> Result<f64> {
+    let wide = simulate(bench, pulse, state, slew, load, wide_width(slew), None)?;
+    match wide.delay {
+        Some(d) if wide.probe.pass_fail => Ok(d),
+        _ => bail!("{:?} pulse: the wide pulse does not work in state {:?} at {:.4e} F", pulse, state, load),
+    }
+}
+
 pub fn search(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, start_ps: f64) -> Result<SearchResult> {
-    search_from(bench, pulse, state, slew, Start::wide(start_ps))
+    let load = bench.default_load;
+    let reference = reference(bench, pulse, state, slew, load)?;
+    search_from(bench, pulse, state, slew, load, reference, Start::wide(start_ps))
 }
 
 // A start below the floor starts at the floor, since no narrower pulse reaches the rail.
-pub fn search_from(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, start: Start) -> Result<SearchResult> {
-    let wide = simulate(bench, pulse, state, slew, wide_width(slew), None)?;
-    let reference = match wide.delay {
-        Some(d) if wide.probe.pass_fail => d,
-        _ => bail!("{:?} pulse: the wide pulse does not work in state {:?}", pulse, state),
-    };
+#[allow(clippy::too_many_arguments)]
+pub fn search_from(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, load: f64, reference: f64, start: Start) -> Result<SearchResult> {
     let options = SearchOptions {
         resolution_ps: super::RESOLUTION_PS,
         bracket_ps: start.bracket_ps,
@@ -151,9 +161,68 @@ pub fn search_from(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64
         ..SearchOptions::default()
     };
     bisect(
-        |ps| Ok(simulate(bench, pulse, state, slew, ps * 1e-12, Some(reference))?.probe),
+        |ps| Ok(simulate(bench, pulse, state, slew, load, ps * 1e-12, Some(reference))?.probe),
         start.ps.max(floor(slew) * 1e12),
         &options,
+    )
+}
+
+// OVER THE LOADS
+// A pulse width holds at every load the searched loads stand for, so the written width is the
+// largest over them. The first load is searched from `start`. Each further load first runs
+// the largest width found so far, and only where that width fails either criterion is the
+// load searched, upward from it, because a width that holds there bounds the load's own
+// boundary as the bisection itself assumes. The flag says the binding width is the floor.
+pub fn over_loads<H, S>(loads: &[f64], start: Start, mut holds: H, mut search: S) -> Result<(f64, bool)>
+where
+    H: FnMut(f64, f64) -> Result<bool>,
+    S: FnMut(f64, Start) -> Result<(f64, bool)>,
+{
+    let Some((&first, rest)) = loads.split_first() else {
+        bail!("a pulse searched at no load");
+    };
+    if let Some(bad) = loads.iter().find(|c| !(c.is_finite() && **c >= 0.0)) {
+        bail!("a pulse load of {bad:e} F");
+    }
+    let mut largest = search(first, start)?;
+    for &load in rest {
+        if holds(load, largest.0)? {
+            continue;
+        }
+        let found = search(load, Start::wide(largest.0 + SearchOptions::default().bracket_ps / 2.0))?;
+        if !(found.0 > largest.0) {
+            bail!("a pulse of {} ps fails at {load:e} F, but the search there gives {} ps", largest.0, found.0);
+        }
+        largest = found;
+    }
+    Ok(largest)
+}
+
+// One side state at one slew over the loads.
+pub fn search_loads(bench: &mut Bench, pulse: &Pulse, state: SideState, slew: f64, loads: &[f64], start: Start) -> Result<(f64, bool)> {
+    let references = std::cell::RefCell::new(Vec::<(f64, f64)>::new());
+    let bench = std::cell::RefCell::new(bench);
+    let reference_at = |load: f64| -> Result<f64> {
+        if let Some((_, r)) = references.borrow().iter().find(|(c, _)| *c == load) {
+            return Ok(*r);
+        }
+        let r = reference(&mut bench.borrow_mut(), pulse, state, slew, load)?;
+        references.borrow_mut().push((load, r));
+        Ok(r)
+    };
+    over_loads(
+        loads,
+        start,
+        |load, width_ps| {
+            let r = reference_at(load)?;
+            let probe = simulate(&mut bench.borrow_mut(), pulse, state, slew, load, width_ps * 1e-12, Some(r))?.probe;
+            Ok(probe.pass_fail && probe.second)
+        },
+        |load, start| {
+            let r = reference_at(load)?;
+            let found = search_from(&mut bench.borrow_mut(), pulse, state, slew, load, r, start)?;
+            Ok((found.value_ps, found.at_floor))
+        },
     )
 }
 
@@ -268,6 +337,64 @@ mod tests {
         for state in gate.iter().chain(&clear) {
             assert!(latch.holds(state.stored, state.clock, state.data), "{state:?}");
         }
+    }
+
+    // OVER THE LOADS
+    // Each load's own boundary in ps; a width holds at a load from its boundary up.
+    fn over(boundaries: &[(f64, f64)], start: f64) -> (f64, Vec<f64>, Vec<f64>) {
+        let loads: Vec<f64> = boundaries.iter().map(|b| b.0).collect();
+        let own = |load: f64| boundaries.iter().find(|b| b.0 == load).unwrap().1;
+        let mut checked = Vec::new();
+        let mut searched = Vec::new();
+        let (width, _) = over_loads(
+            &loads,
+            Start::wide(start),
+            |load, width| {
+                checked.push(load);
+                Ok(width >= own(load))
+            },
+            |load, _| {
+                searched.push(load);
+                Ok((own(load), false))
+            },
+        )
+        .unwrap();
+        (width, checked, searched)
+    }
+
+    #[test]
+    fn width_is_the_largest_over_the_loads_in_either_order() {
+        let rising = [(5e-16, 263.0), (2.5e-14, 260.0), (6.6e-14, 275.0), (1.7e-13, 270.0)];
+        assert_eq!(over(&rising, 250.0).0, 275.0);
+        let mut falling = rising;
+        falling[1..].reverse();
+        assert_eq!(over(&falling, 250.0).0, 275.0);
+        assert_eq!(over(&[(5e-16, 263.0), (1.7e-13, 263.0)], 250.0).0, 263.0);
+        assert_eq!(over(&[(5e-16, 263.0), (1.7e-13, 264.0)], 250.0).0, 264.0);
+    }
+
+    // Loads whose boundary lies at or under the running width cost one check and no search.
+    #[test]
+    fn a_load_is_searched_only_where_the_running_width_fails() {
+        let (_, checked, searched) = over(&[(5e-16, 263.0), (2.5e-14, 263.0), (6.6e-14, 275.0), (1.7e-13, 270.0)], 250.0);
+        assert_eq!(checked, vec![2.5e-14, 6.6e-14, 1.7e-13]);
+        assert_eq!(searched, vec![5e-16, 6.6e-14]);
+    }
+
+    #[test]
+    fn no_loads_a_bad_load_or_a_search_under_a_failing_width_fail() {
+        assert!(over_loads(&[], Start::wide(0.0), |_, _| Ok(true), |_, _| Ok((1.0, false))).is_err());
+        assert!(over_loads(&[5e-16, f64::NAN], Start::wide(0.0), |_, _| Ok(true), |_, _| Ok((1.0, false))).is_err());
+        assert!(over_loads(&[5e-16, -1e-15], Start::wide(0.0), |_, _| Ok(true), |_, _| Ok((1.0, false))).is_err());
+        assert!(over_loads(&[5e-16, 1e-13], Start::wide(0.0), |_, _| Ok(false), |_, _| Ok((100.0, false))).is_err());
+    }
+
+    // The floor flag follows the load that binds.
+    #[test]
+    fn floor_flag_is_the_binding_loads() {
+        let floor = |load: f64, _| Ok(if load < 1e-14 { (250.0, true) } else { (262.0, false) });
+        assert_eq!(over_loads(&[5e-16, 1e-13], Start::wide(0.0), |_, w| Ok(w > 261.0), floor).unwrap(), (262.0, false));
+        assert_eq!(over_loads(&[5e-16, 1e-13], Start::wide(0.0), |_, _| Ok(true), floor).unwrap(), (250.0, true));
     }
 
     #[test]
