@@ -118,7 +118,7 @@ fn tasks(job: &Job, grids: &Grids) -> Result<Vec<Task>> {
     for p in pulse::pulses(cell) {
         let slews = grids.pulse_axes.get(&p.key()).map(|a| seconds(&a.index)).unwrap_or_default();
         for state in p.side_states(cell)? {
-            list.push(Task::Pulse { pulse: p.clone(), state, slews: slews.clone(), loads: vec![grids.constraint_load()?], starts: Vec::new() });
+            list.push(Task::Pulse { pulse: p.clone(), state, slews: slews.clone(), loads: grids.pulse_loads.clone(), starts: Vec::new() });
         }
     }
     for scan in cell.scan_states() {
@@ -231,6 +231,10 @@ fn assemble(job: &Job, grids: &Grids, results: Vec<(Task, Output)>, run: &str, n
     let storage = storage(cell, &sorted.both_asserted, &sorted.captures, job.corner.vdd)?;
     notes.sort();
     notes.dedup();
+    if families.contains(&Family::Pulse) {
+        let loads = grids.pulse_loads.iter().map(|c| fixed(c * 1e12)).collect::<Result<Vec<_>>>()?;
+        notes.insert(0, format!("pulse loads: {} pF on every output", loads.join(", ")));
+    }
     notes.insert(0, format!("constraint load: {} pF on every output", fixed(grids.constraint_load()? * 1e12)?));
     let mut families = families.to_vec();
     families.sort();

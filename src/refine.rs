@@ -971,7 +971,7 @@ fn delay_values(cell: &CellDesc, label: &str, points: &[Vec<f64>], results: Vec<
 // Each point is the required width over the side states, then each state's own width.
 fn pulse_eval<'a>(label: &'a str, p: &'a Pulse, pool: &'a Pool) -> Result<impl FnMut(&[Vec<f64>], &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> + 'a> {
     let states = p.side_states(pool.cell())?;
-    let loads = crate::resolve::pulse_loads(pool.job())?[..1].to_vec();
+    let loads = crate::resolve::pulse_loads(pool.job())?;
     Ok(move |points: &[Vec<f64>], guesses: &[Option<Vec<f64>>]| -> Result<Vec<Vec<f64>>> {
         let slews: Vec<f64> = points.iter().map(|x| x[0] * 1e-9).collect();
         let tasks = states

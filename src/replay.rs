@@ -371,9 +371,10 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted:
     Ok(())
 }
 
-// Each pulse width is the largest over its side states, at the constraint load.
+// Each pulse width is the largest over its side states and over loads between the searched
+// ones, the midpoint of each interval of the kit's clock-to-output loads.
 fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>, searched_loads: &[f64]) -> Result<()> {
-    let loads = searched_loads[..1].to_vec();
+    let loads = unseen_loads(searched_loads)?;
     for p in pulses(cell) {
         let table = pulse_table(&p, cell, model)?;
         let list = pick(&table, draw);
@@ -388,6 +389,13 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
         }
     }
     Ok(())
+}
+
+pub fn unseen_loads(searched: &[f64]) -> Result<Vec<f64>> {
+    if searched.len() < 2 {
+        bail!("{} pulse loads leave no interval to replay in", searched.len());
+    }
+    Ok(searched.windows(2).map(|w| (w[0] + w[1]) / 2.0).collect())
 }
 
 // ROWS OF OUR OWN
@@ -974,6 +982,15 @@ mod tests {
         unlisted.families.retain(|f| *f != Family::Asynchronous);
         let mut plan = Plan::default();
         assert!(plan_delays(&mut plan, &cell, &unlisted, &[Family::Delay], &mut None).is_err());
+    }
+
+    #[test]
+    fn pulse_replay_loads_lie_between_the_searched_ones() {
+        let loads = unseen_loads(&[5e-16, 2.5e-14, 1.7e-13]).unwrap();
+        assert_eq!(loads.len(), 2);
+        assert!((loads[0] - 1.275e-14).abs() < 1e-27 && (loads[1] - 9.75e-14).abs() < 1e-27);
+        assert!(unseen_loads(&[5e-16]).is_err());
+        assert!(unseen_loads(&[]).is_err());
     }
 
     // ROWS

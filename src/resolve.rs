@@ -139,7 +139,11 @@ impl Job {
                 ("pulse floor".into(), "a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so".into()),
                 (
                     "constraint load".into(),
-                    "every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load".into(),
+                    "every output carries the first load of the cell's clock-to-output table while recovery and removal are searched, and each cell group gives that load".into(),
+                ),
+                (
+                    "pulse loads".into(),
+                    "a pulse width is the largest over every load of the kit's clock-to-output index, carried by every output, from the constraint load up; each cell group gives those loads".into(),
                 ),
 
                 (
@@ -453,6 +457,28 @@ mod tests {
         for axis in &axes {
             assert!(axis.index.iter().all(|v| six_decimals(*v).parse::<f64>().unwrap() == *v));
         }
+    }
+
+    // A refined load between the kit's own is a delay table point, not a pulse load.
+    #[test]
+    fn pulse_loads_are_the_kits_clock_to_output_index() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let build = tempfile::tempdir().unwrap();
+        let mut job = resolve(&test_request(&root, build.path(), "tt_025C_1v80")).unwrap();
+        let kit: Vec<f64> = job.kit_cell.grid("Q", "CLK", "rising_edge", "cell_rise").unwrap().axes[1].index.clone();
+        let mut refined = kit.clone();
+        refined.insert(1, (kit[0] + kit[1]) / 2.0);
+        job.refined = GridFile {
+            grid: vec![GridEntry { pin: "Q".into(), related_pin: "CLK".into(), timing_type: "rising_edge".into(), table: "cell_rise".into(), index_1: vec![0.01, 1.5], index_2: refined }],
+            ..GridFile::default()
+        };
+        let loads = pulse_loads(&job).unwrap();
+        assert_eq!(loads.len(), kit.len());
+        assert!((loads[0] - 0.0005e-12).abs() < 1e-24 && (loads[loads.len() - 1] - 0.174876e-12).abs() < 1e-24);
+        let grids = grids(&job).unwrap();
+        assert_eq!(grids.pulse_loads, loads);
+        assert_eq!(grids.constraint_load().unwrap(), loads[0]);
+        assert_eq!(grids.clock_delay.1.len(), kit.len() + 1);
     }
 
     #[test]
