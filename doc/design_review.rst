@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table is our answer to the design review of the first plan and to the cases of the reviews after it. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them), one for each case of the second review (S1 to S5), one for each case of the review of the plan's second revision (D1 to D5) one for each case of the review of its third revision (E1 to E5) and one for each case of the review of its fourth revision (F1 to F5). The later reviews do not grade their cases, and we treat each case as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
+This table is our answer to the design review of the first plan and to the cases of the reviews after it. It has one row for each serious finding (R1 to R10), one for each minor item (M1 to M9, in the order the design review gives them), one for each case of the second review (S1 to S5), one for each case of the review of the plan's second revision (D1 to D5) one for each case of the review of its third revision (E1 to E5) and one for each case of the review of its fourth revision (F1 to F5), and L1 for a pulse width found short under an output load. The later reviews do not grade their cases, and we treat each case as serious. A row that is not fully built names its key in the pending list, and that list stays the one record of what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,9 @@ This table is our answer to the design review of the first plan and to the cases
      - Not built yet. The architecture's estimate is recomputed, each evaluation's bracket is to be predicted from the two temperatures before it, and each further cell is its own piece of work.
      - Nothing yet. The plan is the study's measured cost in the performance report.
      - ``garace:study:temperature``
+   * - L1
+     - Serious
+     - A RESET_B pulse width held at the constraint load but not with Q loaded.
+     - Fixed. Each pulse is searched at every load of the kit's clock-to-output index, and the largest is written.
+     - Replay at midpoint loads and the rows of ``tests/cases/replay/pulses.toml``.
+     - none

@@ -3,9 +3,10 @@ library ("garace_sky130_tt_025C_1v80") {
   /* glitch limit: 10% of the swing */
   /* criterion: the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal) */
   /* bisection resolution: 1 ps */
-  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry */
+  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held at its far level for 1 ns and ending before the first measured edge (high on a flop's clock, low on a latch's GATE, which rests high before its closing edge); each cell group says which state set its largest entry */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
-  /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
+  /* constraint load: every output carries the first load of the cell's clock-to-output table while recovery and removal are searched, and each cell group gives that load */
+  /* pulse loads: a pulse width is the largest over every load of the kit's clock-to-output index, carried by every output, from the constraint load up; each cell group gives those loads */
   /* transient step: 4 ps print step, 4 ps largest internal step */
   /* netlist: extracted */
   technology (cmos);
@@ -38,6 +39,10 @@ library ("garace_sky130_tt_025C_1v80") {
   voltage_map ("VNB", 0.000000);
   voltage_map ("VPB", 1.800000);
   voltage_map ("VPWR", 1.800000);
+  lu_table_template (garace_constraint_10_a14108b2) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.010000, 0.046000, 0.082000, 0.154000, 0.242000, 0.245106, 0.256495, 0.327000, 0.500000, 1.500000");
+  }
   lu_table_template (garace_constraint_10_863f71d5) {
     variable_1 : related_pin_transition;
     index_1 ("0.010000, 0.060700, 0.086050, 0.111400, 0.135932, 0.140838, 0.220816, 0.305700, 0.500000, 1.500000");
@@ -54,13 +59,9 @@ library ("garace_sky130_tt_025C_1v80") {
     index_1 ("0.010000, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 0.875000, 1.000000, 1.250000, 1.500000");
     index_2 ("0.010000, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.500000");
   }
-  lu_table_template (garace_constraint_6_a7e26bed) {
+  lu_table_template (garace_constraint_9_4d748752) {
     variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.043300, 0.059950, 0.076600, 0.500000, 1.500000");
-  }
-  lu_table_template (garace_constraint_9_a5713921) {
-    variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.046000, 0.082000, 0.154000, 0.242000, 0.245106, 0.327000, 0.500000, 1.500000");
+    index_1 ("0.010000, 0.043300, 0.059950, 0.076600, 0.079375, 0.182450, 0.288300, 0.500000, 1.500000");
   }
   lu_table_template (garace_delay_13x11_1b0c6711) {
     variable_1 : input_net_transition;
@@ -75,8 +76,11 @@ library ("garace_sky130_tt_025C_1v80") {
     index_2 ("0.000500, 0.000914, 0.001327, 0.002425, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876");
   }
   cell ("sky130_fd_sc_hd__dfrtp_1") {
-    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfrtp_1 --jobs 2 --build /work/acc/build-skytt at 99d16b8 with ngspice-45 */
+    /* run: garace characterise --kit sky130 --netlist extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_1 --jobs 3 at a57ea9a with ngspice-45 */
     /* constraint load: 0.000500 pF on every output */
+    /* pulse loads: 0.000500, 0.001327, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876 pF on every output */
+    /* CLK high pulse width at 0.182450 ns slew is the pulse floor */
+    /* CLK high pulse width at 0.288300 ns slew is the pulse floor */
     /* CLK high pulse width at 0.500000 ns slew is the pulse floor */
     /* CLK high pulse width at 1.500000 ns slew is the pulse floor */
     /* CLK low pulse width at 0.140838 ns slew is the pulse floor */
@@ -84,7 +88,6 @@ library ("garace_sky130_tt_025C_1v80") {
     /* CLK low pulse width at 0.305700 ns slew is the pulse floor */
     /* CLK low pulse width at 0.500000 ns slew is the pulse floor */
     /* CLK low pulse width at 1.500000 ns slew is the pulse floor */
-    /* RESET_B low pulse width at 0.245106 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.327000 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.500000 ns slew is the pulse floor */
     /* RESET_B low pulse width at 1.500000 ns slew is the pulse floor */
@@ -153,9 +156,9 @@ library ("garace_sky130_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (garace_constraint_6_a7e26bed) {
-          index_1 ("0.010000, 0.043300, 0.059950, 0.076600, 0.500000, 1.500000");
-          values ("0.126667, 0.125667, 0.126667, 0.130667, 0.833333, 2.500000");
+        rise_constraint (garace_constraint_9_4d748752) {
+          index_1 ("0.010000, 0.043300, 0.059950, 0.076600, 0.079375, 0.182450, 0.288300, 0.500000, 1.500000");
+          values ("0.128667, 0.127667, 0.128667, 0.131479, 0.133292, 0.304083, 0.480500, 0.833333, 2.500000");
         }
         fall_constraint (garace_constraint_10_863f71d5) {
           index_1 ("0.010000, 0.060700, 0.086050, 0.111400, 0.135932, 0.140838, 0.220816, 0.305700, 0.500000, 1.500000");
@@ -224,9 +227,9 @@ library ("garace_sky130_tt_025C_1v80") {
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (garace_constraint_9_a5713921) {
-          index_1 ("0.010000, 0.046000, 0.082000, 0.154000, 0.242000, 0.245106, 0.327000, 0.500000, 1.500000");
-          values ("0.257667, 0.274667, 0.296667, 0.344667, 0.406333, 0.408510, 0.545000, 0.833333, 2.500000");
+        fall_constraint (garace_constraint_10_a14108b2) {
+          index_1 ("0.010000, 0.046000, 0.082000, 0.154000, 0.242000, 0.245106, 0.256495, 0.327000, 0.500000, 1.500000");
+          values ("0.275667, 0.288667, 0.307667, 0.353667, 0.417333, 0.419510, 0.429492, 0.545000, 0.833333, 2.500000");
         }
       }
     }
