@@ -3,9 +3,10 @@ library ("garace_sky130_ss_125C_1v62") {
   /* glitch limit: 10% of the swing */
   /* criterion: the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal) */
   /* bisection resolution: 1 ps */
-  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry */
+  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held at its far level for 1 ns and ending before the first measured edge (high on a flop's clock, low on a latch's GATE, which rests high before its closing edge); each cell group says which state set its largest entry */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
-  /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
+  /* constraint load: every output carries the first load of the cell's clock-to-output table while recovery and removal are searched, and each cell group gives that load */
+  /* pulse loads: a pulse width is the largest over every load of the kit's clock-to-output index, carried by every output, from the constraint load up; each cell group gives those loads */
   /* transient step: 4 ps print step, 4 ps largest internal step */
   /* netlist: plain */
   technology (cmos);
@@ -38,11 +39,19 @@ library ("garace_sky130_ss_125C_1v62") {
   voltage_map ("VNB", 0.000000);
   voltage_map ("VPB", 1.620000);
   voltage_map ("VPWR", 1.620000);
+  lu_table_template (garace_constraint_10_383b0db3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.010000, 0.044500, 0.061750, 0.079000, 0.085337, 0.088506, 0.187418, 0.289500, 0.500000, 1.500000");
+  }
   lu_table_template (garace_constraint_11x11_5beea9f2) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.010000, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
     index_2 ("0.010000, 0.025313, 0.040625, 0.071250, 0.132500, 0.255000, 0.500000, 0.750000, 1.000000, 1.250000, 1.500000");
+  }
+  lu_table_template (garace_constraint_13_75deec89) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.010000, 0.029950, 0.049900, 0.089800, 0.169600, 0.225460, 0.281320, 0.282394, 0.300652, 0.304564, 0.334800, 0.500000, 1.500000");
   }
   lu_table_template (garace_constraint_14x12_7a953637) {
     variable_1 : related_pin_transition;
@@ -50,17 +59,9 @@ library ("garace_sky130_ss_125C_1v62") {
     index_1 ("0.010000, 0.071250, 0.132500, 0.193750, 0.255000, 0.316250, 0.377500, 0.500000, 0.625000, 0.750000, 0.875000, 1.000000, 1.250000, 1.500000");
     index_2 ("0.010000, 0.040625, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.250000, 1.500000");
   }
-  lu_table_template (garace_constraint_8_2b7ed950) {
-    variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.044500, 0.061750, 0.079000, 0.085337, 0.289500, 0.500000, 1.500000");
-  }
   lu_table_template (garace_constraint_8_4fdaf11c) {
     variable_1 : related_pin_transition;
     index_1 ("0.010000, 0.068500, 0.097750, 0.127000, 0.136054, 0.313500, 0.500000, 1.500000");
-  }
-  lu_table_template (garace_constraint_9_354f9514) {
-    variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.049900, 0.089800, 0.169600, 0.281320, 0.282394, 0.334800, 0.500000, 1.500000");
   }
   lu_table_template (garace_delay_10x7_736c6e9b) {
     variable_1 : input_net_transition;
@@ -75,15 +76,18 @@ library ("garace_sky130_ss_125C_1v62") {
     index_2 ("0.000500, 0.000914, 0.001327, 0.003523, 0.006437, 0.009351, 0.013218, 0.017086, 0.024820, 0.065882, 0.174876");
   }
   cell ("sky130_fd_sc_hd__dfrtp_1") {
-    /* run: garace characterise --kit sky130 --corner ss_125C_1v62 --netlist plain --cell sky130_fd_sc_hd__dfrtp_1 --jobs 2 --build /work/acc/build-skyss at 99d16b8 with ngspice-45 */
+    /* run: garace characterise --kit sky130 --netlist plain --corner ss_125C_1v62 --cell sky130_fd_sc_hd__dfrtp_1 --jobs 2 at a57ea9a with ngspice-45 */
     /* constraint load: 0.000500 pF on every output */
+    /* pulse loads: 0.000500, 0.001327, 0.003523, 0.009351, 0.024820, 0.065882, 0.174876 pF on every output */
+    /* CLK high pulse width at 0.088506 ns slew is the pulse floor */
+    /* CLK high pulse width at 0.187418 ns slew is the pulse floor */
     /* CLK high pulse width at 0.289500 ns slew is the pulse floor */
     /* CLK high pulse width at 0.500000 ns slew is the pulse floor */
     /* CLK high pulse width at 1.500000 ns slew is the pulse floor */
     /* CLK low pulse width at 0.313500 ns slew is the pulse floor */
     /* CLK low pulse width at 0.500000 ns slew is the pulse floor */
     /* CLK low pulse width at 1.500000 ns slew is the pulse floor */
-    /* RESET_B low pulse width at 0.282394 ns slew is the pulse floor */
+    /* RESET_B low pulse width at 0.304564 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.334800 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.500000 ns slew is the pulse floor */
     /* RESET_B low pulse width at 1.500000 ns slew is the pulse floor */
@@ -152,9 +156,9 @@ library ("garace_sky130_ss_125C_1v62") {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (garace_constraint_8_2b7ed950) {
-          index_1 ("0.010000, 0.044500, 0.061750, 0.079000, 0.085337, 0.289500, 0.500000, 1.500000");
-          values ("0.130667, 0.131667, 0.134667, 0.140604, 0.143228, 0.482500, 0.833333, 2.500000");
+        rise_constraint (garace_constraint_10_383b0db3) {
+          index_1 ("0.010000, 0.044500, 0.061750, 0.079000, 0.085337, 0.088506, 0.187418, 0.289500, 0.500000, 1.500000");
+          values ("0.135667, 0.136667, 0.138667, 0.143104, 0.146338, 0.147510, 0.312363, 0.482500, 0.833333, 2.500000");
         }
         fall_constraint (garace_constraint_8_4fdaf11c) {
           index_1 ("0.010000, 0.068500, 0.097750, 0.127000, 0.136054, 0.313500, 0.500000, 1.500000");
@@ -223,9 +227,9 @@ library ("garace_sky130_ss_125C_1v62") {
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (garace_constraint_9_354f9514) {
-          index_1 ("0.010000, 0.049900, 0.089800, 0.169600, 0.281320, 0.282394, 0.334800, 0.500000, 1.500000");
-          values ("0.284667, 0.303667, 0.330667, 0.387667, 0.469867, 0.470657, 0.558000, 0.833333, 2.500000");
+        fall_constraint (garace_constraint_13_75deec89) {
+          index_1 ("0.010000, 0.029950, 0.049900, 0.089800, 0.169600, 0.225460, 0.281320, 0.282394, 0.300652, 0.304564, 0.334800, 0.500000, 1.500000");
+          values ("0.303667, 0.309667, 0.319667, 0.343667, 0.399667, 0.441667, 0.486867, 0.487657, 0.504087, 0.507607, 0.558000, 0.833333, 2.500000");
         }
       }
     }
