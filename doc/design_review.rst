@@ -251,5 +251,5 @@ This table is our answer to the design review of the first plan and to the cases
      - Serious
      - A RESET_B pulse width held at the constraint load but not with Q loaded.
      - Fixed. Each pulse is searched at every load of the kit's clock-to-output index, and the largest is written.
-     - Replay at midpoint loads and the rows of ``tests/cases/replay/pulses.toml``.
+     - Replay at both ends and the midpoints of the load range, and the rows of ``tests/cases/replay/pulses.toml``.
      - none

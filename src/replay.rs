@@ -371,10 +371,10 @@ fn plan_constraints(plan: &mut Plan, cell: &CellDesc, model: &CellModel, wanted:
     Ok(())
 }
 
-// Each pulse width is the largest over its side states and over loads between the searched
-// ones, the midpoint of each interval of the kit's clock-to-output loads.
+// Each pulse width is the largest over its side states and over the load range: both ends of
+// the kit's clock-to-output loads and the midpoint of each interval between them.
 fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut Option<Draw>, searched_loads: &[f64]) -> Result<()> {
-    let loads = unseen_loads(searched_loads)?;
+    let loads = replay_loads(searched_loads)?;
     for p in pulses(cell) {
         let table = pulse_table(&p, cell, model)?;
         let list = pick(&table, draw);
@@ -391,11 +391,19 @@ fn plan_pulses(plan: &mut Plan, cell: &CellDesc, model: &CellModel, draw: &mut O
     Ok(())
 }
 
-pub fn unseen_loads(searched: &[f64]) -> Result<Vec<f64>> {
+// A width that grows with load all the way to the heaviest one binds at the range's end,
+// which no midpoint reaches, so the ends are replayed as well, at slews the search never saw.
+pub fn replay_loads(searched: &[f64]) -> Result<Vec<f64>> {
+    let (Some(first), Some(last)) = (searched.first(), searched.last()) else {
+        bail!("no pulse loads to replay");
+    };
     if searched.len() < 2 {
-        bail!("{} pulse loads leave no interval to replay in", searched.len());
+        bail!("{} pulse load leaves no interval to replay in", searched.len());
     }
-    Ok(searched.windows(2).map(|w| (w[0] + w[1]) / 2.0).collect())
+    let mut loads = vec![*first];
+    loads.extend(searched.windows(2).map(|w| (w[0] + w[1]) / 2.0));
+    loads.push(*last);
+    Ok(loads)
 }
 
 // ROWS OF OUR OWN
@@ -487,7 +495,7 @@ fn same_pulse_task(a: &Task, b: &Task) -> bool {
 // Only a need past the written width counts against the gate.
 pub fn row_miss(label: &str, table: &Table, slew_ns: f64, replayed_ns: f64) -> Result<Miss> {
     let table_ns = table.lookup(&[slew_ns])?;
-    let error_ps = (((replayed_ns - table_ns).max(0.0)) * 1e9).round() / 1e6;
+    let error_ps = if replayed_ns > table_ns { error_ps(table_ns, replayed_ns) } else { 0.0 };
     Ok(Miss { arc: label.to_string(), point: vec![slew_ns], table_ns, replayed_ns, error_ps, limit_ps: CONSTRAINT_LIMIT_PS })
 }
 
@@ -985,12 +993,13 @@ mod tests {
     }
 
     #[test]
-    fn pulse_replay_loads_lie_between_the_searched_ones() {
-        let loads = unseen_loads(&[5e-16, 2.5e-14, 1.7e-13]).unwrap();
-        assert_eq!(loads.len(), 2);
-        assert!((loads[0] - 1.275e-14).abs() < 1e-27 && (loads[1] - 9.75e-14).abs() < 1e-27);
-        assert!(unseen_loads(&[5e-16]).is_err());
-        assert!(unseen_loads(&[]).is_err());
+    fn pulse_replay_loads_are_the_ends_and_the_midpoints() {
+        let loads = replay_loads(&[5e-16, 2.5e-14, 1.7e-13]).unwrap();
+        assert_eq!(loads.len(), 4);
+        assert_eq!((loads[0], loads[3]), (5e-16, 1.7e-13));
+        assert!((loads[1] - 1.275e-14).abs() < 1e-27 && (loads[2] - 9.75e-14).abs() < 1e-27);
+        assert!(replay_loads(&[5e-16]).is_err());
+        assert!(replay_loads(&[]).is_err());
     }
 
     // ROWS

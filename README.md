@@ -161,7 +161,7 @@ A run with `--lib` on a committed sample cuts or extracts the cell's netlist afr
    A pulse width is searched with every output at each load of the kit's clock-to-output index, in every side state, and the largest is written. Each load after the first runs the widest pulse found so far and is searched only where that pulse fails either criterion. Recovery and removal carry the first of those loads, the constraint load, on every output.
    Each history's table is one task, searched row by row in one worker. A point whose upper, left and upper-left neighbours are done starts from the plane through them, upper plus left less upper-left, with a 2 ps bracket. Any other point starts from its nearest finished neighbour with a 16 ps bracket, and the table's first point from the task's start. A start off by more than its bracket widens the bracket by doubling, so the start sets the cost and moves a value only within the resolution.
 6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
-7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It takes each pulse width at the midpoint of every interval of the pulse loads. With `--points` it also runs the rows of a points file that name its cell, corner and netlist, each one pulse at one side state, slew and load, which miss only where they need more than the written width plus the replay gate. `tests/cases/replay/pulses.toml` holds such rows, and the CI sample and the release parts replay with it. It writes a verdict beside each per-cell file. A replay that stops with an error removes the per-cell file and writes a failing verdict with that error, as a failed characterisation does.
+7. Replay simulates unseen points and compares them with the table interpolated as OpenSTA interpolates. It takes each pulse width at both ends of the pulse loads and at the midpoint of every interval between them. With `--points` it also runs the rows of a points file that name its cell, corner and netlist, each one pulse at one side state, slew and load, which miss only where they need more than the written width plus the replay gate. `tests/cases/replay/pulses.toml` holds such rows, and the CI sample and the release parts replay with it. It writes a verdict beside each per-cell file. A replay that stops with an error removes the per-cell file and writes a failing verdict with that error, as a failed characterisation does.
 8. Merge takes only cells with a passing verdict. It stops on a missing replay verdict, and it leaves a failing cell out and prints its pending row with the measured error.
 9. The path check and signoff judge the merged library. Their verdicts name the per-cell file or library they judged by its SHA-256 hash, and the next merge leaves out a cell, or drops the library, against which a failing verdict stands. A verdict is void once its file changes, so a mended cell comes back.
 
