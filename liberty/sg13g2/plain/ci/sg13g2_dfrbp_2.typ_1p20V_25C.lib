@@ -3,9 +3,10 @@ library ("garace_sg13g2_typ_1p20V_25C") {
   /* glitch limit: 10% of the swing */
   /* criterion: the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal) */
   /* bisection resolution: 1 ps */
-  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry */
+  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held at its far level for 1 ns and ending before the first measured edge (high on a flop's clock, low on a latch's GATE, which rests high before its closing edge); each cell group says which state set its largest entry */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
-  /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
+  /* constraint load: every output carries the first load of the cell's clock-to-output table while recovery and removal are searched, and each cell group gives that load */
+  /* pulse loads: a pulse width is the largest over every load of the kit's clock-to-output index, carried by every output, from the constraint load up; each cell group gives those loads */
   /* transient step: 2 ps print step, 2 ps largest internal step */
   /* netlist: plain */
   technology (cmos);
@@ -36,9 +37,9 @@ library ("garace_sg13g2_typ_1p20V_25C") {
   default_operating_conditions : "typ_1p20V_25C";
   voltage_map ("VDD", 1.200000);
   voltage_map ("VSS", 0.000000);
-  lu_table_template (garace_constraint_5_3b658ceb) {
+  lu_table_template (garace_constraint_7_993a034a) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.018600, 0.090000, 0.516360, 1.263000, 2.507400");
+    index_1 ("0.018600, 0.054300, 0.087659, 0.090000, 0.516360, 1.263000, 2.507400");
   }
   lu_table_template (garace_constraint_7_ea36ca45) {
     variable_1 : constrained_pin_transition;
@@ -55,9 +56,10 @@ library ("garace_sg13g2_typ_1p20V_25C") {
     index_2 ("0.001000, 0.002432, 0.003863, 0.006725, 0.008156, 0.009587, 0.012450, 0.018175, 0.023900, 0.046800, 0.078000, 0.129600, 0.216000, 0.360000, 0.600000");
   }
   cell ("sg13g2_dfrbp_2") {
-    /* run: garace characterise --kit sg13g2 --corner typ_1p20V_25C --netlist plain --cell sg13g2_dfrbp_2 --jobs 2 --build /work/acc/build-sgci --families pulse,delay at 712ebe7 with ngspice-45 */
+    /* run: garace characterise --kit sg13g2 --corner typ_1p20V_25C --netlist plain --cell sg13g2_dfrbp_2 --jobs 8 --families pulse,delay at effbdae with ngspice-45 */
     /* constraint load: 0.001000 pF on every output */
     /* narrowed sample: pulse, delay built here, recovery, removal, asynchronous left to the release build */
+    /* pulse loads: 0.001000, 0.046800, 0.078000, 0.129600, 0.216000, 0.360000, 0.600000 pF on every output */
     /* CLK high pulse width at 0.094200 ns slew is the pulse floor */
     /* CLK high pulse width at 0.301080 ns slew is the pulse floor */
     /* CLK high pulse width at 0.516360 ns slew is the pulse floor */
@@ -130,9 +132,9 @@ library ("garace_sg13g2_typ_1p20V_25C") {
           index_1 ("0.018600, 0.052200, 0.085800, 0.094200, 0.301080, 0.516360, 1.263000, 2.507400");
           values ("0.143000, 0.147000, 0.154250, 0.157000, 0.501800, 0.860600, 2.105000, 4.179000");
         }
-        fall_constraint (garace_constraint_5_3b658ceb) {
-          index_1 ("0.018600, 0.090000, 0.516360, 1.263000, 2.507400");
-          values ("0.149000, 0.150000, 0.860600, 2.105000, 4.179000");
+        fall_constraint (garace_constraint_7_993a034a) {
+          index_1 ("0.018600, 0.054300, 0.087659, 0.090000, 0.516360, 1.263000, 2.507400");
+          values ("0.149000, 0.148000, 0.148574, 0.150000, 0.860600, 2.105000, 4.179000");
         }
       }
     }
