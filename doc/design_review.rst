@@ -249,7 +249,7 @@ This table is our answer to the design review of the first plan and to the cases
      - ``garace:study:temperature``
    * - L1
      - Serious
-     - A RESET_B pulse width held at the constraint load but not with Q loaded.
-     - Fixed. Each pulse is searched at every load of the kit's clock-to-output index, and the largest is written.
-     - Replay at both ends and the midpoints of the load range, and the rows of ``tests/cases/replay/pulses.toml``.
+     - RESET_B pulse width short with Q loaded.
+     - Fixed. The largest width over the kit's clock-to-output loads is written.
+     - Replay at the ends and midpoints of those loads, and ``tests/cases/replay/pulses.toml``.
      - none

@@ -3,9 +3,10 @@ library ("garace_sky130_tt_025C_1v80") {
   /* glitch limit: 10% of the swing */
   /* criterion: the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal) */
   /* bisection resolution: 1 ps */
-  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry */
+  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held at its far level for 1 ns and ending before the first measured edge (high on a flop's clock, low on a latch's GATE, which rests high before its closing edge); each cell group says which state set its largest entry */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
-  /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
+  /* constraint load: every output carries the first load of the cell's clock-to-output table while recovery and removal are searched, and each cell group gives that load */
+  /* pulse loads: a pulse width is the largest over every load of the kit's clock-to-output index, carried by every output, from the constraint load up; each cell group gives those loads */
   /* transient step: 4 ps print step, 4 ps largest internal step */
   /* netlist: extracted */
   technology (cmos);
@@ -38,13 +39,13 @@ library ("garace_sky130_tt_025C_1v80") {
   voltage_map ("VNB", 0.000000);
   voltage_map ("VPB", 1.800000);
   voltage_map ("VPWR", 1.800000);
-  lu_table_template (garace_constraint_10_d9dd1be8) {
-    variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.041350, 0.072700, 0.135400, 0.286937, 0.300587, 0.302318, 0.317700, 0.500000, 1.500000");
-  }
   lu_table_template (garace_constraint_11_ad238578) {
     variable_1 : related_pin_transition;
     index_1 ("0.010000, 0.037150, 0.064300, 0.091450, 0.118600, 0.147716, 0.154219, 0.228508, 0.309300, 0.500000, 1.500000");
+  }
+  lu_table_template (garace_constraint_11_7806906a) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.010000, 0.041350, 0.072700, 0.135400, 0.211168, 0.286937, 0.300587, 0.302318, 0.317700, 0.500000, 1.500000");
   }
   lu_table_template (garace_constraint_11x11_db7acb06) {
     variable_1 : related_pin_transition;
@@ -70,9 +71,9 @@ library ("garace_sky130_tt_025C_1v80") {
     index_1 ("0.010000, 0.071250, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
     index_2 ("0.010000, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
   }
-  lu_table_template (garace_constraint_6_27ca9f57) {
+  lu_table_template (garace_constraint_7_754bdbc7) {
     variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.057700, 0.103059, 0.105400, 0.500000, 1.500000");
+    index_1 ("0.010000, 0.057700, 0.103059, 0.104873, 0.105400, 0.500000, 1.500000");
   }
   lu_table_template (garace_constraint_8_9f4762bd) {
     variable_1 : related_pin_transition;
@@ -97,8 +98,10 @@ library ("garace_sky130_tt_025C_1v80") {
     index_2 ("0.000500, 0.001319, 0.003479, 0.006328, 0.009178, 0.024210, 0.044037, 0.063864, 0.168467");
   }
   cell ("sky130_fd_sc_hd__dfbbp_1") {
-    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfbbp_1 --jobs 8 at abdcc55 with ngspice-45 */
+    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfbbp_1 --jobs 3 --build build-sky130_fd_sc_hd__dfbbp_1 at e1ab3be with ngspice-45 */
     /* constraint load: 0.000500 pF on every output */
+    /* pulse loads: 0.000500, 0.001319, 0.003479, 0.009178, 0.024210, 0.063864, 0.168467 pF on every output */
+    /* CLK high pulse width at 0.104873 ns slew is the pulse floor */
     /* CLK high pulse width at 0.105400 ns slew is the pulse floor */
     /* CLK high pulse width at 0.500000 ns slew is the pulse floor */
     /* CLK high pulse width at 1.500000 ns slew is the pulse floor */
@@ -188,9 +191,9 @@ library ("garace_sky130_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (garace_constraint_6_27ca9f57) {
-          index_1 ("0.010000, 0.057700, 0.103059, 0.105400, 0.500000, 1.500000");
-          values ("0.175667, 0.173667, 0.174240, 0.175667, 0.833333, 2.500000");
+        rise_constraint (garace_constraint_7_754bdbc7) {
+          index_1 ("0.010000, 0.057700, 0.103059, 0.104873, 0.105400, 0.500000, 1.500000");
+          values ("0.175667, 0.173667, 0.174240, 0.174788, 0.175667, 0.833333, 2.500000");
         }
         fall_constraint (garace_constraint_8_9f4762bd) {
           index_1 ("0.010000, 0.080500, 0.115750, 0.151000, 0.162776, 0.325500, 0.500000, 1.500000");
@@ -312,9 +315,9 @@ library ("garace_sky130_tt_025C_1v80") {
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
-        fall_constraint (garace_constraint_10_d9dd1be8) {
-          index_1 ("0.010000, 0.041350, 0.072700, 0.135400, 0.286937, 0.300587, 0.302318, 0.317700, 0.500000, 1.500000");
-          values ("0.225667, 0.243667, 0.269667, 0.330667, 0.487228, 0.500978, 0.503863, 0.529500, 0.833333, 2.500000");
+        fall_constraint (garace_constraint_11_7806906a) {
+          index_1 ("0.010000, 0.041350, 0.072700, 0.135400, 0.211168, 0.286937, 0.300587, 0.302318, 0.317700, 0.500000, 1.500000");
+          values ("0.225667, 0.243667, 0.269667, 0.330667, 0.406947, 0.487228, 0.500978, 0.503863, 0.529500, 0.833333, 2.500000");
         }
       }
     }

@@ -3,9 +3,10 @@ library ("garace_sky130_tt_025C_1v80") {
   /* glitch limit: 10% of the swing */
   /* criterion: the more conservative of pass-fail (Q within 10% of its rail at the end of the window) and push-out (glitch for removal) */
   /* bisection resolution: 1 ps */
-  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held high for 1 ns and ending before the first measured edge; each cell group says which state set its largest entry */
+  /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held at its far level for 1 ns and ending before the first measured edge (high on a flop's clock, low on a latch's GATE, which rests high before its closing edge); each cell group says which state set its largest entry */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
-  /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
+  /* constraint load: every output carries the first load of the cell's clock-to-output table while recovery and removal are searched, and each cell group gives that load */
+  /* pulse loads: a pulse width is the largest over every load of the kit's clock-to-output index, carried by every output, from the constraint load up; each cell group gives those loads */
   /* transient step: 4 ps print step, 4 ps largest internal step */
   /* netlist: extracted */
   technology (cmos);
@@ -58,9 +59,9 @@ library ("garace_sky130_tt_025C_1v80") {
     variable_1 : related_pin_transition;
     index_1 ("0.010000, 0.093400, 0.171008, 0.176800, 0.500000, 1.500000");
   }
-  lu_table_template (garace_constraint_8_4128bc16) {
+  lu_table_template (garace_constraint_9_3c83e476) {
     variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.130000, 0.285927, 0.294302, 0.300463, 0.315000, 0.500000, 1.500000");
+    index_1 ("0.010000, 0.130000, 0.285927, 0.293146, 0.294302, 0.300463, 0.315000, 0.500000, 1.500000");
   }
   lu_table_template (garace_delay_8x7_c7ebcf6e) {
     variable_1 : input_net_transition;
@@ -69,9 +70,9 @@ library ("garace_sky130_tt_025C_1v80") {
     index_2 ("0.000500, 0.001461, 0.004269, 0.012476, 0.036456, 0.106528, 0.311289");
   }
   cell ("sky130_fd_sc_hd__dfstp_2") {
-    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfstp_2 --jobs 3 at 7a632a0 with ngspice-45 */
+    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dfstp_2 --jobs 2 --build build-sky130_fd_sc_hd__dfstp_2 at e1ab3be with ngspice-45 */
     /* constraint load: 0.000500 pF on every output */
-    /* CLK high pulse width at 0.176800 ns slew is the pulse floor */
+    /* pulse loads: 0.000500, 0.001461, 0.004269, 0.012476, 0.036456, 0.106528, 0.311289 pF on every output */
     /* CLK high pulse width at 0.500000 ns slew is the pulse floor */
     /* CLK high pulse width at 1.500000 ns slew is the pulse floor */
     /* CLK low pulse width at 0.135362 ns slew is the pulse floor */
@@ -79,6 +80,7 @@ library ("garace_sky130_tt_025C_1v80") {
     /* CLK low pulse width at 0.301800 ns slew is the pulse floor */
     /* CLK low pulse width at 0.500000 ns slew is the pulse floor */
     /* CLK low pulse width at 1.500000 ns slew is the pulse floor */
+    /* SET_B low pulse width at 0.293146 ns slew is the pulse floor */
     /* SET_B low pulse width at 0.294302 ns slew is the pulse floor */
     /* SET_B low pulse width at 0.300463 ns slew is the pulse floor */
     /* SET_B low pulse width at 0.315000 ns slew is the pulse floor */
@@ -151,7 +153,7 @@ library ("garace_sky130_tt_025C_1v80") {
         timing_type : min_pulse_width;
         rise_constraint (garace_constraint_6_8c0f130d) {
           index_1 ("0.010000, 0.093400, 0.171008, 0.176800, 0.500000, 1.500000");
-          values ("0.294667, 0.289667, 0.287386, 0.294667, 0.833333, 2.500000");
+          values ("0.303667, 0.298667, 0.297133, 0.297667, 0.833333, 2.500000");
         }
         fall_constraint (garace_constraint_11_bbd23d55) {
           index_1 ("0.010000, 0.033400, 0.056800, 0.080200, 0.103600, 0.129324, 0.135362, 0.215562, 0.301800, 0.500000, 1.500000");
@@ -216,9 +218,9 @@ library ("garace_sky130_tt_025C_1v80") {
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
-        fall_constraint (garace_constraint_8_4128bc16) {
-          index_1 ("0.010000, 0.130000, 0.285927, 0.294302, 0.300463, 0.315000, 0.500000, 1.500000");
-          values ("0.216667, 0.329667, 0.481545, 0.490503, 0.500772, 0.525000, 0.833333, 2.500000");
+        fall_constraint (garace_constraint_9_3c83e476) {
+          index_1 ("0.010000, 0.130000, 0.285927, 0.293146, 0.294302, 0.300463, 0.315000, 0.500000, 1.500000");
+          values ("0.216667, 0.329667, 0.481545, 0.488577, 0.490503, 0.500772, 0.525000, 0.833333, 2.500000");
         }
       }
     }

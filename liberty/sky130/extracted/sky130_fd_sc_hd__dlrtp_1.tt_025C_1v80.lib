@@ -5,7 +5,8 @@ library ("garace_sky130_tt_025C_1v80") {
   /* bisection resolution: 1 ps */
   /* clock history: recovery and removal are the larger over two states of the clock while the pin is asserted, at rest since the operating point and one full pulse at the table's sharpest clock slew held at its far level for 1 ns and ending before the first measured edge (high on a flop's clock, low on a latch's GATE, which rests high before its closing edge); each cell group says which state set its largest entry */
   /* pulse floor: a searched pulse is never narrower than the full ramp of its edges (20% to 80% time / 0.6); where the cell works at the floor the floor is written and the cell group says so */
-  /* constraint load: every output carries the first load of the cell's clock-to-output table while constraints and pulse widths are searched, and each cell group gives that load */
+  /* constraint load: every output carries the first load of the cell's clock-to-output table while recovery and removal are searched, and each cell group gives that load */
+  /* pulse loads: a pulse width is the largest over every load of the kit's clock-to-output index, carried by every output, from the constraint load up; each cell group gives those loads */
   /* transient step: 4 ps print step, 4 ps largest internal step */
   /* netlist: extracted */
   technology (cmos);
@@ -38,19 +39,19 @@ library ("garace_sky130_tt_025C_1v80") {
   voltage_map ("VNB", 0.000000);
   voltage_map ("VPB", 1.800000);
   voltage_map ("VPWR", 1.800000);
+  lu_table_template (garace_constraint_11_07a5ba4c) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.010000, 0.032800, 0.055600, 0.087048, 0.094303, 0.117519, 0.119067, 0.182424, 0.277800, 0.500000, 1.500000");
+  }
   lu_table_template (garace_constraint_11x9_b93da09e) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.010000, 0.132500, 0.193750, 0.255000, 0.377500, 0.500000, 0.625000, 0.750000, 1.000000, 1.250000, 1.500000");
     index_2 ("0.010000, 0.071250, 0.132500, 0.255000, 0.377500, 0.500000, 0.750000, 1.000000, 1.500000");
   }
-  lu_table_template (garace_constraint_6_daf8a0c5) {
+  lu_table_template (garace_constraint_7_9bea38f8) {
     variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.058600, 0.103729, 0.107200, 0.500000, 1.500000");
-  }
-  lu_table_template (garace_constraint_8_414d6f0d) {
-    variable_1 : related_pin_transition;
-    index_1 ("0.010000, 0.055600, 0.087048, 0.094303, 0.182424, 0.277800, 0.500000, 1.500000");
+    index_1 ("0.010000, 0.058600, 0.103729, 0.106698, 0.107200, 0.500000, 1.500000");
   }
   lu_table_template (garace_delay_10x9_47153ba2) {
     variable_1 : input_net_transition;
@@ -71,12 +72,14 @@ library ("garace_sky130_tt_025C_1v80") {
     index_2 ("0.000500, 0.001304, 0.003402, 0.008874, 0.023146, 0.060374, 0.157481");
   }
   cell ("sky130_fd_sc_hd__dlrtp_1") {
-    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dlrtp_1 --jobs 6 at 2169a3a with ngspice-45 */
+    /* run: garace characterise --kit sky130 --corner tt_025C_1v80 --netlist extracted --cell sky130_fd_sc_hd__dlrtp_1 --jobs 2 --build build-sky130_fd_sc_hd__dlrtp_1 at e1ab3be with ngspice-45 */
     /* constraint load: 0.000500 pF on every output */
+    /* pulse loads: 0.000500, 0.001304, 0.003402, 0.008874, 0.023146, 0.060374, 0.157481 pF on every output */
+    /* GATE high pulse width at 0.106698 ns slew is the pulse floor */
     /* GATE high pulse width at 0.107200 ns slew is the pulse floor */
     /* GATE high pulse width at 0.500000 ns slew is the pulse floor */
     /* GATE high pulse width at 1.500000 ns slew is the pulse floor */
-    /* RESET_B low pulse width at 0.094303 ns slew is the pulse floor */
+    /* RESET_B low pulse width at 0.119067 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.182424 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.277800 ns slew is the pulse floor */
     /* RESET_B low pulse width at 0.500000 ns slew is the pulse floor */
@@ -142,9 +145,9 @@ library ("garace_sky130_tt_025C_1v80") {
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
-        rise_constraint (garace_constraint_6_daf8a0c5) {
-          index_1 ("0.010000, 0.058600, 0.103729, 0.107200, 0.500000, 1.500000");
-          values ("0.178667, 0.175667, 0.174904, 0.178667, 0.833333, 2.500000");
+        rise_constraint (garace_constraint_7_9bea38f8) {
+          index_1 ("0.010000, 0.058600, 0.103729, 0.106698, 0.107200, 0.500000, 1.500000");
+          values ("0.181667, 0.178667, 0.177605, 0.177830, 0.178667, 0.833333, 2.500000");
         }
       }
     }
@@ -206,9 +209,9 @@ library ("garace_sky130_tt_025C_1v80") {
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (garace_constraint_8_414d6f0d) {
-          index_1 ("0.010000, 0.055600, 0.087048, 0.094303, 0.182424, 0.277800, 0.500000, 1.500000");
-          values ("0.092667, 0.123667, 0.151080, 0.157172, 0.304040, 0.463000, 0.833333, 2.500000");
+        fall_constraint (garace_constraint_11_07a5ba4c) {
+          index_1 ("0.010000, 0.032800, 0.055600, 0.087048, 0.094303, 0.117519, 0.119067, 0.182424, 0.277800, 0.500000, 1.500000");
+          values ("0.100667, 0.115667, 0.135667, 0.166080, 0.173172, 0.196865, 0.198445, 0.304040, 0.463000, 0.833333, 2.500000");
         }
       }
     }

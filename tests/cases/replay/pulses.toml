@@ -1,6 +1,6 @@
 # RESET_B low pulse with CLK high and Q loaded
-# At 0.05 pF on Q the slave's storage node is still high when RESET_B releases, so Q's fall
-# stalls; with every output at the constraint load this state needed no wider pulse.
+# At 0.05 pF on Q the slave's storage node is still high when RESET_B releases, and Q's fall
+# stalls.
 [[pulse]]
 kit = "sky130"
 netlist = "extracted"

@@ -2,7 +2,7 @@
 
 We give here the measured error of every gate and recorded figure. Each figure names the run that made it.
 
-- The CI replay figures come from the sample runs of this landing under the time-step scheme: sky130_fd_sc_hd__dfrtp_1 characterised and replayed at commit 99d16b8 with the 4 ps step in the spans and two workers, over both clock histories, and sg13g2_dfrbp_2 narrowed to its pulse widths and clock-to-output delays (with capacitance and leakage) at commit 712ebe7 with the 2 ps step in the spans and two workers. Both files are the committed CI copies that signoff's rebuilt check compares with each fresh build, which CI makes with as many workers as the machine has cores. The timed-path and signoff figures of CI come from the CI trial run named in their sections.
+- The CI replay figures come from the sample runs with the pulse widths searched at the pulse loads: sky130_fd_sc_hd__dfrtp_1 characterised at commit a57ea9a with three workers and replayed by the fresh-clone CI run of commit e1ab3be, and sg13g2_dfrbp_2 narrowed to its pulse widths and clock-to-output delays (with capacitance and leakage) at commit effbdae with eight workers. Both files are the committed CI copies that signoff's rebuilt check compares with each fresh build, which CI makes with as many workers as the machine has cores. The timed-path and signoff figures of CI come from the CI trial run named in their sections.
 - The release figures on the grids of the six-round rule come from `make part KIT=sky130 NETLIST=... CORNER=...` on this machine, on grids refined at commit 6c2517d, with the push-out reference taken per point and the 10 ps step. Those parts searched recovery and removal with the clock at rest only, and the parts named in the section on the clock's history ran again.
 - The figures of the earlier release parts, made before the reference was taken per point and with three rounds of refinement, are kept in their own tables. Their grids are withdrawn, and those parts have not run again.
 
@@ -14,8 +14,8 @@ sky130_fd_sc_hd__dfstp_2 (SET_B) and sky130_fd_sc_hd__dfbbp_1 (RESET_B and SET_B
 
 | Cell | Points | Recovery | Removal | Pulse width | Delay | Slew | Verdict | Run |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfstp_2 | 177 | 1.00 ps | 1.00 ps | 2.00 ps (SET_B low at 0.05 ns) | 4.97 of 22.0 ps (Q from CLK, cell_fall, at 0.405 ns and 0.0205 pF) | 0.60 of 2.6 ps (Q from CLK, rise_transition) | pass | sample characterised at commit 7a632a0 with three workers, replayed with the same binary |
-| sky130_fd_sc_hd__dfbbp_1 | 417 | 1.00 ps | 1.00 ps | 2.00 ps (CLK low at 0.217 ns) | 6.48 of 23.0 ps (Q_N from CLK, cell_rise, at 0.934 ns and 0.0008 pF) | 1.79 of 7.9 ps (Q_N from SET_B, fall_transition, at 0.792 ns and 0.0308 pF) | pass | sample characterised at commit abdcc55 with eight workers, replayed with the same binary |
+| sky130_fd_sc_hd__dfstp_2 | 178 | 1.00 ps | 1.00 ps | 2.00 ps (CLK high at 0.285 ns) | 4.97 of 22.0 ps (Q from CLK, cell_fall, at 0.405 ns and 0.0205 pF) | 0.60 of 2.6 ps (Q from CLK, rise_transition) | pass | sample characterised and replayed at commit e1ab3be with two workers, pulse widths at the pulse loads |
+| sky130_fd_sc_hd__dfbbp_1 | 419 | 1.00 ps | 1.00 ps | 2.00 ps (CLK low at 0.217 ns) | 6.48 of 23.0 ps (Q_N from CLK, cell_rise, at 0.934 ns and 0.0008 pF) | 1.79 of 7.9 ps (Q_N from SET_B, fall_transition, at 0.792 ns and 0.0308 pF) | pass | sample characterised and replayed at commit e1ab3be with three workers, pulse widths at the pulse loads |
 
 Refinement judges the tables of Q, and Q_N takes the same grid, so replay's points on Q_N are the only unseen points of its tables. Its worst delay and slew both lie on Q_N, within a third of their limits.
 
@@ -72,18 +72,18 @@ On dfbbp_1 each pin has its chain, with the other pin of the capturing flop held
 
 ## The latch
 
-sky130_fd_sc_hd__dlrtp_1 is built at tt_025C_1v80 on the extracted netlist, on a grid refined from the kit's base grid at commit a9bd134 and committed at 2169a3a. The sample was characterised and replayed at commit 2169a3a with six workers. Its recovery and removal sit on GATE's closing edge and recovery's push-out is timed from the release, as the README's section on the latch gives.
+sky130_fd_sc_hd__dlrtp_1 is built at tt_025C_1v80 on the extracted netlist, on a grid refined from the kit's base grid at commit a9bd134 and committed at 2169a3a, and its pulse tables were refined again at the pulse loads at commit a4f188a. The sample was characterised and replayed at commit e1ab3be with two workers. Its recovery and removal sit on GATE's closing edge and recovery's push-out is timed from the release, as the README's section on the latch gives.
 
 ### Replay
 
-278 points, pass.
+282 points, pass.
 
 | Arc kind | Worst error | Limit | Where |
 |---|---|---|---|
 | Recovery (`recovery_falling`) | 2.00 ps | 5 ps | RESET_B 0.0508 ns, GATE 0.0304 ns |
 | Removal (`removal_falling`) | 2.00 ps | 5 ps | RESET_B 0.0508 ns, GATE 0.0304 ns |
-| Pulse width, RESET_B low | 2.00 ps | 5 ps | 0.0252 ns |
-| Pulse width, GATE high | 1.35 ps | 5 ps | 0.1049 ns |
+| Pulse width, RESET_B low | 2.00 ps | 5 ps | 0.0176 ns |
+| Pulse width, GATE high | 0.15 ps | 5 ps | 0.1047 ns |
 | Delay | 5.84 ps | 22.8 ps | Q from D, cell_fall at 0.934 ns and 0.0008 pF |
 | Slew | 1.90 ps | 8.2 ps | Q from RESET_B, fall_transition at 0.934 ns and 0.0356 pF |
 
@@ -239,10 +239,10 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 
 | Cell, corner, netlist | Points | Kind | Worst error | Limit | Where |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 240 | constraint | 2.00 ps | 5 ps | CLK high pulse at CLK 0.218 ns |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 245 | constraint | 4.00 ps | 5 ps | RESET_B low pulse at 0.022 ns |
 | | | delay | 3.77 ps | 21.1 ps | Q from CLK, cell_fall, at 0.176 ns and 0.0197 pF |
 | | | slew | 1.43 ps | 4.4 ps | Q from RESET_B, fall_transition, at 0.405 ns and 0.0145 pF |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 367 | constraint | 2.20 ps | 5 ps | CLK low pulse at CLK 0.0662 ns |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 369 | constraint | 1.33 ps | 5 ps | RESET_B low pulse at 0.1805 ns |
 | | | delay | 4.97 ps | 34.4 ps | Q_N from CLK, cell_fall, at 1.678 ns and 0.187 pF |
 | | | slew | 0.62 ps | 4.4 ps | Q_N from CLK, fall_transition, at 0.381 ns and 0.0315 pF |
 
@@ -250,10 +250,29 @@ The narrowed sg13g2 file holds no recovery, removal or clear table. The committe
 
 A free worker takes the next task, so the order in which a session runs its steps changes from run to run and with the worker count. No step depends on the steps its session ran before (performance report, Session history), and `make workers` builds the CI cell with one and with three workers and compares the files. signoff's rebuilt check compares every fresh per-cell file with its committed copy.
 
+### Pulse widths under load
+
+Each pulse width is the largest over the loads of the kit's clock-to-output index, and replay takes it at both ends of those loads and at the midpoint of every interval between them, at slews the search never saw. Replay also runs the rows of `tests/cases/replay/pulses.toml`, each one pulse in one side state at one slew and load, which miss only where they need more than the written width plus the 5 ps gate.
+
+| Cell, corner, netlist | Points | Worst constraint | Where | Run |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 245 | 4.00 ps | RESET_B low pulse at 0.022 ns | CI sample, replayed by the fresh-clone CI run of commit e1ab3be |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 215 | 4.00 ps | RESET_B low pulse at 0.188 ns | committed sample, characterised at commit a57ea9a and again, to an equal file less the run line, and replayed at commit e1ab3be, two workers |
+| sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 369 | 1.33 ps | RESET_B low pulse at 0.1805 ns | CI copy, commit effbdae, eight workers |
+
+The rows hold the RESET_B low pulse of sky130_fd_sc_hd__dfrtp_1 with CLK high, D high and Q storing 1, at 0.0214 ns and 0.05 pF on every output. In that state the slave's storage node is still high when RESET_B releases, and a loaded Q stalls on its fall.
+
+| Row | Needed | Written | Verdict | Run |
+|---|---|---|---|---|
+| tt_025C_1v80, extracted | 274.8 ps | 279.8 ps | pass | CI sample, the fresh-clone CI run of commit e1ab3be |
+| ss_125C_1v62, plain | 307.1 ps | 307.1 ps | pass | committed sample, replayed at commit e1ab3be |
+
 ### Release parts of sky130_fd_sc_hd__dfrtp_1
 
 | Corner | Netlist | Points | Constraint | Delay | Slew | Verdict | Run |
 |---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | extracted | 245 | 4.00 ps | 3.77 of 21.1 ps | 1.43 of 4.4 ps | pass | the CI sample at the pulse loads, the fresh-clone CI run of commit e1ab3be |
+| ss_125C_1v62 | plain | 215 | 4.00 ps | 8.34 of 31.8 ps | 0.72 of 3.5 ps | pass | the committed sample at the pulse loads, characterised and replayed at commit e1ab3be |
 | tt_025C_1v80 | extracted | 240 | 2.00 ps | 3.77 of 21.1 ps | 1.43 of 4.4 ps | pass | the CI sample under the time-step scheme, commit 99d16b8 |
 | ss_125C_1v62 | plain | 208 | 2.20 ps | 8.34 of 31.8 ps | 0.72 of 3.5 ps | pass | the committed sample under the time-step scheme, commit 99d16b8 |
 | tt_025C_1v80 | extracted | 240 | 2.00 ps | 3.77 of 21.1 ps | 1.44 of 4.4 ps | pass | the CI sample over both clock histories, commit dfffe5f |
@@ -296,10 +315,12 @@ Replay writes each arc kind's errors as a share of their limit, in tenths, as a 
 
 | Cell | Kind | <=0.1 | <=0.2 | <=0.3 | <=0.4 | <=0.5 | 0.5 to 1.0 | past the limit |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 42 | 28 | 2 | 8 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__dfrtp_1, extracted | constraint | 42 | 34 | 1 | 6 | 0 | 2 | 0 |
 | | delay | 69 | 11 | 0 | 0 | 0 | 0 | 0 |
-| | slew | 66 | 12 | 0 | 2 | 0 | 0 | 0 |
-| sg13g2_dfrbp_2, narrowed | constraint | 17 | 3 | 2 | 0 | 1 | 0 | 0 |
+| | slew | 67 | 11 | 0 | 2 | 0 | 0 | 0 |
+| sg13g2_dfrbp_2, narrowed | constraint | 20 | 4 | 1 | 0 | 0 | 0 | 0 |
+| | delay | 164 | 8 | 0 | 0 | 0 | 0 | 0 |
+| | slew | 166 | 6 | 0 | 0 | 0 | 0 | 0 |
 | sg13g2_dfrbp_2, whole sample | constraint | 57 | 14 | 2 | 0 | 1 | 0 | 0 |
 | | delay | 203 | 15 | 2 | 0 | 0 | 0 | 0 |
 | | slew | 212 | 8 | 0 | 0 | 0 | 0 | 0 |

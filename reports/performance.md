@@ -212,6 +212,43 @@ We accepted it on the recovery table of sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80
 
 garace prints the transients its ngspice sessions ran and the CPU time of the ngspice processes it reaped, once per command. The figures below are those lines. The machine had eight cores and ran 8 to 16 ngspice processes at once, so the CPU times carry some contention.
 
+### At the pulse loads
+
+Each pulse width is searched at every load of the kit's clock-to-output index (README, Flow step 5), seven loads on every kit. A later load first runs the widest pulse found so far, so a width that holds there costs one transient.
+
+The committed grids had their pulse tables split again and judged at those loads with `garace refine --only pulse --from-grid` at commit a4f188a. Recovery, removal and delay tables were carried over unchanged.
+
+| Grid | Netlist | Transients | ngspice CPU |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 3,266 | 651 s |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | extracted | 5,417 | 1,100 s |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | extracted | 4,557 | 923 s |
+| sky130_fd_sc_hd__dfrtp_1, ff_n40C_1v95 | extracted | 2,019 | 415 s |
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | plain | 2,513 | 486 s |
+| sky130_fd_sc_hd__dfrtp_1, ss_100C_1v60 | plain | 4,142 | 793 s |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62 | plain | 4,226 | 809 s |
+| sky130_fd_sc_hd__dfstp_2, tt_025C_1v80 | extracted | 2,678 | 735 s |
+| sky130_fd_sc_hd__dfbbp_1, tt_025C_1v80 | extracted | 4,308 | 1,363 s |
+| sky130_fd_sc_hd__dlrtp_1, tt_025C_1v80 | extracted | 1,549 | 213 s |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 1,718 | 2,926 s |
+
+The samples built on those grids:
+
+| Cell-corner | Netlist | Characterise | Of it, pulse | Replay | Run |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, CI sample | extracted | 5,045 transients, 1,002 s | 1,701, 371 s | 2,782, 568 s | commit a57ea9a, three workers |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, committed sample | plain | 5,899, 1,149 s | not recorded | 3,201, 633 s | commit a57ea9a, two workers |
+| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, the same again | plain | 5,899, 1,441 s | 2,117, 571 s | 3,645, 965 s | commit e1ab3be, two workers |
+| sky130_fd_sc_hd__dfstp_2, tt_025C_1v80, committed sample | extracted | 3,828, 1,183 s | 1,469, 537 s | 2,448, 909 s | commit e1ab3be, two workers |
+| sky130_fd_sc_hd__dfbbp_1, tt_025C_1v80, committed sample | extracted | 8,768, 3,191 s | 2,353, 1,051 s | 4,519, 1,844 s | commit e1ab3be, three workers |
+| sky130_fd_sc_hd__dlrtp_1, tt_025C_1v80, committed sample | extracted | 3,100, 537 s | 793, 143 s | 1,475, 279 s | commit e1ab3be, two workers |
+| sg13g2_dfrbp_2, typ_1p20V_25C, CI sample | plain | 1,364, 2,783 s | 960, 1,892 s | 1,246, 2,682 s | commit effbdae, eight workers |
+
+- The pulse family is a quarter to two fifths of a sky130 cell's transients and 70% of the sg13g2 CI sample's.
+- The runs at commit e1ab3be shared the eight cores with a fresh-clone CI run and with each other, up to twenty ngspice processes at once. The ss_125C_1v62 file equals the one built at commit a57ea9a less its run line. The replays at commit e1ab3be take the ends of the load range as well, so they run more transients than the replays at a57ea9a.
+- Replay takes every pulse at both ends of the seven loads and at the midpoint of each of their six intervals, eight loads in all, in every side state, and a later load is searched wherever the widest pulse so far fails there. On sg13g2 it costs as much as the characterisation.
+- The two CI samples together cost 7,035 s of ngspice CPU with their replays, against the 4,600 s that the architecture leaves both. The pending list holds the two-core time.
+
 ### The scan flop
 
 sg13g2_sdfbbp_1 at typ_1p20V_25C on the plain netlist. Each recovery and removal point is four searches, both clock histories at SCE 0 and at SCE 1, and the pulse, clock delay, clear and preset side states double with the two SCE levels. The cell is not built yet, and these are the runs made for it so far.
