@@ -246,7 +246,7 @@ Replay simulates, in fresh ngspice sessions on a netlist cut or extracted afresh
 | | | delay | 4.97 ps | 34.4 ps | Q_N from CLK, cell_fall, at 1.678 ns and 0.187 pF |
 | | | slew | 0.62 ps | 4.4 ps | Q_N from CLK, fall_transition, at 0.381 ns and 0.0315 pF |
 
-The narrowed sg13g2 file holds no recovery, removal or clear table. The committed whole sg13g2 sample, characterised and replayed under the time-step scheme at commit 99d16b8 with three workers, passed replay over 514 points: constraints 2.20 ps against 5 ps (CLK low pulse at 0.0662 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.381 ns and 0.0315 pF). Its recovery and removal points lay within 1.00 ps, the same worst figures as the sample it replaced (commit 7b774dd).
+The narrowed sg13g2 file holds no recovery, removal or clear table. The committed whole sg13g2 sample, characterised and replayed with the pulse widths at the pulse loads at commit e1ab3be with three workers, passed replay over 516 points: constraints 1.33 ps against 5 ps (RESET_B low pulse at 0.1805 ns), delays 7.55 ps against 33.1 ps (Q_N from RESET_B, cell_rise, at 2.093 ns and 0.00195 pF), slews 0.62 ps against 4.4 ps (Q_N from CLK, fall_transition, at 0.381 ns and 0.0315 pF). Its recovery and removal points lay within 1.00 ps. The narrowed CI copy equals it at all 3,142 entries the copy holds (`garace diff --narrowed`).
 
 A free worker takes the next task, so the order in which a session runs its steps changes from run to run and with the worker count. No step depends on the steps its session ran before (performance report, Session history), and `make workers` builds the CI cell with one and with three workers and compares the files. signoff's rebuilt check compares every fresh per-cell file with its committed copy.
 
@@ -311,7 +311,7 @@ In those parts most constraint worsts lay in recovery_rising, many of them in th
 
 ### Histograms
 
-Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. A bin holds the shares up to and including its upper edge, so an error of exactly the limit, which passes, counts under it. These counts come from the sample runs of the CI section above and, for the whole sg13g2 sample, from its replay at commit 7b774dd.
+Replay writes each arc kind's errors as a share of their limit, in tenths, as a PNG beside the per-cell file and as text. A bin holds the shares up to and including its upper edge, so an error of exactly the limit, which passes, counts under it. These counts come from the sample runs of the CI section above and, for the whole sg13g2 sample, from its replay at commit e1ab3be.
 
 | Cell | Kind | <=0.1 | <=0.2 | <=0.3 | <=0.4 | <=0.5 | 0.5 to 1.0 | past the limit |
 |---|---|---|---|---|---|---|---|---|
@@ -321,7 +321,7 @@ Replay writes each arc kind's errors as a share of their limit, in tenths, as a 
 | sg13g2_dfrbp_2, narrowed | constraint | 20 | 4 | 1 | 0 | 0 | 0 | 0 |
 | | delay | 164 | 8 | 0 | 0 | 0 | 0 | 0 |
 | | slew | 166 | 6 | 0 | 0 | 0 | 0 | 0 |
-| sg13g2_dfrbp_2, whole sample | constraint | 57 | 14 | 2 | 0 | 1 | 0 | 0 |
+| sg13g2_dfrbp_2, whole sample | constraint | 63 | 12 | 1 | 0 | 0 | 0 | 0 |
 | | delay | 203 | 15 | 2 | 0 | 0 | 0 | 0 |
 | | slew | 212 | 8 | 0 | 0 | 0 | 0 | 0 |
 
@@ -417,7 +417,8 @@ signoff's reference item compares our delays and slews with the kit's tables at 
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 9.05% | 10% | pass | 19.7% | CI trial run of this landing, under the time-step scheme, commit 725c444 |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 19.7% | CI trial run of the previous landing, over both clock histories, 862 entries |
 | sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80 | extracted | 8.96% | 10% | pass | 18.8% | CI trial run of an earlier landing, clock at rest, sample at the 4 ps step |
-| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.32% | the committed whole sample under the time-step scheme, `signoff run signoff/sg13g2-samples.toml` with the code and sample of commit 39fcb8b |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.36% | the committed whole sample with the pulse widths at the pulse loads, `signoff run signoff/sg13g2-samples.toml` on the sample of commit e1ab3be |
+| sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.32% | the whole sample under the time-step scheme, `signoff run signoff/sg13g2-samples.toml` with the code and sample of commit 39fcb8b |
 | sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.29% | the whole sample over both clock histories then committed, `signoff run signoff/sg13g2-samples.toml` at commit cd8554a |
 | sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.68% | 25% | pass | 4.21% | the whole sample with the clock at rest alone at the 2 ps step, `signoff run signoff/sg13g2-samples.toml` at commit 076c3d1 |
 | sg13g2_dfrbp_2, typ_1p20V_25C | plain | 3.26% | 25% | pass | 4.15% | CI trial run, the whole sample at the 10 ps step that it replaced |

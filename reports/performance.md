@@ -20,6 +20,7 @@ The CI trial run of this landing is `.ci/run` in a fresh clone of commit 37a534e
 
 - In the sample stage the sky130 cell cost 3,743 transients and 2,078 s of ngspice CPU and its replay 1,387 and 738 s, and the sg13g2 cell 641 and 2,894 s and its replay 300 and 899 s. The transients equal the previous trial's, and both files equal their committed copies within signoff's rebuilt bound.
 - The latch sample's second-simulation point took 34 s of this trial. Its path run took 39 s on two workers at commit 256c7d2, and its signoff items are not timed apart from the other extracted samples'.
+- With the pulse widths searched at the pulse loads, `.ci/run` in a fresh clone of commit e1ab3be passed in 3,026 s on eight cores, which it shared with up to twelve other ngspice processes: unit 55 s, sample 2,375 s, second 55 s, signoff 449 s, map 0 s and paths 83 s. The sample stage cost 7,700 s of ngspice CPU (the sky130 cell 1,267 s and its replay 821 s, the narrowed sg13g2 cell 2,794 s and its replay 2,818 s), so on two cores it alone needs at least 64 minutes. No two-core trial has run at the pulse loads.
 
 ## Profile
 
@@ -242,9 +243,10 @@ The samples built on those grids:
 | sky130_fd_sc_hd__dfstp_2, tt_025C_1v80, committed sample | extracted | 3,828, 1,183 s | 1,469, 537 s | 2,448, 909 s | commit e1ab3be, two workers |
 | sky130_fd_sc_hd__dfbbp_1, tt_025C_1v80, committed sample | extracted | 8,768, 3,191 s | 2,353, 1,051 s | 4,519, 1,844 s | commit e1ab3be, three workers |
 | sky130_fd_sc_hd__dlrtp_1, tt_025C_1v80, committed sample | extracted | 3,100, 537 s | 793, 143 s | 1,475, 279 s | commit e1ab3be, two workers |
+| sg13g2_dfrbp_2, typ_1p20V_25C, whole committed sample | plain | 4,262, 6,531 s | 960, 2,006 s | 1,751, 3,547 s | commit e1ab3be, three workers |
 | sg13g2_dfrbp_2, typ_1p20V_25C, CI sample | plain | 1,364, 2,783 s | 960, 1,892 s | 1,246, 2,682 s | commit effbdae, eight workers |
 
-- The pulse family is a quarter to two fifths of a sky130 cell's transients and 70% of the sg13g2 CI sample's.
+- The pulse family is a quarter to two fifths of a sky130 cell's transients and 70% of the narrowed sg13g2 CI sample's. In the whole sg13g2 cell it is a fifth of the transients and almost a third of the CPU.
 - The runs at commit e1ab3be shared the eight cores with a fresh-clone CI run and with each other, up to twenty ngspice processes at once. The ss_125C_1v62 file equals the one built at commit a57ea9a less its run line. The replays at commit e1ab3be take the ends of the load range as well, so they run more transients than the replays at a57ea9a.
 - Replay takes every pulse at both ends of the seven loads and at the midpoint of each of their six intervals, eight loads in all, in every side state, and a later load is searched wherever the widest pulse so far fails there. On sg13g2 it costs as much as the characterisation.
 - The two CI samples together cost 7,035 s of ngspice CPU with their replays, against the 4,600 s that the architecture leaves both. The pending list holds the two-core time.
