@@ -26,6 +26,8 @@ A cell is characterised on one of two netlists.
 | plain | the cell's subcircuit cut from the kit's SPICE | sky130, sg13g2 |
 | extracted | the kit's `.mag` layout extracted afresh by Magic with `extract/extract.tcl`, each net's capacitance lumped to the substrate node | sky130 |
 
+A plain file describes the schematic without the layout's wiring capacitance. It serves the comparison with the kit's tables and is not for signing off a chip, for which the extracted files are used. We extract no sg13g2 layout, so every sg13g2 file is plain.
+
 The extracted netlist keeps the kit subcircuit's port order. garace checks that its ports and transistors (model, nets, width and length) are those of the kit's SPICE and that it carries capacitance, and it stops otherwise. The kit's own sky130 tables were made from extracted layouts, so the sky130 library we ship and the sky130 CI sample use the extracted netlist.
 
 Cell descriptions live in `cells/<kit>/`, one TOML file per cell with pin roles, active levels, function and the legal side states. The named corners, model sections and layout folders of each kit live in `corners/`. Refined index vectors are committed per netlist, cell and corner in `cells/<kit>/grids/<netlist>/`, since the two netlists bend their tables differently.
@@ -157,7 +159,7 @@ A run with `--lib` on a committed sample cuts or extracts the cell's netlist afr
 3. We render the deck from `decks/cell.sp`.
 4. Each worker holds one ngspice pipe session in its own run folder, and each search step is a framed command sequence in that session.
    ngspice holds the kit file's largest step only where it matters, across each measured input edge and Q's answer to it. The deck's two grid sources place a breakpoint every 1.8 kit steps across those spans, and elsewhere the cap is the kit file's loose step. A span runs from the start of the first measured edge to the end of the last one plus Q's response, 0.3 ns and 5 ns per pF of load. A Q crossing that a step measures must lie 50 ps inside its span. If it does not, the span is carried to the crossing plus the response and the step runs again, and a second miss runs it at the kit's step across the whole window.
-5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Recovery and removal are searched in two clock histories, each a table of its own. In the first the clock rests at its idle level from the operating point. In the second it makes one full pulse while the pin is asserted, at the table's sharpest clock slew and 1 ns away from its idle level (high on a flop's clock, low on the latch's GATE), and ends before the first measured edge. The larger of the two is written, and the cell group's comment says which history set each table's largest entry. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values.
+5. Each constraint is found by bisection, down to the resolution under Limits in force, between a passing and a failing bracket that are both simulated. Recovery and removal are searched in two clock histories, each a table of its own. In the first the clock rests at its idle level from the operating point. In the second it makes one full pulse while the pin is asserted, at the table's sharpest clock slew and 1 ns away from its idle level (high on a flop's clock, low on the latch's GATE), and ends before the first measured edge. The larger of the two is written, and the cell group's comment says which history set each table's largest entry. Every step judges two criteria. The pass-fail criterion asks whether Q settles to the right value. The push-out criterion bounds the delay against its value at a wide margin, and for removal, where Q must not move, it bounds Q's largest glitch instead. We write the more conservative of the two values. Both criteria are judged on Q. Q_N is not judged, and at a written recovery its delay can be pushed out past the limit.
    A pulse width is searched with every output at each load of the kit's clock-to-output index, in every side state, and the largest is written. Each load after the first runs the widest pulse found so far and is searched only where that pulse fails either criterion. Recovery and removal carry the first of those loads, the constraint load, on every output.
    Each history's table is one task, searched row by row in one worker. A point whose upper, left and upper-left neighbours are done starts from the plane through them, upper plus left less upper-left, with a 2 ps bracket. Any other point starts from its nearest finished neighbour with a 16 ps bracket, and the table's first point from the task's start. A start off by more than its bracket widens the bracket by doubling, so the start sets the cost and moves a value only within the resolution.
 6. Tables are filled on the committed refined grids in `cells/<kit>/grids/<netlist>/`. A corner without one is refined first, as the section on user-named corners says.
