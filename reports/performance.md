@@ -248,8 +248,8 @@ The samples built on those grids:
 
 - The pulse family is a quarter to two fifths of a sky130 cell's transients and 70% of the narrowed sg13g2 CI sample's. In the whole sg13g2 cell it is a fifth of the transients and almost a third of the CPU.
 - The runs at commit e1ab3be shared the eight cores with a fresh-clone CI run and with each other, up to twenty ngspice processes at once. The ss_125C_1v62 file equals the one built at commit a57ea9a less its run line. The replays at commit e1ab3be take the ends of the load range as well, so they run more transients than the replays at a57ea9a.
-- Replay takes every pulse at both ends of the seven loads and at the midpoint of each of their six intervals, eight loads in all, in every side state, and a later load is searched wherever the widest pulse so far fails there. On sg13g2 it costs as much as the characterisation.
-- The two CI samples together cost 7,035 s of ngspice CPU with their replays, against the 4,600 s that the architecture leaves both. The pending list holds the two-core time.
+- Replay takes every pulse at both ends of the seven loads and at the midpoint of each of their six intervals, eight loads in all, in every side state, and a later load is searched wherever the widest pulse so far fails there. On the narrowed sg13g2 sample it costs as much as the characterisation.
+- The CI samples with their replays cost more than the 4,600 s of ngspice CPU that the architecture leaves both (CI time, above). The pending list holds the two-core time.
 
 ### The scan flop
 
