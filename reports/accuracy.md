@@ -95,6 +95,7 @@ Of the delays, Q from GATE is within 4.15 of 18.1 ps and Q from RESET_B within 2
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dlrtp_1 | 5.40% | 10% | 7.38% | PASS, 35 arcs items | `signoff run` on the committed sample alone with the extracted samples configuration's keys, at commit e4ebd07 |
 | the three extracted samples, `signoff/sky130-extracted-samples.toml` | 7.03% | 10% | 23.1% | PASS, 107 arcs items, 4 logic items | `signoff run` at commit e4ebd07 |
+| the three extracted samples with the pulse widths at the pulse loads | 7.03% | 10% | 23.1% | PASS, 107 arcs items, 4 logic items | `signoff run signoff/sky130-extracted-samples.toml` on the samples of commit c8ed9f5 |
 
 `garace compare` against the kit's RESET_B tables at the nine points both share, on the sample just characterised:
 
