@@ -20,7 +20,7 @@ The CI trial run of this landing is `.ci/run` in a fresh clone of commit 37a534e
 
 - In the sample stage the sky130 cell cost 3,743 transients and 2,078 s of ngspice CPU and its replay 1,387 and 738 s, and the sg13g2 cell 641 and 2,894 s and its replay 300 and 899 s. The transients equal the previous trial's, and both files equal their committed copies within signoff's rebuilt bound.
 - The latch sample's second-simulation point took 34 s of this trial. Its path run took 39 s on two workers at commit 256c7d2, and its signoff items are not timed apart from the other extracted samples'.
-- With the pulse widths searched at the pulse loads, `.ci/run` in a fresh clone of commit e1ab3be passed in 3,026 s on eight cores, which it shared with up to twelve other ngspice processes: unit 55 s, sample 2,375 s, second 55 s, signoff 449 s, map 0 s and paths 83 s. The sample stage cost 7,700 s of ngspice CPU (the sky130 cell 1,267 s and its replay 821 s, the narrowed sg13g2 cell 2,794 s and its replay 2,818 s), so on two cores it alone needs at least 64 minutes. No two-core trial has run at the pulse loads.
+- With the pulse widths searched at the pulse loads, `.ci/run` in a fresh clone of commit e1ab3be passed in 3,026 s on eight cores, which it shared with up to twelve other ngspice processes: unit 55 s, sample 2,375 s, second 55 s, signoff 449 s, map 0 s and paths 83 s. The sample stage cost 7,700 s of ngspice CPU (the sky130 cell 1,267 s and its replay 821 s, the narrowed sg13g2 cell 2,794 s and its replay 2,818 s), so on two cores it alone needs at least 64 minutes. The same run in a fresh clone of commit 205c880, held to two cores with `taskset -c 0,1` while the rest of the machine stood idle, passed in 4,469 s, 74 minutes, past the specification's 60: unit 140 s, sample 3,753 s, second 55 s, signoff 410 s, map 1 s and paths 107 s. Its sample stage cost 1,155 s of ngspice CPU for the sky130 cell and 829 s for its replay, and 2,766 s and 2,592 s for the narrowed sg13g2 cell and its replay.
 
 ## Profile
 
