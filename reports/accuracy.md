@@ -255,11 +255,7 @@ A free worker takes the next task, so the order in which a session runs its step
 
 Each pulse width is the largest over the loads of the kit's clock-to-output index, and replay takes it at both ends of those loads and at the midpoint of every interval between them, at slews the search never saw. Replay also runs the rows of `tests/cases/replay/pulses.toml`, each one pulse in one side state at one slew and load, which miss only where they need more than the written width plus the 5 ps gate.
 
-| Cell, corner, netlist | Points | Worst constraint | Where | Run |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, extracted | 245 | 4.00 ps | RESET_B low pulse at 0.022 ns | CI sample, replayed by the fresh-clone CI run of commit e1ab3be |
-| sky130_fd_sc_hd__dfrtp_1, ss_125C_1v62, plain | 215 | 4.00 ps | RESET_B low pulse at 0.188 ns | committed sample, characterised at commit a57ea9a and again, to an equal file less the run line, and replayed at commit e1ab3be, two workers |
-| sg13g2_dfrbp_2, typ_1p20V_25C, plain, narrowed | 369 | 1.33 ps | RESET_B low pulse at 0.1805 ns | CI copy, commit effbdae, eight workers |
+The replay figures of the CI samples stand under CI sample above, those of the plain sample at ss_125C_1v62 under the release parts below, and those of the other samples in their cells' sections.
 
 The rows hold the RESET_B low pulse of sky130_fd_sc_hd__dfrtp_1 with CLK high, D high and Q storing 1, at 0.0214 ns and 0.05 pF on every output. In that state the slave's storage node is still high when RESET_B releases, and a loaded Q stalls on its fall.
 
